@@ -1,0 +1,209 @@
+* bbpd -- sampling bang-bang detector with a segmented DTC on the reference edge.
+* Ditmo architecture, "Detector, lock range, trim and tracking" items 2 and 3; "Blocks and ports".
+*
+* ref_clk rising edge -> input buffer -> coarse DTC (4 identical inverter pairs; each middle node
+* carries NMOS varactors of 1, 2, 4, 8, 16 units switched by dtc_c0..4, so every code loads all
+* four nodes alike and the delay grows with the code by construction) -> fine DTC (one inverter
+* node with 1..32 minimum varactors switched by dtc_f0..5) -> one window driver -> three poly-R /
+* MIM-C branches (R_e, R_e + R_w, R_e + 2 R_w) -> early, main, late sampler clocks.
+* W = R_w C (ln-factor of the receiver threshold): a poly RC spreads only +-20 % over ss..ff where an
+* inverter chain spreads 2:1 (run build/runs/bbpd/char, tt/ss/ff). mode_hi low adds half of C
+* through a transmission gate: W 60 ps (mode_hi high, 6.0 GHz) or 90 ps (mode_hi low, 4.0 GHz).
+*
+* Samplers: StrongARM sense amplifiers with NAND set-reset latches compare d against d_b (div_clk
+* made differential), so the decision is on the crossing and the aperture is the short integration.
+* Convention (implemented): bb_late = 1 when div_clk is still low at the main sampling instant
+* (the divided edge is later than the DTC-delayed reference edge). win_early = 1 when div_clk is
+* already high at the early instant (edge earlier than main - W); win_late = 1 when div_clk is still
+* low at the late instant (edge later than main + W).
+* Each output is retimed by a static master-slave flop on the falling edge of ref_clk: it changes
+* just after that edge (clock-to-q) and holds for the whole next reference period.
+*
+* Delay and slope figures cited: benches/tables/delay_inv.csv (tt), gmid_*.csv (tt).
+* Wire allowance: 1 fF on every internal switching node (architecture, wire loads) -- inside
+* bbpd_inv / bbpd_nand2 and as explicit Cw elsewhere.
+
+* ---------------------------------------------------------------------------------------------
+* helper cells (bbpd_ prefix: cells.spice holds every block's subcircuits in one namespace)
+
+* inverter with its 1 fF output wire allowance
+.subckt bbpd_inv a y vdd vss wn=0.3u wp=0.6u
+XP y a vdd vdd sg13_lv_pmos w={wp} l=0.13u
+XN y a vss vss sg13_lv_nmos w={wn} l=0.13u
+Cw y vss 1f                          ; wire allowance (architecture, wire loads)
+.ends bbpd_inv
+
+* NAND2 of the set-reset latch
+.subckt bbpd_nand2 a b y vdd vss
+XP1 y a vdd vdd sg13_lv_pmos w=0.4u l=0.13u     ; latch holds a static level; speed set by the NMOS
+XP2 y b vdd vdd sg13_lv_pmos w=0.4u l=0.13u
+XN1 y a m vss sg13_lv_nmos w=0.6u l=0.13u       ; 2 in series: 0.6 um each = one 0.3 um pull-down
+XN2 m b vss vss sg13_lv_nmos w=0.6u l=0.13u
+Cw y vss 1f                          ; wire allowance
+.ends bbpd_nand2
+
+* StrongARM sense amplifier + NAND set-reset latch. clk high evaluates; q = 1 when inp > inn at
+* the rising clk edge, held through the precharge phase by the latch.
+.subckt bbpd_sa clk inp inn q qb vdd vss
+XM0 tail clk vss vss sg13_lv_nmos w=2u l=0.13u    ; tail: 2x one input device so the pair, not the tail, sets the current
+XM1 x inp tail vss sg13_lv_nmos w=1u l=0.13u      ; input pair: gm/ID ~ 10 at VGS 0.6 (gmid_nmos.csv) at the crossing
+XM2 y inn tail vss sg13_lv_nmos w=1u l=0.13u
+XM3 outn outp x vss sg13_lv_nmos w=0.6u l=0.13u   ; regenerative NMOS: small, fast loop (tau ~ C/gm)
+XM4 outp outn y vss sg13_lv_nmos w=0.6u l=0.13u
+XM5 outn outp vdd vdd sg13_lv_pmos w=0.6u l=0.13u ; regenerative PMOS: completes the latch to the rails
+XM6 outp outn vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XM7 outn clk vdd vdd sg13_lv_pmos w=0.4u l=0.13u  ; precharge: resets 4 nodes within the 2 ns low phase
+XM8 outp clk vdd vdd sg13_lv_pmos w=0.4u l=0.13u
+XM9 x clk vdd vdd sg13_lv_pmos w=0.3u l=0.13u     ; precharge of the pair drains: no memory between cycles
+XM10 y clk vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+Cw1 outp vss 1f                      ; wire allowance
+Cw2 outn vss 1f                      ; wire allowance
+Cw3 x vss 1f                         ; wire allowance
+Cw4 y vss 1f                         ; wire allowance
+* outn falls when inp > inn: it sets q
+Xs q outn qb vdd vss bbpd_nand2
+Xr qb outp q vdd vss bbpd_nand2
+.ends bbpd_sa
+
+* static master-slave flop, falling-edge: master transparent while ckp (= ref_clk) is high, slave
+* while it is low. qn = not d, driven by a 1/2 um inverter into the 150 um line to the logic.
+.subckt bbpd_dffn d ckp ckn qn vdd vss
+XT1n d ckp m1 vss sg13_lv_nmos w=0.3u l=0.13u     ; master input gate
+XT1p d ckn m1 vdd sg13_lv_pmos w=0.3u l=0.13u
+Xm1 m1 m2 vdd vss bbpd_inv wn=0.3u wp=0.6u
+Xm2 m2 m3 vdd vss bbpd_inv wn=0.15u wp=0.15u      ; keeper: minimum, overridden by the input gate
+XT2n m3 ckn m1 vss sg13_lv_nmos w=0.15u l=0.13u   ; keeper gate, open while the master is transparent
+XT2p m3 ckp m1 vdd sg13_lv_pmos w=0.15u l=0.13u
+XT3n m2 ckn s1 vss sg13_lv_nmos w=0.3u l=0.13u    ; slave input gate
+XT3p m2 ckp s1 vdd sg13_lv_pmos w=0.3u l=0.13u
+Xs1 s1 s2 vdd vss bbpd_inv wn=0.3u wp=0.6u
+Xs2 s2 s3 vdd vss bbpd_inv wn=0.15u wp=0.15u      ; keeper
+XT4n s3 ckp s1 vss sg13_lv_nmos w=0.15u l=0.13u
+XT4p s3 ckn s1 vdd sg13_lv_pmos w=0.15u l=0.13u
+Cw1 m1 vss 1f                        ; wire allowance
+Cw2 s1 vss 1f                        ; wire allowance
+Xo s2 qn vdd vss bbpd_inv wn=1u wp=2u             ; drives 30 fF (150 um to the logic) in ~50 ps (delay_inv.csv, scale 2 into 20-50 fF)
+.ends bbpd_dffn
+
+* ---------------------------------------------------------------------------------------------
+.subckt bbpd ref_clk div_clk dtc_c4 dtc_c3 dtc_c2 dtc_c1 dtc_c0 dtc_f5 dtc_f4 dtc_f3 dtc_f2 dtc_f1 dtc_f0 mode_hi bb_late win_early win_late vdd vss
+
+* --- reference input buffer: a 0.3/0.6 um input loads the 100 um line with ~1.3 fF (gmid tables)
+Xi1 ref_clk r1 vdd vss bbpd_inv wn=0.3u wp=0.6u
+Xi2 r1 r2 vdd vss bbpd_inv wn=0.3u wp=0.6u        ; like the coarse drivers: stage 1 sees a typical edge
+* retime clocks, off the DTC path so the flops do not load it
+Xk1 r1 rckp vdd vss bbpd_inv wn=0.5u wp=1u        ; 3 flops x 4 gates ~ 5 fF: 37 ps (delay_inv.csv, scale 1, 5 fF)
+Xk2 rckp rckn vdd vss bbpd_inv wn=0.5u wp=1u
+
+* --- code drivers: varactor source/drain = not(bit): bit 1 puts the channel at vss (varactor on).
+* Static nets; NMOS width grows with the varactor width each drives, so the kick from the switching
+* nodes sits alike (in proportion) on every bit.
+Xc0 dtc_c0 cb0 vdd vss bbpd_inv wn=0.15u wp=0.15u
+Xc1 dtc_c1 cb1 vdd vss bbpd_inv wn=0.3u wp=0.3u
+Xc2 dtc_c2 cb2 vdd vss bbpd_inv wn=0.6u wp=0.6u
+Xc3 dtc_c3 cb3 vdd vss bbpd_inv wn=1.2u wp=1.2u
+Xc4 dtc_c4 cb4 vdd vss bbpd_inv wn=2.4u wp=2.4u
+Xf0 dtc_f0 fb0 vdd vss bbpd_inv wn=0.15u wp=0.15u
+Xf1 dtc_f1 fb1 vdd vss bbpd_inv wn=0.15u wp=0.15u
+Xf2 dtc_f2 fb2 vdd vss bbpd_inv wn=0.15u wp=0.15u
+Xf3 dtc_f3 fb3 vdd vss bbpd_inv wn=0.15u wp=0.15u
+Xf4 dtc_f4 fb4 vdd vss bbpd_inv wn=0.3u wp=0.3u
+Xf5 dtc_f5 fb5 vdd vss bbpd_inv wn=0.6u wp=0.6u
+
+* --- coarse DTC: 4 identical stages. Driver 0.3/0.6 um; middle node n_k falls on the reference's
+* rising edge, where an NMOS varactor (gate on n_k, source/drain on cb_j) is on above Vth.
+* Unit 0.65 um x 0.13 um: 2.5 ps a node at ff, so 4 nodes give a 10 ps coarse LSB at ff
+* (run build/runs/bbpd/char: 1.2 um varactor on a 0.3/0.6 node = 4.6 ps ff, 5.7 tt, 7.6 ss).
+* 31 units x 10 ps = 310 ps at ff >= 300 ps (architecture, item 2).
+Xa1 r2 n1 vdd vss bbpd_inv wn=0.3u wp=0.6u
+Xb1 n1 s1 vdd vss bbpd_inv wn=0.3u wp=0.6u
+Xa2 s1 n2 vdd vss bbpd_inv wn=0.3u wp=0.6u
+Xb2 n2 s2 vdd vss bbpd_inv wn=0.3u wp=0.6u
+Xa3 s2 n3 vdd vss bbpd_inv wn=0.3u wp=0.6u
+Xb3 n3 s3 vdd vss bbpd_inv wn=0.3u wp=0.6u
+Xa4 s3 n4 vdd vss bbpd_inv wn=0.3u wp=0.6u
+Xb4 n4 s4 vdd vss bbpd_inv wn=0.3u wp=0.6u
+* varactors: m = 2^bit identical units, so the weights are binary by construction
+XV10 cb0 n1 cb0 vss sg13_lv_nmos w=0.65u l=0.13u m=1
+XV11 cb1 n1 cb1 vss sg13_lv_nmos w=0.65u l=0.13u m=2
+XV12 cb2 n1 cb2 vss sg13_lv_nmos w=0.65u l=0.13u m=4
+XV13 cb3 n1 cb3 vss sg13_lv_nmos w=0.65u l=0.13u m=8
+XV14 cb4 n1 cb4 vss sg13_lv_nmos w=0.65u l=0.13u m=16
+XV20 cb0 n2 cb0 vss sg13_lv_nmos w=0.65u l=0.13u m=1
+XV21 cb1 n2 cb1 vss sg13_lv_nmos w=0.65u l=0.13u m=2
+XV22 cb2 n2 cb2 vss sg13_lv_nmos w=0.65u l=0.13u m=4
+XV23 cb3 n2 cb3 vss sg13_lv_nmos w=0.65u l=0.13u m=8
+XV24 cb4 n2 cb4 vss sg13_lv_nmos w=0.65u l=0.13u m=16
+XV30 cb0 n3 cb0 vss sg13_lv_nmos w=0.65u l=0.13u m=1
+XV31 cb1 n3 cb1 vss sg13_lv_nmos w=0.65u l=0.13u m=2
+XV32 cb2 n3 cb2 vss sg13_lv_nmos w=0.65u l=0.13u m=4
+XV33 cb3 n3 cb3 vss sg13_lv_nmos w=0.65u l=0.13u m=8
+XV34 cb4 n3 cb4 vss sg13_lv_nmos w=0.65u l=0.13u m=16
+XV40 cb0 n4 cb0 vss sg13_lv_nmos w=0.65u l=0.13u m=1
+XV41 cb1 n4 cb1 vss sg13_lv_nmos w=0.65u l=0.13u m=2
+XV42 cb2 n4 cb2 vss sg13_lv_nmos w=0.65u l=0.13u m=4
+XV43 cb3 n4 cb3 vss sg13_lv_nmos w=0.65u l=0.13u m=8
+XV44 cb4 n4 cb4 vss sg13_lv_nmos w=0.65u l=0.13u m=16
+
+* --- fine DTC: driver 0.6/1.2 um (half the coarse sensitivity a um); node nf falls on the edge.
+* Unit: minimum varactor 0.15 um x 0.13 um, ~0.5 ps at ss (char run: 6.4 ps/um at ss on a
+* 0.3/0.6 node, halved by the 2x driver); 63 units ~ 1.7 coarse LSB (item 2: >= 1.5).
+Xfd s4 nf vdd vss bbpd_inv wn=0.6u wp=1.2u
+XW0 fb0 nf fb0 vss sg13_lv_nmos w=0.15u l=0.13u m=1
+XW1 fb1 nf fb1 vss sg13_lv_nmos w=0.15u l=0.13u m=2
+XW2 fb2 nf fb2 vss sg13_lv_nmos w=0.15u l=0.13u m=4
+XW3 fb3 nf fb3 vss sg13_lv_nmos w=0.15u l=0.13u m=8
+XW4 fb4 nf fb4 vss sg13_lv_nmos w=0.15u l=0.13u m=16
+XW5 fb5 nf fb5 vss sg13_lv_nmos w=0.15u l=0.13u m=32
+
+* --- window: one driver, three poly-R / MIM-C branches. Driver 1/2 um (~1.5 kOhm) is common to the
+* three branches, so W comes from the resistor steps R_w alone.
+Xwd nf rw vdd vss bbpd_inv wn=1u wp=2u
+* mode: mode_lo = not mode_hi closes the transmission gates that add C/2 in 4.0 GHz mode
+Xmd mode_hi mode_lo vdd vss bbpd_inv wn=0.15u wp=0.15u
+* early branch: R_e
+XRe rw ce vss rppd w=0.5u l=2u
+XCe ce vss cap_cmim w=2.8u l=2.8u                 ; C = 7.8 um2 x 1.5 fF/um2 ~ 12 fF
+XTen ce mode_lo cxe vss sg13_lv_nmos w=0.5u l=0.13u   ; mode gate: ~2 kOhm, small beside R_w
+XTep ce mode_hi cxe vdd sg13_lv_pmos w=0.5u l=0.13u
+XCxe cxe vss cap_cmim w=2u l=2u                   ; C/2 ~ 6 fF
+* main branch: R_e + R_w
+XRm rw cm vss rppd w=0.5u l=12u
+XCm cm vss cap_cmim w=2.8u l=2.8u
+XTmn cm mode_lo cxm vss sg13_lv_nmos w=0.5u l=0.13u
+XTmp cm mode_hi cxm vdd sg13_lv_pmos w=0.5u l=0.13u
+XCxm cxm vss cap_cmim w=2u l=2u
+* late branch: R_e + 2 R_w
+XRl rw cl vss rppd w=0.5u l=22u
+XCl cl vss cap_cmim w=2.8u l=2.8u
+XTln cl mode_lo cxl vss sg13_lv_nmos w=0.5u l=0.13u
+XTlp cl mode_hi cxl vdd sg13_lv_pmos w=0.5u l=0.13u
+XCxl cxl vss cap_cmim w=2u l=2u
+Cw1 rw vss 1f                        ; wire allowance
+* receivers (slow RC edge in: small, 0.3/0.6) and sampler clock drivers (0.6/1.2 into ~5 fF)
+Xre ce ke vdd vss bbpd_inv wn=0.3u wp=0.6u
+Xrm cm km vdd vss bbpd_inv wn=0.3u wp=0.6u
+Xrl cl kl vdd vss bbpd_inv wn=0.3u wp=0.6u
+Xke ke clk_e vdd vss bbpd_inv wn=0.6u wp=1.2u
+Xkm km clk_m vdd vss bbpd_inv wn=0.6u wp=1.2u
+Xkl kl clk_l vdd vss bbpd_inv wn=0.6u wp=1.2u
+
+* --- div_clk made differential: d through two inverters, d_b through a pass gate and one inverter,
+* so the two cross near the same instant; each drives three input devices (3 um) + wire.
+Xg1 div_clk g1 vdd vss bbpd_inv wn=0.3u wp=0.6u
+Xg2 g1 d vdd vss bbpd_inv wn=0.6u wp=1.2u
+XGn div_clk vdd g3 vss sg13_lv_nmos w=0.3u l=0.13u    ; always-on pass gate: one inverter's delay
+XGp div_clk vss g3 vdd sg13_lv_pmos w=0.6u l=0.13u
+Cw2 g3 vss 1f                        ; wire allowance
+Xg3 g3 d_b vdd vss bbpd_inv wn=0.6u wp=1.2u
+
+* --- samplers
+Xse clk_e d d_b qe qeb vdd vss bbpd_sa
+Xsm clk_m d d_b qm qmb vdd vss bbpd_sa
+Xsl clk_l d d_b ql qlb vdd vss bbpd_sa
+
+* --- retime on the falling edge of ref_clk; each flop's output is not(d)
+Xfm qm rckp rckn bb_late vdd vss bbpd_dffn       ; bb_late = not(div_clk high at main)
+Xfe qeb rckp rckn win_early vdd vss bbpd_dffn    ; win_early = div_clk high at early
+Xfl ql rckp rckn win_late vdd vss bbpd_dffn      ; win_late = not(div_clk high at late)
+.ends bbpd

@@ -1,0 +1,36 @@
+* vco_bhv -- behavioural two-core mode-switching LC VCO: the tanks, coils, Cc and mode switches as
+* ideal elements, each core's -gm as a tanh current, each bank as a control-voltage capacitor.
+* Not for sign-off: the first loop (Ditmo issue "The whole loop", step 1) before transistors.
+* Controls are analog voltages: coarse = code (0..31 V), fine_a / fine_b = codes (0..63 V).
+* mode_hi = 1 selects 6.0 GHz: f = 1/(2 pi sqrt(C (L-M))); 0 selects 4.0 GHz:
+* f = 1/(2 pi sqrt((C+Cc)(L+M))) (Ditmo architecture, Frequency plan).
+.subckt vco_bhv a1 b1 a2 b2 coarse fine_a fine_b params: mode_hi=1
+.param lc=0.6n kc=0.35               ; coils: L = 0.6 nH, k = 0.35 (Frequency plan, start)
+.param cfix=1.544p                   ; fixed tank C: 6.0 GHz at coarse 15.5, fine 31.5 (free-running run, benches/loop_bhv.py)
+.param ccs=16f cfs=0.38f             ; coarse step 16 fF (0.45 % at 6 GHz), fine LSB 0.38 fF (1.5 steps / 63)
+.param cc=0.15p                      ; coupling capacitor: 1.954 pF - 1.804 pF (low mode)
+.param rp=300 gm0=12m vs=0.35        ; tank loss and -gm: start-up gain gm0*rp = 3.6, swing about 1.5 V pp
+L1 a1 b1 {lc}
+L2 a2 b2 {lc}
+K12 L1 L2 {kc}                       ; dots at a1, a2: a1 with a2 aids (L+M)
+Rp1 a1 b1 {rp}
+Rp2 a2 b2 {rp}
+Cf1 a1 b1 {cfix}
+Cf2 a2 b2 {cfix}
+* banks: charge-based so a code step keeps the charge law
+Bk1 a1 b1 I = ddt(({ccs}*v(coarse) + {cfs}*v(fine_a)) * v(a1,b1))
+Bk2 a2 b2 I = ddt(({ccs}*v(coarse) + {cfs}*v(fine_b)) * v(a2,b2))
+Cc1 a1 b2 {cc}
+Cc2 a2 b1 {cc}
+* mode switches as resistors: Sy across a1-b2, a2-b1 (high mode); Sx across a1-a2, b1-b2 (low)
+Rsy1 a1 b2 {mode_hi > 0.5 ? 20 : 1e9}
+Rsy2 a2 b1 {mode_hi > 0.5 ? 20 : 1e9}
+Rsx1 a1 a2 {mode_hi > 0.5 ? 1e9 : 20}
+Rsx2 b1 b2 {mode_hi > 0.5 ? 1e9 : 20}
+* class-C cores as limited negative conductances, one a tank
+Bg1 a1 b1 I = -{gm0*vs}*tanh(v(a1,b1)/{vs})
+Bg2 a2 b2 I = -{gm0*vs}*tanh(v(a2,b2)/{vs})
+* common mode of the floating tanks
+Rcm1 b1 0 1meg
+Rcm2 b2 0 1meg
+.ends vco_bhv

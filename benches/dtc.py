@@ -1,0 +1,217 @@
+"""DTC sweep of the bang-bang detector (bbpd): delay from the ref_clk rising edge to the main
+sampler's clock against dtc_c (fine 0) and dtc_f (at coarse 0, 15 and 31), at one corner.
+
+Ditmo architecture, "Detector, lock range, trim and tracking" item 2, and review finding R8 (range,
+LSB and monotonicity at tt, ss and ff). The bench is the plain deck benches/bbpd_dtc.sp: the code
+pins step once a reference cycle through PWL sources (written by this script with --write-deck),
+and the deck writes the reference pin and the three sampler clocks with wrdata. This script runs
+it at the corner, finds the 50 % crossings and prints:
+
+  range_ps          delay(coarse 31, fine 63) - delay(coarse 0, fine 0)
+  coarse_lsb_ps     largest coarse step (fine 0)
+  fine_lsb_ps       largest fine step (at each coarse code swept)
+  fine_over_coarse  smallest fine range (over the coarse codes swept) / largest coarse step
+  monotonic         1 when every coarse and every fine step is positive, else 0
+  w_hi_early_ps ... clock-level window: main - early and late - main, mode_hi high and low
+
+At tt it writes benches/tables/dtc_tt.csv (delay against code). Usage:
+
+  cd /work/main && PYTHONPATH=. python3 benches/dtc.py --corner tt
+  PYTHONPATH=. python3 benches/dtc.py --write-deck        # regenerate benches/bbpd_dtc.sp
+"""
+from __future__ import annotations
+
+import argparse
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from model import ngspice
+
+ROOT = Path(__file__).resolve().parent.parent
+DECK = ROOT / "benches" / "bbpd_dtc.sp"
+TABLE = ROOT / "benches" / "tables" / "dtc_tt.csv"
+
+T_REF = 4e-9          # 250 MHz reference
+T0 = 1e-9             # first rising edge of the reference source
+T_EDGE = 30e-12       # source edges (brief: 30 ps)
+T_CODE = 50e-12       # code bit edges (logic over 150 um)
+WARM = 2              # cycles at code 0 before the sweep
+FINE_AT = (0, 15, 31)  # coarse codes at which the fine segment is swept
+N_MODE = 3            # cycles a mode at the end for the clock-level window
+
+
+def sequence() -> list[tuple[int, int, int]]:
+    """(coarse, fine, mode_hi) for each reference cycle of the run."""
+    seq = [(0, 0, 1)] * WARM
+    seq += [(c, 0, 1) for c in range(32)]
+    for c in FINE_AT:
+        seq += [(c, f, 1) for f in range(64)]
+    seq += [(16, 32, 1)] * N_MODE + [(16, 32, 0)] * N_MODE
+    return seq
+
+
+def pwl(levels: list[int]) -> str:
+    """PWL text of a logic pin that takes levels[n] from 1 ns before reference edge n."""
+    pts = [(0.0, levels[0])]
+    for n in range(1, len(levels)):
+        if levels[n] != levels[n - 1]:
+            t = T0 + n * T_REF - 1e-9
+            pts += [(t, levels[n - 1]), (t + T_CODE, levels[n])]
+    body = " ".join(f"{t * 1e9:.4f}n {'{vdd}' if v else '0'}" for t, v in pts)
+    # wrap for readability
+    words, lines, cur = body.split(" "), [], []
+    for i in range(0, len(words), 2):
+        cur += words[i:i + 2]
+        if len(cur) >= 16:
+            lines.append(" ".join(cur))
+            cur = []
+    if cur:
+        lines.append(" ".join(cur))
+    return "pwl(" + "\n+ ".join(lines) + ")"
+
+
+def deck_text() -> str:
+    seq = sequence()
+    n = len(seq)
+    t_stop = T0 + n * T_REF
+    lines = [
+        "* bench: bbpd DTC sweep -- delay from the ref_clk rising edge to the main sampler clock",
+        "* against dtc_c (fine 0) and dtc_f (coarse 0, 15, 31); the codes step once a reference",
+        "* cycle (1 ns before each rising edge). Written by benches/dtc.py --write-deck; run by",
+        "* benches/dtc.py --corner CORNER, which reads the wrdata file and prints the figures.",
+        f"* cycles: {WARM} warm-up at code 0, 32 coarse (fine 0), 64 fine at each coarse of "
+        f"{', '.join(map(str, FINE_AT))},",
+        f"* then {N_MODE} at coarse 16 fine 32 with mode_hi high and {N_MODE} with it low "
+        "(clock-level window W).",
+        ".include header.spice",
+        ".include cells.spice",
+        "Vdd vdd 0 {vdd}",
+        "* ref_clk and div_clk: sources with 30 ps edges through 100 um of wire (20 fF at 0.2 fF/um,",
+        "* architecture wire loads) behind 100 ohm, so the line load is in the circuit",
+        f"Vref refsrc 0 pulse(0 {{vdd}} {T0 * 1e9:.3f}n 30p 30p {(T_REF / 2 - T_EDGE) * 1e9:.3f}n "
+        f"{T_REF * 1e9:.0f}n)",
+        "Rref refsrc ref_clk 100",
+        "Cref ref_clk 0 20f",
+        "* div_clk held low: this bench times the clocks only",
+        "Vdiv divsrc 0 0",
+        "Rdiv divsrc div_clk 100",
+        "Cdiv div_clk 0 20f",
+    ]
+    for b in range(4, -1, -1):
+        lines.append(f"Vc{b} dtc_c{b} 0 " + pwl([(c >> b) & 1 for c, f, m in seq]))
+    for b in range(5, -1, -1):
+        lines.append(f"Vf{b} dtc_f{b} 0 " + pwl([(f >> b) & 1 for c, f, m in seq]))
+    lines.append("Vmode mode_hi 0 " + pwl([m for c, f, m in seq]))
+    lines += [
+        "* outputs into the 150 um lines to the logic (30 fF each)",
+        "Cbb bb_late 0 30f",
+        "Cwe win_early 0 30f",
+        "Cwl win_late 0 30f",
+        "Xdut ref_clk div_clk dtc_c4 dtc_c3 dtc_c2 dtc_c1 dtc_c0 dtc_f5 dtc_f4 dtc_f3 dtc_f2 dtc_f1 "
+        "dtc_f0 mode_hi bb_late win_early win_late vdd 0 bbpd",
+        "* trap, steps bounded at 2 ps so a 50 % crossing interpolates to well under 0.05 ps",
+        ".option method=trap reltol=1e-4",
+        f".tran 1p {t_stop * 1e9:.3f}n 0 2p",
+        ".control",
+        "save ref_clk xdut.clk_e xdut.clk_m xdut.clk_l",
+        "run",
+        "wrdata dtc_wave.txt v(ref_clk) v(xdut.clk_e) v(xdut.clk_m) v(xdut.clk_l)",
+        f"echo \"cycles = {n}\"",
+        "quit",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def rising(t: np.ndarray, v: np.ndarray, level: float) -> np.ndarray:
+    """Times of the rising crossings of LEVEL, linearly interpolated."""
+    i = np.nonzero((v[:-1] < level) & (v[1:] >= level))[0]
+    return t[i] + (level - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
+
+
+def after(edges: np.ndarray, t: float) -> float:
+    k = np.searchsorted(edges, t)
+    if k >= len(edges) or edges[k] - t > T_REF:
+        raise ngspice.SimError(f"no sampler clock edge within a period after {t * 1e9:.3f} ns")
+    return float(edges[k])
+
+
+def main() -> int:
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap.add_argument("--corner", default="tt", choices=sorted(ngspice.CORNERS))
+    ap.add_argument("--write-deck", action="store_true", help="regenerate benches/bbpd_dtc.sp and stop")
+    args = ap.parse_args()
+    if args.write_deck:
+        DECK.write_text(deck_text())
+        print(f"wrote {DECK.relative_to(ROOT)}")
+        return 0
+    deck = DECK.read_text()
+    if deck != deck_text():
+        raise SystemExit("benches/bbpd_dtc.sp differs from this script's sequence: run --write-deck")
+    work = ngspice.run_folder(f"bbpd/dtc_{args.corner}")
+    figs = ngspice.run(deck, work, corner=args.corner, name="bbpd_dtc")
+    seq = sequence()
+    if int(figs.get("cycles", -1)) != len(seq):
+        raise ngspice.SimError("the deck did not finish its cycles")
+    t, (vref, ve, vm, vl) = ngspice.read_wrdata(work / "dtc_wave.txt")
+    half = ngspice.CORNERS[args.corner]["vdd"] / 2
+    er, ee, em, el = (rising(t, v, half) for v in (vref, ve, vm, vl))
+    if len(er) < len(seq):
+        raise ngspice.SimError(f"{len(er)} reference edges for {len(seq)} cycles")
+    delay, w_early, w_late = {}, {1: [], 0: []}, {1: [], 0: []}
+    for n, (c, f, m) in enumerate(seq):
+        if n < WARM:
+            continue
+        tm = after(em, er[n])
+        if n >= len(seq) - 2 * N_MODE:
+            if n in (len(seq) - 2 * N_MODE, len(seq) - N_MODE):
+                continue          # first cycle after a mode change: settling of the switched C
+            w_early[m].append(tm - after(ee, er[n]))
+            w_late[m].append(after(el, er[n]) - tm)
+            continue
+        delay[(c, f)] = tm - er[n]
+    ps = 1e12
+    coarse = np.array([delay[(c, 0)] for c in range(32)]) * ps
+    dc = np.diff(coarse)
+    fine = {c: np.array([delay[(c, f)] for f in range(64)]) * ps for c in FINE_AT}
+    df = np.concatenate([np.diff(fine[c]) for c in FINE_AT])
+    fine_range = min(fine[c][-1] - fine[c][0] for c in FINE_AT)
+    out = {
+        "range_ps": (delay[(31, 63)] - delay[(0, 0)]) * ps,
+        "coarse_lsb_ps": dc.max(),
+        "coarse_lsb_min_ps": dc.min(),
+        "fine_lsb_ps": df.max(),
+        "fine_lsb_min_ps": df.min(),
+        "fine_range_ps": fine_range,
+        "fine_over_coarse": fine_range / dc.max(),
+        "monotonic": int(dc.min() > 0 and df.min() > 0),
+        "delay_min_ps": delay[(0, 0)] * ps,
+        "delay_max_ps": delay[(31, 63)] * ps,
+        "w_hi_early_ps": np.mean(w_early[1]) * ps,
+        "w_hi_late_ps": np.mean(w_late[1]) * ps,
+        "w_lo_early_ps": np.mean(w_early[0]) * ps,
+        "w_lo_late_ps": np.mean(w_late[0]) * ps,
+    }
+    for k, v in out.items():
+        print(f"{k} = {v:.4g}")
+    if args.corner == "tt":
+        rows = [f"{c},{f},{delay[(c, f)] * ps:.3f}" for (c, f) in sorted(delay)]
+        TABLE.write_text("\n".join([
+            "# bbpd DTC: delay from the ref_clk rising edge (pin, 50 %) to the main sampler clock "
+            "(50 %), mode_hi high",
+            "# generator: benches/dtc.py --corner tt (deck benches/bbpd_dtc.sp, analog/bbpd.sp)",
+            f"# run: {work.relative_to(ROOT) if work.is_relative_to(ROOT) else work}, corner tt "
+            "(vdd 1.2 V, 25 C)",
+            "# rows: coarse 0..31 at fine 0; fine 0..63 at coarse " + ", ".join(map(str, FINE_AT)),
+            "coarse,fine,delay_ps",
+            *rows, ""]))
+        print(f"# wrote {TABLE.relative_to(ROOT)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

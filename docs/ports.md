@@ -1,0 +1,43 @@
+# Ditmo block ports and bench conventions
+
+The blocks, their ports and their budgets are the architecture's (Ditmo architecture, "Blocks and
+ports"); this page fixes the exact subcircuit lines so that every level above can wire them. Buses
+are written bit by bit, most significant bit first. Logic levels are 0 and vdd.
+
+| block file | subcircuit line |
+|---|---|
+| analog/coil_pair.sp | `.subckt coil_pair a1 b1 a2 b2 vss` |
+| analog/vco_core.sp | `.subckt vco_core a1 b1 a2 b2 vbn vbp mode_hi coarse4 coarse3 coarse2 coarse1 coarse0 fine_a5 fine_a4 fine_a3 fine_a2 fine_a1 fine_a0 fine_b5 fine_b4 fine_b3 fine_b2 fine_b1 fine_b0 en vdd vss` |
+| analog/ref_buf_inj.sp | `.subckt ref_buf_inj ref_in a1 b1 a2 b2 inj_en mode_hi ref_clk vdd vss` |
+| analog/div2_cml.sp | `.subckt div2_cml inp inn icml out vdd vss` |
+| analog/div_tspc_812.sp | `.subckt div_tspc_812 ck sel12 out vdd vss` |
+| analog/div_tspc_4.sp | `.subckt div_tspc_4 ck q0 q1 vdd vss` |
+| analog/bbpd.sp | `.subckt bbpd ref_clk div_clk dtc_c4 dtc_c3 dtc_c2 dtc_c1 dtc_c0 dtc_f5 dtc_f4 dtc_f3 dtc_f2 dtc_f1 dtc_f0 mode_hi bb_late win_early win_late vdd vss` |
+| analog/bias_beta.sp | `.subckt bias_beta en vbn vbp icml vdd vss` |
+| analog/outbuf_cml.sp | `.subckt outbuf_cml inp inn icml outp outn vdd vss` |
+
+Notes on the nets:
+- Tank k is the coil from `ak` to `bk`; the class-C PMOS drives `ak`, the NMOS drives `bk`
+  (single-ended complementary core, Class-C MS-SEC VCO paper, section II-A). Tank 1 feeds
+  div2_cml (and a dummy buffer input), tank 2 feeds outbuf_cml (and a dummy /2 input), so the two
+  tanks' loads match within 2 fF.
+- `icml` is the gate voltage of the NMOS tail sources of div2_cml and outbuf_cml: bias_beta sets
+  it through a diode-connected NMOS of W/L = 4u/0.5u carrying 50 uA; a tail of m such units
+  carries m x 50 uA.
+- `bbpd` has a `mode_hi` port beyond the architecture's list: the window W is set by mode (second
+  review of the plan, case 3: between Tvco/4 and Tvco/2, 60 ps at 6.0 GHz and 90 ps at 4.0 GHz).
+- `en` of vco_core and `inj_en` of ref_buf_inj are logic inputs; `mode_hi` = vdd selects 6.0 GHz.
+- Wire loads (architecture, wire loads): 1 fF on every internal switching node goes inside each
+  block; the inter-block net capacitors go in the levels above (benches/levels/).
+
+Bench conventions:
+- A bench is a plain ngspice deck under benches/ that starts with a title line and includes
+  `header.spice` (models, `.temp`, `.param vdd`) and `cells.spice` (the leaf blocks), both from
+  its run folder. `model/ngspice.py` writes these for a corner and runs the deck in a run folder
+  of its own (`build/runs/NAME` standalone, `$SIGNOFF_DIR/NAME` under signoff), one thread a run.
+- Figures print as `name = number` from the `.control` block (`meas` there, then `echo "x = $&x"`);
+  `{expressions}` are not evaluated inside `.control`: use `let`. End the block with `quit`.
+- `save` only the vectors a bench reads: the PSP models add three internal nodes a device.
+- Trap integration: 50 steps a cycle for frequency, 200 for jitter (kit notes).
+- The run folder's .spiceinit puts the project's root on ngspice's sourcepath: a deck includes the
+  levels above the cells by their path in the project (`.include benches/levels/vco.sp`).

@@ -1,14 +1,15 @@
 * bbpd -- sampling bang-bang detector with a segmented DTC on the reference edge.
 * Ditmo architecture, "Detector, lock range, trim and tracking" items 2 and 3; "Blocks and ports".
 *
-* ref_clk rising edge -> input buffer -> coarse DTC (4 identical inverter pairs; each middle node
-* carries NMOS varactors of 1, 2, 4, 8, 16 units switched by dtc_c0..4, so every code loads all
-* four nodes alike and the delay grows with the code by construction) -> fine DTC (one inverter
-* node with 1..32 minimum varactors switched by dtc_f0..5) -> one window driver -> three poly-R /
-* MIM-C branches (R_e, R_e + R_w, R_e + 2 R_w) -> early, main, late sampler clocks.
-* W = R_w C (ln-factor of the receiver threshold): a poly RC spreads only +-20 % over ss..ff where an
-* inverter chain spreads 2:1 (run build/runs/bbpd/char, tt/ss/ff). mode_hi low adds half of C
-* through a transmission gate: W 60 ps (mode_hi high, 6.0 GHz) or 90 ps (mode_hi low, 4.0 GHz).
+* Clock path: ref_clk rising edge -> input buffer -> coarse DTC (2 identical inverter pairs; each
+* middle node carries NMOS varactors of 1, 2, 4, 8, 16 units switched by dtc_c0..4, so every code
+* loads both nodes alike and the delay grows with the code by construction) -> fine DTC (one
+* inverter node with 1..32 minimum varactors switched by dtc_f0..5) -> one clock inverter -> the
+* three samplers (the clock "clk" is the main sampler's clock).
+* Window: on the div_clk side. The samplers see div_clk through three poly-R / MIM-C branches whose
+* delays step by W, which places the early and late sampling instants W before and after the main
+* one, referred to the div_clk pin. mode_hi low adds C/2 through transmission gates:
+* W ~ 60 ps (mode_hi high, 6.0 GHz) or ~ 90 ps (mode_hi low, 4.0 GHz).
 *
 * Samplers: StrongARM sense amplifiers with NAND set-reset latches compare d against d_b (div_clk
 * made differential), so the decision is on the crossing and the aperture is the short integration.
@@ -110,45 +111,33 @@ Xf3 dtc_f3 fb3 vdd vss bbpd_inv wn=0.15u wp=0.15u
 Xf4 dtc_f4 fb4 vdd vss bbpd_inv wn=0.3u wp=0.3u
 Xf5 dtc_f5 fb5 vdd vss bbpd_inv wn=0.6u wp=0.6u
 
-* --- coarse DTC: 4 identical stages. Driver 0.3/0.6 um; middle node n_k falls on the reference's
-* rising edge, where an NMOS varactor (gate on n_k, source/drain on cb_j) is on above Vth.
-* Unit 0.65 um x 0.13 um: 2.5 ps a node at ff, so 4 nodes give a 10 ps coarse LSB at ff
-* (run build/runs/bbpd/char: 1.2 um varactor on a 0.3/0.6 node = 4.6 ps ff, 5.7 tt, 7.6 ss).
-* 31 units x 10 ps = 310 ps at ff >= 300 ps (architecture, item 2).
+* --- coarse DTC: 2 identical stages (inverter pairs, 0.3/0.6 um). The middle node n_k falls on
+* the reference's rising edge; there an NMOS varactor (gate on n_k, source/drain on cb_j) is on
+* (inverted channel) and switched off by source/drain at vdd. Unit W/L = 0.15/0.6 um: a long
+* channel, so the on/off capacitance ratio is high and code 0 adds little delay (run
+* build/runs/bbpd/var: at L = 0.13 um the off state keeps ~70 % of the on load, at L = 1 um ~20 %;
+* 0.15/0.5 um on a 0.3/0.6 node = 6.0 ps tt, 4.6 ff, 8.3 ss). Half the LSB on each node, so every
+* code loads both nodes alike: coarse LSB ~ 10.5 ps at ff, 31 x 10.5 = 325 ps >= 300 ps (item 2).
 Xa1 r2 n1 vdd vss bbpd_inv wn=0.3u wp=0.6u
 Xb1 n1 s1 vdd vss bbpd_inv wn=0.3u wp=0.6u
 Xa2 s1 n2 vdd vss bbpd_inv wn=0.3u wp=0.6u
-Xb2 n2 s2 vdd vss bbpd_inv wn=0.3u wp=0.6u
-Xa3 s2 n3 vdd vss bbpd_inv wn=0.3u wp=0.6u
-Xb3 n3 s3 vdd vss bbpd_inv wn=0.3u wp=0.6u
-Xa4 s3 n4 vdd vss bbpd_inv wn=0.3u wp=0.6u
-Xb4 n4 s4 vdd vss bbpd_inv wn=0.3u wp=0.6u
+Xb2 n2 s4 vdd vss bbpd_inv wn=0.3u wp=0.6u
 * varactors: m = 2^bit identical units, so the weights are binary by construction
-XV10 cb0 n1 cb0 vss sg13_lv_nmos w=0.65u l=0.13u m=1
-XV11 cb1 n1 cb1 vss sg13_lv_nmos w=0.65u l=0.13u m=2
-XV12 cb2 n1 cb2 vss sg13_lv_nmos w=0.65u l=0.13u m=4
-XV13 cb3 n1 cb3 vss sg13_lv_nmos w=0.65u l=0.13u m=8
-XV14 cb4 n1 cb4 vss sg13_lv_nmos w=0.65u l=0.13u m=16
-XV20 cb0 n2 cb0 vss sg13_lv_nmos w=0.65u l=0.13u m=1
-XV21 cb1 n2 cb1 vss sg13_lv_nmos w=0.65u l=0.13u m=2
-XV22 cb2 n2 cb2 vss sg13_lv_nmos w=0.65u l=0.13u m=4
-XV23 cb3 n2 cb3 vss sg13_lv_nmos w=0.65u l=0.13u m=8
-XV24 cb4 n2 cb4 vss sg13_lv_nmos w=0.65u l=0.13u m=16
-XV30 cb0 n3 cb0 vss sg13_lv_nmos w=0.65u l=0.13u m=1
-XV31 cb1 n3 cb1 vss sg13_lv_nmos w=0.65u l=0.13u m=2
-XV32 cb2 n3 cb2 vss sg13_lv_nmos w=0.65u l=0.13u m=4
-XV33 cb3 n3 cb3 vss sg13_lv_nmos w=0.65u l=0.13u m=8
-XV34 cb4 n3 cb4 vss sg13_lv_nmos w=0.65u l=0.13u m=16
-XV40 cb0 n4 cb0 vss sg13_lv_nmos w=0.65u l=0.13u m=1
-XV41 cb1 n4 cb1 vss sg13_lv_nmos w=0.65u l=0.13u m=2
-XV42 cb2 n4 cb2 vss sg13_lv_nmos w=0.65u l=0.13u m=4
-XV43 cb3 n4 cb3 vss sg13_lv_nmos w=0.65u l=0.13u m=8
-XV44 cb4 n4 cb4 vss sg13_lv_nmos w=0.65u l=0.13u m=16
+XV10 cb0 n1 cb0 vss sg13_lv_nmos w=0.15u l=0.57u m=1
+XV11 cb1 n1 cb1 vss sg13_lv_nmos w=0.15u l=0.57u m=2
+XV12 cb2 n1 cb2 vss sg13_lv_nmos w=0.15u l=0.57u m=4
+XV13 cb3 n1 cb3 vss sg13_lv_nmos w=0.15u l=0.57u m=8
+XV14 cb4 n1 cb4 vss sg13_lv_nmos w=0.15u l=0.57u m=16
+XV20 cb0 n2 cb0 vss sg13_lv_nmos w=0.15u l=0.57u m=1
+XV21 cb1 n2 cb1 vss sg13_lv_nmos w=0.15u l=0.57u m=2
+XV22 cb2 n2 cb2 vss sg13_lv_nmos w=0.15u l=0.57u m=4
+XV23 cb3 n2 cb3 vss sg13_lv_nmos w=0.15u l=0.57u m=8
+XV24 cb4 n2 cb4 vss sg13_lv_nmos w=0.15u l=0.57u m=16
 
 * --- fine DTC: driver 0.6/1.2 um (half the coarse sensitivity a um); node nf falls on the edge.
 * Unit: minimum varactor 0.15 um x 0.13 um, ~0.5 ps at ss (char run: 6.4 ps/um at ss on a
 * 0.3/0.6 node, halved by the 2x driver); 63 units ~ 1.7 coarse LSB (item 2: >= 1.5).
-Xfd s4 nf vdd vss bbpd_inv wn=0.6u wp=1.2u
+Xfd s4 nf vdd vss bbpd_inv wn=0.65u wp=1.3u
 XW0 fb0 nf fb0 vss sg13_lv_nmos w=0.15u l=0.13u m=1
 XW1 fb1 nf fb1 vss sg13_lv_nmos w=0.15u l=0.13u m=2
 XW2 fb2 nf fb2 vss sg13_lv_nmos w=0.15u l=0.13u m=4
@@ -156,51 +145,70 @@ XW3 fb3 nf fb3 vss sg13_lv_nmos w=0.15u l=0.13u m=8
 XW4 fb4 nf fb4 vss sg13_lv_nmos w=0.15u l=0.13u m=16
 XW5 fb5 nf fb5 vss sg13_lv_nmos w=0.15u l=0.13u m=32
 
-* --- window: one driver, three poly-R / MIM-C branches. Driver 1/2 um (~1.5 kOhm) is common to the
-* three branches, so W comes from the resistor steps R_w alone.
-Xwd nf rw vdd vss bbpd_inv wn=1u wp=2u
-* mode: mode_lo = not mode_hi closes the transmission gates that add C/2 in 4.0 GHz mode
-Xmd mode_hi mode_lo vdd vss bbpd_inv wn=0.15u wp=0.15u
-* early branch: R_e
-XRe rw ce vss rppd w=0.5u l=2u
-XCe ce vss cap_cmim w=2.8u l=2.8u                 ; C = 7.8 um2 x 1.5 fF/um2 ~ 12 fF
-XTen ce mode_lo cxe vss sg13_lv_nmos w=0.5u l=0.13u   ; mode gate: ~2 kOhm, small beside R_w
-XTep ce mode_hi cxe vdd sg13_lv_pmos w=0.5u l=0.13u
-XCxe cxe vss cap_cmim w=2u l=2u                   ; C/2 ~ 6 fF
-* main branch: R_e + R_w
-XRm rw cm vss rppd w=0.5u l=12u
+* --- sampler clock: one inverter from the fine node to the three samplers (3 x ~3.4 um of clock
+* gates ~ 15 fF + wire): 1/2 um, ~50 ps (delay_inv.csv, scale 2 into 20 fF: 52 ps at tt).
+Xck nf clk vdd vss bbpd_inv wn=1u wp=2u
+
+* --- window on the div_clk side: the three samplers share the clock, and each sees div_clk through
+* its own poly-R / MIM-C branch: late R_0, main R_0 + R_w, early R_0 + 2 R_w. Sampling div_clk
+* delayed by D at the clock instant t is sampling the pin at t - D, so the early instant is W before
+* the main one and the late instant W after it, referred to the div_clk pin, with W = the branch
+* delay step. This keeps the 2 W and the RC off the clock path (the late decision would otherwise
+* settle near the falling ref_clk edge at ss, max code: run build/runs/bbpd/probe_ss).
+* W: a poly RC spreads +-20 % over ss..ff where inverter delay spreads 2:1 (run
+* build/runs/bbpd/char: 82 ps tt, 99 ss, 66 ff). mode_lo (= not mode_hi) closes transmission gates
+* that add ~C/2: W ~ 60 ps (mode_hi high, 6.0 GHz), ~90 ps (mode_hi low, 4.0 GHz).
+Xg1 div_clk g1 vdd vss bbpd_inv wn=0.3u wp=0.6u          ; 0.3/0.6 input: ~1.3 fF on the 100 um line
+Xgd g1 gw vdd vss bbpd_inv wn=1u wp=2u                   ; common driver (~1.5 kOhm) for the three branches
+Xmd mode_hi mode_lo vdd vss bbpd_inv wn=0.15u wp=0.15u   ; static
+* late branch: R_0
+XRl gw cl vss rppd w=0.5u l=1u
+XCl cl vss cap_cmim w=2.8u l=2.8u                        ; C = 7.8 um2 x 1.5 fF/um2 ~ 12 fF
+XTln cl mode_lo cxl vss sg13_lv_nmos w=0.5u l=0.13u      ; mode gate: ~2 kOhm, small beside R_w
+XTlp cl mode_hi cxl vdd sg13_lv_pmos w=0.5u l=0.13u
+XCxl cxl vss cap_cmim w=2.2u l=2.2u                      ; ~7 fF: the gate's resistance makes it count as ~C/2
+* main branch: R_0 + R_w
+XRm gw cm vss rppd w=0.5u l=7u
 XCm cm vss cap_cmim w=2.8u l=2.8u
 XTmn cm mode_lo cxm vss sg13_lv_nmos w=0.5u l=0.13u
 XTmp cm mode_hi cxm vdd sg13_lv_pmos w=0.5u l=0.13u
-XCxm cxm vss cap_cmim w=2u l=2u
-* late branch: R_e + 2 R_w
-XRl rw cl vss rppd w=0.5u l=22u
-XCl cl vss cap_cmim w=2.8u l=2.8u
-XTln cl mode_lo cxl vss sg13_lv_nmos w=0.5u l=0.13u
-XTlp cl mode_hi cxl vdd sg13_lv_pmos w=0.5u l=0.13u
-XCxl cxl vss cap_cmim w=2u l=2u
-Cw1 rw vss 1f                        ; wire allowance
-* receivers (slow RC edge in: small, 0.3/0.6) and sampler clock drivers (0.6/1.2 into ~5 fF)
-Xre ce ke vdd vss bbpd_inv wn=0.3u wp=0.6u
-Xrm cm km vdd vss bbpd_inv wn=0.3u wp=0.6u
+XCxm cxm vss cap_cmim w=2.2u l=2.2u
+* early branch: R_0 + 2 R_w
+XRe gw ce vss rppd w=0.5u l=13u
+XCe ce vss cap_cmim w=2.8u l=2.8u
+XTen ce mode_lo cxe vss sg13_lv_nmos w=0.5u l=0.13u
+XTep ce mode_hi cxe vdd sg13_lv_pmos w=0.5u l=0.13u
+XCxe cxe vss cap_cmim w=2.2u l=2.2u
+* receivers (slow RC edge in: small, 0.3/0.6), then each branch made differential: d through two
+* inverters, d_b through an always-on pass gate and one inverter, so the pair crosses near one
+* instant; each d drives one sampler input (1 um) + wire.
 Xrl cl kl vdd vss bbpd_inv wn=0.3u wp=0.6u
-Xke ke clk_e vdd vss bbpd_inv wn=0.6u wp=1.2u
-Xkm km clk_m vdd vss bbpd_inv wn=0.6u wp=1.2u
-Xkl kl clk_l vdd vss bbpd_inv wn=0.6u wp=1.2u
+Xrm cm km vdd vss bbpd_inv wn=0.3u wp=0.6u
+Xre ce ke vdd vss bbpd_inv wn=0.3u wp=0.6u
+Xdl1 kl dl1 vdd vss bbpd_inv wn=0.3u wp=0.6u
+Xdl2 dl1 dlb vdd vss bbpd_inv wn=0.3u wp=0.6u
+XPln kl vdd pl vss sg13_lv_nmos w=0.3u l=0.13u           ; pass gate: one inverter's delay
+XPlp kl vss pl vdd sg13_lv_pmos w=0.6u l=0.13u
+Cwl pl vss 1f                                            ; wire allowance
+Xdl3 pl dl vdd vss bbpd_inv wn=0.3u wp=0.6u
+Xdm1 km dm1 vdd vss bbpd_inv wn=0.3u wp=0.6u
+Xdm2 dm1 dmb vdd vss bbpd_inv wn=0.3u wp=0.6u
+XPmn km vdd pm vss sg13_lv_nmos w=0.3u l=0.13u
+XPmp km vss pm vdd sg13_lv_pmos w=0.6u l=0.13u
+Cwm pm vss 1f                                            ; wire allowance
+Xdm3 pm dm vdd vss bbpd_inv wn=0.3u wp=0.6u
+Xde1 ke de1 vdd vss bbpd_inv wn=0.3u wp=0.6u
+Xde2 de1 deb vdd vss bbpd_inv wn=0.3u wp=0.6u
+XPen ke vdd pe vss sg13_lv_nmos w=0.3u l=0.13u
+XPep ke vss pe vdd sg13_lv_pmos w=0.6u l=0.13u
+Cwe pe vss 1f                                            ; wire allowance
+Xde3 pe de vdd vss bbpd_inv wn=0.3u wp=0.6u
+Cw1 gw vss 1f                                            ; wire allowance
 
-* --- div_clk made differential: d through two inverters, d_b through a pass gate and one inverter,
-* so the two cross near the same instant; each drives three input devices (3 um) + wire.
-Xg1 div_clk g1 vdd vss bbpd_inv wn=0.3u wp=0.6u
-Xg2 g1 d vdd vss bbpd_inv wn=0.6u wp=1.2u
-XGn div_clk vdd g3 vss sg13_lv_nmos w=0.3u l=0.13u    ; always-on pass gate: one inverter's delay
-XGp div_clk vss g3 vdd sg13_lv_pmos w=0.6u l=0.13u
-Cw2 g3 vss 1f                        ; wire allowance
-Xg3 g3 d_b vdd vss bbpd_inv wn=0.6u wp=1.2u
-
-* --- samplers
-Xse clk_e d d_b qe qeb vdd vss bbpd_sa
-Xsm clk_m d d_b qm qmb vdd vss bbpd_sa
-Xsl clk_l d d_b ql qlb vdd vss bbpd_sa
+* --- samplers: q = 1 when div_clk (through the branch) is high at the clock edge
+Xse clk de deb qe qeb vdd vss bbpd_sa
+Xsm clk dm dmb qm qmb vdd vss bbpd_sa
+Xsl clk dl dlb ql qlb vdd vss bbpd_sa
 
 * --- retime on the falling edge of ref_clk; each flop's output is not(d)
 Xfm qm rckp rckn bb_late vdd vss bbpd_dffn       ; bb_late = not(div_clk high at main)

@@ -35,11 +35,11 @@ XP6 px2 ck  vss vss sg13_lv_nmos w=1.0u l=0.13u   ; stage 2 clock foot, scale 2
 XP7 p   pn2 vdd vdd sg13_lv_pmos w=2.0u l=0.13u   ; stage 3 pull-up, scale 2
 XP8 p   pn2 px3 vss sg13_lv_nmos w=1.0u l=0.13u   ; stage 3 pull-down, scale 2
 XP9 px3 ck  vss vss sg13_lv_nmos w=1.0u l=0.13u   ; stage 3 clock foot, scale 2
-* ---- ck2 buffer: p -> ck2 (clocks F0, F2, F1) and ck2 -> ck2b (F1's second phase) ----
-XB1 ck2  p   vdd vdd sg13_lv_pmos w=2.0u l=0.13u  ; scale 2 inverter into ~18 fF of flop clocks: 50 ps (delay_inv.csv, 20 fF)
+* ---- ck2 buffer: p -> ck2 clocks F0, F2 and F1; F1's second phase is p itself ----
+* (a ck2 -> ck2b inverter made F1's slave wait 30 ps more for its PMOS: out rose 45 ps later
+* than it fell; p leads ck2 by one inverter, which starts s rising early instead)
+XB1 ck2  p   vdd vdd sg13_lv_pmos w=2.0u l=0.13u  ; scale 2 inverter into ~16 fF of flop clocks: 50 ps (delay_inv.csv, 20 fF)
 XB2 ck2  p   vss vss sg13_lv_nmos w=1.0u l=0.13u  ; as XB1
-XB3 ck2b ck2 vdd vdd sg13_lv_pmos w=1.0u l=0.13u  ; scale 1 into F1's two clock gates (~4 fF): 30 ps (delay_inv.csv)
-XB4 ck2b ck2 vss vss sg13_lv_nmos w=0.5u l=0.13u  ; as XB3
 * ---- F0: TSPC, D = d0, not-Q node y0 = not q0; scale 1 (delay_tspc.csv: 5.5 GHz into 10 fF) ----
 XF01 f0x  d0  vdd  vdd sg13_lv_pmos w=1.0u l=0.13u ; scale 1, 3.7x margin over 1.5 GHz
 XF02 f0n1 ck2 f0x  vdd sg13_lv_pmos w=1.0u l=0.13u ; scale 1
@@ -53,10 +53,10 @@ XF09 f0s3 ck2 vss  vss sg13_lv_nmos w=0.5u l=0.13u ; scale 1
 * ---- F1: C2MOS master-slave, D = y0, slave node s = not q1 ----
 XF11 f1a  y0   vdd vdd sg13_lv_pmos w=1.0u l=0.13u ; master, on while ck2 low; scale 1 stack
 XF12 f1m  ck2  f1a vdd sg13_lv_pmos w=1.0u l=0.13u ; master clock, next to the storage node
-XF13 f1m  ck2b f1b vss sg13_lv_nmos w=0.5u l=0.13u ; master clock
+XF13 f1m  p    f1b vss sg13_lv_nmos w=0.5u l=0.13u ; master clock
 XF14 f1b  y0   vss vss sg13_lv_nmos w=0.5u l=0.13u ; master data
 XF15 f1c  f1m  vdd vdd sg13_lv_pmos w=2.0u l=0.13u ; slave, on while ck2 high; scale 2: it sets ck -> out
-XF16 s    ck2b f1c vdd sg13_lv_pmos w=2.0u l=0.13u ; slave clock
+XF16 s    p    f1c vdd sg13_lv_pmos w=2.0u l=0.13u ; slave clock
 XF17 s    ck2  f1d vss sg13_lv_nmos w=1.0u l=0.13u ; slave clock
 XF18 f1d  f1m  vss vss sg13_lv_nmos w=1.0u l=0.13u ; slave data
 * ---- F2: TSPC, D = s, not-Q node y2 = q2; scale 1 ----
@@ -94,7 +94,6 @@ Cw01 pn1 vss 1f
 Cw02 pn2 vss 1f
 Cw03 p   vss 1f
 Cw04 ck2 vss 1f
-Cw05 ck2b vss 1f
 Cw06 f0n1 vss 1f
 Cw07 f0n2 vss 1f
 Cw08 y0  vss 1f

@@ -25,31 +25,29 @@
 XIen   enb  en      vdd vss vco_inv             ; en_b for the gate pull-downs
 XImh   mhb  mode_hi vdd vss vco_inv             ; mode_hi inverted
 XImh2  mh   mhb     vdd vss vco_inv             ; mode_hi buffered (switch gates)
-XNx    ehb  en mode_hi vdd vss vco_nand2        ; (en and mode_hi) inverted
-XIx    eh   ehb     vdd vss vco_inv             ; en and mode_hi: enables the high-mode tail part
-
-* ---- tail gate lines: vbn passed when enabled, pulled to vss otherwise ----
-XMtgb  vbn en  tgb vss sg13_lv_nmos w=2u l=0.13u     ; pass: vbn ~0.45 V, gate at vdd, full drive
-XMtgbo tgb enb vss vss sg13_lv_nmos w=1u l=0.13u     ; en low: tail off
-XCtgb  tgb vss cap_cmim w=14u l=14u                  ; 0.3 pF: holds the gate against the tail's Cgd
-XMtgx  vbn eh  tgx vss sg13_lv_nmos w=2u l=0.13u     ; high-mode part of the tail
-XMtgxo tgx ehb vss vss sg13_lv_nmos w=1u l=0.13u
-XCtgx  tgx vss cap_cmim w=14u l=14u
 
 * ---- core 1 ----
 XMP1  a1 gp1 vdd vdd sg13_lv_pmos w=900u l=0.13u ng=180  ; gm/ID ~16 at 2.3 mA (sweep, 2.5 uA/um)
 XMN1  b1 gn1 sn1 vss sg13_lv_nmos w=450u l=0.13u ng=90   ; gm/ID ~16 at 2.3 mA (5 uA/um)
-XCBP1 gp1 b1 cap_cmim w=55u l=55u                         ; CB = 1.2 pF ~ 4 Cgs: Av ~ 0.8 (paper eq. 2)
-XRBP1 gp1 b1 vss rppd w=1u l=7.5u                         ; RB = 2 kohm: f_c = 66 MHz << 4 GHz
-XCBN1 gn1 a1 cap_cmim w=36u l=36u                         ; CB = 0.8 pF ~ 4 Cgs
+XCBP1 gp1 b1 cap_cmim w=55u l=55u                         ; CB
+XRBP1 gp1 b1 vss rppd w=1u l=7.5u                         ; RB = 2 kohm: f_c << 4 GHz
+XCBN1 gn1 a1 cap_cmim w=45u l=45u                         ; CB
 XRBN1 gn1 a1 vss rppd w=1u l=7.5u                         ; RB = 2 kohm
-XMLP1 gp1 vbp vdd vdd sg13_lv_pmos w=16u l=0.5u           ; 50 uA into RB: dVp = 0.1 V
+XMLP1 gp1 vbp vdd vdd sg13_lv_pmos w=8u l=0.5u           ; 50 uA into RB: dVp = 0.1 V
 XMPU1 gp1 en vdd vdd sg13_lv_pmos w=1u l=0.13u            ; en low: PMOS gate to vdd
 XMPD1 gn1 enb vss vss sg13_lv_nmos w=1u l=0.13u           ; en low: NMOS gate to vss
-XMT1  sn1 tgb vss vss sg13_lv_nmos w=1088u l=0.5u ng=68    ; low-mode tail: 32 units = 1.6 mA
-XMT1x sn1 tgx vss vss sg13_lv_nmos w=448u l=0.5u ng=28    ; + 14 units = 2.3 mA in high mode
-XCT1  sn1 vss cap_cmim w=63u l=63u
-XCF1  a1 b1 cap_cmim w=20u l=20u                        ; 6 pF: sn1 held within ~0.1 V over a cycle
+XMT1  sn1 tg1 vss vss sg13_lv_nmos w=2560u l=0.5u ng=160  ; tail: 64 vbn units = 3.2 mA at start-up
+XCT1  sn1 vss cap_cmim w=63u l=63u                        ; 6 pF tail capacitor
+XCF1  a1 b1 cap_cmim w=18.6u l=18.6u                      ; fixed tank capacitor
+XMG1  vbn en tgs1 vss sg13_lv_nmos w=2u l=0.13u           ; en: vbn to the tail gate
+XRG1  tgs1 tg1 vss rppd w=1u l=19u                         ; R_tg: detector current lowers tg1
+XMGO1 tg1 enb vss vss sg13_lv_nmos w=2u l=0.13u           ; en low: tail off
+XMZ1  q1 gp1 a1 a1 sg13_lv_pmos w=40u l=0.13u ng=8      ; PMOS triode-edge detector: on when a1 - gp1 > |Vthp|
+XMW1  qp1 gn1 b1 vss sg13_lv_nmos w=40u l=0.13u ng=8     ; NMOS triode-edge detector: on when gn1 - b1 > Vthn
+XMQP1 qp1 qp1 vdd vdd sg13_lv_pmos w=4u l=0.5u          ; NMOS detector current, diode
+XMQM1 q1 qp1 vdd vdd sg13_lv_pmos w=4u l=0.5u           ; ... mirrored into q1
+XMQ1  q1 q1 vss vss sg13_lv_nmos w=2u l=0.5u            ; sum of both detectors, diode
+XMS1  tg1 q1 vss vss sg13_lv_nmos w=2u l=0.5u           ; ... mirrored out of the tail gate
 Cw1p  gp1 vss 1f                                          ; wire allowance
 Cw1n  gn1 vss 1f
 
@@ -58,20 +56,29 @@ XMP2  a2 gp2 vdd vdd sg13_lv_pmos w=900u l=0.13u ng=180
 XMN2  b2 gn2 sn2 vss sg13_lv_nmos w=450u l=0.13u ng=90
 XCBP2 gp2 b2 cap_cmim w=55u l=55u
 XRBP2 gp2 b2 vss rppd w=1u l=7.5u
-XCBN2 gn2 a2 cap_cmim w=36u l=36u
+XCBN2 gn2 a2 cap_cmim w=45u l=45u
 XRBN2 gn2 a2 vss rppd w=1u l=7.5u
-XMLP2 gp2 vbp vdd vdd sg13_lv_pmos w=16u l=0.5u
+XMLP2 gp2 vbp vdd vdd sg13_lv_pmos w=8u l=0.5u
 XMPU2 gp2 en vdd vdd sg13_lv_pmos w=1u l=0.13u
 XMPD2 gn2 enb vss vss sg13_lv_nmos w=1u l=0.13u
-XMT2  sn2 tgb vss vss sg13_lv_nmos w=1088u l=0.5u ng=68
-XMT2x sn2 tgx vss vss sg13_lv_nmos w=448u l=0.5u ng=28
+XMT2  sn2 tg2 vss vss sg13_lv_nmos w=2560u l=0.5u ng=160
 XCT2  sn2 vss cap_cmim w=63u l=63u
+XCF2  a2 b2 cap_cmim w=18.6u l=18.6u
+XMG2  vbn en tgs2 vss sg13_lv_nmos w=2u l=0.13u
+XRG2  tgs2 tg2 vss rppd w=1u l=19u
+XMGO2 tg2 enb vss vss sg13_lv_nmos w=2u l=0.13u
+XMZ2  q2 gp2 a2 a2 sg13_lv_pmos w=40u l=0.13u ng=8      ; PMOS triode-edge detector: on when a2 - gp2 > |Vthp|
+XMW2  qp2 gn2 b2 vss sg13_lv_nmos w=40u l=0.13u ng=8     ; NMOS triode-edge detector: on when gn2 - b2 > Vthn
+XMQP2 qp2 qp2 vdd vdd sg13_lv_pmos w=4u l=0.5u          ; NMOS detector current, diode
+XMQM2 q2 qp2 vdd vdd sg13_lv_pmos w=4u l=0.5u           ; ... mirrored into q2
+XMQ2  q2 q2 vss vss sg13_lv_nmos w=2u l=0.5u            ; sum of both detectors, diode
+XMS2  tg2 q2 vss vss sg13_lv_nmos w=2u l=0.5u           ; ... mirrored out of the tail gate
 Cw2p  gp2 vss 1f
 Cw2n  gn2 vss 1f
 
 * ---- coupling capacitor and mode switches ----
-XCc1  a1 b2 cap_cmim w=10u l=10u                          ; Cc = 0.15 pF (architecture, Frequency plan)
-XCc2  a2 b1 cap_cmim w=10u l=10u
+XCc1  a1 b2 cap_cmim w=11.65u l=11.65u                          ; Cc = 0.15 pF (architecture, Frequency plan)
+XCc2  a2 b1 cap_cmim w=11.65u l=11.65u
 XSy1  a1 b2 mh mhb vdd vss vco_tg wn=40u wp=80u           ; Sy, on in high mode
 XSy2  a2 b1 mh mhb vdd vss vco_tg wn=40u wp=80u
 XSxa  a1 a2 mhb mh vdd vss vco_tg wn=16u wp=32u           ; Sx, on in low mode
@@ -88,16 +95,16 @@ XIc1  c1b coarse1 vdd vss vco_inv
 XIc1d c1  c1b     vdd vss vco_inv
 XIc0  c0b coarse0 vdd vss vco_inv
 XIc0d c0  c0b     vdd vss vco_inv
-XK14 a1 b1 c4 c4b vss vco_cbit wm=19.6u wsw=180u ng=36
-XK13 a1 b1 c3 c3b vss vco_cbit wm=13.86u wsw=90u ng=18
-XK12 a1 b1 c2 c2b vss vco_cbit wm=9.8u wsw=45u ng=9
-XK11 a1 b1 c1 c1b vss vco_cbit wm=6.93u wsw=22.5u ng=5
-XK10 a1 b1 c0 c0b vss vco_cbit wm=4.9u wsw=11.25u ng=2
-XK24 a2 b2 c4 c4b vss vco_cbit wm=19.6u wsw=180u ng=36
-XK23 a2 b2 c3 c3b vss vco_cbit wm=13.86u wsw=90u ng=18
-XK22 a2 b2 c2 c2b vss vco_cbit wm=9.8u wsw=45u ng=9
-XK21 a2 b2 c1 c1b vss vco_cbit wm=6.93u wsw=22.5u ng=5
-XK20 a2 b2 c0 c0b vss vco_cbit wm=4.9u wsw=11.25u ng=2
+XK14 a1 b1 c4 c4b vss vco_cbit wm=21.16u wsw=210u ng=42
+XK13 a1 b1 c3 c3b vss vco_cbit wm=14.97u wsw=105u ng=21
+XK12 a1 b1 c2 c2b vss vco_cbit wm=10.63u wsw=52.8u ng=11
+XK11 a1 b1 c1 c1b vss vco_cbit wm=7.59u wsw=27u ng=5
+XK10 a1 b1 c0 c0b vss vco_cbit wm=5.45u wsw=13.9u ng=3
+XK24 a2 b2 c4 c4b vss vco_cbit wm=21.16u wsw=210u ng=42
+XK23 a2 b2 c3 c3b vss vco_cbit wm=14.97u wsw=105u ng=21
+XK22 a2 b2 c2 c2b vss vco_cbit wm=10.63u wsw=52.8u ng=11
+XK21 a2 b2 c1 c1b vss vco_cbit wm=7.59u wsw=27u ng=5
+XK20 a2 b2 c0 c0b vss vco_cbit wm=5.45u wsw=13.9u ng=3
 
 * ---- fine banks: fine_a on tank 1, fine_b on tank 2 (review finding R1) ----
 XIa5 fa5 fine_a5 vdd vss vco_inv

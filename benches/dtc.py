@@ -94,8 +94,10 @@ def deck_text() -> str:
         f"{T_REF * 1e9:.0f}n)",
         "Rref refsrc ref_clk 100",
         "Cref ref_clk 0 20f",
-        "* div_clk held low: this bench times the clocks only",
-        "Vdiv divsrc 0 0",
+        "* div_clk: a 250 MHz clock rising 1.5 ns after each reference edge (sampler activity, and",
+        "* the div-side window branches the figures w_* time)",
+        f"Vdiv divsrc 0 pulse(0 {{vdd}} {(T0 + 1.5e-9) * 1e9:.3f}n 30p 30p "
+        f"{(T_REF / 2 - T_EDGE) * 1e9:.3f}n {T_REF * 1e9:.0f}n)",
         "Rdiv divsrc div_clk 100",
         "Cdiv div_clk 0 20f",
     ]
@@ -115,9 +117,9 @@ def deck_text() -> str:
         ".option method=trap reltol=1e-4",
         f".tran 1p {t_stop * 1e9:.3f}n 0 2p",
         ".control",
-        "save ref_clk xdut.clk_e xdut.clk_m xdut.clk_l",
+        "save ref_clk div_clk xdut.clk xdut.dl xdut.dm xdut.de",
         "run",
-        "wrdata dtc_wave.txt v(ref_clk) v(xdut.clk_e) v(xdut.clk_m) v(xdut.clk_l)",
+        "wrdata dtc_wave.txt v(ref_clk) v(xdut.clk) v(div_clk) v(xdut.dl) v(xdut.dm) v(xdut.de)",
         f"echo \"cycles = {n}\"",
         "quit",
         ".endc",
@@ -157,12 +159,12 @@ def main() -> int:
     seq = sequence()
     if int(figs.get("cycles", -1)) != len(seq):
         raise ngspice.SimError("the deck did not finish its cycles")
-    t, (vref, ve, vm, vl) = ngspice.read_wrdata(work / "dtc_wave.txt")
+    t, waves = ngspice.read_wrdata(work / "dtc_wave.txt")
     half = ngspice.CORNERS[args.corner]["vdd"] / 2
-    er, ee, em, el = (rising(t, v, half) for v in (vref, ve, vm, vl))
+    er, em, ediv, edl, edm, ede = (rising(t, v, half) for v in waves)
     if len(er) < len(seq):
         raise ngspice.SimError(f"{len(er)} reference edges for {len(seq)} cycles")
-    delay, w_early, w_late = {}, {1: [], 0: []}, {1: [], 0: []}
+    delay, w_early, w_late, ddiv = {}, {1: [], 0: []}, {1: [], 0: []}, []
     for n, (c, f, m) in enumerate(seq):
         if n < WARM:
             continue
@@ -170,8 +172,12 @@ def main() -> int:
         if n >= len(seq) - 2 * N_MODE:
             if n in (len(seq) - 2 * N_MODE, len(seq) - N_MODE):
                 continue          # first cycle after a mode change: settling of the switched C
-            w_early[m].append(tm - after(ee, er[n]))
-            w_late[m].append(after(el, er[n]) - tm)
+            td = after(ediv, er[n])
+            tdm = after(edm, td)
+            w_early[m].append(after(ede, td) - tdm)
+            w_late[m].append(tdm - after(edl, td))
+            if m:
+                ddiv.append(tdm - td)
             continue
         delay[(c, f)] = tm - er[n]
     ps = 1e12
@@ -191,6 +197,7 @@ def main() -> int:
         "monotonic": int(dc.min() > 0 and df.min() > 0),
         "delay_min_ps": delay[(0, 0)] * ps,
         "delay_max_ps": delay[(31, 63)] * ps,
+        "div_path_ps": np.mean(ddiv) * ps,
         "w_hi_early_ps": np.mean(w_early[1]) * ps,
         "w_hi_late_ps": np.mean(w_late[1]) * ps,
         "w_lo_early_ps": np.mean(w_early[0]) * ps,

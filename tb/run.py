@@ -1,0 +1,39 @@
+"""The logic bench for signoff: runs the cocotb tests (make -C tb) and prints `failures = N`.
+
+A failing test is a figure (failures > 0), not a crash; a build or simulation that gives no
+readable results file is a failed run: exit non-zero with no figure.
+"""
+from __future__ import annotations
+
+import subprocess
+import sys
+import xml.etree.ElementTree as ET
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+RESULTS = ROOT / "build" / "tb" / "results.xml"
+
+
+def main() -> int:
+    if RESULTS.exists():
+        RESULTS.unlink()
+    proc = subprocess.run(["make", "-C", str(ROOT / "tb")], capture_output=True, text=True)
+    sys.stdout.write(proc.stdout[-3000:])
+    try:
+        cases = list(ET.parse(RESULTS).getroot().iter("testcase"))
+    except (OSError, ET.ParseError) as exc:
+        print(f"logic bench: no readable results ({exc}); make exited {proc.returncode}",
+              file=sys.stderr)
+        sys.stderr.write(proc.stderr[-3000:])
+        return 1
+    if not cases:
+        print("logic bench: the results file holds no test case", file=sys.stderr)
+        return 1
+    failed = sum(1 for c in cases if c.find("failure") is not None or c.find("error") is not None)
+    print(f"tests = {len(cases)}")
+    print(f"failures = {failed}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -11,18 +11,21 @@
 * one, referred to the div_clk pin. mode_hi low adds C/2 through transmission gates:
 * W ~ 60 ps (mode_hi high, 6.0 GHz) or ~ 90 ps (mode_hi low, 4.0 GHz).
 *
-* Samplers: StrongARM sense amplifiers with NAND set-reset latches compare d against d_b (div_clk
-* made differential), so the decision is on the crossing and the aperture is the short integration.
+* Samplers: StrongARM sense amplifiers (with the always-on bridge of the sense-amp flop) compare d
+* against d_b (each branch of div_clk made differential); isolation inverters and a NOR set-reset
+* latch hold the decision. The sampler integrates over its evaluation: its instant lies ~60 ps after
+* its clock's 50 % point at tt (bench bbpd_decide, sa_offset_ps); the DTC calibration absorbs it.
 * Convention (implemented): bb_late = 1 when div_clk is still low at the main sampling instant
 * (the divided edge is later than the DTC-delayed reference edge). win_early = 1 when div_clk is
 * already high at the early instant (edge earlier than main - W); win_late = 1 when div_clk is still
 * low at the late instant (edge later than main + W).
 * Each output is retimed by a static master-slave flop on the falling edge of ref_clk: it changes
-* just after that edge (clock-to-q) and holds for the whole next reference period.
+* ~350 ps after that edge at the pin (tt, into 30 fF; bench bbpd_decide, tq_ps) and holds until the
+* same time after the next falling edge, a whole reference period.
 *
 * Delay and slope figures cited: benches/tables/delay_inv.csv (tt), gmid_*.csv (tt).
 * Wire allowance: 1 fF on every internal switching node (architecture, wire loads) -- inside
-* bbpd_inv / bbpd_nand2 and as explicit Cw elsewhere.
+* bbpd_inv / bbpd_nor2 and as explicit Cw elsewhere.
 
 * ---------------------------------------------------------------------------------------------
 * helper cells (bbpd_ prefix: cells.spice holds every block's subcircuits in one namespace)
@@ -34,36 +37,42 @@ XN y a vss vss sg13_lv_nmos w={wn} l=0.13u
 Cw y vss 1f                          ; wire allowance (architecture, wire loads)
 .ends bbpd_inv
 
-* NAND2 of the set-reset latch
-.subckt bbpd_nand2 a b y vdd vss
-XP1 y a vdd vdd sg13_lv_pmos w=0.4u l=0.13u     ; latch holds a static level; speed set by the NMOS
-XP2 y b vdd vdd sg13_lv_pmos w=0.4u l=0.13u
-XN1 y a m vss sg13_lv_nmos w=0.6u l=0.13u       ; 2 in series: 0.6 um each = one 0.3 um pull-down
-XN2 m b vss vss sg13_lv_nmos w=0.6u l=0.13u
+* NOR2 of the set-reset latch
+.subckt bbpd_nor2 a b y vdd vss
+XP1 m a vdd vdd sg13_lv_pmos w=0.8u l=0.13u     ; 2 in series: 0.8 um each ~ one 0.4 um pull-up; the latch holds a static level
+XP2 y b m vdd sg13_lv_pmos w=0.8u l=0.13u
+XN1 y a vss vss sg13_lv_nmos w=0.3u l=0.13u     ; set/reset pull-down: one 0.3 um device, ~30 ps into 3 fF (delay_inv.csv, scale 0.6)
+XN2 y b vss vss sg13_lv_nmos w=0.3u l=0.13u
 Cw y vss 1f                          ; wire allowance
-.ends bbpd_nand2
+.ends bbpd_nor2
 
-* StrongARM sense amplifier + NAND set-reset latch. clk high evaluates; q = 1 when inp > inn at
-* the rising clk edge, held through the precharge phase by the latch.
+* StrongARM sense amplifier + set-reset latch. clk high evaluates; q = 1 when inp > inn at the
+* rising clk edge, held through the precharge phase by the latch.
 .subckt bbpd_sa clk inp inn q qb vdd vss
-XM0 tail clk vss vss sg13_lv_nmos w=2u l=0.13u    ; tail: 2x one input device so the pair, not the tail, sets the current
-XM1 x inp tail vss sg13_lv_nmos w=1u l=0.13u      ; input pair: gm/ID ~ 10 at VGS 0.6 (gmid_nmos.csv) at the crossing
+XM0 tail clk vss vss sg13_lv_nmos w=2u l=0.13u    ; tail: 2x one input device, so the pair, not the tail, sets the current
+XM1 x inp tail vss sg13_lv_nmos w=1u l=0.13u      ; input pair: full-swing inputs; 1 um keeps the kick on d/d_b small (~1.7 fF, gmid_nmos.csv)
 XM2 y inn tail vss sg13_lv_nmos w=1u l=0.13u
-XM3 outn outp x vss sg13_lv_nmos w=0.6u l=0.13u   ; regenerative NMOS: small, fast loop (tau ~ C/gm)
+XM3 outn outp x vss sg13_lv_nmos w=0.6u l=0.13u   ; regenerative NMOS
 XM4 outp outn y vss sg13_lv_nmos w=0.6u l=0.13u
 XM5 outn outp vdd vdd sg13_lv_pmos w=0.6u l=0.13u ; regenerative PMOS: completes the latch to the rails
 XM6 outp outn vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-XM7 outn clk vdd vdd sg13_lv_pmos w=0.4u l=0.13u  ; precharge: resets 4 nodes within the 2 ns low phase
+XM7 outn clk vdd vdd sg13_lv_pmos w=0.4u l=0.13u  ; precharge: resets the 4 nodes well within the 2 ns low phase
 XM8 outp clk vdd vdd sg13_lv_pmos w=0.4u l=0.13u
 XM9 x clk vdd vdd sg13_lv_pmos w=0.3u l=0.13u     ; precharge of the pair drains: no memory between cycles
 XM10 y clk vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XM11 x vdd y vss sg13_lv_nmos w=0.3u l=0.13u      ; always-on bridge (sense-amp flop, Nikolic): when the winning input turns off mid-evaluation the low output keeps a path to ground instead of floating at ~0.35 V; 0.3/0.13 um resolves +-1 ps in ~255 ps, a weaker 0.15/0.3 um in ~280 ps, wider gains nothing (run build/runs/bbpd/sa, tt)
 Cw1 outp vss 1f                      ; wire allowance
 Cw2 outn vss 1f                      ; wire allowance
 Cw3 x vss 1f                         ; wire allowance
 Cw4 y vss 1f                         ; wire allowance
-* outn falls when inp > inn: it sets q
-Xs q outn qb vdd vss bbpd_nand2
-Xr qb outp q vdd vss bbpd_nand2
+* isolation inverters: equal, state-independent loads on outn and outp. A NAND latch straight on
+* the outputs loads the side about to toggle more (Miller): the decision leaned ~2.5 ps toward the
+* previous one (run build/runs/bbpd/bbpd_decide_tt: -1 ps read late after a late preset).
+Xbn outn onb vdd vss bbpd_inv wn=0.3u wp=0.6u
+Xbp outp opb vdd vss bbpd_inv wn=0.3u wp=0.6u
+* outn falls when inp > inn: onb rises and resets qb, so q = 1
+Xr onb q qb vdd vss bbpd_nor2
+Xs opb qb q vdd vss bbpd_nor2
 .ends bbpd_sa
 
 * static master-slave flop, falling-edge: master transparent while ckp (= ref_clk) is high, slave
@@ -89,55 +98,62 @@ Xo s2 qn vdd vss bbpd_inv wn=1u wp=2u             ; drives 30 fF (150 um to the 
 * ---------------------------------------------------------------------------------------------
 .subckt bbpd ref_clk div_clk dtc_c4 dtc_c3 dtc_c2 dtc_c1 dtc_c0 dtc_f5 dtc_f4 dtc_f3 dtc_f2 dtc_f1 dtc_f0 mode_hi bb_late win_early win_late vdd vss
 
-* --- reference input buffer: a 0.3/0.6 um input loads the 100 um line with ~1.3 fF (gmid tables)
+* --- reference input buffer: a 0.3/0.6 um input loads the 100 um line with ~1.3 fF
+* (gmid_nmos.csv / gmid_pmos.csv, L = 0.13 um: Cgg ~1.3 to 1.9 fF/um x 0.9 um of gate)
 Xi1 ref_clk r1 vdd vss bbpd_inv wn=0.3u wp=0.6u
 Xi2 r1 r2 vdd vss bbpd_inv wn=0.3u wp=0.6u        ; like the coarse drivers: stage 1 sees a typical edge
 * retime clocks, off the DTC path so the flops do not load it
 Xk1 r1 rckp vdd vss bbpd_inv wn=0.5u wp=1u        ; 3 flops x 4 gates ~ 5 fF: 37 ps (delay_inv.csv, scale 1, 5 fF)
-Xk2 rckp rckn vdd vss bbpd_inv wn=0.5u wp=1u
+Xk2 rckp rckn vdd vss bbpd_inv wn=0.5u wp=1u        ; same load (the other gate of each pass pair): same size
 
 * --- code drivers: varactor source/drain = not(bit): bit 1 puts the channel at vss (varactor on).
-* Static nets; NMOS width grows with the varactor width each drives, so the kick from the switching
-* nodes sits alike (in proportion) on every bit.
-Xc0 dtc_c0 cb0 vdd vss bbpd_inv wn=0.15u wp=0.15u
+* Static nets, but each switching edge kicks its varactors' channel charge into them; the driver
+* width is in proportion to the varactor count it holds (equal width per unit on every bit), so the
+* kick, and the weight it adds, is the same fraction on every bit and the weights stay binary.
+* (With 0.15 um on fine bits 0..3 the top bits read ~5 % heavy: steps of 0.9 ps at 31 -> 32
+* against a 0.35 ps LSB, run build/runs/bbpd/dtc_tt before this fix.)
+Xc0 dtc_c0 cb0 vdd vss bbpd_inv wn=0.15u wp=0.15u   ; 2 units (one a node)
 Xc1 dtc_c1 cb1 vdd vss bbpd_inv wn=0.3u wp=0.3u
 Xc2 dtc_c2 cb2 vdd vss bbpd_inv wn=0.6u wp=0.6u
 Xc3 dtc_c3 cb3 vdd vss bbpd_inv wn=1.2u wp=1.2u
 Xc4 dtc_c4 cb4 vdd vss bbpd_inv wn=2.4u wp=2.4u
-Xf0 dtc_f0 fb0 vdd vss bbpd_inv wn=0.15u wp=0.15u
-Xf1 dtc_f1 fb1 vdd vss bbpd_inv wn=0.15u wp=0.15u
-Xf2 dtc_f2 fb2 vdd vss bbpd_inv wn=0.15u wp=0.15u
-Xf3 dtc_f3 fb3 vdd vss bbpd_inv wn=0.15u wp=0.15u
-Xf4 dtc_f4 fb4 vdd vss bbpd_inv wn=0.3u wp=0.3u
-Xf5 dtc_f5 fb5 vdd vss bbpd_inv wn=0.6u wp=0.6u
+Xf0 dtc_f0 fb0 vdd vss bbpd_inv wn=0.15u wp=0.15u   ; 1 unit
+Xf1 dtc_f1 fb1 vdd vss bbpd_inv wn=0.3u wp=0.3u
+Xf2 dtc_f2 fb2 vdd vss bbpd_inv wn=0.6u wp=0.6u
+Xf3 dtc_f3 fb3 vdd vss bbpd_inv wn=1.2u wp=1.2u
+Xf4 dtc_f4 fb4 vdd vss bbpd_inv wn=2.4u wp=2.4u
+Xf5 dtc_f5 fb5 vdd vss bbpd_inv wn=4.8u wp=4.8u
 
-* --- coarse DTC: 2 identical stages (inverter pairs, 0.3/0.6 um). The middle node n_k falls on
-* the reference's rising edge; there an NMOS varactor (gate on n_k, source/drain on cb_j) is on
-* (inverted channel) and switched off by source/drain at vdd. Unit W/L = 0.15/0.6 um: a long
-* channel, so the on/off capacitance ratio is high and code 0 adds little delay (run
-* build/runs/bbpd/var: at L = 0.13 um the off state keeps ~70 % of the on load, at L = 1 um ~20 %;
-* 0.15/0.5 um on a 0.3/0.6 node = 6.0 ps tt, 4.6 ff, 8.3 ss). Half the LSB on each node, so every
-* code loads both nodes alike: coarse LSB ~ 10.5 ps at ff, 31 x 10.5 = 325 ps >= 300 ps (item 2).
+* --- coarse DTC: 2 identical stages (inverter pairs, 0.3/0.6 um: 35 ps a stage at tt with 1 fF,
+* run build/runs/bbpd/char). The middle node n_k falls on the reference's rising edge; there an
+* NMOS varactor (gate on n_k, source/drain on cb_j) is on (inverted channel), and is switched off
+* by source/drain at vdd. Unit W/L = 0.15/0.55 um: a long channel, so the off state keeps little of
+* the load and code 0 adds little delay (run build/runs/bbpd/var: at L = 0.13 um the off state keeps
+* ~70 % of the on delay, at L = 1 um ~20 %; 0.15/0.5 um on a 0.3/0.6 node adds 6.0 ps tt, 4.6 ff,
+* 8.3 ss). Half of every bit on each node, so each code loads both nodes alike and the delay rises
+* with the code by construction. LSB ~10 ps at ff so that 31 steps + the fine range >= 300 ps at ff,
+* and 1.5 x the largest step stays under 63 fine LSBs of <= 0.6 ps at ss (item 2, review R8).
 Xa1 r2 n1 vdd vss bbpd_inv wn=0.3u wp=0.6u
 Xb1 n1 s1 vdd vss bbpd_inv wn=0.3u wp=0.6u
 Xa2 s1 n2 vdd vss bbpd_inv wn=0.3u wp=0.6u
 Xb2 n2 s4 vdd vss bbpd_inv wn=0.3u wp=0.6u
 * varactors: m = 2^bit identical units, so the weights are binary by construction
-XV10 cb0 n1 cb0 vss sg13_lv_nmos w=0.15u l=0.57u m=1
-XV11 cb1 n1 cb1 vss sg13_lv_nmos w=0.15u l=0.57u m=2
-XV12 cb2 n1 cb2 vss sg13_lv_nmos w=0.15u l=0.57u m=4
-XV13 cb3 n1 cb3 vss sg13_lv_nmos w=0.15u l=0.57u m=8
-XV14 cb4 n1 cb4 vss sg13_lv_nmos w=0.15u l=0.57u m=16
-XV20 cb0 n2 cb0 vss sg13_lv_nmos w=0.15u l=0.57u m=1
-XV21 cb1 n2 cb1 vss sg13_lv_nmos w=0.15u l=0.57u m=2
-XV22 cb2 n2 cb2 vss sg13_lv_nmos w=0.15u l=0.57u m=4
-XV23 cb3 n2 cb3 vss sg13_lv_nmos w=0.15u l=0.57u m=8
-XV24 cb4 n2 cb4 vss sg13_lv_nmos w=0.15u l=0.57u m=16
+XV10 cb0 n1 cb0 vss sg13_lv_nmos w=0.15u l=0.55u m=1
+XV11 cb1 n1 cb1 vss sg13_lv_nmos w=0.15u l=0.55u m=2
+XV12 cb2 n1 cb2 vss sg13_lv_nmos w=0.15u l=0.55u m=4
+XV13 cb3 n1 cb3 vss sg13_lv_nmos w=0.15u l=0.55u m=8
+XV14 cb4 n1 cb4 vss sg13_lv_nmos w=0.15u l=0.55u m=16
+XV20 cb0 n2 cb0 vss sg13_lv_nmos w=0.15u l=0.55u m=1
+XV21 cb1 n2 cb1 vss sg13_lv_nmos w=0.15u l=0.55u m=2
+XV22 cb2 n2 cb2 vss sg13_lv_nmos w=0.15u l=0.55u m=4
+XV23 cb3 n2 cb3 vss sg13_lv_nmos w=0.15u l=0.55u m=8
+XV24 cb4 n2 cb4 vss sg13_lv_nmos w=0.15u l=0.55u m=16
 
-* --- fine DTC: driver 0.6/1.2 um (half the coarse sensitivity a um); node nf falls on the edge.
-* Unit: minimum varactor 0.15 um x 0.13 um, ~0.5 ps at ss (char run: 6.4 ps/um at ss on a
-* 0.3/0.6 node, halved by the 2x driver); 63 units ~ 1.7 coarse LSB (item 2: >= 1.5).
-Xfd s4 nf vdd vss bbpd_inv wn=0.65u wp=1.3u
+* --- fine DTC: driver 0.7/1.4 um; node nf falls on the edge. Unit: the minimum varactor
+* 0.15 x 0.13 um, 1.03 ps at ss on a 0.3/0.6 node (run build/runs/bbpd/var), so a 2.3x driver puts
+* the fine LSB at ~0.45 ps at ss (<= 0.6, item 2) and 63 LSBs at ~1.6 to 1.7 largest coarse steps
+* (>= 1.5). Same device type as the coarse units, so both segments scale alike over corners.
+Xfd s4 nf vdd vss bbpd_inv wn=0.7u wp=1.4u
 XW0 fb0 nf fb0 vss sg13_lv_nmos w=0.15u l=0.13u m=1
 XW1 fb1 nf fb1 vss sg13_lv_nmos w=0.15u l=0.13u m=2
 XW2 fb2 nf fb2 vss sg13_lv_nmos w=0.15u l=0.13u m=4
@@ -156,39 +172,42 @@ Xck nf clk vdd vss bbpd_inv wn=1u wp=2u
 * delay step. This keeps the 2 W and the RC off the clock path (the late decision would otherwise
 * settle near the falling ref_clk edge at ss, max code: run build/runs/bbpd/probe_ss).
 * W: a poly RC spreads +-20 % over ss..ff where inverter delay spreads 2:1 (run
-* build/runs/bbpd/char: 82 ps tt, 99 ss, 66 ff). mode_lo (= not mode_hi) closes transmission gates
-* that add ~C/2: W ~ 60 ps (mode_hi high, 6.0 GHz), ~90 ps (mode_hi low, 4.0 GHz).
+* build/runs/bbpd/char: an RC step of 82 ps tt, 99 ss, 66 ff; inverters 35, 51, 25 ps). W is set
+* near the geometric middle of the +-30 % band so ss and ff both stay inside it. mode_lo
+* (= not mode_hi) closes transmission gates that add ~C/2: W ~ 60 ps (mode_hi high, 6.0 GHz),
+* ~90 ps (mode_hi low, 4.0 GHz). R_w: rppd 0.5 um wide, 260 ohm/sq: 5.8 um ~ 3 kOhm with C ~ 14 fF.
 Xg1 div_clk g1 vdd vss bbpd_inv wn=0.3u wp=0.6u          ; 0.3/0.6 input: ~1.3 fF on the 100 um line
 Xgd g1 gw vdd vss bbpd_inv wn=1u wp=2u                   ; common driver (~1.5 kOhm) for the three branches
 Xmd mode_hi mode_lo vdd vss bbpd_inv wn=0.15u wp=0.15u   ; static
 * late branch: R_0
-XRl gw cl vss rppd w=0.5u l=1u
+XRl gw cl vss rppd w=0.5u l=1u                           ; R_0 ~ 0.9 kOhm with heads: the late edge is an RC edge too, shaped like the others at the receivers
 XCl cl vss cap_cmim w=2.8u l=2.8u                        ; C = 7.8 um2 x 1.5 fF/um2 ~ 12 fF
 XTln cl mode_lo cxl vss sg13_lv_nmos w=0.5u l=0.13u      ; mode gate: ~2 kOhm, small beside R_w
-XTlp cl mode_hi cxl vdd sg13_lv_pmos w=0.5u l=0.13u
-XCxl cxl vss cap_cmim w=2.2u l=2.2u                      ; ~7 fF: the gate's resistance makes it count as ~C/2
+XTlp cl mode_hi cxl vdd sg13_lv_pmos w=0.5u l=0.13u      ; PMOS half: full swing through the gate on both edges
+XCxl cxl vss cap_cmim w=2.28u l=2.28u                    ; ~7.8 fF: behind the gate's resistance it counts as ~C/2 (W_lo / W_hi ~ 1.5, probe tt)
 * main branch: R_0 + R_w
-XRm gw cm vss rppd w=0.5u l=7u
-XCm cm vss cap_cmim w=2.8u l=2.8u
-XTmn cm mode_lo cxm vss sg13_lv_nmos w=0.5u l=0.13u
+XRm gw cm vss rppd w=0.5u l=6.8u                         ; R_0 + R_w, R_w = 5.8 um: W_hi 58 ps tt (run build/runs/bbpd/probe_tt)
+XCm cm vss cap_cmim w=2.8u l=2.8u                        ; C as the late branch
+XTmn cm mode_lo cxm vss sg13_lv_nmos w=0.5u l=0.13u      ; mode gate as the late branch
 XTmp cm mode_hi cxm vdd sg13_lv_pmos w=0.5u l=0.13u
-XCxm cxm vss cap_cmim w=2.2u l=2.2u
+XCxm cxm vss cap_cmim w=2.28u l=2.28u                    ; as the late branch
 * early branch: R_0 + 2 R_w
-XRe gw ce vss rppd w=0.5u l=13u
-XCe ce vss cap_cmim w=2.8u l=2.8u
-XTen ce mode_lo cxe vss sg13_lv_nmos w=0.5u l=0.13u
+XRe gw ce vss rppd w=0.5u l=12.4u                        ; R_0 + 1.96 R_w: the slowest edge meets its receiver later at ss; trimmed so early and late W sit alike in the band (probe tt/ss/ff)
+XCe ce vss cap_cmim w=2.8u l=2.8u                        ; C as the late branch
+XTen ce mode_lo cxe vss sg13_lv_nmos w=0.5u l=0.13u      ; mode gate as the late branch
 XTep ce mode_hi cxe vdd sg13_lv_pmos w=0.5u l=0.13u
-XCxe cxe vss cap_cmim w=2.2u l=2.2u
-* receivers (slow RC edge in: small, 0.3/0.6), then each branch made differential: d through two
-* inverters, d_b through an always-on pass gate and one inverter, so the pair crosses near one
-* instant; each d drives one sampler input (1 um) + wire.
+XCxe cxe vss cap_cmim w=2.28u l=2.28u                    ; as the late branch
+* receivers (slow RC edge in: small, 0.3/0.6, little crowbar), then each branch made differential:
+* d_b through two inverters, d through an always-on pass gate and one inverter, so the pair crosses
+* near one instant; each drives one sampler input (1 um, ~1.7 fF) + 1 fF: 0.3/0.6 um gives ~25 ps
+* (delay_inv.csv, scale 1 into 2 fF: 26 ps at tt, halved width into a like load).
 Xrl cl kl vdd vss bbpd_inv wn=0.3u wp=0.6u
 Xrm cm km vdd vss bbpd_inv wn=0.3u wp=0.6u
 Xre ce ke vdd vss bbpd_inv wn=0.3u wp=0.6u
 Xdl1 kl dl1 vdd vss bbpd_inv wn=0.3u wp=0.6u
 Xdl2 dl1 dlb vdd vss bbpd_inv wn=0.3u wp=0.6u
 XPln kl vdd pl vss sg13_lv_nmos w=0.3u l=0.13u           ; pass gate: one inverter's delay
-XPlp kl vss pl vdd sg13_lv_pmos w=0.6u l=0.13u
+XPlp kl vss pl vdd sg13_lv_pmos w=0.6u l=0.13u           ; 2x NMOS: alike pull on both edges
 Cwl pl vss 1f                                            ; wire allowance
 Xdl3 pl dl vdd vss bbpd_inv wn=0.3u wp=0.6u
 Xdm1 km dm1 vdd vss bbpd_inv wn=0.3u wp=0.6u

@@ -33,7 +33,7 @@ XMe2 n1 enb vss vss sg13_lv_nmos w=1u l=0.13u          ; en low: NMOS side off
 
 * ---- outputs ----
 XMo1 vbn  p vdd vdd sg13_lv_pmos w=16u l=1u ng=2       ; 50 uA into the vbn diode
-XDn  vbn  vbn vss vss sg13_lv_nmos w=32u l=0.5u ng=2   ; vbn diode: 16u fingers as the VCO tails
+XDn  vbn  vbn vss vss sg13_lv_nmos w=32u l=0.5u ng=2  ; vbn diode: 16u fingers as the VCO tail diodes
 XMo2 icml p vdd vdd sg13_lv_pmos w=16u l=1u ng=2       ; 50 uA into the icml diode
 XDc  icml icml vss vss sg13_lv_nmos w=4u l=0.5u        ; icml diode (docs/ports.md)
 XMo3 vbp  n1 vss vss sg13_lv_nmos w=2u l=1u            ; 50 uA out of the vbp diode (= M1)

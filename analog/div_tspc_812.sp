@@ -14,18 +14,23 @@
 *   m = sel12 ? q2 : q1 leaves the legal sequence unchanged and sends 010 to 001 and 101 to 010,
 *   so the counter starts by itself (bench div_tspc_812_start). With sel12 low the same gate is
 *   not(q1) (not(q1) and (not(q1) or q0) = not(q1)).
-* - The output flop F1 (q1) is a static-clocked C2MOS master-slave flop, not TSPC: the 9-T flop's
-*   output dips when it holds a 1 across an edge (div_tspc_4: 100 to 160 mV at tt), harmless on a
-*   D input but not on a clock that feeds bbpd and div_tspc_4. F0 and F2 are TSPC: their dips land
-*   on D inputs just after the edge, when a TSPC first stage can only fall and a C2MOS master is
-*   shut, so they cannot be captured.
+* - The output flop F1 (q1) is a C2MOS master-slave flop on ck2 and ck2b, not TSPC: the 9-T
+*   flop's output dips when it holds a 1 across an edge (div_tspc_4: 100 to 160 mV at tt),
+*   harmless on a D input but not on a clock that feeds bbpd and div_tspc_4. F0 and F2 are TSPC:
+*   their dips land on D inputs just after the edge, when a TSPC first stage can only fall and a
+*   C2MOS master is shut, so they cannot be captured.
+* - ck -> out: 316 to 325 ps at tt, 3.0 and 2.0 GHz (bench div_tspc_812_tran): prescaler and
+*   ck2 buffer ~120 ps, ck2b, F1's slave, two inverters. Dropping the q1n inverter (slave straight
+*   into the driver) saved 35 to 70 ps but took the ss toggle limit from 4.0 to 3.0 GHz.
+* Measured: /12 and /8 exact, out duty 49.9 % at tt; toggles from 2.0 up to 4.0 GHz at ss
+* (bench div_tspc_812_fmax); 0.21 mW at 3.0 GHz, tt.
 * Node polarities: y0 = not q0 (TSPC inverts), s = not q1 (F1 takes y0), q1n = q1, y2 = q2 (F2
 * takes s). d0 = not(q1n and (y0 or sel12b) or (sel12 and y2)), one complex gate.
 * out = not s = q1 (an inverter pair s -> q1n -> out).
 .subckt div_tspc_812 ck sel12 out vdd vss
 * ---- prescaler P: TSPC toggle flop on ck; p = its not-Q node, D = p ----
 * scale 2 of delay_tspc.csv (NMOS 1.0 um, PMOS 2.0 um): f_toggle_max 6.5 GHz into 10 fF at tt,
-* about 1.8x the 3.6 GHz needed at ss (ss measured in the bench, fmax)
+* about 1.8x the 3.6 GHz needed at ss (the whole divider: 4.0 GHz at ss, div_tspc_812_fmax)
 XP1 px1 p   vdd vdd sg13_lv_pmos w=2.0u l=0.13u   ; stage 1 pull-up, scale 2 (delay_tspc.csv)
 XP2 pn1 ck  px1 vdd sg13_lv_pmos w=2.0u l=0.13u   ; stage 1 clock gate, scale 2
 XP3 pn1 p   vss vss sg13_lv_nmos w=1.0u l=0.13u   ; stage 1 pull-down, scale 2
@@ -35,28 +40,32 @@ XP6 px2 ck  vss vss sg13_lv_nmos w=1.0u l=0.13u   ; stage 2 clock foot, scale 2
 XP7 p   pn2 vdd vdd sg13_lv_pmos w=2.0u l=0.13u   ; stage 3 pull-up, scale 2
 XP8 p   pn2 px3 vss sg13_lv_nmos w=1.0u l=0.13u   ; stage 3 pull-down, scale 2
 XP9 px3 ck  vss vss sg13_lv_nmos w=1.0u l=0.13u   ; stage 3 clock foot, scale 2
-* ---- ck2 buffer: p -> ck2 clocks F0, F2 and F1; F1's second phase is p itself ----
-* (a ck2 -> ck2b inverter made F1's slave wait 30 ps more for its PMOS: out rose 45 ps later
-* than it fell; p leads ck2 by one inverter, which starts s rising early instead)
-XB1 ck2  p   vdd vdd sg13_lv_pmos w=2.0u l=0.13u  ; scale 2 inverter into ~16 fF of flop clocks: 50 ps (delay_inv.csv, 20 fF)
+* ---- ck2 buffer: p -> ck2 (clocks F0, F2, F1) and ck2 -> ck2b (F1's second phase) ----
+* ck2b must come from ck2, not from p: with p as F1's second phase, F1's slave started to move
+* one inverter before ck2 rose, and F2, still open, took the new value (/10 at 2 GHz, ss):
+* failure note "div_tspc_812: divide by 10 instead of 12". F1's slave PMOS is widened instead.
+XB1 ck2  p   vdd vdd sg13_lv_pmos w=2.0u l=0.13u  ; scale 2 inverter into ~18 fF of flop clocks: 50 ps (delay_inv.csv, 20 fF)
 XB2 ck2  p   vss vss sg13_lv_nmos w=1.0u l=0.13u  ; as XB1
-* ---- F0: TSPC, D = d0, not-Q node y0 = not q0; scale 1 (delay_tspc.csv: 5.5 GHz into 10 fF) ----
+XB3 ck2b ck2 vdd vdd sg13_lv_pmos w=2.0u l=0.13u  ; scale 2 into F1's two clock gates (~6 fF): 27 ps (delay_inv.csv, 5 fF)
+XB4 ck2b ck2 vss vss sg13_lv_nmos w=1.0u l=0.13u  ; as XB3
+* ---- F0: TSPC, D = d0, not-Q node y0 = not q0; scale 1 (delay_tspc.csv: 5.5 GHz into 10 fF), ----
+* ---- stage 2 and 3 NMOS as in div_tspc_4 (small dip when y holds a 1) ----
 XF01 f0x  d0  vdd  vdd sg13_lv_pmos w=1.0u l=0.13u ; scale 1, 3.7x margin over 1.5 GHz
 XF02 f0n1 ck2 f0x  vdd sg13_lv_pmos w=1.0u l=0.13u ; scale 1
 XF03 f0n1 d0  vss  vss sg13_lv_nmos w=0.5u l=0.13u ; scale 1
 XF04 f0n2 ck2 vdd  vdd sg13_lv_pmos w=1.0u l=0.13u ; scale 1
-XF05 f0n2 f0n1 f0s2 vss sg13_lv_nmos w=0.5u l=0.13u ; scale 1
-XF06 f0s2 ck2 vss  vss sg13_lv_nmos w=0.5u l=0.13u ; scale 1
+XF05 f0n2 f0n1 f0s2 vss sg13_lv_nmos w=1.5u l=0.13u ; stage 2 at 5x stage 3: small hold-1 dip (div_tspc_4)
+XF06 f0s2 ck2 vss  vss sg13_lv_nmos w=1.5u l=0.13u ; as XF05
 XF07 y0   f0n2 vdd vdd sg13_lv_pmos w=1.0u l=0.13u ; scale 1
-XF08 y0   f0n2 f0s3 vss sg13_lv_nmos w=0.5u l=0.13u ; scale 1
-XF09 f0s3 ck2 vss  vss sg13_lv_nmos w=0.5u l=0.13u ; scale 1
+XF08 y0   f0n2 f0s3 vss sg13_lv_nmos w=0.3u l=0.13u ; narrow stage 3 pull-down (div_tspc_4)
+XF09 f0s3 ck2 vss  vss sg13_lv_nmos w=0.3u l=0.13u ; as XF08
 * ---- F1: C2MOS master-slave, D = y0, slave node s = not q1 ----
 XF11 f1a  y0   vdd vdd sg13_lv_pmos w=1.0u l=0.13u ; master, on while ck2 low; scale 1 stack
 XF12 f1m  ck2  f1a vdd sg13_lv_pmos w=1.0u l=0.13u ; master clock, next to the storage node
-XF13 f1m  p    f1b vss sg13_lv_nmos w=0.5u l=0.13u ; master clock
+XF13 f1m  ck2b f1b vss sg13_lv_nmos w=0.5u l=0.13u ; master clock
 XF14 f1b  y0   vss vss sg13_lv_nmos w=0.5u l=0.13u ; master data
-XF15 f1c  f1m  vdd vdd sg13_lv_pmos w=2.0u l=0.13u ; slave, on while ck2 high; scale 2: it sets ck -> out
-XF16 s    p    f1c vdd sg13_lv_pmos w=2.0u l=0.13u ; slave clock
+XF15 f1c  f1m  vdd vdd sg13_lv_pmos w=3.0u l=0.13u ; slave, on while ck2 high; PMOS 3x NMOS: its rise waits for ck2b, so it is made faster
+XF16 s    ck2b f1c vdd sg13_lv_pmos w=3.0u l=0.13u ; slave clock, as XF15
 XF17 s    ck2  f1d vss sg13_lv_nmos w=1.0u l=0.13u ; slave clock
 XF18 f1d  f1m  vss vss sg13_lv_nmos w=1.0u l=0.13u ; slave data
 * ---- F2: TSPC, D = s, not-Q node y2 = q2; scale 1 ----
@@ -64,11 +73,11 @@ XF21 f2x  s   vdd  vdd sg13_lv_pmos w=1.0u l=0.13u ; scale 1
 XF22 f2n1 ck2 f2x  vdd sg13_lv_pmos w=1.0u l=0.13u ; scale 1
 XF23 f2n1 s   vss  vss sg13_lv_nmos w=0.5u l=0.13u ; scale 1
 XF24 f2n2 ck2 vdd  vdd sg13_lv_pmos w=1.0u l=0.13u ; scale 1
-XF25 f2n2 f2n1 f2s2 vss sg13_lv_nmos w=0.5u l=0.13u ; scale 1
-XF26 f2s2 ck2 vss  vss sg13_lv_nmos w=0.5u l=0.13u ; scale 1
+XF25 f2n2 f2n1 f2s2 vss sg13_lv_nmos w=1.5u l=0.13u ; stage 2 at 5x stage 3: small hold-1 dip (div_tspc_4)
+XF26 f2s2 ck2 vss  vss sg13_lv_nmos w=1.5u l=0.13u ; as XF25
 XF27 y2   f2n2 vdd vdd sg13_lv_pmos w=1.0u l=0.13u ; scale 1
-XF28 y2   f2n2 f2s3 vss sg13_lv_nmos w=0.5u l=0.13u ; scale 1
-XF29 f2s3 ck2 vss  vss sg13_lv_nmos w=0.5u l=0.13u ; scale 1
+XF28 y2   f2n2 f2s3 vss sg13_lv_nmos w=0.3u l=0.13u ; narrow stage 3 pull-down (div_tspc_4)
+XF29 f2s3 ck2 vss  vss sg13_lv_nmos w=0.3u l=0.13u ; as XF28
 * ---- next state d0 = not( q1n (y0 + sel12b) + sel12 y2 ), one complex gate ----
 * pull-down: q1n in series with (y0 | sel12b), in parallel with sel12 in series with y2
 XG1 d0  q1n  g1  vss sg13_lv_nmos w=0.5u l=0.13u   ; 2-high stacks at 1.5 GHz: scale 1 widths suffice (path ~200 ps of 667)
@@ -85,7 +94,7 @@ XG10 d0 sel12b g4 vdd sg13_lv_pmos w=1.0u l=0.13u  ; as XG6
 XS1 sel12b sel12 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; static select: minimum-ish inverter
 XS2 sel12b sel12 vss vss sg13_lv_nmos w=0.15u l=0.13u ; as XS1
 * ---- output: s -> q1n -> out into 30 fF (100 um of wire + bbpd and div_tspc_4 inputs) ----
-XO1 q1n s   vdd vdd sg13_lv_pmos w=2.0u l=0.13u   ; scale 2: feeds the gate (2 inputs) and the driver
+XO1 q1n s   vdd vdd sg13_lv_pmos w=2.0u l=0.13u   ; scale 2: feeds the gate (2 inputs) and the driver (FO ~4)
 XO2 q1n s   vss vss sg13_lv_nmos w=1.0u l=0.13u   ; as XO1
 XO3 out q1n vdd vdd sg13_lv_pmos w=6.0u l=0.13u   ; scale 6 into 30 fF: ~40 ps (delay_inv.csv, scale 4 into 20 fF 35 ps)
 XO4 out q1n vss vss sg13_lv_nmos w=3.0u l=0.13u   ; as XO3
@@ -94,6 +103,7 @@ Cw01 pn1 vss 1f
 Cw02 pn2 vss 1f
 Cw03 p   vss 1f
 Cw04 ck2 vss 1f
+Cw05 ck2b vss 1f
 Cw06 f0n1 vss 1f
 Cw07 f0n2 vss 1f
 Cw08 y0  vss 1f

@@ -10,7 +10,7 @@ Vsel sel12 0 {vdd}
 Vck  ck 0 PULSE(0 {vdd} 0.5n 30p 30p {tck/2-30p} {tck})
 Xd ck sel12 out vdd_dut 0 div_tspc_812
 Cout out 0 30f
-.ic v(xd.y0)={vdd} v(xd.s)={vdd} v(xd.y2)=0 v(xd.p)=0
+.ic v(xd.y0)={vdd} v(xd.s)={vdd} v(xd.y2)=0 v(xd.p)={vdd}
 .control
 save ck out xd.ck2 i(vdut) vdd_dut
 let hi = 1
@@ -21,7 +21,8 @@ while hi >= 0
     let tcyc = 4e-9
   else
     alter vsel dc = 0
-    alter @vck[pulse] = [ 0 1.2 0.5n 30p 30p 220p 500p ]
+    let vv = v(vdd_dut)[0]
+    alter @vck[pulse] = [ 0 $&vv 0.5n 30p 30p 220p 500p ]
     tran 1.5p 20.5n
   end
   let vh = v(vdd_dut)[0]/2

@@ -12,7 +12,9 @@ it at the corner, finds the 50 % crossings and prints:
   fine_lsb_ps       largest fine step (at each coarse code swept)
   fine_over_coarse  smallest fine range (over the coarse codes swept) / largest coarse step
   monotonic         1 when every coarse and every fine step is positive, else 0
-  w_hi_early_ps ... clock-level window: main - early and late - main, mode_hi high and low
+  div_path_ps       div_clk pin to the main branch's sampler input (dm, 50 %), mode_hi high
+  w_hi_early_ps ... window at the branch level: early - main and main - late branch delay of the
+                    div_clk rising edge (dm, de, dl at 50 %), mode_hi high and low
 
 At tt it writes benches/tables/dtc_tt.csv (delay against code). Usage:
 
@@ -84,7 +86,7 @@ def deck_text() -> str:
         f"* cycles: {WARM} warm-up at code 0, 32 coarse (fine 0), 64 fine at each coarse of "
         f"{', '.join(map(str, FINE_AT))},",
         f"* then {N_MODE} at coarse 16 fine 32 with mode_hi high and {N_MODE} with it low "
-        "(clock-level window W).",
+        "(window branches on the div_clk side).",
         ".include header.spice",
         ".include cells.spice",
         "Vdd vdd 0 {vdd}",
@@ -113,9 +115,10 @@ def deck_text() -> str:
         "Cwl win_late 0 30f",
         "Xdut ref_clk div_clk dtc_c4 dtc_c3 dtc_c2 dtc_c1 dtc_c0 dtc_f5 dtc_f4 dtc_f3 dtc_f2 dtc_f1 "
         "dtc_f0 mode_hi bb_late win_early win_late vdd 0 bbpd",
-        "* trap, steps bounded at 2 ps so a 50 % crossing interpolates to well under 0.05 ps",
+        "* trap, reltol 1e-4, steps bounded at 5 ps: fine steps then agree with a 2 ps bound within",
+        "* ~0.03 ps (runs build/runs/bbpd/acc_A, acc_D); looser settings moved them by 0.1 to 0.6 ps",
         ".option method=trap reltol=1e-4",
-        f".tran 1p {t_stop * 1e9:.3f}n 0 2p",
+        f".tran 5p {t_stop * 1e9:.3f}n 0 5p",
         ".control",
         "save ref_clk div_clk xdut.clk xdut.dl xdut.dm xdut.de",
         "run",

@@ -1,6 +1,6 @@
 * bench: ref_buf_inj pulse generator -- pulse width by mode, edges, ref_clk, power, inj_en off
 * Three instances, each on its own supply: H (mode_hi high), L (mode_hi low), O (inj_en low).
-* Tanks held at a 0.6 V common mode (no swing): this bench times the pulse, not the injection.
+* Tanks held at a 0.7 V common mode (no swing): this bench times the pulse, not the injection.
 * Reference: 0 to vdd square wave, 250 MHz, 50 ps edges, 50 % duty (Ditmo architecture, Blocks and ports).
 * 1 ps steps (67 steps a pulse); figures from the third reference period (8 to 12 ns).
 .include header.spice
@@ -11,7 +11,7 @@ Vdl vddl 0 {vdd}
 Vdo vddo 0 {vdd}
 Vhi hi 0 {vdd}
 Vref ref_in 0 pulse(0 {vdd} 1n 50p 50p 1.95n 4n)
-Vcm cm 0 0.6
+Vcm cm 0 0.7
 * tank nodes of each instance at the common mode through 1 ohm
 Rah ah cm 1
 Rbh bh cm 1

@@ -26,7 +26,9 @@ import os
 import shutil
 import subprocess
 import sys
+import threading
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -41,9 +43,9 @@ FREF = 250e6
 MODES = {"hi": dict(mode_hi=1, ratio=24), "lo": dict(mode_hi=0, ratio=16)}
 FREQ_STEPS = 50          # steps a VCO cycle for frequency runs (kit notes)
 JITTER_STEPS = 200       # steps a VCO cycle for the jitter run (kit notes, R4)
-FREE_NS = 14.0           # free-running run: start-up, then the last FREE_WINDOW_NS measured
-FREE_WINDOW_NS = 6.0
-LOCK_CYCLES = 40         # reference cycles of a locked run: settling, then 20 measured (R10)
+FREE_NS = 8.0            # free-running run: start-up, then the last FREE_WINDOW_NS measured
+FREE_WINDOW_NS = 3.0
+LOCK_CYCLES = 26         # reference cycles of a locked run: start-up and settling, then 20 measured
 DTC_CAL_CYCLES = 24      # reference cycles of the run that measures the DTC offset
 SPLIT_MAX = 126          # split fine code S: fine_a = ceil(S/2), fine_b = floor(S/2)
 
@@ -66,6 +68,7 @@ class Deck:
         self.vvp = None
         self.steps = 0
         self.seconds = 0.0
+        self.lock = threading.Lock()
 
     def build_logic(self) -> None:
         """Compile the tracking filter for d_cosim into a run folder (Icarus, benches/cosim)."""
@@ -95,8 +98,9 @@ class Deck:
         shutil.copy(self.vvp, folder / "ditmo_track.vvp")
         t0 = time.monotonic()
         ngspice.run(deck, folder, name="loop")
-        self.seconds += time.monotonic() - t0
-        self.steps += round(tstop / tstep)
+        with self.lock:
+            self.seconds += time.monotonic() - t0
+            self.steps += round(tstop / tstep)
         return folder
 
 
@@ -117,62 +121,62 @@ def free_frequency(folder: Path) -> float:
     return measure.freq_count(tail)
 
 
+def parallel(jobs):
+    """Run independent deck runs two at a time (each ngspice run has one thread)."""
+    with ThreadPoolExecutor(2) as pool:
+        return list(pool.map(lambda job: job(), jobs))
+
+
 def place_coarse(deck: Deck, mode: str) -> tuple[int, float]:
-    """Binary search of the coarse code (a higher code is more capacitance, a lower frequency):
-    the highest code whose free-running frequency is still at or above the target, then the
-    nearer of it and the next. Returns (code, frequency there)."""
+    """Coarse code nearest the target (a higher code is more capacitance, a lower frequency):
+    free-running runs at codes 8 and 24, interpolation, then the two codes around the estimate.
+    Returns (code, free-running frequency there at fine mid-code)."""
     target = MODES[mode]["ratio"] * FREF
-    seen = {}
+    seen: dict[int, float] = {}
 
-    def freq(code: int) -> float:
-        if code not in seen:
-            folder = deck.run(f"{mode}_coarse{code}", mode=mode, coarse=code, split=63,
-                              dtc=(16, 32), inj=False, track=False, steps=FREQ_STEPS,
-                              cycles_ref=FREE_NS * FREF * 1e-9)
-            seen[code] = free_frequency(folder)
-        return seen[code]
+    def runs(codes):
+        codes = [c for c in codes if c not in seen and 0 <= c <= 31]
+        freqs = parallel([lambda c=c: free_frequency(deck.run(
+            f"{mode}_coarse{c}", mode=mode, coarse=c, split=63, dtc=(16, 32), inj=False,
+            track=False, steps=FREQ_STEPS, cycles_ref=FREE_NS * FREF * 1e-9)) for c in codes])
+        seen.update(zip(codes, freqs))
 
-    lo, hi = 0, 31
-    if freq(hi) >= target:
-        return hi, seen[hi]
-    while hi - lo > 1:                       # invariant: f(lo) >= target > f(hi)
-        mid = (lo + hi) // 2
-        if freq(mid) >= target:
-            lo = mid
-        else:
-            hi = mid
-    code = lo if abs(freq(lo) - target) <= abs(freq(hi) - target) else hi
-    print(f"{mode}: coarse search " + ", ".join(f"{c}: {seen[c] / 1e9:.5f} GHz"
-                                                for c in sorted(seen)) + f"; placed {code}")
+    runs([8, 24])
+    slope = (seen[24] - seen[8]) / 16
+    guess = 8 + (target - seen[8]) / slope
+    runs([math.floor(guess), math.floor(guess) + 1])
+    code = min(seen, key=lambda c: abs(seen[c] - target))
+    print(f"{mode}: coarse runs " + ", ".join(f"{c}: {seen[c] / 1e9:.5f} GHz"
+                                               for c in sorted(seen)) + f"; placed {code}")
     return code, seen[code]
 
 
 def place_fine(deck: Deck, mode: str, coarse: int, steps: int) -> tuple[int, float, float]:
     """Split fine code from the deck's own free-running frequency at this step (R4): runs at
-    S = 31 and 95, linear interpolation, one secant step. Returns (S, df before at mid-code
-    S = 63 interpolated, df after at the placed S measured)."""
+    mid-code S = 63 (df before) and S = 95, interpolation, a run at the placed code (df after),
+    one secant step more if that is off by more than one step. Returns (S, df before, df after)."""
     target = MODES[mode]["ratio"] * FREF
 
-    def freq(split: int) -> float:
-        folder = deck.run(f"{mode}_fine{split}", mode=mode, coarse=coarse, split=split,
-                          dtc=(16, 32), inj=False, track=False, steps=steps,
-                          cycles_ref=FREE_NS * FREF * 1e-9)
-        return free_frequency(folder)
+    def run(split: int):
+        return lambda: free_frequency(deck.run(
+            f"{mode}_fine{split}", mode=mode, coarse=coarse, split=split, dtc=(16, 32),
+            inj=False, track=False, steps=steps, cycles_ref=FREE_NS * FREF * 1e-9))
 
-    s1, s2 = 31, 95
-    f1, f2 = freq(s1), freq(s2)
-    slope = (f2 - f1) / (s2 - s1)
-    df_before = f1 + slope * (63 - s1) - target
-    guess = min(SPLIT_MAX, max(0, round(s1 + (target - f1) / slope)))
-    f3 = freq(guess)
-    placed = min(SPLIT_MAX, max(0, round(guess + (target - f3) / slope)))
-    f4 = f3 if placed == guess else freq(placed)
-    print(f"{mode}: fine runs S {s1}: {f1 / 1e9:.6f} GHz, S {s2}: {f2 / 1e9:.6f} GHz, "
-          f"S {guess}: {f3 / 1e9:.6f} GHz; slope {slope / 1e6:.3f} MHz a half LSB")
+    f_mid, f_hi = parallel([run(63), run(95)])
+    slope = (f_hi - f_mid) / 32                      # Hz a half LSB (negative)
+    placed = min(SPLIT_MAX, max(0, round(63 + (target - f_mid) / slope)))
+    f_placed = run(placed)()
+    note = f"S 63: {f_mid / 1e9:.6f} GHz, S 95: {f_hi / 1e9:.6f} GHz, S {placed}: " \
+           f"{f_placed / 1e9:.6f} GHz"
+    again = min(SPLIT_MAX, max(0, round(placed + (target - f_placed) / slope)))
+    if again != placed:
+        placed, f_placed = again, run(again)()
+        note += f", S {placed}: {f_placed / 1e9:.6f} GHz"
+    print(f"{mode}: fine runs {note}; slope {slope / 1e3:.1f} kHz a half LSB")
     print(f"{mode}: placed split fine code {placed} (fine_a {math.ceil(placed / 2)}, "
-          f"fine_b {placed // 2}); df before {df_before / 1e6:+.3f} MHz (mid-code), "
-          f"after {(f4 - target) / 1e6:+.3f} MHz")
-    return placed, df_before, f4 - target
+          f"fine_b {placed // 2}); df before {(f_mid - target) / 1e6:+.3f} MHz (mid-code), "
+          f"after {(f_placed - target) / 1e6:+.3f} MHz")
+    return placed, f_mid - target, f_placed - target
 
 
 def locked_figures(folder: Path, mode: str) -> dict:

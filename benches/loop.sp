@@ -8,7 +8,8 @@
 .include benches/levels/ditmo_loop.sp
 .param PARAMS
 
-Vdd vdd 0 {vdd}
+* supply ramped over 0.5 ns from zero: the deck starts from all nodes at 0 (uic), as a chip powers up
+Vdd vdd 0 pwl(0 0 0.5n {vdd})
 * reference: 0 to vdd square wave, 50 ps edges, 50 % duty (Ditmo architecture, Blocks and ports)
 Vref ref_in 0 pulse(0 {vdd} {tref0} 50p 50p {2n - 50p} 4n)
 Vinj inj_en 0 pwl(0 0 {tinj} 0 {tinj + 50p} {vdd * inj})
@@ -68,19 +69,19 @@ Aout [d_fa5 d_fa4 d_fa3 d_fa2 d_fa1 d_fa0 d_fb5 d_fb4 d_fb3 d_fb2 d_fb1 d_fb0
 + [fine_a5 fine_a4 fine_a3 fine_a2 fine_a1 fine_a0 fine_b5 fine_b4 fine_b3 fine_b2 fine_b1 fine_b0
 + s6 s5 s4 s3 s2 s1 s0] dac_lg
 
-.tran {tstep} {tstop} 0 {tstep}
+.tran {tstep} {tstop} 0 {tstep} uic
 .options method=trap
 .control
 save v(xloop.a1) v(xloop.b1) v(xloop.a2) v(xloop.b2) v(outp) v(outn) v(ref_clk) v(div_clk)
 + v(bb_late) v(win_early) v(win_late) v(clk_lg) i(vdd) v(s6) v(s5) v(s4) v(s3) v(s2) v(s1) v(s0)
-+ v(xloop.xpd.MAINCLK)
+
 run
 let vtank1 = v(xloop.a1) - v(xloop.b1)
 let vout = v(outp) - v(outn)
 let idd = -i(vdd)
 wrdata tank1.txt vtank1
 wrdata out.txt vout
-wrdata clocks.txt v(ref_clk) v(div_clk) v(xloop.xpd.MAINCLK)
+wrdata clocks.txt v(ref_clk) v(div_clk)
 wrdata decisions.txt v(bb_late) v(win_early) v(win_late) v(clk_lg)
 wrdata supply.txt idd
 wrdata code.txt v(s6) v(s5) v(s4) v(s3) v(s2) v(s1) v(s0)

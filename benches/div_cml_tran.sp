@@ -1,8 +1,10 @@
 * bench: div2_cml at 6.0 GHz then 4.0 GHz -- division, out duty, delay, power, input capacitance
 * Tank 1 stand-in: ideal differential sine, 0.9 V peak differential (0.45 V a side) around a
-* 0.6 V common mode (vdd/2), the low end of the tank's 0.8 to 1.1 V swing is checked apart.
+* 0.6 V common mode (vdd/2); 0.8 V peak differential is checked in div_cml_fmax.
 * icml: an ideal 50 uA into a 4u/0.5u diode (docs/ports.md, bias_beta's output stage).
 * out load: 8 fF (40 um of wire at 0.2 fF/um) and a div_tspc_812 (sel12 high) on its own supply.
+* No initial condition on the divider: it starts by itself from the operating point (its 2 %
+* load offset); start_ns reports when out first rises. The 812's Johnson state is set (.ic).
 .include header.spice
 .include cells.spice
 .param fin=6.0e9 amp=0.45 vcm=0.6
@@ -18,31 +20,34 @@ X812 out vdd_log dclk vdd_log 0 div_tspc_812
 Cl dclk 0 30f
 .ic v(x812.y0)={vdd} v(x812.s)={vdd} v(x812.y2)=0
 .control
-save inp inn out xd.sx xd.sy xd.gp xd.gn i(vdut) i(vinp) i(vinn) vdd_dut dclk
+save inp inn out xd.sx xd.sy xd.gp i(vdut) i(vinp) i(vinn) vdd_dut
 let k = 0
 while k < 2
   if k = 0
     let f = 6.0e9
-    * 24 input cycles, 0.8 ps steps (208 a cycle)
-    tran 0.8p 4n
+    * 30 input cycles, 0.8 ps steps (208 a cycle)
+    tran 0.8p 5n
   else
     let f = 4.0e9
     alter @vinp[sin] = [ 0.6 0.45 4.0e9 ]
     alter @vinn[sin] = [ 0.6 -0.45 4.0e9 ]
-    tran 1.2p 6n
+    tran 1.2p 7.5n
   end
   let tin = 1/f
   let vh = v(vdd_dut)[0]/2
-  let t0 = 12*tin
-  * out period and duty over one period after 12 input cycles
+  let t0 = 18*tin
+  meas tran tstart when v(out)=vh rise=1
+  let start_ns = tstart*1e9
+  * out period and duty over one period after 18 input cycles
   meas tran to1 when v(out)=vh rise=1 from=t0
   meas tran to2 when v(out)=vh rise=2 from=t0
   meas tran tof when v(out)=vh fall=1 from=to1
   let per_ratio = (to2 - to1)/tin
   let duty_pct = 100*(tof - to1)/(to2 - to1)
-  * delay: out rising <- the slave's last crossing before it <- the input's last crossing before that
-  meas tran tsx when v(xd.sx)=v(xd.sy) cross=last from=t0 to=to2
-  meas tran tinx when v(inp)=v(inn) cross=last from=0 to=tsx
+  * delay: out rising <- the slave's last rising crossing (sx over sy; out follows sx) before it
+  * <- the last rise of inn over inp (the slave's clock edge) before that
+  meas tran tsx when v(xd.sx)=v(xd.sy) rise=last from=t0 to=to2
+  meas tran tinx when v(inn)=v(inp) rise=last from=0 to=tsx
   let dly_in_to_slave_ps = (tsx - tinx)*1e12
   let dly_slave_to_out_ps = (to2 - tsx)*1e12
   * slave swing (single-ended, peak to peak) over 8 input cycles
@@ -67,10 +72,8 @@ while k < 2
   let cin_p_ff = 2*qp/(8*tin)/(w*0.45)*1e15
   let cin_n_ff = -2*qn/(8*tin)/(w*0.45)*1e15
   let gin_p_us = 2*gp_/(8*tin)/0.45*1e6
-  meas tran td1 when v(dclk)=vh rise=1 from=t0
-  meas tran td2 when v(dclk)=vh rise=2 from=t0
-  let dclk_ratio = (td2 - td1)/tin
   if k = 0
+    echo "hi_start_ns = $&start_ns"
     echo "hi_out_period_over_tin = $&per_ratio"
     echo "hi_out_duty_pct = $&duty_pct"
     echo "hi_dly_in_to_slave_ps = $&dly_in_to_slave_ps"
@@ -81,8 +84,8 @@ while k < 2
     echo "hi_cin_p_ff = $&cin_p_ff"
     echo "hi_cin_n_ff = $&cin_n_ff"
     echo "hi_gin_p_us = $&gin_p_us"
-    echo "hi_chain_ratio = $&dclk_ratio"
   else
+    echo "lo_start_ns = $&start_ns"
     echo "lo_out_period_over_tin = $&per_ratio"
     echo "lo_out_duty_pct = $&duty_pct"
     echo "lo_dly_in_to_slave_ps = $&dly_in_to_slave_ps"

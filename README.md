@@ -1,0 +1,60 @@
+# Ditmo
+
+Ditmo is an injection-locked clock multiplier for the transmit side of a serial-link PHY on IHP
+SG13G2 (sg13_lv devices, 1.2 V +-5 %, -40 to 125 C). From a 250 MHz reference it makes the 6.0 GHz
+half-rate clock of a 12 Gb/s lane (x24) or 4.0 GHz for 8 Gb/s (x16). The oscillator is a class-C
+mode-switching LC VCO of two single-ended complementary cores on transformer-coupled tanks; a
+pulse injector pulls it into lock on every reference edge; a bang-bang detector with a segmented
+DTC and a SystemVerilog tracking filter keep its free-running frequency on the rate. Everything
+analog is hand-written SPICE at transistor level on the kit; the logic is synthesisable
+SystemVerilog; an edge-by-edge Python model (a later issue) carries the figures that need long runs.
+
+```
+ref_in 250M ─► ref_buf_inj ─ inj pulse (w ~ 0.4 Tvco) ─► NMOS shorting switch across each tank
+                 │ ref_clk                    ┌────────────────────────────────┐
+                 │                            │ vco_core: 2 class-C SEC cores,  │─ tank1 ─► div2_cml ─► div_tspc_812 ─► div_clk 250M
+                 ├─► div_tspc_4 ─► clk_lg     │ gate RC, current-limited swing, │
+                 │     62.5M                  │ Sx Sy, Cc, banks on both tanks  │─ tank2 ─► outbuf_cml ─► ser_in 6.0/4.0 GHz
+                 ▼                            │ + coil_pair (pi, Q = 11)        │
+   bbpd: DTC 5+6 bit ─► early/main/late       └────────────────────────────────┘
+   samplers of div_clk ─► retime on the falling edge of ref_clk       div_clk ─► div_tspc_4 ─► q1, q0
+                 │ bb_late win_early win_late
+   ditmo_track (SystemVerilog, clk_lg): split fine code, dead-zone accumulator ─► fine_a fine_b
+bias_beta (beta multiplier + start-up) ─► vbn vbp (class-C gate levels), icml (div2, outbuf tails)
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Sign-off
+
+`signoff` is a tool the project needs (it is on the machine's PATH; `signoff help` is its
+manual). `signoff run signoff/ditmo.toml` judges the design against the specification's locked
+limits (`signoff/ditmo.limits.toml`); its last line is the verdict, and **only SIGNOFF PASS is
+signed off**. SIGNOFF OPEN means every failing item is on `signoff/pending`, which lists what is
+not met yet with its reason. The project's own review of the plan's faults is `docs/review.md`.
+
+## Two commands
+
+- `make run`: the whole transistor loop at the typical corner (benches/loop.py: placement of the
+  codes in the deck, lock at 6.0 and 4.0 GHz, DJ, output swing and duty, power) and its table.
+- `make test`: everything CI runs: the measurements' tests, the logic's cocotb tests, the
+  behavioural loop at 6.0 and 4.0 GHz, and `signoff run signoff/ditmo.toml` over the three corners.
+  `.ci/run` installs what the project imports (requirements.txt), then calls it.
+
+Both need ngspice (with its Icarus d_cosim model), Icarus Verilog, `signoff` and the kit under
+$PDK_ROOT/ihp-sg13g2, as the machine has them.
+
+## Where things are
+
+```
+analog/*.sp            one block a file, hand-written SPICE, a reason beside every size
+analog/behavioural/    the first loop on behavioural blocks (fast bench: benches/loop_bhv.py)
+benches/               plain ngspice decks and their scripts; benches/levels/ the levels above
+benches/tables/        gm/ID and delay tables (generated, with their generator)
+rtl/  tb/              synthesisable logic and its cocotb tests
+model/  tests/         measurements (product code) and their tests
+signoff/               sign-off configuration, the locked limits, the pending list
+docs/                  review table, rules for parts not built yet, failures/, plots
+```

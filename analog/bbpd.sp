@@ -4,7 +4,7 @@
 * Clock path: ref_clk rising edge -> input buffer -> coarse DTC (2 identical inverter pairs; each
 * middle node carries NMOS varactors of 1, 2, 4, 8, 16 units switched by dtc_c0..4, so every code
 * loads both nodes alike and the delay grows with the code by construction) -> fine DTC (one
-* inverter node with 1..32 minimum varactors switched by dtc_f0..5) -> one clock inverter -> the
+* inverter node with 1..32 unit varactors switched by dtc_f0..5) -> one clock inverter -> the
 * three samplers (the clock "clk" is the main sampler's clock).
 * Window: on the div_clk side. The samplers see div_clk through three poly-R / MIM-C branches whose
 * delays step by W, which places the early and late sampling instants W before and after the main
@@ -41,6 +41,7 @@ Cw y vss 1f                          ; wire allowance (architecture, wire loads)
 .subckt bbpd_nor2 a b y vdd vss
 XP1 m a vdd vdd sg13_lv_pmos w=0.8u l=0.13u     ; 2 in series: 0.8 um each ~ one 0.4 um pull-up; the latch holds a static level
 XP2 y b m vdd sg13_lv_pmos w=0.8u l=0.13u
+Cwm m vss 1f                         ; wire allowance
 XN1 y a vss vss sg13_lv_nmos w=0.3u l=0.13u     ; set/reset pull-down: one 0.3 um device, ~30 ps into 3 fF (delay_inv.csv, scale 0.6)
 XN2 y b vss vss sg13_lv_nmos w=0.3u l=0.13u
 Cw y vss 1f                          ; wire allowance
@@ -65,6 +66,7 @@ Cw1 outp vss 1f                      ; wire allowance
 Cw2 outn vss 1f                      ; wire allowance
 Cw3 x vss 1f                         ; wire allowance
 Cw4 y vss 1f                         ; wire allowance
+Cw5 tail vss 1f                      ; wire allowance
 * isolation inverters: equal, state-independent loads on outn and outp. A NAND latch straight on
 * the outputs loads the side about to toggle more (Miller): the decision leaned ~2.5 ps toward the
 * previous one (run build/runs/bbpd/bbpd_decide_tt: -1 ps read late after a late preset).
@@ -149,17 +151,20 @@ XV22 cb2 n2 cb2 vss sg13_lv_nmos w=0.15u l=0.55u m=4
 XV23 cb3 n2 cb3 vss sg13_lv_nmos w=0.15u l=0.55u m=8
 XV24 cb4 n2 cb4 vss sg13_lv_nmos w=0.15u l=0.55u m=16
 
-* --- fine DTC: driver 0.7/1.4 um; node nf falls on the edge. Unit: the minimum varactor
-* 0.15 x 0.13 um, 1.03 ps at ss on a 0.3/0.6 node (run build/runs/bbpd/var), so a 2.3x driver puts
-* the fine LSB at ~0.45 ps at ss (<= 0.6, item 2) and 63 LSBs at ~1.6 to 1.7 largest coarse steps
-* (>= 1.5). Same device type as the coarse units, so both segments scale alike over corners.
-Xfd s4 nf vdd vss bbpd_inv wn=0.7u wp=1.4u
-XW0 fb0 nf fb0 vss sg13_lv_nmos w=0.15u l=0.13u m=1
-XW1 fb1 nf fb1 vss sg13_lv_nmos w=0.15u l=0.13u m=2
-XW2 fb2 nf fb2 vss sg13_lv_nmos w=0.15u l=0.13u m=4
-XW3 fb3 nf fb3 vss sg13_lv_nmos w=0.15u l=0.13u m=8
-XW4 fb4 nf fb4 vss sg13_lv_nmos w=0.15u l=0.13u m=16
-XW5 fb5 nf fb5 vss sg13_lv_nmos w=0.15u l=0.13u m=32
+* --- fine DTC: driver 2/4 um; node nf falls on the edge. Unit varactor W/L = 0.15/0.24 um. A
+* 0.15/0.13 unit with a 0.7/1.4 driver scaled ~8 % less than the coarse units from tt to ss, so
+* the fine range fell to ~1.5 largest coarse steps at ss (run build/runs/bbpd/dtc_tt of that
+* version: 1.60 at tt). A longer unit behind a stronger driver scales closer to the coarse:
+* 0.15/0.24 um with 2/4 um gives 63 LSBs = 1.75 x the largest coarse step at tt, 1.64 at ss,
+* 1.87 at ff, and an LSB of ~0.37 ps tt, ~0.48 ss (<= 0.6, item 2) (runs build/runs/bbpd/probe_*a2).
+* The 2/4 um input costs ~38 ps at the coarse stage before it (B2 into ~9 fF).
+Xfd s4 nf vdd vss bbpd_inv wn=2u wp=4u
+XW0 fb0 nf fb0 vss sg13_lv_nmos w=0.15u l=0.24u m=1
+XW1 fb1 nf fb1 vss sg13_lv_nmos w=0.15u l=0.24u m=2
+XW2 fb2 nf fb2 vss sg13_lv_nmos w=0.15u l=0.24u m=4
+XW3 fb3 nf fb3 vss sg13_lv_nmos w=0.15u l=0.24u m=8
+XW4 fb4 nf fb4 vss sg13_lv_nmos w=0.15u l=0.24u m=16
+XW5 fb5 nf fb5 vss sg13_lv_nmos w=0.15u l=0.24u m=32
 
 * --- sampler clock: one inverter from the fine node to the three samplers (3 x ~3.4 um of clock
 * gates ~ 15 fF + wire): 1/2 um, ~50 ps (delay_inv.csv, scale 2 into 20 fF: 52 ps at tt).
@@ -175,28 +180,34 @@ Xck nf clk vdd vss bbpd_inv wn=1u wp=2u
 * build/runs/bbpd/char: an RC step of 82 ps tt, 99 ss, 66 ff; inverters 35, 51, 25 ps). W is set
 * near the geometric middle of the +-30 % band so ss and ff both stay inside it. mode_lo
 * (= not mode_hi) closes transmission gates that add ~C/2: W ~ 60 ps (mode_hi high, 6.0 GHz),
-* ~90 ps (mode_hi low, 4.0 GHz). R_w: rppd 0.5 um wide, 260 ohm/sq: 5.8 um ~ 3 kOhm with C ~ 14 fF.
+* ~90 ps (mode_hi low, 4.0 GHz). R_w: rppd 0.5 um wide, 260 ohm/sq: 5.4 um ~ 2.8 kOhm, C ~ 15 fF.
 Xg1 div_clk g1 vdd vss bbpd_inv wn=0.3u wp=0.6u          ; 0.3/0.6 input: ~1.3 fF on the 100 um line
 Xgd g1 gw vdd vss bbpd_inv wn=1u wp=2u                   ; common driver (~1.5 kOhm) for the three branches
 Xmd mode_hi mode_lo vdd vss bbpd_inv wn=0.15u wp=0.15u   ; static
 * late branch: R_0
 XRl gw cl vss rppd w=0.5u l=1u                           ; R_0 ~ 0.9 kOhm with heads: the late edge is an RC edge too, shaped like the others at the receivers
 XCl cl vss cap_cmim w=2.8u l=2.8u                        ; C = 7.8 um2 x 1.5 fF/um2 ~ 12 fF
+Cwcl cl vss 1f                                           ; wire allowance
 XTln cl mode_lo cxl vss sg13_lv_nmos w=0.5u l=0.13u      ; mode gate: ~2 kOhm, small beside R_w
 XTlp cl mode_hi cxl vdd sg13_lv_pmos w=0.5u l=0.13u      ; PMOS half: full swing through the gate on both edges
 XCxl cxl vss cap_cmim w=2.28u l=2.28u                    ; ~7.8 fF: behind the gate's resistance it counts as ~C/2 (W_lo / W_hi ~ 1.5, probe tt)
+Cwxl cxl vss 1f                                          ; wire allowance
 * main branch: R_0 + R_w
-XRm gw cm vss rppd w=0.5u l=6.8u                         ; R_0 + R_w, R_w = 5.8 um: W_hi 58 ps tt (run build/runs/bbpd/probe_tt)
+XRm gw cm vss rppd w=0.5u l=6.4u                         ; R_0 + R_w, R_w = 5.4 um: W_hi ~58 ps tt with the 1 fF allowance on each RC node (run build/runs/bbpd/probe_tt)
 XCm cm vss cap_cmim w=2.8u l=2.8u                        ; C as the late branch
+Cwcm cm vss 1f                                           ; wire allowance
 XTmn cm mode_lo cxm vss sg13_lv_nmos w=0.5u l=0.13u      ; mode gate as the late branch
 XTmp cm mode_hi cxm vdd sg13_lv_pmos w=0.5u l=0.13u
 XCxm cxm vss cap_cmim w=2.28u l=2.28u                    ; as the late branch
+Cwxm cxm vss 1f                                          ; wire allowance
 * early branch: R_0 + 2 R_w
-XRe gw ce vss rppd w=0.5u l=12.4u                        ; R_0 + 1.96 R_w: the slowest edge meets its receiver later at ss; trimmed so early and late W sit alike in the band (probe tt/ss/ff)
+XRe gw ce vss rppd w=0.5u l=11.6u                        ; R_0 + 1.96 R_w: the slowest edge meets its receiver later at ss; trimmed so early and late W sit alike in the band (probe tt/ss/ff)
 XCe ce vss cap_cmim w=2.8u l=2.8u                        ; C as the late branch
+Cwce ce vss 1f                                           ; wire allowance
 XTen ce mode_lo cxe vss sg13_lv_nmos w=0.5u l=0.13u      ; mode gate as the late branch
 XTep ce mode_hi cxe vdd sg13_lv_pmos w=0.5u l=0.13u
 XCxe cxe vss cap_cmim w=2.28u l=2.28u                    ; as the late branch
+Cwxe cxe vss 1f                                          ; wire allowance
 * receivers (slow RC edge in: small, 0.3/0.6, little crowbar), then each branch made differential:
 * d_b through two inverters, d through an always-on pass gate and one inverter, so the pair crosses
 * near one instant; each drives one sampler input (1 um, ~1.7 fF) + 1 fF: 0.3/0.6 um gives ~25 ps
@@ -222,7 +233,6 @@ XPen ke vdd pe vss sg13_lv_nmos w=0.3u l=0.13u
 XPep ke vss pe vdd sg13_lv_pmos w=0.6u l=0.13u
 Cwe pe vss 1f                                            ; wire allowance
 Xde3 pe de vdd vss bbpd_inv wn=0.3u wp=0.6u
-Cw1 gw vss 1f                                            ; wire allowance
 
 * --- samplers: q = 1 when div_clk (through the branch) is high at the clock edge
 Xse clk de deb qe qeb vdd vss bbpd_sa

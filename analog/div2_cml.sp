@@ -27,8 +27,13 @@
 * stage 2 swings ~1 V (2.2 kohm x 500 uA) from vdd down to ~0.3 V with ~30 ps edges, which a
 * ratio-3 inverter and a scale 4 driver turn into a rail-to-rail out. Inverters AC coupled to the
 * small swing and held at their trip point, with or without a second coupling, lost the swing
-* or skewed the duty past 75 % at ss (failure note "div2_cml: CML-to-CMOS converters"). All DC coupled: no
-* coupling to settle at start-up. Power at tt: latches 0.72 mW, converter 0.96 mW, bias 0.03 mW.
+* or skewed the duty past 75 % at ss (failure note "div2_cml: CML-to-CMOS converters"). All DC
+* coupled: nothing to settle at start-up. Currents: latches 0.6 mA, converter 0.8 mA, bias 26 uA.
+*
+* Measured (benches div_cml_tran, div_cml_fmax, div_tank_loads; ideal tank, 0.9 V pk diff):
+* 1.77 mW at 6.0 GHz, tt; divides 2.0 to 8.0 GHz at tt and 2.0 to 7.0 GHz at ss (6.5 GHz with
+* 0.8 V pk diff); tank to out ~190 ps at tt; 17.4 fF and 62 uS a tank node at 6.0 GHz, tt
+* (12.3 fF unpowered, icml at 0 V).
 .subckt div2_cml inp inn icml out vdd vss
 * ---- input coupling and clock-gate bias ----
 XCcp gp inp cap_cmim w=6u l=6u        ; 55 fF (1.53 fF/um2 at tt): ~75 % of the tank swing onto ~18 fF of gates; bottom plate (MINUS) on the tank

@@ -15,6 +15,9 @@
 * precharged n2 has fallen. Stage 2's NMOS stack is 5x stage 3's (1.5 um against 0.3 um), which
 * took the dip from 300 to 160 mV at tt (div_tspc_4_tran, y1_dip_mv), far above the 0.55 V trip of
 * the next inverter. The narrow stage 3 costs 20 ps of y fall time, nothing at 250 MHz.
+* Measured (bench div_tspc_4_tran, 20 fF on q0 and q1): 11 uW at tt; ck -> q1 202 / 224 ps
+* (rise / fall) at tt, 285 / 314 ps at ss; duty 50.1 %; q1 leads q0 by 90 degrees; y dip 100 to
+* 175 mV over tt, ss, ff.
 .subckt div_tspc_4 ck q0 q1 vdd vss
 * ---- F0: d0 = y1b -> y0 ----
 XM01 f0x  y1b vdd  vdd sg13_lv_pmos w=1.0u l=0.13u  ; stage 1 pull-up, scale 1 (delay_tspc.csv)

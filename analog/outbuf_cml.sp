@@ -14,6 +14,10 @@
 * resistor + 1 fF = ~86 fF: tau = 21 ps, tanh(167 / 86) = 0.96 at 6.0 GHz: ~0.48 V a side,
 * ~0.96 Vppd, 1.6x the 600 mVppd budget, leaving room for ss (R +11 %, I lower).
 * Output common mode vdd - I R / 2 = 0.95 V.
+* Measured (bench outbuf_cml_tran, ideal tank 0.9 V pk diff, 60 fF a side): 6.0 GHz: 1035 mVppd
+* at tt, 1046 at ss, 1006 at ff; duty error 0.14 % (a symmetric source: the figure is the bench's
+* own resolution, not a tank's asymmetry); 2.34 mW at tt. Input 27.5 fF and 143 uS a tank node
+* at 6.0 GHz, tt (19.5 fF unpowered; bench div_tank_loads).
 .subckt outbuf_cml inp inn icml outp outn vdd vss
 * ---- input coupling and gate bias ----
 XCcp gp inp cap_cmim w=10u l=10u      ; 153 fF against ~30 fF of pair gate (16u, gmid_nmos.csv): ~83 % of the swing; bottom plate (MINUS) on the tank

@@ -45,8 +45,8 @@ XCT1  sn1 vss cap_cmim w=63u l=63u                         ; 6 pF: 5 ohm at 4 GH
 XCF1  a1 b1 cap_cmim w=16.2u l=16.2u                       ; fixed tank C 0.39 pF: centres coarse 0..31 on 6.0 / 4.0 GHz (vco bench)
 XMFE1 tf1 enb vdd vdd sg13_lv_pmos w=10u l=0.13u           ; en: feed switch at the supply side (full drive)
 XMF1  tg1 vbp tf1 vdd sg13_lv_pmos w=16u l=0.5u            ; feed: 1 vbp unit, 50 uA
-XMXE1 tx1 mhb tf1 vdd sg13_lv_pmos w=4u l=0.13u            ; high mode and en: extra feed on
-XMFX1 tg1 vbp tx1 vdd sg13_lv_pmos w=4u l=0.5u             ; +14 uA in high mode: R_T is 1.4x lower there, start-up gain 2.1 vs 2.5
+XMXE1 tx1 enb tf1 vdd sg13_lv_pmos w=4u l=0.13u            ; en: second feed on
+XMFX1 tg1 vbp tx1 vdd sg13_lv_pmos w=4u l=0.5u             ; +14 uA: feed 64 uA, tail diode ~52 uA at rest (standing steal 12 uA)
 XMD1  tg1 tg1 vss vss sg13_lv_nmos w=32u l=0.5u ng=2       ; tail diode: 1 vbn unit; low impedance for a fast tail gate
 XMGO1 tg1 enb vss vss sg13_lv_nmos w=2u l=0.13u            ; en low: tail off
 XMZ1  q1 gp1 a1 a1 sg13_lv_pmos w=200u l=0.13u ng=40       ; PMOS detector: on as a1 - gp1 nears |Vthp| (MP1's triode edge); well on a1, no body effect
@@ -74,7 +74,7 @@ XCT2  sn2 vss cap_cmim w=63u l=63u
 XCF2  a2 b2 cap_cmim w=16.2u l=16.2u
 XMFE2 tf2 enb vdd vdd sg13_lv_pmos w=10u l=0.13u
 XMF2  tg2 vbp tf2 vdd sg13_lv_pmos w=16u l=0.5u
-XMXE2 tx2 mhb tf2 vdd sg13_lv_pmos w=4u l=0.13u
+XMXE2 tx2 enb tf2 vdd sg13_lv_pmos w=4u l=0.13u
 XMFX2 tg2 vbp tx2 vdd sg13_lv_pmos w=4u l=0.5u
 XMD2  tg2 tg2 vss vss sg13_lv_nmos w=32u l=0.5u ng=2
 XMGO2 tg2 enb vss vss sg13_lv_nmos w=2u l=0.13u

@@ -1,5 +1,5 @@
 * bench: bbpd decisions -- bb_late for a div_clk edge at known offsets from the main sampling instant
-* (Ditmo architecture, "Detector, lock range, trim and tracking"; brief bench 2). One corner, tt
+* (Ditmo architecture, "Detector, lock range, trim and tracking"). One corner, tt
 * while designing. Codes: coarse 16, fine 32 (mid-scale); mode_hi high.
 *
 * The main sampling instant is found, not assumed: the div_clk edge time tdiv (after the ref_clk

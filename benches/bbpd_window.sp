@@ -1,6 +1,6 @@
 * bench: bbpd window samplers -- win_early / win_late for div_clk edges inside and outside the window
 * (Ditmo architecture, "Detector, lock range, trim and tracking" item 3; second review of the plan,
-* case 3; brief bench 3). One corner, tt while designing. Codes: coarse 16, fine 32.
+* case 3). One corner, tt while designing. Codes: coarse 16, fine 32.
 *
 * For each mode (mode_hi high, then low) the bench bisects three flip points of the div_clk edge
 * time tdiv (after the ref_clk edge, pin to pin) to < 0.1 ps: the main one (bb_late), the early

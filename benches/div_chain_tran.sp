@@ -1,7 +1,8 @@
 * bench: the divider chain -- tank 1 stand-in -> div2_cml -> div_tspc_812 -> div_clk (-> div_tspc_4)
 * 6.0 GHz with sel12 high (/24), then 4.0 GHz with sel12 low (/16). Prints the ratio, duty of
-* div_clk, and the delay from the tank's differential zero crossing that starts div_clk's rising
-* edge (the input crossing before the div2 out edge that clocks the prescaler).
+* div_clk, the delay from the prescaler's clock edge (div2 out) that starts div_clk's rising edge
+* to that edge, and from the tank's last rising zero crossing before that clock edge (so modulo
+* one input period) to the clock edge; and the power of div2_cml and div_tspc_812.
 * Tank: ideal differential sine, 0.9 V peak differential around 0.6 V. icml: 50 uA into 4u/0.5u.
 * Loads (architecture, wire loads): div2 out 8 fF (40 um); div_clk 20 fF (100 um) + a bbpd input
 * allowance of 5 fF + a div_tspc_4. The divider starts by itself; the 812 and /4 start from a set

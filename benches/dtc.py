@@ -12,6 +12,7 @@ it at the corner, finds the 50 % crossings and prints:
   fine_lsb_ps       largest fine step (at each coarse code swept)
   fine_over_coarse  smallest fine range (over the coarse codes swept) / largest coarse step
   monotonic         1 when every coarse and every fine step is positive, else 0
+  code_memory_ps    first cycle after a code jump against the next cycle at that code
   div_path_ps       div_clk pin to the main branch's sampler input (dm, 50 %), mode_hi high
   w_hi_early_ps ... window at the branch level: early - main and main - late branch delay of the
                     div_clk rising edge (dm, de, dl at 50 %), mode_hi high and low
@@ -37,20 +38,23 @@ TABLE = ROOT / "benches" / "tables" / "dtc_tt.csv"
 
 T_REF = 4e-9          # 250 MHz reference
 T0 = 1e-9             # first rising edge of the reference source
-T_EDGE = 30e-12       # source edges (brief: 30 ps)
+T_EDGE = 30e-12       # source edges: 30 ps (bench convention for the bbpd inputs)
 T_CODE = 50e-12       # code bit edges (logic over 150 um)
 WARM = 2              # cycles at code 0 before the sweep
 FINE_AT = (0, 15, 31)  # coarse codes at which the fine segment is swept
 N_MODE = 3            # cycles a mode at the end for the clock-level window
 
 
-def sequence() -> list[tuple[int, int, int]]:
-    """(coarse, fine, mode_hi) for each reference cycle of the run."""
-    seq = [(0, 0, 1)] * WARM
-    seq += [(c, 0, 1) for c in range(32)]
+def sequence() -> list[tuple[int, int, int, str]]:
+    """(coarse, fine, mode_hi, kind) for each reference cycle of the run. kind: "w" warm-up,
+    "c" coarse sweep, "s" settling cycle after a code jump (read for code_memory_ps only),
+    "f" fine sweep, "m" window cycles."""
+    seq = [(0, 0, 1, "w")] * WARM
+    seq += [(c, 0, 1, "c") for c in range(32)]
     for c in FINE_AT:
-        seq += [(c, f, 1) for f in range(64)]
-    seq += [(16, 32, 1)] * N_MODE + [(16, 32, 0)] * N_MODE
+        seq += [(c, 0, 1, "s")]
+        seq += [(c, f, 1, "f") for f in range(64)]
+    seq += [(16, 32, 1, "m")] * N_MODE + [(16, 32, 0, "m")] * N_MODE
     return seq
 
 
@@ -83,8 +87,8 @@ def deck_text() -> str:
         "* against dtc_c (fine 0) and dtc_f (coarse 0, 15, 31); the codes step once a reference",
         "* cycle (1 ns before each rising edge). Written by benches/dtc.py --write-deck; run by",
         "* benches/dtc.py --corner CORNER, which reads the wrdata file and prints the figures.",
-        f"* cycles: {WARM} warm-up at code 0, 32 coarse (fine 0), 64 fine at each coarse of "
-        f"{', '.join(map(str, FINE_AT))},",
+        f"* cycles: {WARM} warm-up at code 0, 32 coarse (fine 0), 1 settling + 64 fine at each "
+        f"coarse of {', '.join(map(str, FINE_AT))},",
         f"* then {N_MODE} at coarse 16 fine 32 with mode_hi high and {N_MODE} with it low "
         "(window branches on the div_clk side).",
         ".include header.spice",
@@ -104,10 +108,10 @@ def deck_text() -> str:
         "Cdiv div_clk 0 20f",
     ]
     for b in range(4, -1, -1):
-        lines.append(f"Vc{b} dtc_c{b} 0 " + pwl([(c >> b) & 1 for c, f, m in seq]))
+        lines.append(f"Vc{b} dtc_c{b} 0 " + pwl([(c >> b) & 1 for c, f, m, k in seq]))
     for b in range(5, -1, -1):
-        lines.append(f"Vf{b} dtc_f{b} 0 " + pwl([(f >> b) & 1 for c, f, m in seq]))
-    lines.append("Vmode mode_hi 0 " + pwl([m for c, f, m in seq]))
+        lines.append(f"Vf{b} dtc_f{b} 0 " + pwl([(f >> b) & 1 for c, f, m, k in seq]))
+    lines.append("Vmode mode_hi 0 " + pwl([m for c, f, m, k in seq]))
     lines += [
         "* outputs into the 150 um lines to the logic (30 fF each)",
         "Cbb bb_late 0 30f",
@@ -167,13 +171,14 @@ def main() -> int:
     er, em, ediv, edl, edm, ede = (rising(t, v, half) for v in waves)
     if len(er) < len(seq):
         raise ngspice.SimError(f"{len(er)} reference edges for {len(seq)} cycles")
-    delay, w_early, w_late, ddiv = {}, {1: [], 0: []}, {1: [], 0: []}, []
-    for n, (c, f, m) in enumerate(seq):
-        if n < WARM:
+    coarse_d, fine_d, settle, w_early, w_late, ddiv = {}, {}, {}, {1: [], 0: []}, {1: [], 0: []}, []
+    first_mode = {m: next(n for n, x in enumerate(seq) if x[3] == "m" and x[2] == m) for m in (1, 0)}
+    for n, (c, f, m, kind) in enumerate(seq):
+        if kind == "w":
             continue
         tm = after(em, er[n])
-        if n >= len(seq) - 2 * N_MODE:
-            if n in (len(seq) - 2 * N_MODE, len(seq) - N_MODE):
+        if kind == "m":
+            if n == first_mode[m]:
                 continue          # first cycle after a mode change: settling of the switched C
             td = after(ediv, er[n])
             tdm = after(edm, td)
@@ -181,16 +186,20 @@ def main() -> int:
             w_late[m].append(tdm - after(edl, td))
             if m:
                 ddiv.append(tdm - td)
-            continue
-        delay[(c, f)] = tm - er[n]
+        elif kind == "c":
+            coarse_d[c] = tm - er[n]
+        elif kind == "s":
+            settle[c] = tm - er[n]
+        else:
+            fine_d[(c, f)] = tm - er[n]
     ps = 1e12
-    coarse = np.array([delay[(c, 0)] for c in range(32)]) * ps
+    coarse = np.array([coarse_d[c] for c in range(32)]) * ps
     dc = np.diff(coarse)
-    fine = {c: np.array([delay[(c, f)] for f in range(64)]) * ps for c in FINE_AT}
+    fine = {c: np.array([fine_d[(c, f)] for f in range(64)]) * ps for c in FINE_AT}
     df = np.concatenate([np.diff(fine[c]) for c in FINE_AT])
     fine_range = min(fine[c][-1] - fine[c][0] for c in FINE_AT)
     out = {
-        "range_ps": (delay[(31, 63)] - delay[(0, 0)]) * ps,
+        "range_ps": (fine_d[(31, 63)] - coarse_d[0]) * ps,
         "coarse_lsb_ps": dc.max(),
         "coarse_lsb_min_ps": dc.min(),
         "fine_lsb_ps": df.max(),
@@ -198,8 +207,10 @@ def main() -> int:
         "fine_range_ps": fine_range,
         "fine_over_coarse": fine_range / dc.max(),
         "monotonic": int(dc.min() > 0 and df.min() > 0),
-        "delay_min_ps": delay[(0, 0)] * ps,
-        "delay_max_ps": delay[(31, 63)] * ps,
+        # a code jump's first cycle against the next one at the same code: the DTC's memory
+        "code_memory_ps": max(abs(settle[c] - fine_d[(c, 0)]) for c in FINE_AT) * ps,
+        "delay_min_ps": coarse_d[0] * ps,
+        "delay_max_ps": fine_d[(31, 63)] * ps,
         "div_path_ps": np.mean(ddiv) * ps,
         "w_hi_early_ps": np.mean(w_early[1]) * ps,
         "w_hi_late_ps": np.mean(w_late[1]) * ps,
@@ -209,15 +220,17 @@ def main() -> int:
     for k, v in out.items():
         print(f"{k} = {v:.4g}")
     if args.corner == "tt":
-        rows = [f"{c},{f},{delay[(c, f)] * ps:.3f}" for (c, f) in sorted(delay)]
+        rows = [f"coarse,{c},0,{coarse_d[c] * ps:.3f}" for c in range(32)]
+        rows += [f"fine,{c},{f},{fine_d[(c, f)] * ps:.3f}" for c in FINE_AT for f in range(64)]
         TABLE.write_text("\n".join([
             "# bbpd DTC: delay from the ref_clk rising edge (pin, 50 %) to the main sampler clock "
             "(50 %), mode_hi high",
             "# generator: benches/dtc.py --corner tt (deck benches/bbpd_dtc.sp, analog/bbpd.sp)",
             f"# run: {work.relative_to(ROOT) if work.is_relative_to(ROOT) else work}, corner tt "
             "(vdd 1.2 V, 25 C)",
-            "# rows: coarse 0..31 at fine 0; fine 0..63 at coarse " + ", ".join(map(str, FINE_AT)),
-            "coarse,fine,delay_ps",
+            "# rows: sweep coarse = coarse 0..31 at fine 0; sweep fine = fine 0..63 at coarse "
+            + ", ".join(map(str, FINE_AT)) + " (each after one settling cycle at its fine 0)",
+            "sweep,coarse,fine,delay_ps",
             *rows, ""]))
         print(f"# wrote {TABLE.relative_to(ROOT)}")
     return 0

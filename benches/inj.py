@@ -59,7 +59,7 @@ MODES = {"hi": dict(mode=1, ratio=24, f_target=6.0e9),
          "lo": dict(mode=0, ratio=16, f_target=4.0e9)}
 # Codes for about 6.0 / 4.0 GHz free-running at tt (coarse, split fine as fine_a = fine_b), from
 # the free runs of this bench (inj.free_*_ghz); the phase response does not depend on them.
-CODES = {"hi": dict(coarse=12, fine=32), "lo": dict(coarse=16, fine=32)}
+CODES = {"hi": dict(coarse=10, fine=32), "lo": dict(coarse=10, fine=32)}
 T_SETTLE = 40e-9                               # VCO start-up and amplitude loop (as the vco bench)
 FREE_WINDOW = 10e-9                            # free run: frequency over the last 10 ns
 PRC_POINTS = 24                                # points over a cycle, two runs of 12
@@ -259,6 +259,7 @@ def main() -> int:
         figures[f"inj.free_{m}_noblock_ghz"] = f0n / 1e9
         figures[f"inj.fshift_{m}_pct"] = (f0 / f0n - 1) * 100
         figures[f"inj.swing_{m}_vpk"] = free[(m, False)]["amp"]
+        figures[f"inj.swing_{m}_noblock_vpk"] = free[(m, True)]["amp"]
         figures[f"inj.tank_cm_{m}_v"] = free[(m, False)]["cm"]
 
     npts = PRC_POINTS // 2

@@ -3,6 +3,8 @@
 * Instance D: a1 = +0.5, b1 = -0.5 (1 V differential): C across the tank = Im(I(a1)) / w.
 * Instance S: a1 = 1, b1 = 0: C from a1 with b1 held, the single-ended load of one tank node.
 * Injection off (inj_en low): the switch gates are held at vss by the pulse driver.
+* Also prints vb, the switches' source/drain bias, from the operating point.
+* AC at 4, 5 and 6 GHz; the 4 and 6 GHz points are printed.
 .include header.spice
 .include cells.spice
 Vdd vdd 0 {vdd}
@@ -16,10 +18,12 @@ VbS b1s 0 dc 0.7
 Va2 t2 0 dc 0.7
 XD lo a1d b1d t2 t2 lo hi rcd vdd vss ref_buf_inj
 XS lo a1s b1s t2 t2 lo hi rcs vdd vss ref_buf_inj
-.ac lin 3 4e9 6e9                  ; 4, 5, 6 GHz
 .control
+op
+let vbv = v(xd.vb)
+echo "inj.vb_v = $&vbv"
 save i(vad) i(vas)
-run
+ac lin 3 4e9 6e9
 let w = 2*pi*frequency
 let cd = -imag(i(vad))/w*1e15
 let cs = -imag(i(vas))/w*1e15

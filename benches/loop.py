@@ -50,8 +50,10 @@ DTC_CAL_CYCLES = 24      # reference cycles of the run that measures the DTC off
 SPLIT_MAX = 126          # split fine code S: fine_a = ceil(S/2), fine_b = floor(S/2)
 
 # Input capacitance of the other tank's block, placed as a dummy so the two tanks' loads match
-# (Ditmo architecture, Blocks and ports); each figure is from that block's own bench at tt.
-DUMMIES = dict(cin_ob="10f", cin_div2="10f")
+# (Ditmo architecture, Blocks and ports): outbuf_cml 27.5 fF and div2_cml 17.4 fF a tank node at
+# 6.0 GHz, from benches/div_tank_loads.sp at tt (benches/div.py --corner tt). A capacitor copies
+# the capacitance, not the input's loss (81 uS a node less on tank 1): on signoff/pending.
+DUMMIES = dict(cin_ob="27.5f", cin_div2="17.4f")
 
 
 def bits(value: int, n: int) -> list[int]:
@@ -114,11 +116,19 @@ def ref_edges(folder: Path) -> np.ndarray:
     return measure.edges(t, v, ngspice.current_vdd() / 2)
 
 
+MIN_SWING = 0.2          # V peak-to-peak of tank 1: less is no oscillation, and no frequency
+
+
 def free_frequency(folder: Path) -> float:
-    """Free-running frequency over the last FREE_WINDOW_NS of the run (tank 1)."""
-    e = vco_edges(folder)
-    tail = e[e > e[-1] - FREE_WINDOW_NS * 1e-9]
-    return measure.freq_count(tail)
+    """Free-running frequency over the last FREE_WINDOW_NS of the run (tank 1); fails when the
+    tank does not oscillate there."""
+    t, v = measure.read_waveform(folder / "tank1.txt")
+    sel = t >= t[-1] - FREE_WINDOW_NS * 1e-9
+    if np.ptp(v[sel]) < MIN_SWING:
+        raise measure.WaveformError(f"{folder.name}: tank 1 swings {np.ptp(v[sel]) * 1e3:.0f} mV "
+                                    f"pp in the last {FREE_WINDOW_NS} ns: no oscillation")
+    e = measure.edges(t[sel], v[sel], 0.0)
+    return measure.freq_count(e)
 
 
 def parallel(jobs):

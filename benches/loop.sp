@@ -8,8 +8,11 @@
 .include benches/levels/ditmo_loop.sp
 .param PARAMS
 
-* supply ramped over 0.5 ns from zero: the deck starts from all nodes at 0 (uic), as a chip powers up
-Vdd vdd 0 pwl(0 0 0.5n {vdd})
+Vdd vdd 0 {vdd}
+* the transient starts from the operating point; a 30 ps, 2 mA kick into both tanks in the wanted
+* mode's pattern starts the oscillation (high mode: a1 with b2; low mode: a1 with a2)
+Ik1 xloop.b1 xloop.a1 pulse(0 2m 50p 10p 10p 30p 1)
+Ik2 xloop.a2 xloop.b2 pulse(0 {4m * mode_hi - 2m} 50p 10p 10p 30p 1)
 * reference: 0 to vdd square wave, 50 ps edges, 50 % duty (Ditmo architecture, Blocks and ports)
 Vref ref_in 0 pulse(0 {vdd} {tref0} 50p 50p {2n - 50p} 4n)
 Vinj inj_en 0 pwl(0 0 {tinj} 0 {tinj + 50p} {vdd * inj})
@@ -69,8 +72,12 @@ Aout [d_fa5 d_fa4 d_fa3 d_fa2 d_fa1 d_fa0 d_fb5 d_fb4 d_fb3 d_fb2 d_fb1 d_fb0
 + [fine_a5 fine_a4 fine_a3 fine_a2 fine_a1 fine_a0 fine_b5 fine_b4 fine_b3 fine_b2 fine_b1 fine_b0
 + s6 s5 s4 s3 s2 s1 s0] dac_lg
 
-.tran {tstep} {tstop} 0 {tstep} uic
-.options method=trap
+.tran {tstep} {tstop} 0 {tstep}
+* 1 nS from every node to ground lets the operating point of the whole deck converge (floating
+* nodes between MIM units and their off switches); beside the tanks' mS it is nothing
+.options method=trap rshunt=1e9 xtrtol=7
+* xtrtol: the XSPICE bridges and d_cosim would cut trtol to 1 and add 60 % more time points
+* (1031 rejected of 7000 in a 12 ns smoke run at tt); 7 is ngspice's own default for the analog part
 .control
 save v(xloop.a1) v(xloop.b1) v(xloop.a2) v(xloop.b2) v(outp) v(outn) v(ref_clk) v(div_clk)
 + v(bb_late) v(win_early) v(win_late) v(clk_lg) i(vdd) v(s6) v(s5) v(s4) v(s3) v(s2) v(s1) v(s0)

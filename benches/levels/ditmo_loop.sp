@@ -8,7 +8,7 @@
 + fine_a5 fine_a4 fine_a3 fine_a2 fine_a1 fine_a0 fine_b5 fine_b4 fine_b3 fine_b2 fine_b1 fine_b0
 + dtc_c4 dtc_c3 dtc_c2 dtc_c1 dtc_c0 dtc_f5 dtc_f4 dtc_f3 dtc_f2 dtc_f1 dtc_f0
 + ref_clk div_clk clk_lg dq1 dq0 bb_late win_early win_late outp outn vdd vss
-+ params: cin_ob=10f cin_div2=10f
++ params: cin_ob=27.5f cin_div2=17.4f
 
 * bias: beta multiplier, gate levels and the CML tail gate over 200 um each (40 fF)
 Xbias bias_en vbn vbp icml vdd vss bias_beta
@@ -50,7 +50,8 @@ Xdiv2 a1 b1 icml div2_out vdd vss div2_cml
 Xob a2 b2 icml outp outn vdd vss outbuf_cml
 * dummies so that the two tanks' loads match within 2 fF (Ditmo architecture, Blocks and ports):
 * tank 2 carries a dummy /2 input, tank 1 a dummy buffer input; each is the other block's input
-* capacitance as measured in its own bench (the parameters above; see their values below)
+* capacitance at 6.0 GHz as measured in its own bench (benches/div_tank_loads.sp, tt): outbuf_cml
+* 27.5 fF, div2_cml 17.4 fF a node. A capacitor copies the capacitance, not the input's loss.
 Cdum_a1 a1 vss {cin_ob}
 Cdum_b1 b1 vss {cin_ob}
 Cdum_a2 a2 vss {cin_div2}

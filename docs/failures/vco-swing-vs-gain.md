@@ -9,5 +9,6 @@
 - Fix: an amplitude loop on the tail (architecture, VCO core): per core a PMOS and an NMOS
   triode-edge detector (MZ: source on ak, gate on the PMOS gate; MW: source on bk, gate on the
   NMOS gate) conduct as their core device nears triode and steal current from the tail diode;
-  the tail starts at ~4 mA for start-up gain and settles at ~2.3 mA with the margin held > 0.
+  the tail starts at ~3.7 mA a core for start-up gain and settles at ~1.9 mA (high mode) / ~1.2 mA
+  (low mode) with the saturation margin held at +40..60 mV (vco bench, tt).
 - Run: dev transient decks, high mode, coarse 15, fine 32, tt, 25 C (build/runs/vco_dev, not kept).

@@ -135,6 +135,7 @@ Xf5 dtc_f5 fb5 vdd vss bbpd_inv wn=4.8u wp=4.8u
 * 8.3 ss). Half of every bit on each node, so each code loads both nodes alike and the delay rises
 * with the code by construction. LSB ~10 ps at ff so that 31 steps + the fine range >= 300 ps at ff,
 * and 1.5 x the largest step stays under 63 fine LSBs of <= 0.6 ps at ss (item 2, review R8).
+* Measured (benches/dtc.py): largest coarse step 10.4 ps ff, 13.4 tt, 18.5 ss; range 326 ps ff.
 Xa1 r2 n1 vdd vss bbpd_inv wn=0.3u wp=0.6u
 Xb1 n1 s1 vdd vss bbpd_inv wn=0.3u wp=0.6u
 Xa2 s1 n2 vdd vss bbpd_inv wn=0.3u wp=0.6u
@@ -155,8 +156,9 @@ XV24 cb4 n2 cb4 vss sg13_lv_nmos w=0.15u l=0.55u m=16
 * 0.15/0.13 unit with a 0.7/1.4 driver scaled ~8 % less than the coarse units from tt to ss, so
 * the fine range fell to ~1.5 largest coarse steps at ss (run build/runs/bbpd/dtc_tt of that
 * version: 1.60 at tt). A longer unit behind a stronger driver scales closer to the coarse:
-* 0.15/0.24 um with 2/4 um gives 63 LSBs = 1.75 x the largest coarse step at tt, 1.64 at ss,
-* 1.87 at ff, and an LSB of ~0.37 ps tt, ~0.48 ss (<= 0.6, item 2) (runs build/runs/bbpd/probe_*a2).
+* 0.15/0.24 um with 2/4 um gives 63 LSBs = 1.74 x the largest coarse step at tt, 1.62 at ss,
+* 1.86 at ff, and a largest fine LSB of 0.42 ps tt, 0.52 ss, 0.36 ff (<= 0.6 at ss, item 2)
+* (benches/dtc.py at tt, ss, ff; runs build/runs/bbpd/dtc_{tt,ss,ff}).
 * The 2/4 um input costs ~38 ps at the coarse stage before it (B2 into ~9 fF).
 Xfd s4 nf vdd vss bbpd_inv wn=2u wp=4u
 XW0 fb0 nf fb0 vss sg13_lv_nmos w=0.15u l=0.24u m=1

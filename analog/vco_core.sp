@@ -14,15 +14,17 @@
 * bounds at 1.2 V (docs/failures/vco-swing-vs-gain), so the tail is an amplitude loop (architecture,
 * VCO core: "or an amplitude loop"): MTk mirrors a diode MDk (x80) fed by vbp units; two triode-edge
 * detectors (MZk, MWk), which conduct as their core device comes within a few tens of mV of
-* triode, steal current from that feed. Start-up runs at ~3.7 mA a core (loop gain 2.1 high mode,
-* 2.5 low mode); the loop settles at ~1.9 mA (high) / ~1.2 mA (low) with a saturation margin
-* of ~45 mV. The steal is capped (MLk) so a start-up overshoot cannot starve the tail.
+* triode, steal current from that feed. Start-up runs at ~3.7 mA a core (loop gain 2.05 high mode,
+* 2.7 low mode); the loop settles at ~1.9 mA (high) / ~1.4 mA (low) a core with saturation margins
+* of +15..45 mV at tt, 25 C. The steal is capped (MLk) so a start-up overshoot cannot starve the tail.
+* OPEN: the loop is slow and rings in the low mode (settles in ~50 ns at 25 C; at -40 C it does not
+* settle in 70 ns and the margin reads -44 mV); start-up gain 1.91 at -40 C (docs/failures/vco-cold-low-mode).
 * Bias inputs: vbp / vbn are gate voltages of bias_beta's diode references, each unit carrying
 * 50 uA: PMOS 16u/0.5u on vbp, NMOS 32u/0.5u (16u fingers) on vbn. Use the same finger width as
 * the reference (a 30u single-finger PMOS on vbp carries 22 uA, not 94 uA).
 * Logic inputs are 0 / vdd. A code bit at vdd switches its capacitor in (lower frequency).
 * mode_hi = vdd: high mode, 6.0 GHz (Sy on); mode_hi = 0: low mode, 4.0 GHz (Sx on).
-* en = 0: tail gate and its feed off, PMOS gates to vdd: no oscillation, 6 uA (vco bench deck, en low).
+* en = 0: tail gate and its feed off, PMOS gates to vdd: no oscillation, 6 uA (dev deck on the vco bench deck, tt).
 .subckt vco_core a1 b1 a2 b2 vbn vbp mode_hi coarse4 coarse3 coarse2 coarse1 coarse0
 + fine_a5 fine_a4 fine_a3 fine_a2 fine_a1 fine_a0 fine_b5 fine_b4 fine_b3 fine_b2 fine_b1 fine_b0
 + en vdd vss

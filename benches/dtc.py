@@ -158,16 +158,28 @@ def main() -> int:
         DECK.write_text(deck_text())
         print(f"wrote {DECK.relative_to(ROOT)}")
         return 0
+    coarse_d, fine_d, out, work = sweep(args.corner)
+    for k, v in out.items():
+        print(f"{k} = {v:.4g}")
+    if args.corner == "tt":
+        write_table(coarse_d, fine_d, work)
+    return 0
+
+
+def sweep(corner: str | None, folder: str | None = None):
+    """Run the DTC deck at the corner (None: signoff's header when present) and return
+    (coarse delays {c: s}, fine delays {(c, f): s}, figures, run folder)."""
     deck = DECK.read_text()
     if deck != deck_text():
         raise SystemExit("benches/bbpd_dtc.sp differs from this script's sequence: run --write-deck")
-    work = ngspice.run_folder(f"bbpd/dtc_{args.corner}")
-    figs = ngspice.run(deck, work, corner=args.corner, name="bbpd_dtc")
+    corner_name = corner or ngspice.current_corner()
+    work = ngspice.run_folder(folder or f"bbpd/dtc_{corner_name}")
+    figs = ngspice.run(deck, work, corner=corner, name="bbpd_dtc")
     seq = sequence()
     if int(figs.get("cycles", -1)) != len(seq):
         raise ngspice.SimError("the deck did not finish its cycles")
     t, waves = ngspice.read_wrdata(work / "dtc_wave.txt")
-    half = ngspice.CORNERS[args.corner]["vdd"] / 2
+    half = (ngspice.CORNERS[corner]["vdd"] if corner else ngspice.current_vdd()) / 2
     er, em, ediv, edl, edm, ede = (rising(t, v, half) for v in waves)
     if len(er) < len(seq):
         raise ngspice.SimError(f"{len(er)} reference edges for {len(seq)} cycles")
@@ -217,23 +229,25 @@ def main() -> int:
         "w_lo_early_ps": np.mean(w_early[0]) * ps,
         "w_lo_late_ps": np.mean(w_late[0]) * ps,
     }
-    for k, v in out.items():
-        print(f"{k} = {v:.4g}")
-    if args.corner == "tt":
-        rows = [f"coarse,{c},0,{coarse_d[c] * ps:.3f}" for c in range(32)]
-        rows += [f"fine,{c},{f},{fine_d[(c, f)] * ps:.3f}" for c in FINE_AT for f in range(64)]
-        TABLE.write_text("\n".join([
-            "# bbpd DTC: delay from the ref_clk rising edge (pin, 50 %) to the main sampler clock "
-            "(50 %), mode_hi high",
-            "# generator: benches/dtc.py --corner tt (deck benches/bbpd_dtc.sp, analog/bbpd.sp)",
-            f"# run: {work.relative_to(ROOT) if work.is_relative_to(ROOT) else work}, corner tt "
-            "(vdd 1.2 V, 25 C)",
-            "# rows: sweep coarse = coarse 0..31 at fine 0; sweep fine = fine 0..63 at coarse "
-            + ", ".join(map(str, FINE_AT)) + " (each after one settling cycle at its fine 0)",
-            "sweep,coarse,fine,delay_ps",
-            *rows, ""]))
-        print(f"# wrote {TABLE.relative_to(ROOT)}")
-    return 0
+    return coarse_d, fine_d, out, work
+
+
+def write_table(coarse_d: dict, fine_d: dict, work: Path) -> None:
+    """benches/tables/dtc_tt.csv: delay against code at tt."""
+    ps = 1e12
+    rows = [f"coarse,{c},0,{coarse_d[c] * ps:.3f}" for c in range(32)]
+    rows += [f"fine,{c},{f},{fine_d[(c, f)] * ps:.3f}" for c in FINE_AT for f in range(64)]
+    TABLE.write_text("\n".join([
+        "# bbpd DTC: delay from the ref_clk rising edge (pin, 50 %) to the main sampler clock "
+        "(50 %), mode_hi high",
+        "# generator: benches/dtc.py --corner tt (deck benches/bbpd_dtc.sp, analog/bbpd.sp)",
+        f"# run: {work.relative_to(ROOT) if work.is_relative_to(ROOT) else work}, corner tt "
+        "(vdd 1.2 V, 25 C)",
+        "# rows: sweep coarse = coarse 0..31 at fine 0; sweep fine = fine 0..63 at coarse "
+        + ", ".join(map(str, FINE_AT)) + " (each after one settling cycle at its fine 0)",
+        "sweep,coarse,fine,delay_ps",
+        *rows, ""]))
+    print(f"# wrote {TABLE.relative_to(ROOT)}")
 
 
 if __name__ == "__main__":

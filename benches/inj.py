@@ -10,9 +10,11 @@ Decks (plain ngspice, benches/):
     free   injection off, 50 steps a cycle: f0, swing, common mode; also with the block removed
            (same codes) for the frequency the block's load costs.
     prc    pulses every ~8 ns (two reference periods, so the tank's amplitude and common mode
-           have settled) with the spacing a fraction of a VCO cycle off a whole number of
-           cycles, so each pulse lands at a new tank phase: 24 points over a cycle, split over
-           two runs, 200 steps a cycle (a phase measurement).
+           have settled) with the spacing a tenth of a VCO cycle off a whole number of cycles,
+           so each pulse lands at a new tank phase: two runs of a warm-up pulse (not used: the
+           tank's mean amplitude and common mode settle under the first pulse) and 12 measured
+           ones, the second run half a step on: 24 points over a cycle, 200 steps a cycle (a
+           phase measurement).
     lock   reference at f_ref = (f0 + df) / N (N = 24 or 16), one pulse a reference period, 50
            steps a cycle; locked when the VCO's mean frequency over the last 20 reference
            periods is N f_ref within 20 ppm and the tank phase at the pulses drifts < 0.2 rad.
@@ -63,6 +65,8 @@ CODES = {"hi": dict(coarse=10, fine=32), "lo": dict(coarse=10, fine=32)}
 T_SETTLE = 40e-9                               # VCO start-up and amplitude loop (as the vco bench)
 FREE_WINDOW = 10e-9                            # free run: frequency over the last 10 ns
 PRC_POINTS = 24                                # points over a cycle, two runs of 12
+PRC_STEP = 0.1                                 # tank-phase step a pulse, cycles: 12 steps of 0.1
+#                                                less the pulses' mean retard (~0.02) cover a cycle
 PRC_SPACING = 8e-9                             # about two reference periods between pulses
 PRE = (2.5e-9, 0.3e-9)                         # fit window before the pulse's start
 POST = (0.5e-9, 3.5e-9)                        # measured window after the pulse's end
@@ -146,19 +150,20 @@ class Bench:
 
     # ---- phase response ----
     def prc_run(self, mode: str, f0: float, part: int, npts: int, steps: int) -> list:
-        """One run of npts pulses; part offsets the phases by half a point step."""
+        """One run: a warm-up pulse, then npts measured pulses, each PRC_STEP of a cycle later in
+        tank phase than the one before (less the pulses' own mean retard); part 1 starts half a
+        step on, so the two runs interleave."""
         c = CODES[mode]
         f0 = trap_frequency(f0, 50, steps)               # f0 was measured at 50 steps a cycle
         n_cyc = round(PRC_SPACING * f0)
-        step = 1.0 / (2 * npts)                          # phase step, cycles: each run covers half
-        tref = (n_cyc + step) / f0
-        tinj = T_SETTLE + part * 0.5 / f0                # second run: the other half cycle
-        tstop = tinj + npts * tref
+        tref = (n_cyc + PRC_STEP) / f0
+        tinj = T_SETTLE + part * 0.5 * PRC_STEP / f0
+        tstop = tinj + (npts + 1) * tref
         t, vd, vg, _ = self.run_vco(
             f"prc_{mode}_{part}", mode=MODES[mode]["mode"], injen=1, tinj=f"{tinj:.6e}",
             tref=f"{tref:.6e}", tstop=f"{tstop:.6e}", tstep=f"{1 / (f0 * steps):.4e}",
             **code_params(c["coarse"], c["fine"]))
-        return self.prc_points(t, vd, vg)
+        return self.prc_points(t, vd, vg)[1:]            # the first pulse is the warm-up
 
     @staticmethod
     def prc_points(t, vd, vg) -> list:

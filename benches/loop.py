@@ -7,12 +7,14 @@ run:
      cycle (frequency runs, kit notes);
   2. split fine code: free-running runs at two split codes and at the interpolated one, at the
      step of the jitter run (200 steps a cycle), place the code (df before and after);
-  3. DTC code: a locked run measures the time from the main sampler's clock to the divided edge;
-     the DTC sweep of the bbpd at this corner (benches/dtc.py) turns it into a code;
-  4. the locked run with that code and the tracking filter in d_cosim: lock error over the last
-     20 reference cycles, deterministic jitter over ten cycles in lock, output swing and duty
-     error at the serializer input, power, decisions;
-  5. the 4.0 GHz mode: coarse and fine placed the same way at 50 steps a cycle, lock error.
+  3. the locked run, the tracking filter in d_cosim loaded with the placed code: lock error over
+     the last 20 reference cycles, deterministic jitter over ten cycles in lock, output swing and
+     duty error at the serializer input, power; and the detector's zero against the divided edge
+     at the main sampler (DTC at mid-code 16/32), with the share of late decisions. The DTC search
+     that nulls that offset is the logic's (next issue): it is measured here, not trimmed. Within
+     a run this short the tracking filter's 256-decision window ends no step, so the lock and DJ
+     figures do not depend on the DTC code;
+  4. the 4.0 GHz mode: coarse and fine placed the same way at 50 steps a cycle, lock error.
 It prints the loop.* figures of the limits file as `name = number`, and the milliseconds a step
 of the whole deck (R10). A failed simulation or measurement exits non-zero.
 
@@ -48,12 +50,26 @@ FREE_WINDOW_NS = 3.0
 LOCK_CYCLES = 26         # reference cycles of a locked run: start-up and settling, then 20 measured
 DTC_CAL_CYCLES = 24      # reference cycles of the run that measures the DTC offset
 SPLIT_MAX = 126          # split fine code S: fine_a = ceil(S/2), fine_b = floor(S/2)
+# Corners this bench runs at so far: one corner costs about an hour of CI at ~20 ms a step of the
+# whole deck (R10); the slow and fast corners come with the corners issue. At any other corner
+# the bench says so and exits non-zero: its rows there fail and stand on signoff/pending.
+RUN_CORNERS = ("tt",)
 
 # Input capacitance of the other tank's block, placed as a dummy so the two tanks' loads match
 # (Ditmo architecture, Blocks and ports): outbuf_cml 27.5 fF and div2_cml 17.4 fF a tank node at
 # 6.0 GHz, from benches/div_tank_loads.sp at tt (benches/div.py --corner tt). A capacitor copies
 # the capacitance, not the input's loss (81 uS a node less on tank 1): on signoff/pending.
 DUMMIES = dict(cin_ob="27.5f", cin_div2="17.4f")
+
+
+# The VCO's slow nodes: gate RC networks (RB CB = 14 ns) and the tail with its capacitor. A settled
+# run of the deck at each mode gives their mean levels, and later runs start from them (.ic), so
+# that a run spends its steps on the figure and not on the start-up (R10). The amplitude loop's
+# own nodes are left free (set, they made the low mode collapse and restart), and so are the tank
+# nodes (a differential .ic across a coil forces a current through it at the operating point).
+CORE = "xloop.xvco.xcore"
+SLOW = [f"{CORE}.{n}{k}" for k in (1, 2) for n in ("gp", "gn", "sn")]
+SETTLE_NS = {"hi": 30.0, "lo": 50.0}
 
 
 def bits(value: int, n: int) -> list[int]:
@@ -71,6 +87,9 @@ class Deck:
         self.steps = 0
         self.seconds = 0.0
         self.lock = threading.Lock()
+        self.ic: dict[str, dict[str, float]] = {}
+        slow = " ".join(f"v({n})" for n in SLOW)
+        self.text = self.text.replace("SLOW_NODES", slow)
 
     def build_logic(self) -> None:
         """Compile the tracking filter for d_cosim into a run folder (Icarus, benches/cosim)."""
@@ -84,26 +103,60 @@ class Deck:
 
     def run(self, tag: str, *, mode: str, coarse: int, split: int, dtc: tuple[int, int],
             inj: bool, track: bool, steps: int, cycles_ref: float) -> Path:
+        """One run; track=False is a free-running placement run with the fine code from DC
+        sources, track=True has the tracking filter in d_cosim (loaded with split)."""
         f0 = MODES[mode]["ratio"] * FREF
         tstep = 1.0 / (f0 * steps)
         tstop = cycles_ref / FREF
         p = dict(mode_hi=MODES[mode]["mode_hi"], inj=int(inj), track=int(track),
                  tstep=f"{tstep:.5e}", tstop=f"{tstop:.5e}", tref0="1n", tinj="2n",
-                 trst="6n", tload="14n", **DUMMIES)
+                 trst="0.5n", tload="20n", **DUMMIES)
         p.update({f"c{4 - i}": b for i, b in enumerate(bits(coarse, 5))})
         p.update({f"s{6 - i}": b for i, b in enumerate(bits(split, 7))})
         p.update({f"dc{4 - i}": b for i, b in enumerate(bits(dtc[0], 5))})
         p.update({f"df{5 - i}": b for i, b in enumerate(bits(dtc[1], 6))})
         deck = self.text.replace(".param PARAMS",
                                  ".param " + " ".join(f"{k}={v}" for k, v in p.items()))
+        if not track:
+            # the code from DC sources: no logic in a free-running run
+            a, b = deck.index("*COSIM_BEGIN"), deck.index("*COSIM_END")
+            fa, fb = math.ceil(split / 2), split // 2
+            dc = [f"Vfa{5 - i} fine_a{5 - i} 0 {{vdd * {x}}}" for i, x in enumerate(bits(fa, 6))]
+            dc += [f"Vfb{5 - i} fine_b{5 - i} 0 {{vdd * {x}}}" for i, x in enumerate(bits(fb, 6))]
+            dc += [f"Vs{6 - i} s{6 - i} 0 {{vdd * {x}}}" for i, x in enumerate(bits(split, 7))]
+            deck = deck[:a] + "\n".join(dc) + "\n" + deck[b + len("*COSIM_END"):]
+        if mode in self.ic:
+            deck = deck.replace("*IC", ".ic " + " ".join(f"v({n})={v:.5f}"
+                                                       for n, v in self.ic[mode].items()))
         folder = ngspice.run_folder(f"{self.base}/{tag}")
-        shutil.copy(self.vvp, folder / "ditmo_track.vvp")
+        if track:
+            shutil.copy(self.vvp, folder / "ditmo_track.vvp")
         t0 = time.monotonic()
         ngspice.run(deck, folder, name="loop")
         with self.lock:
             self.seconds += time.monotonic() - t0
             self.steps += round(tstop / tstep)
         return folder
+
+
+def settle(deck: Deck, mode: str) -> None:
+    """A free-running run long enough for the amplitude loop to settle (50 steps a cycle); the
+    mean levels of the slow nodes over its last 2 ns become the initial conditions of the later
+    runs of this mode."""
+    folder = deck.run(f"{mode}_settle", mode=mode, coarse=16, split=63, dtc=(16, 32), inj=False,
+                      track=False, steps=FREQ_STEPS, cycles_ref=SETTLE_NS[mode] * FREF * 1e-9)
+    t, cols = ngspice.read_wrdata(folder / "slow.txt")
+    last = t >= t[-1] - 2e-9
+    ic = {n: float(np.mean(c[last])) for n, c in zip(SLOW, cols)}
+    tt, v1 = measure.read_waveform(folder / "tank1.txt")
+    amp = float(np.ptp(v1[tt >= tt[-1] - 2e-9])) / 2
+    if amp < MIN_SWING / 2:
+        raise measure.WaveformError(f"{mode}: the VCO does not oscillate after {SETTLE_NS[mode]} ns")
+    _, (a1,) = ngspice.read_wrdata(folder / "tank_cm.txt")
+    vcm = float(np.mean(a1[-200:]))
+    deck.ic[mode] = ic
+    print(f"{mode}: settled after {SETTLE_NS[mode]:g} ns: tank 1 amplitude {amp:.3f} V, "
+          f"common mode {vcm:.3f} V")
 
 
 def vco_edges(folder: Path, name: str = "tank1.txt") -> np.ndarray:
@@ -218,44 +271,100 @@ def locked_figures(folder: Path, mode: str) -> dict:
     return fig
 
 
+def detector_offset(folder: Path, figures: dict) -> None:
+    """The detector's zero against the divided edge, in the locked deck: at the main sampler of
+    the bbpd, the crossing of its inputs (dm = dmb, the divided edge through its branch) minus its
+    clock edge (the DTC-delayed reference), median over the last ten reference cycles; and the
+    share of late decisions there. The DTC search that nulls it runs in the logic (the next
+    issue): here it is measured, not trimmed (signoff/pending)."""
+    t, (clk, dm, dmb) = ngspice.read_wrdata(folder / "sampler.txt")
+    half = ngspice.current_vdd() / 2
+    ck = measure.edges(t, clk, half)
+    cross = measure.edges(t, dm - dmb, 0.0)
+    ref_e = ref_edges(folder)
+    deltas = [float(cross[np.argmin(np.abs(cross - e))] - e) for e in ck[ck > ref_e[-11]]]
+    td, bb = measure.read_waveform(folder / "decisions.txt", column=1)
+    late = [float(np.interp(e + 3e-9, td, bb) > half) for e in ref_e[-11:-1]]
+    figures.update(dtc_offset_ps=float(np.median(deltas)) * 1e12,
+                   bb_late_share=float(np.mean(late)))
+
+
+def chain_hi(deck: Deck, figures: dict) -> None:
+    """6.0 GHz: settle, coarse, split fine code at the jitter run's step, the locked run."""
+    settle(deck, "hi")
+    coarse, _ = place_coarse(deck, "hi")
+    split, df_before, df_after = place_fine(deck, "hi", coarse, JITTER_STEPS)
+    run = deck.run("hi_locked", mode="hi", coarse=coarse, split=split, dtc=(16, 32), inj=True,
+                   track=True, steps=JITTER_STEPS, cycles_ref=LOCK_CYCLES)
+    hi = locked_figures(run, "hi")
+    detector_offset(run, figures)
+    figures.update(lock_hi_ppm=hi["lock_ppm"], dj_pp_ps=hi["dj_pp_ps"],
+                   out_swing_mv=hi["out_swing_mv"], out_duty_err_pct=hi["out_duty_err_pct"],
+                   power_mw=hi["power_mw"], hi_coarse=coarse, hi_split=split,
+                   hi_df_before_mhz=df_before / 1e6, hi_df_after_mhz=df_after / 1e6,
+                   hi_tank_lock_ppm=hi["tank_lock_ppm"])
+
+
+def chain_lo(deck: Deck, figures: dict) -> None:
+    """4.0 GHz: the same at 50 steps a cycle (R10)."""
+    settle(deck, "lo")
+    coarse, _ = place_coarse(deck, "lo")
+    split, df_before, df_after = place_fine(deck, "lo", coarse, FREQ_STEPS)
+    run = deck.run("lo_locked", mode="lo", coarse=coarse, split=split, dtc=(16, 32), inj=True,
+                   track=True, steps=FREQ_STEPS, cycles_ref=LOCK_CYCLES)
+    lo = locked_figures(run, "lo")
+    figures.update(lock_lo_ppm=lo["lock_ppm"], lo_coarse=coarse, lo_split=split,
+                   lo_df_before_mhz=df_before / 1e6, lo_df_after_mhz=df_after / 1e6,
+                   out_swing_lo_mv=lo["out_swing_mv"], out_duty_err_lo_pct=lo["out_duty_err_pct"])
+
+
 def main() -> int:
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("--corner", default=None, choices=sorted(ngspice.CORNERS),
                     help="standalone corner (under signoff the corner comes from its header)")
     ap.add_argument("--table", action="store_true", help="print a table of the figures")
+    ap.add_argument("--only", choices=("hi", "lo"), help="one mode only (while designing)")
+    ap.add_argument("--base", default=None, help="run folder name (default loop_CORNER)")
     args = ap.parse_args()
     if args.corner:
-        os.environ.setdefault("SIGNOFF_CORNER", args.corner)
+        os.environ["SIGNOFF_CORNER"] = args.corner
     corner = ngspice.current_corner()
-    deck = Deck(f"loop_{corner}")
+    if corner not in RUN_CORNERS:
+        print(f"loop bench: not run at corner {corner}: it runs at {', '.join(RUN_CORNERS)} so far "
+              "(signoff/pending)", file=sys.stderr)
+        return 3
+    deck = Deck(args.base or f"loop_{corner}")
     deck.build_logic()
-    figures = {}
-
-    # 6.0 GHz: placement, DTC, locked run
-    coarse, _ = place_coarse(deck, "hi")
-    split, df_before, df_after = place_fine(deck, "hi", coarse, JITTER_STEPS)
-    figures.update(hi_coarse=coarse, hi_split=split,
-                   hi_df_before_mhz=df_before / 1e6, hi_df_after_mhz=df_after / 1e6)
-    run = deck.run("hi_locked", mode="hi", coarse=coarse, split=split, dtc=(16, 32), inj=True,
-                   track=True, steps=JITTER_STEPS, cycles_ref=LOCK_CYCLES)
-    hi = locked_figures(run, "hi")
-    figures.update(lock_hi_ppm=hi["lock_ppm"], dj_pp_ps=hi["dj_pp_ps"],
-                   out_swing_mv=hi["out_swing_mv"], out_duty_err_pct=hi["out_duty_err_pct"],
-                   power_mw=hi["power_mw"])
-
-    # 4.0 GHz: placement and lock at 50 steps a cycle (R10)
-    coarse_lo, _ = place_coarse(deck, "lo")
-    split_lo, dfb_lo, dfa_lo = place_fine(deck, "lo", coarse_lo, FREQ_STEPS)
-    run = deck.run("lo_locked", mode="lo", coarse=coarse_lo, split=split_lo, dtc=(16, 32),
-                   inj=True, track=True, steps=FREQ_STEPS, cycles_ref=LOCK_CYCLES)
-    lo = locked_figures(run, "lo")
-    figures.update(lock_lo_ppm=lo["lock_ppm"], lo_coarse=coarse_lo, lo_split=split_lo,
-                   lo_df_after_mhz=dfa_lo / 1e6)
+    figures: dict = {}
+    chains = [c for m, c in (("hi", chain_hi), ("lo", chain_lo)) if args.only in (None, m)]
+    with ThreadPoolExecutor(len(chains)) as pool:
+        for job in [pool.submit(c, deck, figures) for c in chains]:
+            job.result()
     figures["ms_per_step"] = deck.seconds / deck.steps * 1e3
-
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    if args.table:
+        print_table(figures, corner)
     return 0
+
+
+ROWS = [("lock_hi_ppm", "6.0 GHz lock error, last 20 reference cycles", "ppm", "<= 10"),
+        ("lock_lo_ppm", "4.0 GHz lock error, last 20 reference cycles", "ppm", "<= 10"),
+        ("dj_pp_ps", "6.0 GHz deterministic jitter, 10 cycles in lock", "ps", "<= 1.2 (row at ss)"),
+        ("out_swing_mv", "output swing at the serializer, 6.0 GHz", "mVppd", ">= 500"),
+        ("out_duty_err_pct", "output duty-cycle error, 6.0 GHz", "%", "<= 2"),
+        ("power_mw", "power of the transistor blocks, 6.0 GHz", "mW", "<= 24"),
+        ("hi_df_before_mhz", "6.0 GHz free-running df at mid fine code", "MHz", ""),
+        ("hi_df_after_mhz", "6.0 GHz free-running df at the placed code", "MHz", ""),
+        ("ms_per_step", "milliseconds a step of the whole deck", "ms", "")]
+
+
+def print_table(figures: dict, corner: str) -> None:
+    print(f"\n| figure ({corner}, benches/loop.py) | value | unit | limit |")
+    print("|---|---|---|---|")
+    for key, what, unit, limit in ROWS:
+        if key in figures:
+            print(f"| {what} | {figures[key]:.4g} | {unit} | {limit} |")
 
 
 if __name__ == "__main__":

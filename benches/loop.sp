@@ -7,6 +7,9 @@
 .include benches/levels/vco.sp
 .include benches/levels/ditmo_loop.sp
 .param PARAMS
+* initial conditions of the VCO's slow nodes (gate RC, tail, amplitude loop) from a settled run,
+* written by benches/loop.py; only the start-up transient is shortened by them
+*IC
 
 Vdd vdd 0 {vdd}
 * the transient starts from the operating point; a 30 ps, 2 mA kick into both tanks in the wanted
@@ -46,8 +49,10 @@ Xloop ref_in inj_en mode_hi vco_en bias_en coarse4 coarse3 coarse2 coarse1 coars
 Cser_p outp 0 60f
 Cser_n outn 0 60f
 
-* the tracking filter in d_cosim (benches/cosim/README.md): reset over the first clk_lg edge,
-* load of the placed split code on the second, then tracking enabled (en) or frozen
+*COSIM_BEGIN
+* the tracking filter in d_cosim (benches/cosim/README.md): reset released before the first clk_lg
+* edge, the placed split code loaded on it, then tracking enabled (en) or frozen. Free-running
+* runs drop this block for DC sources on the fine bits, so their code holds from t = 0.
 Vrst rst_n 0 pwl(0 0 {trst} 0 {trst + 50p} {vdd})
 Vload load 0 pwl(0 {vdd} {tload} {vdd} {tload + 50p} 0)
 Vten en 0 {vdd * track}
@@ -72,6 +77,7 @@ Aout [d_fa5 d_fa4 d_fa3 d_fa2 d_fa1 d_fa0 d_fb5 d_fb4 d_fb3 d_fb2 d_fb1 d_fb0
 + [fine_a5 fine_a4 fine_a3 fine_a2 fine_a1 fine_a0 fine_b5 fine_b4 fine_b3 fine_b2 fine_b1 fine_b0
 + s6 s5 s4 s3 s2 s1 s0] dac_lg
 
+*COSIM_END
 .tran {tstep} {tstop} 0 {tstep}
 * 1 nS from every node to ground lets the operating point of the whole deck converge (floating
 * nodes between MIM units and their off switches); beside the tanks' mS it is nothing
@@ -81,17 +87,22 @@ Aout [d_fa5 d_fa4 d_fa3 d_fa2 d_fa1 d_fa0 d_fb5 d_fb4 d_fb3 d_fb2 d_fb1 d_fb0
 .control
 save v(xloop.a1) v(xloop.b1) v(xloop.a2) v(xloop.b2) v(outp) v(outn) v(ref_clk) v(div_clk)
 + v(bb_late) v(win_early) v(win_late) v(clk_lg) i(vdd) v(s6) v(s5) v(s4) v(s3) v(s2) v(s1) v(s0)
++ SLOW_NODES v(xloop.xpd.clk) v(xloop.xpd.dm) v(xloop.xpd.dmb)
 
 run
 let vtank1 = v(xloop.a1) - v(xloop.b1)
 let vout = v(outp) - v(outn)
 let idd = -i(vdd)
 wrdata tank1.txt vtank1
+let vcm1 = (v(xloop.a1) + v(xloop.b1)) / 2
+wrdata tank_cm.txt vcm1
 wrdata out.txt vout
 wrdata clocks.txt v(ref_clk) v(div_clk)
 wrdata decisions.txt v(bb_late) v(win_early) v(win_late) v(clk_lg)
 wrdata supply.txt idd
 wrdata code.txt v(s6) v(s5) v(s4) v(s3) v(s2) v(s1) v(s0)
+wrdata slow.txt SLOW_NODES
+wrdata sampler.txt v(xloop.xpd.clk) v(xloop.xpd.dm) v(xloop.xpd.dmb)
 quit
 .endc
 .end

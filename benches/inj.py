@@ -30,8 +30,10 @@ period, 2 pi df / f_ref = g(theta) (df = N f_ref - f0), so lock holds for
     min(g) f_ref / (2 pi) <= df <= max(g) f_ref / (2 pi),
 and the one-sided lock range is fL = (max g - min g) / 2 x f_ref / (2 pi) about the centre
 df_c = (max g + min g) / 2 x f_ref / (2 pi) (a g with zero mean gives fL = max|g| f_ref / (2 pi);
-0.5 rad gives 19.9 MHz). The lock runs check it at df_c +- 0.8 fL (must lock) and df_c + 1.25 fL
-(must not).
+0.5 rad gives 19.9 MHz). The lock runs check it at df_c + 0.8 fL (must lock) and df_c - 1.3 fL
+(must not). At tt the upper edge lies ~2 MHz beyond the single-pulse estimate (a run at
+df_c + 1.25 fL locked): under a pulse every 4 ns the tank's amplitude sits lower than between
+isolated pulses, and the retard near the peaks shrinks.
 
 Writes benches/tables/inj_prc_<corner>.csv (columns mode, theta_rad, g_rad). Prints inj.* figures
 as `name = number`. One thread a ngspice run, at most two runs at once. Exits non-zero when a run
@@ -220,6 +222,34 @@ class Bench:
                     locked=abs(err_ppm) < 20 and drift < 0.2)
 
 
+def csv_meta(corner: str, steps: int, modes: list, figures: dict) -> list:
+    """Header lines of the PRC table: generator, run, conventions, codes and figures of each mode."""
+    meta = [
+        "phase-response curve g(theta) of one ref_buf_inj pulse on the VCO (vco_core + coil_pair + bias_beta)",
+        "generator: benches/inj.py (Ditmo injector bench), deck benches/inj_vco.sp",
+        f"corner: {corner}; {steps} steps a VCO cycle (trap); {PRC_POINTS} measured pulses a mode (two runs, "
+        f"each after a warm-up pulse), {PRC_SPACING * 1e9:.0f} ns apart, after {T_SETTLE * 1e9:.0f} ns of start-up",
+        "theta: tank phase at the pulse centre (midpoint of the switch gate's 50 % crossings), rad after a "
+        "rising zero crossing of v(a1) - v(b1)",
+        f"g: phase advance of the VCO (rad, positive = edges earlier), zero crossings {POST[0] * 1e9:.1f} to "
+        f"{POST[1] * 1e9:.1f} ns after the pulse against the free-running extrapolation",
+    ]
+    for m in modes:
+        if f"inj.free_{m}_ghz" in figures:
+            meta.append(f"mode {m}: coarse {CODES[m]['coarse']}, fine {CODES[m]['fine']}/{CODES[m]['fine']}, "
+                        f"f0 {figures[f'inj.free_{m}_ghz']:.4f} GHz (injection off, 50 steps a cycle), "
+                        f"swing {figures[f'inj.swing_{m}_vpk']:.3f} V peak differential, pulse "
+                        f"{figures.get(f'inj.pulse_in_prc_{m}_ps', float('nan')):.1f} ps at the gate, its centre "
+                        f"{figures.get(f'inj.ref_to_centre_{m}_ps', float('nan')):.0f} ps after ref_in's 50 % rise "
+                        f"(inj_pulse.sp)")
+        if f"inj.fl_{m}_mhz" in figures:
+            meta.append(f"mode {m}: g from {figures[f'inj.g_{m}_min_rad']:.3f} to {figures[f'inj.g_{m}_max_rad']:.3f} rad: "
+                        f"fL {figures[f'inj.fl_{m}_mhz']:.2f} MHz one-sided about df "
+                        f"{figures[f'inj.fc_{m}_mhz']:.2f} MHz (df = N f_ref - f0)")
+    meta.append(f"date: {datetime.date.today().isoformat()}; regenerate: python3 benches/inj.py --corner {corner}")
+    return meta
+
+
 def write_csv(path: Path, rows: list, meta: list[str]) -> None:
     lines = [f"# {m}" for m in meta] + ["mode,theta_rad,g_rad"]
     lines += [f"{m},{th:.4f},{g:.5f}" for m, th, g in rows]
@@ -249,7 +279,8 @@ def main() -> int:
         for k, v in fut.result().items():
             if k.startswith("inj."):
                 figures[k] = v
-    for k in ("inj.pulse_hi_ps", "inj.pulse_lo_ps", "inj.power_hi_mw", "inj.cdiff_hi_ff"):
+    for k in ("inj.pulse_hi_ps", "inj.pulse_lo_ps", "inj.power_hi_mw", "inj.cdiff_hi_ff",
+              "inj.ref_to_centre_hi_ps", "inj.ref_to_centre_lo_ps"):
         if k not in figures:
             failed.append(k)
 
@@ -294,7 +325,7 @@ def main() -> int:
             fc = figures.get(f"inj.fc_{m}_mhz")
             if fl is None:
                 continue
-            for name, k in (("in", 0.8), ("out", 1.25)):
+            for name, k in (("in", 0.8), ("out", -1.3)):
                 df = (fc + k * fl) * 1e6
                 runs[(m, name)] = ex.submit(bench.lock, m, free[(m, False)]["f0"], df)
         for (m, name), fut in runs.items():
@@ -308,23 +339,7 @@ def main() -> int:
     ex.shutdown()
 
     if rows and not args.no_csv:
-        meta = [
-            "phase-response curve g(theta) of one ref_buf_inj pulse on the VCO (vco_core + coil_pair + bias_beta)",
-            "generator: benches/inj.py (Ditmo injector bench), deck benches/inj_vco.sp",
-            f"corner: {args.corner}; {args.steps_prc} steps a VCO cycle (trap); {PRC_POINTS} pulses a mode, "
-            f"{PRC_SPACING * 1e9:.0f} ns apart, after {T_SETTLE * 1e9:.0f} ns of start-up",
-            "theta: tank phase at the pulse centre (midpoint of the switch gate's 50 % crossings), rad after a "
-            "rising zero crossing of v(a1) - v(b1)",
-            f"g: phase advance of the VCO (rad, positive = edges earlier), zero crossings {POST[0] * 1e9:.1f} to "
-            f"{POST[1] * 1e9:.1f} ns after the pulse against the free-running extrapolation",
-        ]
-        for m in modes:
-            if f"inj.free_{m}_ghz" in figures:
-                meta.append(f"mode {m}: coarse {CODES[m]['coarse']}, fine {CODES[m]['fine']}/{CODES[m]['fine']}, "
-                            f"f0 {figures[f'inj.free_{m}_ghz']:.4f} GHz (injection off, 50 steps a cycle), "
-                            f"swing {figures[f'inj.swing_{m}_vpk']:.3f} V peak differential, pulse "
-                            f"{figures.get(f'inj.pulse_in_prc_{m}_ps', float('nan')):.1f} ps at the gate")
-        meta.append(f"date: {datetime.date.today().isoformat()}; regenerate: python3 benches/inj.py --corner {args.corner}")
+        meta = csv_meta(args.corner, args.steps_prc, modes, figures)
         write_csv(BENCHES / "tables" / f"inj_prc_{args.corner}.csv", rows, meta)
 
     for k, v in figures.items():

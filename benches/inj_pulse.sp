@@ -50,6 +50,8 @@ meas tran io avg i(vdo) from=8n to=12n
 let w_hi = (t_fh - t_rh)*1e12
 let w_lo = (t_fl - t_rl)*1e12
 let d_pulse = (t_rh - t_ref)*1e12
+let c_hi = ((t_rh + t_fh)/2 - t_ref)*1e12
+let c_lo = ((t_rl + t_fl)/2 - t_ref)*1e12
 let d_refclk = (t_ck - t_ref)*1e12
 let trise = tr_h*1e12
 let tfall = tf_h*1e12
@@ -63,6 +65,8 @@ echo "inj.pulse_lo_ps = $&w_lo"
 echo "inj.pulse_rise_ps = $&trise"
 echo "inj.pulse_fall_ps = $&tfall"
 echo "inj.ref_to_pulse_ps = $&d_pulse"
+echo "inj.ref_to_centre_hi_ps = $&c_hi"
+echo "inj.ref_to_centre_lo_ps = $&c_lo"
 echo "inj.ref_to_refclk_ps = $&d_refclk"
 echo "inj.refclk_rise_ps = $&trck"
 echo "inj.power_hi_mw = $&p_hi"

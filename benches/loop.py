@@ -6,7 +6,9 @@ run:
   1. coarse code: binary search on the deck's free-running frequency, injection off, 50 steps a
      cycle (frequency runs, kit notes);
   2. split fine code: free-running runs at two split codes and at the interpolated one, at the
-     step of the jitter run (200 steps a cycle), place the code (df before and after);
+     step of the jitter run (200 steps a cycle), place the code (df before and after) at the
+     centre of the injection lock range, which the injector's phase-response curve at tt
+     (benches/tables/inj_prc_tt.csv, from benches/inj.py) puts above N fref;
   3. the locked run, the tracking filter in d_cosim loaded with the placed code: lock error over
      the last 20 reference cycles, deterministic jitter over ten cycles in lock, output swing and
      duty error at the serializer input, power; and the detector's zero against the divided edge
@@ -45,9 +47,9 @@ FREF = 250e6
 MODES = {"hi": dict(mode_hi=1, ratio=24), "lo": dict(mode_hi=0, ratio=16)}
 FREQ_STEPS = 50          # steps a VCO cycle for frequency runs (kit notes)
 JITTER_STEPS = 200       # steps a VCO cycle for the jitter run (kit notes, R4)
-FREE_NS = 8.0            # free-running run: start-up, then the last FREE_WINDOW_NS measured
-FREE_WINDOW_NS = 3.0
-LOCK_CYCLES = 26         # reference cycles of a locked run: start-up and settling, then 20 measured
+FREE_NS = 6.0            # free-running run from the settled state, the last FREE_WINDOW_NS measured
+FREE_WINDOW_NS = 2.0
+LOCK_CYCLES = 26         # reference cycles of a locked run: settling, then the last 20 measured
 DTC_CAL_CYCLES = 24      # reference cycles of the run that measures the DTC offset
 SPLIT_MAX = 126          # split fine code S: fine_a = ceil(S/2), fine_b = floor(S/2)
 # Corners this bench runs at so far: one corner costs about an hour of CI at ~20 ms a step of the
@@ -70,6 +72,22 @@ DUMMIES = dict(cin_ob="27.5f", cin_div2="17.4f")
 CORE = "xloop.xvco.xcore"
 SLOW = [f"{CORE}.{n}{k}" for k in (1, 2) for n in ("gp", "gn", "sn")]
 SETTLE_NS = {"hi": 30.0, "lo": 50.0}
+
+
+PRC_TABLE = ROOT / "benches" / "tables" / "inj_prc_tt.csv"
+
+
+def lock_centre(mode: str) -> float:
+    """Free-running offset (Hz, VCO fast) at the centre of the injection lock range, from the
+    injector's phase-response curve g(theta) at tt (benches/tables/inj_prc_tt.csv, written by
+    benches/inj.py): lock holds for min g <= -2 pi (f0 - N fref) Tref <= max g, so the centre is
+    f0 - N fref = -(max g + min g) / 2 x fref / (2 pi). Every pulse of this injector retards the
+    VCO (g < 0 over the whole cycle), so the centre lies above N fref, not at it."""
+    g = [float(r.split(",")[2]) for r in PRC_TABLE.read_text().splitlines()
+         if r.startswith(mode + ",")]
+    if len(g) < 8:
+        raise ngspice.SimError(f"{PRC_TABLE.name}: {len(g)} points of mode {mode}")
+    return -(max(g) + min(g)) / 2 * FREF / (2 * math.pi)
 
 
 def bits(value: int, n: int) -> list[int]:
@@ -194,7 +212,7 @@ def place_coarse(deck: Deck, mode: str) -> tuple[int, float]:
     """Coarse code nearest the target (a higher code is more capacitance, a lower frequency):
     free-running runs at codes 8 and 24, interpolation, then the two codes around the estimate.
     Returns (code, free-running frequency there at fine mid-code)."""
-    target = MODES[mode]["ratio"] * FREF
+    target = MODES[mode]["ratio"] * FREF + lock_centre(mode)
     seen: dict[int, float] = {}
 
     def runs(codes):
@@ -217,8 +235,11 @@ def place_coarse(deck: Deck, mode: str) -> tuple[int, float]:
 def place_fine(deck: Deck, mode: str, coarse: int, steps: int) -> tuple[int, float, float]:
     """Split fine code from the deck's own free-running frequency at this step (R4): runs at
     mid-code S = 63 (df before) and S = 95, interpolation, a run at the placed code (df after),
-    one secant step more if that is off by more than one step. Returns (S, df before, df after)."""
-    target = MODES[mode]["ratio"] * FREF
+    one secant step more if that is off by more than one step. The target is N fref plus the
+    offset of the lock range's centre (lock_centre). Returns (S, df before, df after), df being
+    the free-running frequency less N fref."""
+    rate = MODES[mode]["ratio"] * FREF
+    target = rate + lock_centre(mode)
 
     def run(split: int):
         return lambda: free_frequency(deck.run(
@@ -237,9 +258,9 @@ def place_fine(deck: Deck, mode: str, coarse: int, steps: int) -> tuple[int, flo
         note += f", S {placed}: {f_placed / 1e9:.6f} GHz"
     print(f"{mode}: fine runs {note}; slope {slope / 1e3:.1f} kHz a half LSB")
     print(f"{mode}: placed split fine code {placed} (fine_a {math.ceil(placed / 2)}, "
-          f"fine_b {placed // 2}); df before {(f_mid - target) / 1e6:+.3f} MHz (mid-code), "
-          f"after {(f_placed - target) / 1e6:+.3f} MHz")
-    return placed, f_mid - target, f_placed - target
+          f"fine_b {placed // 2}) for the lock range's centre, {(target - rate) / 1e6:+.2f} MHz; "
+          f"df before {(f_mid - rate) / 1e6:+.3f} MHz (mid-code), after {(f_placed - rate) / 1e6:+.3f} MHz")
+    return placed, f_mid - rate, f_placed - rate
 
 
 def locked_figures(folder: Path, mode: str) -> dict:

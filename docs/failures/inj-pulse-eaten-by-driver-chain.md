@@ -12,8 +12,8 @@ one or two fast stages.
 
 Fix: the pulse now exists only on two nodes. x (ref AND inj_en) and xdb (ref inverted, delayed,
 the delay set by mode_hi) travel as single edges through their own buffer chains to a large NAND2
-(70 um NMOS, 60 um PMOS), which drives one inverter (100/50 um) at fanout ~2 into the switch
-gates: 66.8 ps (high mode) and 99.2 ps (low mode) at the gates, 20/18 ps edges (20-80 %).
+(100 um NMOS stack, 80 um PMOS), which drives one inverter (160/80 um) at fanout ~2 into the
+switch gates: 67.4 ps (high mode) and 98.8 ps (low mode) at the gates, 24/21 ps edges (20-80 %).
 
 Runs: benches/inj_pulse.sp in build/runs/inj/tune_e1 ... tune_v3f (tt), chain sweep in
 build/runs/inj/chain_c1, chain_c2.

@@ -12,9 +12,12 @@ VGS is ~0.5 V against a threshold of ~0.5 V (body effect): on resistance 9.5 koh
 ~40 kohm um at 0.7 V against 0.77 kohm um at 0.1 V (scratch op sweep, tt). It only conducted at
 the swing's peaks, where a resistive short moves amplitude, not phase.
 
-Fix: the switch is AC-coupled to its tank (3 pF MIM each side) and its source/drain are held at
-vb = 0.35 V through 20 kohm: a 100 um switch gave -0.45 to -0.07 rad on the same VCO (8 pulses),
-and it adds 30 fF across the tank (benches/inj_cap.sp, tt) instead of ~100 fF.
+Fix: the switch is AC-coupled to its tank (MIM each side) and its source/drain are held at a low
+bias vb through 20 kohm, so its gate drive no longer depends on the tank's common mode: a 100 um
+switch with 3 pF and vb = 0.35 V gave -0.45 to -0.07 rad on the same VCO (8 pulses, ideal gate
+pulse). The block now uses 200 um, 6 pF and vb = 0.25 V (it adds 59 fF across each tank,
+benches/inj_cap.sp, tt); its lock range is still short (docs/failures, "inj: one-sided lock
+range 6.3 MHz at 6.0 GHz, against 20 to 30 MHz").
 
 Runs: scratch bench (not kept) in build/runs/inj/vsw_n200_67 (direct) and vsw_c100_67_10
 (AC-coupled), tt, 100 steps a cycle.

@@ -2,8 +2,8 @@
 
   tuning_tt.png  coarse-bank tuning curves, both modes, fine 0 / 32 / 63, from the tuning.csv that
                  the vco bench writes into its run folder (python3 benches/vco.py --corner tt)
-  lock_tt.png    the transistor loop's lock transient at tt: the output's period error against
-                 1/6.0 GHz, edge by edge, and the tracking code, from the locked run's folder of
+  lock_tt.png    the transistor loop's lock transient at tt: the time from each reference edge to
+                 the next output edge (flat when locked), and the tracking code, from the locked run's folder of
                  the loop bench (python3 benches/loop.py --corner tt)
 
     python3 docs/plots/make_plots.py --vco build/runs/vco_tt_25 --loop build/runs/loop_tt/hi_locked
@@ -60,11 +60,17 @@ def tuning(folder: Path) -> Path:
 def lock(folder: Path) -> Path:
     t, v = measure.read_waveform(folder / "out.txt")
     e = measure.edges(t, v, 0.0)
-    period_err = (np.diff(e) - 1 / 6.0e9) * 1e12
+    tr, vr = measure.read_waveform(folder / "clocks.txt", column=1)
+    ref = measure.edges(tr, vr, vr.max() / 2)
+    # phase of the output: its first rising edge after each reference edge, in ps; locked, it
+    # stands still (the sawtooth repeats); a slip jumps by one VCO period
+    k = np.searchsorted(e, ref)
+    ok = k < e.size
+    phase = (e[k[ok]] - ref[ok]) * 1e12
     tc, code = measure.read_waveform(folder / "code.txt", column=1)
     fig, (a1, a2) = plt.subplots(2, 1, figsize=(8, 4), sharex=True)
-    a1.plot(e[1:] * 1e9, period_err, lw=0.6)
-    a1.set_ylabel("period - 1/6 GHz (ps)")
+    a1.plot(ref[ok] * 1e9, phase, ".-", lw=0.8)
+    a1.set_ylabel("output edge after\nreference edge (ps)")
     a1.grid(alpha=0.3)
     # the split code from the d_cosim outputs (s6..s0 as voltages)
     bits = [measure.read_waveform(folder / "code.txt", column=k)[1] for k in range(1, 8)]

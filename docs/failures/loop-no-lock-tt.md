@@ -1,0 +1,21 @@
+# loop: the transistor loop does not lock at tt
+
+- Seen: benches/loop.py at tt (run folders build/runs/loop_tt, 17:21, and build/runs/loop_tt_lo,
+  18:04, on the blocks of that hour). 6.0 GHz: with the split fine code placed at df = -0.075 MHz
+  (free-running, injection off, 200 steps a cycle), the output's phase against the reference
+  drifted from 120 to 162 ps over 17 reference cycles and slipped a whole VCO cycle: lock error
+  -586 ppm over the last 20 cycles (docs/plots/lock_tt.png). 4.0 GHz: placed at df = -0.033 MHz,
+  the output ran 35 MHz fast on average with injection on, no lock (+9305 ppm).
+- Cause: the injector is weak and one-sided. Its phase-response curve at tt (benches/inj.py) runs
+  from -0.36 to -0.05 rad: every pulse retards the VCO, the lock range is 6.3 MHz one-sided about a
+  centre 8.1 MHz above N fref, so a VCO placed at df = 0 sits at the lock range's edge; and at that
+  strength a phase error decays by only about 16 % a pulse, too slowly for a run of 26 reference
+  cycles. The VCO adds its own pull: its frequency rises as its swing falls (95 MHz from start-up
+  swing to settled, loop deck at tt), so each pulse's dent in the amplitude also moves the
+  frequency, an effect the phase-response curve (read 0.5 to 3.5 ns after a pulse) does not hold.
+- Fix, in part: the loop bench now places the free-running frequency at the lock range's centre
+  from the injector's curve (lock_centre in benches/loop.py). Not fixed: the injector's strength
+  (fL 20 to 30 MHz needs about 300 um switches on 12 pF couplings, an estimate of the injector's
+  designer, or a higher-impedance tank) and the VCO's AM-to-FM through its amplitude loop. Both
+  stand on signoff/pending (injector_lock_range, vco_amplitude_loop) with lock_typ.
+- Run that shows it: the loop bench at tt in CI (build/signoff/ditmo/spec/loop/tt).

@@ -25,7 +25,33 @@ bias_beta (beta multiplier + start-up) ─► vbn vbp (class-C gate levels), icm
 
 ## Results
 
-RESULTS_TABLE
+Status: first-cut transistors of every block (Ditmo issue "The whole loop in first-cut
+transistors"). **The transistor loop does not lock yet at the typical corner**: the injector's lock
+range is a quarter of the plan's and one-sided (docs/failures/loop-no-lock-tt.md). Not signed off:
+`signoff run` ends SIGNOFF OPEN, every miss on `signoff/pending`. Each figure names the run that
+made it; "CI" is `make test` on a clean clone of this commit's parent line, 2026-12-20.
+
+| figure | value | limit | run |
+|---|---|---|---|
+LOOP_ROWS| behavioural loop, 6.0 / 4.0 GHz lock error | -0.06 / -0.29 ppm | <= 10 | benches/loop_bhv.py (make test) |
+| VCO coarse coverage beyond 6.0 / 4.0 GHz, tt 25 C | 7.92 / 7.28 % | >= 1.5 | benches/vco.py --corner tt, 25 C |
+| VCO start-up loop gain, tt 25 C | 2.05 | >= 2 | benches/vco.py --corner tt, 25 C |
+| VCO saturation margin, tt 25 C | +15.3 mV | >= 0 | benches/vco.py --corner tt, 25 C |
+| VCO fine range over the largest coarse step, tt 25 C | 1.55 | >= 1.2 | benches/vco.py --corner tt, 25 C |
+| VCO mode purity, tt 25 C | 46.4 dB | >= 20 | benches/vco.py --corner tt, 25 C |
+| VCO core power, 6.0 / 4.0 GHz, tt | 4.56 / 3.45 mW | (9 mW budget) | benches/vco.py --corner tt, 25 C |
+VCO_CORNERS| injector one-sided lock range, 6.0 / 4.0 GHz, tt | 6.3 / 6.5 MHz | 20 to 30 MHz (plan) | benches/inj.py --corner tt |
+| DTC range, tt / ss / ff | 425 / 588 / 326 ps | >= 300 at ff | benches/dtc.py |
+| DTC fine LSB, tt / ss / ff | 0.42 / 0.52 / 0.36 ps | <= 0.6 at ss | benches/dtc.py |
+| DTC fine range over the largest coarse step, tt / ss / ff | 1.74 / 1.62 / 1.86 | >= 1.5 | benches/dtc.py |
+| detector window W at 6.0 / 4.0 GHz, tt | 56.6 / 83.1 ps | 42-78 / 63-117 ps | benches/bbpd_window.sp (tt) |
+| CML /2 toggle range, tt / ss | 2-8 / 2-7 GHz | 6.0 GHz | benches/div.py |
+| output buffer swing at 6.0 GHz, tt | 1035 mVppd | >= 500 | benches/div.py (outbuf_cml_tran) |
+| measurement tests / logic tests | 94 passed / 9 passed | all | make test |
+
+The plots: `docs/plots/tuning_tt.png` (tuning curves at tt, from the vco bench's run) and
+`docs/plots/lock_tt.png` (the loop's phase against the reference at tt: it drifts and slips, no
+lock), both drawn by `docs/plots/make_plots.py`.
 
 ## Sign-off
 

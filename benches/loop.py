@@ -310,32 +310,36 @@ def detector_offset(folder: Path, figures: dict) -> None:
                    bb_late_share=float(np.mean(late)))
 
 
+def place_and_lock(deck: Deck, mode: str, steps: int) -> tuple[dict, Path]:
+    """One mode: settle, coarse, split fine code at `steps` a cycle, then the locked run with the
+    tracking filter in d_cosim loaded with the placed code. Returns its figures and its folder."""
+    settle(deck, mode)
+    coarse, _ = place_coarse(deck, mode)
+    split, df_before, df_after = place_fine(deck, mode, coarse, steps)
+    run = deck.run(f"{mode}_locked", mode=mode, coarse=coarse, split=split, dtc=(16, 32),
+                   inj=True, track=True, steps=steps, cycles_ref=LOCK_CYCLES)
+    fig = locked_figures(run, mode)
+    fig.update(coarse=coarse, split=split, df_before_mhz=df_before / 1e6,
+               df_after_mhz=df_after / 1e6)
+    return fig, run
+
+
 def chain_hi(deck: Deck, figures: dict) -> None:
-    """6.0 GHz: settle, coarse, split fine code at the jitter run's step, the locked run."""
-    settle(deck, "hi")
-    coarse, _ = place_coarse(deck, "hi")
-    split, df_before, df_after = place_fine(deck, "hi", coarse, JITTER_STEPS)
-    run = deck.run("hi_locked", mode="hi", coarse=coarse, split=split, dtc=(16, 32), inj=True,
-                   track=True, steps=JITTER_STEPS, cycles_ref=LOCK_CYCLES)
-    hi = locked_figures(run, "hi")
+    """6.0 GHz at the jitter run's step (200 steps a cycle)."""
+    hi, run = place_and_lock(deck, "hi", JITTER_STEPS)
     detector_offset(run, figures)
     figures.update(lock_hi_ppm=hi["lock_ppm"], dj_pp_ps=hi["dj_pp_ps"],
                    out_swing_mv=hi["out_swing_mv"], out_duty_err_pct=hi["out_duty_err_pct"],
-                   power_mw=hi["power_mw"], hi_coarse=coarse, hi_split=split,
-                   hi_df_before_mhz=df_before / 1e6, hi_df_after_mhz=df_after / 1e6,
+                   power_mw=hi["power_mw"], hi_coarse=hi["coarse"], hi_split=hi["split"],
+                   hi_df_before_mhz=hi["df_before_mhz"], hi_df_after_mhz=hi["df_after_mhz"],
                    hi_tank_lock_ppm=hi["tank_lock_ppm"])
 
 
 def chain_lo(deck: Deck, figures: dict) -> None:
-    """4.0 GHz: the same at 50 steps a cycle (R10)."""
-    settle(deck, "lo")
-    coarse, _ = place_coarse(deck, "lo")
-    split, df_before, df_after = place_fine(deck, "lo", coarse, FREQ_STEPS)
-    run = deck.run("lo_locked", mode="lo", coarse=coarse, split=split, dtc=(16, 32), inj=True,
-                   track=True, steps=FREQ_STEPS, cycles_ref=LOCK_CYCLES)
-    lo = locked_figures(run, "lo")
-    figures.update(lock_lo_ppm=lo["lock_ppm"], lo_coarse=coarse, lo_split=split,
-                   lo_df_before_mhz=df_before / 1e6, lo_df_after_mhz=df_after / 1e6,
+    """4.0 GHz at 50 steps a cycle (R10)."""
+    lo, _ = place_and_lock(deck, "lo", FREQ_STEPS)
+    figures.update(lock_lo_ppm=lo["lock_ppm"], lo_coarse=lo["coarse"], lo_split=lo["split"],
+                   lo_df_before_mhz=lo["df_before_mhz"], lo_df_after_mhz=lo["df_after_mhz"],
                    out_swing_lo_mv=lo["out_swing_mv"], out_duty_err_lo_pct=lo["out_duty_err_pct"])
 
 

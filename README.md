@@ -40,7 +40,8 @@ LOOP_ROWS| behavioural loop, 6.0 / 4.0 GHz lock error | -0.06 / -0.29 ppm | <= 1
 | VCO fine range over the largest coarse step, tt 25 C | 1.55 | >= 1.2 | benches/vco.py --corner tt, 25 C |
 | VCO mode purity, tt 25 C | 46.4 dB | >= 20 | benches/vco.py --corner tt, 25 C |
 | VCO core power, 6.0 / 4.0 GHz, tt | 4.56 / 3.45 mW | (9 mW budget) | benches/vco.py --corner tt, 25 C |
-VCO_CORNERS| injector one-sided lock range, 6.0 / 4.0 GHz, tt | 6.3 / 6.5 MHz | 20 to 30 MHz (plan) | benches/inj.py --corner tt |
+| VCO rows over tt / ss / ff at -40 and 125 C | coverage 5.3 to 7.9 % met everywhere; start-up gain 1.38 to 2.36; saturation margin -279 to +36 mV; fine over step 1.09 to 2.0; mode purity 10.4 to 53.6 dB | as above | vco bench in CI (signoff run) |
+| injector one-sided lock range, 6.0 / 4.0 GHz, tt | 6.3 / 6.5 MHz | 20 to 30 MHz (plan) | benches/inj.py --corner tt |
 | DTC range, tt / ss / ff | 425 / 588 / 326 ps | >= 300 at ff | benches/dtc.py |
 | DTC fine LSB, tt / ss / ff | 0.42 / 0.52 / 0.36 ps | <= 0.6 at ss | benches/dtc.py |
 | DTC fine range over the largest coarse step, tt / ss / ff | 1.74 / 1.62 / 1.86 | >= 1.5 | benches/dtc.py |

@@ -20,6 +20,12 @@ run:
 It prints the loop.* figures of the limits file as `name = number`, and the milliseconds a step
 of the whole deck (R10). A failed simulation or measurement exits non-zero.
 
+Milliseconds a step, measured first (R10): 20 to 25 ms a step of the whole deck at tt (smoke runs
+of benches/loop.sp, 2026-12-20: about 550 PSP devices at some 10 us a device evaluation, 3.4
+Newton iterations a step with xtrtol = 7), against the plan's 1 to 3 ms. Hence: each run starts
+from the VCO's settled state, the placement runs are short, the 6.0 GHz chain and the 4.0 GHz
+chain run side by side, and the bench runs at tt only so far (RUN_CORNERS).
+
     python3 benches/loop.py [--corner tt] [--table]
 """
 from __future__ import annotations

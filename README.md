@@ -29,11 +29,19 @@ Status: first-cut transistors of every block (Ditmo issue "The whole loop in fir
 transistors"). **The transistor loop does not lock yet at the typical corner**: the injector's lock
 range is a quarter of the plan's and one-sided (docs/failures/loop-no-lock-tt.md). Not signed off:
 `signoff run` ends SIGNOFF OPEN, every miss on `signoff/pending`. Each figure names the run that
-made it; "CI" is `make test` on a clean clone of this commit's parent line, 2026-12-20.
+made it; "CI" is `make test` on a clean clone, run on 2026-12-20 (51 minutes).
 
 | figure | value | limit | run |
 |---|---|---|---|
-LOOP_ROWS| behavioural loop, 6.0 / 4.0 GHz lock error | -0.06 / -0.29 ppm | <= 10 | benches/loop_bhv.py (make test) |
+| 6.0 GHz lock error, whole transistor loop, tt | 7112 ppm (not locked) | <= 10 | loop bench in CI (signoff run, 2026-12-20) |
+| 4.0 GHz lock error, whole transistor loop, tt | 12446 ppm (not locked) | <= 10 | loop bench in CI |
+| 6.0 GHz deterministic jitter, last 10 cycles, tt | 303.6 ps (not locked: the phase slips) | <= 1.2 (binding at ss) | loop bench in CI |
+| output swing / duty error at the serializer, 6.0 GHz, tt | 830 mVppd / 0.16 % | >= 500 / <= 2 | loop bench in CI |
+| output swing / duty error, 4.0 GHz, tt | 923 mVppd / 0.20 % | >= 500 / <= 2 | loop bench in CI |
+| power of the transistor blocks, 6.0 GHz, tt | 9.49 mW | <= 24 | loop bench in CI |
+| split fine code placed in the deck, 6.0 GHz, tt | S 49: df +1.93 MHz at mid-code, +8.03 MHz after (target +8.12, the lock range's centre) | | loop bench in CI |
+| milliseconds a step of the whole deck, tt | 21.6 ms | (plan: 1 to 3) | loop bench in CI |
+| behavioural loop, 6.0 / 4.0 GHz lock error | -0.06 / -0.29 ppm | <= 10 | benches/loop_bhv.py (make test) |
 | VCO coarse coverage beyond 6.0 / 4.0 GHz, tt 25 C | 7.92 / 7.28 % | >= 1.5 | benches/vco.py --corner tt, 25 C |
 | VCO start-up loop gain, tt 25 C | 2.05 | >= 2 | benches/vco.py --corner tt, 25 C |
 | VCO saturation margin, tt 25 C | +15.3 mV | >= 0 | benches/vco.py --corner tt, 25 C |
@@ -51,8 +59,9 @@ LOOP_ROWS| behavioural loop, 6.0 / 4.0 GHz lock error | -0.06 / -0.29 ppm | <= 1
 | measurement tests / logic tests | 94 passed / 9 passed | all | make test |
 
 The plots: `docs/plots/tuning_tt.png` (tuning curves at tt, from the vco bench's run) and
-`docs/plots/lock_tt.png` (the loop's phase against the reference at tt: it drifts and slips, no
-lock), both drawn by `docs/plots/make_plots.py`.
+`docs/plots/lock_tt.png` (the loop's output phase against the reference at tt, from the locked
+run of the loop bench in CI: it drifts a VCO period every 24 ns and slips, no lock), both drawn by
+`docs/plots/make_plots.py`.
 
 ## Sign-off
 

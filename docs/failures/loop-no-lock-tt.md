@@ -18,4 +18,13 @@
   (fL 20 to 30 MHz needs about 300 um switches on 12 pF couplings, an estimate of the injector's
   designer, or a higher-impedance tank) and the VCO's AM-to-FM through its amplitude loop. Both
   stand on signoff/pending (injector_lock_range, vco_amplitude_loop) with lock_typ.
+- Placed at the lock range's centre instead (+8.03 MHz, loop bench in CI, 2026-12-20), the 6.0 GHz
+  loop still did not lock: +7112 ppm, the output 42 MHz fast under injection, one slip every
+  24 ns (docs/plots/lock_tt.png); 4.0 GHz: +12446 ppm.
+- A sweep at 50 steps a cycle (the same deck, tt, placement of the fine code at -16, -8, 0 and
+  +8 MHz from 6.0 GHz, injection on, 26 reference cycles; a script by hand, not kept) read +3736,
+  +4895, +6004 and +7223 ppm: about 0.87 MHz of output for each MHz of placement, so the pull of
+  the pulses is about +40 MHz, past the fine bank's reach below the target from this coarse code.
+  The remedy is in the blocks, not the bench: an injector whose pulse does not dent the swing
+  (or a far stronger one), and a VCO whose frequency does not follow its swing.
 - Run that shows it: the loop bench at tt in CI (build/signoff/ditmo/spec/loop/tt).

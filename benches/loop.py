@@ -1,10 +1,12 @@
 """The `loop` bench: the whole transistor deck of Ditmo at one corner (benches/loop.sp).
 
 Ditmo architecture, "Transistor loop bench and CI time"; design review R4 and R10. Every frequency
-that places a code is measured in this deck at its own time step, nothing is typed in from another
-run:
-  1. coarse code: binary search on the deck's free-running frequency, injection off, 50 steps a
-     cycle (frequency runs, kit notes);
+that places a code is measured in this deck at its own time step. Two inputs come from other
+benches, as generated files or design values, not as codes: the lock range's centre from the
+injector's phase-response table (step 2), and the tank dummies' capacitance (DUMMIES, from the
+divider bench).
+  1. coarse code: free-running runs at codes 8 and 24, interpolation, then the two codes around
+     the estimate; injection off, 50 steps a cycle (frequency runs, kit notes);
   2. split fine code: free-running runs at two split codes and at the interpolated one, at the
      step of the jitter run (200 steps a cycle), place the code (df before and after) at the
      centre of the injection lock range, which the injector's phase-response curve at tt
@@ -56,7 +58,6 @@ JITTER_STEPS = 200       # steps a VCO cycle for the jitter run (kit notes, R4)
 FREE_NS = 6.0            # free-running run from the settled state, the last FREE_WINDOW_NS measured
 FREE_WINDOW_NS = 2.0
 LOCK_CYCLES = 26         # reference cycles of a locked run: settling, then the last 20 measured
-DTC_CAL_CYCLES = 24      # reference cycles of the run that measures the DTC offset
 SPLIT_MAX = 126          # split fine code S: fine_a = ceil(S/2), fine_b = floor(S/2)
 # Corners this bench runs at so far: one corner costs about an hour of CI at ~20 ms a step of the
 # whole deck (R10); the slow and fast corners come with the corners issue. At any other corner

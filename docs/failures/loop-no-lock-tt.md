@@ -23,8 +23,9 @@
   24 ns (docs/plots/lock_tt.png); 4.0 GHz: +12446 ppm.
 - A sweep at 50 steps a cycle (the same deck, tt, placement of the fine code at -16, -8, 0 and
   +8 MHz from 6.0 GHz, injection on, 26 reference cycles; a script by hand, not kept) read +3736,
-  +4895, +6004 and +7223 ppm: about 0.87 MHz of output for each MHz of placement, so the pull of
-  the pulses is about +40 MHz, past the fine bank's reach below the target from this coarse code.
+  +4895, +6004 and +7223 ppm, and at the fine bank's end (split code 126, about -33 MHz) +1612
+  ppm: the pull of the pulses is about +40 to +45 MHz, past the fine bank's reach below the
+  target from this coarse code (the next coarse code up would reach it; not tried).
   The remedy is in the blocks, not the bench: an injector whose pulse does not dent the swing
   (or a far stronger one), and a VCO whose frequency does not follow its swing.
 - Run that shows it: the loop bench at tt in CI (build/signoff/ditmo/spec/loop/tt).

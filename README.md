@@ -26,8 +26,10 @@ bias_beta (beta multiplier + start-up) ─► vbn vbp (class-C gate levels), icm
 ## Results
 
 Status: first-cut transistors of every block (Ditmo issue "The whole loop in first-cut
-transistors"). **The transistor loop does not lock yet at the typical corner**: the injector's lock
-range is a quarter of the plan's and one-sided (docs/failures/loop-no-lock-tt.md). Not signed off:
+transistors"). **The transistor loop does not lock yet at the typical corner**: each injection
+pulse dents the VCO's swing and the amplitude-looped VCO's frequency follows its swing, so with
+injection on it runs about 40 MHz fast, far beyond the injector's lock range, which is itself a
+quarter of the plan's and one-sided (docs/failures/loop-no-lock-tt.md). Not signed off:
 `signoff run` ends SIGNOFF OPEN, every miss on `signoff/pending`. Each figure names the run that
 made it; "CI" is `make test` on a clean clone, run on 2026-12-20 (51 minutes).
 

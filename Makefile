@@ -35,7 +35,7 @@ signoff:
 	signoff run signoff/ditmo.toml
 
 plots:
-	$(PYTHON) docs/plots/make_plots.py
+	$(PYTHON) doc/plots/make_plots.py
 
 clean:
 	rm -rf build

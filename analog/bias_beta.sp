@@ -2,7 +2,7 @@
 * tails (Ditmo architecture, Blocks and ports). Outputs are gate voltages of diode references:
 *   vbn : NMOS W/L = 32u/0.5u (two 16u fingers) carrying 50 uA -- VCO tails and bias sinks
 *   vbp : PMOS W/L = 16u/0.5u (one finger) carrying 50 uA     -- VCO gate-level currents
-*   icml: NMOS W/L = 4u/0.5u carrying 50 uA (docs/ports.md)    -- div2_cml and outbuf_cml tails
+*   icml: NMOS W/L = 4u/0.5u carrying 50 uA (doc/ports.md)    -- div2_cml and outbuf_cml tails
 * A device of m such units on an output carries m x 50 uA (same finger width and length). The
 * diode voltages track Vth of each device type (architecture, VCO core).
 * en = 0: the loop is forced off (p to vdd, n1 to vss), outputs to their off rails, no current.
@@ -35,7 +35,7 @@ XMe2 n1 enb vss vss sg13_lv_nmos w=1u l=0.13u          ; en low: NMOS side off
 XMo1 vbn  p vdd vdd sg13_lv_pmos w=16u l=1u ng=2       ; 50 uA into the vbn diode
 XDn  vbn  vbn vss vss sg13_lv_nmos w=32u l=0.5u ng=2  ; vbn diode: 16u fingers as the VCO tail diodes
 XMo2 icml p vdd vdd sg13_lv_pmos w=16u l=1u ng=2       ; 50 uA into the icml diode
-XDc  icml icml vss vss sg13_lv_nmos w=4u l=0.5u        ; icml diode (docs/ports.md)
+XDc  icml icml vss vss sg13_lv_nmos w=4u l=0.5u        ; icml diode (doc/ports.md)
 XMo3 vbp  n1 vss vss sg13_lv_nmos w=2u l=1u            ; 50 uA out of the vbp diode (= M1)
 XDp  vbp  vbp vdd vdd sg13_lv_pmos w=16u l=0.5u        ; vbp diode: as the VCO's level-shift PMOS
 XMe3 vbn  enb vss vss sg13_lv_nmos w=1u l=0.13u        ; en low: tails off

@@ -12,13 +12,13 @@
 * when xdb falls. mode_hi adds a pull-down to stage d2 of the xdb path: shorter pulse in the high
 * mode. The pulse exists only on pb and on the gates; every earlier node carries single edges
 * (a chain of three fanout-3.5 inverters after a small NAND lost every pulse < 100 ps:
-* docs/failures, "inj: the 67 ps pulse vanished in the driver chain").
+* doc/failures, "inj: the 67 ps pulse vanished in the driver chain").
 * PMOS 2x NMOS width throughout (ID/W 173 against 352 uA/um at |VGS| = 1.2 V, L = 0.13 um:
 * gmid_pmos.csv, gmid_nmos.csv), so rise and fall match. L = 0.13 um (speed) everywhere.
 *
 * Switch: the tank common mode sits at 0.7-0.8 V (vco_core: vcm = vdd - dVp - Vsg; 0.80 V in inj.py),
 * where an NMOS with its gate at vdd has VGS ~0.4-0.5 V, at its threshold (body effect included):
-* a 200 um switch wired straight across moved the phase by only 0.06 rad (docs/failures, "inj: NMOS
+* a 200 um switch wired straight across moved the phase by only 0.06 rad (doc/failures, "inj: NMOS
 * shorting switch wired straight across the tank barely conducts"). So each switch is AC-coupled to
 * its tank by two 6 pF MIM capacitors, its source/drain held at vb = 0.25 V through 20 kohm: the gate
 * sees ~0.95 V of drive at every tank phase; with the gate at 0 the terminals' lowest point,
@@ -29,7 +29,7 @@
 * (200 um at 1.1 kohm um, VGS 0.95 V) + 2 x 4.5 ohm of MIM at 6 GHz = 14.5 ohm. Measured at tt
 * (inj.py): g from -0.36 to -0.05 rad, fL = 6.3 MHz one-sided at 6.0 GHz (6.5 MHz at 4.0 GHz),
 * UNMET against 20 to 30 MHz: a stronger short needs more gate charge than the 1.2 mW budget
-* drives (docs/failures, "inj: one-sided lock range 6.3 MHz at 6.0 GHz, against 20 to 30 MHz").
+* drives (doc/failures, "inj: one-sided lock range 6.3 MHz at 6.0 GHz, against 20 to 30 MHz").
 .subckt ref_buf_inj ref_in a1 b1 a2 b2 inj_en mode_hi ref_clk vdd vss
 
 * --- input stage, shared: one small load on the reference source ----------------------------

@@ -11,14 +11,14 @@
 * (vcm = vdd - Vsg) and the saturation bounds of paper eqs. 5 and 6 read V_T/2 <= Vth / (1 + Av).
 * Swing set by a current (review finding R5): the NMOS sources sit on a tail source MTk with a 6 pF
 * MIM capacitor. A fixed tail current cannot give both a start-up gain >= 2 and a swing inside the
-* bounds at 1.2 V (docs/failures/vco-swing-vs-gain), so the tail is an amplitude loop (architecture,
+* bounds at 1.2 V (doc/failures/vco-swing-vs-gain), so the tail is an amplitude loop (architecture,
 * VCO core: "or an amplitude loop"): MTk mirrors a diode MDk (x80) fed by vbp units; two triode-edge
 * detectors (MZk, MWk), which conduct as their core device comes within a few tens of mV of
 * triode, steal current from that feed. Start-up runs at ~3.7 mA a core (loop gain 2.05 high mode,
 * 2.7 low mode); the loop settles at ~1.9 mA (high) / ~1.4 mA (low) a core with saturation margins
 * of +15..45 mV at tt, 25 C. The steal is capped (MLk) so a start-up overshoot cannot starve the tail.
 * OPEN: the loop is slow and rings in the low mode (settles in ~50 ns at 25 C; at -40 C it does not
-* settle in 70 ns and the margin reads -44 mV); start-up gain 1.91 at -40 C (docs/failures/vco-cold-low-mode).
+* settle in 70 ns and the margin reads -44 mV); start-up gain 1.91 at -40 C (doc/failures/vco-cold-low-mode).
 * Bias inputs: vbp / vbn are gate voltages of bias_beta's diode references, each unit carrying
 * 50 uA: PMOS 16u/0.5u on vbp, NMOS 32u/0.5u (16u fingers) on vbn. Use the same finger width as
 * the reference (a 30u single-finger PMOS on vbp carries 22 uA, not 94 uA).
@@ -56,7 +56,7 @@ XMW1  qp1 gn1 b1 vss sg13_lv_nmos w=160u l=0.13u ng=32     ; NMOS detector: on a
 XMQP1 qp1 qp1 vdd vdd sg13_lv_pmos w=4u l=0.5u             ; NMOS detector current, diode
 XMQM1 q1 qp1 vdd vdd sg13_lv_pmos w=20u l=0.5u             ; ... x5 into q1: both margins regulate at +40..60 mV (vco bench)
 XMQ1  q1 q1 vss vss sg13_lv_nmos w=1u l=0.5u               ; sum of both detectors, diode
-XMQB1 q1 vbp vdd vdd sg13_lv_pmos w=1u l=2u                ; 1.2 uA bleed: q1 releases in ~1 ns, no relaxation cycle (docs/failures)
+XMQB1 q1 vbp vdd vdd sg13_lv_pmos w=1u l=2u                ; 1.2 uA bleed: q1 releases in ~1 ns, no relaxation cycle (doc/failures)
 XMS1  tg1 q1 x1 vss sg13_lv_nmos w=1u l=0.5u m=10          ; steal = 10 x the detector current, out of the tail diode's feed
 XML1  x1 vbn vss vss sg13_lv_nmos w=32u l=0.5u ng=2        ; caps the steal at 50 uA: the tail keeps >= 1/5 of its start-up current
 Cw1p  gp1 vss 1f                                           ; wire allowance

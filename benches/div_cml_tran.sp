@@ -1,7 +1,7 @@
 * bench: div2_cml at 6.0 GHz then 4.0 GHz -- division, out duty, delay, power, input capacitance
 * Tank 1 stand-in: ideal differential sine, 0.9 V peak differential (0.45 V a side) around a
 * 0.6 V common mode (vdd/2); 0.8 V peak differential is checked in div_cml_fmax.
-* icml: an ideal 50 uA into a 4u/0.5u diode (docs/ports.md, bias_beta's output stage).
+* icml: an ideal 50 uA into a 4u/0.5u diode (doc/ports.md, bias_beta's output stage).
 * out load: 8 fF (40 um of wire at 0.2 fF/um) and a div_tspc_812 (sel12 high) on its own supply.
 * No initial condition on the divider: it starts by itself from the operating point (its 2 %
 * load offset); start_ns reports when out first rises. The 812's Johnson state is set (.ic).

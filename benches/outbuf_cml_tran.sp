@@ -1,6 +1,6 @@
 * bench: outbuf_cml at 6.0 GHz then 4.0 GHz -- differential swing, duty error, delay, power, input capacitance
 * Tank 2 stand-in: ideal differential sine, 0.9 V peak differential (0.45 V a side) around a
-* 0.6 V common mode (vdd/2). icml: an ideal 50 uA into a 4u/0.5u diode (docs/ports.md).
+* 0.6 V common mode (vdd/2). icml: an ideal 50 uA into a 4u/0.5u diode (doc/ports.md).
 * Load per side: 40 fF serializer input + 100 um of wire at 0.2 fF/um = 60 fF (architecture, wire loads).
 .include header.spice
 .include cells.spice

@@ -1,5 +1,5 @@
 * vco -- the VCO level above the leaf cells: vco_core with its coils (coil_pair), same ports as
-* vco_core (docs/ports.md). Used by the loop deck and the vco bench; the tank loads (div2_cml,
+* vco_core (doc/ports.md). Used by the loop deck and the vco bench; the tank loads (div2_cml,
 * outbuf_cml and their 60 um wires) are added by the deck that includes this level.
 .subckt vco a1 b1 a2 b2 vbn vbp mode_hi coarse4 coarse3 coarse2 coarse1 coarse0
 + fine_a5 fine_a4 fine_a3 fine_a2 fine_a1 fine_a0 fine_b5 fine_b4 fine_b3 fine_b2 fine_b1 fine_b0

@@ -1,4 +1,4 @@
-"""Generator of the committed plots in docs/plots (small PNGs):
+"""Generator of the committed plots in doc/plots (small PNGs):
 
   tuning_tt.png  coarse-bank tuning curves, both modes, fine 0 / 32 / 63, from the tuning.csv that
                  the vco bench writes into its run folder (python3 benches/vco.py --corner tt)
@@ -6,7 +6,7 @@
                  the next output edge (flat when locked), and the tracking code, from the locked run's folder of
                  the loop bench (python3 benches/loop.py --corner tt)
 
-    python3 docs/plots/make_plots.py --vco build/runs/vco_tt_25 --loop build/runs/loop_tt/hi_locked
+    python3 doc/plots/make_plots.py --vco build/runs/vco_tt_25 --loop build/runs/loop_tt/hi_locked
 
 Each PNG names, in its title, the run folder it was drawn from.
 """
@@ -26,7 +26,7 @@ ROOT = Path(__file__).resolve().parent.parent.parent
 sys.path.insert(0, str(ROOT))
 from model import measure  # noqa: E402
 
-OUT = ROOT / "docs" / "plots"
+OUT = ROOT / "doc" / "plots"
 
 
 def tuning(folder: Path) -> Path:

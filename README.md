@@ -29,7 +29,7 @@ Status: first-cut transistors of every block (Ditmo issue "The whole loop in fir
 transistors"). **The transistor loop does not lock yet at the typical corner**: each injection
 pulse dents the VCO's swing and the amplitude-looped VCO's frequency follows its swing, so with
 injection on it runs about 40 MHz fast, far beyond the injector's lock range, which is itself a
-quarter of the plan's and one-sided (docs/failures/loop-no-lock-tt.md). Not signed off:
+quarter of the plan's and one-sided (doc/failures/loop-no-lock-tt.md). Not signed off:
 `signoff run` ends SIGNOFF OPEN, every miss on `signoff/pending`. Each figure names the run that
 made it; "CI" is `make test` on a clean clone, run on 2026-12-20 (51 minutes).
 
@@ -60,10 +60,10 @@ made it; "CI" is `make test` on a clean clone, run on 2026-12-20 (51 minutes).
 | output buffer swing at 6.0 GHz, tt | 1035 mVppd | >= 500 | benches/div.py (outbuf_cml_tran) |
 | measurement tests / logic tests | 94 passed / 9 passed | all | make test |
 
-The plots: `docs/plots/tuning_tt.png` (tuning curves at tt, from the vco bench's run) and
-`docs/plots/lock_tt.png` (the loop's output phase against the reference at tt, from the locked
+The plots: `doc/plots/tuning_tt.png` (tuning curves at tt, from the vco bench's run) and
+`doc/plots/lock_tt.png` (the loop's output phase against the reference at tt, from the locked
 run of the loop bench in CI: it drifts a VCO period every 24 ns and slips, no lock), both drawn by
-`docs/plots/make_plots.py`.
+`doc/plots/make_plots.py`.
 
 ## Sign-off
 
@@ -71,7 +71,7 @@ run of the loop bench in CI: it drifts a VCO period every 24 ns and slips, no lo
 manual). `signoff run signoff/ditmo.toml` judges the design against the specification's locked
 limits (`signoff/ditmo.limits.toml`); its last line is the verdict, and **only SIGNOFF PASS is
 signed off**. SIGNOFF OPEN means every failing item is on `signoff/pending`, which lists what is
-not met yet with its reason. The project's own review of the plan's faults is `docs/review.md`.
+not met yet with its reason. The project's own review of the plan's faults is `doc/review.md`.
 
 ## Two commands
 
@@ -94,5 +94,5 @@ benches/tables/        gm/ID and delay tables (generated, with their generator)
 rtl/  tb/              synthesisable logic and its cocotb tests
 model/  tests/         measurements (product code) and their tests
 signoff/               sign-off configuration, the locked limits, the pending list
-docs/                  review table, rules for parts not built yet, failures/, plots
+doc/                  review table, rules for parts not built yet, failures/, plots
 ```

@@ -20,7 +20,7 @@ Runs are named by bench and corner; "CI" means `make test` on a clean clone.
 | R8 coarse, fine and DTC budgets did not add up | vco bench fine_overlap; DTC sweep at tt, ss and ff printing range, LSB and monotonicity (benches/dtc.py) | partly: the DTC is answered (range 425 / 588 / 326 ps, fine LSB 0.42 / 0.52 / 0.36 ps, fine over coarse 1.74 / 1.62 / 1.86, monotonic, tt / ss / ff); top coarse step 0.59 %; fine_overlap 1.53 to 2.0 but 1.09 and 1.18 at ss (pending) | benches/dtc.py at tt, ss, ff; vco bench in CI |
 | R9 the DTC was calibrated with df up to half an LSB | the model prints df after calibration against 0.15 MHz; sigma-delta dither of the split code in step 4 | not built yet (calibration logic and model) | - |
 | R10 the whole transistor loop did not fit CI | loop bench runs <= 100 reference cycles at 6 GHz; 4 GHz at 50 steps a cycle; prints ms a step; .ci/run prints its wall time | answered: see CI | CI wall time; loop bench ms_per_step |
-| C1 the DTC is trimmed only at start-up; drift makes tracking pull the VCO off frequency | a periodic retrim while locked (skip single injection pulses, compare averaged decisions with and without, trim the DTC until they agree) and a temperature ramp after lock in the model | not built yet: the rule stands in docs/plan-rules.md; on signoff/pending | - |
-| C2 the fine bank can start almost at its rail | fine range sized for one coarse step plus drift; coarse code chosen for F* nearest mid-code; cold start then hot run and the reverse | partly: beyond one coarse step the fine bank leaves 0.33 % (6.0 GHz) and 0.31 % (4.0 GHz), about 49 K and 37 K of the tank's drift (+67 and +84 ppm/K, small-signal at 15 and 35 C, tt); the coarse choice and the ramp tests are the logic and model issues' (docs/plan-rules.md) | vco bench development runs at tt |
+| C1 the DTC is trimmed only at start-up; drift makes tracking pull the VCO off frequency | a periodic retrim while locked (skip single injection pulses, compare averaged decisions with and without, trim the DTC until they agree) and a temperature ramp after lock in the model | not built yet: the rule stands in doc/plan-rules.md; on signoff/pending | - |
+| C2 the fine bank can start almost at its rail | fine range sized for one coarse step plus drift; coarse code chosen for F* nearest mid-code; cold start then hot run and the reverse | partly: beyond one coarse step the fine bank leaves 0.33 % (6.0 GHz) and 0.31 % (4.0 GHz), about 49 K and 37 K of the tank's drift (+67 and +84 ppm/K, small-signal at 15 and 35 C, tt); the coarse choice and the ramp tests are the logic and model issues' (doc/plan-rules.md) | vco bench development runs at tt |
 | C3 a half-cycle slip at 6.0 GHz stays inside the loss-of-lock window | window W by mode, 60 ps at 6.0 GHz and 90 ps at 4.0 GHz (bbpd mode_hi); the project's rows half_slip, window_hi, window_lo (bench bbpd_window): edges at +-83 / +-125 ps flag, +-40 / +-60 ps do not | fixed in the detector, answered at tt (W 56.6 / 83.1 ps, 0 wrong flags); other corners and the logic's flag are still to come | signoff run, bench bbpd_window at tt |
-| C4 the DTC code during PLL acquire is not given | on every entry to step 2 load dtc_c = 16, dtc_f = 32 and hold to step 4; test step-3 phase moves of Tvco/4 both ways | not built yet: the rule stands in docs/plan-rules.md; on signoff/pending | - |
+| C4 the DTC code during PLL acquire is not given | on every entry to step 2 load dtc_c = 16, dtc_f = 32 and hold to step 4; test step-3 phase moves of Tvco/4 both ways | not built yet: the rule stands in doc/plan-rules.md; on signoff/pending | - |

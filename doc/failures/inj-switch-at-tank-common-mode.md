@@ -16,7 +16,7 @@ Fix: the switch is AC-coupled to its tank (MIM each side) and its source/drain a
 bias vb through 20 kohm, so its gate drive no longer depends on the tank's common mode: a 100 um
 switch with 3 pF and vb = 0.35 V gave -0.45 to -0.07 rad on the same VCO (8 pulses, ideal gate
 pulse). The block now uses 200 um, 6 pF and vb = 0.25 V (it adds 59 fF across each tank,
-benches/inj_cap.sp, tt); its lock range is still short (docs/failures, "inj: one-sided lock
+benches/inj_cap.sp, tt); its lock range is still short (doc/failures, "inj: one-sided lock
 range 6.3 MHz at 6.0 GHz, against 20 to 30 MHz").
 
 Runs: scratch bench (not kept) in build/runs/inj/vsw_n200_67 (direct) and vsw_c100_67_10

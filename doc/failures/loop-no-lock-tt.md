@@ -4,7 +4,7 @@
   18:04, on the blocks of that hour). 6.0 GHz: with the split fine code placed at df = -0.075 MHz
   (free-running, injection off, 200 steps a cycle), the output's phase against the reference
   drifted from 120 to 162 ps over 17 reference cycles and slipped a whole VCO cycle: lock error
-  -586 ppm over the last 20 cycles (docs/plots/lock_tt.png). 4.0 GHz: placed at df = -0.033 MHz,
+  -586 ppm over the last 20 cycles (doc/plots/lock_tt.png). 4.0 GHz: placed at df = -0.033 MHz,
   the output ran 35 MHz fast on average with injection on, no lock (+9305 ppm).
 - Cause: the injector is weak and one-sided. Its phase-response curve at tt (benches/inj.py) runs
   from -0.36 to -0.05 rad: every pulse retards the VCO, the lock range is 6.3 MHz one-sided about a
@@ -20,7 +20,7 @@
   stand on signoff/pending (injector_lock_range, vco_amplitude_loop) with lock_typ.
 - Placed at the lock range's centre instead (+8.03 MHz, loop bench in CI, 2026-12-20), the 6.0 GHz
   loop still did not lock: +7112 ppm, the output 42 MHz fast under injection, one slip every
-  24 ns (docs/plots/lock_tt.png); 4.0 GHz: +12446 ppm.
+  24 ns (doc/plots/lock_tt.png); 4.0 GHz: +12446 ppm.
 - A sweep at 50 steps a cycle (the same deck, tt, placement of the fine code at -16, -8, 0 and
   +8 MHz from 6.0 GHz, injection on, 26 reference cycles; a script by hand, not kept) read +3736,
   +4895, +6004 and +7223 ppm, and at the fine bank's end (split code 126, about -33 MHz) +1612

@@ -71,7 +71,7 @@ run of the loop bench in CI: it drifts a VCO period every 24 ns and slips, no lo
 manual). `signoff run signoff/ditmo.toml` judges the design against the specification's locked
 limits (`signoff/ditmo.limits.toml`); its last line is the verdict, and **only SIGNOFF PASS is
 signed off**. SIGNOFF OPEN means every failing item is on `signoff/pending`, which lists what is
-not met yet with its reason. The project's own review of the plan's faults is `doc/review.md`.
+not met yet with its reason. The project's own review of the plan's faults is `doc/design_review.rst`.
 
 ## Two commands
 

@@ -1,7 +1,7 @@
 # Rules for parts not built yet
 
 The second review of the plan (four cases, read against the plan; each case is a row C1 to C4 of
-doc/review.md) found faults in parts that later issues build: the calibration sequencer, the
+doc/design_review.rst) found faults in parts that later issues build: the calibration sequencer, the
 loss-of-lock logic and the edge-by-edge model. Their rules stand here, so that the part is built
 with them; each case is on signoff/pending until its test runs.
 

@@ -1,32 +1,75 @@
 # cocotb tests of the Ditmo logic, Icarus Verilog, cocotb 2.x.
-#   make -C tb          build, run, write build/tb/results.xml (JUnit), print "N passed, N failed";
-#                       exits non-zero if a test fails, the simulation fails or no results appear.
+#   make -C tb          build and run every bench below, write build/tb/results_BENCH.xml each
+#                       and build/tb/results.xml (JUnit, all of them), print "N passed, N failed";
+#                       exits non-zero if a test fails, a simulation fails or results are missing.
 #   make -C tb clean    remove build/tb
+# Benches (TB=NAME runs one: make -C tb sim TB=ampcal):
+#   track         rtl/ditmo_track.sv, test_track.py, default parameters
+#   ampcal        rtl/ditmo_ampcal.sv, test_ampcal.py, default parameters, 62.5 MHz clock
+#   ampcal_short  the same tests on the short-timing build that the transistor decks load
+#                 (benches/cosim/ampcal_short.mk), at the decks' 250 MHz clock
 # Build products go under build/tb (not committed).
 
 TOPDIR := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))..)
 BUILD  := $(TOPDIR)/build/tb
 PYTHON ?= python3
+BENCHES := track ampcal ampcal_short
 
+include $(TOPDIR)/benches/cosim/ampcal_short.mk
+
+TB ?= track
 SIM                 ?= icarus
 TOPLEVEL_LANG       ?= verilog
-VERILOG_SOURCES     := $(TOPDIR)/rtl/ditmo_track.sv
-COCOTB_TOPLEVEL     := ditmo_track
-COCOTB_TEST_MODULES := test_track
-SIM_BUILD           := $(BUILD)/sim_build
-COCOTB_RESULTS_FILE := $(BUILD)/results.xml
+ifeq ($(TB),track)
+  VERILOG_SOURCES     := $(TOPDIR)/rtl/ditmo_track.sv
+  COCOTB_TOPLEVEL     := ditmo_track
+  COCOTB_TEST_MODULES := test_track
+else ifeq ($(TB),ampcal)
+  VERILOG_SOURCES     := $(TOPDIR)/rtl/ditmo_ampcal.sv
+  COCOTB_TOPLEVEL     := ditmo_ampcal
+  COCOTB_TEST_MODULES := test_ampcal
+  export AMPCAL_T_CLK_NS := 16
+else ifeq ($(TB),ampcal_short)
+  VERILOG_SOURCES     := $(TOPDIR)/rtl/ditmo_ampcal.sv
+  COCOTB_TOPLEVEL     := ditmo_ampcal
+  COCOTB_TEST_MODULES := test_ampcal
+  COMPILE_ARGS        += $(AMPCAL_SHORT)
+  CUSTOM_COMPILE_DEPS := $(TOPDIR)/benches/cosim/ampcal_short.mk
+  export AMPCAL_T_CLK_NS := $(AMPCAL_SHORT_T_CLK_NS)
+else
+  $(error unknown TB=$(TB); one of: $(BENCHES))
+endif
+SIM_BUILD           := $(BUILD)/sim_build_$(TB)
+COCOTB_RESULTS_FILE := $(BUILD)/results_$(TB).xml
+export COCOTB_RANDOM_SEED := 20261221
 export PYTHONPATH   := $(TOPDIR)/tb$(if $(PYTHONPATH),:$(PYTHONPATH))
 export PYTHONDONTWRITEBYTECODE := 1
 
-# Counts the JUnit file's test cases; a missing or empty file counts as one failure.
+# Merges the benches' JUnit files into the first argument and counts its test cases. A missing,
+# unreadable or empty file enters as one test case in error, so it counts as a failure.
 define SUMMARY
 import sys, xml.etree.ElementTree as ET
-try:
-    cases = list(ET.parse(sys.argv[1]).getroot().iter("testcase"))
-except (OSError, ET.ParseError) as e:
-    print(f"no readable results: {e}", file=sys.stderr); cases = None
-if not cases:
-    print("0 passed, 1 failed"); sys.exit(1)
+out, parts = sys.argv[1], sys.argv[2:]
+merged = ET.Element("testsuites", name="ditmo logic")
+for part in parts:
+    try:
+        suites = list(ET.parse(part).getroot().iter("testsuite"))
+        if not any(s.iter("testcase") for s in suites):
+            raise ValueError("no test case")
+    except (OSError, ET.ParseError, ValueError) as e:
+        print(f"no readable results in {part}: {e}", file=sys.stderr)
+        suite = ET.SubElement(merged, "testsuite", name=part)
+        case = ET.SubElement(suite, "testcase", name="results", classname=part)
+        ET.SubElement(case, "error", message=f"no readable results: {e}")
+        continue
+    bench = part.rsplit("/", 1)[-1].removeprefix("results_").removesuffix(".xml")
+    for suite in suites:
+        suite.set("name", bench)
+        for case in suite.iter("testcase"):
+            case.set("classname", f"{bench}.{case.get('classname', '')}")
+    merged.extend(suites)
+ET.ElementTree(merged).write(out, encoding="unicode")
+cases = list(merged.iter("testcase"))
 failed = sum(1 for c in cases if c.find("failure") is not None or c.find("error") is not None)
 skipped = sum(1 for c in cases if c.find("skipped") is not None)
 print(f"{len(cases) - failed - skipped} passed, {failed} failed")
@@ -38,8 +81,15 @@ export SUMMARY
 .PHONY: test
 test:
 	@mkdir -p $(BUILD)
-	@rc=0; $(MAKE) --no-print-directory sim || rc=$$?; \
-	$(PYTHON) -c "$$SUMMARY" $(COCOTB_RESULTS_FILE) || rc=1; \
+	@rm -f $(BUILD)/results.xml $(foreach b,$(BENCHES),$(BUILD)/results_$(b).xml)
+	@rc=0; for b in $(BENCHES); do \
+	  $(MAKE) --no-print-directory sim TB=$$b || rc=$$?; \
+	done; \
+	$(PYTHON) -c "$$SUMMARY" $(BUILD)/results.xml \
+	  $(foreach b,$(BENCHES),$(BUILD)/results_$(b).xml) || rc=1; \
 	exit $$rc
 
 include $(shell $(PYTHON) -m cocotb_tools.config --makefiles)/Makefile.sim
+
+clean::
+	@$(RM) -r $(BUILD)

@@ -1,7 +1,11 @@
-# Builds what ngspice's d_cosim needs to run ditmo_track in Icarus, and runs the smoke deck.
-#   make -C benches/cosim          build/cosim/ditmo_track.vvp (compiled RTL, loaded by ivlng)
-#   make -C benches/cosim smoke    and run track_smoke.sp in build/cosim/smoke (ngspice, no -b)
-#   make -C benches/cosim clean    remove build/cosim
+# Builds what ngspice's d_cosim needs to run the logic in Icarus, and runs the smoke decks.
+#   make -C benches/cosim               build/cosim/ditmo_track.vvp and ditmo_ampcal.vvp
+#                                       (compiled RTL, loaded by ivlng)
+#   make -C benches/cosim smoke         and run track_smoke.sp in build/cosim/smoke (ngspice, no -b)
+#   make -C benches/cosim smoke-ampcal  and run ampcal_smoke.sp in build/cosim/smoke_ampcal
+#   make -C benches/cosim clean         remove build/cosim
+# ditmo_ampcal is built with the short timing of ampcal_short.mk (compiled in with -P: d_cosim
+# cannot pass parameters); the decks clock it at 250 MHz.
 # The RTL carries no `timescale; timescale.f gives it 1 ps / 1 ps here (the Icarus shim of
 # d_cosim counts time in the simulation precision). Build products go under build/cosim.
 
@@ -10,9 +14,13 @@ HERE   := $(TOPDIR)/benches/cosim
 BUILD  := $(TOPDIR)/build/cosim
 RTL    := $(TOPDIR)/rtl/ditmo_track.sv
 VVP    := $(BUILD)/ditmo_track.vvp
+AMPCAL_RTL := $(TOPDIR)/rtl/ditmo_ampcal.sv
+AMPCAL_VVP := $(BUILD)/ditmo_ampcal.vvp
 
-.PHONY: all smoke clean
-all: $(VVP)
+include $(HERE)/ampcal_short.mk
+
+.PHONY: all smoke smoke-ampcal clean
+all: $(VVP) $(AMPCAL_VVP)
 
 $(VVP): $(RTL) $(HERE)/timescale.f
 	@mkdir -p $(BUILD)
@@ -23,6 +31,18 @@ smoke: $(VVP)
 	@rm -rf $(BUILD)/smoke && mkdir -p $(BUILD)/smoke
 	cp $(VVP) $(BUILD)/smoke/
 	cd $(BUILD)/smoke && ngspice $(HERE)/track_smoke.sp < /dev/null > smoke.log 2>&1; \
+	rc=$$?; grep -E '^[a-z_0-9]+ = |^SMOKE' smoke.log; \
+	grep -q '^SMOKE PASS' smoke.log && [ $$rc -eq 0 ]
+
+$(AMPCAL_VVP): $(AMPCAL_RTL) $(HERE)/timescale.f $(HERE)/ampcal_short.mk
+	@mkdir -p $(BUILD)
+	iverilog -g2012 -f $(HERE)/timescale.f $(AMPCAL_SHORT) -s ditmo_ampcal -o $@ $(AMPCAL_RTL)
+
+# One run folder: the deck reads ditmo_ampcal.vvp from the folder it runs in.
+smoke-ampcal: $(AMPCAL_VVP)
+	@rm -rf $(BUILD)/smoke_ampcal && mkdir -p $(BUILD)/smoke_ampcal
+	cp $(AMPCAL_VVP) $(BUILD)/smoke_ampcal/
+	cd $(BUILD)/smoke_ampcal && ngspice $(HERE)/ampcal_smoke.sp < /dev/null > smoke.log 2>&1; \
 	rc=$$?; grep -E '^[a-z_0-9]+ = |^SMOKE' smoke.log; \
 	grep -q '^SMOKE PASS' smoke.log && [ $$rc -eq 0 ]
 

@@ -1,11 +1,13 @@
-"""Run the divider and output-buffer benches at one corner and print their figures.
+"""Run the bias, divider and output-buffer benches at one corner and print their figures.
 
-    cd /work/main && PYTHONPATH=. python3 benches/div.py [--corner tt] [--jobs 2] [BENCH ...]
+    cd /work/main && PYTHONPATH=. python3 benches/div.py [--corner tt] [--temp T] [--jobs 2] [BENCH ...]
 
-Each bench is a plain ngspice deck under benches/ (div_cml_* for div2_cml, div_tspc_*, div_chain_*, div_tank_loads,
-outbuf_cml_*); each runs in its own folder build/runs/div/<bench>_<corner> (or under
-$SIGNOFF_DIR), one thread a run, at most --jobs runs at once. Figures print as
-'bench.name = number'. Exits non-zero if any bench fails (a failed measure is an ngspice error).
+Each bench is a plain ngspice deck under benches/ (bias_beta_op for bias_beta, div_cml_* for
+div2_cml, div_tspc_*, div_chain_*, div_tank_loads, outbuf_cml_*); each runs in its own folder
+build/runs/div/<bench>_<corner>[_<temp>] (or under $SIGNOFF_DIR), one thread a run, at most
+--jobs runs at once. --temp overrides the corner's temperature (the other end: ss at -40 C, ff
+at 125 C). Figures print as 'bench.name = number'. Exits non-zero if any bench fails (a failed
+measure is an ngspice error).
 """
 from __future__ import annotations
 
@@ -16,15 +18,16 @@ from pathlib import Path
 
 from model import ngspice
 
-BENCHES = ["div_cml_tran", "div_cml_fmax", "div_tspc_812_tran", "div_tspc_812_fmax",
+BENCHES = ["bias_beta_op", "div_cml_tran", "div_cml_fmax", "div_tspc_812_tran", "div_tspc_812_fmax",
            "div_tspc_812_start", "div_tspc_4_tran", "div_chain_tran", "div_tank_loads", "outbuf_cml_tran"]
 HERE = Path(__file__).resolve().parent
 
 
-def run_bench(bench: str, corner: str) -> tuple[str, dict | str]:
+def run_bench(bench: str, corner: str, temp: float | None = None) -> tuple[str, dict | str]:
     deck = (HERE / f"{bench}.sp").read_text()
+    folder = f"div/{bench}_{corner}" + ("" if temp is None else f"_{temp:g}")
     try:
-        return bench, ngspice.run(deck, ngspice.run_folder(f"div/{bench}_{corner}"), corner=corner)
+        return bench, ngspice.run(deck, ngspice.run_folder(folder), corner=corner, temp=temp)
     except ngspice.SimError as exc:
         return bench, str(exc)
 
@@ -33,11 +36,12 @@ def main() -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("benches", nargs="*", default=BENCHES)
     ap.add_argument("--corner", default="tt", choices=sorted(ngspice.CORNERS))
+    ap.add_argument("--temp", type=float, default=None, help="temperature in C (default: the corner's)")
     ap.add_argument("--jobs", type=int, default=2, help="ngspice runs at once (machine rule: 2)")
     args = ap.parse_args()
     failed = 0
     with ThreadPoolExecutor(max(1, min(args.jobs, 2))) as pool:
-        for bench, res in pool.map(lambda b: run_bench(b, args.corner), args.benches):
+        for bench, res in pool.map(lambda b: run_bench(b, args.corner, args.temp), args.benches):
             if isinstance(res, str):
                 failed += 1
                 print(f"{bench}: FAILED: {res}")

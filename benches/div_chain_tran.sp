@@ -3,8 +3,9 @@
 * div_clk, the delay from the prescaler's clock edge (div2 out) that starts div_clk's rising edge
 * to that edge, and from the tank's last rising zero crossing before that clock edge (so modulo
 * one input period) to the clock edge; and the power of div2_cml and div_tspc_812.
-* Tank: ideal differential sine, 0.9 V peak differential around 0.6 V. icml: 50 uA into 4u/0.5u.
-* Loads (architecture, wire loads): div2 out 8 fF (40 um); div_clk 20 fF (100 um) + a bbpd input
+* Tank 1 stand-in: differential sine, 0.4 V peak differential around 0.65 V, through 50 ohm a
+* side. icml from bias_beta on its own supply.
+* Loads (Ditmo architecture, Blocks and ports): div2 out 8 fF (40 um); div_clk 20 fF (100 um) + a bbpd input
 * allowance of 5 fF + a div_tspc_4. The divider starts by itself; the 812 and /4 start from a set
 * Johnson state (.ic) so the first output edges come early.
 .include header.spice
@@ -13,10 +14,13 @@ Vd2 vdd_d2 0 {vdd}
 V812 vdd_812 0 {vdd}
 Vlog vdd_log 0 {vdd}
 Vsel sel12 0 {vdd}
-Vinp inp 0 SIN(0.6 0.45 6.0e9)
-Vinn inn 0 SIN(0.6 -0.45 6.0e9)
-Ib vdd_log icml 50u
-XMb icml icml 0 0 sg13_lv_nmos w=4u l=0.5u
+Vb vdd_b 0 {vdd}
+XB vdd_b vbn vbp icml vdd_b 0 bias_beta
+Cwc icml 0 40f
+Vinp sp 0 SIN(0.65 0.2 6.0e9)
+Vinn sn 0 SIN(0.65 -0.2 6.0e9)
+Rsp sp inp 50
+Rsn sn inn 50
 Xd2 inp inn icml ck vdd_d2 0 div2_cml
 Cck ck 0 8f
 X812 ck sel12 dclk vdd_812 0 div_tspc_812
@@ -37,8 +41,8 @@ while k < 2
     let f = 4.0e9
     let n = 16
     alter vsel dc = 0
-    alter @vinp[sin] = [ 0.6 0.45 4.0e9 ]
-    alter @vinn[sin] = [ 0.6 -0.45 4.0e9 ]
+    alter @vinp[sin] = [ 0.65 0.2 4.0e9 ]
+    alter @vinn[sin] = [ 0.65 -0.2 4.0e9 ]
     tran 1.2p 13n
   end
   let tin = 1/f

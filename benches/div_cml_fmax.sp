@@ -1,7 +1,8 @@
-* bench: div2_cml toggle range -- input frequency swept upwards, at 0.9 and 0.8 V peak differential
-* Tank stand-in: ideal differential sine around 0.6 V. icml: 50 uA into 4u/0.5u. out load: 8 fF
-* and a div_tspc_812 clock input (its own supply, sel12 high). Known start: master outputs set
-* apart (.ic); the converter is DC coupled, so this shortens the start and biases nothing.
+* bench: div2_cml toggle range -- input frequency swept, at 0.4 and 0.3 V peak differential
+* Tank 1 stand-in: differential sine around 0.65 V through 50 ohm a side. icml from bias_beta on
+* its own supply. out load: 8 fF and a div_tspc_812 clock input (its own supply, sel12 high).
+* No initial condition: the divider starts by itself (2.0 ns at the latest at tt, ss and ff,
+* div_cml_tran); counting begins 3 ns in.
 * A frequency passes when out rises exactly 24 times in 48 input periods after 16 periods
 * (counted on the waveform: a failing frequency breaks no measure). fmin/fmax_ghz: the ends of
 * the contiguous passing range on the grid around 6.0 GHz (4.0 GHz must pass too).
@@ -10,24 +11,26 @@
 .csparam vddc={vdd}
 Vdut vdd_dut 0 {vdd}
 Vlog vdd_log 0 {vdd}
-Vinp inp 0 SIN(0.6 0.45 6.0e9)
-Vinn inn 0 SIN(0.6 -0.45 6.0e9)
-Ib vdd_log icml 50u
-XMb icml icml 0 0 sg13_lv_nmos w=4u l=0.5u
+Vb vdd_b 0 {vdd}
+XB vdd_b vbn vbp icml vdd_b 0 bias_beta
+Cwc icml 0 40f
+Vinp sp 0 SIN(0.65 0.2 6.0e9)
+Vinn sn 0 SIN(0.65 -0.2 6.0e9)
+Rsp sp inp 50
+Rsn sn inn 50
 Xd inp inn icml out vdd_dut 0 div2_cml
 Cw out 0 8f
 X812 out vdd_log dclk vdd_log 0 div_tspc_812
 Cl dclk 0 30f
-.ic v(xd.mx)={vdd} v(xd.my)={0.6*vdd}
 .control
 save out
 let vh = vddc/2
 let a = 0
 while a < 2
   if a = 0
-    let amp = 0.45
+    let amp = 0.2
   else
-    let amp = 0.40
+    let amp = 0.15
   end
   let fmax = 0
   let fmin = 0
@@ -43,13 +46,13 @@ while a < 2
       let f = $fg*1e9
       let tin = 1/f
       let tstep = tin/60
-      let tstop = 64*tin
+      let tstop = 3n + 64*tin
       let am = -amp
-      alter @vinp[sin] = [ 0.6 $&amp $&f ]
-      alter @vinn[sin] = [ 0.6 $&am $&f ]
+      alter @vinp[sin] = [ 0.65 $&amp $&f ]
+      alter @vinn[sin] = [ 0.65 $&am $&f ]
       tran $&tstep $&tstop
       set tp = $curplot
-      let tw = time ge 16*tin
+      let tw = time ge (3n + 16*tin)
       let hi = v(out) gt vh
       let n = length(hi)
       let up = (hi[1,n-1] - hi[0,n-2]) gt 0.5
@@ -80,15 +83,15 @@ while a < 2
     end
   end
   if a = 0
-    echo "a0p9_fmax_ghz = $&fmax"
-    echo "a0p9_fmin_ghz = $&fmin"
-    echo "a0p9_pass_6ghz = $&pass6"
-    echo "a0p9_pass_4ghz = $&pass4"
+    echo "a0p4_fmax_ghz = $&fmax"
+    echo "a0p4_fmin_ghz = $&fmin"
+    echo "a0p4_pass_6ghz = $&pass6"
+    echo "a0p4_pass_4ghz = $&pass4"
   else
-    echo "a0p8_fmax_ghz = $&fmax"
-    echo "a0p8_fmin_ghz = $&fmin"
-    echo "a0p8_pass_6ghz = $&pass6"
-    echo "a0p8_pass_4ghz = $&pass4"
+    echo "a0p3_fmax_ghz = $&fmax"
+    echo "a0p3_fmin_ghz = $&fmin"
+    echo "a0p3_pass_6ghz = $&pass6"
+    echo "a0p3_pass_4ghz = $&pass4"
   end
   let a = a + 1
 end

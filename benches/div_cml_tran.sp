@@ -1,102 +1,144 @@
-* bench: div2_cml at 6.0 GHz then 4.0 GHz -- division, out duty, delay, power, input capacitance
-* Tank 1 stand-in: ideal differential sine, 0.9 V peak differential (0.45 V a side) around a
-* 0.6 V common mode (vdd/2); 0.8 V peak differential is checked in div_cml_fmax.
-* icml: an ideal 50 uA into a 4u/0.5u diode (doc/ports.md, bias_beta's output stage).
-* out load: 8 fF (40 um of wire at 0.2 fF/um) and a div_tspc_812 (sel12 high) on its own supply.
-* No initial condition on the divider: it starts by itself from the operating point (its 2 %
-* load offset); start_ns reports when out first rises. The 812's Johnson state is set (.ic).
+* bench: div2_cml at 6.0 and 4.0 GHz, at the VCO's running swing (0.4 V peak differential) and at
+* 0.3 V -- division, out duty and levels, delay, input stage and slave swings, power, and the input
+* admittance of each tank node
+* Tank 1 stand-in: a differential sine around 0.65 V through 50 ohm a side. icml, from bias_beta
+* on its own supply. out: 8 fF of wire and a div_tspc_812 (sel12 high) on its own supply.
+* The divider starts by itself (its 2 % load offset); start_ns is when out first rises.
+* Input admittance of node tp: Y = I1 / V1 from the fundamentals of i(Vsp) and v(tp) over 8 input
+* cycles: cin_p_ff = Im(Y) / w, gin_p_us = Re(Y); likewise tn.
 .include header.spice
 .include cells.spice
-.param fin=6.0e9 amp=0.45 vcm=0.6
+.param vcm=0.65
 Vdut vdd_dut 0 {vdd}
 Vlog vdd_log 0 {vdd}
-Vinp inp 0 SIN({vcm} {amp} {fin})
-Vinn inn 0 SIN({vcm} {-amp} {fin})
-Ib vdd_log icml 50u
-XMb icml icml 0 0 sg13_lv_nmos w=4u l=0.5u
-Xd inp inn icml out vdd_dut 0 div2_cml
+Vb vdd_b 0 {vdd}
+XB vdd_b vbn vbp icml vdd_b 0 bias_beta
+Cwc icml 0 40f
+Vsrcp sp 0 SIN({vcm} 0.2 6.0e9)
+Vsrcn sn 0 SIN({vcm} -0.2 6.0e9)
+Rsp sp sp1 50
+Rsn sn sn1 50
+Vsp sp1 tp 0
+Vsn sn1 tn 0
+Xd tp tn icml out vdd_dut 0 div2_cml
 Cw out 0 8f
 X812 out vdd_log dclk vdd_log 0 div_tspc_812
 Cl dclk 0 30f
 .ic v(x812.y0)={vdd} v(x812.s)={vdd} v(x812.y2)=0
 .control
-save inp inn out xd.sx xd.sy xd.gp i(vdut) i(vinp) i(vinn) vdd_dut
+save tp tn out xd.sx xd.sy xd.ck xd.ckb xd.ca xd.cb i(vdut) i(vsp) i(vsn) vdd_dut icml
 let k = 0
-while k < 2
+while k < 4
   if k = 0
     let f = 6.0e9
-    * 30 input cycles, 0.8 ps steps (208 a cycle)
-    tran 0.8p 5n
-  else
-    let f = 4.0e9
-    alter @vinp[sin] = [ 0.6 0.45 4.0e9 ]
-    alter @vinn[sin] = [ 0.6 -0.45 4.0e9 ]
-    tran 1.2p 7.5n
+    let a = 0.2
   end
+  if k = 1
+    let f = 6.0e9
+    let a = 0.15
+  end
+  if k = 2
+    let f = 4.0e9
+    let a = 0.2
+  end
+  if k = 3
+    let f = 4.0e9
+    let a = 0.15
+  end
+  let am = -a
+  alter @vsrcp[sin] = [ 0.65 $&a $&f ]
+  alter @vsrcn[sin] = [ 0.65 $&am $&f ]
   let tin = 1/f
+  let tstep = tin/200
+  let tstop = 30*tin
+  tran $&tstep $&tstop
   let vh = v(vdd_dut)[0]/2
   let t0 = 18*tin
+  let t1 = t0 + 8*tin
   meas tran tstart when v(out)=vh rise=1
   let start_ns = tstart*1e9
-  * out period and duty over one period after 18 input cycles
+  * out period and duty over one period after 18 input cycles; levels over 8 cycles
   meas tran to1 when v(out)=vh rise=1 from=t0
   meas tran to2 when v(out)=vh rise=2 from=t0
   meas tran tof when v(out)=vh fall=1 from=to1
   let per_ratio = (to2 - to1)/tin
   let duty_pct = 100*(tof - to1)/(to2 - to1)
-  * delay: out rising <- the slave's last rising crossing (sx over sy; out follows sx) before it
-  * <- the last rise of inn over inp (the slave's clock edge) before that
+  meas tran omax max v(out) from=t0 to=t1
+  meas tran omin min v(out) from=t0 to=t1
+  let out_hi_pct = 100*omax/v(vdd_dut)[0]
+  let out_lo_pct = 100*omin/v(vdd_dut)[0]
+  * delay: out rising <- the last rise of tp over tn before the slave's crossing before it
   meas tran tsx when v(xd.sx)=v(xd.sy) rise=last from=t0 to=to2
-  meas tran tinx when v(inn)=v(inp) rise=last from=0 to=tsx
-  let dly_in_to_slave_ps = (tsx - tinx)*1e12
-  let dly_slave_to_out_ps = (to2 - tsx)*1e12
-  * slave swing (single-ended, peak to peak) over 8 input cycles
-  meas tran sxmax max v(xd.sx) from=t0 to=t0+8*tin
-  meas tran sxmin min v(xd.sx) from=t0 to=t0+8*tin
-  let slave_swing_mv = (sxmax - sxmin)*1e3
-  * clock-gate swing (single-ended peak to peak) after the coupling
-  meas tran gpmax max v(xd.gp) from=t0 to=t0+8*tin
-  meas tran gpmin min v(xd.gp) from=t0 to=t0+8*tin
-  let gate_swing_mv = (gpmax - gpmin)*1e3
-  * power over 8 input cycles
-  meas tran idut avg i(vdut) from=t0 to=t0+8*tin
+  meas tran tinx when v(tn)=v(tp) rise=last from=0 to=tsx
+  let dly_ps = (to2 - tinx)*1e12
+  * input stage (in) and clock (ck) swings, differential peak to peak; slave swing, single-ended
+  let ckd = v(xd.ck) - v(xd.ckb)
+  meas tran ckmax max ckd from=t0 to=t1
+  meas tran ckmin min ckd from=t0 to=t1
+  let ck_mvppd = (ckmax - ckmin)*1e3
+  let cad = v(xd.ca) - v(xd.cb)
+  meas tran camax max cad from=t0 to=t1
+  meas tran camin min cad from=t0 to=t1
+  let in_mvppd = (camax - camin)*1e3
+  meas tran sxmax max v(xd.sx) from=t0 to=t1
+  meas tran sxmin min v(xd.sx) from=t0 to=t1
+  let slave_mv = (sxmax - sxmin)*1e3
+  meas tran idut avg i(vdut) from=t0 to=t1
   let p_uw = -idut*v(vdd_dut)[0]*1e6
-  * input capacitance per node: fundamental of the current into inp, in quadrature with the sine
+  * input admittance per node
   let w = 2*pi*f
-  let iqp = -i(vinp)*cos(w*time)
-  let iip = -i(vinp)*sin(w*time)
-  let iqn = -i(vinn)*cos(w*time)
-  meas tran qp integ iqp from=t0 to=t0+8*tin
-  meas tran gp_ integ iip from=t0 to=t0+8*tin
-  meas tran qn integ iqn from=t0 to=t0+8*tin
-  let cin_p_ff = 2*qp/(8*tin)/(w*0.45)*1e15
-  let cin_n_ff = -2*qn/(8*tin)/(w*0.45)*1e15
-  let gin_p_us = 2*gp_/(8*tin)/0.45*1e6
+  let cw = cos(w*time)
+  let sw = sin(w*time)
+  let ipc = i(vsp)*cw
+  let ips = i(vsp)*sw
+  let vpc = v(tp)*cw
+  let vps = v(tp)*sw
+  let inc = i(vsn)*cw
+  let ins = i(vsn)*sw
+  let vnc = v(tn)*cw
+  let vns = v(tn)*sw
+  meas tran a1 integ ipc from=t0 to=t1
+  meas tran a2 integ ips from=t0 to=t1
+  meas tran a3 integ vpc from=t0 to=t1
+  meas tran a4 integ vps from=t0 to=t1
+  meas tran b1 integ inc from=t0 to=t1
+  meas tran b2 integ ins from=t0 to=t1
+  meas tran b3 integ vnc from=t0 to=t1
+  meas tran b4 integ vns from=t0 to=t1
+  let vp2 = a3*a3 + a4*a4
+  let vn2 = b3*b3 + b4*b4
+  let gin_p_us = (a1*a3 + a2*a4)/vp2*1e6
+  let cin_p_ff = (a1*a4 - a2*a3)/vp2/w*1e15
+  let gin_n_us = (b1*b3 + b2*b4)/vn2*1e6
+  let cin_n_ff = (b1*b4 - b2*b3)/vn2/w*1e15
+  meas tran icml_v avg v(icml) from=t0 to=t1
   if k = 0
-    echo "hi_start_ns = $&start_ns"
-    echo "hi_out_period_over_tin = $&per_ratio"
-    echo "hi_out_duty_pct = $&duty_pct"
-    echo "hi_dly_in_to_slave_ps = $&dly_in_to_slave_ps"
-    echo "hi_dly_slave_to_out_ps = $&dly_slave_to_out_ps"
-    echo "hi_slave_swing_mv = $&slave_swing_mv"
-    echo "hi_gate_swing_mv = $&gate_swing_mv"
-    echo "hi_power_uw = $&p_uw"
-    echo "hi_cin_p_ff = $&cin_p_ff"
-    echo "hi_cin_n_ff = $&cin_n_ff"
-    echo "hi_gin_p_us = $&gin_p_us"
-  else
-    echo "lo_start_ns = $&start_ns"
-    echo "lo_out_period_over_tin = $&per_ratio"
-    echo "lo_out_duty_pct = $&duty_pct"
-    echo "lo_dly_in_to_slave_ps = $&dly_in_to_slave_ps"
-    echo "lo_dly_slave_to_out_ps = $&dly_slave_to_out_ps"
-    echo "lo_slave_swing_mv = $&slave_swing_mv"
-    echo "lo_gate_swing_mv = $&gate_swing_mv"
-    echo "lo_power_uw = $&p_uw"
-    echo "lo_cin_p_ff = $&cin_p_ff"
-    echo "lo_cin_n_ff = $&cin_n_ff"
-    echo "lo_gin_p_us = $&gin_p_us"
+    set pre = "hi"
   end
+  if k = 1
+    set pre = "hi03"
+  end
+  if k = 2
+    set pre = "lo"
+  end
+  if k = 3
+    set pre = "lo03"
+  end
+  echo {$pre}_start_ns = $&start_ns
+  echo {$pre}_period_over_tin = $&per_ratio
+  echo {$pre}_duty_pct = $&duty_pct
+  echo {$pre}_out_hi_pct = $&out_hi_pct
+  echo {$pre}_out_lo_pct = $&out_lo_pct
+  echo {$pre}_delay_ps = $&dly_ps
+  echo {$pre}_in_mvppd = $&in_mvppd
+  echo {$pre}_ck_mvppd = $&ck_mvppd
+  echo {$pre}_slave_mv = $&slave_mv
+  echo {$pre}_power_uw = $&p_uw
+  echo {$pre}_cin_p_ff = $&cin_p_ff
+  echo {$pre}_cin_n_ff = $&cin_n_ff
+  echo {$pre}_gin_p_us = $&gin_p_us
+  echo {$pre}_gin_n_us = $&gin_n_us
+  echo {$pre}_icml_v = $&icml_v
   let k = k + 1
 end
 quit

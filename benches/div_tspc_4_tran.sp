@@ -5,7 +5,8 @@
 .include header.spice
 .include cells.spice
 Vdut vdd_dut 0 {vdd}
-Vck  ck 0 PULSE(0 {vdd} 1n 50p 50p 1.95n 4n)
+Vck  ck0 0 PULSE(0 {vdd} 1n 50p 50p 1.95n 4n)
+Rck  ck0 ck 50
 Xd ck q0 q1 vdd_dut 0 div_tspc_4
 Cq0 q0 0 20f
 Cq1 q1 0 20f

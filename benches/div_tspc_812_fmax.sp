@@ -7,7 +7,8 @@
 .include cells.spice
 Vdut vdd_dut 0 {vdd}
 Vsel sel12 0 {vdd}
-Vck  ck 0 PULSE(0 {vdd} 0.2n 25p 25p 225p 500p)
+Vck  ck0 0 PULSE(0 {vdd} 0.2n 25p 25p 225p 500p)
+Rck  ck0 ck 50
 Xd ck sel12 out vdd_dut 0 div_tspc_812
 Cout out 0 30f
 .csparam vddc={vdd}

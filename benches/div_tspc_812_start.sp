@@ -9,7 +9,8 @@
 .csparam vddc={vdd}
 Vdut vdd_dut 0 {vdd}
 Vsel sel12 0 {vdd}
-Vck  ck 0 PULSE(0 {vdd} 0.5n 30p 30p 136.7p 333.3p)
+Vck  ck0 0 PULSE(0 {vdd} 0.5n 30p 30p 136.7p 333.3p)
+Rck  ck0 ck 50
 Xa ck sel12 outa vdd_dut 0 div_tspc_812
 Xb ck sel12 outb vdd_dut 0 div_tspc_812
 Ca outa 0 30f

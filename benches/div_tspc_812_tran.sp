@@ -7,7 +7,8 @@
 .param fck=3.0e9 tck={1/fck}
 Vdut vdd_dut 0 {vdd}
 Vsel sel12 0 {vdd}
-Vck  ck 0 PULSE(0 {vdd} 0.5n 30p 30p {tck/2-30p} {tck})
+Vck  ck0 0 PULSE(0 {vdd} 0.5n 30p 30p {tck/2-30p} {tck})
+Rck  ck0 ck 50
 Xd ck sel12 out vdd_dut 0 div_tspc_812
 Cout out 0 30f
 .ic v(xd.y0)={vdd} v(xd.s)={vdd} v(xd.y2)=0 v(xd.p)={vdd}

@@ -7,7 +7,7 @@ are written bit by bit, most significant bit first. Logic levels are 0 and vdd.
 | block file | subcircuit line |
 |---|---|
 | analog/coil_pair.sp | `.subckt coil_pair a1 b1 a2 b2 vss` |
-| analog/vco_core.sp | `.subckt vco_core a1 b1 a2 b2 vbn vbp mode_hi coarse4 coarse3 coarse2 coarse1 coarse0 fine_a5 fine_a4 fine_a3 fine_a2 fine_a1 fine_a0 fine_b5 fine_b4 fine_b3 fine_b2 fine_b1 fine_b0 en vdd vss` |
+| analog/vco_core.sp | `.subckt vco_core a1 b1 a2 b2 vbn vbp mode_hi coarse4 coarse3 coarse2 coarse1 coarse0 fine_a5 fine_a4 fine_a3 fine_a2 fine_a1 fine_a0 fine_b5 fine_b4 fine_b3 fine_b2 fine_b1 fine_b0 tail3 tail2 tail1 tail0 en sat_ok vdd vss` |
 | analog/ref_buf_inj.sp | `.subckt ref_buf_inj ref_in a1 b1 a2 b2 inj_en mode_hi ref_clk vdd vss` |
 | analog/div2_cml.sp | `.subckt div2_cml inp inn icml out vdd vss` |
 | analog/div_tspc_812.sp | `.subckt div_tspc_812 ck sel12 out vdd vss` |
@@ -21,12 +21,19 @@ Notes on the nets:
   (single-ended complementary core, Class-C MS-SEC VCO paper, section II-A). Tank 1 feeds
   div2_cml (and a dummy buffer input), tank 2 feeds outbuf_cml (and a dummy /2 input), so the two
   tanks' loads match within 2 fF.
-- `icml` is the gate voltage of the NMOS tail sources of div2_cml and outbuf_cml: bias_beta sets
-  it through a diode-connected NMOS of W/L = 4u/0.5u carrying 50 uA; a tail of m such units
-  carries m x 50 uA.
+- `icml` is the gate voltage of the CML tail unit of div2_cml and outbuf_cml: an NMOS 8u/0.5u
+  (two 4u fingers) carrying one unit, 0.75 vdd / 18 kohm (50 uA at tt); bias_beta's replica holds
+  the unit's drain at 0.25 vdd, so a stage of n units on a load R swings n x 0.75 vdd x R / 18 kohm
+  at every corner and temperature. A tail of n units is `w=n*8u l=0.5u ng=2n`.
+- `vbn` and `vbp` are the gate voltages of bias_beta's NMOS (32u/0.5u, two 16u fingers) and PMOS
+  (16u/0.5u) diodes, each carrying one unit that follows |Vthp| / R: the VCO's tail unit.
+- `div2_cml_in` and `outbuf_cml_in` (`inp inn icml op on vdd vss`, in the blocks' own files) are the
+  blocks' real input stages: the dummies on the other tank (benches/levels/tank.sp).
 - `bbpd` has a `mode_hi` port beyond the architecture's list: the window W is set by mode (second
   review of the plan, case 3: between Tvco/4 and Tvco/2, 60 ps at 6.0 GHz and 90 ps at 4.0 GHz).
-- `en` of vco_core and `inj_en` of ref_buf_inj are logic inputs; `mode_hi` = vdd selects 6.0 GHz.
+- `en`, `tail3..tail0` of vco_core and `inj_en` of ref_buf_inj are logic inputs; `mode_hi` = vdd
+  selects 6.0 GHz. `sat_ok` is vco_core's logic output: high while both cores keep their margin
+  from triode; the amplitude calibration (rtl/ditmo_ampcal.sv) sets the tail code on it.
 - Wire loads (architecture, wire loads): 1 fF on every internal switching node goes inside each
   block; the inter-block net capacitors go in the levels above (benches/levels/).
 

@@ -1,51 +1,53 @@
 #!/usr/bin/env python3
-"""Injector bench: ref_buf_inj's pulse, its switches' load on the tank, the phase-response curve
-g(theta) of one injection pulse, and the one-sided lock range, at one corner (tt while designing).
+"""Injector bench: ref_buf_inj alone and on the VCO, at one corner.
 
 Decks (plain ngspice, benches/):
-  inj_pulse.sp  the block alone: pulse width in each mode, edges, delays, power (own supplies).
-  inj_cap.sp    the block alone, tanks biased at their common mode: small-signal capacitance the
-                switches (off) add across a tank and from each tank node to ground, at 6 and 4 GHz.
-  inj_vco.sp    the block on the VCO (vco_core + coil_pair + bias_beta). Runs of it:
-    free   injection off, 50 steps a cycle: f0, swing, common mode; also with the block removed
-           (same codes) for the frequency the block's load costs.
-    prc    pulses every ~8 ns (two reference periods, so the tank's amplitude and common mode
-           have settled) with the spacing a tenth of a VCO cycle off a whole number of cycles,
-           so each pulse lands at a new tank phase: two runs of a warm-up pulse (not used: the
-           tank's mean amplitude and common mode settle under the first pulse) and 12 measured
-           ones, the second run half a step on: 24 points over a cycle, 200 steps a cycle (a
-           phase measurement).
-    lock   reference at f_ref = (f0 + df) / N (N = 24 or 16), one pulse a reference period, 50
-           steps a cycle; locked when the VCO's mean frequency over the last 20 reference
-           periods is N f_ref within 20 ppm and the tank phase at the pulses drifts < 0.2 rad.
+  inj_pulse.sp  the block alone: gate pulse widths and their skew by mode, the charge a pulse puts
+                into tank nodes held at their lock-phase levels, ref_clk delay, power.
+  inj_cap.sp    the block alone: the load it puts on each tank node (fF), off and idle.
+  inj_vco.sp    the block on the VCO (benches/levels/vco.sp with bias_beta). Runs of it:
+    cal       injection off: the amplitude calibration (sequencer step 0) on sat_ok, 4 steps
+              from code 15, less CAL_BACKOFF codes: the tail code of every other run.
+    free      injection off: f0, swing, tank common mode, at the phase runs' step.
+    prc       isolated pulses 7 ns apart, each a fraction of a VCO cycle later in tank phase
+              than the one before; two interleaved runs give PRC_POINTS points over a cycle.
+    template  locked at df = 0 (reference = f0 / N): the edge template, the common-mode kick,
+              the swing step and the saturation margin after the pulse.
+    lock      reference at (f0 + df) / N about the lock range's centre: inside the range must
+              lock, outside must not.
 
-Phase response (Ditmo architecture, Model): theta is the tank phase at the pulse centre (midpoint of
-the switch gate's 50 % crossings), in rad after the last rising zero crossing of v(a1) - v(b1) of
-the free-running run extrapolated from the 2.5 ns before the pulse. g(theta) is the phase advance
-(rad of the VCO, positive = edges earlier) of the zero crossings 0.5 to 3.5 ns after the pulse
-(within the next reference period) against that extrapolation.
+Phase response (Ditmo architecture, Injector): theta is the tank phase at the pulse centre (the
+mid-point of the b1 sink's gate pulse at vdd/2), rad after a rising zero crossing of v(a1) - v(b1)
+extrapolated from the crossings 2.5 to 0.3 ns before the pulse. g(theta) is the phase advance (rad
+of the VCO, positive = edges earlier) of the crossings READ[0] to READ[1] after the pulse centre,
+i.e. at the next reference edge; the same read CHECK later must agree within DRIFT_MAX rad (the
+edges have stopped drifting). Locked, g(theta) = -2 pi df / fref, so the one-sided lock range is
+fL = (max g - min g) / 2 x fref / (2 pi) about df_c = -(max g + min g) / 2 x fref / (2 pi), where
+df = f0 - N fref is the free-running error, and the stable lock phase is the zero of g with
+dg/dtheta < 0.
 
-Lock range: locked, each pulse must make up the phase the free-running VCO loses in a reference
-period, 2 pi df / f_ref = g(theta) (df = N f_ref - f0), so lock holds for
-    min(g) f_ref / (2 pi) <= df <= max(g) f_ref / (2 pi),
-and the one-sided lock range is fL = (max g - min g) / 2 x f_ref / (2 pi) about the centre
-df_c = (max g + min g) / 2 x f_ref / (2 pi) (a g with zero mean gives fL = max|g| f_ref / (2 pi);
-0.5 rad gives 19.9 MHz). The lock runs check it at df_c + 0.8 fL (must lock) and df_c - 1.3 fL
-(must not). At tt the upper edge lies ~2 MHz beyond the single-pulse estimate (a run at
-df_c + 1.25 fL locked): under a pulse every 4 ns the tank's amplitude sits lower than between
-isolated pulses, and the retard near the peaks shrinks.
+Edge template: locked at df = 0, e(m) = t_m - (t_0 + m Tref / N), the time error of each rising
+zero crossing of the tank's differential voltage over the reference period, mean removed, averaged
+over the last TEMPLATE_AVG periods; its peak-to-peak is printed per radian of the mode's spread.
+Saturation margin: least vds - (vgs - vth) of the four class-C devices while they conduct, over
+the last TEMPLATE_AVG periods (the vco bench's measure), at the tail code of CODES.
 
-Writes benches/tables/inj_prc_<corner>.csv (columns mode, theta_rad, g_rad). Prints inj.* figures
-as `name = number`. One thread a ngspice run, at most two runs at once. Exits non-zero when a run
-or a figure fails.
+Writes benches/tables/inj_prc_<corner>.csv (mode, theta_rad, g_rad) and, in the run folder,
+template_<mode>.csv. Prints inj.* figures as `name = number`. One thread a ngspice run, at most
+two at once. Exits non-zero when a run fails or a figure is missing or out of its bound.
 
-    python3 benches/inj.py [--corner tt] [--modes hi,lo] [--skip-lock] [--steps-prc 200]
+Every run of one invocation uses one snapshot of the cells (build/runs/inj_<corner>/), so a block
+edited meanwhile does not mix two netlists; the CSV names the VCO core's digest.
+
+    python3 benches/inj.py [--corner tt] [--temp T] [--modes hi,lo] [--tail 5,5] [--lock] [--no-vco]
 """
 from __future__ import annotations
 
 import argparse
 import datetime
+import hashlib
 import math
+import os
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -58,27 +60,45 @@ sys.path.insert(0, str(ROOT))
 from model import ngspice  # noqa: E402
 
 BENCHES = ROOT / "benches"
+BLOCK = ["ref_buf_inj"]
+VCO_CELLS = ["coil_pair", "vco_core", "ref_buf_inj", "bias_beta"]
 FREF = 250e6                                   # Ditmo architecture, Frequency plan
 MODES = {"hi": dict(mode=1, ratio=24, f_target=6.0e9),
          "lo": dict(mode=0, ratio=16, f_target=4.0e9)}
-# Codes for about 6.0 / 4.0 GHz free-running at tt (coarse, split fine as fine_a = fine_b), from
-# the free runs of this bench (inj.free_*_ghz); the phase response does not depend on them.
-CODES = {"hi": dict(coarse=10, fine=32), "lo": dict(coarse=10, fine=32)}
-T_SETTLE = 40e-9                               # VCO start-up and amplitude loop (as the vco bench)
-FREE_WINDOW = 10e-9                            # free run: frequency over the last 10 ns
-PRC_POINTS = 24                                # points over a cycle, two runs of 12
-PRC_STEP = 0.1                                 # tank-phase step a pulse, cycles: 12 steps of 0.1
-#                                                less the pulses' mean retard (~0.02) cover a cycle
-PRC_SPACING = 8e-9                             # about two reference periods between pulses
-PRE = (2.5e-9, 0.3e-9)                         # fit window before the pulse's start
-POST = (0.5e-9, 3.5e-9)                        # measured window after the pulse's end
-LOCK_PERIODS = 60                              # reference periods of a lock run
-LOCK_MEASURED = 20                             # the last ones, measured
-WORKERS = 2                                    # at most two ngspice processes at once
+# Codes of the VCO core (coarse, split fine, calibrated tail), from the vco designer's status line.
+CODES = {"hi": dict(coarse=14, fine_a=32, fine_b=32, tail=5),
+         "lo": dict(coarse=14, fine_a=32, fine_b=32, tail=5)}
+T_SETTLE = {"hi": 30e-9, "lo": 40e-9}          # VCO start-up at the fixed tail code
+STEPS = 60                                     # steps a VCO cycle of the phase and template runs
+FREE_WINDOW = 10e-9
+PRC_POINTS = 16                                # two interleaved runs of 8 pulses
+PRC_SPACING = 7e-9
+PRE = (2.5e-9, 0.3e-9)                         # fit window before the pulse centre
+READ = (3.6e-9, 4.4e-9)                        # g: at the next reference edge
+CHECK = (5.6e-9, 6.4e-9)                       # the same, 2 ns later: drift check
+DRIFT_MAX = 0.02                               # rad
+TEMPLATE_PERIODS = 20
+TEMPLATE_AVG = 4
+LOCK_PERIODS = 40
+LOCK_MEASURED = 15
+WORKERS = 2
+CAL_START = 8e-9                               # start-up at code 15, then 4 steps
+CAL_STEP = 15e-9
+CAL_BACKOFF = 2                                # codes below the largest passing one
+# bounds (Ditmo architecture, Injector; Blocks and ports)
+BOUNDS = {"ps_per_rad": 0.7, "sat_margin_mv": 30.0, "power_mw": 2.0}
 
 
 def bits(value: int, n: int) -> list[int]:
     return [(value >> k) & 1 for k in range(n - 1, -1, -1)]
+
+
+def code_params(c: dict) -> dict:
+    p = {f"c{4 - i}": b for i, b in enumerate(bits(c["coarse"], 5))}
+    p.update({f"fa{5 - i}": b for i, b in enumerate(bits(c["fine_a"], 6))})
+    p.update({f"fb{5 - i}": b for i, b in enumerate(bits(c["fine_b"], 6))})
+    p.update({f"t{3 - i}": b for i, b in enumerate(bits(c["tail"], 4))})
+    return p
 
 
 def set_params(deck: str, **params) -> str:
@@ -92,124 +112,270 @@ def set_params(deck: str, **params) -> str:
 
 
 def trap_frequency(f: float, steps_from: int, steps_to: int) -> float:
-    """An LC tank's frequency under trap at another step: trap runs it slow by (w h)^2 / 12
-    (Ditmo architecture, Transistor loop bench and CI time)."""
+    """An LC tank's frequency under trap at another step: slow by (w h)^2 / 12."""
     slow = lambda n: 1 - (2 * math.pi / n) ** 2 / 12
     return f / slow(steps_from) * slow(steps_to)
 
 
-def code_params(coarse: int, fine: int) -> dict:
-    p = {f"c{4 - i}": b for i, b in enumerate(bits(coarse, 5))}
-    for i, b in enumerate(bits(fine, 6)):
-        p[f"fa{5 - i}"] = b
-        p[f"fb{5 - i}"] = b
-    return p
-
-
 def crossings(t: np.ndarray, v: np.ndarray, level: float = 0.0, rising: bool = True) -> np.ndarray:
     s = v - level
-    if rising:
-        idx = np.where((s[:-1] < 0) & (s[1:] >= 0))[0]
-    else:
-        idx = np.where((s[:-1] > 0) & (s[1:] <= 0))[0]
+    idx = np.where((s[:-1] < 0) & (s[1:] >= 0))[0] if rising else \
+        np.where((s[:-1] > 0) & (s[1:] <= 0))[0]
     return t[idx] - s[idx] * (t[idx + 1] - t[idx]) / (s[idx + 1] - s[idx])
 
 
-class Bench:
-    def __init__(self, corner: str):
-        self.corner = corner
-        self.vco_deck = (BENCHES / "inj_vco.sp").read_text()
-        self.level = (BENCHES / "levels" / "vco.sp").read_text()
-        self.base = f"inj/{corner}"
+def cycle_mean(t: np.ndarray, v: np.ndarray, period: float) -> tuple:
+    """v averaged over one period about each point of a uniform resampling."""
+    tu = np.arange(t[0], t[-1], period / 50)
+    vu = np.interp(tu, t, v)
+    k = np.ones(50) / 50
+    return tu[25:-25], np.convolve(vu, k, mode="same")[25:-25]
 
-    def run_vco(self, tag: str, *, without_block: bool = False, **params) -> tuple:
-        deck = set_params(self.vco_deck, **params)
-        if without_block:
-            deck = re.sub(r"(?m)^(Xinj|Cref) .*$", "* (block removed for this run)", deck)
-            deck = deck.replace("v(xinj.pulse)", "v(ref_in)")
+
+def zero_crossings(theta: np.ndarray, g: np.ndarray) -> list:
+    """Zeros of g over one cycle (theta sorted, wrapping): (theta0, slope) each."""
+    th = np.append(theta, theta[0] + 2 * math.pi)
+    gg = np.append(g, g[0])
+    out = []
+    for i in range(len(g)):
+        if gg[i] == 0 or gg[i] * gg[i + 1] < 0:
+            slope = (gg[i + 1] - gg[i]) / (th[i + 1] - th[i])
+            th0 = th[i] - gg[i] / slope if slope else th[i]
+            out.append((th0 % (2 * math.pi), slope))
+    return out
+
+
+class Bench:
+    def __init__(self, corner: str, temp: float | None):
+        self.corner = corner
+        self.temp = temp
+        self.vco_deck = (BENCHES / "inj_vco.sp").read_text()
+        t = "" if temp is None else f"_{temp:g}C"
+        self.base = f"inj_{corner}{t}"
+
+    def run(self, deck: str, tag: str, name: str, cells: list) -> tuple:
         folder = ngspice.run_folder(f"{self.base}/{tag}")
-        (folder / "levels_vco.sp").write_text(self.level)
-        ngspice.run(deck, folder, corner=self.corner, name="inj_vco")
-        t, cols = ngspice.read_wrdata(folder / "tank1.txt")
-        return t, cols[0], cols[1], cols[2]
+        figs = ngspice.run(deck, folder, corner=self.corner, temp=self.temp, cells=cells, name=name)
+        return figs, folder
+
+    def run_vco(self, tag: str, mode: str, **params) -> dict:
+        deck = set_params(self.vco_deck, mode=MODES[mode]["mode"], **code_params(CODES[mode]),
+                          **params)
+        figs, folder = self.run(deck, tag, "inj_vco", VCO_CELLS)
+        if figs.get("done") != 1:
+            raise ngspice.SimError(f"{tag}: transient did not finish")
+        t, cols = ngspice.read_wrdata(folder / "tank.txt")
+        names = ["a1", "b1", "a2", "b2", "gate", "sat_ok", "gp1", "gn1", "sn1", "gp2", "gn2",
+                 "sn2", "vtp1", "vtn1", "vtp2", "vtn2"]
+        if len(cols) != len(names):
+            raise ngspice.SimError(f"{tag}: expected {len(names)} vectors, got {len(cols)}")
+        w = dict(zip(names, cols))
+        w["t"] = t
+        w["vd1"] = w["a1"] - w["b1"]
+        w["vd2"] = w["a2"] - w["b2"]
+        return w
+
+    # ---- amplitude calibration (sequencer step 0), injection off ----
+    def calibrate(self, mode: str) -> int:
+        """Largest tail code with sat_ok high after CAL_STEP at that code (4-step successive
+        approximation from code 15), less CAL_BACKOFF: the code the sequencer runs at."""
+        v = ngspice.CORNERS[self.corner]["vdd"]
+        f_guess = MODES[mode]["f_target"]
+        step = 1 / (f_guess * 50)
+        tstop = CAL_START + 4 * CAL_STEP
+        ctl = [".control", "save v(sat_ok) v(hi)", f"stop when time > {CAL_START:.4e}",
+               f"tran {step:.4e} {tstop:.4e} 0 {step:.4e}", "let code = 0", "let bw = 8"]
+        for k in range(4):
+            ctl += ["let tc = code + bw"]
+            ctl += [f"alter vt{i} dc = {v}*(floor(tc/{2 ** i}) - 2*floor(tc/{2 ** (i + 1)}))"
+                    for i in range(4)]
+            ctl += ["delete all", f"stop when time > {CAL_START + (k + 1) * CAL_STEP:.4e}", "resume",
+                    "let sv = v(sat_ok)[length(v(sat_ok)) - 1]",
+                    f"if sv > {v / 2}", "  let code = code + bw", "end", "let bw = bw / 2"]
+        ctl += [f"let cal = code - {CAL_BACKOFF}", "if cal < 0", "  let cal = 0", "end",
+                "echo \"inj.cal_code = $&cal\"", "echo \"inj.sar_code = $&code\"", "quit", ".endc"]
+        deck = set_params(self.vco_deck, mode=MODES[mode]["mode"],
+                          **code_params(dict(CODES[mode], tail=15)), injen=0,
+                          tinj=f"{tstop + 2e-9:.4e}", tstop=f"{tstop:.4e}", tstep=f"{step:.4e}")
+        deck = deck[:deck.index(".control")] + "\n".join(ctl) + "\n.end\n"
+        try:
+            figs, _ = self.run(deck, f"cal_{mode}", "inj_cal", VCO_CELLS)
+        except ngspice.SimError as exc:
+            # each `stop` prints "simulation interrupted"; any other error still fails
+            log = ROOT / "build" / "runs" / self.base / f"cal_{mode}" / "inj_cal.log"
+            if os.environ.get("SIGNOFF_DIR"):
+                log = Path(os.environ["SIGNOFF_DIR"]) / self.base / f"cal_{mode}" / "inj_cal.log"
+            text = log.read_text() if log.exists() else ""
+            rest = re.sub(r"(?im)^.*simulation interrupted.*$", "", text)
+            if "simulation interrupted" not in str(exc) or ngspice._ERROR.search(rest):
+                raise
+            figs = {k: float(v) for k, v in ngspice._FIGURE.findall(text)}
+        if "inj.cal_code" not in figs:
+            raise ngspice.SimError(f"cal_{mode}: no calibrated code")
+        return int(round(figs["inj.cal_code"]))
 
     # ---- free-running ----
-    def free(self, mode: str, *, without_block: bool = False, steps: int = 50) -> dict:
+    def free(self, mode: str) -> dict:
+        """f0, swing and common mode over FREE_WINDOW after the start-up."""
         f_guess = MODES[mode]["f_target"]
-        c = CODES[mode]
-        tstop = T_SETTLE + FREE_WINDOW
-        t, vd, _, vs = self.run_vco(
-            f"free_{mode}{'_noblk' if without_block else ''}", without_block=without_block,
-            mode=MODES[mode]["mode"], injen=0, tinj=f"{tstop + 1e-9:.4e}", tstop=f"{tstop:.4e}",
-            tstep=f"{1 / (f_guess * steps):.4e}", **code_params(c["coarse"], c["fine"]))
-        zc = crossings(t, vd)
-        zc = zc[zc > tstop - FREE_WINDOW]
+        tstop = T_SETTLE[mode] + FREE_WINDOW
+        w = self.run_vco(f"free_{mode}", mode, injen=0, tinj=f"{tstop + 2e-9:.4e}",
+                         tstop=f"{tstop:.4e}", tstep=f"{1 / (f_guess * STEPS):.4e}")
+        t = w["t"]
+        zc = crossings(t, w["vd1"])
+        zc = zc[zc > T_SETTLE[mode]]
         if len(zc) < 10:
             raise ngspice.SimError(f"free {mode}: the VCO does not oscillate ({len(zc)} crossings)")
         m = t > tstop - FREE_WINDOW
-        return dict(f0=(len(zc) - 1) / (zc[-1] - zc[0]), amp=0.5 * (vd[m].max() - vd[m].min()),
-                    cm=0.5 * float(np.mean(vs[m])))
+        h = t > tstop - FREE_WINDOW / 2
+        amp = 0.5 * (w["vd1"][m].max() - w["vd1"][m].min())
+        amp_late = 0.5 * (w["vd1"][h].max() - w["vd1"][h].min())
+        return dict(f0=(len(zc) - 1) / (zc[-1] - zc[0]), amp=amp, amp_drift=amp_late / amp - 1,
+                    cm=0.25 * float(np.mean((w["a1"] + w["b1"] + w["a2"] + w["b2"])[m])),
+                    cm_a=float(np.mean(w["a1"][m])), cm_b=float(np.mean(w["b1"][m])))
 
     # ---- phase response ----
-    def prc_run(self, mode: str, f0: float, part: int, npts: int, steps: int) -> list:
-        """One run: a warm-up pulse, then npts measured pulses, each PRC_STEP of a cycle later in
-        tank phase than the one before (less the pulses' own mean retard); part 1 starts half a
-        step on, so the two runs interleave."""
-        c = CODES[mode]
-        f0 = trap_frequency(f0, 50, steps)               # f0 was measured at 50 steps a cycle
+    def prc_run(self, mode: str, f0: float, part: int) -> list:
+        n = PRC_POINTS // 2
+        step = 1.0 / n
         n_cyc = round(PRC_SPACING * f0)
-        tref = (n_cyc + PRC_STEP) / f0
-        tinj = T_SETTLE + part * 0.5 * PRC_STEP / f0
-        tstop = tinj + (npts + 1) * tref
-        t, vd, vg, _ = self.run_vco(
-            f"prc_{mode}_{part}", mode=MODES[mode]["mode"], injen=1, tinj=f"{tinj:.6e}",
-            tref=f"{tref:.6e}", tstop=f"{tstop:.6e}", tstep=f"{1 / (f0 * steps):.4e}",
-            **code_params(c["coarse"], c["fine"]))
-        return self.prc_points(t, vd, vg)[1:]            # the first pulse is the warm-up
+        tref = (n_cyc + step) / f0
+        tinj = T_SETTLE[mode] + part * 0.5 * step / f0
+        tstop = tinj + (n - 1) * tref + CHECK[1] + 1e-9
+        w = self.run_vco(f"prc_{mode}_{part}", mode, injen=1, tinj=f"{tinj:.6e}",
+                         tref=f"{tref:.6e}", tstop=f"{tstop:.6e}", tstep=f"{1 / (f0 * STEPS):.4e}")
+        return self.prc_points(w)
 
     @staticmethod
-    def prc_points(t, vd, vg) -> list:
-        vdd = float(np.max(vg))
+    def pulses(w) -> list:
+        vdd = float(np.max(w["gate"]))
         if vdd < 0.5:
-            raise ngspice.SimError("prc: no pulse on the switch gate")
-        zc = crossings(t, vd)
-        up = crossings(t, vg, vdd / 2, True)
-        down = crossings(t, vg, vdd / 2, False)
-        pts = []
+            raise ngspice.SimError("no pulse on the sink's gate")
+        up = crossings(w["t"], w["gate"], vdd / 2, True)
+        down = crossings(w["t"], w["gate"], vdd / 2, False)
+        out = []
         for r in up:
             later = down[down > r]
-            if not len(later):
-                continue
-            f = later[0]
-            before = zc[(zc > r - PRE[0]) & (zc < r - PRE[1])]
-            after = zc[(zc > f + POST[0]) & (zc < f + POST[1])]
-            if len(before) < 5 or len(after) < 5:
+            if len(later):
+                out.append((r, later[0]))
+        return out
+
+    @staticmethod
+    def phase_at(zc, c0, period, t0, t1) -> float:
+        after = zc[(zc > t0) & (zc < t1)]
+        if len(after) < 2:
+            return float("nan")
+        n = (after - c0) / period
+        late = float(np.mean(n - np.round(n)))
+        return -2 * math.pi * ((late + 0.5) % 1.0 - 0.5)
+
+    def prc_points(self, w) -> list:
+        zc = crossings(w["t"], w["vd1"])
+        pts = []
+        for r, f in self.pulses(w):
+            tc = 0.5 * (r + f)
+            before = zc[(zc > tc - PRE[0]) & (zc < tc - PRE[1])]
+            if len(before) < 5:
                 continue
             period, c0 = np.polyfit(np.arange(len(before)), before, 1)
-            theta = 2 * math.pi * (((0.5 * (r + f) - c0) / period) % 1.0)
-            n = (after - c0) / period                   # cycle index, as if unperturbed
-            late = float(np.mean(n - np.round(n)))
-            late = (late + 0.5) % 1.0 - 0.5
-            pts.append((theta, -2 * math.pi * late, (f - r) * 1e12))
+            theta = 2 * math.pi * (((tc - c0) / period) % 1.0)
+            g = self.phase_at(zc, c0, period, tc + READ[0], tc + READ[1])
+            g2 = self.phase_at(zc, c0, period, tc + CHECK[0], tc + CHECK[1])
+            if math.isnan(g) or math.isnan(g2):
+                continue
+            pts.append((theta, g, g2 - g, (f - r) * 1e12))
         return pts
 
-    # ---- lock ----
-    def lock(self, mode: str, f0: float, df: float, steps: int = 50) -> dict:
-        c = CODES[mode]
+    # ---- locked at df = 0: template, common mode, swing, margin ----
+    def template(self, mode: str, f0: float, vdd: float) -> dict:
         ratio = MODES[mode]["ratio"]
-        fref = (f0 + df) / ratio
+        tref = ratio / f0
+        tinj = T_SETTLE[mode]
+        tstop = tinj + TEMPLATE_PERIODS * tref
+        w = self.run_vco(f"template_{mode}", mode, injen=1, tinj=f"{tinj:.6e}",
+                         tref=f"{tref:.6e}", tstop=f"{tstop:.6e}", tstep=f"{1 / (f0 * STEPS):.4e}")
+        t = w["t"]
+        pulses = [p for p in self.pulses(w) if p[0] > tstop - (TEMPLATE_AVG + 1) * tref]
+        if len(pulses) < TEMPLATE_AVG + 1:
+            raise ngspice.SimError(f"template {mode}: {len(pulses)} pulses in the window")
+        pulses = pulses[-(TEMPLATE_AVG + 1):]
+        out = {}
+        t0 = pulses[0][0] - 0.2e-9                # window: from just before the first pulse
+        t1 = t0 + TEMPLATE_AVG * tref
+        for k in ("1", "2"):
+            zc = crossings(t, w["vd" + k])
+            z = zc[(zc >= t0) & (zc < t1)]
+            if len(z) != TEMPLATE_AVG * ratio:
+                raise ngspice.SimError(f"template {mode}: {len(z)} edges in {TEMPLATE_AVG} periods "
+                                       f"(not locked)")
+            m = np.arange(len(z))
+            slope, c = np.polyfit(m, z, 1)
+            out[f"err_ppm_{k}"] = (tref / ratio / slope - 1) * 1e6
+            e = z - (z[0] + m * tref / ratio)
+            e = e - e.mean()
+            per = e.reshape(TEMPLATE_AVG, ratio)
+            out[f"repeat_ps_{k}"] = float(np.max(np.ptp(per, axis=0))) * 1e12
+            tmpl = per.mean(axis=0)
+            out[f"template_{k}"] = tmpl
+            out[f"pp_ps_{k}"] = float(np.ptp(tmpl)) * 1e12
+        # lock phase: tank phase at each pulse centre
+        zc = crossings(t, w["vd1"])
+        ths = []
+        for r, f in pulses[:-1]:
+            tc = 0.5 * (r + f)
+            k = np.searchsorted(zc, tc)
+            ths.append(2 * math.pi * (tc - zc[k - 1]) / (zc[k] - zc[k - 1]))
+        out["theta_lock"] = float(np.angle(np.mean(np.exp(1j * np.array(ths)))) % (2 * math.pi))
+        # common mode of each tank, cycle-averaged: its kick after the pulse
+        per = 1 / f0
+        kicks, steps = [], []
+        for a, b in (("a1", "b1"), ("a2", "b2")):
+            tu, cm = cycle_mean(t, 0.5 * (w[a] + w[b]), per)
+            for r, f in pulses[:-1]:
+                pre = cm[(tu > r - 1.0e-9) & (tu < r - 0.2e-9)].mean()
+                post = cm[(tu > r) & (tu < r + tref - 0.3e-9)]
+                kicks.append(float(np.max(np.abs(post - pre))))
+        out["cm_kick_mv"] = max(kicks) * 1e3
+        # swing step: peak differential swing a cycle before and after the pulse
+        vd = w["vd1"]
+        for r, f in pulses[:-1]:
+            pre = np.max(np.abs(vd[(t > r - 2 * per) & (t < r - per)]))
+            post = np.max(np.abs(vd[(t > f + 0.5 * per) & (t < f + 1.5 * per)]))
+            steps.append(post / pre - 1)
+        out["swing_step_pct"] = float(np.mean(steps)) * 100
+        out["swing_vpk"] = float(np.max(np.abs(vd[t > t0])))
+        # saturation margin of the class-C devices while they conduct
+        m = (t >= t0) & (t < t1)
+        margins = []
+        for k in ("1", "2"):
+            a, b = w["a" + k][m], w["b" + k][m]
+            gp, gn, sn = w["gp" + k][m], w["gn" + k][m], w["sn" + k][m]
+            vtp, vtn = np.abs(w["vtp" + k][m]), w["vtn" + k][m]
+            vsg, vsd = vdd - gp, vdd - a
+            on = vsg > vtp
+            margins.append(np.min(vsd[on] - (vsg[on] - vtp[on])) if on.any() else np.min(vsd))
+            vgs, vds = gn - sn, b - sn
+            on = vgs > vtn
+            margins.append(np.min(vds[on] - (vgs[on] - vtn[on])) if on.any() else np.min(vds))
+        out["sat_margin_mv"] = float(min(margins)) * 1e3
+        out["sat_ok_min_v"] = float(np.min(w["sat_ok"][m]))
+        return out
+
+    # ---- lock ----
+    def lock(self, mode: str, f0_50: float, df: float, tag: str) -> dict:
+        ratio = MODES[mode]["ratio"]
+        fref = (f0_50 - df) / ratio                  # df = f0 - N fref
         tref = 1 / fref
-        tstop = T_SETTLE + LOCK_PERIODS * tref
-        t, vd, vg, _ = self.run_vco(
-            f"lock_{mode}_{df / 1e6:+.1f}", mode=MODES[mode]["mode"], injen=1,
-            tinj=f"{T_SETTLE:.6e}", tref=f"{tref:.6e}", tstop=f"{tstop:.6e}",
-            tstep=f"{1 / (f0 * steps):.4e}", **code_params(c["coarse"], c["fine"]))
-        zc = crossings(t, vd)
+        tinj = T_SETTLE[mode]
+        tstop = tinj + LOCK_PERIODS * tref
+        w = self.run_vco(f"lock_{mode}_{tag}", mode, injen=1, tinj=f"{tinj:.6e}",
+                         tref=f"{tref:.6e}", tstop=f"{tstop:.6e}",
+                         tstep=f"{1 / (f0_50 * 50):.4e}")
+        zc = crossings(w["t"], w["vd1"])
         t_meas = tstop - LOCK_MEASURED * tref
         z = zc[zc > t_meas]
         f_vco = (len(z) - 1) / (z[-1] - z[0])
-        # tank phase at each reference edge of the measured part (edges at tinj + k tref)
-        edges = T_SETTLE + tref * np.arange(LOCK_PERIODS - LOCK_MEASURED, LOCK_PERIODS)
+        edges = tinj + tref * np.arange(LOCK_PERIODS - LOCK_MEASURED, LOCK_PERIODS)
         phases = []
         for e in edges:
             k = np.searchsorted(zc, e)
@@ -218,129 +384,193 @@ class Bench:
         ph = np.unwrap(2 * math.pi * np.array(phases))
         drift = float(ph.max() - ph.min())
         err_ppm = (f_vco / (ratio * fref) - 1) * 1e6
-        return dict(df=df, f_vco=f_vco, err_ppm=err_ppm, drift=drift,
-                    locked=abs(err_ppm) < 20 and drift < 0.2)
+        return dict(df=df, err_ppm=err_ppm, drift=drift, locked=abs(err_ppm) < 20 and drift < 0.2)
 
 
-def csv_meta(corner: str, steps: int, modes: list, figures: dict) -> list:
-    """Header lines of the PRC table: generator, run, conventions, codes and figures of each mode."""
+def snapshot_cells(bench: Bench) -> str:
+    """One netlist for every run of this bench: a block edited while the bench runs must not mix
+    two versions. Under signoff the netlist is already fixed. Returns the VCO core's digest."""
+    text = ngspice.cells_netlist(VCO_CELLS)
+    if not os.environ.get("SIGNOFF_NETLIST"):
+        path = ROOT / "build" / "runs" / bench.base / "cells_snapshot.spice"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(text)
+        os.environ["SIGNOFF_NETLIST"] = str(path)
+    m = re.search(r"(?ms)^\.subckt vco_core .*?^\.ends", text)
+    return hashlib.sha1((m.group(0) if m else "").encode()).hexdigest()[:12]
+
+
+def csv_meta(bench: Bench, modes: list, figures: dict, digest: str) -> list:
+    t = ngspice.CORNERS[bench.corner]["temp"] if bench.temp is None else bench.temp
     meta = [
         "phase-response curve g(theta) of one ref_buf_inj pulse on the VCO (vco_core + coil_pair + bias_beta)",
         "generator: benches/inj.py (Ditmo injector bench), deck benches/inj_vco.sp",
-        f"corner: {corner}; {steps} steps a VCO cycle (trap); {PRC_POINTS} measured pulses a mode (two runs, "
-        f"each after a warm-up pulse), {PRC_SPACING * 1e9:.0f} ns apart, after {T_SETTLE * 1e9:.0f} ns of start-up",
-        "theta: tank phase at the pulse centre (midpoint of the switch gate's 50 % crossings), rad after a "
+        f"corner: {bench.corner}, {t:g} C; {STEPS} steps a VCO cycle (trap); {PRC_POINTS} isolated "
+        f"pulses a mode, {PRC_SPACING * 1e9:.0f} ns apart, after {T_SETTLE['hi'] * 1e9:.0f}/"
+        f"{T_SETTLE['lo'] * 1e9:.0f} ns of start-up",
+        f"vco_core netlist digest (sha1 of its .subckt text): {digest}",
+        "theta: tank phase at the pulse centre (mid-point of the b1 sink's gate pulse), rad after a "
         "rising zero crossing of v(a1) - v(b1)",
-        f"g: phase advance of the VCO (rad, positive = edges earlier), zero crossings {POST[0] * 1e9:.1f} to "
-        f"{POST[1] * 1e9:.1f} ns after the pulse against the free-running extrapolation",
+        f"g: phase advance (rad, positive = edges earlier) of the crossings {READ[0] * 1e9:.1f} to "
+        f"{READ[1] * 1e9:.1f} ns after the pulse centre against the extrapolation from before it",
     ]
     for m in modes:
+        c = CODES[m]
         if f"inj.free_{m}_ghz" in figures:
-            meta.append(f"mode {m}: coarse {CODES[m]['coarse']}, fine {CODES[m]['fine']}/{CODES[m]['fine']}, "
-                        f"f0 {figures[f'inj.free_{m}_ghz']:.4f} GHz (injection off, 50 steps a cycle), "
-                        f"swing {figures[f'inj.swing_{m}_vpk']:.3f} V peak differential, pulse "
-                        f"{figures.get(f'inj.pulse_in_prc_{m}_ps', float('nan')):.1f} ps at the gate, its centre "
-                        f"{figures.get(f'inj.ref_to_centre_{m}_ps', float('nan')):.0f} ps after ref_in's 50 % rise "
-                        f"(inj_pulse.sp)")
-        if f"inj.fl_{m}_mhz" in figures:
-            meta.append(f"mode {m}: g from {figures[f'inj.g_{m}_min_rad']:.3f} to {figures[f'inj.g_{m}_max_rad']:.3f} rad: "
-                        f"fL {figures[f'inj.fl_{m}_mhz']:.2f} MHz one-sided about df "
-                        f"{figures[f'inj.fc_{m}_mhz']:.2f} MHz (df = N f_ref - f0)")
-    meta.append(f"date: {datetime.date.today().isoformat()}; regenerate: python3 benches/inj.py --corner {corner}")
+            meta.append(f"mode {m}: coarse {c['coarse']}, fine {c['fine_a']}/{c['fine_b']}, tail "
+                        f"{c['tail']}, f0 {figures[f'inj.free_{m}_ghz']:.4f} GHz, swing "
+                        f"{figures[f'inj.swing_{m}_vpk']:.3f} V peak differential")
+        if f"inj.spread_{m}_rad" in figures:
+            meta.append(f"mode {m}: spread {figures[f'inj.spread_{m}_rad']:.3f} rad, mean "
+                        f"{figures[f'inj.g_{m}_mean_rad']:.3f} rad, stable zero at theta "
+                        f"{figures.get(f'inj.zero_{m}_rad', float('nan')):.3f} rad")
+    meta.append(f"date: {datetime.date.today().isoformat()}; regenerate: python3 benches/inj.py "
+                + " ".join(sys.argv[1:]))
     return meta
-
-
-def write_csv(path: Path, rows: list, meta: list[str]) -> None:
-    lines = [f"# {m}" for m in meta] + ["mode,theta_rad,g_rad"]
-    lines += [f"{m},{th:.4f},{g:.5f}" for m, th, g in rows]
-    path.write_text("\n".join(lines) + "\n")
 
 
 def main() -> int:
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("--corner", default=ngspice.current_corner())
+    ap.add_argument("--temp", type=float, default=None)
     ap.add_argument("--modes", default="hi,lo")
-    ap.add_argument("--steps-prc", type=int, default=200)
-    ap.add_argument("--skip-lock", action="store_true")
+    ap.add_argument("--lock", action="store_true", help="also the lock runs")
+    ap.add_argument("--no-vco", action="store_true", help="the block alone")
+    ap.add_argument("--no-template", action="store_true")
     ap.add_argument("--no-csv", action="store_true")
+    ap.add_argument("--points", type=int, default=PRC_POINTS,
+                    help="16: two interleaved runs; 8: one run (a quicker, coarser curve)")
+    ap.add_argument("--workers", type=int, default=WORKERS, help="ngspice runs at once (<= 2)")
+    ap.add_argument("--tail", default=None, help="tail codes hi,lo instead of the calibration")
     args = ap.parse_args()
     modes = args.modes.split(",")
-    bench = Bench(args.corner)
+    bench = Bench(args.corner, args.temp)
+    vdd = ngspice.CORNERS[args.corner]["vdd"]
     figures: dict[str, float] = {}
-    failed = []
-    ex = ThreadPoolExecutor(WORKERS)
+    failed: list[str] = []
+    digest = snapshot_cells(bench)
+    print(f"# vco_core digest {digest}", flush=True)
+    ex = ThreadPoolExecutor(max(1, min(args.workers, WORKERS)))
 
-    # block alone: pulse and capacitance
-    pulse = ex.submit(ngspice.run, (BENCHES / "inj_pulse.sp").read_text(),
-                      ngspice.run_folder(f"{bench.base}/pulse"), corner=args.corner, name="inj_pulse")
-    cap = ex.submit(ngspice.run, (BENCHES / "inj_cap.sp").read_text(),
-                    ngspice.run_folder(f"{bench.base}/cap"), corner=args.corner, name="inj_cap")
-    for fut in (pulse, cap):
-        for k, v in fut.result().items():
-            if k.startswith("inj."):
-                figures[k] = v
-    for k in ("inj.pulse_hi_ps", "inj.pulse_lo_ps", "inj.power_hi_mw", "inj.cdiff_hi_ff",
-              "inj.ref_to_centre_hi_ps", "inj.ref_to_centre_lo_ps"):
-        if k not in figures:
-            failed.append(k)
+    # block alone
+    jobs = [ex.submit(bench.run, (BENCHES / d).read_text(), tag, name, BLOCK)
+            for d, tag, name in (("inj_pulse.sp", "pulse", "inj_pulse"), ("inj_cap.sp", "cap", "inj_cap"))]
+    for j in jobs:
+        figures.update({k: v for k, v in j.result()[0].items() if k.startswith("inj.")})
+    need = ["inj.pulse_hi_n_ps", "inj.pulse_hi_p_ps", "inj.pulse_lo_n_ps", "inj.pulse_lo_p_ps",
+            "inj.power_hi_mw", "inj.power_lo_mw", "inj.cnode_off_a1_ff", "inj.cnode_off_b2_ff",
+            "inj.q_src_hi_fc", "inj.q_snk_hi_fc"]
+    failed += [k for k in need if k not in figures]
+    for m in ("hi", "lo"):
+        if f"inj.power_{m}_mw" in figures and figures[f"inj.power_{m}_mw"] > BOUNDS["power_mw"]:
+            failed.append(f"power_{m}")
+    cn = [v for k, v in figures.items() if k.startswith("inj.cnode_")]
+    if cn:
+        figures["inj.cnode_max_ff"] = max(cn)
+        figures["inj.cnode_mismatch_ff"] = max(cn) - min(cn)
 
     rows = []
-    fut_free = {(m, nb): ex.submit(bench.free, m, without_block=nb) for m in modes for nb in (False, True)}
-    free = {}
-    for (m, nb), fut in fut_free.items():
-        free[(m, nb)] = fut.result()
-    for m in modes:
-        f0, f0n = free[(m, False)]["f0"], free[(m, True)]["f0"]
-        figures[f"inj.free_{m}_ghz"] = f0 / 1e9
-        figures[f"inj.free_{m}_noblock_ghz"] = f0n / 1e9
-        figures[f"inj.fshift_{m}_pct"] = (f0 / f0n - 1) * 100
-        figures[f"inj.swing_{m}_vpk"] = free[(m, False)]["amp"]
-        figures[f"inj.swing_{m}_noblock_vpk"] = free[(m, True)]["amp"]
-        figures[f"inj.tank_cm_{m}_v"] = free[(m, False)]["cm"]
-
-    npts = PRC_POINTS // 2
-    parts = {(m, p): ex.submit(bench.prc_run, m, free[(m, False)]["f0"], p, npts, args.steps_prc)
-             for m in modes for p in (0, 1)}
-    prc = {m: sorted(parts[(m, 0)].result() + parts[(m, 1)].result()) for m in modes}
-    for m in modes:
-        pts = prc[m]
-        if len(pts) < 20:
-            failed.append(f"prc_{m} ({len(pts)} points)")
-            continue
-        g = np.array([p[1] for p in pts])
-        ratio = MODES[m]["ratio"]
-        figures[f"inj.prc_{m}_points"] = len(pts)
-        figures[f"inj.g_{m}_max_rad"] = float(g.max())
-        figures[f"inj.g_{m}_min_rad"] = float(g.min())
-        figures[f"inj.fl_{m}_mhz"] = (g.max() - g.min()) / 2 * FREF / (2 * math.pi) / 1e6
-        figures[f"inj.fc_{m}_mhz"] = (g.max() + g.min()) / 2 * FREF / (2 * math.pi) / 1e6
-        figures[f"inj.fl_{m}_maxabs_mhz"] = float(np.abs(g).max()) * FREF / (2 * math.pi) / 1e6
-        figures[f"inj.pulse_in_prc_{m}_ps"] = float(np.mean([p[2] for p in pts]))
-        rows += [(m, th, gg) for th, gg, _ in pts]
-
-    if not args.skip_lock:
-        runs = {}
+    if not args.no_vco:
+        if args.tail:
+            for m, c in zip(("hi", "lo"), args.tail.split(",")):
+                CODES[m]["tail"] = int(c)
+        else:
+            cal = {m: ex.submit(bench.calibrate, m) for m in modes}
+            for m in modes:
+                CODES[m]["tail"] = cal[m].result()
         for m in modes:
-            fl = figures.get(f"inj.fl_{m}_mhz")
-            fc = figures.get(f"inj.fc_{m}_mhz")
-            if fl is None:
+            figures[f"inj.tail_code_{m}"] = CODES[m]["tail"]
+        free = {m: ex.submit(bench.free, m) for m in modes}
+        free = {m: f.result() for m, f in free.items()}
+        for m in modes:
+            figures[f"inj.free_{m}_ghz"] = free[m]["f0"] / 1e9
+            figures[f"inj.swing_{m}_vpk"] = free[m]["amp"]
+            figures[f"inj.swing_drift_{m}_pct"] = free[m]["amp_drift"] * 100
+            figures[f"inj.tank_cm_{m}_v"] = free[m]["cm"]
+        nparts = 2 if args.points >= PRC_POINTS else 1
+        parts = {(m, p): ex.submit(bench.prc_run, m, free[m]["f0"], p) for m in modes
+                 for p in range(nparts)}
+        tmpl = {}
+        if not args.no_template:
+            tmpl = {m: ex.submit(bench.template, m, free[m]["f0"], vdd) for m in modes}
+        for m in modes:
+            pts = sorted(sum((parts[(m, p)].result() for p in range(nparts)), []))
+            if len(pts) < nparts * PRC_POINTS // 2 - 1:
+                failed.append(f"prc_{m} ({len(pts)} points)")
                 continue
-            for name, k in (("in", 0.8), ("out", -1.3)):
-                df = (fc + k * fl) * 1e6
-                runs[(m, name)] = ex.submit(bench.lock, m, free[(m, False)]["f0"], df)
-        for (m, name), fut in runs.items():
+            th = np.array([p[0] for p in pts])
+            g = np.array([p[1] for p in pts])
+            drift = np.array([p[2] for p in pts])
+            figures[f"inj.prc_{m}_points"] = len(pts)
+            figures[f"inj.g_{m}_max_rad"] = float(g.max())
+            figures[f"inj.g_{m}_min_rad"] = float(g.min())
+            figures[f"inj.spread_{m}_rad"] = float(g.max() - g.min())
+            figures[f"inj.g_{m}_mean_rad"] = float(g.mean())
+            figures[f"inj.drift_{m}_max_rad"] = float(np.abs(drift).max())
+            figures[f"inj.fl_{m}_mhz"] = (g.max() - g.min()) / 2 * FREF / (2 * math.pi) / 1e6
+            figures[f"inj.fc_{m}_mhz"] = -(g.max() + g.min()) / 2 * FREF / (2 * math.pi) / 1e6
+            figures[f"inj.pulse_on_vco_{m}_ps"] = float(np.mean([p[3] for p in pts]))
+            if np.abs(drift).max() > DRIFT_MAX:
+                failed.append(f"drift_{m}")
+            zs = zero_crossings(th, g)
+            stable = [z for z in zs if z[1] < 0]
+            figures[f"inj.zeros_{m}"] = len(zs)
+            if len(stable) != 1 or len(zs) != 2:
+                failed.append(f"zero_{m} ({len(zs)} zeros, {len(stable)} stable)")
+            if stable:
+                figures[f"inj.zero_{m}_rad"] = stable[0][0]
+                figures[f"inj.zero_slope_{m}"] = stable[0][1]
+            rows += [(m, a, b) for a, b, _, _ in pts]
+        for m, fut in tmpl.items():
             r = fut.result()
-            figures[f"inj.lock_{m}_{name}_df_mhz"] = r["df"] / 1e6
-            figures[f"inj.lock_{m}_{name}_locked"] = 1.0 if r["locked"] else 0.0
-            figures[f"inj.lock_{m}_{name}_err_ppm"] = r["err_ppm"]
-            figures[f"inj.lock_{m}_{name}_drift_rad"] = r["drift"]
-            if r["locked"] != (name == "in"):
-                failed.append(f"lock_{m}_{name}")
+            for k in ("1", "2"):
+                figures[f"inj.template_pp_{m}_t{k}_ps"] = r[f"pp_ps_{k}"]
+                figures[f"inj.template_repeat_{m}_t{k}_ps"] = r[f"repeat_ps_{k}"]
+                figures[f"inj.locked_err_{m}_t{k}_ppm"] = r[f"err_ppm_{k}"]
+            pp = max(r["pp_ps_1"], r["pp_ps_2"])
+            sp = figures.get(f"inj.spread_{m}_rad")
+            if sp:
+                figures[f"inj.template_{m}_ps_per_rad"] = pp / sp
+                if pp / sp > BOUNDS["ps_per_rad"]:
+                    failed.append(f"template_{m}")
+            figures[f"inj.theta_lock_{m}_rad"] = r["theta_lock"]
+            figures[f"inj.cm_kick_{m}_mv"] = r["cm_kick_mv"]
+            figures[f"inj.swing_step_{m}_pct"] = r["swing_step_pct"]
+            figures[f"inj.swing_locked_{m}_vpk"] = r["swing_vpk"]
+            figures[f"inj.sat_margin_{m}_mv"] = r["sat_margin_mv"]
+            figures[f"inj.sat_ok_min_{m}_v"] = r["sat_ok_min_v"]
+            if r["sat_margin_mv"] < BOUNDS["sat_margin_mv"]:
+                failed.append(f"sat_margin_{m}")
+            folder = ngspice.run_folder(f"{bench.base}/template_{m}_table")
+            lines = ["m,e_tank1_ps,e_tank2_ps"] + [
+                f"{i},{a * 1e12:.4f},{b * 1e12:.4f}"
+                for i, (a, b) in enumerate(zip(r["template_1"], r["template_2"]))]
+            (folder / f"template_{m}.csv").write_text("\n".join(lines) + "\n")
+
+        if args.lock:
+            runs = {}
+            for m in modes:
+                fl, fc = figures.get(f"inj.fl_{m}_mhz"), figures.get(f"inj.fc_{m}_mhz")
+                if fl is None:
+                    continue
+                f0_50 = trap_frequency(free[m]["f0"], STEPS, 50)
+                for tag, k in (("in_up", 0.8), ("in_dn", -0.8), ("out_up", 1.3)):
+                    df = (fc + k * fl) * 1e6
+                    runs[(m, tag)] = ex.submit(bench.lock, m, f0_50, df, tag)
+            for (m, tag), fut in runs.items():
+                r = fut.result()
+                figures[f"inj.lock_{m}_{tag}_df_mhz"] = r["df"] / 1e6
+                figures[f"inj.lock_{m}_{tag}_locked"] = 1.0 if r["locked"] else 0.0
+                figures[f"inj.lock_{m}_{tag}_err_ppm"] = r["err_ppm"]
+                if r["locked"] != tag.startswith("in"):
+                    failed.append(f"lock_{m}_{tag}")
     ex.shutdown()
 
     if rows and not args.no_csv:
-        meta = csv_meta(args.corner, args.steps_prc, modes, figures)
-        write_csv(BENCHES / "tables" / f"inj_prc_{args.corner}.csv", rows, meta)
+        lines = [f"# {x}" for x in csv_meta(bench, modes, figures, digest)] + ["mode,theta_rad,g_rad"]
+        lines += [f"{m},{a:.4f},{b:.5f}" for m, a, b in rows]
+        tag = bench.corner if bench.temp is None else f"{bench.corner}_{bench.temp:g}C"
+        (BENCHES / "tables" / f"inj_prc_{tag}.csv").write_text("\n".join(lines) + "\n")
 
     for k, v in figures.items():
         print(f"{k} = {v:.6g}")

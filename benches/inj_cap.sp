@@ -1,43 +1,72 @@
-* bench: capacitance that ref_buf_inj's switches (off) add to a tank, small signal, at 4 and 6 GHz
-* Tank nodes biased at the VCO's common mode, 0.7 V (inj_vco.sp free runs: inj.tank_cm_*).
-* Instance D: a1 = +0.5, b1 = -0.5 (1 V differential): C across the tank = Im(I(a1)) / w.
-* Instance S: a1 = 1, b1 = 0: C from a1 with b1 held, the single-ended load of one tank node.
-* Injection off (inj_en low): the switch gates are held at vss by the pulse driver.
-* Also prints vb, the switches' source/drain bias, from the operating point.
-* AC at 4, 5 and 6 GHz; the 4 and 6 GHz points are printed.
+* bench: ref_buf_inj alone -- the load it puts on each tank node, injection off and idle
+* One instance a tank node and mode: that node driven by a 1 V AC source at the tank's common
+* mode, the other three held at it; C = -Im(I) / w at 4.0 and 6.0 GHz. Instances O*: inj_en low;
+* instances H* and L*: inj_en high with the reference low (idle between pulses), by mode.
 .include header.spice
 .include cells.spice
+.param vcm={vdd-0.45}
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vhi hi 0 {vdd}
-Vlo lo 0 0
-VaD a1d 0 dc 0.7 ac 0.5
-VbD b1d 0 dc 0.7 ac 0.5 180
-VaS a1s 0 dc 0.7 ac 1
-VbS b1s 0 dc 0.7
-Va2 t2 0 dc 0.7
-XD lo a1d b1d t2 t2 lo hi rcd vdd vss ref_buf_inj
-XS lo a1s b1s t2 t2 lo hi rcs vdd vss ref_buf_inj
+Vcm cm 0 {vcm}
+VOa1 oa1 0 dc {vcm} ac 1
+VOb1 ob1 0 dc {vcm} ac 1
+VOa2 oa2 0 dc {vcm} ac 1
+VOb2 ob2 0 dc {vcm} ac 1
+VHa1 ha1 0 dc {vcm} ac 1
+VHb1 hb1 0 dc {vcm} ac 1
+VHa2 ha2 0 dc {vcm} ac 1
+VHb2 hb2 0 dc {vcm} ac 1
+VLa2 la2 0 dc {vcm} ac 1
+VLb2 lb2 0 dc {vcm} ac 1
+XOa1 vss oa1 cm  cm  cm  vss hi  rc1 vdd vss ref_buf_inj
+XOb1 vss cm  ob1 cm  cm  vss hi  rc2 vdd vss ref_buf_inj
+XOa2 vss cm  cm  oa2 cm  vss hi  rc3 vdd vss ref_buf_inj
+XOb2 vss cm  cm  cm  ob2 vss hi  rc4 vdd vss ref_buf_inj
+XHa1 vss ha1 cm  cm  cm  hi  hi  rc5 vdd vss ref_buf_inj
+XHb1 vss cm  hb1 cm  cm  hi  hi  rc6 vdd vss ref_buf_inj
+XHa2 vss cm  cm  ha2 cm  hi  hi  rc7 vdd vss ref_buf_inj
+XHb2 vss cm  cm  cm  hb2 hi  hi  rc8 vdd vss ref_buf_inj
+XLa2 vss cm  cm  la2 cm  hi  vss rc9 vdd vss ref_buf_inj
+XLb2 vss cm  cm  cm  lb2 hi  vss rc10 vdd vss ref_buf_inj
 .control
-op
-let vbv = v(xd.vb)
-echo "inj.vb_v = $&vbv"
-save i(vad) i(vas)
 ac lin 3 4e9 6e9
 let w = 2*pi*frequency
-let cd = -imag(i(vad))/w*1e15
-let cs = -imag(i(vas))/w*1e15
-let gd = -real(i(vad))*1e6
-let cd_lo = cd[0]
-let cd_hi = cd[2]
-let cs_lo = cs[0]
-let cs_hi = cs[2]
-let gd_hi = gd[2]
-echo "inj.cdiff_lo_ff = $&cd_lo"
-echo "inj.cdiff_hi_ff = $&cd_hi"
-echo "inj.cnode_lo_ff = $&cs_lo"
-echo "inj.cnode_hi_ff = $&cs_hi"
-echo "inj.gdiff_hi_us = $&gd_hi"
+let c_off_a1 = -imag(i(voa1))/w*1e15
+let c_off_b1 = -imag(i(vob1))/w*1e15
+let c_off_a2 = -imag(i(voa2))/w*1e15
+let c_off_b2 = -imag(i(vob2))/w*1e15
+let c_hi_a1 = -imag(i(vha1))/w*1e15
+let c_hi_b1 = -imag(i(vhb1))/w*1e15
+let c_hi_a2 = -imag(i(vha2))/w*1e15
+let c_hi_b2 = -imag(i(vhb2))/w*1e15
+let c_lo_a2 = -imag(i(vla2))/w*1e15
+let c_lo_b2 = -imag(i(vlb2))/w*1e15
+let g_off_a1 = -real(i(voa1))*1e6
+let x1 = c_off_a1[2]
+let x2 = c_off_b1[2]
+let x3 = c_off_a2[2]
+let x4 = c_off_b2[2]
+let x5 = c_hi_a1[2]
+let x6 = c_hi_b1[2]
+let x7 = c_hi_a2[2]
+let x8 = c_hi_b2[2]
+let x9 = c_lo_a2[2]
+let x10 = c_lo_b2[2]
+let x11 = c_off_a1[0]
+let x12 = g_off_a1[2]
+echo "inj.cnode_off_a1_ff = $&x1"
+echo "inj.cnode_off_b1_ff = $&x2"
+echo "inj.cnode_off_a2_ff = $&x3"
+echo "inj.cnode_off_b2_ff = $&x4"
+echo "inj.cnode_hi_a1_ff = $&x5"
+echo "inj.cnode_hi_b1_ff = $&x6"
+echo "inj.cnode_hi_a2_ff = $&x7"
+echo "inj.cnode_hi_b2_ff = $&x8"
+echo "inj.cnode_lo_a2_ff = $&x9"
+echo "inj.cnode_lo_b2_ff = $&x10"
+echo "inj.cnode_off_a1_4g_ff = $&x11"
+echo "inj.gnode_off_a1_us = $&x12"
 quit
 .endc
 .end

@@ -1,37 +1,41 @@
 #!/usr/bin/env python3
-"""vco bench: tuning, coverage, start-up gain, saturation margin, fine overlap and mode purity.
+"""vco bench: tail calibration, coverage, start-up gain, saturation margin, fine overlap, mode purity.
 
 The deck is the VCO level (benches/levels/vco.sp: vco_core + coil_pair) with bias_beta for vbn/vbp
-and a capacitive stand-in on each tank node for the tank loads: div2_cml / outbuf_cml input 10 fF
-plus 60 um of wire at 0.2 fF/um = 12 fF (Ditmo architecture, Blocks and ports, wire loads), until
-those blocks' input capacitance is measured.
+and a capacitor on each tank node for the blocks it drives: 22 fF for the div2_cml / outbuf_cml
+input with its dummy and 60 um of wire, 30 fF for the injector (Ditmo architecture, Blocks and
+ports), until those inputs are measured.
 
-Figures, in the row units (signoff/ditmo.limits.toml):
-  cover_hi_pct    6.0 GHz mode, fine 32: min(f(coarse 0)/6.0 - 1, 1 - f(coarse 31)/6.0), %  (tran)
-  cover_lo_pct    same at 4.0 GHz                                                          (tran)
-  startup_gain    least small-signal loop gain at the start-up operating point, both modes,
-                  coarse 0/31 x fine 0/63: G = G_A / (G_A + Re Y), where Re Y is the measured
-                  differential conductance of the biased tank at its resonance (AC) and
-                  G_A = (gm_p Av_p + gm_n Av_n) / 4 the cores' negative conductance (gm from the
-                  operating point, Av the in-phase gate-to-tank gain measured in the same AC run;
-                  Class-C MS-SEC VCO paper, section II-B)                                (op + AC)
-  sat_margin_mv   least over the last 2 ns of vds - (vgs - vth) of the four class-C devices while
-                  vgs > vth (vth is the device's own, saved along the transient), both modes,
-                  coarse 0, 16, 31 at fine 32                                              (tran)
-  fine_over_step  fine range (fine 0 -> 63, %) at coarse 16 over the largest coarse step (%) of
-                  the 31 steps at fine 32, least of both modes                            (AC)
+Each mode runs one transient at 50 steps a cycle (trap; kit notes), coarse 16, fine 32:
+  start       tail code 15 and a current kick into the tanks in the mode's pattern
+  calibration a 4-step successive approximation of the largest tail code with sat_ok high, run
+              inside the deck on sat_ok as the sequencer runs it, then two codes down
+  segments    at the calibrated code: the settled point; a differential charge kick (the tanks'
+              common mode after a swing step); tail code -1 and +1 (static AM-to-FM K); coarse 0
+              and 31 (coverage and margins); fine 0 and 63 (fine range, large signal)
+A second transient per mode starts from a kick in the other mode's pattern (mode purity), and an
+AC deck per mode gives the tuning curves (all coarse codes at fine 0/32/63) and the start-up gain.
+
+Figures (rows of signoff/ditmo.limits.toml first):
+  cover_hi_pct    6.0 GHz mode, fine 32: min(f(coarse 0)/6.0 - 1, 1 - f(coarse 31)/6.0), %
+  cover_lo_pct    same at 4.0 GHz
+  startup_gain    least small-signal loop gain at tail code 15, both modes, coarse 0/31 x fine 0/63:
+                  G = G_A / (G_A + Re Y); Re Y is the differential conductance of the biased tank at
+                  its resonance (AC) and G_A = (gm_p Av_p + gm_n Av_n) / 4 the cores' negative
+                  conductance (gm from the operating point, Av the gate-to-tank gain of the same AC)
+  sat_margin_mv   least of vds - (vgs - vth) of the four class-C devices while vgs > vth, over the
+                  last 2 ns of the settled, coarse 0 and coarse 31 segments, both modes
+  fine_over_step  fine range (fine 0 -> 63 at coarse 16, AC, %) over the largest step (%) of the
+                  31 coarse steps at fine 32 (AC), least of both modes
   mode_purity_db  wanted over unwanted mode amplitude (largest DFT line in 0.3-1.7 f0 of
-                  (v1 -+ v2)/2 over the last 5 ns, v_k = a_k - b_k) after 25 ns started from
-                  initial conditions that put the tanks in the unwanted mode, least of both
-                  modes                                                                    (tran)
-Also printed: the frequencies of the transient runs, the VCO core's power in each mode, the
-strict fine overlap (least fine range over coarse 0/16/31 against the largest step) and the
-largest coarse steps. The tuning curves (AC, all coarse codes at fine 0/32/63, both modes, with
-the transient points) go to tuning.csv in the run folder.
-
-Frequencies that set a row come from transients at 50 steps a cycle (trap; kit notes). The AC
-tuning curves are small-signal resonances: they carry relative steps and ranges; the CSV lists
-the transient frequency beside them where one was run.
+                  (v1 -+ v2)/2 over the last 5 ns, v_k = a_k - b_k) after a start kicked into the
+                  unwanted mode's pattern: 12 ns at tail code 15, then 10 ns at the calibrated code
+Also: the calibrated tail code per mode, the running current, K (static AM-to-FM, MHz per unit
+fractional swing: frequency over swing between tail codes -1 and +1 of the calibrated one, 0 and 2
+at code 0), the common mode's settling time after the kick (cycle-averaged, to within 10 % of its
+peak excursion or 1 mV) with the kick's swing step, swing and common mode, frequencies, the fine
+range in the transient, the largest coarse steps, the ms a step of the transient. Logic bits enter
+through 2 kohm and 10 fF (~20 ps edges). Tuning curves (AC) go to tuning.csv in the run folder.
 
 Run: python3 benches/vco.py [--corner tt|ss|ff] [--temp T]. Under signoff the header, netlist,
 run folder and temperature come from $SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR and
@@ -43,6 +47,7 @@ import argparse
 import math
 import os
 import re
+import subprocess
 import sys
 import time
 from pathlib import Path
@@ -56,22 +61,44 @@ from model import ngspice  # noqa: E402
 
 LEVEL = ROOT / "benches" / "levels" / "vco.sp"
 RATE = {"hi": 6.0e9, "lo": 4.0e9}          # Ditmo architecture, Frequency plan
-LOAD_F = 22e-15                            # 12 fF wire (60 um x 0.2 fF/um) + 10 fF input, each node
+LOAD_F = 52e-15                            # 22 fF divider or buffer input + 30 fF injector, each node
 STEPS_PER_CYCLE = 50                       # kit notes: 50 steps a cycle for frequency
-T_SETTLE = {"hi": 50e-9, "lo": 70e-9}      # first run of a mode: start-up and amplitude loop
-T_SHORT = 25e-9                            # runs started from the settled loop state
-T_PURITY = 25e-9
-WINDOW = 2e-9                              # measurement window at the end of a run
-PURITY_WINDOW = 5e-9                       # mode amplitudes: DFT over the last 5 ns
+BACK_OFF = 2                               # codes below the largest passing one (sequencer default)
 DEV = ["MP1", "MN1", "MP2", "MN2"]         # the class-C devices
+CORE = "xv.xcore"
+WINDOW = 2e-9                              # measurement window at the end of a segment
+PURITY_WINDOW = 5e-9
+
+# transient schedule (ns): start at code 15, four calibration steps, then the segments
+T_START = 8.0
+T_SAR = 15.0
+SEGMENTS = [            # name, ns, tail offset from the calibrated code, coarse, fine
+    ("cal", 15.0, 0, 16, 32),
+    ("kick", 6.0, 0, 16, 32),
+    ("k_dn", 7.0, -1, 16, 32),
+    ("k_up", 7.0, +1, 16, 32),
+    ("c0", 10.0, 0, 0, 32),
+    ("c31", 10.0, 0, 31, 32),
+    ("f0", 7.0, 0, 16, 0),
+    ("f63", 7.0, 0, 16, 63),
+]
+KICK_DELAY = 0.5        # ns into the kick segment
+KICK_Q = 60e-15         # C: differential charge of the kick, about the injector's at lock
+T_PURITY_START = 12.0
+T_PURITY_CAL = 10.0
+
+_ERROR = re.compile(r"^(?:Error|ERROR)\b|fatal|timestep too small|singular matrix"
+                    r"|could not find a valid modelname|unknown subckt|Transient op failed"
+                    r"|doAnalyses: TRAN:", re.I | re.M)
+_FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$", re.M)
+
+
+def bits(value: int, n: int) -> list[int]:
+    return [(value >> (n - 1 - i)) & 1 for i in range(n)]
 
 
 def band_amp(t, y, t0: float, t1: float, f0: float) -> float:
-    """Largest sine amplitude of Y in 0.3 f0 .. 1.7 f0 over [t0, t1] (Hann-windowed DFT).
-
-    The band holds both modes (the other mode sits at f0 x 1.5 or f0 / 1.5) and leaves out the
-    second harmonic, which the PMOS and NMOS tank ends carry unequally in their common mode.
-    """
+    """Largest sine amplitude of Y in 0.3 f0 .. 1.7 f0 over [t0, t1] (Hann-windowed DFT)."""
     n = 2048
     tu = np.linspace(t0, t1, n)
     yu = np.interp(tu, t, y)
@@ -82,8 +109,14 @@ def band_amp(t, y, t0: float, t1: float, f0: float) -> float:
     return float(np.max(np.abs(ph @ (yu * win))) * 2 / win.sum())
 
 
-def bits(value: int, n: int) -> list[int]:
-    return [(value >> (n - 1 - i)) & 1 for i in range(n)]
+def cycle_mean(t, y, period: float):
+    """Y averaged over one period ending at each sample (uniform resampling)."""
+    dt = period / 50
+    tu = np.arange(t[0], t[-1], dt)
+    yu = np.interp(tu, t, y)
+    k = np.ones(50) / 50
+    ym = np.convolve(yu, k, mode="full")[: len(yu)]
+    return tu[49:], ym[49:]
 
 
 class Bench:
@@ -96,13 +129,35 @@ class Bench:
             raise ngspice.SimError("no .param vdd in the header")
         self.vdd = float(m.group(1))
         self.folder = ngspice.run_folder("vco")
-        self.runs = 0
+        self.ms_step: list[float] = []
 
-    # ---- deck text ----
-    def deck(self, title: str, mode: str, coarse: int, fine: int, body: str) -> str:
+    # ---- one ngspice run; a deck may stop and resume its transient (calibration) ----
+    def run(self, deck: str, name: str) -> tuple[dict, str]:
+        w = self.folder
+        (w / "header.spice").write_text(self.header)
+        (w / "cells.spice").write_text(ngspice.cells_netlist())
+        (w / ".spiceinit").write_text(ngspice.spiceinit())
+        (w / f"{name}.sp").write_text(deck)
+        env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+        try:
+            proc = subprocess.run(["ngspice", f"{name}.sp"], cwd=w, env=env, stdin=subprocess.DEVNULL,
+                                  capture_output=True, text=True, timeout=3600)
+        except subprocess.TimeoutExpired as exc:
+            raise ngspice.SimError(f"{name}: ngspice timed out") from exc
+        log = proc.stdout + proc.stderr
+        (w / f"{name}.log").write_text(log)
+        if proc.returncode != 0:
+            raise ngspice.SimError(f"{name}: ngspice exited {proc.returncode}; see {w / (name + '.log')}")
+        bad = _ERROR.search(log)
+        if bad:
+            raise ngspice.SimError(f"{name}: ngspice reported '{bad.group(0)}'; see {w / (name + '.log')}")
+        figs = {k: float(v) for k, v in _FIGURE.findall(proc.stdout)}
+        if figs.get("done") != 1:
+            raise ngspice.SimError(f"{name}: deck did not finish; see {w / (name + '.log')}")
+        return figs, log
+
+    def deck(self, title: str, mode: str, coarse: int, fine: int, tail: int, body: str) -> str:
         v = self.vdd
-        cb = bits(coarse, 5)
-        fb = bits(fine, 6)
         lines = [
             f"* vco bench: {title}",
             ".include header.spice",
@@ -114,14 +169,15 @@ class Bench:
             "XB en vbn vbp icml vdd 0 bias_beta",
             f"Vmh mode_hi 0 {v if mode == 'hi' else 0}",
         ]
-        for i, b in enumerate(cb):
-            lines.append(f"Vc{4 - i} c{4 - i} 0 {v * b}")
-        for i, b in enumerate(fb):
-            lines.append(f"Vf{5 - i} f{5 - i} 0 {v * b}")
+        codes = [(f"c{4 - i}", b) for i, b in enumerate(bits(coarse, 5))]
+        codes += [(f"f{5 - i}", b) for i, b in enumerate(bits(fine, 6))]
+        codes += [(f"t{3 - i}", b) for i, b in enumerate(bits(tail, 4))]
+        for n, b in codes:      # logic bits with ~20 ps edges
+            lines += [f"V{n} {n}s 0 {v * b}", f"R{n} {n}s {n} 2k", f"C{n} {n} 0 10f"]
         lines += [
             "XV a1 b1 a2 b2 vbn vbp mode_hi c4 c3 c2 c1 c0 f5 f4 f3 f2 f1 f0 f5 f4 f3 f2 f1 f0"
-            " en vddv 0 vco",
-            f"Cla1 a1 0 {LOAD_F}              ; tank loads: 12 fF wire + 10 fF input",
+            " t3 t2 t1 t0 en sat_ok vddv 0 vco",
+            f"Cla1 a1 0 {LOAD_F}              ; divider or buffer input + injector",
             f"Clb1 b1 0 {LOAD_F}",
             f"Cla2 a2 0 {LOAD_F}",
             f"Clb2 b2 0 {LOAD_F}",
@@ -132,65 +188,107 @@ class Bench:
         ]
         return "\n".join(lines)
 
-    def run(self, deck: str, name: str) -> dict:
-        self.runs += 1
-        return ngspice.run(deck, self.folder, corner=self.corner, temp=self.temp, name=name)
+    @staticmethod
+    def kick(mode: str, pattern: str, t0: float, q: float, name: str) -> list[str]:
+        """Differential current pulses (no common-mode charge) into both tanks in PATTERN."""
+        i = q / 30e-12
+        p = f"pulse(0 {i:.4e} {t0:.4e} 5p 5p 30p 1)"
+        second = f"I{name}2 a2 b2 {p}" if pattern == "hi" else f"I{name}2 b2 a2 {p}"
+        return [f"I{name}1 b1 a1 {p}", second]
 
-    # ---- transient: frequency, margins, power, mode amplitudes ----
-    def tran(self, name: str, mode: str, coarse: int, fine: int, tstop: float,
-             ic: dict | None = None, kick: str = "wanted") -> dict:
-        f0 = RATE[mode]
-        tstep = 1.0 / (STEPS_PER_CYCLE * f0)
-        core = "xv.xcore"
+    def vectors(self) -> list[str]:
         vecs = ["v(a1)", "v(b1)", "v(a2)", "v(b2)",
-                f"v({core}.gp1)", f"v({core}.gn1)", f"v({core}.sn1)",
-                f"v({core}.gp2)", f"v({core}.gn2)", f"v({core}.sn2)",
-                f"v({core}.tg1)", f"v({core}.tg2)", "i(vmv)"]
-        vecs += [f"@n.{core}.x{d.lower()}.nsg13_lv_{'pmos' if d[1] == 'P' else 'nmos'}[vth]"
+                f"v({CORE}.gp1)", f"v({CORE}.gn1)", f"v({CORE}.sn1)",
+                f"v({CORE}.gp2)", f"v({CORE}.gn2)", f"v({CORE}.sn2)",
+                "v(sat_ok)", "v(t3)", "v(t2)", "v(t1)", "v(t0)", "i(vmv)"]
+        vecs += [f"@n.{CORE}.x{d.lower()}.nsg13_lv_{'pmos' if d[1] == 'P' else 'nmos'}[vth]"
                  for d in DEV]
-        body = []
-        if ic:
-            body.append(".ic " + " ".join(f"v({k})={val:.6f}" for k, val in ic.items()))
-        else:
-            # a 30 ps, 2 mA current kick into the tanks in the wanted mode's pattern
-            sign = 1 if (mode == "hi") == (kick == "wanted") else -1
-            body.append("Ik1 b1 a1 pulse(0 2m 50p 10p 10p 30p 1)")
-            body.append(("Ik2 a2 b2" if sign > 0 else "Ik2 b2 a2") + " pulse(0 2m 50p 10p 10p 30p 1)")
-        body += [
-            ".control",
-            "save " + " ".join(vecs),
-            f"tran {tstep:.4e} {tstop:.4e} 0 {tstep:.4e}",
-            f"wrdata {name}.dat " + " ".join(vecs),
-            "echo \"done = 1\"",
-            "quit",
-            ".endc",
-        ]
-        figs = self.run(self.deck(name, mode, coarse, fine, "\n".join(body)), name)
-        if figs.get("done") != 1:
-            raise ngspice.SimError(f"{name}: transient did not finish")
-        t, cols = ngspice.read_wrdata(self.folder / f"{name}.dat")
-        names = ["a1", "b1", "a2", "b2", "gp1", "gn1", "sn1", "gp2", "gn2", "sn2",
-                 "tg1", "tg2", "imv"] + [f"vth_{d}" for d in DEV]
-        if len(cols) != len(names):
-            raise ngspice.SimError(f"{name}: expected {len(names)} vectors, got {len(cols)}")
-        w = dict(zip(names, cols))
-        return self.measure(name, mode, t, w)
+        return vecs
 
-    def measure(self, name: str, mode: str, t, w) -> dict:
-        end = t[-1]
-        m = t >= end - WINDOW
+    NAMES = ["a1", "b1", "a2", "b2", "gp1", "gn1", "sn1", "gp2", "gn2", "sn2",
+             "sat", "t3", "t2", "t1", "t0", "imv"] + [f"vth_{d}" for d in DEV]
+
+    def set_tail(self, expr: str) -> list[str]:
+        v = self.vdd
+        out = [f"let tc = {expr}"]
+        for i in range(4):
+            out.append(f"alter vt{i} dc = {v}*(floor(tc/{2 ** i}) - 2*floor(tc/{2 ** (i + 1)}))")
+        return out
+
+    def set_code(self, prefix: str, n: int, value: int) -> list[str]:
+        return [f"alter v{prefix}{n - 1 - i} dc = {self.vdd * b}" for i, b in enumerate(bits(value, n))]
+
+    # ---- the calibration transient ----
+    def cal_run(self, mode: str) -> dict:
+        f0 = RATE[mode]
+        step = 1.0 / (STEPS_PER_CYCLE * f0)
+        name = f"cal_{mode}"
+        t_seg = [T_START + 4 * T_SAR]
+        for s in SEGMENTS:
+            t_seg.append(t_seg[-1] + s[1])
+        tstop = t_seg[-1] * 1e-9
+        i_kick = SEGMENTS.index(next(s for s in SEGMENTS if s[0] == "kick"))
+        t_kick = (t_seg[i_kick] + KICK_DELAY) * 1e-9
+        body = self.kick(mode, mode, 50e-12, 60e-15, "k")
+        body += self.kick(mode, mode, t_kick, KICK_Q, "s")
+        ctl = [".control", "save " + " ".join(self.vectors()),
+               f"stop when time > {T_START}n",
+               f"tran {step:.4e} {tstop:.4e} 0 {step:.4e}",
+               "let code = 0", "let bw = 8"]
+        for k in range(4):
+            tk = T_START + (k + 1) * T_SAR
+            ctl += self.set_tail("code + bw")
+            ctl += ["delete all", f"stop when time > {tk}n", "resume",
+                    "let sv = v(sat_ok)[length(v(sat_ok)) - 1]",
+                    f"if sv > {self.vdd / 2}", "  let code = code + bw", "end",
+                    "echo \"SAR $&tc $&sv\"",
+                    "let bw = bw / 2"]
+        ctl += [f"let cal = code - {BACK_OFF}", "if cal < 0", "  let cal = 0", "end",
+                "echo \"calcode = $&cal\"", "echo \"sarcode = $&code\""]
+        ctl += ["let kdn = cal - 1", "let kup = cal + 1", "if cal < 1", "  let kdn = 0", "  let kup = 2", "end",
+                "if cal > 13", "  let kdn = 12", "  let kup = 14", "end",
+                "echo \"kdn = $&kdn\"", "echo \"kup = $&kup\""]
+        for j, (sname, _, dt, coarse, fine) in enumerate(SEGMENTS):
+            ctl += self.set_tail({0: "cal", -1: "kdn", 1: "kup"}[dt])
+            ctl += self.set_code("c", 5, coarse) + self.set_code("f", 6, fine)
+            ctl += ["delete all"]
+            if j < len(SEGMENTS) - 1:
+                ctl += [f"stop when time > {t_seg[j + 1]}n"]
+            ctl += ["resume"]
+        ctl += [f"wrdata {name}.dat " + " ".join(self.vectors()),
+                "echo \"done = 1\"", "quit", ".endc"]
+        t0 = time.time()
+        figs, log = self.run(self.deck(f"calibration and segments, {mode} mode", mode, 16, 32, 15,
+                                       "\n".join(body + ctl)), name)
+        self.ms_step.append((time.time() - t0) * 1e3 / (tstop / step))
+        t, cols = ngspice.read_wrdata(self.folder / f"{name}.dat")
+        if len(cols) != len(self.NAMES):
+            raise ngspice.SimError(f"{name}: expected {len(self.NAMES)} vectors, got {len(cols)}")
+        w = dict(zip(self.NAMES, cols))
+        cal = int(round(figs["calcode"]))
+        sar = [(int(a), float(b)) for a, b in re.findall(r"(?m)^SAR (\S+) (\S+)\s*$", log)]
+        if len(sar) != 4:
+            raise ngspice.SimError(f"{name}: {len(sar)} of 4 calibration steps")
+        res = {"code": cal, "sar": sar, "t_seg": t_seg, "kdn": int(round(figs["kdn"])),
+               "kup": int(round(figs["kup"]))}
+        for j, s in enumerate(SEGMENTS):
+            res[s[0]] = self.measure(name, mode, t, w, t_seg[j] * 1e-9, t_seg[j + 1] * 1e-9)
+        res["cm_settle"], res["cm_kick"], res["swing_step"] = self.cm_settling(
+            t, w, t_kick, t_seg[i_kick + 1] * 1e-9, f0)
+        return res
+
+    def measure(self, name: str, mode: str, t, w, t_begin: float, t_end: float) -> dict:
+        m = (t >= t_end - WINDOW) & (t <= t_end)
         if m.sum() < 20:
-            raise ngspice.SimError(f"{name}: too few points in the measurement window")
+            raise ngspice.SimError(f"{name}: too few points before {t_end * 1e9:.1f} ns")
         v1 = w["a1"] - w["b1"]
         v2 = w["a2"] - w["b2"]
-        # frequency: rising zero crossings of v1 in the window, interpolated
         tw, yw = t[m], v1[m]
         idx = np.where((yw[:-1] < 0) & (yw[1:] >= 0))[0]
         if len(idx) < 4:
-            raise ngspice.SimError(f"{name}: no oscillation in the window")
+            raise ngspice.SimError(f"{name}: no oscillation before {t_end * 1e9:.1f} ns")
         tc = tw[idx] - yw[idx] * (tw[idx + 1] - tw[idx]) / (yw[idx + 1] - yw[idx])
         freq = (len(tc) - 1) / (tc[-1] - tc[0])
-        # saturation margin of the class-C devices while conducting (vgs beyond vth)
         vdd = self.vdd
         margins = []
         for k in ("1", "2"):
@@ -204,42 +302,73 @@ class Bench:
             vgs, vds = gn - sn, b - sn
             on = vgs > vtn
             margins.append(np.min(vds[on] - (vgs[on] - vtn[on])) if on.any() else np.min(vds))
-        hi_amp = band_amp(t, (v1 - v2) / 2, end - PURITY_WINDOW, end, RATE[mode])
-        lo_amp = band_amp(t, (v1 + v2) / 2, end - PURITY_WINDOW, end, RATE[mode])
+        hi_amp = band_amp(t, (v1 - v2) / 2, t_end - WINDOW, t_end, RATE[mode])
+        lo_amp = band_amp(t, (v1 + v2) / 2, t_end - WINDOW, t_end, RATE[mode])
         wanted, unwanted = (hi_amp, lo_amp) if mode == "hi" else (lo_amp, hi_amp)
         return {
             "f": freq,
             "margin": min(margins),
-            "power": vdd * float(np.mean(w["imv"][m])),
+            "margins": margins,
+            "current": float(np.mean(w["imv"][m])),
             "amp": wanted,
-            "purity_db": 20 * math.log10(wanted / max(unwanted, 1e-12)),
-            "ic": {
-                "xv.xcore.tg1": float(np.mean(w["tg1"][m])),
-                "xv.xcore.tg2": float(np.mean(w["tg2"][m])),
-                "xv.xcore.sn1": float(np.mean(w["sn1"][m])),
-                "xv.xcore.sn2": float(np.mean(w["sn2"][m])),
-                "vcm": float(np.mean((w["a1"] + w["b1"] + w["a2"] + w["b2"])[m] / 4)),
-                "amp": wanted,
-            },
+            "unwanted": unwanted,
+            "sat": float(np.mean(w["sat"][m])),
+            "vcm": float(np.mean((w["a1"] + w["b1"] + w["a2"] + w["b2"])[m] / 4)),
         }
 
     @staticmethod
-    def start_ic(settled: dict, mode: str, pattern: str) -> dict:
-        """Initial conditions: the settled loop state, tanks at the settled swing in PATTERN."""
-        ic = {k: v for k, v in settled.items() if k.startswith("xv.")}
-        vcm, h = settled["vcm"], settled["amp"] / 2
-        s2 = -1 if pattern == "hi" else 1          # hi: v2 = -v1; lo: v2 = v1
-        ic.update({"a1": vcm + h, "b1": vcm - h, "a2": vcm + s2 * h, "b2": vcm - s2 * h})
-        return ic
+    def cm_settling(t, w, t_kick: float, t_end: float, f0: float) -> tuple[float, float, float]:
+        """Settling time of the tanks' cycle-averaged common mode after the kick, its peak
+        excursion, and the fractional swing step half a nanosecond after the kick."""
+        cm = (w["a1"] + w["b1"] + w["a2"] + w["b2"]) / 4
+        tu, cmu = cycle_mean(t, cm, 1.0 / f0)
+        before = cmu[(tu > t_kick - 0.6e-9) & (tu <= t_kick)]
+        after = (tu > t_kick) & (tu <= t_end)
+        if len(before) < 5 or after.sum() < 50:
+            raise ngspice.SimError("kick: too few points around the kick")
+        final = float(np.mean(cmu[(tu > t_end - 1e-9) & (tu <= t_end)]))
+        dev = np.abs(cmu[after] - final)
+        peak = float(np.max(np.abs(cmu[after] - np.mean(before))))
+        band = max(0.1 * peak, 1e-3)
+        outside = np.where(dev > band)[0]
+        settle = float(tu[after][outside[-1]] - t_kick) if len(outside) else 0.0
+        v1 = w["a1"] - w["b1"]
+        amp = lambda a, b: float(np.ptp(v1[(t > a) & (t <= b)]) / 2)  # noqa: E731
+        step = amp(t_kick + 0.3e-9, t_kick + 0.3e-9 + 2 / f0) / amp(t_kick - 2 / f0, t_kick) - 1
+        return settle, peak, step
 
-    # ---- AC: tuning curves and start-up gain ----
-    def ac_block(self, mode: str) -> str:
-        """A .control loop over codes; prints ROW lines (code, fine, resonance, Re Y, gains)."""
+    # ---- mode purity ----
+    def purity_run(self, mode: str, cal: int) -> dict:
+        f0 = RATE[mode]
+        step = 1.0 / (STEPS_PER_CYCLE * f0)
+        name = f"purity_{mode}"
+        other = "lo" if mode == "hi" else "hi"
+        tstop = (T_PURITY_START + T_PURITY_CAL) * 1e-9
+        body = self.kick(mode, other, 50e-12, 60e-15, "k")
+        ctl = [".control", "save " + " ".join(self.vectors()),
+               f"stop when time > {T_PURITY_START}n",
+               f"tran {step:.4e} {tstop:.4e} 0 {step:.4e}"]
+        ctl += self.set_tail(str(cal)) + ["delete all", "resume",
+                                          f"wrdata {name}.dat " + " ".join(self.vectors()),
+                                          "echo \"done = 1\"", "quit", ".endc"]
+        figs, _ = self.run(self.deck(f"mode purity, {mode} mode", mode, 16, 32, 15,
+                                     "\n".join(body + ctl)), name)
+        t, cols = ngspice.read_wrdata(self.folder / f"{name}.dat")
+        w = dict(zip(self.NAMES, cols))
+        v1 = w["a1"] - w["b1"]
+        v2 = w["a2"] - w["b2"]
+        end = t[-1]
+        hi_amp = band_amp(t, (v1 - v2) / 2, end - PURITY_WINDOW, end, f0)
+        lo_amp = band_amp(t, (v1 + v2) / 2, end - PURITY_WINDOW, end, f0)
+        wanted, unwanted = (hi_amp, lo_amp) if mode == "hi" else (lo_amp, hi_amp)
+        return {"purity_db": 20 * math.log10(wanted / max(unwanted, 1e-12)), "amp": wanted}
+
+    # ---- AC: tuning curves (at the calibrated code) and start-up gain (code 15) ----
+    def ac_block(self, mode: str, cal: int) -> str:
         v = self.vdd
         f0 = RATE[mode]
-        lo, hi = 0.78 * f0, 1.22 * f0
-        core = "xv.xcore"
-        gm = lambda d, t: f"@n.{core}.x{d}.nsg13_lv_{t}[gm]"  # noqa: E731
+        lo, hi = 0.78 * f0, 1.25 * f0
+        gm = lambda d, t: f"@n.{CORE}.x{d}.nsg13_lv_{t}[gm]"  # noqa: E731
         src = ["Ia1 b1 a1 dc 0 ac 1m                 ; differential drive of tank 1",
                ("Ia2 a2 b2" if mode == "hi" else "Ia2 b2 a2") + " dc 0 ac 1m   ; tank 2 in the mode's pattern"]
         ctl = [".control"]
@@ -250,7 +379,7 @@ class Bench:
                 out.append(f"alter {prefix}{i} dc = {v}*(floor(cv/{2 ** i}) - 2*floor(cv/{2 ** (i + 1)}))")
             return out
 
-        # tuning: all coarse codes at fine 0/32/63
+        ctl += setcode(str(cal), 4, "vt")
         ctl += ["foreach ff 0 32 63"] + ["  " + s for s in setcode("$ff", 6, "vf")]
         ctl += ["  let cc = 0", "  while cc < 32"] + ["    " + s for s in setcode("cc", 5, "vc")]
         ctl += [f"    ac lin 61 {lo:.4e} {hi:.4e}",
@@ -260,7 +389,7 @@ class Bench:
                 "    let cc = cc + 1",
                 "  end",
                 "end"]
-        # start-up gain at the code extremes
+        ctl += setcode("15", 4, "vt")
         ctl += ["foreach cx 0 31"] + ["  " + s for s in setcode("$cx", 5, "vc")]
         ctl += ["  foreach fx 0 63"] + ["    " + s for s in setcode("$fx", 6, "vf")]
         ctl += ["    op",
@@ -271,8 +400,8 @@ class Bench:
                 "    let z = (v(a1)-v(b1))/1m",
                 "    let yi = imag(1/z)",
                 "    let yr = real(1/z)",
-                f"    let avp = real(v({core}.gp1)/v(b1))",
-                f"    let avn = real(v({core}.gn1)/v(a1))",
+                f"    let avp = real(v({CORE}.gp1)/v(b1))",
+                f"    let avn = real(v({CORE}.gn1)/v(a1))",
                 "    meas ac fr when yi=0 rise=1",
                 "    meas ac gon find yr at=fr",
                 "    meas ac avp0 find avp at=fr",
@@ -285,13 +414,11 @@ class Bench:
                 ".endc"]
         return "\n".join(src + ctl)
 
-    def ac(self, mode: str) -> tuple[dict, list]:
+    def ac(self, mode: str, cal: int) -> tuple[dict, list]:
         name = f"ac_{mode}"
-        deck = self.deck(f"tuning and start-up gain, {mode} mode", mode, 16, 32, self.ac_block(mode))
-        figs = self.run(deck, name)
-        if figs.get("done") != 1:
-            raise ngspice.SimError(f"{name}: AC loop did not finish")
-        log = (self.folder / f"{name}.log").read_text()
+        deck = self.deck(f"tuning and start-up gain, {mode} mode", mode, 16, 32, cal,
+                         self.ac_block(mode, cal))
+        _, log = self.run(deck, name)
         tune = {}
         for ff, cc, fr in re.findall(r"(?m)^TUNE (\d+) (\d+) (\S+)\s*$", log):
             tune[(int(cc), int(ff))] = float(fr)
@@ -313,6 +440,7 @@ def main() -> int:
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("--corner", default=None, help="standalone corner (tt, ss, ff); default tt")
     ap.add_argument("--temp", type=float, default=None, help="temperature override, C")
+    ap.add_argument("--modes", default="hi,lo", help=argparse.SUPPRESS)
     args = ap.parse_args()
     corner = args.corner
     if corner is None and not os.environ.get("SIGNOFF_HEADER"):
@@ -320,83 +448,97 @@ def main() -> int:
     temp = args.temp
     if temp is None and os.environ.get("SIGNOFF_TEMP"):
         temp = float(os.environ["SIGNOFF_TEMP"])
+    modes = args.modes.split(",")
     t0 = time.time()
     b = Bench(corner, temp)
     res: dict = {}
     rows = []
     try:
-        for mode in ("hi", "lo"):
-            tune, gains = b.ac(mode)
-            settled = b.tran(f"tr_{mode}_c16", mode, 16, 32, T_SETTLE[mode])
-            r0 = b.tran(f"tr_{mode}_c0", mode, 0, 32, T_SHORT, ic=b.start_ic(settled["ic"], mode, mode))
-            r31 = b.tran(f"tr_{mode}_c31", mode, 31, 32, T_SHORT, ic=b.start_ic(settled["ic"], mode, mode))
-            other = "lo" if mode == "hi" else "hi"
-            pur = b.tran(f"tr_{mode}_purity", mode, 16, 32, T_PURITY,
-                         ic=b.start_ic(settled["ic"], mode, other))
+        for mode in modes:
+            c = b.cal_run(mode)
+            cal = c["code"]
+            tune, gains = b.ac(mode, cal)
+            pur = b.purity_run(mode, cal)
             rate = RATE[mode]
-            cover = min(r0["f"] / rate - 1, 1 - r31["f"] / rate) * 100
-            f32 = [tune[(c, 32)] for c in range(32)]
-            steps = [(f32[c] - f32[c + 1]) / f32[c + 1] * 100 for c in range(31)]
-            fine_pct = {c: (tune[(c, 0)] - tune[(c, 63)]) / tune[(c, 63)] * 100 for c in (0, 16, 31)}
+            f32 = [tune[(k, 32)] for k in range(32)]
+            steps = [(f32[k] - f32[k + 1]) / f32[k + 1] * 100 for k in range(31)]
+            fine_ac = (tune[(16, 0)] - tune[(16, 63)]) / tune[(16, 63)] * 100
+            fine_tr = (c["f0"]["f"] - c["f63"]["f"]) / c["f63"]["f"] * 100
+            amp_up, amp_dn = c["k_up"]["amp"], c["k_dn"]["amp"]
             res[mode] = dict(
-                cover=cover,
+                cover=min(c["c0"]["f"] / rate - 1, 1 - c["c31"]["f"] / rate) * 100,
                 gain=min(g[3] for g in gains),
-                margin=min(settled["margin"], r0["margin"], r31["margin"]),
-                fos=fine_pct[16] / max(steps),
-                fos_strict=min(fine_pct.values()) / max(steps),
+                margin=min(c["cal"]["margin"], c["c0"]["margin"], c["c31"]["margin"]),
+                fos=fine_ac / max(steps),
+                fos_tr=fine_tr / max(steps),
+                fine_ac=fine_ac, fine_tr=fine_tr,
                 purity=pur["purity_db"],
-                power=settled["power"],
-                f=(r0["f"], settled["f"], r31["f"]),
-                step=max(steps),
-                amp=settled["amp"],
+                cal=cal, sar=c["sar"],
+                current=c["cal"]["current"],
+                amp=c["cal"]["amp"], vcm=c["cal"]["vcm"], sat=c["cal"]["sat"],
+                f=(c["c0"]["f"], c["cal"]["f"], c["c31"]["f"]),
+                step=max(steps), step_at=int(np.argmax(steps)),
+                k_mhz=(c["k_up"]["f"] - c["k_dn"]["f"]) / ((amp_up - amp_dn) / c["cal"]["amp"]) / 1e6,
+                k_codes=(c["kdn"], c["kup"]),
+                cm_settle=c["cm_settle"], cm_kick=c["cm_kick"], swing_step=c["swing_step"],
+                margin_up=c["k_up"]["margin"],
             )
-            tran_f = {0: r0["f"], 16: settled["f"], 31: r31["f"]}
             for ff in (0, 32, 63):
-                for c in range(32):
-                    ft = tran_f.get(c) if ff == 32 else None
-                    rows.append((mode, c, ff, tune[(c, ff)], ft))
+                for k in range(32):
+                    rows.append((mode, k, ff, tune[(k, ff)]))
     except ngspice.SimError as exc:
         print(f"vco bench: simulation failed: {exc}", file=sys.stderr)
         return 1
-    except (ValueError, OSError) as exc:
+    except (ValueError, OSError, KeyError) as exc:
         print(f"vco bench: bad waveform or file: {exc}", file=sys.stderr)
         return 1
 
     with open(b.folder / "tuning.csv", "w") as fh:
-        fh.write("mode,coarse,fine,f_ac_ghz,f_tran_ghz\n")
-        for mode, c, ff, fa, ft in rows:
-            fh.write(f"{mode},{c},{ff},{fa / 1e9:.5f},{'' if ft is None else f'{ft / 1e9:.5f}'}\n")
+        fh.write("mode,coarse,fine,f_ac_ghz\n")
+        for mode, k, ff, fa in rows:
+            fh.write(f"{mode},{k},{ff},{fa / 1e9:.5f}\n")
 
-    hi, lo = res["hi"], res["lo"]
-    figures = {
-        "cover_hi_pct": hi["cover"],
-        "cover_lo_pct": lo["cover"],
-        "startup_gain": min(hi["gain"], lo["gain"]),
-        "sat_margin_mv": min(hi["margin"], lo["margin"]) * 1e3,
-        "fine_over_step": min(hi["fos"], lo["fos"]),
-        "mode_purity_db": min(hi["purity"], lo["purity"]),
-        "fine_over_step_strict": min(hi["fos_strict"], lo["fos_strict"]),
-        "startup_gain_hi": hi["gain"],
-        "startup_gain_lo": lo["gain"],
-        "sat_margin_hi_mv": hi["margin"] * 1e3,
-        "sat_margin_lo_mv": lo["margin"] * 1e3,
-        "mode_purity_hi_db": hi["purity"],
-        "mode_purity_lo_db": lo["purity"],
-        "max_step_hi_pct": hi["step"],
-        "max_step_lo_pct": lo["step"],
-        "f_hi_c0_ghz": hi["f"][0] / 1e9,
-        "f_hi_c16_ghz": hi["f"][1] / 1e9,
-        "f_hi_c31_ghz": hi["f"][2] / 1e9,
-        "f_lo_c0_ghz": lo["f"][0] / 1e9,
-        "f_lo_c16_ghz": lo["f"][1] / 1e9,
-        "f_lo_c31_ghz": lo["f"][2] / 1e9,
-        "amp_hi_v": hi["amp"],
-        "amp_lo_v": lo["amp"],
-        "power_hi_mw": hi["power"] * 1e3,
-        "power_lo_mw": lo["power"] * 1e3,
-        "bench_minutes": (time.time() - t0) / 60,
-    }
+    figures: dict = {}
+    if set(modes) == {"hi", "lo"}:
+        hi, lo = res["hi"], res["lo"]
+        figures.update({
+            "cover_hi_pct": hi["cover"],
+            "cover_lo_pct": lo["cover"],
+            "startup_gain": min(hi["gain"], lo["gain"]),
+            "sat_margin_mv": min(hi["margin"], lo["margin"]) * 1e3,
+            "fine_over_step": min(hi["fos"], lo["fos"]),
+            "mode_purity_db": min(hi["purity"], lo["purity"]),
+        })
+    for mode in modes:
+        r = res[mode]
+        figures.update({
+            f"tail_code_{mode}": r["cal"],
+            f"startup_gain_{mode}": r["gain"],
+            f"sat_margin_{mode}_mv": r["margin"] * 1e3,
+            f"sat_margin_up_{mode}_mv": r["margin_up"] * 1e3,
+            f"mode_purity_{mode}_db": r["purity"],
+            f"running_current_{mode}_ma": r["current"] * 1e3,
+            f"swing_{mode}_v": r["amp"],
+            f"vcm_{mode}_v": r["vcm"],
+            f"k_amfm_{mode}_mhz": r["k_mhz"],
+            f"cm_settle_{mode}_ns": r["cm_settle"] * 1e9,
+            f"cm_kick_{mode}_mv": r["cm_kick"] * 1e3,
+            f"swing_step_{mode}": r["swing_step"],
+            f"f_{mode}_c0_ghz": r["f"][0] / 1e9,
+            f"f_{mode}_c16_ghz": r["f"][1] / 1e9,
+            f"f_{mode}_c31_ghz": r["f"][2] / 1e9,
+            f"fine_range_{mode}_pct": r["fine_ac"],
+            f"fine_range_tran_{mode}_pct": r["fine_tr"],
+            f"fine_over_step_tran_{mode}": r["fos_tr"],
+            f"max_step_{mode}_pct": r["step"],
+            f"max_step_at_{mode}": r["step_at"],
+            f"sat_ok_{mode}_v": r["sat"],
+        })
+    figures["ms_per_step"] = float(np.mean(b.ms_step))
+    figures["bench_minutes"] = (time.time() - t0) / 60
     bad = [k for k, val in figures.items() if val is None or not math.isfinite(val)]
+    for mode in modes:
+        print(f"# {mode}: calibration steps (code, sat_ok) {res[mode]['sar']}")
     if bad:
         print(f"vco bench: missing figures {bad}", file=sys.stderr)
         return 1

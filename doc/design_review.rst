@@ -5,18 +5,23 @@ Ditmo review table
 This table links each finding of the Ditmo design review (R1 to R28) and each case of the second
 review of the plan (C1 to C4) to the test or run of the project that answers it, with its status
 and the run that shows it. It replaces the project's earlier review table in Markdown. The rows for
-R1 to R10 and C1 to C4 carry that table's statuses and runs as of the last CI, ``make test`` on a
-clean clone on 2026-12-20; "CI" below means that run. A run shown as "-" has not been made.
+R1 to R10 and C1 to C4 started from that table's statuses and runs as of the CI of 2026-12-20,
+``make test`` on a clean clone; "CI" below without a date means that run. The block benches of
+2026-12-21 are named by their run folders under ``build/runs/``. A run shown as "-" has not been
+made.
 
 The Ditmo design review holds the texts of R1 to R10 and R24 to R28; R24's text stands unlabelled
 before R25. Its texts of R11 to R23 are missing, so the rows for them take their content from the
 places where the Ditmo architecture cites them (the section is named in the row). R15 and R20 are
 cited nowhere in the plan, so their rows carry no test and no status.
 
-The VCO and the injector are being redesigned on the revised plan: a 1.2 nH tank, a digital tail
-code and a differential charge-pulse injector (Ditmo architecture, Frequency plan, VCO core and
-Injector). Every status that rests on the first cut's VCO or injector is therefore open until the
-new benches run, and figures of the first cut are labelled as such.
+The VCO and the injector were redesigned on the revised plan on 2026-12-21: a 1.2 nH tank, a
+digital tail code set once by an amplitude calibration, and a differential charge-pulse injector
+(Ditmo architecture, Frequency plan, VCO core and Injector). The rows below carry the new blocks'
+figures from their block benches of that day, each with its run; first-cut figures that are kept
+are labelled as such. The loop bench was rewritten to place every code in the tank deck at the step
+of the run it serves (Ditmo architecture, Transistor loop bench and CI time), and the rows R1, R4,
+R10, R13 and R14 carry its run at tt.
 
 Status words:
 
@@ -39,11 +44,12 @@ Findings
      - run that shows it
    * - R1. A fine-code change moves the locked phase.
      - The split fine code steps by half an LSB (``rtl/ditmo_track.sv``); balanced decisions leave
-       it still and a one-sided window moves it one step (``tb/test_track.py``). The DJ window of
-       ``benches/loop.py`` and the model's count of code changes in steady state.
-     - partly: the logic tests pass; the loop bench's DJ window exists, but the first-cut loop did
-       not lock (303.6 ps at tt); the model's count is not built yet.
-     - ``make -C tb`` in CI (9 passed); loop bench at tt in CI
+       it still and a one-sided window moves it one step (``tb/test_track.py``). The rewritten
+       ``benches/loop.py`` measures DJ over the last ten of 16 reference cycles at 200 steps a
+       cycle, started at the lock phase of its lock run; the model counts code changes in steady
+       state.
+     - LOOP-TT
+     - LOOP-TT
    * - R2. The frequency counter aliased.
      - Logic tests at -7 %, +7 %, twice the frequency and 0 Hz, each with the search result and the
        fault bit (Gray counter on the divided clock / 4).
@@ -56,25 +62,29 @@ Findings
      - partly: the measurements are answered; the edge-by-edge model is not built yet.
      - ``pytest tests`` in CI (94 passed)
    * - R4. Transistor-loop codes taken from another bench or from the model were off by ten LSBs.
-     - ``benches/loop.py`` measures the deck's own free-running frequency at its own step, places
-       the split fine code and prints df before and after; it measures the detector's zero against
-       the divided edge in the deck.
-     - partly: placement in the deck works on the first cut (tt: split code 49, df +1.93 MHz at
-       mid-code, +8.03 MHz after, against +8.12 MHz, the first injector's lock-range centre); the
-       DTC search through the logic is not built yet.
-     - loop bench at tt in CI
+     - The rewritten ``benches/loop.py`` places coarse and the split fine code from the tank
+       deck's own free-running frequency at the step of the run each serves (50 and 200 steps a
+       cycle) and prints the codes with df before and after. It measures the detector's offset
+       against the divided edge in the whole deck's 6.0 GHz lock run.
+     - LOOP-TT
+     - LOOP-TT
    * - R5. The VCO swing had no current limit.
      - ``benches/vco.py``: rows startup_gain and sat_swing at every corner and both temperatures.
-     - open: the VCO is being redesigned with a digital tail code. The first cut's amplitude-looped
-       core had sat_swing negative at five of six corner-temperatures and startup_gain below 2 at
-       three.
-     - first cut only: vco bench in CI
+     - open: startup_gain is 2.36 (ss, -40 C) to 3.04, so the row's 2 holds everywhere, but the
+       plan's 2.5 is missed at ss -40 C and at ss 125 C (2.44). The saturation margin at the
+       calibrated tail code (hi / lo: 11 / 5 at tt 25 C, 12 / 12 at ss, 3 / 1 at ff -40 C) is
+       -1.4 mV at tt -40 C (unmet), 5.3 mV at tt 25 C and 12.7 to 64.1 mV elsewhere.
+     - vco bench, ``vco_<corner>_<temp>`` at tt 25, -40 and 125 C, ss and ff -40 and 125 C
+       (2026-12-21)
    * - R6. A wrong mode or a dead start was retried forever.
      - ``benches/vco.py``: row mode_purity, start kicked toward the wrong mode, and a transient of a
        mode switch with the core running. Logic tests of the retry and the fault bit.
-     - open: the VCO is being redesigned (first cut: mode purity 10.4 dB at ss -40 C, 46 to 54 dB
-       elsewhere); the retry logic is not built yet.
-     - first cut only: vco bench in CI
+     - partly: the mode switches are NMOS behind 2 pF MIM with their terminals held low, and
+       mode_purity after a start kicked into the unwanted mode's pattern is 63.9 to 67.0 dB at
+       every corner (row 20 dB, plan 26 dB). The transient of a mode switch with the core running
+       has not been run, and the retry logic is not built yet.
+     - vco bench, ``vco_<corner>_<temp>`` at tt 25, -40 and 125 C, ss and ff -40 and 125 C
+       (2026-12-21)
    * - R7. Self-test with injection off unlocked the loop for good.
      - The model with the logic: self-test from lock returns to lock; the monitor row's error.
      - not built yet: sequencer, monitor and model.
@@ -82,48 +92,61 @@ Findings
    * - R8. Coarse, fine and DTC budgets did not add up.
      - ``benches/dtc.py``: DTC range, LSB and monotonicity at tt, ss and ff. ``benches/vco.py``: row
        fine_overlap and the top coarse step.
-     - partly: the DTC is answered (range 425 / 588 / 326 ps, fine LSB 0.42 / 0.52 / 0.36 ps, fine
-       over coarse 1.74 / 1.62 / 1.86, monotonic; tt / ss / ff). fine_overlap and the coarse step
-       are open until the redesigned VCO's bench runs (first cut: 1.09 and 1.18 at ss, top step
-       0.59 %).
-     - ``benches/dtc.py`` at tt, ss, ff; first cut only: vco bench in CI
+     - answered: the DTC has range 425 / 588 / 326 ps, fine LSB 0.42 / 0.52 / 0.36 ps and fine over
+       coarse 1.74 / 1.62 / 1.86, monotonic (tt / ss / ff). The redesigned VCO's fine range is 1.58
+       to 2.81 times its largest coarse step (row fine_overlap, 1.2), the largest step is 0.38 %
+       at tt, and the coarse range covers each rate by 3.37 to 5.34 % (hi) and 2.72 to 4.90 % (lo)
+       against 1.5 %.
+     - ``benches/dtc.py`` at tt, ss, ff; vco bench, ``vco_<corner>_<temp>`` at tt 25, -40 and
+       125 C, ss and ff -40 and 125 C (2026-12-21)
    * - R9. The DTC was calibrated with df up to half an LSB.
      - The model prints df after calibration against 0.15 MHz. The split code is dithered between
        floor and ceil of F\* (Ditmo architecture, Calibration sequence, step 3).
      - not built yet: calibration logic and model.
      - \-
    * - R10. The whole transistor loop did not fit CI.
-     - ``benches/loop.py`` runs at most 100 reference cycles at 6.0 GHz, 4.0 GHz at 50 steps a
-       cycle, and prints its milliseconds a step; ``.ci/run`` prints CI's wall time.
-     - partly: CI took 51 minutes, under 90, with the loop at tt only. At the measured 21.6 ms a
-       step (plan: 1 to 3) a corner costs about an hour, so ss and ff are not in CI yet.
-     - CI (51 minutes); loop bench at tt in CI (21.6 ms a step)
+     - The rewritten ``benches/loop.py`` runs 30 reference cycles for each lock run (6.0 and
+       4.0 GHz at 50 steps a cycle) and 16 for the jitter run, and prints the milliseconds a step
+       of the tank deck and of the whole deck; ``.ci/run`` prints CI's wall time.
+     - LOOP-TT
+     - LOOP-TT
    * - R11 (Ditmo architecture, Injector). An AC-coupled switch puts half its coupling capacitance
        across the tank while it conducts, so every pulse retards: on the first cut g ran from -0.36
        to -0.05 rad, with no zero.
      - ``benches/inj.py``: the phase-response curve of the differential charge pulse crosses zero
        once a cycle with the stable slope, at 6.0 and 4.0 GHz.
-     - open
-     - \-
+     - partly: read at the next reference edge (4 ns), g crosses zero once with the stable slope
+       at 6.0 GHz at tt, ss 125 C and ff -40 C and at 4.0 GHz at tt; ss -40 C and 4.0 GHz at ss
+       and ff have not been run. The edges have not stopped drifting at 4 ns: g moves 0.081 rad
+       from 4 to 6 ns after the pulse at tt against the bench's 0.02 (unmet), 0.013 at ss and
+       0.022 at ff.
+     - ``inj_tt``, ``inj_ss`` (125 C), ``inj_ff`` (-40 C), 2026-12-21
    * - R12 (Ditmo architecture, Frequency plan). The first cut measured a 6.3 MHz lock range on the
        15 ohm tank; the plan doubles the tank's impedance with a 1.2 nH coil.
      - ``benches/inj.py``: spread at least 0.4 rad at ss and at most 0.6 rad at ff (fL 8 to 12 MHz).
-       Each tank's capacitance inventory against C / (1 + range)^2, which no bench holds yet.
-     - open
-     - \-
+       Each tank's capacitance inventory against C / (1 + range)^2.
+     - open: the spread at 6.0 GHz is 0.498 rad at tt (16 points, fL 9.9 MHz), 0.403 rad at ss
+       125 C and 0.432 rad at ff -40 C (8 points each, which can read up to about 8 % low), and a
+       lock run at tt with df at the centre plus 0.8 fL locks, 0.5 ppm off 24 fref. The low
+       mode's spread at tt is 0.923 rad, above the 0.6 rad ceiling (unmet), and ss -40 C has not
+       been run. The inventory at coarse 0, fine 0 is 818 fF against 826 fF (met).
+     - ``inj_tt``, ``inj_ss`` (125 C), ``inj_ff`` (-40 C), ``inj_tt_lock``, 2026-12-21;
+       ``benches/vco_cap.sp`` (2026-12-21)
    * - R13 (Ditmo architecture, VCO core). A continuous analog amplitude loop on the tail was slow,
        rang, and turned each pulse's dent in the swing into a frequency pull.
      - ``rtl/ditmo_ampcal.sv`` with ``tb/test_ampcal.py``: the swing is calibrated once on sat_ok
-       and held. ``benches/vco.py`` at the calibrated code.
-     - open
-     - \-
+       and held. The same logic runs in d_cosim in the loop bench's tank deck
+       (``benches/loop_tank.sp``), and ``benches/vco.py`` reads K at the calibrated code.
+     - LOOP-TT
+     - LOOP-TT
    * - R14 (Ditmo architecture, Transistor loop bench and CI time). Codes that place the transistor
        loop were taken from another bench's table; trap integration slows the tank 0.13 % at 50
        steps a cycle.
-     - ``benches/loop.py``: the tail, coarse and split fine codes are placed in the tank deck at the
-       step of the run they serve.
-     - open
-     - \-
+     - The rewritten ``benches/loop.py`` takes the tail code from the amplitude calibration in the
+       tank deck, and coarse and the split fine code from the tank deck's free-running frequency at
+       the step of the run each serves (50 and 200 steps a cycle); the whole deck then runs.
+     - LOOP-TT
+     - LOOP-TT
    * - R15. Text not in the design review; not cited by the plan.
      - \-
      - \-
@@ -133,26 +156,35 @@ Findings
        now return to the tank.
      - ``benches/vco.py``: startup_gain and sat_swing at every corner and both temperatures. The plan
        names no test of its own for R16.
-     - open
-     - \-
+     - open: startup_gain is 2.36 to 3.04 (row 2 met everywhere), but the saturation margin is
+       -1.4 mV at tt -40 C (unmet); the figures are R5's.
+     - vco bench, ``vco_<corner>_<temp>`` at tt 25, -40 and 125 C, ss and ff -40 and 125 C
+       (2026-12-21)
    * - R17 (Ditmo architecture, VCO core). A swing calibrated at one temperature must track the
        saturation bound at the other; the tail's unit current follows the PMOS threshold over R.
      - ``benches/vco.py``: calibrate at -40 C and read margin and frequency at 125 C with that code,
-       and the reverse.
-     - open
-     - \-
+       and the reverse. ``benches/bias_beta_op.sp``: k_track = I R / \|Vthp\| of the tail unit.
+     - partly: the unit follows \|Vthp\| / R, with k_track 0.959 / 0.971 / 0.966 at -40 / 25 /
+       125 C (tt), 0.866 / 0.870 at -40 / 125 C (ss) and 1.046 / 1.057 (ff). The cross-temperature
+       case has not been run.
+     - ``div/bias_beta_op_<corner>[_<temp>]`` at tt -40, 25 and 125 C, ss and ff -40 and 125 C
+       (2026-12-21)
    * - R18 (Ditmo architecture, Injector). A transmission gate across the tank has about 0.2 V of
        overdrive at tt and none at ss, -40 C.
      - ``benches/inj.py``: the charge pulse's spread at least 0.4 rad at ss, -40 and 125 C.
-     - open
-     - \-
+     - partly: the transmission gate is gone; the injector's NMOS sink and PMOS source take the full
+       supply as gate drive, and the mode switches are NMOS behind 2 pF MIM with their terminals
+       held low (mode purity in R6). The spread at ss 125 C is 0.403 rad (8 points, which can read
+       up to about 8 % low); ss -40 C has not been run.
+     - ``inj_ss`` (125 C), 2026-12-21
    * - R19 (Ditmo architecture, Injector and Model). The model must apply the injector's edge
        template between pulses: the swing's step and its AM-to-FM.
      - ``benches/inj.py`` prints the time error of every VCO edge over the reference period at the
        lock phase. A model test holds the model's edges within a reference period against the
        bench's.
-     - open: the bench; not built yet: the model's test.
-     - \-
+     - partly: the bench prints the template; at the lock phase at tt it is 2.88 ps peak-to-peak
+       at 6.0 GHz and 5.06 ps at 4.0 GHz. The model's test is not built yet.
+     - ``inj_tt``, 2026-12-21
    * - R20. Text not in the design review; not cited by the plan.
      - \-
      - \-
@@ -162,32 +194,51 @@ Findings
        and ss, -40 C.
      - ``benches/div.py``: every CML bench on bias_beta's own outputs (replica bias) at -40 and
        125 C and at the VCO's swing.
-     - open
-     - \-
+     - answered: icml holds one unit's drain at 0.25 vdd through 18 kohm, so a CML stage's swing is
+       n x 0.75 vdd x R / 18 kohm at every corner, and div2_cml divides by 2.00 at 6.0 and 4.0 GHz
+       at tt, ss and ff at -40 and 125 C. At ss 125 C it divides only up to 6.0 GHz, so its margin
+       above the rate is unmet. Power at tt, 6.0 GHz: bias_beta 0.33 mW, div2_cml 2.36 mW,
+       outbuf_cml 5.40 mW.
+     - ``div/<bench>_<corner>[_<temp>]`` (``benches/div.py``), tt 25, -40 and 125 C, ss and ff
+       -40 and 125 C (2026-12-21)
    * - R22 (Ditmo architecture, Blocks and ports). The injector's pulse width, set by inverter
        delay, spread from 0.31 to 0.59 Tvco over the corners.
      - ``benches/inj.py``: pulse width in each mode at every corner, within about +-20 %.
-     - open
-     - \-
+     - open: with the width set by rppd and MIM it is 68.3 / 101.6 ps (hi / lo) at tt, 83.5 /
+       129.2 ps at ss 125 C and 51.4 / 75.7 ps at ff -40 C, +22 / -25 % about tt, a little outside
+       +-20 %. In the high mode that is 0.31 to 0.50 Tvco (first cut: 0.31 to 0.59), and the
+       injector draws 0.61 mW at tt.
+     - ``inj_tt``, ``inj_ss`` (125 C), ``inj_ff`` (-40 C), 2026-12-21
    * - R23 (Ditmo architecture, Blocks and ports). div2_cml and outbuf_cml were benched at 0.9 V,
        not at the VCO's running swing of about 0.4 V peak differential.
      - ``benches/div.py``: both CML blocks switch fully at the VCO's swing at the calibrated code.
-     - open
-     - \-
+     - answered: div2_cml divides at 0.4 and 0.3 V peak differential input at every corner and
+       both temperatures. outbuf_cml gives 925 mVppd into 60 fF a side at tt, 618 at ss 125 C with
+       0.4 V input and 532 with 0.3 V input, above the 500 mVppd row but below the plan's 600.
+     - ``div/<bench>_<corner>[_<temp>]`` (``benches/div.py``), tt 25, -40 and 125 C, ss and ff
+       -40 and 125 C (2026-12-21)
    * - R24. At the lock point a charge pulse kicks the swing, and the core answers with an edge
        excursion (first cut, tt: 2.3 ps from a single-ended sink, 0.77 ps from a differential
        pulse).
      - ``benches/inj.py`` prints the edge template and the common-mode kick at the lock phase at
        every corner; ``benches/vco.py`` prints K and the common mode's step response; DJ on
        transistors at ss (``benches/loop.py``).
-     - open
-     - \-
+     - open: at the lock phase at tt (6.0 / 4.0 GHz) the template is 2.88 / 5.06 ps peak-to-peak,
+       the common-mode kick 4.5 / 3.9 mV and the swing step +23 / +32 %. K is -9.3 / +15.3 MHz
+       per unit fractional swing (hi / lo) at tt 25 C and -19 to +155 over the corners, and the
+       common mode settles in 3.2 / 3.3 ns at tt (0.1 to 5.5 ns over the corners) without
+       ringing, against the plan's quarter reference period, 1 ns (unmet). Other corners'
+       templates and DJ at ss have not been run.
+     - ``inj_tt``, 2026-12-21; vco bench, ``vco_<corner>_<temp>`` at tt 25, -40 and 125 C, ss and
+       ff -40 and 125 C (2026-12-21)
    * - R25. The pulse's kick at lock took the cores into triode, and sat_ok fell in lock.
      - ``benches/inj.py`` prints the saturation margin after the pulse at the calibrated tail code
        at every corner (at least 30 mV). The back-off of two codes in ``rtl/ditmo_ampcal.sv``, with
        ``tb/test_ampcal.py``.
-     - open
-     - \-
+     - partly: at tt the margin after the pulse is 151 / 143 mV at 6.0 / 4.0 GHz (30 mV met);
+       other corners have not been run. The calibration with its back-off passes its tests (12 at
+       default timing, 12 at the deck's short timing).
+     - ``inj_tt``, 2026-12-21; ``make -C tb``, 33 passed, 0 failed (2026-12-21)
    * - R26. A drift of the detector's offset after the trim became df.
      - A model run trimmed at one supply and temperature, then given the block benches' delays at
        vdd - 30 mV and +20 K: DJ after tracking holds. Logic tests of the skip pattern and both
@@ -197,13 +248,17 @@ Findings
    * - R27. The DJ budget did not hold over the spread window.
      - ``benches/inj.py`` prints the edge excursion per radian of spread at every corner (at most
        0.7 ps/rad); DJ on transistors (``benches/loop.py``).
-     - open
-     - \-
+     - open: at tt, 6.0 GHz the template is 5.96 ps/rad against 0.7 ps/rad (unmet); other corners
+       and DJ on transistors at ss have not been run.
+     - ``inj_tt``, 2026-12-21
    * - R28. The mode-dependent injection pattern loaded tank 2 more than tank 1.
      - Each tank node's load from the injector (``benches/inj.py``) in the capacitance inventory,
        against the 2 fF load-match rule; vco_mm, the cores locked under seeded mismatch.
-     - open: the injector; not built yet: the vco_mm bench.
-     - \-
+     - partly: the injector loads each tank node with 7.5 to 7.7 fF, mismatched by 0.18 fF, and the
+       real input stages of div2_cml and outbuf_cml load 29.8 and 30.1 fF a node, within 0.33 fF
+       at every corner (2 fF rule met). The vco_mm bench is not built yet.
+     - ``inj_tt``, ``inj_ss``, ``inj_ff``, 2026-12-21; ``div/div_tank_loads_<corner>``
+       (``benches/div_tank_loads.sp``), tt, ss, ff (2026-12-21)
    * - C1. The DTC is trimmed only at start-up; drift makes tracking pull the VCO off frequency.
      - A retrim while locked by skipping single pulses, and a temperature ramp after lock in the
        model. The revised plan answers the same drift by tracking on skipped pulses (R26).
@@ -212,10 +267,11 @@ Findings
    * - C2. The fine bank can start almost at its rail.
      - Fine range for one coarse step plus drift (``benches/vco.py``); the coarse code chosen for
        F\* nearest mid-code; a cold start then a hot run, and the reverse.
-     - open: the VCO is being redesigned (first cut, tt: 0.33 % beyond one coarse step at 6.0 GHz,
-       0.31 % at 4.0 GHz, about 49 K and 37 K of drift); the coarse choice and the ramp tests are
-       not built yet.
-     - first cut only: vco bench development runs at tt
+     - partly: the redesigned VCO's fine range is 1.58 to 2.81 times its largest coarse step over
+       the corners; the drift it leaves room for in kelvin has not been read. The coarse choice and
+       the ramp tests are not built yet.
+     - vco bench, ``vco_<corner>_<temp>`` at tt 25, -40 and 125 C, ss and ff -40 and 125 C
+       (2026-12-21)
    * - C3. A half-cycle slip at 6.0 GHz stays inside the loss-of-lock window.
      - ``benches/half_slip.py`` (bench bbpd_window; rows half_slip, window_hi, window_lo): edges at
        +-83 / +-125 ps flag, +-40 / +-60 ps do not. The model with the logic's flag.

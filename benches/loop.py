@@ -54,8 +54,8 @@ FREQ_STEPS = 50          # steps a VCO cycle for frequency and lock runs (kit no
 JITTER_STEPS = 200       # steps a VCO cycle for the jitter run (kit notes, R4)
 FREE_NS = 14.0           # free-running placement run from the calibrated state
 FREE_WINDOW_NS = 4.0     # ... its last 4 ns measured
-LOCK_CYCLES = 30         # reference cycles of a lock run: pull-in, then the last 20 measured
-DJ_CYCLES = 16           # reference cycles of the jitter run: settling, then the last ten
+LOCK_CYCLES = 45         # reference cycles of a lock run: pull-in (~20 cycles at tt), then the last 20 measured
+DJ_CYCLES = 20           # reference cycles of the jitter run: settling, then the last ten
 SPLIT_MID = 63           # split fine code S: fine_a = ceil(S/2), fine_b = floor(S/2)
 SPLIT_MAX = 126
 MIN_SWING = 0.2          # V peak-to-peak of tank 1: less is no oscillation
@@ -304,17 +304,17 @@ def place_fine(bench: Bench, mode: str, coarse: int, tail: int, steps: int) -> t
 
 
 # ---- locked runs ----
-def locked_figures(folder: Path, mode: str) -> dict:
-    """Lock error over the last 20 reference cycles; DJ, output swing and duty error, power and
-    sat_ok over the last ten."""
+def locked_figures(folder: Path, mode: str, n_lock: int = 20) -> dict:
+    """Lock error over the last n_lock reference cycles; DJ, output swing and duty error, power
+    and sat_ok over the last ten."""
     ratio = MODES[mode]["ratio"]
     f0 = ratio * FREF
     ref = ref_edges(folder, "clocks.txt")
     out_t, out_v = measure.read_waveform(folder / "out.txt")
     out = measure.edges(out_t, out_v, 0.0)
     out_fall = measure.edges(out_t, out_v, 0.0, rising=False)
-    fig = {"lock_ppm": measure.lock_ppm(out, ref, ratio),
-           "tank_lock_ppm": measure.lock_ppm(tank_edges(folder), ref, ratio)}
+    fig = {"lock_ppm": measure.lock_ppm(out, ref, ratio, n_lock),
+           "tank_lock_ppm": measure.lock_ppm(tank_edges(folder), ref, ratio, n_lock)}
     win = out[(out >= ref[-11]) & (out < ref[-1])]
     fig["dj_pp_ps"] = measure.dj_pp(win, f0) * 1e12
     sel = (out_t >= ref[-11]) & (out_t < ref[-1])
@@ -388,10 +388,10 @@ def chain(bench: Bench, mode: str, figures: dict, jitter: bool) -> None:
         split_j, dfb_j, dfa_j = placed[JITTER_STEPS]
         jrun = bench.whole(f"{mode}_jitter", mode=mode, coarse=coarse, split=split_j, tail=tail,
                            steps=JITTER_STEPS, cycles=DJ_CYCLES, tref0_ns=REF0_NS - shift * 1e9)
-        jfig = locked_figures(jrun, mode)
+        jfig = locked_figures(jrun, mode, n_lock=10)
         out.update(dj_pp_ps=jfig["dj_pp_ps"], split_jitter=split_j,
                    df_after_jitter_mhz=dfa_j / 1e6, lock_shift_ps=shift * 1e12,
-                   jitter_run_lock_ppm=jfig["lock_ppm"])
+                   jitter_run_lock10_ppm=jfig["lock_ppm"])
     with bench.lock:
         figures.update({f"{mode}_{k}": v for k, v in out.items()})
 

@@ -40,7 +40,7 @@ def tuning(folder: Path) -> Path:
             ax.plot([p[0] for p in pts], [p[1] for p in pts], marker=".", lw=1,
                     label=f"fine {fine} (AC)")
         tran = [(int(r["coarse"]), float(r["f_tran_ghz"])) for r in rows
-                if r["mode"] == mode and r["f_tran_ghz"]]
+                if r["mode"] == mode and r.get("f_tran_ghz")]
         if tran:
             ax.plot([p[0] for p in tran], [p[1] for p in tran], "ks", ms=4,
                     label="fine 32 (transient)")

@@ -3,66 +3,76 @@
 Ditmo is an injection-locked clock multiplier for the transmit side of a serial-link PHY on IHP
 SG13G2 (sg13_lv devices, 1.2 V +-5 %, -40 to 125 C). From a 250 MHz reference it makes the 6.0 GHz
 half-rate clock of a 12 Gb/s lane (x24) or 4.0 GHz for 8 Gb/s (x16). The oscillator is a class-C
-mode-switching LC VCO of two single-ended complementary cores on transformer-coupled tanks; a
-pulse injector pulls it into lock on every reference edge; a bang-bang detector with a segmented
+mode-switching LC VCO: two single-ended complementary cores on transformer-coupled 1.2 nH tanks,
+their swing set by a digital tail code that an amplitude calibration finds on the cores' own
+saturation detector and then holds. On every reference edge a differential charge pulse (an NMOS
+sink and a PMOS source on each tank) pulls the VCO into lock; a bang-bang detector with a segmented
 DTC and a SystemVerilog tracking filter keep its free-running frequency on the rate. Everything
 analog is hand-written SPICE at transistor level on the kit; the logic is synthesisable
-SystemVerilog; an edge-by-edge Python model (a later issue) carries the figures that need long runs.
+SystemVerilog; an edge-by-edge Python model (not built yet) will carry the figures that need long
+runs.
 
 ```
-ref_in 250M ─► ref_buf_inj ─ inj pulse (w ~ 0.4 Tvco) ─► NMOS shorting switch across each tank
-                 │ ref_clk                    ┌────────────────────────────────┐
-                 │                            │ vco_core: 2 class-C SEC cores,  │─ tank1 ─► div2_cml ─► div_tspc_812 ─► div_clk 250M
-                 ├─► div_tspc_4 ─► clk_lg     │ gate RC, current-limited swing, │
-                 │     62.5M                  │ Sx Sy, Cc, banks on both tanks  │─ tank2 ─► outbuf_cml ─► ser_in 6.0/4.0 GHz
-                 ▼                            │ + coil_pair (pi, Q = 11)        │
-   bbpd: DTC 5+6 bit ─► early/main/late       └────────────────────────────────┘
-   samplers of div_clk ─► retime on the falling edge of ref_clk       div_clk ─► div_tspc_4 ─► q1, q0
+ref_in 250M ─► ref_buf_inj ─ pulse (rppd-MIM width, ~0.4 Tvco) ─► NMOS sink + PMOS source on each tank node
+                 │ ref_clk                    ┌──────────────────────────────────┐
+                 │                            │ vco_core: 2 class-C SEC cores,    │─ tank1 ─► div2_cml ─► div_tspc_812 ─► div_clk 250M
+                 ├─► div_tspc_4 ─► clk_lg     │ gate RC to the tank, tail[3:0],   │
+                 │     62.5M                  │ sat detector ─► sat_ok, NMOS mode │─ tank2 ─► outbuf_cml ─► ser_in 6.0/4.0 GHz
+                 ▼                            │ switches behind MIM, Cc, banks    │
+   bbpd: DTC 5+6 bit ─► early/main/late       │ + coil_pair (1.2 nH, k 0.35, Q 11)│
+   samplers of div_clk ─► retime on the       └──────────────────────────────────┘
+   falling edge of ref_clk                       div_clk ─► div_tspc_4 ─► dq1 dq0
                  │ bb_late win_early win_late
-   ditmo_track (SystemVerilog, clk_lg): split fine code, dead-zone accumulator ─► fine_a fine_b
-bias_beta (beta multiplier + start-up) ─► vbn vbp (class-C gate levels), icml (div2, outbuf tails)
+   logic (clk_lg): ditmo_ampcal (tail code on sat_ok, back-off 2) ─► tail[3:0] vco_en
+                   ditmo_track (split fine code, dead zone) ─► fine_a fine_b
+bias_beta (|Vthp|/R unit, start-up) ─► vbn vbp (VCO tail unit), icml (replica bias: div2, outbuf tails)
 ```
 
 ## Results
 
-Status: first-cut transistors of every block (Ditmo issue "The whole loop in first-cut
-transistors"). **The transistor loop does not lock yet at the typical corner**: each injection
-pulse dents the VCO's swing and the amplitude-looped VCO's frequency follows its swing, so with
-injection on it runs about 40 MHz fast, far beyond the injector's lock range, which is itself a
-quarter of the plan's and one-sided (doc/failures/loop-no-lock-tt.md). Not signed off:
-`signoff run` ends SIGNOFF OPEN, every miss on `signoff/pending`. Each figure names the run that
-made it; "CI" is `make test` on a clean clone, run on 2026-12-20 (51 minutes).
+Status: every block in its second-cut transistors on the revised plan (1.2 nH tank, digital tail
+code, differential charge-pulse injector, replica-biased CML). **The whole transistor loop locks at
+6.0 GHz at the typical corner**: -0.96 ppm over the last 20 of 45 reference cycles, pulled in from
+the free-running phase, with every block in transistors and the tracking filter in d_cosim. Not
+signed off: `signoff run` ends SIGNOFF OPEN at best, every miss on `signoff/pending`; the
+corners, the model, the sequencer, the layout and the logic's flow are still to come.
+
+Each figure names its run and its level. "CI 12-21" is `make test` on a clean clone of commit
+d24b536 on 2026-12-21 (44 minutes); its loop bench placed the codes, then stopped at a bug of its
+own in the jitter run (fixed since). "Lock runs 12-21" are the whole deck of benches/loop.py at
+the codes that CI run placed, 45 reference cycles at 50 steps a cycle, run by hand on the same
+cells (build/runs/lead_l45). All figures are schematic level (no layout yet).
 
 | figure | value | limit | run |
 |---|---|---|---|
-| 6.0 GHz lock error, whole transistor loop, tt | 7112 ppm (not locked) | <= 10 | loop bench in CI (signoff run, 2026-12-20) |
-| 4.0 GHz lock error, whole transistor loop, tt | 12446 ppm (not locked) | <= 10 | loop bench in CI |
-| 6.0 GHz deterministic jitter, last 10 cycles, tt | 303.6 ps (not locked: the phase slips) | <= 1.2 (binding at ss) | loop bench in CI |
-| output swing / duty error at the serializer, 6.0 GHz, tt | 830 mVppd / 0.16 % | >= 500 / <= 2 | loop bench in CI |
-| output swing / duty error, 4.0 GHz, tt | 923 mVppd / 0.20 % | >= 500 / <= 2 | loop bench in CI |
-| power of the transistor blocks, 6.0 GHz, tt | 9.49 mW | <= 24 | loop bench in CI |
-| split fine code placed in the deck, 6.0 GHz, tt | S 49: df +1.93 MHz at mid-code, +8.03 MHz after (target +8.12, the lock range's centre) | | loop bench in CI |
-| milliseconds a step of the whole deck, tt | 21.6 ms | (plan: 1 to 3) | loop bench in CI |
-| behavioural loop, 6.0 / 4.0 GHz lock error | -0.06 / -0.29 ppm | <= 10 | benches/loop_bhv.py (make test) |
-| VCO coarse coverage beyond 6.0 / 4.0 GHz, tt 25 C | 7.92 / 7.28 % | >= 1.5 | benches/vco.py --corner tt, 25 C |
-| VCO start-up loop gain, tt 25 C | 2.05 | >= 2 | benches/vco.py --corner tt, 25 C |
-| VCO saturation margin, tt 25 C | +15.3 mV | >= 0 | benches/vco.py --corner tt, 25 C |
-| VCO fine range over the largest coarse step, tt 25 C | 1.55 | >= 1.2 | benches/vco.py --corner tt, 25 C |
-| VCO mode purity, tt 25 C | 46.4 dB | >= 20 | benches/vco.py --corner tt, 25 C |
-| VCO core power, 6.0 / 4.0 GHz, tt | 4.56 / 3.45 mW | (9 mW budget) | benches/vco.py --corner tt, 25 C |
-| VCO rows over tt / ss / ff at -40 and 125 C | coverage 5.3 to 7.9 % met everywhere; start-up gain 1.38 to 2.36; saturation margin -279 to +36 mV; fine over step 1.09 to 2.0; mode purity 10.4 to 53.6 dB | as above | vco bench in CI (signoff run) |
-| injector one-sided lock range, 6.0 / 4.0 GHz, tt | 6.3 / 6.5 MHz | 20 to 30 MHz (plan) | benches/inj.py --corner tt |
-| DTC range, tt / ss / ff | 425 / 588 / 326 ps | >= 300 at ff | benches/dtc.py |
-| DTC fine LSB, tt / ss / ff | 0.42 / 0.52 / 0.36 ps | <= 0.6 at ss | benches/dtc.py |
-| DTC fine range over the largest coarse step, tt / ss / ff | 1.74 / 1.62 / 1.86 | >= 1.5 | benches/dtc.py |
-| detector window W at 6.0 / 4.0 GHz, tt | 56.6 / 83.1 ps | 42-78 / 63-117 ps | benches/bbpd_window.sp (tt) |
-| CML /2 toggle range, tt / ss | 2-8 / 2-7 GHz | 6.0 GHz | benches/div.py |
-| output buffer swing at 6.0 GHz, tt | 1035 mVppd | >= 500 | benches/div.py (outbuf_cml_tran) |
-| measurement tests / logic tests | 94 passed / 9 passed | all | make test |
+| 6.0 GHz lock error, whole transistor loop, tt | -0.96 ppm (locked) | <= 10 | lock runs 12-21 |
+| 4.0 GHz lock error, whole transistor loop, tt | 28.9 ppm (pulling in: 1 ps of phase over the last 15 cycles) | <= 10 | lock runs 12-21 |
+| 6.0 GHz deterministic jitter, last 10 cycles in lock, tt | 3.35 ps at 50 steps a cycle; the 200-step run of CI 12-21 started 18 ps from the lock phase and had not settled (12.2 ps) | <= 1.2 (binding at ss) | lock runs 12-21; CI 12-21 |
+| output swing / duty error at the serializer, 6.0 GHz, tt | 853 mVppd / 0.14 % | >= 500 / <= 2 | lock runs 12-21 |
+| output swing / duty error, 4.0 GHz, tt | 1078 mVppd / 0.59 % | >= 500 / <= 2 | lock runs 12-21 |
+| power of the transistor blocks, 6.0 GHz, tt | 11.9 mW | <= 24 | lock runs 12-21 |
+| placed codes, 6.0 GHz, tt | tail 5 (amplitude calibration in the tank deck); coarse 15; split fine 77 at 50 steps (df +6.01 MHz at mid-code, -0.05 after), 94 at 200 steps (+13.40, -0.03) | | CI 12-21 |
+| placed codes, 4.0 GHz, tt | tail 5; coarse 15; split fine 65 (df +0.66 MHz, +0.10 after) | | CI 12-21 |
+| milliseconds a step, tank deck / whole deck, tt | 7.8 / 17.7 to 18.8 ms | | CI 12-21; lock runs 12-21 |
+| behavioural loop, 6.0 / 4.0 GHz lock error | -0.06 / -0.29 ppm | <= 10 | benches/loop_bhv.py in CI 12-21 |
+| VCO coarse coverage beyond 6.0 / 4.0 GHz, every corner, -40 and 125 C | 3.37 to 5.34 % / 2.72 to 4.90 % | >= 1.5 | vco bench in CI 12-21 |
+| VCO start-up loop gain, every corner, -40 and 125 C | 2.36 (ss -40 C) to 3.04 | >= 2 | vco bench in CI 12-21 |
+| VCO saturation margin, every corner, -40 and 125 C | -1.4 mV at tt -40 C (unmet); 12.7 to 64.1 mV elsewhere | >= 0 | vco bench in CI 12-21 |
+| VCO fine range over the largest coarse step | 1.58 (ss -40 C) to 2.81 | >= 1.2 | vco bench in CI 12-21 |
+| VCO mode purity | 63.9 to 67.0 dB | >= 20 | vco bench in CI 12-21 |
+| VCO at tt 25 C: tail code, swing, running current, static AM-to-FM | hi 11, 0.38 V peak, 1.76 mA, -9.3 MHz per unit swing; lo 5, 0.34 V, 1.06 mA, +15.3 MHz | | benches/vco.py --corner tt (build/runs/vco_tt_25) |
+| injector phase response at 6.0 GHz: spread, one-sided lock range | 0.50 rad, 9.9 MHz (tt); 0.40 rad (ss 125 C), 0.43 rad (ff -40 C) | 0.4 to 0.6 rad (plan) | benches/inj.py at tt, ss, ff |
+| injector edge template at the lock phase, 6.0 GHz, tt | 2.88 ps pp, 5.96 ps per radian | <= 0.7 ps/rad (plan) | benches/inj.py --corner tt |
+| injector pulse width hi / lo, tt; power | 68 / 102 ps (+22 / -25 % over the corners); 0.61 mW | | benches/inj.py |
+| bias, /2 and output buffer power, 6.0 GHz, tt | 0.33 / 2.36 / 5.40 mW | 0.5 / 2.5 / 5.5 (plan) | benches/div.py --corner tt |
+| output buffer swing into the serializer load, 0.4 V peak in | 925 mVppd (tt), 618 (ss 125 C) | >= 500 | benches/div.py |
+| DTC range, tt / ss / ff | 425 / 588 / 326 ps | >= 300 at ff | benches/dtc.py (2026-12-20, detector unchanged since) |
+| detector window W at 6.0 / 4.0 GHz, tt | 56.6 / 83.1 ps | 42-78 / 63-117 ps | bbpd_window bench in CI 12-21 |
+| measurement tests / logic tests | 94 passed / 33 passed | all | CI 12-21 |
 
-The plots: `doc/plots/tuning_tt.png` (tuning curves at tt, from the vco bench's run) and
-`doc/plots/lock_tt.png` (the loop's output phase against the reference at tt, from the locked
-run of the loop bench in CI: it drifts a VCO period every 24 ns and slips, no lock), both drawn by
+The plots: `doc/plots/tuning_tt.png` (tuning curves at tt, 25 C, from the vco bench's run
+build/runs/vco_tt_25) and `doc/plots/lock_tt.png` (the 6.0 GHz loop's output phase against the
+reference and the tracking code, from the 45-cycle lock run), both drawn by
 `doc/plots/make_plots.py`.
 
 ## Sign-off
@@ -75,8 +85,10 @@ not met yet with its reason. The project's own review of the plan's faults is `d
 
 ## Two commands
 
-- `make run`: the whole transistor loop at the typical corner (benches/loop.py: placement of the
-  codes in the deck, lock at 6.0 and 4.0 GHz, DJ, output swing and duty, power) and its table.
+- `make run`: the whole transistor loop at the typical corner (benches/loop.py: the tail code by
+  the amplitude calibration in the tank deck, coarse and fine codes placed at each run's own time
+  step, lock at 6.0 and 4.0 GHz, DJ, output swing and duty, power) and its table. About an hour
+  on two cores.
 - `make test`: everything CI runs: the measurements' tests, the logic's cocotb tests, the
   behavioural loop at 6.0 and 4.0 GHz, and `signoff run signoff/ditmo.toml` over the three corners.
   `.ci/run` installs what the project imports (requirements.txt), then calls it.
@@ -90,9 +102,9 @@ $PDK_ROOT/ihp-sg13g2, as the machine has them.
 analog/*.sp            one block a file, hand-written SPICE, a reason beside every size
 analog/behavioural/    the first loop on behavioural blocks (fast bench: benches/loop_bhv.py)
 benches/               plain ngspice decks and their scripts; benches/levels/ the levels above
-benches/tables/        gm/ID and delay tables (generated, with their generator)
-rtl/  tb/              synthesisable logic and its cocotb tests
+benches/tables/        gm/ID and delay tables, the injector's phase response (generated, with their generators)
+rtl/  tb/              synthesisable logic and its cocotb tests; benches/cosim/ runs it in ngspice
 model/  tests/         measurements (product code) and their tests
 signoff/               sign-off configuration, the locked limits, the pending list
-doc/                  review table, rules for parts not built yet, failures/, plots
+doc/                   review table (design_review.rst), block ports, rules for parts not built yet, failures/, plots
 ```

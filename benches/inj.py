@@ -57,7 +57,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from model import ngspice  # noqa: E402
+from model import measure, ngspice  # noqa: E402
 
 BENCHES = ROOT / "benches"
 BLOCK = ["ref_buf_inj"]
@@ -348,15 +348,8 @@ class Bench:
         m = (t >= t0) & (t < t1)
         margins = []
         for k in ("1", "2"):
-            a, b = w["a" + k][m], w["b" + k][m]
-            gp, gn, sn = w["gp" + k][m], w["gn" + k][m], w["sn" + k][m]
-            vtp, vtn = np.abs(w["vtp" + k][m]), w["vtn" + k][m]
-            vsg, vsd = vdd - gp, vdd - a
-            on = vsg > vtp
-            margins.append(np.min(vsd[on] - (vsg[on] - vtp[on])) if on.any() else np.min(vsd))
-            vgs, vds = gn - sn, b - sn
-            on = vgs > vtn
-            margins.append(np.min(vds[on] - (vgs[on] - vtn[on])) if on.any() else np.min(vds))
+            margins += measure.sat_margins(vdd, *(w[n + k][m] for n in
+                                                  ("a", "b", "gp", "gn", "sn", "vtp", "vtn")))
         out["sat_margin_mv"] = float(min(margins)) * 1e3
         out["sat_ok_min_v"] = float(np.min(w["sat_ok"][m]))
         return out

@@ -57,7 +57,7 @@ sys.path.insert(0, str(ROOT))
 
 import numpy as np  # noqa: E402
 
-from model import ngspice  # noqa: E402
+from model import measure, ngspice  # noqa: E402
 
 LEVEL = ROOT / "benches" / "levels" / "vco.sp"
 RATE = {"hi": 6.0e9, "lo": 4.0e9}          # Ditmo architecture, Frequency plan
@@ -292,16 +292,8 @@ class Bench:
         vdd = self.vdd
         margins = []
         for k in ("1", "2"):
-            a, b = w["a" + k][m], w["b" + k][m]
-            gp, gn, sn = w["gp" + k][m], w["gn" + k][m], w["sn" + k][m]
-            vtp = np.abs(w["vth_MP" + k][m])
-            vtn = w["vth_MN" + k][m]
-            vsg, vsd = vdd - gp, vdd - a
-            on = vsg > vtp
-            margins.append(np.min(vsd[on] - (vsg[on] - vtp[on])) if on.any() else np.min(vsd))
-            vgs, vds = gn - sn, b - sn
-            on = vgs > vtn
-            margins.append(np.min(vds[on] - (vgs[on] - vtn[on])) if on.any() else np.min(vds))
+            margins += measure.sat_margins(vdd, *(w[n + k][m] for n in
+                                                  ("a", "b", "gp", "gn", "sn", "vth_MP", "vth_MN")))
         hi_amp = band_amp(t, (v1 - v2) / 2, t_end - WINDOW, t_end, RATE[mode])
         lo_amp = band_amp(t, (v1 + v2) / 2, t_end - WINDOW, t_end, RATE[mode])
         wanted, unwanted = (hi_amp, lo_amp) if mode == "hi" else (lo_amp, hi_amp)

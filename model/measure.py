@@ -393,3 +393,26 @@ def worst_corner(values: dict, bigger_is_worse: bool = True) -> tuple:
 
     corner, value = min(values.items(), key=badness)
     return corner, value
+
+
+# ---------------------------------------------------------------------------------------------
+# Class-C devices
+
+
+def sat_margins(vdd: float, a, b, gp, gn, sn, vtp, vtn) -> tuple[float, float]:
+    """Least saturation margin (V) of one class-C core's PMOS and NMOS while each conducts.
+
+    The PMOS (source vdd, gate gp, drain a) keeps vsd - (vsg - |vtp|); the NMOS (source sn, gate
+    gn, drain b) keeps vds - (vgs - vtn). Samples where a device is off do not count; a device
+    that never conducts returns its least vsd or vds. All arguments but vdd are arrays of the same
+    samples; vtp may be given signed.
+    """
+    a, b, gp, gn, sn = (np.asarray(x, dtype=float) for x in (a, b, gp, gn, sn))
+    vtp, vtn = np.abs(np.asarray(vtp, dtype=float)), np.asarray(vtn, dtype=float)
+    vsg, vsd = vdd - gp, vdd - a
+    on = vsg > vtp
+    p = np.min(vsd[on] - (vsg[on] - vtp[on])) if on.any() else np.min(vsd)
+    vgs, vds = gn - sn, b - sn
+    on = vgs > vtn
+    n = np.min(vds[on] - (vgs[on] - vtn[on])) if on.any() else np.min(vds)
+    return float(p), float(n)

@@ -11,6 +11,7 @@ import math
 import numpy as np
 import pytest
 
+from model import measure
 from model.measure import (WaveformError, dj_pp, edges, freq_count, read_waveform, spur_dbc, tie,
                            worst_corner)
 
@@ -440,3 +441,26 @@ def test_lock_ppm_needs_the_window():
     from model.measure import lock_ppm
     with pytest.raises(WaveformError):
         lock_ppm(np.arange(10) / 6e9, np.arange(5) / 250e6 + 1e-12, 24)
+
+
+# ---- class-C saturation margins ----
+
+def test_sat_margins_pick_the_conducting_samples():
+    vdd = 1.2
+    # PMOS: vsg 0.5 > |vtp| 0.4 in the first two samples, off in the third (vsd would read -1)
+    a = np.array([0.9, 0.8, 2.2])
+    gp = np.array([0.7, 0.7, 1.2])
+    # NMOS: vgs 0.5 > vtn 0.4 in the last two samples, off in the first
+    b = np.array([-1.0, 0.3, 0.2])
+    gn = np.array([0.2, 0.5, 0.5])
+    sn = np.zeros(3)
+    p, n = measure.sat_margins(vdd, a, b, gp, gn, sn, -0.4 * np.ones(3), 0.4 * np.ones(3))
+    assert p == pytest.approx(min(0.3 - 0.1, 0.4 - 0.1))     # vsd - (vsg - |vtp|)
+    assert n == pytest.approx(min(0.3 - 0.1, 0.2 - 0.1))     # vds - (vgs - vtn)
+
+
+def test_sat_margins_device_never_on():
+    p, n = measure.sat_margins(1.2, np.array([0.5, 0.6]), np.array([0.3, 0.4]),
+                               np.array([1.2, 1.2]), np.array([0.0, 0.0]), np.zeros(2),
+                               np.array([0.4, 0.4]), np.array([0.4, 0.4]))
+    assert p == pytest.approx(0.6) and n == pytest.approx(0.3)

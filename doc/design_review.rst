@@ -48,8 +48,8 @@ Findings
        ``benches/loop.py`` measures DJ over the last ten of 20 reference cycles at 200 steps a
        cycle, started at the lock phase of its lock run; the model counts code changes in steady
        state.
-     - partly: ``make -C tb`` passes the tracking tests (9); the loop locks at tt and reads 3.35 ps of DJ over ten cycles at 50 steps; the 200-step run had not settled (12.2 ps); the model's count is not built yet.
-     - CI, 2026-12-21 (make test on a clean clone, 44 min); whole deck of ``benches/loop.py`` at the codes that CI run placed, 45 cycles (build/runs/lead_l45), 2026-12-21
+     - partly: ``make -C tb`` passes the tracking tests (9); the loop locks at tt and reads 3.35 ps of DJ over ten cycles at 50 steps; the 200-step run started off the lock phase and had not settled (8.99 ps); the model's count is not built yet.
+     - CI, 2026-12-21 (make test on a clean clone of 059d9c7, 61 min); the same run's 45-cycle lock runs
    * - R2. The frequency counter aliased.
      - Logic tests at -7 %, +7 %, twice the frequency and 0 Hz, each with the search result and the
        fault bit (Gray counter on the divided clock / 4).
@@ -67,7 +67,7 @@ Findings
        cycle) and prints the codes with df before and after. It measures the detector's offset
        against the divided edge in the whole deck's 6.0 GHz lock run.
      - answered at tt: df at mid-code +6.01 MHz, after placement -0.05 MHz (50 steps) and -0.03 MHz (200 steps); 4.0 GHz +0.66 to +0.10 MHz. The detector's offset is measured, the DTC code not searched (pending ``loop_dtc_search``).
-     - loop bench in CI, 2026-12-21 (make test on a clean clone, 44 min)
+     - loop bench in CI, 2026-12-21 (make test on a clean clone of 059d9c7, 61 min)
    * - R5. The VCO swing had no current limit.
      - ``benches/vco.py``: rows startup_gain and sat_swing at every corner and both temperatures.
      - open: startup_gain is 2.36 (ss, -40 C) to 3.04, so the row's 2 holds everywhere, but the
@@ -108,8 +108,8 @@ Findings
      - The rewritten ``benches/loop.py`` runs 45 reference cycles for each lock run (6.0 and
        4.0 GHz at 50 steps a cycle) and 20 for the jitter run, and prints the milliseconds a step
        of the tank deck and of the whole deck; ``.ci/run`` prints CI's wall time.
-     - partly: at tt the tank deck costs 7.8 ms a step and the whole deck 17.7 to 18.8 ms; CI ran in 44 min with the loop at tt only. The lock runs are now 45 cycles (pull-in takes ~20) and the jitter run 20; ss and ff are not run.
-     - CI, 2026-12-21 (make test on a clean clone, 44 min); whole deck of ``benches/loop.py`` at the codes that CI run placed, 45 cycles (build/runs/lead_l45), 2026-12-21
+     - partly: at tt the tank deck costs 7.8 ms a step and the whole deck 17.7 to 18.8 ms; CI ran in 61 min with 45-cycle lock runs (pull-in takes ~20) and a 20-cycle jitter run, the loop at tt only; ss and ff are not run.
+     - CI, 2026-12-21 (make test on a clean clone of 059d9c7, 61 min); the same run's 45-cycle lock runs
    * - R11 (Ditmo architecture, Injector). An AC-coupled switch puts half its coupling capacitance
        across the tank while it conducts, so every pulse retards: on the first cut g ran from -0.36
        to -0.05 rad, with no zero.
@@ -138,7 +138,7 @@ Findings
        and held. The same logic runs in d_cosim in the loop bench's tank deck
        (``benches/loop_tank.sp``), and ``benches/vco.py`` reads K at the calibrated code.
      - partly: the tank deck ran the calibration in d_cosim and held code 5 at both rates; the 6.0 GHz loop locks with the code held (-0.96 ppm at tt). ``make -C tb``: 33 passed (ampcal 12 at default and 12 at short timing). The loop's code differs from the vco bench's 11 (pending ``loop_tail_code``).
-     - ``make -C tb`` and loop bench in CI, 2026-12-21 (make test on a clean clone, 44 min); whole deck of ``benches/loop.py`` at the codes that CI run placed, 45 cycles (build/runs/lead_l45), 2026-12-21
+     - ``make -C tb`` and loop bench in CI, 2026-12-21 (make test on a clean clone of 059d9c7, 61 min); the same run's 45-cycle lock runs
    * - R14 (Ditmo architecture, Transistor loop bench and CI time). Codes that place the transistor
        loop were taken from another bench's table; trap integration slows the tank 0.13 % at 50
        steps a cycle.
@@ -146,7 +146,7 @@ Findings
        tank deck, and coarse and the split fine code from the tank deck's free-running frequency at
        the step of the run each serves (50 and 200 steps a cycle); the whole deck then runs.
      - answered at tt: 6.0 GHz tail 5, coarse 15, split 77 at 50 steps and 94 at 200 steps; 4.0 GHz tail 5, coarse 15, split 65; with them the 6.0 GHz loop locks.
-     - loop bench in CI, 2026-12-21 (make test on a clean clone, 44 min); whole deck of ``benches/loop.py`` at the codes that CI run placed, 45 cycles (build/runs/lead_l45), 2026-12-21
+     - loop bench in CI, 2026-12-21 (make test on a clean clone of 059d9c7, 61 min); the same run's 45-cycle lock runs
    * - R15. Text not in the design review; not cited by the plan.
      - \-
      - \-

@@ -33,6 +33,7 @@
   whose phase response crosses zero (spread 0.50 rad, fL 9.9 MHz at tt), a tail code calibrated
   on sat_ok and held, every code placed in the tank deck at the run's own step. The 6.0 GHz loop
   locks at tt from the free-running phase: -0.96 ppm over the last 20 of 45 reference cycles
-  (whole deck of benches/loop.py at the codes the loop bench placed in CI, build/runs/lead_l45).
+  (whole deck of benches/loop.py at the codes the loop bench placed in CI, build/runs/lead_l45;
+  the loop bench in CI on commit 059d9c7 gave the same figure).
   A first 30-cycle run read -75 ppm: the phase was still pulling in (about 20 cycles at a decay of
   ~0.82 a cycle), so the lock runs are now 45 cycles.

@@ -143,12 +143,12 @@ class Bench:
             f"v({prefix}{n})={v:.5f}" for n, v in self.ic[mode].items()))
 
     def tank(self, tag: str, *, mode: str, coarse: int, split: int, tail: int | None,
-             inj: bool, steps: int, ns: float, tref0_ns: float = REF0_NS) -> Path:
+             inj: bool, steps: int, ns: float) -> Path:
         """One tank-deck run; tail=None runs the amplitude calibration in d_cosim."""
         f0 = MODES[mode]["ratio"] * FREF
         tstep, tstop = 1.0 / (f0 * steps), ns * 1e-9
         p = dict(mode_hi=MODES[mode]["mode_hi"], inj=int(inj), tstep=f"{tstep:.5e}",
-                 tstop=f"{tstop:.5e}", tref0=f"{tref0_ns:.5g}n", tinj=f"{TINJ_NS}n",
+                 tstop=f"{tstop:.5e}", tref0=f"{REF0_NS:.5g}n", tinj=f"{TINJ_NS}n",
                  tkick="50p", fcal=f"{FCAL:.5g}", trst=f"{CAL_RESET_NS}n", tstart=f"{CAL_START_NS}n",
                  bo1=(CAL_BACKOFF >> 1) & 1, bo0=CAL_BACKOFF & 1,
                  **code_params(coarse, split, 0 if tail is None else tail))
@@ -174,11 +174,11 @@ class Bench:
         return self._run("tank", deck, tag, tstep, tstop, logic)
 
     def whole(self, tag: str, *, mode: str, coarse: int, split: int, tail: int, steps: int,
-              cycles: float, tref0_ns: float = REF0_NS, inj: bool = True) -> Path:
-        """One run of the whole deck, the tracking filter loaded with split."""
+              cycles: float, tref0_ns: float = REF0_NS) -> Path:
+        """One run of the whole deck, injection on, the tracking filter loaded with split."""
         f0 = MODES[mode]["ratio"] * FREF
         tstep, tstop = 1.0 / (f0 * steps), cycles / FREF
-        p = dict(mode_hi=MODES[mode]["mode_hi"], inj=int(inj), track=1, tstep=f"{tstep:.5e}",
+        p = dict(mode_hi=MODES[mode]["mode_hi"], inj=1, track=1, tstep=f"{tstep:.5e}",
                  tstop=f"{tstop:.5e}", tref0=f"{tref0_ns:.5g}n", tinj=f"{TINJ_NS}n",
                  trst="10n", tload="40n", **code_params(coarse, split, tail))
         p.update({f"dc{4 - i}": b for i, b in enumerate(bits(16, 5))})

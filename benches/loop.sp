@@ -9,8 +9,8 @@
 .include benches/levels/tank.sp
 .include benches/levels/ditmo_loop.sp
 .param PARAMS
-* initial conditions of the VCO's slow nodes (gate RC, tail, amplitude loop) from a settled run,
-* written by benches/loop.py; only the start-up transient is shortened by them
+* initial conditions of the VCO's slow nodes (gate RC networks, tail capacitors) from the end of
+* the amplitude calibration run, written by benches/loop.py; they shorten only the start-up
 *IC
 
 Vdd vdd 0 {vdd}

@@ -2,7 +2,7 @@
 * block diagram, with the inter-block wire loads of its table (0.2 fF/um). The logic (rtl/) and
 * the serializer load sit outside, in the bench. Level above the leaf cells: include it in a deck
 * that has the cells (cells.spice), benches/levels/vco.sp and benches/levels/tank.sp.
-* Ports: logic inputs, then clocks and decisions out, then the serializer pins, then supplies.
+* Ports: logic inputs, then sat_ok, clocks and decisions out, then the serializer pins, then supplies.
 .subckt ditmo_loop ref_in inj_en mode_hi vco_en bias_en
 + coarse4 coarse3 coarse2 coarse1 coarse0
 + fine_a5 fine_a4 fine_a3 fine_a2 fine_a1 fine_a0 fine_b5 fine_b4 fine_b3 fine_b2 fine_b1 fine_b0

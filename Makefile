@@ -23,7 +23,7 @@ tools:
 	@test -n "$$PDK_ROOT" -a -d "$$PDK_ROOT/ihp-sg13g2" || { echo "missing kit: PDK_ROOT/ihp-sg13g2"; exit 1; }
 
 measure-tests:
-	$(PYTHON) -m pytest -q -p no:cacheprovider tests
+	$(PYTHON) -m pytest -q -rx -p no:cacheprovider tests
 
 logic-tests:
 	$(MAKE) -C tb

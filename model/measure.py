@@ -4,8 +4,7 @@ Every function here is pure and uses numpy only. Edge times are in seconds, freq
 A waveform or an edge train that cannot give an honest figure raises WaveformError: no figure is
 ever made from an empty, garbled, truncated or disordered input.
 
-The definitions follow the architecture (section "Detector, lock range, trim and tracking"):
-the time-interval error (TIE) of edge n is t_n - (n / f0 + t0); deterministic jitter is its
+Definitions: the time-interval error (TIE) of edge n is t_n - (n / f0 + t0); deterministic jitter is its
 peak-to-peak over the window; the reference spur is the single sideband of the phase modulation
 phi = 2 pi f0 TIE at the offset.
 """

@@ -1,6 +1,6 @@
 """Tests of the Python measurements (model.measure) on synthetic edge trains and waveform files.
 
-Fast and without ngspice. The trains are those of the specification's measurement rows: a 6.0 GHz
+Fast and without ngspice. The trains are those of the measurement rows: a 6.0 GHz
 (x24) or 4.0 GHz (x16) clock from a 250 MHz reference, with known sinusoidal phase modulation or a
 known free-running error df.
 """
@@ -105,14 +105,14 @@ def test_spur_ignores_a_frequency_error():
     assert spur_dbc(t + ramp, f0, F_REF) == pytest.approx(ssb_dbc(f0, 1e-12), abs=0.05)
 
 
-# --- the sawtooth of a free-running error df (architecture, lock range and tracking) ----------
+# --- the sawtooth of a free-running error df ---------------------------------------------------
 
 @pytest.mark.parametrize("mode", MODES)
 @pytest.mark.parametrize("df", [1e6, 2e6, -0.7e6])
 def test_sawtooth_dj(mode, df):
     """DJ of N edges a reference period, each df / f0^2 earlier than the last: (N - 1) / N df Tref / f0.
 
-    The architecture's DJpp = |df| / f0 x Tref is the drift over a whole period; the edges sample
+    DJpp = |df| / f0 x Tref is the drift over a whole period; the edges sample
     the sawtooth N times a period, so their peak-to-peak is (N - 1) of the N steps (failure note
     "meas: the sawtooth DJ reads (N - 1) / N of df Tref / f0").
     """

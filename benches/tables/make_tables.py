@@ -1,8 +1,7 @@
 """Ditmo sizing tables: gm/ID of sg13_lv MOS, inverter delay and TSPC divide-by-2 limits.
 
-Builds the tables the blocks are sized from (Ditmo specification, "The text"; Ditmo architecture,
-"Blocks and ports") out of ngspice runs through model.ngspice.run, one corner a call (tt unless
---corner is given), each deck in its own run folder under build/runs/tables/.
+Builds the tables the blocks are sized from out of ngspice runs through model.ngspice.run, one
+corner a call (tt unless --corner is given), each deck in its own run folder under build/runs/tables/.
 
   gmid_nmos.csv, gmid_pmos.csv  W = 1 um, ng = 1, L = 0.13/0.26/0.5/1.0 um, |VDS| = 0.6 V, source on
                                 bulk, |VGS| 0.2..1.2 V in 0.05 V steps: ID/W, gm/ID, fT, Cgg, Cdd.

@@ -1,0 +1,268 @@
+"""Tests of the edge-by-edge model (model.edge) on the committed tt fit, without ngspice.
+
+What they hold the model to: the sawtooth's DJ and spur at a set df, both doubling with df (a
+model stepped once a reference edge would alias them to DC); the locked phase on
+g(theta) = -2 pi df Tref; the edges of a reference period against the fit's template; DJ and df
+after tracking on skipped pulses when delays and the VCO drift after the trim (a step and a
+temperature ramp); df after the DTC calibration with the split code dithered; the response to a
+reference phase step; vco_en, sat_ok, the windows out of lock.
+"""
+from __future__ import annotations
+
+import copy
+import json
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from model import edge, measure
+from model.edge import Codes, Ilcm
+
+FIT = json.loads((Path(__file__).resolve().parent.parent / "model" / "fit_tt.json").read_text())
+FREF = FIT["fref_hz"]
+TREF = 1 / FREF
+
+
+def quiet(fit: dict, template: bool = True) -> dict:
+    """The fit without decision noise and, if asked, without the edge template (pure sawtooth)."""
+    f = copy.deepcopy(fit)
+    f["det"]["noise_s"] = 0.0
+    if not template:
+        for m in f["modes"].values():
+            m["template_s"] = [0.0] * m["ratio"]
+    return f
+
+
+# ---- DJ and spur of the sawtooth at a set df ----------------------------------------------------
+
+@pytest.mark.parametrize("mode", ["hi", "lo"])
+def test_sawtooth_dj_and_spur_double_with_df(mode):
+    fit = quiet(FIT, template=False)
+    ratio = fit["modes"][mode]["ratio"]
+    f0 = ratio * FREF
+    got = {}
+    for df in (0.5e6, 1.0e6):
+        lk = edge.locked_edges(fit, mode, df, n_ref=60, skip_n=0)
+        got[df] = (edge.dj_locked(lk), edge.spur_locked(lk))
+        # edges 0 .. ratio-1 of a period span ratio-1 VCO cycles of drift
+        dj_expect = df * TREF / f0 * (ratio - 1) / ratio
+        assert got[df][0] == pytest.approx(dj_expect, rel=0.01)
+        assert abs(got[df][1] - 20 * math.log10(df * TREF)) < 1.0
+    assert got[1.0e6][0] / got[0.5e6][0] == pytest.approx(2.0, rel=0.01)
+    assert got[1.0e6][1] - got[0.5e6][1] == pytest.approx(20 * math.log10(2), abs=0.1)
+
+
+def test_per_reference_edge_sampling_would_hide_the_sawtooth():
+    """The divided edge (one a reference period) of the same run reads no sawtooth."""
+    lk = edge.locked_edges(quiet(FIT, template=False), "hi", 1.0e6, n_ref=40, skip_n=0)
+    d = np.diff(lk.div_edges_s)
+    assert np.ptp(d) < 1e-15
+    assert edge.dj_locked(lk) > 0.6e-12
+
+
+# ---- lock phase ---------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("mode,df", [("hi", 2.0e6), ("hi", -2.0e6), ("lo", 3.0e6)])
+def test_locked_phase_obeys_g(mode, df):
+    """From a random phase and the tuning table's code, with temp_shift setting df."""
+    fit = quiet(FIT)
+    model = Ilcm(fit, mode, seed=7)
+    codes = edge.base_codes(fit, mode)
+    model.temp_shift = edge.target_hz(fit, mode) + df - edge.free_running_hz(
+        fit, mode, codes.coarse, codes.split)
+    model.run(400, codes)
+    theta = model.theta_last
+    assert model.g(theta) == pytest.approx(-2 * math.pi * df * TREF, abs=1e-6)
+    assert theta == pytest.approx(edge.lock_phase(fit, mode, df), abs=1e-4)
+    st = model.run(40, codes, keep_edges=True)
+    ratio = fit["modes"][mode]["ratio"]
+    assert abs(measure.lock_ppm(st.vco_edges_s, st.ref_edges_s, ratio, 39)) < 1e-6
+
+
+def test_lock_range_from_g():
+    lr = edge.lock_range(FIT, "hi")
+    g = np.asarray(FIT["modes"]["hi"]["g_rad"])
+    assert lr.fl_hz == pytest.approx((g.max() - g.min()) / 2 * FREF / (2 * math.pi))
+    assert lr.df_min_hz < 0 < lr.df_max_hz and lr.slope < 0
+    with pytest.raises(ValueError):
+        edge.lock_phase(FIT, "hi", lr.df_max_hz * 1.01)
+
+
+# ---- edges of a reference period against the fit's template -------------------------------------
+
+@pytest.mark.parametrize("mode", ["hi", "lo"])
+@pytest.mark.parametrize("df", [0.0, 0.25e6])
+def test_edges_follow_template(mode, df):
+    """Tolerance: at df = 0 the lock phase is g's zero, the pulse leaves the phase alone and the
+    edges are t_p + (m - theta / 2 pi) / f0 + e(m) exactly: only rounding (1 fs allowed). At df the
+    free-running drift adds a ramp of |df| Tref / f0 over the period (0.17 ps at 0.25 MHz, 6.0 GHz),
+    which the comparison allows on top."""
+    fit = quiet(FIT)
+    ratio = fit["modes"][mode]["ratio"]
+    f0 = ratio * FREF
+    lk = edge.locked_edges(fit, mode, df, n_ref=6, skip_n=0)
+    tmpl = np.asarray(fit["modes"][mode]["template_s"])
+    t_p = lk.ref_edges_s[2] + fit["modes"][mode]["theta_pulse_s"]
+    t = lk.vco_edges_s[lk.vco_edges_s > t_p][:ratio]
+    e = t - (t[0] + np.arange(ratio) / f0)
+    diff = (e - e.mean()) - (tmpl - tmpl.mean())
+    assert np.ptp(diff) <= abs(df) * TREF / f0 + 1e-15
+
+
+# ---- delays and df drift after the trim ----------------------------------------------------------
+
+STEADY = 16384          # reference cycles of steady state read at the end: 8 tracking windows
+
+# Listed misses (signoff/pending): they run and print, and do not fail CI.
+MISS_SKIP = pytest.mark.xfail(strict=False, reason="listed miss review_R26_skip: the split code "
+                              "limit-cycles between two codes; the dead zone in df is below half a "
+                              "split step")
+MISS_R9 = {("lo", 0.5), ("lo", 0.8)}
+
+
+@MISS_SKIP
+def test_skip_tracking_holds_df_and_dj_after_drift():
+    """Trimmed at one supply and temperature, then the divided edge 3 ps later (as at vdd - 30 mV,
+    +20 K) and the VCO 1 MHz faster. Over the last 8 tracking windows: |df| within the budget's
+    0.25 MHz, no code toggles (steady state has none), and DJ within the 0.17 ps that 0.25 MHz of
+    sawtooth adds to the value before the drift."""
+    r = edge.track_after_drift(FIT, "hi", 1.0e6, {"div_delay_s": 3e-12}, cycles=24000 + STEADY,
+                               seed=5)
+    split = r["trace"]["split"][-STEADY:]
+    assert r["tracker"].split_changes >= 2            # it followed the 1 MHz drift
+    assert np.max(np.abs(r["trace"]["df_hz"][-STEADY:])) <= 0.25e6
+    assert np.count_nonzero(np.diff(split)) == 0
+    assert edge.dj_locked(r["after"]) <= edge.dj_locked(r["before"]) + 0.17e-12
+
+
+@pytest.mark.xfail(strict=False, reason="listed miss review_C1_dtc_retrim: same cause as "
+                   "review_R26_skip")
+def test_temperature_ramp_after_lock():
+    """A temperature ramp after lock: the VCO drifts 2 MHz and the divided edge 5 ps, in a ramp
+    over 40 000 reference cycles; tracking on skipped pulses keeps |df| within 0.25 MHz over the
+    steady state after it, and DJ within 0.17 ps and the 250 MHz spur within 1 dB of their values
+    before the ramp."""
+    model, codes = edge.locked_start(FIT, "hi", 0.0, seed=9)
+    tracker = edge.SkipTracker(model, codes)
+    tracker.run(4096)
+    before = edge.record(model, tracker.codes, 160)
+    for _ in range(40):
+        model.temp_shift += 2.0e6 / 40
+        model.shift["div_delay_s"] += 5e-12 / 40
+        tracker.run(1000)
+    tracker.run(8192)
+    split = tracker.run(STEADY)["split"]
+    c = tracker.codes
+    df = [edge.free_running_hz(FIT, "hi", c.coarse, s) + model.temp_shift
+          - edge.target_hz(FIT, "hi") for s in np.unique(split)]
+    after = edge.record(model, tracker.codes, 160)
+    assert np.max(np.abs(df)) <= 0.25e6
+    assert edge.dj_locked(after) <= edge.dj_locked(before) + 0.17e-12
+    assert edge.spur_locked(after) <= edge.spur_locked(before) + 1.0
+
+
+def test_plain_tracking_turns_delay_drift_into_df():
+    """Tracking that nulls the detector alone: the split code follows it, so the 3 ps becomes
+    df = -g(theta0 + 2 pi f0 tau) / (2 pi Tref), within one half-LSB step (0.43 MHz)."""
+    r = edge.track_after_drift(FIT, "hi", 0.0, {"div_delay_s": 3e-12}, cycles=12000, skip_n=0,
+                               seed=5)
+    expect = edge.df_of_offset(FIT, "hi", -3e-12)
+    assert expect > 0.8e6
+    assert r["df_hz"] == pytest.approx(expect, abs=0.45e6)
+
+
+# ---- df after the DTC calibration -------------------------------------------------------------
+
+@pytest.mark.parametrize("mode", ["hi", "lo"])
+@pytest.mark.parametrize("frac", [0.4, 0.5, 0.8])
+def test_dtc_calibration_leaves_df_within_0p15_mhz(mode, frac, request):
+    """Step 4 with the split code dithered between floor and ceil of F* (duty frac(F*)), ratio
+    fref placed at F* = 77 + frac; afterwards, at df = 0 exactly, the detector's zero must mark a
+    lock with |df| <= 0.15 MHz (df = -g(theta0 - 2 pi f0 tau) / (2 pi Tref), tau its offset), for
+    each of six seeds of the decision noise."""
+    if (mode, frac) in MISS_R9:
+        request.applymarker(pytest.mark.xfail(strict=False, reason="listed miss review_R9_dither: "
+                                              "the majority vote lands on the dither's median"))
+    base = edge.base_codes(FIT, mode, 77)
+    f77 = edge.free_running_hz(FIT, mode, base.coarse, 77)
+    f78 = edge.free_running_hz(FIT, mode, base.coarse, 78)
+    worst = 0.0
+    for seed in range(11, 17):
+        model, codes = edge.locked_start(FIT, mode, 0.0, codes=base, seed=seed)
+        model.temp_shift = edge.target_hz(FIT, mode) - (f77 + frac * (f78 - f77))
+        model.run(200, codes)
+        found = edge.dtc_search(model, codes, f_star=77 + frac)
+        model.temp_shift = edge.target_hz(FIT, mode) - f77
+        model.fit = quiet(FIT)
+        tau = -float(np.mean(model.run(300, found).phase_err_s[-100:]))
+        worst = max(worst, abs(edge.df_of_offset(FIT, mode, tau)))
+    assert worst <= 0.15e6
+
+
+# ---- phase step, vco_en, sat_ok, windows ---------------------------------------------------------
+
+def test_phase_step_decays_by_one_plus_slope():
+    r = edge.phase_step_response(FIT, "hi", 10e-12, n_before=5, n_after=20)
+    lr = edge.lock_range(FIT, "hi")
+    assert np.all(np.abs(r[:5]) < 1e-15)
+    assert r[5] == pytest.approx(-10e-12, abs=1e-15)
+    ratio = r[6:12] / r[5:11]
+    assert np.allclose(ratio, 1 + lr.slope, atol=0.02)
+
+
+def test_vco_en_and_sat_ok():
+    model = Ilcm(FIT, "hi", seed=3)
+    off = Codes(vco_en=0, tail=15, mode_hi=1)
+    st = model.run(4, off, keep_edges=True)
+    assert st.vco_edges_s == [] and st.div_edges_s == [] and st.sat_ok == 0
+    assert st.bb_late == [1] * 4                       # div_clk stays low
+    on = Codes(vco_en=1, tail=FIT["sat"]["hi"]["code_max"], mode_hi=1)
+    st = model.run(4, on, keep_edges=True)
+    assert st.sat_ok == 1 and len(st.vco_edges_s) > 80
+    assert model.run(1, Codes(vco_en=1, tail=FIT["sat"]["hi"]["code_max"] + 1)).sat_ok == 0
+    again = Ilcm(FIT, "hi", seed=3)                    # seeded: the same restart phase
+    again.run(4, off)
+    assert again.run(4, on, keep_edges=True).vco_edges_s == st.vco_edges_s
+    other = Ilcm(FIT, "hi", seed=4)
+    other.run(4, off)
+    assert other.run(4, on, keep_edges=True).vco_edges_s != st.vco_edges_s
+
+
+def test_windows_fire_out_of_lock_only():
+    fit = quiet(FIT)
+    lr = edge.lock_range(fit, "hi")
+    model, codes = edge.locked_start(fit, "hi", 0.0, seed=2)
+    st = model.run(200, codes)
+    assert sum(st.win_early) + sum(st.win_late) == 0
+    model.temp_shift += 2 * lr.df_max_hz                # a step to twice the lock range's edge
+    st = model.run(40, codes)
+    first = [i for i, (a, b) in enumerate(zip(st.win_early, st.win_late)) if a or b]
+    assert first and first[0] < 30
+
+
+@pytest.mark.parametrize("mode", ["hi", "lo"])
+def test_half_cycle_slip_fires_the_windows_and_a_quarter_does_not(mode):
+    """A half-cycle slip moves the divided edge by Tvco / 2 (83 ps at 6.0 GHz), beyond the window;
+    a quarter cycle (42 ps) stays inside it."""
+    fit = quiet(FIT)
+    flags = {}
+    for slip in (0.25, 0.5):
+        model, codes = edge.locked_start(fit, mode, 0.0, seed=2)
+        model.run(20, codes)
+        model.kick(slip)
+        st = model.run(40, codes)
+        flags[slip] = [a | b for a, b in zip(st.win_early, st.win_late)]
+    assert sum(flags[0.25]) == 0
+    assert flags[0.5][0] == 1 and flags[0.5][1] == 1      # two cycles: the loss-of-lock rule
+
+
+def test_tracking_step_is_half_lsb_over_the_lock_slope():
+    """One split step (df_step) moves the edges by about df_step Tref / (-dg/dtheta) / 2 pi f0 x
+    2 pi: 1.2 ps at 0.43 MHz and a slope of -0.24 (within the 1.5 ps the plan allows)."""
+    lr = edge.lock_range(FIT, "hi")
+    c = FIT["modes"]["hi"]["c_ref"]
+    df_step = edge.free_running_hz(FIT, "hi", c, 63) - edge.free_running_hz(FIT, "hi", c, 64)
+    approx = 2 * math.pi * df_step * TREF / -lr.slope / (2 * math.pi * 24 * FREF)
+    assert edge.tracking_step_s(FIT, "hi") == pytest.approx(approx, rel=0.05)

@@ -8,12 +8,15 @@
 #   ampcal        rtl/ditmo_ampcal.sv, test_ampcal.py, default parameters, 62.5 MHz clock
 #   ampcal_short  the same tests on the short-timing build that the transistor decks load
 #                 (benches/cosim/ampcal_short.mk), at the decks' 250 MHz clock
+#   track_skip    rtl/ditmo_track_skip.sv, test_track_skip.py, default parameters
+#   ctrl          rtl/ditmo_ctrl.sv and its modules, test_ctrl.py, default (real) timing, the
+#                 loops closed around model/edge.py (fit: DITMO_FIT, figures: DITMO_RESULTS)
 # Build products go under build/tb (not committed).
 
 TOPDIR := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))..)
 BUILD  := $(TOPDIR)/build/tb
 PYTHON ?= python3
-BENCHES := track ampcal ampcal_short
+BENCHES := track ampcal ampcal_short track_skip ctrl
 
 include $(TOPDIR)/benches/cosim/ampcal_short.mk
 
@@ -36,6 +39,16 @@ else ifeq ($(TB),ampcal_short)
   COMPILE_ARGS        += $(AMPCAL_SHORT)
   CUSTOM_COMPILE_DEPS := $(TOPDIR)/benches/cosim/ampcal_short.mk
   export AMPCAL_T_CLK_NS := $(AMPCAL_SHORT_T_CLK_NS)
+else ifeq ($(TB),track_skip)
+  VERILOG_SOURCES     := $(TOPDIR)/rtl/ditmo_track_skip.sv
+  COCOTB_TOPLEVEL     := ditmo_track_skip
+  COCOTB_TEST_MODULES := test_track_skip
+else ifeq ($(TB),ctrl)
+  CTRL_MODULES        := sync count acq sdm dtc_search track_skip ampcal seq ctrl
+  VERILOG_SOURCES     := $(TOPDIR)/rtl/ditmo_pkg.sv $(CTRL_MODULES:%=$(TOPDIR)/rtl/ditmo_%.sv)
+  COCOTB_TOPLEVEL     := ditmo_ctrl
+  COCOTB_TEST_MODULES := test_ctrl
+  CUSTOM_SIM_DEPS     := $(TOPDIR)/tb/ditmo_env.py $(TOPDIR)/model/edge.py
 else
   $(error unknown TB=$(TB); one of: $(BENCHES))
 endif

@@ -29,9 +29,12 @@ def main() -> int:
     if not cases:
         print("logic bench: the results file holds no test case", file=sys.stderr)
         return 1
-    failed = sum(1 for c in cases if c.find("failure") is not None or c.find("error") is not None)
+    failed = [f"{c.get('classname', '')}.{c.get('name', '')}" for c in cases
+              if c.find("failure") is not None or c.find("error") is not None]
+    for name in failed:
+        print(f"failed: {name}")
     print(f"tests = {len(cases)}")
-    print(f"failures = {failed}")
+    print(f"failures = {len(failed)}")
     return 0
 
 

@@ -1,5 +1,5 @@
-"""Ditmo edge-by-edge model: every VCO edge of the injection-locked oscillator, its divider and
-its bang-bang detector, one reference period at a time (Ditmo architecture, "Model").
+"""Edge-by-edge model of Ditmo: every VCO edge, the divider and the bang-bang detector, one
+reference period at a time.
 
 Equations (SI units; the VCO's phase Phi in cycles, its rising edges at whole Phi):
     free-running f     1/fv^2 = 1/fc(coarse)^2 + 1/fs(split)^2 - 1/fs(63)^2,  f = fv + temp_shift
@@ -17,46 +17,13 @@ Equations (SI units; the VCO's phase Phi in cycles, its rising edges at whole Ph
                        one Gaussian draw of noise_s a sampler; bb_late = x > 0,
                        win_early = x < -window_early_s, win_late = x > window_late_s
 Locked, g(theta) = -2 pi df Tref with df = f - ratio fref, and the edges drift by df Tref / f0 a
-reference period (Ditmo architecture, "Detector, lock range, trim and tracking").
+reference period.
 
 The fit (one corner's block figures; model/fit_tt.json at tt) gives g, the edge template, the
 tuning table, the delays and the DTC curve. template_s[0] belongs to the first VCO edge after the
 pulse centre (an injector bench's template that starts at an edge before the pulse is rolled to
 start there); edges past the template's end keep its last value until the next pulse. A window
 or noise figure may be one number or one per mode ({"hi": .., "lo": ..}).
-
-The model bench's calls:
-    Ilcm(fit, mode, seed=1, ref_offset_hz=0.0).run(n_ref, codes, keep_edges=False) -> Step
-        settable between runs: ref_offset_hz, ref_phase_s (a phase step), temp_shift (Hz added to
-        the VCO: drift with temperature), shift[key] (s added to div_delay_s, ref_delay_s,
-        theta_pulse_s, det_offset_s or dtc_s: delays as at another supply or temperature),
-        skip_n, skip_len (reference cycles: pulse k skipped when k % skip_n >= skip_n - skip_len;
-        skip_n 0: none); .kick(cycles) moves the VCO's phase at once (a half-cycle slip: 0.5)
-    Below, skip_n counts clk_lg cycles as the logic's skip tracker does (SKIP_N, default 8), each
-    of `every` reference cycles (4): one clk_lg cycle in skip_n has its `every` pulses skipped.
-    free_running_hz(fit, mode, coarse, split) -> Hz
-    dtc_s(fit, dtc_c, dtc_f) -> s
-    g_of(fit, mode, theta) -> rad                  periodic linear interpolation of the fit's g
-    lock_range(fit, mode) -> LockRange             df range of lock, fL, centre, zero, slope there
-    lock_phase(fit, mode, df_hz) -> rad            stable solution of g(theta) = -2 pi df Tref
-    df_of_offset(fit, mode, tau_s, df0_hz=0.0) -> Hz   df left by a loop that nulls the detector
-    tracking_step_s(fit, mode, split=63) -> s      edge move of one split-code step, locked
-    locked_start(fit, mode, df_hz, codes=None, seed=1, settle=40, skip_n=0, every=4)
-        -> (Ilcm, Codes)
-    locked_edges(fit, mode, df_hz, n_ref=160, skip_n=8, every=4, settle=40, seed=1, shift=None)
-        -> Locked   (Locked.skip_n: the skip period in reference cycles; its spur at fref / that)
-    record(model, codes, n_ref) -> Locked          every edge of n_ref cycles of a running model
-    spur_locked(locked, f_offset=None) -> dBc      measure.spur_dbc of the edges (default fref)
-    dj_locked(locked, n_ref=10) -> s               largest measure.dj_pp over n_ref cycles
-    locked_figures(fit, mode, df_hz, skip_n=8, every=4, n_ref=160, seed=1) -> dict
-        spur at fref and at the skip period's rate, DJ, fL
-    phase_step_response(fit, mode, step_s, n_before=10, n_after=30, df_hz=0.0, seed=1) -> s a cycle
-    dtc_search(model, codes, decisions=16, every=4, settle=4, f_coarse=16, f_star=None) -> Codes
-    SkipTracker(model, codes, skip_n=8, every=4, window=64, th_d=16, th_o=24).run(n_ref)
-    PlainTracker(model, codes, window=256, thresh=64, every=4).run(n_ref)   (no skips)
-        -> dict of per-cycle traces (split, dtc_f, phase_err_s)
-    track_after_drift(fit, mode, drift_hz=0.0, shift=None, cycles=24000, skip_n=8, every=4, seed=1)
-        -> {"before": Locked, "after": Locked, "df_hz": df at the end, "trace": .., "tracker": ..}
 """
 from __future__ import annotations
 
@@ -102,7 +69,7 @@ class Codes:
 
 @dataclass
 class Step:
-    """One entry per reference cycle of the run, in order (model-api)."""
+    """One entry per reference cycle of the run, in order."""
     bb_late: list[int]
     win_early: list[int]
     win_late: list[int]
@@ -264,7 +231,15 @@ SHIFT_KEYS = ("div_delay_s", "ref_delay_s", "theta_pulse_s", "det_offset_s", "dt
 
 
 class Ilcm:
-    """The injection-locked clock multiplier, edge by edge, one reference period at a time."""
+    """The injection-locked clock multiplier, edge by edge, one reference period at a time.
+
+    run(n_ref, codes, keep_edges=False) returns a Step. Settable between runs: ref_offset_hz,
+    ref_phase_s (a phase step), temp_shift (Hz added to the VCO: drift with temperature),
+    shift[key] (s added to div_delay_s, ref_delay_s, theta_pulse_s, det_offset_s or dtc_s: delays
+    as at another supply or temperature), skip_n and skip_len (reference cycles: pulse k skipped
+    when k % skip_n >= skip_n - skip_len; skip_n 0: none). kick(cycles) moves the VCO's phase at
+    once (a half-cycle slip: 0.5). The functions below count skip_n in clk_lg cycles as the
+    logic's skip tracker does, each of `every` reference cycles."""
 
     def __init__(self, fit: dict, mode: str, seed: int = 1, ref_offset_hz: float = 0.0):
         if mode not in fit["modes"]:
@@ -508,7 +483,8 @@ def locked_start(fit: dict, mode: str, df_hz: float, codes: Codes | None = None,
 
 @dataclass
 class Locked:
-    """A locked run: every VCO edge, the reference edges and the per-cycle detector record."""
+    """A locked run: every VCO edge, the reference edges and the per-cycle detector record
+    (skip_n, skip_len in reference cycles)."""
     vco_edges_s: np.ndarray
     ref_edges_s: np.ndarray
     div_edges_s: np.ndarray
@@ -641,16 +617,14 @@ def _with(codes: Codes, **kw) -> Codes:
 
 
 class SkipTracker:
-    """Tracking on skipped pulses (Ditmo architecture, "Detector, lock range, trim and tracking",
-    item 5), on the model: the rule of the logic's skip tracker. The `every` pulses of one clk_lg
-    cycle in skip_n are skipped (one clk_lg cycle is `every` reference cycles). Each skip period
-    gives a pair:
-    the decision of the cycle before the group ("other", the usual place of the edge) and of the
-    first cycle after it ("after", the edge displaced by the free-running error alone). Over a
-    window of `window` pairs, d = sum(after - other) of the late decisions beyond +th_d (late
-    after a skip: the VCO runs slow) lowers the split code, below -th_d raises it; o = sum of
-    +-1 of the others beyond +th_o raises dtc_f (more delay), below -th_o lowers it. Balanced
-    decisions leave both still."""
+    """Tracking on skipped pulses, on the model: the rule of the logic's skip tracker. The `every`
+    pulses of one clk_lg cycle in skip_n are skipped (one clk_lg cycle is `every` reference
+    cycles). Each skip period gives a pair: the decision of the cycle before the group ("other",
+    the usual place of the edge) and of the first cycle after it ("after", the edge displaced by
+    the free-running error alone). Over a window of `window` pairs, d = sum(after - other) of
+    the late decisions beyond +th_d (late after a skip: the VCO runs slow) lowers the split code,
+    below -th_d raises it; o = sum of +-1 of the others beyond +th_o raises dtc_f (more delay),
+    below -th_o lowers it. Balanced decisions leave both still."""
 
     def __init__(self, model: Ilcm, codes: Codes, skip_n: int = 8, every: int = 4,
                  window: int = 64, th_d: int = 16, th_o: int = 24):

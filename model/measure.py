@@ -1,12 +1,12 @@
-"""Measurements on simulated edge trains (product code; tests in tests/).
+"""Measurements on simulated edge trains and waveform files.
 
 Every function here is pure and uses numpy only. Edge times are in seconds, frequencies in hertz.
 A waveform or an edge train that cannot give an honest figure raises WaveformError: no figure is
 ever made from an empty, garbled, truncated or disordered input.
 
-Definitions: the time-interval error (TIE) of edge n is t_n - (n / f0 + t0); deterministic jitter is its
-peak-to-peak over the window; the reference spur is the single sideband of the phase modulation
-phi = 2 pi f0 TIE at the offset.
+Definitions: the time-interval error (TIE) of edge n is t_n - (n / f0 + t0); deterministic
+jitter is its peak-to-peak over the window; the reference spur is the single sideband of the
+phase modulation phi = 2 pi f0 TIE at the offset.
 """
 from __future__ import annotations
 

@@ -16,7 +16,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 ANALOG = ROOT / "analog"
 
-# The three corners of the locked limits (corner tables in signoff/ditmo.limits.toml).
+# Corners: process, supply, temperature and passives (as in signoff/ditmo.limits.toml).
 CORNERS = {
     "tt": dict(process="tt", vdd=1.2, temp=25, res="typ", cap="typ", hbt="typ"),
     "ss": dict(process="ss", vdd=1.14, temp=125, res="wcs", cap="wcs", hbt="wcs"),

@@ -1,5 +1,5 @@
-"""Random-jitter estimate of the injection-locked oscillator (an ESTIMATE, not a simulation of
-noise in the time domain; Ditmo architecture, "Model" and "Budgets").
+"""Random-jitter estimate of the injection-locked oscillator: an estimate from phase-noise
+densities, not a simulation of noise in the time domain.
 
 Free-running phase noise of each source (Hajimiri and Lee's impulse sensitivity function, ISF):
 a charge dq at tank phase x moves the phase by Gq(x) dq, Gq = Gamma / q_max (rad/C, measured by

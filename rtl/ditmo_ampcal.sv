@@ -2,26 +2,11 @@
 //
 // We start the VCO at the full tail code, where its start-up gain is highest, and then find by a
 // successive approximation, most significant bit first, the largest code at which the cores'
-// saturation detector still reports margin (sat_ok high): a larger code gives more current and a
-// larger swing. The code held is that one less a back-off set by a register, floored at 0, so
-// that the injection pulse's kick to the swing at lock stays inside the bound. After that the
-// code does not move; sat_ok stays watched, and a fall that lasts SAT_LOW_CYCLES cycles sets a
-// sticky flag and, if hold_rerun_i is set, runs the calibration again.
-//
-// Sequence: start_i is registered before any logic reads it, so a rise that moves with a clock
-// edge is still taken whole; from the next edge on, vco_en is low and the tail all ones for
-// OFF_WAIT cycles, then vco_en is high for START_WAIT cycles, then come TAIL_W steps. In a step
-// the trial code (the bits kept so far and the bit under test) goes out on tail_o, sat_ok is
-// taken at the pin STEP_WAIT cycles later, and the decision follows two cycles after that through
-// the synchroniser: a step lasts STEP_WAIT + 2 cycles. If no trial passes, code 0 gets a step of
-// its own; if it fails too, fail_o is set and the code stays 0. The final code then settles for
-// one step's time before done_o rises and the watch on sat_ok begins.
-//
-// Timing at the defaults and 62.5 MHz: 16 ns to take start, 32 ns off, 512 ns at full code,
-// 4 steps of 144 ns (112 ns for the swing and the detector to settle), 144 ns of settling: done
-// 1.28 us after start, 1.42 us when only code 0 passes; a fail is known at 1.28 us. start_i,
-// backoff_i, hold_rerun_i and sat_flag_clr_i are synchronous to clk_i; sat_ok_i is not. Every
-// output comes straight from a flop.
+// saturation detector still reports margin (sat_ok high); a larger code gives more current and a
+// larger swing. We hold that code less a back-off set by a register, floored at 0, so that the
+// injection pulse's kick to the swing at lock stays inside the bound; if no code passes, code 0
+// included, fail_o is set and the code stays 0. In hold the code does not move, and a fall of sat_ok that lasts
+// SAT_LOW_CYCLES cycles sets a sticky flag and, if hold_rerun_i is set, reruns the calibration.
 module ditmo_ampcal #(
   parameter int unsigned TAIL_W         = 4,   // tail code bits
   parameter int unsigned BACKOFF_W      = 2,   // back-off register bits: 0 .. 3 codes
@@ -65,6 +50,19 @@ module ditmo_ampcal #(
     $error("ditmo_ampcal: OFF_WAIT, START_WAIT, STEP_WAIT and SAT_LOW_CYCLES must be >= 1");
   end
 
+  // Sequence: start_i is registered before any logic reads it, so a rise that moves with a clock
+  // edge is still taken whole; from the next edge on, vco_en is low and the tail all ones for
+  // OFF_WAIT cycles, then vco_en is high for START_WAIT cycles, then come TAIL_W steps. In a step
+  // the trial code (the bits kept so far and the bit under test) goes out on tail_o, sat_ok is
+  // taken at the pin STEP_WAIT cycles later, and the decision follows two cycles after that
+  // through the synchroniser: a step lasts STEP_WAIT + 2 cycles. If no trial passes, code 0 gets a
+  // step of its own. The final code then settles for one step's time before done_o rises and the
+  // watch on sat_ok begins. Every output comes straight from a flop.
+  //
+  // Timing at the defaults and 62.5 MHz: 16 ns to take start, 32 ns off, 512 ns at full code,
+  // 4 steps of 144 ns (112 ns for the swing and the detector to settle), 144 ns of settling: done
+  // 1.28 us after start, 1.42 us when only code 0 passes; a fail is known at 1.28 us. start_i,
+  // backoff_i, hold_rerun_i and sat_flag_clr_i are synchronous to clk_i; sat_ok_i is not.
   typedef enum logic [2:0] {
     S_IDLE,    // after reset: VCO off, full code
     S_OFF,     // VCO off, full code, OFF_WAIT cycles

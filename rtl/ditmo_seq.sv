@@ -129,7 +129,7 @@ module ditmo_seq
   logic [15:0]          cnt_len_q, cnt_len_d;
   logic [FL_W-1:0]      flag_set_d, flag_set_q;
 
-  // helpers
+  // derived terms
   logic [CNT_W:0]       diff_abs;         // |count_i - Target3|
   logic                 acq_fast, acq_slow; // the acquire's count above / below its target
   logic                 acq_done_q, acq_done_d;

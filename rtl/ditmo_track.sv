@@ -1,30 +1,15 @@
 // ditmo_track -- tracking of the split fine code with a dead zone, on clk_lg (62.5 MHz).
 //
-// Ditmo architecture, "Detector, lock range, trim and tracking", item 4, and design review R1:
-// the fine code moves by one half-LSB step (one unit of the split code S) only when a whole
-// window of WINDOW bang-bang decisions is clearly one-sided, |late - early| > THRESH; balanced
-// decisions leave the code still, so steady state has no code toggles.
-//
-// Split code (Ditmo architecture, Frequency plan, "split fine code"): S = 0 .. 2 (2^FINE_W - 1)
-// drives the two tanks' fine banks as fine_a = ceil(S/2), fine_b = floor(S/2); they differ by
-// at most 1, and one step of S is half a fine LSB (~0.43 MHz at 6.0 GHz).
-//
-// Direction: a higher fine code adds capacitance and lowers the VCO frequency. bb_late_i = 1
-// says the divided edge came late, so the VCO must speed up: with LATE_LOWERS = 1 (default) a
-// late-heavy window lowers S, an early-heavy window raises it. LATE_LOWERS = 0 swaps the two.
-//
-// Bandwidth: S can change at most once a window, WINDOW / f_clk_lg = 256 / 62.5 MHz = 4.1 us,
-// so updates come at <= 244 kHz and the loop cannot follow anything above 122 kHz (half the
-// update rate), well below the 1 MHz the Ditmo specification allows. The largest slew is one
-// half-LSB (0.43 MHz) per 4.1 us. WINDOW >= 32 keeps the bound below 1 MHz; the architecture
-// asks for WINDOW >= 256.
-//
-// en_i low freezes S and clears the window; load_i (over en_i) loads code_init_i, clamped to
-// CODE_MAX, and clears the window. S saturates at 0 and CODE_MAX; it never wraps.
-// All outputs come straight from flops, so the bank lines do not glitch.
+// We count each window of WINDOW bang-bang decisions and move the split code S by one half-LSB
+// step (about 0.43 MHz at 6.0 GHz) only when the window is clearly one-sided,
+// |late - early| > THRESH, so balanced decisions leave S still and steady state has no toggles.
+// S drives the two fine banks as fine_a = ceil(S/2) and fine_b = floor(S/2); a higher code adds
+// capacitance and lowers the frequency, so with LATE_LOWERS = 1 a late-heavy window lowers S.
+// One step a window (4.1 us at the defaults) bounds the loop below 122 kHz, and the largest slew
+// is one half-LSB per window; S saturates at 0 and CODE_MAX, and every output is a flop.
 module ditmo_track #(
-  parameter int unsigned FINE_W      = 6,     // bits of each fine bank (architecture, banks)
-  parameter int unsigned WINDOW      = 256,   // decisions a window: >= 256 (architecture item 4)
+  parameter int unsigned FINE_W      = 6,     // bits of each fine bank
+  parameter int unsigned WINDOW      = 256,   // decisions a window; >= 32 for < 1 MHz
   parameter int unsigned THRESH      = 64,    // |late - early| > 64 of 256: "clearly one-sided",
                                               // 4 sigma of a fair coin's sum (sqrt(256) = 16)
   parameter int unsigned CODE_RST    = 32,    // S at reset: fine 16 + 16 (calibration step 1)

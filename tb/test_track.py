@@ -1,7 +1,6 @@
 """cocotb tests of ditmo_track, the fine-code tracking with a dead zone.
 
-What they hold the logic to (Ditmo architecture, "Detector, lock range, trim and tracking",
-item 4; design review R1): balanced decisions leave the split code still over many windows;
+What they hold the logic to: balanced decisions leave the split code still over many windows;
 a one-sided window moves it by exactly one half-LSB step, at the window's end, in the right
 direction (a late-heavy window lowers the code with the default LATE_LOWERS = 1); it saturates
 at 0 and 126 without wrapping; load, enable and reset behave; fine_a = ceil(S/2) and

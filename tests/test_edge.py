@@ -119,7 +119,7 @@ STEADY = 16384          # reference cycles of steady state read at the end: 8 tr
 MISS_SKIP = pytest.mark.xfail(strict=False, reason="listed miss review_R26_skip: the split code "
                               "limit-cycles between two codes; the dead zone in df is below half a "
                               "split step")
-MISS_R9 = {("lo", 0.5), ("lo", 0.8)}
+MISS_DITHER = {("lo", 0.5), ("lo", 0.8)}
 
 
 @MISS_SKIP
@@ -182,7 +182,7 @@ def test_dtc_calibration_leaves_df_within_0p15_mhz(mode, frac, request):
     fref placed at F* = 77 + frac; afterwards, at df = 0 exactly, the detector's zero must mark a
     lock with |df| <= 0.15 MHz (df = -g(theta0 - 2 pi f0 tau) / (2 pi Tref), tau its offset), for
     each of six seeds of the decision noise."""
-    if (mode, frac) in MISS_R9:
+    if (mode, frac) in MISS_DITHER:
         request.applymarker(pytest.mark.xfail(strict=False, reason="listed miss review_R9_dither: "
                                               "the majority vote lands on the dither's median"))
     base = edge.base_codes(FIT, mode, 77)
@@ -260,7 +260,7 @@ def test_half_cycle_slip_fires_the_windows_and_a_quarter_does_not(mode):
 
 def test_tracking_step_is_half_lsb_over_the_lock_slope():
     """One split step (df_step) moves the edges by about df_step Tref / (-dg/dtheta) / 2 pi f0 x
-    2 pi: 1.2 ps at 0.43 MHz and a slope of -0.24 (within the 1.5 ps the plan allows)."""
+    2 pi: 1.2 ps at 0.43 MHz and a slope of -0.24 (within the 1.5 ps budget)."""
     lr = edge.lock_range(FIT, "hi")
     c = FIT["modes"]["hi"]["c_ref"]
     df_step = edge.free_running_hz(FIT, "hi", c, 63) - edge.free_running_hz(FIT, "hi", c, 64)

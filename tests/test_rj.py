@@ -110,7 +110,7 @@ def test_curves_for_the_plot():
     assert np.all(c["total"] >= c["core"] - 1e-9)
 
 
-def test_isf_and_flicker_fit_helpers():
+def test_isf_from_kicks_and_white_flicker_fit():
     th, gq = rj.isf_from_kicks(TH[::-1], 1e-3 * np.cos(TH[::-1]), 1e-15)
     assert np.all(np.diff(th) > 0) and gq[0] == pytest.approx(1e12)
     f = np.logspace(3, 8, 11)

@@ -1,9 +1,4 @@
-* bench: ditmo_ampcal in ngspice through d_cosim (Icarus) -- smoke test of the hook-up
-* An ideal 250 MHz clock drives the short-timing build (benches/cosim/ampcal_short.mk) through
-* adc_bridge; its outputs come back through dac_bridge at 0 / vdd. A stand-in for the cores'
-* saturation detector (a B-source and an RC of 1 ns, no transistors) says sat_ok = (tail <= 9).
-* With back-off 2 the logic must try 8, 12, 10, 9 and hold 7, then raise done.
-* Runs in a folder holding ditmo_ampcal.vvp (make -C benches/cosim smoke-ampcal; see the README).
+* ditmo_ampcal, short build, through d_cosim (Icarus): smoke test of the hook-up
 
 .param vdd=1.2
 .param tclk=4n                   ; the decks' clock for the short build, 250 MHz

@@ -1,12 +1,8 @@
-* bench: ditmo_track in ngspice through d_cosim (Icarus) -- smoke test of the hook-up
-* An ideal 62.5 MHz clk_lg and an all-late decision source drive the logic through adc_bridge;
-* its outputs come back through dac_bridge at 0 / vdd. The split code is loaded to 45 and must
-* step down by one at the end of each of three 256-decision windows: 45 -> 44 -> 43 -> 42.
-* Runs in a folder holding ditmo_track.vvp (make -C benches/cosim smoke; see the README there).
+* ditmo_track through d_cosim (Icarus): smoke test of the hook-up
 
 .param vdd=1.2
 .param tclk=16n                  ; clk_lg, 62.5 MHz
-.param tedge=50p                 ; reference-bench edges (Ditmo architecture, Blocks and ports)
+.param tedge=50p                 ; the reference benches' edges
 .param ci=45                     ; split code to load: odd, so fine_a = 23 and fine_b = 22
 
 Vdd vdd 0 {vdd}

@@ -216,7 +216,7 @@ def tspc_deck(f_ghz: float, corner: str) -> tuple[str, list]:
                     tspc_div2(p, f"ck{p}", f"q{p}", k), f"CL{p} q{p} 0 {c}f"]
     # Initial state: qb low so every flop starts the same way.
     net += [".ic " + " ".join(f"v(qb{p})=0" for *_, p in cases)]
-    step = per / 50                                # 50 steps a cycle (kit notes, ngspice)
+    step = per / 50                                # 50 steps a cycle
     vecs = " ".join(f"v(ck{p}) v(q{p})" for *_, p in cases)
     net += [".control", f"save {' '.join(f'ck{p} q{p}' for *_, p in cases)}",
             f"tran {step:g} {ncyc * per + per / 2:g} 0 {step:g}", f"wrdata tspc.txt {vecs}",

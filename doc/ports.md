@@ -1,8 +1,7 @@
 # Ditmo block ports and bench conventions
 
-The blocks, their ports and their budgets are the architecture's (Ditmo architecture, "Blocks and
-ports"); this page fixes the exact subcircuit lines so that every level above can wire them. Buses
-are written bit by bit, most significant bit first. Logic levels are 0 and vdd.
+This page gives the exact subcircuit line of every block, so that every level above can wire
+them. Buses are written bit by bit, most significant bit first. Logic levels are 0 and vdd.
 
 | block file | subcircuit line |
 |---|---|
@@ -29,13 +28,13 @@ Notes on the nets:
   (16u/0.5u) diodes, each carrying one unit that follows |Vthp| / R: the VCO's tail unit.
 - `div2_cml_in` and `outbuf_cml_in` (`inp inn icml op on vdd vss`, in the blocks' own files) are the
   blocks' real input stages: the dummies on the other tank (benches/levels/tank.sp).
-- `bbpd` has a `mode_hi` port beyond the architecture's list: the window W is set by mode (second
-  review of the plan, case 3: between Tvco/4 and Tvco/2, 60 ps at 6.0 GHz and 90 ps at 4.0 GHz).
+- `bbpd` has a `mode_hi` port: the window W is set by mode, between Tvco/4 and Tvco/2 (60 ps at
+  6.0 GHz and 90 ps at 4.0 GHz).
 - `en`, `tail3..tail0` of vco_core and `inj_en` of ref_buf_inj are logic inputs; `mode_hi` = vdd
   selects 6.0 GHz. `sat_ok` is vco_core's logic output: high while both cores keep their margin
   from triode; the amplitude calibration (rtl/ditmo_ampcal.sv) sets the tail code on it.
-- Wire loads (architecture, wire loads): 1 fF on every internal switching node goes inside each
-  block; the inter-block net capacitors go in the levels above (benches/levels/).
+- Wire loads: 1 fF on every internal switching node goes inside each block; the inter-block net
+  capacitors go in the levels above (benches/levels/).
 
 Bench conventions:
 - A bench is a plain ngspice deck under benches/ that starts with a title line and includes
@@ -45,6 +44,6 @@ Bench conventions:
 - Figures print as `name = number` from the `.control` block (`meas` there, then `echo "x = $&x"`);
   `{expressions}` are not evaluated inside `.control`: use `let`. End the block with `quit`.
 - `save` only the vectors a bench reads: the PSP models add three internal nodes a device.
-- Trap integration: 50 steps a cycle for frequency, 200 for jitter (kit notes).
+- Trap integration: 50 steps a cycle for frequency, 200 for jitter (Kit and tool notes, ngspice).
 - The run folder's .spiceinit puts the project's root on ngspice's sourcepath: a deck includes the
   levels above the cells by their path in the project (`.include benches/levels/vco.sp`).

@@ -1,9 +1,8 @@
 # ditmo_track in ngspice through d_cosim (Icarus)
 
-The transistor loop calibrates and tracks through the logic inside the deck (Ditmo architecture,
-"Transistor loop bench and CI time"; design review R4). This folder holds what that needs for the
-tracking filter `ditmo_track` (rtl/ditmo_track.sv): the build, the exact instance lines, and a
-smoke deck that shows the code moving.
+The transistor loop calibrates and tracks through the logic inside the deck. This folder holds
+what that needs for the tracking filter `ditmo_track` (rtl/ditmo_track.sv): the build, the exact
+instance lines, and a smoke deck that shows the code moving.
 
 ## Build
 
@@ -73,8 +72,7 @@ Aout [d_fa5 ... d_fa0 d_fb5 ... d_fb0 d_c6 ... d_c0]
 
 (`...` stands for the bits in between, written out in the deck.) `vdd` is the corner's `.param vdd`
 from header.spice, so thresholds and levels follow the supply. The dac_bridge outputs drive the
-vco_core fine-bank gates through the 150 um logic-to-bank wire (30 fF, Ditmo architecture, wire
-loads) in the level above. The placed code comes in on code_init bits from DC sources,
+vco_core fine-bank gates through the 150 um logic-to-bank wire (30 fF) in the level above. The placed code comes in on code_init bits from DC sources,
 `V_ci<k> ci<k> 0 {vdd*(floor(code/2^k) - 2*floor(code/2^(k+1)))}`, with one clk_lg cycle of `load`.
 
 Things to know:
@@ -83,8 +81,8 @@ Things to know:
   rst_ni low over at least one rising edge, and load the placed code before the VCO's start-up
   matters.
 - The logic takes bb_late on the rising edge of clk_lg as the adc_bridge sees it; adc_bridge adds
-  up to one time step of timing error (Kit and tool notes, ngspice), so bb_late must be settled more than one
-  step before that edge.
+  up to one time step of timing error (Kit and tool notes, ngspice), so bb_late must be settled
+  more than one step before that edge.
 - One Icarus instance a deck: the shim keeps one static context and libvvp one simulation (read
   from ngspice's shim source, not tried). If the loop needs more logic, compile it under one top.
 
@@ -98,17 +96,17 @@ step times, then `SMOKE PASS` or `SMOKE FAIL`. It runs in a folder holding the .
 cd build/cosim/smoke && ngspice ../../../benches/cosim/track_smoke.sp < /dev/null
 ```
 
-Run on this machine (ngspice 45, Icarus 13), `make -C benches/cosim smoke`, about 4 s:
+Run on this machine (ngspice 45, Icarus 13), `make -C benches/cosim smoke`, 2026-12-21, about 4 s:
 code 45, 44, 43, 42 (one step down a window, late lowers the code); fine_a / fine_b 23 / 22 at
 45 and 21 / 21 at 42; steps at 4184.08, 8280.08, 12376.1 ns against window ends at 4184, 8280 and
 12376 ns; `smoke_failures = 0`, `SMOKE PASS`. A copy with the code loaded to 50 printed
-`SMOKE FAIL` (9 failures), as it should.
+`SMOKE FAIL` (9 failures), as it should (an earlier run, not repeated on 2026-12-21).
 
 # ditmo_ampcal in ngspice through d_cosim (Icarus)
 
-The tank deck places the tail code by the amplitude calibration on sat_ok (Ditmo architecture,
-"Transistor loop bench and CI time"), through the same logic that calibrates the product:
-`ditmo_ampcal` (rtl/ditmo_ampcal.sv), built with short timing parameters.
+The tank deck places the tail code by the amplitude calibration on sat_ok, through the same
+logic that calibrates the product: `ditmo_ampcal` (rtl/ditmo_ampcal.sv), built with short timing
+parameters.
 
 ## Build
 
@@ -186,16 +184,13 @@ Things to know:
 - Hold rst_ni low over at least one rising edge of the clock. d_cosim hands the inputs' first
   values to Icarus without an event, so a reset that is low from time 0 gives no falling edge:
   the flops take it only at a rising clock edge. Released before the first edge, the reset never
-  acts and the flops start unknown. Seen in a copy of the smoke deck with rst_n released at 1 ns
-  and start_i rising at 2 ns (the first edge): the state left X through the case default at
-  2 ns, but start_i's register was still unknown there, so the start was lost and nothing ran.
-  With rst_n held to 8 ns the same start at 2 ns calibrates (code 7, done at 158.075 ns).
+  acts and the flops start unknown.
 - At reset the logic holds vco_en low and the tail at 15. d_cosim's outputs read 0 until the first
   input event (see above), so vco_en and the tail are 0 at the operating point.
 - start_i may rise with a clock edge (a source in the deck): it is registered before any logic
   reads it, so it is taken at that edge or the next, whole. The smoke deck does this.
-- tail and vco_en drive vco_core through the 150 um logic-to-bank wire (30 fF, Ditmo
-  architecture, wire loads) in the level above.
+- tail and vco_en drive vco_core through the 150 um logic-to-bank wire (30 fF) in the level
+  above.
 - One Icarus instance a deck (see above): a deck that needs ditmo_track too needs both under one
   top.
 
@@ -211,8 +206,10 @@ fail and the flag, then `SMOKE PASS` or `SMOKE FAIL`. It runs in a folder holdin
 cd build/cosim/smoke_ampcal && ngspice ../../../benches/cosim/ampcal_smoke.sp < /dev/null
 ```
 
-Run on this machine (ngspice 45, Icarus 13), `make -C benches/cosim smoke-ampcal`, under 1 s:
+Run on this machine (ngspice 45, Icarus 13), `make -C benches/cosim smoke-ampcal`, 2026-12-21,
+under 1 s:
 code 15, then trials 8, 12, 10, 9, final and held code 7; vco_en rose at 22.075 ns and done at
 162.075 ns (start_i seen at the 14 ns edge: 8 and 148 ns later, plus the bridges); done 1.2 V,
 fail 0, sat_flag 0; `smoke_failures = 0`, `SMOKE PASS`. A copy with sat_ok = (tail <= 10)
-printed trials 8, 12, 10, 11, code 8 and `SMOKE FAIL` (3 failures), as it should.
+printed trials 8, 12, 10, 11, code 8 and `SMOKE FAIL` (3 failures), as it should (an earlier
+run, not repeated on 2026-12-21).

@@ -1,6 +1,6 @@
 # Ditmo sizing tables
 
-The gm/ID and delay tables the hand-written blocks are sized from (Ditmo specification, "The text").
+The gm/ID and delay tables the hand-written blocks are sized from.
 All four CSVs are written by `make_tables.py` from ngspice runs (kit PSP103 OSDI models, sg13_lv
 devices); each file opens with `#` lines naming the generator, corner, command and date.
 

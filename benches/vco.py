@@ -9,12 +9,22 @@ ports), until those inputs are measured.
 Each mode runs one transient at 50 steps a cycle (trap; kit notes), coarse 16, fine 32:
   start       tail code 15 and a current kick into the tanks in the mode's pattern
   calibration a 4-step successive approximation of the largest tail code with sat_ok high, run
-              inside the deck on sat_ok as the sequencer runs it, then two codes down
-  segments    at the calibrated code: the settled point; a differential charge kick (the tanks'
-              common mode after a swing step); tail code -1 and +1 (static AM-to-FM K); coarse 0
-              and 31 (coverage and margins); fine 0 and 63 (fine range, large signal)
-A second transient per mode starts from a kick in the other mode's pattern (mode purity), and an
-AC deck per mode gives the tuning curves (all coarse codes at fine 0/32/63) and the start-up gain.
+              inside the deck on sat_ok as the sequencer runs it (8 ns at code 15, then 30 ns a
+              step, sat_ok taken at its end), then two codes down
+  segments    at the calibrated code: the settled point; a differential charge kick centred on a
+              crest of v1 = a1 - b1, so that it lifts the swing as the injector's pulse does at
+              lock (the common mode's and the swing's recovery); tail code -1 and +1 (static
+              AM-to-FM K); fine 0 and 63 (fine range, large signal)
+Coarse 0 and coarse 31 (coverage, margins) have a transient each per mode, started there: 8 ns at
+code 15, then 24 ns (36 ns in the low mode) at the calibrated code (switched in a run, the coarse
+bits dip the swing, hot nearly stop it, and it rings for longer than a segment). A row read on a swing below 30 % of the
+settled one's (settled point, coarse 0, coarse 31) stops the bench: no steady oscillation to read
+it on.
+Another transient per mode runs at the other end of the temperature range (125 C when this run is
+below 42.5 C, else -40 C) with the code calibrated here: 8 ns at code 15, then coarse 16 and coarse
+0 (the cross-temperature case: calibrated cold and read hot, or the reverse). A third starts from a
+kick in the other mode's pattern (mode purity), and an AC deck per mode gives the tuning curves
+(all coarse codes at fine 0/32/63) and the start-up gain.
 
 Figures (rows of signoff/ditmo.limits.toml first):
   cover_hi_pct    6.0 GHz mode, fine 32: min(f(coarse 0)/6.0 - 1, 1 - f(coarse 31)/6.0), %
@@ -30,12 +40,20 @@ Figures (rows of signoff/ditmo.limits.toml first):
   mode_purity_db  wanted over unwanted mode amplitude (largest DFT line in 0.3-1.7 f0 of
                   (v1 -+ v2)/2 over the last 5 ns, v_k = a_k - b_k) after a start kicked into the
                   unwanted mode's pattern: 12 ns at tail code 15, then 10 ns at the calibrated code
-Also: the calibrated tail code per mode, the running current, K (static AM-to-FM, MHz per unit
-fractional swing: frequency over swing between tail codes -1 and +1 of the calibrated one, 0 and 2
-at code 0), the common mode's settling time after the kick (cycle-averaged, to within 10 % of its
-peak excursion or 1 mV) with the kick's swing step, swing and common mode, frequencies, the fine
-range in the transient, the largest coarse steps, the ms a step of the transient. Logic bits enter
-through 2 kohm and 10 fF (~20 ps edges). Tuning curves (AC) go to tuning.csv in the run folder.
+Also: the calibrated tail code per mode, the running current, K (k_amfm_MODE_mhz: static AM-to-FM
+at the running code, MHz per unit fractional swing: frequency over swing between tail codes -1 and
++1 of the calibrated one, 0 and 2 at code 0), after the kick the common mode's settling time
+(cycle-averaged, to within 10 % of its peak excursion or 1 mV) and excursion, the swing step half a
+nanosecond after it, and the swing's recovery time (swing_recover_MODE_ns: its cycle envelope back
+within 10 % of its largest excursion from the level before the kick; swing_left_MODE is the part of
+that excursion left in the segment's last cycle, so a recovery time with |swing_left| above 0.1 is
+the segment's end, not a settled figure); in the cross-temperature run the least margin over its
+two segments (xtemp_margin_MODE_mv), the frequency at coarse 16, the least sat_ok level and the
+least swing, at xtemp_read_c; the latest edge of sat_ok in any calibration step after its code
+change (sar_last_edge_MODE_ns, against the 30 ns step); swing and common mode, frequencies, the
+fine range in the transient, the largest coarse steps, the ms a step of the transients. Logic bits
+enter through 20 kohm and 10 fF (~0.2 ns edges). Tuning curves (AC) go to tuning.csv in the run
+folder.
 
 Run: python3 benches/vco.py [--corner tt|ss|ff] [--temp T]. Under signoff the header, netlist,
 run folder and temperature come from $SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR and
@@ -71,19 +89,27 @@ PURITY_WINDOW = 5e-9
 
 # transient schedule (ns): start at code 15, four calibration steps, then the segments
 T_START = 8.0
-T_SAR = 15.0
+T_SAR = 30.0            # a calibration step: sat_ok came back 19 ns after the first (lo, tt, -40 C)
 SEGMENTS = [            # name, ns, tail offset from the calibrated code, coarse, fine
-    ("cal", 15.0, 0, 16, 32),
-    ("kick", 6.0, 0, 16, 32),
-    ("k_dn", 7.0, -1, 16, 32),
-    ("k_up", 7.0, +1, 16, 32),
-    ("c0", 10.0, 0, 0, 32),
-    ("c31", 10.0, 0, 31, 32),
+    ("cal", 25.0, 0, 16, 32),          # after the last trial (code 15 at most) the swing comes down
+    ("kick", None, 0, 16, 32),         # KICK_NS
+    ("k_dn", 12.0, -1, 16, 32),        # the swing rings ~6 ns a period after a code step
+    ("k_up", 12.0, +1, 16, 32),
     ("f0", 7.0, 0, 16, 0),
     ("f63", 7.0, 0, 16, 63),
 ]
+STARTED = {             # coarse 0 and 31 in runs of their own, started there: switched in a run,
+    "c0": ("c0", 24.0, 0, 0, 32),      # the coarse bits dip the swing and it rings for longer than a
+    "c31": ("c31", 24.0, 0, 31, 32),   # segment (ff, -40 C: -25 mV read on an overshoot)
+}
 KICK_DELAY = 0.5        # ns into the kick segment
+KICK_NS = {"hi": 12.0, "lo": 16.0}  # kick segment: the swing came back in 8.4 / 12.8 ns (tt)
+LO_NS = {"c0": 36.0, "c31": 36.0}   # low mode: the swing rings ~8 ns a period for tens of ns (ss, -40 C)
 KICK_Q = 60e-15         # C: differential charge of the kick, about the injector's at lock
+XSEGMENTS = [           # the cross-temperature run at the calibrated code: name, ns, 0, coarse, fine
+    ("x16", 20.0, 0, 16, 32),
+    ("x0", 12.0, 0, 0, 32),
+]
 T_PURITY_START = 12.0
 T_PURITY_CAL = 10.0
 
@@ -119,25 +145,43 @@ def cycle_mean(t, y, period: float):
     return tu[49:], ym[49:]
 
 
+def cycle_envelope(t, y, period: float):
+    """Half the peak-to-peak of Y over one period ending at each sample (uniform resampling)."""
+    dt = period / 50
+    tu = np.arange(t[0], t[-1], dt)
+    yu = np.interp(tu, t, y)
+    win = np.lib.stride_tricks.sliding_window_view(yu, 50)
+    return tu[49:], (win.max(axis=1) - win.min(axis=1)) / 2
+
+
 class Bench:
-    def __init__(self, corner: str | None, temp: float | None):
+    def __init__(self, corner: str | None, temp: float | None, header: str | None = None,
+                 folder: str = "vco"):
         self.corner = corner
-        self.temp = temp
-        self.header = ngspice.header_text(corner, temp)
+        self.header = ngspice.header_text(corner, temp) if header is None else header
         m = re.search(r"(?m)^\.param\s+vdd\s*=\s*([0-9.eE+-]+)", self.header)
         if not m:
             raise ngspice.SimError("no .param vdd in the header")
         self.vdd = float(m.group(1))
-        self.folder = ngspice.run_folder("vco")
+        m = re.search(r"(?m)^\.temp\s+([-+0-9.eE]+)", self.header)
+        if not m:
+            raise ngspice.SimError("no .temp in the header")
+        self.temp = float(m.group(1))
+        self.folder = ngspice.run_folder(folder)
         self.ms_step: list[float] = []
 
     # ---- one ngspice run; a deck may stop and resume its transient (calibration) ----
-    def run(self, deck: str, name: str) -> tuple[dict, str]:
+    def run(self, deck: str, name: str, temp: float | None = None) -> tuple[dict, str]:
+        """Run DECK; at TEMP (C) in place of the header's temperature when given."""
         w = self.folder
-        (w / "header.spice").write_text(self.header)
+        header = self.header
+        if temp is not None:
+            header = re.sub(r"(?m)^\.temp .*$", f".temp {temp:g}", header)
+        hname = "header.spice" if temp is None else f"header_{temp:g}.spice"
+        (w / hname).write_text(header)
         (w / "cells.spice").write_text(ngspice.cells_netlist())
         (w / ".spiceinit").write_text(ngspice.spiceinit())
-        (w / f"{name}.sp").write_text(deck)
+        (w / f"{name}.sp").write_text(deck.replace(".include header.spice", f".include {hname}", 1))
         env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
         try:
             proc = subprocess.run(["ngspice", f"{name}.sp"], cwd=w, env=env, stdin=subprocess.DEVNULL,
@@ -173,7 +217,7 @@ class Bench:
         codes += [(f"f{5 - i}", b) for i, b in enumerate(bits(fine, 6))]
         codes += [(f"t{3 - i}", b) for i, b in enumerate(bits(tail, 4))]
         for n, b in codes:      # logic bits with ~20 ps edges
-            lines += [f"V{n} {n}s 0 {v * b}", f"R{n} {n}s {n} 2k", f"C{n} {n} 0 10f"]
+            lines += [f"V{n} {n}s 0 {v * b}", f"R{n} {n}s {n} 20k", f"C{n} {n} 0 10f"]
         lines += [
             "XV a1 b1 a2 b2 vbn vbp mode_hi c4 c3 c2 c1 c0 f5 f4 f3 f2 f1 f0 f5 f4 f3 f2 f1 f0"
             " t3 t2 t1 t0 en sat_ok vddv 0 vco",
@@ -195,6 +239,38 @@ class Bench:
         p = f"pulse(0 {i:.4e} {t0:.4e} 5p 5p 30p 1)"
         second = f"I{name}2 a2 b2 {p}" if pattern == "hi" else f"I{name}2 b2 a2 {p}"
         return [f"I{name}1 b1 a1 {p}", second]
+
+    def crest_kick(self, t_min_ns: float, mode: str) -> list[str]:
+        """Control lines that time the kick sources (Is1, Is2) to centre on the first positive
+        crest of v1 = a1 - b1 after T_MIN_NS, from the last two rising zero crossings: the kick
+        then lifts the swing, as the injector's pulse does at the lock point."""
+        i = KICK_Q / 30e-12
+        lines = ["let vv = v(a1) - v(b1)", "let tt = time", "let ix = length(tt) - 1",
+                 "let nz = 0", "let tz = 0", "let tp = 0",
+                 "while ix > 1",
+                 "  if vv[ix] >= 0",
+                 "    if vv[ix - 1] < 0",
+                 "      let tx = tt[ix - 1] - vv[ix - 1] * (tt[ix] - tt[ix - 1]) / (vv[ix] - vv[ix - 1])",
+                 "      if nz = 0",
+                 "        let tz = tx",
+                 "      else",
+                 "        let tp = tz - tx",
+                 "        break",
+                 "      end",
+                 "      let nz = 1",
+                 "    end",
+                 "  end",
+                 "  let ix = ix - 1",
+                 "end",
+                 "let tkick = tz + tp / 4",
+                 f"while tkick < {t_min_ns}n",
+                 "  let tkick = tkick + tp",
+                 "end",
+                 "let tk0 = tkick - 20p",
+                 "echo \"tkick = $&tkick\""]
+        for n in ("is1", "is2"):
+            lines.append(f"alter @{n}[pulse] = [ 0 {i:.4e} $&tk0 5p 5p 30p 1 ]")
+        return lines
 
     def vectors(self) -> list[str]:
         vecs = ["v(a1)", "v(b1)", "v(a2)", "v(b2)",
@@ -219,47 +295,60 @@ class Bench:
         return [f"alter v{prefix}{n - 1 - i} dc = {self.vdd * b}" for i, b in enumerate(bits(value, n))]
 
     # ---- the calibration transient ----
-    def cal_run(self, mode: str) -> dict:
+    def cal_run(self, mode: str, segments=SEGMENTS, name: str | None = None, code: int | None = None,
+                temp: float | None = None, extra: list[str] | tuple = (), coarse0: int = 16) -> dict:
+        """Start at tail code 15, then the calibration (or CODE, when given), then SEGMENTS; at
+        TEMP in place of the header's temperature when given; EXTRA control lines at the end. The
+        waveforms come back in "wave", ngspice's output in "log"."""
         f0 = RATE[mode]
         step = 1.0 / (STEPS_PER_CYCLE * f0)
-        name = f"cal_{mode}"
-        t_seg = [T_START + 4 * T_SAR]
-        for s in SEGMENTS:
+        name = name or f"cal_{mode}"
+        segments = [(n, KICK_NS[mode] if n == "kick" else LO_NS.get(n, ns) if mode == "lo" else ns,
+                     dt, c, f) for n, ns, dt, c, f in segments]
+        t_seg = [T_START + (4 * T_SAR if code is None else 0.0)]
+        for s in segments:
             t_seg.append(t_seg[-1] + s[1])
         tstop = t_seg[-1] * 1e-9
-        i_kick = SEGMENTS.index(next(s for s in SEGMENTS if s[0] == "kick"))
-        t_kick = (t_seg[i_kick] + KICK_DELAY) * 1e-9
+        names = [s[0] for s in segments]
+        i_kick = names.index("kick") if "kick" in names else None
         body = self.kick(mode, mode, 50e-12, 60e-15, "k")
-        body += self.kick(mode, mode, t_kick, KICK_Q, "s")
+        if i_kick is not None:    # placed at a crest of v1 by the control block below
+            body += self.kick(mode, mode, 1.0, KICK_Q, "s")
         ctl = [".control", "save " + " ".join(self.vectors()),
                f"stop when time > {T_START}n",
-               f"tran {step:.4e} {tstop:.4e} 0 {step:.4e}",
-               "let code = 0", "let bw = 8"]
-        for k in range(4):
-            tk = T_START + (k + 1) * T_SAR
-            ctl += self.set_tail("code + bw")
-            ctl += ["delete all", f"stop when time > {tk}n", "resume",
-                    "let sv = v(sat_ok)[length(v(sat_ok)) - 1]",
-                    f"if sv > {self.vdd / 2}", "  let code = code + bw", "end",
-                    "echo \"SAR $&tc $&sv\"",
-                    "let bw = bw / 2"]
-        ctl += [f"let cal = code - {BACK_OFF}", "if cal < 0", "  let cal = 0", "end",
-                "echo \"calcode = $&cal\"", "echo \"sarcode = $&code\""]
+               f"tran {step:.4e} {tstop:.4e} 0 {step:.4e}"]
+        if code is None:
+            ctl += ["let code = 0", "let bw = 8"]
+            for k in range(4):
+                tk = T_START + (k + 1) * T_SAR
+                ctl += self.set_tail("code + bw")
+                ctl += ["delete all", f"stop when time > {tk}n", "resume",
+                        "let sv = v(sat_ok)[length(v(sat_ok)) - 1]",
+                        f"if sv > {self.vdd / 2}", "  let code = code + bw", "end",
+                        "echo \"SAR $&tc $&sv\"",
+                        "let bw = bw / 2"]
+            ctl += [f"let cal = code - {BACK_OFF}", "if cal < 0", "  let cal = 0", "end",
+                    "echo \"sarcode = $&code\""]
+        else:
+            ctl += [f"let cal = {code}"]
+        ctl += ["echo \"calcode = $&cal\""]
         ctl += ["let kdn = cal - 1", "let kup = cal + 1", "if cal < 1", "  let kdn = 0", "  let kup = 2", "end",
                 "if cal > 13", "  let kdn = 12", "  let kup = 14", "end",
                 "echo \"kdn = $&kdn\"", "echo \"kup = $&kup\""]
-        for j, (sname, _, dt, coarse, fine) in enumerate(SEGMENTS):
+        for j, (sname, _, dt, coarse, fine) in enumerate(segments):
             ctl += self.set_tail({0: "cal", -1: "kdn", 1: "kup"}[dt])
             ctl += self.set_code("c", 5, coarse) + self.set_code("f", 6, fine)
+            if j == i_kick:
+                ctl += self.crest_kick(t_seg[j] + KICK_DELAY, mode)
             ctl += ["delete all"]
-            if j < len(SEGMENTS) - 1:
+            if j < len(segments) - 1:
                 ctl += [f"stop when time > {t_seg[j + 1]}n"]
             ctl += ["resume"]
-        ctl += [f"wrdata {name}.dat " + " ".join(self.vectors()),
-                "echo \"done = 1\"", "quit", ".endc"]
+        ctl += list(extra) + [f"wrdata {name}.dat " + " ".join(self.vectors()),
+                              "echo \"done = 1\"", "quit", ".endc"]
         t0 = time.time()
-        figs, log = self.run(self.deck(f"calibration and segments, {mode} mode", mode, 16, 32, 15,
-                                       "\n".join(body + ctl)), name)
+        figs, log = self.run(self.deck(f"calibration and segments, {mode} mode", mode, coarse0, 32, 15,
+                                       "\n".join(body + ctl)), name, temp)
         self.ms_step.append((time.time() - t0) * 1e3 / (tstop / step))
         t, cols = ngspice.read_wrdata(self.folder / f"{name}.dat")
         if len(cols) != len(self.NAMES):
@@ -267,14 +356,27 @@ class Bench:
         w = dict(zip(self.NAMES, cols))
         cal = int(round(figs["calcode"]))
         sar = [(int(a), float(b)) for a, b in re.findall(r"(?m)^SAR (\S+) (\S+)\s*$", log)]
-        if len(sar) != 4:
+        if code is None and len(sar) != 4:
             raise ngspice.SimError(f"{name}: {len(sar)} of 4 calibration steps")
+        sar_edge = 0.0
+        if code is None:      # the latest edge of sat_ok in a calibration step, after its code change
+            up = (w["sat"] > self.vdd / 2).astype(int)
+            te = t[1:][np.diff(up) != 0]
+            for k in range(4):
+                t_k = (T_START + k * T_SAR) * 1e-9
+                late = te[(te > t_k) & (te <= t_k + T_SAR * 1e-9)]
+                if len(late):
+                    sar_edge = max(sar_edge, float(late[-1] - t_k))
         res = {"code": cal, "sar": sar, "t_seg": t_seg, "kdn": int(round(figs["kdn"])),
-               "kup": int(round(figs["kup"]))}
-        for j, s in enumerate(SEGMENTS):
+               "kup": int(round(figs["kup"])), "wave": (t, w), "log": log,
+               "sar_edge": sar_edge}
+        for j, s in enumerate(segments):
             res[s[0]] = self.measure(name, mode, t, w, t_seg[j] * 1e-9, t_seg[j + 1] * 1e-9)
-        res["cm_settle"], res["cm_kick"], res["swing_step"] = self.cm_settling(
-            t, w, t_kick, t_seg[i_kick + 1] * 1e-9, f0)
+        if i_kick is not None:
+            t_kick = figs["tkick"]
+            (res["cm_settle"], res["cm_kick"], res["swing_step"],
+             res["swing_recover"], res["swing_left"]) = self.kick_response(
+                t, w, t_kick, t_seg[i_kick + 1] * 1e-9, f0)
         return res
 
     def measure(self, name: str, mode: str, t, w, t_begin: float, t_end: float) -> dict:
@@ -309,9 +411,12 @@ class Bench:
         }
 
     @staticmethod
-    def cm_settling(t, w, t_kick: float, t_end: float, f0: float) -> tuple[float, float, float]:
-        """Settling time of the tanks' cycle-averaged common mode after the kick, its peak
-        excursion, and the fractional swing step half a nanosecond after the kick."""
+    def kick_response(t, w, t_kick: float, t_end: float, f0: float):
+        """After the kick: the settling time of the tanks' cycle-averaged common mode (to within
+        10 % of its peak excursion or 1 mV of its final level) and that excursion; the fractional
+        swing step half a nanosecond after the kick; the recovery time of the swing (its
+        cycle envelope back within 10 % of the step of its level before the kick) and the part
+        of the step left at the end of the segment."""
         cm = (w["a1"] + w["b1"] + w["a2"] + w["b2"]) / 4
         tu, cmu = cycle_mean(t, cm, 1.0 / f0)
         before = cmu[(tu > t_kick - 0.6e-9) & (tu <= t_kick)]
@@ -327,7 +432,15 @@ class Bench:
         v1 = w["a1"] - w["b1"]
         amp = lambda a, b: float(np.ptp(v1[(t > a) & (t <= b)]) / 2)  # noqa: E731
         step = amp(t_kick + 0.3e-9, t_kick + 0.3e-9 + 2 / f0) / amp(t_kick - 2 / f0, t_kick) - 1
-        return settle, peak, step
+        te, env = cycle_envelope(t, v1, 1.0 / f0)
+        ref = float(np.mean(env[(te > t_kick - 1e-9) & (te <= t_kick)]))
+        sel = (te > t_kick + 1.0 / f0) & (te <= t_end)
+        dev = env[sel] - ref
+        big = float(np.max(np.abs(dev)))
+        outside = np.where(np.abs(dev) > 0.1 * big)[0]
+        recover = float(te[sel][outside[-1]] - t_kick) if len(outside) else 0.0
+        left = float(np.mean(dev[te[sel] > t_end - 1.0 / f0]) / big)
+        return settle, peak, step, recover, left
 
     # ---- mode purity ----
     def purity_run(self, mode: str, cal: int) -> dict:
@@ -428,6 +541,11 @@ class Bench:
         return tune, gains
 
 
+def other_temp(temp: float) -> float:
+    """The read temperature of the cross-temperature case: calibrated cold, read hot, and the reverse."""
+    return 125.0 if temp < 42.5 else -40.0
+
+
 def main() -> int:
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("--corner", default=None, help="standalone corner (tt, ss, ff); default tt")
@@ -443,12 +561,21 @@ def main() -> int:
     modes = args.modes.split(",")
     t0 = time.time()
     b = Bench(corner, temp)
+    xtemp = other_temp(b.temp)
     res: dict = {}
     rows = []
     try:
         for mode in modes:
             c = b.cal_run(mode)
             cal = c["code"]
+            for key, seg in STARTED.items():
+                c[key] = b.cal_run(mode, [seg], name=f"{key}_{mode}", code=cal, coarse0=seg[3])[key]
+            floor = 0.3 * c["cal"]["amp"]
+            low = [s for s in ("cal", "c0", "c31") if c[s]["amp"] < floor]
+            if low:
+                raise ngspice.SimError(f"{mode}: swing below 30 % of the settled one's in {low}: "
+                                       "no steady oscillation to read the rows on")
+            x = b.cal_run(mode, XSEGMENTS, name=f"xtemp_{mode}", code=cal, temp=xtemp)
             tune, gains = b.ac(mode, cal)
             pur = b.purity_run(mode, cal)
             rate = RATE[mode]
@@ -474,6 +601,10 @@ def main() -> int:
                 k_codes=(c["kdn"], c["kup"]),
                 cm_settle=c["cm_settle"], cm_kick=c["cm_kick"], swing_step=c["swing_step"],
                 margin_up=c["k_up"]["margin"],
+                recover=c["swing_recover"], left=c["swing_left"], sar_edge=c["sar_edge"],
+                x_margin=min(x[s[0]]["margin"] for s in XSEGMENTS),
+                x_f=x["x16"]["f"], x_sat=min(x[s[0]]["sat"] for s in XSEGMENTS),
+                x_swing=min(x[s[0]]["amp"] for s in XSEGMENTS),
             )
             for ff in (0, 32, 63):
                 for k in range(32):
@@ -525,7 +656,15 @@ def main() -> int:
             f"max_step_{mode}_pct": r["step"],
             f"max_step_at_{mode}": r["step_at"],
             f"sat_ok_{mode}_v": r["sat"],
+            f"sar_last_edge_{mode}_ns": r["sar_edge"] * 1e9,
+            f"swing_recover_{mode}_ns": r["recover"] * 1e9,
+            f"swing_left_{mode}": r["left"],
+            f"xtemp_margin_{mode}_mv": r["x_margin"] * 1e3,
+            f"xtemp_f_{mode}_c16_ghz": r["x_f"] / 1e9,
+            f"xtemp_sat_ok_{mode}_v": r["x_sat"],
+            f"xtemp_swing_{mode}_v": r["x_swing"],
         })
+    figures["xtemp_read_c"] = xtemp
     figures["ms_per_step"] = float(np.mean(b.ms_step))
     figures["bench_minutes"] = (time.time() - t0) / 60
     bad = [k for k, val in figures.items() if val is None or not math.isfinite(val)]

@@ -60,10 +60,10 @@ XMZ2  qn  gp2 a2  a2  sg13_lv_pmos w=6u l=0.2u
 XMW2  qp  gn2 b2  vss sg13_lv_nmos w=6u l=0.2u
 XMQP  qp  qp  vdd vdd sg13_lv_pmos w=2u l=0.5u
 XMQP2 qn  qp  vdd vdd sg13_lv_pmos w=2u l=0.5u
-XMQB  qn  vbp vdd vdd sg13_lv_pmos w=6.8u l=4u ng=6   ; 3.9 uA standing: qn releases in ~0.5 ns, trip ~30 mV cold
+XMQB  qn  vbp vdd vdd sg13_lv_pmos w=6u l=4u ng=6     ; 3.5 uA standing: qn releases in ~0.5 ns
 XMQN  qn  qn  vss vss sg13_lv_nmos w=1u l=2u          ; L 2u: no DIBL error in the 1:2 copy
 XMQN2 x   qn  vss vss sg13_lv_nmos w=2u l=2u ng=2
-XMQR  x   vbp vdd vdd sg13_lv_pmos w=2.5u l=0.5u      ; trips at 0.6 uA into qn (tt, -40 C), 1.3 uA (25 C)
+XMQR  x   vbp vdd vdd sg13_lv_pmos w=2.5u l=0.5u      ; trips at ~0.5 uA of detector current, plus XMQS's
 XMQS  qn  vbn vss vss sg13_lv_nmos w=14u l=0.13u ng=2 ; weak inversion: raises the trip when hot, as the detectors' current
 XIq1  xb  x   vdd vss vco_inv
 XIq2  sat_ok xb vdd vss vco_inv

@@ -18,8 +18,9 @@ Vdd vdd 0 {vdd}
 * mode's pattern starts the oscillation (high mode: a1 with b2; low mode: a1 with a2)
 Ik1 xloop.b1 xloop.a1 pulse(0 2m 50p 10p 10p 30p 1)
 Ik2 xloop.a2 xloop.b2 pulse(0 {4m * mode_hi - 2m} 50p 10p 10p 30p 1)
-* reference: 0 to vdd square wave, 50 ps edges, 50 % duty, through 50 ohm
-Vref ref_src 0 pulse(0 {vdd} {tref0} 50p 50p {2n - 50p} 4n)
+* reference: 0 to vdd square wave, 50 ps edges, 50 % duty, through 50 ohm; benches/loop.py writes
+* its edges as a PWL (the first injected edge placed at the lock phase, a phase step)
+Vref ref_src 0 REF_SOURCE
 Rref ref_src ref_in 50
 Vinj inj_en 0 pwl(0 0 {tinj} 0 {tinj + 50p} {vdd * inj})
 Vmode mode_hi 0 {vdd * mode_hi}
@@ -58,10 +59,11 @@ Cser_p outp 0 60f
 Cser_n outn 0 60f
 
 *COSIM_BEGIN
-* the tracking filter in d_cosim (benches/cosim/README.md): reset released before the first clk_lg
-* edge, the placed split code loaded on it, then tracking enabled (en) or frozen. Free-running
-* runs drop this block for DC sources on the fine bits, so their code holds from t = 0.
-Vrst rst_n 0 pwl(0 0 {trst} 0 {trst + 50p} {vdd})
+* the tracking filter in d_cosim (benches/cosim/README.md): reset falls at 0.1 ns (d_cosim sees
+* no edge in a level held from time 0), so the placed split code, the reset value, reaches the
+* banks from 0.1 ns; it is held over the first clk_lg edges, then the code is loaded (load) and
+* tracking enabled (en) or frozen.
+Vrst rst_n 0 pwl(0 {vdd} 100p {vdd} 150p 0 {trst} 0 {trst + 50p} {vdd})
 Vload load 0 pwl(0 {vdd} {tload} {vdd} {tload + 50p} 0)
 Vten en 0 {vdd * track}
 Vci6 ci6 0 {vdd * s6}

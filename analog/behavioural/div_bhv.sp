@@ -4,7 +4,7 @@
 .subckt div_bhv a1 b1 div_clk params: ndiv=24 tdiv=60p vdd=1.2
 Bd dsense 0 V = v(a1,b1)
 Aadc [dsense] [dvco] adcb
-.model adcb adc_bridge(in_low=-0.02 in_high=0.02 rise_delay=1f fall_delay=1f)
+.model adcb adc_bridge(in_low=-0.02 in_high=0.02 rise_delay=1p fall_delay=1p)
 Adiv dvco ddiv fdiv
 .model fdiv d_fdiv(div_factor={ndiv} high_cycles={ndiv/2} i_count=0 rise_delay={tdiv} fall_delay={tdiv})
 Adac [ddiv] [div_clk] dacb

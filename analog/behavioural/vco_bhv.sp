@@ -1,18 +1,16 @@
 * vco_bhv -- behavioural two-core mode-switching LC VCO: the tanks, coils, Cc and mode switches as
 * ideal elements, each core's -gm as a tanh current, each bank as a control-voltage capacitor.
-* Not for sign-off: the first loop (Ditmo issue "The whole loop", step 1) before transistors.
 * Controls are analog voltages: coarse = code (0..31 V), fine_a / fine_b = codes (0..63 V).
 * mode_hi = 1 selects 6.0 GHz: f = 1/(2 pi sqrt(C (L-M))); 0 selects 4.0 GHz:
-* f = 1/(2 pi sqrt((C+Cc)(L+M))) (Ditmo architecture, Frequency plan).
-.subckt vco_bhv a1 b1 a2 b2 coarse fine_a fine_b params: mode_hi=1
-.param lc=0.6n kc=0.35               ; coils: L = 0.6 nH, k = 0.35 (Frequency plan, start)
-.param cfix=1.544p                   ; fixed tank C: 6.0 GHz at coarse 15.5, fine 31.5 (free-running run, benches/loop_bhv.py)
-.param ccs=16f cfs=0.38f             ; coarse step 16 fF (0.45 % at 6 GHz), fine LSB 0.38 fF (1.5 steps / 63)
-.param cc=0.15p                      ; coupling capacitor: 1.954 pF - 1.804 pF (low mode)
-.param rp=300 gm0=12m vs=0.35        ; tank loss and -gm: start-up gain gm0*rp = 3.6, swing about 1.5 V pp
+* f = 1/(2 pi sqrt((C+Cc)(L+M))) (Ditmo architecture, Frequency plan). cfix sets f0: the loop bench
+* fits it to the transistor tank's free-running frequency at the placed code.
+.subckt vco_bhv a1 b1 a2 b2 coarse fine_a fine_b params: mode_hi=1 lc=1.2n kc=0.35 cfix=0.85p
++ ccs=16f cfs=0.38f cc=0.075p rp=320 gm0=12m vs=0.1
+* coils: L = 1.2 nH, k = 0.35; coarse step 16 fF, fine LSB 0.38 fF; Cc 75 fF; Rp 320 ohm (Q 11);
+* start-up gain gm0 rp = 3.8; vs sets the swing
 L1 a1 b1 {lc}
 L2 a2 b2 {lc}
-K12 L1 L2 {kc}                       ; dots at a1, a2: a1 with a2 aids (L+M)
+K12 L1 L2 {kc}
 Rp1 a1 b1 {rp}
 Rp2 a2 b2 {rp}
 Cf1 a1 b1 {cfix}

@@ -6,7 +6,7 @@
 - Cause: the tank resistance, and with it the swing for a given current, rises ~12 % from coarse
   16 to coarse 0; the calibration runs before the coarse search; when cold the detector trips
   only ~15 mV from triode, and two codes of one half unit are 6 % of the current at code 11.
-- Fix: the detector's standing current into qn (XMQB) 6u -> 6.8u wide, 3.5 -> 3.9 uA: the
+- Attempt 1 (reverted): the detector's standing current into qn (XMQB) 6u -> 6.8u wide, 3.5 -> 3.9 uA: the
   comparator's trip, as current into qn at DC, falls from 1.10 to 0.62 uA at tt, -40 C (0.96 to
   0.51 at ss, -40 C; 1.69 to 1.27 at tt, 25 C; 2.58 to 2.28 at ff, 125 C), so sat_ok falls ~30 mV
   from triode when cold. Code 13 now fails at tt, -40 C; the calibration holds 10, and the least
@@ -22,3 +22,8 @@
   ss / ff --temp -40 (build/runs/vcod/L_ss_m40, L_ff_m40, 07:57-08:12); --corner tt --temp 125
   (E_tt_125, 06:55-07:07); signoff sim ... vco --corner ss (07:14-07:28) and ff (07:28-07:41); the
   trip currents from a DC sweep of a current into qn (build/runs/vcod/exp/trip.py).
+- Reverted: in the loop's tank deck at ss, 125 C, 6.0 GHz, the core with XMQB 6.8u calibrated
+  tail code 5, where the oscillator had stopped and sat_ok stayed high on the dead core (loop
+  bench, build/runs/loop_ss/hi_tail, 2026-12-21 06:47). The loop's runs at ss were made on the
+  core with XMQB 6u, which calibrates code 12 there. Still open: the calibration needs a floor
+  (sat_ok means nothing on a stopped core) before the more sensitive trip can return.

@@ -1,0 +1,29 @@
+# loop: runs meant to start in lock started several ps off the lock phase
+
+- Seen: benches/loop.py at ss (build/runs/loop_ss, 2026-12-21 06:10 to 07:20, blocks of HEAD
+  d252711). Whole-deck runs whose reference was shifted so that the first injected edge met the
+  lock phase read, against it, -20.3 ps at 4.0 GHz before that edge (lo_lock) and, after it, a
+  jump of +1.5 to +7 ps and a creep of 0.3 to 0.8 ps a cycle that had not ended after 16 cycles
+  (hi_lock1, lo_lock1).
+- Causes, in the bench:
+  1. Injection began 3 ns after the start kick. The tank's swing then is half its final value and
+     its free-running frequency 10 to 20 MHz low (tank-deck free-running runs, 2 ns windows: -19.8
+     at 1-3 ns, -5.6 at 6-8 ns, within 0.3 MHz from 10 ns at 6.0 GHz), beyond the lock range
+     (8 to 11 MHz), so the first pulses met an oscillator still pulling away.
+  2. The probe run that gives the tank's phase at the first pulse enabled no injection while the
+     run did: enabling it at 2 ns, with the reference high, moved the tank by -20 ps (4.0 GHz).
+  3. The reference edge before injection moved with the shift, and with it the first clk_lg edge,
+     on which d_cosim first drives the fine code onto the banks (until then code 0).
+  4. The whole deck's lock phase is not the tank deck's: the full divider and buffer, the
+     reference clock's loads and the logic's /4 stages move it by a few ps (hi, ss: about -6 ps),
+     and the whole deck's approach to it is slower (0.85 to 0.9 of the error left a cycle).
+- Fix: injection from 10 ns, the first pulse at 13 ns; the probe is the run itself up to the first
+  injected edge (injection enabled, the same slow-node levels); the edge before injection stays at
+  9 ns; the tracking filter's reset falls at 0.1 ns, so the placed code is on the banks from then;
+  a whole-deck lock-phase run started at the tank deck's lock phase gives the whole deck's, to
+  which the behavioural injector is refitted, and its final slow-node levels start the later runs.
+- With the fix (ss, 07:28 to 08:14): 6.0 GHz runs started in lock moved 0.5 ps (hi_lock, last
+  ten cycles 1.39 ppm) and 0.3 ps (hi_jitter) over their measured cycles. At 4.0 GHz the 16-cycle
+  lock-phase run had not settled (a rise then a slow fall) and its extrapolation missed the lock
+  phase by about 15 ps, so lo_lock was still pulling in (-207 ppm); the lock-phase run is now 24
+  cycles at 4.0 GHz, not yet run.

@@ -26,7 +26,7 @@ measure-tests:
 	$(PYTHON) -m pytest -q -rx -p no:cacheprovider tests
 
 logic-tests:
-	$(MAKE) -C tb
+	$(PYTHON) tb/run.py
 
 loop-bhv:
 	$(PYTHON) benches/loop_bhv.py

@@ -1,6 +1,6 @@
 * bench: bbpd decisions -- bb_late for a div_clk edge at known offsets from the main sampling instant
-* (Ditmo architecture, "Detector, lock range, trim and tracking"). One corner, tt
-* while designing. Codes: coarse 16, fine 32 (mid-scale); mode_hi high.
+* (Ditmo architecture, "Detector, lock range, trim and tracking"). Any corner: every threshold
+* is the run's own vdd / 2. Codes: coarse 16, fine 32 (mid-scale); mode_hi high.
 *
 * The main sampling instant is found, not assumed: the div_clk edge time tdiv (after the ref_clk
 * edge, both at the pins) at which bb_late flips is bisected to < 0.01 ps (18 runs). Then six runs
@@ -27,12 +27,13 @@
 .include header.spice
 .include cells.spice
 .param tdiv=380p tpre=280p
+.csparam vh = {vdd/2}
 .option method=trap reltol=1e-4
 Vdd vdd 0 {vdd}
-* ref_clk and div_clk: sources with 30 ps edges through 100 um of wire (20 fF, 0.2 fF/um,
-* architecture wire loads) behind 100 ohm so the line load is in the circuit
-Vref refsrc 0 pulse(0 {vdd} 1n 30p 30p 1.97n 4n)
-Rref refsrc ref_clk 100
+* ref_clk: 0 to vdd, 50 ps edges, 50 % duty, through 50 ohm and 100 um of wire (20 fF, 0.2 fF/um,
+* architecture wire loads); div_clk: 30 ps edges behind 100 ohm and 100 um of wire
+Vref refsrc 0 pulse(0 {vdd} 1n 50p 50p 1.95n 4n)
+Rref refsrc ref_clk 50
 Cref ref_clk 0 20f
 * div_clk: cycle 0 edge at tpre (preset), cycles 1 and 2 at tdiv after the reference edge
 Vdiv divsrc 0 pwl(0 0 {1n+tpre} 0 {1n+tpre+30p} {vdd} {3n+tpre} {vdd} {3n+tpre+30p} 0
@@ -50,17 +51,16 @@ Cwl win_late 0 30f
 Xdut ref_clk div_clk hi lo lo lo lo hi lo lo lo lo lo hi bb_late win_early win_late vdd 0 bbpd
 .control
 save vdd ref_clk div_clk bb_late xdut.clk xdut.dm xdut.dmb xdut.xsm.outn xdut.xsm.outp xdut.rckp vdd#branch
-let vh = 0.6
 let errors = 0
 * ---- first guess: clock delay minus the main branch's div path delay
 alterparam tdiv = 380e-12
 alterparam tpre = 280e-12
 reset
 tran 5p 7.7n 0 5p
-meas tran tr1 when v(ref_clk)=0.6 rise=2
-meas tran tc1 when v(xdut.clk)=0.6 rise=2
-meas tran td1 when v(div_clk)=0.6 rise=2
-meas tran tm1 when v(xdut.dm)=0.6 rise=2
+meas tran tr1 when v(ref_clk)=$&vh rise=2
+meas tran tc1 when v(xdut.clk)=$&vh rise=2
+meas tran td1 when v(div_clk)=$&vh rise=2
+meas tran tm1 when v(xdut.dm)=$&vh rise=2
 let g = tc1 - tr1 - (tm1 - td1)
 set gs = $&g
 destroy all
@@ -128,12 +128,12 @@ alterparam tdiv = $&tz
 alterparam tpre = $&tp
 reset
 tran 5p 7.7n 0 5p
-meas tran tr1 when v(ref_clk)=0.6 rise=2
-meas tran td1 when v(div_clk)=0.6 rise=2
-meas tran tc1 when v(xdut.clk)=0.6 rise=2
+meas tran tr1 when v(ref_clk)=$&vh rise=2
+meas tran td1 when v(div_clk)=$&vh rise=2
+meas tran tc1 when v(xdut.clk)=$&vh rise=2
 meas tran tx1 when v(xdut.dm)=v(xdut.dmb) td=4.9n
 let dd = abs(v(xdut.xsm.outn) - v(xdut.xsm.outp))
-meas tran ts1 when dd=0.6 rise=1 td=$&tc1
+meas tran ts1 when dd=$&vh rise=1 td=$&tc1
 let f1 = td1 - tr1
 let f2 = tx1 - tc1
 let f3 = ts1 - tc1
@@ -166,12 +166,12 @@ while j lt 6
   tran 5p 10.9n 0 5p
   meas tran b1 find v(bb_late) at=7.6n
   meas tran b2 find v(bb_late) at=10.85n
-  meas tran tc1 when v(xdut.clk)=0.6 rise=2
+  meas tran tc1 when v(xdut.clk)=$&vh rise=2
   let dd = abs(v(xdut.xsm.outn) - v(xdut.xsm.outp))
-  meas tran ts1 when dd=0.6 rise=1 td=$&tc1
-  meas tran tf1 when v(ref_clk)=0.6 fall=2
-  meas tran tq when v(bb_late)=0.6 cross=1 td=6n
-  meas tran tk1 when v(xdut.rckp)=0.6 fall=2
+  meas tran ts1 when dd=$&vh rise=1 td=$&tc1
+  meas tran tf1 when v(ref_clk)=$&vh fall=2
+  meas tran tq when v(bb_late)=$&vh cross=1 td=6n
+  meas tran tk1 when v(xdut.rckp)=$&vh fall=2
   meas tran iavg avg vdd#branch from=5n to=9n
   meas tran vddv find v(vdd) at=1n
   let r = ts1 - tc1

@@ -7,13 +7,13 @@
 .include header.spice
 .include cells.spice
 Vdd vdd 0 {vdd}
-* ref_clk and div_clk: sources with 30 ps edges through 100 um of wire (20 fF at 0.2 fF/um,
-* architecture wire loads) behind 100 ohm, so the line load is in the circuit
-Vref refsrc 0 pulse(0 {vdd} 1.000n 30p 30p 1.970n 4n)
-Rref refsrc ref_clk 100
+* ref_clk: 0 to vdd, 50 ps edges, 50 % duty, through 50 ohm and 100 um of wire (20 fF at
+* 0.2 fF/um, architecture wire loads)
+Vref refsrc 0 pulse(0 {vdd} 1.000n 50p 50p 1.950n 4n)
+Rref refsrc ref_clk 50
 Cref ref_clk 0 20f
 * div_clk: a 250 MHz clock rising 1.5 ns after each reference edge (sampler activity, and
-* the div-side window branches the figures w_* time)
+* the div-side window branches the figures w_* time); 30 ps edges behind 100 ohm and 100 um
 Vdiv divsrc 0 pulse(0 {vdd} 2.500n 30p 30p 1.970n 4n)
 Rdiv divsrc div_clk 100
 Cdiv div_clk 0 20f

@@ -1,28 +1,35 @@
 * bench: bbpd window samplers -- win_early / win_late for div_clk edges inside and outside the window
 * (Ditmo architecture, "Detector, lock range, trim and tracking" item 3; second review of the plan,
-* case 3). One corner, tt while designing. Codes: coarse 16, fine 32.
+* case 3). Any corner: every threshold is the run's own vdd / 2. Codes: coarse 16, fine 32.
 *
-* For each mode (mode_hi high, then low) the bench bisects three flip points of the div_clk edge
-* time tdiv (after the ref_clk edge, pin to pin) to < 0.1 ps: the main one (bb_late), the early
-* window edge (win_early) and the late window edge (win_late). W early = main - early flip,
+* For each mode from m0 to m1 - 1 (0: mode_hi high, 1: low) the bench bisects three flip points of
+* the div_clk edge time tdiv (after the ref_clk edge, pin to pin): the main one (bb_late, 200 ps
+* bracket, 8 halvings: 0.78 ps) and the early (win_early) and late (win_late) window edges (70 ps
+* brackets, 7 halvings: 0.55 ps), so each W below is within 0.7 ps. W early = main - early flip,
 * W late = late flip - main: the window at the sampler level, referred to the div_clk pin.
 * Then four runs place the edge at -out, -in, +in, +out ps from the main flip
 * (mode_hi high: in 40, out 83; low: in 60, out 125) and read both flags twice (just after the
 * retime edge and just before the next). The preset cycle before each test sets the opposite
 * answer on the flag under test, so a flag that does not change fails.
 * Want: -out: win_early 1, win_late 0; -in and +in: 0, 0; +out: 0, 1.
-* Figures: w_hi_early_ps, w_hi_late_ps, w_lo_early_ps, w_lo_late_ps; flip_hi_ps, flip_lo_ps (main
-* flip, pin to pin); errors (wrong flag readings over both modes, bar 0).
+* Figures, by mode run: w_hi_early_ps, w_hi_late_ps, flip_hi_ps (main flip, pin to pin),
+* errors_hi; w_lo_early_ps, w_lo_late_ps, flip_lo_ps, errors_lo; errors (wrong flag readings and
+* bracket misses of the modes run, bar 0).
 .include header.spice
 .include cells.spice
-.param tdiv=380p tpre=280p mhi=1
+.param tdiv=380p tpre=280p mhi=1 m0=0 m1=2
+.csparam vh = {vdd/2}
+.csparam vdd_v = {vdd}
+.csparam mfirst = {m0}
+.csparam mend = {m1}
 .option method=trap reltol=1e-4
 Vdd vdd 0 {vdd}
-* ref_clk and div_clk: sources with 30 ps edges through 100 um of wire (20 fF) behind 100 ohm
-Vref refsrc 0 pulse(0 {vdd} 1n 30p 30p 1.97n 4n)
-Rref refsrc ref_clk 100
+* ref_clk: 0 to vdd, 50 ps edges, 50 % duty, through 50 ohm and 100 um of wire (20 fF)
+Vref refsrc 0 pulse(0 {vdd} 1n 50p 50p 1.95n 4n)
+Rref refsrc ref_clk 50
 Cref ref_clk 0 20f
-* div_clk: cycle 0 edge at tpre (preset), cycles 1 and 2 at tdiv after the reference edge
+* div_clk: cycle 0 edge at tpre (preset), cycles 1 and 2 at tdiv after the reference edge;
+* 30 ps edges behind 100 ohm and 100 um of wire
 Vdiv divsrc 0 pwl(0 0 {1n+tpre} 0 {1n+tpre+30p} {vdd} {3n+tpre} {vdd} {3n+tpre+30p} 0
 + {5n+tdiv} 0 {5n+tdiv+30p} {vdd} {7n+tdiv} {vdd} {7n+tdiv+30p} 0
 + {9n+tdiv} 0 {9n+tdiv+30p} {vdd} {11n+tdiv} {vdd} {11n+tdiv+30p} 0)
@@ -39,15 +46,16 @@ Cwl win_late 0 30f
 Xdut ref_clk div_clk hi lo lo lo lo hi lo lo lo lo lo mode_hi bb_late win_early win_late vdd 0 bbpd
 .control
 save ref_clk div_clk bb_late win_early win_late xdut.clk xdut.dm
-let vh = 0.6
 let errors = 0
+let merr = 0
 compose modes values 1 0
 compose wnom values 60e-12 90e-12
 compose win values 40e-12 60e-12
 compose wout values 83e-12 125e-12
 compose res values 0 0 0 0 0 0
-let m = 0
-while m lt 2
+let m = mfirst
+while m lt mend
+  let merr = errors
   let mv = modes[m]
   alterparam mhi = $&mv
   * ---- first guess of the main flip: clock delay minus the main branch's div path delay
@@ -55,10 +63,10 @@ while m lt 2
   alterparam tpre = 280e-12
   reset
   tran 5p 7.7n 0 5p
-  meas tran tr1 when v(ref_clk)=0.6 rise=2
-  meas tran tc1 when v(xdut.clk)=0.6 rise=2
-  meas tran td1 when v(div_clk)=0.6 rise=2
-  meas tran tm1 when v(xdut.dm)=0.6 rise=2
+  meas tran tr1 when v(ref_clk)=$&vh rise=2
+  meas tran tc1 when v(xdut.clk)=$&vh rise=2
+  meas tran td1 when v(div_clk)=$&vh rise=2
+  meas tran tm1 when v(xdut.dm)=$&vh rise=2
   let g = tc1 - tr1 - (tm1 - td1)
   set gs = $&g
   destroy all
@@ -81,9 +89,13 @@ while m lt 2
     end
     let lo = c - span
     let hi = c + span
-    * k = -2, -1: bracket checks at lo and hi; k = 0..10: 11 halvings of 200 or 70 ps (< 0.1 ps)
+    * k = -2, -1: bracket checks at lo and hi; then 8 halvings of 200 ps or 7 of 70 ps
+    let kend = 7
+    if s eq 0
+      let kend = 8
+    end
     let k = -2
-    while k lt 11
+    while k lt kend
       if k eq -2
         let mid = lo
       end
@@ -196,20 +208,24 @@ while m lt 2
     echo "mode_hi $&mv offset $&x s: win_early $&ge1 $&ge2 (want $&we), win_late $&gl1 $&gl2 (want $&wl)"
     let j = j + 1
   end
+  let merr = errors - merr
+  let v1 = (res[3 * m] - res[3 * m + 1]) * 1e12
+  let v2 = (res[3 * m + 2] - res[3 * m]) * 1e12
+  let v3 = res[3 * m] * 1e12
+  if m eq 0
+    echo "w_hi_early_ps = $&v1"
+    echo "w_hi_late_ps = $&v2"
+    echo "flip_hi_ps = $&v3"
+    echo "errors_hi = $&merr"
+  else
+    echo "w_lo_early_ps = $&v1"
+    echo "w_lo_late_ps = $&v2"
+    echo "flip_lo_ps = $&v3"
+    echo "errors_lo = $&merr"
+  end
   let m = m + 1
 end
-let v1 = (res[0] - res[1]) * 1e12
-echo "w_hi_early_ps = $&v1"
-let v1 = (res[2] - res[0]) * 1e12
-echo "w_hi_late_ps = $&v1"
-let v1 = (res[3] - res[4]) * 1e12
-echo "w_lo_early_ps = $&v1"
-let v1 = (res[5] - res[3]) * 1e12
-echo "w_lo_late_ps = $&v1"
-let v1 = res[0] * 1e12
-echo "flip_hi_ps = $&v1"
-let v1 = res[3] * 1e12
-echo "flip_lo_ps = $&v1"
+echo "vdd_v = $&vdd_v"
 echo "errors = $&errors"
 quit
 .endc

@@ -1,6 +1,6 @@
-* bench: div2_cml at 6.0 and 4.0 GHz, at the VCO's running swing (0.4 V peak differential) and at
-* 0.3 V -- division, out duty and levels, delay, input stage and slave swings, power, and the input
-* admittance of each tank node
+* bench: div2_cml at 6.0 and 4.0 GHz at the VCO's running swing, 0.4, 0.3, 0.28 and 0.2 V peak
+* differential -- division, out duty and levels, delay, input stage and slave swings, power, and
+* the input admittance of each tank node
 * Tank 1 stand-in: a differential sine around 0.65 V through 50 ohm a side. icml, from bias_beta
 * on its own supply. out: 8 fF of wire and a div_tspc_812 (sel12 high) on its own supply.
 * The divider starts by itself (its 2 % load offset); start_ns is when out first rises.
@@ -28,7 +28,7 @@ Cl dclk 0 30f
 .control
 save tp tn out xd.sx xd.sy xd.ck xd.ckb xd.ca xd.cb i(vdut) i(vsp) i(vsn) vdd_dut icml
 let k = 0
-while k < 4
+while k < 8
   if k = 0
     let f = 6.0e9
     let a = 0.2
@@ -44,6 +44,22 @@ while k < 4
   if k = 3
     let f = 4.0e9
     let a = 0.15
+  end
+  if k = 4
+    let f = 6.0e9
+    let a = 0.14
+  end
+  if k = 5
+    let f = 4.0e9
+    let a = 0.14
+  end
+  if k = 6
+    let f = 6.0e9
+    let a = 0.1
+  end
+  if k = 7
+    let f = 4.0e9
+    let a = 0.1
   end
   let am = -a
   alter @vsrcp[sin] = [ 0.65 $&a $&f ]
@@ -123,6 +139,18 @@ while k < 4
   end
   if k = 3
     set pre = "lo03"
+  end
+  if k = 4
+    set pre = "hi028"
+  end
+  if k = 5
+    set pre = "lo028"
+  end
+  if k = 6
+    set pre = "hi020"
+  end
+  if k = 7
+    set pre = "lo020"
   end
   echo {$pre}_start_ns = $&start_ns
   echo {$pre}_period_over_tin = $&per_ratio

@@ -38,7 +38,8 @@ TABLE = ROOT / "benches" / "tables" / "dtc_tt.csv"
 
 T_REF = 4e-9          # 250 MHz reference
 T0 = 1e-9             # first rising edge of the reference source
-T_EDGE = 30e-12       # source edges: 30 ps (bench convention for the bbpd inputs)
+T_EDGE = 30e-12       # div_clk source edges: 30 ps
+T_REF_EDGE = 50e-12   # reference: 0 to vdd, 50 ps edges, 50 % duty, through 50 ohm
 T_CODE = 50e-12       # code bit edges (logic over 150 um)
 WARM = 2              # cycles at code 0 before the sweep
 FINE_AT = (0, 15, 31)  # coarse codes at which the fine segment is swept
@@ -94,14 +95,14 @@ def deck_text() -> str:
         ".include header.spice",
         ".include cells.spice",
         "Vdd vdd 0 {vdd}",
-        "* ref_clk and div_clk: sources with 30 ps edges through 100 um of wire (20 fF at 0.2 fF/um,",
-        "* architecture wire loads) behind 100 ohm, so the line load is in the circuit",
-        f"Vref refsrc 0 pulse(0 {{vdd}} {T0 * 1e9:.3f}n 30p 30p {(T_REF / 2 - T_EDGE) * 1e9:.3f}n "
+        "* ref_clk: 0 to vdd, 50 ps edges, 50 % duty, through 50 ohm and 100 um of wire (20 fF at",
+        "* 0.2 fF/um, architecture wire loads)",
+        f"Vref refsrc 0 pulse(0 {{vdd}} {T0 * 1e9:.3f}n 50p 50p {(T_REF / 2 - T_REF_EDGE) * 1e9:.3f}n "
         f"{T_REF * 1e9:.0f}n)",
-        "Rref refsrc ref_clk 100",
+        "Rref refsrc ref_clk 50",
         "Cref ref_clk 0 20f",
         "* div_clk: a 250 MHz clock rising 1.5 ns after each reference edge (sampler activity, and",
-        "* the div-side window branches the figures w_* time)",
+        "* the div-side window branches the figures w_* time); 30 ps edges behind 100 ohm and 100 um",
         f"Vdiv divsrc 0 pulse(0 {{vdd}} {(T0 + 1.5e-9) * 1e9:.3f}n 30p 30p "
         f"{(T_REF / 2 - T_EDGE) * 1e9:.3f}n {T_REF * 1e9:.0f}n)",
         "Rdiv divsrc div_clk 100",

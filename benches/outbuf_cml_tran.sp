@@ -1,5 +1,6 @@
-* bench: outbuf_cml at 6.0 and 4.0 GHz, at the VCO's running swing (0.4 V peak differential) and at
-* 0.3 V -- differential swing and duty error at the serializer, delay, power, input admittance
+* bench: outbuf_cml at 6.0 and 4.0 GHz at the VCO's running swing, 0.4, 0.3, 0.28 and 0.2 V peak
+* differential -- differential swing and duty error at the serializer, delay, power, input
+* admittance
 * Tank 2 stand-in: a differential sine around 0.65 V through 50 ohm a side. icml from bias_beta on
 * its own supply. Load per side: 40 fF serializer input + 100 um of wire at 0.2 fF/um = 60 fF.
 * Duty: of outp - outn over one output period after 16 input cycles; duty_err_pct = |duty - 50|.
@@ -24,7 +25,7 @@ Cln outn 0 60f
 .control
 save tp tn outp outn xd.dp xd.dn i(vdut) i(vsp) i(vsn) vdd_dut
 let k = 0
-while k < 4
+while k < 8
   if k = 0
     let f = 6.0e9
     let a = 0.2
@@ -40,6 +41,22 @@ while k < 4
   if k = 3
     let f = 4.0e9
     let a = 0.15
+  end
+  if k = 4
+    let f = 6.0e9
+    let a = 0.14
+  end
+  if k = 5
+    let f = 4.0e9
+    let a = 0.14
+  end
+  if k = 6
+    let f = 6.0e9
+    let a = 0.1
+  end
+  if k = 7
+    let f = 4.0e9
+    let a = 0.1
   end
   let am = -a
   alter @vsrcp[sin] = [ 0.65 $&a $&f ]
@@ -106,6 +123,18 @@ while k < 4
   end
   if k = 3
     set pre = "lo03"
+  end
+  if k = 4
+    set pre = "hi028"
+  end
+  if k = 5
+    set pre = "lo028"
+  end
+  if k = 6
+    set pre = "hi020"
+  end
+  if k = 7
+    set pre = "lo020"
   end
   echo {$pre}_swing_mvppd = $&swing_mvppd
   echo {$pre}_duty_pct = $&duty_pct

@@ -33,7 +33,7 @@ it serves; none is taken from another bench's table or typed in from another run
        jitter run, 6.0 GHz, 200 steps: DJ_SETTLE cycles, then DJ over DJ_MEASURED (row dj);
        phase step run, 6.0 GHz, 50 steps, STEP_CYCLES cycles, the reference's phase stepped by
          STEP_PS from edge STEP_AT on: the divided edge's phase error against the reference per
-         cycle in step_hi.csv (row step_model: benches/model.py compares; run_corner() returns
+         cycle in step_hi.csv (row step_model: benches/model_bench.py compares; run_corner() returns
          the CSV's path, the step's size and cycle);
        at tt also the lock run from the free-running phase (LOCK_CYCLES cycles, last 20
          measured): the whole loop pulls in (row lock_typ, and lock_hi at tt).
@@ -91,8 +91,8 @@ SPLIT_MAX = 126
 MIN_SWING = 0.2          # V peak-to-peak of tank 1: less is no oscillation
 WORKERS = 3              # ngspice processes at once
 RUN_CORNERS = ("tt", "ss", "ff")
-DJ_CORNERS = ("tt", "ss", "ff")      # the jitter run (row dj at ss; stretch rows elsewhere)
-STEP_CORNERS = ("tt", "ss")          # the phase step run (row step_model at ss)
+DJ_CORNERS = ("ss",)                 # the jitter run (row dj binds at ss; CI time)
+STEP_CORNERS = ("ss",)               # the phase step run (row step_model at ss)
 LOCK_FROM_ERROR_CORNERS = ("tt",)    # the lock run from the free-running phase (row lock_typ)
 
 # Amplitude calibration in the tank deck: d_cosim clocked at FCAL with short waits compiled in

@@ -1,0 +1,877 @@
+"""The `model` bench: the edge-by-edge model fitted to the blocks at one corner, then run.
+
+Part 1, the fit (model/edge.py's interface, every figure from this run's own decks, through
+$SIGNOFF_HEADER and $SIGNOFF_NETLIST under signoff):
+  tuning, sat   per mode, the tank deck of the loop bench (benches/loop_tank.sp, every device on
+                the tanks): the amplitude calibration (its held code is the tail code; that code
+                plus the back-off is sat code_max), free-running runs at COARSE codes (split 63)
+                and at SPLITS codes (at c_ref, the coarse code nearest N fref), 50 steps a cycle.
+  g, template   per mode, the injector bench's runs (benches/inj.py on benches/inj_vco.sp) at
+                c_ref, the split code nearest N fref and the calibrated tail code: free-running
+                f0, two interleaved runs of isolated pulses (16 points of g(theta)), the locked
+                template (tank 1, rolled to start at the first edge after the pulse centre).
+  delays        benches/inj_pulse.sp (reference pin to the sink's pulse centre, by mode; to
+                ref_clk); benches/div_chain_tran.sp (tank edge to div_clk, by mode).
+  detector      benches/dtc.py's DTC deck on a shorter sequence (code 0, each bit alone, coarse 31,
+                fine 63: the DTC curve as the bits' sums; the window at the samplers, by mode);
+                benches/model_det.sp at DTC 0 (zero against the divided edge, polarity, decision
+                noise from .noise at the main branch's crossing over its slope).
+  rj inputs     6.0 GHz: benches/model_isf.sp (NKICK small charge kicks in the high mode's pattern
+                in one transient at the calibrated codes: Gq(theta), rad/C) and
+                benches/model_noise.sp (.noise of the current into the tank nodes in that pattern
+                at NPT bias points of the cycle, at f0 and from 10 kHz to 100 MHz, by source).
+The fit goes to fit.json in the run folder; --write-fit also writes model/fit_tt.json.
+
+Part 2, the model (model/edge.py, model/rj.py) at this fit:
+  spur_hi_dbc, spur_lo_dbc   started in lock at df = 0 with the DTC centred, one pulse in 8
+                             skipped, after the skip tracker (the logic's rule on the model side,
+                             model/edge.py) has run TRACK_CYCLES cycles: measure.spur_dbc of every
+                             VCO edge of SPUR_CYCLES cycles (FFT of the edge-time error at 250 MHz
+                             offset); also the skip's spur at fref / 8, DJ and the df left
+  rj_ps                      AN ESTIMATE (model/rj.py): the VCO's sources through the ISF,
+                             high-passed by the injection, and the reference's 100 fs, 10 kHz to
+                             100 MHz at 6.0 GHz; the buffer and the tracking's steps are not in it
+  lock_hi_us, lock_lo_us, monitor_err_pct, lol_hi_cycles, lol_lo_cycles
+                             the logic's cocotb tests (tb/) with DITMO_FIT at this fit, reading
+                             their DITMO_RESULTS file (cold start, whole sequence)
+Every part's minutes are printed. --plots writes the per-source phase-noise curves to
+doc/plots/rj_<corner>.csv and .png. --loop goes on to the loop bench's transistor runs at the
+corner (benches/loop.py) and compares its reference phase step with the model's: step_err_pct is
+the largest |model - transistor| over the cycles after the step, in % of the step.
+
+At most two ngspice processes run at once. Exits non-zero when a simulation fails or a figure is
+missing.
+
+    python3 benches/model_bench.py [--corner tt] [--write-fit] [--plots] [--loop] [--fit FILE]
+"""
+from __future__ import annotations
+
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+import argparse  # noqa: E402
+import datetime  # noqa: E402
+import json  # noqa: E402
+import math  # noqa: E402
+import os  # noqa: E402
+import re  # noqa: E402
+import shlex  # noqa: E402
+import subprocess  # noqa: E402
+import threading  # noqa: E402
+import time  # noqa: E402
+from concurrent.futures import ThreadPoolExecutor  # noqa: E402
+
+import numpy as np  # noqa: E402
+
+from model import measure, ngspice  # noqa: E402
+
+dtc_bench = inj_bench = loop_bench = None      # benches/dtc.py, inj.py, loop.py: load_benches()
+
+
+def load_benches() -> None:
+    """The block benches this bench runs (imported at run time)."""
+    global dtc_bench, inj_bench, loop_bench
+    for p in (str(ROOT / "benches"), str(ROOT)):
+        if p not in sys.path:
+            sys.path.insert(0, p)
+    import dtc as dtc_bench  # noqa: F811
+    import inj as inj_bench  # noqa: F811
+    import loop as loop_bench  # noqa: F811
+
+
+FREF = 250e6
+MODES = {"hi": dict(mode_hi=1, ratio=24), "lo": dict(mode_hi=0, ratio=16)}
+WORKERS = 2                      # ngspice processes at once
+COARSE = (0, 10, 21, 31)         # coarse codes of the tuning table, split 63
+SPLITS = (0, 63, 126)            # split codes of the tuning table, at c_ref
+SPLIT_MID = 63
+MIN_SWING_TABLE = 0.05           # V pp of tank 1 in a tuning-table run: less is no oscillation
+NKICK = 20                       # charge kicks of the ISF run
+KICK_Q = 5e-15                   # C, ~2 % of the tank's charge swing
+KICK_W = 10e-12                  # triangle base
+KICK_SPACING = 2.5e-9            # ~4 tank time constants
+KICK_SETTLE = 15e-9              # start-up from the calibrated slow nodes
+ISF_STEPS = 100                  # steps a VCO cycle of the ISF run
+ISF_PRE = (1.0e-9, 0.05e-9)      # fit window before a kick
+ISF_READ = (1.2e-9, 2.4e-9)      # read window after it
+NPT = 12                         # bias points of the cycle for .noise
+TRACK_CYCLES = 6144              # skip-tracker cycles before the spur is read
+SPUR_CYCLES = 96                 # cycles of the spur record (a multiple of the skip period)
+SKIP_N = 8
+REF_RMS = 100e-15                # the reference's jitter, 10 kHz to 100 MHz (specification)
+BAND = (1e4, 1e8)
+PRIO_CHAIN, PRIO_SIDE = 0, 1
+
+
+# ---------------------------------------------------------------------------------------------
+# runs
+
+
+class Runs:
+    """This bench's ngspice runs: one gate of WORKERS slots, a log of minutes a run."""
+
+    def __init__(self, prefix: str):
+        self.prefix = prefix                       # run folder names, under SIGNOFF_DIR or build/runs
+        self.gate = loop_bench.Gate(WORKERS)
+        self.lock = threading.Lock()
+        self.log: list[str] = []
+        self.cpu_s = 0.0
+
+    def say(self, text: str) -> None:
+        with self.lock:
+            print(text, flush=True)
+
+    def folder(self, tag: str) -> Path:
+        return ngspice.run_folder(f"{self.prefix}{tag}")
+
+    def deck(self, text: str, tag: str, name: str, prio: int = PRIO_SIDE,
+             cells: list | None = None) -> tuple[dict, Path]:
+        folder = self.folder(tag)
+        with self.gate.slot(prio):
+            t0 = time.monotonic()
+            figs = ngspice.run(text, folder, cells=cells, name=name)
+            sec = time.monotonic() - t0
+        self.note(tag, sec)
+        return figs, folder
+
+    def note(self, tag: str, sec: float) -> None:
+        with self.lock:
+            self.cpu_s += sec
+            self.log.append(f"{tag}: {sec / 60:.2f} min")
+            print(f"# run {tag}: {sec / 60:.2f} min", flush=True)
+
+
+def make_inj_bench(runs: Runs, corner: str):
+    """The injector bench's runs through this bench's gate and run folder, on signoff's header
+    (inj.Bench passes its corner, which would write the header from the kit)."""
+
+    class InjBench(inj_bench.Bench):
+        def __init__(self):
+            super().__init__(corner, None)
+            self.base = f"{runs.prefix}inj"
+
+        def run(self, deck: str, tag: str, name: str, cells: list) -> tuple:
+            folder = ngspice.run_folder(f"{self.base}/{tag}")
+            with runs.gate.slot(PRIO_CHAIN):
+                t0 = time.monotonic()
+                figs = ngspice.run(deck, folder, cells=cells, name=name)
+                sec = time.monotonic() - t0
+            runs.note(f"inj/{tag}", sec)
+            return figs, folder
+
+    return InjBench()
+
+
+def inv_sq_interp(x: float, xs, fs) -> float:
+    """Frequency at code x, linear in 1/f^2 between the table's points (extrapolated)."""
+    xs = np.asarray(xs, float)
+    y = 1.0 / np.asarray(fs, float) ** 2
+    i = int(np.clip(np.searchsorted(xs, x) - 1, 0, xs.size - 2))
+    yi = y[i] + (y[i + 1] - y[i]) * (x - xs[i]) / (xs[i + 1] - xs[i])
+    return 1.0 / math.sqrt(yi)
+
+
+def nearest_code(target: float, xs, fs, lo: int, hi: int) -> int:
+    return min(range(lo, hi + 1), key=lambda c: abs(inv_sq_interp(c, xs, fs) - target))
+
+
+# ---------------------------------------------------------------------------------------------
+# part 1: the fit, per mode
+
+
+class ModeChain:
+    """Tail code, tuning table and the injector's runs of one mode, in order."""
+
+    def __init__(self, runs: Runs, tank, injb, mode: str):
+        self.runs, self.tank, self.injb, self.mode = runs, tank, injb, mode
+        self.out: dict = {}
+
+    def free(self, tag: str, coarse: int, split: int, tail: int) -> float:
+        """Free-running frequency over the run's last FREE_WINDOW_NS (as loop.free_frequency),
+        any swing above MIN_SWING_TABLE: a weak oscillation still has its frequency."""
+        folder = self.tank.tank(tag, mode=self.mode, coarse=coarse, split=split, tail=tail,
+                                inj=False, steps=loop_bench.FREQ_STEPS, ns=loop_bench.FREE_NS,
+                                prio=PRIO_CHAIN)
+        t, v = measure.read_waveform(folder / "tank1.txt")
+        sel = t >= t[-1] - loop_bench.FREE_WINDOW_NS * 1e-9
+        pp = float(np.ptp(v[sel]))
+        if pp < MIN_SWING_TABLE:
+            raise measure.WaveformError(f"{tag}: tank 1 swings {pp * 1e3:.0f} mV pp: no oscillation")
+        if pp < loop_bench.MIN_SWING:
+            self.runs.say(f"{self.mode}: {tag}: a weak oscillation, {pp * 1e3:.0f} mV pp")
+        return measure.freq_count(measure.edges(t[sel], v[sel], 0.0))
+
+    def __call__(self) -> None:
+        m = self.mode
+        ratio = MODES[m]["ratio"]
+        target = ratio * FREF
+        t0 = time.monotonic()
+        tail = loop_bench.calibrate_tail(self.tank, m, PRIO_CHAIN)
+        with ThreadPoolExecutor(2) as pool:
+            f_c = list(pool.map(lambda c: self.free(f"{m}_coarse{c}", c, SPLIT_MID, tail), COARSE))
+        c_ref = nearest_code(target, COARSE, f_c, 0, 31)
+        with ThreadPoolExecutor(2) as pool:
+            f_s = list(pool.map(lambda s: self.free(f"{m}_split{s}_c{c_ref}", c_ref, s, tail), SPLITS))
+        # the split code nearest N fref at c_ref: the injector's runs sit there
+        split = nearest_code(target, SPLITS, f_s, 0, 126)
+        self.runs.say(f"{m}: tail code {tail}; coarse " + ", ".join(
+            f"{c}: {f / 1e9:.5f}" for c, f in zip(COARSE, f_c)) + f" GHz; c_ref {c_ref}; split " +
+            ", ".join(f"{s}: {f / 1e9:.5f}" for s, f in zip(SPLITS, f_s)) + f" GHz; split {split}")
+        self.out.update(tail=tail, code_max=tail + loop_bench.CAL_BACKOFF, coarse=list(COARSE),
+                        f_coarse_hz=f_c, split=list(SPLITS), f_split_hz=f_s, c_ref=c_ref,
+                        split_inj=split, minutes_tank=(time.monotonic() - t0) / 60)
+        # the injector on the VCO at these codes
+        t1 = time.monotonic()
+        inj_bench.CODES[m] = dict(coarse=c_ref, fine_a=(split + 1) // 2, fine_b=split // 2, tail=tail)
+        free = self.injb.free(m)
+        f0 = free["f0"]
+        with ThreadPoolExecutor(3) as pool:
+            parts = [pool.submit(self.injb.prc_run, m, f0, p) for p in (0, 1)]
+            tmpl = pool.submit(self.injb.template, m, f0, ngspice.current_vdd())
+            pts = sorted(parts[0].result() + parts[1].result())
+            tm = tmpl.result()
+        if len(pts) < inj_bench.PRC_POINTS - 1:
+            raise ngspice.SimError(f"{m}: {len(pts)} points of g(theta)")
+        th = np.array([p[0] for p in pts])
+        g = np.array([p[1] for p in pts])
+        drift = max(abs(p[2]) for p in pts)
+        width = float(np.mean([p[3] for p in pts])) * 1e-12
+        zs = inj_bench.zero_crossings(th, g)
+        self.out.update(f0_inj_hz=f0, g_theta_rad=th.tolist(), g_rad=g.tolist(),
+                        g_drift_rad=drift, pulse_on_vco_s=width, zeros=len(zs),
+                        theta_lock_rad=tm["theta_lock"], template_raw_s=tm["template_1"].tolist(),
+                        template_pp_s=float(np.ptp(tm["template_1"])),
+                        locked_err_ppm=tm["err_ppm_1"], minutes_inj=(time.monotonic() - t1) / 60)
+        self.runs.say(f"{m}: injector at c_ref {c_ref}, split {split}: f0 {f0 / 1e9:.5f} GHz, spread "
+                      f"{np.ptp(g):.3f} rad, {len(zs)} zeros, template {np.ptp(tm['template_1']) * 1e12:.2f} "
+                      f"ps pp, locked error {tm['err_ppm_1']:.1f} ppm")
+
+
+def rolled_template(raw: np.ndarray, f0: float, theta_lock: float, width: float) -> list:
+    """The injector bench's template starts at the first tank-1 edge after the pulse gate's rise
+    less 0.2 ns; the model's starts at the first edge after the pulse centre: edges in between,
+    (0.2 ns + width / 2) f0 - theta / 2 pi, rounded up."""
+    n = math.floor((0.2e-9 + width / 2) * f0 - theta_lock / (2 * math.pi)) + 1
+    n = max(0, n) % raw.size
+    return np.roll(raw, -n).tolist()
+
+
+# ---------------------------------------------------------------------------------------------
+# part 1: the side decks (delays, detector)
+
+
+def side_runs(runs: Runs, out: dict) -> None:
+    """inj_pulse (reference path delays), div_chain_tran (divider delays), the DTC sweep and
+    model_det (the detector at DTC 0)."""
+    def pulse():
+        figs, _ = runs.deck((ROOT / "benches/inj_pulse.sp").read_text(), "inj_pulse", "inj_pulse",
+                            cells=["ref_buf_inj"])
+        need = ["inj.ref_to_centre_hi_ps", "inj.ref_to_centre_lo_ps", "inj.ref_to_refclk_ps"]
+        miss = [k for k in need if k not in figs]
+        if miss:
+            raise ngspice.SimError(f"inj_pulse: no {', '.join(miss)}")
+        out.update({k: figs[k] for k in need})
+
+    def div():
+        figs, _ = runs.deck((ROOT / "benches/div_chain_tran.sp").read_text(), "div_chain",
+                            "div_chain")
+        for m, r in (("hi", 24), ("lo", 16)):
+            need = [f"{m}_ratio", f"{m}_tank_to_ck_mod_ps", f"{m}_ck_to_dclk_ps"]
+            if any(k not in figs for k in need):
+                raise ngspice.SimError(f"div_chain: figures of mode {m} missing")
+            if abs(figs[f"{m}_ratio"] - r) > 0.01:
+                raise ngspice.SimError(f"div_chain: mode {m} divides by {figs[f'{m}_ratio']:.3f}")
+            out[f"div_delay_{m}_s"] = (figs[f"{m}_tank_to_ck_mod_ps"] + figs[f"{m}_ck_to_dclk_ps"]) * 1e-12
+
+    def dtc():
+        # the DTC bench's deck (benches/dtc.py) on a shorter sequence: code 0, each coarse bit
+        # alone, coarse 31, each fine bit alone (coarse 0), fine 63, each code held two cycles
+        # and read in the second; the steps are the bits' sums, scaled so that 31 and 63 meet
+        # their own runs; then the window cycles of both modes
+        seq = [(0, 0, 1, "w")] * 2 + [(0, 0, 1, "c")]
+        for c, f in [(1 << b, 0) for b in range(5)] + [(31, 0)] + \
+                [(0, 1 << b) for b in range(6)] + [(0, 63)]:
+            seq += [(c, f, 1, "s"), (c, f, 1, "c")]
+        seq += [(16, 32, 1, "m")] * 3 + [(16, 32, 0, "m")] * 3
+        dtc_bench.sequence = lambda: seq
+        figs, folder = runs.deck(dtc_bench.deck_text(), "dtc", "model_dtc", cells=["bbpd"])
+        if int(figs.get("cycles", -1)) != len(seq):
+            raise ngspice.SimError("model_dtc: the deck did not finish its cycles")
+        t, waves = ngspice.read_wrdata(folder / "dtc_wave.txt")
+        er, em, ediv, edl, edm, ede = (dtc_bench.rising(t, v, ngspice.current_vdd() / 2)
+                                       for v in waves)
+        if len(er) < len(seq):
+            raise ngspice.SimError(f"model_dtc: {len(er)} reference edges for {len(seq)} cycles")
+        d, w_e, w_l = {}, {1: [], 0: []}, {1: [], 0: []}
+        first = {m: next(n for n, x in enumerate(seq) if x[3] == "m" and x[2] == m) for m in (1, 0)}
+        for n, (c, f, m, kind) in enumerate(seq):
+            if kind == "c":
+                d[(c, f)] = dtc_bench.after(em, er[n]) - er[n]
+            elif kind == "m" and n != first[m]:
+                td = dtc_bench.after(ediv, er[n])
+                tdm = dtc_bench.after(edm, td)
+                w_e[m].append(dtc_bench.after(ede, td) - tdm)
+                w_l[m].append(tdm - dtc_bench.after(edl, td))
+        base = d[(0, 0)]
+        wc = [d[(1 << b, 0)] - base for b in range(5)]
+        wf = [d[(0, 1 << b)] - base for b in range(6)]
+        kc = (d[(31, 0)] - base) / sum(wc)
+        kf = (d[(0, 63)] - base) / sum(wf)
+        out["dtc_base_s"] = base
+        out["dtc_c_step_s"] = [kc * sum(wc[b] for b in range(5) if c >> b & 1) for c in range(32)]
+        out["dtc_f_step_s"] = [kf * sum(wf[b] for b in range(6) if f >> b & 1) for f in range(64)]
+        out["dtc_sum_error"] = {"coarse": kc - 1, "fine": kf - 1}
+        out["dtc_monotonic"] = int(min(wc) > 0 and min(wf) > 0 and
+                                   all(wc[b] > sum(wc[:b]) * 0.8 for b in range(1, 5)))
+        out["window_early_s"] = {"hi": float(np.mean(w_e[1])), "lo": float(np.mean(w_e[0]))}
+        out["window_late_s"] = {"hi": float(np.mean(w_l[1])), "lo": float(np.mean(w_l[0]))}
+
+    def det():
+        figs, _ = runs.deck((ROOT / "benches/model_det.sp").read_text(), "det", "model_det",
+                            cells=["bbpd"])
+        need = ["flip_ps", "pol", "noise_ps", "errors"]
+        miss = [k for k in need if k not in figs]
+        if miss:
+            raise ngspice.SimError(f"model_det: no {', '.join(miss)}")
+        if figs["errors"] != 0:
+            raise ngspice.SimError("model_det: both ends of the bracket read alike")
+        out.update(det_flip_s=figs["flip_ps"] * 1e-12, polarity=int(round(figs["pol"])),
+                   noise_s=figs["noise_ps"] * 1e-12)
+
+    with ThreadPoolExecutor(4) as pool:
+        for job in [pool.submit(f) for f in (det, dtc, pulse, div)]:
+            job.result()
+
+
+# ---------------------------------------------------------------------------------------------
+# part 1: the rj inputs (6.0 GHz)
+
+
+def code_sources(coarse: int, split: int, tail: int) -> str:
+    lines = []
+    for i in range(5):
+        lines.append(f"Vc{i} coarse{i} 0 {{vdd*{(coarse >> i) & 1}}}")
+    for i in range(6):
+        lines.append(f"Vfa{i} fine_a{i} 0 {{vdd*{(((split + 1) // 2) >> i) & 1}}}")
+        lines.append(f"Vfb{i} fine_b{i} 0 {{vdd*{((split // 2) >> i) & 1}}}")
+    for i in range(4):
+        lines.append(f"Vt{i} tail{i} 0 {{vdd*{(tail >> i) & 1}}}")
+    return "\n".join(lines)
+
+
+def isf_run(runs: Runs, chain: ModeChain, ic: dict) -> dict:
+    """NKICK kicks in the high mode's pattern, KICK_Q a node (into a1 and b2, out of b1 and a2):
+    Gq(theta) = dphi / dq, phase advance positive, theta the phase of tank 1; the node levels of
+    one free-running cycle before the first kick (bias points)."""
+    o = chain.out
+    f0 = o["f0_inj_hz"]
+    per = 1.0 / f0
+    n_cyc = round(KICK_SPACING * f0)
+    spacing = (n_cyc + 1.0 / NKICK) * per
+    t_k = [KICK_SETTLE + j * spacing for j in range(NKICK)]
+    amp = 2 * KICK_Q / KICK_W
+    pts = ["0 0"]
+    for t in t_k:
+        pts += [f"{t:.6e} 0", f"{t + KICK_W / 2:.6e} {amp:.6e}", f"{t + KICK_W:.6e} 0"]
+    tstop = t_k[-1] + ISF_READ[1] + 0.3e-9
+    deck = (ROOT / "benches/model_isf.sp").read_text()
+    deck = deck.replace(".param PARAMS", f".param mode=1 tstep={per / ISF_STEPS:.5e} tstop={tstop:.5e}")
+    deck = deck.replace("VCODES", code_sources(o["c_ref"], o["split_inj"], o["tail"]))
+    # the high mode's pattern: charge into a1 and b2, out of b1 and a2
+    deck = deck.replace("KICKS", "Ikick1 b1 a1 pwl(" + " ".join(pts) + ")\n"
+                        "Ikick2 a2 b2 pwl(" + " ".join(pts) + ")")
+    deck = deck.replace("*IC", ".ic " + " ".join(f"v(xvco.xcore.{n})={v:.5f}" for n, v in ic.items()))
+    figs, folder = runs.deck(deck, "isf", "model_isf", prio=PRIO_CHAIN,
+                             cells=["coil_pair", "vco_core", "ref_buf_inj", "bias_beta"])
+    if figs.get("done") != 1:
+        raise ngspice.SimError("model_isf: the transient did not finish")
+    t, cols = ngspice.read_wrdata(folder / "isf.txt")
+    names = ["a1", "b1", "a2", "b2"] + loop_bench.CORE_NODES
+    if len(cols) != len(names):
+        raise ngspice.SimError(f"model_isf: {len(cols)} vectors, expected {len(names)}")
+    w = dict(zip(names, cols))
+    zc = inj_bench.crossings(t, w["a1"] - w["b1"])
+    th, dphi = [], []
+    for tk in t_k:
+        tc = tk + KICK_W / 2
+        before = zc[(zc > tc - ISF_PRE[0]) & (zc < tc - ISF_PRE[1])]
+        after = zc[(zc > tc + ISF_READ[0]) & (zc < tc + ISF_READ[1])]
+        if before.size < 4 or after.size < 4:
+            raise ngspice.SimError(f"model_isf: too few crossings about the kick at {tc * 1e9:.2f} ns")
+        period, c0 = np.polyfit(np.arange(before.size), before, 1)
+        th.append(2 * math.pi * (((tc - c0) / period) % 1.0))
+        n = (after - c0) / period
+        late = float(np.mean(n - np.round(n)))
+        dphi.append(-2 * math.pi * late)
+    # bias points: one cycle that ends at the last rising crossing before the first kick
+    pre = zc[zc < t_k[0] - 0.1e-9]
+    if pre.size < 2:
+        raise ngspice.SimError("model_isf: the VCO does not oscillate before the kicks")
+    c1, c2 = pre[-2], pre[-1]
+    bias = []
+    for k in range(NPT):
+        tb = c1 + (c2 - c1) * k / NPT
+        bias.append({n: float(np.interp(tb, t, w[n])) for n in names})
+    amp_v = 0.5 * float(np.ptp((w["a1"] - w["b1"])[(t > c1) & (t < c2)]))
+    return dict(theta=th, dphi=dphi, bias=bias, bias_theta=[2 * math.pi * k / NPT for k in range(NPT)],
+                amp_v=amp_v, f0=1.0 / (c2 - c1))
+
+
+SOURCE_GROUPS = [
+    ("coils", r"xcoils"),
+    ("core devices", r"\.xm[pn][12]\b"),
+    ("tail", r"\.xt[12]\."),
+    ("gate networks", r"\.xrb[pn][12]\b"),
+    ("saturation detector", r"\.xm(z|w|q)|\.xiq"),
+    ("mode switches", r"\.xs[xy]"),
+    ("banks", r"xvco"),
+    ("injector", r"xinj"),
+    ("bias", r"xbias"),
+]
+
+
+def group_of(name: str) -> str:
+    for grp, pat in SOURCE_GROUPS:
+        if re.search(pat, name):
+            return grp
+    return "other"
+
+
+def read_raw_ascii(path: Path) -> dict:
+    """Vectors of an ngspice ASCII raw file (one plot, real)."""
+    text = path.read_text()
+    lines = text.splitlines()
+    nvar = npts = None
+    names: list[str] = []
+    i = 0
+    while i < len(lines):
+        ln = lines[i]
+        if ln.startswith("No. Variables:"):
+            nvar = int(ln.split(":")[1])
+        elif ln.startswith("No. Points:"):
+            npts = int(ln.split(":")[1])
+        elif ln.startswith("Variables:"):
+            for j in range(nvar):
+                names.append(lines[i + 1 + j].split()[1])
+            i += nvar
+        elif ln.startswith("Values:"):
+            vals = " ".join(lines[i + 1:]).split()
+            break
+        i += 1
+    else:
+        raise measure.WaveformError(f"{path}: no values")
+    if not nvar or not npts:
+        raise measure.WaveformError(f"{path}: not an ASCII raw file")
+    nums = []
+    k = 0
+    for _ in range(npts):
+        k += 1                                    # the point's index
+        nums.append([float(v) for v in vals[k:k + nvar]])
+        k += nvar
+    arr = np.array(nums)
+    return {n: arr[:, j] for j, n in enumerate(names)}
+
+
+def noise_run(runs: Runs, chain: ModeChain, isf: dict) -> list:
+    """.noise of the current the circuit drives into the tank nodes in the high mode's pattern,
+    i_a1 - i_b1 + i_b2 - i_a2, at each bias point: per source group, the one-sided white density
+    at f0 of its projection on the pattern, (i_a1 - i_b1 + i_b2 - i_a2) / 4 (A^2/Hz), and Kf of
+    its excess below 100 MHz. A current between two in-phase nodes (a mode switch) projects to 0."""
+    o = chain.out
+    f0 = isf["f0"]
+    deck = (ROOT / "benches/model_noise.sp").read_text()
+    deck = deck.replace(".param PARAMS", ".param mode=1")
+    deck = deck.replace("VCODES", code_sources(o["c_ref"], o["split_inj"], o["tail"]))
+    ctl = []
+    for k, b in enumerate(isf["bias"]):
+        for n in ("a1", "b1", "a2", "b2"):
+            ctl.append(f"alter vh{n} dc = {b[n]:.6f}")
+        for n in loop_bench.CORE_NODES:
+            ctl.append(f"alter vh{n} dc = {b[n]:.6f}")
+        ctl += [f"noise v(ipat,ianti) vin lin 1 {f0:.6e} {f0:.6e} 1", "setplot noise1",
+                f"write noise_w{k}.raw", "destroy all",
+                "noise v(ipat,ianti) vin dec 4 10k 100meg 1", "setplot noise1",
+                f"write noise_f{k}.raw", "destroy all"]
+    deck = deck.replace("POINTS", "\n".join(ctl))
+    _, folder = runs.deck(deck, "noise", "model_noise", prio=PRIO_CHAIN,
+                          cells=["coil_pair", "vco_core", "ref_buf_inj", "bias_beta"])
+    per_point = []
+    for k in range(NPT):
+        pw = read_raw_ascii(folder / f"noise_w{k}.raw")
+        pf = read_raw_ascii(folder / f"noise_f{k}.raw")
+        groups: dict = {}
+        bases = {n[len("onoise_"):] for n in pw if n.startswith("onoise_") and n != "onoise_spectrum"}
+        for name in pw:
+            if not name.startswith("onoise_") or name == "onoise_spectrum":
+                continue
+            base = name[len("onoise_"):]
+            # a device's parts (_thermal, _1overf, ...) when its total is there too
+            cuts = [i for i, ch in enumerate(base) if ch == "_"]
+            if any(base[:i] in bases for i in cuts):
+                continue
+            g = group_of(base.lower())
+            w_ = float(pw[name][0]) ** 2 / 16
+            lf = np.asarray(pf[name]) ** 2 / 16
+            gw, gl = groups.get(g, (0.0, np.zeros_like(lf)))
+            groups[g] = (gw + w_, gl + lf)
+        tot_w = float(pw["onoise_spectrum"][0]) ** 2 / 16
+        sum_w = sum(v[0] for v in groups.values())
+        if not (sum_w > 0 and abs(sum_w / tot_w - 1) < 0.05):
+            raise ngspice.SimError(f"model_noise: the sources add to {sum_w:.3g} of a total "
+                                   f"{tot_w:.3g} A^2/Hz at bias point {k}")
+        per_point.append(dict(freq=np.asarray(pf["frequency"]), groups=groups))
+    return per_point
+
+
+def rj_inputs(isf: dict, points: list) -> dict:
+    from model import rj
+    th, gq = rj.isf_from_kicks(isf["theta"], isf["dphi"], KICK_Q)
+    names = sorted({g for p in points for g in p["groups"]})
+    sources = []
+    for g in names:
+        sw, kf = [], []
+        for p in points:
+            w_, lf = p["groups"].get(g, (0.0, np.zeros_like(p["freq"])))
+            sw.append(max(w_, 0.0))
+            excess = np.maximum(lf - lf[-1], 0.0)
+            sel = excess > 0
+            if g != "coils" and sel.sum() >= 2:
+                # (the coils' pi model has no 1/f noise: its rise below 100 MHz is the series
+                # R's thermal noise no longer behind the coil's reactance)
+                # Kf of the excess over the 100 MHz level: the least-squares 1/f fit
+                kf.append(float(np.sum(excess[sel] / p["freq"][sel]) /
+                                np.sum(1.0 / p["freq"][sel] ** 2)))
+            else:
+                kf.append(0.0)
+        if max(sw) <= 0 and max(kf) <= 0:
+            continue                               # no noise reaches the tanks from this group
+        sources.append(dict(name=g, theta_rad=isf["bias_theta"], psd_white_a2_hz=sw, kf_a2=kf,
+                            count=1))
+    return {"isf_theta_rad": th.tolist(), "isf_rad_per_c": gq.tolist(), "sources": sources,
+            "f_track_hz": 0.0, "kick_q_c": KICK_Q, "amp_v": isf["amp_v"],
+            "note": "both tanks' sources projected on the high mode's pattern; Gq of a kick "
+                    "in that pattern (kick_q_c a node), read 1.2 to 2.4 ns after it"}
+
+
+# ---------------------------------------------------------------------------------------------
+# part 1 assembled
+
+
+def measure_fit(corner: str, runs: Runs) -> tuple[dict, dict]:
+    """Every run of part 1; returns (fit, minutes by part)."""
+    tank = loop_bench.Bench(f"{runs.prefix}tank")
+    tank.gate = runs.gate
+    injb = make_inj_bench(runs, corner)
+    chains = {m: ModeChain(runs, tank, injb, m) for m in MODES}
+    side: dict = {}
+    rjd: dict = {}
+    t0 = time.monotonic()
+
+    def hi_then_rj():
+        chains["hi"]()
+        t1 = time.monotonic()
+        isf = isf_run(runs, chains["hi"], tank.ic["hi"])
+        pts = noise_run(runs, chains["hi"], isf)
+        rjd["hi"] = rj_inputs(isf, pts)
+        rjd["minutes"] = (time.monotonic() - t1) / 60
+
+    with ThreadPoolExecutor(3) as pool:
+        jobs = [pool.submit(hi_then_rj), pool.submit(chains["lo"]), pool.submit(side_runs, runs, side)]
+        errors = []
+        for j in jobs:
+            try:
+                j.result()
+            except Exception as exc:             # every failure is reported, then the bench fails
+                errors.append(exc)
+        if errors:
+            raise errors[0]
+    minutes = {"fit_wall": (time.monotonic() - t0) / 60}
+    runs.cpu_s += tank.cost["tank"][1]
+    runs.log += [f"tank deck ({line})" for line in tank.log]
+    fit = {"corner": corner, "fref_hz": FREF, "modes": {}, "det": {}, "sat": {}}
+    for m, c in chains.items():
+        o = c.out
+        fit["modes"][m] = {
+            "ratio": MODES[m]["ratio"], "coarse": o["coarse"], "f_coarse_hz": o["f_coarse_hz"],
+            "split": o["split"], "f_split_hz": o["f_split_hz"], "c_ref": o["c_ref"],
+            "g_theta_rad": o["g_theta_rad"], "g_rad": o["g_rad"],
+            "template_s": rolled_template(np.asarray(o["template_raw_s"]), o["f0_inj_hz"],
+                                          o["theta_lock_rad"], o["pulse_on_vco_s"]),
+            "theta_pulse_s": side[f"inj.ref_to_centre_{m}_ps"] * 1e-12,
+            "div_delay_s": side[f"div_delay_{m}_s"],
+            "ref_delay_s": side["inj.ref_to_refclk_ps"] * 1e-12,
+            "det_offset_s": side["det_flip_s"] - side["dtc_base_s"],
+        }
+        fit["sat"][m] = {"code_max": o["code_max"]}
+        minutes[f"tank_{m}"] = o["minutes_tank"]
+        minutes[f"inj_{m}"] = o["minutes_inj"]
+    fit["det"] = {"dtc_base_s": side["dtc_base_s"], "dtc_c_step_s": side["dtc_c_step_s"],
+                  "dtc_f_step_s": side["dtc_f_step_s"], "noise_s": side["noise_s"],
+                  "window_early_s": side["window_early_s"], "window_late_s": side["window_late_s"],
+                  "polarity": side["polarity"]}
+    fit["rj"] = {"hi": rjd["hi"], "ref_rms_s": REF_RMS, "band_hz": list(BAND)}
+    minutes["rj_decks"] = rjd["minutes"]
+    fit["_measured"] = {
+        m: {k: c.out[k] for k in ("tail", "split_inj", "f0_inj_hz", "g_drift_rad", "zeros",
+                                  "theta_lock_rad", "template_pp_s", "locked_err_ppm",
+                                  "pulse_on_vco_s")} for m, c in chains.items()}
+    fit["_measured"]["det"] = {"flip_s": side["det_flip_s"], "dtc_monotonic": side["dtc_monotonic"],
+                               "dtc_sum_error": side["dtc_sum_error"]}
+    return fit, minutes
+
+
+# ---------------------------------------------------------------------------------------------
+# part 2: the model
+
+
+def model_figures(fit: dict, plots: bool, corner: str, failed: list) -> dict:
+    """Spur after tracking (each mode) and the RJ estimate; a part that cannot run is named in
+    failed and gives no figure."""
+    from model import edge, rj
+    fig: dict = {}
+    for m in MODES:
+        try:
+            r = edge.track_after_drift(fit, m, drift_hz=0.0, cycles=TRACK_CYCLES, skip_n=SKIP_N,
+                                       n_ref=SPUR_CYCLES)
+            fig[f"spur_{m}_dbc"] = edge.spur_locked(r["after"])
+            fig[f"spur_skip_{m}_dbc"] = edge.spur_locked(r["after"], FREF / SKIP_N)
+            fig[f"dj_{m}_ps"] = edge.dj_locked(r["after"]) * 1e12
+            fig[f"df_track_{m}_mhz"] = r["df_hz"] / 1e6
+            fig[f"fl_{m}_mhz"] = edge.lock_range(fit, m).fl_hz / 1e6
+        except (ValueError, KeyError, IndexError) as exc:
+            print(f"model bench: the spur run of mode {m}: {exc!r}", file=sys.stderr)
+            failed.append(f"spur_{m}")
+    try:
+        est = rj.estimate_from_fit(fit, "hi")
+    except (ValueError, KeyError) as exc:
+        print(f"model bench: the RJ estimate: {exc!r}", file=sys.stderr)
+        failed.append("rj")
+        return fig
+    fig["rj_ps"] = est.rj_s * 1e12
+    for name, v in est.rj_by_source_s.items():
+        fig[f"rj_{re.sub(r'[^a-z0-9]+', '_', name.lower()).strip('_')}_ps"] = v * 1e12
+    if plots:
+        write_plots(est, rj.curves_dbc(est), corner, fit.get("_generated", "(no generator line)"))
+    return fig
+
+
+def write_plots(est, curves: dict, corner: str, source: str = "") -> None:
+    out = ROOT / "doc" / "plots"
+    out.mkdir(parents=True, exist_ok=True)
+    names = list(curves)
+    sel = np.unique(np.round(np.linspace(0, est.f_hz.size - 1, 121)).astype(int))
+    lines = [f"# RJ estimate's phase noise by source (dBc/Hz), 6.0 GHz, corner {corner}; "
+             f"benches/model_bench.py --plots, {datetime.date.today().isoformat()}; rj {est.rj_s * 1e12:.3f} "
+             f"ps rms 10 kHz - 100 MHz (an estimate); fit {source}",
+             "f_hz," + ",".join(n.replace(",", " ") for n in names)]
+    for i in sel:
+        lines.append(f"{est.f_hz[i]:.4e}," + ",".join(f"{curves[n][i]:.2f}" for n in names))
+    (out / f"rj_{corner}.csv").write_text("\n".join(lines) + "\n")
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    figp, ax = plt.subplots(figsize=(6, 4), dpi=100)
+    free = 10 * np.log10(sum(est.free.values()))
+    top = float(np.max(free))
+    ax.semilogx(est.f_hz, free, "k--", lw=1, label="VCO free-running")
+    for n in names:
+        if n.endswith("(free)") or np.max(curves[n]) < top - 100:
+            continue
+        ax.semilogx(est.f_hz, curves[n], lw=2 if n == "total" else 1, label=n)
+    ax.set_ylim(top - 100, top + 5)
+    ax.set_xlabel("offset (Hz)")
+    ax.set_ylabel("L (dBc/Hz), as it reaches the output")
+    ax.set_title(f"RJ estimate by source, 6.0 GHz, {corner}: {est.rj_s * 1e12:.2f} ps rms")
+    ax.grid(True, which="both", lw=0.3)
+    ax.legend(fontsize=6)
+    figp.tight_layout()
+    figp.savefig(out / f"rj_{corner}.png")
+    plt.close(figp)
+    print(f"# wrote doc/plots/rj_{corner}.csv and .png", flush=True)
+
+
+# figures of the limits file and the keys tb/test_ctrl.py writes into DITMO_RESULTS
+LOGIC_FIGURES = {"lock_hi_us": "lock_us_hi", "lock_lo_us": "lock_us_lo",
+                 "monitor_err_pct": "monitor_error_pct",
+                 "lol_hi_cycles": "lol_ref_cycles_hi", "lol_lo_cycles": "lol_ref_cycles_lo"}
+
+
+def logic_figures(fit_path: Path, work: Path) -> dict:
+    """The logic's cocotb tests around the model at this fit (DITMO_FIT); their results file
+    (DITMO_RESULTS) holds lock time (us) per mode, the monitor's error (%), LOL cycles per mode."""
+    results = work / "logic_results.json"
+    if results.exists():
+        results.unlink()
+    env = dict(os.environ, DITMO_FIT=str(fit_path), DITMO_RESULTS=str(results))
+    cmd = ["make", "-C", str(ROOT / "tb"), f"BUILD={work / 'tb'}"] + LOGIC_TARGET
+    proc = subprocess.run(cmd, env=env, capture_output=True, text=True)
+    (work / "logic.log").write_text(proc.stdout + proc.stderr)
+    if not results.exists():
+        raise ngspice.SimError(f"the logic's tests wrote no {results.name} (make exited "
+                               f"{proc.returncode}; see {work / 'logic.log'})")
+    data = json.loads(results.read_text())
+    out = {}
+    for name, key in LOGIC_FIGURES.items():
+        if isinstance(data.get(key), (int, float)):
+            out[name] = abs(float(data[key]))
+    if proc.returncode != 0:
+        print(f"# the logic's tests: make exited {proc.returncode} (see {work / 'logic.log'})")
+    return out
+
+
+SIGNOFF_CORNERS = ("ss",)   # under signoff: the corner its rows bind at (CI time)
+LOGIC_TARGET = ["sim", "TB=ctrl"]   # tb/'s closed-loop tests of ditmo_ctrl (tb/test_ctrl.py)
+
+
+# ---------------------------------------------------------------------------------------------
+# --loop: the transistor loop and the phase step's comparison
+
+
+def compare_step(fit: dict, csv: Path, step_ps: float, at: int, df_hz: float = 0.0):
+    """step_err_pct: the largest |model - transistor| of the divided edge's error over the
+    cycles from the step on, in % of the step; the transistor's from the loop bench's CSV
+    (cycle, div_err_ps), the model's from edge.phase_step_response at the same cycles."""
+    from model import edge
+    rows = np.genfromtxt(csv, delimiter=",", names=True)
+    k = rows["cycle"].astype(int)
+    trans = rows["div_err_ps"]
+    if k.size < at + 2 or not np.all(np.isfinite(trans)):
+        raise measure.WaveformError(f"{csv}: {k.size} cycles, step at {at}")
+    model = edge.phase_step_response(fit, "hi", step_ps * 1e-12, n_before=at,
+                                     n_after=int(k.max()) - at + 1, df_hz=df_hz) * 1e12
+    sel = k >= at
+    diff = np.abs(model[k[sel]] - trans[sel])
+    return float(diff.max() / abs(step_ps) * 100), trans[sel], model[k[sel]]
+
+
+def loop_part(corner: str, runs: Runs, fit: dict) -> dict:
+    loop_bench.WORKERS = WORKERS
+    figures = loop_bench.run_corner(corner, f"{runs.prefix}loop")
+    src = figures.pop("_runs", {})
+    log = figures.pop("_log", [])
+    for line in log:
+        print(f"# loop run {line}")
+    out = {k: v for k, v in figures.items() if not isinstance(v, str)}
+    csv = figures.get("hi_step_csv")
+    if csv:
+        # the model at the transistor run's own free-running error (its placed code)
+        df = float(figures.get("hi_df_after_mhz", 0.0)) * 1e6
+        err, trans, model = compare_step(fit, Path(csv), float(figures["hi_step_ps"]),
+                                         int(figures["hi_step_cycle"]), df)
+        out["step_err_pct"] = err
+        print("# step: transistor " + " ".join(f"{x:.2f}" for x in trans) + " ps; model " +
+              " ".join(f"{x:.2f}" for x in model) + " ps")
+    out["_src"] = src
+    return out
+
+
+# ---------------------------------------------------------------------------------------------
+
+
+def main() -> int:
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap.add_argument("--corner", default=None, choices=sorted(ngspice.CORNERS),
+                    help="standalone corner (under signoff it comes from SIGNOFF_CORNER)")
+    ap.add_argument("--write-fit", action="store_true", help="also write model/fit_tt.json")
+    ap.add_argument("--plots", action="store_true", help="phase-noise curves to doc/plots/")
+    ap.add_argument("--loop", action="store_true", help="then the loop bench's transistor runs")
+    ap.add_argument("--fit", default=None, help="a fit.json to run the model on (no part 1)")
+    args = ap.parse_args()
+    if args.corner:
+        os.environ["SIGNOFF_CORNER"] = args.corner
+    load_benches()
+    corner = ngspice.current_corner()
+    if os.environ.get("SIGNOFF_DIR") and corner not in SIGNOFF_CORNERS:
+        print(f"model bench: not run under signoff at corner {corner}: its rows bind at "
+              f"{', '.join(SIGNOFF_CORNERS)} (the stretch rows elsewhere are not measured in CI; "
+              f"run `python3 benches/model_bench.py --corner {corner}` standalone)", file=sys.stderr)
+        return 3
+    tag = f"model_{corner}" + ("_fit" if args.fit else "")
+    prefix = "" if os.environ.get("SIGNOFF_DIR") else f"{tag}/"
+    base = Path(os.environ["SIGNOFF_DIR"]) if os.environ.get("SIGNOFF_DIR") else \
+        ROOT / "build" / "runs" / tag
+    if not os.environ.get("SIGNOFF_DIR") and base.exists():
+        import shutil
+        shutil.rmtree(base)
+    base.mkdir(parents=True, exist_ok=True)
+    if not os.environ.get("SIGNOFF_NETLIST") and not args.fit:
+        # one netlist for every run of this invocation: a block edited meanwhile does not mix in
+        snap = base / "cells_snapshot.spice"
+        snap.write_text(ngspice.cells_netlist())
+        os.environ["SIGNOFF_NETLIST"] = str(snap)
+    runs = Runs(prefix)
+    t_start = time.monotonic()
+    figures: dict = {}
+    minutes: dict = {}
+    failed: list[str] = []
+
+    if args.fit:
+        fit = json.loads(Path(args.fit).read_text())
+        fit_path = Path(args.fit).resolve()
+    else:
+        fit, minutes = measure_fit(corner, runs)
+        cmd = "python3 benches/model_bench.py " + " ".join(shlex.quote(a) for a in sys.argv[1:])
+        date = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+        fit = {"_generated": f"generator: benches/model_bench.py (Ditmo model bench), corner {corner}; "
+                             f"command: {cmd.strip()}; date: {date}",
+               **fit}
+        fit_path = base / "fit.json"
+        fit_path.write_text(json.dumps(fit, indent=1) + "\n")
+        print(f"# wrote {fit_path}", flush=True)
+        if args.write_fit:
+            if corner != "tt":
+                print("# --write-fit writes model/fit_tt.json from a tt run only", file=sys.stderr)
+                failed.append("write_fit")
+            else:
+                (ROOT / "model" / "fit_tt.json").write_text(json.dumps(fit, indent=1) + "\n")
+                print("# wrote model/fit_tt.json", flush=True)
+
+    t1 = time.monotonic()
+    figures.update(model_figures(fit, args.plots, corner, failed))
+    minutes["model"] = (time.monotonic() - t1) / 60
+
+    t2 = time.monotonic()
+    try:
+        figures.update(logic_figures(fit_path, base))
+    except (ngspice.SimError, ValueError, OSError) as exc:
+        print(f"model bench: the logic's tests: {exc}", file=sys.stderr)
+        failed.append("logic")
+    minutes["logic"] = (time.monotonic() - t2) / 60
+
+    loop_src: dict = {}
+    if args.loop:
+        t3 = time.monotonic()
+        lf = loop_part(corner, runs, fit)
+        loop_src = lf.pop("_src")
+        figures.update(lf)
+        minutes["loop"] = (time.monotonic() - t3) / 60
+        if "step_err_pct" not in figures and corner in loop_bench.STEP_CORNERS:
+            failed.append("step_err_pct (the loop bench's phase step gave no response)")
+
+    minutes["total"] = (time.monotonic() - t_start) / 60
+    print(f"# runs of this bench: {runs.cpu_s / 60:.1f} ngspice CPU-minutes")
+    for line in runs.log:
+        print(f"#   {line}")
+    for k, v in minutes.items():
+        print(f"minutes_{k} = {v:.2f}")
+    print("# rj_ps is an ESTIMATE (ISF and .noise, model/rj.py), not a simulated jitter")
+    for k, v in figures.items():
+        print(f"{k} = {v:.6g}")
+    want = ["spur_hi_dbc", "spur_lo_dbc", "rj_ps"] + list(LOGIC_FIGURES)
+    if args.loop and corner in loop_bench.STEP_CORNERS:
+        want.append("step_err_pct")
+    missing = [k for k in want if k not in figures or not math.isfinite(figures[k])]
+    if missing:
+        print(f"model bench: no figure {', '.join(missing)}", file=sys.stderr)
+    return 1 if (missing or failed) else 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (ngspice.SimError, measure.WaveformError) as exc:
+        print(f"model bench failed: {exc}", file=sys.stderr)
+        sys.exit(1)

@@ -9,7 +9,9 @@ saturation detector and then holds. On every reference edge a differential charg
 sink and a PMOS source on each tank) pulls the VCO into lock; a bang-bang detector with a segmented
 DTC and a SystemVerilog tracking filter keep its free-running frequency on the rate. Everything
 analog is hand-written SPICE at transistor level on the kit; the logic is synthesisable
-SystemVerilog; an edge-by-edge Python model (not built yet) will carry the figures that need long
+SystemVerilog (ditmo_ctrl: amplitude calibration, coarse search, acquire, DTC search, tracking on
+skipped pulses, loss of lock, self-test, registers); an edge-by-edge Python model, fitted at the
+corner to the block benches, drives the logic through cocotb and carries the figures that need long
 runs.
 
 ```
@@ -23,58 +25,55 @@ ref_in 250M ─► ref_buf_inj ─ pulse (rppd-MIM width, ~0.4 Tvco) ─► NMOS
    samplers of div_clk ─► retime on the       └──────────────────────────────────┘
    falling edge of ref_clk                       div_clk ─► div_tspc_4 ─► dq1 dq0
                  │ bb_late win_early win_late
-   logic (clk_lg): ditmo_ampcal (tail code on sat_ok, back-off 2) ─► tail[3:0] vco_en
-                   ditmo_track (split fine code, dead zone) ─► fine_a fine_b
+   ditmo_ctrl (clk_lg): sequencer, ampcal (tail on sat_ok), Gray counter, coarse search, acquire,
+     dither, DTC search, skip tracking, loss of lock, self-test, registers
+     ─► coarse fine_a fine_b tail mode_hi inj_en dtc_c dtc_f vco_en bias_en
 bias_beta (|Vthp|/R unit, start-up) ─► vbn vbp (VCO tail unit), icml (replica bias: div2, outbuf tails)
 ```
 
 ## Results
 
-Status: every block in its second-cut transistors on the revised plan (1.2 nH tank, digital tail
-code, differential charge-pulse injector, replica-biased CML). **The whole transistor loop locks at
-6.0 GHz at the typical corner**: -0.96 ppm over the last 20 of 45 reference cycles, pulled in from
-the free-running phase, with every block in transistors and the tracking filter in d_cosim. Not
-signed off: `signoff run` in CI ends SIGNOFF OPEN, every miss on `signoff/pending`; the
-corners, the model, the sequencer, the layout and the logic's flow are still to come.
+Status: every block in transistors on the revised plan; the logic complete in SystemVerilog with
+its closed-loop cocotb bench; the edge-by-edge model and its bench; the loop, vco, model and
+detector benches at the corners. Not signed off: `signoff run` ends SIGNOFF OPEN at best, every
+miss on `signoff/pending`, which lists each with its best figure and reason. The VCO core's layout
+and the logic's flow are still to come.
 
-Each figure names its run and its level. "CI" is `make test` on a clean clone of commit 059d9c7 on
-2026-12-21 (61 minutes, SIGNOFF OPEN with lock_typ met); "CI 12-21 first" is the clean-clone run
-of d24b536 earlier that day (44 minutes), which placed the same codes. All figures are schematic
-level (no layout yet).
+Each figure names its level and its run. All are schematic level (no layout yet) or model level.
+"CI 059d9c7" is `make test` on a clean clone of commit 059d9c7 (2026-12-21, SIGNOFF OPEN); the
+other runs are standalone runs of the named bench on 2026-12-21 (their folders under build/runs/).
 
-| figure | value | limit | run |
-|---|---|---|---|
-| 6.0 GHz lock error, whole transistor loop, tt | -0.96 ppm (locked, pulled in from the free-running phase) | <= 10 | loop bench in CI: last 20 of 45 reference cycles |
-| 4.0 GHz lock error, whole transistor loop, tt | 28.9 ppm (pulling in: 1 ps of phase over the last 15 cycles) | <= 10 | loop bench in CI |
-| 6.0 GHz deterministic jitter, last 10 cycles, tt | 3.35 ps in the settled lock run (50 steps a cycle); 8.99 ps in the 200-step jitter run, which started off the lock phase and had not settled (153 ppm over its last ten cycles) | <= 1.2 (binding at ss) | loop bench in CI |
-| output swing / duty error at the serializer, 6.0 GHz, tt | 853 mVppd / 0.14 % | >= 500 / <= 2 | loop bench in CI |
-| output swing / duty error, 4.0 GHz, tt | 1078 mVppd / 0.59 % | >= 500 / <= 2 | loop bench in CI |
-| power of the transistor blocks, 6.0 GHz, tt | 11.9 mW | <= 24 | loop bench in CI |
-| placed codes, 6.0 GHz, tt | tail 5 (amplitude calibration in the tank deck); coarse 15; split fine 77 at 50 steps (df +6.01 MHz at mid-code, -0.05 after), 94 at 200 steps (+13.40, -0.03) | | loop bench in CI |
-| placed codes, 4.0 GHz, tt | tail 5; coarse 15; split fine 65 (df +0.66 MHz, +0.10 after) | | loop bench in CI |
-| detector's zero against the divided edge, 6.0 GHz, tt | -37.6 ps (DTC at mid-code; the DTC search is the sequencer's) | | loop bench in CI |
-| milliseconds a step, tank deck / whole deck, tt | 8.1 / 19.0 ms | | loop bench in CI |
-| behavioural loop, 6.0 / 4.0 GHz lock error | -0.06 / -0.29 ppm | <= 10 | benches/loop_bhv.py in CI |
-| VCO coarse coverage beyond 6.0 / 4.0 GHz, every corner, -40 and 125 C | 3.37 to 5.34 % / 2.72 to 4.90 % | >= 1.5 | vco bench in CI |
-| VCO start-up loop gain, every corner, -40 and 125 C | 2.36 (ss -40 C) to 3.04 | >= 2 | vco bench in CI |
-| VCO saturation margin, every corner, -40 and 125 C | -1.4 mV at tt -40 C (unmet); 12.7 to 64.1 mV elsewhere | >= 0 | vco bench in CI |
-| VCO fine range over the largest coarse step | 1.58 (ss -40 C) to 2.81 | >= 1.2 | vco bench in CI |
-| VCO mode purity | 63.9 to 67.0 dB | >= 20 | vco bench in CI |
-| VCO at tt 25 C: tail code, swing, running current, static AM-to-FM | hi 11, 0.38 V peak, 1.76 mA, -9.3 MHz per unit swing; lo 5, 0.34 V, 1.06 mA, +15.3 MHz | | benches/vco.py --corner tt (build/runs/vco_tt_25) |
-| injector phase response at 6.0 GHz: spread, one-sided lock range | 0.50 rad, 9.9 MHz (tt); 0.40 rad (ss 125 C), 0.43 rad (ff -40 C) | 0.4 to 0.6 rad (plan) | benches/inj.py at tt, ss, ff |
-| injector edge template at the lock phase, 6.0 GHz, tt | 2.88 ps pp, 5.96 ps per radian | <= 0.7 ps/rad (plan) | benches/inj.py --corner tt |
-| injector pulse width hi / lo, tt; power | 68 / 102 ps (+22 / -25 % over the corners); 0.61 mW | | benches/inj.py |
-| bias, /2 and output buffer power, 6.0 GHz, tt | 0.33 / 2.36 / 5.40 mW | 0.5 / 2.5 / 5.5 (plan) | benches/div.py --corner tt |
-| output buffer swing into the serializer load, 0.4 V peak in | 925 mVppd (tt), 618 (ss 125 C) | >= 500 | benches/div.py |
-| DTC range, tt / ss / ff | 425 / 588 / 326 ps | >= 300 at ff | benches/dtc.py (2026-12-20, detector unchanged since) |
-| detector window W at 6.0 / 4.0 GHz, tt | 56.6 / 83.1 ps | 42-78 / 63-117 ps | bbpd_window bench in CI |
-| measurement tests / logic tests | 94 passed / 33 passed (96 measurement tests since commit e5d0525) | all | CI |
+| figure | value | limit | level | run |
+|---|---|---|---|---|
+| 6.0 GHz lock error, tt | -0.96 ppm (pulled in from the free-running phase) | <= 10 | schematic | loop bench in CI 059d9c7 |
+| 6.0 GHz lock error, ss | 1.39 ppm (10 cycles started in lock; tank phase: no divided clock at ss 6.0 GHz) | <= 10 | schematic | `benches/loop.py --corner ss` |
+| 4.0 GHz lock error, tt / ss | 28.9 ppm (pulling in) / -207 ppm (started 15 ps off the lock phase) | <= 10 | schematic | CI 059d9c7 / `benches/loop.py --corner ss` |
+| 6.0 GHz deterministic jitter, ss | 2.88 ps (200 steps a cycle, 5 + 10 cycles started in lock) | <= 1.2 | schematic | `benches/loop.py --corner ss` |
+| output swing / duty error, ss | 452 mVppd (6.0 GHz), 819 (4.0 GHz) / 0.48 % | >= 500 / <= 2 | schematic | `benches/loop.py --corner ss` |
+| output swing / duty error, tt | 853 / 1078 mVppd; 0.14 / 0.59 % | >= 500 / <= 2 | schematic | CI 059d9c7 |
+| power, 6.0 GHz, tt / ss | 11.9 / 9.3 mW | <= 24 (tt) | schematic | CI 059d9c7 / `benches/loop.py --corner ss` |
+| phase step, ss: 20 ps at cycle 8 | -1.9 ps left after 12 cycles (tank phase) | model within 20 % | schematic | `benches/loop.py --corner ss` (step_hi.csv); the model's comparison is not run |
+| reference spur after tracking, tt, 6.0 / 4.0 GHz | -33.9 / -36.4 dBc | <= -40 | model | `benches/model_bench.py --corner tt --write-fit --plots` |
+| random jitter, 10 kHz to 100 MHz, tt (an estimate) | 0.061 ps (core devices 0.041, reference 0.033, coils 0.029) | <= 1.5 | model | same run; doc/plots/rj_tt.png |
+| lock from cold start, tt, 6.0 / 4.0 GHz | 35.73 / 35.74 us | <= 40 | model with logic | same run (tb/test_ctrl.py around the model) |
+| monitor reading of the free-running frequency, tt | 0.019 % | <= 0.25 | model with logic | same run |
+| loss-of-lock flag after a step to twice the lock-range edge, tt | 32 / 28 reference cycles | <= 256 | model with logic | same run |
+| logic bench | 66 cases, 1 listed miss (test_acquire_moves_coarse with the generated tt fit) | 0 | logic | `python3 tb/run.py` |
+| VCO coverage beyond 6.0 / 4.0 GHz, every corner, -40 and 125 C | 3.37 to 5.34 % / 2.72 to 4.90 % | >= 1.5 | schematic | vco bench in CI 059d9c7 |
+| VCO start-up loop gain / fine over coarse step / mode purity | 2.36 to 3.04 / 1.58 to 2.81 / 63.9 to 67.0 dB | >= 2 / >= 1.2 / >= 20 | schematic | vco bench in CI 059d9c7 |
+| VCO saturation margin | -1.4 mV at tt -40 C (unmet); 12.7 to 64.1 mV elsewhere | >= 0 | schematic | vco bench in CI 059d9c7 |
+| cores' phase drift under mismatch, ss | 0.38 / 0.40 deg (seeds 1 and 2 of 20) | <= 5 | schematic | `benches/vco_mm.py` standalone |
+| injector spread, 6.0 GHz | 0.407 (ss 125 C) to 0.651 rad (ss -40 C) | 0.4 to 0.6 (budget) | schematic | `benches/inj.py` at every corner and temperature end (doc/injector_corners.md) |
+| injector edge template | 2.96 to 6.83 ps per radian of spread | <= 0.7 (budget) | schematic | same runs |
+| detector window W at 6.0 / 4.0 GHz, tt / ss / ff | 57.0 / 83.2; 68.5 / 100.7; 45.5 / 66.8 ps | 42-78 / 63-117 | schematic | `signoff sim signoff/ditmo.toml bbpd_window --corner C` |
+| CML on bias_beta at -40 and 125 C | div2_cml no clock at ss 125 C, 6.0 GHz, 0.2 V in; outbuf 400 to 594 mVppd hot at 0.2 to 0.28 V in | | schematic | `benches/div.py` (doc/cml_corners.md) |
 
-The plots: `doc/plots/tuning_tt.png` (tuning curves at tt, 25 C, from the vco bench's run
-build/runs/vco_tt_25) and `doc/plots/lock_tt.png` (the 6.0 GHz loop's output phase against the
-reference and the tracking code, from a 45-cycle lock run of the whole deck at the codes of CI 12-21
-first, build/runs/lead_l45; the loop bench in CI repeated it to the same figures), both drawn by
-`doc/plots/make_plots.py`.
+The plots: `doc/plots/tuning_tt.png` (tuning curves at tt, from the vco bench's run
+build/runs/vco_tt_25), `doc/plots/lock_tt.png` (the 6.0 GHz loop's output phase and tracking code
+in a 45-cycle lock run of the whole deck, build/runs/lead_l45), both drawn by
+`doc/plots/make_plots.py`; `doc/plots/rj_tt.png` (phase noise by source, an estimate, drawn by
+`benches/model_bench.py --corner tt --plots`). The crossing runs (slow and cold, fast and hot at low
+supply, passives against transistors) are listed in doc/crossing_runs.md.
 
 ## Sign-off
 
@@ -88,10 +87,12 @@ not met yet with its reason. The project's own review of the plan's faults is `d
 
 - `make run`: the whole transistor loop at the typical corner (benches/loop.py: the tail code by
   the amplitude calibration in the tank deck, coarse and fine codes placed at each run's own time
-  step, lock at 6.0 and 4.0 GHz, DJ, output swing and duty, power) and its table. About an hour
-  on two cores.
-- `make test`: everything CI runs: the measurements' tests, the logic's cocotb tests, the
-  behavioural loop at 6.0 and 4.0 GHz, and `signoff run signoff/ditmo.toml` over the three corners.
+  step, the lock phase from the behavioural loop fitted at the corner, lock at 6.0 and 4.0 GHz
+  started in lock and pulled in from the free-running phase, output swing and duty, power) and
+  its table. Under an hour on three cores.
+- `make test`: everything CI runs: the measurements' and the model's tests, the logic's cocotb
+  tests, the behavioural loop at 6.0 and 4.0 GHz, and `signoff run signoff/ditmo.toml` over the
+  three corners (the vco, vco_mm, loop, model, bbpd_window and logic benches, and the faults).
   `.ci/run` installs what the project imports (requirements.txt), then calls it.
 
 Both need ngspice (with its Icarus d_cosim model), Icarus Verilog, `signoff` and the kit under
@@ -101,11 +102,12 @@ $PDK_ROOT/ihp-sg13g2, as the machine has them.
 
 ```
 analog/*.sp            one block a file, hand-written SPICE, a reason beside every size
-analog/behavioural/    the first loop on behavioural blocks (fast bench: benches/loop_bhv.py)
+analog/behavioural/    the loop on behavioural blocks, fitted at the corner (benches/loop_bhv.py)
 benches/               plain ngspice decks and their scripts; benches/levels/ the levels above
 benches/tables/        gm/ID and delay tables, the injector's phase response (generated, with their generators)
 rtl/  tb/              synthesisable logic and its cocotb tests; benches/cosim/ runs it in ngspice
-model/  tests/         measurements (product code) and their tests
+model/  tests/         edge-by-edge model, RJ estimate, measurements (product code) and their tests
 signoff/               sign-off configuration, the locked limits, the pending list
-doc/                   review table (design_review.rst), block ports, rules for parts not built yet, failures/, plots
+doc/                   review table (design_review.rst), block ports, rules for parts not built yet,
+                       injector, CML and crossing runs at the corners, failures/, plots
 ```

@@ -1,5 +1,4 @@
 * bbpd -- sampling bang-bang detector with a segmented DTC on the reference edge.
-* Ditmo architecture, "Detector, lock range, trim and tracking" items 2 and 3; "Blocks and ports".
 *
 * Clock path: ref_clk rising edge -> input buffer -> coarse DTC (2 identical inverter pairs; each
 * middle node carries NMOS varactors of 1, 2, 4, 8, 16 units switched by dtc_c0..4, so every code
@@ -24,17 +23,17 @@
 * same time after the next falling edge, a whole reference period.
 *
 * Delay and slope figures cited: benches/tables/delay_inv.csv (tt), gmid_*.csv (tt).
-* Wire allowance: 1 fF on every internal switching node (architecture, wire loads) -- inside
+* Wire allowance: 1 fF on every internal switching node -- inside
 * bbpd_inv / bbpd_nor2 and as explicit Cw elsewhere.
 
 * ---------------------------------------------------------------------------------------------
-* helper cells (bbpd_ prefix: cells.spice holds every block's subcircuits in one namespace)
+* sub-cells (bbpd_ prefix: cells.spice holds every block's subcircuits in one namespace)
 
 * inverter with its 1 fF output wire allowance
 .subckt bbpd_inv a y vdd vss wn=0.3u wp=0.6u
 XP y a vdd vdd sg13_lv_pmos w={wp} l=0.13u
 XN y a vss vss sg13_lv_nmos w={wn} l=0.13u
-Cw y vss 1f                          ; wire allowance (architecture, wire loads)
+Cw y vss 1f                          ; wire allowance
 .ends bbpd_inv
 
 * NOR2 of the set-reset latch
@@ -61,15 +60,14 @@ XM7 outn clk vdd vdd sg13_lv_pmos w=0.4u l=0.13u  ; precharge: resets the 4 node
 XM8 outp clk vdd vdd sg13_lv_pmos w=0.4u l=0.13u
 XM9 x clk vdd vdd sg13_lv_pmos w=0.3u l=0.13u     ; precharge of the pair drains: no memory between cycles
 XM10 y clk vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-XM11 x vdd y vss sg13_lv_nmos w=0.3u l=0.13u      ; always-on bridge (sense-amp flop, Nikolic): when the winning input turns off mid-evaluation the low output keeps a path to ground instead of floating at ~0.35 V; 0.3/0.13 um resolves +-1 ps in ~255 ps, a weaker 0.15/0.3 um in ~280 ps, wider gains nothing (run build/runs/bbpd/sa, tt)
+XM11 x vdd y vss sg13_lv_nmos w=0.3u l=0.13u      ; always-on bridge (sense-amp flop, Nikolic): the low output keeps a path to ground when its input turns off mid-evaluation; +-1 ps resolves in ~255 ps at tt
 Cw1 outp vss 1f                      ; wire allowance
 Cw2 outn vss 1f                      ; wire allowance
 Cw3 x vss 1f                         ; wire allowance
 Cw4 y vss 1f                         ; wire allowance
 Cw5 tail vss 1f                      ; wire allowance
-* isolation inverters: equal, state-independent loads on outn and outp. A NAND latch straight on
-* the outputs loads the side about to toggle more (Miller): the decision leaned ~2.5 ps toward the
-* previous one (run build/runs/bbpd/bbpd_decide_tt: -1 ps read late after a late preset).
+* isolation inverters: equal, state-independent loads on outn and outp, so the latch adds no
+* Miller hysteresis to the decision
 Xbn outn onb vdd vss bbpd_inv wn=0.3u wp=0.6u
 Xbp outp opb vdd vss bbpd_inv wn=0.3u wp=0.6u
 * outn falls when inp > inn: onb rises and resets qb, so q = 1
@@ -112,8 +110,6 @@ Xk2 rckp rckn vdd vss bbpd_inv wn=0.5u wp=1u        ; same load (the other gate 
 * Static nets, but each switching edge kicks its varactors' channel charge into them; the driver
 * width is in proportion to the varactor count it holds (equal width per unit on every bit), so the
 * kick, and the weight it adds, is the same fraction on every bit and the weights stay binary.
-* (With 0.15 um on fine bits 0..3 the top bits read ~5 % heavy: steps of 0.9 ps at 31 -> 32
-* against a 0.35 ps LSB, run build/runs/bbpd/dtc_tt before this fix.)
 Xc0 dtc_c0 cb0 vdd vss bbpd_inv wn=0.15u wp=0.15u   ; 2 units (one a node)
 Xc1 dtc_c1 cb1 vdd vss bbpd_inv wn=0.3u wp=0.3u
 Xc2 dtc_c2 cb2 vdd vss bbpd_inv wn=0.6u wp=0.6u
@@ -134,7 +130,7 @@ Xf5 dtc_f5 fb5 vdd vss bbpd_inv wn=4.8u wp=4.8u
 * ~70 % of the on delay, at L = 1 um ~20 %; 0.15/0.5 um on a 0.3/0.6 node adds 6.0 ps tt, 4.6 ff,
 * 8.3 ss). Half of every bit on each node, so each code loads both nodes alike and the delay rises
 * with the code by construction. LSB ~10 ps at ff so that 31 steps + the fine range >= 300 ps at ff,
-* and 1.5 x the largest step stays under 63 fine LSBs of <= 0.6 ps at ss (item 2, review R8).
+* and 1.5 x the largest step stays under 63 fine LSBs of <= 0.6 ps at ss.
 * Measured (benches/dtc.py): largest coarse step 10.4 ps ff, 13.4 tt, 18.5 ss; range 326 ps ff.
 Xa1 r2 n1 vdd vss bbpd_inv wn=0.3u wp=0.6u
 Xb1 n1 s1 vdd vss bbpd_inv wn=0.3u wp=0.6u
@@ -152,13 +148,10 @@ XV22 cb2 n2 cb2 vss sg13_lv_nmos w=0.15u l=0.55u m=4
 XV23 cb3 n2 cb3 vss sg13_lv_nmos w=0.15u l=0.55u m=8
 XV24 cb4 n2 cb4 vss sg13_lv_nmos w=0.15u l=0.55u m=16
 
-* --- fine DTC: driver 2/4 um; node nf falls on the edge. Unit varactor W/L = 0.15/0.24 um. A
-* 0.15/0.13 unit with a 0.7/1.4 driver scaled ~8 % less than the coarse units from tt to ss, so
-* the fine range fell to ~1.5 largest coarse steps at ss (run build/runs/bbpd/dtc_tt of that
-* version: 1.60 at tt). A longer unit behind a stronger driver scales closer to the coarse:
-* 0.15/0.24 um with 2/4 um gives 63 LSBs = 1.74 x the largest coarse step at tt, 1.62 at ss,
-* 1.86 at ff, and a largest fine LSB of 0.42 ps tt, 0.52 ss, 0.36 ff (<= 0.6 at ss, item 2)
-* (benches/dtc.py at tt, ss, ff; runs build/runs/bbpd/dtc_{tt,ss,ff}).
+* --- fine DTC: driver 2/4 um; node nf falls on the edge. Unit varactor W/L = 0.15/0.24 um: a
+* long unit behind a strong driver scales with the corner like the coarse units. 63 LSBs = 1.74 x
+* the largest coarse step at tt, 1.62 at ss, 1.86 at ff; largest fine LSB 0.42 ps tt, 0.52 ss,
+* 0.36 ff (benches/dtc.py at tt, ss, ff; runs build/runs/bbpd/dtc_{tt,ss,ff}).
 * The 2/4 um input costs ~38 ps at the coarse stage before it (B2 into ~9 fF).
 Xfd s4 nf vdd vss bbpd_inv wn=2u wp=4u
 XW0 fb0 nf fb0 vss sg13_lv_nmos w=0.15u l=0.24u m=1
@@ -176,8 +169,8 @@ Xck nf clk vdd vss bbpd_inv wn=1u wp=2u
 * its own poly-R / MIM-C branch: late R_0, main R_0 + R_w, early R_0 + 2 R_w. Sampling div_clk
 * delayed by D at the clock instant t is sampling the pin at t - D, so the early instant is W before
 * the main one and the late instant W after it, referred to the div_clk pin, with W = the branch
-* delay step. This keeps the 2 W and the RC off the clock path (the late decision would otherwise
-* settle near the falling ref_clk edge at ss, max code: run build/runs/bbpd/probe_ss).
+* delay step. This keeps the 2 W and the RC off the clock path, so the late decision settles well
+* before the falling ref_clk edge at ss, max code.
 * W: a poly RC spreads +-20 % over ss..ff where inverter delay spreads 2:1 (run
 * build/runs/bbpd/char: an RC step of 82 ps tt, 99 ss, 66 ff; inverters 35, 51, 25 ps). W is set
 * near the geometric middle of the +-30 % band so ss and ff both stay inside it. mode_lo

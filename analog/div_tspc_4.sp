@@ -1,6 +1,5 @@
 * div_tspc_4 -- Johnson divide-by-4 of two TSPC flops; q0 and q1 in quadrature, Gray state.
-* ck 250 MHz in (ref_clk or div_clk); q1 clocks the logic at 62.5 MHz (Ditmo architecture,
-* Blocks and ports; Counting). Budget <= 0.15 mW at tt.
+* ck 250 MHz in (ref_clk or div_clk); q1 clocks the logic at 62.5 MHz. Budget <= 0.15 mW at tt.
 *
 * Flops: 9-transistor Yuan-Svensson TSPC D flops, positive edge; the last stage gives not-D on
 * node y (delay_tspc.csv, "TSPC divide-by-2"). With two inverting flops a Johnson ring needs one
@@ -13,8 +12,8 @@
 * saves nothing that matters (about 6 uW a flop at 250 MHz: 15 fF x 1.44 V2 x 250 MHz).
 * The 9-T flop dips y when y holds a 1 across a rising edge: stage 3 conducts until the
 * precharged n2 has fallen. Stage 2's NMOS stack is 5x stage 3's (1.5 um against 0.3 um), which
-* took the dip from 300 to 160 mV at tt (div_tspc_4_tran, y1_dip_mv), far above the 0.55 V trip of
-* the next inverter. The narrow stage 3 costs 20 ps of y fall time, nothing at 250 MHz.
+* holds the dip to ~160 mV at tt (div_tspc_4_tran, y1_dip_mv): y stays far above the 0.55 V trip
+* of the next inverter. The narrow stage 3 costs 20 ps of y fall time, nothing at 250 MHz.
 * Measured (bench div_tspc_4_tran, 20 fF on q0 and q1): 11 uW at tt; ck -> q1 202 / 224 ps
 * (rise / fall) at tt, 285 / 314 ps at ss; duty 50.1 %; q1 leads q0 by 90 degrees; y dip 100 to
 * 175 mV over tt, ss, ff.
@@ -27,7 +26,7 @@ XM04 f0n2 ck  vdd  vdd sg13_lv_pmos w=1.0u l=0.13u  ; stage 2 precharge, scale 1
 XM05 f0n2 f0n1 f0s2 vss sg13_lv_nmos w=1.5u l=0.13u ; stage 2 evaluate, 5x stage 3: n2 falls first
 XM06 f0s2 ck  vss  vss sg13_lv_nmos w=1.5u l=0.13u  ; stage 2 clock foot, as XM05
 XM07 y0   f0n2 vdd vdd sg13_lv_pmos w=1.0u l=0.13u  ; stage 3 pull-up, scale 1
-XM08 y0   f0n2 f0s3 vss sg13_lv_nmos w=0.3u l=0.13u ; stage 3 pull-down, n2 next to y; narrow: glitch 300 -> 160 mV at tt
+XM08 y0   f0n2 f0s3 vss sg13_lv_nmos w=0.3u l=0.13u ; stage 3 pull-down, n2 next to y; narrow so n2 falls first: y dip ~160 mV at tt
 XM09 f0s3 ck  vss  vss sg13_lv_nmos w=0.3u l=0.13u  ; stage 3 clock foot, as XM08
 * ---- F1: d1 = y0 -> y1 ----
 XM11 f1x  y0  vdd  vdd sg13_lv_pmos w=1.0u l=0.13u  ; as XM01
@@ -48,7 +47,7 @@ XM25 y0b y0  vdd vdd sg13_lv_pmos w=0.6u l=0.13u   ; as XM21, keeps q0 and q1 pa
 XM26 y0b y0  vss vss sg13_lv_nmos w=0.3u l=0.13u   ; as XM22
 XM27 q0  y0b vdd vdd sg13_lv_pmos w=2.0u l=0.13u   ; as XM23
 XM28 q0  y0b vss vss sg13_lv_nmos w=1.0u l=0.13u   ; as XM24
-* wire allowance until drawn: 1 fF on every internal switching node (architecture, wire loads)
+* wire allowance until drawn: 1 fF on every internal switching node
 Cw01 f0n1 vss 1f
 Cw02 f0n2 vss 1f
 Cw03 y0   vss 1f

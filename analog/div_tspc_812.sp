@@ -1,7 +1,8 @@
-* div_tspc_812 -- divide by 8 (sel12 low) or by 12 (sel12 high): TSPC /2 prescaler, then a
-* synchronous 3-bit Johnson counter at ck/2 that counts to 4 or 6. out = div_clk, 250 MHz, 50 %.
-* ck is div2_cml's out: 3.0 GHz (6.0 GHz mode) or 2.0 GHz (4.0 GHz mode); first stage toggles at
-* >= 3.6 GHz at ss (Ditmo architecture, Blocks and ports). Budget <= 0.8 mW at tt.
+* div_tspc_812 -- divide by 8 (sel12 low) or by 12 (sel12 high), 50 % out
+*
+* TSPC /2 prescaler, then a synchronous 3-bit Johnson counter at ck/2 that counts to 4 or 6;
+* out = div_clk, 250 MHz. ck is div2_cml's out: 3.0 GHz (6.0 GHz mode) or 2.0 GHz (4.0 GHz mode);
+* first stage toggles at >= 3.6 GHz at ss. Budget <= 0.8 mW at tt.
 *
 * Why this structure:
 * - Only the prescaler runs at ck; it is a toggle flop (D = its own not-Q node p), the one use
@@ -20,8 +21,8 @@
 *   their dips land on D inputs just after the edge, when a TSPC first stage can only fall and a
 *   C2MOS master is shut, so they cannot be captured.
 * - ck -> out: 316 to 325 ps at tt, 3.0 and 2.0 GHz (bench div_tspc_812_tran): prescaler and
-*   ck2 buffer ~120 ps, ck2b, F1's slave, two inverters. Dropping the q1n inverter (slave straight
-*   into the driver) saved 35 to 70 ps but took the ss toggle limit from 4.0 to 3.0 GHz.
+*   ck2 buffer ~120 ps, ck2b, F1's slave, two inverters. The q1n inverter costs 35 to 70 ps
+*   and keeps the slave off the driver: ss toggle limit 4.0 GHz (3.0 GHz without it).
 * Measured: /12 and /8 exact, out duty 49.9 % at tt; toggles from 2.0 up to 4.0 GHz at ss
 * (bench div_tspc_812_fmax); 0.21 mW at 3.0 GHz, tt.
 * Node polarities: y0 = not q0 (TSPC inverts), s = not q1 (F1 takes y0), q1n = q1, y2 = q2 (F2
@@ -41,9 +42,8 @@ XP7 p   pn2 vdd vdd sg13_lv_pmos w=2.0u l=0.13u   ; stage 3 pull-up, scale 2
 XP8 p   pn2 px3 vss sg13_lv_nmos w=1.0u l=0.13u   ; stage 3 pull-down, scale 2
 XP9 px3 ck  vss vss sg13_lv_nmos w=1.0u l=0.13u   ; stage 3 clock foot, scale 2
 * ---- ck2 buffer: p -> ck2 (clocks F0, F2, F1) and ck2 -> ck2b (F1's second phase) ----
-* ck2b must come from ck2, not from p: with p as F1's second phase, F1's slave started to move
-* one inverter before ck2 rose, and F2, still open, took the new value (/10 at 2 GHz, ss):
-* failure note "div_tspc_812: divide by 10 instead of 12". F1's slave PMOS is widened instead.
+* ck2b comes from ck2, not from p, so F1's slave cannot move before ck2 rises while F2 is still
+* open (no hold race); F1's slave PMOS is widened to even out its rise and fall.
 XB1 ck2  p   vdd vdd sg13_lv_pmos w=2.0u l=0.13u  ; scale 2 inverter into ~18 fF of flop clocks: 50 ps (delay_inv.csv, 20 fF)
 XB2 ck2  p   vss vss sg13_lv_nmos w=1.0u l=0.13u  ; as XB1
 XB3 ck2b ck2 vdd vdd sg13_lv_pmos w=2.0u l=0.13u  ; scale 2 into F1's two clock gates (~6 fF): 27 ps (delay_inv.csv, 5 fF)
@@ -98,7 +98,7 @@ XO1 q1n s   vdd vdd sg13_lv_pmos w=2.0u l=0.13u   ; scale 2: feeds the gate (2 i
 XO2 q1n s   vss vss sg13_lv_nmos w=1.0u l=0.13u   ; as XO1
 XO3 out q1n vdd vdd sg13_lv_pmos w=6.0u l=0.13u   ; scale 6 into 30 fF: ~40 ps (delay_inv.csv, scale 4 into 20 fF 35 ps)
 XO4 out q1n vss vss sg13_lv_nmos w=3.0u l=0.13u   ; as XO3
-* wire allowance until drawn: 1 fF on every internal switching node (architecture, wire loads)
+* wire allowance until drawn: 1 fF on every internal switching node
 Cw01 pn1 vss 1f
 Cw02 pn2 vss 1f
 Cw03 p   vss 1f

@@ -1,5 +1,6 @@
-* vco_core -- two class-C single-ended complementary cores on coupled tanks, tail code, swing detector, mode switches, banks
+* vco_core -- two class-C complementary cores on coupled tanks
 *
+* Single-ended cores with a tail code, a swing detector, mode switches and the tuning banks.
 * Tank k is the coil ak -> bk (coil_pair); the PMOS drives ak, the NMOS bk. Logic inputs 0 / vdd; a
 * code bit at vdd adds capacitance; mode_hi = vdd is the 6.0 GHz mode. Tail: (13 + code) bias_beta
 * half units of 25 uA a core, 7 more in the high mode; code 15 fully on. sat_ok (CMOS) is high while

@@ -1,6 +1,6 @@
 * bench: bbpd decisions -- bb_late for a div_clk edge at known offsets from the main sampling instant
-* (Ditmo architecture, "Detector, lock range, trim and tracking"). Any corner: every threshold
-* is the run's own vdd / 2. Codes: coarse 16, fine 32 (mid-scale); mode_hi high.
+* Any corner: every threshold is the run's own vdd / 2. Codes: coarse 16, fine 32 (mid-scale);
+* mode_hi high.
 *
 * The main sampling instant is found, not assumed: the div_clk edge time tdiv (after the ref_clk
 * edge, both at the pins) at which bb_late flips is bisected to < 0.01 ps (18 runs). Then six runs
@@ -30,8 +30,8 @@
 .csparam vh = {vdd/2}
 .option method=trap reltol=1e-4
 Vdd vdd 0 {vdd}
-* ref_clk: 0 to vdd, 50 ps edges, 50 % duty, through 50 ohm and 100 um of wire (20 fF, 0.2 fF/um,
-* architecture wire loads); div_clk: 30 ps edges behind 100 ohm and 100 um of wire
+* ref_clk: 0 to vdd, 50 ps edges, 50 % duty, through 50 ohm and 100 um of wire (20 fF, 0.2 fF/um);
+* div_clk: 30 ps edges behind 100 ohm and 100 um of wire
 Vref refsrc 0 pulse(0 {vdd} 1n 50p 50p 1.95n 4n)
 Rref refsrc ref_clk 50
 Cref ref_clk 0 20f

@@ -1,6 +1,5 @@
 * bench: bbpd window samplers -- win_early / win_late for div_clk edges inside and outside the window
-* (Ditmo architecture, "Detector, lock range, trim and tracking" item 3; second review of the plan,
-* case 3). Any corner: every threshold is the run's own vdd / 2. Codes: coarse 16, fine 32.
+* Any corner: every threshold is the run's own vdd / 2. Codes: coarse 16, fine 32.
 *
 * For each mode from m0 to m1 - 1 (0: mode_hi high, 1: low) the bench bisects three flip points of
 * the div_clk edge time tdiv (after the ref_clk edge, pin to pin): the main one (bb_late, 200 ps

@@ -5,7 +5,7 @@
 * one input period) to the clock edge; and the power of div2_cml and div_tspc_812.
 * Tank 1 stand-in: differential sine, 0.4 V peak differential around 0.65 V, through 50 ohm a
 * side. icml from bias_beta on its own supply.
-* Loads (Ditmo architecture, Blocks and ports): div2 out 8 fF (40 um); div_clk 20 fF (100 um) + a bbpd input
+* Loads: div2 out 8 fF (40 um); div_clk 20 fF (100 um) + a bbpd input
 * allowance of 5 fF + a div_tspc_4. The divider starts by itself; the 812 and /4 start from a set
 * Johnson state (.ic) so the first output edges come early.
 .include header.spice

@@ -1,6 +1,6 @@
-* bench: div2_cml at 6.0 and 4.0 GHz at the VCO's running swing, 0.4, 0.3, 0.28 and 0.2 V peak
-* differential -- division, out duty and levels, delay, input stage and slave swings, power, and
-* the input admittance of each tank node
+* bench: div2_cml at 6.0 and 4.0 GHz at the VCO's running swing
+* At 0.4, 0.3, 0.28 and 0.2 V peak differential: division, out duty and levels, delay, input
+* stage and slave swings, power, and the input admittance of each tank node.
 * Tank 1 stand-in: a differential sine around 0.65 V through 50 ohm a side. icml, from bias_beta
 * on its own supply. out: 8 fF of wire and a div_tspc_812 (sel12 high) on its own supply.
 * The divider starts by itself (its 2 % load offset); start_ns is when out first rises.

@@ -1,7 +1,8 @@
-* bench: what the CML inputs put on the tank nodes -- capacitance and conductance per node at
-* 6.0 and 4.0 GHz of div2_cml, outbuf_cml and the dummy input stages div2_cml_in and
-* outbuf_cml_in (outputs on their own loads only), all biased by bias_beta; and each tank's total:
-* tank 1 = div2_cml + outbuf_cml_in, tank 2 = outbuf_cml + div2_cml_in.
+* bench: what the CML inputs put on the tank nodes
+* Capacitance and conductance per node at 6.0 and 4.0 GHz of div2_cml, outbuf_cml and the dummy
+* input stages div2_cml_in and outbuf_cml_in (outputs on their own loads only), all biased by
+* bias_beta; and each tank's total: tank 1 = div2_cml + outbuf_cml_in, tank 2 = outbuf_cml +
+* div2_cml_in.
 * Each block has its own differential sine at the running swing (0.4 V peak differential) around
 * 0.65 V through 50 ohm a side. Y = I1 / V1 of the p node from the fundamentals over 8 cycles.
 .include header.spice

@@ -1,5 +1,5 @@
 * bench: div_tspc_4 at 250 MHz -- period, duty and quadrature of q0/q1, clock-to-q, glitch, power
-* Reference clock per the architecture (Blocks and ports: 0 to vdd square wave, 50 ps edges, 50 %).
+* Reference clock: 0 to vdd square wave, 50 ps edges, 50 % duty.
 * Loads: q0 and q1 each 20 fF (100 um of wire at 0.2 fF/um to the logic plus a flop input).
 * Known start: y0 = y1 = 0 (state 00); a 2-bit Johnson ring has no unused state.
 .include header.spice

@@ -1,7 +1,7 @@
 * bench: div_tspc_812 -- ratio, duty, ck -> out delay and power, /12 at 3.0 GHz then /8 at 2.0 GHz
 * ck: ideal rail-to-rail square standing in for div2_cml's out (0 to vdd, 30 ps edges, 50 %).
-* out load: 30 fF (100 um of wire at 0.2 fF/um = 20 fF, plus bbpd and div_tspc_4 inputs, 10 fF;
-* Ditmo architecture, wire loads). Known start: Johnson state 000 (y0 = 1, s = 1, y2 = 0).
+* out load: 30 fF (100 um of wire at 0.2 fF/um = 20 fF, plus bbpd and div_tspc_4 inputs, 10 fF).
+* Known start: Johnson state 000 (y0 = 1, s = 1, y2 = 0).
 .include header.spice
 .include cells.spice
 .param fck=3.0e9 tck={1/fck}

@@ -1,11 +1,10 @@
 """DTC sweep of the bang-bang detector (bbpd): delay from the ref_clk rising edge to the main
 sampler's clock against dtc_c (fine 0) and dtc_f (at coarse 0, 15 and 31), at one corner.
 
-Ditmo architecture, "Detector, lock range, trim and tracking" item 2, and review finding R8 (range,
-LSB and monotonicity at tt, ss and ff). The bench is the plain deck benches/bbpd_dtc.sp: the code
-pins step once a reference cycle through PWL sources (written by this script with --write-deck),
-and the deck writes the reference pin and the three sampler clocks with wrdata. This script runs
-it at the corner, finds the 50 % crossings and prints:
+It reads the range, the LSBs and monotonicity at tt, ss and ff. The bench is the plain deck
+benches/bbpd_dtc.sp: the code pins step once a reference cycle through PWL sources (written by this
+script with --write-deck), and the deck writes the reference pin and the three sampler clocks with
+wrdata. This script runs it at the corner, finds the 50 % crossings and prints:
 
   range_ps          delay(coarse 31, fine 63) - delay(coarse 0, fine 0)
   coarse_lsb_ps     largest coarse step (fine 0)

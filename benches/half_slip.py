@@ -1,11 +1,10 @@
-"""Command bench `bbpd_window` (second review of the plan, case 3: a half-cycle slip of the VCO
-must show on a window sampler; the phase moves of lock must not). Runs benches/bbpd_window.sp at
-the corner, one ngspice run a mode, the two side by side, and prints its figures: the window W at
-the samplers for each mode and `errors`, the wrong flag readings for div_clk edges at
-+-40 / +-83 ps (6.0 GHz: lock moves <= Tvco/4 = 42 ps, half a cycle is 83 ps) and +-60 / +-125 ps
-(4.0 GHz), with the bisections' bracket misses. Every threshold of the deck is the run's own
-vdd / 2, so the bench runs at any corner; W is bisected to within 0.7 ps. Exits non-zero when a
-simulation fails or a figure is missing.
+"""Command bench `bbpd_window`: a half-cycle slip of the VCO must show on a window sampler, the
+phase moves of lock must not. Runs benches/bbpd_window.sp at the corner, one ngspice run a mode, the
+two side by side, and prints its figures: the window W at the samplers for each mode and `errors`,
+the wrong flag readings for div_clk edges at +-40 / +-83 ps (6.0 GHz: lock moves <= Tvco/4 = 42 ps,
+half a cycle is 83 ps) and +-60 / +-125 ps (4.0 GHz), with the bisections' bracket misses. Every
+threshold of the deck is the run's own vdd / 2, so the bench runs at any corner; W is bisected to
+within 0.7 ps. Exits non-zero when a simulation fails or a figure is missing.
 
     python3 benches/half_slip.py [--corner ss] [--temp T]
 

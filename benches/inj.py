@@ -16,7 +16,7 @@ Decks (plain ngspice, benches/):
     lock      reference at (f0 + df) / N about the lock range's centre: inside the range must
               lock, outside must not.
 
-Phase response (Ditmo architecture, Injector): theta is the tank phase at the pulse centre (the
+Phase response: theta is the tank phase at the pulse centre (the
 mid-point of the b1 sink's gate pulse at vdd/2), rad after a rising zero crossing of v(a1) - v(b1)
 extrapolated from the crossings 2.5 to 0.3 ns before the pulse. g(theta) is the phase advance (rad
 of the VCO, positive = edges earlier) of the crossings READ[0] to READ[1] after the pulse centre,
@@ -62,10 +62,10 @@ from model import measure, ngspice  # noqa: E402
 BENCHES = ROOT / "benches"
 BLOCK = ["ref_buf_inj"]
 VCO_CELLS = ["coil_pair", "vco_core", "ref_buf_inj", "bias_beta"]
-FREF = 250e6                                   # Ditmo architecture, Frequency plan
+FREF = 250e6                                   # reference frequency
 MODES = {"hi": dict(mode=1, ratio=24, f_target=6.0e9),
          "lo": dict(mode=0, ratio=16, f_target=4.0e9)}
-# Codes of the VCO core (coarse, split fine, calibrated tail), from the vco designer's status line.
+# Codes of the VCO core for these runs (coarse, split fine, calibrated tail).
 CODES = {"hi": dict(coarse=14, fine_a=32, fine_b=32, tail=5),
          "lo": dict(coarse=14, fine_a=32, fine_b=32, tail=5)}
 T_SETTLE = {"hi": 30e-9, "lo": 40e-9}          # VCO start-up at the fixed tail code
@@ -85,7 +85,7 @@ WORKERS = 2
 CAL_START = 8e-9                               # start-up at code 15, then 4 steps
 CAL_STEP = 15e-9
 CAL_BACKOFF = 2                                # codes below the largest passing one
-# bounds (Ditmo architecture, Injector; Blocks and ports)
+# bounds the bench checks
 BOUNDS = {"ps_per_rad": 0.7, "sat_margin_mv": 30.0, "power_mw": 2.0}
 
 

@@ -42,7 +42,7 @@ it serves; none is taken from another bench's table or typed in from another run
      measured in the 6.0 GHz lock run and printed.
 It prints every run's minutes and milliseconds a step, the loop.* figures of the limits file as
 `name = number`, each after a comment line naming its run, and the placed codes with df before
-and after (R4). At most WORKERS ngspice processes run at once. A failed simulation or measurement
+and after. At most WORKERS ngspice processes run at once. A failed simulation or measurement
 exits non-zero.
 
     python3 benches/loop.py [--corner tt|ss|ff] [--table] [--only hi|lo]
@@ -75,7 +75,7 @@ FREF = 250e6
 TREF = 1.0 / FREF
 MODES = {"hi": dict(mode_hi=1, ratio=24), "lo": dict(mode_hi=0, ratio=16)}
 FREQ_STEPS = 50          # steps a VCO cycle for frequency and lock runs (kit notes)
-JITTER_STEPS = 200       # steps a VCO cycle for the jitter run (kit notes, R4)
+JITTER_STEPS = 200       # steps a VCO cycle for the jitter run (kit notes)
 FREE_NS = 14.0           # free-running placement run from the calibrated state
 FREE_WINDOW_NS = 4.0     # ... its last 4 ns measured
 PULSE_CYCLES = 12        # tank-deck pulse run: injected reference cycles from the free-running phase
@@ -408,7 +408,7 @@ def place_coarse(bench: Bench, mode: str, tail: int, prio: int) -> int:
 
 def place_fine(bench: Bench, mode: str, coarse: int, tail: int, steps: int,
                prio: int) -> tuple[int, float, float]:
-    """Split fine code at this step from the tank deck's free-running frequency (R4): runs at
+    """Split fine code at this step from the tank deck's free-running frequency: runs at
     mid-code and 32 half-LSBs away, interpolation, a run at the placed code, one secant step
     more when that is off by a step. Returns (S, df before, df after), df = f - N fref."""
     rate = MODES[mode]["ratio"] * FREF

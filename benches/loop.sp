@@ -54,7 +54,7 @@ Vt2 tail2 0 {vdd * t2}
 Vt1 tail1 0 {vdd * t1}
 Vt0 tail0 0 {vdd * t0}
 
-* serializer input: 40 fF a side plus 100 um of wire at 0.2 fF/um (Ditmo architecture)
+* serializer input: 40 fF a side plus 100 um of wire at 0.2 fF/um
 Cser_p outp 0 60f
 Cser_n outn 0 60f
 
@@ -80,7 +80,7 @@ Ain [clk_lg rst_n en bb_late load ci6 ci5 ci4 ci3 ci2 ci1 ci0]
 Atrack [d_clk d_rst_n d_en d_late d_load d_ci6 d_ci5 d_ci4 d_ci3 d_ci2 d_ci1 d_ci0]
 + [d_fa5 d_fa4 d_fa3 d_fa2 d_fa1 d_fa0 d_fb5 d_fb4 d_fb3 d_fb2 d_fb1 d_fb0
 + d_s6 d_s5 d_s4 d_s3 d_s2 d_s1 d_s0] ditmo_track_cosim
-* 0.5 ns edges on the bank bits: a 50 ps step into the fine bank's bit inverters stopped the
+* 0.5 ns edges on the bank bits: a 50 ps step into the fine bank's bit inverters stops the
 * transient (time step too small at a bit node); the code moves at most once in 4 us
 .model dac_lg dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f
 + t_rise=500p t_fall=500p)

@@ -9,7 +9,7 @@ of benches/loop.py:
          dp = c + B sin(2 pi (p - p0) / Tvco) -- matches the transistor tank deck's pulse run: the
          same lock phase and the same strength B (the lock range fL = B f0 fref).
 The settling run (dividers, detector and tracking on) from the free-running phase then gives the
-lock phase the transistor runs start at. Standalone it fits to the typical corner's plan values.
+lock phase the transistor runs start at. Standalone it fits to the typical corner's target values.
 
     python3 benches/loop_bhv.py            prints lock_hi_ppm, lock_lo_ppm of the settling runs
 """
@@ -244,7 +244,7 @@ def approach(p: np.ndarray) -> tuple[float, float]:
 
 
 def main() -> int:
-    """Standalone: the typical corner's plan values (fL 10 MHz one-sided, lock phase mid-cycle)."""
+    """Standalone: the typical corner's target values (fL 10 MHz one-sided, lock phase mid-cycle)."""
     out = {}
     for mode in MODES:
         bhv = Bhv(f"loop_bhv_{ngspice.current_corner()}", mode, 63, ngspice.current_vdd())

@@ -1,6 +1,6 @@
-* bench: the whole loop on behavioural blocks (analog/behavioural), one mode. With iinj = 0 the
-* injection is off and the deck runs free; with rate = 0 the fine code holds. Run by
-* benches/loop_bhv.py, which sets the .param line below.
+* bench: the whole loop on behavioural blocks (analog/behavioural), one mode
+* With iinj = 0 the injection is off and the deck runs free; with rate = 0 the fine code holds. Run
+* by benches/loop_bhv.py, which sets the .param line below.
 .include analog/behavioural/vco_bhv.sp
 .include analog/behavioural/inj_bhv.sp
 .include analog/behavioural/div_bhv.sp

@@ -101,7 +101,7 @@ NPT = 12                         # bias points of the cycle for .noise
 TRACK_CYCLES = 6144              # skip-tracker cycles before the spur is read
 SPUR_CYCLES = 96                 # cycles of the spur record (a multiple of the skip period)
 SKIP_N = 8
-REF_RMS = 100e-15                # the reference's jitter, 10 kHz to 100 MHz (specification)
+REF_RMS = 100e-15                # the reference's jitter, 10 kHz to 100 MHz
 BAND = (1e4, 1e8)
 PRIO_CHAIN, PRIO_SIDE = 0, 1
 

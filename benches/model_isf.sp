@@ -3,8 +3,8 @@
 * tank node loaded with 22 fF (divider or buffer input and 60 um of wire), the calibrated codes.
 * After the start-up, kicks of a small charge a node (into a1 and b2, out of b1 and a2; triangles
 * 10 ps wide) come ~2.5 ns apart, each a fraction of a VCO cycle later in tank phase than the one
-* before. benches/model.py writes the parameters, the kicks and the initial conditions of the slow
-* nodes, and reads the waveforms.
+* before. benches/model_bench.py writes the parameters, the kicks and the initial conditions of
+* the slow nodes, and reads the waveforms.
 .include header.spice
 .include cells.spice
 .include benches/levels/vco.sp
@@ -26,7 +26,7 @@ Xinj ref_in a1 b1 a2 b2 inj_en mode_hi ref_clk vdd vss ref_buf_inj
 Ik1  b1 a1 pulse(0 2m 50p 10p 10p 30p 1)
 Ik2h a2 b2 pulse(0 {2m*mode} 50p 10p 10p 30p 1)
 Ik2l b2 a2 pulse(0 {2m*(1-mode)} 50p 10p 10p 30p 1)
-* the kicks (benches/model.py)
+* the kicks (benches/model_bench.py)
 KICKS
 Cref ref_clk vss 30f
 Cla1 a1 vss 22f

@@ -1,10 +1,10 @@
 * bench: noise currents into the tanks at bias points of the VCO's cycle (.noise)
 * The circuit of benches/model_isf.sp with the four tank nodes held by voltage sources and the
 * six slow core nodes (gates, tail nodes) held at DC through 1 kH, free at the noise frequencies.
-* At each bias point (node levels of one free-running cycle, written by benches/model.py) .noise
-* gives the density of i(a1) - i(b1) + i(b2) - i(a2), the current that the rest of the circuit
-* drives into the tank nodes in the high mode's pattern: at the VCO's frequency (white) and from
-* 10 kHz to 100 MHz (flicker), each device's share written to an ASCII raw file.
+* At each bias point (node levels of one free-running cycle, written by benches/model_bench.py)
+* .noise gives the density of i(a1) - i(b1) + i(b2) - i(a2), the current that the rest of the
+* circuit drives into the tank nodes in the high mode's pattern: at the VCO's frequency (white) and
+* from 10 kHz to 100 MHz (flicker), each device's share written to an ASCII raw file.
 .include header.spice
 .include cells.spice
 .include benches/levels/vco.sp

@@ -1,6 +1,6 @@
-* bench: outbuf_cml at 6.0 and 4.0 GHz at the VCO's running swing, 0.4, 0.3, 0.28 and 0.2 V peak
-* differential -- differential swing and duty error at the serializer, delay, power, input
-* admittance
+* bench: outbuf_cml at 6.0 and 4.0 GHz at the VCO's running swing
+* At 0.4, 0.3, 0.28 and 0.2 V peak differential: differential swing and duty error at the
+* serializer, delay, power, input admittance.
 * Tank 2 stand-in: a differential sine around 0.65 V through 50 ohm a side. icml from bias_beta on
 * its own supply. Load per side: 40 fF serializer input + 100 um of wire at 0.2 fF/um = 60 fF.
 * Duty: of outp - outn over one output period after 16 input cycles; duty_err_pct = |duty - 50|.

@@ -3,8 +3,7 @@
 
 The deck is the VCO level (benches/levels/vco.sp: vco_core + coil_pair) with bias_beta for vbn/vbp
 and a capacitor on each tank node for the blocks it drives: 22 fF for the div2_cml / outbuf_cml
-input with its dummy and 60 um of wire, 30 fF for the injector (Ditmo architecture, Blocks and
-ports), until those inputs are measured.
+input with its dummy and 60 um of wire, 30 fF for the injector, until those inputs are measured.
 
 Each mode runs one transient at 50 steps a cycle (trap; kit notes), coarse 16, fine 32:
   start       tail code 15 and a current kick into the tanks in the mode's pattern
@@ -78,7 +77,7 @@ import numpy as np  # noqa: E402
 from model import measure, ngspice  # noqa: E402
 
 LEVEL = ROOT / "benches" / "levels" / "vco.sp"
-RATE = {"hi": 6.0e9, "lo": 4.0e9}          # Ditmo architecture, Frequency plan
+RATE = {"hi": 6.0e9, "lo": 4.0e9}          # output frequency a mode
 LOAD_F = 52e-15                            # 22 fF divider or buffer input + 30 fF injector, each node
 STEPS_PER_CYCLE = 50                       # kit notes: 50 steps a cycle for frequency
 BACK_OFF = 2                               # codes below the largest passing one (sequencer default)

@@ -1,6 +1,6 @@
-* bbpd_bhv -- behavioural bang-bang detector: div_clk sampled by the reference edge delayed by
-* the DTC (tdtc); bb_late = 1 when div_clk is still low at that instant (the divided edge is late).
-* Retimed on the falling edge of ref_clk (Ditmo architecture, block diagram).
+* bbpd_bhv -- behavioural bang-bang detector
+* div_clk sampled by the reference edge delayed by the DTC (tdtc); bb_late = 1 when div_clk is
+* still low at that instant (the divided edge is late). Retimed on the falling edge of ref_clk.
 .subckt bbpd_bhv ref_clk div_clk bb_late params: tdtc=100p vdd=1.2
 Aadc [ref_clk div_clk] [dref ddiv] adcb
 .model adcb adc_bridge(in_low={vdd/2-0.01} in_high={vdd/2+0.01} rise_delay=1p fall_delay=1p)

@@ -1,5 +1,6 @@
-* div_bhv -- behavioural divider chain: tank 1 differential voltage to a logic clock, divided by
-* ndiv (24 at 6.0 GHz, 16 at 4.0 GHz: CML /2 then TSPC /12 or /8, Ditmo architecture, Frequency plan).
+* div_bhv -- behavioural divider chain
+* Tank 1 differential voltage to a logic clock, divided by ndiv (24 at 6.0 GHz, 16 at 4.0 GHz:
+* CML /2 then TSPC /12 or /8).
 * Output div_clk as a 0/vdd voltage; delays set (XSPICE defaults are 1 ns, kit notes).
 .subckt div_bhv a1 b1 div_clk params: ndiv=24 tdiv=60p vdd=1.2
 Bd dsense 0 V = v(a1,b1)

@@ -1,7 +1,8 @@
-* inj_bhv -- behavioural reference buffer and injector: tdel after each rising edge of ref_in a
-* current pulse of iinj for wpulse puts a differential charge into each tank in the mode's pattern
-* (high mode: into a1 and b2; low mode: into a1 and a2). tdel places the lock phase and iinj sets
-* the lock range; the loop bench fits both to the transistor injector's pulse runs at the corner.
+* inj_bhv -- behavioural reference buffer and injector
+* tdel after each rising edge of ref_in a current pulse of iinj for wpulse puts a differential
+* charge into each tank in the mode's pattern (high mode: into a1 and b2; low mode: into a1 and a2).
+* tdel places the lock phase and iinj sets the lock range; the loop bench fits both to the
+* transistor injector's pulse runs at the corner.
 .subckt inj_bhv ref_in a1 b1 a2 b2 ref_clk params: wpulse=67p iinj=1m tdel=100p mode_hi=1 vdd=1.2
 * buffer: the reference itself (ideal input), retimed copy out
 Eref ref_clk 0 ref_in 0 1

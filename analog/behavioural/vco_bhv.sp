@@ -1,9 +1,9 @@
-* vco_bhv -- behavioural two-core mode-switching LC VCO: the tanks, coils, Cc and mode switches as
-* ideal elements, each core's -gm as a tanh current, each bank as a control-voltage capacitor.
-* Controls are analog voltages: coarse = code (0..31 V), fine_a / fine_b = codes (0..63 V).
-* mode_hi = 1 selects 6.0 GHz: f = 1/(2 pi sqrt(C (L-M))); 0 selects 4.0 GHz:
-* f = 1/(2 pi sqrt((C+Cc)(L+M))) (Ditmo architecture, Frequency plan). cfix sets f0: the loop bench
-* fits it to the transistor tank's free-running frequency at the placed code.
+* vco_bhv -- behavioural two-core mode-switching LC VCO
+* The tanks, coils, Cc and mode switches as ideal elements, each core's -gm as a tanh current, each
+* bank as a control-voltage capacitor. Controls are analog voltages: coarse = code (0..31 V),
+* fine_a / fine_b = codes (0..63 V). mode_hi = 1 selects 6.0 GHz: f = 1/(2 pi sqrt(C (L-M)));
+* 0 selects 4.0 GHz: f = 1/(2 pi sqrt((C+Cc)(L+M))). cfix sets f0: the loop bench fits it to the
+* transistor tank's free-running frequency at the placed code.
 .subckt vco_bhv a1 b1 a2 b2 coarse fine_a fine_b params: mode_hi=1 lc=1.2n kc=0.35 cfix=0.85p
 + ccs=16f cfs=0.38f cc=0.075p rp=320 gm0=12m vs=0.1
 * coils: L = 1.2 nH, k = 0.35; coarse step 16 fF, fine LSB 0.38 fF; Cc 75 fF; Rp 320 ohm (Q 11);

@@ -1,5 +1,5 @@
-* ditmo_loop -- the analog loop of Ditmo: every transistor block wired as the Ditmo architecture's
-* block diagram, with the inter-block wire loads of its table (0.2 fF/um). The logic (rtl/) and
+* ditmo_loop -- the analog loop of Ditmo: every transistor block wired as in the block diagram,
+* with the inter-block wire loads (0.2 fF/um). The logic (rtl/) and
 * the serializer load sit outside, in the bench. Level above the leaf cells: include it in a deck
 * that has the cells (cells.spice), benches/levels/vco.sp and benches/levels/tank.sp.
 * Ports: logic inputs, then sat_ok, clocks and decisions out, then the serializer pins, then supplies.

@@ -8,7 +8,7 @@
 .include cells.spice
 Vdd vdd 0 {vdd}
 * ref_clk: 0 to vdd, 50 ps edges, 50 % duty, through 50 ohm and 100 um of wire (20 fF at
-* 0.2 fF/um, architecture wire loads)
+* 0.2 fF/um)
 Vref refsrc 0 pulse(0 {vdd} 1.000n 50p 50p 1.950n 4n)
 Rref refsrc ref_clk 50
 Cref ref_clk 0 20f

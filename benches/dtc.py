@@ -95,7 +95,7 @@ def deck_text() -> str:
         ".include cells.spice",
         "Vdd vdd 0 {vdd}",
         "* ref_clk: 0 to vdd, 50 ps edges, 50 % duty, through 50 ohm and 100 um of wire (20 fF at",
-        "* 0.2 fF/um, architecture wire loads)",
+        "* 0.2 fF/um)",
         f"Vref refsrc 0 pulse(0 {{vdd}} {T0 * 1e9:.3f}n 50p 50p {(T_REF / 2 - T_REF_EDGE) * 1e9:.3f}n "
         f"{T_REF * 1e9:.0f}n)",
         "Rref refsrc ref_clk 50",

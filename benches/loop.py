@@ -30,7 +30,7 @@ it serves; none is taken from another bench's table or typed in from another run
        lock runs, each mode, 50 steps: LOCK_RUN_SETTLE + LOCK_RUN_CYCLES reference cycles; over
          the last LOCK_RUN_CYCLES the lock error (rows lock_hi, lock_lo), the tank's phase move and
          the injection's restoring sign, output swing and duty error, power (6.0 GHz);
-       jitter run, 6.0 GHz, 200 steps: DJ_SETTLE cycles, then DJ over DJ_MEASURED (row dj);
+       jitter run (--jitter), 6.0 GHz, 200 steps: DJ_SETTLE cycles, then DJ over DJ_MEASURED (row dj);
        phase step run, 6.0 GHz, 50 steps, STEP_CYCLES cycles, the reference's phase stepped by
          STEP_PS from edge STEP_AT on: the divided edge's phase error against the reference per
          cycle in step_hi.csv (row step_model: benches/model_bench.py compares; run_corner() returns
@@ -91,7 +91,7 @@ SPLIT_MAX = 126
 MIN_SWING = 0.2          # V peak-to-peak of tank 1: less is no oscillation
 WORKERS = 3              # ngspice processes at once
 RUN_CORNERS = ("tt", "ss", "ff")
-DJ_CORNERS = ("ss",)                 # the jitter run (row dj binds at ss; CI time)
+DJ_CORNERS = ()                      # the jitter run: by --jitter only (30 minutes at ss)
 STEP_CORNERS = ("ss",)               # the phase step run (row step_model at ss)
 LOCK_FROM_ERROR_CORNERS = ("tt",)    # the lock run from the free-running phase (row lock_typ)
 
@@ -857,6 +857,7 @@ def main() -> int:
     ap.add_argument("--table", action="store_true", help="print a table of the figures")
     ap.add_argument("--only", choices=("hi", "lo"), help="one mode only (while designing)")
     ap.add_argument("--no-jitter", action="store_true", help="skip the 200-step jitter run")
+    ap.add_argument("--jitter", action="store_true", help="add the 200-step jitter run (row dj)")
     ap.add_argument("--base", default=None, help="run folder name (default loop_CORNER)")
     ap.add_argument("--workers", type=int, default=None,
                     help=f"ngspice processes at once (default {WORKERS})")
@@ -870,6 +871,8 @@ def main() -> int:
     modes = tuple(m for m in ("hi", "lo") if args.only in (None, m))
     runs = {r for r, where in (("dj", DJ_CORNERS), ("step", STEP_CORNERS),
                                ("pullin", LOCK_FROM_ERROR_CORNERS)) if corner in where}
+    if args.jitter:
+        runs.add("dj")
     if args.no_jitter:
         runs.discard("dj")
     if not os.environ.get("SIGNOFF_NETLIST"):

@@ -50,6 +50,7 @@ import vco  # noqa: E402
 from model import measure, ngspice  # noqa: E402
 
 CYCLES = 100
+SPAN = 1.1 * CYCLES + 4       # nominal cycles read: the code-16 rate may sit a few % below nominal
 SETTLE_NS = 10.0
 CHECK = "@n.xv.xcore.xmp1.nsg13_lv_pmos[delvto]"   # one device's mismatch draw
 
@@ -101,12 +102,12 @@ def main() -> int:
     modes = args.modes.split(",")
     try:
         for mode in modes:
-            hold = SETTLE_NS + CYCLES / vco.RATE[mode] * 1e9
+            hold = SETTLE_NS + SPAN / vco.RATE[mode] * 1e9
             c = b.cal_run(mode, [("hold", hold, 0, 16, 32)], name=f"mm_{mode}",
                           extra=[f"print {CHECK}"])
             t, w = c["wave"]
             t_end = c["t_seg"][-1] * 1e-9
-            ph = core_phase(t, w, mode, t_end - (CYCLES + 2) / vco.RATE[mode], t_end)
+            ph = core_phase(t, w, mode, t_end - SPAN / vco.RATE[mode], t_end)
             ph = ph[-CYCLES:]
             if len(ph) < CYCLES:
                 raise measure.WaveformError(f"{mode}: {len(ph)} of {CYCLES} cycles in the window")

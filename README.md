@@ -61,8 +61,8 @@ other runs are standalone runs of the named bench on 2026-12-21 (their folders u
 | logic bench | 66 cases, 1 listed miss (test_acquire_moves_coarse with the generated tt fit) | 0 | logic | `python3 tb/run.py` |
 | VCO coverage beyond 6.0 / 4.0 GHz, every corner, -40 and 125 C | 3.37 to 5.34 % / 2.72 to 4.90 % | >= 1.5 | schematic | vco bench in CI 059d9c7 |
 | VCO start-up loop gain / fine over coarse step / mode purity | 2.36 to 3.04 / 1.58 to 2.81 / 63.9 to 67.0 dB | >= 2 / >= 1.2 / >= 20 | schematic | vco bench in CI 059d9c7 |
-| VCO saturation margin | -1.4 mV at tt -40 C (unmet); 12.7 to 64.1 mV elsewhere | >= 0 | schematic | vco bench in CI 059d9c7 |
-| cores' phase drift under mismatch, ss | 0.38 / 0.40 deg (seeds 1 and 2 of 20) | <= 5 | schematic | `benches/vco_mm.py` standalone |
+| VCO saturation margin, the bench reading coarse 0 and 31 in runs of their own | -46.2 (tt 125 C), -32.3 (tt -40 C), -29.4 (ff 125 C), -12.6 mV (ff -40 C), unmet; +42.2 and +59.2 at ss | >= 0 | schematic | vco bench in an aborted CI run on 82835c4 (its vco runs had ended) |
+| cores' phase drift under mismatch, ss | 3.93 to 4.05 deg over 16 of 20 samples (two stopped on a window of 99 cycles, since widened; two not run) | <= 5 | schematic | vco_mm bench in the aborted CI run on 82835c4 |
 | injector spread, 6.0 GHz | 0.407 (ss 125 C) to 0.651 rad (ss -40 C) | 0.4 to 0.6 (budget) | schematic | `benches/inj.py` at every corner and temperature end (doc/injector_corners.md) |
 | injector edge template | 2.96 to 6.83 ps per radian of spread | <= 0.7 (budget) | schematic | same runs |
 | detector window W at 6.0 / 4.0 GHz, tt / ss / ff | 57.0 / 83.2; 68.5 / 100.7; 45.5 / 66.8 ps | 42-78 / 63-117 | schematic | `signoff sim signoff/ditmo.toml bbpd_window --corner C` |

@@ -50,6 +50,16 @@ Status words:
 - **not built yet**: the part belongs to a later stage (the sequencer, the edge-by-edge model, the
   logic's flow).
 
+The clean-clone CI of commit 81cf19a (2026-12-21, ``make test``, SIGNOFF FAIL) ran the loop bench
+at tt, ss and ff with the bench as the rows below describe it: 6.0 GHz lock error 19.3 ppm at tt
+(pull-in run), 12.7 ppm at ss and 71.5 ppm at ff (runs meant to start in lock, which did not start at
+the lock phase); 4.0 GHz -2.24, -0.68 and -1583 ppm; output swing 916, 452.8 and 1103 mVppd; duty
+error 0.71, 0.47 and 0.69 %; power 12.4 mW at tt. Its vco_mm bench gave 1.41 to 1.64 deg over the
+20 seeded samples at ss. Its model bench stopped at ss on the divider chain's fit (div2_cml does not
+divide at ss, 6.0 GHz), so no model row has a value at ss from CI; the rows' model figures are the
+standalone tt run's. Where a row below gives a standalone ss figure of the loop, that run predates
+this CI.
+
 Findings
 ========
 

@@ -33,7 +33,10 @@ bias_beta (|Vthp|/R unit, start-up) ─► vbn vbp (VCO tail unit), icml (replic
 
 ## Results
 
-Status: every block in transistors on the revised plan; the logic complete in SystemVerilog with
+Status: `make test` on a clean clone of commit 81cf19a (2026-12-21, "CI 81cf19a") ended
+**SIGNOFF FAIL**: lock_typ read 19.3 ppm at tt (met before at -0.96 ppm) and the model bench stopped
+at ss on its divider fit (div2_cml does not divide at ss, 6.0 GHz), neither on the pending list then;
+both are on it now, with the rest of that run's misses. Every block in transistors on the revised plan; the logic complete in SystemVerilog with
 its closed-loop cocotb bench; the edge-by-edge model and its bench; the loop, vco, model and
 detector benches at the corners. Not signed off: `signoff run` ends SIGNOFF OPEN at best, every
 miss on `signoff/pending`, which lists each with its best figure and reason. The VCO core's layout
@@ -45,13 +48,13 @@ other runs are standalone runs of the named bench on 2026-12-21 (their folders u
 
 | figure | value | limit | level | run |
 |---|---|---|---|---|
-| 6.0 GHz lock error, tt | -0.96 ppm (pulled in from the free-running phase) | <= 10 | schematic | loop bench in CI 059d9c7 |
-| 6.0 GHz lock error, ss | 1.39 ppm (10 cycles started in lock; tank phase: no divided clock at ss 6.0 GHz) | <= 10 | schematic | `benches/loop.py --corner ss` |
-| 4.0 GHz lock error, tt / ss | 28.9 ppm (pulling in) / -207 ppm (started 15 ps off the lock phase) | <= 10 | schematic | CI 059d9c7 / `benches/loop.py --corner ss` |
+| 6.0 GHz lock error, tt | 19.3 ppm (45 cycles pulled in from the free-running phase, still pulling in; -0.96 in CI 059d9c7 before the bench's start changed) | <= 10 | schematic | loop bench in CI 81cf19a |
+| 6.0 GHz lock error, ss / ff | 12.7 / 71.5 ppm (10 cycles, not started at the lock phase) | <= 10 | schematic | loop bench in CI 81cf19a |
+| 4.0 GHz lock error, tt / ss / ff | -2.24 / -0.68 / -1583 ppm | <= 10 | schematic | loop bench in CI 81cf19a |
 | 6.0 GHz deterministic jitter, ss | 2.88 ps (200 steps a cycle, 5 + 10 cycles started in lock) | <= 1.2 | schematic | `benches/loop.py --corner ss` |
-| output swing / duty error, ss | 452 mVppd (6.0 GHz), 819 (4.0 GHz) / 0.48 % | >= 500 / <= 2 | schematic | `benches/loop.py --corner ss` |
-| output swing / duty error, tt | 853 / 1078 mVppd; 0.14 / 0.59 % | >= 500 / <= 2 | schematic | CI 059d9c7 |
-| power, 6.0 GHz, tt / ss | 11.9 / 9.3 mW | <= 24 (tt) | schematic | CI 059d9c7 / `benches/loop.py --corner ss` |
+| output swing (worse mode), tt / ss / ff | 916 / 452.8 / 1103 mVppd | >= 500 | schematic | loop bench in CI 81cf19a |
+| output duty error (worse mode), tt / ss / ff | 0.71 / 0.47 / 0.69 % | <= 2 | schematic | loop bench in CI 81cf19a |
+| power, 6.0 GHz, tt / ss / ff | 12.4 / 9.3 / 14.8 mW | <= 24 (tt) | schematic | loop bench in CI 81cf19a |
 | phase step, ss: 20 ps at cycle 8 | -1.9 ps left after 12 cycles (tank phase) | model within 20 % | schematic | `benches/loop.py --corner ss` (step_hi.csv); the model's comparison is not run |
 | reference spur after tracking, tt, 6.0 / 4.0 GHz | -33.9 / -36.4 dBc | <= -40 | model | `benches/model_bench.py --corner tt --write-fit --plots` |
 | random jitter, 10 kHz to 100 MHz, tt (an estimate) | 0.061 ps (core devices 0.041, reference 0.033, coils 0.029) | <= 1.5 | model | same run; doc/plots/rj_tt.png |
@@ -62,7 +65,7 @@ other runs are standalone runs of the named bench on 2026-12-21 (their folders u
 | VCO coverage beyond 6.0 / 4.0 GHz, every corner, -40 and 125 C | 3.37 to 5.34 % / 2.72 to 4.90 % | >= 1.5 | schematic | vco bench in CI 059d9c7 |
 | VCO start-up loop gain / fine over coarse step / mode purity | 2.36 to 3.04 / 1.58 to 2.81 / 63.9 to 67.0 dB | >= 2 / >= 1.2 / >= 20 | schematic | vco bench in CI 059d9c7 |
 | VCO saturation margin, the bench reading coarse 0 and 31 in runs of their own | -46.2 (tt 125 C), -32.3 (tt -40 C), -29.4 (ff 125 C), -12.6 mV (ff -40 C), unmet; +42.2 and +59.2 at ss | >= 0 | schematic | vco bench in an aborted CI run on 82835c4 (its vco runs had ended) |
-| cores' phase drift under mismatch, ss | 3.93 to 4.05 deg over 16 of 20 samples (two stopped on a window of 99 cycles, since widened; two not run) | <= 5 | schematic | vco_mm bench in the aborted CI run on 82835c4 |
+| cores' phase drift under mismatch, ss, 20 seeded samples | 1.41 to 1.64 deg | <= 5 | schematic | vco_mm bench in CI 81cf19a |
 | injector spread, 6.0 GHz | 0.407 (ss 125 C) to 0.651 rad (ss -40 C) | 0.4 to 0.6 (budget) | schematic | `benches/inj.py` at every corner and temperature end (doc/injector_corners.md) |
 | injector edge template | 2.96 to 6.83 ps per radian of spread | <= 0.7 (budget) | schematic | same runs |
 | detector window W at 6.0 / 4.0 GHz, tt / ss / ff | 57.0 / 83.2; 68.5 / 100.7; 45.5 / 66.8 ps | 42-78 / 63-117 | schematic | `signoff sim signoff/ditmo.toml bbpd_window --corner C` |

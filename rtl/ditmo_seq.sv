@@ -110,6 +110,7 @@ module ditmo_seq
   logic [COARSE_W-1:0]  coarse_q, coarse_d;
   logic [COARSE_W-1:0]  kept_q, kept_d;
   logic                 any_kept_q, any_kept_d, any_fail_q, any_fail_d, zero_q, zero_d;
+  logic                 start_srch;
   logic [CNT_W-1:0]     cnt_lo_q, cnt_lo_d, cnt_hi_q, cnt_hi_d;
   logic [CNT_W-1:0]     srch_cnt_q, srch_cnt_d;
   logic [1:0]           adj_q, adj_d;
@@ -190,6 +191,7 @@ module ditmo_seq
     cnt_start_d = 1'b0;
     cnt_len_d   = cnt_len_q;
     flag_set_d  = '0;
+    start_srch  = 1'b0;
 
     case (state_q)
       S_AMP_GO: begin
@@ -204,15 +206,7 @@ module ditmo_seq
             state_d    = S_FAULT;   // replaced by a try below
           end else begin
             amp_fail_d = 1'b0;
-            state_d    = S_SRCH_SET;
-            wait_d     = '0;
-            bit_d      = 3'(COARSE_W - 1);
-            coarse_d   = COARSE_W'(1) << (COARSE_W - 1);
-            kept_d     = '0;
-            any_kept_d = 1'b0;
-            any_fail_d = 1'b0;
-            zero_d     = 1'b0;
-            adj_d      = '0;
+            start_srch = 1'b1;
           end
         end
       end
@@ -332,15 +326,7 @@ module ditmo_seq
           inwin_d  = '0;
           out_d    = '0;
           if (rerun_lol_i) begin
-            state_d    = S_SRCH_SET;
-            wait_d     = '0;
-            bit_d      = 3'(COARSE_W - 1);
-            coarse_d   = COARSE_W'(1) << (COARSE_W - 1);
-            kept_d     = '0;
-            any_kept_d = 1'b0;
-            any_fail_d = 1'b0;
-            zero_d     = 1'b0;
-            adj_d      = '0;
+            start_srch = 1'b1;
           end
         end else if (rail_d == RW'(RAIL_CYCLES)) begin
           flag_set_d[FL_RAIL] = 1'b1;
@@ -366,6 +352,19 @@ module ditmo_seq
       S_FAULT: ;
       default: state_d = S_FAULT;
     endcase
+
+    // the coarse search from its first bit
+    if (start_srch) begin
+      state_d    = S_SRCH_SET;
+      wait_d     = '0;
+      bit_d      = 3'(COARSE_W - 1);
+      coarse_d   = COARSE_W'(1) << (COARSE_W - 1);
+      kept_d     = '0;
+      any_kept_d = 1'b0;
+      any_fail_d = 1'b0;
+      zero_d     = 1'b0;
+      adj_d      = '0;
+    end
 
     // a failed try: back to step 0, or the fault state after TRIES
     if (state_d == S_FAULT && state_q != S_FAULT) begin

@@ -1,7 +1,8 @@
 """The logic bench for signoff: runs the cocotb tests (make -C tb) and prints `failures = N`.
 
-A failing test is a figure (failures > 0), not a crash; a build or simulation that gives no
-readable results file is a failed run: exit non-zero with no figure.
+A failing test is a figure (failures > 0). The listed misses below fail today and stay in, each
+with its row on signoff/pending; any other failing case, or a build or simulation that gives no
+readable results file, exits non-zero.
 """
 from __future__ import annotations
 
@@ -12,6 +13,11 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 RESULTS = ROOT / "build" / "tb" / "results.xml"
+
+# listed misses: case -> its row on signoff/pending
+LISTED = {
+    "ctrl.test_ctrl.test_acquire_moves_coarse": "ditmo:spec:logic",
+}
 
 
 def main() -> int:
@@ -32,9 +38,14 @@ def main() -> int:
     failed = [f"{c.get('classname', '')}.{c.get('name', '')}" for c in cases
               if c.find("failure") is not None or c.find("error") is not None]
     for name in failed:
-        print(f"failed: {name}")
+        print(f"failed: {name}" + (f" (listed miss, {LISTED[name]})" if name in LISTED else ""))
     print(f"tests = {len(cases)}")
     print(f"failures = {len(failed)}")
+    unlisted = [n for n in failed if n not in LISTED]
+    if unlisted:
+        print(f"logic bench: {len(unlisted)} failing case(s) not listed: {', '.join(unlisted)}",
+              file=sys.stderr)
+        return 1
     return 0
 
 

@@ -82,10 +82,11 @@ PULSE_CYCLES = 12        # tank-deck pulse run: injected reference cycles from t
 LOCK1_CYCLES = {"hi": 12, "lo": 24}    # the whole deck's lock-phase run: injected cycles
                                          # (4.0 GHz approaches its lock phase more slowly at ss)
 LOCK_RUN_SETTLE = 2      # lock runs started in lock: the first pulses' transient (the swing
-LOCK_RUN_CYCLES = 10     # is the free-running one until then), then the cycles measured
+LOCK_RUN_CYCLES = 20     # is the free-running one until then), then the cycles measured (the rows
+                         # read the last 20 reference cycles)
 DJ_SETTLE, DJ_MEASURED = 5, 10    # jitter run started in lock
 STEP_CYCLES, STEP_AT, STEP_PS = 20, 8, 20.0   # phase step run: cycles, stepped edge, size (ps)
-LOCK_CYCLES = 45         # tt: lock run from the free-running phase, the last 20 measured
+LOCK_CYCLES = 70         # tt: lock run from the free-running phase, the last 20 measured
 SPLIT_MID = 63           # split fine code S: fine_a = ceil(S/2), fine_b = floor(S/2)
 SPLIT_MAX = 126
 MIN_SWING = 0.2          # V peak-to-peak of tank 1: less is no oscillation
@@ -643,20 +644,20 @@ class Chain:
         what = (f"run {tag} (whole deck, started in lock, {LOCK_RUN_SETTLE} + {LOCK_RUN_CYCLES} "
                 f"reference cycles, the last {LOCK_RUN_CYCLES} measured, {FREQ_STEPS} steps a "
                 f"cycle), corner {self.corner}")
-        self.put("lock10_ppm", fig["lock_ppm"], what)
-        self.put("tank_lock10_ppm", fig["tank_lock_ppm"], what)
+        self.put("inlock_ppm", fig["lock_ppm"], what)
+        self.put("tank_inlock_ppm", fig["tank_lock_ppm"], what)
         self.put("out_swing_mv", fig["out_swing_mv"], what)
         self.put("out_duty_err_pct", fig["out_duty_err_pct"], what)
         self.put("sat_ok_share", fig["sat_ok_share"], what)
         self.put("dj_pp_ps_50steps", fig["dj_pp_ps"], what)
-        self.put("lock10_start_off_ps", loop_bhv.wrap(ph[1] - p_lock, self.tvco) * 1e12, what)
-        self.put("lock10_phase_move_ps", (ph[-1] - ph[LOCK_RUN_SETTLE]) * 1e12, what)
+        self.put("inlock_start_off_ps", loop_bhv.wrap(ph[1] - p_lock, self.tvco) * 1e12, what)
+        self.put("inlock_phase_move_ps", (ph[-1] - ph[LOCK_RUN_SETTLE]) * 1e12, what)
         # the injection's correction over the run: each pulse's phase move against the phase's
         # offset from the run's end, regressed; > 0 restores (the right sign)
         x = ph[:-1] - ph[-1]
         if np.ptp(x) > 0.2e-12:
             slope = float(np.polyfit(x, np.diff(ph), 1)[0])
-            self.put("lock10_restoring", -slope, what)
+            self.put("inlock_restoring", -slope, what)
         if self.hi:
             self.put("power_mw", fig["power_mw"], what)
             det: dict = {}
@@ -677,6 +678,8 @@ class Chain:
         ph = tank_phases(run, m, source(0.0, LOCK_CYCLES)[1:])
         what = (f"run {m}_pullin (whole deck, {LOCK_CYCLES} reference cycles from the "
                 f"free-running phase, last 20 measured, {FREQ_STEPS} steps), corner {self.corner}")
+        self.b.say(f"{m}_pullin: tank phase before each reference edge, ps: "
+                   + " ".join(f"{x * 1e12:.2f}" for x in loop_bhv.unwrap(ph, self.tvco)))
         self.put("pullin_ppm", fig["lock_ppm"], what)
         self.put("pullin_move_ps", (ph[-1] - ph[0]) * 1e12, what)
         self.put("pullin_end_phase_ps", float(ph[-1] % self.tvco) * 1e12, what)
@@ -697,7 +700,7 @@ class Chain:
         what = (f"run {m}_jitter (whole deck, {JITTER_STEPS} steps a cycle, started in lock, "
                 f"{DJ_SETTLE} cycles to settle, DJ over the next {DJ_MEASURED}), corner {self.corner}")
         self.put("dj_pp_ps", fig["dj_pp_ps"], what)
-        self.put("jitter_lock10_ppm", fig["lock_ppm"], what)
+        self.put("jitter_lock_ppm", fig["lock_ppm"], what)
         self.put("split_jitter", split_j, what)
         self.put("df_after_jitter_mhz", dfa_j / 1e6, what)
         self.put("jitter_start_off_ps", loop_bhv.wrap(ph[1] - p_lock, self.tvco) * 1e12, what)
@@ -828,8 +831,8 @@ def run_corner(corner: str, work: str | None = None, modes=("hi", "lo"),
         figures.update({f"{m}_{k}": v for k, v in c.out.items()})
         src.update({f"{m}_{k}": v for k, v in c.src.items()})
     # the rows' figures (signoff/ditmo.limits.toml); swing and duty are each mode's: the worse
-    rows = {"lock_hi_ppm": "hi_pullin_ppm" if "hi_pullin_ppm" in figures else "hi_lock10_ppm",
-            "lock_lo_ppm": "lo_lock10_ppm", "dj_pp_ps": "hi_dj_pp_ps", "power_mw": "hi_power_mw"}
+    rows = {"lock_hi_ppm": "hi_pullin_ppm" if "hi_pullin_ppm" in figures else "hi_inlock_ppm",
+            "lock_lo_ppm": "lo_inlock_ppm", "dj_pp_ps": "hi_dj_pp_ps", "power_mw": "hi_power_mw"}
     for row, key in rows.items():
         if key in figures:
             figures[row], src[row] = figures[key], src[key]
@@ -905,7 +908,8 @@ def main() -> int:
 
 
 ROWS = [("lock_hi_ppm", "6.0 GHz lock error", "ppm", "<= 10"),
-        ("lock_lo_ppm", "4.0 GHz lock error, 10 reference cycles started in lock", "ppm", "<= 10"),
+        ("lock_lo_ppm", "4.0 GHz lock error, last 20 cycles of a run started in lock", "ppm",
+         "<= 10"),
         ("dj_pp_ps", "6.0 GHz deterministic jitter, 10 cycles in lock, 200 steps a cycle", "ps",
          "<= 1.2 (row at ss)"),
         ("out_swing_mv", "output swing at the serializer, worse mode", "mVppd", ">= 500"),

@@ -22,8 +22,8 @@ XM4 my mx ml vss sg13_lv_nmos w=3u l=0.13u
 XM5 mt ck mc vss sg13_lv_nmos w=3u l=0.13u     ; clock pair
 XM6 ml ckb mc vss sg13_lv_nmos w=3u l=0.13u
 XM7 mc icml vss vss sg13_lv_nmos w=32u l=0.5u ng=8 ; tail: 4 units
-XR1 vdd mx vss rppd w=0.5u l=4.25u             ; 2.25 kohm: 0.45 V
-XR2 vdd my vss rppd w=0.5u l=4.34u             ; 2 % longer: an offset that starts the divider
+XR1 vdd mx vss rppd w=0.5u l=5.3u              ; 2.8 kohm: 0.56 V, enough slave swing for the converter at ss, 125 C
+XR2 vdd my vss rppd w=0.5u l=5.41u             ; 2 % longer: an offset that starts the divider
 * ---- slave latch: tracks while ckb is high ----
 XM11 sx mx st vss sg13_lv_nmos w=2u l=0.13u
 XM12 sy my st vss sg13_lv_nmos w=2u l=0.13u
@@ -32,8 +32,8 @@ XM14 sy sx sl vss sg13_lv_nmos w=3u l=0.13u
 XM15 st ckb sc vss sg13_lv_nmos w=3u l=0.13u
 XM16 sl ck sc vss sg13_lv_nmos w=3u l=0.13u
 XM17 sc icml vss vss sg13_lv_nmos w=32u l=0.5u ng=8
-XR11 vdd sx vss rppd w=0.5u l=4.25u
-XR12 vdd sy vss rppd w=0.5u l=4.25u
+XR11 vdd sx vss rppd w=0.5u l=5.3u
+XR12 vdd sy vss rppd w=0.5u l=5.3u
 * ---- CML-to-CMOS ----
 XP1 pb1 sx pc1 vss sg13_lv_nmos w=2u l=0.13u   ; stage 1: light on the slave
 XP2 pa1 sy pc1 vss sg13_lv_nmos w=2u l=0.13u

@@ -18,3 +18,9 @@ without loading the slave, e.g. an active-load or cross-coupled-PMOS first stage
 **Runs that showed it.** benches/div.py div_cml_fmax at tt and ss
 (build/runs/div/div_cml_fmax_tt, _ss); variants in build/runs/div_log/f65_ss and the node dump
 build/runs/bias_scratch/w_d65_ss_None.
+
+**Since.** With 2.8 kohm latch loads (doc/failures/div-ss-running-swing.md) div2_cml divides at
+6.0 GHz at ss, 125 C down to 0.2 V peak differential, but still with no margin above it there: at
+6.25 GHz and 0.2 V its out reaches 60 % of vdd with 18 % duty; 3.0 and 3.2 kohm loads stop at 6.25
+GHz, and a 2.5 um latch pair passes 6.25 GHz but stops dividing at 4.0 GHz at ff, 125 C and in the
+crossed case (benches/div.py scratch runs under build/runs/div_helper/, 2026-12-21). Open.

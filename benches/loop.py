@@ -1,5 +1,6 @@
-"""The `loop` bench: codes placed in the tank deck, the lock phase from the behavioural loop fitted
-at the corner, then the whole transistor loop started in lock, at one corner (tt, ss or ff).
+"""The `loop` bench: codes placed in the tank deck, then the whole transistor loop, at one corner
+(tt, ss or ff): pulled in from the free-running phase at tt, started at the lock phase of the
+behavioural loop fitted at the corner at ss and ff.
 
 Every code that places the loop is found in this bench's own decks, at the time step of the run
 it serves; none is taken from another bench's table or typed in from another run.
@@ -9,37 +10,42 @@ it serves; none is taken from another bench's table or typed in from another run
      the coarse code from free-running runs at codes 8 and 24 and the two codes around the
      estimate; the split fine code from free-running runs at the step of each run it serves (50
      steps a cycle; 200 for the jitter run). The target is N fref.
-  2. Lock phase (the tank's phase before a reference edge at which the loop sits):
+  2. At tt (LOCK_FROM_ERROR_CORNERS), each mode: the whole deck (benches/loop.sp, the tracking
+     filter in d_cosim loaded with the placed code) from the free-running phase, LOCK_CYCLES
+     reference cycles; over the last 20 the lock error (rows lock_typ, lock_hi, lock_lo), output
+     swing and duty error, power (6.0 GHz) and the detector's offset against the divided edge.
+  3. At ss and ff, each mode:
        pulse run, tank deck, injection on from the free-running phase, PULSE_CYCLES reference
          cycles: the injector's phase map at the corner, fitted as dp = c + B sin(2 pi p / Tvco
-         + phi) (strength B, lock range fL = B f0 fref, restoring gain) and its lock phase;
+         + phi) (strength B, lock range fL = B f0 fref, restoring gain) and its lock phase; the
+         slow nodes' levels at its end start the whole-deck runs;
        the behavioural loop (benches/loop_bhv.py): f0 fitted to the tank deck's free-running
          frequency at the placed code, the injector's delay and charge to the pulse run's lock
          phase and strength; its settling run (dividers, detector, tracking) gives the lock phase;
-       lock-phase run, whole deck, LOCK1_CYCLES[mode] cycles started there: the whole deck's own lock
-         phase, from the geometric approach of its tank phase (the full divider and buffer and
-         the reference clock's loads move it by a few ps from the tank deck's); the behavioural
-         injector's delay refitted to it and settled again: the lock phase of the runs below,
-         whose slow nodes start at this run's final levels; they start before it by the phase move
-         of this run's first pulse beyond a pulse in lock (the swing is the free-running one
-         until then), so that the first pulse brings the tank to it.
-  3. Whole deck (benches/loop.sp), the tracking filter in d_cosim loaded with the placed code,
-     every run started in lock: a probe run (the same deck and levels up to the first injected
-     reference edge) gives the tank's phase there, and the reference's injected edges are
-     shifted so that the first meets the lock phase (the edge before injection stays put):
-       lock runs, each mode, 50 steps: LOCK_RUN_SETTLE + LOCK_RUN_CYCLES reference cycles; over
-         the last LOCK_RUN_CYCLES the lock error (rows lock_hi, lock_lo), the tank's phase move and
-         the injection's restoring sign, output swing and duty error, power (6.0 GHz);
+       at ss (LOCK1_CORNERS) a lock-phase run, whole deck, LOCK1_CYCLES[mode] cycles started
+         there: the whole deck's own lock phase, from the geometric approach of its tank phase
+         (the full divider and buffer and the reference clock's loads move it by a few ps from
+         the tank deck's); the behavioural injector refitted to it and settled again: the lock
+         phase of the runs below, whose slow nodes start at this run's final levels; they start
+         before it by this run's first pulse's move beyond a pulse in lock (the swing is the
+         free-running one until then);
+       whole deck, every run started at the lock phase: a probe run (the same deck and levels up
+         to the first injected reference edge) gives the tank's phase there, and the reference's
+         injected edges are shifted so that the first meets it (the edge before injection stays
+         put). The whole deck approaches its own lock phase at 0.92 to 0.95 of the error left a
+         cycle, so these runs carry what is left of the approach
+         (doc/failures/loop-start-in-lock.md):
+       lock runs, 50 steps: LOCK_RUN_SETTLE + LOCK_RUN_CYCLES reference cycles; over the last
+         LOCK_RUN_CYCLES the lock error (rows lock_hi, lock_lo), the tank's phase move and the
+         injection's restoring sign, output swing and duty error, power (6.0 GHz), the detector's
+         offset;
        jitter run (--jitter), 6.0 GHz, 200 steps: DJ_SETTLE cycles, then DJ over DJ_MEASURED (row dj);
-       phase step run, 6.0 GHz, 50 steps, STEP_CYCLES cycles, the reference's phase stepped by
-         STEP_PS from edge STEP_AT on: the divided edge's phase error against the reference per
-         cycle in step_hi.csv (row step_model: benches/model_bench.py compares; run_corner() returns
-         the CSV's path, the step's size and cycle);
-       at tt also the lock run from the free-running phase (LOCK_CYCLES cycles, last 20
-         measured): the whole loop pulls in (row lock_typ, and lock_hi at tt).
+       phase step run (ss), 6.0 GHz, 50 steps, STEP_CYCLES cycles, the reference's phase stepped
+         by STEP_PS from edge STEP_AT on: the divided edge's phase error against the reference
+         per cycle in step_hi.csv (row step_model: benches/model_bench.py compares; run_corner()
+         returns the CSV's path, the step's size and cycle).
      Within runs this short the tracking filter's 256-decision window ends no step, so these
-     figures do not depend on the DTC code; the detector's offset against the divided edge is
-     measured in the 6.0 GHz lock run and printed.
+     figures do not depend on the DTC code.
 It prints every run's minutes and milliseconds a step, the loop.* figures of the limits file as
 `name = number`, each after a comment line naming its run, and the placed codes with df before
 and after. At most WORKERS ngspice processes run at once. A failed simulation or measurement
@@ -94,7 +100,8 @@ WORKERS = 3              # ngspice processes at once
 RUN_CORNERS = ("tt", "ss", "ff")
 DJ_CORNERS = ()                      # the jitter run: by --jitter only (30 minutes at ss)
 STEP_CORNERS = ("ss",)               # the phase step run (row step_model at ss)
-LOCK_FROM_ERROR_CORNERS = ("tt",)    # the lock run from the free-running phase (row lock_typ)
+LOCK_FROM_ERROR_CORNERS = ("tt",)    # the lock runs from the free-running phase (row lock_typ)
+LOCK1_CORNERS = ("ss",)              # the whole deck's lock-phase run before the runs in lock
 
 # Amplitude calibration in the tank deck: d_cosim clocked at FCAL with short waits compiled in
 # (benches/cosim/README.md), so that a start-up of 20 ns and four steps of 40 ns fit one run.
@@ -681,6 +688,18 @@ class Chain:
         self.b.say(f"{m}_pullin: tank phase before each reference edge, ps: "
                    + " ".join(f"{x * 1e12:.2f}" for x in loop_bhv.unwrap(ph, self.tvco)))
         self.put("pullin_ppm", fig["lock_ppm"], what)
+        self.put("out_swing_mv", fig["out_swing_mv"], what)
+        self.put("out_duty_err_pct", fig["out_duty_err_pct"], what)
+        self.put("sat_ok_share", fig["sat_ok_share"], what)
+        if self.hi:
+            self.put("power_mw", fig["power_mw"], what)
+            det: dict = {}
+            try:
+                detector_offset(run, det)
+            except measure.WaveformError as exc:
+                self.b.say(f"{m}_pullin: no detector offset: {exc} (no divided clock at the sampler)")
+            for k, v in det.items():
+                self.put(k, v, what)
         self.put("pullin_move_ps", (ph[-1] - ph[0]) * 1e12, what)
         self.put("pullin_end_phase_ps", float(ph[-1] % self.tvco) * 1e12, what)
 
@@ -729,9 +748,12 @@ class Chain:
             for k, v in dict(tail=self.tail, coarse=self.coarse, split=self.split,
                              df_before_mhz=self.dfb / 1e6, df_after_mhz=self.dfa / 1e6).items():
                 self.put(k, v, place)
-            jobs = []
             if "pullin" in self.runs:
-                jobs.append(pool.submit(self.lock_from_error))
+                # the loop pulls in from the free-running phase: its last 20 cycles give every
+                # figure of the mode, and no run started in lock is made
+                self.lock_from_error()
+                return
+            jobs = []
             # the injector's phase map at the corner: tank-deck pulse run
             ns = REF0_NS + (PULSE_CYCLES + 1) * TREF * 1e9 + 0.05
             pulse = b.tank(f"{m}_pulse", mode=m, coarse=self.coarse, split=self.split,
@@ -762,30 +784,34 @@ class Chain:
             b.say(f"{m} behavioural: free-running {f_bhv / 1e9:.6f} GHz (transistor tank deck "
                   f"{(ratio * FREF + self.dfa) / 1e9:.6f}) at cfix {bhv.cfix * 1e15:.2f} fF")
             bhv.fit_injection(pm, log=b.say)
-            st1 = bhv.settle(log=b.say, target=pm["p_lock"])
-            # the whole deck's own lock phase: a first lock run from the tank deck's, its
-            # approach extrapolated; the behavioural injector refitted to it and settled
-            shift = self.start_shift(FREQ_STEPS, self.split, st1["p_lock"], prio)
-            ph1, run1 = self.lock_run(f"{m}_lock1", shift, st1["p_lock"], figures=False)
-            p_whole, ratio_r = loop_bhv.approach(ph1[len(ph1) // 3:])
-            self.ic_lock = self.slow_levels(run1)
-            b.say(f"{m}_lock1: the whole deck's lock phase {p_whole % self.tvco * 1e12:.2f} ps "
-                  f"(approach ratio {ratio_r:.2f} a cycle), the tank deck's "
-                  f"{pm['p_lock'] * 1e12:.2f}")
-            self.put("whole_lock_phase_ps", p_whole % self.tvco * 1e12,
-                     f"run {m}_lock1 (whole deck, {LOCK1_CYCLES[m]} cycles from the tank deck's "
-                     f"lock phase), corner {self.corner}")
-            st = bhv.settle(log=b.say, target=p_whole % self.tvco)
+            st = bhv.settle(log=b.say, target=pm["p_lock"])
+            jump = 0.0
+            if self.corner in LOCK1_CORNERS:
+                # the whole deck's own lock phase: a first lock run from the tank deck's, its
+                # approach extrapolated; the behavioural injector refitted to it and settled
+                shift = self.start_shift(FREQ_STEPS, self.split, st["p_lock"], prio)
+                ph1, run1 = self.lock_run(f"{m}_lock1", shift, st["p_lock"], figures=False)
+                p_whole, ratio_r = loop_bhv.approach(ph1[len(ph1) // 3:])
+                self.ic_lock = self.slow_levels(run1)
+                b.say(f"{m}_lock1: the whole deck's lock phase {p_whole % self.tvco * 1e12:.2f} "
+                      f"ps (approach ratio {ratio_r:.2f} a cycle), the tank deck's "
+                      f"{pm['p_lock'] * 1e12:.2f}")
+                self.put("whole_lock_phase_ps", p_whole % self.tvco * 1e12,
+                         f"run {m}_lock1 (whole deck, {LOCK1_CYCLES[m]} cycles from the tank "
+                         f"deck's lock phase), corner {self.corner}")
+                st = bhv.settle(log=b.say, target=p_whole % self.tvco)
+                # the first pulse after the free-running cycles moves the phase by more than a
+                # pulse in lock does (the swing is the free-running one until then): the runs
+                # below start that much before the lock phase, so that the first pulse brings
+                # the tank to it
+                r = ratio_r if np.isfinite(ratio_r) else 0.0
+                jump = float(ph1[1] - ph1[0] + (1 - r) * (ph1[0] - p_whole))
+                self.put("first_pulse_jump_ps", jump * 1e12,
+                         f"run {m}_lock1, corner {self.corner}")
             self.p_lock = st["p_lock"]
-            # the first pulse after the free-running cycles moves the phase by more than a pulse
-            # in lock does (the swing is the free-running one until then): the runs below start
-            # that much before the lock phase, so that the first pulse brings the tank to it
-            r = ratio_r if np.isfinite(ratio_r) else 0.0
-            jump = float(ph1[1] - ph1[0] + (1 - r) * (ph1[0] - p_whole))
-            self.put("first_pulse_jump_ps", jump * 1e12,
-                     f"run {m}_lock1, corner {self.corner}")
             what = (f"behavioural runs bhv_{m}_* (f0 fitted to the placement, the injector to "
-                    f"{m}_pulse and {m}_lock1), corner {self.corner}")
+                    f"{m}_pulse" + (f" and {m}_lock1" if self.corner in LOCK1_CORNERS else "")
+                    + f"), corner {self.corner}")
             self.put("bhv_lock_phase_ps", st["p_lock"] * 1e12, what)
             self.put("bhv_settle_cycles", st["settle_cycles"], what)
             self.put("bhv_lock_ppm", st["lock_ppm"], what)
@@ -819,7 +845,8 @@ def run_corner(corner: str, work: str | None = None, modes=("hi", "lo"),
     bench = Bench(work or f"loop_{corner}")
     bench.reuse = reuse
     bench.gate = Gate(workers or WORKERS)
-    chains = {m: Chain(bench, m, corner, runs if m == "hi" else set()) for m in modes}
+    chains = {m: Chain(bench, m, corner, runs if m == "hi" else runs & {"pullin"})
+              for m in modes}
     t0 = time.monotonic()
     with ThreadPoolExecutor(len(chains)) as pool:
         jobs = [pool.submit(c) for c in chains.values()]
@@ -832,7 +859,8 @@ def run_corner(corner: str, work: str | None = None, modes=("hi", "lo"),
         src.update({f"{m}_{k}": v for k, v in c.src.items()})
     # the rows' figures (signoff/ditmo.limits.toml); swing and duty are each mode's: the worse
     rows = {"lock_hi_ppm": "hi_pullin_ppm" if "hi_pullin_ppm" in figures else "hi_inlock_ppm",
-            "lock_lo_ppm": "lo_inlock_ppm", "dj_pp_ps": "hi_dj_pp_ps", "power_mw": "hi_power_mw"}
+            "lock_lo_ppm": "lo_pullin_ppm" if "lo_pullin_ppm" in figures else "lo_inlock_ppm",
+            "dj_pp_ps": "hi_dj_pp_ps", "power_mw": "hi_power_mw"}
     for row, key in rows.items():
         if key in figures:
             figures[row], src[row] = figures[key], src[key]

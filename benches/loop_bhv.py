@@ -69,23 +69,29 @@ def wrap(x: float, period: float) -> float:
     return -((-x + period / 2) % period - period / 2)
 
 
-def phase_map(p: np.ndarray, tvco: float) -> dict:
+def phase_map(p: np.ndarray, tvco: float, skip: int = 2) -> dict:
     """Fit of the per-reference-cycle phase map dp = c + a sin(w p) + b cos(w p), w = 2 pi / tvco,
     to a pull-in trajectory p (s, unwrapped). Returns the lock phase p_lock (0..tvco; the fit's
     stable zero p_lock_fit, or the extrapolated end of a geometric approach), the strength
     B = hypot(a, b) (s a cycle), the drift c, the restoring gain at lock (rad a rad, > 0 is a
     correction of the right sign), the fit's rms residual and the phases' span. A trajectory over
-    less than a third of a cycle, or one the sine does not fit with a stable zero, takes the
-    line dp = c + g p instead: its zero, and B = -g / w (the sine's slope at its zero, c = 0)."""
+    less than a quarter of a cycle that a line fits with a restoring slope, or one the sine does
+    not fit with a stable zero, takes the line dp = c + g p instead: its zero, and B = -g / w (the
+    sine's slope at its zero, c = 0). The first skip moves are left out of the fits: until the
+    pulses have built their kick into the swing, it is the free-running one."""
     p = unwrap(p[~np.isnan(p)], tvco)
-    if p.size < 5:
-        raise measure.WaveformError(f"phase map: {p.size} phases, 5 needed")
-    x, dp = p[:-1], np.diff(p)
+    if p.size < skip + 5:
+        raise measure.WaveformError(f"phase map: {p.size} phases, {skip + 5} needed")
+    x, dp = p[skip:-1], np.diff(p)[skip:]
     w = 2 * np.pi / tvco
     m = np.column_stack([np.ones_like(x), np.sin(w * x), np.cos(w * x)])
     (c, a, b), *_ = np.linalg.lstsq(m, dp, rcond=None)
     big_b = math.hypot(a, b)
-    if np.ptp(p) >= tvco / 3 and big_b > abs(c):
+    sine_ok = big_b > abs(c)
+    line_g = np.polyfit(x, dp, 1)[0]
+    # a sine over a quarter cycle or more; also a shorter pull-in still speeding up toward lock
+    # (a line through it would slope away), where the sine has a stable zero
+    if sine_ok and (np.ptp(p) >= tvco / 4 or line_g >= 0):
         kind = "sine"
         phi = math.atan2(b, a)                       # dp = c + B sin(w x + phi)
         theta = math.pi + math.asin(c / big_b)       # stable zero: falling slope

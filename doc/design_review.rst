@@ -262,12 +262,13 @@ Findings
    * - R23 (Ditmo architecture, Blocks and ports). div2_cml and outbuf_cml were benched at 0.9 V,
        not at the VCO's running swing of about 0.4 V peak differential.
      - ``benches/div.py``: both CML blocks switch fully at the VCO's swing at the calibrated code.
-     - open: div2_cml switches rail to rail down to 0.2 V peak differential input except at ss
-       125 C, 6.0 GHz, where its output reaches 82 % of vdd at 0.3 V and there is no clock at
-       0.2 V, the VCO's swing there; in the loop at ss, 6.0 GHz the divided clock is dead
-       (0.43 V pp). outbuf_cml gives 509 / 594 mVppd at 0.28 V in and 400 / 468 at 0.2 V (ss / tt
-       125 C), against the 500 mVppd row and the plan's 600 (unmet).
-     - ``benches/div.py`` at -40 and 125 C on bias_beta's outputs, 2026-12-21 (CML blocks at the corners, on bias_beta, at the VCO's running swing); ``benches/loop.py --corner ss``, 2026-12-21 (~61 min)
+     - partly: div2_cml, with 2.8 kohm latch loads, divides with a rail-to-rail out at every
+       corner and temperature end down to 0.2 V peak differential at 6.0 and 4.0 GHz (duty 45.9 to
+       59.0 %; the chain divides by 24 and 16 everywhere), with no margin above 6.0 GHz at ss,
+       125 C. outbuf_cml, redesigned in five stages, gives 647 mVppd at 0.2 V in at ss, 125 C and
+       >= 820 elsewhere (678 with ss transistors and bcs passives). With the first cuts, the loop
+       at ss, 6.0 GHz had no divided clock and 452.8 mVppd out (CI on 81cf19a).
+     - ``benches/div.py`` at -40 and 125 C on bias_beta's outputs, 2026-12-21 (CML blocks at the corners, on bias_beta, at the VCO's running swing; the div2 and outbuf runs of 12:51 to 13:15 UTC); the whole loop on them: CI of this update
    * - R24. At the lock point a charge pulse kicks the swing, and the core answers with an edge
        excursion (first cut, tt: 2.3 ps from a single-ended sink, 0.77 ps from a differential
        pulse).

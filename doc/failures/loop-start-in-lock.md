@@ -27,3 +27,17 @@
   lock-phase run had not settled (a rise then a slow fall) and its extrapolation missed the lock
   phase by about 15 ps, so lo_lock was still pulling in (-207 ppm); the lock-phase run is now 24
   cycles at 4.0 GHz, not yet run.
+- Seen again at tt (benches/loop.py --corner tt --only hi, build/runs/loop_tt_pull, 2026-12-21
+  12:40 to 13:08 UTC, blocks of 320ac59): the whole-deck lock-phase run hi_lock1, started at the
+  tank deck's lock phase (47.08 ps), moved +0.00 +0.82 +1.01 +0.85 +0.42 -0.19 ... -5.10 ps over
+  12 cycles, still 0.6 to 0.7 ps a cycle at its end; the geometric fit stopped at its bound
+  (ratio 0.98 a cycle) and put the whole deck's lock phase at 9.76 ps. The run started there
+  (hi_lock) then climbed from -1.6 to +15.7 ps against it, 0.76 ps a cycle at its end (-278 ppm),
+  while the 70-cycle pull-in run from the free-running phase settled at 33.98 ps (6.45 ppm over
+  its last 20 cycles). So the whole deck approaches its lock phase at about 0.93 to 0.95 of the
+  error left a cycle (the tank deck: about 0.65), and a 12-cycle run does not show enough of the
+  approach to extrapolate it.
+- Changes since (attempt 2): the pull-in run at tt is 70 cycles (45 before, 19.3 ppm in CI on
+  81cf19a), and the runs started in lock measure the last 20 cycles, as the rows define (10 before).
+  The start of the runs meant to start in lock is not yet fixed: at ss and ff their figures still
+  carry the approach.

@@ -60,6 +60,18 @@ divide at ss, 6.0 GHz), so no model row has a value at ss from CI; the rows' mod
 standalone tt run's. Where a row below gives a standalone ss figure of the loop, that run predates
 this CI.
 
+Since then (CI on d76bf17 and 5008bc6, 2026-12-21): div2_cml divides at ss, 6.0 GHz at 0.2 V peak
+differential (2.8 kohm latch loads) and outbuf_cml was redesigned in five stages, so the model
+bench runs at ss and meets every model row there (spur -42.5 / -41.8 dBc, rj 0.089 ps as an
+estimate, lock from cold start 35.73 / 35.74 us, monitor 0.0036 %, loss of lock in 32 / 32
+cycles), and the loop at ss has a divided clock and 707 mVppd out. At tt each mode pulls in over 70
+cycles (6.36 / 2.87 ppm); at ss the runs after a lock-phase run read -8.98 / 8.66 ppm (-0.48 / 8.17
+in CI on d76bf17); at ff, with
+the phase map mended (doc/failures/loop-phase-map-ff.md), -44.9 / 52.6 ppm (unmet). The logic
+bench exits non-zero on a failing case that is not a listed miss, so the logic fault is caught by
+its command; the circuit fault window_mode_gate (bbpd_window, row window_hi) replaces
+cc_on_sx_nodes, whose vco reruns took 44 minutes of CI.
+
 Findings
 ========
 
@@ -127,9 +139,9 @@ Findings
    * - R7. Self-test with injection off unlocked the loop for good.
      - The model with the logic: self-test from lock returns to lock; the monitor row's error.
      - partly: the logic's test of self-test from lock returns to lock, reading 4096 counts,
-       +0.0008 % against the model; the model bench at tt reads a monitor error of 0.019 %. The
-       model bench at ss has not been run.
-     - ``python3 tb/run.py``, 2026-12-21 (66 cases, 1 listed miss); ``benches/model_bench.py --corner tt --write-fit --plots``, 2026-12-21 07:28 UTC (28.7 min)
+       +0.0008 % against the model; the model bench reads a monitor error of 0.019 % at tt and
+       0.0036 % at ss (row monitor, met). The self-test is not run in the transistor deck.
+     - ``python3 tb/run.py``, 2026-12-21 (66 cases, 1 listed miss); ``benches/model_bench.py --corner tt --write-fit --plots``, 2026-12-21 07:28 UTC (28.7 min); model bench in CI on 5008bc6 (ss)
    * - R8. Coarse, fine and DTC budgets did not add up.
      - ``benches/dtc.py``: DTC range, LSB and monotonicity at tt, ss and ff. ``benches/vco.py``: row
        fine_overlap and the top coarse step.
@@ -151,11 +163,14 @@ Findings
      - ``benches/loop.py`` runs each lock run and the jitter run started in lock, and prints the
        minutes of each run and the milliseconds a step of the tank deck and of the whole deck;
        ``.ci/run`` prints CI's wall time.
-     - partly: at tt (CI) the tank deck costs 7.8 ms a step and the whole deck 17.7 to 18.8 ms,
-       and CI ran in 61 min with the loop at tt only. At ss the tank deck costs 6 to 7 ms a step,
-       the whole deck ~20 ms, and the bench ~61 min; with the model bench's part the runs at ss
-       take about 100 minutes in series, beyond CI's time. ff has not been run.
-     - CI, 2026-12-21 (make test on a clean clone of 059d9c7, 61 min); ``benches/loop.py --corner ss``, 2026-12-21 (~61 min)
+     - partly: the loop bench runs at tt, ss and ff in CI; at tt each mode pulls in over 70
+       cycles, at ss and ff each mode starts at the estimated lock phase (ss after a lock-phase
+       run). Under CI's load the tank deck costs 13.5 ms a step and the whole deck 20 to 25 ms;
+       in CI on 5008bc6 the loop took 45.9 minutes at tt, 38.9 at ss and 31.5 at ff and the
+       model bench 37.7 at ss; the whole CI took 81.1 minutes (spec check 69.9, faults 8.5). The jitter run at ss (30 minutes) and
+       the model bench's comparison with the loop's phase step (about 80 minutes in series at ss)
+       run outside CI.
+     - CI on 5008bc6, 2026-12-21 (make test on a clean clone, empty HOME, SIGNOFF OPEN)
    * - R11 (Ditmo architecture, Injector). An AC-coupled switch puts half its coupling capacitance
        across the tank while it conducts, so every pulse retards: on the first cut g ran from -0.36
        to -0.05 rad, with no zero.
@@ -268,7 +283,7 @@ Findings
        125 C. outbuf_cml, redesigned in five stages, gives 647 mVppd at 0.2 V in at ss, 125 C and
        >= 820 elsewhere (678 with ss transistors and bcs passives). With the first cuts, the loop
        at ss, 6.0 GHz had no divided clock and 452.8 mVppd out (CI on 81cf19a).
-     - ``benches/div.py`` at -40 and 125 C on bias_beta's outputs, 2026-12-21 (CML blocks at the corners, on bias_beta, at the VCO's running swing; the div2 and outbuf runs of 12:51 to 13:15 UTC); the whole loop on them: CI of this update
+     - ``benches/div.py`` at -40 and 125 C on bias_beta's outputs, 2026-12-21 (CML blocks at the corners, on bias_beta, at the VCO's running swing; the div2 and outbuf runs of 12:51 to 13:15 UTC); the whole loop on them: loop bench in CI on d76bf17 and 5008bc6 (ss: a divided clock, 707 mVppd out)
    * - R24. At the lock point a charge pulse kicks the swing, and the core answers with an edge
        excursion (first cut, tt: 2.3 ps from a single-ended sink, 0.77 ps from a differential
        pulse).

@@ -33,43 +33,50 @@ bias_beta (|Vthp|/R unit, start-up) ─► vbn vbp (VCO tail unit), icml (replic
 
 ## Results
 
-Status: `make test` on a clean clone of commit 81cf19a (2026-12-21, "CI 81cf19a") ended
-**SIGNOFF FAIL**: lock_typ read 19.3 ppm at tt (met before at -0.96 ppm) and the model bench stopped
-at ss on its divider fit (div2_cml does not divide at ss, 6.0 GHz), neither on the pending list then;
-both are on it now, with the rest of that run's misses. Every block in transistors on the revised plan; the logic complete in SystemVerilog with
-its closed-loop cocotb bench; the edge-by-edge model and its bench; the loop, vco, model and
-detector benches at the corners. Not signed off: `signoff run` ends SIGNOFF OPEN at best, every
-miss on `signoff/pending`, which lists each with its best figure and reason. The VCO core's layout
-and the logic's flow are still to come.
+Status: `make test` on a clean clone of commit 5008bc6 (2026-12-21, "CI 5008bc6") ends
+**SIGNOFF OPEN**: every failing item is on `signoff/pending`, which lists each with its best figure
+and reason. Every block is in transistors on the revised plan; the logic is complete in
+SystemVerilog with its closed-loop cocotb bench; the edge-by-edge model runs with the logic at the
+slow corner, where its rows bind, and meets them; the whole transistor loop locks at the typical
+corner in both modes and at the slow corner. Not met: the lock error at ff (the runs started in
+lock start several ps off the whole deck's lock phase), the saturation margin of the VCO at tt and
+ff, the deterministic jitter (the injector's edge template; the jitter run is outside CI), the
+logic's one listed miss; the phase-step comparison is met but runs outside CI. Not signed off. The
+VCO core's layout and the logic's flow are still to come.
 
 Each figure names its level and its run. All are schematic level (no layout yet) or model level.
-"CI 059d9c7" is `make test` on a clean clone of commit 059d9c7 (2026-12-21, SIGNOFF OPEN); the
-other runs are standalone runs of the named bench on 2026-12-21 (their folders under build/runs/).
+"CI 5008bc6" is `make test` on a clean clone of commit 5008bc6 (empty HOME, 2026-12-21); "CI
+d76bf17" the run before it (its loop bench stopped at ff). The other runs are standalone runs of the
+named bench on 2026-12-21 (their folders under build/runs/).
 
 | figure | value | limit | level | run |
 |---|---|---|---|---|
-| 6.0 GHz lock error, tt | 19.3 ppm (45 cycles pulled in from the free-running phase, still pulling in; -0.96 in CI 059d9c7 before the bench's start changed) | <= 10 | schematic | loop bench in CI 81cf19a |
-| 6.0 GHz lock error, ss / ff | 12.7 / 71.5 ppm (10 cycles, not started at the lock phase) | <= 10 | schematic | loop bench in CI 81cf19a |
-| 4.0 GHz lock error, tt / ss / ff | -2.24 / -0.68 / -1583 ppm | <= 10 | schematic | loop bench in CI 81cf19a |
-| 6.0 GHz deterministic jitter, ss | 2.88 ps (200 steps a cycle, 5 + 10 cycles started in lock) | <= 1.2 | schematic | `benches/loop.py --corner ss` |
-| output swing (worse mode), tt / ss / ff | 916 / 452.8 / 1103 mVppd | >= 500 | schematic | loop bench in CI 81cf19a |
-| output duty error (worse mode), tt / ss / ff | 0.71 / 0.47 / 0.69 % | <= 2 | schematic | loop bench in CI 81cf19a |
-| power, 6.0 GHz, tt / ss / ff | 12.4 / 9.3 / 14.8 mW | <= 24 (tt) | schematic | loop bench in CI 81cf19a |
-| phase step, ss: 20 ps at cycle 8 | -1.9 ps left after 12 cycles (tank phase) | model within 20 % | schematic | `benches/loop.py --corner ss` (step_hi.csv); the model's comparison is not run |
-| reference spur after tracking, tt, 6.0 / 4.0 GHz | -33.9 / -36.4 dBc | <= -40 | model | `benches/model_bench.py --corner tt --write-fit --plots` |
-| random jitter, 10 kHz to 100 MHz, tt (an estimate) | 0.061 ps (core devices 0.041, reference 0.033, coils 0.029) | <= 1.5 | model | same run; doc/plots/rj_tt.png |
-| lock from cold start, tt, 6.0 / 4.0 GHz | 35.73 / 35.74 us | <= 40 | model with logic | same run (tb/test_ctrl.py around the model) |
-| monitor reading of the free-running frequency, tt | 0.019 % | <= 0.25 | model with logic | same run |
-| loss-of-lock flag after a step to twice the lock-range edge, tt | 32 / 28 reference cycles | <= 256 | model with logic | same run |
-| logic bench | 66 cases, 1 listed miss (test_acquire_moves_coarse with the generated tt fit) | 0 | logic | `python3 tb/run.py` |
-| VCO coverage beyond 6.0 / 4.0 GHz, every corner, -40 and 125 C | 3.37 to 5.34 % / 2.72 to 4.90 % | >= 1.5 | schematic | vco bench in CI 059d9c7 |
-| VCO start-up loop gain / fine over coarse step / mode purity | 2.36 to 3.04 / 1.58 to 2.81 / 63.9 to 67.0 dB | >= 2 / >= 1.2 / >= 20 | schematic | vco bench in CI 059d9c7 |
-| VCO saturation margin, the bench reading coarse 0 and 31 in runs of their own | -46.2 (tt 125 C), -32.3 (tt -40 C), -29.4 (ff 125 C), -12.6 mV (ff -40 C), unmet; +42.2 and +59.2 at ss | >= 0 | schematic | vco bench in an aborted CI run on 82835c4 (its vco runs had ended) |
-| cores' phase drift under mismatch, ss, 20 seeded samples | 1.41 to 1.64 deg | <= 5 | schematic | vco_mm bench in CI 81cf19a |
+| 6.0 GHz lock error, tt (70 cycles pulled in from the free-running phase, last 20) | 6.36 ppm | <= 10 | schematic | loop bench in CI 5008bc6 |
+| 6.0 GHz lock error, ss / ff (2 + 20 cycles started at the estimated lock phase, last 20) | -8.98 / -44.9 ppm | <= 10 | schematic | loop bench in CI 5008bc6 |
+| 4.0 GHz lock error, tt (pulled in) / ss / ff (started in lock) | 2.87 / 8.66 / 52.6 ppm | <= 10 | schematic | loop bench in CI 5008bc6 |
+| 6.0 GHz deterministic jitter, ss | 2.88 ps (200 steps a cycle, 5 + 10 cycles started in lock; before div2_cml divided at ss) | <= 1.2 | schematic | `benches/loop.py --corner ss --jitter` (outside CI) |
+| output swing (worse mode), tt / ss / ff | 1088 / 707 / 1285 mVppd | >= 500 | schematic | loop bench in CI 5008bc6 |
+| output duty error (worse mode), tt / ss / ff | 0.95 / 0.66 / 0.84 % | <= 2 | schematic | loop bench in CI 5008bc6 |
+| power of the transistor blocks, 6.0 GHz, tt | 11.1 mW | <= 24 | schematic | loop bench in CI 5008bc6 |
+| phase step, ss: 20 ps at cycle 8; model against transistors | within 10 % after 9 cycles; largest difference 14.6 % of the step | model within 20 % | schematic and model | loop bench and model bench in CI 5008bc6, compared by `compare_step` of benches/model_bench.py (outside CI) |
+| reference spur after tracking, ss, 6.0 / 4.0 GHz | -42.5 / -41.8 dBc | <= -40 | model | model bench in CI 5008bc6 |
+| random jitter, 10 kHz to 100 MHz, ss (an estimate) | 0.089 ps | <= 1.5 | model | model bench in CI 5008bc6 |
+| lock from cold start, ss, 6.0 / 4.0 GHz | 35.73 / 35.74 us | <= 40 | model with logic | model bench in CI 5008bc6 |
+| monitor reading of the free-running frequency, ss | 0.0036 % | <= 0.25 | model with logic | model bench in CI 5008bc6 |
+| loss-of-lock flag after a step to twice the lock-range edge, ss, 6.0 / 4.0 GHz | 32 / 32 reference cycles | <= 256 | model with logic | model bench in CI 5008bc6 |
+| logic bench | 66 cases, 1 listed miss (test_acquire_moves_coarse with the generated tt fit) | 0 | logic | logic bench in CI 5008bc6 |
+| VCO coverage beyond 6.0 / 4.0 GHz, every corner, -40 and 125 C | 3.34 to 5.23 % / 2.68 to 4.62 % | >= 1.5 | schematic | vco bench in CI 5008bc6 |
+| VCO start-up loop gain / fine over coarse step / mode purity | 2.36 to 3.04 / 1.58 to 2.81 / 65.5 to 68.1 dB | >= 2 / >= 1.2 / >= 20 | schematic | vco bench in CI 5008bc6 |
+| VCO saturation margin | -46.2 (tt 125 C) to +59.2 mV (ss), unmet at tt and ff | >= 0 | schematic | vco bench in CI 5008bc6 |
+| cores' phase drift under mismatch, ss, 20 seeded samples | 1.28 to 1.66 deg | <= 5 | schematic | vco_mm bench in CI 5008bc6 |
+| detector window W at 6.0 / 4.0 GHz, tt / ss / ff | 57.0 / 83.2; 68.5 / 100.7; 45.5 / 66.8 ps; no wrong flag | 42-78 / 63-117 | schematic | bbpd_window bench in CI 5008bc6 |
 | injector spread, 6.0 GHz | 0.407 (ss 125 C) to 0.651 rad (ss -40 C) | 0.4 to 0.6 (budget) | schematic | `benches/inj.py` at every corner and temperature end (doc/injector_corners.md) |
 | injector edge template | 2.96 to 6.83 ps per radian of spread | <= 0.7 (budget) | schematic | same runs |
-| detector window W at 6.0 / 4.0 GHz, tt / ss / ff | 57.0 / 83.2; 68.5 / 100.7; 45.5 / 66.8 ps | 42-78 / 63-117 | schematic | `signoff sim signoff/ditmo.toml bbpd_window --corner C` |
-| CML on bias_beta at -40 and 125 C | div2_cml no clock at ss 125 C, 6.0 GHz, 0.2 V in; outbuf 400 to 594 mVppd hot at 0.2 to 0.28 V in | | schematic | `benches/div.py` (doc/cml_corners.md) |
+| div2_cml and outbuf_cml on bias_beta at -40 and 125 C, 0.2 V peak differential in | div2: rail-to-rail clock everywhere, chain /24 and /16; outbuf: 647 mVppd (ss 125 C) to 1561 | outbuf >= 500 | schematic | `benches/div.py` (doc/cml_corners.md) |
+
+CI's wall time: CI 5008bc6 ran in 81.1 minutes (sign-off's spec check 69.9, its faults 8.5; CI
+d76bf17: 86.7 minutes, with other runs on the machine). Since that run the benches off the longest
+chains (vco, vco_mm, bbpd_window, logic) run at a lower priority; no CI has run on that. The loop bench's jitter run (`--jitter`) and the model bench at tt and ff run outside CI.
 
 The plots: `doc/plots/tuning_tt.png` (tuning curves at tt, from the vco bench's run
 build/runs/vco_tt_25), `doc/plots/lock_tt.png` (the 6.0 GHz loop's output phase and tracking code
@@ -89,10 +96,10 @@ not met yet with its reason. The project's own review of the plan's faults is `d
 ## Two commands
 
 - `make run`: the whole transistor loop at the typical corner (benches/loop.py: the tail code by
-  the amplitude calibration in the tank deck, coarse and fine codes placed at each run's own time
-  step, the lock phase from the behavioural loop fitted at the corner, lock at 6.0 and 4.0 GHz
-  started in lock and pulled in from the free-running phase, output swing and duty, power) and
-  its table. Under an hour on three cores.
+  the amplitude calibration in the tank deck, coarse and fine codes placed at the run's own time
+  step, then at 6.0 and 4.0 GHz the whole deck pulled in from the free-running phase over 70
+  reference cycles: lock error, output swing and duty over the last 20, power) and its table.
+  About 30 minutes on three cores (28 minutes for 6.0 GHz alone, build/runs/loop_tt_pull).
 - `make test`: everything CI runs: the measurements' and the model's tests, the logic's cocotb
   tests, the behavioural loop at 6.0 and 4.0 GHz, and `signoff run signoff/ditmo.toml` over the
   three corners (the vco, vco_mm, loop, model, bbpd_window and logic benches, and the faults).

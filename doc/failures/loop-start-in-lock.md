@@ -41,3 +41,14 @@
   81cf19a), and the runs started in lock measure the last 20 cycles, as the rows define (10 before).
   The start of the runs meant to start in lock is not yet fixed: at ss and ff their figures still
   carry the approach.
+- Attempt 3 (5008bc6): at tt each mode pulls in from the free-running phase over 70 cycles and the
+  rows read its last 20 (6.36 ppm at 6.0 GHz, 2.87 ppm at 4.0 GHz; benches/loop.py --corner tt
+  --reuse, build/runs/loop_tt_t2, and CI); at ss the runs keep the lock-phase run, after which
+  they read -0.48 / 8.17 ppm (CI on d76bf17) and -8.98 / 8.66 ppm with the mended phase map (CI on
+  5008bc6); at ff, with no lock-phase run (it costs CI time and
+  at tt it had made the start worse), the runs start at the behavioural loop's lock phase fitted
+  to the tank deck's pulse run and read -44.9 / 52.6 ppm, still approaching (benches/loop.py
+  --corner ff --reuse, build/runs/loop_ff_t2, and CI on 5008bc6). Unmet at ff. What is left: a start that does not
+  depend on extrapolating a short run, such as a pull-in run at ff too (70 cycles of the whole
+  deck at ff cost about 17 minutes at 6.0 GHz and 11 at 4.0 GHz, which CI's 90 minutes do not
+  hold today), or an injector whose whole-deck approach is faster than 0.92 to 0.95 a cycle.

@@ -653,9 +653,7 @@ class Chain:
                 f"cycle), corner {self.corner}")
         self.put("inlock_ppm", fig["lock_ppm"], what)
         self.put("tank_inlock_ppm", fig["tank_lock_ppm"], what)
-        self.put("out_swing_mv", fig["out_swing_mv"], what)
-        self.put("out_duty_err_pct", fig["out_duty_err_pct"], what)
-        self.put("sat_ok_share", fig["sat_ok_share"], what)
+        self.locked_outputs(run, fig, tag, what)
         self.put("dj_pp_ps_50steps", fig["dj_pp_ps"], what)
         self.put("inlock_start_off_ps", loop_bhv.wrap(ph[1] - p_lock, self.tvco) * 1e12, what)
         self.put("inlock_phase_move_ps", (ph[-1] - ph[LOCK_RUN_SETTLE]) * 1e12, what)
@@ -665,6 +663,14 @@ class Chain:
         if np.ptp(x) > 0.2e-12:
             slope = float(np.polyfit(x, np.diff(ph), 1)[0])
             self.put("inlock_restoring", -slope, what)
+        return ph, run
+
+    def locked_outputs(self, run: Path, fig: dict, tag: str, what: str) -> None:
+        """The figures of a run in lock besides its lock error: output swing and duty error,
+        sat_ok's share, and at 6.0 GHz power and the detector's offset against the divided edge."""
+        self.put("out_swing_mv", fig["out_swing_mv"], what)
+        self.put("out_duty_err_pct", fig["out_duty_err_pct"], what)
+        self.put("sat_ok_share", fig["sat_ok_share"], what)
         if self.hi:
             self.put("power_mw", fig["power_mw"], what)
             det: dict = {}
@@ -674,7 +680,6 @@ class Chain:
                 self.b.say(f"{tag}: no detector offset: {exc} (no divided clock at the sampler)")
             for k, v in det.items():
                 self.put(k, v, what)
-        return ph, run
 
     def lock_from_error(self) -> None:
         m = self.mode
@@ -688,18 +693,7 @@ class Chain:
         self.b.say(f"{m}_pullin: tank phase before each reference edge, ps: "
                    + " ".join(f"{x * 1e12:.2f}" for x in loop_bhv.unwrap(ph, self.tvco)))
         self.put("pullin_ppm", fig["lock_ppm"], what)
-        self.put("out_swing_mv", fig["out_swing_mv"], what)
-        self.put("out_duty_err_pct", fig["out_duty_err_pct"], what)
-        self.put("sat_ok_share", fig["sat_ok_share"], what)
-        if self.hi:
-            self.put("power_mw", fig["power_mw"], what)
-            det: dict = {}
-            try:
-                detector_offset(run, det)
-            except measure.WaveformError as exc:
-                self.b.say(f"{m}_pullin: no detector offset: {exc} (no divided clock at the sampler)")
-            for k, v in det.items():
-                self.put(k, v, what)
+        self.locked_outputs(run, fig, f"{m}_pullin", what)
         self.put("pullin_move_ps", (ph[-1] - ph[0]) * 1e12, what)
         self.put("pullin_end_phase_ps", float(ph[-1] % self.tvco) * 1e12, what)
 

@@ -75,8 +75,8 @@ named bench on 2026-12-21 (their folders under build/runs/).
 | div2_cml and outbuf_cml on bias_beta at -40 and 125 C, 0.2 V peak differential in | div2: rail-to-rail clock everywhere, chain /24 and /16; outbuf: 647 mVppd (ss 125 C) to 1561 | outbuf >= 500 | schematic | `benches/div.py` (doc/cml_corners.md) |
 
 CI's wall time: CI 5008bc6 ran in 81.1 minutes (sign-off's spec check 69.9, its faults 8.5; CI
-d76bf17: 86.7 minutes, with other runs on the machine). Since that run the benches off the longest
-chains (vco, vco_mm, bbpd_window, logic) run at a lower priority; no CI has run on that. The loop bench's jitter run (`--jitter`) and the model bench at tt and ff run outside CI.
+d76bf17: 86.7 minutes, with other runs on the machine). Each bench's time-out in
+signoff/ditmo.toml is at least three times its time in that run. The loop bench's jitter run (`--jitter`) and the model bench at tt and ff run outside CI.
 
 The plots: `doc/plots/tuning_tt.png` (tuning curves at tt, from the vco bench's run
 build/runs/vco_tt_25), `doc/plots/lock_tt.png` (the 6.0 GHz loop's output phase and tracking code

@@ -54,7 +54,7 @@ named bench on 2026-12-21 (their folders under build/runs/).
 | 6.0 GHz lock error, tt (70 cycles pulled in from the free-running phase, last 20) | 6.36 ppm | <= 10 | schematic | loop bench in CI 5008bc6 |
 | 6.0 GHz lock error, ss / ff (2 + 20 cycles started at the estimated lock phase, last 20) | -8.98 / -44.9 ppm | <= 10 | schematic | loop bench in CI 5008bc6 |
 | 4.0 GHz lock error, tt (pulled in) / ss / ff (started in lock) | 2.87 / 8.66 / 52.6 ppm | <= 10 | schematic | loop bench in CI 5008bc6 |
-| 6.0 GHz deterministic jitter, ss | 2.88 ps (200 steps a cycle, 5 + 10 cycles started in lock; before div2_cml divided at ss) | <= 1.2 | schematic | `benches/loop.py --corner ss --jitter` (outside CI) |
+| 6.0 GHz deterministic jitter, ss | 2.71 ps (200 steps a cycle, 5 + 10 cycles started in lock) | <= 1.2 | schematic | `benches/loop.py --corner ss --only hi --jitter` on 51daf03 (outside CI) |
 | output swing (worse mode), tt / ss / ff | 1088 / 707 / 1285 mVppd | >= 500 | schematic | loop bench in CI 5008bc6 |
 | output duty error (worse mode), tt / ss / ff | 0.95 / 0.66 / 0.84 % | <= 2 | schematic | loop bench in CI 5008bc6 |
 | power of the transistor blocks, 6.0 GHz, tt | 11.1 mW | <= 24 | schematic | loop bench in CI 5008bc6 |

@@ -686,10 +686,11 @@ class Chain:
         run = self.b.whole(f"{m}_pullin", mode=m, coarse=self.coarse, split=self.split,
                            tail=self.tail, steps=FREQ_STEPS, cycles=LOCK_CYCLES - 0.75,
                            prio=PRIO_LO)
-        fig = locked_figures(run, m, 20)
+        fig = locked_figures(run, m, LOCK_RUN_CYCLES)
         ph = tank_phases(run, m, source(0.0, LOCK_CYCLES)[1:])
         what = (f"run {m}_pullin (whole deck, {LOCK_CYCLES} reference cycles from the "
-                f"free-running phase, last 20 measured, {FREQ_STEPS} steps), corner {self.corner}")
+                f"free-running phase, last {LOCK_RUN_CYCLES} measured, {FREQ_STEPS} steps), "
+                f"corner {self.corner}")
         self.b.say(f"{m}_pullin: tank phase before each reference edge, ps: "
                    + " ".join(f"{x * 1e12:.2f}" for x in loop_bhv.unwrap(ph, self.tvco)))
         self.put("pullin_ppm", fig["lock_ppm"], what)

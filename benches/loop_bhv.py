@@ -87,11 +87,10 @@ def phase_map(p: np.ndarray, tvco: float, skip: int = 2) -> dict:
     m = np.column_stack([np.ones_like(x), np.sin(w * x), np.cos(w * x)])
     (c, a, b), *_ = np.linalg.lstsq(m, dp, rcond=None)
     big_b = math.hypot(a, b)
-    sine_ok = big_b > abs(c)
-    line_g = np.polyfit(x, dp, 1)[0]
+    g, c_line = np.polyfit(x, dp, 1)
     # a sine over a quarter cycle or more; also a shorter pull-in still speeding up toward lock
     # (a line through it would slope away), where the sine has a stable zero
-    if sine_ok and (np.ptp(p) >= tvco / 4 or line_g >= 0):
+    if big_b > abs(c) and (np.ptp(p) >= tvco / 4 or g >= 0):
         kind = "sine"
         phi = math.atan2(b, a)                       # dp = c + B sin(w x + phi)
         theta = math.pi + math.asin(c / big_b)       # stable zero: falling slope
@@ -99,8 +98,7 @@ def phase_map(p: np.ndarray, tvco: float, skip: int = 2) -> dict:
         gain = -big_b * w * math.cos(theta)          # -d(dp)/dp at lock
         resid = float(np.sqrt(np.mean((m @ np.array([c, a, b]) - dp) ** 2)))
     else:
-        kind = "line"
-        g, c = np.polyfit(x, dp, 1)
+        kind, c = "line", c_line
         if g >= 0:
             raise measure.WaveformError(f"phase map: the phase moves away from lock (slope "
                                         f"{g:+.3f} a cycle): no lock")

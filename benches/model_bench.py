@@ -717,6 +717,9 @@ def logic_figures(fit_path: Path, work: Path) -> dict:
     for name, key in LOGIC_FIGURES.items():
         if isinstance(data.get(key), (int, float)):
             out[name] = abs(float(data[key]))
+            if data.get(f"{key}_unlocked"):
+                print(f"# {name}: NOT LOCKED: no lock within the cold start's {data[key]:g} us; "
+                      f"the figure is that bound (the lock time exceeds it)")
     if proc.returncode != 0:
         print(f"# the logic's tests: make exited {proc.returncode} (see {work / 'logic.log'})")
     return out

@@ -44,6 +44,20 @@ async def cold_lock(loop: Loop, what: str, max_cycles: int = COLD_CYCLES) -> int
     return await loop.wait_for(loop.locked, max_cycles, what)
 
 
+async def timed_cold_lock(loop: Loop, key: str, what: str) -> float:
+    """A cold start's lock time (us) into the results file; with no lock in COLD_CYCLES the
+    figure is that bound, marked unlocked (the lock time exceeds it), and the test fails."""
+    try:
+        n = await cold_lock(loop, what)
+    except AssertionError:
+        write_result(key, round(COLD_CYCLES * US_PER_CYCLE, 3))
+        write_result(f"{key}_unlocked", True)
+        raise
+    t_us = n * US_PER_CYCLE
+    write_result(key, round(t_us, 3))
+    return t_us
+
+
 def target_count(loop: Loop, f_vco: float, n_ref: int, mode: str = "hi") -> float:
     """Divided cycles in n_ref reference cycles at a VCO frequency."""
     ratio = loop.fit["modes"][mode]["ratio"]
@@ -140,9 +154,7 @@ async def test_cold_start_hi(dut):
     bad: list = []
     loop.hooks.append(preset_hook(bad))
     await loop.start()
-    n = await cold_lock(loop, "lock at 6.0 GHz")
-    t_us = n * US_PER_CYCLE
-    write_result("lock_us_hi", round(t_us, 3))
+    t_us = await timed_cold_lock(loop, "lock_us_hi", "lock at 6.0 GHz")
     dut._log.info("6.0 GHz: locked %.2f us after reset; coarse %d split %d dtc %d/%d tail %d",
                   t_us, loop.codes.coarse, loop.split(), loop.codes.dtc_c, loop.codes.dtc_f,
                   loop.codes.tail)
@@ -167,9 +179,7 @@ async def test_cold_start_lo(dut):
     loop.hooks.append(preset_hook(bad))
     await loop.start()
     await loop.reg_write(ADDR["CTRL"], CTRL_RESET & ~1)
-    n = await cold_lock(loop, "lock at 4.0 GHz")
-    t_us = n * US_PER_CYCLE
-    write_result("lock_us_lo", round(t_us, 3))
+    t_us = await timed_cold_lock(loop, "lock_us_lo", "lock at 4.0 GHz")
     dut._log.info("4.0 GHz: locked %.2f us after the mode write; coarse %d split %d dtc %d/%d",
                   t_us, loop.codes.coarse, loop.split(), loop.codes.dtc_c, loop.codes.dtc_f)
     assert loop.codes.mode_hi == 0

@@ -2,7 +2,8 @@
 //
 // We run the steps from reset or a restart: 0 amplitude calibration; 1 binary search of coarse on
 // the count at split mid-code, keeping of the two codes around the rate the one whose count is
-// nearer; 2 PLL acquire of F*, counted, with coarse moved by one when the count slips or F* rails;
+// nearer; 2 PLL acquire of F*, counted, with coarse moved by one when the count slips, F* rails or
+// the detector's window opens during the averaging (a slip) on F*'s side of mid-code;
 // 3 injection with F* dithered and a count check; 4 DTC search; 5 tracking on skipped pulses,
 // locked after LOCK_CYCLES in-window cycles. A search off target, a dead count or a failed count
 // check is a try, and after TRIES tries we stop in a fault state. Locked, a window out for
@@ -134,6 +135,9 @@ module ditmo_seq
   logic [CNT_W:0]       diff_abs;         // |count_i - Target3|
   logic                 acq_fast, acq_slow; // the acquire's count above / below its target
   logic                 acq_done_q, acq_done_d;
+  logic                 avg_on_q, avg_on_d;   // the acquire's averaging runs
+  logic                 slip_q, slip_d;       // a window out during the averaging
+  logic                 acq_up, acq_down;     // the acquire's coarse moves
   logic                 pass;             // count at the trial >= target
   logic [COARSE_W-1:0]  kept_next;
   logic                 use_up;           // keep the code above the search's result
@@ -158,6 +162,10 @@ module ditmo_seq
     cnt_ch    = use_up ? cnt_hi_q : cnt_lo_q;
     ch_abs    = absdiff(cnt_ch, Target1);
     fint      = fstar_i[FW-1:FS_FRAC];
+    acq_up    = acq_fast || fint >= SPLIT_W'(SPLIT_MAX - ACQ_RAIL)
+                || (slip_q && fint >= SPLIT_W'(SPLIT_MID));
+    acq_down  = acq_slow || fint <= SPLIT_W'(ACQ_RAIL)
+                || (slip_q && fint < SPLIT_W'(SPLIT_MID));
     fsd_round = ({1'b0, fsd_q} + (FW+1)'(1 << (FS_FRAC - 1))) >> FS_FRAC;
     rail_now  = (trk_code_i == '0) || (trk_code_i == SPLIT_W'(SPLIT_MAX));
   end
@@ -181,6 +189,8 @@ module ditmo_seq
     fsd_d       = fsd_q;
     nwin_d      = nwin_q;
     acq_done_d  = acq_done_q;
+    avg_on_d    = avg_on_q;
+    slip_d      = slip_q;
     inwin_d     = '0;
     out_d       = '0;
     rail_d      = '0;
@@ -261,21 +271,26 @@ module ditmo_seq
       S_ACQ_GO: begin
         state_d    = S_ACQ_WAIT;
         acq_done_d = 1'b0;
+        avg_on_d   = 1'b0;
+        slip_d     = 1'b0;
       end
       S_ACQ_WAIT: begin
         if (acq_avg_i) begin
           cnt_start_d = 1'b1;
           cnt_len_d   = 16'(ACQ_AVG);
+          avg_on_d    = 1'b1;
         end
-        if (acq_done_i) acq_done_d = 1'b1;
+        if (avg_on_q && win_out_i) slip_d = 1'b1;
+        if (acq_done_i) begin
+          acq_done_d = 1'b1;
+          avg_on_d   = 1'b0;
+        end
         if (cnt_done_i && (acq_done_q || acq_done_i)) begin
-          if ((acq_fast || fint >= SPLIT_W'(SPLIT_MAX - ACQ_RAIL)) && coarse_q != '1
-              && adj_q != 2'd2) begin
-            coarse_d = coarse_q + 1'b1;   // too fast at the fine rail: more capacitance
+          if (acq_up && coarse_q != '1 && adj_q != 2'd2) begin
+            coarse_d = coarse_q + 1'b1;   // too fast for the fine bank: more capacitance
             adj_d    = adj_q + 1'b1;
             state_d  = S_ACQ_GO;
-          end else if ((acq_slow || fint <= SPLIT_W'(ACQ_RAIL)) && coarse_q != '0
-                       && adj_q != 2'd2) begin
+          end else if (acq_down && coarse_q != '0 && adj_q != 2'd2) begin
             coarse_d = coarse_q - 1'b1;
             adj_d    = adj_q + 1'b1;
             state_d  = S_ACQ_GO;
@@ -426,6 +441,8 @@ module ditmo_seq
       fsd_q       <= FW'(SPLIT_MID) << FS_FRAC;
       nwin_q      <= '0;
       acq_done_q  <= 1'b0;
+      avg_on_q    <= 1'b0;
+      slip_q      <= 1'b0;
       inwin_q     <= '0;
       out_q       <= '0;
       rail_q      <= '0;
@@ -455,6 +472,8 @@ module ditmo_seq
       fsd_q       <= fsd_d;
       nwin_q      <= nwin_d;
       acq_done_q  <= acq_done_d;
+      avg_on_q    <= avg_on_d;
+      slip_q      <= slip_d;
       inwin_q     <= inwin_d;
       out_q       <= out_d;
       rail_q      <= rail_d;

@@ -1,6 +1,6 @@
 """The logic bench for signoff: runs the cocotb tests (make -C tb) and prints `failures = N`.
 
-A failing test is a figure (failures > 0). The listed misses below fail today and stay in, each
+A failing test is a figure (failures > 0). A listed miss (below) is a case that fails and stays in,
 with its row on signoff/pending; any other failing case, or a build or simulation that gives no
 readable results file, exits non-zero.
 """
@@ -15,9 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 RESULTS = ROOT / "build" / "tb" / "results.xml"
 
 # listed misses: case -> its row on signoff/pending
-LISTED = {
-    "ctrl.test_ctrl.test_acquire_moves_coarse": "ditmo:spec:logic",
-}
+LISTED: dict[str, str] = {}   # none today
 
 
 def main() -> int:

@@ -73,4 +73,4 @@ passives against 51.4 ps at ff (-40 C). Which stage carries the transistors' sha
 traced.
 
 Not run: the lock runs (--lock) at these corners; tt 25 C (its figures are the design review
-table's, run inj_tt). Pending lines for the unmet budgets are in the report to the lead.
+table's, run inj_tt). The unmet budgets stand on signoff/pending (injector_*).

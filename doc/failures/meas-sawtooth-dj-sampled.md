@@ -16,8 +16,9 @@ at 6.0 GHz and -47.91 dBc at 4.0 GHz against 20 log10(df Tref) = -47.96 dBc.
 **Fix.** test_sawtooth_dj expects (N - 1) / N x df Tref / f0 (within 2 %, and within 0.1 %);
 test_sawtooth_spur_and_doubling keeps 20 log10(|df| Tref) within 0.1 dB. The formula in the
 architecture is an upper bound on DJ that is 4.2 % high at 6.0 GHz; using it for the budget is on
-the safe side. Reported to the lead: the model's check of design-review finding R3 ("the model at a
-set df returns DJ = df Tref / f0") needs the same factor or a tolerance above 6.3 %.
+the safe side. The model's check of design-review finding R3 ("the model at a set df returns
+DJ = df Tref / f0", tests/test_edge.py test_sawtooth_dj_and_spur_double_with_df) takes the same
+factor (N - 1) / N, within 1 %.
 
 **Run.** `python3 -m pytest -q tests/test_measure.py` in /work/main (synthetic trains, no ngspice),
 with df = 1 MHz, 100 reference periods, and the two figures above printed by a one-off

@@ -27,3 +27,37 @@
   bench, build/runs/loop_ss/hi_tail, 2026-12-21 06:47). The loop's runs at ss were made on the
   core with XMQB 6u, which calibrates code 12 there. Still open: the calibration needs a floor
   (sat_ok means nothing on a stopped core) before the more sensitive trip can return.
+- Attempt 2: the amplitude calibration (sequencer step 0) at coarse 0, the code of the largest
+  swing (ditmo_pkg COARSE_AMP: coarse 0 at reset and on every entry to step 0; the search still
+  starts at 16); the vco bench calibrates at coarse 0 and reads its rows at the same codes as
+  before, the loop bench's tank-deck calibration too. The held codes fall by up to 3 (high mode:
+  11 -> 8 at tt, -40 C; 12 -> 10 at tt, 125 C; 3 -> 1 at ff, -40 C; 5 at ff, 125 C and 12 at ss as
+  before; low mode at ff, -40 C: 1 -> 0, the floor). sat_margin_mv: tt, -40 C 34.4 (was -32.3);
+  tt, 125 C -11.3 (-46.2); ff, -40 C 31.4 (-12.6); ff, 125 C -29.4 (-29.4); ss, -40 C 50.9 (59.2);
+  ss, 125 C 58.2 (42.2).
+- Cause of the misses left: the bench reads coarse 0 24 ns after 8 ns at code 15 (swing ~1.2 V),
+  and hot the swing is still coming down there, sat_ok low at the read. Held 80 ns at coarse 0
+  (high mode), the margin read at 32 / 48 / 88 ns: tt, 125 C, code 10: -11.3 / 50.1 / 55.6 mV
+  (code 12, calibrated at coarse 16: -46.2 / 22.8 / 29.7); ff, 125 C, code 5: -29.4 / 51.4 / 57.3;
+  tt, -40 C, code 8: 34.4 / 46.9 / 46.4 (code 11: -32.3 / 2.6 / 1.8, sat_ok low); ff, -40 C,
+  code 1: 31.4 / 45.7 / 47.2 (code 3: -12.6 / 11.3 / 12.8); coarse 31, tt, 125 C, code 10: 84.4 /
+  150.2 / 154.1. Settled, the calibration at coarse 16 keeps 1.8 mV at tt, -40 C, the one at
+  coarse 0 46.4 mV or more; the figures at 125 C were read before the swing settled.
+- Also seen: the segments at coarse 16 now follow a switch from coarse 0 (and from the last trial
+  code): the swing dips, to 0.02 V at tt, 125 C and 0.14 V at tt, -40 C at the end of the 25 ns
+  settled segment, and is back ~40 ns after the switch; swing_MODE_v, k_amfm_MODE_mhz (normalised
+  by it) and the kick's response are read in the dip.
+- Open: the coarse 0 and 31 runs held to a settled swing (the read at 64 ns is within 0.5 mV of the
+  one at 88 ns above), and the settled point at coarse 16 read after the switch has settled.
+- Not adopted (reverted; the change is kept as a patch outside the repository): at ff, -40 C the
+  low mode's calibration at coarse 0 ends at code 0, the floor, with nothing left below it, and
+  the calibration at another code than the one the VCO settles at leaves every later run (the vco
+  bench's settled point, vco_mm's hold, the loop bench's tank-deck runs started from the
+  calibration's slow-node levels) with a coarse switch to settle first; none of those benches
+  has been run on it. The settled reads above show the calibration at coarse 16 keeping its
+  margin once the swing has settled (1.8 mV at tt, -40 C the least): attempt 3 is the bench's
+  read.
+- Runs (attempt 2, 2026-12-21): SIGNOFF_DIR=build/runs/cal0/CORNER_TEMP python3 benches/vco.py
+  --corner CORNER --temp TEMP at tt 125 and -40 (18:39-18:55), ff 125 and -40 (18:57-19:08), ss -40
+  and 125 (19:09-19:22); the held runs by build/runs/cal0/exp/c0_long.py (19:07-19:31); the logic
+  bench (python3 tb/run.py): 66 of 66 pass.

@@ -1,6 +1,6 @@
 """The `loop` bench: codes placed in the tank deck, then the whole transistor loop, at one corner
-(tt, ss or ff): pulled in from the free-running phase at tt, started at the lock phase of the
-behavioural loop fitted at the corner at ss and ff.
+(tt, ss or ff): pulled in from the free-running phase at tt and ff, started at the lock phase of
+the behavioural loop fitted at the corner at ss.
 
 Every code that places the loop is found in this bench's own decks, at the time step of the run
 it serves; none is taken from another bench's table or typed in from another run.
@@ -10,11 +10,11 @@ it serves; none is taken from another bench's table or typed in from another run
      the coarse code from free-running runs at codes 8 and 24 and the two codes around the
      estimate; the split fine code from free-running runs at the step of each run it serves (50
      steps a cycle; 200 for the jitter run). The target is N fref.
-  2. At tt (LOCK_FROM_ERROR_CORNERS), each mode: the whole deck (benches/loop.sp, the tracking
+  2. At tt and ff (LOCK_FROM_ERROR_CORNERS), each mode: the whole deck (benches/loop.sp, the tracking
      filter in d_cosim loaded with the placed code) from the free-running phase, LOCK_CYCLES
      reference cycles; over the last 20 the lock error (rows lock_typ, lock_hi, lock_lo), output
      swing and duty error, power (6.0 GHz) and the detector's offset against the divided edge.
-  3. At ss and ff, each mode:
+  3. At the other corners (ss), each mode:
        pulse run, tank deck, injection on from the free-running phase, PULSE_CYCLES reference
          cycles: the injector's phase map at the corner, fitted as dp = c + B sin(2 pi p / Tvco
          + phi) (strength B, lock range fL = B f0 fref, restoring gain) and its lock phase; the
@@ -92,7 +92,7 @@ LOCK_RUN_CYCLES = 20     # is the free-running one until then), then the cycles 
                          # read the last 20 reference cycles)
 DJ_SETTLE, DJ_MEASURED = 5, 10    # jitter run started in lock
 STEP_CYCLES, STEP_AT, STEP_PS = 20, 8, 20.0   # phase step run: cycles, stepped edge, size (ps)
-LOCK_CYCLES = 70         # tt: lock run from the free-running phase, the last 20 measured
+LOCK_CYCLES = 70         # lock run from the free-running phase, the last 20 measured
 SPLIT_MID = 63           # split fine code S: fine_a = ceil(S/2), fine_b = floor(S/2)
 SPLIT_MAX = 126
 MIN_SWING = 0.2          # V peak-to-peak of tank 1: less is no oscillation
@@ -100,7 +100,7 @@ WORKERS = 3              # ngspice processes at once
 RUN_CORNERS = ("tt", "ss", "ff")
 DJ_CORNERS = ()                      # the jitter run: by --jitter only (30 minutes at ss)
 STEP_CORNERS = ("ss",)               # the phase step run (row step_model at ss)
-LOCK_FROM_ERROR_CORNERS = ("tt",)    # the lock runs from the free-running phase (row lock_typ)
+LOCK_FROM_ERROR_CORNERS = ("tt", "ff")   # lock runs from the free-running phase
 LOCK1_CORNERS = ("ss",)              # the whole deck's lock-phase run before the runs in lock
 
 # Amplitude calibration in the tank deck: d_cosim clocked at FCAL with short waits compiled in

@@ -52,3 +52,12 @@
   depend on extrapolating a short run, such as a pull-in run at ff too (70 cycles of the whole
   deck at ff cost about 17 minutes at 6.0 GHz and 11 at 4.0 GHz, which CI's 90 minutes do not
   hold today), or an injector whose whole-deck approach is faster than 0.92 to 0.95 a cycle.
+- Attempt 4 (fixed at ff): at ff each mode pulls in from the free-running phase over 70 cycles,
+  as at tt (LOCK_FROM_ERROR_CORNERS), instead of runs started at an estimated lock phase. The
+  6.0 GHz run moved 89 ps and approached at about 0.86 of the error a cycle (-56.74 ps at cycle
+  50, -56.89 at cycle 69); the 4.0 GHz run settled by cycle 40. Over the last 20 cycles: lock_hi
+  2.30 ppm, lock_lo 1.07 ppm; out_swing 1285 mVppd, duty error 0.84 % (benches/loop.py --corner ff
+  on a clean clone of 313ccf8 with LOCK_FROM_ERROR_CORNERS = ("tt", "ff"), build/runs/loop_ff
+  there, 2026-12-21 19:14 to 19:52 UTC, 37.1 minutes wall, pull-ins 25.3 and 16.8 minutes at
+  17.7 ms a step). Fifty cycles would not do: the 6.0 GHz run's cycles 30 to 49 still move
+  1.5 ps (19 ppm). ss keeps its lock-phase run and the runs started in lock.

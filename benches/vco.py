@@ -15,8 +15,12 @@ Each mode runs one transient at 50 steps a cycle (trap; kit notes), coarse 16, f
               lock (the common mode's and the swing's recovery); tail code -1 and +1 (static
               AM-to-FM K); fine 0 and 63 (fine range, large signal)
 Coarse 0 and coarse 31 (coverage, margins) have a transient each per mode, started there: 8 ns at
-code 15, then 24 ns (36 ns in the low mode) at the calibrated code (switched in a run, the coarse
-bits dip the swing, hot nearly stop it, and it rings for longer than a segment). A row read on a swing below 30 % of the
+code 15, then 56 ns (72 ns in the low mode) at the calibrated code (switched in a run, the coarse
+bits dip the swing, hot nearly stop it, and it rings for longer than a segment). From code 15's
+~1.2 V the swing takes ~50 ns at the calibrated code to settle (tt, 125 C; the low mode rings for
+longer at ss, -40 C). Settled check: the swing over the last window before the read against the
+one over the window before it; more than SETTLE_TOL (0.1 %) apart prints a LATE line (the figures
+are still printed). A row read on a swing below 30 % of the
 settled one's (settled point, coarse 0, coarse 31) stops the bench: no steady oscillation to read
 it on.
 Another transient per mode runs at the other end of the temperature range (125 C when this run is
@@ -46,7 +50,9 @@ at the running code, MHz per unit fractional swing: frequency over swing between
 nanosecond after it, and the swing's recovery time (swing_recover_MODE_ns: its cycle envelope back
 within 10 % of its largest excursion from the level before the kick; swing_left_MODE is the part of
 that excursion left in the segment's last cycle, so a recovery time with |swing_left| above 0.1 is
-the segment's end, not a settled figure); in the cross-temperature run the least margin over its
+the segment's end, not a settled figure); in the coarse 0 and coarse 31 runs the least margin,
+sat_ok, the swing and its change from the window before (sat_margin_MODE_cK_mv, sat_ok_MODE_cK_v,
+swing_MODE_cK_v, swing_change_MODE_cK_pct); in the cross-temperature run the least margin over its
 two segments (xtemp_margin_MODE_mv), the frequency at coarse 16, the least sat_ok level and the
 least swing, at xtemp_read_c; the latest edge of sat_ok in any calibration step after its code
 change (sar_last_edge_MODE_ns, against the 30 ns step); swing and common mode, frequencies, the
@@ -98,12 +104,13 @@ SEGMENTS = [            # name, ns, tail offset from the calibrated code, coarse
     ("f63", 7.0, 0, 16, 63),
 ]
 STARTED = {             # coarse 0 and 31 in runs of their own, started there: switched in a run,
-    "c0": ("c0", 24.0, 0, 0, 32),      # the coarse bits dip the swing and it rings for longer than a
-    "c31": ("c31", 24.0, 0, 31, 32),   # segment (ff, -40 C: -25 mV read on an overshoot)
+    "c0": ("c0", 56.0, 0, 0, 32),      # the coarse bits dip the swing and it rings for longer than a
+    "c31": ("c31", 56.0, 0, 31, 32),   # segment; from code 15 the swing settles ~50 ns later (tt, 125 C)
 }
+SETTLE_TOL = 0.1        # %: largest swing change between the last two windows before a started run's read
 KICK_DELAY = 0.5        # ns into the kick segment
 KICK_NS = {"hi": 12.0, "lo": 16.0}  # kick segment: the swing came back in 8.4 / 12.8 ns (tt)
-LO_NS = {"c0": 36.0, "c31": 36.0}   # low mode: the swing rings ~8 ns a period for tens of ns (ss, -40 C)
+LO_NS = {"c0": 72.0, "c31": 72.0}   # low mode: the swing rings ~8 ns a period for tens of ns (ss, -40 C)
 KICK_Q = 60e-15         # C: differential charge of the kick, about the injector's at lock
 XSEGMENTS = [           # the cross-temperature run at the calibrated code: name, ns, 0, coarse, fine
     ("x16", 20.0, 0, 16, 32),
@@ -409,6 +416,13 @@ class Bench:
             "vcm": float(np.mean((w["a1"] + w["b1"] + w["a2"] + w["b2"])[m] / 4)),
         }
 
+    def swing_change(self, name: str, mode: str, t, w, t_end: float) -> float:
+        """Fractional change of the swing from the window before the last one to the last one
+        before T_END (the settled check)."""
+        before = self.measure(name, mode, t, w, t_end - 2 * WINDOW, t_end - WINDOW)["amp"]
+        last = self.measure(name, mode, t, w, t_end - WINDOW, t_end)["amp"]
+        return last / before - 1
+
     @staticmethod
     def kick_response(t, w, t_kick: float, t_end: float, f0: float):
         """After the kick: the settling time of the tanks' cycle-averaged common mode (to within
@@ -563,12 +577,21 @@ def main() -> int:
     xtemp = other_temp(b.temp)
     res: dict = {}
     rows = []
+    late: list[str] = []
     try:
         for mode in modes:
             c = b.cal_run(mode)
             cal = c["code"]
             for key, seg in STARTED.items():
-                c[key] = b.cal_run(mode, [seg], name=f"{key}_{mode}", code=cal, coarse0=seg[3])[key]
+                r = b.cal_run(mode, [seg], name=f"{key}_{mode}", code=cal, coarse0=seg[3])
+                t_read = r["t_seg"][-1] * 1e-9
+                c[key] = r[key]
+                c[key]["change"] = b.swing_change(f"{key}_{mode}", mode, *r["wave"], t_read)
+                if abs(c[key]["change"]) * 100 > SETTLE_TOL:
+                    late.append(f"LATE {mode} {key}: the swing changed {c[key]['change'] * 100:+.3f} % "
+                                f"between the last two {WINDOW * 1e9:g} ns windows before the read at "
+                                f"{t_read * 1e9:g} ns (tolerance {SETTLE_TOL:g} %): its figures are "
+                                "read on a swing not settled")
             floor = 0.3 * c["cal"]["amp"]
             low = [s for s in ("cal", "c0", "c31") if c[s]["amp"] < floor]
             if low:
@@ -604,6 +627,7 @@ def main() -> int:
                 x_margin=min(x[s[0]]["margin"] for s in XSEGMENTS),
                 x_f=x["x16"]["f"], x_sat=min(x[s[0]]["sat"] for s in XSEGMENTS),
                 x_swing=min(x[s[0]]["amp"] for s in XSEGMENTS),
+                started={k: c[k] for k in STARTED},
             )
             for ff in (0, 32, 63):
                 for k in range(32):
@@ -663,12 +687,21 @@ def main() -> int:
             f"xtemp_sat_ok_{mode}_v": r["x_sat"],
             f"xtemp_swing_{mode}_v": r["x_swing"],
         })
+        for k, s in r["started"].items():
+            figures.update({
+                f"sat_margin_{mode}_{k}_mv": s["margin"] * 1e3,
+                f"sat_ok_{mode}_{k}_v": s["sat"],
+                f"swing_{mode}_{k}_v": s["amp"],
+                f"swing_change_{mode}_{k}_pct": s["change"] * 100,
+            })
     figures["xtemp_read_c"] = xtemp
     figures["ms_per_step"] = float(np.mean(b.ms_step))
     figures["bench_minutes"] = (time.time() - t0) / 60
     bad = [k for k, val in figures.items() if val is None or not math.isfinite(val)]
     for mode in modes:
         print(f"# {mode}: calibration steps (code, sat_ok) {res[mode]['sar']}")
+    for line in late:
+        print(line)
     if bad:
         print(f"vco bench: missing figures {bad}", file=sys.stderr)
         return 1

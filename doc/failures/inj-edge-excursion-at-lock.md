@@ -20,3 +20,7 @@ the spread the lock range needs. Remedies lie in the VCO core (faster swing reco
 AM-to-FM at the calibrated code) or in the pulse width (not compared: only ~0.4 Tvco was run).
 
 Run: build/runs/inj_tt (template_hi_table/template_hi.csv, template_lo_table/template_lo.csv).
+
+Later (attempt 3 on the deterministic jitter, doc/failures/vco-amfm-high-mode.md): the frequency
+follows the NMOS cores' gate-source bias, which the kick moves on the tail capacitor and which
+returns as the core restores its swing; the swing detectors and the gate networks do not set it.

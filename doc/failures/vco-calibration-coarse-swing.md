@@ -61,3 +61,33 @@
   --corner CORNER --temp TEMP at tt 125 and -40 (18:39-18:55), ff 125 and -40 (18:57-19:08), ss -40
   and 125 (19:09-19:22); the held runs by build/runs/cal0/exp/c0_long.py (19:07-19:31); the logic
   bench (python3 tb/run.py): 66 of 66 pass.
+- Attempt 3 (the bench's read; calibration at coarse 16 as committed, circuit unchanged): the
+  coarse 0 and coarse 31 runs hold the calibrated code 56 ns (was 24) in the high mode and 72 ns
+  (was 36) in the low mode, read 64 and 80 ns after the start. Settled check: the swing over the
+  last 2 ns before the read against the 2 ns before that; more than 0.1 % apart prints a LATE line
+  and the figures are still printed. New figures per run: sat_margin_MODE_cK_mv, sat_ok_MODE_cK_v,
+  swing_MODE_cK_v, swing_change_MODE_cK_pct.
+- The low mode's hold: held 112 ns (build/runs/vsettle/exp/hold.py, the bench's start), the swing
+  changed less than 0.1 % a window from 50 to 58 ns after the start at tt 125 and -40 C, ss 125 C
+  and ff 125 and -40 C. At ss -40 C, coarse 0, code 12 it rings ~8 ns a period, 0.1 to 0.3 % a
+  window until ~76 ns (margin 60.6 +-1 mV); at 80 ns +0.03 %. High mode at 64 ns: 0.05 % at most.
+- sat_margin_mv (new bench): tt 125 C 24.0 (was -46.2), tt -40 C 2.0 (-32.3), ff 125 C 40.7
+  (-29.4), ff -40 C 12.5 (-12.6), ss 125 C 50.5 (42.2), ss -40 C 60.6 (59.2). The least each: tt
+  125 C the settled point at coarse 16 (high mode, code 12; coarse 0 29.5); tt -40 C coarse 0,
+  high mode, code 11, sat_ok low at the read; ff 125 C and ss -40 C coarse 0, low mode; ff -40 C
+  coarse 0, high mode, code 3; ss 125 C the settled point, low mode (coarse 0 52.5).
+- LATE: coarse 31, high mode, at ff 125 C (+0.11 %, swing 0.14 V, margin 151.6 mV) and ss 125 C
+  (+0.12 %, 0.12 V, 266.2 mV): hot, coarse 31 is still coming back up at 64 ns.
+- Left: tt -40 C, 2.0 mV on a settled swing (1.8 mV held to 88 ns), sat_ok low at coarse 0: code
+  11, held by the calibration at coarse 16, runs 2 mV from triode at coarse 0 (the cause above).
+  The settled point at coarse 16 (segment cal) is read 25 ns after the calibration's last trial;
+  where that trial was code 15 and failed (tt 125 C high mode, ss 125 C low mode) the swing still
+  falls 5 and 3 % a window at the read (margin 24.0 and 50.5 mV and rising, sat_ok low there), and
+  swing_MODE_v and the segments after it start from that swing.
+- Runs (attempt 3, 2026-12-21): held runs 19:31-19:41; SIGNOFF_DIR=build/runs/vsettle/CORNER_TEMP
+  python3 benches/vco.py --corner CORNER --temp TEMP at tt 125 and -40 (19:40-19:56), ff 125 and
+  -40 (19:57-20:10), ss 125 and -40 (20:09-20:24), two at a time: bench_minutes 12.2 to 14.7, of
+  which the coarse 0 and 31 runs 3.8 to 4.4 minutes. The committed bench (HEAD's benches/vco.py,
+  build/runs/vsettle/base, tt 125 and -40, 20:22-20:37): 11.3 and 12.5 minutes, its coarse 0 and
+  31 runs 2.4 and 2.7 minutes (1.6 to 1.9 minutes added a corner-temperature), sat_margin_mv -46.2
+  and -32.3 as in CI.

@@ -26,8 +26,9 @@ This update adds the runs of 2026-12-21 that followed:
 
 - The logic: the sequencer with its Gray counter and Johnson vernier, the monitor, self-test, the
   slip flags, the DTC preset and the tracking on skipped pulses, tested in a closed loop around the
-  edge-by-edge model (``python3 tb/run.py``: 66 cases, one listed miss, the acquire case that moves
-  coarse, which fails with the fit generated at tt). The logic's flow is not built yet.
+  edge-by-edge model (``python3 tb/run.py``: 66 cases; the acquire case that moves coarse failed
+  with the fit generated at tt until the sequencer learned to see a slip, on 0f4effa: 0
+  failures). The logic's flow is not built yet.
 - The edge-by-edge model and its bench: ``benches/model_bench.py --corner tt --write-fit --plots``
   (07:28 UTC, 28.7 min) generated the tt fit and printed spur -33.9 / -36.4 dBc (6.0 / 4.0 GHz),
   rj 0.061 ps (an estimate), lock time from a cold start 35.73 / 35.74 us, monitor error 0.019 %
@@ -72,6 +73,20 @@ bench exits non-zero on a failing case that is not a listed miss, so the logic f
 its command; the circuit fault window_mode_gate (bbpd_window, row window_hi) replaces
 cc_on_sx_nodes, whose vco reruns took 44 minutes of CI.
 
+Then (CI on 13d9ff2, 2026-12-21): at ff each mode pulls in from the free-running phase over 70
+cycles, as at tt, and reads 2.30 / 1.07 ppm, so the loop's lock rows are met at tt, ss and ff
+(doc/failures/loop-start-in-lock.md, attempt 4). The vco bench reads the coarse 0 and 31 runs on a
+settled swing, and sat_swing is met at every corner and temperature, 2.0 mV at tt -40 C the least
+(doc/failures/vco-calibration-coarse-swing.md, attempts 2 and 3). The sequencer moves coarse when
+the detector's window opens during the acquire's averaging (a slip), and the logic bench's 66
+cases pass (doc/failures/rtl-acquire-slip-in-tolerance.md). A fourth fault, bbpd_polarity (the
+detector's main decision inverted; row lock_time_hi), is entered for the release run only: in its
+own run on a patched copy the model bench at ss printed lock_hi_us = lock_lo_us = 64, the cold
+start's bound (no lock), and spur_hi -38.3 dBc. The model bench ran at ff standalone (spur -35.6 /
+-35.6 dBc there). Two more attempts on the deterministic jitter, a 0.25 Tvco pulse and a smaller
+tail capacitor, cut the edge template by 10 and 20 % and were not kept
+(doc/failures/inj-pulse-width.md, doc/failures/vco-amfm-high-mode.md).
+
 Findings
 ========
 
@@ -93,14 +108,14 @@ Findings
        at 200 steps (3.49 ps at 50 steps), which the injector's edge template sets (R27; the DJ
        row is unmet). tt and ff have not been run with this bench, and the model's count of code
        changes has not been reported.
-     - ``benches/loop.py --corner ss``, 2026-12-21 (~61 min); ``python3 tb/run.py``, 2026-12-21 (66 cases, 1 listed miss)
+     - ``benches/loop.py --corner ss``, 2026-12-21 (~61 min); ``python3 tb/run.py`` on 0f4effa, 2026-12-21 (66 cases, 0 failures)
    * - R2. The frequency counter aliased.
      - Logic tests at -7 %, +7 %, twice the frequency and 0 Hz, each with the search result and the
        fault bit (Gray counter clocked by q1 with a falling-edge copy, and a Johnson vernier).
      - answered: the tests at -7 %, +7 %, twice the rate and 0 Hz pass, every count within +-1 of
        the model; the search ends at 0 / 31 / 31 with the fault bit, and at 0 Hz the dead flag
        then the fault bit are set.
-     - ``python3 tb/run.py``, 2026-12-21 (66 cases, 1 listed miss)
+     - ``python3 tb/run.py`` on 0f4effa, 2026-12-21 (66 cases, 0 failures)
    * - R3. A model stepped once per reference edge cannot see the spur.
      - ``tests/test_measure.py``: a sawtooth of known df gives DJ = (N - 1) / N df Tref / f0 and a
        spur of 20 log10(df Tref) within 0.1 dB, 6.02 dB higher when df doubles. The edge-by-edge
@@ -121,12 +136,12 @@ Findings
      - loop bench in CI, 2026-12-21 (make test on a clean clone of 059d9c7, 61 min); ``benches/loop.py --corner ss``, 2026-12-21 (~61 min)
    * - R5. The VCO swing had no current limit.
      - ``benches/vco.py``: rows startup_gain and sat_swing at every corner and both temperatures.
-     - open: startup_gain is 2.36 (ss, -40 C) to 3.04, so the row's 2 holds everywhere, but the
+     - partly: startup_gain is 2.36 (ss, -40 C) to 3.04, so the row's 2 holds everywhere, but the
        plan's 2.5 is missed at ss -40 C and at ss 125 C (2.44). The saturation margin at the
-       calibrated tail code (hi / lo: 11 / 5 at tt 25 C, 12 / 12 at ss, 3 / 1 at ff -40 C) is
-       -1.4 mV at tt -40 C (unmet), 5.3 mV at tt 25 C and 12.7 to 64.1 mV elsewhere.
-     - vco bench, ``vco_<corner>_<temp>`` at tt 25, -40 and 125 C, ss and ff -40 and 125 C
-       (2026-12-21)
+       calibrated tail code, read on a settled swing, is met at every corner and temperature:
+       2.0 mV at tt -40 C (the least; coarse 0, sat_ok low there), 24.0 at tt 125 C, 12.5 / 40.7
+       at ff -40 / 125 C, 60.6 / 50.5 at ss -40 / 125 C.
+     - vco bench in CI on 13d9ff2, 2026-12-21 (make test on a clean clone, empty HOME)
    * - R6. A wrong mode or a dead start was retried forever.
      - ``benches/vco.py``: row mode_purity, start kicked toward the wrong mode, and a transient of a
        mode switch with the core running. Logic tests of the retry and the fault bit.
@@ -135,13 +150,13 @@ Findings
        (retry, then the fault bit) and of a dead start (retry) pass. The transient of a mode switch
        with the core running has not been run.
      - vco bench, ``vco_<corner>_<temp>`` at tt 25, -40 and 125 C, ss and ff -40 and 125 C
-       (2026-12-21); ``python3 tb/run.py``, 2026-12-21 (66 cases, 1 listed miss)
+       (2026-12-21); ``python3 tb/run.py`` on 0f4effa, 2026-12-21 (66 cases, 0 failures)
    * - R7. Self-test with injection off unlocked the loop for good.
      - The model with the logic: self-test from lock returns to lock; the monitor row's error.
      - partly: the logic's test of self-test from lock returns to lock, reading 4096 counts,
        +0.0008 % against the model; the model bench reads a monitor error of 0.019 % at tt and
        0.0036 % at ss (row monitor, met). The self-test is not run in the transistor deck.
-     - ``python3 tb/run.py``, 2026-12-21 (66 cases, 1 listed miss); ``benches/model_bench.py --corner tt --write-fit --plots``, 2026-12-21 07:28 UTC (28.7 min); model bench in CI on 5008bc6 (ss)
+     - ``python3 tb/run.py`` on 0f4effa, 2026-12-21 (66 cases, 0 failures); ``benches/model_bench.py --corner tt --write-fit --plots``, 2026-12-21 07:28 UTC (28.7 min); model bench in CI on 5008bc6 (ss)
    * - R8. Coarse, fine and DTC budgets did not add up.
      - ``benches/dtc.py``: DTC range, LSB and monotonicity at tt, ss and ff. ``benches/vco.py``: row
        fine_overlap and the top coarse step.
@@ -163,14 +178,15 @@ Findings
      - ``benches/loop.py`` runs each lock run and the jitter run started in lock, and prints the
        minutes of each run and the milliseconds a step of the tank deck and of the whole deck;
        ``.ci/run`` prints CI's wall time.
-     - partly: the loop bench runs at tt, ss and ff in CI; at tt each mode pulls in over 70
-       cycles, at ss and ff each mode starts at the estimated lock phase (ss after a lock-phase
-       run). Under CI's load the tank deck costs 13.5 ms a step and the whole deck 20 to 25 ms;
-       in CI on 5008bc6 the loop took 45.9 minutes at tt, 38.9 at ss and 31.5 at ff and the
-       model bench 37.7 at ss; the whole CI took 81.1 minutes (spec check 69.9, faults 8.5). The jitter run at ss (30 minutes) and
-       the model bench's comparison with the loop's phase step (about 80 minutes in series at ss)
-       run outside CI.
-     - CI on 5008bc6, 2026-12-21 (make test on a clean clone, empty HOME, SIGNOFF OPEN)
+     - partly: the loop bench runs at tt, ss and ff in CI; at tt and ff each mode pulls in over
+       70 cycles, at ss each mode starts at the lock phase after a lock-phase run. In CI on
+       13d9ff2 the tank deck cost 7.0 to 7.3 ms a step and the whole deck 12.3 to 12.7 ms; the
+       loop took 29.4 minutes at tt, 24.9 at ss and 28.6 at ff (the last to end), the model bench
+       25.9 at ss; the whole CI took 53.7 minutes (spec check 46.0, faults 5.7). The same machine
+       had run CI on 5008bc6 in 81.1 minutes (whole deck 20 to 25 ms a step). The jitter run at
+       ss (30 minutes on the slower machine) and the model bench's comparison with the loop's
+       phase step (about 80 minutes in series at ss) run outside CI.
+     - CI on 13d9ff2, 2026-12-21 (make test on a clean clone, empty HOME, SIGNOFF OPEN); CI on 5008bc6
    * - R11 (Ditmo architecture, Injector). An AC-coupled switch puts half its coupling capacitance
        across the tank while it conducts, so every pulse retards: on the first cut g ran from -0.36
        to -0.05 rad, with no zero.
@@ -208,8 +224,10 @@ Findings
        4.0 GHz tail 5, coarse 15, split 65; with them the 6.0 GHz loop locks. At ss the runs start
        in lock and the 6.0 GHz run holds 1.39 ppm; the 4.0 GHz run started ~15 ps off the lock
        phase (-207 ppm), and the divided clock is dead at ss, 6.0 GHz (div2_cml at 0.43 V pp, R23).
-       ff has not been run.
-     - loop bench in CI, 2026-12-21 (make test on a clean clone of 059d9c7, 61 min); ``benches/loop.py --corner ss``, 2026-12-21 (~61 min)
+       Since then every code of the loop is placed in its own tank deck at tt, ss and ff, and the
+       loop locks at all three: 6.36 / 2.87 ppm at tt and 2.30 / 1.07 ppm at ff (pulled in over
+       70 cycles), -8.98 / 8.66 ppm at ss (started in lock after a lock-phase run).
+     - loop bench in CI, 2026-12-21 (make test on a clean clone of 059d9c7, 61 min); ``benches/loop.py --corner ss``, 2026-12-21 (~61 min); loop bench in CI on 13d9ff2, 2026-12-21
    * - R15. Text not in the design review; not cited by the plan.
      - \-
      - \-
@@ -219,8 +237,9 @@ Findings
        now return to the tank.
      - ``benches/vco.py``: startup_gain and sat_swing at every corner and both temperatures. The plan
        names no test of its own for R16.
-     - open: startup_gain is 2.36 to 3.04 (row 2 met everywhere), but the saturation margin is
-       -1.4 mV at tt -40 C (unmet); the figures are R5's. The bench also prints K at every corner
+     - partly: startup_gain is 2.36 to 3.04 (row 2 met everywhere) and the saturation margin is
+       met at every corner and temperature, 2.0 mV at tt -40 C the least (R5's figures, CI on
+       13d9ff2). The bench also prints K at every corner
        (R24), within its bound of 60 MHz per unit fractional swing.
      - vco bench with 30 ns calibration steps, ``vco_<corner>_<temp>`` at tt 25, -40 and 125 C, ss and ff -40 and 125 C (2026-12-21)
    * - R17 (Ditmo architecture, VCO core). A swing calibrated at one temperature must track the
@@ -233,7 +252,7 @@ Findings
        into triode (tt -9.6 mV, ff -58.5 mV, sat_ok low); calibrated at -40 C and read at 125 C the
        6.0 GHz mode nearly stops at ss and ff (0.057 / 0.018 V). The logic's part passes: sat_ok
        falling in lock sets the flag, and a register bit reruns the calibration.
-     - ``div/bias_beta_op_<corner>[_<temp>]`` (2026-12-21); vco bench with 30 ns calibration steps, ``vco_<corner>_<temp>`` at tt 25, -40 and 125 C, ss and ff -40 and 125 C (2026-12-21); ``python3 tb/run.py``, 2026-12-21 (66 cases, 1 listed miss)
+     - ``div/bias_beta_op_<corner>[_<temp>]`` (2026-12-21); vco bench with 30 ns calibration steps, ``vco_<corner>_<temp>`` at tt 25, -40 and 125 C, ss and ff -40 and 125 C (2026-12-21); ``python3 tb/run.py`` on 0f4effa, 2026-12-21 (66 cases, 0 failures)
    * - R18 (Ditmo architecture, Injector). A transmission gate across the tank has about 0.2 V of
        overdrive at tt and none at ss, -40 C.
      - ``benches/inj.py``: the charge pulse's spread at least 0.4 rad at ss, -40 and 125 C.
@@ -296,7 +315,10 @@ Findings
        +58 / +60 at ss -40 C, +10 / +1.5 at ff -40 C and -39.7 / -16.2 at ff 125 C, within the
        bound of 60; the swing recovers 2.7 to 15 ns after a kick, and the common mode settles in
        3.7 to 13.4 ns against a quarter reference period, 1 ns (unmet). DJ on transistors at ss is
-       2.88 ps.
+       2.71 ps. The excursion follows the NMOS cores' gate-source bias, which the kick moves on
+       the tail capacitor (about -4 MHz/mV); the swing detectors and the gate networks do not set
+       it (doc/failures/vco-amfm-high-mode.md). The vco bench's K and recovery are read while the
+       tail bits still move (20 kohm into ~0.6 pF; pending vco_bench_tail_bits).
      - ``benches/inj.py`` at tt, ss and ff, -40 and 125 C, 2026-12-21 (Injector at the corners); vco bench with 30 ns calibration steps, ``vco_<corner>_<temp>`` at tt 25, -40 and 125 C, ss and ff -40 and 125 C (2026-12-21); ``benches/loop.py --corner ss``, 2026-12-21 (~61 min)
    * - R25. The pulse's kick at lock took the cores into triode, and sat_ok fell in lock.
      - ``benches/inj.py`` prints the saturation margin after the pulse at the calibrated tail code
@@ -305,7 +327,7 @@ Findings
      - partly: the margin after the pulse is 36 to 155 mV, but 24 mV at ff -40 C in the high mode
        (tail code 1; unmet, 30 mV). The calibration with its back-off passes its tests, and the
        back-off register test passes.
-     - ``benches/inj.py`` at tt, ss and ff, -40 and 125 C, 2026-12-21 (Injector at the corners); ``make -C tb``, 33 passed, 0 failed (2026-12-21); ``python3 tb/run.py``, 2026-12-21 (66 cases, 1 listed miss)
+     - ``benches/inj.py`` at tt, ss and ff, -40 and 125 C, 2026-12-21 (Injector at the corners); ``make -C tb``, 33 passed, 0 failed (2026-12-21); ``python3 tb/run.py`` on 0f4effa, 2026-12-21 (66 cases, 0 failures)
    * - R26. A drift of the detector's offset after the trim became df.
      - A model run trimmed at one supply and temperature, then given the block benches' delays at
        vdd - 30 mV and +20 K: DJ after tracking holds. Logic tests of the skip pattern and both
@@ -315,14 +337,17 @@ Findings
        The model's drift test is a listed miss: with 4 pulses skipped a skip, the dead zone in df
        (0.08 MHz) is below half a split step (0.22 MHz), so the split code limit-cycles between two
        codes.
-     - ``python3 tb/run.py``, 2026-12-21 (66 cases, 1 listed miss) (``tb/test_track_skip.py``, 5 cases, and the skip pattern in ``tb/test_ctrl.py``);
+     - ``python3 tb/run.py`` on 0f4effa, 2026-12-21 (66 cases, 0 failures) (``tb/test_track_skip.py``, 5 cases, and the skip pattern in ``tb/test_ctrl.py``);
        ``tests/test_edge.py``, 2026-12-21
    * - R27. The DJ budget did not hold over the spread window.
      - ``benches/inj.py`` prints the edge excursion per radian of spread at every corner (at most
        0.7 ps/rad); DJ on transistors (``benches/loop.py``).
      - open: the template is 2.96 to 6.83 ps/rad at tt, ss and ff, -40 and 125 C, both modes,
-       against 0.7 ps/rad (unmet); DJ on transistors at ss is 2.88 ps (200 steps a cycle, started
-       in lock). The model bench at tt reads a spur of -33.9 / -36.4 dBc after tracking, set by the
+       against 0.7 ps/rad (unmet; 5.13 at tt and 5.01 at ss 125 C settled over 40 periods); DJ on
+       transistors at ss is 2.71 ps (200 steps a cycle, started in lock). Attempts: a 0.25 Tvco
+       pulse (4.60 / 4.47 ps/rad, spread under 0.4 rad at ss) and a 0.75 pF tail capacitor
+       (4.09 ps/rad at tt, start-up gain 2.09 at ss -40 C), neither kept
+       (doc/failures/inj-pulse-width.md, doc/failures/vco-amfm-high-mode.md). The model bench at tt reads a spur of -33.9 / -36.4 dBc after tracking, set by the
        template.
      - ``benches/inj.py`` at tt, ss and ff, -40 and 125 C, 2026-12-21 (Injector at the corners); ``benches/loop.py --corner ss``, 2026-12-21 (~61 min); ``benches/model_bench.py --corner tt --write-fit --plots``, 2026-12-21 07:28 UTC (28.7 min)
    * - R28. The mode-dependent injection pattern loaded tank 2 more than tank 1.
@@ -350,7 +375,7 @@ Findings
        moves coarse when F\* is within 4 of a rail; the tests pass. The drift the fine range
        leaves room for in kelvin has not been read, and the model's cold-then-hot and hot-then-cold
        runs are not built.
-     - vco bench, ``vco_<corner>_<temp>`` (2026-12-21); ``python3 tb/run.py``, 2026-12-21 (66 cases, 1 listed miss)
+     - vco bench, ``vco_<corner>_<temp>`` (2026-12-21); ``python3 tb/run.py`` on 0f4effa, 2026-12-21 (66 cases, 0 failures)
    * - C3. A half-cycle slip at 6.0 GHz stays inside the loss-of-lock window.
      - ``benches/half_slip.py`` (bench bbpd_window; rows half_slip, window_hi, window_lo): edges at
        +-83 / +-125 ps flag, +-40 / +-60 ps do not. The model with the logic's flag.
@@ -360,14 +385,14 @@ Findings
        not a quarter, in both modes. After a step to twice the lock-range edge the loss of lock
        reads 28 / 32 reference cycles at 6.0 GHz and 24 / 28 at 4.0 GHz in the logic's tests (with
        real timing), and 32 / 28 (6.0 / 4.0 GHz) in the model bench at tt.
-     - ``signoff sim`` bench bbpd_window at tt, ss and ff (2026-12-21); ``python3 tb/run.py``, 2026-12-21 (66 cases, 1 listed miss); ``benches/model_bench.py --corner tt --write-fit --plots``, 2026-12-21 07:28 UTC (28.7 min)
+     - ``signoff sim`` bench bbpd_window at tt, ss and ff (2026-12-21); ``python3 tb/run.py`` on 0f4effa, 2026-12-21 (66 cases, 0 failures); ``benches/model_bench.py --corner tt --write-fit --plots``, 2026-12-21 07:28 UTC (28.7 min)
    * - C4. The DTC code during PLL acquire is not given.
      - On every entry to step 2, load dtc_c = 16 and dtc_f = 32 and hold them to step 4; a test of
        step-3 phase moves of Tvco/4 both ways.
      - partly: the preset on entry to step 2 and the +-Tvco/4 step-3 tests pass. At 4.0 GHz
        injection moves the divided edge ~0.6 Tvco from where step 2 left it, not the Tvco/4 the
        preset assumes.
-     - ``python3 tb/run.py``, 2026-12-21 (66 cases, 1 listed miss)
+     - ``python3 tb/run.py`` on 0f4effa, 2026-12-21 (66 cases, 0 failures)
 
 Notes
 =====

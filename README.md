@@ -33,50 +33,60 @@ bias_beta (|Vthp|/R unit, start-up) ─► vbn vbp (VCO tail unit), icml (replic
 
 ## Results
 
-Status: `make test` on a clean clone of commit 5008bc6 (2026-12-21, "CI 5008bc6") ends
-**SIGNOFF OPEN**: every failing item is on `signoff/pending`, which lists each with its best figure
-and reason. Every block is in transistors on the revised plan; the logic is complete in
-SystemVerilog with its closed-loop cocotb bench; the edge-by-edge model runs with the logic at the
-slow corner, where its rows bind, and meets them; the whole transistor loop locks at the typical
-corner in both modes and at the slow corner. Not met: the lock error at ff (the runs started in
-lock start several ps off the whole deck's lock phase), the saturation margin of the VCO at tt and
-ff, the deterministic jitter (the injector's edge template; the jitter run is outside CI), the
-logic's one listed miss; the phase-step comparison is met but runs outside CI. Not signed off. The
-VCO core's layout and the logic's flow are still to come.
+Status: `make test` on a clean clone of commit 13d9ff2 (2026-12-21, "CI 13d9ff2", 53.7 minutes)
+ends **SIGNOFF OPEN**: every failing item is on `signoff/pending`, which lists each with its best
+figure and reason. Every block is in transistors on the revised plan; the logic is complete in
+SystemVerilog with its closed-loop cocotb bench (66 cases, all passing); the edge-by-edge model
+runs with the logic at the slow corner, where its rows bind, and meets them; the whole transistor
+loop locks at tt, ss and ff in both modes, and every vco row is met at every corner and
+temperature. Not met: the deterministic jitter (2.71 ps at ss against 1.2; the injector's edge
+template, three attempts recorded; its jitter run is outside CI); the phase-step comparison is met
+but runs outside CI. Not signed off. The VCO core's layout and the logic's flow are still to come.
 
 Each figure names its level and its run. All are schematic level (no layout yet) or model level.
-"CI 5008bc6" is `make test` on a clean clone of commit 5008bc6 (empty HOME, 2026-12-21); "CI
-d76bf17" the run before it (its loop bench stopped at ff). The other runs are standalone runs of the
-named bench on 2026-12-21 (their folders under build/runs/).
+"CI 13d9ff2" is `make test` on a clean clone of commit 13d9ff2 (empty HOME, 2026-12-21, 20:39 to
+21:33 UTC); "CI 5008bc6" an earlier one. The other runs are standalone runs of the named bench on
+2026-12-21 (their folders under build/runs/).
 
 | figure | value | limit | level | run |
 |---|---|---|---|---|
-| 6.0 GHz lock error, tt (70 cycles pulled in from the free-running phase, last 20) | 6.36 ppm | <= 10 | schematic | loop bench in CI 5008bc6 |
-| 6.0 GHz lock error, ss / ff (2 + 20 cycles started at the estimated lock phase, last 20) | -8.98 / -44.9 ppm | <= 10 | schematic | loop bench in CI 5008bc6 |
-| 4.0 GHz lock error, tt (pulled in) / ss / ff (started in lock) | 2.87 / 8.66 / 52.6 ppm | <= 10 | schematic | loop bench in CI 5008bc6 |
-| 6.0 GHz deterministic jitter, ss | 2.71 ps (200 steps a cycle, 5 + 10 cycles started in lock) | <= 1.2 | schematic | `benches/loop.py --corner ss --only hi --jitter` on 51daf03 (outside CI) |
-| output swing (worse mode), tt / ss / ff | 1088 / 707 / 1285 mVppd | >= 500 | schematic | loop bench in CI 5008bc6 |
-| output duty error (worse mode), tt / ss / ff | 0.95 / 0.66 / 0.84 % | <= 2 | schematic | loop bench in CI 5008bc6 |
-| power of the transistor blocks, 6.0 GHz, tt | 11.1 mW | <= 24 | schematic | loop bench in CI 5008bc6 |
+| 6.0 GHz lock error, tt (70 cycles pulled in from the free-running phase, last 20) | 6.36 ppm | <= 10 | schematic | loop bench in CI 13d9ff2 |
+| 6.0 GHz lock error, ss (2 + 20 cycles started at the lock phase, last 20) / ff (pulled in, 70 cycles, last 20) | -8.98 / 2.30 ppm | <= 10 | schematic | loop bench in CI 13d9ff2 |
+| 4.0 GHz lock error, tt (pulled in) / ss (started in lock) / ff (pulled in) | 2.87 / 8.66 / 1.07 ppm | <= 10 | schematic | loop bench in CI 13d9ff2 |
+| 6.0 GHz deterministic jitter, ss | 2.71 ps (200 steps a cycle, 5 + 10 cycles started in lock); unmet after three attempts (doc/failures/inj-pulse-width.md, doc/failures/vco-amfm-high-mode.md) | <= 1.2 | schematic | `benches/loop.py --corner ss --only hi --jitter` on 51daf03 (outside CI) |
+| output swing (worse mode), tt / ss / ff | 1088 / 707 / 1285 mVppd | >= 500 | schematic | loop bench in CI 13d9ff2 |
+| output duty error (worse mode), tt / ss / ff | 0.95 / 0.66 / 0.84 % | <= 2 | schematic | loop bench in CI 13d9ff2 |
+| power of the transistor blocks, 6.0 GHz, tt | 11.1 mW | <= 24 | schematic | loop bench in CI 13d9ff2 |
 | phase step, ss: 20 ps at cycle 8; model against transistors | within 10 % after 9 cycles; largest difference 14.6 % of the step | model within 20 % | schematic and model | loop bench and model bench in CI 5008bc6, compared by `compare_step` of benches/model_bench.py (outside CI) |
-| reference spur after tracking, ss, 6.0 / 4.0 GHz | -42.5 / -41.8 dBc | <= -40 | model | model bench in CI 5008bc6 |
-| random jitter, 10 kHz to 100 MHz, ss (an estimate) | 0.089 ps | <= 1.5 | model | model bench in CI 5008bc6 |
-| lock from cold start, ss, 6.0 / 4.0 GHz | 35.73 / 35.74 us | <= 40 | model with logic | model bench in CI 5008bc6 |
-| monitor reading of the free-running frequency, ss | 0.0036 % | <= 0.25 | model with logic | model bench in CI 5008bc6 |
-| loss-of-lock flag after a step to twice the lock-range edge, ss, 6.0 / 4.0 GHz | 32 / 32 reference cycles | <= 256 | model with logic | model bench in CI 5008bc6 |
-| logic bench | 66 cases, 1 listed miss (test_acquire_moves_coarse with the generated tt fit) | 0 | logic | logic bench in CI 5008bc6 |
-| VCO coverage beyond 6.0 / 4.0 GHz, every corner, -40 and 125 C | 3.34 to 5.23 % / 2.68 to 4.62 % | >= 1.5 | schematic | vco bench in CI 5008bc6 |
-| VCO start-up loop gain / fine over coarse step / mode purity | 2.36 to 3.04 / 1.58 to 2.81 / 65.5 to 68.1 dB | >= 2 / >= 1.2 / >= 20 | schematic | vco bench in CI 5008bc6 |
-| VCO saturation margin | -46.2 (tt 125 C) to +59.2 mV (ss), unmet at tt and ff | >= 0 | schematic | vco bench in CI 5008bc6 |
-| cores' phase drift under mismatch, ss, 20 seeded samples | 1.28 to 1.66 deg | <= 5 | schematic | vco_mm bench in CI 5008bc6 |
-| detector window W at 6.0 / 4.0 GHz, tt / ss / ff | 57.0 / 83.2; 68.5 / 100.7; 45.5 / 66.8 ps; no wrong flag | 42-78 / 63-117 | schematic | bbpd_window bench in CI 5008bc6 |
+| reference spur after tracking, ss, 6.0 / 4.0 GHz | -42.5 / -41.8 dBc | <= -40 | model | model bench in CI 13d9ff2 |
+| reference spur after tracking, ff, 6.0 / 4.0 GHz (stretch rows) | -35.6 / -35.6 dBc | <= -45 (stretch) | model | `benches/model_bench.py --corner ff` on dda84f8 (outside CI) |
+| random jitter, 10 kHz to 100 MHz, ss (an estimate) | 0.089 ps | <= 1.5 | model | model bench in CI 13d9ff2 |
+| lock from cold start, ss, 6.0 / 4.0 GHz | 35.73 / 35.74 us | <= 40 | model with logic | model bench in CI 13d9ff2 |
+| monitor reading of the free-running frequency, ss | 0.0036 % | <= 0.25 | model with logic | model bench in CI 13d9ff2 |
+| loss-of-lock flag after a step to twice the lock-range edge, ss, 6.0 / 4.0 GHz | 32 / 32 reference cycles | <= 256 | model with logic | model bench in CI 13d9ff2 |
+| logic bench | 66 cases, 0 failures | 0 | logic | logic bench in CI 13d9ff2 |
+| VCO coverage beyond 6.0 / 4.0 GHz, every corner, -40 and 125 C | 3.29 to 5.24 % / 2.67 to 4.60 % | >= 1.5 | schematic | vco bench in CI 13d9ff2 |
+| VCO start-up loop gain / fine over coarse step / mode purity | 2.36 to 3.04 / 1.58 to 2.81 / 65.5 to 68.1 dB | >= 2 / >= 1.2 / >= 20 | schematic | vco bench in CI 13d9ff2 |
+| VCO saturation margin, read on a settled swing | 2.0 (tt -40 C) to 60.6 mV (ss -40 C) | >= 0 | schematic | vco bench in CI 13d9ff2 |
+| cores' phase drift under mismatch, ss, 20 seeded samples | 1.28 to 1.66 deg | <= 5 | schematic | vco_mm bench in CI 13d9ff2 |
+| detector window W at 6.0 / 4.0 GHz, tt / ss / ff | 57.0 / 83.2; 68.5 / 100.7; 45.5 / 66.8 ps; no wrong flag | 42-78 / 63-117 | schematic | bbpd_window bench in CI 13d9ff2 |
 | injector spread, 6.0 GHz | 0.407 (ss 125 C) to 0.651 rad (ss -40 C) | 0.4 to 0.6 (budget) | schematic | `benches/inj.py` at every corner and temperature end (doc/injector_corners.md) |
 | injector edge template | 2.96 to 6.83 ps per radian of spread | <= 0.7 (budget) | schematic | same runs |
 | div2_cml and outbuf_cml on bias_beta at -40 and 125 C, 0.2 V peak differential in | div2: rail-to-rail clock everywhere, chain /24 and /16; outbuf: 647 mVppd (ss 125 C) to 1561 | outbuf >= 500 | schematic | `benches/div.py` (doc/cml_corners.md) |
 
-CI's wall time: CI 5008bc6 ran in 81.1 minutes (sign-off's spec check 69.9, its faults 8.5; CI
-d76bf17: 86.7 minutes, with other runs on the machine). Each bench's time-out in
-signoff/ditmo.toml is at least three times its time in that run. The loop bench's jitter run (`--jitter`) and the model bench at tt and ff run outside CI.
+CI's wall time: CI 13d9ff2 ran in 53.7 minutes (sign-off's spec check 46.0, its faults 5.7); the
+same machine ran CI 5008bc6 in 81.1 minutes earlier that day (spec 69.9), so its speed varies
+between runs. In CI 13d9ff2 the loop bench at ff (28.6 minutes, now pulled in over 70 cycles) ended
+last, 2 minutes after tt's. Each bench's time-out in signoff/ditmo.toml is at least three times
+its time in CI 5008bc6. The loop bench's jitter run (`--jitter`), the model bench at tt and ff, and
+the fault bbpd_polarity (release run only) run outside CI.
+
+Faults: four are entered in signoff/ditmo.toml. In CI sign-off plants three and each is caught:
+swapped_edges (the measurements' tests), coarse_compare (the logic bench) and window_mode_gate
+(bbpd_window, row window_hi). The fourth, bbpd_polarity (the detector's decision inverted; row
+lock_time_hi), runs only with `signoff run --release`; no release run has been made. Its own run on
+a patched copy (`signoff sim signoff/ditmo.toml model --corner ss`, 2026-12-21) printed
+lock_hi_us = 64, the cold start's bound with no lock, against the row's 40.
 
 The plots: `doc/plots/tuning_tt.png` (tuning curves at tt, from the vco bench's run
 build/runs/vco_tt_25), `doc/plots/lock_tt.png` (the 6.0 GHz loop's output phase and tracking code

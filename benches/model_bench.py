@@ -699,9 +699,10 @@ LOGIC_FIGURES = {"lock_hi_us": "lock_us_hi", "lock_lo_us": "lock_us_lo",
                  "lol_hi_cycles": "lol_ref_cycles_hi", "lol_lo_cycles": "lol_ref_cycles_lo"}
 
 
-def logic_figures(fit_path: Path, work: Path) -> dict:
+def logic_figures(fit_path: Path, work: Path) -> tuple[dict, bool]:
     """The logic's cocotb tests around the model at this fit (DITMO_FIT); their results file
-    (DITMO_RESULTS) holds lock time (us) per mode, the monitor's error (%), LOL cycles per mode."""
+    (DITMO_RESULTS) holds lock time (us) per mode, the monitor's error (%), LOL cycles per mode.
+    Also returns whether a cold start found no lock within its bound."""
     results = work / "logic_results.json"
     if results.exists():
         results.unlink()
@@ -722,7 +723,8 @@ def logic_figures(fit_path: Path, work: Path) -> dict:
                       f"the figure is that bound (the lock time exceeds it)")
     if proc.returncode != 0:
         print(f"# the logic's tests: make exited {proc.returncode} (see {work / 'logic.log'})")
-    return out
+    unlocked = any(data.get(f"{key}_unlocked") for key in ("lock_us_hi", "lock_us_lo"))
+    return out, unlocked
 
 
 SIGNOFF_CORNERS = ("ss",)   # under signoff: the corner its rows bind at (CI time)
@@ -837,8 +839,10 @@ def main() -> int:
     minutes["model"] = (time.monotonic() - t1) / 60
 
     t2 = time.monotonic()
+    no_lock = False
     try:
-        figures.update(logic_figures(fit_path, base))
+        logic, no_lock = logic_figures(fit_path, base)
+        figures.update(logic)
     except (ngspice.SimError, ValueError, OSError) as exc:
         print(f"model bench: the logic's tests: {exc}", file=sys.stderr)
         failed.append("logic")
@@ -869,7 +873,14 @@ def main() -> int:
     missing = [k for k in want if k not in figures or not math.isfinite(figures[k])]
     if missing:
         print(f"model bench: no figure {', '.join(missing)}", file=sys.stderr)
-    return 1 if (missing or failed) else 0
+    # with no lock from a cold start the figures taken in lock cannot exist: their rows fail for
+    # want of a value, while the simulations themselves ran
+    in_lock = {"monitor_err_pct", "lol_hi_cycles", "lol_lo_cycles"}
+    if no_lock and set(missing) & in_lock:
+        print("model bench: the loop did not lock from a cold start, so "
+              + ", ".join(sorted(set(missing) & in_lock)) + " were not measured", file=sys.stderr)
+    hard = [k for k in missing if not (no_lock and k in in_lock)]
+    return 1 if (hard or failed) else 0
 
 
 if __name__ == "__main__":

@@ -82,7 +82,9 @@ the detector's window opens during the acquire's averaging (a slip), and the log
 cases pass (doc/failures/rtl-acquire-slip-in-tolerance.md). A fourth fault, bbpd_polarity (the
 detector's main decision inverted; row lock_time_hi), is entered for the release run only: in its
 own run on a patched copy the model bench at ss printed lock_hi_us = lock_lo_us = 64, the cold
-start's bound (no lock), and spur_hi -38.3 dBc. The model bench ran at ff standalone (spur -35.6 /
+start's bound (no lock), and spur_hi -38.3 dBc; the release run on 3d32e44 did not count it
+caught, since the bench exited 1 for want of the figures taken in lock (it now exits 0 there; not
+yet rerun). The model bench ran at ff standalone (spur -35.6 /
 -35.6 dBc there). Two more attempts on the deterministic jitter, a 0.25 Tvco pulse and a smaller
 tail capacitor, cut the edge template by 10 and 20 % and were not kept
 (doc/failures/inj-pulse-width.md, doc/failures/vco-amfm-high-mode.md).

@@ -84,9 +84,12 @@ the fault bbpd_polarity (release run only) run outside CI.
 Faults: four are entered in signoff/ditmo.toml. In CI sign-off plants three and each is caught:
 swapped_edges (the measurements' tests), coarse_compare (the logic bench) and window_mode_gate
 (bbpd_window, row window_hi). The fourth, bbpd_polarity (the detector's decision inverted; row
-lock_time_hi), runs only with `signoff run --release`; no release run has been made. Its own run on
-a patched copy (`signoff sim signoff/ditmo.toml model --corner ss`, 2026-12-21) printed
-lock_hi_us = 64, the cold start's bound with no lock, against the row's 40.
+lock_time_hi), runs only with `signoff run --release`. Its own run on a patched copy (`signoff sim
+signoff/ditmo.toml model --corner ss`, 2026-12-21) printed lock_hi_us = 64, the cold start's bound
+with no lock, against the row's 40; in the release run on 3d32e44 (2026-12-21, 21:38 to 22:48 UTC)
+signoff did not count it caught, since the bench exited 1 for want of the figures taken in lock.
+The bench now exits 0 in that case (those rows still fail for want of a value); no release run
+has run on that change.
 
 The plots: `doc/plots/tuning_tt.png` (tuning curves at tt, from the vco bench's run
 build/runs/vco_tt_25), `doc/plots/lock_tt.png` (the 6.0 GHz loop's output phase and tracking code

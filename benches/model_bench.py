@@ -697,6 +697,7 @@ def write_plots(est, curves: dict, corner: str, source: str = "") -> None:
 LOGIC_FIGURES = {"lock_hi_us": "lock_us_hi", "lock_lo_us": "lock_us_lo",
                  "monitor_err_pct": "monitor_error_pct",
                  "lol_hi_cycles": "lol_ref_cycles_hi", "lol_lo_cycles": "lol_ref_cycles_lo"}
+IN_LOCK = ("monitor_err_pct", "lol_hi_cycles", "lol_lo_cycles")   # taken from a locked loop
 
 
 def logic_figures(fit_path: Path, work: Path) -> tuple[dict, bool]:
@@ -715,15 +716,16 @@ def logic_figures(fit_path: Path, work: Path) -> tuple[dict, bool]:
                                f"{proc.returncode}; see {work / 'logic.log'})")
     data = json.loads(results.read_text())
     out = {}
+    unlocked = False
     for name, key in LOGIC_FIGURES.items():
         if isinstance(data.get(key), (int, float)):
             out[name] = abs(float(data[key]))
             if data.get(f"{key}_unlocked"):
+                unlocked = True
                 print(f"# {name}: NOT LOCKED: no lock within the cold start's {data[key]:g} us; "
                       f"the figure is that bound (the lock time exceeds it)")
     if proc.returncode != 0:
         print(f"# the logic's tests: make exited {proc.returncode} (see {work / 'logic.log'})")
-    unlocked = any(data.get(f"{key}_unlocked") for key in ("lock_us_hi", "lock_us_lo"))
     return out, unlocked
 
 
@@ -875,11 +877,11 @@ def main() -> int:
         print(f"model bench: no figure {', '.join(missing)}", file=sys.stderr)
     # with no lock from a cold start the figures taken in lock cannot exist: their rows fail for
     # want of a value, while the simulations themselves ran
-    in_lock = {"monitor_err_pct", "lol_hi_cycles", "lol_lo_cycles"}
-    if no_lock and set(missing) & in_lock:
+    unmeasured = [k for k in missing if no_lock and k in IN_LOCK]
+    if unmeasured:
         print("model bench: the loop did not lock from a cold start, so "
-              + ", ".join(sorted(set(missing) & in_lock)) + " were not measured", file=sys.stderr)
-    hard = [k for k in missing if not (no_lock and k in in_lock)]
+              + ", ".join(unmeasured) + " were not measured", file=sys.stderr)
+    hard = [k for k in missing if k not in unmeasured]
     return 1 if (hard or failed) else 0
 
 

@@ -56,6 +56,7 @@ class Codes:
     dtc_c: int = 16
     dtc_f: int = 32
     vco_en: int = 1
+    skip: int = 0                  # skip request: ref_buf_inj drops one pulse as it rises
 
     @property
     def split(self) -> int:
@@ -237,7 +238,9 @@ class Ilcm:
     ref_phase_s (a phase step), temp_shift (Hz added to the VCO: drift with temperature),
     shift[key] (s added to div_delay_s, ref_delay_s, theta_pulse_s, det_offset_s or dtc_s: delays
     as at another supply or temperature), skip_n and skip_len (reference cycles: pulse k skipped
-    when k % skip_n >= skip_n - skip_len; skip_n 0: none). kick(cycles) moves the VCO's phase at
+    when k % skip_n >= skip_n - skip_len; skip_n 0: none). A run whose codes raise skip (it was
+    low in the run before) drops one pulse, that of the run's second reference edge, as
+    ref_buf_inj's one-shot does with a request that rises just after a reference edge. kick(cycles) moves the VCO's phase at
     once (a half-cycle slip: 0.5). The functions below count skip_n in clk_lg cycles as the
     logic's skip tracker does, each of `every` reference cycles."""
 
@@ -254,6 +257,8 @@ class Ilcm:
         self.shift = {k: 0.0 for k in SHIFT_KEYS}
         self.skip_n = 0                 # pulse k skipped when k % skip_n >= skip_n - skip_len
         self.skip_len = 1
+        self.skip_req = 0               # the skip request of the last run
+        self.skip_at = -1               # reference edge whose pulse the request drops
         self.k = 0                      # reference edges so far
         self.t_ref = 0.0                # next reference edge, before ref_phase_s
         self.running = False            # VCO oscillating
@@ -326,6 +331,10 @@ class Ilcm:
             self.mode = mode_name(codes.mode_hi)
             self._load_mode()
             self.running = False
+        if codes.skip and not self.skip_req:
+            # latched on the reference's falling edge after the request rose: the next pulse goes
+            self.skip_at = self.k + 1
+        self.skip_req = int(bool(codes.skip))
         sat_max = self.fit["sat"][self.mode]["code_max"]
         step = Step([], [], [], [], int(bool(codes.vco_en) and codes.tail <= sat_max), [], [])
         for _ in range(int(n_ref)):
@@ -363,7 +372,8 @@ class Ilcm:
             self.phi_a = self.phase_at(t0) if self.t_a < t0 else self.phi_a
             self.t_a = max(self.t_a, t0)
             self.f = self.f_free(codes)
-            skipped = self.skip_n > 0 and k % self.skip_n >= self.skip_n - self.skip_len
+            skipped = (self.skip_n > 0 and k % self.skip_n >= self.skip_n - self.skip_len
+                       or k == self.skip_at)
             if codes.inj_en and not skipped:
                 t_p = max(t0 + self.delay("theta_pulse_s"), self.t_a)
                 self._edges_until(t_p, edges_t, edges_n)

@@ -1,5 +1,5 @@
 * ref_buf_inj -- reference buffer and differential charge-pulse injector
-.subckt ref_buf_inj ref_in a1 b1 a2 b2 inj_en mode_hi ref_clk vdd vss
+.subckt ref_buf_inj ref_in a1 b1 a2 b2 inj_en skip mode_hi ref_clk vdd vss
 
 * input buffer
 XMP0 r1 ref_in vdd vdd sg13_lv_pmos w=4u l=0.13u

@@ -19,16 +19,16 @@ VHa2 ha2 0 dc {vcm} ac 1
 VHb2 hb2 0 dc {vcm} ac 1
 VLa2 la2 0 dc {vcm} ac 1
 VLb2 lb2 0 dc {vcm} ac 1
-XOa1 vss oa1 cm  cm  cm  vss hi  rc1 vdd vss ref_buf_inj
-XOb1 vss cm  ob1 cm  cm  vss hi  rc2 vdd vss ref_buf_inj
-XOa2 vss cm  cm  oa2 cm  vss hi  rc3 vdd vss ref_buf_inj
-XOb2 vss cm  cm  cm  ob2 vss hi  rc4 vdd vss ref_buf_inj
-XHa1 vss ha1 cm  cm  cm  hi  hi  rc5 vdd vss ref_buf_inj
-XHb1 vss cm  hb1 cm  cm  hi  hi  rc6 vdd vss ref_buf_inj
-XHa2 vss cm  cm  ha2 cm  hi  hi  rc7 vdd vss ref_buf_inj
-XHb2 vss cm  cm  cm  hb2 hi  hi  rc8 vdd vss ref_buf_inj
-XLa2 vss cm  cm  la2 cm  hi  vss rc9 vdd vss ref_buf_inj
-XLb2 vss cm  cm  cm  lb2 hi  vss rc10 vdd vss ref_buf_inj
+XOa1 vss oa1 cm cm cm vss vss hi rc1 vdd vss ref_buf_inj
+XOb1 vss cm ob1 cm cm vss vss hi rc2 vdd vss ref_buf_inj
+XOa2 vss cm cm oa2 cm vss vss hi rc3 vdd vss ref_buf_inj
+XOb2 vss cm cm cm ob2 vss vss hi rc4 vdd vss ref_buf_inj
+XHa1 vss ha1 cm cm cm hi vss hi rc5 vdd vss ref_buf_inj
+XHb1 vss cm hb1 cm cm hi vss hi rc6 vdd vss ref_buf_inj
+XHa2 vss cm cm ha2 cm hi vss hi rc7 vdd vss ref_buf_inj
+XHb2 vss cm cm cm hb2 hi vss hi rc8 vdd vss ref_buf_inj
+XLa2 vss cm cm la2 cm hi vss vss rc9 vdd vss ref_buf_inj
+XLb2 vss cm cm cm lb2 hi vss vss rc10 vdd vss ref_buf_inj
 .control
 ac lin 3 4e9 6e9
 let w = 2*pi*frequency

@@ -32,9 +32,9 @@ Vbo2 bo2 up 0
 Crh rch 0 30f                  ; ref_clk: 100 um x 0.2 fF/um + bbpd and div_tspc_4 inputs
 Crl rcl 0 30f
 Cro rco 0 30f
-XH ref_in ah1 bh1 ah2 bh2 hi  hi  rch vddh vss ref_buf_inj
-XL ref_in al1 bl1 al2 bl2 hi  vss rcl vddl vss ref_buf_inj
-XO ref_in ao1 bo1 ao2 bo2 vss hi  rco vddo vss ref_buf_inj
+XH ref_in ah1 bh1 ah2 bh2 hi vss hi rch vddh vss ref_buf_inj
+XL ref_in al1 bl1 al2 bl2 hi vss vss rcl vddl vss ref_buf_inj
+XO ref_in ao1 bo1 ao2 bo2 vss vss hi rco vddo vss ref_buf_inj
 .tran 0.5p 12n 0 0.5p
 .control
 save v(xh.gnb1) v(xh.gpa1) v(xh.gna2) v(xh.gpb2) v(xh.gnb2) v(xh.gpa2)

@@ -42,7 +42,7 @@ Xbias hi vbn vbp icml vdd vss bias_beta
 Xvco a1 b1 a2 b2 vbn vbp mode_hi coarse4 coarse3 coarse2 coarse1 coarse0
 + fine_a5 fine_a4 fine_a3 fine_a2 fine_a1 fine_a0 fine_b5 fine_b4 fine_b3 fine_b2 fine_b1 fine_b0
 + tail3 tail2 tail1 tail0 hi sat_ok vdd vss vco
-Xinj ref_in a1 b1 a2 b2 inj_en mode_hi ref_clk vdd vss ref_buf_inj
+Xinj ref_in a1 b1 a2 b2 inj_en vss mode_hi ref_clk vdd vss ref_buf_inj
 * start-up kick, 30 ps of 2 mA into the tanks in the wanted mode's pattern
 Ik1  b1 a1 pulse(0 2m 50p 10p 10p 30p 1)
 Ik2h a2 b2 pulse(0 {2m*mode} 50p 10p 10p 30p 1)

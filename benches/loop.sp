@@ -23,6 +23,7 @@ Ik2 xloop.a2 xloop.b2 pulse(0 {4m * mode_hi - 2m} 50p 10p 10p 30p 1)
 Vref ref_src 0 REF_SOURCE
 Rref ref_src ref_in 50
 Vinj inj_en 0 pwl(0 0 {tinj} 0 {tinj + 50p} {vdd * inj})
+Vskip skip 0 0
 Vmode mode_hi 0 {vdd * mode_hi}
 Ven vco_en 0 {vdd}
 Vben bias_en 0 {vdd}
@@ -43,7 +44,7 @@ Vdf2 dtc_f2 0 {vdd * df2}
 Vdf1 dtc_f1 0 {vdd * df1}
 Vdf0 dtc_f0 0 {vdd * df0}
 
-Xloop ref_in inj_en mode_hi vco_en bias_en coarse4 coarse3 coarse2 coarse1 coarse0
+Xloop ref_in inj_en skip mode_hi vco_en bias_en coarse4 coarse3 coarse2 coarse1 coarse0
 + fine_a5 fine_a4 fine_a3 fine_a2 fine_a1 fine_a0 fine_b5 fine_b4 fine_b3 fine_b2 fine_b1 fine_b0
 + dtc_c4 dtc_c3 dtc_c2 dtc_c1 dtc_c0 dtc_f5 dtc_f4 dtc_f3 dtc_f2 dtc_f1 dtc_f0
 + tail3 tail2 tail1 tail0 sat_ok

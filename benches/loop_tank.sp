@@ -18,6 +18,7 @@ Ik2 a2 b2 pulse(0 {4m * mode_hi - 2m} {tkick} 10p 10p 30p 1)
 Vref ref_src 0 pulse(0 {vdd} {tref0} 50p 50p {2n - 50p} 4n)
 Rref ref_src ref_in 50
 Vinj inj_en 0 pwl(0 0 {tinj} 0 {tinj + 50p} {vdd * inj})
+Vskip skip 0 0
 Vmode mode_hi 0 {vdd * mode_hi}
 Vben bias_en 0 {vdd}
 Vc4 coarse4 0 {vdd * c4}
@@ -38,7 +39,7 @@ Vfb2 fine_b2 0 {vdd * fb2}
 Vfb1 fine_b1 0 {vdd * fb1}
 Vfb0 fine_b0 0 {vdd * fb0}
 
-Xtank ref_in inj_en mode_hi vco_en bias_en coarse4 coarse3 coarse2 coarse1 coarse0
+Xtank ref_in inj_en skip mode_hi vco_en bias_en coarse4 coarse3 coarse2 coarse1 coarse0
 + fine_a5 fine_a4 fine_a3 fine_a2 fine_a1 fine_a0 fine_b5 fine_b4 fine_b3 fine_b2 fine_b1 fine_b0
 + tail3 tail2 tail1 tail0 sat_ok ref_clk a1 b1 a2 b2 icml vdd 0 ditmo_tank
 * the blocks' own input stages on their tanks

@@ -3,7 +3,7 @@
 * the serializer load sit outside, in the bench. Level above the leaf cells: include it in a deck
 * that has the cells (cells.spice), benches/levels/vco.sp and benches/levels/tank.sp.
 * Ports: logic inputs, then sat_ok, clocks and decisions out, then the serializer pins, then supplies.
-.subckt ditmo_loop ref_in inj_en mode_hi vco_en bias_en
+.subckt ditmo_loop ref_in inj_en skip mode_hi vco_en bias_en
 + coarse4 coarse3 coarse2 coarse1 coarse0
 + fine_a5 fine_a4 fine_a3 fine_a2 fine_a1 fine_a0 fine_b5 fine_b4 fine_b3 fine_b2 fine_b1 fine_b0
 + dtc_c4 dtc_c3 dtc_c2 dtc_c1 dtc_c0 dtc_f5 dtc_f4 dtc_f3 dtc_f2 dtc_f1 dtc_f0
@@ -11,7 +11,7 @@
 + ref_clk div_clk clk_lg dq1 dq0 bb_late win_early win_late outp outn vdd vss
 
 * every device on the tanks (benches/levels/tank.sp), then the real div2_cml and outbuf_cml
-Xtank ref_in inj_en mode_hi vco_en bias_en coarse4 coarse3 coarse2 coarse1 coarse0
+Xtank ref_in inj_en skip mode_hi vco_en bias_en coarse4 coarse3 coarse2 coarse1 coarse0
 + fine_a5 fine_a4 fine_a3 fine_a2 fine_a1 fine_a0 fine_b5 fine_b4 fine_b3 fine_b2 fine_b1 fine_b0
 + tail3 tail2 tail1 tail0 sat_ok ref_clk a1 b1 a2 b2 icml vdd vss ditmo_tank
 Xdiv2 a1 b1 icml div2_out vdd vss div2_cml

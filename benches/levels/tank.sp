@@ -3,7 +3,7 @@
 * tank-side input stages of div2_cml (tank 1) and outbuf_cml (tank 2) are added by the level above,
 * the whole block in the loop, the input stage alone in the tank deck. Include it in a deck that
 * has the cells (cells.spice) and benches/levels/vco.sp. Wire loads at 0.2 fF/um.
-.subckt ditmo_tank ref_in inj_en mode_hi vco_en bias_en
+.subckt ditmo_tank ref_in inj_en skip mode_hi vco_en bias_en
 + coarse4 coarse3 coarse2 coarse1 coarse0
 + fine_a5 fine_a4 fine_a3 fine_a2 fine_a1 fine_a0 fine_b5 fine_b4 fine_b3 fine_b2 fine_b1 fine_b0
 + tail3 tail2 tail1 tail0 sat_ok ref_clk a1 b1 a2 b2 icml vdd vss
@@ -42,7 +42,7 @@ Cw_t0 tail0 vss 30f
 Cw_sat sat_ok vss 30f
 
 * reference buffer and injector (pulse line inside the block)
-Xinj ref_in a1 b1 a2 b2 inj_en mode_hi ref_clk vdd vss ref_buf_inj
+Xinj ref_in a1 b1 a2 b2 inj_en skip mode_hi ref_clk vdd vss ref_buf_inj
 
 * tank nodes to div2_cml (tank 1) and outbuf_cml (tank 2): 60 um each
 Cw_a1 a1 vss 12f

@@ -41,6 +41,7 @@ def main() -> int:
     ap.add_argument("--corner", default=None, choices=sorted(ngspice.CORNERS))
     ap.add_argument("--temp", type=float, default=None)
     args = ap.parse_args()
+    ngspice.report_cpu_minutes("bbpd_window", args.corner)
     deck = (ROOT / "benches" / "bbpd_window.sp").read_text()
     t0 = time.time()
     figs: dict[str, float] = {}

@@ -566,6 +566,7 @@ def main() -> int:
     ap.add_argument("--modes", default="hi,lo", help=argparse.SUPPRESS)
     args = ap.parse_args()
     corner = args.corner
+    ngspice.report_cpu_minutes("vco", args.corner)
     if corner is None and not os.environ.get("SIGNOFF_HEADER"):
         corner = "tt"
     temp = args.temp

@@ -86,6 +86,7 @@ def main() -> int:
     ap.add_argument("--modes", default="hi,lo", help=argparse.SUPPRESS)
     args = ap.parse_args()
     t_begin = time.time()
+    ngspice.report_cpu_minutes("vco_mm", args.corner)
     try:
         if os.environ.get("SIGNOFF_HEADER") and args.corner is None:
             header = Path(os.environ["SIGNOFF_HEADER"]).read_text()

@@ -7,8 +7,10 @@ corner, from the kit under $PDK_ROOT and the files under analog/. One thread a r
 """
 from __future__ import annotations
 
+import atexit
 import os
 import re
+import resource
 import shutil
 import subprocess
 from pathlib import Path
@@ -172,3 +174,17 @@ def run_folder(name: str) -> Path:
         shutil.rmtree(path)
     path.mkdir(parents=True)
     return path
+
+
+def cpu_minutes() -> float:
+    """CPU minutes of this process and of every child it has waited for (ngspice, Icarus)."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    kids = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (own.ru_utime + own.ru_stime + kids.ru_utime + kids.ru_stime) / 60
+
+
+def report_cpu_minutes(bench: str, corner: str | None = None) -> None:
+    """At exit, print this bench's CPU minutes on a comment line, which .ci/run adds up."""
+    corner = corner or current_corner()
+    atexit.register(lambda: print(f"# cpu_minutes {bench} {corner}: {cpu_minutes():.1f}",
+                                  flush=True))

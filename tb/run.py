@@ -12,6 +12,9 @@ import xml.etree.ElementTree as ET
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model import ngspice  # noqa: E402
 RESULTS = ROOT / "build" / "tb" / "results.xml"
 
 # listed misses: case -> its row on signoff/pending
@@ -19,6 +22,7 @@ LISTED: dict[str, str] = {}   # none today
 
 
 def main() -> int:
+    ngspice.report_cpu_minutes("logic", "-")
     if RESULTS.exists():
         RESULTS.unlink()
     proc = subprocess.run(["make", "-C", str(ROOT / "tb")], capture_output=True, text=True)

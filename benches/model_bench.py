@@ -630,11 +630,11 @@ def measure_fit(corner: str, runs: Runs) -> tuple[dict, dict]:
 def model_figures(fit: dict, plots: bool, corner: str, failed: list) -> dict:
     """Spur after tracking (each mode) and the RJ estimate; a part that cannot run is named in
     failed and gives no figure."""
-    from model import edge, rj
+    from model import edge, rj, track
     fig: dict = {}
     for m in MODES:
         try:
-            r = edge.track_after_drift(fit, m, drift_hz=0.0, cycles=TRACK_CYCLES, skip_n=SKIP_N,
+            r = track.track_after_drift(fit, m, drift_hz=0.0, cycles=TRACK_CYCLES, skip_n=SKIP_N,
                                        n_ref=SPUR_CYCLES)
             fig[f"spur_{m}_dbc"] = edge.spur_locked(r["after"])
             fig[f"spur_skip_{m}_dbc"] = edge.spur_locked(r["after"], FREF / SKIP_N)

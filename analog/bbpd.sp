@@ -1,30 +1,4 @@
-* bbpd -- sampling bang-bang detector with a segmented DTC on the reference edge.
-*
-* Clock path: ref_clk rising edge -> input buffer -> coarse DTC (2 identical inverter pairs; each
-* middle node carries NMOS varactors of 1, 2, 4, 8, 16 units switched by dtc_c0..4, so every code
-* loads both nodes alike and the delay grows with the code by construction) -> fine DTC (one
-* inverter node with 1..32 unit varactors switched by dtc_f0..5) -> one clock inverter -> the
-* three samplers (the clock "clk" is the main sampler's clock).
-* Window: on the div_clk side. The samplers see div_clk through three poly-R / MIM-C branches whose
-* delays step by W, which places the early and late sampling instants W before and after the main
-* one, referred to the div_clk pin. mode_hi low adds C/2 through transmission gates:
-* W ~ 60 ps (mode_hi high, 6.0 GHz) or ~ 90 ps (mode_hi low, 4.0 GHz).
-*
-* Samplers: StrongARM sense amplifiers (with the always-on bridge of the sense-amp flop) compare d
-* against d_b (each branch of div_clk made differential); isolation inverters and a NOR set-reset
-* latch hold the decision. The sampler integrates over its evaluation: its instant lies ~60 ps after
-* its clock's 50 % point at tt (bench bbpd_decide, sa_offset_ps); the DTC calibration absorbs it.
-* Convention (implemented): bb_late = 1 when div_clk is still low at the main sampling instant
-* (the divided edge is later than the DTC-delayed reference edge). win_early = 1 when div_clk is
-* already high at the early instant (edge earlier than main - W); win_late = 1 when div_clk is still
-* low at the late instant (edge later than main + W).
-* Each output is retimed by a static master-slave flop on the falling edge of ref_clk: it changes
-* ~350 ps after that edge at the pin (tt, into 30 fF; bench bbpd_decide, tq_ps) and holds until the
-* same time after the next falling edge, a whole reference period.
-*
-* Delay and slope figures cited: benches/tables/delay_inv.csv (tt), gmid_*.csv (tt).
-* Wire allowance: 1 fF on every internal switching node -- inside
-* bbpd_inv / bbpd_nor2 and as explicit Cw elsewhere.
+* bbpd -- sampling bang-bang detector with a segmented DTC on the reference edge
 
 * ---------------------------------------------------------------------------------------------
 * sub-cells (bbpd_ prefix: cells.spice holds every block's subcircuits in one namespace)

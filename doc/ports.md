@@ -7,7 +7,7 @@ them. Buses are written bit by bit, most significant bit first. Logic levels are
 |---|---|
 | analog/coil_pair.sp | `.subckt coil_pair a1 b1 a2 b2 vss` |
 | analog/vco_core.sp | `.subckt vco_core a1 b1 a2 b2 vbn vbp mode_hi coarse4 coarse3 coarse2 coarse1 coarse0 fine_a5 fine_a4 fine_a3 fine_a2 fine_a1 fine_a0 fine_b5 fine_b4 fine_b3 fine_b2 fine_b1 fine_b0 tail3 tail2 tail1 tail0 en sat_ok vdd vss` |
-| analog/ref_buf_inj.sp | `.subckt ref_buf_inj ref_in a1 b1 a2 b2 inj_en mode_hi ref_clk vdd vss` |
+| analog/ref_buf_inj.sp | `.subckt ref_buf_inj ref_in a1 b1 a2 b2 inj_en skip mode_hi ref_clk vdd vss` |
 | analog/div2_cml.sp | `.subckt div2_cml inp inn icml out vdd vss` |
 | analog/div_tspc_812.sp | `.subckt div_tspc_812 ck sel12 out vdd vss` |
 | analog/div_tspc_4.sp | `.subckt div_tspc_4 ck q0 q1 vdd vss` |

@@ -240,9 +240,10 @@ class Ilcm:
     as at another supply or temperature), skip_n and skip_len (reference cycles: pulse k skipped
     when k % skip_n >= skip_n - skip_len; skip_n 0: none). A run whose codes raise skip (it was
     low in the run before) drops one pulse, that of the run's second reference edge, as
-    ref_buf_inj's one-shot does with a request that rises just after a reference edge. kick(cycles) moves the VCO's phase at
-    once (a half-cycle slip: 0.5). The functions below count skip_n in clk_lg cycles as the
-    logic's skip tracker does, each of `every` reference cycles."""
+    ref_buf_inj's one-shot does with a request that rises just after a reference edge.
+    kick(cycles) moves the VCO's phase at once (a half-cycle slip: 0.5). The locked runs below
+    count skip_n in clk_lg cycles as the logic's skip tracker does, each of `every` reference
+    cycles, and drop one reference pulse a skip (skip_len 1)."""
 
     def __init__(self, fit: dict, mode: str, seed: int = 1, ref_offset_hz: float = 0.0):
         if mode not in fit["modes"]:
@@ -467,7 +468,8 @@ def locked_start(fit: dict, mode: str, df_hz: float, codes: Codes | None = None,
                  every: int = 4) -> tuple[Ilcm, Codes]:
     """A model started at the lock phase for a free-running error df (set through temp_shift),
     the divider on the edge nearest the DTC's mid-code zero and the DTC trimmed onto it; then
-    `settle` cycles with the `every` pulses of one clk_lg cycle in skip_n skipped (0: none)."""
+    `settle` cycles with one reference pulse skipped in skip_n clk_lg cycles of `every`
+    reference cycles each (skip_n 0: none)."""
     codes = codes or base_codes(fit, mode)
     model = Ilcm(fit, mode, seed=seed)
     model.temp_shift = target_hz(fit, mode) + df_hz - free_running_hz(fit, mode, codes.coarse,
@@ -486,7 +488,7 @@ def locked_start(fit: dict, mode: str, df_hz: float, codes: Codes | None = None,
     model.div_start = (n0 + best) % model.ratio
     model.div_recent.clear()
     codes = centre_dtc(model, mid)
-    model.skip_n, model.skip_len = skip_n * every, every if skip_n else 0
+    model.skip_n, model.skip_len = skip_n * every, 1 if skip_n else 0
     model.run(settle, codes)
     return model, codes
 
@@ -494,7 +496,7 @@ def locked_start(fit: dict, mode: str, df_hz: float, codes: Codes | None = None,
 @dataclass
 class Locked:
     """A locked run: every VCO edge, the reference edges and the per-cycle detector record
-    (skip_n, skip_len in reference cycles)."""
+    (skip_n, skip_len in reference cycles: pulse k skipped when k % skip_n >= skip_n - skip_len)."""
     vco_edges_s: np.ndarray
     ref_edges_s: np.ndarray
     div_edges_s: np.ndarray
@@ -511,9 +513,9 @@ class Locked:
 def locked_edges(fit: dict, mode: str, df_hz: float, n_ref: int = 160, skip_n: int = 8,
                  every: int = 4, settle: int = 40, seed: int = 1,
                  shift: dict | None = None) -> Locked:
-    """Steady state in lock at a free-running error df, with the tracking's skip pattern (the
-    `every` pulses of one clk_lg cycle in skip_n skipped; 0: none), n_ref reference cycles from
-    the cycle after a skipped group."""
+    """Steady state in lock at a free-running error df, with the tracking's skip pattern (one
+    reference pulse skipped in skip_n clk_lg cycles of `every` reference cycles; 0: none), n_ref
+    reference cycles from the cycle after a skipped pulse."""
     model, codes = locked_start(fit, mode, df_hz, seed=seed, settle=settle, skip_n=skip_n,
                                 every=every)
     for k, v in (shift or {}).items():
@@ -523,7 +525,7 @@ def locked_edges(fit: dict, mode: str, df_hz: float, n_ref: int = 160, skip_n: i
 
 def record(model: Ilcm, codes: Codes, n_ref: int) -> Locked:
     """n_ref cycles of a running model with every edge kept, from the cycle after a skipped
-    group when the model skips pulses."""
+    pulse when the model skips pulses."""
     if model.skip_n:
         model.run((-model.k) % model.skip_n, codes)
     st = model.run(n_ref, codes, keep_edges=True)
@@ -533,7 +535,7 @@ def record(model: Ilcm, codes: Codes, n_ref: int) -> Locked:
                   model.ratio, model.skip_n, model.skip_len, codes)
 
 
-def _edges_from(locked: Locked, k0: int, n_ref: int) -> np.ndarray:
+def window_edges(locked: Locked, k0: int, n_ref: int) -> np.ndarray:
     """VCO edges of reference cycles k0 .. k0 + n_ref - 1 of a locked run."""
     r = locked.ref_edges_s
     t = locked.vco_edges_s
@@ -547,11 +549,18 @@ def spur_locked(locked: Locked, f_offset: float | None = None) -> float:
     return measure.spur_dbc(locked.vco_edges_s, locked.f0_hz, f_offset or locked.fref_hz)
 
 
+def spur_window(locked: Locked, k0: int, n_ref: int, f_offset: float | None = None) -> float:
+    """Spur (dBc) at f_offset (default fref) of the VCO edges of reference cycles k0 .. k0 +
+    n_ref - 1 alone: the record a short transistor run gives."""
+    return measure.spur_dbc(window_edges(locked, k0, n_ref), locked.f0_hz,
+                            f_offset or locked.fref_hz)
+
+
 def dj_locked(locked: Locked, n_ref: int = 10) -> float:
     """Deterministic jitter: the largest measure.dj_pp over every window of n_ref reference
-    cycles of the locked run (the largest comes from a window that holds a skipped group)."""
+    cycles of the locked run (the largest comes from a window that holds a skipped pulse)."""
     n = locked.ref_edges_s.size
-    return max(measure.dj_pp(_edges_from(locked, k, n_ref), locked.f0_hz)
+    return max(measure.dj_pp(window_edges(locked, k, n_ref), locked.f0_hz)
                for k in range(0, n - n_ref + 1))
 
 
@@ -570,8 +579,9 @@ def phase_step_response(fit: dict, mode: str, step_s: float, n_before: int = 10,
 
 def locked_figures(fit: dict, mode: str, df_hz: float, skip_n: int = 8, every: int = 4,
                    n_ref: int = 160, seed: int = 1) -> dict:
-    """The model's figures in steady state at a free-running error df with the skip pattern:
-    spur at fref and at the skip period's rate (dBc), DJ over ten cycles (s), lock range."""
+    """The model's figures in steady state at a free-running error df with the skip pattern (one
+    pulse in skip_n x every reference cycles): spur at fref and at the skip period's rate (dBc),
+    DJ over ten cycles (s), lock range."""
     lk = locked_edges(fit, mode, df_hz, n_ref=n_ref, skip_n=skip_n, every=every, seed=seed)
     lr = lock_range(fit, mode)
     out = dict(spur_dbc=spur_locked(lk), dj_pp_s=dj_locked(lk), fl_hz=lr.fl_hz,

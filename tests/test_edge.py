@@ -176,3 +176,22 @@ def test_tracking_step_is_half_lsb_over_the_lock_slope():
     df_step = edge.free_running_hz(FIT, "hi", c, 63) - edge.free_running_hz(FIT, "hi", c, 64)
     approx = 2 * math.pi * df_step * TREF / -lr.slope / (2 * math.pi * 24 * FREF)
     assert edge.tracking_step_s(FIT, "hi") == pytest.approx(approx, rel=0.05)
+
+
+# ---- one pulse a skip --------------------------------------------------------------------------
+
+@pytest.mark.parametrize("mode", ["hi", "lo"])
+def test_locked_runs_skip_one_pulse_a_skip(mode):
+    """The locked runs skip one reference pulse in 8 clk_lg cycles of 4: with the sawtooth alone
+    at df the divided edge after the skipped pulse lands one period's drift, df Tref / f0, from
+    its usual place, once every 32 cycles (four pulses would put it four periods away)."""
+    fit = quiet(FIT, template=False)
+    f0 = fit["modes"][mode]["ratio"] * FREF
+    df = 1.0e6
+    lk = edge.locked_edges(fit, mode, df, n_ref=128, skip_n=8, every=4)
+    assert (lk.skip_n, lk.skip_len) == (32, 1)
+    err = lk.phase_err_s
+    dev = err - np.median(err)
+    worst = np.abs(dev).reshape(4, 32)
+    assert len(set(np.argmax(worst, axis=1))) == 1              # the same cycle of each period
+    assert np.max(np.abs(dev)) == pytest.approx(df * TREF / f0, rel=0.1)

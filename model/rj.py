@@ -21,8 +21,15 @@ Locked (first-order injection, corner fc = -dg/dtheta x fref / 2 pi at the lock 
                    x fc^2 / (f^2 + fc^2)                  low-passed by the injection
     wander         tracking steps as a random telegraph of +-step/2 at `rate` changes a second:
                    L = (2 pi f0)^2 (step/2)^2 4 rate / (4 rate^2 + (2 pi f)^2)
+    tracking steps under a steady temperature slew: df drifts at slew x drift (Hz/s), the lock
+                   phase follows it and jumps back by one split step's phase step at each code
+                   change, rate = slew x |drift| / df_step a second: a sawtooth of step peak-to-
+                   peak at that rate, through the injection's pull-in (first order, corner fc).
+                   Its lines at n x rate each carry step / (pi n sqrt 2) rms x |1 / (1 + j n rate
+                   / fc)|; those inside the band add in power:
+                   rms_steps^2 = sum_n (step / (pi n))^2 / 2 / (1 + (n rate / fc)^2)
     floors         flat added sources (buffers), dBc/Hz, not shaped
-    rj = sqrt(2 integral_{f1}^{f2} L df) / (2 pi f0)
+    rj = sqrt(2 integral_{f1}^{f2} L df + rms_steps^2) / (2 pi f0)
 
 The fit's "rj" section (written by the model bench), per mode:
     {"isf_theta_rad": [..], "isf_rad_per_c": [..],             tank node's Gq over the cycle
@@ -30,14 +37,21 @@ The fit's "rj" section (written by the model bench), per mode:
      "sources": [{"name": .., "theta_rad": [bias points], "psd_white_a2_hz": [..],
                   "kf_a2": [..] (optional), "count": 1, "isf_rad_per_c": [..] (optional, on
                   isf_theta_rad: the source's own node)}, ..],
-     "f_track_hz": 0.0, "wander": {"step_s": .., "rate_hz": ..}, "floors_dbc_hz": {name: ..}}
+     "f_track_hz": 0.0, "wander": {"step_s": .., "rate_hz": ..}, "floors_dbc_hz": {name: ..},
+     "steps": {"step_s": .., "rate_hz": ..},               tracking steps (estimate())
+     "drift_hz_per_k": .., "slew_k_per_s": 1000.0}          their inputs (estimate_from_fit())
 and at its top "ref_rms_s" (100e-15) and "band_hz" ([1e4, 1e8]). Phases are the injector bench's:
 rad after a rising zero crossing of v(a1) - v(b1). The wander's step is model.edge.tracking_step_s,
-its rate the split-code changes a second of a steady-state tracking run (SkipTracker). Missing or
+its rate the split-code changes a second of a steady-state tracking run (SkipTracker). The steps'
+step is model.edge.tracking_step_s too; their rate comes from the VCO's free-running drift per
+kelvin at fixed codes (the model bench's tank-deck runs at the corner's temperature and a few
+kelvin away) at Ditmo's stated temperature slew, over the split step at c_ref. Missing or
 non-finite inputs raise ValueError: no estimate is made from them.
 
     estimate(rj_mode, f0_hz, fc_hz, ref_rms_s=100e-15, band_hz=(1e4, 1e8)) -> Estimate
-    estimate_from_fit(fit, mode="hi") -> Estimate     fc from model.edge.lock_range
+    estimate_from_fit(fit, mode="hi") -> Estimate     fc from model.edge.lock_range, steps
+                                                       from the measured drift per kelvin
+    steps_rms(step_s, rate_hz, fc_hz, band_hz) -> s    the tracking steps' jitter in the band
     curves_dbc(est) -> {name: dBc/Hz array} on est.f_hz (free-running and locked, for a plot)
     isf_from_kicks(theta_rad, dphi_rad, dq_c) -> (theta, Gq)
     fit_white_flicker(freq_hz, psd_a2_hz) -> (Sw, Kf)
@@ -133,6 +147,29 @@ def wander_l(f_hz, f0_hz, step_s, rate_hz) -> np.ndarray:
     return (TWO_PI * f0_hz) ** 2 * a ** 2 * 4 * rate_hz / (4 * rate_hz ** 2 + (TWO_PI * f) ** 2)
 
 
+STEP_LINES_CHUNK = 1_000_000
+
+
+def steps_rms(step_s: float, rate_hz: float, fc_hz: float, band_hz=(1e4, 1e8)) -> float:
+    """rms time jitter (s) in the band of a sawtooth of step_s peak-to-peak at rate_hz seen
+    through a first-order low-pass at fc_hz: the sum over its lines n rate inside the band of
+    (step / (pi n))^2 / 2 / (1 + (n rate / fc)^2), square-rooted."""
+    if not all(math.isfinite(x) for x in (step_s, rate_hz, fc_hz)):
+        raise ValueError(f"steps: step {step_s!r} s, rate {rate_hz!r} Hz, fc {fc_hz!r} Hz")
+    if rate_hz < 0 or fc_hz <= 0:
+        raise ValueError(f"steps: rate {rate_hz!r} Hz must be >= 0 and fc {fc_hz!r} Hz > 0")
+    if rate_hz == 0 or step_s == 0:
+        return 0.0
+    f1, f2 = band_hz
+    n1 = max(1, math.ceil(f1 / rate_hz - 1e-9))
+    n2 = math.floor(f2 / rate_hz + 1e-9)
+    total = 0.0
+    for a in range(n1, n2 + 1, STEP_LINES_CHUNK):
+        n = np.arange(a, min(a + STEP_LINES_CHUNK, n2 + 1), dtype=float)
+        total += float(np.sum(1.0 / n ** 2 / (1.0 + (n * rate_hz / fc_hz) ** 2)))
+    return abs(step_s) / math.pi * math.sqrt(total / 2)
+
+
 def integrate_rj(f_hz, l_lin, f0_hz) -> float:
     """rms jitter (s) of a single-sideband phase noise over f: sqrt(2 int L df) / (2 pi f0),
     trapezoids in log f (the grid is logarithmic)."""
@@ -152,6 +189,7 @@ class Estimate:
     locked: dict = field(default_factory=dict)     # every contribution, as it reaches the output
     rj_s: float = float("nan")
     rj_by_source_s: dict = field(default_factory=dict)
+    steps: dict = field(default_factory=dict)      # step_s, rate_hz of the tracking steps
     label: str = "estimate"
 
 
@@ -204,20 +242,49 @@ def estimate(rj_mode: dict, f0_hz: float, fc_hz: float, ref_rms_s: float = 100e-
     for name, dbc in (rj_mode.get("floors_dbc_hz") or {}).items():
         est.locked[name] = np.full_like(f, 10 ** (float(dbc) / 10))
     total = sum(est.locked.values())
-    est.rj_s = integrate_rj(f, total, f0_hz)
     est.rj_by_source_s = {k: integrate_rj(f, v, f0_hz) for k, v in est.locked.items()}
+    st = rj_mode.get("steps") or {}
+    rms_steps = 0.0
+    if st:
+        est.steps = {"step_s": float(st["step_s"]), "rate_hz": float(st["rate_hz"])}
+        rms_steps = steps_rms(est.steps["step_s"], est.steps["rate_hz"], fc_hz, band_hz)
+        est.rj_by_source_s["tracking steps"] = rms_steps
+    est.rj_s = math.sqrt(integrate_rj(f, total, f0_hz) ** 2 + rms_steps ** 2)
     return est
 
 
+def step_inputs(fit: dict, mode: str) -> dict:
+    """The tracking steps of a mode under the stated temperature slew: step_s (one split step's
+    phase step, model.edge.tracking_step_s), rate_hz = slew x |drift| / df_step (df_step: one
+    split step at c_ref, split 63), and the drift and slew they came from."""
+    from model import edge
+    rj_mode = (fit.get("rj") or {}).get(mode) or {}
+    drift = float(rj_mode.get("drift_hz_per_k", float("nan")))
+    slew = float(rj_mode.get("slew_k_per_s", float("nan")))
+    if not (math.isfinite(drift) and math.isfinite(slew) and slew > 0):
+        raise ValueError(f"mode {mode}: the fit has no measured drift per kelvin and slew "
+                         f"(drift_hz_per_k {drift!r}, slew_k_per_s {slew!r}): no step rate")
+    c = int(fit["modes"][mode]["c_ref"])
+    df_step = abs(edge.free_running_hz(fit, mode, c, edge.SPLIT_MID)
+                  - edge.free_running_hz(fit, mode, c, edge.SPLIT_MID + 1))
+    if not df_step > 0:
+        raise ValueError(f"mode {mode}: the split step at coarse {c} is {df_step!r} Hz")
+    return {"step_s": edge.tracking_step_s(fit, mode), "rate_hz": slew * abs(drift) / df_step,
+            "df_step_hz": df_step, "drift_hz_per_k": drift, "slew_k_per_s": slew}
+
+
 def estimate_from_fit(fit: dict, mode: str = "hi") -> Estimate:
-    """The estimate of a mode from a fit: f0 = ratio fref, fc from g's slope at the lock point."""
+    """The estimate of a mode from a fit: f0 = ratio fref, fc from g's slope at the lock point,
+    the tracking steps from the measured drift per kelvin at the stated slew."""
     from model import edge
     rj = fit.get("rj") or {}
     if mode not in rj:
         raise ValueError(f"the fit has no rj inputs for mode {mode!r}")
     f0 = edge.target_hz(fit, mode)
     fc = edge.lock_range(fit, mode).fl_slope_hz
-    return estimate(rj[mode], f0, fc, float(rj.get("ref_rms_s", 100e-15)),
+    st = step_inputs(fit, mode)
+    inputs = {**rj[mode], "steps": {"step_s": st["step_s"], "rate_hz": st["rate_hz"]}}
+    return estimate(inputs, f0, fc, float(rj.get("ref_rms_s", 100e-15)),
                     tuple(rj.get("band_hz", (1e4, 1e8))))
 
 

@@ -134,3 +134,71 @@ def test_fit_without_rj_inputs_fails():
     fit["rj"] = {}
     with pytest.raises(ValueError):
         rj.estimate_from_fit(fit, "hi")
+
+
+# ---- tracking steps under a temperature slew -----------------------------------------------------
+
+def test_steps_rms_sums_the_sawtooth_lines_in_band():
+    """A sawtooth of step A at rate r: line n carries A / (pi n sqrt 2) rms. With r = 40 MHz only
+    n = 1 and 2 lie in 10 kHz - 100 MHz; with fc far above, rms = A / pi sqrt((1 + 1/4) / 2)."""
+    a = 3e-12
+    got = rj.steps_rms(a, 40e6, 1e15, BAND)
+    assert got == pytest.approx(a / math.pi * math.sqrt(1.25 / 2), rel=1e-9)
+    # through the pull-in at fc = r: line 1 halved in power, line 2 a fifth
+    got = rj.steps_rms(a, 40e6, 40e6, BAND)
+    assert got == pytest.approx(a / math.pi * math.sqrt((1 / 2 + 1 / 4 / 5) / 2), rel=1e-9)
+
+
+def test_steps_rms_at_a_slow_rate_follows_its_jumps():
+    """Many lines: sum over n >= f1 / r of 1 / n^2 ~ r / f1, so rms ~ A / (pi sqrt(2 f1 / r));
+    doubling the rate gives sqrt 2, doubling the step gives 2."""
+    a, r = 4e-12, 700.0
+    got = rj.steps_rms(a, r, 1e15, BAND)
+    assert got == pytest.approx(a / (math.pi * math.sqrt(2 * F1 / r)), rel=0.05)
+    assert rj.steps_rms(a, 2 * r, 1e15, BAND) / got == pytest.approx(math.sqrt(2), rel=0.05)
+    assert rj.steps_rms(2 * a, r, 1e15, BAND) / got == pytest.approx(2.0, rel=1e-9)
+    assert rj.steps_rms(a, 0.0, 1e6, BAND) == 0.0
+
+
+@pytest.mark.parametrize("bad", [(1e-12, -1.0, 1e6), (1e-12, 100.0, 0.0),
+                                 (float("nan"), 100.0, 1e6)])
+def test_steps_rms_refuses_bad_inputs(bad):
+    with pytest.raises(ValueError):
+        rj.steps_rms(*bad, BAND)
+
+
+def test_steps_add_in_power_to_the_estimate():
+    inputs = mode_inputs(sw=1e-22)
+    base = rj.estimate(inputs, F0, FC)
+    inputs["steps"] = {"step_s": 4e-12, "rate_hz": 700.0}
+    est = rj.estimate(inputs, F0, FC)
+    steps = rj.steps_rms(4e-12, 700.0, FC, BAND)
+    assert est.rj_by_source_s["tracking steps"] == pytest.approx(steps)
+    assert est.rj_s == pytest.approx(math.sqrt(base.rj_s ** 2 + steps ** 2), rel=1e-9)
+
+
+def _fit():
+    return json.loads((Path(__file__).resolve().parent.parent / "model" / "fit_tt.json").read_text())
+
+
+def test_step_rate_from_the_drift_and_slew():
+    """rate = slew |drift| / df_step, df_step one split step at c_ref; the sign of the drift
+    does not matter, its size does."""
+    from model import edge
+    fit = _fit()
+    c = fit["modes"]["hi"]["c_ref"]
+    df_step = edge.free_running_hz(fit, "hi", c, 63) - edge.free_running_hz(fit, "hi", c, 64)
+    for drift in (-0.3e6, 0.6e6):
+        fit["rj"]["hi"].update(drift_hz_per_k=drift, slew_k_per_s=1000.0)
+        st = rj.step_inputs(fit, "hi")
+        assert st["rate_hz"] == pytest.approx(1000.0 * abs(drift) / df_step, rel=1e-9)
+        assert st["step_s"] == pytest.approx(edge.tracking_step_s(fit, "hi"))
+    est = rj.estimate_from_fit(fit, "hi")
+    assert "tracking steps" in est.rj_by_source_s and est.label == "estimate"
+
+
+def test_estimate_without_a_measured_drift_fails():
+    fit = _fit()
+    fit["rj"]["hi"].pop("drift_hz_per_k", None)
+    with pytest.raises(ValueError):
+        rj.estimate_from_fit(fit, "hi")

@@ -8,8 +8,17 @@ $SIGNOFF_HEADER and $SIGNOFF_NETLIST under signoff):
                 and at SPLITS codes (at c_ref, the coarse code nearest N fref), 50 steps a cycle.
   g, template   per mode, the injector bench's runs (benches/inj.py on benches/inj_vco.sp) at
                 c_ref, the split code nearest N fref and the calibrated tail code: free-running
-                f0, two interleaved runs of isolated pulses (16 points of g(theta)), the locked
-                template (tank 1, rolled to start at the first edge after the pulse centre).
+                f0, two interleaved runs of isolated pulses (16 points of g(theta)), then the
+                locked template over TEMPLATE_PERIODS reference periods, its first pulse placed at
+                g's stable zero (the tank's phase there from the first pulse run before its first
+                pulse): tank 1, rolled to start at the first edge after the pulse centre. Beside
+                it the run's own lock error over its last TEMPLATE_LOCK_CYCLES periods
+                (measure.lock_ppm on the tank's edges and the pulses); beyond TEMPLATE_LOCK_PPM
+                the template is read during a pull-in and the bench fails.
+  drift         6.0 GHz, the tank deck free-running at c_ref and the injector's split code at the
+                corner's temperature and DRIFT_DK kelvin inside the range (DRIFT_NS each, the
+                slow nodes from the calibration): the VCO's drift per kelvin, for the RJ
+                estimate's tracking steps.
   delays        benches/inj_pulse.sp (reference pin to the sink's pulse centre, by mode; to
                 ref_clk); benches/div_chain_tran.sp (tank edge to div_clk, by mode).
   detector      benches/dtc.py's DTC deck on a shorter sequence (code 0, each bit alone, coarse 31,
@@ -23,14 +32,25 @@ $SIGNOFF_HEADER and $SIGNOFF_NETLIST under signoff):
 The fit goes to fit.json in the run folder; --write-fit also writes model/fit_tt.json.
 
 Part 2, the model (model/edge.py, model/rj.py) at this fit:
-  spur_hi_dbc, spur_lo_dbc   started in lock at df = 0 with the DTC centred, one pulse in 8
-                             skipped, after the skip tracker (the logic's rule on the model side,
-                             model/edge.py) has run TRACK_CYCLES cycles: measure.spur_dbc of every
-                             VCO edge of SPUR_CYCLES cycles (FFT of the edge-time error at 250 MHz
-                             offset); also the skip's spur at fref / 8, DJ and the df left
+  spur_hi_dbc, spur_lo_dbc   started in lock at df = 0 with the DTC centred, after the skip
+                             tracker (the logic's rule on the model, model/track.py) has run
+                             TRACK_CYCLES cycles: measure.spur_dbc of every VCO edge of
+                             SPUR_CYCLES cycles (FFT of the edge-time error at 250 MHz offset);
+                             also the skip's spur at fref / 32, DJ and the df left
+  toggles_hi, toggles_lo     split-code changes over STEADY_CYCLES more cycles of that tracker
+                             (steady state: there should be none); printed, not a row
+  spur_dj_hi_dbc             the transistor DJ run's case: 6.0 GHz, one pulse in 32 skipped, at
+                             df_dj_hi_mhz (--dj-df-mhz, else the tracker's dead-zone edge, the
+                             least df > 0 at which the split code moves within DEAD_CYCLES
+                             cycles): the spur of DJ_WINDOW cycles after DJ_SETTLE, the skipped
+                             pulse the window's DJ_SKIP_AT-th cycle, and spur_dj_steady_hi_dbc of
+                             SPUR_CYCLES; compare_spur() holds it against the loop bench's
   rj_ps                      AN ESTIMATE (model/rj.py): the VCO's sources through the ISF,
-                             high-passed by the injection, and the reference's 100 fs, 10 kHz to
-                             100 MHz at 6.0 GHz; the buffer and the tracking's steps are not in it
+                             high-passed by the injection, the reference's 100 fs, and the
+                             tracking's phase steps at the stated temperature slew (1 K per ms)
+                             and the measured drift per kelvin, 10 kHz to 100 MHz at 6.0 GHz; the
+                             buffer is not in it. Printed beside it: the step, the step rate and
+                             the steps' share of RJ (% of its square)
   lock_hi_us, lock_lo_us, monitor_err_pct, lol_hi_cycles, lol_lo_cycles
                              the logic's cocotb tests (tb/) with DITMO_FIT at this fit, reading
                              their DITMO_RESULTS file (cold start, whole sequence)
@@ -39,10 +59,13 @@ doc/plots/rj_<corner>.csv and .png. --loop goes on to the loop bench's transisto
 corner (benches/loop.py) and compares its reference phase step with the model's: step_err_pct is
 the largest |model - transistor| over the cycles after the step, in % of the step.
 
-At most two ngspice processes run at once. Exits non-zero when a simulation fails or a figure is
-missing.
+At most WORKERS ngspice processes run at once (--workers standalone). Exits non-zero when a
+simulation fails or a figure is missing. --compare-spur MODEL_LOG LOOP_LOG compares the spur of
+a standalone model bench run with that of a standalone loop bench run (their printed output).
 
     python3 benches/model_bench.py [--corner tt] [--write-fit] [--plots] [--loop] [--fit FILE]
+        [--dj-df-mhz DF] [--workers N]
+    python3 benches/model_bench.py --compare-spur MODEL_LOG LOOP_LOG
 """
 from __future__ import annotations
 
@@ -100,7 +123,24 @@ ISF_READ = (1.2e-9, 2.4e-9)      # read window after it
 NPT = 12                         # bias points of the cycle for .noise
 TRACK_CYCLES = 6144              # skip-tracker cycles before the spur is read
 SPUR_CYCLES = 96                 # cycles of the spur record (a multiple of the skip period)
-SKIP_N = 8
+STEADY_CYCLES = 16384            # cycles over which steady-state code changes are counted
+SKIP_N = 8                       # clk_lg cycles a skip, one reference pulse dropped
+EVERY = 4                        # reference cycles a clk_lg cycle
+TEMPLATE_PERIODS = 40            # reference periods of the template run
+TEMPLATE_LOCK_CYCLES = 20        # its last periods, over which its lock error is read
+TEMPLATE_LOCK_PPM = 20.0         # a template run further off is still pulling in
+DRIFT_DK = 5.0                   # kelvin from the corner's temperature, toward the range's inside
+DRIFT_NS = 36.0                  # free-running run of the drift, two windows of DRIFT_WIN_NS read
+DRIFT_WIN_NS = 8.0
+DRIFT_SETTLE = 0.25              # the windows' difference against the drift: more is not settled
+TEMP_RANGE = (-40.0, 125.0)
+TEMP_SLEW_K_PER_S = 1000.0       # 1 K per ms, a datasheet operating condition
+DJ_SETTLE, DJ_WINDOW, DJ_SKIP_AT = 30, 10, 5   # the transistor DJ run's cycles
+DEAD_CYCLES = 8192               # reference cycles a dead-zone trial
+DEAD_MAX_HZ = 2.0e6              # the dead-zone search's upper end
+DEAD_STEPS = 10                  # its bisection steps
+SPUR_MATCH_DB = 3.0              # model against the transistor DJ run
+DF_MATCH_MHZ = 0.02              # the two runs' df must agree this well to be compared
 REF_RMS = 100e-15                # the reference's jitter, 10 kHz to 100 MHz
 BAND = (1e4, 1e8)
 PRIO_CHAIN, PRIO_SIDE = 0, 1
@@ -144,14 +184,35 @@ class Runs:
             print(f"# run {tag}: {sec / 60:.2f} min", flush=True)
 
 
+def start_shift(c0: float, period: float, delay: float, t_inj: float, theta: float) -> float:
+    """How much later than t_inj (0 to one VCO period) the reference must start so that its first
+    pulse centre, `delay` after the start, meets tank phase theta (rad after a rising crossing),
+    the tank's free-running crossings being c0 + n period."""
+    phase = (t_inj + delay - c0) / period
+    return ((theta / (2 * math.pi) - phase) % 1.0) * period
+
+
+def settled_ppm(ppm: float, what: str, limit: float = TEMPLATE_LOCK_PPM) -> float:
+    """The lock error of a template run, or SimError beyond limit (a pull-in, not a lock)."""
+    if not math.isfinite(ppm) or abs(ppm) > limit:
+        raise ngspice.SimError(f"{what}: lock error {ppm:.1f} ppm over its last "
+                               f"{TEMPLATE_LOCK_CYCLES} periods, beyond {limit:g}: the template "
+                               f"is read during a pull-in and is not used")
+    return ppm
+
+
 def make_inj_bench(runs: Runs, corner: str):
     """The injector bench's runs through this bench's gate and run folder, on signoff's header
-    (inj.Bench passes its corner, which would write the header from the kit)."""
+    (inj.Bench passes its corner, which would write the header from the kit); the template run
+    starts at a given phase and lasts TEMPLATE_PERIODS."""
+    inj_bench.TEMPLATE_PERIODS = max(inj_bench.TEMPLATE_PERIODS, TEMPLATE_PERIODS)
 
     class InjBench(inj_bench.Bench):
         def __init__(self):
             super().__init__(corner, None)
             self.base = f"{runs.prefix}inj"
+            self.marks: dict = {}             # tag -> tank-1 crossings and pulses of the run
+            self.later: dict = {}             # mode -> the template run's start shift, s
 
         def run(self, deck: str, tag: str, name: str, cells: list) -> tuple:
             folder = ngspice.run_folder(f"{self.base}/{tag}")
@@ -161,6 +222,48 @@ def make_inj_bench(runs: Runs, corner: str):
                 sec = time.monotonic() - t0
             runs.note(f"inj/{tag}", sec)
             return figs, folder
+
+        def run_vco(self, tag: str, mode: str, **params) -> dict:
+            dt = self.later.get(mode, 0.0) if tag == f"template_{mode}" else 0.0
+            if dt:
+                for k in ("tinj", "tstop"):
+                    params[k] = f"{float(params[k]) + dt:.6e}"
+            w = super().run_vco(tag, mode, **params)
+            mark = {"zc": inj_bench.crossings(w["t"], w["vd1"])}
+            if int(params.get("injen", 1)):
+                mark["pulses"] = self.pulses(w)
+            self.marks[tag] = mark
+            return w
+
+        def settled_template(self, mode: str, f0: float, vdd: float, theta: float) -> dict:
+            """The template run with its first pulse at tank phase theta, found on the first
+            pulse run (the same deck and step up to its first pulse); SimError unless its lock
+            error over the last TEMPLATE_LOCK_CYCLES periods is within TEMPLATE_LOCK_PPM."""
+            ratio = MODES[mode]["ratio"]
+            mk = self.marks.get(f"prc_{mode}_0")
+            if not mk or not mk.get("pulses"):
+                raise ngspice.SimError(f"template {mode}: no first pulse run to place it")
+            r, f = mk["pulses"][0]
+            tc = 0.5 * (r + f)
+            zc = mk["zc"]
+            before = zc[(zc > tc - inj_bench.PRE[0]) & (zc < tc - inj_bench.PRE[1])]
+            if before.size < 5:
+                raise ngspice.SimError(f"template {mode}: {before.size} crossings before the "
+                                       f"first pulse")
+            period, c0 = np.polyfit(np.arange(before.size), before, 1)
+            t_inj = inj_bench.T_SETTLE[mode]
+            self.later[mode] = start_shift(c0, period, tc - t_inj, t_inj, theta)
+            out = self.template(mode, f0, vdd)
+            tm = self.marks[f"template_{mode}"]
+            rises = np.array([p[0] for p in tm["pulses"]])
+            if rises.size < TEMPLATE_PERIODS:
+                raise ngspice.SimError(f"template {mode}: {rises.size} pulses of "
+                                       f"{TEMPLATE_PERIODS}")
+            ppm = measure.lock_ppm(tm["zc"], rises, ratio, TEMPLATE_LOCK_CYCLES)
+            out.update(lock_ppm=settled_ppm(ppm, f"template {mode}"),
+                       start_shift_s=self.later[mode], start_theta_rad=theta,
+                       periods=int(rises.size))
+            return out
 
     return InjBench()
 
@@ -223,16 +326,16 @@ class ModeChain:
         self.out.update(tail=tail, code_max=tail + loop_bench.CAL_BACKOFF, coarse=list(COARSE),
                         f_coarse_hz=f_c, split=list(SPLITS), f_split_hz=f_s, c_ref=c_ref,
                         split_inj=split, minutes_tank=(time.monotonic() - t0) / 60)
+        side = ThreadPoolExecutor(1)
+        drift = side.submit(self.drift, c_ref, split, tail) if m == "hi" else None
         # the injector on the VCO at these codes
         t1 = time.monotonic()
         inj_bench.CODES[m] = dict(coarse=c_ref, fine_a=(split + 1) // 2, fine_b=split // 2, tail=tail)
         free = self.injb.free(m)
         f0 = free["f0"]
-        with ThreadPoolExecutor(3) as pool:
+        with ThreadPoolExecutor(2) as pool:
             parts = [pool.submit(self.injb.prc_run, m, f0, p) for p in (0, 1)]
-            tmpl = pool.submit(self.injb.template, m, f0, ngspice.current_vdd())
             pts = sorted(parts[0].result() + parts[1].result())
-            tm = tmpl.result()
         if len(pts) < inj_bench.PRC_POINTS - 1:
             raise ngspice.SimError(f"{m}: {len(pts)} points of g(theta)")
         th = np.array([p[0] for p in pts])
@@ -240,14 +343,84 @@ class ModeChain:
         drift = max(abs(p[2]) for p in pts)
         width = float(np.mean([p[3] for p in pts])) * 1e-12
         zs = inj_bench.zero_crossings(th, g)
+        # the template run starts where the model locks at df = 0: g's stable zero
+        from model import edge
+        g_only = {"fref_hz": FREF, "modes": {m: {"g_theta_rad": th.tolist(), "g_rad": g.tolist()}}}
+        try:
+            theta0 = edge.lock_phase(g_only, m, 0.0)
+        except ValueError as exc:
+            raise ngspice.SimError(f"{m}: g(theta) has no stable zero: {exc}") from exc
+        tm = self.injb.settled_template(m, f0, ngspice.current_vdd(), theta0)
         self.out.update(f0_inj_hz=f0, g_theta_rad=th.tolist(), g_rad=g.tolist(),
                         g_drift_rad=drift, pulse_on_vco_s=width, zeros=len(zs),
                         theta_lock_rad=tm["theta_lock"], template_raw_s=tm["template_1"].tolist(),
                         template_pp_s=float(np.ptp(tm["template_1"])),
-                        locked_err_ppm=tm["err_ppm_1"], minutes_inj=(time.monotonic() - t1) / 60)
+                        locked_err_ppm=tm["err_ppm_1"], template_lock_ppm=tm["lock_ppm"],
+                        template_periods=tm["periods"], template_start_theta_rad=theta0,
+                        minutes_inj=(time.monotonic() - t1) / 60)
         self.runs.say(f"{m}: injector at c_ref {c_ref}, split {split}: f0 {f0 / 1e9:.5f} GHz, spread "
-                      f"{np.ptp(g):.3f} rad, {len(zs)} zeros, template {np.ptp(tm['template_1']) * 1e12:.2f} "
-                      f"ps pp, locked error {tm['err_ppm_1']:.1f} ppm")
+                      f"{np.ptp(g):.3f} rad, {len(zs)} zeros; template over {tm['periods']} periods "
+                      f"from g's zero ({theta0:.3f} rad; the run's own lock phase "
+                      f"{tm['theta_lock']:.3f} rad): {np.ptp(tm['template_1']) * 1e12:.3f} ps pp, "
+                      f"lock error {tm['lock_ppm']:+.2f} ppm over its last {TEMPLATE_LOCK_CYCLES} "
+                      f"periods (slope of the last {inj_bench.TEMPLATE_AVG}: "
+                      f"{tm['err_ppm_1']:+.1f} ppm)")
+        if drift is not None:
+            self.out["drift"] = drift.result()
+        side.shutdown()
+
+    def window_hz(self, folder: Path) -> tuple[float, float]:
+        """Free-running frequency of tank 1 over the run's last DRIFT_WIN_NS and the one before
+        (slope of the crossing times)."""
+        t, v = measure.read_waveform(folder / "tank1.txt")
+        zc = measure.edges(t, v, 0.0)
+        out = []
+        for k in (2, 1):
+            sel = (zc >= t[-1] - k * DRIFT_WIN_NS * 1e-9) & (zc < t[-1] - (k - 1) * DRIFT_WIN_NS * 1e-9)
+            if sel.sum() < 10:
+                raise measure.WaveformError(f"{folder.name}: {sel.sum()} edges in a drift window")
+            out.append(1.0 / np.polyfit(np.arange(sel.sum()), zc[sel], 1)[0])
+        return out[0], out[1]
+
+    def drift(self, coarse: int, split: int, tail: int) -> dict:
+        """The VCO's free-running drift per kelvin at fixed codes: the tank deck at the corner's
+        temperature and DRIFT_DK inside the range, each over DRIFT_NS from the calibration's slow
+        levels, read over its last window; SimError when the two windows of a run differ by more
+        than DRIFT_SETTLE of the drift (the run is still settling)."""
+        t_c = ngspice.current_temp()
+        dk = -DRIFT_DK if t_c + DRIFT_DK > TEMP_RANGE[1] else DRIFT_DK
+
+        def one(temp: float, tag: str) -> tuple[float, float]:
+            with ngspice.temperature(temp):
+                folder = self.tank.tank(tag, mode=self.mode, coarse=coarse, split=split, tail=tail,
+                                        inj=False, steps=loop_bench.FREQ_STEPS, ns=DRIFT_NS,
+                                        prio=PRIO_SIDE)
+            return self.window_hz(folder)
+
+        with ThreadPoolExecutor(2) as pool:
+            at_c = pool.submit(one, t_c, f"{self.mode}_drift_t{t_c:g}")
+            at_d = pool.submit(one, t_c + dk, f"{self.mode}_drift_t{t_c + dk:g}")
+            (e_c, f_c), (e_d, f_d) = at_c.result(), at_d.result()
+        out = drift_figures(t_c, f_c, e_c, t_c + dk, f_d, e_d)
+        self.runs.say(f"{self.mode}: drift at coarse {coarse}, split {split}, tail {tail}: "
+                      f"{f_c / 1e9:.6f} GHz at {t_c:g} C, {f_d / 1e9:.6f} GHz at {t_c + dk:g} C: "
+                      f"{out['hz_per_k'] / 1e6:+.4f} MHz/K; the window before read "
+                      f"{(f_c - e_c) / 1e3:+.1f} / {(f_d - e_d) / 1e3:+.1f} kHz less")
+        return out
+
+
+def drift_figures(t_a: float, f_a: float, e_a: float, t_b: float, f_b: float, e_b: float) -> dict:
+    """Drift per kelvin from two free-running runs at t_a and t_b (their last windows f_a, f_b
+    and the windows before, e_a, e_b); SimError when the windows' change differs between the runs
+    by more than DRIFT_SETTLE of the drift: the run away from the calibration still settles."""
+    hz_per_k = (f_b - f_a) / (t_b - t_a)
+    unsettled = abs((f_b - e_b) - (f_a - e_a))
+    if not unsettled <= DRIFT_SETTLE * abs(f_b - f_a):
+        raise ngspice.SimError(f"drift: the runs at {t_a:g} and {t_b:g} C still settle "
+                               f"({unsettled / 1e3:.1f} kHz between their windows against a "
+                               f"drift of {abs(f_b - f_a) / 1e3:.1f} kHz)")
+    return dict(hz_per_k=hz_per_k, t_c=t_a, f_c_hz=f_a, t_d=t_b, f_d_hz=f_b,
+                unsettled_hz=unsettled)
 
 
 def rolled_template(raw: np.ndarray, f0: float, theta_lock: float, width: float) -> list:
@@ -612,12 +785,18 @@ def measure_fit(corner: str, runs: Runs) -> tuple[dict, dict]:
                   "dtc_f_step_s": side["dtc_f_step_s"], "noise_s": side["noise_s"],
                   "window_early_s": side["window_early_s"], "window_late_s": side["window_late_s"],
                   "polarity": side["polarity"]}
-    fit["rj"] = {"hi": rjd["hi"], "ref_rms_s": REF_RMS, "band_hz": list(BAND)}
+    dr = chains["hi"].out["drift"]
+    fit["rj"] = {"hi": {**rjd["hi"], "drift_hz_per_k": dr["hz_per_k"],
+                        "slew_k_per_s": TEMP_SLEW_K_PER_S},
+                 "ref_rms_s": REF_RMS, "band_hz": list(BAND)}
     minutes["rj_decks"] = rjd["minutes"]
     fit["_measured"] = {
         m: {k: c.out[k] for k in ("tail", "split_inj", "f0_inj_hz", "g_drift_rad", "zeros",
                                   "theta_lock_rad", "template_pp_s", "locked_err_ppm",
-                                  "pulse_on_vco_s")} for m, c in chains.items()}
+                                  "template_lock_ppm", "template_periods",
+                                  "template_start_theta_rad", "pulse_on_vco_s")}
+        for m, c in chains.items()}
+    fit["_measured"]["hi"]["drift"] = dr
     fit["_measured"]["det"] = {"flip_s": side["det_flip_s"], "dtc_monotonic": side["dtc_monotonic"],
                                "dtc_sum_error": side["dtc_sum_error"]}
     return fit, minutes
@@ -627,23 +806,86 @@ def measure_fit(corner: str, runs: Runs) -> tuple[dict, dict]:
 # part 2: the model
 
 
-def model_figures(fit: dict, plots: bool, corner: str, failed: list) -> dict:
-    """Spur after tracking (each mode) and the RJ estimate; a part that cannot run is named in
-    failed and gives no figure."""
+def tracker_moves(fit: dict, mode: str, df_hz: float, seed: int = 1) -> bool:
+    """Whether the skip tracker, started in lock at df with the DTC centred, moves the split
+    code within DEAD_CYCLES reference cycles."""
+    from model import edge, track
+    model, codes = edge.locked_start(fit, mode, df_hz, seed=seed, skip_n=SKIP_N, every=EVERY)
+    tracker = track.SkipTracker(model, codes)
+    tracker.run(DEAD_CYCLES)
+    return tracker.split_changes > 0
+
+
+def dead_zone_edge(fit: dict, mode: str, moves=tracker_moves) -> float:
+    """The least df > 0 (Hz) at which the tracker moves the split code: bisection between 0 (it
+    must hold) and DEAD_MAX_HZ (it must move) over DEAD_STEPS steps."""
+    if moves(fit, mode, 0.0):
+        raise ValueError(f"mode {mode}: the tracker moves at df = 0")
+    if not moves(fit, mode, DEAD_MAX_HZ):
+        raise ValueError(f"mode {mode}: the tracker does not move at df = {DEAD_MAX_HZ / 1e6:g} MHz")
+    lo, hi = 0.0, DEAD_MAX_HZ
+    for _ in range(DEAD_STEPS):
+        mid = 0.5 * (lo + hi)
+        lo, hi = (lo, mid) if moves(fit, mode, mid) else (mid, hi)
+    return hi
+
+
+def dj_case(fit: dict, df_hz: float, mode: str = "hi") -> dict:
+    """The model in the transistor DJ run's case: started in lock at df, one pulse in SKIP_N x
+    EVERY skipped, DJ_SETTLE cycles, then the spur and DJ of a DJ_WINDOW-cycle window whose
+    DJ_SKIP_AT-th cycle has no pulse, and the spur of SPUR_CYCLES cycles (steady state)."""
+    from model import edge
+    period = SKIP_N * EVERY
+    k0 = period - DJ_SKIP_AT            # the record starts after a skip: its cycle period - 1
+    lk = edge.locked_edges(fit, mode, df_hz, n_ref=max(SPUR_CYCLES, k0 + DJ_WINDOW + 1),
+                           skip_n=SKIP_N, every=EVERY, settle=DJ_SETTLE)
+    window = edge.window_edges(lk, k0, DJ_WINDOW)
+    return {"spur_dbc": edge.spur_window(lk, k0, DJ_WINDOW),
+            "spur_steady_dbc": edge.spur_locked(lk),
+            "dj_ps": measure.dj_pp(window, lk.f0_hz) * 1e12, "df_mhz": df_hz / 1e6}
+
+
+def model_figures(fit: dict, plots: bool, corner: str, failed: list,
+                  dj_df_hz: float | None = None) -> dict:
+    """Spur after tracking and steady-state code changes (each mode), the DJ run's case, and the
+    RJ estimate; a part that cannot run is named in failed and gives no figure."""
     from model import edge, rj, track
     fig: dict = {}
     for m in MODES:
+        meas = fit.get("_measured", {}).get(m, {})
+        if "template_lock_ppm" in meas:
+            fig[f"template_lock_{m}_ppm"] = meas["template_lock_ppm"]
+            fig[f"template_pp_{m}_ps"] = meas["template_pp_s"] * 1e12
         try:
             r = track.track_after_drift(fit, m, drift_hz=0.0, cycles=TRACK_CYCLES, skip_n=SKIP_N,
                                        n_ref=SPUR_CYCLES)
             fig[f"spur_{m}_dbc"] = edge.spur_locked(r["after"])
-            fig[f"spur_skip_{m}_dbc"] = edge.spur_locked(r["after"], FREF / SKIP_N)
+            fig[f"spur_skip_{m}_dbc"] = edge.spur_locked(r["after"], FREF / (SKIP_N * EVERY))
             fig[f"dj_{m}_ps"] = edge.dj_locked(r["after"]) * 1e12
             fig[f"df_track_{m}_mhz"] = r["df_hz"] / 1e6
             fig[f"fl_{m}_mhz"] = edge.lock_range(fit, m).fl_hz / 1e6
+            tracker = r["tracker"]
+            split0, dtc0 = tracker.codes.split, tracker.codes.dtc_f
+            steady = tracker.run(STEADY_CYCLES)
+            fig[f"toggles_{m}"] = int(np.count_nonzero(np.diff(np.r_[split0, steady["split"]])))
+            fig[f"toggles_dtc_f_{m}"] = int(np.count_nonzero(np.diff(np.r_[dtc0, steady["dtc_f"]])))
         except (ValueError, KeyError, IndexError) as exc:
             print(f"model bench: the spur run of mode {m}: {exc!r}", file=sys.stderr)
             failed.append(f"spur_{m}")
+    print(f"# toggles_MODE: split-code changes over {STEADY_CYCLES} reference cycles after "
+          f"{4096 + TRACK_CYCLES} of tracking from lock at df = 0 (steady state)")
+    try:
+        df = dj_df_hz if dj_df_hz is not None else dead_zone_edge(fit, "hi")
+        case = dj_case(fit, df)
+        fig.update(spur_dj_hi_dbc=case["spur_dbc"], spur_dj_steady_hi_dbc=case["spur_steady_dbc"],
+                   dj_dj_case_hi_ps=case["dj_ps"], df_dj_hi_mhz=case["df_mhz"])
+        print(f"# spur_dj_hi_dbc: the DJ run's case at df {df / 1e6:.4f} MHz ("
+              + ("--dj-df-mhz" if dj_df_hz is not None else "the tracker's dead-zone edge")
+              + f"), {DJ_WINDOW} cycles after {DJ_SETTLE}, the pulse of its cycle {DJ_SKIP_AT} "
+              f"skipped")
+    except (ValueError, KeyError, IndexError, measure.WaveformError) as exc:
+        print(f"model bench: the DJ run's case: {exc!r}", file=sys.stderr)
+        failed.append("spur_dj_hi")
     try:
         est = rj.estimate_from_fit(fit, "hi")
     except (ValueError, KeyError) as exc:
@@ -653,6 +895,13 @@ def model_figures(fit: dict, plots: bool, corner: str, failed: list) -> dict:
     fig["rj_ps"] = est.rj_s * 1e12
     for name, v in est.rj_by_source_s.items():
         fig[f"rj_{re.sub(r'[^a-z0-9]+', '_', name.lower()).strip('_')}_ps"] = v * 1e12
+    st = rj.step_inputs(fit, "hi")
+    fig["drift_hi_mhz_per_k"] = st["drift_hz_per_k"] / 1e6
+    fig["rj_step_ps"] = st["step_s"] * 1e12
+    fig["rj_step_rate_hz"] = st["rate_hz"]
+    fig["rj_steps_share_pct"] = 100 * (est.rj_by_source_s["tracking steps"] / est.rj_s) ** 2
+    print(f"# rj_step_rate_hz: split steps a second at {TEMP_SLEW_K_PER_S / 1000:g} K per ms and "
+          f"the measured drift; rj_steps_share_pct: their share of rj_ps squared")
     if plots:
         write_plots(est, rj.curves_dbc(est), corner, fit.get("_generated", "(no generator line)"))
     return fig
@@ -754,6 +1003,37 @@ def compare_step(fit: dict, csv: Path, step_ps: float, at: int, df_hz: float = 0
     return float(diff.max() / abs(step_ps) * 100), trans[sel], model[k[sel]]
 
 
+def printed_figures(path: Path) -> dict:
+    """The `name = number` lines of a bench's printed output (the last of each name)."""
+    path = Path(path)
+    if not path.is_file():
+        raise measure.WaveformError(f"{path}: no such output file")
+    return {k: float(v) for k, v in ngspice._FIGURE.findall(path.read_text())}
+
+
+def compare_spur(model_out: Path, loop_out: Path, model_key: str = "spur_dj_hi_dbc",
+                 model_df_key: str = "df_dj_hi_mhz", loop_key: str = "hi_dj_spur_dbc",
+                 loop_df_key: str = "hi_df_after_jitter_mhz") -> dict:
+    """The model's spur in the DJ run's case against the transistor DJ run's own, from the
+    printed output of a standalone model bench run and a standalone loop bench run: model_dbc,
+    loop_dbc, diff_db (model - loop), both df, and whether they agree within SPUR_MATCH_DB.
+    ValueError when a figure is missing or the two runs' df differ by more than DF_MATCH_MHZ
+    (not the same case: run the model bench with --dj-df-mhz at the loop's df)."""
+    mf, lf = printed_figures(model_out), printed_figures(loop_out)
+    for key, figs, path in ((model_key, mf, model_out), (model_df_key, mf, model_out),
+                            (loop_key, lf, loop_out), (loop_df_key, lf, loop_out)):
+        if key not in figs or not math.isfinite(figs[key]):
+            raise ValueError(f"{path}: no figure {key}")
+    if abs(mf[model_df_key] - lf[loop_df_key]) > DF_MATCH_MHZ:
+        raise ValueError(f"the model run {model_out} is at df {mf[model_df_key]:.4f} MHz, the loop "
+                         f"run {loop_out} at {lf[loop_df_key]:.4f} MHz: rerun the model bench with "
+                         f"--dj-df-mhz {lf[loop_df_key]:.4f}")
+    diff = mf[model_key] - lf[loop_key]
+    return {"model_dbc": mf[model_key], "loop_dbc": lf[loop_key], "diff_db": diff,
+            "df_model_mhz": mf[model_df_key], "df_loop_mhz": lf[loop_df_key],
+            "within": abs(diff) <= SPUR_MATCH_DB}
+
+
 def loop_part(corner: str, runs: Runs, fit: dict) -> dict:
     loop_bench.WORKERS = WORKERS
     figures = loop_bench.run_corner(corner, f"{runs.prefix}loop")
@@ -779,6 +1059,7 @@ def loop_part(corner: str, runs: Runs, fit: dict) -> dict:
 
 
 def main() -> int:
+    global WORKERS
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("--corner", default=None, choices=sorted(ngspice.CORNERS),
                     help="standalone corner (under signoff it comes from SIGNOFF_CORNER)")
@@ -786,11 +1067,32 @@ def main() -> int:
     ap.add_argument("--plots", action="store_true", help="phase-noise curves to doc/plots/")
     ap.add_argument("--loop", action="store_true", help="then the loop bench's transistor runs")
     ap.add_argument("--fit", default=None, help="a fit.json to run the model on (no part 1)")
+    ap.add_argument("--dj-df-mhz", type=float, default=None,
+                    help="df of the DJ run's case (default: the tracker's dead-zone edge)")
+    ap.add_argument("--workers", type=int, default=None,
+                    help=f"ngspice processes at once, standalone (default {WORKERS}, at most 3)")
+    ap.add_argument("--compare-spur", nargs=2, metavar=("MODEL_OUT", "LOOP_OUT"),
+                    help="compare the spur of a model bench run's output with a loop bench run's")
     args = ap.parse_args()
+    if args.compare_spur:
+        c = compare_spur(Path(args.compare_spur[0]), Path(args.compare_spur[1]))
+        print(f"# spur in the DJ run's case: model run {args.compare_spur[0]} at df "
+              f"{c['df_model_mhz']:.4f} MHz against loop run {args.compare_spur[1]} at df "
+              f"{c['df_loop_mhz']:.4f} MHz")
+        for k in ("model_dbc", "loop_dbc", "diff_db"):
+            print(f"spur_{k} = {c[k]:.6g}")
+        print(f"# within {SPUR_MATCH_DB:g} dB: {'yes' if c['within'] else 'NO'}")
+        return 0 if c["within"] else 1
     if args.corner:
         os.environ["SIGNOFF_CORNER"] = args.corner
+    if args.workers is not None:
+        if os.environ.get("SIGNOFF_DIR") or not 1 <= args.workers <= 3:
+            print("model bench: --workers is 1 to 3, standalone only", file=sys.stderr)
+            return 2
+        WORKERS = args.workers
     load_benches()
     corner = ngspice.current_corner()
+    ngspice.report_cpu_minutes("model", corner)
     if os.environ.get("SIGNOFF_DIR") and corner not in SIGNOFF_CORNERS:
         print(f"model bench: not run under signoff at corner {corner}: its rows bind at "
               f"{', '.join(SIGNOFF_CORNERS)} (the stretch rows elsewhere are not measured in CI; "
@@ -837,7 +1139,8 @@ def main() -> int:
                 print("# wrote model/fit_tt.json", flush=True)
 
     t1 = time.monotonic()
-    figures.update(model_figures(fit, args.plots, corner, failed))
+    dj_df = None if args.dj_df_mhz is None else args.dj_df_mhz * 1e6
+    figures.update(model_figures(fit, args.plots, corner, failed, dj_df))
     minutes["model"] = (time.monotonic() - t1) / 60
 
     t2 = time.monotonic()
@@ -869,7 +1172,8 @@ def main() -> int:
     print("# rj_ps is an ESTIMATE (ISF and .noise, model/rj.py), not a simulated jitter")
     for k, v in figures.items():
         print(f"{k} = {v:.6g}")
-    want = ["spur_hi_dbc", "spur_lo_dbc", "rj_ps"] + list(LOGIC_FIGURES)
+    want = ["spur_hi_dbc", "spur_lo_dbc", "rj_ps", "spur_dj_hi_dbc", "toggles_hi",
+            "toggles_lo"] + list(LOGIC_FIGURES)
     if args.loop and corner in loop_bench.STEP_CORNERS:
         want.append("step_err_pct")
     missing = [k for k in want if k not in figures or not math.isfinite(figures[k])]

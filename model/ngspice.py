@@ -8,11 +8,13 @@ corner, from the kit under $PDK_ROOT and the files under analog/. One thread a r
 from __future__ import annotations
 
 import atexit
+import contextlib
 import os
 import re
 import resource
 import shutil
 import subprocess
+import threading
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -81,8 +83,26 @@ def cells_netlist(cells: list[str] | None = None) -> str:
     return "\n".join(parts)
 
 
+_local = threading.local()
+
+
+@contextlib.contextmanager
+def temperature(temp: float):
+    """Runs started in this thread inside the block simulate at temp (deg C) instead of the
+    header's own, unless a run names its temperature."""
+    before = getattr(_local, "temp", None)
+    _local.temp = float(temp)
+    try:
+        yield
+    finally:
+        _local.temp = before
+
+
 def header_text(corner: str | None = None, temp: float | None = None) -> str:
-    """$SIGNOFF_HEADER under signoff (with a temperature override), else the corner's own."""
+    """$SIGNOFF_HEADER under signoff (with a temperature override), else the corner's own; the
+    temperature of an enclosing temperature() block when temp is None."""
+    if temp is None:
+        temp = getattr(_local, "temp", None)
     env = os.environ.get("SIGNOFF_HEADER")
     if env and corner is None:
         text = Path(env).read_text()

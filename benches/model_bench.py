@@ -914,7 +914,8 @@ def write_plots(est, curves: dict, corner: str, source: str = "") -> None:
     sel = np.unique(np.round(np.linspace(0, est.f_hz.size - 1, 121)).astype(int))
     lines = [f"# RJ estimate's phase noise by source (dBc/Hz), 6.0 GHz, corner {corner}; "
              f"benches/model_bench.py --plots, {datetime.date.today().isoformat()}; rj {est.rj_s * 1e12:.3f} "
-             f"ps rms 10 kHz - 100 MHz (an estimate); fit {source}",
+             f"ps rms 10 kHz - 100 MHz (an estimate, the tracking steps' lines included, "
+             f"{est.rj_by_source_s.get('tracking steps', 0.0) * 1e12:.3f} ps); fit {source}",
              "f_hz," + ",".join(n.replace(",", " ") for n in names)]
     for i in sel:
         lines.append(f"{est.f_hz[i]:.4e}," + ",".join(f"{curves[n][i]:.2f}" for n in names))
@@ -933,7 +934,12 @@ def write_plots(est, curves: dict, corner: str, source: str = "") -> None:
     ax.set_ylim(top - 100, top + 5)
     ax.set_xlabel("offset (Hz)")
     ax.set_ylabel("L (dBc/Hz), as it reaches the output")
-    ax.set_title(f"RJ estimate by source, 6.0 GHz, {corner}: {est.rj_s * 1e12:.2f} ps rms")
+    ax.set_title(f"RJ estimate by source, 6.0 GHz, {corner}: {est.rj_s * 1e12:.2f} ps rms", fontsize=9)
+    if "tracking steps" in est.rj_by_source_s:
+        # the steps are lines at multiples of their rate, not a density: named, not drawn
+        ax.text(0.02, 0.03, f"tracking steps (lines, not drawn): "
+                f"{est.rj_by_source_s['tracking steps'] * 1e12:.3f} ps rms at "
+                f"{est.steps['rate_hz']:.0f} steps/s", transform=ax.transAxes, fontsize=6)
     ax.grid(True, which="both", lw=0.3)
     ax.legend(fontsize=6)
     figp.tight_layout()
@@ -1013,7 +1019,7 @@ def printed_figures(path: Path) -> dict:
 
 def compare_spur(model_out: Path, loop_out: Path, model_key: str = "spur_dj_hi_dbc",
                  model_df_key: str = "df_dj_hi_mhz", loop_key: str = "hi_dj_spur_dbc",
-                 loop_df_key: str = "hi_df_after_jitter_mhz") -> dict:
+                 loop_df_key: str = "hi_dj_df_mhz") -> dict:
     """The model's spur in the DJ run's case against the transistor DJ run's own, from the
     printed output of a standalone model bench run and a standalone loop bench run: model_dbc,
     loop_dbc, diff_db (model - loop), both df, and whether they agree within SPUR_MATCH_DB.

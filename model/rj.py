@@ -291,7 +291,7 @@ def estimate_from_fit(fit: dict, mode: str = "hi") -> Estimate:
 def curves_dbc(est: Estimate) -> dict:
     """Phase noise by source in dBc/Hz on est.f_hz, for a plot: "<name> (free)" for each VCO
     source free-running, "<name>" as it reaches the output, and "total"."""
-    out = {f"{k} (free)": 10 * np.log10(v) for k, v in est.free.items()}
+    out = {f"{k} (free)": 10 * np.log10(np.maximum(v, 1e-300)) for k, v in est.free.items()}
     out.update({k: 10 * np.log10(np.maximum(v, 1e-300)) for k, v in est.locked.items()})
     out["total"] = 10 * np.log10(sum(est.locked.values()))
     return out

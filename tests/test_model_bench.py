@@ -194,10 +194,10 @@ def _out(tmp_path, name, lines):
 
 def test_compare_spur_both_orders(tmp_path):
     model = _out(tmp_path, "m.log", ["# x", "spur_dj_hi_dbc = -47.0", "df_dj_hi_mhz = 0.2"])
-    loop = _out(tmp_path, "l.log", ["hi_dj_spur_dbc = -45.0", "hi_df_after_jitter_mhz = 0.21"])
+    loop = _out(tmp_path, "l.log", ["hi_dj_spur_dbc = -45.0", "hi_dj_df_mhz = 0.21"])
     c = mb.compare_spur(model, loop)
     assert c["diff_db"] == pytest.approx(-2.0) and c["within"]
-    loop2 = _out(tmp_path, "l2.log", ["hi_dj_spur_dbc = -51.5", "hi_df_after_jitter_mhz = 0.2"])
+    loop2 = _out(tmp_path, "l2.log", ["hi_dj_spur_dbc = -51.5", "hi_dj_df_mhz = 0.2"])
     c = mb.compare_spur(model, loop2)
     assert c["diff_db"] == pytest.approx(4.5) and not c["within"]
     model2 = _out(tmp_path, "m2.log", ["spur_dj_hi_dbc = -42.0", "df_dj_hi_mhz = 0.2"])
@@ -207,10 +207,10 @@ def test_compare_spur_both_orders(tmp_path):
 
 def test_compare_spur_refuses_another_case_or_a_missing_figure(tmp_path):
     model = _out(tmp_path, "m.log", ["spur_dj_hi_dbc = -47.0", "df_dj_hi_mhz = 0.2"])
-    far = _out(tmp_path, "l.log", ["hi_dj_spur_dbc = -45.0", "hi_df_after_jitter_mhz = 0.5"])
+    far = _out(tmp_path, "l.log", ["hi_dj_spur_dbc = -45.0", "hi_dj_df_mhz = 0.5"])
     with pytest.raises(ValueError):
         mb.compare_spur(model, far)
-    bare = _out(tmp_path, "b.log", ["hi_df_after_jitter_mhz = 0.2"])
+    bare = _out(tmp_path, "b.log", ["hi_dj_df_mhz = 0.2"])
     with pytest.raises(ValueError):
         mb.compare_spur(model, bare)
     with pytest.raises(mb.measure.WaveformError):

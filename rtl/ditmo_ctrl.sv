@@ -2,8 +2,8 @@
 //
 // The sequencer (ditmo_seq) runs the calibration from reset: amplitude calibration of the tail
 // code, coarse search on the divided-clock count, PLL acquire of the split fine code, injection
-// with a count check, DTC search, and tracking on skipped pulses, then watches lock, the fine
-// rails and sat_ok. The register port sets the mode and the reruns, starts a self-test and reads
+// at the code nearer F* with a count check, DTC search, and tracking on skipped pulses (one
+// reference pulse a skip request), then watches lock, the fine rails and sat_ok. The register port sets the mode and the reruns, starts a self-test and reads
 // codes, counts and flags. Decisions and windows enter through synchronisers, the divided clock's
 // /4 Johnson phase through the counter's own, and every output comes straight from a flop.
 module ditmo_ctrl
@@ -27,6 +27,7 @@ module ditmo_ctrl
   parameter int unsigned ACQ_AVG        = T_ACQ_AVG,
   parameter int unsigned ACQ_RAIL       = N_ACQ_RAIL,
   parameter int unsigned ACQ_CNT_TOL    = N_ACQ_CNT_TOL,
+  parameter int unsigned INJ_PULL       = T_INJ_PULL,
   parameter int unsigned INJ_SETTLE     = T_INJ_SETTLE,
   parameter int unsigned INJ_WIN        = T_INJ_WIN,
   parameter int unsigned INJ_TOL        = N_INJ_TOL,
@@ -38,9 +39,12 @@ module ditmo_ctrl
   parameter int unsigned SKIP_LAT       = T_SKIP_LAT,
   parameter int unsigned TRK_WIN        = N_TRK_WIN,
   parameter int unsigned TRK_TH_D       = N_TRK_TH_D,
-  parameter int unsigned TRK_WIN_O      = N_TRK_WIN_O,
   parameter int unsigned TRK_TH_O       = N_TRK_TH_O,
+  parameter int unsigned TRK_CARRY      = N_TRK_CARRY,
+  parameter int unsigned TRK_REV        = N_TRK_REV,
+  parameter int unsigned TRK_REV_WAIT   = N_TRK_REV_WAIT,
   parameter int unsigned LOCK_CYCLES    = T_LOCK,
+  parameter int unsigned LOCK_TRIES     = N_LOCK_TRIES,
   parameter int unsigned LOL_CYCLES     = T_LOL,
   parameter int unsigned RAIL_CYCLES    = T_RAIL,
   parameter int unsigned MON_BASE       = T_MON_BASE
@@ -62,6 +66,7 @@ module ditmo_ctrl
   output logic [TAIL_W-1:0]   tail_o,
   output logic                mode_hi_o,
   output logic                inj_en_o,
+  output logic                skip_o,      // drop one reference pulse (rises once a request)
   output logic [DTC_C_W-1:0]  dtc_c_o,
   output logic [DTC_F_W-1:0]  dtc_f_o,
   output logic                vco_en_o,
@@ -146,15 +151,6 @@ module ditmo_ctrl
     .busy_o(acq_busy), .avg_o(acq_avg), .done_o(acq_done), .fstar_o(fstar)
   );
 
-  // ---- dithered F ----
-  logic                       sdm_en;
-  logic [SPLIT_W+FS_FRAC-1:0] fsd;
-  logic [SPLIT_W-1:0]         sdm_code;
-
-  ditmo_sdm #(.SPLIT_W(SPLIT_W), .SPLIT_MAX(SPLIT_MAX), .FRAC(FS_FRAC)) u_sdm (
-    .clk_i, .rst_ni, .en_i(sdm_en), .f_i(fsd), .code_o(sdm_code)
-  );
-
   // ---- DTC search ----
   logic               dtc_preset, dtc_start, dtc_done, dtc_busy;
   logic [DTC_C_W-1:0] srch_dtc_c;
@@ -171,16 +167,18 @@ module ditmo_ctrl
   // ---- tracking ----
   logic               trk_en, trk_load, skip, tag_skip, tag_other;
   logic [SPLIT_W-1:0] trk_code_init, trk_code;
+  logic [DTC_C_W-1:0] trk_dtc_c;
   logic [DTC_F_W-1:0] trk_dtc_f;
 
   ditmo_track_skip #(
-    .SPLIT_W(SPLIT_W), .SPLIT_MAX(SPLIT_MAX), .DTC_F_W(DTC_F_W), .SKIP_N(SKIP_N),
-    .SKIP_LAT(SKIP_LAT), .WIN(TRK_WIN), .TH_D(TRK_TH_D), .WIN_O(TRK_WIN_O),
-    .TH_O(TRK_TH_O)
+    .SPLIT_W(SPLIT_W), .SPLIT_MAX(SPLIT_MAX), .DTC_C_W(DTC_C_W), .DTC_F_W(DTC_F_W),
+    .SKIP_N(SKIP_N), .SKIP_LAT(SKIP_LAT), .WIN(TRK_WIN), .TH_D(TRK_TH_D), .TH_O(TRK_TH_O),
+    .CARRY(TRK_CARRY), .REV(TRK_REV), .REV_WAIT(TRK_REV_WAIT)
   ) u_track (
     .clk_i, .rst_ni, .en_i(trk_en), .load_i(trk_load), .code_init_i(trk_code_init),
-    .dtc_f_init_i(srch_dtc_f), .bb_late_i(bb_late_s), .skip_o(skip), .code_o(trk_code),
-    .dtc_f_o(trk_dtc_f), .tag_skip_o(tag_skip), .tag_other_o(tag_other)
+    .dtc_c_init_i(srch_dtc_c), .dtc_f_init_i(srch_dtc_f), .bb_late_i(bb_late_s),
+    .skip_o(skip), .code_o(trk_code), .dtc_c_o(trk_dtc_c), .dtc_f_o(trk_dtc_f),
+    .tag_skip_o(tag_skip), .tag_other_o(tag_other)
   );
 
   // ---- sequencer ----
@@ -189,12 +187,14 @@ module ditmo_ctrl
   logic                inj_on, locked, fault, amp_fail_st, mon_busy, mon_valid;
   logic [1:0]          tries;
   logic [CNT_W-1:0]    monitor, search_count;
+  logic [SPLIT_W-1:0]  inj_code;
 
   ditmo_seq #(
     .SEARCH_SETTLE(SEARCH_SETTLE), .SEARCH_WIN(SEARCH_WIN), .SEARCH_TOL(SEARCH_TOL),
     .TRIES(TRIES), .ACQ_RAIL(ACQ_RAIL), .ACQ_AVG(ACQ_AVG), .ACQ_CNT_TOL(ACQ_CNT_TOL),
-    .INJ_SETTLE(INJ_SETTLE), .INJ_WIN(INJ_WIN),
+    .INJ_PULL(INJ_PULL), .INJ_SETTLE(INJ_SETTLE), .INJ_WIN(INJ_WIN),
     .INJ_TOL(INJ_TOL), .INJ_WINDOWS(INJ_WINDOWS), .LOCK_CYCLES(LOCK_CYCLES),
+    .LOCK_TRIES(LOCK_TRIES),
     .LOL_CYCLES(LOL_CYCLES), .RAIL_CYCLES(RAIL_CYCLES), .MON_BASE(MON_BASE)
   ) u_seq (
     .clk_i, .rst_ni,
@@ -208,14 +208,12 @@ module ditmo_ctrl
     .dtc_preset_o(dtc_preset), .dtc_start_o(dtc_start), .dtc_done_i(dtc_done),
     .trk_en_o(trk_en), .trk_load_o(trk_load), .trk_code_init_o(trk_code_init),
     .trk_code_i(trk_code),
-    .win_out_i(win_early_s || win_late_s),
-    .step_o(step), .coarse_o(coarse), .fsd_o(fsd), .inj_on_o(inj_on), .locked_o(locked),
+    .win_early_i(win_early_s), .win_late_i(win_late_s),
+    .step_o(step), .coarse_o(coarse), .code_o(inj_code), .inj_on_o(inj_on), .locked_o(locked),
     .fault_o(fault), .amp_fail_o(amp_fail_st), .tries_o(tries), .mon_busy_o(mon_busy),
     .mon_valid_o(mon_valid), .monitor_o(monitor), .search_count_o(search_count),
     .flag_set_o(flag_set)
   );
-
-  assign sdm_en = (step == STEP_INJ) || (step == STEP_DTC);
 
   // ---- outputs, each from a flop ----
   logic [SPLIT_W-1:0]  split_d;
@@ -223,7 +221,7 @@ module ditmo_ctrl
   logic [COARSE_W-1:0] coarse_q;
   logic [FINE_W-1:0]   fine_a_q, fine_b_q;
   logic [TAIL_W-1:0]   tail_q;
-  logic                mode_hi_q, inj_en_q, vco_en_q, bias_en_q;
+  logic                mode_hi_q, inj_en_q, skip_q, vco_en_q, bias_en_q;
   logic [DTC_C_W-1:0]  dtc_c_q;
   logic [DTC_F_W-1:0]  dtc_f_q;
   logic [REG_DW-1:0]   rdata_q, rdata_d;
@@ -231,7 +229,7 @@ module ditmo_ctrl
   always_comb begin
     case (step)
       STEP_ACQ:                  split_d = acq_code;
-      STEP_INJ, STEP_DTC:        split_d = sdm_code;
+      STEP_INJ, STEP_DTC:        split_d = inj_code;
       STEP_TRACK, STEP_MONITOR:  split_d = trk_code;
       default:                   split_d = SPLIT_W'(SPLIT_MID);
     endcase
@@ -272,6 +270,7 @@ module ditmo_ctrl
       tail_q    <= '1;
       mode_hi_q <= CTRL_RESET[CTRL_MODE_HI];
       inj_en_q  <= 1'b0;
+      skip_q    <= 1'b0;
       vco_en_q  <= 1'b0;
       bias_en_q <= 1'b0;
       dtc_c_q   <= DTC_C_W'(DTC_C_PRESET);
@@ -284,10 +283,11 @@ module ditmo_ctrl
       fine_b_q  <= FINE_W'(split_d >> 1);
       tail_q    <= tail;
       if (!vco_en && !vco_en_q) mode_hi_q <= ctrl_q[CTRL_MODE_HI];  // only with the core off
-      inj_en_q  <= inj_on && !(step == STEP_TRACK && skip);
+      inj_en_q  <= inj_on;
+      skip_q    <= (step == STEP_TRACK) && skip;
       vco_en_q  <= vco_en;
       bias_en_q <= 1'b1;
-      dtc_c_q   <= srch_dtc_c;
+      dtc_c_q   <= (step == STEP_TRACK || step == STEP_MONITOR) ? trk_dtc_c : srch_dtc_c;
       dtc_f_q   <= (step == STEP_TRACK || step == STEP_MONITOR) ? trk_dtc_f : srch_dtc_f;
       rdata_q   <= rdata_d;
     end
@@ -299,6 +299,7 @@ module ditmo_ctrl
   assign tail_o      = tail_q;
   assign mode_hi_o   = mode_hi_q;
   assign inj_en_o    = inj_en_q;
+  assign skip_o      = skip_q;
   assign dtc_c_o     = dtc_c_q;
   assign dtc_f_o     = dtc_f_q;
   assign vco_en_o    = vco_en_q;

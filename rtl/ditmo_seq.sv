@@ -4,12 +4,16 @@
 // the count at split mid-code, keeping of the two codes around the rate the one whose count is
 // nearer; 2 PLL acquire of F*, counted, with coarse moved by one when the count slips, F* rails or
 // the detector's window opens during the averaging (a slip) on F*'s side of mid-code;
-// 3 injection with F* dithered and a count check; 4 DTC search; 5 tracking on skipped pulses,
-// locked after LOCK_CYCLES in-window cycles. A search off target, a dead count or a failed count
-// check is a try, and after TRIES tries we stop in a fault state. Locked, a window out for
-// LOL_CYCLES, the fine code at a rail for RAIL_CYCLES and sat_ok low set sticky flags and rerun
-// when their bits say; a self-test counts with the fine code frozen, injection off and the flags
-// masked, then reruns steps 2 to 5.
+// 3 injection at the code nearer F*, a wait for the pull-in and a count that must equal the
+// target, the code stepping toward it one step a window; 4 DTC search; 5 tracking on skipped
+// pulses, locked after LOCK_CYCLES cycles with both windows in. A window out before that means
+// the pull-in failed and the edge slipped: an offset to F*'s code steps once against the drift
+// (the frequency under injection is not the free-running one) and steps 2 to 5 run again. A
+// search off target, a dead count, a failed count check or LOCK_TRIES failed pull-ins is a try,
+// and after TRIES tries we stop in a fault state. Locked, a window out for LOL_CYCLES, the fine
+// code at a rail for RAIL_CYCLES and sat_ok low set sticky flags and rerun when their bits say;
+// a self-test counts with the fine code frozen, injection off and the flags masked, then reruns
+// steps 2 to 5.
 module ditmo_seq
   import ditmo_pkg::*;
 #(
@@ -20,11 +24,13 @@ module ditmo_seq
   parameter int unsigned ACQ_RAIL      = N_ACQ_RAIL,
   parameter int unsigned ACQ_AVG       = T_ACQ_AVG,     // the acquire's averaging, counted
   parameter int unsigned ACQ_CNT_TOL   = N_ACQ_CNT_TOL,
-  parameter int unsigned INJ_SETTLE    = T_INJ_SETTLE,
+  parameter int unsigned INJ_PULL      = T_INJ_PULL,    // injection on to the first count
+  parameter int unsigned INJ_SETTLE    = T_INJ_SETTLE,  // a code step to the next count
   parameter int unsigned INJ_WIN       = T_INJ_WIN,
   parameter int unsigned INJ_TOL       = N_INJ_TOL,
   parameter int unsigned INJ_WINDOWS   = N_INJ_WINDOWS,
   parameter int unsigned LOCK_CYCLES   = T_LOCK,
+  parameter int unsigned LOCK_TRIES    = N_LOCK_TRIES,
   parameter int unsigned LOL_CYCLES    = T_LOL,
   parameter int unsigned RAIL_CYCLES   = T_RAIL,
   parameter int unsigned MON_BASE      = T_MON_BASE
@@ -65,11 +71,12 @@ module ditmo_seq
   output logic [SPLIT_W-1:0]         trk_code_init_o,
   input  logic [SPLIT_W-1:0]         trk_code_i,
   // detector windows, synchronised
-  input  logic                       win_out_i,     // win_early or win_late
+  input  logic                       win_early_i,   // divided edge beyond the early window
+  input  logic                       win_late_i,    // divided edge beyond the late window
   // codes and state
   output logic [2:0]                 step_o,
   output logic [COARSE_W-1:0]        coarse_o,
-  output logic [SPLIT_W+FS_FRAC-1:0] fsd_o,         // F, dithered in steps 3 and 4
+  output logic [SPLIT_W-1:0]         code_o,        // split code of steps 3 and 4
   output logic                       inj_on_o,
   output logic                       locked_o,
   output logic                       fault_o,
@@ -88,16 +95,17 @@ module ditmo_seq
   localparam int unsigned OW = $clog2(LOL_CYCLES + 1);
   localparam int unsigned RW = $clog2(RAIL_CYCLES + 1);
   localparam int unsigned NW = $clog2(INJ_WINDOWS + 1);
+  localparam int unsigned TW = $clog2(LOCK_TRIES + 1);
 
   localparam logic [CNT_W-1:0] Target1 = CNT_W'(4 * SEARCH_WIN);  // one divided cycle a ref cycle
   localparam logic [CNT_W-1:0] Target3 = CNT_W'(4 * INJ_WIN);
   localparam logic [CNT_W-1:0] Target2 = CNT_W'(4 * ACQ_AVG);
-  localparam logic [FW-1:0]    FOne    = FW'(1) << FS_FRAC;
-  localparam logic [FW-1:0]    FMax    = FW'(SPLIT_MAX) << FS_FRAC;
+  localparam logic [SPLIT_W-1:0] CodeMax = SPLIT_W'(SPLIT_MAX);
 
-  if (TRIES < 1 || TRIES > 3 || SEARCH_SETTLE < 1 || INJ_SETTLE < 1 || INJ_WINDOWS < 1
-      || LOCK_CYCLES < 1 || LOL_CYCLES < 1 || RAIL_CYCLES < 1) begin : g_check
-    $error("ditmo_seq: TRIES 1..3; settles, windows and cycle counts >= 1");
+  if (TRIES < 1 || TRIES > 3 || SEARCH_SETTLE < 1 || INJ_PULL < 1 || INJ_SETTLE < 1
+      || INJ_WINDOWS < 1 || LOCK_CYCLES < 1 || LOCK_TRIES < 1 || LOL_CYCLES < 1
+      || RAIL_CYCLES < 1) begin : g_check
+    $error("ditmo_seq: TRIES 1..3; waits, windows, tries and cycle counts >= 1");
   end
 
   typedef enum logic [3:0] {
@@ -118,8 +126,12 @@ module ditmo_seq
   logic [1:0]           tries_q, tries_d;
   logic                 fault_q, fault_d;
   logic                 amp_fail_q, amp_fail_d;
-  logic [FW-1:0]        fsd_q, fsd_d;
+  logic [SPLIT_W-1:0]   code_q, code_d;       // split code of steps 3 and 4
+  logic                 pull_q, pull_d;       // the next count waits for the pull-in
   logic [NW-1:0]        nwin_q, nwin_d;
+  logic [TW-1:0]        ntry_q, ntry_d;       // failed pull-ins seen in step 5
+  logic signed [SPLIT_W:0] ofs_q, ofs_d;      // split codes added to F*'s under injection
+  logic                 was_locked_q, was_locked_d;  // locked since step 5 began
   logic [LW-1:0]        inwin_q, inwin_d;
   logic [OW-1:0]        out_q, out_d;
   logic [RW-1:0]        rail_q, rail_d;
@@ -144,8 +156,10 @@ module ditmo_seq
   logic [CNT_W-1:0]     cnt_ch;
   logic [CNT_W:0]       ch_abs;
   logic [SPLIT_W-1:0]   fint;
-  logic [FW:0]          fsd_round;
+  logic [FW:0]          fs_round;         // F* to the nearer code
+  logic signed [SPLIT_W+1:0] fs_code;     // and the offset
   logic                 rail_now;
+  logic                 win_out;
 
   function automatic logic [CNT_W:0] absdiff(input logic [CNT_W-1:0] a, input logic [CNT_W-1:0] b);
     return (a >= b) ? {1'b0, a - b} : {1'b0, b - a};
@@ -166,8 +180,10 @@ module ditmo_seq
                 || (slip_q && fint >= SPLIT_W'(SPLIT_MID));
     acq_down  = acq_slow || fint <= SPLIT_W'(ACQ_RAIL)
                 || (slip_q && fint < SPLIT_W'(SPLIT_MID));
-    fsd_round = ({1'b0, fsd_q} + (FW+1)'(1 << (FS_FRAC - 1))) >> FS_FRAC;
+    fs_round  = ({1'b0, fstar_i} + (FW+1)'(1 << (FS_FRAC - 1))) >> FS_FRAC;
     rail_now  = (trk_code_i == '0) || (trk_code_i == SPLIT_W'(SPLIT_MAX));
+    win_out   = win_early_i || win_late_i;
+    fs_code   = $signed({1'b0, fs_round[SPLIT_W:0]}) + (SPLIT_W+2)'(ofs_q);
   end
 
   always_comb begin
@@ -186,8 +202,12 @@ module ditmo_seq
     tries_d     = tries_q;
     fault_d     = fault_q;
     amp_fail_d  = amp_fail_q;
-    fsd_d       = fsd_q;
+    code_d      = code_q;
+    pull_d      = pull_q;
     nwin_d      = nwin_q;
+    ntry_d      = ntry_q;
+    ofs_d       = ofs_q;
+    was_locked_d = was_locked_q;
     acq_done_d  = acq_done_q;
     avg_on_d    = avg_on_q;
     slip_d      = slip_q;
@@ -280,7 +300,7 @@ module ditmo_seq
           cnt_len_d   = 16'(ACQ_AVG);
           avg_on_d    = 1'b1;
         end
-        if (avg_on_q && win_out_i) slip_d = 1'b1;
+        if (avg_on_q && win_out) slip_d = 1'b1;
         if (acq_done_i) begin
           acq_done_d = 1'b1;
           avg_on_d   = 1'b0;
@@ -295,7 +315,10 @@ module ditmo_seq
             adj_d    = adj_q + 1'b1;
             state_d  = S_ACQ_GO;
           end else begin
-            fsd_d   = fstar_i;
+            if (fs_code < 0)                               code_d = '0;
+            else if (fs_code > (SPLIT_W+2)'(SPLIT_MAX))   code_d = CodeMax;
+            else                                           code_d = SPLIT_W'(fs_code);
+            pull_d  = 1'b1;
             nwin_d  = '0;
             wait_d  = '0;
             state_d = S_INJ_SET;
@@ -303,7 +326,8 @@ module ditmo_seq
         end
       end
       S_INJ_SET: begin
-        if (wait_q == WW'(INJ_SETTLE - 1)) begin
+        if (wait_q == WW'(pull_q ? INJ_PULL - 1 : INJ_SETTLE - 1)) begin
+          pull_d      = 1'b0;
           cnt_start_d = 1'b1;
           cnt_len_d   = 16'(INJ_WIN);
           state_d     = S_INJ_WIN;
@@ -315,8 +339,9 @@ module ditmo_seq
           if (diff_abs <= (CNT_W+1)'(INJ_TOL)) begin
             state_d = S_DTC_GO;
           end else begin
-            if (count_i > Target3) fsd_d = (fsd_q > FMax - FOne) ? FMax : fsd_q + FOne;
-            else                   fsd_d = (fsd_q < FOne) ? '0 : fsd_q - FOne;
+            // fast: more capacitance
+            if (count_i > Target3) code_d = (code_q == CodeMax) ? CodeMax : code_q + 1'b1;
+            else                   code_d = (code_q == '0) ? '0 : code_q - 1'b1;
             nwin_d  = nwin_q + 1'b1;
             if (nwin_q == NW'(INJ_WINDOWS - 1)) state_d = S_FAULT;  // replaced by a try below
             else                                 state_d = S_INJ_SET;
@@ -327,15 +352,31 @@ module ditmo_seq
         state_d = S_DTC_WAIT;
       end
       S_DTC_WAIT: begin
-        if (dtc_done_i) state_d = S_TRACK;
+        if (dtc_done_i) begin
+          state_d      = S_TRACK;
+          was_locked_d = 1'b0;
+        end
       end
       S_TRACK: begin
-        inwin_d  = win_out_i ? '0 : ((inwin_q == LW'(LOCK_CYCLES)) ? inwin_q : inwin_q + 1'b1);
-        out_d    = win_out_i ? ((out_q == OW'(LOL_CYCLES)) ? out_q : out_q + 1'b1) : '0;
+        inwin_d  = win_out ? '0 : ((inwin_q == LW'(LOCK_CYCLES)) ? inwin_q : inwin_q + 1'b1);
+        out_d    = (win_out && locked_q) ? ((out_q == OW'(LOL_CYCLES)) ? out_q : out_q + 1'b1)
+                                         : '0;
         rail_d   = rail_now ? ((rail_q == RW'(RAIL_CYCLES)) ? rail_q : rail_q + 1'b1) : '0;
         locked_d = locked_q || (inwin_d == LW'(LOCK_CYCLES));
-        if (locked_d) tries_d = '0;
-        if (out_d == OW'(LOL_CYCLES)) begin
+        if (locked_d) begin
+          tries_d      = '0;
+          ntry_d       = '0;
+          was_locked_d = 1'b1;
+        end
+        if (!was_locked_q && win_out) begin
+          // the pull-in failed: one step against the drift (late: slow, fewer capacitors),
+          // and the acquire again to bring the slipped edge back to the detector
+          if (win_late_i) ofs_d = (ofs_q == -(SPLIT_W+1)'(SPLIT_MAX)) ? ofs_q : ofs_q - 1'b1;
+          else            ofs_d = (ofs_q == (SPLIT_W+1)'(SPLIT_MAX)) ? ofs_q : ofs_q + 1'b1;
+          ntry_d  = ntry_q + 1'b1;
+          if (ntry_q == TW'(LOCK_TRIES - 1)) state_d = S_FAULT;    // replaced by a try below
+          else                               state_d = S_ACQ_GO;
+        end else if (out_d == OW'(LOL_CYCLES)) begin
           flag_set_d[FL_LOL] = 1'b1;
           locked_d = 1'b0;
           inwin_d  = '0;
@@ -370,6 +411,8 @@ module ditmo_seq
 
     // the coarse search from its first bit
     if (start_srch) begin
+      ofs_d      = '0;
+      ntry_d     = '0;
       state_d    = S_SRCH_SET;
       wait_d     = '0;
       bit_d      = 3'(COARSE_W - 1);
@@ -438,8 +481,12 @@ module ditmo_seq
       tries_q     <= '0;
       fault_q     <= 1'b0;
       amp_fail_q  <= 1'b0;
-      fsd_q       <= FW'(SPLIT_MID) << FS_FRAC;
+      code_q      <= SPLIT_W'(SPLIT_MID);
+      pull_q      <= 1'b1;
       nwin_q      <= '0;
+      ntry_q      <= '0;
+      ofs_q       <= '0;
+      was_locked_q <= 1'b0;
       acq_done_q  <= 1'b0;
       avg_on_q    <= 1'b0;
       slip_q      <= 1'b0;
@@ -469,8 +516,12 @@ module ditmo_seq
       tries_q     <= tries_d;
       fault_q     <= fault_d;
       amp_fail_q  <= amp_fail_d;
-      fsd_q       <= fsd_d;
+      code_q      <= code_d;
+      pull_q      <= pull_d;
       nwin_q      <= nwin_d;
+      ntry_q      <= ntry_d;
+      ofs_q       <= ofs_d;
+      was_locked_q <= was_locked_d;
       acq_done_q  <= acq_done_d;
       avg_on_q    <= avg_on_d;
       slip_q      <= slip_d;
@@ -505,14 +556,13 @@ module ditmo_seq
   assign cnt_len_o       = cnt_len_q;
   assign dead_en_o       = (step_o != STEP_AMP) && (step_o != STEP_FAULT);
   assign acq_start_o     = (state_q == S_ACQ_GO);
-  assign dtc_preset_o    = (state_q == S_ACQ_GO);
+  assign dtc_preset_o    = (state_q == S_ACQ_GO) || (state_q == S_INJ_SET);
   assign dtc_start_o     = (state_q == S_DTC_GO);
   assign trk_load_o      = (state_q == S_DTC_WAIT) && dtc_done_i;
   assign trk_en_o        = (state_q == S_TRACK);
-  assign trk_code_init_o = (fsd_round > (FW+1)'(SPLIT_MAX)) ? SPLIT_W'(SPLIT_MAX)
-                                                            : SPLIT_W'(fsd_round);
+  assign trk_code_init_o = code_q;
   assign coarse_o        = coarse_q;
-  assign fsd_o           = fsd_q;
+  assign code_o          = code_q;
   assign inj_on_o        = (step_o == STEP_INJ) || (step_o == STEP_DTC) || (step_o == STEP_TRACK);
   assign locked_o        = locked_q;
   assign fault_o         = fault_q;

@@ -44,7 +44,7 @@ else ifeq ($(TB),track_skip)
   COCOTB_TOPLEVEL     := ditmo_track_skip
   COCOTB_TEST_MODULES := test_track_skip
 else ifeq ($(TB),ctrl)
-  CTRL_MODULES        := sync count acq sdm dtc_search track_skip ampcal seq ctrl
+  CTRL_MODULES        := sync count acq dtc_search track_skip ampcal seq ctrl
   VERILOG_SOURCES     := $(TOPDIR)/rtl/ditmo_pkg.sv $(CTRL_MODULES:%=$(TOPDIR)/rtl/ditmo_%.sv)
   COCOTB_TOPLEVEL     := ditmo_ctrl
   COCOTB_TEST_MODULES := test_ctrl

@@ -1,7 +1,8 @@
 """Closed-loop harness of ditmo_ctrl around the edge-by-edge model (model/edge.py, class Ilcm).
 
-At each rising edge of clk_lg the harness reads the codes the logic drives, runs the model four
-reference cycles with them, drives bb_late, win_early, win_late and sat_ok from the last of the
+At each rising edge of clk_lg the harness reads the codes the logic drives (the skip request
+among them: the model drops the pulse of the second reference edge of a run whose skip rises),
+runs the model four reference cycles with them, drives bb_late, win_early, win_late and sat_ok from the last of the
 four (the logic samples them at the next edge, as it samples the retimed decisions), and toggles
 dq = {q1, q0} (the divided clock's /4 Johnson phase) at the model's divided-edge times, mapped
 onto the simulator's time so that four reference cycles are one clk_lg period. The fit comes
@@ -41,8 +42,9 @@ CMD_RESTART, CMD_SELFTEST = 1, 2
 FL_LOL, FL_RAIL, FL_SAT, FL_DEAD, FL_MISS = 1, 2, 4, 8, 16
 STEP_MONITOR, STEP_FAULT = 6, 7
 
-OUTPUTS = ["coarse_o", "fine_a_o", "fine_b_o", "tail_o", "mode_hi_o", "inj_en_o", "dtc_c_o",
-           "dtc_f_o", "vco_en_o", "bias_en_o", "locked_o", "fault_o", "flags_o", "reg_rdata_o"]
+OUTPUTS = ["coarse_o", "fine_a_o", "fine_b_o", "tail_o", "mode_hi_o", "inj_en_o", "skip_o",
+           "dtc_c_o", "dtc_f_o", "vco_en_o", "bias_en_o", "locked_o", "fault_o", "flags_o",
+           "reg_rdata_o"]
 
 
 def load_fit() -> dict:
@@ -139,6 +141,7 @@ class Loop:
                           tail=int(d.tail_o.value),
                           mode_hi=int(d.mode_hi_o.value),
                           inj_en=int(d.inj_en_o.value),
+                          skip=int(d.skip_o.value),
                           dtc_c=int(d.dtc_c_o.value),
                           dtc_f=int(d.dtc_f_o.value),
                           vco_en=int(d.vco_en_o.value))

@@ -18,7 +18,14 @@ from model import ngspice  # noqa: E402
 RESULTS = ROOT / "build" / "tb" / "results.xml"
 
 # listed misses: case -> its row on signoff/pending
-LISTED: dict[str, str] = {}   # none today
+LISTED: dict[str, str] = {
+    # model/fit_tt.json of ad3c065 (the old injector): one fine DTC code is 0.56 MHz of df after
+    # one skipped pulse; the +1 MHz step ends at -0.39 MHz
+    "ctrl.test_ctrl.test_track_step_plus": "review_R26_skip",
+    # model/fit_tt.json of ad3c065: its lock range (9.4 MHz) holds a tank 3 MHz off F*, so the
+    # pull-in cannot fail; the case needs the new injector's fit
+    "ctrl.test_ctrl.test_pull_in_fails_fstar_off": "review_R38_pull_in",
+}
 
 
 def main() -> int:

@@ -24,7 +24,7 @@ MON_REF = 4096                       # self-test window at the reset value of CT
 SKIP_N = 8
 COLD_CYCLES = 4000                   # 64 us: generous bound for one calibration
 RESET_VALUES = dict(coarse_o=16, fine_a_o=32, fine_b_o=31, tail_o=15, mode_hi_o=1, inj_en_o=0,
-                    dtc_c_o=16, dtc_f_o=32, vco_en_o=0, bias_en_o=0, locked_o=0, fault_o=0,
+                    skip_o=0, dtc_c_o=16, dtc_f_o=32, vco_en_o=0, bias_en_o=0, locked_o=0, fault_o=0,
                     flags_o=0, reg_rdata_o=0)
 
 
@@ -611,39 +611,179 @@ async def test_rail_flag(dut):
 
 @cocotb.test()
 async def test_skip_tracking(dut):
-    """In lock inj_en is low exactly one cycle in 8; a step of the free-running frequency moves
-    the fine code through the skip difference, and a shift of the detector's zero moves dtc_f
-    through the others while the fine code stays."""
+    """In lock the skip request is high exactly one cycle in 8 and inj_en stays high; the two
+    decisions of every pair (the skip's cycle and the one before) run at one DTC code; a step of
+    the free-running frequency moves the fine code through the skip difference, and a shift of
+    the detector's zero moves the DTC through the others while the fine code stays."""
     loop = Loop(dut)
     await loop.start()
     await cold_lock(loop, "lock")
-    inj: list = []
-    loop.hooks.append(lambda l: inj.append(l.codes.inj_en))
+    seen: list = []
+    loop.hooks.append(lambda l: seen.append((l.codes.inj_en, l.codes.skip, l.codes.dtc_c,
+                                             l.codes.dtc_f)))
     await loop.cycles(8 * 40)
-    lows = [i for i, v in enumerate(inj) if v == 0]
-    gaps = {b - a for a, b in zip(lows, lows[1:])}
-    assert gaps == {SKIP_N}, f"skips {len(lows)} at gaps {gaps}"
-    assert all(inj[i + 1] for i in lows if i + 1 < len(inj)), "a skip longer than one cycle"
-    # a step of the free-running frequency: +1.3 MHz, three half-LSB steps of the fine code
+    skips = [i for i, v in enumerate(seen) if v[1]]
+    gaps = {b - a for a, b in zip(skips, skips[1:])}
+    assert gaps == {SKIP_N}, f"skips {len(skips)} at gaps {gaps}"
+    assert all(not seen[i + 1][1] for i in skips if i + 1 < len(seen)), "a skip of two cycles"
+    assert all(v[0] for v in seen), "inj_en fell in lock"
+    split_dtc = [i for i in skips if i > 0 and seen[i][2:] != seen[i - 1][2:]]
+    assert not split_dtc, f"a pair split across two DTC codes at cycles {split_dtc[:5]}"
+    # a step of the free-running frequency: +1.3 MHz, three split steps
     split0 = loop.split()
     step_hz = 3 * 0.43e6
     loop.model.temp_shift += step_hz
     await loop.cycles(512 * 8)
     split1 = loop.split()
-    f_err = loop.model.f_free(loop.codes) - edge.target_hz(loop.fit, "hi")
     dut._log.info("free-running step +%.2f MHz: split %d -> %d, df after %.2f MHz",
-                  step_hz / 1e6, split0, split1, f_err / 1e6)
+                  step_hz / 1e6, split0, split1, df_now(loop) / 1e6)
     assert split1 > split0, "the fine code did not follow a faster oscillator"
     assert loop.locked()
-    # the detector's zero moves 3 ps later: dtc_f steps down by about eight codes
-    f0, s0 = loop.codes.dtc_f, loop.split()
+    # the detector's zero moves 3 ps later: the DTC steps down by about eight fine codes
+    p0, s0 = dtc_position(loop), loop.split()
     loop.model.shift["dtc_s"] += 3e-12
     await loop.cycles(512 * 4)
-    f1, s1 = loop.codes.dtc_f, loop.split()
-    dut._log.info("detector zero +3 ps: dtc_f %d -> %d, split %d -> %d", f0, f1, s0, s1)
-    assert f1 <= f0 - 4, "dtc_f did not follow the detector's zero"
+    p1, s1 = dtc_position(loop), loop.split()
+    dut._log.info("detector zero +3 ps: DTC position %d -> %d, split %d -> %d", p0, p1, s0, s1)
+    assert p1 <= p0 - 4, "the DTC did not follow the detector's zero"
     assert abs(s1 - s0) <= 1, "the fine code followed the detector's offset"
     assert loop.locked()
+
+
+# ---------------------------------------------------------------------------------------------
+# tracking after lock: steps, a ramp, steady state, a pull-in that fails
+
+
+TRACK_DF_HZ = 0.25e6                 # |df| once a drift is followed
+CARRY = 32                           # dtc_f codes a dtc_c carry (ditmo_pkg N_TRK_CARRY)
+
+
+def df_now(loop: Loop, mode: str = "hi") -> float:
+    """The model's free-running error at the codes the logic drives."""
+    fref = loop.fit["fref_hz"] + loop.model.ref_offset_hz
+    return loop.model.f_free(loop.codes) - loop.fit["modes"][mode]["ratio"] * fref
+
+
+def dtc_position(loop: Loop) -> int:
+    return loop.codes.dtc_c * CARRY + loop.codes.dtc_f
+
+
+def split_log(log: list):
+    """Hook: (cycle, split code) at every change of the split code in step 5."""
+    def hook(l: Loop) -> None:
+        s = l.codes.split
+        if l.step() == 5 and (not log or log[-1][1] != s):
+            log.append((l.cycle, s))
+    return hook
+
+
+async def drift_case(dut, label: str, total_hz: float, ramp_cycles: int,
+                     follow_cycles: int = 3000) -> None:
+    """Locked at 6.0 GHz and settled, the free-running frequency moves by total_hz (at once, or
+    in a ramp over ramp_cycles clk_lg cycles); after follow_cycles more the tracker must have
+    followed it to |df| <= 0.25 MHz, in lock all the way, with no loss-of-lock flag."""
+    loop = Loop(dut)
+    await loop.start()
+    await cold_lock(loop, "lock")
+    await loop.cycles(1000)
+    log: list = []
+    loop.hooks.append(split_log(log))
+    df0, s0 = df_now(loop), loop.split()
+    lost = {"n": 0}
+
+    def watch(l: Loop) -> None:
+        lost["n"] += 0 if l.locked() else 1
+    loop.hooks.append(watch)
+    if ramp_cycles:
+        per = total_hz / ramp_cycles
+        for _ in range(ramp_cycles):
+            loop.model.temp_shift += per
+            await FallingEdge(dut.clk_i)
+    else:
+        loop.model.temp_shift += total_hz
+    await loop.cycles(follow_cycles)
+    df1 = df_now(loop)
+    moves = [(c, s) for c, s in log]
+    dut._log.info("%s: df %+.3f MHz at split %d before, %+.3f MHz at split %d after; split "
+                  "moves (cycle, code) %s", label, df0 / 1e6, s0, df1 / 1e6, loop.split(),
+                  moves[1:12])
+    assert lost["n"] == 0, f"{label}: out of lock for {lost['n']} cycles"
+    assert not loop.flags() & FL_LOL, f"{label}: loss-of-lock flag"
+    assert abs(df1) <= TRACK_DF_HZ, f"{label}: df {df1 / 1e6:+.3f} MHz after it"
+
+
+@cocotb.test()
+async def test_track_step_plus(dut):
+    """A step of +1 MHz after lock is followed to |df| <= 0.25 MHz within 48 us."""
+    await drift_case(dut, "step +1 MHz", 1.0e6, 0)
+
+
+@cocotb.test()
+async def test_track_step_minus(dut):
+    """A step of -1 MHz after lock is followed to |df| <= 0.25 MHz within 48 us."""
+    await drift_case(dut, "step -1 MHz", -1.0e6, 0)
+
+
+@cocotb.test()
+async def test_track_ramp(dut):
+    """A ramp of +2 MHz over 100 us after lock is followed, in lock all the way, to
+    |df| <= 0.25 MHz within 48 us of its end."""
+    await drift_case(dut, "ramp 2 MHz / 100 us", 2.0e6, int(100 / US_PER_CYCLE))
+
+
+STEADY_CYCLES = 16000                # 256 us of steady state
+
+
+@cocotb.test()
+async def test_track_steady_no_toggle(dut):
+    """Locked and settled with no drift: over 256 us the split code does not change (a code that
+    toggled would be jitter); the count of changes is printed."""
+    loop = Loop(dut)
+    await loop.start()
+    await cold_lock(loop, "lock")
+    await loop.cycles(2000)
+    log: list = []
+    loop.hooks.append(split_log(log))
+    await loop.cycles(STEADY_CYCLES)
+    changes = max(len(log) - 1, 0)
+    dut._log.info("steady state: %d split-code changes in %d cycles (%.0f us); split %d, "
+                  "df %+.3f MHz", changes, STEADY_CYCLES, STEADY_CYCLES * US_PER_CYCLE,
+                  loop.split(), df_now(loop) / 1e6)
+    write_result("steady_split_changes_hi", changes)
+    assert changes == 0, f"split code changed {changes} times in steady state: {log[:8]}"
+    assert loop.locked()
+
+
+@cocotb.test()
+async def test_pull_in_fails_fstar_off(dut):
+    """Under injection the tank runs 3 MHz above its free-running frequency (beyond the lock
+    range), so the code nearer F* does not pull in: the detector's windows show it before lock
+    is declared, an offset to F*'s code steps toward the drift and steps 2 to 5 run again until
+    the loop locks; lock then holds."""
+    loop = Loop(dut)
+    fl = edge.lock_range(loop.fit, "hi").fl_hz
+    state = {"retries": 0, "prev": 0}
+
+    def hook(l: Loop) -> None:
+        l.model.temp_shift = 3.0e6 if l.codes.inj_en else 0.0
+        st = l.step()
+        if state["prev"] == 5 and st == 2:
+            state["retries"] += 1
+        state["prev"] = st
+    loop.hooks.append(hook)
+    await loop.start()
+    n = await cold_lock(loop, "lock after failed pull-ins", 2 * COLD_CYCLES)
+    fstar = await loop.reg_read(ADDR["FSTAR"]) / 16
+    dut._log.info("F* %.2f, 3 MHz off under injection (lock range %.2f MHz): %d failed "
+                  "pull-ins, split %d at lock %.2f us after reset, df %+.3f MHz", fstar,
+                  fl / 1e6, state["retries"], loop.split(), n * US_PER_CYCLE, df_now(loop) / 1e6)
+    assert 3.0e6 > fl, "the case needs F* beyond the lock range"
+    assert state["retries"] >= 1, "no failed pull-in was seen"
+    assert loop.split() > round(fstar), "the fine code did not step toward the drift"
+    assert abs(df_now(loop)) < fl
+    await loop.cycles(500)
+    assert loop.locked() and not loop.flags() & FL_LOL, "lock did not hold"
+    check_locked_state(loop)
 
 
 # ---------------------------------------------------------------------------------------------

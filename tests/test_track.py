@@ -27,9 +27,10 @@ def quiet(fit: dict) -> dict:
 STEADY = 16384          # reference cycles of steady state read at the end: 8 tracking windows
 
 # Listed misses (signoff/pending): they run and print, and do not fail CI.
-MISS_SKIP = pytest.mark.xfail(strict=False, reason="listed miss review_R26_skip: the split code "
-                              "limit-cycles between two codes; the dead zone in df is below half a "
-                              "split step")
+MISS_SKIP = pytest.mark.xfail(strict=False, reason="listed miss review_R26_skip: one fine DTC code "
+                              "(0.376 ps at tt) is 0.56 MHz of df after one skipped pulse, so the "
+                              "dead zone sits where the DTC's grid puts it: |df| 0.30 MHz against "
+                              "0.25 on model/fit_tt.json of ad3c065")
 
 
 @MISS_SKIP
@@ -47,13 +48,11 @@ def test_skip_tracking_holds_df_and_dj_after_drift():
     assert edge.dj_locked(r["after"]) <= edge.dj_locked(r["before"]) + 0.17e-12
 
 
-@pytest.mark.xfail(strict=False, reason="listed miss review_C1_dtc_retrim: same cause as "
-                   "review_R26_skip")
 def test_temperature_ramp_after_lock():
     """A temperature ramp after lock: the VCO drifts 2 MHz and the divided edge 5 ps, in a ramp
     over 40 000 reference cycles; tracking on skipped pulses keeps |df| within 0.25 MHz over the
-    steady state after it, and DJ within 0.17 ps and the 250 MHz spur within 1 dB of their values
-    before the ramp."""
+    steady state after it with no code change there, and DJ within 0.17 ps and the 250 MHz spur
+    within 1 dB of their values before the ramp."""
     model, codes = edge.locked_start(FIT, "hi", 0.0, seed=9)
     tracker = track.SkipTracker(model, codes)
     tracker.run(4096)
@@ -64,6 +63,7 @@ def test_temperature_ramp_after_lock():
         tracker.run(1000)
     tracker.run(8192)
     split = tracker.run(STEADY)["split"]
+    assert np.count_nonzero(np.diff(split)) == 0
     c = tracker.codes
     df = [edge.free_running_hz(FIT, "hi", c.coarse, s) + model.temp_shift
           - edge.target_hz(FIT, "hi") for s in np.unique(split)]

@@ -3,6 +3,8 @@
 #                                       (compiled RTL, loaded by ivlng)
 #   make -C benches/cosim smoke         and run track_smoke.sp in build/cosim/smoke (ngspice, no -b)
 #   make -C benches/cosim smoke-ampcal  and run ampcal_smoke.sp in build/cosim/smoke_ampcal
+#   make -C benches/cosim ctrl-short    build/cosim/ditmo_ctrl_short.vvp: ditmo_ctrl with the short
+#                                       tracking timing of ctrl_short.mk (no deck runs it yet)
 #   make -C benches/cosim clean         remove build/cosim
 # ditmo_ampcal is built with the short timing of ampcal_short.mk (compiled in with -P: d_cosim
 # cannot pass parameters); the decks clock it at 250 MHz.
@@ -17,9 +19,14 @@ VVP    := $(BUILD)/ditmo_track.vvp
 AMPCAL_RTL := $(TOPDIR)/rtl/ditmo_ampcal.sv
 AMPCAL_VVP := $(BUILD)/ditmo_ampcal.vvp
 
-include $(HERE)/ampcal_short.mk
+CTRL_RTL   := $(addprefix $(TOPDIR)/rtl/,ditmo_pkg.sv ditmo_sync.sv ditmo_count.sv ditmo_acq.sv \
+              ditmo_dtc_search.sv ditmo_track_skip.sv ditmo_ampcal.sv ditmo_seq.sv ditmo_ctrl.sv)
+CTRL_VVP   := $(BUILD)/ditmo_ctrl_short.vvp
 
-.PHONY: all smoke smoke-ampcal clean
+include $(HERE)/ampcal_short.mk
+include $(HERE)/ctrl_short.mk
+
+.PHONY: all smoke smoke-ampcal ctrl-short clean
 all: $(VVP) $(AMPCAL_VVP)
 
 $(VVP): $(RTL) $(HERE)/timescale.f
@@ -45,6 +52,12 @@ smoke-ampcal: $(AMPCAL_VVP)
 	cd $(BUILD)/smoke_ampcal && ngspice $(HERE)/ampcal_smoke.sp < /dev/null > smoke.log 2>&1; \
 	rc=$$?; grep -E '^[a-z_0-9]+ = |^SMOKE' smoke.log; \
 	grep -q '^SMOKE PASS' smoke.log && [ $$rc -eq 0 ]
+
+ctrl-short: $(CTRL_VVP)
+
+$(CTRL_VVP): $(CTRL_RTL) $(HERE)/timescale.f $(HERE)/ctrl_short.mk
+	@mkdir -p $(BUILD)
+	iverilog -g2012 -f $(HERE)/timescale.f $(CTRL_SHORT) -s ditmo_ctrl -o $@ $(CTRL_RTL)
 
 clean:
 	rm -rf $(BUILD)

@@ -47,3 +47,50 @@ Bench conventions:
 - Trap integration: 50 steps a cycle for frequency, 200 for jitter (Kit and tool notes, ngspice).
 - The run folder's .spiceinit puts the project's root on ngspice's sourcepath: a deck includes the
   levels above the cells by their path in the project (`.include benches/levels/vco.sp`).
+
+## ditmo_ctrl (rtl/ditmo_ctrl.sv)
+
+All of Ditmo's logic, on clk_lg. Every output comes from a flop; every asynchronous input passes
+a two-flop synchroniser inside (dq_i through the counter's own).
+
+| port | dir | width | meaning |
+|---|---|---|---|
+| clk_i | in | 1 | clk_lg, 62.5 MHz (the reference / 4) |
+| rst_ni | in | 1 | asynchronous reset, active low |
+| bb_late_i | in | 1 | bbpd's main decision, 1 = divided edge late |
+| win_early_i, win_late_i | in | 1 each | bbpd's window samplers: the divided edge beyond -W / +W |
+| dq_i | in | 2 | {q1, q0} of the divided clock's /4 (Johnson) |
+| sat_ok_i | in | 1 | vco_core's saturation detector |
+| reg_we_i, reg_addr_i, reg_wdata_i | in | 1, 4, 16 | register port (map in rtl/ditmo_pkg.sv) |
+| reg_rdata_o | out | 16 | the addressed register, a cycle after the address |
+| coarse_o | out | 5 | vco_core coarse4..0 |
+| fine_a_o, fine_b_o | out | 6 each | the split fine code S: fine_a = ceil(S/2), fine_b = floor(S/2) |
+| tail_o | out | 4 | vco_core tail3..0 |
+| mode_hi_o | out | 1 | 1: 6.0 GHz; moves only with vco_en low |
+| inj_en_o | out | 1 | ref_buf_inj's inj_en: high from step 3 on, through tracking |
+| skip_o | out | 1 | ref_buf_inj's skip: high one clk_lg cycle in SKIP_N during tracking; each rise drops one reference pulse |
+| dtc_c_o, dtc_f_o | out | 5, 6 | bbpd's DTC codes |
+| vco_en_o, bias_en_o | out | 1 each | vco_core en, bias_beta en |
+| locked_o, fault_o, flags_o | out | 1, 1, 5 | lock, fault after three tries, sticky flags |
+
+Timing parameters (clk_lg cycles unless named otherwise; defaults in rtl/ditmo_pkg.sv). A
+transistor bench builds ditmo_ctrl with short values by `-P` on the iverilog line (d_cosim passes
+no parameters); the short column is the tracking run's set (a skip every second cycle, a window
+of two skip pairs), built by `make -C benches/cosim ctrl-short` and not yet run in a deck.
+
+| parameter | default | short | what |
+|---|---|---|---|
+| INJ_PULL | 128 (512 reference cycles) | | injection on to step 3's first count |
+| INJ_SETTLE | 16 | | a step-3 code step to its next count |
+| INJ_WIN | 64 (256 reference cycles) | | step 3's count window; the count must equal 4 x INJ_WIN |
+| SKIP_N | 8 | 2 | one skip request in SKIP_N cycles |
+| SKIP_LAT | 3 | 3 | skip request to its decision through the synchroniser |
+| TRK_WIN | 16 | 2 | after/other pairs a window of the fine code |
+| TRK_TH_D | 4 | 0 | dead zone of the pairs' difference |
+| TRK_TH_O | 0 | 0 | dead zone of a period's dtc_f votes (a majority) |
+| TRK_CARRY | 32 | 32 | dtc_f codes a dtc_c carry at dtc_f's rails |
+| TRK_REV | 8 | 8 | DTC codes the edge must move before a fine step is undone |
+| TRK_REV_WAIT | 2 | 2 | windows after a fine step to its DTC mark |
+| LOCK_CYCLES | 64 (256 reference cycles) | | both windows in, to lock |
+| LOCK_TRIES | 16 | | failed pull-ins (steps 2 to 5 again) before a try fails |
+| LOL_CYCLES | 2 | | a window out, to loss of lock (armed in lock) |

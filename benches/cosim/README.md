@@ -213,3 +213,18 @@ code 15, then trials 8, 12, 10, 9, final and held code 7; vco_en rose at 22.075 
 fail 0, sat_flag 0; `smoke_failures = 0`, `SMOKE PASS`. A copy with sat_ok = (tail <= 10)
 printed trials 8, 12, 10, 11, code 8 and `SMOKE FAIL` (3 failures), as it should (an earlier
 run, not repeated on 2026-12-21).
+
+# ditmo_ctrl with short tracking timing
+
+The transistor loop's tracking run (a skip request every second clk_lg cycle, a fine-code window
+of two skip pairs) loads the whole of ditmo_ctrl with the parameters of `ctrl_short.mk` compiled
+in:
+
+```
+make -C benches/cosim ctrl-short     # builds build/cosim/ditmo_ctrl_short.vvp
+```
+
+Its ports are in doc/ports.md (ditmo_ctrl), inputs then outputs in declaration order for the
+d_cosim vectors, as for the blocks above; `skip_o` goes to ref_buf_inj's `skip`, `inj_en_o` to
+its `inj_en`. The build compiles (Icarus 13, 2026-12-22); no deck runs it yet, and no smoke deck
+is written for it.

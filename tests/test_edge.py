@@ -64,15 +64,18 @@ def test_per_reference_edge_sampling_would_hide_the_sawtooth():
 
 # ---- lock phase ---------------------------------------------------------------------------------
 
-@pytest.mark.parametrize("mode,df", [("hi", 2.0e6), ("hi", -2.0e6), ("lo", 3.0e6)])
-def test_locked_phase_obeys_g(mode, df):
-    """From a random phase and the tuning table's code, with temp_shift setting df."""
+@pytest.mark.parametrize("mode,side", [("hi", "df_max_hz"), ("hi", "df_min_hz"),
+                                       ("lo", "df_max_hz")])
+def test_locked_phase_obeys_g(mode, side):
+    """From a random phase and the tuning table's code, with temp_shift setting df to half the
+    way to one edge of the fit's lock range."""
     fit = quiet(FIT)
+    df = 0.5 * getattr(edge.lock_range(fit, mode), side)
     model = Ilcm(fit, mode, seed=7)
     codes = edge.base_codes(fit, mode)
     model.temp_shift = edge.target_hz(fit, mode) + df - edge.free_running_hz(
         fit, mode, codes.coarse, codes.split)
-    model.run(400, codes)
+    model.run(1500, codes)           # a weak injection pulls in at a few % a cycle
     theta = model.theta_last
     assert model.g(theta) == pytest.approx(-2 * math.pi * df * TREF, abs=1e-6)
     assert theta == pytest.approx(edge.lock_phase(fit, mode, df), abs=1e-4)

@@ -157,7 +157,7 @@ module ditmo_seq
   logic [CNT_W:0]       ch_abs;
   logic [SPLIT_W-1:0]   fint;
   logic [FW:0]          fs_round;         // F* to the nearer code
-  logic signed [SPLIT_W+1:0] fs_code;     // and the offset
+  logic signed [FW+1:0] fs_code;          // and the offset
   logic                 rail_now;
   logic                 win_out;
 
@@ -183,7 +183,7 @@ module ditmo_seq
     fs_round  = ({1'b0, fstar_i} + (FW+1)'(1 << (FS_FRAC - 1))) >> FS_FRAC;
     rail_now  = (trk_code_i == '0) || (trk_code_i == SPLIT_W'(SPLIT_MAX));
     win_out   = win_early_i || win_late_i;
-    fs_code   = $signed({1'b0, fs_round[SPLIT_W:0]}) + (SPLIT_W+2)'(ofs_q);
+    fs_code   = $signed({1'b0, fs_round}) + (FW+2)'(ofs_q);
   end
 
   always_comb begin
@@ -316,7 +316,7 @@ module ditmo_seq
             state_d  = S_ACQ_GO;
           end else begin
             if (fs_code < 0)                               code_d = '0;
-            else if (fs_code > (SPLIT_W+2)'(SPLIT_MAX))   code_d = CodeMax;
+            else if (fs_code > (FW+2)'(SPLIT_MAX))        code_d = CodeMax;
             else                                           code_d = SPLIT_W'(fs_code);
             pull_d  = 1'b1;
             nwin_d  = '0;

@@ -62,19 +62,19 @@ module ditmo_track_skip #(
 
   typedef enum logic [1:0] {M_NONE, M_UP, M_DOWN} move_e;   // last move of the split code
 
-  logic [PW-1:0]           ph_q;
-  logic                    skip_q;
-  logic [SKIP_LAT-1:0]     pipe_q;      // skip_q delayed: pipe_q[i] = skip_q i + 1 cycles ago
-  logic                    other_late_q;
-  logic [NW-1:0]           n_q;
-  logic signed [DW-1:0]    acc_d_q;
-  logic signed [OW-1:0]    acc_o_q;
-  logic [SPLIT_W-1:0]      code_q;
-  logic [DTC_C_W-1:0]      dtc_c_q;
-  logic [DTC_F_W-1:0]      dtc_f_q;
-  move_e                   last_q;
-  logic [RW-1:0]           since_q;     // windows since the last move, up to REV_WAIT
-  logic signed [QW-1:0]    mark_q;      // position REV_WAIT windows after the last move
+  logic [PW-1:0]           ph_q, ph_d;
+  logic                    skip_q, skip_d;
+  logic [SKIP_LAT-1:0]     pipe_q, pipe_d;  // skip_q delayed: pipe_q[i] = skip_q i + 1 cycles ago
+  logic                    other_late_q, other_late_d;
+  logic [NW-1:0]           n_q, n_d;
+  logic signed [DW-1:0]    acc_d_q, acc_d_d;
+  logic signed [OW-1:0]    acc_o_q, acc_o_d;
+  logic [SPLIT_W-1:0]      code_q, code_d;
+  logic [DTC_C_W-1:0]      dtc_c_q, dtc_c_d;
+  logic [DTC_F_W-1:0]      dtc_f_q, dtc_f_d;
+  move_e                   last_q, last_d;
+  logic [RW-1:0]           since_q, since_d;  // windows since the last move, up to REV_WAIT
+  logic signed [QW-1:0]    mark_q, mark_d;    // position REV_WAIT windows after the last move
 
   logic                    tag_skip, tag_other;
   logic [SKIP_LAT:0]       dl;          // dl[i]: skip_q i cycles ago
@@ -101,6 +101,89 @@ module ditmo_track_skip #(
     step_up    = want_up && (!undo || rev_ok) && code_q < SPLIT_W'(SPLIT_MAX);
   end
 
+  always_comb begin
+    ph_d         = ph_q;
+    skip_d       = skip_q;
+    pipe_d       = pipe_q;
+    other_late_d = other_late_q;
+    n_d          = n_q;
+    acc_d_d      = acc_d_q;
+    acc_o_d      = acc_o_q;
+    code_d       = code_q;
+    dtc_c_d      = dtc_c_q;
+    dtc_f_d      = dtc_f_q;
+    last_d       = last_q;
+    since_d      = since_q;
+    mark_d       = mark_q;
+
+    if (load_i || !en_i) begin
+      ph_d         = '0;
+      skip_d       = 1'b0;
+      pipe_d       = '0;
+      other_late_d = 1'b0;
+      n_d          = '0;
+      acc_d_d      = '0;
+      acc_o_d      = '0;
+      last_d       = M_NONE;
+      since_d      = '0;
+      if (load_i) begin
+        code_d  = (code_init_i > SPLIT_W'(SPLIT_MAX)) ? SPLIT_W'(SPLIT_MAX) : code_init_i;
+        dtc_c_d = dtc_c_init_i;
+        dtc_f_d = dtc_f_init_i;
+      end
+    end else begin
+      ph_d   = (ph_q == PW'(SKIP_N - 1)) ? '0 : ph_q + 1'b1;
+      skip_d = (ph_q == PW'(SKIP_N - 1));
+      pipe_d = dl[SKIP_LAT-1:0];
+
+      // votes of dtc_f: every decision but the after; one move a period, at the other
+      if (!tag_skip && !tag_other) begin
+        acc_o_d = acc_o_next;
+      end else if (tag_other && !tag_skip) begin
+        other_late_d = bb_late_i;
+        acc_o_d      = '0;
+        if (acc_o_next > ThO) begin
+          if (dtc_f_q != FMax) begin
+            dtc_f_d = dtc_f_q + 1'b1;
+          end else if (dtc_c_q != CMax) begin
+            dtc_c_d = dtc_c_q + 1'b1;
+            dtc_f_d = FMax - DTC_F_W'(CARRY);
+          end
+        end else if (acc_o_next < -ThO) begin
+          if (dtc_f_q != '0) begin
+            dtc_f_d = dtc_f_q - 1'b1;
+          end else if (dtc_c_q != '0) begin
+            dtc_c_d = dtc_c_q - 1'b1;
+            dtc_f_d = DTC_F_W'(CARRY);
+          end
+        end
+      end
+
+      // pair difference: the split code, one step a window at most
+      if (tag_skip) begin
+        if (n_q == NW'(WIN - 1)) begin
+          n_d     = '0;
+          acc_d_d = '0;
+          if (step_down) begin
+            code_d  = code_q - 1'b1;
+            last_d  = M_DOWN;
+            since_d = '0;
+          end else if (step_up) begin
+            code_d  = code_q + 1'b1;
+            last_d  = M_UP;
+            since_d = '0;
+          end else if (since_q != RW'(REV_WAIT)) begin
+            since_d = since_q + 1'b1;
+            if (since_q == RW'(REV_WAIT - 1)) mark_d = pos;
+          end
+        end else begin
+          n_d     = n_q + 1'b1;
+          acc_d_d = acc_d_next;
+        end
+      end
+    end
+  end
+
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
       ph_q         <= '0;
@@ -116,72 +199,20 @@ module ditmo_track_skip #(
       last_q       <= M_NONE;
       since_q      <= '0;
       mark_q       <= '0;
-    end else if (load_i || !en_i) begin
-      ph_q         <= '0;
-      skip_q       <= 1'b0;
-      pipe_q       <= '0;
-      other_late_q <= 1'b0;
-      n_q          <= '0;
-      acc_d_q      <= '0;
-      acc_o_q      <= '0;
-      last_q       <= M_NONE;
-      since_q      <= '0;
-      if (load_i) begin
-        code_q  <= (code_init_i > SPLIT_W'(SPLIT_MAX)) ? SPLIT_W'(SPLIT_MAX) : code_init_i;
-        dtc_c_q <= dtc_c_init_i;
-        dtc_f_q <= dtc_f_init_i;
-      end
     end else begin
-      ph_q   <= (ph_q == PW'(SKIP_N - 1)) ? '0 : ph_q + 1'b1;
-      skip_q <= (ph_q == PW'(SKIP_N - 1));
-      pipe_q <= dl[SKIP_LAT-1:0];
-
-      // votes of dtc_f: every decision but the after; one move a period, at the other
-      if (!tag_skip) begin
-        if (tag_other) begin
-          other_late_q <= bb_late_i;
-          acc_o_q      <= '0;
-          if (acc_o_next > ThO) begin
-            if (dtc_f_q != FMax)       dtc_f_q <= dtc_f_q + 1'b1;
-            else if (dtc_c_q != CMax) begin
-              dtc_c_q <= dtc_c_q + 1'b1;
-              dtc_f_q <= FMax - DTC_F_W'(CARRY);
-            end
-          end else if (acc_o_next < -ThO) begin
-            if (dtc_f_q != '0)         dtc_f_q <= dtc_f_q - 1'b1;
-            else if (dtc_c_q != '0) begin
-              dtc_c_q <= dtc_c_q - 1'b1;
-              dtc_f_q <= DTC_F_W'(CARRY);
-            end
-          end
-        end else begin
-          acc_o_q <= acc_o_next;
-        end
-      end
-
-      // pair difference: the split code, one step a window at most
-      if (tag_skip) begin
-        if (n_q == NW'(WIN - 1)) begin
-          n_q     <= '0;
-          acc_d_q <= '0;
-          if (step_down || step_up) begin
-            if (step_down) begin
-              code_q <= code_q - 1'b1;
-              last_q <= M_DOWN;
-            end else begin
-              code_q <= code_q + 1'b1;
-              last_q <= M_UP;
-            end
-            since_q <= '0;
-          end else if (since_q != RW'(REV_WAIT)) begin
-            since_q <= since_q + 1'b1;
-            if (since_q == RW'(REV_WAIT - 1)) mark_q <= pos;
-          end
-        end else begin
-          n_q     <= n_q + 1'b1;
-          acc_d_q <= acc_d_next;
-        end
-      end
+      ph_q         <= ph_d;
+      skip_q       <= skip_d;
+      pipe_q       <= pipe_d;
+      other_late_q <= other_late_d;
+      n_q          <= n_d;
+      acc_d_q      <= acc_d_d;
+      acc_o_q      <= acc_o_d;
+      code_q       <= code_d;
+      dtc_c_q      <= dtc_c_d;
+      dtc_f_q      <= dtc_f_d;
+      last_q       <= last_d;
+      since_q      <= since_d;
+      mark_q       <= mark_d;
     end
   end
 

@@ -11,14 +11,17 @@
 #   track_skip    rtl/ditmo_track_skip.sv, test_track_skip.py, default parameters
 #   ctrl          rtl/ditmo_ctrl.sv and its modules, test_ctrl.py, default (real) timing, the
 #                 loops closed around model/edge.py (fit: DITMO_FIT, figures: DITMO_RESULTS)
+#   ctrl_short    the same build with the short tracking timing of benches/cosim/ctrl_short.mk
+#                 (the transistor loop's tracking run), test_ctrl_short.py
 # Build products go under build/tb (not committed).
 
 TOPDIR := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))..)
 BUILD  := $(TOPDIR)/build/tb
 PYTHON ?= python3
-BENCHES := track ampcal ampcal_short track_skip ctrl
+BENCHES := track ampcal ampcal_short track_skip ctrl ctrl_short
 
 include $(TOPDIR)/benches/cosim/ampcal_short.mk
+include $(TOPDIR)/benches/cosim/ctrl_short.mk
 
 TB ?= track
 SIM                 ?= icarus
@@ -49,6 +52,14 @@ else ifeq ($(TB),ctrl)
   COCOTB_TOPLEVEL     := ditmo_ctrl
   COCOTB_TEST_MODULES := test_ctrl
   CUSTOM_SIM_DEPS     := $(TOPDIR)/tb/ditmo_env.py $(TOPDIR)/model/edge.py
+else ifeq ($(TB),ctrl_short)
+  CTRL_MODULES        := sync count acq dtc_search track_skip ampcal seq ctrl
+  VERILOG_SOURCES     := $(TOPDIR)/rtl/ditmo_pkg.sv $(CTRL_MODULES:%=$(TOPDIR)/rtl/ditmo_%.sv)
+  COCOTB_TOPLEVEL     := ditmo_ctrl
+  COCOTB_TEST_MODULES := test_ctrl_short
+  COMPILE_ARGS        += $(CTRL_SHORT)
+  CUSTOM_COMPILE_DEPS := $(TOPDIR)/benches/cosim/ctrl_short.mk
+  CUSTOM_SIM_DEPS     := $(TOPDIR)/tb/ditmo_env.py $(TOPDIR)/model/edge.py $(TOPDIR)/tb/test_ctrl.py
 else
   $(error unknown TB=$(TB); one of: $(BENCHES))
 endif

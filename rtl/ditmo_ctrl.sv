@@ -165,7 +165,7 @@ module ditmo_ctrl
   );
 
   // ---- tracking ----
-  logic               trk_en, trk_load, skip, tag_skip, tag_other;
+  logic               trk_en, trk_load, skip, tag_skip, tag_other, trk_nudge_up, trk_nudge_dn;
   logic [SPLIT_W-1:0] trk_code_init, trk_code;
   logic [DTC_C_W-1:0] trk_dtc_c;
   logic [DTC_F_W-1:0] trk_dtc_f;
@@ -177,6 +177,7 @@ module ditmo_ctrl
   ) u_track (
     .clk_i, .rst_ni, .en_i(trk_en), .load_i(trk_load), .code_init_i(trk_code_init),
     .dtc_c_init_i(srch_dtc_c), .dtc_f_init_i(srch_dtc_f), .bb_late_i(bb_late_s),
+    .nudge_up_i(trk_nudge_up), .nudge_dn_i(trk_nudge_dn),
     .skip_o(skip), .code_o(trk_code), .dtc_c_o(trk_dtc_c), .dtc_f_o(trk_dtc_f),
     .tag_skip_o(tag_skip), .tag_other_o(tag_other)
   );
@@ -207,7 +208,7 @@ module ditmo_ctrl
     .acq_start_o(acq_start), .acq_avg_i(acq_avg), .acq_done_i(acq_done), .fstar_i(fstar),
     .dtc_preset_o(dtc_preset), .dtc_start_o(dtc_start), .dtc_done_i(dtc_done),
     .trk_en_o(trk_en), .trk_load_o(trk_load), .trk_code_init_o(trk_code_init),
-    .trk_code_i(trk_code),
+    .trk_code_i(trk_code), .trk_nudge_up_o(trk_nudge_up), .trk_nudge_dn_o(trk_nudge_dn),
     .win_early_i(win_early_s), .win_late_i(win_late_s),
     .step_o(step), .coarse_o(coarse), .code_o(inj_code), .inj_on_o(inj_on), .locked_o(locked),
     .fault_o(fault), .amp_fail_o(amp_fail_st), .tries_o(tries), .mon_busy_o(mon_busy),

@@ -8,7 +8,11 @@
 // target, the code stepping toward it one step a window; 4 DTC search; 5 tracking on skipped
 // pulses, locked after LOCK_CYCLES cycles with both windows in. A window out before that means
 // the pull-in failed and the edge slipped: an offset to F*'s code steps once against the drift
-// (the frequency under injection is not the free-running one) and steps 2 to 5 run again. A
+// (the frequency under injection is not the free-running one) and steps 2 to 5 run again. The
+// drift's side is the first window out in step 3, where the edge starts on the detector's preset
+// (the acquire put it there), or else the window out in step 5. When lock follows a failed
+// pull-in, the lock range's edge lies within a step of the code, so the tracker takes one more
+// step the same way. A
 // search off target, a dead count, a failed count check or LOCK_TRIES failed pull-ins is a try,
 // and after TRIES tries we stop in a fault state. Locked, a window out for LOL_CYCLES, the fine
 // code at a rail for RAIL_CYCLES and sat_ok low set sticky flags and rerun when their bits say;
@@ -69,6 +73,8 @@ module ditmo_seq
   output logic                       trk_en_o,
   output logic                       trk_load_o,
   output logic [SPLIT_W-1:0]         trk_code_init_o,
+  output logic                       trk_nudge_up_o,  // one step more, at a lock after a
+  output logic                       trk_nudge_dn_o,  //   failed pull-in
   input  logic [SPLIT_W-1:0]         trk_code_i,
   // detector windows, synchronised
   input  logic                       win_early_i,   // divided edge beyond the early window
@@ -108,6 +114,8 @@ module ditmo_seq
     $error("ditmo_seq: TRIES 1..3; waits, windows, tries and cycle counts >= 1");
   end
 
+  typedef enum logic [1:0] {D_NONE, D_EARLY, D_LATE} drift_e;
+
   typedef enum logic [3:0] {
     S_AMP_GO, S_AMP_WAIT, S_SRCH_SET, S_SRCH_WIN, S_SRCH_CHECK, S_ACQ_GO, S_ACQ_WAIT,
     S_INJ_SET, S_INJ_WIN, S_DTC_GO, S_DTC_WAIT, S_TRACK, S_MON_WIN, S_FAULT
@@ -132,6 +140,9 @@ module ditmo_seq
   logic [TW-1:0]        ntry_q, ntry_d;       // failed pull-ins seen in step 5
   logic signed [SPLIT_W:0] ofs_q, ofs_d;      // split codes added to F*'s under injection
   logic                 was_locked_q, was_locked_d;  // locked since step 5 began
+  drift_e               drift_q, drift_d;     // first window out in step 3
+  logic                 ofs_up_q, ofs_up_d;   // the offset's last step was up
+  logic                 nudge_up_q, nudge_up_d, nudge_dn_q, nudge_dn_d;
   logic [LW-1:0]        inwin_q, inwin_d;
   logic [OW-1:0]        out_q, out_d;
   logic [RW-1:0]        rail_q, rail_d;
@@ -208,6 +219,10 @@ module ditmo_seq
     ntry_d      = ntry_q;
     ofs_d       = ofs_q;
     was_locked_d = was_locked_q;
+    drift_d      = drift_q;
+    ofs_up_d     = ofs_up_q;
+    nudge_up_d   = 1'b0;
+    nudge_dn_d   = 1'b0;
     acq_done_d  = acq_done_q;
     avg_on_d    = avg_on_q;
     slip_d      = slip_q;
@@ -321,11 +336,14 @@ module ditmo_seq
             pull_d  = 1'b1;
             nwin_d  = '0;
             wait_d  = '0;
+            drift_d = D_NONE;
             state_d = S_INJ_SET;
           end
         end
       end
       S_INJ_SET: begin
+        if (drift_q == D_NONE && win_early_i)     drift_d = D_EARLY;
+        else if (drift_q == D_NONE && win_late_i) drift_d = D_LATE;
         if (wait_q == WW'(pull_q ? INJ_PULL - 1 : INJ_SETTLE - 1)) begin
           pull_d      = 1'b0;
           cnt_start_d = 1'b1;
@@ -334,6 +352,8 @@ module ditmo_seq
         end
       end
       S_INJ_WIN: begin
+        if (drift_q == D_NONE && win_early_i)     drift_d = D_EARLY;
+        else if (drift_q == D_NONE && win_late_i) drift_d = D_LATE;
         if (cnt_done_i) begin
           wait_d = '0;
           if (diff_abs <= (CNT_W+1)'(INJ_TOL)) begin
@@ -367,12 +387,21 @@ module ditmo_seq
           tries_d      = '0;
           ntry_d       = '0;
           was_locked_d = 1'b1;
+          if (!locked_q && ntry_q != '0) begin
+            nudge_up_d = ofs_up_q;
+            nudge_dn_d = !ofs_up_q;
+          end
         end
         if (!was_locked_q && win_out) begin
           // the pull-in failed: one step against the drift (late: slow, fewer capacitors),
           // and the acquire again to bring the slipped edge back to the detector
-          if (win_late_i) ofs_d = (ofs_q == -(SPLIT_W+1)'(SPLIT_MAX)) ? ofs_q : ofs_q - 1'b1;
-          else            ofs_d = (ofs_q == (SPLIT_W+1)'(SPLIT_MAX)) ? ofs_q : ofs_q + 1'b1;
+          if (drift_q == D_LATE || (drift_q == D_NONE && win_late_i)) begin
+            ofs_d    = (ofs_q == -(SPLIT_W+1)'(SPLIT_MAX)) ? ofs_q : ofs_q - 1'b1;
+            ofs_up_d = 1'b0;
+          end else begin
+            ofs_d    = (ofs_q == (SPLIT_W+1)'(SPLIT_MAX)) ? ofs_q : ofs_q + 1'b1;
+            ofs_up_d = 1'b1;
+          end
           ntry_d  = ntry_q + 1'b1;
           if (ntry_q == TW'(LOCK_TRIES - 1)) state_d = S_FAULT;    // replaced by a try below
           else                               state_d = S_ACQ_GO;
@@ -487,6 +516,10 @@ module ditmo_seq
       ntry_q      <= '0;
       ofs_q       <= '0;
       was_locked_q <= 1'b0;
+      drift_q     <= D_NONE;
+      ofs_up_q    <= 1'b0;
+      nudge_up_q  <= 1'b0;
+      nudge_dn_q  <= 1'b0;
       acq_done_q  <= 1'b0;
       avg_on_q    <= 1'b0;
       slip_q      <= 1'b0;
@@ -522,6 +555,10 @@ module ditmo_seq
       ntry_q      <= ntry_d;
       ofs_q       <= ofs_d;
       was_locked_q <= was_locked_d;
+      drift_q     <= drift_d;
+      ofs_up_q    <= ofs_up_d;
+      nudge_up_q  <= nudge_up_d;
+      nudge_dn_q  <= nudge_dn_d;
       acq_done_q  <= acq_done_d;
       avg_on_q    <= avg_on_d;
       slip_q      <= slip_d;
@@ -561,6 +598,8 @@ module ditmo_seq
   assign trk_load_o      = (state_q == S_DTC_WAIT) && dtc_done_i;
   assign trk_en_o        = (state_q == S_TRACK);
   assign trk_code_init_o = code_q;
+  assign trk_nudge_up_o  = nudge_up_q;
+  assign trk_nudge_dn_o  = nudge_dn_q;
   assign coarse_o        = coarse_q;
   assign code_o          = code_q;
   assign inj_on_o        = (step_o == STEP_INJ) || (step_o == STEP_DTC) || (step_o == STEP_TRACK);

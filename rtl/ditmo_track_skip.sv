@@ -11,7 +11,8 @@
 // dtc_f in fine codes) is kept REV_WAIT windows after each move, when the DTC has followed the
 // edge's jump; a window that would undo the move is taken only once the position has left that
 // mark by REV codes the way a real reversal moves the locked edge (a slower oscillator locks
-// later), so two codes whose dead zones miss each other never toggle.
+// later), so two codes whose dead zones miss each other never toggle. A nudge from the sequencer
+// steps the code once, counted as a move.
 module ditmo_track_skip #(
   parameter int unsigned SPLIT_W   = 7,
   parameter int unsigned SPLIT_MAX = 126,
@@ -34,6 +35,8 @@ module ditmo_track_skip #(
   input  logic [DTC_C_W-1:0] dtc_c_init_i,
   input  logic [DTC_F_W-1:0] dtc_f_init_i,
   input  logic               bb_late_i,     // synchronised main decision
+  input  logic               nudge_up_i,    // one step up now
+  input  logic               nudge_dn_i,    // one step down now
   output logic               skip_o,        // one cycle in SKIP_N: one pulse dropped
   output logic [SPLIT_W-1:0] code_o,
   output logic [DTC_C_W-1:0] dtc_c_o,
@@ -160,7 +163,16 @@ module ditmo_track_skip #(
       end
 
       // pair difference: the split code, one step a window at most
-      if (tag_skip) begin
+      if (nudge_up_i || nudge_dn_i) begin
+        if (nudge_up_i && code_q < SPLIT_W'(SPLIT_MAX)) begin
+          code_d = code_q + 1'b1;
+          last_d = M_UP;
+        end else if (nudge_dn_i && code_q != '0) begin
+          code_d = code_q - 1'b1;
+          last_d = M_DOWN;
+        end
+        since_d = '0;
+      end else if (tag_skip) begin
         if (n_q == NW'(WIN - 1)) begin
           n_d     = '0;
           acc_d_d = '0;

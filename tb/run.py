@@ -23,8 +23,9 @@ LISTED: dict[str, str] = {
     # one skipped pulse; the +1 MHz step ends at -0.39 MHz
     "ctrl.test_ctrl.test_track_step_plus": "review_R26_skip",
     # model/fit_tt.json of ad3c065: its lock range (9.4 MHz) holds a tank 3 MHz off F*, so the
-    # pull-in cannot fail; the case needs the new injector's fit
-    "ctrl.test_ctrl.test_pull_in_fails_fstar_off": "review_R38_pull_in",
+    # pull-in cannot fail; the cases need the new injector's fit
+    "ctrl.test_ctrl.test_pull_in_fails_fstar_above": "review_R38_pull_in",
+    "ctrl.test_ctrl.test_pull_in_fails_fstar_below": "review_R38_pull_in",
 }
 
 

@@ -754,18 +754,17 @@ async def test_track_steady_no_toggle(dut):
     assert loop.locked()
 
 
-@cocotb.test()
-async def test_pull_in_fails_fstar_off(dut):
-    """Under injection the tank runs 3 MHz above its free-running frequency (beyond the lock
+async def fstar_off_case(dut, off_hz: float) -> None:
+    """Under injection the tank runs off_hz from its free-running frequency (beyond the lock
     range), so the code nearer F* does not pull in: the detector's windows show it before lock
     is declared, an offset to F*'s code steps toward the drift and steps 2 to 5 run again until
-    the loop locks; lock then holds."""
+    the loop locks; lock then holds and tracking takes df toward 0."""
     loop = Loop(dut)
-    fl = edge.lock_range(loop.fit, "hi").fl_hz
+    lr = edge.lock_range(loop.fit, "hi")
     state = {"retries": 0, "prev": 0}
 
     def hook(l: Loop) -> None:
-        l.model.temp_shift = 3.0e6 if l.codes.inj_en else 0.0
+        l.model.temp_shift = off_hz if l.codes.inj_en else 0.0
         st = l.step()
         if state["prev"] == 5 and st == 2:
             state["retries"] += 1
@@ -774,16 +773,31 @@ async def test_pull_in_fails_fstar_off(dut):
     await loop.start()
     n = await cold_lock(loop, "lock after failed pull-ins", 2 * COLD_CYCLES)
     fstar = await loop.reg_read(ADDR["FSTAR"]) / 16
-    dut._log.info("F* %.2f, 3 MHz off under injection (lock range %.2f MHz): %d failed "
-                  "pull-ins, split %d at lock %.2f us after reset, df %+.3f MHz", fstar,
-                  fl / 1e6, state["retries"], loop.split(), n * US_PER_CYCLE, df_now(loop) / 1e6)
-    assert 3.0e6 > fl, "the case needs F* beyond the lock range"
+    split, df = loop.split(), df_now(loop)
+    await loop.cycles(1500)
+    dut._log.info("F* %.2f, %+.1f MHz off under injection (lock range %+.2f to %+.2f MHz): %d "
+                  "failed pull-ins, split %d at lock %.2f us after reset, df %+.3f MHz; 24 us "
+                  "later split %d, df %+.3f MHz", fstar, off_hz / 1e6, lr.df_min_hz / 1e6,
+                  lr.df_max_hz / 1e6, state["retries"], split, n * US_PER_CYCLE, df / 1e6,
+                  loop.split(), df_now(loop) / 1e6)
+    assert not lr.df_min_hz < off_hz < lr.df_max_hz, "the case needs F* beyond the lock range"
     assert state["retries"] >= 1, "no failed pull-in was seen"
-    assert loop.split() > round(fstar), "the fine code did not step toward the drift"
-    assert abs(df_now(loop)) < fl
-    await loop.cycles(500)
+    assert (split - round(fstar)) * off_hz > 0, "the fine code did not step toward the drift"
+    assert lr.df_min_hz < df < lr.df_max_hz
     assert loop.locked() and not loop.flags() & FL_LOL, "lock did not hold"
     check_locked_state(loop)
+
+
+@cocotb.test()
+async def test_pull_in_fails_fstar_above(dut):
+    """The tank 3 MHz above F* under injection: failed pull-ins, steps up, lock."""
+    await fstar_off_case(dut, +3.0e6)
+
+
+@cocotb.test()
+async def test_pull_in_fails_fstar_below(dut):
+    """The tank 3 MHz below F* under injection: failed pull-ins, steps down, lock."""
+    await fstar_off_case(dut, -3.0e6)
 
 
 # ---------------------------------------------------------------------------------------------

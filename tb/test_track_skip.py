@@ -31,6 +31,8 @@ async def start(dut, code: int = 70, dtc_f: int = 30, dtc_c: int = 10) -> None:
     dut.dtc_c_init_i.value = 0
     dut.dtc_f_init_i.value = 0
     dut.bb_late_i.value = 0
+    dut.nudge_up_i.value = 0
+    dut.nudge_dn_i.value = 0
     for _ in range(2):
         await FallingEdge(dut.clk_i)
     dut.rst_ni.value = 1

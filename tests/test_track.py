@@ -111,3 +111,22 @@ def test_dtc_calibration_leaves_df_within_0p15_mhz(mode, frac):
     assert worst <= 0.15e6
 
 
+
+
+# ---- no toggle over a scan of drifts -------------------------------------------------------------
+
+def test_skip_tracking_no_toggle_over_drifts():
+    """After a drift anywhere from -0.8 to +0.8 MHz in 0.2 MHz steps the tracker settles: over the
+    last 16384 of 30000 cycles no move undoes the one before it (a toggle), whatever the place of
+    the locked edge in the DTC's grid. The moves and the residual df are printed."""
+    toggles = []
+    for d in np.arange(-0.8, 0.81, 0.2):
+        r = track.track_after_drift(FIT, "hi", d * 1e6, None, cycles=30000, seed=5,
+                                    steady=STEADY)
+        split = r["trace"]["split"][-STEADY:]
+        steps = np.diff(split)[np.diff(split) != 0]
+        undone = int(np.count_nonzero(steps[1:] * steps[:-1] < 0))
+        print(f"drift {d:+.1f} MHz: df {r['df_hz'] / 1e6:+.3f} MHz, {r['steady_changes']} "
+              f"changes and {undone} undone in the steady state")
+        toggles.append(undone)
+    assert sum(toggles) == 0

@@ -327,7 +327,7 @@ class ModeChain:
                         f_coarse_hz=f_c, split=list(SPLITS), f_split_hz=f_s, c_ref=c_ref,
                         split_inj=split, minutes_tank=(time.monotonic() - t0) / 60)
         side = ThreadPoolExecutor(1)
-        drift = side.submit(self.drift, c_ref, split, tail) if m == "hi" else None
+        drift_job = side.submit(self.drift, c_ref, split, tail) if m == "hi" else None
         # the injector on the VCO at these codes
         t1 = time.monotonic()
         inj_bench.CODES[m] = dict(coarse=c_ref, fine_a=(split + 1) // 2, fine_b=split // 2, tail=tail)
@@ -365,8 +365,8 @@ class ModeChain:
                       f"lock error {tm['lock_ppm']:+.2f} ppm over its last {TEMPLATE_LOCK_CYCLES} "
                       f"periods (slope of the last {inj_bench.TEMPLATE_AVG}: "
                       f"{tm['err_ppm_1']:+.1f} ppm)")
-        if drift is not None:
-            self.out["drift"] = drift.result()
+        if drift_job is not None:
+            self.out["drift"] = drift_job.result()
         side.shutdown()
 
     def window_hz(self, folder: Path) -> tuple[float, float]:

@@ -10,10 +10,28 @@ Cr1  r1 vss 1f                                       ; wire allowance
 XMP1 ref_clk r1 vdd vdd sg13_lv_pmos w=6u l=0.13u
 XMN1 ref_clk r1 vss vss sg13_lv_nmos w=3u l=0.13u
 
-* enable and mode levels
-XIen enb inj_en vdd vss inj_inv wn=0.3u wp=0.6u
+* mode levels
 XIm1 mlo mode_hi vdd vss inj_inv wn=0.3u wp=0.6u
 XIm2 mhi mlo vdd vss inj_inv wn=0.3u wp=0.6u
+
+* enable and skip, taken while the reference is low (r1 high): they change only
+* between pulses, so no pulse is late or cut
+XIr  rr r1 vdd vss inj_inv wn=0.3u wp=0.6u
+XLe  inj_en le leb r1 rr vdd vss inj_latch                ; le: inj_en of the next edge
+XLs  skip sl slb r1 rr vdd vss inj_latch                  ; sl: skip of the next edge
+XLm  sl sm smb rr r1 vdd vss inj_latch                    ; sm, sq: sl one reference cycle later
+XLq  sm sq sqb r1 rr vdd vss inj_latch
+
+* enb = not(le and (not sl or sq)): the first edge after a skip request is dropped
+XMEp1 enb le  vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XMEp2 enb slb ne  vdd sg13_lv_pmos w=0.6u l=0.13u
+XMEp3 ne  sq  vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XMEn1 enb le  nf  vss sg13_lv_nmos w=0.6u l=0.13u
+XMEn2 nf  slb vss vss sg13_lv_nmos w=0.6u l=0.13u
+XMEn3 nf  sq  vss vss sg13_lv_nmos w=0.6u l=0.13u
+Cne  ne vss 1f
+Cnf  nf vss 1f
+Cenb enb vss 1f
 
 * u = ref and inj_en
 XMP2 nu  enb vdd vdd sg13_lv_pmos w=6u l=0.13u
@@ -36,9 +54,12 @@ XMP4 v   u   vdd vdd sg13_lv_pmos w=2u l=0.13u
 XMN4 v   u   vss vss sg13_lv_nmos w=2u l=0.13u          ; the falling edge is timed
 Cv   v vss 1f
 XRd  v   c   vss rppd w=0.5u l=5.4u                     ; R 3 kohm: width spreads as R C, not as gate delay
-XCd  c   vss cap_cmim w=2.6u l=2.6u                     ; 10 fF: high mode
-XCl  c   cl  cap_cmim w=2.45u l=2.45u                   ; +9 fF in the low mode
-XMl  cl  mhi vdd vdd sg13_lv_pmos w=2u l=0.13u          ; low mode: to vdd; off: cl rides c within the rails
+XCd  c   vss cap_cmim w=1.8u l=1.8u                     ; 5 fF: high mode
+XCl  c   cl  cap_cmim w=2.0u l=2.0u                     ; +6 fF in the low mode
+XMl  cl  mhi vdd vdd sg13_lv_pmos w=2u l=0.13u          ; low mode: to vdd
+XMh  cl  mhi c   vss sg13_lv_nmos w=0.3u l=0.13u        ; high mode: cl on c, XCl shorted, a DC path
+XMhp cl  mlo c   vdd sg13_lv_pmos w=0.3u l=0.13u
+Ccl  cl vss 1f
 XT1 w   c   vdd vss inj_inv wn=4u wp=8u
 
 * complementary edges, 80 um lines to the drivers at the switches
@@ -58,14 +79,14 @@ XDp3 x  er  mhi  gpa2 vdd vss inj_src                   ; source a2, low mode
 XDn3 xb ef  mlo  gnb2 vdd vss inj_snk                   ; sink b2, low mode
 
 * sinks and sources: one of each on every tank node
-XNb1 b1 gnb1 vss vss sg13_lv_nmos w=2.8u l=0.13u
-XPa1 a1 gpa1 vdd vdd sg13_lv_pmos w=9.4u l=0.13u ng=2   ; 3.4x the sink: ~0.25 V across it at lock
-XNa1 a1 vss  vss vss sg13_lv_nmos w=2.8u l=0.13u          ; never used: load match
-XPb1 b1 vdd  vdd vdd sg13_lv_pmos w=9.4u l=0.13u ng=2    ; never used: load match
-XNa2 a2 gna2 vss vss sg13_lv_nmos w=2.8u l=0.13u
-XPb2 b2 gpb2 vdd vdd sg13_lv_pmos w=9.4u l=0.13u ng=2
-XNb2 b2 gnb2 vss vss sg13_lv_nmos w=2.8u l=0.13u
-XPa2 a2 gpa2 vdd vdd sg13_lv_pmos w=9.4u l=0.13u ng=2
+XNb1 b1 gnb1 vss vss sg13_lv_nmos w=0.91u l=0.13u        ; spread 0.105 rad at ss 125 C, high mode
+XPa1 a1 gpa1 vdd vdd sg13_lv_pmos w=2.9u l=0.13u         ; 3.2x the sink: ~0.25 V across it at lock
+XNa1 a1 vss  vss vss sg13_lv_nmos w=0.91u l=0.13u        ; never used: load match
+XPb1 b1 vdd  vdd vdd sg13_lv_pmos w=2.9u l=0.13u        ; never used: load match
+XNa2 a2 gna2 vss vss sg13_lv_nmos w=0.91u l=0.13u
+XPb2 b2 gpb2 vdd vdd sg13_lv_pmos w=2.9u l=0.13u
+XNb2 b2 gnb2 vss vss sg13_lv_nmos w=0.91u l=0.13u
+XPa2 a2 gpa2 vdd vdd sg13_lv_pmos w=2.9u l=0.13u
 .ends ref_buf_inj
 
 * inj_inv -- static inverter
@@ -74,6 +95,24 @@ XMP out in vdd vdd sg13_lv_pmos w={wp} l=0.13u
 XMN out in vss vss sg13_lv_nmos w={wn} l=0.13u
 Cw  out vss 1f                                       ; wire allowance
 .ends inj_inv
+
+* inj_latch -- static latch, transparent while ck is high (ckb low)
+.subckt inj_latch d q qb ck ckb vdd vss
+XMP1 p1 d   vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XMP2 qb ckb p1  vdd sg13_lv_pmos w=0.6u l=0.13u
+XMN2 qb ck  n1  vss sg13_lv_nmos w=0.3u l=0.13u
+XMN1 n1 d   vss vss sg13_lv_nmos w=0.3u l=0.13u
+XIq  q  qb vdd vss inj_inv wn=0.3u wp=0.6u
+XMP3 p2 q   vdd vdd sg13_lv_pmos w=0.3u l=0.13u          ; feedback: holds qb while ck is low
+XMP4 qb ck  p2  vdd sg13_lv_pmos w=0.3u l=0.13u
+XMN4 qb ckb n2  vss sg13_lv_nmos w=0.3u l=0.13u
+XMN3 n2 q   vss vss sg13_lv_nmos w=0.3u l=0.13u
+Cp1 p1 vss 1f
+Cn1 n1 vss 1f
+Cp2 p2 vss 1f
+Cn2 n2 vss 1f
+Cqb qb vss 1f
+.ends inj_latch
 
 * inj_split -- one edge into true and complement, aligned: inverter pair against gate and inverter
 * sp, sn scale the p and n paths to their loads

@@ -4,15 +4,26 @@
 Decks (plain ngspice, benches/):
   inj_pulse.sp  the block alone: gate pulse widths and their skew by mode, the charge a pulse puts
                 into tank nodes held at their lock-phase levels, ref_clk delay, power.
-  inj_cap.sp    the block alone: the load it puts on each tank node (fF), off and idle.
+  inj_cap.sp    the block alone: its operating point (the low-mode MIM node in each mode, the
+                enable latch) and the load it puts on each tank node (fF), off and idle.
+  inj_toggle.sp the block alone, both modes: inj_en and skip toggled 0.2 to 0.3 ns after reference
+                rising edges (TOGGLE), as the logic on clk_lg moves them. Every gate pulse of the
+                four driven switches is matched to its reference edge and checked against the
+                edges the latch and the skip one-shot should let through: pulses counted, pulses
+                dropped per skip request (exactly 1), missing or extra pulses, runts (a gate pulse
+                narrower than RUNT_WIDTH or lower than RUNT_PEAK of the run's median) and late
+                pulses (starting LATE_PS after the run's median delay from the reference edge).
   inj_vco.sp    the block on the VCO (benches/levels/vco.sp with bias_beta). Runs of it:
     cal       injection off: the amplitude calibration (sequencer step 0) on sat_ok, 4 steps
               from code 15, less CAL_BACKOFF codes: the tail code of every other run.
     free      injection off: f0, swing, tank common mode, at the phase runs' step.
     prc       isolated pulses 7 ns apart, each a fraction of a VCO cycle later in tank phase
               than the one before; two interleaved runs give PRC_POINTS points over a cycle.
-    template  locked at df = 0 (reference = f0 / N): the edge template, the common-mode kick,
-              the swing step and the saturation margin after the pulse.
+    template  locked at df = 0 (reference = f0 / N), TEMPLATE_PERIODS periods, the first pulse
+              placed at the stable zero of the phase response (from the first pulse of the prc
+              run, which starts at the same time and step): the edge template, its run's lock
+              error, the common-mode kick, the swing step and the saturation margin after the
+              pulse.
     lock      reference at (f0 + df) / N about the lock range's centre: inside the range must
               lock, outside must not.
 
@@ -32,14 +43,23 @@ over the last TEMPLATE_AVG periods; its peak-to-peak is printed per radian of th
 Saturation margin: least vds - (vgs - vth) of the four class-C devices while they conduct, over
 the last TEMPLATE_AVG periods (the vco bench's measure), at the tail code of CODES.
 
-Writes benches/tables/inj_prc_<corner>.csv (mode, theta_rad, g_rad) and, in the run folder,
-template_<mode>.csv. Prints inj.* figures as `name = number`. One thread a ngspice run, at most
-two at once. Exits non-zero when a run fails or a figure is missing or out of its bound.
+Writes benches/tables/inj_prc_<tag>.csv (mode, theta_rad, g_rad; its header holds the command,
+its start and end, every figure and the failures, which benches/inj_corners.py reads into
+doc/injector_corners.md) and, in the run folder, template_<mode>.csv. Prints inj.* figures as
+`name = number`. One thread a ngspice run, at most three at once. Exits non-zero when a run fails
+or a figure is missing or out of its bound.
+
+Bounds (BOUNDS): spread 0.09 to 0.11 rad at ss 125 C in the high mode, at most 0.20 rad in every
+run; template at most 0.6 ps peak-to-peak at ss 125 C and 0.78 ps elsewhere, its run's lock error
+at most 20 ppm; saturation margin after the pulse at least 30 mV; power at most 2 mW.
+--vdd and --passives (typ, wcs, bcs) cross the corner's supply and resistor and capacitor corner
+(the crossings of the plan); --block runs another ref_buf_inj netlist in place of analog/'s.
 
 Every run of one invocation uses one snapshot of the cells (build/runs/inj_<corner>/), so a block
 edited meanwhile does not mix two netlists; the CSV names the VCO core's digest.
 
-    python3 benches/inj.py [--corner tt] [--temp T] [--modes hi,lo] [--tail 5,5] [--lock] [--no-vco]
+    python3 benches/inj.py [--corner tt] [--temp T] [--vdd V] [--passives bcs] [--modes hi,lo]
+                           [--tail 5,5] [--lock] [--no-vco] [--block FILE]
 """
 from __future__ import annotations
 
@@ -77,16 +97,28 @@ PRE = (2.5e-9, 0.3e-9)                         # fit window before the pulse cen
 READ = (3.6e-9, 4.4e-9)                        # g: at the next reference edge
 CHECK = (5.6e-9, 6.4e-9)                       # the same, 2 ns later: drift check
 DRIFT_MAX = 0.02                               # rad
-TEMPLATE_PERIODS = 20
+TEMPLATE_PERIODS = 40
 TEMPLATE_AVG = 4
 LOCK_PERIODS = 40
 LOCK_MEASURED = 15
-WORKERS = 2
+WORKERS = 3
 CAL_START = 8e-9                               # start-up at code 15, then 4 steps
 CAL_STEP = 15e-9
 CAL_BACKOFF = 2                                # codes below the largest passing one
 # bounds the bench checks
-BOUNDS = {"ps_per_rad": 0.7, "sat_margin_mv": 30.0, "power_mw": 2.0}
+BOUNDS = {"spread_ss_hi": (0.09, 0.11), "spread_max": 0.20, "template_ss_ps": 0.6,
+          "template_ps": 0.78, "lock_err_ppm": 20.0, "sat_margin_mv": 30.0, "power_mw": 2.0}
+# toggle case: reference rising edges at TOGGLE_T0 + k TREF; (edge, ns after it, level) of each
+# inj_en and skip change; a skip request is high for one clk_lg cycle (4 reference cycles)
+TOGGLE_T0 = 1.025e-9                           # mid-edge of the first rising edge at ref_in
+TOGGLE_CYCLES = 28
+TOGGLE_EN = [(2, 0.20, 1), (17, 0.25, 0), (20, 0.30, 1)]
+TOGGLE_SKIP = [(5, 0.25, 1), (9, 0.25, 0), (11, 0.30, 1), (15, 0.30, 0), (18, 0.25, 1),
+               (22, 0.25, 0), (23, 0.20, 1), (27, 0.20, 0)]
+TOGGLE_GATES = {"hi": ["gnb1", "gpa1", "gna2", "gpb2"], "lo": ["gnb1", "gpa1", "gnb2", "gpa2"]}
+RUNT_WIDTH = 0.8                               # of the run's median gate pulse width
+RUNT_PEAK = 0.9                                # of the run's median gate pulse height
+LATE_PS = 20.0                                 # after the run's median delay from the edge
 
 
 def bits(value: int, n: int) -> list[int]:
@@ -145,16 +177,37 @@ def zero_crossings(theta: np.ndarray, g: np.ndarray) -> list:
     return out
 
 
+def crossed_header(corner: str, temp: float | None, vdd: float | None, passives: str | None) -> str:
+    """The corner's header with another supply and another resistor and capacitor corner."""
+    text = ngspice.corner_header(corner, temp=temp, vdd=vdd)
+    if passives:
+        text = re.sub(r"cornerRES\.lib res_\w+", f"cornerRES.lib res_{passives}", text)
+        text = re.sub(r"cornerCAP\.lib cap_\w+", f"cornerCAP.lib cap_{passives}", text)
+    return text
+
+
 class Bench:
-    def __init__(self, corner: str, temp: float | None):
+    def __init__(self, corner: str, temp: float | None, vdd: float | None = None,
+                 passives: str | None = None):
         self.corner = corner
         self.temp = temp
+        self.vdd_x = vdd
+        self.passives = passives
+        self.vdd = ngspice.CORNERS[corner]["vdd"] if vdd is None else vdd
         self.vco_deck = (BENCHES / "inj_vco.sp").read_text()
         t = "" if temp is None else f"_{temp:g}C"
+        t += ("" if vdd is None else f"_{vdd:g}V") + ("" if passives is None else f"_rc{passives}")
+        self.tag = f"{corner}{t}"
         self.base = f"inj_{corner}{t}"
 
     def run(self, deck: str, tag: str, name: str, cells: list) -> tuple:
         folder = ngspice.run_folder(f"{self.base}/{tag}")
+        if self.vdd_x is not None or self.passives is not None:
+            if ".include header.spice" not in deck:
+                raise ngspice.SimError(f"{name}: the deck does not include header.spice")
+            (folder / "crossed_header.spice").write_text(
+                crossed_header(self.corner, self.temp, self.vdd_x, self.passives))
+            deck = deck.replace(".include header.spice", ".include crossed_header.spice")
         figs = ngspice.run(deck, folder, corner=self.corner, temp=self.temp, cells=cells, name=name)
         return figs, folder
 
@@ -179,7 +232,7 @@ class Bench:
     def calibrate(self, mode: str) -> int:
         """Largest tail code with sat_ok high after CAL_STEP at that code (4-step successive
         approximation from code 15), less CAL_BACKOFF: the code the sequencer runs at."""
-        v = ngspice.CORNERS[self.corner]["vdd"]
+        v = self.vdd
         f_guess = MODES[mode]["f_target"]
         step = 1 / (f_guess * 50)
         tstop = CAL_START + 4 * CAL_STEP
@@ -283,14 +336,14 @@ class Bench:
             g2 = self.phase_at(zc, c0, period, tc + CHECK[0], tc + CHECK[1])
             if math.isnan(g) or math.isnan(g2):
                 continue
-            pts.append((theta, g, g2 - g, (f - r) * 1e12))
+            pts.append((theta, g, g2 - g, (f - r) * 1e12, tc))
         return pts
 
     # ---- locked at df = 0: template, common mode, swing, margin ----
-    def template(self, mode: str, f0: float, vdd: float) -> dict:
+    def template(self, mode: str, f0: float, vdd: float, shift: float = 0.0) -> dict:
         ratio = MODES[mode]["ratio"]
         tref = ratio / f0
-        tinj = T_SETTLE[mode]
+        tinj = T_SETTLE[mode] + shift
         tstop = tinj + TEMPLATE_PERIODS * tref
         w = self.run_vco(f"template_{mode}", mode, injen=1, tinj=f"{tinj:.6e}",
                          tref=f"{tref:.6e}", tstop=f"{tstop:.6e}", tstep=f"{1 / (f0 * STEPS):.4e}")
@@ -354,6 +407,112 @@ class Bench:
         out["sat_ok_min_v"] = float(np.min(w["sat_ok"][m]))
         return out
 
+
+    # ---- inj_en and skip toggled after reference edges ----
+    def toggle(self) -> dict:
+        """Runs inj_toggle.sp and checks every gate pulse against the edges that should fire."""
+        vdd = self.vdd
+        tref = 1 / FREF
+        tstop = TOGGLE_T0 + TOGGLE_CYCLES * tref + 1e-9
+
+        def pwl(changes):
+            pts, level = ["0 0"], 0
+            for k, dt, new in changes:
+                t = TOGGLE_T0 + k * tref + dt * 1e-9 - 25e-12      # 50 ps edge centred there
+                pts += [f"{t:.5e} {level * vdd:.4g}", f"{t + 50e-12:.5e} {new * vdd:.4g}"]
+                level = new
+            return " ".join(pts)
+
+        deck = (BENCHES / "inj_toggle.sp").read_text()
+        deck = deck.replace("EN_PWL", pwl(TOGGLE_EN)).replace("SKIP_PWL", pwl(TOGGLE_SKIP))
+        deck = deck.replace("TSTOP", f"{tstop:.5e}")
+        figs, folder = self.run(deck, "toggle", "inj_toggle", BLOCK)
+        if figs.get("done") != 1:
+            raise ngspice.SimError("toggle: transient did not finish")
+        t, cols = ngspice.read_wrdata(folder / "toggle.txt")
+        names = ["ref"] + [f"{m}_{g}" for m in ("hi", "lo") for g in TOGGLE_GATES[m]]
+        if len(cols) != len(names):
+            raise ngspice.SimError(f"toggle: expected {len(names)} vectors, got {len(cols)}")
+        w = dict(zip(names, cols))
+
+        # what should fire: inj_en as latched at the falling edge before each rising edge; the
+        # first rising edge after a skip request rises is dropped
+        def level(changes, time):
+            v = 0
+            for k, dt, new in changes:
+                if TOGGLE_T0 + k * tref + dt * 1e-9 <= time:
+                    v = new
+            return v
+        edges = TOGGLE_T0 + tref * np.arange(TOGGLE_CYCLES)
+        want, dropped_by = [], {}
+        for k, te in enumerate(edges):
+            en = level(TOGGLE_EN, te - tref / 2)
+            sk_now, sk_before = level(TOGGLE_SKIP, te - tref / 2), level(TOGGLE_SKIP, te - 1.5 * tref)
+            kill = sk_now and not sk_before
+            if kill:
+                dropped_by[k] = en
+            want.append(bool(en and not kill))
+        out = {"toggle_expected": float(sum(want)) * 8}
+        ref_up = crossings(t, w["ref"], vdd / 2, True)
+        if len(ref_up) < TOGGLE_CYCLES:
+            raise ngspice.SimError(f"toggle: {len(ref_up)} reference edges")
+        counted = runts = late = missing = extra = 0
+        per_skip = []
+        for m in ("hi", "lo"):
+            for g in TOGGLE_GATES[m]:
+                v = w[f"{m}_{g}"]
+                x = v if g.startswith("gn") else vdd - v           # excursion from the off level
+                ev = []                                           # (edge, start delay, width, peak)
+                above = x > 0.1 * vdd
+                rise = np.where(~above[:-1] & above[1:])[0]
+                fall = np.where(above[:-1] & ~above[1:])[0]
+                for i0 in rise:
+                    later = fall[fall > i0]
+                    i1 = int(later[0]) + 1 if len(later) else len(x) - 1
+                    seg = slice(i0, i1 + 1)
+                    peak = float(np.max(x[seg]))
+                    up = crossings(t[seg], x[seg], vdd / 2, True)
+                    dn = crossings(t[seg], x[seg], vdd / 2, False)
+                    t_start = up[0] if len(up) else t[i0]
+                    width = (dn[0] - up[0]) if len(up) and len(dn) else 0.0
+                    k = int(np.searchsorted(ref_up, t_start)) - 1
+                    ev.append((k, t_start - ref_up[k] if k >= 0 else float("nan"), width, peak))
+                fired = {}
+                for e in ev:
+                    fired.setdefault(e[0], []).append(e)
+                good = [e for e in ev if e[2] > 0]
+                med_d = float(np.median([e[1] for e in good])) if good else float("nan")
+                med_w = float(np.median([e[2] for e in good])) if good else float("nan")
+                med_p = float(np.median([e[3] for e in good])) if good else float("nan")
+                out[f"toggle_{m}_{g}_delay_ps"] = med_d * 1e12
+                out[f"toggle_{m}_{g}_width_ps"] = med_w * 1e12
+                for k in range(TOGGLE_CYCLES):
+                    got = fired.get(k, [])
+                    if want[k] and not got:
+                        missing += 1
+                    if not want[k] and got:
+                        extra += len(got)
+                    if want[k] and len(got) > 1:
+                        extra += len(got) - 1
+                    for e in got:
+                        counted += 1
+                        if e[2] < RUNT_WIDTH * med_w or e[3] < RUNT_PEAK * med_p:
+                            runts += 1
+                        if e[1] > med_d + LATE_PS * 1e-12:
+                            late += 1
+                for k, en in dropped_by.items():
+                    if en:          # a request while enabled: pulses that edge lost, and the next
+                        per_skip.append(int(not fired.get(k)) +
+                                        int(k + 1 < TOGGLE_CYCLES and want[k + 1]
+                                            and not fired.get(k + 1)))
+        out.update(toggle_pulses=float(counted), toggle_missing=float(missing),
+                   toggle_extra=float(extra), toggle_runts=float(runts), toggle_late=float(late),
+                   toggle_skip_requests=float(len([1 for en in dropped_by.values() if en])),
+                   toggle_dropped_per_skip_min=float(min(per_skip)) if per_skip else float("nan"),
+                   toggle_dropped_per_skip_max=float(max(per_skip)) if per_skip else float("nan"))
+        out.update({k[4:]: v for k, v in figs.items() if k.startswith("inj.")})
+        return out
+
     # ---- lock ----
     def lock(self, mode: str, f0_50: float, df: float, tag: str) -> dict:
         ratio = MODES[mode]["ratio"]
@@ -380,11 +539,16 @@ class Bench:
         return dict(df=df, err_ppm=err_ppm, drift=drift, locked=abs(err_ppm) < 20 and drift < 0.2)
 
 
-def snapshot_cells(bench: Bench) -> str:
+def snapshot_cells(bench: Bench, block: str | None = None) -> str:
     """One netlist for every run of this bench: a block edited while the bench runs must not mix
-    two versions. Under signoff the netlist is already fixed. Returns the VCO core's digest."""
-    text = ngspice.cells_netlist(VCO_CELLS)
-    if not os.environ.get("SIGNOFF_NETLIST"):
+    two versions. Under signoff the netlist is already fixed. BLOCK: a ref_buf_inj netlist (with
+    its helper subcircuits) in place of analog/'s. Returns the VCO core's digest."""
+    if block:
+        text = ngspice.cells_netlist([c for c in VCO_CELLS if c != "ref_buf_inj"])
+        text += "\n" + Path(block).read_text()
+    else:
+        text = ngspice.cells_netlist(VCO_CELLS)
+    if block or not os.environ.get("SIGNOFF_NETLIST"):
         path = ROOT / "build" / "runs" / bench.base / "cells_snapshot.spice"
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(text)
@@ -426,6 +590,11 @@ def main() -> int:
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("--corner", default=ngspice.current_corner())
     ap.add_argument("--temp", type=float, default=None)
+    ap.add_argument("--vdd", type=float, default=None, help="supply in V (default: the corner's)")
+    ap.add_argument("--passives", default=None, choices=["typ", "wcs", "bcs"],
+                    help="resistor and capacitor corner (default: the corner's)")
+    ap.add_argument("--block", default=None, help="a ref_buf_inj netlist in place of analog/'s")
+    ap.add_argument("--no-toggle", action="store_true", help="leave out the toggle case")
     ap.add_argument("--modes", default="hi,lo")
     ap.add_argument("--lock", action="store_true", help="also the lock runs")
     ap.add_argument("--no-vco", action="store_true", help="the block alone")
@@ -433,27 +602,41 @@ def main() -> int:
     ap.add_argument("--no-csv", action="store_true")
     ap.add_argument("--points", type=int, default=PRC_POINTS,
                     help="16: two interleaved runs; 8: one run (a quicker, coarser curve)")
-    ap.add_argument("--workers", type=int, default=WORKERS, help="ngspice runs at once (<= 2)")
+    ap.add_argument("--workers", type=int, default=WORKERS, help="ngspice runs at once (<= 3)")
     ap.add_argument("--tail", default=None, help="tail codes hi,lo instead of the calibration")
     args = ap.parse_args()
     modes = args.modes.split(",")
-    bench = Bench(args.corner, args.temp)
-    vdd = ngspice.CORNERS[args.corner]["vdd"]
+    started = datetime.datetime.now(datetime.timezone.utc)
+    bench = Bench(args.corner, args.temp, args.vdd, args.passives)
+    vdd = bench.vdd
+    temp_c = ngspice.CORNERS[args.corner]["temp"] if args.temp is None else args.temp
+    ss_hot = (args.corner == "ss" and temp_c == 125 and args.vdd in (None, 1.14)
+              and args.passives in (None, "wcs"))
     figures: dict[str, float] = {}
     failed: list[str] = []
-    digest = snapshot_cells(bench)
-    print(f"# vco_core digest {digest}", flush=True)
+    digest = snapshot_cells(bench, args.block)
+    block_digest = hashlib.sha1(re.search(r"(?ms)^\.subckt ref_buf_inj .*?^\.ends", Path(
+        os.environ["SIGNOFF_NETLIST"]).read_text()).group(0).encode()).hexdigest()[:12]
+    print(f"# vco_core digest {digest}, ref_buf_inj digest {block_digest}", flush=True)
     ex = ThreadPoolExecutor(max(1, min(args.workers, WORKERS)))
 
     # block alone
     jobs = [ex.submit(bench.run, (BENCHES / d).read_text(), tag, name, BLOCK)
             for d, tag, name in (("inj_pulse.sp", "pulse", "inj_pulse"), ("inj_cap.sp", "cap", "inj_cap"))]
+    tog = None if args.no_toggle else ex.submit(bench.toggle)
     for j in jobs:
         figures.update({k: v for k, v in j.result()[0].items() if k.startswith("inj.")})
     need = ["inj.pulse_hi_n_ps", "inj.pulse_hi_p_ps", "inj.pulse_lo_n_ps", "inj.pulse_lo_p_ps",
             "inj.power_hi_mw", "inj.power_lo_mw", "inj.cnode_off_a1_ff", "inj.cnode_off_b2_ff",
-            "inj.q_src_hi_fc", "inj.q_snk_hi_fc"]
+            "inj.q_src_hi_fc", "inj.q_snk_hi_fc", "inj.op_cl_hi_v", "inj.op_cl_lo_v"]
     failed += [k for k in need if k not in figures]
+    if tog is not None:
+        tf = tog.result()
+        figures.update({f"inj.{k}": v for k, v in tf.items()})
+        if tf["toggle_missing"] or tf["toggle_extra"] or tf["toggle_runts"] or tf["toggle_late"] \
+                or tf["toggle_pulses"] != tf["toggle_expected"] \
+                or tf["toggle_dropped_per_skip_min"] != 1 or tf["toggle_dropped_per_skip_max"] != 1:
+            failed.append("toggle")
     for m in ("hi", "lo"):
         if f"inj.power_{m}_mw" in figures and figures[f"inj.power_{m}_mw"] > BOUNDS["power_mw"]:
             failed.append(f"power_{m}")
@@ -484,8 +667,18 @@ def main() -> int:
         parts = {(m, p): ex.submit(bench.prc_run, m, free[m]["f0"], p) for m in modes
                  for p in range(nparts)}
         tmpl = {}
-        if not args.no_template:
-            tmpl = {m: ex.submit(bench.template, m, free[m]["f0"], vdd) for m in modes}
+        for m in modes:
+            first = [q for q in parts[(m, 0)].result() if q[4] < T_SETTLE[m] + 1e-9]
+            zs = zero_crossings(*map(np.array, zip(*sorted((q[0], q[1]) for q in
+                                                           sum((parts[(m, p)].result()
+                                                                for p in range(nparts)), [])))))
+            stable = [z for z in zs if z[1] < 0]
+            if args.no_template or not first or not stable:
+                continue
+            # the first pulse of prc part 0 starts at the same time and step: move it to the zero
+            shift = ((stable[0][0] - first[0][0]) % (2 * math.pi)) / (2 * math.pi * free[m]["f0"])
+            figures[f"inj.template_{m}_shift_ps"] = shift * 1e12
+            tmpl[m] = ex.submit(bench.template, m, free[m]["f0"], vdd, shift)
         for m in modes:
             pts = sorted(sum((parts[(m, p)].result() for p in range(nparts)), []))
             if len(pts) < nparts * PRC_POINTS // 2 - 1:
@@ -505,6 +698,12 @@ def main() -> int:
             figures[f"inj.pulse_on_vco_{m}_ps"] = float(np.mean([p[3] for p in pts]))
             if np.abs(drift).max() > DRIFT_MAX:
                 failed.append(f"drift_{m}")
+            sp = float(g.max() - g.min())
+            if sp > BOUNDS["spread_max"]:
+                failed.append(f"spread_{m}")
+            if ss_hot and m == "hi" and not (BOUNDS["spread_ss_hi"][0] <= sp
+                                             <= BOUNDS["spread_ss_hi"][1]):
+                failed.append(f"spread_ss_{m}")
             zs = zero_crossings(th, g)
             stable = [z for z in zs if z[1] < 0]
             figures[f"inj.zeros_{m}"] = len(zs)
@@ -513,7 +712,7 @@ def main() -> int:
             if stable:
                 figures[f"inj.zero_{m}_rad"] = stable[0][0]
                 figures[f"inj.zero_slope_{m}"] = stable[0][1]
-            rows += [(m, a, b) for a, b, _, _ in pts]
+            rows += [(m, a, b) for a, b, _, _, _ in pts]
         for m, fut in tmpl.items():
             r = fut.result()
             for k in ("1", "2"):
@@ -521,11 +720,17 @@ def main() -> int:
                 figures[f"inj.template_repeat_{m}_t{k}_ps"] = r[f"repeat_ps_{k}"]
                 figures[f"inj.locked_err_{m}_t{k}_ppm"] = r[f"err_ppm_{k}"]
             pp = max(r["pp_ps_1"], r["pp_ps_2"])
+            figures[f"inj.template_pp_{m}_ps"] = pp
             sp = figures.get(f"inj.spread_{m}_rad")
             if sp:
                 figures[f"inj.template_{m}_ps_per_rad"] = pp / sp
-                if pp / sp > BOUNDS["ps_per_rad"]:
-                    failed.append(f"template_{m}")
+            if pp > (BOUNDS["template_ss_ps"] if ss_hot else BOUNDS["template_ps"]):
+                failed.append(f"template_{m}")
+            err = max(abs(r["err_ppm_1"]), abs(r["err_ppm_2"]))
+            figures[f"inj.template_lock_err_{m}_ppm"] = err
+            figures[f"inj.template_periods_{m}"] = TEMPLATE_PERIODS
+            if err > BOUNDS["lock_err_ppm"]:
+                failed.append(f"template_lock_err_{m}")
             figures[f"inj.theta_lock_{m}_rad"] = r["theta_lock"]
             figures[f"inj.cm_kick_{m}_mv"] = r["cm_kick_mv"]
             figures[f"inj.swing_step_{m}_pct"] = r["swing_step_pct"]
@@ -559,11 +764,18 @@ def main() -> int:
                     failed.append(f"lock_{m}_{tag}")
     ex.shutdown()
 
+    ended = datetime.datetime.now(datetime.timezone.utc)
     if rows and not args.no_csv:
-        lines = [f"# {x}" for x in csv_meta(bench, modes, figures, digest)] + ["mode,theta_rad,g_rad"]
-        lines += [f"{m},{a:.4f},{b:.5f}" for m, a, b in rows]
-        tag = bench.corner if bench.temp is None else f"{bench.corner}_{bench.temp:g}C"
-        (BENCHES / "tables" / f"inj_prc_{tag}.csv").write_text("\n".join(lines) + "\n")
+        lines = [f"# {x}" for x in csv_meta(bench, modes, figures, digest)]
+        lines += [f"# ref_buf_inj netlist digest (sha1 of its .subckt text): {block_digest}",
+                  f"# corner_header: {bench.corner} vdd={vdd:g} temp={temp_c:g} passives="
+                  f"{args.passives or ngspice.CORNERS[bench.corner]['res']}",
+                  f"# run: {started:%Y-%m-%d %H:%M:%S} to {ended:%H:%M:%S} UTC, "
+                  f"{args.workers} ngspice runs at once, cpu {ngspice.cpu_minutes():.1f} min",
+                  "# failed: " + (", ".join(failed) if failed else "none")]
+        lines += [f"# figure {k} = {v:.6g}" for k, v in figures.items()]
+        lines += ["mode,theta_rad,g_rad"] + [f"{m},{a:.4f},{b:.5f}" for m, a, b in rows]
+        (BENCHES / "tables" / f"inj_prc_{bench.tag}.csv").write_text("\n".join(lines) + "\n")
 
     for k, v in figures.items():
         print(f"{k} = {v:.6g}")

@@ -2,6 +2,7 @@
 * One instance a tank node and mode: that node driven by a 1 V AC source at the tank's common
 * mode, the other three held at it; C = -Im(I) / w at 4.0 and 6.0 GHz. Instances O*: inj_en low;
 * instances H* and L*: inj_en high with the reference low (idle between pulses), by mode.
+* First the operating point: the low-mode MIM node cl in each mode, the enable latch.
 .include header.spice
 .include cells.spice
 .param vcm={vdd-0.45}
@@ -30,6 +31,19 @@ XHb2 vss cm cm cm hb2 hi vss hi rc8 vdd vss ref_buf_inj
 XLa2 vss cm cm la2 cm hi vss vss rc9 vdd vss ref_buf_inj
 XLb2 vss cm cm cm lb2 hi vss vss rc10 vdd vss ref_buf_inj
 .control
+op
+let vcl_hi = v(xha1.cl)
+let vc_hi = v(xha1.c)
+let vcl_lo = v(xla2.cl)
+let vcl_off = v(xoa1.cl)
+let vle_hi = v(xha1.le)
+let venb_off = v(xoa1.enb)
+echo "inj.op_cl_hi_v = $&vcl_hi"
+echo "inj.op_c_hi_v = $&vc_hi"
+echo "inj.op_cl_lo_v = $&vcl_lo"
+echo "inj.op_cl_off_v = $&vcl_off"
+echo "inj.op_le_hi_v = $&vle_hi"
+echo "inj.op_enb_off_v = $&venb_off"
 ac lin 3 4e9 6e9
 let w = 2*pi*frequency
 let c_off_a1 = -imag(i(voa1))/w*1e15

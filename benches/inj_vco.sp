@@ -14,7 +14,9 @@ Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vhi hi 0 {vdd}
 Vmode mode_hi 0 {mode*vdd}
-Ven inj_en 0 pulse(0 {injen*vdd} {tinj-1n} 50p 50p 1 2)
+Ven ens 0 pulse(0 {injen*vdd} {tinj-1n} 50p 50p 1 2)
+Ren ens inj_en 50
+Cen inj_en 0 30f                      ; 150 um of wire from the logic
 Vsrc src 0 pulse(0 {vdd} {tinj} 50p 50p {tref/2-50p} {tref})
 Rsrc src ref_in 50
 Vc4 coarse4 0 {c4*vdd}

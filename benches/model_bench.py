@@ -139,6 +139,7 @@ DJ_SETTLE, DJ_WINDOW, DJ_SKIP_AT = 30, 10, 5   # the transistor DJ run's cycles
 DEAD_CYCLES = 8192               # reference cycles a dead-zone trial
 DEAD_MAX_HZ = 2.0e6              # the dead-zone search's upper end
 DEAD_STEPS = 10                  # its bisection steps
+DEAD_TOP = 0.8                   # ... and at most this much of the lock range's upper edge
 SPUR_MATCH_DB = 3.0              # model against the transistor DJ run
 DF_MATCH_MHZ = 0.02              # the two runs' df must agree this well to be compared
 REF_RMS = 100e-15                # the reference's jitter, 10 kHz to 100 MHz
@@ -816,14 +817,18 @@ def tracker_moves(fit: dict, mode: str, df_hz: float, seed: int = 1) -> bool:
     return tracker.split_changes > 0
 
 
-def dead_zone_edge(fit: dict, mode: str, moves=tracker_moves) -> float:
+def dead_zone_edge(fit: dict, mode: str, moves=tracker_moves, top: float | None = None) -> float:
     """The least df > 0 (Hz) at which the tracker moves the split code: bisection between 0 (it
-    must hold) and DEAD_MAX_HZ (it must move) over DEAD_STEPS steps."""
+    must hold) and top (it must move; default DEAD_MAX_HZ or DEAD_TOP of the lock range's upper
+    edge, the smaller) over DEAD_STEPS steps."""
+    if top is None:
+        from model import edge
+        top = min(DEAD_MAX_HZ, DEAD_TOP * edge.lock_range(fit, mode).df_max_hz)
     if moves(fit, mode, 0.0):
         raise ValueError(f"mode {mode}: the tracker moves at df = 0")
-    if not moves(fit, mode, DEAD_MAX_HZ):
-        raise ValueError(f"mode {mode}: the tracker does not move at df = {DEAD_MAX_HZ / 1e6:g} MHz")
-    lo, hi = 0.0, DEAD_MAX_HZ
+    if not moves(fit, mode, top):
+        raise ValueError(f"mode {mode}: the tracker does not move at df = {top / 1e6:g} MHz")
+    lo, hi = 0.0, top
     for _ in range(DEAD_STEPS):
         mid = 0.5 * (lo + hi)
         lo, hi = (lo, mid) if moves(fit, mode, mid) else (mid, hi)

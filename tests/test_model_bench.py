@@ -150,15 +150,15 @@ def test_drift_run_still_settling_fails():
 
 def test_dead_zone_edge_finds_the_least_moving_df():
     edge_hz = 0.37e6
-    got = mb.dead_zone_edge({}, "hi", moves=lambda fit, mode, df: df >= edge_hz)
-    assert edge_hz <= got <= edge_hz + mb.DEAD_MAX_HZ / 2 ** mb.DEAD_STEPS
+    got = mb.dead_zone_edge({}, "hi", moves=lambda fit, mode, df: df >= edge_hz, top=2e6)
+    assert edge_hz <= got <= edge_hz + 2e6 / 2 ** mb.DEAD_STEPS
 
 
 def test_dead_zone_search_fails_when_the_tracker_never_or_always_moves():
     with pytest.raises(ValueError):
-        mb.dead_zone_edge({}, "hi", moves=lambda fit, mode, df: False)
+        mb.dead_zone_edge({}, "hi", moves=lambda fit, mode, df: False, top=2e6)
     with pytest.raises(ValueError):
-        mb.dead_zone_edge({}, "hi", moves=lambda fit, mode, df: True)
+        mb.dead_zone_edge({}, "hi", moves=lambda fit, mode, df: True, top=2e6)
 
 
 def _quiet_fit(template: bool = True):

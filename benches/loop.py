@@ -1,57 +1,7 @@
-"""The `loop` bench: codes placed in the tank deck, then the whole transistor loop, at one corner
-(tt, ss or ff): pulled in from the free-running phase at tt and ff, started at the lock phase of
-the behavioural loop fitted at the corner at ss.
+"""The `loop` bench: codes placed in the tank deck, then the whole transistor loop and the output
+path's deterministic-jitter run, at one corner (tt, ss or ff). How and why: doc/loop_bench.md.
 
-Every code that places the loop is found in this bench's own decks, at the time step of the run
-it serves; none is taken from another bench's table or typed in from another run.
-  1. Placement, per mode, in the tank deck (benches/loop_tank.sp, every device that touches the two
-     tanks): the tail code by the amplitude calibration (rtl/ditmo_ampcal.sv in d_cosim, short
-     waits, injection off; the slow nodes' levels at its end start the later tank-deck runs, .ic);
-     the coarse code from free-running runs at codes 8 and 24 and the two codes around the
-     estimate; the split fine code from free-running runs at the step of each run it serves (50
-     steps a cycle; 200 for the jitter run). The target is N fref.
-  2. At tt and ff (LOCK_FROM_ERROR_CORNERS), each mode: the whole deck (benches/loop.sp, the tracking
-     filter in d_cosim loaded with the placed code) from the free-running phase, LOCK_CYCLES
-     reference cycles; over the last 20 the lock error (rows lock_typ, lock_hi, lock_lo), output
-     swing and duty error, power (6.0 GHz) and the detector's offset against the divided edge.
-  3. At the other corners (ss), each mode:
-       pulse run, tank deck, injection on from the free-running phase, PULSE_CYCLES reference
-         cycles: the injector's phase map at the corner, fitted as dp = c + B sin(2 pi p / Tvco
-         + phi) (strength B, lock range fL = B f0 fref, restoring gain) and its lock phase; the
-         slow nodes' levels at its end start the whole-deck runs;
-       the behavioural loop (benches/loop_bhv.py): f0 fitted to the tank deck's free-running
-         frequency at the placed code, the injector's delay and charge to the pulse run's lock
-         phase and strength; its settling run (dividers, detector, tracking) gives the lock phase;
-       at ss (LOCK1_CORNERS) a lock-phase run, whole deck, LOCK1_CYCLES[mode] cycles started
-         there: the whole deck's own lock phase, from the geometric approach of its tank phase
-         (the full divider and buffer and the reference clock's loads move it by a few ps from
-         the tank deck's); the behavioural injector refitted to it and settled again: the lock
-         phase of the runs below, whose slow nodes start at this run's final levels; they start
-         before it by this run's first pulse's move beyond a pulse in lock (the swing is the
-         free-running one until then);
-       whole deck, every run started at the lock phase: a probe run (the same deck and levels up
-         to the first injected reference edge) gives the tank's phase there, and the reference's
-         injected edges are shifted so that the first meets it (the edge before injection stays
-         put). The whole deck approaches its own lock phase at 0.92 to 0.95 of the error left a
-         cycle, so these runs carry what is left of the approach
-         (doc/failures/loop-start-in-lock.md):
-       lock runs, 50 steps: LOCK_RUN_SETTLE + LOCK_RUN_CYCLES reference cycles; over the last
-         LOCK_RUN_CYCLES the lock error (rows lock_hi, lock_lo), the tank's phase move and the
-         injection's restoring sign, output swing and duty error, power (6.0 GHz), the detector's
-         offset;
-       jitter run (--jitter), 6.0 GHz, 200 steps: DJ_SETTLE cycles, then DJ over DJ_MEASURED (row dj);
-       phase step run (ss), 6.0 GHz, 50 steps, STEP_CYCLES cycles, the reference's phase stepped
-         by STEP_PS from edge STEP_AT on: the divided edge's phase error against the reference
-         per cycle in step_hi.csv (row step_model: benches/model_bench.py compares; run_corner()
-         returns the CSV's path, the step's size and cycle).
-     Within runs this short the tracking filter's 256-decision window ends no step, so these
-     figures do not depend on the DTC code.
-It prints every run's minutes and milliseconds a step, the loop.* figures of the limits file as
-`name = number`, each after a comment line naming its run, and the placed codes with df before
-and after. At most WORKERS ngspice processes run at once. A failed simulation or measurement
-exits non-zero.
-
-    python3 benches/loop.py [--corner tt|ss|ff] [--table] [--only hi|lo]
+    python3 benches/loop.py [--corner tt|ss|ff] [--table] [--only hi|lo] [--no-jitter] [--reuse]
 """
 from __future__ import annotations
 
@@ -65,7 +15,7 @@ import subprocess
 import sys
 import threading
 import time
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import Future, ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -84,24 +34,31 @@ FREQ_STEPS = 50          # steps a VCO cycle for frequency and lock runs (kit no
 JITTER_STEPS = 200       # steps a VCO cycle for the jitter run (kit notes)
 FREE_NS = 14.0           # free-running placement run from the calibrated state
 FREE_WINDOW_NS = 4.0     # ... its last 4 ns measured
-PULSE_CYCLES = 12        # tank-deck pulse run: injected reference cycles from the free-running phase
-LOCK1_CYCLES = {"hi": 12, "lo": 24}    # the whole deck's lock-phase run: injected cycles
-                                         # (4.0 GHz approaches its lock phase more slowly at ss)
-LOCK_RUN_SETTLE = 2      # lock runs started in lock: the first pulses' transient (the swing
-LOCK_RUN_CYCLES = 20     # is the free-running one until then), then the cycles measured (the rows
-                         # read the last 20 reference cycles)
-DJ_SETTLE, DJ_MEASURED = 5, 10    # jitter run started in lock
+# Free-running frequency that sets a deck's lock phase: the same window before the first injected
+# edge in every run that gives it (placement, probe and phase-response runs), so that the swing's
+# settling after the start kick is the same in each.
+EARLY_WINDOW_NS = (9.0, 12.9)
+PULSE_CYCLES = 24        # phase-response run: injected reference cycles, slipping
+PULSE_SLIP = 14          # ... its drift, a VCO period in this many reference cycles
+CHECK_CYCLES = 40        # tank-deck run started at the predicted lock phase: where it settles
+REACH = 0.7              # a deck's drift within this share of the injection's reach about its centre,
+                         # else its split code moves toward the centre (as the logic's step 5 does)
+LOCK_RUN_SETTLE = 50     # runs started at the lock phase: cycles to settle (a weak injection
+LOCK_RUN_CYCLES = 20     # restores slowly), then the cycles the rows read
+DJ_SETTLE, DJ_MEASURED = 30, 10   # jitter run started at the lock phase
+SKIP_EVERY = 32          # reference cycles a skip request (once in 8 clk_lg cycles)
+SKIP_DELAY = 0.25e-9     # the request rises this long after a reference rising edge (clk_lg flops)
+SKIP_IN_WINDOW = 5       # the dropped pulse: this many cycles into the measured window
 STEP_CYCLES, STEP_AT, STEP_PS = 20, 8, 20.0   # phase step run: cycles, stepped edge, size (ps)
-LOCK_CYCLES = 70         # lock run from the free-running phase, the last 20 measured
+LOCK_CYCLES = 70         # lock run from the free-running phase (--pullin), the last 20 measured
 SPLIT_MID = 63           # split fine code S: fine_a = ceil(S/2), fine_b = floor(S/2)
 SPLIT_MAX = 126
 MIN_SWING = 0.2          # V peak-to-peak of tank 1: less is no oscillation
 WORKERS = 3              # ngspice processes at once
 RUN_CORNERS = ("tt", "ss", "ff")
-DJ_CORNERS = ()                      # the jitter run: by --jitter only (30 minutes at ss)
+DJ_CORNERS = ("ss",)                 # the output path's jitter run (row dj at ss)
 STEP_CORNERS = ("ss",)               # the phase step run (row step_model at ss)
-LOCK_FROM_ERROR_CORNERS = ("tt", "ff")   # lock runs from the free-running phase
-LOCK1_CORNERS = ("ss",)              # the whole deck's lock-phase run before the runs in lock
+LOCK_FROM_ERROR_CORNERS = ()         # lock runs from the free-running phase: by --pullin only
 
 # Amplitude calibration in the tank deck: d_cosim clocked at FCAL with short waits compiled in
 # (benches/cosim/README.md), so that a start-up of 20 ns and four steps of 40 ns fit one run.
@@ -116,10 +73,9 @@ CAL_NS = 280.0           # done 228 ns after the clock edge that sees start, 268
 CAL_RESET_NS = 5.0       # reset held over the first clock edges (d_cosim acts on an edge)
 CAL_START_NS = 9.0       # start_i rises here; vco_en follows two clock cycles after it is seen
 # The tank's swing builds from the start kick and its free-running frequency settles within
-# 0.3 MHz only ~10 ns after it (10 to 20 MHz low before: beyond the lock range), so injection
-# starts after that: the reference edge at REF0_NS is not injected, the next (REF0_NS + 4 ns,
-# shifted to the lock phase) is the first pulse.
-TINJ_NS = 10.0           # injection enabled here
+# 0.3 MHz only ~10 ns after it, so injection starts after that: the reference edge at REF0_NS is
+# not injected, the next (REF0_NS + 4 ns, shifted to the lock phase) is the first pulse.
+TINJ_NS = 12.0           # injection enabled here, the reference low (edges at 9 and 13 ns)
 REF0_NS = 9.0
 
 # Slow nodes of the VCO (gate RC networks, tail capacitors): their levels at the end of the
@@ -189,6 +145,26 @@ def ref_pwl(starts: np.ndarray, vdd: float) -> str:
     return "pwl(" + " ".join(pts) + ")"
 
 
+def skip_pwl(starts: np.ndarray, drops, vdd: float) -> str:
+    """The logic's skip request as a PWL: for each dropped injected edge j, high from SKIP_DELAY
+    after reference edge j - 1 for one clk_lg cycle (four reference cycles), 50 ps edges."""
+    pts = ["0 0"]
+    for j in sorted(drops):
+        if j < 2 or j + 3 >= starts.size:
+            raise ValueError(f"skip request for edge {j}: outside the run's edges")
+        t1, t2 = starts[j - 1] + SKIP_DELAY, starts[j + 3] + SKIP_DELAY
+        pts += [f"{t1:.6e} 0", f"{t1 + 50e-12:.6e} {vdd:.4f}", f"{t2:.6e} {vdd:.4f}",
+                f"{t2 + 50e-12:.6e} 0"]
+    return "pwl(" + " ".join(pts) + ")"
+
+
+def skip_drops(n_inj: int, in_window: int) -> tuple:
+    """The dropped pulses of a run of n_inj injected edges whose measured window holds its last
+    edges: one in_window into the window's ten cycles, the others SKIP_EVERY apart before it."""
+    j = n_inj - DJ_MEASURED + in_window
+    return tuple(range(j, 1, -SKIP_EVERY))[::-1]
+
+
 class Bench:
     """Runs of the tank deck and the whole deck at this corner, each in a run folder of its own."""
 
@@ -196,13 +172,20 @@ class Bench:
         self.base = base
         self.tank_text = (ROOT / "benches" / "loop_tank.sp").read_text()
         self.loop_text = (ROOT / "benches" / "loop.sp").read_text()
-        self.cost = {"tank": [0, 0.0], "whole": [0, 0.0]}     # steps, seconds
+        self.out_text = (ROOT / "benches" / "loop_out.sp").read_text()
+        self.cost = {"tank": [0, 0.0], "whole": [0, 0.0], "out": [0, 0.0]}  # steps, seconds
         self.lock = threading.Lock()
         self.gate = Gate(WORKERS)
         self.ic: dict[str, dict[str, float]] = {}
         self.log: list[str] = []
         self.reuse = False
         self.cal_edge: dict[str, float] = {}
+
+    def folder(self, tag: str) -> Path:
+        """The run folder of a run of this bench (ngspice.run_folder)."""
+        base = Path(os.environ["SIGNOFF_DIR"]) if os.environ.get("SIGNOFF_DIR") \
+            else ROOT / "build" / "runs"
+        return base / self.base / tag
 
     def say(self, text: str) -> None:
         with self.lock:
@@ -252,12 +235,13 @@ class Bench:
             f"v({prefix}{n})={v:.5f}" for n, v in self.ic[mode].items()))
 
     def tank(self, tag: str, *, mode: str, coarse: int, split: int, tail: int | None,
-             inj: bool, steps: int, ns: float, prio: int) -> Path:
-        """One tank-deck run; tail=None runs the amplitude calibration in d_cosim."""
+             inj: bool, steps: int, ns: float, prio: int, shift: float = 0.0) -> Path:
+        """One tank-deck run; tail=None runs the amplitude calibration in d_cosim; the reference's
+        edges shift later (none before TINJ_NS is injected)."""
         f0 = MODES[mode]["ratio"] * FREF
         tstep, tstop = 1.0 / (f0 * steps), ns * 1e-9
         p = dict(mode_hi=MODES[mode]["mode_hi"], inj=int(inj), tstep=f"{tstep:.5e}",
-                 tstop=f"{tstop:.5e}", tref0=f"{REF0_NS:.5g}n", tinj=f"{TINJ_NS}n",
+                 tstop=f"{tstop:.5e}", tref0=f"{REF0_NS * 1e-9 + shift:.6e}", tinj=f"{TINJ_NS}n",
                  tkick="50p", fcal=f"{FCAL:.5g}", trst=f"{CAL_RESET_NS}n", tstart=f"{CAL_START_NS}n",
                  bo1=(CAL_BACKOFF >> 1) & 1, bo0=CAL_BACKOFF & 1,
                  **code_params(coarse, split, 0 if tail is None else tail))
@@ -316,6 +300,31 @@ class Bench:
         return self._run("whole", deck, tag, tstep, tstop, ("ditmo_track", {"CODE_RST": split}),
                          prio)
 
+    def out(self, tag: str, *, mode: str, coarse: int, split: int, tail: int, steps: int,
+            cycles: int, shift: float = 0.0, inj: bool = True, drops: tuple = (),
+            prio: int = PRIO_DJ) -> Path:
+        """One run of the output-path deck (benches/loop_out.sp): the reference's edges from
+        ref_edges_at(shift), up to 0.6 ns after reference edge `cycles`; a skip request for each
+        injected edge in drops (that edge's pulse is the one dropped); the slow nodes start at
+        the calibration's levels."""
+        f0 = MODES[mode]["ratio"] * FREF
+        tstep = 1.0 / (f0 * steps)
+        starts = ref_edges_at(shift, cycles + 2)
+        tstop = float(starts[cycles] + 0.6e-9)
+        p = dict(mode_hi=MODES[mode]["mode_hi"], inj=int(inj), tstep=f"{tstep:.5e}",
+                 tstop=f"{tstop:.5e}", tinj=f"{TINJ_NS}n", **code_params(coarse, split, tail))
+        deck = self._params(self.out_text, p)
+        for line, text in (("Vref ref_src 0 REF_SOURCE", ref_pwl(starts, ngspice.current_vdd())),
+                           ("Vskip skip_src 0 SKIP_SOURCE",
+                            skip_pwl(starts, drops, ngspice.current_vdd()))):
+            if line not in deck:
+                raise ngspice.SimError(f"benches/loop_out.sp: the line '{line}' is not found")
+            deck = deck.replace(line, line.rsplit(" ", 1)[0] + " " + text)
+        deck = deck.replace("SLOW_NODES", " ".join(f"v(xout.xtank.xvco.xcore.{n})"
+                                                   for n in CORE_NODES))
+        deck = self._ic(deck, mode, "xout.xtank.xvco.xcore.")
+        return self._run("out", deck, tag, tstep, tstop, None, prio)
+
     def ms_per_step(self, kind: str) -> float:
         steps, seconds = self.cost[kind]
         return seconds / steps * 1e3 if steps else float("nan")
@@ -332,13 +341,18 @@ def ref_edges(folder: Path, name: str, column: int = 1) -> np.ndarray:
     return measure.edges(t, v, ngspice.current_vdd() / 2)
 
 
-def free_frequency(folder: Path) -> float:
-    """Free-running frequency of tank 1 over the last FREE_WINDOW_NS of the run."""
+def free_frequency(folder: Path, window: tuple | None = None) -> float:
+    """Free-running frequency of tank 1 over the last FREE_WINDOW_NS of the run, or over
+    window (ns, ns)."""
     t, v = measure.read_waveform(folder / "tank1.txt")
     sel = t >= t[-1] - FREE_WINDOW_NS * 1e-9
+    if window is not None:
+        if t[-1] < window[1] * 1e-9:
+            raise measure.WaveformError(f"{folder.name}: the run ends before {window[1]} ns")
+        sel = (t >= window[0] * 1e-9) & (t <= window[1] * 1e-9)
     if np.ptp(v[sel]) < MIN_SWING:
         raise measure.WaveformError(f"{folder.name}: tank 1 swings {np.ptp(v[sel]) * 1e3:.0f} mV "
-                                    f"pp in the last {FREE_WINDOW_NS} ns: no oscillation")
+                                    f"pp in its window: no oscillation")
     return measure.freq_count(measure.edges(t[sel], v[sel], 0.0))
 
 
@@ -392,9 +406,10 @@ def calibrate_tail(bench: Bench, mode: str, prio: int) -> int:
     return code
 
 
-def place_coarse(bench: Bench, mode: str, tail: int, prio: int) -> int:
+def place_coarse(bench: Bench, mode: str, tail: int, prio: int) -> tuple[int, float]:
     """Coarse code nearest N fref (more code, more capacitance, lower frequency): runs at codes 8
-    and 24, interpolation, then the two codes around the estimate."""
+    and 24, interpolation, then the two codes around the estimate. Returns the code and the mean
+    coarse step (Hz)."""
     target = MODES[mode]["ratio"] * FREF
     seen: dict[int, float] = {}
 
@@ -411,14 +426,15 @@ def place_coarse(bench: Bench, mode: str, tail: int, prio: int) -> int:
     code = min(seen, key=lambda c: abs(seen[c] - target))
     bench.say(f"{mode}: coarse runs " + ", ".join(f"{c}: {seen[c] / 1e9:.5f} GHz"
                                                for c in sorted(seen)) + f"; placed {code}")
-    return code
+    return code, abs(seen[8] - seen[24]) / 16
 
 
 def place_fine(bench: Bench, mode: str, coarse: int, tail: int, steps: int,
-               prio: int) -> tuple[int, float, float]:
+               prio: int) -> tuple[int, float, float, float]:
     """Split fine code at this step from the tank deck's free-running frequency: runs at
     mid-code and 32 half-LSBs away, interpolation, a run at the placed code, one secant step
-    more when that is off by a step. Returns (S, df before, df after), df = f - N fref."""
+    more when that is off by a step. Returns (S, df before, df after, Hz a half LSB),
+    df = f - N fref."""
     rate = MODES[mode]["ratio"] * FREF
 
     def run(split: int):
@@ -440,7 +456,7 @@ def place_fine(bench: Bench, mode: str, coarse: int, tail: int, steps: int,
     bench.say(f"{mode} @{steps}: placed split fine code {placed} (fine_a {math.ceil(placed / 2)}, "
           f"fine_b {placed // 2}); df before {(f_mid - rate) / 1e6:+.3f} MHz (mid-code), "
           f"after {(f_placed - rate) / 1e6:+.3f} MHz")
-    return placed, f_mid - rate, f_placed - rate
+    return placed, f_mid - rate, f_placed - rate, slope
 
 
 # ---- locked runs ----
@@ -546,6 +562,89 @@ def step_response(folder: Path, mode: str, shift: float) -> tuple[Path, dict]:
     return path, fig
 
 
+# ---- the injector's phase response and a deck's lock phase ----
+def phase_response(p: np.ndarray, tvco: float, skip: int = 2) -> dict:
+    """Fit of the phase map dp = c + sum_k (a_k sin(k w p) + b_k cos(k w p)), w = 2 pi / tvco, to
+    a slipping trajectory p (the tank's phase before each injected edge, s, unwrapped), the first
+    skip moves left out (until the pulses have built their kick into the swing it is the
+    free-running one). Two harmonics over most of a VCO period, one over less; a trajectory over
+    less than a third of a period does not give the map. c holds the drift and the mean move."""
+    p = loop_bhv.unwrap(p[~np.isnan(p)], tvco)
+    if p.size < skip + 7:
+        raise measure.WaveformError(f"phase response: {p.size} phases, {skip + 7} needed")
+    x, dp = p[skip:-1], np.diff(p)[skip:]
+    span = float(np.ptp(x))
+    if span < tvco / 3:
+        raise measure.WaveformError(f"phase response: the run slipped {span * 1e12:.1f} ps, less "
+                                    f"than a third of a VCO period ({tvco * 1e12:.1f} ps)")
+    nh = 2 if span >= 0.8 * tvco else 1
+    w = 2 * np.pi / tvco
+    cols = [np.ones_like(x)]
+    for k in range(1, nh + 1):
+        cols += [np.sin(k * w * x), np.cos(k * w * x)]
+    m = np.column_stack(cols)
+    coef, *_ = np.linalg.lstsq(m, dp, rcond=None)
+    resid = float(np.sqrt(np.mean((m @ coef - dp) ** 2)))
+    grid = np.linspace(0.0, tvco, 721)[:-1]
+    h = harmonics(coef, grid, tvco)
+    return dict(c=float(coef[0]), coef=coef, nh=nh, resid=resid, span=span,
+                strength=float(np.ptp(h)) / 2, mean_move=float(np.mean(dp)))
+
+
+def harmonics(coef: np.ndarray, x: np.ndarray, tvco: float) -> np.ndarray:
+    """The phase map's periodic part at x."""
+    w = 2 * np.pi / tvco
+    out = np.zeros_like(x, dtype=float)
+    for k in range(1, (coef.size - 1) // 2 + 1):
+        out += coef[2 * k - 1] * np.sin(k * w * x) + coef[2 * k] * np.cos(k * w * x)
+    return out
+
+
+def lock_phase(resp: dict, f_deck: float, tvco: float) -> tuple[float, float]:
+    """The lock phase (0..tvco) of a deck whose free-running frequency over EARLY_WINDOW_NS is
+    f_deck, from the phase response measured at f_beat: the drift moves by (f_beat - f_deck)
+    Tref Tvco a cycle; the lock phase is the stable zero of the map (the falling one, the
+    steepest of several), moved by resp's offset (where a run started there settled). Returns it
+    and the restoring gain there (share of the error a cycle)."""
+    c = resp["c"] + (resp["f_beat"] - f_deck) * TREF * tvco
+    x = np.linspace(0.0, tvco, 3601)
+    y = c + harmonics(resp["coef"], x, tvco)
+    down = np.nonzero((y[:-1] > 0) & (y[1:] <= 0))[0]
+    if down.size == 0:
+        raise measure.WaveformError(
+            f"lock phase: a drift of {c * 1e12:+.3f} ps a cycle is beyond the injection's reach "
+            f"({resp['strength'] * 1e12:.3f} ps a cycle): no lock at this code")
+    slopes = (y[down + 1] - y[down]) / (x[down + 1] - x[down])
+    i = int(down[np.argmin(slopes)])
+    p = x[i] + y[i] / (y[i] - y[i + 1]) * (x[i + 1] - x[i]) + resp.get("offset", 0.0)
+    return float(p % tvco), float(-np.min(slopes))
+
+
+def dj_parts(win: np.ndarray, f0: float, ratio: int) -> dict:
+    """The window's TIE (one row a reference cycle of ratio edges) split into its parts: the mean
+    cycle's straight line (the sawtooth of the drift between pulses), the mean cycle less that line
+    (the pulse's edge template), and each cycle's mean (the skipped pulse and any creep), each
+    peak-to-peak in s."""
+    e = measure.tie(win, f0).reshape(-1, ratio)
+    mean = e.mean(axis=0)
+    k = np.arange(ratio)
+    line = np.polyval(np.polyfit(k, mean, 1), k)
+    return dict(sawtooth=float(np.ptp(line)), template=float(np.ptp(mean - line)),
+                cycles=float(np.ptp(e.mean(axis=1))))
+
+
+def reach_steps(resp: dict, f_deck: float, slope: float, tvco: float) -> int:
+    """Split-code steps that bring a deck's drift (lock_phase) within REACH of the middle of the
+    injection's reach, to half of it; 0 when it is within already. slope: Hz a half LSB."""
+    c = resp["c"] + (resp["f_beat"] - f_deck) * TREF * tvco
+    h = harmonics(resp["coef"], np.linspace(0.0, tvco, 721)[:-1], tvco)
+    mid, half = -(h.max() + h.min()) / 2, (h.max() - h.min()) / 2
+    if abs(c - mid) <= REACH * half:
+        return 0
+    target = mid + np.sign(c - mid) * 0.5 * half
+    return int(round((target - c) / (-slope * TREF * tvco)))
+
+
 class Done:
     """A result already at hand, read like a future."""
 
@@ -557,7 +656,8 @@ class Done:
 
 
 class Chain:
-    """One mode at this corner: placement, the lock phase, the runs started in lock."""
+    """One mode at this corner: placement, the injector's phase response, the runs started at the
+    lock phase, and at 6.0 GHz the output path's jitter run."""
 
     def __init__(self, bench: Bench, mode: str, corner: str, runs: set[str]):
         self.b, self.mode, self.corner, self.runs = bench, mode, corner, runs
@@ -566,12 +666,13 @@ class Chain:
         self.tvco = 1.0 / (MODES[mode]["ratio"] * FREF)
         self.out: dict = {}
         self.src: dict = {}        # figure -> the run that made it
-        self.probe: dict[tuple, float] = {}
-        self.ic_lock: dict | None = None
+        self.resp: Future = Future()
+        self.placed: Future = Future()
 
     def put(self, key: str, value, what: str) -> None:
-        self.out[key] = value
-        self.src[key] = what
+        with self.b.lock:
+            self.out[key] = value
+            self.src[key] = what
 
     # ---- placement (tank deck), kept in placement_MODE.json for --reuse ----
     def _base_dir(self) -> Path:
@@ -579,91 +680,178 @@ class Chain:
             else ROOT / "build" / "runs"
         return base / self.b.base
 
-    def place(self, pool) -> None:
+    def place(self) -> None:
         b, m, prio = self.b, self.mode, self.prio
         path = self._base_dir() / f"placement_{m}.json"
         if b.reuse and path.exists():
             d = json.loads(path.read_text())
             self.tail, self.coarse, self.split = d["tail"], d["coarse"], d["split"]
-            self.dfb, self.dfa = d["dfb"], d["dfa"]
+            self.dfb, self.dfa, self.f_early = d["dfb"], d["dfa"], d["f_early"]
+            self.coarse_step, self.slope = d["coarse_step"], d["slope"]
             b.ic[m] = d["ic"]
-            self.fine200 = Done(tuple(d["fine200"])) if d.get("fine200") else None
             b.say(f"{m}: placement reused from {path}: tail {self.tail}, coarse {self.coarse}, "
-                  f"split {self.split}, df after {self.dfa / 1e6:+.3f} MHz"
-                  + (f", split at 200 steps {d['fine200'][0]}" if d.get("fine200") else ""))
-            if "dj" in self.runs and self.fine200 is None:
-                raise ngspice.SimError(f"{path}: no placement at {JITTER_STEPS} steps")
+                  f"split {self.split}, df after {self.dfa / 1e6:+.3f} MHz")
+            self.placed.set_result(True)
             return
         self.tail = calibrate_tail(b, m, prio)
-        self.coarse = place_coarse(b, m, self.tail, prio)
-        self.fine200 = (pool.submit(place_fine, b, m, self.coarse, self.tail, JITTER_STEPS,
-                                    PRIO_DJ) if "dj" in self.runs else None)
-        self.split, self.dfb, self.dfa = place_fine(b, m, self.coarse, self.tail, FREQ_STEPS, prio)
+        self.coarse, self.coarse_step = place_coarse(b, m, self.tail, prio)
+        self.placed.set_result(True)
+        self.split, self.dfb, self.dfa, self.slope = place_fine(
+            b, m, self.coarse, self.tail, FREQ_STEPS, prio)
+        self.f_early = free_frequency(b.folder(f"{m}_fine{self.split}_{FREQ_STEPS}"),
+                                      EARLY_WINDOW_NS)
+        path.write_text(json.dumps(dict(
+            tail=self.tail, coarse=self.coarse, split=self.split, dfb=self.dfb, dfa=self.dfa,
+            f_early=self.f_early, coarse_step=self.coarse_step, slope=self.slope, ic=b.ic[m]),
+            indent=1))
 
-        def save():
-            d = dict(tail=self.tail, coarse=self.coarse, split=self.split, dfb=self.dfb,
-                     dfa=self.dfa, ic=b.ic[m],
-                     fine200=list(self.fine200.result()) if self.fine200 else None)
-            path.write_text(json.dumps(d, indent=1))
-        pool.submit(save)
+    # ---- the injector's phase response at the corner (tank deck) ----
+    def response_run(self) -> dict:
+        """Tank deck, injection on, at a split code PULSE_SLIP's drift away from the placed one,
+        so that the tank slips through the pulse's whole phase response: the map's fit, and the
+        free-running frequency before the first pulse (f_beat)."""
+        b, m = self.b, self.mode
+        ratio = MODES[m]["ratio"]
+        want = 1.0 / (PULSE_SLIP * TREF)                   # Hz of drift
+        n_off = max(8, round(want / abs(self.slope)))
+        up = self.split + n_off <= SPLIT_MAX
+        split = min(SPLIT_MAX, self.split + n_off) if up or self.split - n_off < 0 \
+            else self.split - n_off
+        if not up and self.split - n_off < 0:
+            split = SPLIT_MAX if SPLIT_MAX - self.split > self.split else 0
+        ns = REF0_NS + (PULSE_CYCLES + 1) * TREF * 1e9 + 0.05
+        run = b.tank(f"{m}_pulse", mode=m, coarse=self.coarse, split=split, tail=self.tail,
+                     inj=True, steps=FREQ_STEPS, ns=ns, prio=self.prio)
+        p = loop_bhv.phases(tank_edges(run), source(0.0, PULSE_CYCLES + 2)[1:], self.tvco)
+        resp = phase_response(p, self.tvco)
+        resp["f_beat"] = free_frequency(run, EARLY_WINDOW_NS)
+        resp["split"] = split
+        resp["fl"] = resp["strength"] * ratio * FREF * FREF
+        # the tank deck's code, moved toward the reach's middle when the placed one is off it
+        self.split_t, self.f_t, self.dfa_t = self.split, self.f_early, self.dfa
+        n = reach_steps(resp, self.f_early, self.slope, self.tvco)
+        if n:
+            self.split_t = min(SPLIT_MAX, max(0, self.split + n))
+            free = b.tank(f"{m}_fine{self.split_t}_{FREQ_STEPS}", mode=m, coarse=self.coarse,
+                          split=self.split_t, tail=self.tail, inj=False, steps=FREQ_STEPS,
+                          ns=FREE_NS, prio=self.prio)
+            self.f_t = free_frequency(free, EARLY_WINDOW_NS)
+            self.dfa_t = free_frequency(free) - ratio * FREF
+            b.say(f"{m}: the tank deck's placed code {self.split} is beyond {REACH} of the "
+                  f"injection's reach; split {self.split_t}, df {self.dfa_t / 1e6:+.3f} MHz")
+        self.put("split_reach", self.split_t, f"run {m}_pulse and the tank deck's free-running "
+                 f"runs, corner {self.corner}")
+        p_tank, gain = lock_phase(resp, self.f_t, self.tvco)
+        resp["p_tank"], resp["gain_tank"] = p_tank, gain
+        b.say(f"{m}_pulse: split {split}, free-running {(resp['f_beat'] - ratio * FREF) / 1e6:+.2f}"
+              f" MHz off N fref; tank phase before each injected edge, ps: "
+              + " ".join(f"{x * 1e12:.2f}" for x in loop_bhv.unwrap(p, self.tvco)))
+        b.say(f"{m}_pulse: phase response over {resp['span'] * 1e12:.0f} ps ({resp['nh']} "
+              f"harmonics): strength {resp['strength'] * 1e12:.3f} ps a cycle (fL "
+              f"{resp['fl'] / 1e6:.2f} MHz one-sided), drift and mean {resp['c'] * 1e12:+.3f} ps a "
+              f"cycle, residual {resp['resid'] * 1e12:.3f} ps; the tank deck's lock phase at the "
+              f"placed code {p_tank * 1e12:.2f} ps, restoring {gain:.3f} a cycle")
+        what = (f"run {m}_pulse (tank deck, injection on at split {split}, slipping, "
+                f"{PULSE_CYCLES} reference cycles, {FREQ_STEPS} steps), corner {self.corner}")
+        self.put("fl_mhz", resp["fl"] / 1e6, what)
+        self.put("inj_strength_ps", resp["strength"] * 1e12, what)
+        self.put("pulse_lock_phase_ps", p_tank * 1e12, what)
+        self.put("inj_gain", gain, what)
+        return resp
+
+    def lock_check(self, resp: dict) -> float:
+        """Tank deck at the placed code, started at the lock phase the phase response predicts,
+        CHECK_CYCLES cycles: the end of its geometric approach, less the prediction. In lock the
+        pulses lift the swing, which the slipping run averages out, so the prediction misses by
+        a few ps in every deck alike; the runs started in lock take this offset."""
+        b, m = self.b, self.mode
+        folder = b.folder(f"{m}_fine{self.split_t}_{FREQ_STEPS}")
+        p0 = loop_bhv.phases(tank_edges(folder), source(0.0, 2)[1:], self.tvco)[0]
+        p_pred = resp["p_tank"]
+        shift = loop_bhv.wrap(p0 - p_pred, self.tvco)
+        ns = REF0_NS + (CHECK_CYCLES + 1) * TREF * 1e9 + 0.05
+        run = b.tank(f"{m}_check", mode=m, coarse=self.coarse, split=self.split_t,
+                     tail=self.tail, inj=True, steps=FREQ_STEPS, ns=ns, prio=self.prio,
+                     shift=shift)
+        ph = tank_phases(run, m, source(shift, CHECK_CYCLES + 2)[1:])
+        rel = np.array([loop_bhv.wrap(x - p_pred, self.tvco) for x in ph])
+        end, ratio = loop_bhv.approach(rel[3:])
+        b.say(f"{m}_check: tank phase before each injected edge against the predicted lock phase "
+              f"{p_pred * 1e12:.2f} ps, ps: " + " ".join(f"{x * 1e12:+.2f}" for x in rel))
+        b.say(f"{m}_check: settles {end * 1e12:+.2f} ps from the prediction (approach ratio "
+              f"{ratio:.3f} a cycle)")
+        what = (f"run {m}_check (tank deck, started at the predicted lock phase, {CHECK_CYCLES} "
+                f"cycles, {FREQ_STEPS} steps), corner {self.corner}")
+        self.put("lock_offset_ps", end * 1e12, what)
+        self.put("check_ratio", ratio, what)
+        return float(end)
+
+    def behavioural(self, resp: dict) -> None:
+        """The settling run on the behavioural loop fitted at the corner: f0 to the placement, the
+        injector to the tank deck's lock phase and strength from the phase response."""
+        b, m, ratio = self.b, self.mode, MODES[self.mode]["ratio"]
+        bhv = loop_bhv.Bhv(b.base, m, self.split_t, ngspice.current_vdd())
+        bhv.gate = lambda: b.gate.slot(self.prio)
+        f_bhv = bhv.fit_f0(ratio * FREF + self.dfa_t)
+        b.say(f"{m} behavioural: free-running {f_bhv / 1e9:.6f} GHz (transistor tank deck "
+              f"{(ratio * FREF + self.dfa_t) / 1e9:.6f}) at cfix {bhv.cfix * 1e15:.2f} fF")
+        p_tank = (resp["p_tank"] + resp.get("offset", 0.0)) % self.tvco
+        target = dict(p_lock=p_tank, strength=resp["strength"],
+                      start_off=0.1 * self.tvco)
+        bhv.fit_injection(target, log=b.say)
+        st = bhv.settle(log=b.say, target=p_tank)
+        what = (f"behavioural runs bhv_{m}_* (f0 fitted to the placement, the injector to "
+                f"{m}_pulse's lock phase and strength; settling run from the free-running "
+                f"phase, {loop_bhv.SETTLE_CYCLES} cycles), corner {self.corner}")
+        self.put("bhv_lock_phase_ps", st["p_lock"] * 1e12, what)
+        self.put("bhv_settle_cycles", st["settle_cycles"], what)
+        self.put("bhv_lock_ppm", st["lock_ppm"], what)
+        self.put("bhv_tdel_ps", bhv.tdel * 1e12, what)
+        self.put("bhv_iinj_ma", bhv.iinj * 1e3, what)
+        self.put("bhv_runs", bhv.runs, what)
 
     # ---- whole-deck runs ----
-    def start_shift(self, steps: int, split: int, p_lock: float, prio: int) -> float:
-        """The shift of the reference's injected edges (ref_edges_at) that puts the first one at
-        the lock phase. The tank's phase there comes from a probe run: the same deck, the same
-        slow-node levels, the reference edge at REF0_NS, injection enabled at TINJ_NS, up to the
-        first injected edge."""
-        key = (steps, split, id(self.ic_lock))
-        if key not in self.probe:
-            s1 = source(0.0, 2)[1:]
-            probe = self.b.whole(f"{self.mode}_probe{steps}_{len(self.probe)}", mode=self.mode,
-                                 coarse=self.coarse, split=split, tail=self.tail, steps=steps,
-                                 cycles=1.0 - 0.01e-9 / TREF, ic=self.ic_lock, prio=prio)
-            p = loop_bhv.phases(tank_edges(probe), s1, self.tvco)[0]
-            if np.isnan(p):
-                raise measure.WaveformError(f"{probe.name}: no tank edge before the first pulse")
-            self.probe[key] = p
-        return loop_bhv.wrap(self.probe[key] - p_lock, self.tvco)
+    def probe(self, split: int | None = None) -> tuple[float, float]:
+        """The whole deck up to its first injected edge (the same deck, codes and slow-node levels
+        as the runs, injection enabled, the reference unshifted): the tank's phase before that
+        edge and the free-running frequency over EARLY_WINDOW_NS."""
+        split = self.split if split is None else split
+        run = self.b.whole(f"{self.mode}_probe{split}", mode=self.mode, coarse=self.coarse,
+                           split=split, tail=self.tail, steps=FREQ_STEPS,
+                           cycles=1.0 - 0.01e-9 / TREF, prio=self.prio)
+        p = loop_bhv.phases(tank_edges(run), source(0.0, 2)[1:], self.tvco)[0]
+        if np.isnan(p):
+            raise measure.WaveformError(f"{run.name}: no tank edge before the first pulse")
+        return float(p), free_frequency(run, EARLY_WINDOW_NS)
 
-    def slow_levels(self, folder: Path) -> dict:
-        """The slow nodes' levels over the last 4 ns of a run."""
-        st, cols = ngspice.read_wrdata(folder / "slow.txt")
-        sel = st >= st[-1] - 4e-9
-        return {n: float(np.mean(c[sel])) for n, c in zip(CORE_NODES, cols)}
-
-    def lock_run(self, tag: str, shift: float, p_lock: float, figures: bool) -> tuple:
-        """A run started in lock: LOCK_RUN_SETTLE + LOCK_RUN_CYCLES injected reference cycles (the
-        lock-phase run: LOCK1_CYCLES), the first at shift; returns the tank's phase before each
-        injected edge (and the next) and the run folder. figures: the run the rows read (lock
-        error, swing, duty and power over the last LOCK_RUN_CYCLES cycles)."""
+    def lock_run(self, tag: str, shift: float, p_lock: float) -> None:
+        """A run started at the lock phase: LOCK_RUN_SETTLE + LOCK_RUN_CYCLES injected reference
+        cycles, the first at shift; the rows read the last LOCK_RUN_CYCLES (lock error, swing,
+        duty, power)."""
         m = self.mode
-        n = LOCK_RUN_SETTLE + LOCK_RUN_CYCLES if figures else LOCK1_CYCLES[m]
-        run = self.b.whole(tag, mode=m, coarse=self.coarse, split=self.split, tail=self.tail,
-                           steps=FREQ_STEPS, cycles=n + 1, shift=shift, ic=self.ic_lock,
-                           prio=self.prio)
+        n = LOCK_RUN_SETTLE + LOCK_RUN_CYCLES
+        run = self.b.whole(tag, mode=m, coarse=self.coarse, split=self.split_w, tail=self.tail,
+                           steps=FREQ_STEPS, cycles=n + 1, shift=shift, prio=self.prio)
         ph = tank_phases(run, m, source(shift, n + 2)[1:])
         self.b.say(f"{tag}: tank phase before each injected reference edge against the lock "
                    f"phase {p_lock * 1e12:.2f} ps, ps: "
                    + " ".join(f"{loop_bhv.wrap(x - p_lock, self.tvco) * 1e12:+.2f}" for x in ph))
-        if not figures:
-            return ph, run
         fig = locked_figures(run, m, LOCK_RUN_CYCLES)
-        what = (f"run {tag} (whole deck, started in lock, {LOCK_RUN_SETTLE} + {LOCK_RUN_CYCLES} "
-                f"reference cycles, the last {LOCK_RUN_CYCLES} measured, {FREQ_STEPS} steps a "
-                f"cycle), corner {self.corner}")
+        what = (f"run {tag} (whole deck, started at the lock phase, {LOCK_RUN_SETTLE} + "
+                f"{LOCK_RUN_CYCLES} reference cycles, the last {LOCK_RUN_CYCLES} measured, "
+                f"{FREQ_STEPS} steps a cycle), corner {self.corner}")
         self.put("inlock_ppm", fig["lock_ppm"], what)
         self.put("tank_inlock_ppm", fig["tank_lock_ppm"], what)
         self.locked_outputs(run, fig, tag, what)
         self.put("dj_pp_ps_50steps", fig["dj_pp_ps"], what)
         self.put("inlock_start_off_ps", loop_bhv.wrap(ph[1] - p_lock, self.tvco) * 1e12, what)
-        self.put("inlock_phase_move_ps", (ph[-1] - ph[LOCK_RUN_SETTLE]) * 1e12, what)
+        self.put("inlock_phase_move_ps", (ph[-1] - ph[-1 - LOCK_RUN_CYCLES]) * 1e12, what)
         # the injection's correction over the run: each pulse's phase move against the phase's
         # offset from the run's end, regressed; > 0 restores (the right sign)
         x = ph[:-1] - ph[-1]
         if np.ptp(x) > 0.2e-12:
             slope = float(np.polyfit(x, np.diff(ph), 1)[0])
             self.put("inlock_restoring", -slope, what)
-        return ph, run
 
     def locked_outputs(self, run: Path, fig: dict, tag: str, what: str) -> None:
         """The figures of a run in lock besides its lock error: output swing and duty error,
@@ -698,45 +886,148 @@ class Chain:
         self.put("pullin_move_ps", (ph[-1] - ph[0]) * 1e12, what)
         self.put("pullin_end_phase_ps", float(ph[-1] % self.tvco) * 1e12, what)
 
-    def jitter_run(self, p_lock: float, jump: float) -> None:
-        m = self.mode
-        split_j, _, dfa_j = self.fine200.result()
-        shift = self.start_shift(JITTER_STEPS, split_j, p_lock - jump, PRIO_DJ)
-        cycles = DJ_SETTLE + DJ_MEASURED
-        run = self.b.whole(f"{m}_jitter", mode=m, coarse=self.coarse, split=split_j,
-                           tail=self.tail, steps=JITTER_STEPS, cycles=cycles + 1, shift=shift,
-                           ic=self.ic_lock, prio=PRIO_DJ)
-        fig = locked_figures(run, m, DJ_MEASURED)
-        ph = tank_phases(run, m, source(shift, cycles + 2)[1:])
-        self.b.say(f"{m}_jitter: tank phase before each injected reference edge against the lock "
-                   "phase, ps: " + " ".join(f"{loop_bhv.wrap(x - p_lock, self.tvco) * 1e12:+.2f}"
-                                            for x in ph))
-        what = (f"run {m}_jitter (whole deck, {JITTER_STEPS} steps a cycle, started in lock, "
-                f"{DJ_SETTLE} cycles to settle, DJ over the next {DJ_MEASURED}), corner {self.corner}")
-        self.put("dj_pp_ps", fig["dj_pp_ps"], what)
-        self.put("jitter_lock_ppm", fig["lock_ppm"], what)
-        self.put("split_jitter", split_j, what)
-        self.put("df_after_jitter_mhz", dfa_j / 1e6, what)
-        self.put("jitter_start_off_ps", loop_bhv.wrap(ph[1] - p_lock, self.tvco) * 1e12, what)
-
     def step_run(self, shift: float) -> None:
         m = self.mode
-        run = self.b.whole(f"{m}_step", mode=m, coarse=self.coarse, split=self.split,
+        run = self.b.whole(f"{m}_step", mode=m, coarse=self.coarse, split=self.split_w,
                            tail=self.tail, steps=FREQ_STEPS, cycles=STEP_CYCLES + 1, shift=shift,
-                           step_at=STEP_AT, ic=self.ic_lock, prio=self.prio)
+                           step_at=STEP_AT, prio=self.prio)
         _, fig = step_response(run, m, shift)
-        what = (f"run {m}_step (whole deck, {STEP_CYCLES} reference cycles started in lock, "
-                f"{FREQ_STEPS} steps, the reference {STEP_PS:g} ps later from edge {STEP_AT}), "
-                f"corner {self.corner}")
+        what = (f"run {m}_step (whole deck, {STEP_CYCLES} reference cycles started at the lock "
+                f"phase, {FREQ_STEPS} steps, the reference {STEP_PS:g} ps later from edge "
+                f"{STEP_AT}), corner {self.corner}")
         for k, v in fig.items():
             self.put(k, v, what)
 
+    # ---- the output path's jitter run (6.0 GHz) ----
+    def dj_place(self) -> dict:
+        """Coarse and split fine code in the output-path deck at JITTER_STEPS (the tail code is the
+        tank deck's amplitude calibration's): free-running runs at mid-code on the tank deck's
+        coarse code (and its neighbour when that is off by more than half a coarse step), 32 half
+        LSBs away, the interpolated code, a secant step more when that is off by a step."""
+        b, m = self.b, self.mode
+        rate = MODES[m]["ratio"] * FREF
+        path = self._base_dir() / f"placement_{m}_dj.json"
+        if b.reuse and path.exists():
+            d = json.loads(path.read_text())
+            b.say(f"{m}_dj: placement reused from {path}: coarse {d['coarse']}, split "
+                  f"{d['split']}, df {d['df'] / 1e6:+.3f} MHz")
+            return d
+        seen: dict[tuple, float] = {}
+
+        def runs(codes):
+            codes = [c for c in dict.fromkeys(codes) if c not in seen]
+            folders = parallel([lambda c=c: b.out(
+                f"{m}_dj_free_c{c[0]}_s{c[1]}", mode=m, coarse=c[0], split=c[1], tail=self.tail,
+                steps=JITTER_STEPS, cycles=1, inj=False) for c in codes], workers=3)
+            seen.update({c: free_frequency(f) for c, f in zip(codes, folders)})
+
+        coarse = self.coarse
+        runs([(coarse, SPLIT_MID), (coarse, SPLIT_MID + 32)])
+        err = seen[(coarse, SPLIT_MID)] - rate
+        if abs(err) > self.coarse_step / 2:
+            nb = min(31, max(0, coarse + (1 if err > 0 else -1)))
+            runs([(nb, SPLIT_MID), (nb, SPLIT_MID + 32)])
+            if abs(seen[(nb, SPLIT_MID)] - rate) < abs(err):
+                coarse = nb
+        f_mid, f_hi = seen[(coarse, SPLIT_MID)], seen[(coarse, SPLIT_MID + 32)]
+        slope = (f_hi - f_mid) / 32
+        placed = min(SPLIT_MAX, max(0, round(SPLIT_MID + (rate - f_mid) / slope)))
+        runs([(coarse, placed)])
+        again = min(SPLIT_MAX, max(0, round(placed + (rate - seen[(coarse, placed)]) / slope)))
+        if again != placed:
+            runs([(coarse, again)])
+            if abs(seen[(coarse, again)] - rate) < abs(seen[(coarse, placed)] - rate):
+                placed = again
+        folder = b.folder(f"{m}_dj_free_c{coarse}_s{placed}")
+        p0 = loop_bhv.phases(tank_edges(folder), source(0.0, 2)[1:], self.tvco)[0]
+        if np.isnan(p0):
+            raise measure.WaveformError(f"{folder.name}: no tank edge before the first pulse")
+        d = dict(coarse=coarse, split=placed, df=seen[(coarse, placed)] - rate, slope=slope,
+                 df_mid=f_mid - rate, f_early=free_frequency(folder, EARLY_WINDOW_NS),
+                 p_probe=float(p0), runs=len(seen))
+        b.say(f"{m}_dj @{JITTER_STEPS}: output-path free-running runs "
+              + ", ".join(f"coarse {c} S {s}: {f / 1e9:.6f} GHz" for (c, s), f in seen.items())
+              + f"; placed coarse {coarse}, split {placed}, df {d['df'] / 1e6:+.3f} MHz")
+        path.write_text(json.dumps(d, indent=1))
+        return d
+
+    def jitter_run(self) -> None:
+        """The output path at JITTER_STEPS: codes placed there, DJ_SETTLE cycles started at its
+        lock phase, then DJ_MEASURED measured with a skipped pulse among them."""
+        b, m = self.b, self.mode
+        ratio, f0 = MODES[m]["ratio"], MODES[m]["ratio"] * FREF
+        self.placed.result()
+        d = self.dj_place()
+        resp = self.resp.result()
+        n = reach_steps(resp, d["f_early"], d.get("slope", self.slope), self.tvco)
+        if n:
+            split = min(SPLIT_MAX, max(0, d["split"] + n))
+            b.say(f"{m}_dj: the placed code {d['split']} is beyond {REACH} of the injection's "
+                  f"reach; split {split}")
+            free = b.out(f"{m}_dj_free_c{d['coarse']}_s{split}", mode=m, coarse=d["coarse"],
+                         split=split, tail=self.tail, steps=JITTER_STEPS, cycles=1, inj=False)
+            p0 = loop_bhv.phases(tank_edges(free), source(0.0, 2)[1:], self.tvco)[0]
+            d.update(split=split, df=free_frequency(free) - f0, p_probe=float(p0),
+                     f_early=free_frequency(free, EARLY_WINDOW_NS))
+        p_lock, gain = lock_phase(resp, d["f_early"], self.tvco)
+        shift = loop_bhv.wrap(d["p_probe"] - p_lock, self.tvco)
+        n = DJ_SETTLE + DJ_MEASURED
+        drops = skip_drops(n, SKIP_IN_WINDOW)
+        run = b.out(f"{m}_jitter", mode=m, coarse=d["coarse"], split=d["split"], tail=self.tail,
+                    steps=JITTER_STEPS, cycles=n + 1, shift=shift, drops=drops)
+        ph = tank_phases(run, m, source(shift, n + 2)[1:])
+        b.say(f"{m}_jitter: tank phase before each injected reference edge against the lock "
+              f"phase {p_lock * 1e12:.2f} ps, ps: "
+              + " ".join(f"{loop_bhv.wrap(x - p_lock, self.tvco) * 1e12:+.2f}" for x in ph))
+        ref = ref_edges(run, "clocks.txt")
+        out_t, out_v = measure.read_waveform(run / "out.txt")
+        out = measure.edges(out_t, out_v, 0.0)
+        win = out[(out >= ref[-1 - DJ_MEASURED]) & (out < ref[-1])]
+        if win.size != ratio * DJ_MEASURED:
+            raise measure.WaveformError(f"{run.name}: {win.size} output edges in the window, "
+                                        f"{ratio * DJ_MEASURED} expected")
+        # the skip request as the deck drove it, against the window
+        ts, vs = measure.read_waveform(run / "clocks.txt", column=3)
+        req = measure.edges(ts, vs, ngspice.current_vdd() / 2) if np.ptp(vs) > 0.5 else []
+        in_win = [t for t in req if ref[-2 - DJ_MEASURED] < t < ref[-1]]
+        if not in_win:
+            raise measure.WaveformError(f"{run.name}: no skip request before a pulse of the window")
+        what = (f"run {m}_jitter (output-path deck, {JITTER_STEPS} steps a cycle, codes placed "
+                f"there, started at its lock phase, {DJ_SETTLE} cycles to settle, then "
+                f"{DJ_MEASURED} measured; skip requests for the pulses of injected edges "
+                f"{', '.join(map(str, drops))}), corner {self.corner}")
+        self.put("dj_pp_ps", measure.dj_pp(win, f0) * 1e12, what)
+        self.put("dj_lock_ppm", measure.lock_ppm(out, ref, ratio, DJ_MEASURED), what)
+        self.put("dj_spur_dbc", measure.spur_dbc(win, f0, FREF), what)
+        self.put("dj_creep_ps", float(ph[-1] - ph[-1 - DJ_MEASURED]) * 1e12, what)
+        for k, v in dj_parts(win, f0, ratio).items():
+            self.put(f"dj_{k}_pp_ps", v * 1e12, what)
+        self.put("dj_start_off_ps", loop_bhv.wrap(ph[1] - p_lock, self.tvco) * 1e12, what)
+        self.put("dj_settle_move_ps", float(ph[-1 - DJ_MEASURED] - ph[1]) * 1e12, what)
+        self.put("dj_lock_phase_ps", p_lock * 1e12,
+                 f"phase response of run {m}_pulse and the output path's free-running run at the "
+                 f"placed code, corner {self.corner}")
+        placed = (f"output-path free-running runs {m}_dj_free_* ({JITTER_STEPS} steps a cycle, "
+                  f"14 ns, the last 4 ns measured; tail code from run {m}_tail), corner "
+                  f"{self.corner}")
+        self.put("dj_df_mhz", d["df"] / 1e6, placed)
+        self.put("dj_coarse", d["coarse"], placed)
+        self.put("dj_split", d["split"], placed)
+
     def __call__(self) -> None:
-        b, m, prio = self.b, self.mode, self.prio
-        ratio = MODES[m]["ratio"]
-        pool = ThreadPoolExecutor(4)
+        b, m = self.b, self.mode
+        pool = ThreadPoolExecutor(5)
+        jobs = []
         try:
-            self.place(pool)
+            if "dj" in self.runs:
+                jobs.append(pool.submit(self.jitter_run))
+            try:
+                self.place()
+            except BaseException as exc:
+                if not self.placed.done():
+                    self.placed.set_exception(exc)
+                self.resp.set_exception(exc)
+                raise
             place = f"tank-deck placement runs {m}_tail, {m}_coarse*, {m}_fine*, corner {self.corner}"
             if m in b.cal_edge:
                 self.put("cal_sat_edge_ns", b.cal_edge[m], f"run {m}_tail, corner {self.corner}")
@@ -745,79 +1036,48 @@ class Chain:
                 self.put(k, v, place)
             if "pullin" in self.runs:
                 # the loop pulls in from the free-running phase: its last 20 cycles give every
-                # figure of the mode, and no run started in lock is made
+                # figure of the mode
+                if "dj" in self.runs:
+                    try:
+                        resp = self.response_run()
+                        resp["offset"] = self.lock_check(resp)
+                        self.resp.set_result(resp)
+                    except BaseException as exc:
+                        self.resp.set_exception(exc)
+                        raise
                 self.lock_from_error()
+                for job in jobs:
+                    job.result()
                 return
-            jobs = []
-            # the injector's phase map at the corner: tank-deck pulse run
-            ns = REF0_NS + (PULSE_CYCLES + 1) * TREF * 1e9 + 0.05
-            pulse = b.tank(f"{m}_pulse", mode=m, coarse=self.coarse, split=self.split,
-                           tail=self.tail, inj=True, steps=FREQ_STEPS, ns=ns, prio=prio)
-            p = loop_bhv.phases(tank_edges(pulse), source(0.0, PULSE_CYCLES + 2)[1:],
-                                self.tvco)
-            pm = loop_bhv.phase_map(p, self.tvco)
-            # the slow nodes' levels under injection start the whole-deck runs
-            self.ic_lock = self.slow_levels(pulse)
-            pm["start_off"] = loop_bhv.wrap(p[0] - pm["p_lock"], self.tvco)
-            what = (f"run {m}_pulse (tank deck, injection on from the free-running phase, "
-                    f"{PULSE_CYCLES} reference cycles, {FREQ_STEPS} steps), corner {self.corner}")
-            fl = pm["strength"] * ratio * FREF * FREF
-            b.say(f"{m}_pulse: tank phase before each reference edge, ps: "
-                  + " ".join(f"{x * 1e12:.2f}" for x in loop_bhv.unwrap(p, self.tvco)))
-            b.say(f"{m}_pulse: lock phase {pm['p_lock'] * 1e12:.2f} ps (fit's zero "
-                  f"{pm['p_lock_fit'] * 1e12:.2f}), strength {pm['strength'] * 1e12:.3f} ps a cycle "
-                  f"(fL {fl / 1e6:.2f} MHz one-sided), drift {pm['drift'] * 1e12:+.3f} ps a cycle, "
-                  f"restoring gain {pm['gain']:.3f} rad a rad, residual {pm['resid'] * 1e12:.3f} "
-                  f"ps, span {pm['span'] * 1e12:.1f} ps ({pm['kind']} fit)")
-            self.put("pulse_lock_phase_ps", pm["p_lock"] * 1e12, what)
-            self.put("fl_mhz", fl / 1e6, what)
-            self.put("inj_gain", pm["gain"], what)
-            # the behavioural loop fitted at the corner: f0, then the injector to the pulse run
-            bhv = loop_bhv.Bhv(b.base, m, self.split, ngspice.current_vdd())
-            bhv.gate = lambda: b.gate.slot(prio)
-            f_bhv = bhv.fit_f0(ratio * FREF + self.dfa)
-            b.say(f"{m} behavioural: free-running {f_bhv / 1e9:.6f} GHz (transistor tank deck "
-                  f"{(ratio * FREF + self.dfa) / 1e9:.6f}) at cfix {bhv.cfix * 1e15:.2f} fF")
-            bhv.fit_injection(pm, log=b.say)
-            st = bhv.settle(log=b.say, target=pm["p_lock"])
-            jump = 0.0
-            if self.corner in LOCK1_CORNERS:
-                # the whole deck's own lock phase: a first lock run from the tank deck's, its
-                # approach extrapolated; the behavioural injector refitted to it and settled
-                shift = self.start_shift(FREQ_STEPS, self.split, st["p_lock"], prio)
-                ph1, run1 = self.lock_run(f"{m}_lock1", shift, st["p_lock"], figures=False)
-                p_whole, ratio_r = loop_bhv.approach(ph1[len(ph1) // 3:])
-                self.ic_lock = self.slow_levels(run1)
-                b.say(f"{m}_lock1: the whole deck's lock phase {p_whole % self.tvco * 1e12:.2f} "
-                      f"ps (approach ratio {ratio_r:.2f} a cycle), the tank deck's "
-                      f"{pm['p_lock'] * 1e12:.2f}")
-                self.put("whole_lock_phase_ps", p_whole % self.tvco * 1e12,
-                         f"run {m}_lock1 (whole deck, {LOCK1_CYCLES[m]} cycles from the tank "
-                         f"deck's lock phase), corner {self.corner}")
-                st = bhv.settle(log=b.say, target=p_whole % self.tvco)
-                # the first pulse after the free-running cycles moves the phase by more than a
-                # pulse in lock does (the swing is the free-running one until then): the runs
-                # below start that much before the lock phase, so that the first pulse brings
-                # the tank to it
-                r = ratio_r if np.isfinite(ratio_r) else 0.0
-                jump = float(ph1[1] - ph1[0] + (1 - r) * (ph1[0] - p_whole))
-                self.put("first_pulse_jump_ps", jump * 1e12,
-                         f"run {m}_lock1, corner {self.corner}")
-            self.p_lock = st["p_lock"]
-            what = (f"behavioural runs bhv_{m}_* (f0 fitted to the placement, the injector to "
-                    f"{m}_pulse" + (f" and {m}_lock1" if self.corner in LOCK1_CORNERS else "")
-                    + f"), corner {self.corner}")
-            self.put("bhv_lock_phase_ps", st["p_lock"] * 1e12, what)
-            self.put("bhv_settle_cycles", st["settle_cycles"], what)
-            self.put("bhv_lock_ppm", st["lock_ppm"], what)
-            self.put("bhv_tdel_ps", bhv.tdel * 1e12, what)
-            self.put("bhv_iinj_ma", bhv.iinj * 1e3, what)
-            self.put("bhv_runs", bhv.runs, what)
-            if "dj" in self.runs:
-                jobs.append(pool.submit(self.jitter_run, self.p_lock, jump))
-            shift = self.start_shift(FREQ_STEPS, self.split, self.p_lock - jump, prio)
-            self.put("lock_shift_ps", shift * 1e12, f"probe run {m}_probe50, corner {self.corner}")
-            jobs.append(pool.submit(self.lock_run, f"{m}_lock", shift, self.p_lock, True))
+            probe = pool.submit(self.probe)
+            try:
+                resp = self.response_run()
+                resp["offset"] = self.lock_check(resp)
+            except BaseException as exc:
+                self.resp.set_exception(exc)
+                raise
+            self.resp.set_result(resp)
+            jobs.append(pool.submit(self.behavioural, resp))
+            p_probe, f_whole = probe.result()
+            self.split_w = self.split
+            n = reach_steps(resp, f_whole, self.slope, self.tvco)
+            if n:
+                self.split_w = min(SPLIT_MAX, max(0, self.split + n))
+                b.say(f"{m}: the whole deck's placed code {self.split} is beyond {REACH} of the "
+                      f"injection's reach; split {self.split_w}")
+                p_probe, f_whole = self.probe(self.split_w)
+            self.put("split_whole", self.split_w, f"run {m}_pulse and probe runs {m}_probe*, "
+                     f"corner {self.corner}")
+            p_lock, gain = lock_phase(resp, f_whole, self.tvco)
+            shift = loop_bhv.wrap(p_probe - p_lock, self.tvco)
+            what = (f"phase response of run {m}_pulse and probe run {m}_probe{self.split_w} (whole deck "
+                    f"free-running up to the first injected edge), corner {self.corner}")
+            b.say(f"{m}: the whole deck's lock phase {p_lock * 1e12:.2f} ps (free-running "
+                  f"{(f_whole - self.f_early) / 1e6:+.3f} MHz from the tank deck's), restoring "
+                  f"{gain:.3f} a cycle; reference shifted {shift * 1e12:+.2f} ps")
+            self.put("whole_lock_phase_ps", p_lock * 1e12, what)
+            self.put("lock_shift_ps", shift * 1e12, what)
+            jobs.append(pool.submit(self.lock_run, f"{m}_lock", shift, p_lock))
             if "step" in self.runs:
                 jobs.append(pool.submit(self.step_run, shift))
             for job in jobs:
@@ -855,7 +1115,9 @@ def run_corner(corner: str, work: str | None = None, modes=("hi", "lo"),
     # the rows' figures (signoff/ditmo.limits.toml); swing and duty are each mode's: the worse
     rows = {"lock_hi_ppm": "hi_pullin_ppm" if "hi_pullin_ppm" in figures else "hi_inlock_ppm",
             "lock_lo_ppm": "lo_pullin_ppm" if "lo_pullin_ppm" in figures else "lo_inlock_ppm",
-            "dj_pp_ps": "hi_dj_pp_ps", "power_mw": "hi_power_mw"}
+            "dj_pp_ps": "hi_dj_pp_ps", "dj_lock_ppm": "hi_dj_lock_ppm",
+            "dj_df_mhz": "hi_dj_df_mhz", "dj_spur_dbc": "hi_dj_spur_dbc",
+            "dj_creep_ps": "hi_dj_creep_ps", "power_mw": "hi_power_mw"}
     for row, key in rows.items():
         if key in figures:
             figures[row], src[row] = figures[key], src[key]
@@ -866,6 +1128,7 @@ def run_corner(corner: str, work: str | None = None, modes=("hi", "lo"),
             figures[row], src[row] = figures[f"{worst}_{row}"], src[f"{worst}_{row}"]
     figures["ms_per_step_tank"] = bench.ms_per_step("tank")
     figures["ms_per_step"] = bench.ms_per_step("whole")
+    figures["ms_per_step_out"] = bench.ms_per_step("out")
     figures["wall_minutes"] = (time.monotonic() - t0) / 60
     figures["_runs"] = src
     figures["_log"] = bench.log
@@ -873,7 +1136,7 @@ def run_corner(corner: str, work: str | None = None, modes=("hi", "lo"),
 
 
 ROW_NAMES = ("lock_hi_ppm", "lock_lo_ppm", "out_swing_mv", "out_duty_err_pct", "power_mw",
-             "dj_pp_ps")
+             "dj_pp_ps", "dj_lock_ppm", "dj_df_mhz", "dj_spur_dbc", "dj_creep_ps")
 
 
 def main() -> int:
@@ -882,8 +1145,12 @@ def main() -> int:
                     help="standalone corner (under signoff the corner comes from its header)")
     ap.add_argument("--table", action="store_true", help="print a table of the figures")
     ap.add_argument("--only", choices=("hi", "lo"), help="one mode only (while designing)")
-    ap.add_argument("--no-jitter", action="store_true", help="skip the 200-step jitter run")
-    ap.add_argument("--jitter", action="store_true", help="add the 200-step jitter run (row dj)")
+    ap.add_argument("--no-jitter", action="store_true", help="leave out the output path's jitter "
+                    "run (while designing)")
+    ap.add_argument("--jitter", action="store_true", help="add the output path's jitter run at "
+                    "a corner that has none by default")
+    ap.add_argument("--pullin", action="store_true", help="pull in from the free-running phase "
+                    "over LOCK_CYCLES instead of the runs started at the lock phase")
     ap.add_argument("--base", default=None, help="run folder name (default loop_CORNER)")
     ap.add_argument("--workers", type=int, default=None,
                     help=f"ngspice processes at once (default {WORKERS})")
@@ -894,6 +1161,7 @@ def main() -> int:
     if corner not in RUN_CORNERS:
         print(f"loop bench: no runs defined at corner {corner}", file=sys.stderr)
         return 3
+    ngspice.report_cpu_minutes("loop", corner)
     modes = tuple(m for m in ("hi", "lo") if args.only in (None, m))
     runs = {r for r, where in (("dj", DJ_CORNERS), ("step", STEP_CORNERS),
                                ("pullin", LOCK_FROM_ERROR_CORNERS)) if corner in where}
@@ -901,6 +1169,8 @@ def main() -> int:
         runs.add("dj")
     if args.no_jitter:
         runs.discard("dj")
+    if args.pullin:
+        runs.add("pullin")
     if not os.environ.get("SIGNOFF_NETLIST"):
         # one netlist for every run of this invocation: a block edited meanwhile does not mix in
         snap = ROOT / "build" / "runs" / (args.base or f"loop_{corner}") / "cells_snapshot.spice"
@@ -926,31 +1196,36 @@ def main() -> int:
             print(f"# {name}: {src[name]}")
             print(f"{name} = {figures[name]:.6g}")
     if args.table:
-        print_table(figures, corner)
+        print_table(figures, src, corner)
     return 0
 
 
-ROWS = [("lock_hi_ppm", "6.0 GHz lock error", "ppm", "<= 10"),
-        ("lock_lo_ppm", "4.0 GHz lock error, last 20 cycles of a run started in lock", "ppm",
-         "<= 10"),
-        ("dj_pp_ps", "6.0 GHz deterministic jitter, 10 cycles in lock, 200 steps a cycle", "ps",
+ROWS = [("lock_hi_ppm", "6.0 GHz lock error, last 20 cycles", "ppm", "<= 10"),
+        ("lock_lo_ppm", "4.0 GHz lock error, last 20 cycles", "ppm", "<= 10"),
+        ("dj_pp_ps", "6.0 GHz deterministic jitter, 10 cycles, a skipped pulse among them", "ps",
          "<= 1.2 (row at ss)"),
+        ("dj_lock_ppm", "lock error over the jitter run's window", "ppm", ""),
+        ("dj_df_mhz", "residual df of the jitter run's placed code", "MHz", ""),
+        ("dj_spur_dbc", "250 MHz spur of the jitter run's output edges", "dBc", ""),
+        ("dj_creep_ps", "tank phase move over the jitter run's window", "ps", ""),
         ("out_swing_mv", "output swing at the serializer, worse mode", "mVppd", ">= 500"),
         ("out_duty_err_pct", "output duty-cycle error, worse mode", "%", "<= 2"),
         ("power_mw", "power of the transistor blocks, 6.0 GHz", "mW", "<= 24"),
-        ("hi_fl_mhz", "6.0 GHz one-sided lock range from the pulse run", "MHz", ""),
+        ("hi_fl_mhz", "6.0 GHz one-sided lock range from the phase-response run", "MHz", ""),
         ("hi_step_settle_cycles", "6.0 GHz cycles to settle within 10 % after a reference step",
          "", ""),
         ("ms_per_step_tank", "milliseconds a step of the tank deck", "ms", ""),
-        ("ms_per_step", "milliseconds a step of the whole deck", "ms", "")]
+        ("ms_per_step", "milliseconds a step of the whole deck", "ms", ""),
+        ("ms_per_step_out", "milliseconds a step of the output-path deck", "ms", "")]
 
 
-def print_table(figures: dict, corner: str) -> None:
-    print(f"\n| figure ({corner}, benches/loop.py) | value | unit | limit |")
-    print("|---|---|---|---|")
+def print_table(figures: dict, src: dict, corner: str) -> None:
+    """The figures as a table, each with the run that made it."""
+    print(f"\n| figure ({corner}, benches/loop.py) | value | unit | limit | run |")
+    print("|---|---|---|---|---|")
     for key, what, unit, limit in ROWS:
         if key in figures:
-            print(f"| {what} | {figures[key]:.4g} | {unit} | {limit} |")
+            print(f"| {what} | {figures[key]:.4g} | {unit} | {limit} | {src.get(key, 'this bench')} |")
 
 
 if __name__ == "__main__":

@@ -22,6 +22,7 @@ Ik2 xloop.a2 xloop.b2 pulse(0 {4m * mode_hi - 2m} 50p 10p 10p 30p 1)
 * its edges as a PWL (the first injected edge placed at the lock phase, a phase step)
 Vref ref_src 0 REF_SOURCE
 Rref ref_src ref_in 50
+* inj_en rises while the reference is low
 Vinj inj_en 0 pwl(0 0 {tinj} 0 {tinj + 50p} {vdd * inj})
 Vskip skip 0 0
 Vmode mode_hi 0 {vdd * mode_hi}
@@ -92,9 +93,7 @@ Aout [d_fa5 d_fa4 d_fa3 d_fa2 d_fa1 d_fa0 d_fb5 d_fb4 d_fb3 d_fb2 d_fb1 d_fb0
 
 *COSIM_END
 .tran {tstep} {tstop} 0 {tstep}
-* 1 nS from every node to ground lets the operating point of the whole deck converge (floating
-* nodes between MIM units and their off switches); beside the tanks' mS it is nothing
-.options method=trap rshunt=1e9 xtrtol=7
+.options method=trap xtrtol=7
 * xtrtol: the XSPICE bridges and d_cosim would cut trtol to 1 and add 60 % more time points
 * (1031 rejected of 7000 in a 12 ns smoke run at tt); 7 is ngspice's own default for the analog part
 .control

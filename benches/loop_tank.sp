@@ -17,6 +17,7 @@ Ik2 a2 b2 pulse(0 {4m * mode_hi - 2m} {tkick} 10p 10p 30p 1)
 * reference: 0 to vdd, 50 ps edges, 50 % duty, through 50 ohm
 Vref ref_src 0 pulse(0 {vdd} {tref0} 50p 50p {2n - 50p} 4n)
 Rref ref_src ref_in 50
+* inj_en rises while the reference is low
 Vinj inj_en 0 pwl(0 0 {tinj} 0 {tinj + 50p} {vdd * inj})
 Vskip skip 0 0
 Vmode mode_hi 0 {vdd * mode_hi}
@@ -77,7 +78,7 @@ Aout [d_t3 d_t2 d_t1 d_t0 d_en d_done d_fail d_flag]
 *CAL_END
 
 .tran {tstep} {tstop} 0 {tstep}
-.options method=trap rshunt=1e9 xtrtol=7
+.options method=trap xtrtol=7
 .control
 save v(a1) v(b1) v(a2) v(b2) v(sat_ok) v(tail3) v(tail2) v(tail1) v(tail0) v(vco_en) i(vdd)
 + SLOW_NODES CAL_NODES

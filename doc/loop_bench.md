@@ -1,0 +1,107 @@
+# The loop bench
+
+`benches/loop.py` runs Ditmo's analog blocks together in transistors at one corner (tt, ss or ff):
+it places the codes, shows the loop in lock in both modes, and at the slow corner measures the
+deterministic jitter on the output path. Under signoff it is the bench `loop`; standalone it is
+`python3 benches/loop.py --corner CORNER`, and `make run` runs it at tt with a table of its
+figures.
+
+## Decks
+
+| deck | file | holds | serves |
+|---|---|---|---|
+| tank | `benches/loop_tank.sp` | every device on the two tanks (`benches/levels/tank.sp`: bias, VCO with its coils, injector, dummies) and the input stages of div2_cml and outbuf_cml | the amplitude calibration, the coarse and fine placement at 50 steps a cycle, the injector's phase response |
+| whole | `benches/loop.sp` | the whole analog loop (`benches/levels/ditmo_loop.sp`), the tracking filter in d_cosim, the serializer load | the runs the lock rows read, the phase step |
+| output path | `benches/loop_out.sp` | the tank level with div2_cml, div_tspc_812 and outbuf_cml whole (`benches/levels/output_path.sp`), the serializer load (40 fF a side and 100 um of wire), the skip request as the logic drives it | the jitter run and its placement at 200 steps a cycle |
+
+Every deck takes its reference through 50 ohm with 50 ps edges and its biases from bias_beta. No
+deck sets rshunt. The injection enable rises at 12 ns, while the reference is low (its edges are
+at 9 ns, not injected, and from 13 ns on): an enable that rises with the reference high fires a
+pulse at once in a block that gates the reference statically.
+
+## Placement
+
+Every code is found in the bench's own decks at the step of the run it serves; none comes from
+another bench. In the tank deck, per mode: the tail code by the amplitude calibration
+(rtl/ditmo_ampcal.sv in d_cosim with short waits, injection off), whose slow-node levels at the end
+start every later run of the mode; the coarse code from free-running runs at codes 8 and 24 and the
+two codes around the interpolated one; the split fine code from free-running runs at mid-code and
+32 half LSBs away, the interpolated code, and a secant step more when that is off by a step. The
+target is N fref; the bench prints the residual df before and after.
+
+## The lock phase
+
+At the injection's quarter strength a phase error falls by only a few per cent a reference cycle
+(the bench prints this restoring share for each deck), so a pull-in from the free-running phase
+takes hundreds of cycles, far more than a CI run can afford. The specification allows two runs in its place, each figure naming its run: a settling
+run on the behavioural loop fitted at the corner, and a transistor run started in lock. The bench
+therefore starts every transistor run at the deck's own lock phase.
+
+The lock phase comes from the injector's phase response at the corner. A tank-deck run with
+injection on at a split code that drifts about a VCO period in 14 reference cycles slips through
+the whole response; its phase map (the tank's move per reference cycle against its phase before
+the pulse) is fitted with a constant and two harmonics. In lock the map is zero, and a deck whose
+free-running frequency is f instead of the slipping run's f_beat has its drift moved by
+(f_beat - f) Tref Tvco a cycle, so its lock phase is the stable zero of the fitted map shifted by
+that amount. Each deck's f is read over the same window (9 to 12.9 ns, before the first pulse), so
+the swing's settling after the start kick is the same in each. A probe run, the deck itself up to
+its first injected edge, gives the whole deck's f and the tank's phase there; the reference's
+injected edges are then shifted so that the first meets the lock phase. The lock runs settle for
+50 cycles and the rows read the next 20.
+
+In lock every pulse meets the tank at the same phase and lifts its swing, which the slipping run
+averages out, so the prediction misses by a few picoseconds, alike in every deck
+(doc/failures/loop-lock-phase-offset.md). A tank-deck run at the placed code, started at the
+predicted lock phase (40 cycles), gives where the tank settles from its geometric approach, and
+every prediction takes that offset.
+
+The injection's reach is not always centred on the free-running rate: the phase map's mean move
+can be as large as its swing (doc/failures/loop-lo-reach.md). Where a deck's placed code puts its
+drift beyond 0.7 of the reach about its middle, the bench moves the split code toward the middle,
+to half the reach, as the logic moves fine after a window flag, and runs that deck's free-running
+probe again at the moved code; the figure `split_reach`, `split_whole` or `dj_split` names the code
+each deck ran.
+
+The behavioural loop (`benches/loop_bhv.py`) is fitted at the corner: its free-running frequency
+to the placement, its injector's delay and charge to the tank deck's lock phase and strength. Its
+settling run from the free-running phase gives the behavioural lock figures. A pull-in from the
+free-running phase on transistors is still available as `--pullin`.
+
+## The deterministic-jitter run
+
+Deterministic jitter is a property of the output path, and a state settled at 50 steps a cycle is
+about 7 MHz off at 200 steps (Kit and tool notes, ngspice), beyond a lock range of 2 to 4 MHz
+(Ditmo architecture, Injector). So the jitter run has its own
+deck and its own codes. At 6.0 GHz, from the start of the bench and beside the other runs, the
+output-path deck places coarse and the split fine code at 200 steps a cycle from free-running
+runs (the coarse code is the tank deck's, or its neighbour when that is off by more than half a
+coarse step; the tail code is the tank deck's amplitude calibration's). The free-running run at
+the placed code also serves as the probe. The run then starts at its lock phase, settles for 30
+reference cycles and measures 10.
+
+The skip request is driven as ditmo_ctrl drives it: it rises 0.25 ns after a reference rising
+edge, stays high for one clk_lg cycle (four reference cycles) and comes once in 8 clk_lg cycles;
+the injector drops the pulse of the reference edge after the request rises. The requests are placed
+so that the dropped pulse is the fifth of the measured window, and the ones before it 32 cycles
+apart.
+
+Beside `loop.dj_pp_ps` (model/measure.py's dj_pp over the output's rising crossings in the ten
+cycles) the bench prints, each after a comment line naming its run: the window's lock error
+(`loop.dj_lock_ppm`), the residual df of the placed code (`loop.dj_df_mhz`: its free-running
+frequency in that deck at 200 steps against N fref), the 250 MHz spur of the window's output edges
+(`loop.dj_spur_dbc`, model/measure.py's spur_dbc), which the model's spur at ss must match within
+3 dB, and the tank's phase move over the window (`loop.dj_creep_ps`).
+
+## Time and CPU
+
+At most three ngspice processes run at once (`--workers`), the jitter chain first when a slot
+frees. The bench prints every run's minutes and milliseconds a step, and at exit its CPU minutes
+(its own and its children's) on the comment line `# cpu_minutes loop CORNER: N`. Under signoff
+every bench at every corner starts at once on eight cores, so the sum of CPU minutes sets CI's
+wall time.
+
+## Options while designing
+
+`--only hi|lo` runs one mode, `--no-jitter` leaves out the jitter run, `--jitter` adds it at tt or
+ff, `--reuse` takes the placement of the last run in the same folder (`--base`), and `--table`
+prints the figures as a table, each with the run that made it.

@@ -55,7 +55,7 @@ XMN4 v   u   vss vss sg13_lv_nmos w=2u l=0.13u          ; the falling edge is ti
 Cv   v vss 1f
 XRd  v   c   vss rppd w=0.5u l=5.4u                     ; R 3 kohm: width spreads as R C, not as gate delay
 XCd  c   vss cap_cmim w=1.8u l=1.8u                     ; 5 fF: high mode
-XCl  c   cl  cap_cmim w=2.0u l=2.0u                     ; +6 fF in the low mode
+XCl  c   cl  cap_cmim w=1.5u l=1.5u                     ; +3.4 fF in the low mode
 XMl  cl  mhi vdd vdd sg13_lv_pmos w=2u l=0.13u          ; low mode: to vdd
 XMh  cl  mhi c   vss sg13_lv_nmos w=0.3u l=0.13u        ; high mode: cl on c, XCl shorted, a DC path
 XMhp cl  mlo c   vdd sg13_lv_pmos w=0.3u l=0.13u

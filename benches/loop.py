@@ -41,8 +41,8 @@ EARLY_WINDOW_NS = (9.0, 12.9)
 PULSE_CYCLES = 24        # phase-response run: injected reference cycles, slipping
 PULSE_SLIP = 14          # ... its drift, a VCO period in this many reference cycles
 CHECK_CYCLES = 40        # tank-deck run started at the predicted lock phase: where it settles
-REACH = 0.7              # a deck's drift within this share of the injection's reach about its centre,
-                         # else its split code moves toward the centre (as the logic's step 5 does)
+REACH = 0.7              # a deck's drift within this share of the injection's reach about its
+                         # middle, else its split code moves toward it (as the logic's step 5 does)
 LOCK_RUN_SETTLE = 50     # runs started at the lock phase: cycles to settle (a weak injection
 LOCK_RUN_CYCLES = 20     # restores slowly), then the cycles the rows read
 DJ_SETTLE, DJ_MEASURED = 30, 10   # jitter run started at the lock phase
@@ -761,7 +761,8 @@ class Chain:
 
     def lock_check(self, resp: dict) -> float:
         """Tank deck at the placed code, started at the lock phase the phase response predicts,
-        CHECK_CYCLES cycles: the end of its geometric approach, less the prediction. In lock the
+        CHECK_CYCLES cycles: the end of its geometric approach over the second half, less the
+        prediction. In lock the
         pulses lift the swing, which the slipping run averages out, so the prediction misses by
         a few ps in every deck alike; the runs started in lock take this offset."""
         b, m = self.b, self.mode
@@ -775,11 +776,17 @@ class Chain:
                      shift=shift)
         ph = tank_phases(run, m, source(shift, CHECK_CYCLES + 2)[1:])
         rel = np.array([loop_bhv.wrap(x - p_pred, self.tvco) for x in ph])
-        end, ratio = loop_bhv.approach(rel[3:])
+        # the first pulses build their kick into the swing and move the phase faster than the
+        # restoring share: the approach is fitted over the run's second half, at the ratio the
+        # phase response gives there
+        ratio = 1.0 - resp["gain_tank"]
+        k = np.arange(rel.size)[rel.size // 2:]
+        a = np.column_stack([np.ones(k.size), ratio ** k])
+        (end, _), *_ = np.linalg.lstsq(a, rel[k], rcond=None)
         b.say(f"{m}_check: tank phase before each injected edge against the predicted lock phase "
               f"{p_pred * 1e12:.2f} ps, ps: " + " ".join(f"{x * 1e12:+.2f}" for x in rel))
         b.say(f"{m}_check: settles {end * 1e12:+.2f} ps from the prediction (approach ratio "
-              f"{ratio:.3f} a cycle)")
+              f"{ratio:.3f} a cycle, from the phase response)")
         what = (f"run {m}_check (tank deck, started at the predicted lock phase, {CHECK_CYCLES} "
                 f"cycles, {FREQ_STEPS} steps), corner {self.corner}")
         self.put("lock_offset_ps", end * 1e12, what)
@@ -798,8 +805,14 @@ class Chain:
         p_tank = (resp["p_tank"] + resp.get("offset", 0.0)) % self.tvco
         target = dict(p_lock=p_tank, strength=resp["strength"],
                       start_off=0.1 * self.tvco)
-        bhv.fit_injection(target, log=b.say)
-        st = bhv.settle(log=b.say, target=p_tank)
+        try:
+            bhv.fit_injection(target, log=b.say)
+            st = bhv.settle(log=b.say, target=p_tank)
+        except measure.WaveformError as exc:
+            # no row reads the behavioural figures: the failure is printed as a figure of its own
+            b.say(f"{m} behavioural: the fit failed after {bhv.runs} runs: {exc}")
+            self.put("bhv_fit_failed", 1, f"behavioural runs bhv_{m}_*, corner {self.corner}")
+            return
         what = (f"behavioural runs bhv_{m}_* (f0 fitted to the placement, the injector to "
                 f"{m}_pulse's lock phase and strength; settling run from the free-running "
                 f"phase, {loop_bhv.SETTLE_CYCLES} cycles), corner {self.corner}")
@@ -1070,8 +1083,8 @@ class Chain:
                      f"corner {self.corner}")
             p_lock, gain = lock_phase(resp, f_whole, self.tvco)
             shift = loop_bhv.wrap(p_probe - p_lock, self.tvco)
-            what = (f"phase response of run {m}_pulse and probe run {m}_probe{self.split_w} (whole deck "
-                    f"free-running up to the first injected edge), corner {self.corner}")
+            what = (f"phase response of run {m}_pulse and probe run {m}_probe{self.split_w} "
+                    f"(whole deck free-running up to the first injected edge), corner {self.corner}")
             b.say(f"{m}: the whole deck's lock phase {p_lock * 1e12:.2f} ps (free-running "
                   f"{(f_whole - self.f_early) / 1e6:+.3f} MHz from the tank deck's), restoring "
                   f"{gain:.3f} a cycle; reference shifted {shift * 1e12:+.2f} ps")
@@ -1088,11 +1101,13 @@ class Chain:
 
 def run_corner(corner: str, work: str | None = None, modes=("hi", "lo"),
                runs: set[str] | None = None, reuse: bool = False,
-               workers: int | None = None) -> dict:
+               workers: int | None = None, keep_going: bool = False) -> dict:
     """Every run of this bench at one corner; returns the figures ({mode}_{name} and the rows'
-    names), and '_runs': the run behind each figure. runs picks among 'dj', 'step', 'pullin'
-    (default: as the corner's lists above). The step run's figures: hi_step_csv (the CSV's
-    path), hi_step_ps (size), hi_step_cycle (the first stepped reference edge)."""
+    names), '_runs': the run behind each figure, and '_errors': each chain that failed (with
+    keep_going; else the first failure raises once every chain has ended). runs picks among
+    'dj', 'step', 'pullin' (default: as the corner's lists above). The step run's figures:
+    hi_step_csv (the CSV's path), hi_step_ps (size), hi_step_cycle (the first stepped reference
+    edge)."""
     os.environ["SIGNOFF_CORNER"] = corner
     if runs is None:
         runs = {r for r, where in (("dj", DJ_CORNERS), ("step", STEP_CORNERS),
@@ -1103,10 +1118,16 @@ def run_corner(corner: str, work: str | None = None, modes=("hi", "lo"),
     chains = {m: Chain(bench, m, corner, runs if m == "hi" else runs & {"pullin"})
               for m in modes}
     t0 = time.monotonic()
+    errors = []
     with ThreadPoolExecutor(len(chains)) as pool:
-        jobs = [pool.submit(c) for c in chains.values()]
-        for job in jobs:
-            job.result()
+        jobs = {m: pool.submit(c) for m, c in chains.items()}
+        for m, job in jobs.items():
+            try:
+                job.result()
+            except (ngspice.SimError, measure.WaveformError) as exc:
+                if not keep_going:
+                    raise
+                errors.append(f"{m}: {exc}")
     figures: dict = {}
     src: dict = {}
     for m, c in chains.items():
@@ -1132,6 +1153,7 @@ def run_corner(corner: str, work: str | None = None, modes=("hi", "lo"),
     figures["wall_minutes"] = (time.monotonic() - t0) / 60
     figures["_runs"] = src
     figures["_log"] = bench.log
+    figures["_errors"] = errors
     return figures
 
 
@@ -1149,6 +1171,8 @@ def main() -> int:
                     "run (while designing)")
     ap.add_argument("--jitter", action="store_true", help="add the output path's jitter run at "
                     "a corner that has none by default")
+    ap.add_argument("--step", action="store_true", help="add the phase step run (row step_model, "
+                    "compared by benches/model_bench.py)")
     ap.add_argument("--pullin", action="store_true", help="pull in from the free-running phase "
                     "over LOCK_CYCLES instead of the runs started at the lock phase")
     ap.add_argument("--base", default=None, help="run folder name (default loop_CORNER)")
@@ -1163,23 +1187,28 @@ def main() -> int:
         return 3
     ngspice.report_cpu_minutes("loop", corner)
     modes = tuple(m for m in ("hi", "lo") if args.only in (None, m))
-    runs = {r for r, where in (("dj", DJ_CORNERS), ("step", STEP_CORNERS),
-                               ("pullin", LOCK_FROM_ERROR_CORNERS)) if corner in where}
+    # the phase step run judges no row in CI (benches/model_bench.py --loop compares it): --step
+    runs = {r for r, where in (("dj", DJ_CORNERS), ("pullin", LOCK_FROM_ERROR_CORNERS))
+            if corner in where}
     if args.jitter:
         runs.add("dj")
     if args.no_jitter:
         runs.discard("dj")
     if args.pullin:
         runs.add("pullin")
+    if args.step:
+        runs.add("step")
     if not os.environ.get("SIGNOFF_NETLIST"):
         # one netlist for every run of this invocation: a block edited meanwhile does not mix in
         snap = ROOT / "build" / "runs" / (args.base or f"loop_{corner}") / "cells_snapshot.spice"
         snap.parent.mkdir(parents=True, exist_ok=True)
         snap.write_text(ngspice.cells_netlist())
         os.environ["SIGNOFF_NETLIST"] = str(snap)
-    figures = run_corner(corner, args.base, modes, runs, args.reuse, args.workers)
+    figures = run_corner(corner, args.base, modes, runs, args.reuse, args.workers,
+                         keep_going=True)
     src = figures.pop("_runs")
     log = figures.pop("_log")
+    errors = figures.pop("_errors")
     print("\n# runs (minutes, ms a step):")
     for line in log:
         print(f"#   {line}")
@@ -1197,7 +1226,9 @@ def main() -> int:
             print(f"{name} = {figures[name]:.6g}")
     if args.table:
         print_table(figures, src, corner)
-    return 0
+    for err in errors:
+        print(f"loop bench failed: {err}", file=sys.stderr)
+    return 1 if errors else 0
 
 
 ROWS = [("lock_hi_ppm", "6.0 GHz lock error, last 20 cycles", "ppm", "<= 10"),
@@ -1225,7 +1256,8 @@ def print_table(figures: dict, src: dict, corner: str) -> None:
     print("|---|---|---|---|---|")
     for key, what, unit, limit in ROWS:
         if key in figures:
-            print(f"| {what} | {figures[key]:.4g} | {unit} | {limit} | {src.get(key, 'this bench')} |")
+            run = src.get(key, "this bench")
+            print(f"| {what} | {figures[key]:.4g} | {unit} | {limit} | {run} |")
 
 
 if __name__ == "__main__":

@@ -1,4 +1,4 @@
-* bench: the output path of Ditmo (benches/levels/output_path.sp) with the skip as the logic drives it
+* bench: Ditmo's output path (benches/levels/output_path.sp), the skip as the logic drives it
 * Codes and tail from DC sources, the serializer load on the output. Run by benches/loop.py, which
 * writes the .param line, the reference's and the skip request's edges, and reads the waveforms.
 .include header.spice

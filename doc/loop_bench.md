@@ -50,10 +50,12 @@ injected edges are then shifted so that the first meets the lock phase. The lock
 50 cycles and the rows read the next 20.
 
 In lock every pulse meets the tank at the same phase and lifts its swing, which the slipping run
-averages out, so the prediction misses by a few picoseconds, alike in every deck
-(doc/failures/loop-lock-phase-offset.md). A tank-deck run at the placed code, started at the
-predicted lock phase (40 cycles), gives where the tank settles from its geometric approach, and
-every prediction takes that offset.
+averages out, so the prediction misses by a few picoseconds (doc/failures/loop-lock-phase-offset.md).
+A tank-deck run at the placed code, started at the predicted lock phase (40 cycles), gives where
+the tank settles from its approach over the run's second half at the restoring share of the phase
+response, and every prediction takes that offset. At a quarter strength the tank deck's offset is
+about twice the whole deck's and the output path's, so those runs still carry part of their
+approach; each prints its start offset and its phase move over the cycles it measures.
 
 The injection's reach is not always centred on the free-running rate: the phase map's mean move
 can be as large as its swing (doc/failures/loop-lo-reach.md). Where a deck's placed code puts its
@@ -103,5 +105,8 @@ wall time.
 ## Options while designing
 
 `--only hi|lo` runs one mode, `--no-jitter` leaves out the jitter run, `--jitter` adds it at tt or
-ff, `--reuse` takes the placement of the last run in the same folder (`--base`), and `--table`
-prints the figures as a table, each with the run that made it.
+ff, `--step` adds the phase step run (whole deck, 20 cycles from the lock phase, the reference
+20 ps later from its eighth edge), which `benches/model_bench.py --loop` compares with the model and
+which judges no row in CI, `--pullin` pulls in from the free-running phase over 70 cycles instead
+of the runs started at the lock phase, `--reuse` takes the placement of the last run in the same
+folder (`--base`), and `--table` prints the figures as a table, each with the run that made it.

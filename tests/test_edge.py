@@ -150,9 +150,9 @@ def test_windows_fire_out_of_lock_only():
     st = model.run(200, codes)
     assert sum(st.win_early) + sum(st.win_late) == 0
     model.temp_shift += 2 * lr.df_max_hz                # a step to twice the lock range's edge
-    st = model.run(40, codes)
+    st = model.run(80, codes)
     first = [i for i, (a, b) in enumerate(zip(st.win_early, st.win_late)) if a or b]
-    assert first and first[0] < 30
+    assert first and first[0] < 60                      # about 60 cycles at fL 2 MHz
 
 
 @pytest.mark.parametrize("mode", ["hi", "lo"])
@@ -186,15 +186,17 @@ def test_tracking_step_is_half_lsb_over_the_lock_slope():
 @pytest.mark.parametrize("mode", ["hi", "lo"])
 def test_locked_runs_skip_one_pulse_a_skip(mode):
     """The locked runs skip one reference pulse in 8 clk_lg cycles of 4: with the sawtooth alone
-    at df the divided edge after the skipped pulse lands one period's drift, df Tref / f0, from
-    its usual place, once every 32 cycles (four pulses would put it four periods away)."""
+    at df the divided edge after the skipped pulse moves by one period's drift, df Tref / f0, once
+    every 32 cycles, and by far less in the other cycles as the pulses pull it back (four pulses
+    skipped would give four such moves in a row)."""
     fit = quiet(FIT, template=False)
     f0 = fit["modes"][mode]["ratio"] * FREF
-    df = 1.0e6
-    lk = edge.locked_edges(fit, mode, df, n_ref=128, skip_n=8, every=4)
+    df = 0.5 * edge.lock_range(fit, mode).df_max_hz
+    drift = df * TREF / f0
+    lk = edge.locked_edges(fit, mode, df, n_ref=129, skip_n=8, every=4)
     assert (lk.skip_n, lk.skip_len) == (32, 1)
-    err = lk.phase_err_s
-    dev = err - np.median(err)
-    worst = np.abs(dev).reshape(4, 32)
-    assert len(set(np.argmax(worst, axis=1))) == 1              # the same cycle of each period
-    assert np.max(np.abs(dev)) == pytest.approx(df * TREF / f0, rel=0.1)
+    jumps = np.diff(lk.phase_err_s).reshape(4, 32)       # cycle-to-cycle moves of the edge
+    big = np.abs(jumps) > 0.5 * drift
+    assert np.all(big.sum(axis=1) == 1)                  # one a period, at the same cycle
+    assert len(set(np.argmax(np.abs(jumps), axis=1))) == 1
+    assert np.max(np.abs(jumps)) == pytest.approx(drift, rel=0.1)

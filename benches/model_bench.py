@@ -817,6 +817,11 @@ def tracker_moves(fit: dict, mode: str, df_hz: float, seed: int = 1) -> bool:
     return tracker.split_changes > 0
 
 
+class NoDeadZone(ValueError):
+    """The tracker moves at df = 0 or holds up to the search's top: the design has no dead-zone
+    edge to find (a finding about the tracker, not a run that failed)."""
+
+
 def dead_zone_edge(fit: dict, mode: str, moves=tracker_moves, top: float | None = None) -> float:
     """The least df > 0 (Hz) at which the tracker moves the split code: bisection between 0 (it
     must hold) and top (it must move; default DEAD_MAX_HZ or DEAD_TOP of the lock range's upper
@@ -825,9 +830,9 @@ def dead_zone_edge(fit: dict, mode: str, moves=tracker_moves, top: float | None 
         from model import edge
         top = min(DEAD_MAX_HZ, DEAD_TOP * edge.lock_range(fit, mode).df_max_hz)
     if moves(fit, mode, 0.0):
-        raise ValueError(f"mode {mode}: the tracker moves at df = 0")
+        raise NoDeadZone(f"mode {mode}: the tracker moves at df = 0")
     if not moves(fit, mode, top):
-        raise ValueError(f"mode {mode}: the tracker does not move at df = {top / 1e6:g} MHz")
+        raise NoDeadZone(f"mode {mode}: the tracker does not move at df = {top / 1e6:g} MHz")
     lo, hi = 0.0, top
     for _ in range(DEAD_STEPS):
         mid = 0.5 * (lo + hi)
@@ -888,6 +893,11 @@ def model_figures(fit: dict, plots: bool, corner: str, failed: list,
               + ("--dj-df-mhz" if dj_df_hz is not None else "the tracker's dead-zone edge")
               + f"), {DJ_WINDOW} cycles after {DJ_SETTLE}, the pulse of its cycle {DJ_SKIP_AT} "
               f"skipped")
+    except NoDeadZone as exc:
+        # no row reads this figure; a tracker without a dead zone (as under the detector's
+        # polarity fault) is said, and the rows judge the rest
+        print(f"# spur_dj_hi_dbc: not measured: {exc}; give --dj-df-mhz", flush=True)
+        print(f"model bench: the DJ run's case: no dead-zone edge: {exc}", file=sys.stderr)
     except (ValueError, KeyError, IndexError, measure.WaveformError) as exc:
         print(f"model bench: the DJ run's case: {exc!r}", file=sys.stderr)
         failed.append("spur_dj_hi")
@@ -1183,8 +1193,7 @@ def main() -> int:
     print("# rj_ps is an ESTIMATE (ISF and .noise, model/rj.py), not a simulated jitter")
     for k, v in figures.items():
         print(f"{k} = {v:.6g}")
-    want = ["spur_hi_dbc", "spur_lo_dbc", "rj_ps", "spur_dj_hi_dbc", "toggles_hi",
-            "toggles_lo"] + list(LOGIC_FIGURES)
+    want = ["spur_hi_dbc", "spur_lo_dbc", "rj_ps", "toggles_hi", "toggles_lo"] + list(LOGIC_FIGURES)
     if args.loop and corner in loop_bench.STEP_CORNERS:
         want.append("step_err_pct")
     missing = [k for k in want if k not in figures or not math.isfinite(figures[k])]

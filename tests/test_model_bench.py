@@ -155,9 +155,9 @@ def test_dead_zone_edge_finds_the_least_moving_df():
 
 
 def test_dead_zone_search_fails_when_the_tracker_never_or_always_moves():
-    with pytest.raises(ValueError):
+    with pytest.raises(mb.NoDeadZone):
         mb.dead_zone_edge({}, "hi", moves=lambda fit, mode, df: False, top=2e6)
-    with pytest.raises(ValueError):
+    with pytest.raises(mb.NoDeadZone):
         mb.dead_zone_edge({}, "hi", moves=lambda fit, mode, df: True, top=2e6)
 
 

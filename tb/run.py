@@ -19,13 +19,13 @@ RESULTS = ROOT / "build" / "tb" / "results.xml"
 
 # listed misses: case -> its row on signoff/pending
 LISTED: dict[str, str] = {
-    # model/fit_tt.json of ad3c065 (the old injector): one fine DTC code is 0.56 MHz of df after
-    # one skipped pulse; the +1 MHz step ends at -0.39 MHz
-    "ctrl.test_ctrl.test_track_step_plus": "review_R26_skip",
-    # model/fit_tt.json of ad3c065: its lock range (9.4 MHz) holds a tank 3 MHz off F*, so the
-    # pull-in cannot fail; the cases need the new injector's fit
-    "ctrl.test_ctrl.test_pull_in_fails_fstar_above": "review_R38_pull_in",
-    "ctrl.test_ctrl.test_pull_in_fails_fstar_below": "review_R38_pull_in",
+    # model/fit_tt.json of 80e93b5: one move (49 to 48, not undone) in 256 us of steady state;
+    # one fine DTC code is 0.56 MHz of df after one skipped pulse, so the dead zone's edge sits
+    # where the DTC's grid puts it
+    "ctrl.test_ctrl.test_track_steady_no_toggle": "review_R26_skip",
+    # model/fit_tt.json of 80e93b5: the tank 30 MHz faster from step 2 locks at split 121,
+    # beyond the case's 118
+    "ctrl.test_ctrl.test_acquire_moves_coarse": "review_C2_fine_rail",
 }
 
 

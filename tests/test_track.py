@@ -27,10 +27,9 @@ def quiet(fit: dict) -> dict:
 STEADY = 16384          # reference cycles of steady state read at the end: 8 tracking windows
 
 # Listed misses (signoff/pending): they run and print, and do not fail CI.
-MISS_SKIP = pytest.mark.xfail(strict=False, reason="listed miss review_R26_skip: one fine DTC code "
-                              "(0.376 ps at tt) is 0.56 MHz of df after one skipped pulse, so the "
-                              "dead zone sits where the DTC's grid puts it: |df| 0.30 MHz against "
-                              "0.25 on model/fit_tt.json of ad3c065")
+MISS_SKIP = pytest.mark.xfail(strict=False, reason="listed miss review_R26_skip: on "
+                              "model/fit_tt.json of 80e93b5 |df| 0.17 MHz and no toggle, but DJ "
+                              "0.61 ps after the drift against 0.40 + 0.17 before it")
 
 
 @MISS_SKIP
@@ -73,9 +72,9 @@ def test_temperature_ramp_after_lock():
     assert edge.spur_locked(after) <= edge.spur_locked(before) + 1.0
 
 
-@pytest.mark.xfail(strict=False, reason="listed miss model_plain_tracking: with the tt fit of "
-                   "the model bench the tracked df is 1.31 MHz against 0.84 expected (tolerance one "
-                   "half-LSB step, 0.45 MHz)")
+@pytest.mark.xfail(strict=False, reason="listed miss model_plain_tracking: on model/fit_tt.json "
+                   "of 80e93b5 the tracked df is 0.42 MHz where -g(theta0 + 2 pi f0 tau) / (2 pi "
+                   "Tref) gives 0.14 MHz, under the case's 0.8 MHz premise")
 def test_plain_tracking_turns_delay_drift_into_df():
     """Tracking that nulls the detector alone: the split code follows it, so the 3 ps becomes
     df = -g(theta0 + 2 pi f0 tau) / (2 pi Tref), within one half-LSB step (0.43 MHz)."""

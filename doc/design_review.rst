@@ -2,7 +2,7 @@
 Ditmo review table
 ==================
 
-This table links each finding of the Ditmo design review (R1 to R28) and each case of the second
+This table links each finding of the Ditmo design review (R1 to R42) and each case of the second
 review of the plan (C1 to C4) to the test or run of the project that answers it, with its status
 and the run that shows it. It replaces the project's earlier review table in Markdown. The rows for
 R1 to R10 and C1 to C4 started from that table's statuses and runs as of the CI of 2026-12-20,
@@ -88,6 +88,17 @@ yet rerun). The model bench ran at ff standalone (spur -35.6 /
 -35.6 dBc there). Two more attempts on the deterministic jitter, a 0.25 Tvco pulse and a smaller
 tail capacitor, cut the edge template by 10 and 20 % and were not kept
 (doc/failures/inj-pulse-width.md, doc/failures/vco-amfm-high-mode.md).
+
+Then (2026-12-22, the third round's findings R29 to R42, first part): the injector runs at about a
+quarter of its strength, with inj_en and skip latched while the reference is low and one
+reference pulse dropped a skip request; ditmo_ctrl has a skip output and tracks on skip pairs with
+dtc_f following the other decisions; the model skips one pulse a request, reads settled templates
+and adds the tracking's steps to its RJ estimate; the loop bench runs the DJ run at ss on an
+output-path deck in its default run. The runs of that day are standalone unless CI is named:
+``benches/inj.py`` at the corners (doc/injector_corners.md), ``benches/loop.py --corner ss``
+(build/runs/loop_ss), ``benches/model_bench.py --corner tt --write-fit`` (clean clone of 0799789)
+and ``--corner ss`` (clean clone of 29707dd), ``python3 tb/run.py`` on 29707dd. R32, R35 to R37
+and R41 are answered in later work, as their rows say.
 
 Findings
 ========
@@ -334,13 +345,12 @@ Findings
      - A model run trimmed at one supply and temperature, then given the block benches' delays at
        vdd - 30 mV and +20 K: DJ after tracking holds. Logic tests of the skip pattern and both
        accumulators.
-     - partly: the logic passes (ditmo_track_skip: fine follows the skip / other difference over
-       64 pairs with a dead zone of 24, dtc_f follows the others over 16 with a dead zone of 8).
-       The model's drift test is a listed miss: with 4 pulses skipped a skip, the dead zone in df
-       (0.08 MHz) is below half a split step (0.22 MHz), so the split code limit-cycles between two
-       codes.
-     - ``python3 tb/run.py`` on 0f4effa, 2026-12-21 (66 cases, 0 failures) (``tb/test_track_skip.py``, 5 cases, and the skip pattern in ``tb/test_ctrl.py``);
-       ``tests/test_edge.py``, 2026-12-21
+     - partly: the tracker now follows the difference over 16 pairs with a dead zone of 4 and
+       dtc_f follows every other decision with a carry into dtc_c, one pulse a skip; its cases pass
+       (tb/test_track_skip.py, 7 cases). The model's drift case keeps the residual df at 0.17 MHz with no
+       toggle but reads DJ 0.61 ps against 0.40 + 0.17 before the drift, a listed miss
+       (review_R26_skip).
+     - ``python3 tb/run.py`` on 29707dd, 2026-12-22; ``pytest tests/test_track.py``, 2026-12-22
    * - R27. The DJ budget did not hold over the spread window.
      - ``benches/inj.py`` prints the edge excursion per radian of spread at every corner (at most
        0.7 ps/rad); DJ on transistors (``benches/loop.py``).
@@ -363,12 +373,107 @@ Findings
      - ``inj_tt``, ``inj_ss``, ``inj_ff``, 2026-12-21; ``div/div_tank_loads_<corner>``
        (``benches/div_tank_loads.sp``), tt, ss, ff (2026-12-21); vco_mm at ss, seeds 1 and 2
        (standalone, 2026-12-21)
+   * - R29. The edge template made the deterministic jitter 2.3 times its row.
+     - ``benches/inj.py`` at every corner and temperature end and at the crossings (spread, template
+       over 40 periods with its lock error, margin after the pulse); DJ on transistors at ss in the
+       loop bench's default run.
+     - partly: the output devices at 0.91 / 2.9 um give 0.105 rad and a template of 0.51 ps at ss
+       125 C (4.83 ps/rad), 0.071 to 0.174 rad elsewhere, but 0.223 rad in the low mode at the hot
+       crossing (unmet, 0.20). DJ at ss 1.00 ps on transistors (row 1.2), the window still creeping
+       0.49 ps; 2.71 ps before. At tt the spread is 0.078 rad (fL 1.54 MHz), under the plan's 2 MHz.
+     - doc/injector_corners.md (``benches/inj.py``, 2026-12-22); ``benches/loop.py --corner ss``,
+       build/runs/loop_ss, 2026-12-22 03:02 to 03:35 UTC
+   * - R30. inj_en was not retimed, so every skip ended with a misplaced pulse.
+     - ``benches/inj_toggle.sp`` (through ``benches/inj.py``) toggles inj_en and skip 0.2 to 0.3 ns
+       after reference edges; the logic drives skip from a flop; the loop decks enable injection with
+       the reference low and drive the skip as the logic does.
+     - answered: 152 of 152 pulses, exactly one dropped a request, no runt and no late pulse at tt
+       25 C, ss -40 and 125 C and ff -40 C; ditmo_ctrl's skip output is high one clk_lg cycle in 8
+       with inj_en high (tb/test_ctrl.py); enabling injection mid-high moved tank 1 by 1.96 ps
+       before the fix (doc/failures/loop-inj-enable-reference-high.md).
+     - ``benches/inj.py --no-vco`` at each corner, 2026-12-22; ``python3 tb/run.py`` on 29707dd
+   * - R31. The tracker did not follow a 1 MHz step, and limit-cycled in steady state.
+     - cocotb cases around the model: steps of +-1 MHz and a 2 MHz ramp over 100 us, steady state
+       with its code changes counted; the model's drift scan (tests/test_track.py); the model bench
+       counts split-code changes in steady state.
+     - partly: the steps and the ramp end at df +0.064, +0.163 and -0.195 MHz; the model counts no
+       split change in steady state at tt and ss and its drift scan shows no toggle; cocotb's steady
+       state made one move in 256 us (a listed miss), and the residual reaches 0.48 MHz against
+       half a split step, since one fine DTC code is 0.56 MHz of df after one skipped pulse
+       (doc/failures/rtl-track-dtc-lsb-dead-zone.md).
+     - ``python3 tb/run.py`` on 29707dd (76 cases, 2 listed); ``benches/model_bench.py`` at tt and
+       ss, 2026-12-22
+   * - R32. No tracking acted in any transistor run.
+     - ditmo_ctrl's tracking in d_cosim with short timing in the loop deck at tt; the correction's
+       sign at every corner.
+     - open: the short-timing build exists (benches/cosim/ctrl_short.mk) and steps a code two split
+       steps off back in the model after 96 clk_lg cycles, too slow for a 60-cycle transistor run
+       unless the deck places the DTC at the off code's lock phase; not in a deck yet. The
+       correction's sign at ss is +0.013, the right one (run hi_lock).
+     - ``tb/test_ctrl_short.py``, 2026-12-22; build/runs/loop_ss, 2026-12-22
+   * - R33. The DJ run was not settled and held no skipped pulse.
+     - The DJ run on the output-path deck: codes placed at 200 steps, 30 + 10 cycles from the lock
+       phase, a skipped pulse in the window; lock error, residual df, creep and spur printed; the
+       model's spur in the same case (``compare_spur``) within 3 dB.
+     - partly: at ss the window holds the skipped pulse (the 5th), lock error 12.5 ppm, df
+       +0.13 MHz, creep -0.49 ps (not yet settled), spur -48.3 dBc; the model at ss in the same case
+       and df reads -49.0 dBc (0.7 dB apart).
+     - build/runs/loop_ss (2026-12-22); ``benches/model_bench.py --corner ss --fit ... --dj-df-mhz
+       0.13`` on the ss fit of a clean clone of 29707dd, 2026-12-22
+   * - R34. The spur row was shown met on a template read during a pull-in.
+     - The model bench's template runs last 80 periods from g's stable zero and fail beyond 20 ppm;
+       the spur rows come from that template.
+     - answered at ss: templates 0.494 / 0.289 ps at -3.4 / -1.0 ppm, spur -49.6 / -65.8 dBc. On the
+       full-strength block the settled ss templates gave -37.2 / -40.8 dBc, so the row had not been
+       met there (doc/failures/model-template-pull-in.md).
+     - ``benches/model_bench.py --corner ss`` on a clean clone of 29707dd, 2026-12-22 03:55 to
+       04:28 UTC
+   * - R35. Nodes without a DC path, hidden by rshunt.
+     - An operating point of every block bench at every corner and temperature end without rshunt.
+     - partly: ref_buf_inj's low-mode MIM node has a path in the high mode (a transmission gate) and
+       sits at vdd in every injector run; the loop decks no longer set rshunt and converge at ss.
+       bbpd at ss -40 C is still open (bbpd_ss_cold_op).
+     - doc/injector_corners.md; build/runs/loop_ss, 2026-12-22
+   * - R36. A swing calibrated at one temperature end failed at the other.
+     - The vco bench's cross-temperature case as a row of the project's own.
+     - open: unchanged (review_R17_cross_temp); later work.
+     - vco bench, 2026-12-21
+   * - R37. The divide-by-2 had no margin above 6.0 GHz at ss, 125 C.
+     - The div bench as a row: duty 45 to 55 % up to 10 % above the VCO's highest frequency.
+     - open: unchanged (div2_margin_ss); later work.
+     - ``benches/div.py``, 2026-12-21
+   * - R38. Step 3's count could not see a pull-in that failed.
+     - cocotb cases with F* 3 MHz above and below under injection.
+     - answered: 3 and 5 failed pull-ins are seen by the windows, fine steps toward the drift, and
+       lock comes at 80.5 and 107.0 us and holds.
+     - ``python3 tb/run.py`` on 29707dd, 2026-12-22
+   * - R39. The DJ budget did not hold at ss with the measured template.
+     - DJ on transistors at ss, one pulse a skip.
+     - partly: 1.00 ps at ss (template 0.56, sawtooth 0.27 ps of it), the window not yet settled.
+     - build/runs/loop_ss, 2026-12-22
+   * - R40. Tracking wander at the ramp's rate broke the RJ budget.
+     - The RJ estimate counts the tracking's steps at 1 K per ms and the VCO's measured drift per
+       kelvin, and prints their rate and share.
+     - answered (an estimate): at ss 448 steps a second of 5.79 ps (drift -0.178 MHz/K), 0.273 ps of
+       an RJ of 0.321 ps; at tt 0.266 of 0.281 ps.
+     - ``benches/model_bench.py`` at tt and ss, 2026-12-22
+   * - R41. The cross-temperature bounds let the injector leave its window.
+     - The vco and injector benches' cross-temperature case as a row of the project's own.
+     - open: later work, with R36.
+     - -
+   * - R42. The CI time left out the runs the revision adds.
+     - The DJ run on the output-path deck; each bench prints its CPU minutes and ``.ci/run`` their
+       sum.
+     - partly: the DJ chain costs 33.6 CPU-minutes and the loop bench at ss about 110; CI's sum is
+       in its own output.
+     - build/runs/loop_ss, 2026-12-22
    * - C1. The DTC is trimmed only at start-up; drift makes tracking pull the VCO off frequency.
      - A retrim while locked by skipping single pulses, and a temperature ramp after lock in the
        model. The revised plan answers the same drift by tracking on skipped pulses (R26).
-     - open: the model's temperature ramp after lock (2 MHz + 5 ps) ends at df 0.266 MHz against
-       0.25, a listed miss with R26's cause.
-     - ``tests/test_edge.py``, 2026-12-21
+     - answered: with the tracker of 29707dd the model's temperature ramp after lock (2 MHz + 5 ps)
+       ends within 0.16 MHz with no code change in steady state
+       (tests/test_track.py::test_temperature_ramp_after_lock, no longer a listed miss).
+     - ``pytest tests/test_track.py``, 2026-12-22
    * - C2. The fine bank can start almost at its rail.
      - Fine range for one coarse step plus drift (``benches/vco.py``); the coarse code chosen for
        F\* nearest mid-code; a cold start then a hot run, and the reverse.
@@ -391,20 +496,9 @@ Findings
    * - C4. The DTC code during PLL acquire is not given.
      - On every entry to step 2, load dtc_c = 16 and dtc_f = 32 and hold them to step 4; a test of
        step-3 phase moves of Tvco/4 both ways.
-     - partly: the preset on entry to step 2 and the +-Tvco/4 step-3 tests pass. At 4.0 GHz
-       injection moves the divided edge ~0.6 Tvco from where step 2 left it, not the Tvco/4 the
-       preset assumes.
-     - ``python3 tb/run.py`` on 0f4effa, 2026-12-21 (66 cases, 0 failures)
+     - partly: the preset on entry to step 2 and the +-Tvco/4 step-3 tests pass. On the
+       quarter-strength fit the 4.0 GHz cold start's DTC search ends at dtc 24 / 28, inside its
+       range; the divided edge's move under injection at 4.0 GHz has not been measured again on
+       transistors.
+     - ``python3 tb/run.py`` on 29707dd, 2026-12-22 (76 cases, 2 listed)
 
-Notes
-=====
-
-Files of the repository that still name ``doc/review.md``:
-
-- ``README.md``, Sign-off: "The project's own review of the plan's faults is ``doc/review.md``."
-- ``doc/plan-rules.md``, opening paragraph: each case is "a row C1 to C4 of doc/review.md".
-- ``signoff/pending``, the heading over the review rows: "faults of the plan not answered yet
-  (doc/review.md)".
-
-The README's list of folders says only "review table" for ``doc/`` and needs no change. The Ditmo
-design review, which is read-only, still names the old path ``docs/review.md``.

@@ -28,15 +28,6 @@ BENCHES = ["bias_beta_op", "div_cml_tran", "div_cml_fmax", "div_tspc_812_tran", 
 HERE = Path(__file__).resolve().parent
 
 
-def crossed_header(corner: str, temp: float | None, vdd: float | None, passives: str | None) -> str:
-    """The corner's header with another supply and another resistor and capacitor corner."""
-    text = ngspice.corner_header(corner, temp=temp, vdd=vdd)
-    if passives:
-        text = re.sub(r"cornerRES\.lib res_\w+", f"cornerRES.lib res_{passives}", text)
-        text = re.sub(r"cornerCAP\.lib cap_\w+", f"cornerCAP.lib cap_{passives}", text)
-    return text
-
-
 def run_bench(bench: str, corner: str, temp: float | None = None, vdd: float | None = None,
               passives: str | None = None) -> tuple[str, dict | str]:
     deck = (HERE / f"{bench}.sp").read_text()
@@ -47,7 +38,7 @@ def run_bench(bench: str, corner: str, temp: float | None = None, vdd: float | N
         if vdd is not None or passives is not None:
             if ".include header.spice" not in deck:
                 raise ngspice.SimError(f"{bench}.sp does not include header.spice")
-            (work / "crossed_header.spice").write_text(crossed_header(corner, temp, vdd, passives))
+            (work / "crossed_header.spice").write_text(ngspice.crossed_header(corner, temp, vdd, passives))
             deck = deck.replace(".include header.spice", ".include crossed_header.spice")
         return bench, ngspice.run(deck, work, corner=corner, temp=temp)
     except ngspice.SimError as exc:

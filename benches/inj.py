@@ -177,15 +177,6 @@ def zero_crossings(theta: np.ndarray, g: np.ndarray) -> list:
     return out
 
 
-def crossed_header(corner: str, temp: float | None, vdd: float | None, passives: str | None) -> str:
-    """The corner's header with another supply and another resistor and capacitor corner."""
-    text = ngspice.corner_header(corner, temp=temp, vdd=vdd)
-    if passives:
-        text = re.sub(r"cornerRES\.lib res_\w+", f"cornerRES.lib res_{passives}", text)
-        text = re.sub(r"cornerCAP\.lib cap_\w+", f"cornerCAP.lib cap_{passives}", text)
-    return text
-
-
 class Bench:
     def __init__(self, corner: str, temp: float | None, vdd: float | None = None,
                  passives: str | None = None):
@@ -206,7 +197,7 @@ class Bench:
             if ".include header.spice" not in deck:
                 raise ngspice.SimError(f"{name}: the deck does not include header.spice")
             (folder / "crossed_header.spice").write_text(
-                crossed_header(self.corner, self.temp, self.vdd_x, self.passives))
+                ngspice.crossed_header(self.corner, self.temp, self.vdd_x, self.passives))
             deck = deck.replace(".include header.spice", ".include crossed_header.spice")
         figs = ngspice.run(deck, folder, corner=self.corner, temp=self.temp, cells=cells, name=name)
         return figs, folder

@@ -70,6 +70,15 @@ def corner_header(corner: str, temp: float | None = None, vdd: float | None = No
     ])
 
 
+def crossed_header(corner: str, temp: float | None, vdd: float | None, passives: str | None) -> str:
+    """The corner's header with another supply and another resistor and capacitor corner."""
+    text = corner_header(corner, temp=temp, vdd=vdd)
+    if passives:
+        text = re.sub(r"cornerRES\.lib res_\w+", f"cornerRES.lib res_{passives}", text)
+        text = re.sub(r"cornerCAP\.lib cap_\w+", f"cornerCAP.lib cap_{passives}", text)
+    return text
+
+
 def cells_netlist(cells: list[str] | None = None) -> str:
     """The leaf blocks' subcircuits: $SIGNOFF_NETLIST under signoff, else analog/*.sp."""
     env = os.environ.get("SIGNOFF_NETLIST")

@@ -16,7 +16,6 @@ bench fails (a failed measure is an ngspice error).
 from __future__ import annotations
 
 import argparse
-import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path

@@ -5,8 +5,8 @@ SG13G2 (sg13_lv devices, 1.2 V +-5 %, -40 to 125 C). From a 250 MHz reference it
 half-rate clock of a 12 Gb/s lane (x24) or 4.0 GHz for 8 Gb/s (x16). The oscillator is a class-C
 mode-switching LC VCO: two single-ended complementary cores on transformer-coupled 1.2 nH tanks,
 their swing set by a digital tail code that an amplitude calibration finds on the cores' own
-saturation detector and then holds. On every reference edge a differential charge pulse (an NMOS
-sink and a PMOS source on each tank) pulls the VCO into lock; a bang-bang detector with a segmented
+saturation detector and then holds. On every reference edge a weak differential charge pulse (an
+NMOS sink and a PMOS source on each tank, about 0.1 rad of spread) pulls the VCO into lock; a bang-bang detector with a segmented
 DTC and a SystemVerilog tracking filter keep its free-running frequency on the rate. Everything
 analog is hand-written SPICE at transistor level on the kit; the logic is synthesisable
 SystemVerilog (ditmo_ctrl: amplitude calibration, coarse search, acquire, DTC search, tracking on
@@ -15,7 +15,7 @@ corner to the block benches, drives the logic through cocotb and carries the fig
 runs.
 
 ```
-ref_in 250M ─► ref_buf_inj ─ pulse (rppd-MIM width, ~0.4 Tvco) ─► NMOS sink + PMOS source on each tank node
+ref_in 250M ─► ref_buf_inj ─ pulse (rppd-MIM width; inj_en, skip latched while ref is low) ─► NMOS sink + PMOS source on each tank node
                  │ ref_clk                    ┌──────────────────────────────────┐
                  │                            │ vco_core: 2 class-C SEC cores,    │─ tank1 ─► div2_cml ─► div_tspc_812 ─► div_clk 250M
                  ├─► div_tspc_4 ─► clk_lg     │ gate RC to the tank, tail[3:0],   │
@@ -26,8 +26,8 @@ ref_in 250M ─► ref_buf_inj ─ pulse (rppd-MIM width, ~0.4 Tvco) ─► NMOS
    falling edge of ref_clk                       div_clk ─► div_tspc_4 ─► dq1 dq0
                  │ bb_late win_early win_late
    ditmo_ctrl (clk_lg): sequencer, ampcal (tail on sat_ok), Gray counter, coarse search, acquire,
-     dither, DTC search, skip tracking, loss of lock, self-test, registers
-     ─► coarse fine_a fine_b tail mode_hi inj_en dtc_c dtc_f vco_en bias_en
+     DTC search, skip tracking, loss of lock, self-test, registers
+     ─► coarse fine_a fine_b tail mode_hi inj_en skip dtc_c dtc_f vco_en bias_en
 bias_beta (|Vthp|/R unit, start-up) ─► vbn vbp (VCO tail unit), icml (replica bias: div2, outbuf tails)
 ```
 

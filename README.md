@@ -33,45 +33,46 @@ bias_beta (|Vthp|/R unit, start-up) ─► vbn vbp (VCO tail unit), icml (replic
 
 ## Results
 
-Status: `make test` on a clean clone of commit 13d9ff2 (2026-12-21, "CI 13d9ff2", 53.7 minutes)
-ends **SIGNOFF OPEN**: every failing item is on `signoff/pending`, which lists each with its best
-figure and reason. Every block is in transistors on the revised plan; the logic is complete in
-SystemVerilog with its closed-loop cocotb bench (66 cases, all passing); the edge-by-edge model
-runs with the logic at the slow corner, where its rows bind, and meets them; the whole transistor
-loop locks at tt, ss and ff in both modes, and every vco row is met at every corner and
-temperature. Not met: the deterministic jitter (2.71 ps at ss against 1.2; the injector's edge
-template, three attempts recorded; its jitter run is outside CI); the phase-step comparison is met
-but runs outside CI. Not signed off. The VCO core's layout and the logic's flow are still to come.
+Status: `make test` on a clean clone of commit 50cf86b (2026-12-22, "CI 50cf86b", empty HOME,
+started 04:26 UTC) is the first CI run on the quarter-strength injector. Every block is in
+transistors; the logic is complete in SystemVerilog with its closed-loop cocotb bench (76 cases,
+2 listed misses); the edge-by-edge model runs with the logic at the slow corner and meets its rows
+there on settled templates. The deterministic jitter is met at ss on transistors (1.00 ps against
+1.2), with the skipped pulse inside the window. The weaker pulse costs lock: the whole-deck lock
+runs started at the predicted lock phase no longer settle in 70 cycles at tt (21.9 ppm in both
+modes) and at 4.0 GHz, where the one-sided low-mode phase response restores about 2 % a cycle
+(signoff/pending has each with its run). Not signed off. The VCO core's layout and the logic's
+flow are still to come.
 
 Each figure names its level and its run. All are schematic level (no layout yet) or model level.
-"CI 13d9ff2" is `make test` on a clean clone of commit 13d9ff2 (empty HOME, 2026-12-21, 20:39 to
-21:33 UTC); "CI 5008bc6" an earlier one. The other runs are standalone runs of the named bench on
-2026-12-21 (their folders under build/runs/).
+"CI 50cf86b" is the run above; "CI 13d9ff2" the last run with the full-strength injector
+(2026-12-21). The other runs are standalone runs of the named bench on 2026-12-22 (their folders
+under build/runs/).
 
 | figure | value | limit | level | run |
 |---|---|---|---|---|
-| 6.0 GHz lock error, tt (70 cycles pulled in from the free-running phase, last 20) | 6.36 ppm | <= 10 | schematic | loop bench in CI 13d9ff2 |
-| 6.0 GHz lock error, ss (2 + 20 cycles started at the lock phase, last 20) / ff (pulled in, 70 cycles, last 20) | -8.98 / 2.30 ppm | <= 10 | schematic | loop bench in CI 13d9ff2 |
-| 4.0 GHz lock error, tt (pulled in) / ss (started in lock) / ff (pulled in) | 2.87 / 8.66 / 1.07 ppm | <= 10 | schematic | loop bench in CI 13d9ff2 |
-| 6.0 GHz deterministic jitter, ss | 2.71 ps (200 steps a cycle, 5 + 10 cycles started in lock); unmet after three attempts (doc/failures/inj-pulse-width.md, doc/failures/vco-amfm-high-mode.md) | <= 1.2 | schematic | `benches/loop.py --corner ss --only hi --jitter` on 51daf03 (outside CI) |
-| output swing (worse mode), tt / ss / ff | 1088 / 707 / 1285 mVppd | >= 500 | schematic | loop bench in CI 13d9ff2 |
-| output duty error (worse mode), tt / ss / ff | 0.95 / 0.66 / 0.84 % | <= 2 | schematic | loop bench in CI 13d9ff2 |
-| power of the transistor blocks, 6.0 GHz, tt | 11.1 mW | <= 24 | schematic | loop bench in CI 13d9ff2 |
-| phase step, ss: 20 ps at cycle 8; model against transistors | within 10 % after 9 cycles; largest difference 14.6 % of the step | model within 20 % | schematic and model | loop bench and model bench in CI 5008bc6, compared by `compare_step` of benches/model_bench.py (outside CI) |
-| reference spur after tracking, ss, 6.0 / 4.0 GHz | -42.5 / -41.8 dBc | <= -40 | model | model bench in CI 13d9ff2 |
-| reference spur after tracking, ff, 6.0 / 4.0 GHz (stretch rows) | -35.6 / -35.6 dBc | <= -45 (stretch) | model | `benches/model_bench.py --corner ff` on dda84f8 (outside CI) |
-| random jitter, 10 kHz to 100 MHz, ss (an estimate) | 0.089 ps | <= 1.5 | model | model bench in CI 13d9ff2 |
-| lock from cold start, ss, 6.0 / 4.0 GHz | 35.73 / 35.74 us | <= 40 | model with logic | model bench in CI 13d9ff2 |
-| monitor reading of the free-running frequency, ss | 0.0036 % | <= 0.25 | model with logic | model bench in CI 13d9ff2 |
-| loss-of-lock flag after a step to twice the lock-range edge, ss, 6.0 / 4.0 GHz | 32 / 32 reference cycles | <= 256 | model with logic | model bench in CI 13d9ff2 |
-| logic bench | 66 cases, 0 failures | 0 | logic | logic bench in CI 13d9ff2 |
-| VCO coverage beyond 6.0 / 4.0 GHz, every corner, -40 and 125 C | 3.29 to 5.24 % / 2.67 to 4.60 % | >= 1.5 | schematic | vco bench in CI 13d9ff2 |
-| VCO start-up loop gain / fine over coarse step / mode purity | 2.36 to 3.04 / 1.58 to 2.81 / 65.5 to 68.1 dB | >= 2 / >= 1.2 / >= 20 | schematic | vco bench in CI 13d9ff2 |
-| VCO saturation margin, read on a settled swing | 2.0 (tt -40 C) to 60.6 mV (ss -40 C) | >= 0 | schematic | vco bench in CI 13d9ff2 |
-| cores' phase drift under mismatch, ss, 20 seeded samples | 1.28 to 1.66 deg | <= 5 | schematic | vco_mm bench in CI 13d9ff2 |
-| detector window W at 6.0 / 4.0 GHz, tt / ss / ff | 57.0 / 83.2; 68.5 / 100.7; 45.5 / 66.8 ps; no wrong flag | 42-78 / 63-117 | schematic | bbpd_window bench in CI 13d9ff2 |
-| injector spread, 6.0 GHz | 0.407 (ss 125 C) to 0.651 rad (ss -40 C) | 0.4 to 0.6 (budget) | schematic | `benches/inj.py` at every corner and temperature end (doc/injector_corners.md) |
-| injector edge template | 2.96 to 6.83 ps per radian of spread | <= 0.7 (budget) | schematic | same runs |
+| 6.0 GHz lock error, tt / ss (50 + 20 cycles started at the predicted lock phase, last 20) | 21.87 (unmet) / 6.78 ppm | <= 10 | schematic | loop bench in CI 50cf86b |
+| 4.0 GHz lock error, tt / ss (as above) | 21.86 / 47.36 ppm (unmet) | <= 10 | schematic | loop bench in CI 50cf86b |
+| 6.0 GHz deterministic jitter, ss (output-path deck, 200 steps a cycle, 30 + 10 cycles from the lock phase, one pulse skipped in the window) | 1.00 ps (window lock error 12.5 ppm, creep -0.49 ps, residual df +0.13 MHz) | <= 1.2 | schematic | loop bench in CI 50cf86b |
+| spur of the DJ run's own edges, ss, against the model in the same case and df | -48.3 dBc against -49.0 dBc (0.7 dB apart) | within 3 dB | schematic and model | loop bench in CI 50cf86b; `benches/model_bench.py --corner ss --fit ... --dj-df-mhz 0.13` on the ss fit of a clean clone of 29707dd |
+| output swing (6.0 GHz), tt / ss | 1071 / 655 mVppd | >= 500 | schematic | loop bench in CI 50cf86b |
+| output duty error (worse mode), tt / ss | 0.84 / 0.58 % | <= 2 | schematic | loop bench in CI 50cf86b |
+| power of the transistor blocks, 6.0 GHz, tt | 11.1 mW | <= 24 | schematic | loop bench in CI 50cf86b |
+| phase step, ss: model against transistors | 14.6 % of the step at most, with the full-strength injector; not compared at a quarter strength | model within 20 % | schematic and model | CI 5008bc6, `compare_step` of benches/model_bench.py (outside CI) |
+| reference spur after tracking, ss, 6.0 / 4.0 GHz (settled templates, -3.4 / -1.0 ppm over 80 periods) | -49.6 / -65.8 dBc | <= -40 | model | model bench in CI 50cf86b |
+| reference spur after tracking, tt, 6.0 / 4.0 GHz (stretch rows) | -49.7 / -53.8 dBc | <= -45 (stretch) | model | `benches/model_bench.py --corner tt --write-fit` on 0799789 (outside CI) |
+| random jitter, 10 kHz to 100 MHz, ss (an estimate; the tracking's steps at 1 K per ms are 0.273 ps of it) | 0.321 ps | <= 1.5 | model | model bench in CI 50cf86b |
+| lock from cold start, ss, 6.0 / 4.0 GHz | 37.52 / 37.54 us | <= 40 | model with logic | model bench in CI 50cf86b |
+| monitor reading of the free-running frequency, ss | 0.019 % | <= 0.25 | model with logic | model bench in CI 50cf86b |
+| loss-of-lock flag after a step to twice the lock-range edge, ss, 6.0 / 4.0 GHz | 64 / 80 reference cycles | <= 256 | model with logic | model bench in CI 50cf86b |
+| logic bench | 76 cases, 2 failures, both listed misses | 0 | logic | logic bench in CI 50cf86b |
+| VCO coverage beyond 6.0 / 4.0 GHz, every corner, -40 and 125 C | 3.29 to 5.24 % / 2.67 to 4.60 % | >= 1.5 | schematic | vco bench in CI 50cf86b |
+| VCO start-up loop gain / fine over coarse step / mode purity | 2.36 to 3.04 / 1.58 to 2.81 / 65.5 to 68.1 dB | >= 2 / >= 1.2 / >= 20 | schematic | vco bench in CI 50cf86b |
+| VCO saturation margin, read on a settled swing | 2.0 (tt -40 C) to 60.6 mV (ss -40 C) | >= 0 | schematic | vco bench in CI 50cf86b |
+| detector window W at 6.0 / 4.0 GHz, tt / ss / ff | 57.0 / 83.2; 68.5 / 100.7; 45.5 / 66.8 ps; no wrong flag | 42-78 / 63-117 | schematic | bbpd_window bench in CI 50cf86b |
+| injector spread, 6.0 GHz | 0.105 rad at ss 125 C; 0.071 to 0.174 rad over the corners, temperature ends and crossings, 0.223 rad in the low mode at the hot crossing | 0.10 +-10 % at ss 125 C, <= 0.20 (budget) | schematic | `benches/inj.py` (doc/injector_corners.md) |
+| injector edge template, ss 125 C | 0.51 ps (4.83 ps/rad, lock error 2.8 ppm) | <= 0.6 (budget) | schematic | same runs |
+| injector enable and skip toggled 0.2 to 0.3 ns after reference edges, tt, ss -40 and 125 C, ff -40 C | 152 of 152 pulses, exactly one dropped a skip request, no runt or late pulse | | schematic | same runs |
 | div2_cml and outbuf_cml on bias_beta at -40 and 125 C, 0.2 V peak differential in | div2: rail-to-rail clock everywhere, chain /24 and /16; outbuf: 647 mVppd (ss 125 C) to 1561 | outbuf >= 500 | schematic | `benches/div.py` (doc/cml_corners.md) |
 
 CI's wall time: CI 13d9ff2 ran in 53.7 minutes (sign-off's spec check 46.0, its faults 5.7); the
@@ -110,9 +111,10 @@ not met yet with its reason. The project's own review of the plan's faults is `d
 
 - `make run`: the whole transistor loop at the typical corner (benches/loop.py: the tail code by
   the amplitude calibration in the tank deck, coarse and fine codes placed at the run's own time
-  step, then at 6.0 and 4.0 GHz the whole deck pulled in from the free-running phase over 70
-  reference cycles: lock error, output swing and duty over the last 20, power) and its table.
-  About 30 minutes on three cores (28 minutes for 6.0 GHz alone, build/runs/loop_tt_pull).
+  step, the lock phase from a tank-deck phase-response run, then at 6.0 and 4.0 GHz the whole deck
+  started there for 50 + 20 reference cycles: lock error, output swing and duty over the last 20,
+  power) and its table. doc/loop_bench.md describes the runs. The loop bench at tt took 84.2
+  CPU-minutes in CI 50cf86b.
 - `make test`: everything CI runs: the measurements' and the model's tests, the logic's cocotb
   tests, the behavioural loop at 6.0 and 4.0 GHz, and `signoff run signoff/ditmo.toml` over the
   three corners (the vco, vco_mm, loop, model, bbpd_window and logic benches, and the faults).

@@ -210,11 +210,13 @@ class Bench:
         folder = ngspice.run_folder(f"{self.base}/{tag}")
         if logic:
             self.compile(logic[0], folder, logic[1])
+        steps = round(tstop / tstep)
         with self.gate.slot(prio):
             t0 = time.monotonic()
-            ngspice.run(deck, folder, name=kind)
+            # a run stuck on tiny time steps fails in minutes, not at CI's end: 0.2 s a step is
+            # five times the slowest step seen under CI's load
+            ngspice.run(deck, folder, name=kind, timeout_s=max(900, round(0.2 * steps)))
             sec = time.monotonic() - t0
-        steps = round(tstop / tstep)
         with self.lock:
             self.cost[kind][0] += steps
             self.cost[kind][1] += sec

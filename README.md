@@ -34,7 +34,8 @@ bias_beta (|Vthp|/R unit, start-up) ─► vbn vbp (VCO tail unit), icml (replic
 ## Results
 
 Status: `make test` on a clean clone of commit 50cf86b (2026-12-22, "CI 50cf86b", empty HOME,
-started 04:26 UTC) is the first CI run on the quarter-strength injector. Every block is in
+04:26 to 06:11 UTC) is the first CI run on the quarter-strength injector; it ended SIGNOFF FAIL for
+four failing items not yet on signoff/pending, which now has them (see CI's time below). Every block is in
 transistors; the logic is complete in SystemVerilog with its closed-loop cocotb bench (76 cases,
 2 listed misses); the edge-by-edge model runs with the logic at the slow corner and meets its rows
 there on settled templates. The deterministic jitter is met at ss on transistors (1.00 ps against
@@ -69,18 +70,24 @@ under build/runs/).
 | VCO coverage beyond 6.0 / 4.0 GHz, every corner, -40 and 125 C | 3.29 to 5.24 % / 2.67 to 4.60 % | >= 1.5 | schematic | vco bench in CI 50cf86b |
 | VCO start-up loop gain / fine over coarse step / mode purity | 2.36 to 3.04 / 1.58 to 2.81 / 65.5 to 68.1 dB | >= 2 / >= 1.2 / >= 20 | schematic | vco bench in CI 50cf86b |
 | VCO saturation margin, read on a settled swing | 2.0 (tt -40 C) to 60.6 mV (ss -40 C) | >= 0 | schematic | vco bench in CI 50cf86b |
+| cores' phase drift under mismatch, ss, 20 seeded samples | 1.28 to 1.66 deg | <= 5 | schematic | vco_mm bench in CI 50cf86b |
 | detector window W at 6.0 / 4.0 GHz, tt / ss / ff | 57.0 / 83.2; 68.5 / 100.7; 45.5 / 66.8 ps; no wrong flag | 42-78 / 63-117 | schematic | bbpd_window bench in CI 50cf86b |
 | injector spread, 6.0 GHz | 0.105 rad at ss 125 C; 0.071 to 0.174 rad over the corners, temperature ends and crossings, 0.223 rad in the low mode at the hot crossing | 0.10 +-10 % at ss 125 C, <= 0.20 (budget) | schematic | `benches/inj.py` (doc/injector_corners.md) |
 | injector edge template, ss 125 C | 0.51 ps (4.83 ps/rad, lock error 2.8 ppm) | <= 0.6 (budget) | schematic | same runs |
 | injector enable and skip toggled 0.2 to 0.3 ns after reference edges, tt, ss -40 and 125 C, ff -40 C | 152 of 152 pulses, exactly one dropped a skip request, no runt or late pulse | | schematic | same runs |
 | div2_cml and outbuf_cml on bias_beta at -40 and 125 C, 0.2 V peak differential in | div2: rail-to-rail clock everywhere, chain /24 and /16; outbuf: 647 mVppd (ss 125 C) to 1561 | outbuf >= 500 | schematic | `benches/div.py` (doc/cml_corners.md) |
 
-CI's wall time: CI 13d9ff2 ran in 53.7 minutes (sign-off's spec check 46.0, its faults 5.7); the
-same machine ran CI 5008bc6 in 81.1 minutes earlier that day (spec 69.9), so its speed varies
-between runs. In CI 13d9ff2 the loop bench at ff (28.6 minutes, now pulled in over 70 cycles) ended
-last, 2 minutes after tt's. Each bench's time-out in signoff/ditmo.toml is at least three times
-its time in CI 5008bc6. The loop bench's jitter run (`--jitter`), the model bench at tt and ff, and
-the fault bbpd_polarity (release run only) run outside CI.
+CI's time: CI 50cf86b ran 104.5 minutes (sign-off's spec check 95.1, its faults 6.5) with every
+bench started at once, over the 90 minutes CI aims at. It ended SIGNOFF FAIL: four items that
+failed (lock_typ, lock_hi, out_swing and out_duty) were not yet on signoff/pending, which now lists
+them; every other failing item was listed. The loop bench at ff did not finish its 6.0 GHz probe
+run (doc/failures/loop-ff-probe-hang.md), which ran until ngspice.run's 60-minute time-out; the
+bench's runs now time out at 0.2 s a step, and no CI has run on that change. The benches printed
+571.9 CPU-minutes (loop ss 121.2, ff 116.8 with the hung run, tt 84.2; model ss 71.1; vco_mm 72.6;
+vco 62.9; bbpd_window 40.0 with the fault's reruns; logic 3.1), and make test used 576.9, above
+the 480 of eight cores and far above the 200 that a machine with two cores would allow. The model
+bench at tt and ff, the fault bbpd_polarity (release run only), the phase-step run (`--step`) and
+the injector bench run outside CI.
 
 Faults: four are entered in signoff/ditmo.toml. In CI sign-off plants three and each is caught:
 swapped_edges (the measurements' tests), coarse_compare (the logic bench) and window_mode_gate
@@ -96,7 +103,7 @@ The plots: `doc/plots/tuning_tt.png` (tuning curves at tt, from the vco bench's 
 build/runs/vco_tt_25), `doc/plots/lock_tt.png` (the 6.0 GHz loop's output phase and tracking code
 in a 45-cycle lock run of the whole deck, build/runs/lead_l45), both drawn by
 `doc/plots/make_plots.py`; `doc/plots/rj_tt.png` (phase noise by source, an estimate, drawn by
-`benches/model_bench.py --corner tt --plots`). The crossing runs (slow and cold, fast and hot at low
+`benches/model_bench.py --corner tt --write-fit --plots` on 0799789, 2026-12-22). The crossing runs (slow and cold, fast and hot at low
 supply, passives against transistors) are listed in doc/crossing_runs.md.
 
 ## Sign-off

@@ -609,6 +609,22 @@ async def test_rail_flag(dut):
 # tracking on skipped pulses
 
 
+async def check_skip_pattern(loop, cycles: int, skip_n: int) -> None:
+    """Over `cycles` clk_lg cycles in lock: one skip request of one cycle every skip_n cycles,
+    inj_en high throughout, and the two decisions of every pair at one DTC code."""
+    seen: list = []
+    loop.hooks.append(lambda l: seen.append((l.codes.inj_en, l.codes.skip, l.codes.dtc_c,
+                                             l.codes.dtc_f)))
+    await loop.cycles(cycles)
+    skips = [i for i, v in enumerate(seen) if v[1]]
+    gaps = {b - a for a, b in zip(skips, skips[1:])}
+    assert gaps == {skip_n}, f"skips {len(skips)} at gaps {gaps}"
+    assert all(not seen[i + 1][1] for i in skips if i + 1 < len(seen)), "a skip of two cycles"
+    assert all(v[0] for v in seen), "inj_en fell in lock"
+    split_dtc = [i for i in skips if i > 0 and seen[i][2:] != seen[i - 1][2:]]
+    assert not split_dtc, f"a pair split across two DTC codes at cycles {split_dtc[:5]}"
+
+
 @cocotb.test()
 async def test_skip_tracking(dut):
     """In lock the skip request is high exactly one cycle in 8 and inj_en stays high; the two
@@ -618,17 +634,7 @@ async def test_skip_tracking(dut):
     loop = Loop(dut)
     await loop.start()
     await cold_lock(loop, "lock")
-    seen: list = []
-    loop.hooks.append(lambda l: seen.append((l.codes.inj_en, l.codes.skip, l.codes.dtc_c,
-                                             l.codes.dtc_f)))
-    await loop.cycles(8 * 40)
-    skips = [i for i, v in enumerate(seen) if v[1]]
-    gaps = {b - a for a, b in zip(skips, skips[1:])}
-    assert gaps == {SKIP_N}, f"skips {len(skips)} at gaps {gaps}"
-    assert all(not seen[i + 1][1] for i in skips if i + 1 < len(seen)), "a skip of two cycles"
-    assert all(v[0] for v in seen), "inj_en fell in lock"
-    split_dtc = [i for i in skips if i > 0 and seen[i][2:] != seen[i - 1][2:]]
-    assert not split_dtc, f"a pair split across two DTC codes at cycles {split_dtc[:5]}"
+    await check_skip_pattern(loop, 8 * 40, SKIP_N)
     # a step of the free-running frequency: +1.3 MHz, three split steps
     split0 = loop.split()
     step_hz = 3 * 0.43e6

@@ -7,7 +7,7 @@ from __future__ import annotations
 import cocotb
 
 from ditmo_env import Loop
-from test_ctrl import cold_lock, df_now
+from test_ctrl import check_skip_pattern, cold_lock, df_now
 
 SKIP_N = 2
 
@@ -19,16 +19,7 @@ async def test_short_skip_pattern(dut):
     loop = Loop(dut)
     await loop.start()
     await cold_lock(loop, "lock")
-    seen: list = []
-    loop.hooks.append(lambda l: seen.append((l.codes.inj_en, l.codes.skip, l.codes.dtc_c,
-                                             l.codes.dtc_f)))
-    await loop.cycles(200)
-    skips = [i for i, v in enumerate(seen) if v[1]]
-    gaps = {b - a for a, b in zip(skips, skips[1:])}
-    assert gaps == {SKIP_N}, f"skips {len(skips)} at gaps {gaps}"
-    assert all(v[0] for v in seen), "inj_en fell in lock"
-    split_dtc = [i for i in skips if i > 0 and seen[i][2:] != seen[i - 1][2:]]
-    assert not split_dtc, f"a pair split across two DTC codes at cycles {split_dtc[:5]}"
+    await check_skip_pattern(loop, 200, SKIP_N)
     assert loop.locked()
 
 

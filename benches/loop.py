@@ -43,8 +43,10 @@ PULSE_SLIP = 14          # ... its drift, a VCO period in this many reference cy
 CHECK_CYCLES = 40        # tank-deck run started at the predicted lock phase: where it settles
 REACH = 0.7              # a deck's drift within this share of the injection's reach about its
                          # middle, else its split code moves toward it (as the logic's step 5 does)
-LOCK_RUN_SETTLE = 50     # runs started at the lock phase: cycles to settle (a weak injection
-LOCK_RUN_CYCLES = 20     # restores slowly), then the cycles the rows read
+APPROACH_CYCLES = 40     # whole-deck approach run from the predicted lock phase: its trajectory's
+                         # two-exponential fit gives the lock phase and the swing's kick
+LOCK_RUN_SETTLE = 20     # lock run started where the approach fit puts the slow part at zero:
+LOCK_RUN_CYCLES = 20     # cycles to settle, then the cycles the rows read
 DJ_SETTLE, DJ_MEASURED = 30, 10   # jitter run started at the lock phase
 SKIP_EVERY = 32          # reference cycles a skip request (once in 8 clk_lg cycles)
 SKIP_DELAY = 0.25e-9     # the request rises this long after a reference rising edge (clk_lg flops)
@@ -622,6 +624,36 @@ def lock_phase(resp: dict, f_deck: float, tvco: float) -> tuple[float, float]:
     return float(p % tvco), float(-np.min(slopes))
 
 
+def fit_approach(rel: np.ndarray) -> dict:
+    """A run's phase before each injected edge against its start's lock phase (s), fitted as
+    L + A r1^k + B r2^k: L the lock phase, A r1^k the slow approach the injection restores,
+    B r2^k the fast part (the pulses building their kick into the swing). r1 and r2 on a grid,
+    L, A and B by least squares. Returns L, A, r1, B, r2 and the rms residual (s)."""
+    k = np.arange(rel.size)
+    best = None
+    for r1 in np.linspace(0.90, 0.9995, 200):
+        for r2 in np.linspace(0.30, 0.95, 66):
+            if r2 > r1 - 0.005:
+                continue
+            a = np.column_stack([np.ones(k.size), r1 ** k, r2 ** k])
+            c, *_ = np.linalg.lstsq(a, rel, rcond=None)
+            err = float(np.sum((a @ c - rel) ** 2))
+            if best is None or err < best[0]:
+                best = (err, c, r1, r2)
+    err, c, r1, r2 = best
+    return dict(L=float(c[0]), A=float(c[1]), r1=float(r1), B=float(c[2]), r2=float(r2),
+                rms=math.sqrt(err / rel.size))
+
+
+def start_move(fit: dict, settle: int, cycles: int) -> float:
+    """The move d of a run's start (s) that leaves the fitted trajectory L + (A + d) r1^k +
+    B r2^k flattest over cycles settle .. settle + cycles (least squares of its steps)."""
+    k = np.arange(settle, settle + cycles + 1)
+    a = np.diff(fit["r1"] ** k)
+    b = np.diff(fit["r2"] ** k)
+    return float(-fit["A"] - fit["B"] * np.dot(a, b) / np.dot(a, a))
+
+
 def dj_parts(win: np.ndarray, f0: float, ratio: int) -> dict:
     """The window's TIE (one row a reference cycle of ratio edges) split into its parts: the mean
     cycle's straight line (the sawtooth of the drift between pulses), the mean cycle less that line
@@ -761,6 +793,15 @@ class Chain:
         self.put("inj_gain", gain, what)
         return resp
 
+    def checked(self, resp: dict) -> None:
+        """The phase response with the check run's offset, for the jitter run."""
+        try:
+            resp["offset"] = self.lock_check(resp)
+        except BaseException as exc:
+            self.resp.set_exception(exc)
+            raise
+        self.resp.set_result(resp)
+
     def lock_check(self, resp: dict) -> float:
         """Tank deck at the placed code, started at the lock phase the phase response predicts,
         CHECK_CYCLES cycles: the end of its geometric approach over the second half, less the
@@ -840,21 +881,56 @@ class Chain:
         return float(p), free_frequency(run, EARLY_WINDOW_NS)
 
     def lock_run(self, tag: str, shift: float, p_lock: float) -> None:
-        """A run started at the lock phase: LOCK_RUN_SETTLE + LOCK_RUN_CYCLES injected reference
-        cycles, the first at shift; the rows read the last LOCK_RUN_CYCLES (lock error, swing,
-        duty, power)."""
+        """The lock rows' runs. An approach run of APPROACH_CYCLES injected reference cycles
+        started at the predicted lock phase (shift): its trajectory's fit (fit_approach) gives the
+        deck's lock phase L, the slow approach A r1^k the injection restores (1 to 6 % a cycle at
+        a quarter strength) and the part B r2^k the pulses' kick into the swing adds. A start
+        moved by d changes A alone (to A + d): the lock run starts at the d that leaves the
+        fitted phase flattest over the cycles the rows read (d = -A where the kick has died out
+        by then), and runs LOCK_RUN_SETTLE + LOCK_RUN_CYCLES cycles; the rows read the last
+        LOCK_RUN_CYCLES (lock error, swing, duty, power)."""
         m = self.mode
+        first = self.b.whole(f"{m}_approach", mode=m, coarse=self.coarse, split=self.split_w,
+                             tail=self.tail, steps=FREQ_STEPS, cycles=APPROACH_CYCLES + 1,
+                             shift=shift, prio=self.prio)
+        ph0 = tank_phases(first, m, source(shift, APPROACH_CYCLES + 2)[1:])
+        rel = np.array([loop_bhv.wrap(x - p_lock, self.tvco) for x in ph0])
+        if not np.all(np.isfinite(rel)):
+            raise measure.WaveformError(f"{m}_approach: a reference edge without a tank edge "
+                                        f"before it")
+        fit = fit_approach(rel)
+        what0 = (f"run {m}_approach (whole deck, {APPROACH_CYCLES} reference cycles from the "
+                 f"predicted lock phase, {FREQ_STEPS} steps), corner {self.corner}")
+        self.b.say(f"{m}_approach: tank phase before each injected reference edge against the "
+                   f"predicted lock phase {p_lock * 1e12:.2f} ps, ps: "
+                   + " ".join(f"{x * 1e12:+.2f}" for x in rel))
+        self.b.say(f"{m}_approach: fit L + A r1^k + B r2^k: L {fit['L'] * 1e12:+.2f} ps, A "
+                   f"{fit['A'] * 1e12:+.2f} ps, r1 {fit['r1']:.4f}, B {fit['B'] * 1e12:+.2f} ps, "
+                   f"r2 {fit['r2']:.3f}, rms {fit['rms'] * 1e12:.3f} ps")
+        for k, v in dict(approach_lock_ps=fit["L"], approach_slow_ps=fit["A"],
+                         approach_kick_ps=fit["B"], approach_rms_ps=fit["rms"]).items():
+            self.put(k, v * 1e12, what0)
+        self.put("approach_slow_ratio", fit["r1"], what0)
+        self.put("approach_kick_ratio", fit["r2"], what0)
+        move = start_move(fit, LOCK_RUN_SETTLE, LOCK_RUN_CYCLES)
+        if fit["rms"] > 0.1e-12 or abs(move) > self.tvco / 4:
+            self.b.say(f"{m}_approach: the fit does not hold (rms {fit['rms'] * 1e12:.3f} ps, "
+                       f"start move {move * 1e12:+.2f} ps); the lock run starts at the prediction")
+            move = 0.0
+        start = shift - move
+        self.put("lock_start_move_ps", move * 1e12, what0)
         n = LOCK_RUN_SETTLE + LOCK_RUN_CYCLES
         run = self.b.whole(tag, mode=m, coarse=self.coarse, split=self.split_w, tail=self.tail,
-                           steps=FREQ_STEPS, cycles=n + 1, shift=shift, prio=self.prio)
-        ph = tank_phases(run, m, source(shift, n + 2)[1:])
-        self.b.say(f"{tag}: tank phase before each injected reference edge against the lock "
-                   f"phase {p_lock * 1e12:.2f} ps, ps: "
+                           steps=FREQ_STEPS, cycles=n + 1, shift=start, prio=self.prio)
+        ph = tank_phases(run, m, source(start, n + 2)[1:])
+        self.b.say(f"{tag}: tank phase before each injected reference edge against the "
+                   f"predicted lock phase {p_lock * 1e12:.2f} ps, started {move * 1e12:+.2f} ps "
+                   f"from it, ps: "
                    + " ".join(f"{loop_bhv.wrap(x - p_lock, self.tvco) * 1e12:+.2f}" for x in ph))
         fig = locked_figures(run, m, LOCK_RUN_CYCLES)
-        what = (f"run {tag} (whole deck, started at the lock phase, {LOCK_RUN_SETTLE} + "
-                f"{LOCK_RUN_CYCLES} reference cycles, the last {LOCK_RUN_CYCLES} measured, "
-                f"{FREQ_STEPS} steps a cycle), corner {self.corner}")
+        what = (f"run {tag} (whole deck, started where run {m}_approach's fit puts the slow "
+                f"part at zero, {LOCK_RUN_SETTLE} + {LOCK_RUN_CYCLES} reference cycles, the last "
+                f"{LOCK_RUN_CYCLES} measured, {FREQ_STEPS} steps a cycle), corner {self.corner}")
         self.put("inlock_ppm", fig["lock_ppm"], what)
         self.put("tank_inlock_ppm", fig["tank_lock_ppm"], what)
         self.locked_outputs(run, fig, tag, what)
@@ -1067,11 +1143,15 @@ class Chain:
             probe = pool.submit(self.probe)
             try:
                 resp = self.response_run()
-                resp["offset"] = self.lock_check(resp)
             except BaseException as exc:
                 self.resp.set_exception(exc)
                 raise
-            self.resp.set_result(resp)
+            if "dj" in self.runs:
+                # the jitter run starts at the lock phase the tank-deck check corrects; the lock
+                # runs fit their own approach and do not wait for it
+                jobs.append(pool.submit(self.checked, dict(resp)))
+            else:
+                self.resp.set_result(resp)
             jobs.append(pool.submit(self.behavioural, resp))
             p_probe, f_whole = probe.result()
             self.split_w = self.split

@@ -15,7 +15,7 @@ figures.
 | output path | `benches/loop_out.sp` | the tank level with div2_cml, div_tspc_812 and outbuf_cml whole (`benches/levels/output_path.sp`), the serializer load (40 fF a side and 100 um of wire), the skip request as the logic drives it | the jitter run and its placement at 200 steps a cycle |
 
 Every deck takes its reference through 50 ohm with 50 ps edges and its biases from bias_beta. No
-deck sets rshunt. The injection enable rises at 12 ns, while the reference is low (its edges are
+deck but the whole one sets rshunt (0.1 nS, for its operating point: doc/failures/loop-ff-probe-hang.md). The injection enable rises at 12 ns, while the reference is low (its edges are
 at 9 ns, not injected, and from 13 ns on): an enable that rises with the reference high fires a
 pulse at once in a block that gates the reference statically.
 
@@ -46,16 +46,23 @@ free-running frequency is f instead of the slipping run's f_beat has its drift m
 that amount. Each deck's f is read over the same window (9 to 12.9 ns, before the first pulse), so
 the swing's settling after the start kick is the same in each. A probe run, the deck itself up to
 its first injected edge, gives the whole deck's f and the tank's phase there; the reference's
-injected edges are then shifted so that the first meets the lock phase. The lock runs settle for
-50 cycles and the rows read the next 20.
+injected edges are then shifted so that the first meets the lock phase.
 
 In lock every pulse meets the tank at the same phase and lifts its swing, which the slipping run
-averages out, so the prediction misses by a few picoseconds (doc/failures/loop-lock-phase-offset.md).
-A tank-deck run at the placed code, started at the predicted lock phase (40 cycles), gives where
-the tank settles from its approach over the run's second half at the restoring share of the phase
-response, and every prediction takes that offset. At a quarter strength the tank deck's offset is
-about twice the whole deck's and the output path's, so those runs still carry part of their
-approach; each prints its start offset and its phase move over the cycles it measures.
+averages out, so the prediction misses (doc/failures/loop-lock-phase-offset.md), and the phase
+does not approach lock in one motion. A run started at the prediction follows L + A r1^k + B r2^k
+to 0.01 to 0.04 ps rms (every lock trajectory of CI on 50cf86b): the pulses build their kick into
+the swing over a few cycles (B r2^k, r2 0.72 to 0.92), and the injection restores the rest slowly
+(A r1^k, 1 to 6 % a cycle at a quarter strength) to the deck's lock phase L, 4 to 21 ps from the
+prediction (doc/failures/loop-lock-approach-two-exponentials.md). The lock rows therefore come
+from two whole-deck runs: an approach run of 40 cycles from the prediction, whose trajectory is
+fitted so (r1 and r2 on a grid, L, A and B by least squares), and the lock run, started with the
+slow part moved by the d that leaves the fitted phase flattest over the cycles the rows read
+(d = -A where the kick has died out by then); it settles for 20 cycles and the rows read the next
+20. A fit worse than 0.1 ps rms, or a move of more than a quarter VCO period, is not used. Both
+runs print their trajectories and the fit. The jitter run at ss starts from the prediction moved
+by a tank-deck check run (40 cycles from the prediction, fitted over its second half at the phase
+response's restoring share), as in the CI run that met row dj.
 
 The injection's reach is not always centred on the free-running rate: the phase map's mean move
 can be as large as its swing (doc/failures/loop-lo-reach.md). Where a deck's placed code puts its

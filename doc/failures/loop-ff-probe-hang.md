@@ -5,8 +5,15 @@
   probes of the same run took 1.6 minutes) was still running after 57 minutes of CPU, until
   ngspice.run's time-out of 60 minutes ended it; the ff chain then exited non-zero, so no loop
   figure at ff has a value in that run.
-- Cause: not found yet. The run's folder holds the deck (split 58, tail 3, inj_en rising at
-  12 ns with the reference low); the log is written only at the end.
-- Change: the loop bench's runs time out at 0.2 s a step (at least 15 minutes), five times the
-  slowest step seen under CI's load, so such a run fails in minutes and CI keeps inside its time.
-  The hang itself is open (signoff/pending, the rows at ff).
+- Cause: the operating point. The same deck, copied from that run's folder and run alone
+  (a copy outside the tree, 2026-12-22 07:35 UTC), prints that dynamic gmin, true gmin and source
+  stepping all fail, and ngspice then falls back to its transient operating point, which did not
+  end in 25 minutes (two copies cut short at 11.5 and 12.2 ns alike). Every whole-deck run of that
+  CI needs source stepping (direct Newton and both gmin methods fail); at ff, split 58, source
+  stepping failed as well. Neither itl1=500, gminsteps=100, srcsteps=50, gmin=1e-11 nor removing
+  the slow nodes' .ic made it converge; rshunt=1e10 (0.1 nS from every node) did: dynamic gmin
+  stepping completes and the 13 ns probe ends in 50 s.
+- Change: benches/loop.sp sets rshunt=1e10. On the tt probe run hi_probe54 of the same CI it moves
+  the tank's edges by at most 0.05 ps over 13 ns (free-running frequency 17 kHz lower, 3 ppm). The
+  loop bench's runs also time out at 0.2 s a step (at least 15 minutes), so a run stuck like this
+  fails in minutes.

@@ -20,3 +20,14 @@
   passes a quarter VCO period is not used. The tank-deck check run now serves only the jitter run
   at ss. Earlier attempt at this strength: doc/failures/loop-lo-lock-quarter-strength.md and
   doc/failures/loop-hi-lock-quarter-strength-tt.md.
+- Result (CI on a205d8a, 2026-12-22 07:52 to 09:22 UTC, the loop bench under signoff): met at
+  four of six: lock_hi ss 5.14 ppm, ff 0.89; lock_lo tt -4.94 (settled flat at -19.70 ps against
+  the fit's L of -21.68), ff 1.93. Unmet at two: lock_hi tt -15.01 ppm (started at -15.68 ps, the
+  phase rose as one approach, slower as it came, to -3.01 ps, still 0.03 ps a cycle at the end;
+  the fit's L was -7.48) and lock_lo ss -24.57 ppm (started at -30.73 ps, rose toward about
+  -14 ps, still 0.06 ps a cycle; L -20.36). Cause of the two: the form fits a start near the
+  prediction, but the phase map is not linear over 15 to 30 ps, so a start that far off neither
+  keeps the fitted kick nor settles at the fitted L; where the move was small (ss 6.0 GHz, +2.96 ps;
+  ff, -5 to +8 ps) the lock run held. Next (attempt 3): start the lock run where the approach run
+  itself ended, moved only by what the fit says remains (its last phase less L), or run a second
+  approach from the moved start and fit the two together.

@@ -33,61 +33,57 @@ bias_beta (|Vthp|/R unit, start-up) ─► vbn vbp (VCO tail unit), icml (replic
 
 ## Results
 
-Status: `make test` on a clean clone of commit 50cf86b (2026-12-22, "CI 50cf86b", empty HOME,
-04:26 to 06:11 UTC) is the first CI run on the quarter-strength injector; it ended SIGNOFF FAIL for
-four failing items not yet on signoff/pending, which now has them (see CI's time below). Every block is in
-transistors; the logic is complete in SystemVerilog with its closed-loop cocotb bench (76 cases,
-2 listed misses); the edge-by-edge model runs with the logic at the slow corner and meets its rows
-there on settled templates. The deterministic jitter is met at ss on transistors (1.00 ps against
-1.2), with the skipped pulse inside the window. The weaker pulse costs lock: the whole-deck lock
-runs started at the predicted lock phase no longer settle in 70 cycles at tt (21.9 ppm in both
-modes) and at 4.0 GHz, where the one-sided low-mode phase response restores about 2 % a cycle
-(signoff/pending has each with its run). Not signed off. The VCO core's layout and the logic's
-flow are still to come.
+Status: `make test` on a clean clone of commit a205d8a (2026-12-22, "CI a205d8a", empty HOME,
+07:52 to 09:22 UTC) ended SIGNOFF OPEN and exit 0: every failing item is on signoff/pending. Every
+block is in transistors; the logic is complete in SystemVerilog with its closed-loop cocotb bench
+(76 cases, 2 listed misses); the edge-by-edge model runs with the logic at the slow corner and meets
+its rows there on settled templates. The deterministic jitter is met at ss on transistors (1.00 ps
+against 1.2), with the skipped pulse inside the window. With the quarter-strength injector the
+whole-deck lock runs hold 10 ppm at four of six corner-modes; 6.0 GHz at tt (-15.0 ppm) and
+4.0 GHz at ss (-24.6 ppm) still carry their approach (signoff/pending has each with its run). Not
+signed off. The VCO core's layout and the logic's flow are still to come.
 
 Each figure names its level and its run. All are schematic level (no layout yet) or model level.
-"CI 50cf86b" is the run above; "CI 13d9ff2" the last run with the full-strength injector
+"CI a205d8a" is the run above, "CI 50cf86b" the one before it; "CI 13d9ff2" the last run with the full-strength injector
 (2026-12-21). The other runs are standalone runs of the named bench on 2026-12-22 (their folders
 under build/runs/).
 
 | figure | value | limit | level | run |
 |---|---|---|---|---|
-| 6.0 GHz lock error, tt / ss (50 + 20 cycles started at the predicted lock phase, last 20) | 21.87 (unmet) / 6.78 ppm | <= 10 | schematic | loop bench in CI 50cf86b |
-| 4.0 GHz lock error, tt / ss (as above) | 21.86 / 47.36 ppm (unmet) | <= 10 | schematic | loop bench in CI 50cf86b |
-| 6.0 GHz deterministic jitter, ss (output-path deck, 200 steps a cycle, 30 + 10 cycles from the lock phase, one pulse skipped in the window) | 1.00 ps (window lock error 12.5 ppm, creep -0.49 ps, residual df +0.13 MHz) | <= 1.2 | schematic | loop bench in CI 50cf86b |
-| spur of the DJ run's own edges, ss, against the model in the same case and df | -48.3 dBc against -49.0 dBc (0.7 dB apart) | within 3 dB | schematic and model | loop bench in CI 50cf86b; `benches/model_bench.py --corner ss --fit ... --dj-df-mhz 0.13` on the ss fit of a clean clone of 29707dd |
-| output swing (6.0 GHz), tt / ss | 1071 / 655 mVppd | >= 500 | schematic | loop bench in CI 50cf86b |
-| output duty error (worse mode), tt / ss | 0.84 / 0.58 % | <= 2 | schematic | loop bench in CI 50cf86b |
-| power of the transistor blocks, 6.0 GHz, tt | 11.1 mW | <= 24 | schematic | loop bench in CI 50cf86b |
+| 6.0 GHz lock error, tt / ss / ff (a 40-cycle approach run fitted as two exponentials, then 20 + 20 cycles started where the fit's slow part is zero, last 20) | -15.01 (unmet) / 5.14 / 0.89 ppm | <= 10 | schematic | loop bench in CI a205d8a |
+| 4.0 GHz lock error, tt / ss / ff (as above) | -4.94 / -24.57 (unmet) / 1.93 ppm | <= 10 | schematic | loop bench in CI a205d8a |
+| 6.0 GHz deterministic jitter, ss (output-path deck, 200 steps a cycle, 30 + 10 cycles from the lock phase, one pulse skipped in the window) | 1.00 ps (window lock error 12.5 ppm, creep -0.49 ps, residual df +0.13 MHz) | <= 1.2 | schematic | loop bench in CI a205d8a (the same figures in CI 50cf86b) |
+| spur of the DJ run's own edges, ss, against the model in the same case and df | -48.3 dBc against -49.0 dBc (0.7 dB apart) | within 3 dB | schematic and model | loop bench in CI a205d8a and CI 50cf86b; `benches/model_bench.py --corner ss --fit ... --dj-df-mhz 0.13` on the ss fit of a clean clone of 29707dd |
+| output swing (6.0 GHz), tt / ss / ff | 1071 / 655 / 1270 mVppd | >= 500 | schematic | loop bench in CI a205d8a |
+| output duty error (worse mode), tt / ss / ff | 0.85 / 0.57 / 0.75 % | <= 2 | schematic | loop bench in CI a205d8a |
+| power of the transistor blocks, 6.0 GHz, tt (ss 8.5, ff 13.1) | 11.1 mW | <= 24 | schematic | loop bench in CI a205d8a |
 | phase step, ss: model against transistors | 14.6 % of the step at most, with the full-strength injector; not compared at a quarter strength | model within 20 % | schematic and model | CI 5008bc6, `compare_step` of benches/model_bench.py (outside CI) |
-| reference spur after tracking, ss, 6.0 / 4.0 GHz (settled templates, -3.4 / -1.0 ppm over 80 periods) | -49.6 / -65.8 dBc | <= -40 | model | model bench in CI 50cf86b |
+| reference spur after tracking, ss, 6.0 / 4.0 GHz (settled templates, -3.4 / -1.0 ppm over 80 periods) | -49.6 / -65.8 dBc | <= -40 | model | model bench in CI a205d8a |
 | reference spur after tracking, tt, 6.0 / 4.0 GHz (stretch rows) | -49.7 / -53.8 dBc | <= -45 (stretch) | model | `benches/model_bench.py --corner tt --write-fit` on 0799789 (outside CI) |
-| random jitter, 10 kHz to 100 MHz, ss (an estimate; the tracking's steps at 1 K per ms are 0.273 ps of it) | 0.321 ps | <= 1.5 | model | model bench in CI 50cf86b |
-| lock from cold start, ss, 6.0 / 4.0 GHz | 37.52 / 37.54 us | <= 40 | model with logic | model bench in CI 50cf86b |
-| monitor reading of the free-running frequency, ss | 0.019 % | <= 0.25 | model with logic | model bench in CI 50cf86b |
-| loss-of-lock flag after a step to twice the lock-range edge, ss, 6.0 / 4.0 GHz | 64 / 80 reference cycles | <= 256 | model with logic | model bench in CI 50cf86b |
-| logic bench | 76 cases, 2 failures, both listed misses | 0 | logic | logic bench in CI 50cf86b |
-| VCO coverage beyond 6.0 / 4.0 GHz, every corner, -40 and 125 C | 3.29 to 5.24 % / 2.67 to 4.60 % | >= 1.5 | schematic | vco bench in CI 50cf86b |
-| VCO start-up loop gain / fine over coarse step / mode purity | 2.36 to 3.04 / 1.58 to 2.81 / 65.5 to 68.1 dB | >= 2 / >= 1.2 / >= 20 | schematic | vco bench in CI 50cf86b |
-| VCO saturation margin, read on a settled swing | 2.0 (tt -40 C) to 60.6 mV (ss -40 C) | >= 0 | schematic | vco bench in CI 50cf86b |
-| cores' phase drift under mismatch, ss, 20 seeded samples | 1.28 to 1.66 deg | <= 5 | schematic | vco_mm bench in CI 50cf86b |
-| detector window W at 6.0 / 4.0 GHz, tt / ss / ff | 57.0 / 83.2; 68.5 / 100.7; 45.5 / 66.8 ps; no wrong flag | 42-78 / 63-117 | schematic | bbpd_window bench in CI 50cf86b |
+| random jitter, 10 kHz to 100 MHz, ss (an estimate; the tracking's steps at 1 K per ms are 0.273 ps of it) | 0.321 ps | <= 1.5 | model | model bench in CI a205d8a |
+| lock from cold start, ss, 6.0 / 4.0 GHz | 37.52 / 37.54 us | <= 40 | model with logic | model bench in CI a205d8a |
+| monitor reading of the free-running frequency, ss | 0.019 % | <= 0.25 | model with logic | model bench in CI a205d8a |
+| loss-of-lock flag after a step to twice the lock-range edge, ss, 6.0 / 4.0 GHz | 64 / 80 reference cycles | <= 256 | model with logic | model bench in CI a205d8a |
+| logic bench | 76 cases, 2 failures, both listed misses | 0 | logic | logic bench in CI a205d8a |
+| VCO coverage beyond 6.0 / 4.0 GHz, every corner, -40 and 125 C | 3.29 to 5.24 % / 2.67 to 4.60 % | >= 1.5 | schematic | vco bench in CI a205d8a |
+| VCO start-up loop gain / fine over coarse step / mode purity | 2.36 to 3.04 / 1.58 to 2.81 / 65.5 to 68.1 dB | >= 2 / >= 1.2 / >= 20 | schematic | vco bench in CI a205d8a |
+| VCO saturation margin, read on a settled swing | 2.0 (tt -40 C) to 60.6 mV (ss -40 C) | >= 0 | schematic | vco bench in CI a205d8a |
+| cores' phase drift under mismatch, ss, 20 seeded samples | at most 1.66 deg | <= 5 | schematic | vco_mm bench in CI a205d8a |
+| detector window W at 6.0 / 4.0 GHz, tt / ss / ff | 57.0 / 83.2; 68.5 / 100.7; 45.5 / 66.8 ps; no wrong flag | 42-78 / 63-117 | schematic | bbpd_window bench in CI a205d8a |
 | injector spread, 6.0 GHz | 0.105 rad at ss 125 C; 0.071 to 0.174 rad over the corners, temperature ends and crossings, 0.223 rad in the low mode at the hot crossing | 0.10 +-10 % at ss 125 C, <= 0.20 (budget) | schematic | `benches/inj.py` (doc/injector_corners.md) |
 | injector edge template, ss 125 C | 0.51 ps (4.83 ps/rad, lock error 2.8 ppm) | <= 0.6 (budget) | schematic | same runs |
 | injector enable and skip toggled 0.2 to 0.3 ns after reference edges, tt, ss -40 and 125 C, ff -40 C | 152 of 152 pulses, exactly one dropped a skip request, no runt or late pulse | | schematic | same runs |
 | div2_cml and outbuf_cml on bias_beta at -40 and 125 C, 0.2 V peak differential in | div2: rail-to-rail clock everywhere, chain /24 and /16; outbuf: 647 mVppd (ss 125 C) to 1561 | outbuf >= 500 | schematic | `benches/div.py` (doc/cml_corners.md) |
 
-CI's time: CI 50cf86b ran 104.5 minutes (sign-off's spec check 95.1, its faults 6.5) with every
-bench started at once, over the 90 minutes CI aims at. It ended SIGNOFF FAIL: four items that
-failed (lock_typ, lock_hi, out_swing and out_duty) were not yet on signoff/pending, which now lists
-them; every other failing item was listed. The loop bench at ff did not finish its 6.0 GHz probe
-run (doc/failures/loop-ff-probe-hang.md), which ran until ngspice.run's 60-minute time-out; the
-bench's runs now time out at 0.2 s a step, and no CI has run on that change. The benches printed
-571.9 CPU-minutes (loop ss 121.2, ff 116.8 with the hung run, tt 84.2; model ss 71.1; vco_mm 72.6;
-vco 62.9; bbpd_window 40.0 with the fault's reruns; logic 3.1), and make test used 576.9, above
-the 480 of eight cores and far above the 200 that a machine with two cores would allow. The model
-bench at tt and ff, the fault bbpd_polarity (release run only), the phase-step run (`--step`) and
-the injector bench run outside CI.
+CI's time: CI a205d8a ran 90.7 minutes (5440 s; sign-off's faults check 7.5 of them), just over
+the 90 minutes CI aims at, while four helper jobs ran block benches beside it at the lowest
+priority. sign-off started the loop bench about 19 minutes after the vco and vco_mm benches (its
+slots were full), and the loop at ss, the longest chain (the jitter run alone 34 minutes), ended
+last. The benches printed 490.3 CPU-minutes (loop ss 106.4, ff 70.3, tt 69.4; vco_mm 70.2; vco
+65.6; model ss 62.9; bbpd_window 42.2 with the fault's reruns; logic 1.8), and make test used
+495.6, above the 480 of eight cores and far above the 200 that a machine with two cores would
+allow. The model bench at tt and ff, the fault bbpd_polarity (release run only), the phase-step
+run (`--step`) and the injector bench run outside CI.
 
 Faults: four are entered in signoff/ditmo.toml. In CI sign-off plants three and each is caught:
 swapped_edges (the measurements' tests), coarse_compare (the logic bench) and window_mode_gate
@@ -119,9 +115,9 @@ not met yet with its reason. The project's own review of the plan's faults is `d
 - `make run`: the whole transistor loop at the typical corner (benches/loop.py: the tail code by
   the amplitude calibration in the tank deck, coarse and fine codes placed at the run's own time
   step, the lock phase from a tank-deck phase-response run, then at 6.0 and 4.0 GHz the whole deck
-  started there for 50 + 20 reference cycles: lock error, output swing and duty over the last 20,
-  power) and its table. doc/loop_bench.md describes the runs. The loop bench at tt took 84.2
-  CPU-minutes in CI 50cf86b.
+  started there: a 40-cycle approach run, then 20 + 20 cycles from where its fit puts the slow
+  part at zero: lock error, output swing and duty over the last 20, power) and its table.
+  doc/loop_bench.md describes the runs. The loop bench at tt took 69.4 CPU-minutes in CI a205d8a.
 - `make test`: everything CI runs: the measurements' and the model's tests, the logic's cocotb
   tests, the behavioural loop at 6.0 and 4.0 GHz, and `signoff run signoff/ditmo.toml` over the
   three corners (the vco, vco_mm, loop, model, bbpd_window and logic benches, and the faults).

@@ -431,13 +431,20 @@ Findings
    * - R35. Nodes without a DC path, hidden by rshunt.
      - An operating point of every block bench at every corner and temperature end without rshunt.
      - partly: ref_buf_inj's low-mode MIM node has a path in the high mode (a transmission gate) and
-       sits at vdd in every injector run; the loop decks no longer set rshunt and converge at ss.
-       bbpd at ss -40 C is still open (bbpd_ss_cold_op).
-     - doc/injector_corners.md; build/runs/loop_ss, 2026-12-22
+       sits at vdd in every injector run. The whole loop deck sets rshunt=1e10 again (its operating
+       point failed at ff, 6.0 GHz; loop_deck_rshunt); the cause, the TSPC dividers' dynamic nodes
+       with the clocks standing still, and a fix without rshunt (an .ic holding them low) are on
+       branch wt-op; bbpd's gated capacitor nodes get a hold device on branch wt-bbpd (operating
+       points at every corner and temperature end, both modes, without rshunt). Neither branch has
+       run in CI (bbpd_ss_cold_op).
+     - doc/injector_corners.md; doc/failures/loop-ff-probe-hang.md; branches wt-op and wt-bbpd,
+       2026-12-22
    * - R36. A swing calibrated at one temperature end failed at the other.
      - The vco bench's cross-temperature case as a row of the project's own.
-     - open: unchanged (review_R17_cross_temp); later work.
-     - vco bench, 2026-12-21
+     - partly, on branch wt-bias (not merged): a tail unit of 0.75 |Vthp|/R plus a PTAT part keeps
+       at least 30 mV both ways at ss and calibrated hot at tt; calibrated cold and read hot at tt,
+       +11.8 / -1.5 mV (6.0 / 4.0 GHz); ff not run (review_R17_cross_temp).
+     - ``benches/vco.py`` on branch wt-bias, 2026-12-22
    * - R37. The divide-by-2 had no margin above 6.0 GHz at ss, 125 C.
      - The div bench as a row: duty 45 to 55 % up to 10 % above the VCO's highest frequency.
      - open: unchanged (div2_margin_ss); later work.
@@ -459,8 +466,10 @@ Findings
      - ``benches/model_bench.py`` at tt and ss, 2026-12-22
    * - R41. The cross-temperature bounds let the injector leave its window.
      - The vco and injector benches' cross-temperature case as a row of the project's own.
-     - open: later work, with R36.
-     - -
+     - open: the swing ratios on branch wt-bias are 0.75 to 1.31, outside +-15 %; the saturation
+       bound moves about 1.3 times from 125 to -40 C at a fixed current, so the bar needs the
+       calibration or the detector's trip point, not the tail alone (review_R17_cross_temp).
+     - ``benches/vco.py`` on branch wt-bias, 2026-12-22
    * - R42. The CI time left out the runs the revision adds.
      - The DJ run on the output-path deck; each bench prints its CPU minutes and ``.ci/run`` their
        sum.

@@ -433,8 +433,8 @@ Findings
      - partly: ref_buf_inj's low-mode MIM node has a path in the high mode (a transmission gate) and
        sits at vdd in every injector run. The whole loop deck sets rshunt=1e10 again (its operating
        point failed at ff, 6.0 GHz; loop_deck_rshunt); the cause, the TSPC dividers' dynamic nodes
-       with the clocks standing still, and a fix without rshunt (an .ic holding them low) are on
-       branch wt-op; bbpd's gated capacitor nodes get a hold device on branch wt-bbpd (operating
+       with the clocks standing still, is found on branch wt-op, where an .ic holds them low; that
+       is a deck-level stand-in too, and the dividers still need a DC path of their own; bbpd's gated capacitor nodes get a hold device on branch wt-bbpd (operating
        points at every corner and temperature end, both modes, without rshunt). Neither branch has
        run in CI (bbpd_ss_cold_op).
      - doc/injector_corners.md; doc/failures/loop-ff-probe-hang.md; branches wt-op and wt-bbpd,

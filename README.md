@@ -68,7 +68,7 @@ under build/runs/).
 | VCO coverage beyond 6.0 / 4.0 GHz, every corner, -40 and 125 C | 3.29 to 5.24 % / 2.67 to 4.60 % | >= 1.5 | schematic | vco bench in CI a205d8a |
 | VCO start-up loop gain / fine over coarse step / mode purity | 2.36 to 3.04 / 1.58 to 2.81 / 65.5 to 68.1 dB | >= 2 / >= 1.2 / >= 20 | schematic | vco bench in CI a205d8a |
 | VCO saturation margin, read on a settled swing | 2.0 (tt -40 C) to 60.6 mV (ss -40 C) | >= 0 | schematic | vco bench in CI a205d8a |
-| cores' phase drift under mismatch, ss, 20 seeded samples | at most 1.66 deg | <= 5 | schematic | vco_mm bench in CI a205d8a |
+| cores' phase drift under mismatch, ss, 20 seeded samples | 1.28 to 1.66 deg | <= 5 | schematic | vco_mm bench in CI a205d8a |
 | detector window W at 6.0 / 4.0 GHz, tt / ss / ff | 57.0 / 83.2; 68.5 / 100.7; 45.5 / 66.8 ps; no wrong flag | 42-78 / 63-117 | schematic | bbpd_window bench in CI a205d8a |
 | injector spread, 6.0 GHz | 0.105 rad at ss 125 C; 0.071 to 0.174 rad over the corners, temperature ends and crossings, 0.223 rad in the low mode at the hot crossing | 0.10 +-10 % at ss 125 C, <= 0.20 (budget) | schematic | `benches/inj.py` (doc/injector_corners.md) |
 | injector edge template, ss 125 C | 0.51 ps (4.83 ps/rad, lock error 2.8 ppm) | <= 0.6 (budget) | schematic | same runs |
@@ -77,8 +77,8 @@ under build/runs/).
 
 CI's time: CI a205d8a ran 90.7 minutes (5440 s; sign-off's faults check 7.5 of them), just over
 the 90 minutes CI aims at, while four helper jobs ran block benches beside it at the lowest
-priority. sign-off started the loop bench about 19 minutes after the vco and vco_mm benches (its
-slots were full), and the loop at ss, the longest chain (the jitter run alone 34 minutes), ended
+priority. The loop bench's run folders appear at 08:14, 19 minutes after the vco and vco_mm
+benches' (07:55), and the loop at ss, the longest chain (the jitter run alone 34 minutes), ended
 last. The benches printed 490.3 CPU-minutes (loop ss 106.4, ff 70.3, tt 69.4; vco_mm 70.2; vco
 65.6; model ss 62.9; bbpd_window 42.2 with the fault's reruns; logic 1.8), and make test used
 495.6, above the 480 of eight cores and far above the 200 that a machine with two cores would

@@ -5,7 +5,8 @@
 PYTHON ?= python3
 export PYTHONDONTWRITEBYTECODE := 1
 
-.PHONY: run test setup tools measure-tests logic-tests loop-bhv signoff plots clean
+.PHONY: run test setup tools measure-tests logic-tests loop-bhv signoff plots clean \
+        model-corners step release
 
 run: setup tools
 	$(PYTHON) benches/loop.py --corner tt --table
@@ -33,6 +34,20 @@ loop-bhv:
 
 signoff:
 	signoff run signoff/ditmo.toml
+
+# What CI leaves out for its time (signoff/pending names each with its last recorded result):
+#   model-corners  the model bench at tt and ff (the stretch rows; about 35 minutes a corner)
+#   step           the model fitted at ss, then the loop's phase-step run and their comparison
+#   release        the release run of sign-off, which also plants the fault bbpd_polarity
+model-corners: setup tools
+	$(PYTHON) benches/model_bench.py --corner tt
+	$(PYTHON) benches/model_bench.py --corner ff
+
+step: setup tools
+	$(PYTHON) benches/model_bench.py --corner ss --loop
+
+release: setup tools
+	signoff run signoff/ditmo.toml --release
 
 plots:
 	$(PYTHON) doc/plots/make_plots.py

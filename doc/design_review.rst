@@ -441,10 +441,11 @@ Findings
        2026-12-22
    * - R36. A swing calibrated at one temperature end failed at the other.
      - The vco bench's cross-temperature case as a row of the project's own.
-     - partly, on branch wt-bias (not merged): a tail unit of 0.75 |Vthp|/R plus a PTAT part keeps
+     - open: a trial on branch wt-bias (2026-12-22; the branch was not kept, so its commits are
+       not in the repository and the trial is to be built again): a tail unit of 0.75 |Vthp|/R plus a PTAT part kept
        at least 30 mV both ways at ss and calibrated hot at tt; calibrated cold and read hot at tt,
        +11.8 / -1.5 mV (6.0 / 4.0 GHz); ff not run (review_R17_cross_temp).
-     - ``benches/vco.py`` on branch wt-bias, 2026-12-22
+     - ``benches/vco.py`` on branch wt-bias (not kept), 2026-12-22
    * - R37. The divide-by-2 had no margin above 6.0 GHz at ss, 125 C.
      - The div bench as a row: duty 45 to 55 % up to 10 % above the VCO's highest frequency.
      - open: unchanged (div2_margin_ss); later work.
@@ -466,10 +467,10 @@ Findings
      - ``benches/model_bench.py`` at tt and ss, 2026-12-22
    * - R41. The cross-temperature bounds let the injector leave its window.
      - The vco and injector benches' cross-temperature case as a row of the project's own.
-     - open: the swing ratios on branch wt-bias are 0.75 to 1.31, outside +-15 %; the saturation
+     - open: the swing ratios in the trial on branch wt-bias (not kept) were 0.75 to 1.31, outside +-15 %; the saturation
        bound moves about 1.3 times from 125 to -40 C at a fixed current, so the bar needs the
        calibration or the detector's trip point, not the tail alone (review_R17_cross_temp).
-     - ``benches/vco.py`` on branch wt-bias, 2026-12-22
+     - ``benches/vco.py`` on branch wt-bias (not kept), 2026-12-22
    * - R42. The CI time left out the runs the revision adds.
      - The DJ run on the output-path deck; each bench prints its CPU minutes and ``.ci/run`` their
        sum.

@@ -123,6 +123,11 @@ not met yet with its reason. The project's own review of the plan's faults is `d
   three corners (the vco, vco_mm, loop, model, bbpd_window and logic benches, and the faults).
   `.ci/run` installs what the project imports (requirements.txt), then calls it.
 
+What CI leaves out for its time has a target of its own, each named on signoff/pending with its
+last recorded result: `make model-corners` (the model bench at tt and ff, the stretch rows),
+`make step` (the model fitted at ss, then the loop's phase-step run and their comparison, row
+step_model) and `make release` (sign-off's release run, which also plants the fault bbpd_polarity).
+
 Both need ngspice (with its Icarus d_cosim model), Icarus Verilog, `signoff` and the kit under
 $PDK_ROOT/ihp-sg13g2, as the machine has them.
 

@@ -57,8 +57,9 @@ two segments (xtemp_margin_MODE_mv), the frequency at coarse 16, the least sat_o
 least swing, at xtemp_read_c; the latest edge of sat_ok in any calibration step after its code
 change (sar_last_edge_MODE_ns, against the 30 ns step); swing and common mode, frequencies, the
 fine range in the transient, the largest coarse steps, the ms a step of the transients. Logic bits
-enter through 20 kohm and 10 fF (~0.2 ns edges). Tuning curves (AC) go to tuning.csv in the run
-folder.
+enter through 20 kohm and 10 fF; into the tail switches' ~0.6 pF of gates that is ~12 ns
+(Bench(stiff_tail=True), which vco_mm uses, drives the tail bits as the logic does). Tuning curves
+(AC) go to tuning.csv in the run folder.
 
 Run: python3 benches/vco.py [--corner tt|ss|ff] [--temp T]. Under signoff the header, netlist,
 run folder and temperature come from $SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR and
@@ -162,8 +163,9 @@ def cycle_envelope(t, y, period: float):
 
 class Bench:
     def __init__(self, corner: str | None, temp: float | None, header: str | None = None,
-                 folder: str = "vco"):
+                 folder: str = "vco", stiff_tail: bool = False):
         self.corner = corner
+        self.stiff_tail = stiff_tail    # tail bits as the logic drives them (else 20 kohm)
         self.header = ngspice.header_text(corner, temp) if header is None else header
         m = re.search(r"(?m)^\.param\s+vdd\s*=\s*([0-9.eE+-]+)", self.header)
         if not m:
@@ -222,8 +224,11 @@ class Bench:
         codes = [(f"c{4 - i}", b) for i, b in enumerate(bits(coarse, 5))]
         codes += [(f"f{5 - i}", b) for i, b in enumerate(bits(fine, 6))]
         codes += [(f"t{3 - i}", b) for i, b in enumerate(bits(tail, 4))]
-        for n, b in codes:      # logic bits with ~20 ps edges
-            lines += [f"V{n} {n}s 0 {v * b}", f"R{n} {n}s {n} 20k", f"C{n} {n} 0 10f"]
+        for n, b in codes:
+            if n[0] == "t" and self.stiff_tail:   # a logic output: ~100 ohm and wire, ~0.1 ns edges
+                lines += [f"V{n} {n}s 0 {v * b}", f"R{n} {n}s {n} 100", f"C{n} {n} 0 20f"]
+            else:               # 20 kohm: twelve fine inverters switched in 20 ps stopped trap
+                lines += [f"V{n} {n}s 0 {v * b}", f"R{n} {n}s {n} 20k", f"C{n} {n} 0 10f"]
         lines += [
             "XV a1 b1 a2 b2 vbn vbp mode_hi c4 c3 c2 c1 c0 f5 f4 f3 f2 f1 f0 f5 f4 f3 f2 f1 f0"
             " t3 t2 t1 t0 en sat_ok vddv 0 vco",
@@ -302,16 +307,34 @@ class Bench:
 
     # ---- the calibration transient ----
     def cal_run(self, mode: str, segments=SEGMENTS, name: str | None = None, code: int | None = None,
-                temp: float | None = None, extra: list[str] | tuple = (), coarse0: int = 16) -> dict:
+                temp: float | None = None, extra: list[str] | tuple = (), coarse0: int = 16,
+                expect: int | None = None, check_ns: tuple = ()) -> dict:
         """Start at tail code 15, then the calibration (or CODE, when given), then SEGMENTS; at
         TEMP in place of the header's temperature when given; EXTRA control lines at the end. The
-        waveforms come back in "wave", ngspice's output in "log"."""
+        waveforms come back in "wave", ngspice's output in "log".
+
+        EXPECT (a tail code) replaces the 4-step search by its check: trials EXPECT and EXPECT + 1,
+        CHECK_NS long (T_SAR each when not given); with sat_ok rising with the code, as the search
+        assumes, the search ends at EXPECT exactly when the first passes and the second fails
+        ("confirmed" in the result; the code held is EXPECT less the back-off either way, and the
+        caller runs the search when the check is not confirmed)."""
         f0 = RATE[mode]
         step = 1.0 / (STEPS_PER_CYCLE * f0)
         name = name or f"cal_{mode}"
         segments = [(n, KICK_NS[mode] if n == "kick" else LO_NS.get(n, ns) if mode == "lo" else ns,
                      dt, c, f) for n, ns, dt, c, f in segments]
-        t_seg = [T_START + (4 * T_SAR if code is None else 0.0)]
+        trials = None if expect is None else [expect] + ([expect + 1] if expect < 15 else [])
+        if code is not None:
+            step_ns = []
+        elif trials is None:
+            step_ns = [T_SAR] * 4
+        else:
+            step_ns = [float(x) for x in check_ns] if check_ns else [T_SAR] * len(trials)
+            if len(step_ns) != len(trials):
+                raise ngspice.SimError(f"{name}: {len(trials)} check trials, {len(step_ns)} lengths")
+        n_trials = len(step_ns)
+        t_step = [T_START + sum(step_ns[:k]) for k in range(n_trials + 1)]   # step starts, then the end
+        t_seg = [t_step[-1]]
         for s in segments:
             t_seg.append(t_seg[-1] + s[1])
         tstop = t_seg[-1] * 1e-9
@@ -323,10 +346,16 @@ class Bench:
         ctl = [".control", "save " + " ".join(self.vectors()),
                f"stop when time > {T_START}n",
                f"tran {step:.4e} {tstop:.4e} 0 {step:.4e}"]
-        if code is None:
+        if code is None and trials is not None:
+            for k, tc in enumerate(trials):
+                ctl += self.set_tail(str(tc))
+                ctl += ["delete all", f"stop when time > {t_step[k + 1]}n", "resume",
+                        "let sv = v(sat_ok)[length(v(sat_ok)) - 1]", "echo \"SAR $&tc $&sv\""]
+            ctl += [f"let cal = {max(expect - BACK_OFF, 0)}"]
+        elif code is None:
             ctl += ["let code = 0", "let bw = 8"]
             for k in range(4):
-                tk = T_START + (k + 1) * T_SAR
+                tk = t_step[k + 1]
                 ctl += self.set_tail("code + bw")
                 ctl += ["delete all", f"stop when time > {tk}n", "resume",
                         "let sv = v(sat_ok)[length(v(sat_ok)) - 1]",
@@ -362,20 +391,23 @@ class Bench:
         w = dict(zip(self.NAMES, cols))
         cal = int(round(figs["calcode"]))
         sar = [(int(a), float(b)) for a, b in re.findall(r"(?m)^SAR (\S+) (\S+)\s*$", log)]
-        if code is None and len(sar) != 4:
-            raise ngspice.SimError(f"{name}: {len(sar)} of 4 calibration steps")
+        if len(sar) != n_trials:
+            raise ngspice.SimError(f"{name}: {len(sar)} of {n_trials} calibration steps")
+        confirmed = None
+        if trials is not None and code is None:
+            confirmed = sar[0][1] > self.vdd / 2 and (len(sar) < 2 or sar[1][1] < self.vdd / 2)
         sar_edge = 0.0
         if code is None:      # the latest edge of sat_ok in a calibration step, after its code change
             up = (w["sat"] > self.vdd / 2).astype(int)
             te = t[1:][np.diff(up) != 0]
-            for k in range(4):
-                t_k = (T_START + k * T_SAR) * 1e-9
-                late = te[(te > t_k) & (te <= t_k + T_SAR * 1e-9)]
+            for k in range(n_trials):
+                t_k = t_step[k] * 1e-9
+                late = te[(te > t_k) & (te <= t_step[k + 1] * 1e-9)]
                 if len(late):
                     sar_edge = max(sar_edge, float(late[-1] - t_k))
         res = {"code": cal, "sar": sar, "t_seg": t_seg, "kdn": int(round(figs["kdn"])),
                "kup": int(round(figs["kup"])), "wave": (t, w), "log": log,
-               "sar_edge": sar_edge}
+               "sar_edge": sar_edge, "confirmed": confirmed}
         for j, s in enumerate(segments):
             res[s[0]] = self.measure(name, mode, t, w, t_seg[j] * 1e-9, t_seg[j + 1] * 1e-9)
         if i_kick is not None:

@@ -2,11 +2,21 @@
 """vco_mm bench: the two cores mutually locked under seeded mismatch, both modes, one sample a run.
 
 The deck is the vco bench's (benches/vco.py: vco_core and coil_pair from benches/levels/vco.sp,
-bias_beta, the stand-in tank loads, logic bits through 20 kohm and 10 fF) with the kit's mismatch
-models. Each mode runs one transient at 50 steps a cycle (trap), coarse 16, fine 32:
+bias_beta, the stand-in tank loads, coarse and fine bits through 20 kohm) with the kit's mismatch
+models, and the tail bits driven as the logic drives them (100 ohm and 20 fF of wire, Bench's
+stiff_tail: through the vco bench's 20 kohm the code still moved into the hold). Each mode runs one transient at 50 steps a cycle
+(trap), coarse 16, fine 32:
   start       tail code 15 and a differential current kick into both tanks in the mode's pattern
-  calibration the vco bench's: 8 ns at code 15, a 4-step successive approximation of the largest
-              tail code with sat_ok high (30 ns a step), then two codes down
+  calibration 8 ns at code 15, then the check of the vco bench's 4-step successive approximation
+              (the largest tail code with sat_ok high) on this sample: a trial at EXPECT[mode]
+              (CHECK_NS: 22 ns in the high mode, 40 in the low) and one a code above (the
+              search's 30 ns step), then two codes down. With sat_ok rising with the code, as the
+              search assumes, the search ends at EXPECT exactly when that trial passes and the
+              one above fails; its last trial is the same (code 15 after 14, as long), so the
+              hold starts as after the search. EXPECT is the search's code at ss in this deck
+              without mismatch, both modes, -40 and 125 C (14: codes 8 and 12 pass; 15, the
+              start-up code, fails). When the check does not hold on a sample, the mode runs
+              again with the vco bench's 4-step search (30 ns a step; searched_MODE = 1)
   hold        SETTLE_NS and then 100 cycles at the calibrated code
 The phase of core 2 against core 1 is taken at each rising zero crossing of v1 = a1 - b1 against
 the nearest rising crossing of s v2 (v2 = a2 - b2; s = -1 in the high mode, where a1 runs with b2,
@@ -18,7 +28,9 @@ Figures:
   core_drift_MODE_deg the same per mode; core_phase_MODE_deg its mean (a static offset, the
                       mismatch's and the cores' own), core_slope_MODE_deg its straight-line
                       change over the 100 cycles, f_MODE_ghz, tail_code_MODE, swing_MODE_v,
-                      sat_margin_MODE_mv
+                      sat_margin_MODE_mv, searched_MODE (1: the check failed and the 4-step
+                      search ran), sar_last_edge_MODE_ns (the latest edge of sat_ok in a trial
+                      after its code change, against the trial's length)
   mm_check            the mismatch draw of one core device, the same in both modes' decks (the
                       bench exits non-zero when the two decks did not run the same sample)
 
@@ -52,6 +64,11 @@ from model import measure, ngspice  # noqa: E402
 CYCLES = 100
 SPAN = 1.1 * CYCLES + 4       # nominal cycles read: the code-16 rate may sit a few % below nominal
 SETTLE_NS = 10.0
+EXPECT = {"hi": 14, "lo": 14}  # the 4-step search's code at ss, -40 and 125 C (vco bench deck, no mismatch)
+CHECK_NS = {                   # the check's trials, ns: EXPECT, then EXPECT + 1 as long as the search's step
+    "hi": (22.0, vco.T_SAR),   # sat_ok back 13.7 ns after 15 -> 14 (ss, 125 C), 14.4 and 14.8 in two samples
+    "lo": (40.0, vco.T_SAR),   # back 24.6 ns (27.0, 28.9): the swing nears code 14's from above
+}
 CHECK = "@n.xv.xcore.xmp1.nsg13_lv_pmos[delvto]"   # one device's mismatch draw
 
 
@@ -94,7 +111,7 @@ def main() -> int:
                 raise ngspice.SimError("$SIGNOFF_HEADER holds no mismatch libraries")
         else:
             header = mismatch_header(args.corner or "ss", args.seed)
-        b = vco.Bench(None, None, header=header, folder="vco_mm")
+        b = vco.Bench(None, None, header=header, folder="vco_mm", stiff_tail=True)
     except (ngspice.SimError, OSError) as exc:
         print(f"vco_mm bench: {exc}", file=sys.stderr)
         return 1
@@ -105,7 +122,13 @@ def main() -> int:
         for mode in modes:
             hold = SETTLE_NS + SPAN / vco.RATE[mode] * 1e9
             c = b.cal_run(mode, [("hold", hold, 0, 16, 32)], name=f"mm_{mode}",
-                          extra=[f"print {CHECK}"])
+                          extra=[f"print {CHECK}"], expect=EXPECT[mode], check_ns=CHECK_NS[mode])
+            searched = not c["confirmed"]
+            print(f"# {mode}: check trials (code, sat_ok) {c['sar']}", flush=True)
+            if searched:    # the check did not hold on this sample: the 4-step search
+                c = b.cal_run(mode, [("hold", hold, 0, 16, 32)], name=f"mm_{mode}_search",
+                              extra=[f"print {CHECK}"])
+                print(f"# {mode}: search steps (code, sat_ok) {c['sar']}", flush=True)
             t, w = c["wave"]
             t_end = c["t_seg"][-1] * 1e-9
             ph = core_phase(t, w, mode, t_end - SPAN / vco.RATE[mode], t_end)
@@ -122,6 +145,8 @@ def main() -> int:
                 f"core_slope_{mode}_deg": float(np.polyfit(np.arange(len(ph)), ph, 1)[0] * CYCLES),
                 f"f_{mode}_ghz": c["hold"]["f"] / 1e9,
                 f"tail_code_{mode}": c["code"],
+                f"searched_{mode}": float(searched),
+                f"sar_last_edge_{mode}_ns": c["sar_edge"] * 1e9,
                 f"swing_{mode}_v": c["hold"]["amp"],
                 f"sat_margin_{mode}_mv": c["hold"]["margin"] * 1e3,
             })

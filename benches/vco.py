@@ -58,8 +58,8 @@ least swing, at xtemp_read_c; the latest edge of sat_ok in any calibration step 
 change (sar_last_edge_MODE_ns, against the 30 ns step); swing and common mode, frequencies, the
 fine range in the transient, the largest coarse steps, the ms a step of the transients. Logic bits
 enter through 20 kohm and 10 fF; into the tail switches' ~0.6 pF of gates that is ~12 ns
-(Bench(stiff_tail=True), which vco_mm uses, drives the tail bits as the logic does). Tuning curves
-(AC) go to tuning.csv in the run folder.
+(Bench(stiff_tail=True), vco_mm's --stiff-tail, drives the tail bits as the logic does). Tuning
+curves (AC) go to tuning.csv in the run folder.
 
 Run: python3 benches/vco.py [--corner tt|ss|ff] [--temp T]. Under signoff the header, netlist,
 run folder and temperature come from $SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR and

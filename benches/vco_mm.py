@@ -2,22 +2,24 @@
 """vco_mm bench: the two cores mutually locked under seeded mismatch, both modes, one sample a run.
 
 The deck is the vco bench's (benches/vco.py: vco_core and coil_pair from benches/levels/vco.sp,
-bias_beta, the stand-in tank loads, coarse and fine bits through 20 kohm) with the kit's mismatch
-models, and the tail bits driven as the logic drives them (100 ohm and 20 fF of wire, Bench's
-stiff_tail: through the vco bench's 20 kohm the code still moved into the hold). Each mode runs one transient at 50 steps a cycle
-(trap), coarse 16, fine 32:
+bias_beta, the stand-in tank loads, logic bits through 20 kohm and 10 fF) with the kit's mismatch
+models. Each mode runs one transient at 50 steps a cycle (trap), coarse 16, fine 32:
   start       tail code 15 and a differential current kick into both tanks in the mode's pattern
   calibration 8 ns at code 15, then the check of the vco bench's 4-step successive approximation
-              (the largest tail code with sat_ok high) on this sample: a trial at EXPECT[mode]
-              (CHECK_NS: 22 ns in the high mode, 40 in the low) and one a code above (the
-              search's 30 ns step), then two codes down. With sat_ok rising with the code, as the
-              search assumes, the search ends at EXPECT exactly when that trial passes and the
-              one above fails; its last trial is the same (code 15 after 14, as long), so the
-              hold starts as after the search. EXPECT is the search's code at ss in this deck
-              without mismatch, both modes, -40 and 125 C (14: codes 8 and 12 pass; 15, the
-              start-up code, fails). When the check does not hold on a sample, the mode runs
-              again with the vco bench's 4-step search (30 ns a step; searched_MODE = 1)
+              (the largest tail code with sat_ok high) on this sample: a trial at EXPECT (code 14)
+              and one at 15, then two codes down. With sat_ok rising with the code, as the search
+              assumes, the search ends at 14 exactly when 14 passes and 15 fails; its last trial
+              is the same (code 15 after 14, the search's 30 ns), so the hold starts as after
+              the search. EXPECT is the search's code at ss, both modes, -40 and 125 C, without
+              mismatch (codes 8, 12 and 14 pass; 15, the start-up code, fails). The
+              trial at 14 comes from above, and sat_ok comes back only as the swing nears code
+              14's (CHECK_NS: 34 ns in the high mode, 50 in the low). When the check does not
+              hold on a sample, the mode runs again with the search (30 ns a step; searched_MODE
+              = 1)
   hold        SETTLE_NS and then 100 cycles at the calibrated code
+The tail bits' 20 kohm into ~0.6 pF of tail-switch gates is ~12 ns: the code still moves as the
+hold begins. --stiff-tail drives them as the logic does (100 ohm and 20 fF; CHECK_NS_STIFF), the
+open question of the vco bench's tail bits; its figures are not the row's.
 The phase of core 2 against core 1 is taken at each rising zero crossing of v1 = a1 - b1 against
 the nearest rising crossing of s v2 (v2 = a2 - b2; s = -1 in the high mode, where a1 runs with b2,
 +1 in the low mode), unwrapped over the hold.
@@ -66,8 +68,12 @@ SPAN = 1.1 * CYCLES + 4       # nominal cycles read: the code-16 rate may sit a 
 SETTLE_NS = 10.0
 EXPECT = {"hi": 14, "lo": 14}  # the 4-step search's code at ss, -40 and 125 C (vco bench deck, no mismatch)
 CHECK_NS = {                   # the check's trials, ns: EXPECT, then EXPECT + 1 as long as the search's step
-    "hi": (22.0, vco.T_SAR),   # sat_ok back 13.7 ns after 15 -> 14 (ss, 125 C), 14.4 and 14.8 in two samples
-    "lo": (40.0, vco.T_SAR),   # back 24.6 ns (27.0, 28.9): the swing nears code 14's from above
+    "hi": (34.0, vco.T_SAR),   # sat_ok back 25.3 ns after 15 -> 14 (ss, 125 C): tail bit 0 through 20 kohm
+    "lo": (50.0, vco.T_SAR),   # back 36.9 ns: the swing nears code 14's from above as bit 0 falls
+}
+CHECK_NS_STIFF = {             # the same with the tail bits driven as the logic drives them (--stiff-tail)
+    "hi": (22.0, vco.T_SAR),   # back 13.7 ns (14.4 and 14.8 in two mismatch samples)
+    "lo": (40.0, vco.T_SAR),   # back 24.6 ns (27.0 and 28.9)
 }
 CHECK = "@n.xv.xcore.xmp1.nsg13_lv_pmos[delvto]"   # one device's mismatch draw
 
@@ -100,6 +106,8 @@ def main() -> int:
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("--corner", default=None, help="standalone corner (tt, ss, ff); default ss")
     ap.add_argument("--seed", type=int, default=1, help="standalone mismatch seed")
+    ap.add_argument("--stiff-tail", action="store_true",
+                    help="tail bits as the logic drives them (100 ohm), not the vco bench's 20 kohm")
     ap.add_argument("--modes", default="hi,lo", help=argparse.SUPPRESS)
     args = ap.parse_args()
     t_begin = time.time()
@@ -111,7 +119,8 @@ def main() -> int:
                 raise ngspice.SimError("$SIGNOFF_HEADER holds no mismatch libraries")
         else:
             header = mismatch_header(args.corner or "ss", args.seed)
-        b = vco.Bench(None, None, header=header, folder="vco_mm", stiff_tail=True)
+        b = vco.Bench(None, None, header=header, folder="vco_mm", stiff_tail=args.stiff_tail)
+        check_ns = CHECK_NS_STIFF if args.stiff_tail else CHECK_NS
     except (ngspice.SimError, OSError) as exc:
         print(f"vco_mm bench: {exc}", file=sys.stderr)
         return 1
@@ -122,7 +131,7 @@ def main() -> int:
         for mode in modes:
             hold = SETTLE_NS + SPAN / vco.RATE[mode] * 1e9
             c = b.cal_run(mode, [("hold", hold, 0, 16, 32)], name=f"mm_{mode}",
-                          extra=[f"print {CHECK}"], expect=EXPECT[mode], check_ns=CHECK_NS[mode])
+                          extra=[f"print {CHECK}"], expect=EXPECT[mode], check_ns=check_ns[mode])
             searched = not c["confirmed"]
             print(f"# {mode}: check trials (code, sat_ok) {c['sar']}", flush=True)
             if searched:    # the check did not hold on this sample: the 4-step search

@@ -9,13 +9,14 @@ models. Each mode runs one transient at 50 steps a cycle (trap), coarse 16, fine
               (the largest tail code with sat_ok high) on this sample: a trial at EXPECT (code 14)
               and one at 15, then two codes down. With sat_ok rising with the code, as the search
               assumes, the search ends at 14 exactly when 14 passes and 15 fails; its last trial
-              is the same (code 15 after 14, the search's 30 ns), so the hold starts as after
-              the search. EXPECT is the search's code at ss, both modes, -40 and 125 C, without
-              mismatch (codes 8, 12 and 14 pass; 15, the start-up code, fails). The
+              is the search's (code 15 after 14, 30 ns), and the hold follows it (in three
+              samples the high mode's drift read 0.07 to 0.13 deg above the search's, the low
+              mode's the same). EXPECT is the search's code at ss, both modes, -40 and 125 C,
+              without mismatch (codes 8, 12 and 14 pass; 15, the start-up code, fails). The
               trial at 14 comes from above, and sat_ok comes back only as the swing nears code
               14's (CHECK_NS: 34 ns in the high mode, 50 in the low). When the check does not
-              hold on a sample, the mode runs again with the search (30 ns a step; searched_MODE
-              = 1)
+              hold on a sample, the mode runs again with the search (30 ns a step;
+              searched_MODE = 1)
   hold        SETTLE_NS and then 100 cycles at the calibrated code
 The tail bits' 20 kohm into ~0.6 pF of tail-switch gates is ~12 ns: the code still moves as the
 hold begins. --stiff-tail drives them as the logic does (100 ohm and 20 fF; CHECK_NS_STIFF), the
@@ -36,8 +37,9 @@ Figures:
   mm_check            the mismatch draw of one core device, the same in both modes' decks (the
                       bench exits non-zero when the two decks did not run the same sample)
 
-One sample takes 5 to 6 minutes at ss (two transients of ~45 k and ~32 k steps, one ngspice
-process at a time).
+One sample takes two transients of ~30 k and ~25 k steps at ss (80 k with the 4-step search):
+6.3 to 6.6 CPU-minutes on a loaded 8-core machine, against 7.5 to 8.3 with the search (one
+ngspice process at a time).
 
 Mismatch: under signoff the header ($SIGNOFF_HEADER) carries the kit's mismatch libraries and the
 sample's seed, and the run folder is $SIGNOFF_DIR. Standalone: python3 benches/vco_mm.py [--corner
@@ -66,8 +68,8 @@ from model import measure, ngspice  # noqa: E402
 CYCLES = 100
 SPAN = 1.1 * CYCLES + 4       # nominal cycles read: the code-16 rate may sit a few % below nominal
 SETTLE_NS = 10.0
-EXPECT = {"hi": 14, "lo": 14}  # the 4-step search's code at ss, -40 and 125 C (vco bench deck, no mismatch)
-CHECK_NS = {                   # the check's trials, ns: EXPECT, then EXPECT + 1 as long as the search's step
+EXPECT = {"hi": 14, "lo": 14}  # the 4-step search's code at ss, -40 and 125 C, no mismatch
+CHECK_NS = {                   # the check's trials, ns: EXPECT, then EXPECT + 1 for the search's step
     "hi": (34.0, vco.T_SAR),   # sat_ok back 25.3 ns after 15 -> 14 (ss, 125 C): tail bit 0 through 20 kohm
     "lo": (50.0, vco.T_SAR),   # back 36.9 ns: the swing nears code 14's from above as bit 0 falls
 }

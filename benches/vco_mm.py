@@ -9,9 +9,9 @@ models. Each mode runs one transient at 50 steps a cycle (trap), coarse 16, fine
               (the largest tail code with sat_ok high) on this sample: a trial at EXPECT (code 14)
               and one at 15, then two codes down. With sat_ok rising with the code, as the search
               assumes, the search ends at 14 exactly when 14 passes and 15 fails; its last trial
-              is the search's (code 15 after 14, 30 ns), and the hold follows it (in three
-              samples the high mode's drift read 0.07 to 0.13 deg above the search's, the low
-              mode's the same). EXPECT is the search's code at ss, both modes, -40 and 125 C,
+              is the search's (code 15 after 14, 30 ns), and the hold follows it (in six
+              samples the high mode's drift read -0.02 to +0.13 deg from the search's, the low
+              mode's within 0.002 deg). EXPECT is the search's code at ss, both modes, -40 and 125 C,
               without mismatch (codes 8, 12 and 14 pass; 15, the start-up code, fails). The
               trial at 14 comes from above, and sat_ok comes back only as the swing nears code
               14's (CHECK_NS: 34 ns in the high mode, 50 in the low). When the check does not
@@ -38,8 +38,8 @@ Figures:
                       bench exits non-zero when the two decks did not run the same sample)
 
 One sample takes two transients of ~30 k and ~25 k steps at ss (80 k with the 4-step search):
-6.3 to 6.6 CPU-minutes on a loaded 8-core machine, against 7.5 to 8.3 with the search (one
-ngspice process at a time).
+4.4 to 6.6 CPU-minutes on a shared 8-core machine, 5.0 against the search's 7.1 under the same
+load (one ngspice process at a time).
 
 Mismatch: under signoff the header ($SIGNOFF_HEADER) carries the kit's mismatch libraries and the
 sample's seed, and the run folder is $SIGNOFF_DIR. Standalone: python3 benches/vco_mm.py [--corner

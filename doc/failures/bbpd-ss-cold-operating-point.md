@@ -1,20 +1,26 @@
-# bbpd: no operating point at ss, -40 C (open)
+# bbpd: no operating point at ss, -40 C
 
 **Seen.** bbpd_decide at ss, -40 C, 1.14 V stops at its first transient: gmin stepping, true gmin
 stepping and source stepping all fail, and every node but the supplies reads nan. The same deck
 runs at ff, 125 C, 1.14 V (errors 0, flip 440.4 ps), and bbpd_window runs at tt, ss (125 C) and ff
 (-40 C). The same circuit with only bbpd in the netlist fails the same way; with
 `.option rshunt=1e12` (1 Tohm from every node to ground) its operating point is found at once.
+The operating-point bench benches/bbpd_op.sp (eight static input states, both modes) on the block
+before the fix, at ss -40 C: dynamic gmin, true gmin and source stepping fail, and the transient
+operating point ngspice falls back to had not ended after 5.3 minutes, when it was stopped.
 
-**Cause.** A node of the block with no DC path once the transistors that hold it are off:
-subthreshold leakage at ss, -40 C is too small to fix its level, and the matrix is singular. The
-node has not been found yet.
+**Cause.** The window's mode-gated capacitors. In the high mode (mode_hi high, mode_lo low) both
+halves of each transmission gate are off, so the nodes cxl, cxm and cxe between the gate and
+their MIM capacitors are reached only through off channels and junctions. At ss, -40 C those leak
+femtoamperes (8 fA for a 1 um NMOS at ss, -40 C), and the matrix is singular in all but name.
 
-**Fix.** None yet. Find the node (the rshunt operating point against a small leaker on each
-candidate: the sense amplifiers' internal nodes and the retime flops' dynamic nodes) and give it a
-static path (a keeper or a reset device), so that the block starts at every corner without a
-bench option.
+**Fix.** A minimum NMOS (0.15/0.13 um, gate mode_hi) from each of cxl, cxm and cxe to vss: in the
+high mode it holds the node at vss, in the low mode it is off and the node has the DC path of its
+branch through the gate. It adds a drain junction of about 0.1 fF to a 7.8 fF capacitor in the low
+mode.
 
-**Runs that showed it.** `PYTHONPATH=. python3 benches/div.py --corner ss --temp -40 ... bbpd_decide`
-(build/runs/div/bbpd_decide_ss_-40, 2026-12-21); the bbpd-only check with and without rshunt in
-build/runs/ditmo_benches/dbg_decide/plain and /rshunt.
+**Check.** benches/bbpd_op.sp finds the operating point without rshunt or .ic at tt (25, -40 and
+125 C), ss and ff (each at -40 and 125 C), by dynamic gmin stepping at most: the gated nodes at
+most 39 uV from vss in the high mode, within 7 uV of their branch node in the low mode, the three
+outputs at the rails (`PYTHONPATH=. python3 benches/div.py --corner C [--temp T] bbpd_op`, 2026-12-22,
+build/runs/div/bbpd_op_*).

@@ -28,6 +28,19 @@ XM06 f0s2 ck  vss  vss sg13_lv_nmos w=1.5u l=0.13u  ; stage 2 clock foot, as XM0
 XM07 y0   f0n2 vdd vdd sg13_lv_pmos w=1.0u l=0.13u  ; stage 3 pull-up, scale 1
 XM08 y0   f0n2 f0s3 vss sg13_lv_nmos w=0.3u l=0.13u ; stage 3 pull-down, n2 next to y; narrow so n2 falls first: y dip ~160 mV at tt
 XM09 f0s3 ck  vss  vss sg13_lv_nmos w=0.3u l=0.13u  ; stage 3 clock foot, as XM08
+* leakers: a DC path for each node that a standing ck leaves between off devices. ck high: n1
+* low, n2 high, so y low; ck low: y high. Each is a minimum device biased as a mirror leg at
+* 0.02 to 0.2 uA: < 0.1 V on a node held for a 2 ns half period, overridden at once by the stages
+XLB1 vln vln vss vss sg13_lv_nmos w=0.15u l=0.13u   ; diode of the NMOS leakers
+XLB2 vln vss vdd vdd sg13_lv_pmos w=0.15u l=40u     ; its current: long channel, 0.08 to 0.24 uA over the corners
+XLB3 vlp vlp vdd vdd sg13_lv_pmos w=1.2u l=0.13u    ; diode of the PMOS leakers, 8x a leaker: 1/8 of its current
+XLB4 vlp vdd vss vss sg13_lv_nmos w=0.15u l=80u     ; its current, 0.16 to 0.47 uA
+XL01 f0n1 vln vss vss sg13_lv_nmos w=0.15u l=0.13u  ; n1 low when d is low (ck high)
+XL02 f0n2 vlp vdd vdd sg13_lv_pmos w=0.15u l=0.13u  ; n2 high when n1 is low (ck high)
+XL03 y0   vlp vdd vdd sg13_lv_pmos w=0.15u l=0.13u  ; y high (ck low): a held 1 does not droop before the edge
+XL04 f0x  vlp vdd vdd sg13_lv_pmos w=0.15u l=0.13u  ; x high when d is high (ck high)
+XL05 f0s2 vlp vdd vdd sg13_lv_pmos w=0.15u l=0.13u  ; s2 high (ck low)
+XL06 f0s3 vlp vdd vdd sg13_lv_pmos w=0.15u l=0.13u  ; s3 high with y (ck low)
 * ---- F1: d1 = y0 -> y1 ----
 XM11 f1x  y0  vdd  vdd sg13_lv_pmos w=1.0u l=0.13u  ; as XM01
 XM12 f1n1 ck  f1x  vdd sg13_lv_pmos w=1.0u l=0.13u  ; as XM02
@@ -38,6 +51,13 @@ XM16 f1s2 ck  vss  vss sg13_lv_nmos w=1.5u l=0.13u  ; as XM06
 XM17 y1   f1n2 vdd vdd sg13_lv_pmos w=1.0u l=0.13u  ; as XM07
 XM18 y1   f1n2 f1s3 vss sg13_lv_nmos w=0.3u l=0.13u ; as XM08
 XM19 f1s3 ck  vss  vss sg13_lv_nmos w=0.3u l=0.13u  ; as XM09
+* leakers as F0
+XL11 f1n1 vln vss vss sg13_lv_nmos w=0.15u l=0.13u  ; as XL01
+XL12 f1n2 vlp vdd vdd sg13_lv_pmos w=0.15u l=0.13u  ; as XL02
+XL13 y1   vlp vdd vdd sg13_lv_pmos w=0.15u l=0.13u  ; as XL03
+XL14 f1x  vlp vdd vdd sg13_lv_pmos w=0.15u l=0.13u  ; as XL04
+XL15 f1s2 vlp vdd vdd sg13_lv_pmos w=0.15u l=0.13u  ; as XL05
+XL16 f1s3 vlp vdd vdd sg13_lv_pmos w=0.15u l=0.13u  ; as XL06
 * ---- ring inversion and output buffers ----
 XM21 y1b y1  vdd vdd sg13_lv_pmos w=0.6u l=0.13u   ; y1 -> d0: light load on the dynamic node y1
 XM22 y1b y1  vss vss sg13_lv_nmos w=0.3u l=0.13u   ; Wp/Wn = 2 for a mid-rail trip (gmid tables: PMOS ~half the NMOS ID/W)

@@ -41,6 +41,18 @@ XP6 px2 ck  vss vss sg13_lv_nmos w=1.0u l=0.13u   ; stage 2 clock foot, scale 2
 XP7 p   pn2 vdd vdd sg13_lv_pmos w=2.0u l=0.13u   ; stage 3 pull-up, scale 2
 XP8 p   pn2 px3 vss sg13_lv_nmos w=1.0u l=0.13u   ; stage 3 pull-down, scale 2
 XP9 px3 ck  vss vss sg13_lv_nmos w=1.0u l=0.13u   ; stage 3 clock foot, scale 2
+* ---- leakers: a DC path for each node that a standing ck leaves between off devices ----
+* A standing ck then holds p low and ck2 high, whatever its level. Each leaker is a minimum device
+* biased as a mirror leg at ~0.3 uA: < 25 mV on a node in a 250 ps half period, overridden at once
+* by the stages, and only ~0.2 fF of junction on the node (a long-channel leaker puts its gate on it).
+XLB1 vln vln vss vss sg13_lv_nmos w=0.15u l=0.13u  ; diode of the NMOS leakers
+XLB2 vln vss vdd vdd sg13_lv_pmos w=0.15u l=20u    ; its current: long channel, 0.16 to 0.48 uA over the corners
+XLB3 vlp vlp vdd vdd sg13_lv_pmos w=0.15u l=0.13u  ; diode of the PMOS leakers
+XLB4 vlp vdd vss vss sg13_lv_nmos w=0.15u l=80u    ; its current, as XLB2
+XLP1 pn1 vln vss vss sg13_lv_nmos w=0.15u l=0.13u  ; pn1 low (ck high, p low)
+XLP2 pn2 vlp vdd vdd sg13_lv_pmos w=0.15u l=0.13u  ; pn2 high (ck high, pn1 low)
+XLP3 p   vln vss vss sg13_lv_nmos w=0.15u l=0.13u  ; p low (ck low)
+XLP4 px2 vlp vdd vdd sg13_lv_pmos w=0.15u l=0.13u  ; px2 high (ck low)
 * ---- ck2 buffer: p -> ck2 (clocks F0, F2, F1) and ck2 -> ck2b (F1's second phase) ----
 * ck2b comes from ck2, not from p, so F1's slave cannot move before ck2 rises while F2 is still
 * open (no hold race); F1's slave PMOS is widened to even out its rise and fall.
@@ -59,6 +71,10 @@ XF06 f0s2 ck2 vss  vss sg13_lv_nmos w=1.5u l=0.13u ; as XF05
 XF07 y0   f0n2 vdd vdd sg13_lv_pmos w=1.0u l=0.13u ; scale 1
 XF08 y0   f0n2 f0s3 vss sg13_lv_nmos w=0.3u l=0.13u ; narrow stage 3 pull-down (div_tspc_4)
 XF09 f0s3 ck2 vss  vss sg13_lv_nmos w=0.3u l=0.13u ; as XF08
+* leakers (ck2 stands high): f0n1 low, f0n2 high, so y0 low; f0x high when d0 is high
+XLF01 f0n1 vln vss vss sg13_lv_nmos w=0.15u l=0.13u ; as XLP1
+XLF02 f0n2 vlp vdd vdd sg13_lv_pmos w=0.15u l=0.13u ; as XLP2
+XLF03 f0x  vlp vdd vdd sg13_lv_pmos w=0.15u l=0.13u ; as XLP2
 * ---- F1: C2MOS master-slave, D = y0, slave node s = not q1 ----
 XF11 f1a  y0   vdd vdd sg13_lv_pmos w=1.0u l=0.13u ; master, on while ck2 low; scale 1 stack
 XF12 f1m  ck2  f1a vdd sg13_lv_pmos w=1.0u l=0.13u ; master clock, next to the storage node
@@ -68,6 +84,11 @@ XF15 f1c  f1m  vdd vdd sg13_lv_pmos w=3.0u l=0.13u ; slave, on while ck2 high; P
 XF16 s    ck2b f1c vdd sg13_lv_pmos w=3.0u l=0.13u ; slave clock, as XF15
 XF17 s    ck2  f1d vss sg13_lv_nmos w=1.0u l=0.13u ; slave clock
 XF18 f1d  f1m  vss vss sg13_lv_nmos w=1.0u l=0.13u ; slave data
+* leakers (ck2 stands high, the master shut): f1m high, so s low; f1b high when y0 is low; f1c
+* low with s (the slave's PMOS clock gate passes only a weak low)
+XLF11 f1m  vlp vdd vdd sg13_lv_pmos w=0.15u l=0.13u ; as XLP2
+XLF12 f1b  vlp vdd vdd sg13_lv_pmos w=0.15u l=0.13u ; as XLP2
+XLF13 f1c  vln vss vss sg13_lv_nmos w=0.15u l=0.13u ; as XLP1
 * ---- F2: TSPC, D = s, not-Q node y2 = q2; scale 1 ----
 XF21 f2x  s   vdd  vdd sg13_lv_pmos w=1.0u l=0.13u ; scale 1
 XF22 f2n1 ck2 f2x  vdd sg13_lv_pmos w=1.0u l=0.13u ; scale 1
@@ -78,6 +99,10 @@ XF26 f2s2 ck2 vss  vss sg13_lv_nmos w=1.5u l=0.13u ; as XF25
 XF27 y2   f2n2 vdd vdd sg13_lv_pmos w=1.0u l=0.13u ; scale 1
 XF28 y2   f2n2 f2s3 vss sg13_lv_nmos w=0.3u l=0.13u ; narrow stage 3 pull-down (div_tspc_4)
 XF29 f2s3 ck2 vss  vss sg13_lv_nmos w=0.3u l=0.13u ; as XF28
+* leakers as F0
+XLF21 f2n1 vln vss vss sg13_lv_nmos w=0.15u l=0.13u ; as XLP1
+XLF22 f2n2 vlp vdd vdd sg13_lv_pmos w=0.15u l=0.13u ; as XLP2
+XLF23 f2x  vlp vdd vdd sg13_lv_pmos w=0.15u l=0.13u ; as XLP2
 * ---- next state d0 = not( q1n (y0 + sel12b) + sel12 y2 ), one complex gate ----
 * pull-down: q1n in series with (y0 | sel12b), in parallel with sel12 in series with y2
 XG1 d0  q1n  g1  vss sg13_lv_nmos w=0.5u l=0.13u   ; 2-high stacks at 1.5 GHz: scale 1 widths suffice (path ~200 ps of 667)

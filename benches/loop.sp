@@ -93,11 +93,7 @@ Aout [d_fa5 d_fa4 d_fa3 d_fa2 d_fa1 d_fa0 d_fb5 d_fb4 d_fb3 d_fb2 d_fb1 d_fb0
 
 *COSIM_END
 .tran {tstep} {tstop} 0 {tstep}
-* 0.1 nS from every node to ground: without it the whole deck's operating point fails at times
-* (ff, 6.0 GHz, split 58: gmin and source stepping fail, and the transient operating point
-* ngspice falls back to did not end in 60 minutes; doc/failures/loop-ff-probe-hang.md); it moves
-* the edges of a 13 ns probe run at tt by at most 0.05 ps
-.options method=trap xtrtol=7 rshunt=1e10
+.options method=trap xtrtol=7
 * xtrtol: the XSPICE bridges and d_cosim would cut trtol to 1 and add 60 % more time points
 * (1031 rejected of 7000 in a 12 ns smoke run at tt); 7 is ngspice's own default for the analog part
 .control

@@ -15,7 +15,11 @@ figures.
 | output path | `benches/loop_out.sp` | the tank level with div2_cml, div_tspc_812 and outbuf_cml whole (`benches/levels/output_path.sp`), the serializer load (40 fF a side and 100 um of wire), the skip request as the logic drives it | the jitter run and its placement at 200 steps a cycle |
 
 Every deck takes its reference through 50 ohm with 50 ps edges and its biases from bias_beta. No
-deck but the whole one sets rshunt (0.1 nS, for its operating point: doc/failures/loop-ff-probe-hang.md). The injection enable rises at 12 ns, while the reference is low (its edges are
+deck sets rshunt: the nodes that had no DC path, the TSPC dividers' dynamic nodes at a standing
+clock and bbpd's mode-gated capacitors in the high mode, have one in the blocks
+(doc/failures/div-tspc-no-dc-path.md, doc/failures/bbpd-ss-cold-operating-point.md).
+`benches/loop_op.py` runs the whole deck, built as the bench builds it, to its operating point
+only. The injection enable rises at 12 ns, while the reference is low (its edges are
 at 9 ns, not injected, and from 13 ns on): an enable that rises with the reference high fires a
 pulse at once in a block that gates the reference statically.
 

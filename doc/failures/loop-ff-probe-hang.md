@@ -13,7 +13,16 @@
   stepping failed as well. Neither itl1=500, gminsteps=100, srcsteps=50, gmin=1e-11 nor removing
   the slow nodes' .ic made it converge; rshunt=1e10 (0.1 nS from every node) did: dynamic gmin
   stepping completes and the 13 ns probe ends in 50 s.
-- Change: benches/loop.sp sets rshunt=1e10. On the tt probe run hi_probe54 of the same CI it moves
-  the tank's edges by at most 0.05 ps over 13 ns (free-running frequency 17 kHz lower, 3 ppm). The
-  loop bench's runs also time out at 0.2 s a step (at least 15 minutes), so a run stuck like this
-  fails in minutes.
+- Change (first): benches/loop.sp set rshunt=1e10. On the tt probe run hi_probe54 of the same CI
+  it moved the tank's edges by at most 0.05 ps over 13 ns (free-running frequency 17 kHz lower,
+  3 ppm). The loop bench's runs also time out at 0.2 s a step (at least 15 minutes), so a run
+  stuck like this fails in minutes.
+- Fix: the nodes without a DC path are in the blocks: the TSPC dividers' dynamic nodes at a
+  standing clock (doc/failures/div-tspc-no-dc-path.md) and bbpd's mode-gated capacitors
+  (doc/failures/bbpd-ss-cold-operating-point.md). Both blocks now give each such node a path, and
+  benches/loop.sp sets no rshunt. benches/loop_op.py (the whole deck built as the loop bench builds
+  it, run to its operating point only; coarse 16, split 58, tail code 8, no slow-node levels)
+  finds it by dynamic gmin stepping alone in 6 to 10 s at ff, tt and ss, 6.0 and 4.0 GHz
+  (2026-12-22, 16:18 UTC, build/runs/op3_*); before the fix the same copy did not end in 600 s at
+  ff, 6.0 GHz, and at tt needed source stepping (30 s). Not run without rshunt: the loop bench's
+  transient runs and CI.

@@ -153,6 +153,11 @@ Xck nf clk vdd vss bbpd_inv wn=1u wp=2u
 Xg1 div_clk g1 vdd vss bbpd_inv wn=0.3u wp=0.6u          ; 0.3/0.6 input: ~1.3 fF on the 100 um line
 Xgd g1 gw vdd vss bbpd_inv wn=1u wp=2u                   ; common driver (~1.5 kOhm) for the three branches
 Xmd mode_hi mode_lo vdd vss bbpd_inv wn=0.15u wp=0.15u   ; static
+* holds of the gated capacitor nodes (below): in the high mode both halves of each mode gate are
+* off, so a minimum NMOS on mode_hi gives the node its DC path to vss; off in the low mode
+XHl cxl mode_hi vss vss sg13_lv_nmos w=0.15u l=0.13u      ; late branch
+XHm cxm mode_hi vss vss sg13_lv_nmos w=0.15u l=0.13u      ; main branch
+XHe cxe mode_hi vss vss sg13_lv_nmos w=0.15u l=0.13u      ; early branch
 * late branch: R_0
 XRl gw cl vss rppd w=0.5u l=1u                           ; R_0 ~ 0.9 kOhm with heads: the late edge is an RC edge too, shaped like the others at the receivers
 XCl cl vss cap_cmim w=2.8u l=2.8u                        ; C = 7.8 um2 x 1.5 fF/um2 ~ 12 fF
@@ -161,7 +166,6 @@ XTln cl mode_lo cxl vss sg13_lv_nmos w=0.5u l=0.13u      ; mode gate: ~2 kOhm, s
 XTlp cl mode_hi cxl vdd sg13_lv_pmos w=0.5u l=0.13u      ; PMOS half: full swing through the gate on both edges
 XCxl cxl vss cap_cmim w=2.28u l=2.28u                    ; ~7.8 fF: behind the gate's resistance it counts as ~C/2 (W_lo / W_hi ~ 1.5, probe tt)
 Cwxl cxl vss 1f                                          ; wire allowance
-XHl cxl mode_hi vss vss sg13_lv_nmos w=0.15u l=0.13u      ; hold: cxl at vss in the high mode, where both gate halves are off
 * main branch: R_0 + R_w
 XRm gw cm vss rppd w=0.5u l=6.4u                         ; R_0 + R_w, R_w = 5.4 um: W_hi ~58 ps tt with the 1 fF allowance on each RC node (run build/runs/bbpd/probe_tt)
 XCm cm vss cap_cmim w=2.8u l=2.8u                        ; C as the late branch
@@ -170,7 +174,6 @@ XTmn cm mode_lo cxm vss sg13_lv_nmos w=0.5u l=0.13u      ; mode gate as the late
 XTmp cm mode_hi cxm vdd sg13_lv_pmos w=0.5u l=0.13u
 XCxm cxm vss cap_cmim w=2.28u l=2.28u                    ; as the late branch
 Cwxm cxm vss 1f                                          ; wire allowance
-XHm cxm mode_hi vss vss sg13_lv_nmos w=0.15u l=0.13u      ; hold: cxm at vss in the high mode, where both gate halves are off
 * early branch: R_0 + 2 R_w
 XRe gw ce vss rppd w=0.5u l=11.6u                        ; R_0 + 1.96 R_w: the slowest edge meets its receiver later at ss; trimmed so early and late W sit alike in the band (probe tt/ss/ff)
 XCe ce vss cap_cmim w=2.8u l=2.8u                        ; C as the late branch
@@ -179,7 +182,6 @@ XTen ce mode_lo cxe vss sg13_lv_nmos w=0.5u l=0.13u      ; mode gate as the late
 XTep ce mode_hi cxe vdd sg13_lv_pmos w=0.5u l=0.13u
 XCxe cxe vss cap_cmim w=2.28u l=2.28u                    ; as the late branch
 Cwxe cxe vss 1f                                          ; wire allowance
-XHe cxe mode_hi vss vss sg13_lv_nmos w=0.15u l=0.13u      ; hold: cxe at vss in the high mode, where both gate halves are off
 * receivers (slow RC edge in: small, 0.3/0.6, little crowbar), then each branch made differential:
 * d_b through two inverters, d through an always-on pass gate and one inverter, so the pair crosses
 * near one instant; each drives one sampler input (1 um, ~1.7 fF) + 1 fF: 0.3/0.6 um gives ~25 ps

@@ -12,11 +12,11 @@
 * saves nothing that matters (about 6 uW a flop at 250 MHz: 15 fF x 1.44 V2 x 250 MHz).
 * The 9-T flop dips y when y holds a 1 across a rising edge: stage 3 conducts until the
 * precharged n2 has fallen. Stage 2's NMOS stack is 5x stage 3's (1.5 um against 0.3 um), which
-* holds the dip to ~160 mV at tt (div_tspc_4_tran, y1_dip_mv): y stays far above the 0.55 V trip
+* holds the dip to ~190 mV at tt (div_tspc_4_tran, y1_dip_mv): y stays far above the 0.55 V trip
 * of the next inverter. The narrow stage 3 costs 20 ps of y fall time, nothing at 250 MHz.
-* Measured (bench div_tspc_4_tran, 20 fF on q0 and q1): 11 uW at tt; ck -> q1 202 / 224 ps
-* (rise / fall) at tt, 285 / 314 ps at ss; duty 50.1 %; q1 leads q0 by 90 degrees; y dip 100 to
-* 175 mV over tt, ss, ff.
+* Measured (bench div_tspc_4_tran, 20 fF on q0 and q1): 12 uW at tt; ck -> q1 203 / 225 ps
+* (rise / fall) at tt, 287 / 316 ps at ss; duty 50.1 %; q1 leads q0 by 90 degrees; y dip 107 to
+* 214 mV over tt, ss, ff.
 .subckt div_tspc_4 ck q0 q1 vdd vss
 * ---- F0: d0 = y1b -> y0 ----
 XM01 f0x  y1b vdd  vdd sg13_lv_pmos w=1.0u l=0.13u  ; stage 1 pull-up, scale 1 (delay_tspc.csv)
@@ -29,8 +29,9 @@ XM07 y0   f0n2 vdd vdd sg13_lv_pmos w=1.0u l=0.13u  ; stage 3 pull-up, scale 1
 XM08 y0   f0n2 f0s3 vss sg13_lv_nmos w=0.3u l=0.13u ; stage 3 pull-down, n2 next to y; narrow so n2 falls first: y dip ~160 mV at tt
 XM09 f0s3 ck  vss  vss sg13_lv_nmos w=0.3u l=0.13u  ; stage 3 clock foot, as XM08
 * leakers: a DC path for each node that a standing ck leaves between off devices. ck high: n1
-* low, n2 high, so y low; ck low: y high. Each is a minimum device biased as a mirror leg at
-* 0.02 to 0.2 uA: < 0.1 V on a node held for a 2 ns half period, overridden at once by the stages
+* low, n2 high, so y low; ck low: y high. Each is a minimum device biased as a mirror leg: NMOS
+* 0.13 to 0.41 uA, PMOS 0.02 to 0.33 uA over the corners; a node held for a 2 ns half period moves
+* by < 0.1 V at tt (~0.2 V at ff, -40 C, far from a 0.55 V trip), and the stages override it at once
 XLB1 vln vln vss vss sg13_lv_nmos w=0.15u l=0.13u   ; diode of the NMOS leakers
 XLB2 vln vss vdd vdd sg13_lv_pmos w=0.15u l=40u     ; its current: long channel, 0.08 to 0.24 uA over the corners
 XLB3 vlp vlp vdd vdd sg13_lv_pmos w=1.2u l=0.13u    ; diode of the PMOS leakers, 8x a leaker: 1/8 of its current

@@ -22,8 +22,8 @@
 *   C2MOS master is shut, so they cannot be captured.
 * - ck -> out: 316 to 325 ps at tt, 3.0 and 2.0 GHz (bench div_tspc_812_tran): prescaler and
 *   ck2 buffer ~120 ps, ck2b, F1's slave, two inverters. The q1n inverter costs 35 to 70 ps
-*   and keeps the slave off the driver: ss toggle limit 4.0 GHz (3.0 GHz without it).
-* Measured: /12 and /8 exact, out duty 49.9 % at tt; toggles from 2.0 up to 4.0 GHz at ss
+*   and keeps the slave off the driver: ss toggle limit 3.6 to 4.0 GHz (3.0 GHz without it).
+* Measured: /12 and /8 exact, out duty 49.9 % at tt; toggles from 2.0 up to 3.6 GHz at ss
 * (bench div_tspc_812_fmax); 0.21 mW at 3.0 GHz, tt.
 * Node polarities: y0 = not q0 (TSPC inverts), s = not q1 (F1 takes y0), q1n = q1, y2 = q2 (F2
 * takes s). d0 = not(q1n and (y0 or sel12b) or (sel12 and y2)), one complex gate.
@@ -31,7 +31,7 @@
 .subckt div_tspc_812 ck sel12 out vdd vss
 * ---- prescaler P: TSPC toggle flop on ck; p = its not-Q node, D = p ----
 * scale 2 of delay_tspc.csv (NMOS 1.0 um, PMOS 2.0 um): f_toggle_max 6.5 GHz into 10 fF at tt,
-* about 1.8x the 3.6 GHz needed at ss (the whole divider: 4.0 GHz at ss, div_tspc_812_fmax)
+* about 1.8x the 3.6 GHz needed at ss (the whole divider: 3.6 GHz at ss, div_tspc_812_fmax)
 XP1 px1 p   vdd vdd sg13_lv_pmos w=2.0u l=0.13u   ; stage 1 pull-up, scale 2 (delay_tspc.csv)
 XP2 pn1 ck  px1 vdd sg13_lv_pmos w=2.0u l=0.13u   ; stage 1 clock gate, scale 2
 XP3 pn1 p   vss vss sg13_lv_nmos w=1.0u l=0.13u   ; stage 1 pull-down, scale 2
@@ -43,8 +43,8 @@ XP8 p   pn2 px3 vss sg13_lv_nmos w=1.0u l=0.13u   ; stage 3 pull-down, scale 2
 XP9 px3 ck  vss vss sg13_lv_nmos w=1.0u l=0.13u   ; stage 3 clock foot, scale 2
 * ---- leakers: a DC path for each node that a standing ck leaves between off devices ----
 * A standing ck then holds p low and ck2 high, whatever its level. Each leaker is a minimum device
-* biased as a mirror leg at ~0.3 uA: < 25 mV on a node in a 250 ps half period, overridden at once
-* by the stages, and only ~0.2 fF of junction on the node (a long-channel leaker puts its gate on it).
+* biased as a mirror leg: 0.25 to 0.9 uA over the corners, < 50 mV on a node in a 250 ps half
+* period, overridden at once by the stages, and only its junction on the node.
 XLB1 vln vln vss vss sg13_lv_nmos w=0.15u l=0.13u  ; diode of the NMOS leakers
 XLB2 vln vss vdd vdd sg13_lv_pmos w=0.15u l=20u    ; its current: long channel, 0.16 to 0.48 uA over the corners
 XLB3 vlp vlp vdd vdd sg13_lv_pmos w=0.15u l=0.13u  ; diode of the PMOS leakers

@@ -14,6 +14,7 @@ calibration levels are read).
 from __future__ import annotations
 
 import argparse
+import os
 import re
 import sys
 import time
@@ -26,7 +27,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 from model import ngspice  # noqa: E402
 import loop  # noqa: E402
 
-# nodes printed at the operating point: every node the brief of review R35 names, in the loop
+# nodes printed at the operating point: the dividers' dynamic nodes and bbpd's gated capacitors
 NODES = (
     [f"xloop.xdiv.{n}" for n in ("px1", "pn1", "pn2", "px2", "p", "px3", "ck2", "y0", "f1m",
                                   "f1c", "s", "y2", "d0")]
@@ -51,7 +52,7 @@ class OpBench(loop.Bench):
 
     def _run(self, kind, deck, tag, tstep, tstop, logic, prio):
         if re.search(r"(?im)^\.options?\b.*\brshunt\b", deck):
-            raise ngspice.SimError("the deck sets rshunt (review R35: no deck sets it)")
+            raise ngspice.SimError("the deck sets rshunt, which hides nodes with no DC path")
         deck = re.sub(r"\btstop=[-+0-9.eE]+", f"tstop={2 * tstep:.5e}", deck, count=1)
         prints = "\n".join(f"print v({n})[0]" for n in NODES)
         a, b = deck.index(".control"), deck.index(".endc") + len(".endc")
@@ -77,7 +78,7 @@ def main() -> int:
     ap.add_argument("--timeout", type=int, default=900, help="seconds before the run is cut")
     ap.add_argument("--base", default=None, help="run folder name (default loop_op_CORNER)")
     args = ap.parse_args()
-    ngspice.os.environ["SIGNOFF_CORNER"] = args.corner
+    os.environ["SIGNOFF_CORNER"] = args.corner
     bench = OpBench(args.base or f"loop_op_{args.corner}")
     bench.timeout = args.timeout
     tag = f"{args.mode}_c{args.coarse}_s{args.split}_t{args.tail}"

@@ -23,8 +23,9 @@ loops of positive feedback through the flops, and Newton's matrix is singular in
 state: div_tspc_812 holds p low (so ck2 high) at either clock level, n1 low, n2 high and f1m high,
 so y0, y2 and s are low; div_tspc_4 holds n1 low and n2 high (ck high, so y low) and y high (ck
 low). Each leaker is a minimum device whose gate is a mirror bias of the block, a diode fed by one
-long-channel device: about 0.3 uA a leaker in div_tspc_812, 0.02 to 0.2 uA in div_tspc_4, so a
-held node moves by tens of millivolts in a half period and the stages override it at once.
+long-channel device: 0.25 to 0.9 uA a leaker in div_tspc_812 and 0.02 to 0.41 uA in div_tspc_4
+over the corners and temperature ends (at Vds = vdd, build/lk2), so a held node moves by tens of
+millivolts in a half period and the stages override it at once.
 Thirteen leakers and four bias devices in div_tspc_812, twelve and four in div_tspc_4.
 
 Two tries failed first. Long-channel devices as the leakers themselves (0.15/20 and 0.15/40 um,

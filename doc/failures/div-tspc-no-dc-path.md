@@ -61,9 +61,23 @@ div_tspc_812_tran, div_tspc_812_fmax, div_tspc_812_start and div_tspc_4_tran
 | y1 / y0 dip holding a 1 across an edge, mV | 158 / 100; 187 / 107 | 152 / 99; 166 / 106 | 176 / 109; 214 / 115 |
 | power, uW | 10.79 / 11.95 | 9.75 / 10.36 | 11.97 / 15.20 |
 
+At the other temperature end of each corner (`--corner ss --temp -40`, `--corner ff --temp 125`):
+
+| figure | ss -40 C before / after | ff 125 C before / after |
+|---|---|---|
+| div_tspc_812 /12 at 3.0 GHz: ck -> out rise / fall, ps | 426.4 / 419.5; 428.1 / 420.5 | 256.9 / 255.1; 256.2 / 254.7 |
+| /12 duty, %; power, uW | 49.83, 180.3 / 49.81, 183.9 | 49.96, 239.8 / 49.96, 245.2 |
+| /8 at 2.0 GHz: rise / fall, ps; power, uW | 435.7 / 427.8, 134.1; 436.5 / 428.0, 137.5 | 259.1 / 256.3, 176.0; 258.2 / 255.3, 180.8 |
+| div_tspc_4: ck -> q1 rise / fall, ps | 274.5 / 307.0; 275.7 / 305.1 | 161.0 / 177.4; 161.2 / 178.9 |
+| q1 duty, %; y1 dip, mV; power, uW | 50.20, 121, 9.62 / 50.18, 159, 10.44 | 50.10, 205, 12.44 / 50.11, 210, 14.05 |
+
+The chain from the tank (div_chain_tran at tt: div2_cml, 8 fF, div_tspc_812, div_tspc_4), before
+/ after: ratio 24.00 / 24.00 and 16.00 / 16.00, div_clk duty 49.90 / 49.89 and 49.88 / 49.87 %,
+ck -> div_clk 335.1 / 335.2 and 339.0 / 338.3 ps, div_tspc_812's power 208.5 / 213.9 and
+154.4 / 158.9 uW.
+
 The leakers cost div_tspc_812 2 to 4 % of its power (3 to 8 uW) and move its delays by at most
 2.1 ps; div_tspc_4 gains 0.6 to 3.2 uW (within its 0.15 mW budget) and its delays move by at most
-1.5 ps. The deeper y dip at tt is the y leaker holding y at vdd where coupling had lifted it
+1.9 ps. The deeper y dip at tt is the y leaker holding y at vdd where coupling had lifted it
 above; the lowest level of a held 1 stays above 1.0 V at tt, far from the 0.55 V trip of the
-next inverter. Not run: the two dividers' timing at the other temperature end of each corner
-(ss -40 C, ff 125 C) and div_chain_tran with div2_cml.
+next inverter.

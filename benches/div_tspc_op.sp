@@ -30,887 +30,36 @@ Cq1_1 q1_1 0 20f
 op
 let nerr = 0
 let dev = 0
-let a = abs(v(xa00.pn1) - 1*vddc)
-let dev = (dev + a + abs(dev - a))/2
-if a > 0.15
-  let nerr = nerr + 1
-  echo "# off its level: xa00.pn1"
-end
-let a = abs(v(xa00.px1) - 1*vddc)
-let dev = (dev + a + abs(dev - a))/2
-if a > 0.15
-  let nerr = nerr + 1
-  echo "# off its level: xa00.px1"
-end
-let a = abs(v(xa00.pn2) - 1*vddc)
-let dev = (dev + a + abs(dev - a))/2
-if a > 0.15
-  let nerr = nerr + 1
-  echo "# off its level: xa00.pn2"
-end
-let a = abs(v(xa00.px2) - 1*vddc)
-let dev = (dev + a + abs(dev - a))/2
-if a > 0.15
-  let nerr = nerr + 1
-  echo "# off its level: xa00.px2"
-end
-let a = abs(v(xa00.p) - 0*vddc)
-let dev = (dev + a + abs(dev - a))/2
-if a > 0.15
-  let nerr = nerr + 1
-  echo "# off its level: xa00.p"
-end
-let a = abs(v(xa00.px3) - 0*vddc)
-let dev = (dev + a + abs(dev - a))/2
-if a > 0.15
-  let nerr = nerr + 1
-  echo "# off its level: xa00.px3"
-end
-let a = abs(v(xa00.ck2) - 1*vddc)
-let dev = (dev + a + abs(dev - a))/2
-if a > 0.15
-  let nerr = nerr + 1
-  echo "# off its level: xa00.ck2"
-end
-let a = abs(v(xa00.ck2b) - 0*vddc)
-let dev = (dev + a + abs(dev - a))/2
-if a > 0.15
-  let nerr = nerr + 1
-  echo "# off its level: xa00.ck2b"
-end
-let a = abs(v(xa00.f0n1) - 0*vddc)
-let dev = (dev + a + abs(dev - a))/2
-if a > 0.15
-  let nerr = nerr + 1
-  echo "# off its level: xa00.f0n1"
-end
-let a = abs(v(xa00.f0n2) - 1*vddc)
-let dev = (dev + a + abs(dev - a))/2
-if a > 0.15
-  let nerr = nerr + 1
-  echo "# off its level: xa00.f0n2"
-end
-let a = abs(v(xa00.y0) - 0*vddc)
-let dev = (dev + a + abs(dev - a))/2
-if a > 0.15
-  let nerr = nerr + 1
-  echo "# off its level: xa00.y0"
-end
-let a = abs(v(xa00.f0x) - 1*vddc)
-let dev = (dev + a + abs(dev - a))/2
-if a > 0.15
-  let nerr = nerr + 1
-  echo "# off its level: xa00.f0x"
-end
-let a = abs(v(xa00.f0s2) - 0*vddc)
-let dev = (dev + a + abs(dev - a))/2
-if a > 0.15
-  let nerr = nerr + 1
-  echo "# off its level: xa00.f0s2"
-end
-let a = abs(v(xa00.f0s3) - 0*vddc)
-let dev = (dev + a + abs(dev - a))/2
-if a > 0.15
-  let nerr = nerr + 1
-  echo "# off its level: xa00.f0s3"
-end
-let a = abs(v(xa00.f1m) - 1*vddc)
-let dev = (dev + a + abs(dev - a))/2
-if a > 0.15
-  let nerr = nerr + 1
-  echo "# off its level: xa00.f1m"
-end
-let a = abs(v(xa00.f1a) - 1*vddc)
-let dev = (dev + a + abs(dev - a))/2
-if a > 0.15
-  let nerr = nerr + 1
-  echo "# off its level: xa00.f1a"
-end
-let a = abs(v(xa00.f1b) - 1*vddc)
-let dev = (dev + a + abs(dev - a))/2
-if a > 0.15
-  let nerr = nerr + 1
-  echo "# off its level: xa00.f1b"
-end
-let a = abs(v(xa00.s) - 0*vddc)
-let dev = (dev + a + abs(dev - a))/2
-if a > 0.15
-  let nerr = nerr + 1
-  echo "# off its level: xa00.s"
-end
-let a = abs(v(xa00.f1c) - 0*vddc)
-let dev = (dev + a + abs(dev - a))/2
-if a > 0.15
-  let nerr = nerr + 1
-  echo "# off its level: xa00.f1c"
-end
-let a = abs(v(xa00.f1d) - 0*vddc)
-let dev = (dev + a + abs(dev - a))/2
-if a > 0.15
-  let nerr = nerr + 1
-  echo "# off its level: xa00.f1d"
-end
-let a = abs(v(xa00.f2n1) - 0*vddc)
-let dev = (dev + a + abs(dev - a))/2
-if a > 0.15
-  let nerr = nerr + 1
-  echo "# off its level: xa00.f2n1"
-end
-let a = abs(v(xa00.f2n2) - 1*vddc)
-let dev = (dev + a + abs(dev - a))/2
-if a > 0.15
-  let nerr = nerr + 1
-  echo "# off its level: xa00.f2n2"
-end
-let a = abs(v(xa00.y2) - 0*vddc)
-let dev = (dev + a + abs(dev - a))/2
-if a > 0.15
-  let nerr = nerr + 1
-  echo "# off its level: xa00.y2"
-end
-let a = abs(v(xa00.f2x) - 1*vddc)
-let dev = (dev + a + abs(dev - a))/2
-if a > 0.15
-  let nerr = nerr + 1
-  echo "# off its level: xa00.f2x"
-end
-let a = abs(v(xa00.f2s2) - 0*vddc)
-let dev = (dev + a + abs(dev - a))/2
-if a > 0.15
-  let nerr = nerr + 1
-  echo "# off its level: xa00.f2s2"
-end
-let a = abs(v(xa00.f2s3) - 0*vddc)
-let dev = (dev + a + abs(dev - a))/2
-if a > 0.15
-  let nerr = nerr + 1
-  echo "# off its level: xa00.f2s3"
-end
-let a = abs(v(xa00.d0) - 0*vddc)
-let dev = (dev + a + abs(dev - a))/2
-if a > 0.15
-  let nerr = nerr + 1
-  echo "# off its level: xa00.d0"
-end
-let a = abs(v(xa00.q1n) - 1*vddc)
-let dev = (dev + a + abs(dev - a))/2
-if a > 0.15
-  let nerr = nerr + 1
-  echo "# off its level: xa00.q1n"
-end
-let a = abs(v(out00) - 0*vddc)
-let dev = (dev + a + abs(dev - a))/2
-if a > 0.15
-  let nerr = nerr + 1
-  echo "# off its level: out00"
-end
-let a = abs(v(xa01.pn1) - 1*vddc)
-let dev = (dev + a + abs(dev - a))/2
-if a > 0.15
-  let nerr = nerr + 1
-  echo "# off its level: xa01.pn1"
-end
-let a = abs(v(xa01.px1) - 1*vddc)
-let dev = (dev + a + abs(dev - a))/2
-if a > 0.15
-  let nerr = nerr + 1
-  echo "# off its level: xa01.px1"
-end
-let a = abs(v(xa01.pn2) - 1*vddc)
-let dev = (dev + a + abs(dev - a))/2
-if a > 0.15
-  let nerr = nerr + 1
-  echo "# off its level: xa01.pn2"
-end
-let a = abs(v(xa01.px2) - 1*vddc)
-let dev = (dev + a + abs(dev - a))/2
-if a > 0.15
-  let nerr = nerr + 1
-  echo "# off its level: xa01.px2"
-end
-let a = abs(v(xa01.p) - 0*vddc)
-let dev = (dev + a + abs(dev - a))/2
-if a > 0.15
-  let nerr = nerr + 1
-  echo "# off its level: xa01.p"
-end
-let a = abs(v(xa01.px3) - 0*vddc)
-let dev = (dev + a + abs(dev - a))/2
-if a > 0.15
-  let nerr = nerr + 1
-  echo "# off its level: xa01.px3"
-end
-let a = abs(v(xa01.ck2) - 1*vddc)
-let dev = (dev + a + abs(dev - a))/2
-if a > 0.15
-  let nerr = nerr + 1
-  echo "# off its level: xa01.ck2"
-end
-let a = abs(v(xa01.ck2b) - 0*vddc)
-let dev = (dev + a + abs(dev - a))/2
-if a > 0.15
-  let nerr = nerr + 1
-  echo "# off its level: xa01.ck2b"
-end
-let a = abs(v(xa01.f0n1) - 0*vddc)
-let dev = (dev + a + abs(dev - a))/2
-if a > 0.15
-  let nerr = nerr + 1
-  echo "# off its level: xa01.f0n1"
-end
-let a = abs(v(xa01.f0n2) - 1*vddc)
-let dev = (dev + a + abs(dev - a))/2
-if a > 0.15
-  let nerr = nerr + 1
-  echo "# off its level: xa01.f0n2"
-end
-let a = abs(v(xa01.y0) - 0*vddc)
-let dev = (dev + a + abs(dev - a))/2
-if a > 0.15
-  let nerr = nerr + 1
-  echo "# off its level: xa01.y0"
-end
-let a = abs(v(xa01.f0x) - 1*vddc)
-let dev = (dev + a + abs(dev - a))/2
-if a > 0.15
-  let nerr = nerr + 1
-  echo "# off its level: xa01.f0x"
-end
-let a = abs(v(xa01.f0s2) - 0*vddc)
-let dev = (dev + a + abs(dev - a))/2
-if a > 0.15
-  let nerr = nerr + 1
-  echo "# off its level: xa01.f0s2"
-end
-let a = abs(v(xa01.f0s3) - 0*vddc)
-let dev = (dev + a + abs(dev - a))/2
-if a > 0.15
-  let nerr = nerr + 1
-  echo "# off its level: xa01.f0s3"
-end
-let a = abs(v(xa01.f1m) - 1*vddc)
-let dev = (dev + a + abs(dev - a))/2
-if a > 0.15
-  let nerr = nerr + 1
-  echo "# off its level: xa01.f1m"
-end
-let a = abs(v(xa01.f1a) - 1*vddc)
-let dev = (dev + a + abs(dev - a))/2
-if a > 0.15
-  let nerr = nerr + 1
-  echo "# off its level: xa01.f1a"
-end
-let a = abs(v(xa01.f1b) - 1*vddc)
-let dev = (dev + a + abs(dev - a))/2
-if a > 0.15
-  let nerr = nerr + 1
-  echo "# off its level: xa01.f1b"
-end
-let a = abs(v(xa01.s) - 0*vddc)
-let dev = (dev + a + abs(dev - a))/2
-if a > 0.15
-  let nerr = nerr + 1
-  echo "# off its level: xa01.s"
-end
-let a = abs(v(xa01.f1c) - 0*vddc)
-let dev = (dev + a + abs(dev - a))/2
-if a > 0.15
-  let nerr = nerr + 1
-  echo "# off its level: xa01.f1c"
-end
-let a = abs(v(xa01.f1d) - 0*vddc)
-let dev = (dev + a + abs(dev - a))/2
-if a > 0.15
-  let nerr = nerr + 1
-  echo "# off its level: xa01.f1d"
-end
-let a = abs(v(xa01.f2n1) - 0*vddc)
-let dev = (dev + a + abs(dev - a))/2
-if a > 0.15
-  let nerr = nerr + 1
-  echo "# off its level: xa01.f2n1"
-end
-let a = abs(v(xa01.f2n2) - 1*vddc)
-let dev = (dev + a + abs(dev - a))/2
-if a > 0.15
-  let nerr = nerr + 1
-  echo "# off its level: xa01.f2n2"
-end
-let a = abs(v(xa01.y2) - 0*vddc)
-let dev = (dev + a + abs(dev - a))/2
-if a > 0.15
-  let nerr = nerr + 1
-  echo "# off its level: xa01.y2"
-end
-let a = abs(v(xa01.f2x) - 1*vddc)
-let dev = (dev + a + abs(dev - a))/2
-if a > 0.15
-  let nerr = nerr + 1
-  echo "# off its level: xa01.f2x"
-end
-let a = abs(v(xa01.f2s2) - 0*vddc)
-let dev = (dev + a + abs(dev - a))/2
-if a > 0.15
-  let nerr = nerr + 1
-  echo "# off its level: xa01.f2s2"
-end
-let a = abs(v(xa01.f2s3) - 0*vddc)
-let dev = (dev + a + abs(dev - a))/2
-if a > 0.15
-  let nerr = nerr + 1
-  echo "# off its level: xa01.f2s3"
-end
-let a = abs(v(xa01.d0) - 1*vddc)
-let dev = (dev + a + abs(dev - a))/2
-if a > 0.15
-  let nerr = nerr + 1
-  echo "# off its level: xa01.d0"
-end
-let a = abs(v(xa01.q1n) - 1*vddc)
-let dev = (dev + a + abs(dev - a))/2
-if a > 0.15
-  let nerr = nerr + 1
-  echo "# off its level: xa01.q1n"
-end
-let a = abs(v(out01) - 0*vddc)
-let dev = (dev + a + abs(dev - a))/2
-if a > 0.15
-  let nerr = nerr + 1
-  echo "# off its level: out01"
-end
-let a = abs(v(xa10.pn1) - 0*vddc)
-let dev = (dev + a + abs(dev - a))/2
-if a > 0.15
-  let nerr = nerr + 1
-  echo "# off its level: xa10.pn1"
-end
-let a = abs(v(xa10.px1) - 1*vddc)
-let dev = (dev + a + abs(dev - a))/2
-if a > 0.15
-  let nerr = nerr + 1
-  echo "# off its level: xa10.px1"
-end
-let a = abs(v(xa10.pn2) - 1*vddc)
-let dev = (dev + a + abs(dev - a))/2
-if a > 0.15
-  let nerr = nerr + 1
-  echo "# off its level: xa10.pn2"
-end
-let a = abs(v(xa10.px2) - 0*vddc)
-let dev = (dev + a + abs(dev - a))/2
-if a > 0.15
-  let nerr = nerr + 1
-  echo "# off its level: xa10.px2"
-end
-let a = abs(v(xa10.p) - 0*vddc)
-let dev = (dev + a + abs(dev - a))/2
-if a > 0.15
-  let nerr = nerr + 1
-  echo "# off its level: xa10.p"
-end
-let a = abs(v(xa10.px3) - 0*vddc)
-let dev = (dev + a + abs(dev - a))/2
-if a > 0.15
-  let nerr = nerr + 1
-  echo "# off its level: xa10.px3"
-end
-let a = abs(v(xa10.ck2) - 1*vddc)
-let dev = (dev + a + abs(dev - a))/2
-if a > 0.15
-  let nerr = nerr + 1
-  echo "# off its level: xa10.ck2"
-end
-let a = abs(v(xa10.ck2b) - 0*vddc)
-let dev = (dev + a + abs(dev - a))/2
-if a > 0.15
-  let nerr = nerr + 1
-  echo "# off its level: xa10.ck2b"
-end
-let a = abs(v(xa10.f0n1) - 0*vddc)
-let dev = (dev + a + abs(dev - a))/2
-if a > 0.15
-  let nerr = nerr + 1
-  echo "# off its level: xa10.f0n1"
-end
-let a = abs(v(xa10.f0n2) - 1*vddc)
-let dev = (dev + a + abs(dev - a))/2
-if a > 0.15
-  let nerr = nerr + 1
-  echo "# off its level: xa10.f0n2"
-end
-let a = abs(v(xa10.y0) - 0*vddc)
-let dev = (dev + a + abs(dev - a))/2
-if a > 0.15
-  let nerr = nerr + 1
-  echo "# off its level: xa10.y0"
-end
-let a = abs(v(xa10.f0x) - 1*vddc)
-let dev = (dev + a + abs(dev - a))/2
-if a > 0.15
-  let nerr = nerr + 1
-  echo "# off its level: xa10.f0x"
-end
-let a = abs(v(xa10.f0s2) - 0*vddc)
-let dev = (dev + a + abs(dev - a))/2
-if a > 0.15
-  let nerr = nerr + 1
-  echo "# off its level: xa10.f0s2"
-end
-let a = abs(v(xa10.f0s3) - 0*vddc)
-let dev = (dev + a + abs(dev - a))/2
-if a > 0.15
-  let nerr = nerr + 1
-  echo "# off its level: xa10.f0s3"
-end
-let a = abs(v(xa10.f1m) - 1*vddc)
-let dev = (dev + a + abs(dev - a))/2
-if a > 0.15
-  let nerr = nerr + 1
-  echo "# off its level: xa10.f1m"
-end
-let a = abs(v(xa10.f1a) - 1*vddc)
-let dev = (dev + a + abs(dev - a))/2
-if a > 0.15
-  let nerr = nerr + 1
-  echo "# off its level: xa10.f1a"
-end
-let a = abs(v(xa10.f1b) - 1*vddc)
-let dev = (dev + a + abs(dev - a))/2
-if a > 0.15
-  let nerr = nerr + 1
-  echo "# off its level: xa10.f1b"
-end
-let a = abs(v(xa10.s) - 0*vddc)
-let dev = (dev + a + abs(dev - a))/2
-if a > 0.15
-  let nerr = nerr + 1
-  echo "# off its level: xa10.s"
-end
-let a = abs(v(xa10.f1c) - 0*vddc)
-let dev = (dev + a + abs(dev - a))/2
-if a > 0.15
-  let nerr = nerr + 1
-  echo "# off its level: xa10.f1c"
-end
-let a = abs(v(xa10.f1d) - 0*vddc)
-let dev = (dev + a + abs(dev - a))/2
-if a > 0.15
-  let nerr = nerr + 1
-  echo "# off its level: xa10.f1d"
-end
-let a = abs(v(xa10.f2n1) - 0*vddc)
-let dev = (dev + a + abs(dev - a))/2
-if a > 0.15
-  let nerr = nerr + 1
-  echo "# off its level: xa10.f2n1"
-end
-let a = abs(v(xa10.f2n2) - 1*vddc)
-let dev = (dev + a + abs(dev - a))/2
-if a > 0.15
-  let nerr = nerr + 1
-  echo "# off its level: xa10.f2n2"
-end
-let a = abs(v(xa10.y2) - 0*vddc)
-let dev = (dev + a + abs(dev - a))/2
-if a > 0.15
-  let nerr = nerr + 1
-  echo "# off its level: xa10.y2"
-end
-let a = abs(v(xa10.f2x) - 1*vddc)
-let dev = (dev + a + abs(dev - a))/2
-if a > 0.15
-  let nerr = nerr + 1
-  echo "# off its level: xa10.f2x"
-end
-let a = abs(v(xa10.f2s2) - 0*vddc)
-let dev = (dev + a + abs(dev - a))/2
-if a > 0.15
-  let nerr = nerr + 1
-  echo "# off its level: xa10.f2s2"
-end
-let a = abs(v(xa10.f2s3) - 0*vddc)
-let dev = (dev + a + abs(dev - a))/2
-if a > 0.15
-  let nerr = nerr + 1
-  echo "# off its level: xa10.f2s3"
-end
-let a = abs(v(xa10.d0) - 0*vddc)
-let dev = (dev + a + abs(dev - a))/2
-if a > 0.15
-  let nerr = nerr + 1
-  echo "# off its level: xa10.d0"
-end
-let a = abs(v(xa10.q1n) - 1*vddc)
-let dev = (dev + a + abs(dev - a))/2
-if a > 0.15
-  let nerr = nerr + 1
-  echo "# off its level: xa10.q1n"
-end
-let a = abs(v(out10) - 0*vddc)
-let dev = (dev + a + abs(dev - a))/2
-if a > 0.15
-  let nerr = nerr + 1
-  echo "# off its level: out10"
-end
-let a = abs(v(xa11.pn1) - 0*vddc)
-let dev = (dev + a + abs(dev - a))/2
-if a > 0.15
-  let nerr = nerr + 1
-  echo "# off its level: xa11.pn1"
-end
-let a = abs(v(xa11.px1) - 1*vddc)
-let dev = (dev + a + abs(dev - a))/2
-if a > 0.15
-  let nerr = nerr + 1
-  echo "# off its level: xa11.px1"
-end
-let a = abs(v(xa11.pn2) - 1*vddc)
-let dev = (dev + a + abs(dev - a))/2
-if a > 0.15
-  let nerr = nerr + 1
-  echo "# off its level: xa11.pn2"
-end
-let a = abs(v(xa11.px2) - 0*vddc)
-let dev = (dev + a + abs(dev - a))/2
-if a > 0.15
-  let nerr = nerr + 1
-  echo "# off its level: xa11.px2"
-end
-let a = abs(v(xa11.p) - 0*vddc)
-let dev = (dev + a + abs(dev - a))/2
-if a > 0.15
-  let nerr = nerr + 1
-  echo "# off its level: xa11.p"
-end
-let a = abs(v(xa11.px3) - 0*vddc)
-let dev = (dev + a + abs(dev - a))/2
-if a > 0.15
-  let nerr = nerr + 1
-  echo "# off its level: xa11.px3"
-end
-let a = abs(v(xa11.ck2) - 1*vddc)
-let dev = (dev + a + abs(dev - a))/2
-if a > 0.15
-  let nerr = nerr + 1
-  echo "# off its level: xa11.ck2"
-end
-let a = abs(v(xa11.ck2b) - 0*vddc)
-let dev = (dev + a + abs(dev - a))/2
-if a > 0.15
-  let nerr = nerr + 1
-  echo "# off its level: xa11.ck2b"
-end
-let a = abs(v(xa11.f0n1) - 0*vddc)
-let dev = (dev + a + abs(dev - a))/2
-if a > 0.15
-  let nerr = nerr + 1
-  echo "# off its level: xa11.f0n1"
-end
-let a = abs(v(xa11.f0n2) - 1*vddc)
-let dev = (dev + a + abs(dev - a))/2
-if a > 0.15
-  let nerr = nerr + 1
-  echo "# off its level: xa11.f0n2"
-end
-let a = abs(v(xa11.y0) - 0*vddc)
-let dev = (dev + a + abs(dev - a))/2
-if a > 0.15
-  let nerr = nerr + 1
-  echo "# off its level: xa11.y0"
-end
-let a = abs(v(xa11.f0x) - 1*vddc)
-let dev = (dev + a + abs(dev - a))/2
-if a > 0.15
-  let nerr = nerr + 1
-  echo "# off its level: xa11.f0x"
-end
-let a = abs(v(xa11.f0s2) - 0*vddc)
-let dev = (dev + a + abs(dev - a))/2
-if a > 0.15
-  let nerr = nerr + 1
-  echo "# off its level: xa11.f0s2"
-end
-let a = abs(v(xa11.f0s3) - 0*vddc)
-let dev = (dev + a + abs(dev - a))/2
-if a > 0.15
-  let nerr = nerr + 1
-  echo "# off its level: xa11.f0s3"
-end
-let a = abs(v(xa11.f1m) - 1*vddc)
-let dev = (dev + a + abs(dev - a))/2
-if a > 0.15
-  let nerr = nerr + 1
-  echo "# off its level: xa11.f1m"
-end
-let a = abs(v(xa11.f1a) - 1*vddc)
-let dev = (dev + a + abs(dev - a))/2
-if a > 0.15
-  let nerr = nerr + 1
-  echo "# off its level: xa11.f1a"
-end
-let a = abs(v(xa11.f1b) - 1*vddc)
-let dev = (dev + a + abs(dev - a))/2
-if a > 0.15
-  let nerr = nerr + 1
-  echo "# off its level: xa11.f1b"
-end
-let a = abs(v(xa11.s) - 0*vddc)
-let dev = (dev + a + abs(dev - a))/2
-if a > 0.15
-  let nerr = nerr + 1
-  echo "# off its level: xa11.s"
-end
-let a = abs(v(xa11.f1c) - 0*vddc)
-let dev = (dev + a + abs(dev - a))/2
-if a > 0.15
-  let nerr = nerr + 1
-  echo "# off its level: xa11.f1c"
-end
-let a = abs(v(xa11.f1d) - 0*vddc)
-let dev = (dev + a + abs(dev - a))/2
-if a > 0.15
-  let nerr = nerr + 1
-  echo "# off its level: xa11.f1d"
-end
-let a = abs(v(xa11.f2n1) - 0*vddc)
-let dev = (dev + a + abs(dev - a))/2
-if a > 0.15
-  let nerr = nerr + 1
-  echo "# off its level: xa11.f2n1"
-end
-let a = abs(v(xa11.f2n2) - 1*vddc)
-let dev = (dev + a + abs(dev - a))/2
-if a > 0.15
-  let nerr = nerr + 1
-  echo "# off its level: xa11.f2n2"
-end
-let a = abs(v(xa11.y2) - 0*vddc)
-let dev = (dev + a + abs(dev - a))/2
-if a > 0.15
-  let nerr = nerr + 1
-  echo "# off its level: xa11.y2"
-end
-let a = abs(v(xa11.f2x) - 1*vddc)
-let dev = (dev + a + abs(dev - a))/2
-if a > 0.15
-  let nerr = nerr + 1
-  echo "# off its level: xa11.f2x"
-end
-let a = abs(v(xa11.f2s2) - 0*vddc)
-let dev = (dev + a + abs(dev - a))/2
-if a > 0.15
-  let nerr = nerr + 1
-  echo "# off its level: xa11.f2s2"
-end
-let a = abs(v(xa11.f2s3) - 0*vddc)
-let dev = (dev + a + abs(dev - a))/2
-if a > 0.15
-  let nerr = nerr + 1
-  echo "# off its level: xa11.f2s3"
-end
-let a = abs(v(xa11.d0) - 1*vddc)
-let dev = (dev + a + abs(dev - a))/2
-if a > 0.15
-  let nerr = nerr + 1
-  echo "# off its level: xa11.d0"
-end
-let a = abs(v(xa11.q1n) - 1*vddc)
-let dev = (dev + a + abs(dev - a))/2
-if a > 0.15
-  let nerr = nerr + 1
-  echo "# off its level: xa11.q1n"
-end
-let a = abs(v(out11) - 0*vddc)
-let dev = (dev + a + abs(dev - a))/2
-if a > 0.15
-  let nerr = nerr + 1
-  echo "# off its level: out11"
-end
-let a = abs(v(q0_0) - 1*vddc)
-let dev = (dev + a + abs(dev - a))/2
-if a > 0.15
-  let nerr = nerr + 1
-  echo "# off its level: q0_0"
-end
-let a = abs(v(q1_0) - 1*vddc)
-let dev = (dev + a + abs(dev - a))/2
-if a > 0.15
-  let nerr = nerr + 1
-  echo "# off its level: q1_0"
-end
-let a = abs(v(xq0.f0n1) - 1*vddc)
-let dev = (dev + a + abs(dev - a))/2
-if a > 0.15
-  let nerr = nerr + 1
-  echo "# off its level: xq0.f0n1"
-end
-let a = abs(v(xq0.f0x) - 1*vddc)
-let dev = (dev + a + abs(dev - a))/2
-if a > 0.15
-  let nerr = nerr + 1
-  echo "# off its level: xq0.f0x"
-end
-let a = abs(v(xq0.f0n2) - 1*vddc)
-let dev = (dev + a + abs(dev - a))/2
-if a > 0.15
-  let nerr = nerr + 1
-  echo "# off its level: xq0.f0n2"
-end
-let a = abs(v(xq0.f0s2) - 1*vddc)
-let dev = (dev + a + abs(dev - a))/2
-if a > 0.15
-  let nerr = nerr + 1
-  echo "# off its level: xq0.f0s2"
-end
-let a = abs(v(xq0.y0) - 1*vddc)
-let dev = (dev + a + abs(dev - a))/2
-if a > 0.15
-  let nerr = nerr + 1
-  echo "# off its level: xq0.y0"
-end
-let a = abs(v(xq0.f0s3) - 1*vddc)
-let dev = (dev + a + abs(dev - a))/2
-if a > 0.15
-  let nerr = nerr + 1
-  echo "# off its level: xq0.f0s3"
-end
-let a = abs(v(xq0.f1n1) - 0*vddc)
-let dev = (dev + a + abs(dev - a))/2
-if a > 0.15
-  let nerr = nerr + 1
-  echo "# off its level: xq0.f1n1"
-end
-let a = abs(v(xq0.f1n2) - 1*vddc)
-let dev = (dev + a + abs(dev - a))/2
-if a > 0.15
-  let nerr = nerr + 1
-  echo "# off its level: xq0.f1n2"
-end
-let a = abs(v(xq0.f1s2) - 1*vddc)
-let dev = (dev + a + abs(dev - a))/2
-if a > 0.15
-  let nerr = nerr + 1
-  echo "# off its level: xq0.f1s2"
-end
-let a = abs(v(xq0.y1) - 1*vddc)
-let dev = (dev + a + abs(dev - a))/2
-if a > 0.15
-  let nerr = nerr + 1
-  echo "# off its level: xq0.y1"
-end
-let a = abs(v(xq0.f1s3) - 1*vddc)
-let dev = (dev + a + abs(dev - a))/2
-if a > 0.15
-  let nerr = nerr + 1
-  echo "# off its level: xq0.f1s3"
-end
-let a = abs(v(xq0.y0b) - 0*vddc)
-let dev = (dev + a + abs(dev - a))/2
-if a > 0.15
-  let nerr = nerr + 1
-  echo "# off its level: xq0.y0b"
-end
-let a = abs(v(xq0.y1b) - 0*vddc)
-let dev = (dev + a + abs(dev - a))/2
-if a > 0.15
-  let nerr = nerr + 1
-  echo "# off its level: xq0.y1b"
-end
-let a = abs(v(q0_1) - 0*vddc)
-let dev = (dev + a + abs(dev - a))/2
-if a > 0.15
-  let nerr = nerr + 1
-  echo "# off its level: q0_1"
-end
-let a = abs(v(q1_1) - 0*vddc)
-let dev = (dev + a + abs(dev - a))/2
-if a > 0.15
-  let nerr = nerr + 1
-  echo "# off its level: q1_1"
-end
-let a = abs(v(xq1.f0n1) - 0*vddc)
-let dev = (dev + a + abs(dev - a))/2
-if a > 0.15
-  let nerr = nerr + 1
-  echo "# off its level: xq1.f0n1"
-end
-let a = abs(v(xq1.f0x) - 1*vddc)
-let dev = (dev + a + abs(dev - a))/2
-if a > 0.15
-  let nerr = nerr + 1
-  echo "# off its level: xq1.f0x"
-end
-let a = abs(v(xq1.f0n2) - 1*vddc)
-let dev = (dev + a + abs(dev - a))/2
-if a > 0.15
-  let nerr = nerr + 1
-  echo "# off its level: xq1.f0n2"
-end
-let a = abs(v(xq1.f0s2) - 0*vddc)
-let dev = (dev + a + abs(dev - a))/2
-if a > 0.15
-  let nerr = nerr + 1
-  echo "# off its level: xq1.f0s2"
-end
-let a = abs(v(xq1.y0) - 0*vddc)
-let dev = (dev + a + abs(dev - a))/2
-if a > 0.15
-  let nerr = nerr + 1
-  echo "# off its level: xq1.y0"
-end
-let a = abs(v(xq1.f0s3) - 0*vddc)
-let dev = (dev + a + abs(dev - a))/2
-if a > 0.15
-  let nerr = nerr + 1
-  echo "# off its level: xq1.f0s3"
-end
-let a = abs(v(xq1.f1n1) - 0*vddc)
-let dev = (dev + a + abs(dev - a))/2
-if a > 0.15
-  let nerr = nerr + 1
-  echo "# off its level: xq1.f1n1"
-end
-let a = abs(v(xq1.f1x) - 1*vddc)
-let dev = (dev + a + abs(dev - a))/2
-if a > 0.15
-  let nerr = nerr + 1
-  echo "# off its level: xq1.f1x"
-end
-let a = abs(v(xq1.f1n2) - 1*vddc)
-let dev = (dev + a + abs(dev - a))/2
-if a > 0.15
-  let nerr = nerr + 1
-  echo "# off its level: xq1.f1n2"
-end
-let a = abs(v(xq1.f1s2) - 0*vddc)
-let dev = (dev + a + abs(dev - a))/2
-if a > 0.15
-  let nerr = nerr + 1
-  echo "# off its level: xq1.f1s2"
-end
-let a = abs(v(xq1.y1) - 0*vddc)
-let dev = (dev + a + abs(dev - a))/2
-if a > 0.15
-  let nerr = nerr + 1
-  echo "# off its level: xq1.y1"
-end
-let a = abs(v(xq1.f1s3) - 0*vddc)
-let dev = (dev + a + abs(dev - a))/2
-if a > 0.15
-  let nerr = nerr + 1
-  echo "# off its level: xq1.f1s3"
-end
-let a = abs(v(xq1.y0b) - 1*vddc)
-let dev = (dev + a + abs(dev - a))/2
-if a > 0.15
-  let nerr = nerr + 1
-  echo "# off its level: xq1.y0b"
-end
-let a = abs(v(xq1.y1b) - 1*vddc)
-let dev = (dev + a + abs(dev - a))/2
-if a > 0.15
-  let nerr = nerr + 1
-  echo "# off its level: xq1.y1b"
+* nodes held high
+foreach n xa00.pn1 xa00.px1 xa00.pn2 xa00.px2 xa00.ck2 xa00.f0n2 xa00.f0x xa00.f1m xa00.f1a
++ xa00.f1b xa00.f2n2 xa00.f2x xa00.q1n xa01.pn1 xa01.px1 xa01.pn2 xa01.px2 xa01.ck2 xa01.f0n2
++ xa01.f0x xa01.f1m xa01.f1a xa01.f1b xa01.f2n2 xa01.f2x xa01.d0 xa01.q1n xa10.px1 xa10.pn2
++ xa10.ck2 xa10.f0n2 xa10.f0x xa10.f1m xa10.f1a xa10.f1b xa10.f2n2 xa10.f2x xa10.q1n xa11.px1
++ xa11.pn2 xa11.ck2 xa11.f0n2 xa11.f0x xa11.f1m xa11.f1a xa11.f1b xa11.f2n2 xa11.f2x xa11.d0
++ xa11.q1n q0_0 q1_0 xq0.f0n1 xq0.f0x xq0.f0n2 xq0.f0s2 xq0.y0 xq0.f0s3 xq0.f1n2 xq0.f1s2 xq0.y1
++ xq0.f1s3 xq1.f0x xq1.f0n2 xq1.f1x xq1.f1n2 xq1.y0b xq1.y1b
+  let a = abs(v($n) - 1*vddc)
+  let dev = (dev + a + abs(dev - a))/2
+  if a > 0.15
+    let nerr = nerr + 1
+    echo "# off its level: $n"
+  end
+end
+* nodes held low
+foreach n xa00.p xa00.px3 xa00.ck2b xa00.f0n1 xa00.y0 xa00.f0s2 xa00.f0s3 xa00.s xa00.f1c xa00.f1d
++ xa00.f2n1 xa00.y2 xa00.f2s2 xa00.f2s3 xa00.d0 out00 xa01.p xa01.px3 xa01.ck2b xa01.f0n1 xa01.y0
++ xa01.f0s2 xa01.f0s3 xa01.s xa01.f1c xa01.f1d xa01.f2n1 xa01.y2 xa01.f2s2 xa01.f2s3 out01
++ xa10.pn1 xa10.px2 xa10.p xa10.px3 xa10.ck2b xa10.f0n1 xa10.y0 xa10.f0s2 xa10.f0s3 xa10.s
++ xa10.f1c xa10.f1d xa10.f2n1 xa10.y2 xa10.f2s2 xa10.f2s3 xa10.d0 out10 xa11.pn1 xa11.px2 xa11.p
++ xa11.px3 xa11.ck2b xa11.f0n1 xa11.y0 xa11.f0s2 xa11.f0s3 xa11.s xa11.f1c xa11.f1d xa11.f2n1
++ xa11.y2 xa11.f2s2 xa11.f2s3 out11 xq0.f1n1 xq0.y0b xq0.y1b q0_1 q1_1 xq1.f0n1 xq1.f0s2 xq1.y0
++ xq1.f0s3 xq1.f1n1 xq1.f1s2 xq1.y1 xq1.f1s3
+  let a = abs(v($n) - 0*vddc)
+  let dev = (dev + a + abs(dev - a))/2
+  if a > 0.15
+    let nerr = nerr + 1
+    echo "# off its level: $n"
+  end
 end
 let node_dev_mv = dev*1e3
 * 1 only when the operating point exists (else v(vdd) is not there and the line fails)

@@ -24,5 +24,8 @@
   it, run to its operating point only; coarse 16, split 58, tail code 8, no slow-node levels)
   finds it by dynamic gmin stepping alone in 6 to 10 s at ff, tt and ss, 6.0 and 4.0 GHz
   (2026-12-22, 16:18 UTC, build/runs/op3_*); before the fix the same copy did not end in 600 s at
-  ff, 6.0 GHz, and at tt needed source stepping (30 s). Not run without rshunt: the loop bench's
-  transient runs and CI.
+  ff, 6.0 GHz, and at tt needed source stepping (30 s). The same copy run on to 13 ns, the probe
+  run's length, at ff and tt, 6.0 GHz, ended in 2.8 and 2.7 minutes with the tank swinging
+  0.94 and 0.67 V peak to peak over its last 2 ns (a copy outside the bench, build/runs/tran13_ff
+  and tran13_tt, 2026-12-22 16:53 UTC, the machine shared). Not run without rshunt: the loop
+  bench's own runs and CI.

@@ -17,10 +17,18 @@ femtoamperes (8 fA for a 1 um NMOS at ss, -40 C), and the matrix is singular in 
 **Fix.** A minimum NMOS (0.15/0.13 um, gate mode_hi) from each of cxl, cxm and cxe to vss: in the
 high mode it holds the node at vss, in the low mode it is off and the node has the DC path of its
 branch through the gate. It adds a drain junction of about 0.1 fF to a 7.8 fF capacitor in the low
-mode. The window does not move: benches/half_slip.py at tt (`python3 benches/half_slip.py --corner
-tt`, 2026-12-22) gives W 56.99 / 56.45 ps (6.0 GHz, early / late) and 83.16 / 88.09 ps (4.0 GHz)
-with errors 0 both on the block before the holds (871fa12) and with them (ab1486e); the flip
-instants move by 0.0 ps (6.0 GHz) and 1.1 ps (4.0 GHz, 378.3 to 377.2 ps).
+mode. benches/half_slip.py (`python3 benches/half_slip.py --corner C`, 2026-12-22) on the block
+before the holds (871fa12) and with them (ab1486e), W early / late in ps, errors 0 in every run:
+
+| corner | 6.0 GHz before / after | 4.0 GHz before / after |
+|---|---|---|
+| tt | 56.99 / 56.45; 56.99 / 56.45 | 83.16 / 88.09; 83.16 / 88.09 |
+| ss | 68.48 / 66.84; 68.48 / 66.84 | 100.7 / 103.4; 101.2 / 103.9 |
+| ff | 45.51 / 47.70; 45.51 / 47.70 | 66.76 / 73.87; 67.30 / 74.41 |
+
+The high mode does not move. In the low mode the holds' junctions (off, on the gated nodes) widen
+W by 0.5 ps at ss and ff (not resolved at tt: W is bisected to 0.7 ps), inside the 63 to 117 ps
+band by 34 and 4 ps at the band's near ends.
 
 **Check.** benches/bbpd_op.sp finds the operating point without rshunt or .ic at tt (25, -40 and
 125 C), ss and ff (each at -40 and 125 C), by dynamic gmin stepping at most: the gated nodes at

@@ -28,7 +28,7 @@ before the holds (871fa12) and with them (ab1486e), W early / late in ps, errors
 
 The high mode does not move. In the low mode the holds' junctions (off, on the gated nodes) widen
 W by 0.5 ps at ss and ff (not resolved at tt: W is bisected to 0.7 ps), inside the 63 to 117 ps
-band by 34 and 4 ps at the band's near ends.
+band: 13.1 ps below its top at ss, 4.3 ps above its bottom at ff (0.5 ps more than before).
 
 **Check.** benches/bbpd_op.sp finds the operating point without rshunt or .ic at tt (25, -40 and
 125 C), ss and ff (each at -40 and 125 C), by dynamic gmin stepping at most: the gated nodes at

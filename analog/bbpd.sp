@@ -153,6 +153,11 @@ Xck nf clk vdd vss bbpd_inv wn=1u wp=2u
 Xg1 div_clk g1 vdd vss bbpd_inv wn=0.3u wp=0.6u          ; 0.3/0.6 input: ~1.3 fF on the 100 um line
 Xgd g1 gw vdd vss bbpd_inv wn=1u wp=2u                   ; common driver (~1.5 kOhm) for the three branches
 Xmd mode_hi mode_lo vdd vss bbpd_inv wn=0.15u wp=0.15u   ; static
+* holds of the gated capacitor nodes (below): in the high mode both halves of each mode gate are
+* off, so a minimum NMOS on mode_hi gives the node its DC path to vss; off in the low mode
+XHl cxl mode_hi vss vss sg13_lv_nmos w=0.15u l=0.13u      ; late branch
+XHm cxm mode_hi vss vss sg13_lv_nmos w=0.15u l=0.13u      ; main branch
+XHe cxe mode_hi vss vss sg13_lv_nmos w=0.15u l=0.13u      ; early branch
 * late branch: R_0
 XRl gw cl vss rppd w=0.5u l=1u                           ; R_0 ~ 0.9 kOhm with heads: the late edge is an RC edge too, shaped like the others at the receivers
 XCl cl vss cap_cmim w=2.8u l=2.8u                        ; C = 7.8 um2 x 1.5 fF/um2 ~ 12 fF

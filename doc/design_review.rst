@@ -430,15 +430,18 @@ Findings
        04:28 UTC
    * - R35. Nodes without a DC path, hidden by rshunt.
      - An operating point of every block bench at every corner and temperature end without rshunt.
-     - partly: ref_buf_inj's low-mode MIM node has a path in the high mode (a transmission gate) and
-       sits at vdd in every injector run. The whole loop deck sets rshunt=1e10 again (its operating
-       point failed at ff, 6.0 GHz; loop_deck_rshunt); the cause, the TSPC dividers' dynamic nodes
-       with the clocks standing still, is found on branch wt-op, where an .ic holds them low; that
-       is a deck-level stand-in too, and the dividers still need a DC path of their own; bbpd's gated capacitor nodes get a hold device on branch wt-bbpd (operating
-       points at every corner and temperature end, both modes, without rshunt). Neither branch has
-       run in CI (bbpd_ss_cold_op).
-     - doc/injector_corners.md; doc/failures/loop-ff-probe-hang.md; branches wt-op and wt-bbpd,
-       2026-12-22
+     - partly: no deck sets rshunt (the whole loop deck dropped it). ref_buf_inj's low-mode MIM
+       node has a path in the high mode (a transmission gate); bbpd holds its mode-gated capacitor
+       nodes at vss in the high mode (three minimum NMOS); the TSPC dividers put a mirror-biased
+       minimum leaker on every node a standing clock leaves between off devices. Operating points
+       of bbpd and the dividers at tt 25 C and at tt, ss and ff, -40 and 125 C, and of the whole
+       deck at tt, ss and ff, both modes, converge without rshunt; the window and the dividers'
+       timing move by at most 0.54 and 2.1 ps. Still to run: an operating-point bench of vco_core,
+       div2_cml, outbuf_cml, bias_beta and ref_buf_inj at every corner and temperature end
+       (review_R35_op_every_block).
+     - ``benches/bbpd_op.sp``, ``benches/div_tspc_op.sp``, ``benches/loop_op.py``,
+       ``benches/half_slip.py`` at three corners, 2026-12-22 (doc/failures/bbpd-ss-cold-operating-point.md,
+       doc/failures/div-tspc-no-dc-path.md); the loop bench in the CI named in the README
    * - R36. A swing calibrated at one temperature end failed at the other.
      - The vco bench's cross-temperature case as a row of the project's own.
      - open: a trial on branch wt-bias (2026-12-22; the branch was not kept, so its commits are

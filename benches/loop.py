@@ -47,6 +47,10 @@ APPROACH_CYCLES = 40     # whole-deck approach run from the predicted lock phase
                          # two-exponential fit gives the lock phase and the swing's kick
 LOCK_RUN_SETTLE = 20     # lock run started where the approach fit puts the slow part at zero:
 LOCK_RUN_CYCLES = 20     # cycles to settle, then the cycles the rows read
+LOCK_LIMIT_PS = 0.8      # the rows' 10 ppm at 6.0 GHz: a phase move of 0.8 ps over 20 cycles
+SETTLED_SHARE = 0.6      # a lock run whose phase line moves more than this share of it over the
+                         # measured cycles has not settled: a third run from the joint fit
+FIT_RMS = 0.1e-12        # a fit worse than this (s rms) is not used
 DJ_SETTLE, DJ_MEASURED = 30, 10   # jitter run started at the lock phase
 SKIP_EVERY = 32          # reference cycles a skip request (once in 8 clk_lg cycles)
 SKIP_DELAY = 0.25e-9     # the request rises this long after a reference rising edge (clk_lg flops)
@@ -645,6 +649,50 @@ def fit_approach(rel: np.ndarray) -> dict:
                 rms=math.sqrt(err / rel.size))
 
 
+def fit_joint(rel0: np.ndarray, rel1: np.ndarray, move: float | None) -> dict:
+    """Two runs of the same deck fitted together: the approach run rel0 = L + A1 r1^k + B r2^k
+    and the lock run rel1 = L + A2 r1^k + B r2^k (phases against the same predicted lock phase,
+    s), sharing the lock phase L, the ratios r1 and r2 and the kick B. move: the lock run's
+    start moved against the approach run's (s), so that A2 = A1 + move (a start moved by d
+    changes the slow part alone); None fits A2 free. r1 and r2 on fit_approach's grid, the rest
+    by least squares. Returns L, A1, A2, B, r1, r2, the rms residual over both runs and each
+    run's (s)."""
+    k0, k1 = np.arange(rel0.size), np.arange(rel1.size)
+    one = np.ones(k0.size + k1.size)
+    best = None
+    for r1 in np.linspace(0.90, 0.9995, 200):
+        s0, s1 = r1 ** k0, r1 ** k1
+        if move is None:          # A1 and A2 each their own column
+            y = np.concatenate([rel0, rel1])
+            slow = [np.concatenate([s0, 0 * s1]), np.concatenate([0 * s0, s1])]
+        else:                     # one slow column; the lock run's known part moved to the left
+            y = np.concatenate([rel0, rel1 - move * s1])
+            slow = [np.concatenate([s0, s1])]
+        for r2 in np.linspace(0.30, 0.95, 66):
+            if r2 > r1 - 0.005:
+                continue
+            a = np.column_stack([one, *slow, np.concatenate([r2 ** k0, r2 ** k1])])
+            c, *_ = np.linalg.lstsq(a, y, rcond=None)
+            res = a @ c - y
+            err = float(np.sum(res ** 2))
+            if best is None or err < best[0]:
+                best = (err, c, r1, r2, res)
+    err, c, r1, r2, res = best
+    a1 = float(c[1])
+    a2 = a1 + move if move is not None else float(c[2])
+    return dict(L=float(c[0]), A1=a1, A2=a2, B=float(c[-1]), r1=float(r1), r2=float(r2),
+                rms=math.sqrt(err / res.size), rms0=float(np.sqrt(np.mean(res[:k0.size] ** 2))),
+                rms1=float(np.sqrt(np.mean(res[k0.size:] ** 2))), linear_start=move is not None)
+
+
+def settled_move(rel: np.ndarray, cycles: int) -> float:
+    """A run's own move over its last `cycles` cycles: the straight line fitted to its phases
+    there (cycles + 1 of them), its slope times cycles (s). Unlike the end points it does not
+    read one cycle's noise."""
+    k = np.arange(cycles + 1)
+    return float(np.polyfit(k, rel[-1 - cycles:], 1)[0] * cycles)
+
+
 def start_move(fit: dict, settle: int, cycles: int) -> float:
     """The move d of a run's start (s) that leaves the fitted trajectory L + (A + d) r1^k +
     B r2^k flattest over cycles settle .. settle + cycles (least squares of its steps)."""
@@ -880,69 +928,164 @@ class Chain:
             raise measure.WaveformError(f"{run.name}: no tank edge before the first pulse")
         return float(p), free_frequency(run, EARLY_WINDOW_NS)
 
-    def lock_run(self, tag: str, shift: float, p_lock: float) -> None:
-        """The lock rows' runs. An approach run of APPROACH_CYCLES injected reference cycles
-        started at the predicted lock phase (shift): its trajectory's fit (fit_approach) gives the
-        deck's lock phase L, the slow approach A r1^k the injection restores (1 to 6 % a cycle at
-        a quarter strength) and the part B r2^k the pulses' kick into the swing adds. A start
-        moved by d changes A alone (to A + d): the lock run starts at the d that leaves the
-        fitted phase flattest over the cycles the rows read (d = -A where the kick has died out
-        by then), and runs LOCK_RUN_SETTLE + LOCK_RUN_CYCLES cycles; the rows read the last
-        LOCK_RUN_CYCLES (lock error, swing, duty, power)."""
+    def _lock_whole(self, tag: str, start: float, cycles: int, p_lock: float,
+                    note: str) -> tuple[Path, np.ndarray]:
+        """One whole-deck run of `cycles` injected reference cycles with the reference shifted
+        by start; its tank phase before each injected edge against the predicted lock phase p_lock
+        (s, unwrapped from the first), printed."""
         m = self.mode
-        first = self.b.whole(f"{m}_approach", mode=m, coarse=self.coarse, split=self.split_w,
-                             tail=self.tail, steps=FREQ_STEPS, cycles=APPROACH_CYCLES + 1,
-                             shift=shift, prio=self.prio)
-        ph0 = tank_phases(first, m, source(shift, APPROACH_CYCLES + 2)[1:])
-        rel = np.array([loop_bhv.wrap(x - p_lock, self.tvco) for x in ph0])
-        if not np.all(np.isfinite(rel)):
-            raise measure.WaveformError(f"{m}_approach: a reference edge without a tank edge "
-                                        f"before it")
-        fit = fit_approach(rel)
+        run = self.b.whole(tag, mode=m, coarse=self.coarse, split=self.split_w, tail=self.tail,
+                           steps=FREQ_STEPS, cycles=cycles + 1, shift=start, prio=self.prio)
+        ph = tank_phases(run, m, source(start, cycles + 2)[1:])
+        if not np.all(np.isfinite(ph)):
+            raise measure.WaveformError(f"{tag}: a reference edge without a tank edge before it")
+        rel = loop_bhv.wrap(ph[0] - p_lock, self.tvco) + (ph - ph[0])
+        self.b.say(f"{tag}: tank phase before each injected reference edge against the predicted "
+                   f"lock phase {p_lock * 1e12:.2f} ps, {note}, ps: "
+                   + " ".join(f"{x * 1e12:+.2f}" for x in rel))
+        return run, rel
+
+    def _say_fit(self, name: str, fit: dict) -> None:
+        if "A1" in fit:
+            start = "A2 = A1 + the start move" if fit["linear_start"] else "A2 free"
+            self.b.say(f"{name}: L {fit['L'] * 1e12:+.2f} ps, A1 {fit['A1'] * 1e12:+.2f} ps, A2 "
+                       f"{fit['A2'] * 1e12:+.2f} ps ({start}), r1 {fit['r1']:.4f}, B "
+                       f"{fit['B'] * 1e12:+.2f} ps, r2 {fit['r2']:.3f}, rms "
+                       f"{fit['rms'] * 1e12:.3f} ps (approach {fit['rms0'] * 1e12:.3f}, lock "
+                       f"{fit['rms1'] * 1e12:.3f})")
+        else:
+            self.b.say(f"{name}: L {fit['L'] * 1e12:+.2f} ps, A {fit['A'] * 1e12:+.2f} ps, r1 "
+                       f"{fit['r1']:.4f}, B {fit['B'] * 1e12:+.2f} ps, r2 {fit['r2']:.3f}, rms "
+                       f"{fit['rms'] * 1e12:.3f} ps")
+
+    def lock_run(self, tag: str, shift: float, p_lock: float) -> None:
+        """The lock rows' runs, each whole deck.
+
+        1. The approach run, APPROACH_CYCLES injected reference cycles started at the predicted
+           lock phase (shift): its trajectory's fit (fit_approach) gives the deck's lock phase L,
+           the slow approach A r1^k the injection restores (1 to 6 % a cycle at a quarter
+           strength) and the part B r2^k the pulses' kick into the swing adds.
+        2. The lock run `tag`, LOCK_RUN_SETTLE + LOCK_RUN_CYCLES cycles, started moved by the d
+           (start_move) that leaves the fitted phase flattest over the cycles the rows read (a
+           start moved by d changes A alone, to A + d; d = -A where the kick has died out). A fit
+           worse than FIT_RMS or a move of more than a quarter VCO period is not used: the lock
+           run then starts at the prediction.
+        3. The two runs fitted together (fit_joint: shared L, r1, r2 and B, A2 = A1 + d; A2 free
+           where that fit is worse than FIT_RMS). The lock run has settled when its own phase,
+           a straight line fitted over the measured cycles (settled_move), moves by at most
+           SETTLED_SHARE of LOCK_LIMIT_PS there (6 ppm of the rows' 10 ppm); then the rows read
+           it. Else a third run `tag`3 of the same length starts where the joint fit puts the
+           lock run's slow part at zero (start_move on A2, B, r1, r2), and the rows read that run.
+           Where neither joint fit holds, the lock run's own fit (fit_approach) places it; where
+           that fails too, or the total move passes a quarter VCO period, no third run is made and
+           the rows read the lock run, said so.
+        Every run's lock error over its last LOCK_RUN_CYCLES (lock2_ppm, lock3_ppm) and its
+        trajectory are printed; inlock_ppm and the outputs' figures name the run the rows read."""
+        m = self.mode
+        n = LOCK_RUN_SETTLE + LOCK_RUN_CYCLES
+        first, rel0 = self._lock_whole(f"{m}_approach", shift, APPROACH_CYCLES, p_lock,
+                                       "started at it")
+        fit = fit_approach(rel0)
         what0 = (f"run {m}_approach (whole deck, {APPROACH_CYCLES} reference cycles from the "
                  f"predicted lock phase, {FREQ_STEPS} steps), corner {self.corner}")
-        self.b.say(f"{m}_approach: tank phase before each injected reference edge against the "
-                   f"predicted lock phase {p_lock * 1e12:.2f} ps, ps: "
-                   + " ".join(f"{x * 1e12:+.2f}" for x in rel))
-        self.b.say(f"{m}_approach: fit L + A r1^k + B r2^k: L {fit['L'] * 1e12:+.2f} ps, A "
-                   f"{fit['A'] * 1e12:+.2f} ps, r1 {fit['r1']:.4f}, B {fit['B'] * 1e12:+.2f} ps, "
-                   f"r2 {fit['r2']:.3f}, rms {fit['rms'] * 1e12:.3f} ps")
+        self._say_fit(f"{m}_approach: fit L + A r1^k + B r2^k", fit)
         for k, v in dict(approach_lock_ps=fit["L"], approach_slow_ps=fit["A"],
                          approach_kick_ps=fit["B"], approach_rms_ps=fit["rms"]).items():
             self.put(k, v * 1e12, what0)
         self.put("approach_slow_ratio", fit["r1"], what0)
         self.put("approach_kick_ratio", fit["r2"], what0)
         move = start_move(fit, LOCK_RUN_SETTLE, LOCK_RUN_CYCLES)
-        if fit["rms"] > 0.1e-12 or abs(move) > self.tvco / 4:
+        if fit["rms"] > FIT_RMS or abs(move) > self.tvco / 4:
             self.b.say(f"{m}_approach: the fit does not hold (rms {fit['rms'] * 1e12:.3f} ps, "
                        f"start move {move * 1e12:+.2f} ps); the lock run starts at the prediction")
             move = 0.0
-        start = shift - move
         self.put("lock_start_move_ps", move * 1e12, what0)
-        n = LOCK_RUN_SETTLE + LOCK_RUN_CYCLES
-        run = self.b.whole(tag, mode=m, coarse=self.coarse, split=self.split_w, tail=self.tail,
-                           steps=FREQ_STEPS, cycles=n + 1, shift=start, prio=self.prio)
-        ph = tank_phases(run, m, source(start, n + 2)[1:])
-        self.b.say(f"{tag}: tank phase before each injected reference edge against the "
-                   f"predicted lock phase {p_lock * 1e12:.2f} ps, started {move * 1e12:+.2f} ps "
-                   f"from it, ps: "
-                   + " ".join(f"{loop_bhv.wrap(x - p_lock, self.tvco) * 1e12:+.2f}" for x in ph))
-        fig = locked_figures(run, m, LOCK_RUN_CYCLES)
-        what = (f"run {tag} (whole deck, started where run {m}_approach's fit puts the slow "
-                f"part at zero, {LOCK_RUN_SETTLE} + {LOCK_RUN_CYCLES} reference cycles, the last "
-                f"{LOCK_RUN_CYCLES} measured, {FREQ_STEPS} steps a cycle), corner {self.corner}")
+
+        start = shift - move
+        run2, rel2 = self._lock_whole(tag, start, n, p_lock,
+                                      f"started {move * 1e12:+.2f} ps from it")
+        what2 = (f"run {tag} (whole deck, started where run {m}_approach's fit puts the slow "
+                 f"part at zero, {LOCK_RUN_SETTLE} + {LOCK_RUN_CYCLES} reference cycles, the last "
+                 f"{LOCK_RUN_CYCLES} measured, {FREQ_STEPS} steps a cycle), corner {self.corner}")
+        fig2 = locked_figures(run2, m, LOCK_RUN_CYCLES)
+        moved2 = settled_move(rel2, LOCK_RUN_CYCLES)
+        self.put("lock2_ppm", fig2["lock_ppm"], what2)
+        self.put("lock2_line_move_ps", moved2 * 1e12, what2)
+        self.put("lock2_end_ps", rel2[-1] * 1e12, what2)
+        self._read_rows(run2, rel2, fig2, tag, what2)
+
+        joint = fit_joint(rel0, rel2, move)
+        self._say_fit(f"{m}: joint fit of runs {m}_approach and {tag}", joint)
+        if joint["rms"] > FIT_RMS:
+            free = fit_joint(rel0, rel2, None)
+            self._say_fit(f"{m}: joint fit of runs {m}_approach and {tag}, A2 free", free)
+            joint = free
+        whatj = (f"runs {m}_approach and {tag} fitted together (shared L, r1, r2, B), corner "
+                 f"{self.corner}")
+        for k, v in dict(joint_lock_ps=joint["L"], joint_slow1_ps=joint["A1"],
+                         joint_slow2_ps=joint["A2"], joint_kick_ps=joint["B"],
+                         joint_rms_ps=joint["rms"]).items():
+            self.put(k, v * 1e12, whatj)
+        self.put("joint_slow_ratio", joint["r1"], whatj)
+        self.put("joint_kick_ratio", joint["r2"], whatj)
+        self.put("joint_linear_start", int(joint["linear_start"]), whatj)
+
+        limit = SETTLED_SHARE * LOCK_LIMIT_PS
+        if abs(moved2) <= limit:
+            self.b.say(f"{tag}: settled (its phase line moves {moved2 * 1e12:+.3f} ps over the "
+                       f"measured {LOCK_RUN_CYCLES} cycles, within {limit * 1e12:.2f} ps); the "
+                       f"rows read it, no third run")
+            self.put("lock_rows_run", 2, what2)
+            return
+        used, basis = joint, f"the joint fit of runs {m}_approach and {tag}"
+        if joint["rms"] > FIT_RMS:
+            own = fit_approach(rel2)
+            self._say_fit(f"{tag}: the joint fits do not hold; its own fit", own)
+            used = dict(own, A2=own["A"])
+            basis = f"run {tag}'s own fit (the joint fits do not hold)"
+        d3 = start_move(dict(used, A=used["A2"]), LOCK_RUN_SETTLE, LOCK_RUN_CYCLES)
+        if used["rms"] > FIT_RMS or abs(move + d3) > self.tvco / 4:
+            self.b.say(f"{tag}: not settled (its phase line moves {moved2 * 1e12:+.3f} ps over "
+                       f"the measured cycles), but no fit holds (rms {used['rms'] * 1e12:.3f} ps, "
+                       f"total start move {(move + d3) * 1e12:+.2f} ps): no third run, the rows "
+                       f"read run {tag}")
+            self.put("lock_rows_run", 2, what2)
+            return
+        tag3 = f"{tag}3"
+        self.b.say(f"{tag}: not settled (its phase line moves {moved2 * 1e12:+.3f} ps over the "
+                   f"measured {LOCK_RUN_CYCLES} cycles, beyond {limit * 1e12:.2f} ps): run {tag3} "
+                   f"starts {-d3 * 1e12:+.2f} ps from run {tag}'s start, by {basis}")
+        start3 = start - d3
+        run3, rel3 = self._lock_whole(tag3, start3, n, p_lock,
+                                      f"started {(move + d3) * 1e12:+.2f} ps from it")
+        what3 = (f"run {tag3} (whole deck, started where {basis} puts the slow part at zero, "
+                 f"{LOCK_RUN_SETTLE} + {LOCK_RUN_CYCLES} reference cycles, the last "
+                 f"{LOCK_RUN_CYCLES} measured, {FREQ_STEPS} steps a cycle), corner {self.corner}")
+        fig3 = locked_figures(run3, m, LOCK_RUN_CYCLES)
+        moved3 = settled_move(rel3, LOCK_RUN_CYCLES)
+        self.put("lock3_start_move_ps", (move + d3) * 1e12, what3)
+        self.put("lock3_ppm", fig3["lock_ppm"], what3)
+        self.put("lock3_line_move_ps", moved3 * 1e12, what3)
+        self.put("lock3_end_ps", rel3[-1] * 1e12, what3)
+        self.b.say(f"{tag3}: lock error {fig3['lock_ppm']:+.2f} ppm (run {tag}: "
+                   f"{fig2['lock_ppm']:+.2f}); its phase line moves {moved3 * 1e12:+.3f} ps over "
+                   f"the measured cycles; the rows read run {tag3}")
+        self._read_rows(run3, rel3, fig3, tag3, what3)
+        self.put("lock_rows_run", 3, what3)
+
+    def _read_rows(self, run: Path, rel: np.ndarray, fig: dict, tag: str, what: str) -> None:
+        """The figures of the run the lock rows read (a later call replaces an earlier one's)."""
         self.put("inlock_ppm", fig["lock_ppm"], what)
         self.put("tank_inlock_ppm", fig["tank_lock_ppm"], what)
         self.locked_outputs(run, fig, tag, what)
         self.put("dj_pp_ps_50steps", fig["dj_pp_ps"], what)
-        self.put("inlock_start_off_ps", loop_bhv.wrap(ph[1] - p_lock, self.tvco) * 1e12, what)
-        self.put("inlock_phase_move_ps", (ph[-1] - ph[-1 - LOCK_RUN_CYCLES]) * 1e12, what)
+        self.put("inlock_start_off_ps", rel[1] * 1e12, what)
+        self.put("inlock_phase_move_ps", (rel[-1] - rel[-1 - LOCK_RUN_CYCLES]) * 1e12, what)
         # the injection's correction over the run: each pulse's phase move against the phase's
         # offset from the run's end, regressed; > 0 restores (the right sign)
-        x = ph[:-1] - ph[-1]
-        if np.ptp(x) > 0.2e-12:
-            slope = float(np.polyfit(x, np.diff(ph), 1)[0])
-            self.put("inlock_restoring", -slope, what)
+        x = rel[:-1] - rel[-1]
+        slope = float(np.polyfit(x, np.diff(rel), 1)[0]) if np.ptp(x) > 0.2e-12 else math.nan
+        self.put("inlock_restoring", -slope, what)
 
     def locked_outputs(self, run: Path, fig: dict, tag: str, what: str) -> None:
         """The figures of a run in lock besides its lock error: output swing and duty error,
@@ -1324,6 +1467,10 @@ ROWS = [("lock_hi_ppm", "6.0 GHz lock error, last 20 cycles", "ppm", "<= 10"),
         ("out_swing_mv", "output swing at the serializer, worse mode", "mVppd", ">= 500"),
         ("out_duty_err_pct", "output duty-cycle error, worse mode", "%", "<= 2"),
         ("power_mw", "power of the transistor blocks, 6.0 GHz", "mW", "<= 24"),
+        ("hi_lock2_ppm", "6.0 GHz lock error of the lock run, last 20 cycles", "ppm", ""),
+        ("hi_lock3_ppm", "6.0 GHz lock error of the third run, last 20 cycles", "ppm", ""),
+        ("lo_lock2_ppm", "4.0 GHz lock error of the lock run, last 20 cycles", "ppm", ""),
+        ("lo_lock3_ppm", "4.0 GHz lock error of the third run, last 20 cycles", "ppm", ""),
         ("hi_fl_mhz", "6.0 GHz one-sided lock range from the phase-response run", "MHz", ""),
         ("hi_step_settle_cycles", "6.0 GHz cycles to settle within 10 % after a reference step",
          "", ""),

@@ -2,6 +2,7 @@
 path's deterministic-jitter run, at one corner (tt, ss or ff). How and why: doc/loop_bench.md.
 
     python3 benches/loop.py [--corner tt|ss|ff] [--table] [--only hi|lo] [--no-jitter] [--reuse]
+                            [--resume]
 """
 from __future__ import annotations
 
@@ -47,7 +48,7 @@ APPROACH_CYCLES = 40     # whole-deck approach run from the predicted lock phase
                          # two-exponential fit gives the lock phase and the swing's kick
 LOCK_RUN_SETTLE = 20     # lock run started where the approach fit puts the slow part at zero:
 LOCK_RUN_CYCLES = 20     # cycles to settle, then the cycles the rows read
-LOCK_LIMIT_PS = 0.8      # the rows' 10 ppm at 6.0 GHz: a phase move of 0.8 ps over 20 cycles
+LOCK_LIMIT = 0.8e-12     # the rows' 10 ppm at 6.0 GHz: a phase move of 0.8 ps over 20 cycles
 SETTLED_SHARE = 0.6      # a lock run whose phase line moves more than this share of it over the
                          # measured cycles has not settled: a third run from the joint fit
 FIT_RMS = 0.1e-12        # a fit worse than this (s rms) is not used
@@ -185,6 +186,7 @@ class Bench:
         self.ic: dict[str, dict[str, float]] = {}
         self.log: list[str] = []
         self.reuse = False
+        self.resume = False
         self.cal_edge: dict[str, float] = {}
 
     def folder(self, tag: str) -> Path:
@@ -211,8 +213,30 @@ class Bench:
             raise ngspice.SimError(f"iverilog {top} failed: {proc.stderr.strip()}")
 
     # ---- runs ----
+    def _done(self, kind: str, deck: str, tag: str) -> Path | None:
+        """With --resume: the run folder of an earlier run of this very deck (the same deck, cells
+        and header text, and a log that ended clean), else None."""
+        folder = self.folder(tag)
+        log = folder / f"{kind}.log"
+        try:
+            same = ((folder / f"{kind}.sp").read_text() == deck
+                    and (folder / "cells.spice").read_text() == ngspice.cells_netlist()
+                    and (folder / "header.spice").read_text() == ngspice.header_text())
+        except OSError:
+            return None
+        if not same or not log.exists() or ngspice._ERROR.search(log.read_text()):
+            return None
+        return folder
+
     def _run(self, kind: str, deck: str, tag: str, tstep: float, tstop: float,
              logic: tuple[str, dict] | None, prio: int) -> Path:
+        done = self._done(kind, deck, tag) if self.resume else None
+        if done is not None:
+            line = f"run {tag}: {kind} deck, the earlier run of the same deck reused (--resume)"
+            with self.lock:
+                self.log.append(line)
+                print(line, flush=True)
+            return done
         folder = ngspice.run_folder(f"{self.base}/{tag}")
         if logic:
             self.compile(logic[0], folder, logic[1])
@@ -973,7 +997,7 @@ class Chain:
         3. The two runs fitted together (fit_joint: shared L, r1, r2 and B, A2 = A1 + d; A2 free
            where that fit is worse than FIT_RMS). The lock run has settled when its own phase,
            a straight line fitted over the measured cycles (settled_move), moves by at most
-           SETTLED_SHARE of LOCK_LIMIT_PS there (6 ppm of the rows' 10 ppm); then the rows read
+           SETTLED_SHARE of LOCK_LIMIT there (6 ppm of the rows' 10 ppm); then the rows read
            it. Else a third run `tag`3 of the same length starts where the joint fit puts the
            lock run's slow part at zero (start_move on A2, B, r1, r2), and the rows read that run.
            Where neither joint fit holds, the lock run's own fit (fit_approach) places it; where
@@ -1030,7 +1054,7 @@ class Chain:
         self.put("joint_kick_ratio", joint["r2"], whatj)
         self.put("joint_linear_start", int(joint["linear_start"]), whatj)
 
-        limit = SETTLED_SHARE * LOCK_LIMIT_PS
+        limit = SETTLED_SHARE * LOCK_LIMIT
         if abs(moved2) <= limit:
             self.b.say(f"{tag}: settled (its phase line moves {moved2 * 1e12:+.3f} ps over the "
                        f"measured {LOCK_RUN_CYCLES} cycles, within {limit * 1e12:.2f} ps); the "
@@ -1326,7 +1350,8 @@ class Chain:
 
 def run_corner(corner: str, work: str | None = None, modes=("hi", "lo"),
                runs: set[str] | None = None, reuse: bool = False,
-               workers: int | None = None, keep_going: bool = False) -> dict:
+               workers: int | None = None, keep_going: bool = False,
+               resume: bool = False) -> dict:
     """Every run of this bench at one corner; returns the figures ({mode}_{name} and the rows'
     names), '_runs': the run behind each figure, and '_errors': each chain that failed (with
     keep_going; else the first failure raises once every chain has ended). runs picks among
@@ -1338,7 +1363,7 @@ def run_corner(corner: str, work: str | None = None, modes=("hi", "lo"),
         runs = {r for r, where in (("dj", DJ_CORNERS), ("step", STEP_CORNERS),
                                    ("pullin", LOCK_FROM_ERROR_CORNERS)) if corner in where}
     bench = Bench(work or f"loop_{corner}")
-    bench.reuse = reuse
+    bench.reuse, bench.resume = reuse, resume
     bench.gate = Gate(workers or WORKERS)
     chains = {m: Chain(bench, m, corner, runs if m == "hi" else runs & {"pullin"})
               for m in modes}
@@ -1405,6 +1430,10 @@ def main() -> int:
                     help=f"ngspice processes at once (default {WORKERS})")
     ap.add_argument("--reuse", action="store_true",
                     help="reuse the placement of the last run in the same folder (while designing)")
+    ap.add_argument("--resume", action="store_true",
+                    help="with --reuse, also take every run whose folder holds the same deck, "
+                    "cells and header and a clean log from that folder instead of running it "
+                    "again (while designing: an interrupted or changed chain goes on from there)")
     args = ap.parse_args()
     corner = args.corner or ngspice.current_corner()
     if corner not in RUN_CORNERS:
@@ -1429,8 +1458,8 @@ def main() -> int:
         snap.parent.mkdir(parents=True, exist_ok=True)
         snap.write_text(ngspice.cells_netlist())
         os.environ["SIGNOFF_NETLIST"] = str(snap)
-    figures = run_corner(corner, args.base, modes, runs, args.reuse, args.workers,
-                         keep_going=True)
+    figures = run_corner(corner, args.base, modes, runs, args.reuse or args.resume, args.workers,
+                         keep_going=True, resume=args.resume)
     src = figures.pop("_runs")
     log = figures.pop("_log")
     errors = figures.pop("_errors")

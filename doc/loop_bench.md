@@ -55,14 +55,34 @@ to 0.01 to 0.04 ps rms (every lock trajectory of CI on 50cf86b): the pulses buil
 the swing over a few cycles (B r2^k, r2 0.72 to 0.92), and the injection restores the rest slowly
 (A r1^k, 1 to 6 % a cycle at a quarter strength) to the deck's lock phase L, 4 to 21 ps from the
 prediction (doc/failures/loop-lock-approach-two-exponentials.md). The lock rows therefore come
-from two whole-deck runs: an approach run of 40 cycles from the prediction, whose trajectory is
-fitted so (r1 and r2 on a grid, L, A and B by least squares), and the lock run, started with the
-slow part moved by the d that leaves the fitted phase flattest over the cycles the rows read
-(d = -A where the kick has died out by then); it settles for 20 cycles and the rows read the next
-20. A fit worse than 0.1 ps rms, or a move of more than a quarter VCO period, is not used. Both
-runs print their trajectories and the fit. The jitter run at ss starts from the prediction moved
-by a tank-deck check run (40 cycles from the prediction, fitted over its second half at the phase
-response's restoring share), as in the CI run that met row dj.
+from two or three whole-deck runs:
+
+1. the approach run, 40 cycles from the prediction, whose trajectory is fitted so (r1 and r2 on a
+   grid, L, A and B by least squares);
+2. the lock run, started with the slow part moved by the d that leaves the fitted phase flattest
+   over the cycles the rows read (d = -A where the kick has died out by then); it settles for 20
+   cycles and the rows read the next 20. A fit worse than 0.1 ps rms, or a move of more than a
+   quarter VCO period, is not used (the lock run then starts at the prediction);
+3. the two runs fitted together: one L, r1, r2 and kick B, the lock run's slow part A2 the
+   approach run's A1 plus the known start move (or A2 free where that fit is worse than 0.1 ps
+   rms: the phase map is not linear over 15 to 30 ps). The lock run has settled when its own
+   phase, a straight line fitted over its 20 measured cycles, moves by at most 0.6 of the 0.8 ps
+   that 10 ppm allows at 6.0 GHz over 20 cycles (6 ppm); then the rows read it. Else a third run
+   of 20 + 20 cycles starts where the joint fit puts the lock run's slow part at zero (the same
+   flattest-start rule on A2), which is close to where the lock run was heading and so a small
+   move on the map, and the rows read that run. Where neither joint fit holds, the lock run's own
+   fit places the third run; where that fails too, no third run is made and the rows read the lock
+   run, and the bench says so.
+
+The third run costs a run only where the lock run has not settled; a run that settles is not
+lengthened. Every run prints its trajectory against the prediction and its minutes, and the fits;
+the figures `lock2_ppm` (the lock run) and `lock3_ppm` (the third run) each name their run, and
+the rows' figures (`inlock_ppm`, swing, duty, power) name the run they were read from
+(`lock_rows_run` is 2 or 3).
+
+The jitter run at ss starts from the prediction moved by a tank-deck check run (40 cycles from the
+prediction, fitted over its second half at the phase response's restoring share), as in the CI run
+that met row dj.
 
 The injection's reach is not always centred on the free-running rate: the phase map's mean move
 can be as large as its swing (doc/failures/loop-lo-reach.md). Where a deck's placed code puts its
@@ -107,7 +127,9 @@ At most three ngspice processes run at once (`--workers`), the jitter chain firs
 frees. The bench prints every run's minutes and milliseconds a step, and at exit its CPU minutes
 (its own and its children's) on the comment line `# cpu_minutes loop CORNER: N`. Under signoff
 every bench at every corner starts at once on eight cores, so the sum of CPU minutes sets CI's
-wall time.
+wall time. A mode's lock runs are sequential (approach, lock, and the third run where the lock run
+has not settled), so a third run adds one 40-cycle whole-deck run to that chain's wall time and
+CPU minutes; a mode whose lock run settles costs what it did with two runs.
 
 ## Options while designing
 

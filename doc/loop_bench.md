@@ -138,4 +138,8 @@ ff, `--step` adds the phase step run (whole deck, 20 cycles from the lock phase,
 20 ps later from its eighth edge), which `benches/model_bench.py --loop` compares with the model and
 which judges no row in CI, `--pullin` pulls in from the free-running phase over 70 cycles instead
 of the runs started at the lock phase, `--reuse` takes the placement of the last run in the same
-folder (`--base`), and `--table` prints the figures as a table, each with the run that made it.
+folder (`--base`), `--resume` (with the placement as `--reuse`) takes every run whose folder
+holds the same deck, cells and header text and a clean log instead of running it again, so a
+chain that was stopped or whose later steps changed goes on from its last run (the bench
+prints each run it took so), and `--table` prints the figures as a table, each with the run
+that made it.

@@ -1078,7 +1078,7 @@ class Chain:
         tag3 = f"{tag}3"
         self.b.say(f"{tag}: not settled (its phase line moves {moved2 * 1e12:+.3f} ps over the "
                    f"measured {LOCK_RUN_CYCLES} cycles, beyond {limit * 1e12:.2f} ps): run {tag3} "
-                   f"starts {-d3 * 1e12:+.2f} ps from run {tag}'s start, by {basis}")
+                   f"starts {d3 * 1e12:+.2f} ps in phase from run {tag}'s start, by {basis}")
         start3 = start - d3
         run3, rel3 = self._lock_whole(tag3, start3, n, p_lock,
                                       f"started {(move + d3) * 1e12:+.2f} ps from it")

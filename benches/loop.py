@@ -1108,8 +1108,12 @@ class Chain:
         # the injection's correction over the run: each pulse's phase move against the phase's
         # offset from the run's end, regressed; > 0 restores (the right sign)
         x = rel[:-1] - rel[-1]
-        slope = float(np.polyfit(x, np.diff(rel), 1)[0]) if np.ptp(x) > 0.2e-12 else math.nan
-        self.put("inlock_restoring", -slope, what)
+        if np.ptp(x) > 0.2e-12:
+            self.put("inlock_restoring", -float(np.polyfit(x, np.diff(rel), 1)[0]), what)
+        else:                     # an earlier run's regression does not stand for this one
+            with self.b.lock:
+                self.out.pop("inlock_restoring", None)
+                self.src.pop("inlock_restoring", None)
 
     def locked_outputs(self, run: Path, fig: dict, tag: str, what: str) -> None:
         """The figures of a run in lock besides its lock error: output swing and duty error,

@@ -1,4 +1,4 @@
-# loop: runs started at the predicted lock phase did not settle in 50 + 20 cycles (attempt 2)
+# loop: runs started at the predicted lock phase did not settle in 50 + 20 cycles (attempts 2 and 3)
 
 - Seen: CI on 50cf86b (2026-12-22): lock_hi and lock_typ 21.87 ppm at tt, lock_lo 21.86 ppm at tt
   and 47.36 ppm at ss, against 10; lock_hi at ss 6.78 ppm. Each run (hi_lock, lo_lock: whole deck,
@@ -31,3 +31,37 @@
   ff, -5 to +8 ps) the lock run held. Next (attempt 3): start the lock run where the approach run
   itself ended, moved only by what the fit says remains (its last phase less L), or run a second
   approach from the moved start and fit the two together.
+
+## Attempt 3: the approach and lock runs fitted together, a third run where the lock run moves
+
+- Change (benches/loop.py lock_run, fit_joint, settled_move; commits 784f8bf, 34213f3, 093be8b):
+  after the lock run the two runs are fitted together, one L, r1, r2 and kick B for both, the lock
+  run's slow part A2 = A1 + the known start move, or A2 free where that fit passes 0.1 ps rms. A
+  run started above L and one started below it bracket L, which the approach run alone left to a
+  slow exponential's tail. The lock run has settled when a straight line fitted to its phase over
+  its 20 measured cycles moves by at most 0.48 ps (0.6 of the 0.8 ps that 10 ppm allows at
+  6.0 GHz; 6 ppm); then the rows read it. Else a third run of 20 + 20 cycles starts where the joint
+  fit puts the lock run's slow part at zero (start_move on A2, B, r1, r2), and the rows read it.
+  The first cut compared the move in seconds with 0.48 and judged every lock run settled; found
+  in the first runs below, fixed in 34213f3.
+- Runs (this worktree, standalone, `nice -n 19`, a machine shared with other helpers: the whole
+  deck 27 to 29 ms a step against 12.5 in a quiet CI):
+  - `make run` (`benches/loop.py --corner tt --table`, 3 workers) on 784f8bf, 2026-12-22 15:38 to
+    17:03 UTC (85.0 min wall, `# cpu_minutes loop tt: 150.3`, placement included). With the
+    first cut's unit slip no third run was made. The runs repeat CI on a205d8a exactly (the same
+    circuits): hi_approach L -7.48 ps (rms 0.007), hi_lock from -15.68 to -3.01 ps, -15.01 ppm;
+    lo_approach L -21.68 ps, lo_lock from -29.77 to -19.70 ps, -4.94 ppm. Joint fits: hi L
+    -1.14 ps, A1 +10.25, A2 -5.43 (linear start), r1 0.9725, B -9.05, r2 0.750, rms 0.069 ps; lo L
+    -19.06, A2 -1.67 (linear start), rms 0.050. Line moves over the measured cycles: hi_lock
+    +1.221 ps (not settled), lo_lock +0.345 ps (settled).
+  - `benches/loop.py --corner ss --only lo --no-jitter --workers 1` on 784f8bf, 15:38 to 16:47
+    UTC (61.9 min, `# cpu_minutes loop ss: 61.7`): lo_approach L -20.36 ps (rms 0.029), lo_lock
+    from -30.68 to -15.13 ps, -24.57 ppm (as CI). Then `--resume --workers 2` on 34213f3, 16:47 to
+    17:04 UTC (16.6 min, `# cpu_minutes loop ss: 17.0`; every earlier run taken from its folder):
+    the joint fit with A2 = A1 + move passed 0.1 ps (rms 0.127 ps), with A2 free it held: L
+    -10.77 ps, A1 +22.25, A2 -8.83, r1 0.9825, B -11.16, r2 0.790, rms 0.079 ps. lo_lock's line
+    moved +1.889 ps: third run lo_lock3 from -21.38 ps (+9.35 ps in phase from lo_lock's start)
+    rose to -9.60 ps by cycle 27 and ended at -9.73 ps at cycle 40 (1.0 ps above the joint L); line
+    move -0.012 ps; lock_lo at ss -0.07 ppm (run lo_lock3), met. The linear start model missed
+    here (A2 -8.54 against the free -8.83, rms 0.127 against 0.079 ps), but once the two runs
+    bracket L the free fit places the start within the kick's reach of lock.

@@ -65,3 +65,20 @@
     move -0.012 ps; lock_lo at ss -0.07 ppm (run lo_lock3), met. The linear start model missed
     here (A2 -8.54 against the free -8.83, rms 0.127 against 0.079 ps), but once the two runs
     bracket L the free fit places the start within the kick's reach of lock.
+  - `benches/loop.py --corner tt --table --resume` (3 workers) on 093be8b, 17:08:49 to 17:30 UTC
+    (21.4 min, `# cpu_minutes loop tt: 22.2`; every run of `make run` above taken from its
+    folder): lo_lock settled (line +0.345 ps), the rows read it, lock_lo at tt -4.94 ppm, no third
+    run. hi_lock not settled (line +1.221 ps): third run hi_lock3 from -10.11 ps (+5.57 ps in phase
+    from hi_lock's start) rose to -0.84 ps by cycle 23, held to cycle 27 and then fell slowly to
+    -1.08 ps at cycle 40 (joint L -1.14); line move -0.218 ps; lock_hi at tt +2.50 ppm (run
+    hi_lock3, 21.2 min), met.
+- Result: the two rows CI on a205d8a missed are met by the third run, each from its own run:
+  lock_hi tt +2.50 ppm (hi_lock3), lock_lo ss -0.07 ppm (lo_lock3); lock_lo tt -4.94 ppm stays
+  with its lock run. Not run with this change: tt's `make run` from the start with the fixed
+  criterion in one invocation (it was the first run plus the resumed one above), ss at 6.0 GHz,
+  ff, and CI; at ss 6.0 GHz (5.14 ppm in CI) the line move is near the 0.48 ps bound, so a third
+  run may or may not be made there. Both third runs end with a slow drift of 0.01 to 0.02 ps a
+  cycle in the last ten cycles (hi_lock3 down from -0.84 to -1.08 ps, lo_lock3 from -9.60 to
+  -9.73 ps), well inside the rows' 0.8 ps. Cost: a third run is one whole-deck run of 40 cycles
+  (21.2 min at 6.0 GHz, 16.5 min at 4.0 GHz on this loaded machine), made only where the lock
+  run moved.

@@ -34,7 +34,7 @@
 
 ## Attempt 3: the approach and lock runs fitted together, a third run where the lock run moves
 
-- Change (benches/loop.py lock_run, fit_joint, settled_move; commits 784f8bf, 34213f3, 093be8b):
+- Change (benches/loop.py lock_run, fit_joint, settled_move; commits 784f8bf, 34213f3, 093be8b, 52dae1f):
   after the lock run the two runs are fitted together, one L, r1, r2 and kick B for both, the lock
   run's slow part A2 = A1 + the known start move, or A2 free where that fit passes 0.1 ps rms. A
   run started above L and one started below it bracket L, which the approach run alone left to a

@@ -1114,6 +1114,11 @@ def main() -> int:
     load_benches()
     corner = ngspice.current_corner()
     ngspice.report_cpu_minutes("model", corner)
+    if corner in SIGNOFF_CORNERS and ngspice.left_out_of_ci(
+            "model", "its block measurements and model runs took about 38 minutes at ss in CI "
+            "a205d8a and run about 2.3 times slower on the machine of 2026-12-22, beyond CI's "
+            "120 minutes with the benches before it"):
+        return 3
     if os.environ.get("SIGNOFF_DIR") and corner not in SIGNOFF_CORNERS:
         print(f"model bench: not run under signoff at corner {corner}: its rows bind at "
               f"{', '.join(SIGNOFF_CORNERS)} (the stretch rows elsewhere are not measured in CI; "

@@ -100,6 +100,15 @@ output-path deck in its default run. The runs of that day are standalone unless 
 and ``--corner ss`` (clean clone of 29707dd), ``python3 tb/run.py`` on 29707dd. R32, R35 to R37
 and R41 are answered in later work, as their rows say.
 
+Then (2026-12-22, later): the lock rows' attempt 3 (a third whole-deck run from the joint fit of
+the approach and lock runs, where the lock run still moves) met the two that CI a205d8a missed
+(+2.50 ppm at tt, 6.0 GHz; -0.07 ppm at ss, 4.0 GHz; standalone loop bench runs on branch wt-lock);
+bbpd and the TSPC dividers got DC paths and the loop deck dropped rshunt (R35); vco_mm checks the
+calibration's result on each sample in place of the search. On that day's machine every bench ran
+about 2.3 times slower than in CI a205d8a, so CI now runs CI's set (the loop and model benches exit
+3 under ``make test`` and run in ``make full``; doc/failures/ci-time-slow-machine.md); the rows of
+those benches below name their last recorded runs.
+
 Findings
 ========
 

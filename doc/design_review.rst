@@ -487,8 +487,12 @@ Findings
      - The DJ run on the output-path deck; each bench prints its CPU minutes and ``.ci/run`` their
        sum.
      - partly: the DJ chain costs 33.6 CPU-minutes and the loop bench at ss about 110; CI's sum is
-       in its own output.
-     - build/runs/loop_ss, 2026-12-22
+       in its own output. With every bench, CI a205d8a took 90.7 minutes and 495.6 CPU-minutes; on
+       the slower machine of the same day's evening a CI with them would pass 120 minutes, so the
+       loop and model benches run in ``make full`` and CI's set leaves them out, each of their rows
+       on signoff/pending with its last recorded result (doc/failures/ci-time-slow-machine.md).
+       Open: a loop and a model bench that fit CI.
+     - build/runs/loop_ss, 2026-12-22; CI a205d8a; the CI named in the README
    * - C1. The DTC is trimmed only at start-up; drift makes tracking pull the VCO off frequency.
      - A retrim while locked by skipping single pulses, and a temperature ramp after lock in the
        model. The revised plan answers the same drift by tracking on skipped pulses (R26).

@@ -72,26 +72,27 @@ under build/runs/).
 | lock from cold start, ss, 6.0 / 4.0 GHz | 37.52 / 37.54 us | <= 40 | model with logic | model bench in CI a205d8a |
 | monitor reading of the free-running frequency, ss | 0.019 % | <= 0.25 | model with logic | model bench in CI a205d8a |
 | loss-of-lock flag after a step to twice the lock-range edge, ss, 6.0 / 4.0 GHz | 64 / 80 reference cycles | <= 256 | model with logic | model bench in CI a205d8a |
-| logic bench | 76 cases, 2 failures, both listed misses | 0 | logic | logic bench in CI a205d8a |
-| VCO coverage beyond 6.0 / 4.0 GHz, every corner, -40 and 125 C | 3.29 to 5.24 % / 2.67 to 4.60 % | >= 1.5 | schematic | vco bench in CI a205d8a |
-| VCO start-up loop gain / fine over coarse step / mode purity | 2.36 to 3.04 / 1.58 to 2.81 / 65.5 to 68.1 dB | >= 2 / >= 1.2 / >= 20 | schematic | vco bench in CI a205d8a |
-| VCO saturation margin, read on a settled swing | 2.0 (tt -40 C) to 60.6 mV (ss -40 C) | >= 0 | schematic | vco bench in CI a205d8a |
-| cores' phase drift under mismatch, ss, 20 seeded samples | 1.28 to 1.66 deg | <= 5 | schematic | vco_mm bench in CI a205d8a |
-| detector window W at 6.0 / 4.0 GHz, tt / ss / ff | 57.0 / 83.2; 68.5 / 100.7; 45.5 / 66.8 ps; no wrong flag | 42-78 / 63-117 | schematic | bbpd_window bench in CI a205d8a |
+| logic bench | 76 cases, 2 failures, both listed misses | 0 | logic | logic bench in CI c8e9727 |
+| VCO coverage beyond 6.0 / 4.0 GHz, every corner, -40 and 125 C | 3.29 to 5.24 % / 2.67 to 4.60 % | >= 1.5 | schematic | vco bench in CI c8e9727 |
+| VCO start-up loop gain / fine over coarse step / mode purity | 2.36 to 3.04 / 1.58 to 2.81 / 65.5 to 68.1 dB | >= 2 / >= 1.2 / >= 20 | schematic | vco bench in CI c8e9727 |
+| VCO saturation margin, read on a settled swing | 2.0 (tt -40 C) to 60.6 mV (ss -40 C) | >= 0 | schematic | vco bench in CI c8e9727 |
+| cores' phase drift under mismatch, ss, 20 seeded samples (the calibration's result checked on each) | 1.30 to 1.78 deg | <= 5 | schematic | vco_mm bench in CI c8e9727 |
+| detector window W at 6.0 / 4.0 GHz, tt / ss / ff | 57.0 / 83.2; 68.5 / 101.2; 45.5 / 67.3 ps; no wrong flag | 42-78 / 63-117 | schematic | bbpd_window bench in CI c8e9727 |
 | injector spread, 6.0 GHz | 0.105 rad at ss 125 C; 0.071 to 0.174 rad over the corners, temperature ends and crossings, 0.223 rad in the low mode at the hot crossing | 0.10 +-10 % at ss 125 C, <= 0.20 (budget) | schematic | `benches/inj.py` (doc/injector_corners.md) |
 | injector edge template, ss 125 C | 0.51 ps (4.83 ps/rad, lock error 2.8 ppm) | <= 0.6 (budget) | schematic | same runs |
 | injector enable and skip toggled 0.2 to 0.3 ns after reference edges, tt, ss -40 and 125 C, ff -40 C | 152 of 152 pulses, exactly one dropped a skip request, no runt or late pulse | | schematic | same runs |
 | div2_cml and outbuf_cml on bias_beta at -40 and 125 C, 0.2 V peak differential in | div2: rail-to-rail clock everywhere, chain /24 and /16; outbuf: 647 mVppd (ss 125 C) to 1561 | outbuf >= 500 | schematic | `benches/div.py` (doc/cml_corners.md) |
 
-CI's time: CI a205d8a ran 90.7 minutes (5440 s; sign-off's faults check 7.5 of them), just over
-the 90 minutes CI aims at, while four helper jobs ran block benches beside it at the lowest
-priority. The loop bench's run folders appear at 08:14, 19 minutes after the vco and vco_mm
-benches' (07:55), and the loop at ss, the longest chain (the jitter run alone 34 minutes), ended
-last. The benches printed 490.3 CPU-minutes (loop ss 106.4, ff 70.3, tt 69.4; vco_mm 70.2; vco
-65.6; model ss 62.9; bbpd_window 42.2 with the fault's reruns; logic 1.8), and make test used
-495.6, above the 480 of eight cores and far above the 200 that a machine with two cores would
-allow. The model bench at tt and ff, the fault bbpd_polarity (release run only), the phase-step
-run (`--step`) and the injector bench run outside CI.
+CI's time: CI c8e9727 (CI's set) ran 54.9 minutes (3292 s; sign-off's faults check 10.2 of
+them) and make test used 347.1 CPU-minutes; the benches printed 337.7 (vco 151.3 over three
+corners at -40 and 125 C, vco_mm 115.5 for 20 samples, bbpd_window 64.9 with the fault's reruns,
+logic 6.0; the loop and model benches exit 3 there). That is under the 480 of eight cores, not
+under the 200 that a machine with two cores would allow. The same decks ran about 2.3 times slower
+on that machine than in CI a205d8a, which took 90.7 minutes and 495.6 CPU-minutes with every bench
+(loop ss 106.4, ff 70.3, tt 69.4; model ss 62.9); a CI of e021a7a with them was stopped 70 minutes
+in, its loop and model benches still at their placement (doc/failures/ci-time-slow-machine.md).
+The model bench at tt and ff, the fault bbpd_polarity (release run only) and the phase-step run
+(`--step`) run outside CI, as do the loop and model benches now (`make full`).
 
 Faults: four are entered in signoff/ditmo.toml. In CI sign-off plants three and each is caught:
 swapped_edges (the measurements' tests), coarse_compare (the logic bench) and window_mode_gate

@@ -1,13 +1,12 @@
 # Ditmo: the two commands of the README.
 #   make run    the whole transistor loop at the typical corner, and its table of results
 #   make test   everything CI runs: measurement tests, logic tests, the behavioural loop, and
-#               `signoff run signoff/ditmo.toml` on CI's set of benches (the long ones, the whole
-#               transistor loop and the model, run in `make full`; only SIGNOFF PASS is signed off)
+#               `signoff run signoff/ditmo.toml` whole (only SIGNOFF PASS is signed off)
 PYTHON ?= python3
 export PYTHONDONTWRITEBYTECODE := 1
 
 .PHONY: run test setup tools measure-tests logic-tests loop-bhv signoff plots clean \
-        model-corners step release full
+        model-corners release
 
 run: setup tools
 	$(PYTHON) benches/loop.py --corner tt --table
@@ -36,25 +35,15 @@ loop-bhv:
 signoff:
 	signoff run signoff/ditmo.toml
 
-# What CI leaves out for its time (signoff/pending names each with its last recorded result):
-#   full           the whole sign-off: CI's set and the long benches, the whole transistor loop at
-#                  every corner and the model at ss (DITMO_FULL=1; about 3 hours on 8 cores)
-#   model-corners  the model bench at tt and ff (the stretch rows; about 35 minutes a corner)
-#   step           the model fitted at ss, then the loop's phase-step run and their comparison
-#   release        the release run of sign-off with the long benches, which also plants the fault
-#                  bbpd_polarity
+# Longer runs outside the sign-off, their results recorded on signoff/pending:
+#   model-corners  the model bench at tt and ff (the stretch rows)
+#   release        the release run of sign-off
 model-corners: setup tools
 	$(PYTHON) benches/model_bench.py --corner tt
 	$(PYTHON) benches/model_bench.py --corner ff
 
-step: setup tools
-	$(PYTHON) benches/model_bench.py --corner ss --loop
-
-full: setup tools
-	DITMO_FULL=1 signoff run signoff/ditmo.toml
-
 release: setup tools
-	DITMO_FULL=1 signoff run signoff/ditmo.toml --release
+	signoff run signoff/ditmo.toml --release
 
 plots:
 	$(PYTHON) doc/plots/make_plots.py

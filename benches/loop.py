@@ -1439,10 +1439,6 @@ def main() -> int:
                     "cells and header and a clean log from that folder instead of running it "
                     "again (while designing: an interrupted or changed chain goes on from there)")
     args = ap.parse_args()
-    if ngspice.left_out_of_ci("loop", "its chain of runs at ss took 60 minutes in CI a205d8a "
-                              "and runs about 2.3 times slower on the machine of 2026-12-22, "
-                              "beyond CI's 120 minutes with the benches before it"):
-        return 3
     corner = args.corner or ngspice.current_corner()
     if corner not in RUN_CORNERS:
         print(f"loop bench: no runs defined at corner {corner}", file=sys.stderr)

@@ -999,7 +999,7 @@ def logic_figures(fit_path: Path, work: Path) -> tuple[dict, bool]:
     return out, unlocked
 
 
-SIGNOFF_CORNERS = ("ss",)   # under signoff: the corner its rows bind at (CI time)
+SIGNOFF_CORNERS = ("ss",)   # under signoff: the corner its binding rows are at
 LOGIC_TARGET = ["sim", "TB=ctrl"]   # tb/'s closed-loop tests of ditmo_ctrl (tb/test_ctrl.py)
 
 
@@ -1114,15 +1114,11 @@ def main() -> int:
     load_benches()
     corner = ngspice.current_corner()
     ngspice.report_cpu_minutes("model", corner)
-    if corner in SIGNOFF_CORNERS and ngspice.left_out_of_ci(
-            "model", "its block measurements and model runs took about 38 minutes at ss in CI "
-            "a205d8a and run about 2.3 times slower on the machine of 2026-12-22, beyond CI's "
-            "120 minutes with the benches before it"):
-        return 3
     if os.environ.get("SIGNOFF_DIR") and corner not in SIGNOFF_CORNERS:
-        print(f"model bench: not run under signoff at corner {corner}: its rows bind at "
-              f"{', '.join(SIGNOFF_CORNERS)} (the stretch rows elsewhere are not measured in CI; "
-              f"run `python3 benches/model_bench.py --corner {corner}` standalone)", file=sys.stderr)
+        print(f"model bench: declines corner {corner} under signoff: its binding rows are at "
+              f"{', '.join(SIGNOFF_CORNERS)}, and the stretch rows at tt and ff are a make target "
+              f"(`make model-corners`, `python3 benches/model_bench.py --corner {corner}`) whose "
+              f"recorded results signoff/pending names", file=sys.stderr)
         return 3
     tag = f"model_{corner}" + ("_fit" if args.fit else "")
     prefix = "" if os.environ.get("SIGNOFF_DIR") else f"{tag}/"

@@ -213,22 +213,6 @@ def cpu_minutes() -> float:
     return (own.ru_utime + own.ru_stime + kids.ru_utime + kids.ru_stime) / 60
 
 
-FULL_ENV = "DITMO_FULL"   # set to 1: the sign-off runs the long benches too (`make full`)
-
-
-def left_out_of_ci(bench: str, why: str) -> bool:
-    """True (and says so on stderr) when this is a sign-off run of CI's set: under signoff without
-    DITMO_FULL=1 the long benches (the whole transistor loop, the model with its block
-    measurements) exit 3, their rows have no value, and signoff/pending lists them with their last
-    recorded results. Standalone runs and `make full` (DITMO_FULL=1) run them."""
-    if not os.environ.get("SIGNOFF_DIR") or os.environ.get(FULL_ENV) == "1":
-        return False
-    print(f"{bench} bench: left out of this sign-off run (CI's set): {why}; `make full` runs the "
-          f"whole sign-off with it ({FULL_ENV}=1), and signoff/pending lists its rows with their "
-          f"last recorded results", file=sys.stderr)
-    return True
-
-
 def report_cpu_minutes(bench: str, corner: str | None = None) -> None:
     """At exit, print this bench's CPU minutes on a comment line, which .ci/run adds up."""
     corner = corner or current_corner()

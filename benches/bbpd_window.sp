@@ -2,36 +2,63 @@
 * Any corner: every threshold is the run's own vdd / 2. Codes: coarse 16, fine 32.
 *
 * For each mode from m0 to m1 - 1 (0: mode_hi high, 1: low) the bench bisects three flip points of
-* the div_clk edge time tdiv (after the ref_clk edge, pin to pin): the main one (bb_late, 200 ps
-* bracket, 8 halvings: 0.78 ps) and the early (win_early) and late (win_late) window edges (70 ps
-* brackets, 7 halvings: 0.55 ps), so each W below is within 0.7 ps. W early = main - early flip,
-* W late = late flip - main: the window at the sampler level, referred to the div_clk pin.
-* Then four runs place the edge at -out, -in, +in, +out ps from the main flip
-* (mode_hi high: in 40, out 83; low: in 60, out 125) and read both flags twice (just after the
-* retime edge and just before the next). The preset cycle before each test sets the opposite
-* answer on the flag under test, so a flag that does not change fails.
-* Want: -out: win_early 1, win_late 0; -in and +in: 0, 0; +out: 0, 1.
-* Figures, by mode run: w_hi_early_ps, w_hi_late_ps, flip_hi_ps (main flip, pin to pin),
-* errors_hi; w_lo_early_ps, w_lo_late_ps, flip_lo_ps, errors_lo; errors (wrong flag readings and
-* bracket misses of the modes run, bar 0).
+* the div_clk edge time (after the ref_clk edge, source to source): the main one (bb_late) and the
+* early (win_early) and late (win_late) window edges. W early = main - early flip, W late = late
+* flip - main: the window at the sampler level, referred to the div_clk pin.
+*
+* Each run starts from the operating point with ref_clk and div_clk high, so the samplers' first
+* precharge lasts the 2 ns of a reference low phase, as in the running detector; test cycle k
+* follows at 2.2 ns + 4 ns k, and every flag is read at the retimed outputs 2.6 ns after the
+* cycle's reference edge (just after the retime edge) and, for the half-slip cycles, again 5.85 ns
+* after it (just before the next retime edge). The samplers precharge before every decision and
+* their latches sit behind isolation inverters, so one test cycle does not lean on the one before.
+*
+* Runs of a mode:
+* 1. guess: one cycle with the edge 100 ps after the reference edge, well before the sampler clock;
+*    it measures the clock and the three sampler inputs dm, de, dl at vdd/2. The main flip lies
+*    the sampler's own instant after its clock (1.0 to 1.6 inverter delays of the clock's last
+*    stage), and each window flip about the branch delay step from the main one.
+* 2. main: both ends of the bracket (from 0.8 to 2.0 clock-stage delays after the guess crossing)
+*    and the first halving; then one run a halving, 6 in all (about 0.5 ps).
+* 3. window: the four ends of the early and late brackets (-4.5 to +3.5 ps about the main flip
+*    less or plus the branch step), the four half-slip cycles at -in, +out, +in, -out from the main
+*    flip (mode_hi high: in 40, out 83 ps; low: in 60, out 125 ps) and the first halvings, in one
+*    run; then one run a halving of both, 4 in all (0.5 ps). So each W is within 0.5 ps.
+* A bracket end that reads the wrong side counts as an error. The half-slip cycles follow cycles
+* that leave the opposite answer on the flag under test, so a flag that does not change fails.
+* Want: -in: win_early 0, win_late 0; +out: 0, 1; +in: 0, 0; -out: 1, 0.
+* Figures, by mode run: w_hi_early_ps, w_hi_late_ps, flip_hi_ps (main flip, source to source),
+* errors_hi, steps_hi (time points of all runs); the same with lo; errors (wrong flag readings
+* and bracket misses of the modes run, bar 0).
 .include header.spice
 .include cells.spice
-.param tdiv=380p tpre=280p mhi=1 m0=0 m1=2
+.param e0=380p e1=380p e2=380p e3=380p e4=380p e5=380p e6=380p e7=380p e8=380p e9=380p
+.param mhi=1 m0=0 m1=2
 .csparam vh = {vdd/2}
 .csparam vdd_v = {vdd}
 .csparam mfirst = {m0}
 .csparam mend = {m1}
 .option method=trap reltol=1e-4
 Vdd vdd 0 {vdd}
-* ref_clk: 0 to vdd, 50 ps edges, 50 % duty, through 50 ohm and 100 um of wire (20 fF)
-Vref refsrc 0 pulse(0 {vdd} 1n 50p 50p 1.95n 4n)
+* ref_clk: 0 to vdd, 50 ps edges, 50 % duty, through 50 ohm and 100 um of wire (20 fF); high at
+* the operating point, falling at 0.2 ns, rising at 2.2 ns + 4 ns k for test cycle k
+Vref refsrc 0 pulse({vdd} 0 0.2n 50p 50p 1.95n 4n)
 Rref refsrc ref_clk 50
 Cref ref_clk 0 20f
-* div_clk: cycle 0 edge at tpre (preset), cycles 1 and 2 at tdiv after the reference edge;
-* 30 ps edges behind 100 ohm and 100 um of wire
-Vdiv divsrc 0 pwl(0 0 {1n+tpre} 0 {1n+tpre+30p} {vdd} {3n+tpre} {vdd} {3n+tpre+30p} 0
-+ {5n+tdiv} 0 {5n+tdiv+30p} {vdd} {7n+tdiv} {vdd} {7n+tdiv+30p} 0
-+ {9n+tdiv} 0 {9n+tdiv+30p} {vdd} {11n+tdiv} {vdd} {11n+tdiv+30p} 0)
+* div_clk: high at the operating point and falling at e0, 2.2 ns before the first test edge; test
+* cycle k rises e_k after its reference edge and stays high for 2 ns; 30 ps edges behind 100 ohm
+* and 100 um of wire
+Vdiv divsrc 0 pwl(0 {vdd} {e0} {vdd} {e0+30p} 0
++ {2.2n+e0} 0 {2.23n+e0} {vdd} {4.2n+e0} {vdd} {4.23n+e0} 0
++ {6.2n+e1} 0 {6.23n+e1} {vdd} {8.2n+e1} {vdd} {8.23n+e1} 0
++ {10.2n+e2} 0 {10.23n+e2} {vdd} {12.2n+e2} {vdd} {12.23n+e2} 0
++ {14.2n+e3} 0 {14.23n+e3} {vdd} {16.2n+e3} {vdd} {16.23n+e3} 0
++ {18.2n+e4} 0 {18.23n+e4} {vdd} {20.2n+e4} {vdd} {20.23n+e4} 0
++ {22.2n+e5} 0 {22.23n+e5} {vdd} {24.2n+e5} {vdd} {24.23n+e5} 0
++ {26.2n+e6} 0 {26.23n+e6} {vdd} {28.2n+e6} {vdd} {28.23n+e6} 0
++ {30.2n+e7} 0 {30.23n+e7} {vdd} {32.2n+e7} {vdd} {32.23n+e7} 0
++ {34.2n+e8} 0 {34.23n+e8} {vdd} {36.2n+e8} {vdd} {36.23n+e8} 0
++ {38.2n+e9} 0 {38.23n+e9} {vdd} {40.2n+e9} {vdd} {40.23n+e9} 0)
 Rdiv divsrc div_clk 100
 Cdiv div_clk 0 20f
 * codes: coarse 16, fine 32; mode_hi from the parameter mhi
@@ -44,183 +71,281 @@ Cwe win_early 0 30f
 Cwl win_late 0 30f
 Xdut ref_clk div_clk hi lo lo lo lo hi lo lo lo lo lo mode_hi bb_late win_early win_late vdd 0 bbpd
 .control
-save ref_clk div_clk bb_late win_early win_late xdut.clk xdut.dm
+save ref_clk div_clk bb_late win_early win_late xdut.nf xdut.clk xdut.dm xdut.de xdut.dl
 let errors = 0
-let merr = 0
 compose modes values 1 0
-compose wnom values 60e-12 90e-12
 compose win values 40e-12 60e-12
 compose wout values 83e-12 125e-12
-compose res values 0 0 0 0 0 0
+* halvings: main, window
+let nmain = 6
+let nwin = 4
 let m = mfirst
 while m lt mend
   let merr = errors
+  let steps = 0
   let mv = modes[m]
   alterparam mhi = $&mv
-  * ---- first guess of the main flip: clock delay minus the main branch's div path delay
-  alterparam tdiv = 380e-12
-  alterparam tpre = 280e-12
-  reset
-  tran 5p 7.7n 0 5p
-  meas tran tr1 when v(ref_clk)=$&vh rise=2
-  meas tran tc1 when v(xdut.clk)=$&vh rise=2
-  meas tran td1 when v(div_clk)=$&vh rise=2
-  meas tran tm1 when v(xdut.dm)=$&vh rise=2
-  let g = tc1 - tr1 - (tm1 - td1)
-  set gs = $&g
-  destroy all
-  setplot const
-  let guess = $gs
-  * ---- three bisections: s = 0 main (bb_late), 1 early (win_early), 2 late (win_late)
-  let s = 0
-  while s lt 3
-    if s eq 0
-      let c = guess + 50e-12
-      let span = 100e-12
+  * ph: 0 guess, 1 main ends and first halving, 2 main halving, 3 window ends, half-slip cycles
+  * and first window halvings, 4 window halving, 5 done
+  let ph = 0
+  let k = 0
+  while ph lt 5
+    * ---- edges of this run's cycles
+    * (ev has at least two elements: ngspice cannot index a scalar)
+    if ph eq 0
+      compose ev values 100e-12 100e-12
+      let nc = 1
     end
-    if s eq 1
-      let c = tz - wnom[m]
-      let span = 35e-12
+    if ph eq 1
+      compose ev values 0 0 0
+      let nc = 3
+      let ev[0] = lo
+      let ev[1] = hi
+      let ev[2] = (lo + hi) / 2
     end
-    if s eq 2
-      let c = tz + wnom[m]
-      let span = 35e-12
+    if ph eq 2
+      compose ev values 0 0
+      let nc = 1
+      let ev[0] = (lo + hi) / 2
+      let ev[1] = ev[0]
     end
-    let lo = c - span
-    let hi = c + span
-    * k = -2, -1: bracket checks at lo and hi; then 8 halvings of 200 ps or 7 of 70 ps
-    let kend = 7
-    if s eq 0
-      let kend = 8
+    if ph eq 3
+      compose ev values 0 0 0 0 0 0 0 0 0 0
+      let nc = 10
+      let ev[0] = elo
+      let ev[1] = tz - win[m]
+      let ev[2] = tz + wout[m]
+      let ev[3] = tz + win[m]
+      let ev[4] = ehi
+      let ev[5] = tz - wout[m]
+      let ev[6] = llo
+      let ev[7] = lhi
+      let ev[8] = (elo + ehi) / 2
+      let ev[9] = (llo + lhi) / 2
     end
-    let k = -2
-    while k lt kend
-      if k eq -2
-        let mid = lo
-      end
-      if k eq -1
-        let mid = hi
-      end
-      if k ge 0
-        let mid = (lo + hi) / 2
-      end
-      let tp = mid - 200e-12
-      alterparam tdiv = $&mid
-      alterparam tpre = $&tp
-      reset
-      tran 5p 7.7n 0 5p
-      meas tran b0 find v(bb_late) at=7.6n
-      meas tran b1 find v(win_early) at=7.6n
-      meas tran b2 find v(win_late) at=7.6n
-      set sb0 = $&b0
-      set sb1 = $&b1
-      set sb2 = $&b2
-      destroy all
-      setplot const
-      let rb0 = $sb0
-      let rb1 = $sb1
-      let rb2 = $sb2
-      * late side of the flip under test
-      let lateside = rb0 gt vh
-      if s eq 1
-        let lateside = rb1 lt vh
-      end
-      if s eq 2
-        let lateside = rb2 gt vh
-      end
-      if k eq -2
-        if lateside
-          let errors = errors + 1
-          echo "bisection $&s mode $&mv: low end of the bracket reads late"
-        end
-      end
-      if k eq -1
-        if lateside eq 0
-          let errors = errors + 1
-          echo "bisection $&s mode $&mv: high end of the bracket reads early"
-        end
-      end
-      if k ge 0
-        if lateside
-          let hi = mid
-        else
-          let lo = mid
-        end
-      end
-      let k = k + 1
+    if ph eq 4
+      compose ev values 0 0
+      let nc = 2
+      let ev[0] = (elo + ehi) / 2
+      let ev[1] = (llo + lhi) / 2
     end
-    let flip = (lo + hi) / 2
-    if s eq 0
-      let tz = flip
+    let pe = vector(10) * 0 + ev[nc - 1]
+    let j = 0
+    while j lt nc
+      let pe[j] = ev[j]
+      let j = j + 1
     end
-    let res[3 * m + s] = flip
-    let s = s + 1
-  end
-  * ---- the four offsets
-  let j = 0
-  while j lt 4
-    if j eq 0
-      let x = -wout[m]
-      let tp = tz
-      let we = 1
-      let wl = 0
+    let p0 = pe[0]
+    let p1 = pe[1]
+    let p2 = pe[2]
+    let p3 = pe[3]
+    let p4 = pe[4]
+    let p5 = pe[5]
+    let p6 = pe[6]
+    let p7 = pe[7]
+    let p8 = pe[8]
+    let p9 = pe[9]
+    alterparam e0 = $&p0
+    alterparam e1 = $&p1
+    alterparam e2 = $&p2
+    alterparam e3 = $&p3
+    alterparam e4 = $&p4
+    alterparam e5 = $&p5
+    alterparam e6 = $&p6
+    alterparam e7 = $&p7
+    alterparam e8 = $&p8
+    alterparam e9 = $&p9
+    let tstop = 4.85e-9 + 4e-9 * (nc - 1)
+    if ph eq 0
+      let tstop = 3.8e-9
     end
-    if j eq 1
-      let x = -win[m]
-      let tp = tz - 200e-12
-      let we = 0
-      let wl = 0
-    end
-    if j eq 2
-      let x = win[m]
-      let tp = tz + 200e-12
-      let we = 0
-      let wl = 0
-    end
-    if j eq 3
-      let x = wout[m]
-      let tp = tz
-      let we = 0
-      let wl = 1
-    end
-    let tt = tz + x
-    alterparam tdiv = $&tt
-    alterparam tpre = $&tp
     reset
-    tran 5p 10.9n 0 5p
-    meas tran e1 find v(win_early) at=7.6n
-    meas tran e2 find v(win_early) at=10.85n
-    meas tran l1 find v(win_late) at=7.6n
-    meas tran l2 find v(win_late) at=10.85n
-    set se1 = $&e1
-    set se2 = $&e2
-    set sl1 = $&l1
-    set sl2 = $&l2
+    tran 5p $&tstop 0 5p
+    * ---- flags of each cycle: a just after its retime edge, b just before the next (0: low,
+    * 1: high, 2: not read; no negative numbers: compose would read "1 -1" as 1 - 1)
+    let fa0 = vector(nc + 1) * 0 + 2
+    let fa1 = vector(nc + 1) * 0 + 2
+    let fa2 = vector(nc + 1) * 0 + 2
+    let fb1 = vector(nc + 1) * 0 + 2
+    let fb2 = vector(nc + 1) * 0 + 2
+    let j = 0
+    while j lt nc
+      if ph gt 0
+        let ta = 4.8e-9 + 4e-9 * j
+        unlet b0 b1 b2
+        meas tran b0 find v(bb_late) at=$&ta
+        meas tran b1 find v(win_early) at=$&ta
+        meas tran b2 find v(win_late) at=$&ta
+        let fa0[j] = b0 gt vh
+        let fa1[j] = b1 gt vh
+        let fa2[j] = b2 gt vh
+      end
+      if j lt nc - 1
+        let tb = 8.05e-9 + 4e-9 * j
+        unlet b1 b2
+        meas tran b1 find v(win_early) at=$&tb
+        meas tran b2 find v(win_late) at=$&tb
+        let fb1[j] = b1 gt vh
+        let fb2[j] = b2 gt vh
+      end
+      let j = j + 1
+    end
+    * ---- guess: clock, its last stage's delay and the sampler inputs
+    let g0 = 0
+    let g1 = 0
+    let g2 = 0
+    let g3 = 0
+    if ph eq 0
+      meas tran tn when v(xdut.nf)=$&vh fall=1
+      meas tran tc when v(xdut.clk)=$&vh rise=1
+      meas tran tm when v(xdut.dm)=$&vh rise=1
+      meas tran te when v(xdut.de)=$&vh rise=1
+      meas tran tl when v(xdut.dl)=$&vh rise=1
+      let g0 = 100e-12 + tc - tm
+      let g1 = tc - tn
+      let g2 = te - tm
+      let g3 = tm - tl
+    end
+    let n = length(time)
+    set sa0 = ( $&fa0 )
+    set sa1 = ( $&fa1 )
+    set sa2 = ( $&fa2 )
+    set sb1 = ( $&fb1 )
+    set sb2 = ( $&fb2 )
+    set sg0 = $&g0
+    set sg1 = $&g1
+    set sg2 = $&g2
+    set sg3 = $&g3
+    set sn = $&n
     destroy all
     setplot const
-    let ge1 = $se1 gt vh
-    let ge2 = $se2 gt vh
-    let gl1 = $sl1 gt vh
-    let gl2 = $sl2 gt vh
-    let bad = (ge1 ne we) + (ge2 ne we) + (gl1 ne wl) + (gl2 ne wl)
-    let errors = errors + bad
-    echo "mode_hi $&mv offset $&x s: win_early $&ge1 $&ge2 (want $&we), win_late $&gl1 $&gl2 (want $&wl)"
-    let j = j + 1
+    compose fa0 values $sa0
+    compose fa1 values $sa1
+    compose fa2 values $sa2
+    compose fb1 values $sb1
+    compose fb2 values $sb2
+    let steps = steps + $sn
+    * ---- brackets from the guess
+    if ph eq 0
+      let guess = $sg0
+      let tstage = $sg1
+      let step_e = $sg2
+      let step_l = $sg3
+      let lo = guess + 0.8 * tstage
+      let hi = guess + 2.0 * tstage
+      let ph = 1
+    else
+      * ---- main: ends, then halvings (bb_late high: the late side)
+      if ph lt 3
+        let j = 0
+        if ph eq 1
+          let j = 2
+          if fa0[0] eq 1
+            let errors = errors + 1
+            echo "main bracket, mode_hi $&mv: low end reads late"
+          end
+          if fa0[1] eq 0
+            let errors = errors + 1
+            echo "main bracket, mode_hi $&mv: high end reads early"
+          end
+        end
+        if fa0[j] eq 1
+          let hi = ev[j]
+        else
+          let lo = ev[j]
+        end
+        let k = k + 1
+        let ph = 2
+        if k eq nmain
+          let tz = (lo + hi) / 2
+          let elo = tz - step_e - 3e-12
+          let ehi = tz - step_e + 5e-12
+          let llo = tz + step_l - 5e-12
+          let lhi = tz + step_l + 3e-12
+          let k = 0
+          let ph = 3
+        end
+      else
+        * ---- window: ends and half-slip cycles (ph 3), halvings; win_early low and win_late
+        * high are the late sides
+        let je = 0
+        let jl = 1
+        if ph eq 3
+          let je = 8
+          let jl = 9
+          if fa1[0] eq 0
+            let errors = errors + 1
+            echo "early bracket, mode_hi $&mv: low end reads late"
+          end
+          if fa1[4] eq 1
+            let errors = errors + 1
+            echo "early bracket, mode_hi $&mv: high end reads early"
+          end
+          if fa2[6] eq 1
+            let errors = errors + 1
+            echo "late bracket, mode_hi $&mv: low end reads late"
+          end
+          if fa2[7] eq 0
+            let errors = errors + 1
+            echo "late bracket, mode_hi $&mv: high end reads early"
+          end
+          compose hj values 1 2 3 5
+          compose we values 0 0 0 1
+          compose wl values 0 1 0 0
+          let i = 0
+          while i lt 4
+            let j = hj[i]
+            let x = (ev[j] - tz) * 1e12
+            let a1 = fa1[j]
+            let b1 = fb1[j]
+            let a2 = fa2[j]
+            let b2 = fb2[j]
+            let w1 = we[i]
+            let w2 = wl[i]
+            let errors = errors + (a1 ne w1) + (b1 ne w1) + (a2 ne w2) + (b2 ne w2)
+            echo "mode_hi $&mv, edge $&x ps from the main flip: win_early $&a1 $&b1 (want $&w1), win_late $&a2 $&b2 (want $&w2)"
+            let i = i + 1
+          end
+        end
+        if fa1[je] eq 0
+          let ehi = ev[je]
+        else
+          let elo = ev[je]
+        end
+        if fa2[jl] eq 1
+          let lhi = ev[jl]
+        else
+          let llo = ev[jl]
+        end
+        let k = k + 1
+        let ph = 4
+        if k eq nwin
+          let ph = 5
+        end
+      end
+    end
   end
   let merr = errors - merr
-  let v1 = (res[3 * m] - res[3 * m + 1]) * 1e12
-  let v2 = (res[3 * m + 2] - res[3 * m]) * 1e12
-  let v3 = res[3 * m] * 1e12
+  let v1 = (tz - (elo + ehi) / 2) * 1e12
+  let v2 = ((llo + lhi) / 2 - tz) * 1e12
+  let v3 = tz * 1e12
+  let v4 = step_e * 1e12
+  let v5 = step_l * 1e12
+  let v6 = (tz - guess) * 1e12
+  let v7 = tstage * 1e12
+  echo "mode_hi $&mv: branch steps $&v4 / $&v5 ps; main flip $&v6 ps after the guess crossing, clock stage $&v7 ps"
   if m eq 0
     echo "w_hi_early_ps = $&v1"
     echo "w_hi_late_ps = $&v2"
     echo "flip_hi_ps = $&v3"
     echo "errors_hi = $&merr"
+    echo "steps_hi = $&steps"
   else
     echo "w_lo_early_ps = $&v1"
     echo "w_lo_late_ps = $&v2"
     echo "flip_lo_ps = $&v3"
     echo "errors_lo = $&merr"
+    echo "steps_lo = $&steps"
   end
   let m = m + 1
 end

@@ -6,26 +6,28 @@
 * early (win_early) and late (win_late) window edges. W early = main - early flip, W late = late
 * flip - main: the window at the sampler level, referred to the div_clk pin.
 *
-* Each run starts from the operating point with ref_clk and div_clk high, so the samplers' first
-* precharge lasts the 2 ns of a reference low phase, as in the running detector; test cycle k
-* follows at 2.2 ns + 4 ns k, and every flag is read at the retimed outputs 2.6 ns after the
-* cycle's reference edge (just after the retime edge) and, for the half-slip cycles, again 5.85 ns
-* after it (just before the next retime edge). The samplers precharge before every decision and
-* their latches sit behind isolation inverters, so one test cycle does not lean on the one before.
+* Each transient starts from the operating point with ref_clk and div_clk high, so the samplers'
+* first precharge lasts a reference low phase (2 ns) as in the running detector; an operating point
+* with the clocks low would precharge for ever and moved the main flip by 4.4 ps (tt). Test cycle k
+* follows at 2.2 ns + 4 ns k, and the flags are read at the retimed outputs 2.6 ns after the cycle's
+* reference edge (just after the retime edge) and, for the half-slip cycles, again 5.85 ns after it
+* (just before the next retime edge). The samplers precharge before every decision and their
+* latches sit behind isolation inverters, so a cycle's decision does not lean on the one before.
 *
-* Runs of a mode:
-* 1. guess: one cycle with the edge 100 ps after the reference edge, well before the sampler clock;
-*    it measures the clock and the three sampler inputs dm, de, dl at vdd/2. The main flip lies
-*    the sampler's own instant after its clock (1.0 to 1.6 inverter delays of the clock's last
-*    stage), and each window flip about the branch delay step from the main one.
-* 2. main: both ends of the bracket (from 0.8 to 2.0 clock-stage delays after the guess crossing)
-*    and the first halving; then one run a halving, 6 in all (about 0.5 ps).
-* 3. window: the four ends of the early and late brackets (-4.5 to +3.5 ps about the main flip
-*    less or plus the branch step), the four half-slip cycles at -in, +out, +in, -out from the main
-*    flip (mode_hi high: in 40, out 83 ps; low: in 60, out 125 ps) and the first halvings, in one
-*    run; then one run a halving of both, 4 in all (0.5 ps). So each W is within 0.5 ps.
-* A bracket end that reads the wrong side counts as an error. The half-slip cycles follow cycles
-* that leave the opposite answer on the flag under test, so a flag that does not change fails.
+* Transients of a mode (11, 25 reference cycles; runs of this bench at tt, ss, ff, 2026-12-23):
+* 1. guess: one cycle, edge at 100 ps, so that dm, de and dl cross vdd/2 well before the sampler
+*    clock; it measures the clock, its last stage's delay (nf to clk) and the three sampler inputs.
+*    The main flip lies the sampler's own instant after the clock, 1.0 to 1.11 stage delays at tt,
+*    ss and ff; each window flip lies 0.2 to 2.3 ps inside the branch step (te - tm, tm - tl).
+* 2. main: both ends of the bracket, 0.75 to 1.35 stage delays after the guess crossing, and the
+*    first halving in one transient, then one a halving: 6 halvings (0.54 ps tt, 0.75 ss, 0.39 ff).
+* 3. window: the ends of the early and late brackets (8 ps, 3 ps outside to 5 ps inside the branch
+*    step), the four half-slip cycles at -in, +out, +in, -out from the main flip (mode_hi high: in
+*    40, out 83 ps; low: in 60, out 125 ps) and the first halvings in one transient, then one a
+*    halving of both: 4 halvings (0.5 ps). So each W is within 0.65 ps (ss; 0.5 at tt).
+* A bracket end that reads the wrong side counts as an error. Each half-slip cycle follows one that
+* leaves the opposite answer on the flag under test (-in follows the early bracket's low end, -out
+* its high end), so a flag that does not change fails.
 * Want: -in: win_early 0, win_late 0; +out: 0, 1; +in: 0, 0; -out: 1, 0.
 * Figures, by mode run: w_hi_early_ps, w_hi_late_ps, flip_hi_ps (main flip, source to source),
 * errors_hi, steps_hi (time points of all runs); the same with lo; errors (wrong flag readings
@@ -231,8 +233,8 @@ while m lt mend
       let tstage = $sg1
       let step_e = $sg2
       let step_l = $sg3
-      let lo = guess + 0.8 * tstage
-      let hi = guess + 2.0 * tstage
+      let lo = guess + 0.75 * tstage
+      let hi = guess + 1.35 * tstage
       let ph = 1
     else
       * ---- main: ends, then halvings (bb_late high: the late side)

@@ -3,8 +3,12 @@ phase moves of lock must not. Runs benches/bbpd_window.sp at the corner, one ngs
 two side by side, and prints its figures: the window W at the samplers for each mode and `errors`,
 the wrong flag readings for div_clk edges at +-40 / +-83 ps (6.0 GHz: lock moves <= Tvco/4 = 42 ps,
 half a cycle is 83 ps) and +-60 / +-125 ps (4.0 GHz), with the bisections' bracket misses. Every
-threshold of the deck is the run's own vdd / 2, so the bench runs at any corner; W is bisected to
-within 0.7 ps. Exits non-zero when a simulation fails or a figure is missing.
+threshold of the deck is the run's own vdd / 2, so the bench runs at any corner. Each mode takes 11
+transients from an operating point with the clocks high (25 reference cycles): a guess cycle that
+places the brackets, 6 halvings of the main flip, 4 of the window flips run two by two, and the
+half-slip cycles in the window's first transient; each W is within 0.65 ps. It also prints the
+time points of both runs and the CPU milliseconds a time point. Exits non-zero when a simulation
+fails or a figure is missing.
 
     python3 benches/half_slip.py [--corner ss] [--temp T]
 
@@ -14,6 +18,7 @@ from __future__ import annotations
 
 import argparse
 import re
+import resource
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -24,8 +29,15 @@ sys.path.insert(0, str(ROOT))
 
 from model import ngspice  # noqa: E402
 
-FIGURES = ("w_hi_early_ps", "w_hi_late_ps", "w_lo_early_ps", "w_lo_late_ps", "errors")
+FIGURES = ("w_hi_early_ps", "w_hi_late_ps", "w_lo_early_ps", "w_lo_late_ps", "errors", "steps_hi",
+           "steps_lo")
 MODES = (("hi", 0), ("lo", 1))
+
+
+def children_cpu_seconds() -> float:
+    """CPU seconds of the ngspice runs this process has waited for."""
+    kids = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return kids.ru_utime + kids.ru_stime
 
 
 def run_mode(deck: str, tag: str, m: int, corner: str | None, temp: float | None) -> dict:
@@ -58,11 +70,14 @@ def main() -> int:
                 return 1
             figs.update({k: v for k, v in res.items() if k != "errors"})
     figs["errors"] = figs["errors_hi"] + figs["errors_lo"]
+    if "steps_hi" in figs and "steps_lo" in figs:
+        figs["steps"] = figs["steps_hi"] + figs["steps_lo"]
+        figs["ms_per_step"] = children_cpu_seconds() * 1e3 / figs["steps"]
     missing = [f for f in FIGURES if f not in figs]
     if missing:
         print(f"bbpd_window bench: no figure {', '.join(missing)}", file=sys.stderr)
         return 1
-    for name in FIGURES + ("flip_hi_ps", "flip_lo_ps", "vdd_v"):
+    for name in FIGURES + ("flip_hi_ps", "flip_lo_ps", "steps", "ms_per_step", "vdd_v"):
         if name in figs:
             print(f"{name} = {figs[name]:.4g}")
     print(f"# {(time.time() - t0) / 60:.3g} minutes")

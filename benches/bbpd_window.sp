@@ -14,17 +14,18 @@
 * (just before the next retime edge). The samplers precharge before every decision and their
 * latches sit behind isolation inverters, so a cycle's decision does not lean on the one before.
 *
-* Transients of a mode (11, 25 reference cycles; runs of this bench at tt, ss, ff, 2026-12-23):
-* 1. guess: one cycle, edge at 100 ps, so that dm, de and dl cross vdd/2 well before the sampler
+* Transients of a mode (12, 26 reference cycles):
+* 1. guess: one cycle, edge at 20 ps, so that dm, de and dl cross vdd/2 well before the sampler
 *    clock; it measures the clock, its last stage's delay (nf to clk) and the three sampler inputs.
-*    The main flip lies the sampler's own instant after the clock, 1.0 to 1.11 stage delays at tt,
-*    ss and ff; each window flip lies 0.2 to 2.3 ps inside the branch step (te - tm, tm - tl).
-* 2. main: both ends of the bracket, 0.75 to 1.35 stage delays after the guess crossing, and the
-*    first halving in one transient, then one a halving: 6 halvings (0.54 ps tt, 0.75 ss, 0.39 ff).
-* 3. window: the ends of the early and late brackets (8 ps, 3 ps outside to 5 ps inside the branch
-*    step), the four half-slip cycles at -in, +out, +in, -out from the main flip (mode_hi high: in
-*    40, out 83 ps; low: in 60, out 125 ps) and the first halvings in one transient, then one a
-*    halving of both: 4 halvings (0.5 ps). So each W is within 0.65 ps (ss; 0.5 at tt).
+*    The main flip lies the sampler's own instant after the clock: 0.82 to 1.34 stage delays, and
+*    each window flip 4.2 ps inside to 0.25 ps outside the branch step (te - tm, tm - tl), at tt,
+*    ss, ff, ss -40 C and ff 125 C (runs of this bench, 2026-12-23).
+* 2. main: both ends of the bracket, 0.65 to 1.6 stage delays after the guess crossing, and the
+*    first halving in one transient, then one a halving: 7 halvings (0.43 ps tt, 0.59 ss, 0.31 ff).
+* 3. window: the ends of the early and late brackets (10 ps, 2.5 ps outside to 7.5 ps inside the
+*    branch step), the four half-slip cycles at -in, +out, +in, -out from the main flip (mode_hi
+*    high: in 40, out 83 ps; low: in 60, out 125 ps) and the first halvings in one transient, then
+*    one a halving of both: 4 halvings (0.63 ps). So each W is within 0.61 ps (ss; 0.53 at tt).
 * A bracket end that reads the wrong side counts as an error. Each half-slip cycle follows one that
 * leaves the opposite answer on the flag under test (-in follows the early bracket's low end, -out
 * its high end), so a flag that does not change fails.
@@ -79,7 +80,7 @@ compose modes values 1 0
 compose win values 40e-12 60e-12
 compose wout values 83e-12 125e-12
 * halvings: main, window
-let nmain = 6
+let nmain = 7
 let nwin = 4
 let m = mfirst
 while m lt mend
@@ -95,7 +96,7 @@ while m lt mend
     * ---- edges of this run's cycles
     * (ev has at least two elements: ngspice cannot index a scalar)
     if ph eq 0
-      compose ev values 100e-12 100e-12
+      compose ev values 20e-12 20e-12
       let nc = 1
     end
     if ph eq 1
@@ -203,7 +204,7 @@ while m lt mend
       meas tran tm when v(xdut.dm)=$&vh rise=1
       meas tran te when v(xdut.de)=$&vh rise=1
       meas tran tl when v(xdut.dl)=$&vh rise=1
-      let g0 = 100e-12 + tc - tm
+      let g0 = 20e-12 + tc - tm
       let g1 = tc - tn
       let g2 = te - tm
       let g3 = tm - tl
@@ -233,8 +234,8 @@ while m lt mend
       let tstage = $sg1
       let step_e = $sg2
       let step_l = $sg3
-      let lo = guess + 0.75 * tstage
-      let hi = guess + 1.35 * tstage
+      let lo = guess + 0.65 * tstage
+      let hi = guess + 1.6 * tstage
       let ph = 1
     else
       * ---- main: ends, then halvings (bb_late high: the late side)
@@ -260,10 +261,10 @@ while m lt mend
         let ph = 2
         if k eq nmain
           let tz = (lo + hi) / 2
-          let elo = tz - step_e - 3e-12
-          let ehi = tz - step_e + 5e-12
-          let llo = tz + step_l - 5e-12
-          let lhi = tz + step_l + 3e-12
+          let elo = tz - step_e - 2.5e-12
+          let ehi = tz - step_e + 7.5e-12
+          let llo = tz + step_l - 7.5e-12
+          let lhi = tz + step_l + 2.5e-12
           let k = 0
           let ph = 3
         end

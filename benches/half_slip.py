@@ -3,10 +3,10 @@ phase moves of lock must not. Runs benches/bbpd_window.sp at the corner, one ngs
 two side by side, and prints its figures: the window W at the samplers for each mode and `errors`,
 the wrong flag readings for div_clk edges at +-40 / +-83 ps (6.0 GHz: lock moves <= Tvco/4 = 42 ps,
 half a cycle is 83 ps) and +-60 / +-125 ps (4.0 GHz), with the bisections' bracket misses. Every
-threshold of the deck is the run's own vdd / 2, so the bench runs at any corner. Each mode takes 11
-transients from an operating point with the clocks high (25 reference cycles): a guess cycle that
-places the brackets, 6 halvings of the main flip, 4 of the window flips run two by two, and the
-half-slip cycles in the window's first transient; each W is within 0.65 ps. It also prints the
+threshold of the deck is the run's own vdd / 2, so the bench runs at any corner. Each mode takes 12
+transients from an operating point with the clocks high (26 reference cycles): a guess cycle that
+places the brackets, 7 halvings of the main flip, 4 of the window flips run two by two, and the
+half-slip cycles in the window's first transient; each W is within 0.61 ps. It also prints the
 time points of both runs and the CPU milliseconds a time point. Exits non-zero when a simulation
 fails or a figure is missing.
 

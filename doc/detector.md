@@ -23,6 +23,39 @@ main one, referred to the div_clk pin. In the low mode (mode_hi low) each branch
 transmission gates, so W is about 60 ps at 6.0 GHz and about 90 ps at 4.0 GHz. The bbpd_window
 bench (benches/half_slip.py) measures W at every corner.
 
+## Window bench
+
+benches/half_slip.py runs benches/bbpd_window.sp once a mode, the two modes side by side. Each
+mode takes 11 transients, 25 reference cycles in all. Every transient starts from an operating point
+with ref_clk and div_clk high, so the samplers' first precharge lasts one reference low phase as in
+the running detector, and its test cycles follow at 250 MHz with the real sources (50 ohm and 20
+fF on the reference, 100 ohm and 20 fF on the divided clock) and 30 fF on each output. Every flag
+is read at the retimed outputs, every threshold is the run's own vdd/2.
+
+- A guess cycle, its edge well before the sampler clock, measures the clock, the delay of its last
+  stage and the three sampler inputs. The main flip lies 1.0 to 1.11 of that stage delay after
+  the clock at tt, ss and ff, and each window flip 0.2 to 2.3 ps inside the branch step.
+- Main flip: the two ends of a bracket 0.75 to 1.35 stage delays after the guess, then 6 halvings.
+- Window: the ends of the early and late brackets (8 ps each), the four half-slip cycles (edges at
+  -Tvco/4, +Tvco/2, +Tvco/4 and -Tvco/2 from the main flip, read just after their retime edge and
+  just before the next) and the first halvings share one transient; then 3 more halvings, the early
+  and late flips two by two in one transient. Each W is within 0.65 ps.
+
+A bracket end on the wrong side and a wrong flag each count as an error. Each half-slip cycle
+follows one that leaves the opposite answer on the flag under test. Runs of 2026-12-23 on this deck
+(fb36ab7, standalone), W early / late in ps, errors 0 at each corner:
+
+| corner | 6.0 GHz | 4.0 GHz | CPU-minutes | wall minutes | ms a time point |
+|---|---|---|---|---|---|
+| tt | 56.55 / 56.99 | 83.53 / 87.83 | 2.5 | 1.47 | 3.33 |
+| ss | 68.75 / 66.42 | 101.1 / 104.3 | 2.7 | 1.68 | 3.56 |
+| ff | 45.06 / 47.77 | 67.33 / 74.35 | 2.8 | 1.59 | 3.64 |
+
+The deck it replaces ran 33 transients a mode, 67 reference cycles, each transient with its own
+preset cycle: 6.5 CPU-minutes at tt on the same machine the same day (a9ad178), and W within 0.55
+ps of the figures above (that run, CI c8e9727 and the runs of
+doc/failures/bbpd-ss-cold-operating-point.md).
+
 ## Samplers and retiming
 
 Each sampler is a StrongARM sense amplifier (with the always-on bridge of the sense-amp flop) that

@@ -14,28 +14,29 @@
 * (just before the next retime edge). The samplers precharge before every decision and their
 * latches sit behind isolation inverters, so a cycle's decision does not lean on the one before.
 *
-* Transients of a mode (12, 26 reference cycles):
+* Transients of a mode (12, 20 reference cycles):
 * 1. guess: one cycle, edge at 20 ps, so that dm, de and dl cross vdd/2 well before the sampler
 *    clock; it measures the clock, its last stage's delay (nf to clk) and the three sampler inputs.
 *    The main flip lies the sampler's own instant after the clock: 0.82 to 1.34 stage delays, and
 *    each window flip 4.2 ps inside to 0.25 ps outside the branch step (te - tm, tm - tl), at tt,
 *    ss, ff, ss -40 C and ff 125 C (runs of this bench, 2026-12-23).
-* 2. main: both ends of the bracket, 0.65 to 1.6 stage delays after the guess crossing, and the
-*    first halving in one transient, then one a halving: 7 halvings (0.43 ps tt, 0.59 ss, 0.31 ff).
-* 3. window: the ends of the early and late brackets (10 ps, 2.5 ps outside to 7.5 ps inside the
-*    branch step), the four half-slip cycles at -in, +out, +in, -out from the main flip (mode_hi
-*    high: in 40, out 83 ps; low: in 60, out 125 ps) and the first halvings in one transient, then
-*    one a halving of both: 4 halvings (0.63 ps). So each W is within 0.61 ps (ss; 0.53 at tt).
-* A bracket end that reads the wrong side counts as an error. Each half-slip cycle follows one that
-* leaves the opposite answer on the flag under test (-in follows the early bracket's low end, -out
-* its high end), so a flag that does not change fails.
-* Want: -in: win_early 0, win_late 0; +out: 0, 1; +in: 0, 0; -out: 1, 0.
+* 2. main: a bracket 0.65 to 1.6 stage delays after the guess crossing, one transient a halving:
+*    7 halvings (0.43 ps tt, 0.59 ss, 0.31 ff).
+* 3. window: brackets of 10 ps, 2.5 ps outside to 7.5 ps inside the branch step; the first
+*    halvings share a transient with the half-slip cycles at -out, -in, +out, +in from the main flip
+*    (mode_hi high: in 40, out 83 ps; low: in 60, out 125 ps), then one transient a halving of
+*    both: 4 halvings (0.63 ps). So each W is within 0.61 ps (ss; 0.53 at tt).
+* 4. bracket ends: an end that no halving moved is run last (one transient for all, none when
+*    every end moved), and an end that reads the wrong side counts as an error.
+* Each half-slip cycle follows one that leaves the opposite answer on the flag under test (-out
+* follows the late window's halving cycle), so a flag that does not change fails.
+* Want: -out: win_early 1, win_late 0; -in: 0, 0; +out: 0, 1; +in: 0, 0.
 * Figures, by mode run: w_hi_early_ps, w_hi_late_ps, flip_hi_ps (main flip, source to source),
 * errors_hi, steps_hi (time points of all runs); the same with lo; errors (wrong flag readings
 * and bracket misses of the modes run, bar 0).
 .include header.spice
 .include cells.spice
-.param e0=380p e1=380p e2=380p e3=380p e4=380p e5=380p e6=380p e7=380p e8=380p e9=380p
+.param e0=380p e1=380p e2=380p e3=380p e4=380p e5=380p
 .param mhi=1 m0=0 m1=2
 .csparam vh = {vdd/2}
 .csparam vdd_v = {vdd}
@@ -57,11 +58,7 @@ Vdiv divsrc 0 pwl(0 {vdd} {e0} {vdd} {e0+30p} 0
 + {10.2n+e2} 0 {10.23n+e2} {vdd} {12.2n+e2} {vdd} {12.23n+e2} 0
 + {14.2n+e3} 0 {14.23n+e3} {vdd} {16.2n+e3} {vdd} {16.23n+e3} 0
 + {18.2n+e4} 0 {18.23n+e4} {vdd} {20.2n+e4} {vdd} {20.23n+e4} 0
-+ {22.2n+e5} 0 {22.23n+e5} {vdd} {24.2n+e5} {vdd} {24.23n+e5} 0
-+ {26.2n+e6} 0 {26.23n+e6} {vdd} {28.2n+e6} {vdd} {28.23n+e6} 0
-+ {30.2n+e7} 0 {30.23n+e7} {vdd} {32.2n+e7} {vdd} {32.23n+e7} 0
-+ {34.2n+e8} 0 {34.23n+e8} {vdd} {36.2n+e8} {vdd} {36.23n+e8} 0
-+ {38.2n+e9} 0 {38.23n+e9} {vdd} {40.2n+e9} {vdd} {40.23n+e9} 0)
++ {22.2n+e5} 0 {22.23n+e5} {vdd} {24.2n+e5} {vdd} {24.23n+e5} 0)
 Rdiv divsrc div_clk 100
 Cdiv div_clk 0 20f
 * codes: coarse 16, fine 32; mode_hi from the parameter mhi
@@ -88,244 +85,282 @@ while m lt mend
   let steps = 0
   let mv = modes[m]
   alterparam mhi = $&mv
-  * ph: 0 guess, 1 main ends and first halving, 2 main halving, 3 window ends, half-slip cycles
-  * and first window halvings, 4 window halving, 5 done
+  * ph: 0 guess, 1 main halving, 2 window halvings and half-slip cycles, 3 window halving,
+  * 4 bracket ends never moved, 5 done
   let ph = 0
   let k = 0
+  * bracket ends moved by a halving: main, early, late (low, high)
+  compose moved values 0 0 0 0 0 0
   while ph lt 5
-    * ---- edges of this run's cycles
-    * (ev has at least two elements: ngspice cannot index a scalar)
+    let rp = ph
+    * ---- edges of this run's cycles (ev has at least two elements: ngspice cannot index a
+    * scalar)
     if ph eq 0
       compose ev values 20e-12 20e-12
       let nc = 1
     end
     if ph eq 1
-      compose ev values 0 0 0
-      let nc = 3
-      let ev[0] = lo
-      let ev[1] = hi
-      let ev[2] = (lo + hi) / 2
-    end
-    if ph eq 2
       compose ev values 0 0
       let nc = 1
       let ev[0] = (lo + hi) / 2
       let ev[1] = ev[0]
     end
-    if ph eq 3
-      compose ev values 0 0 0 0 0 0 0 0 0 0
-      let nc = 10
-      let ev[0] = elo
-      let ev[1] = tz - win[m]
-      let ev[2] = tz + wout[m]
-      let ev[3] = tz + win[m]
-      let ev[4] = ehi
-      let ev[5] = tz - wout[m]
-      let ev[6] = llo
-      let ev[7] = lhi
-      let ev[8] = (elo + ehi) / 2
-      let ev[9] = (llo + lhi) / 2
+    if ph eq 2
+      compose ev values 0 0 0 0 0 0
+      let nc = 6
+      let ev[0] = (llo + lhi) / 2
+      let ev[1] = tz - wout[m]
+      let ev[2] = tz - win[m]
+      let ev[3] = tz + wout[m]
+      let ev[4] = tz + win[m]
+      let ev[5] = (elo + ehi) / 2
     end
-    if ph eq 4
+    if ph eq 3
       compose ev values 0 0
       let nc = 2
       let ev[0] = (elo + ehi) / 2
       let ev[1] = (llo + lhi) / 2
     end
-    let pe = vector(10) * 0 + ev[nc - 1]
-    let j = 0
-    while j lt nc
-      let pe[j] = ev[j]
-      let j = j + 1
-    end
-    let p0 = pe[0]
-    let p1 = pe[1]
-    let p2 = pe[2]
-    let p3 = pe[3]
-    let p4 = pe[4]
-    let p5 = pe[5]
-    let p6 = pe[6]
-    let p7 = pe[7]
-    let p8 = pe[8]
-    let p9 = pe[9]
-    alterparam e0 = $&p0
-    alterparam e1 = $&p1
-    alterparam e2 = $&p2
-    alterparam e3 = $&p3
-    alterparam e4 = $&p4
-    alterparam e5 = $&p5
-    alterparam e6 = $&p6
-    alterparam e7 = $&p7
-    alterparam e8 = $&p8
-    alterparam e9 = $&p9
-    let tstop = 4.85e-9 + 4e-9 * (nc - 1)
-    if ph eq 0
-      let tstop = 3.8e-9
-    end
-    reset
-    tran 5p $&tstop 0 5p
-    * ---- flags of each cycle: a just after its retime edge, b just before the next (0: low,
-    * 1: high, 2: not read; no negative numbers: compose would read "1 -1" as 1 - 1)
-    let fa0 = vector(nc + 1) * 0 + 2
-    let fa1 = vector(nc + 1) * 0 + 2
-    let fa2 = vector(nc + 1) * 0 + 2
-    let fb1 = vector(nc + 1) * 0 + 2
-    let fb2 = vector(nc + 1) * 0 + 2
-    let j = 0
-    while j lt nc
-      if ph gt 0
-        let ta = 4.8e-9 + 4e-9 * j
-        unlet b0 b1 b2
-        meas tran b0 find v(bb_late) at=$&ta
-        meas tran b1 find v(win_early) at=$&ta
-        meas tran b2 find v(win_late) at=$&ta
-        let fa0[j] = b0 gt vh
-        let fa1[j] = b1 gt vh
-        let fa2[j] = b2 gt vh
+    if ph eq 4
+      * ends: 0 main low, 1 main high, 2 early low, 3 early high, 4 late low, 5 late high
+      compose ev values 0 0 0 0 0 0
+      compose ends values 0 0 0 0 0 0
+      compose endv values 0 0 0 0 0 0
+      let endv[0] = lo
+      let endv[1] = hi
+      let endv[2] = elo
+      let endv[3] = ehi
+      let endv[4] = llo
+      let endv[5] = lhi
+      let nc = 0
+      let i = 0
+      while i lt 6
+        if moved[i] eq 0
+          let ev[nc] = endv[i]
+          let ends[nc] = i
+          let nc = nc + 1
+        end
+        let i = i + 1
       end
-      if j lt nc - 1
-        let tb = 8.05e-9 + 4e-9 * j
-        unlet b1 b2
-        meas tran b1 find v(win_early) at=$&tb
-        meas tran b2 find v(win_late) at=$&tb
-        let fb1[j] = b1 gt vh
-        let fb2[j] = b2 gt vh
+      if nc eq 0
+        let ph = 5
       end
-      let j = j + 1
     end
-    * ---- guess: clock, its last stage's delay and the sampler inputs
-    let g0 = 0
-    let g1 = 0
-    let g2 = 0
-    let g3 = 0
-    if ph eq 0
-      meas tran tn when v(xdut.nf)=$&vh fall=1
-      meas tran tc when v(xdut.clk)=$&vh rise=1
-      meas tran tm when v(xdut.dm)=$&vh rise=1
-      meas tran te when v(xdut.de)=$&vh rise=1
-      meas tran tl when v(xdut.dl)=$&vh rise=1
-      let g0 = 20e-12 + tc - tm
-      let g1 = tc - tn
-      let g2 = te - tm
-      let g3 = tm - tl
+    if ph lt 5
+      let pe = vector(6) * 0 + ev[nc - 1]
+      let j = 0
+      while j lt nc
+        let pe[j] = ev[j]
+        let j = j + 1
+      end
+      let p0 = pe[0]
+      let p1 = pe[1]
+      let p2 = pe[2]
+      let p3 = pe[3]
+      let p4 = pe[4]
+      let p5 = pe[5]
+      alterparam e0 = $&p0
+      alterparam e1 = $&p1
+      alterparam e2 = $&p2
+      alterparam e3 = $&p3
+      alterparam e4 = $&p4
+      alterparam e5 = $&p5
+      let tstop = 4.85e-9 + 4e-9 * (nc - 1)
+      if ph eq 0
+        let tstop = 3.8e-9
+      end
+      reset
+      tran 5p $&tstop 0 5p
+      * ---- flags of each cycle: a just after its retime edge, b just before the next (0: low,
+      * 1: high, 2: not read; no negative numbers: compose would read "1 -1" as 1 - 1)
+      let fa0 = vector(nc + 1) * 0 + 2
+      let fa1 = vector(nc + 1) * 0 + 2
+      let fa2 = vector(nc + 1) * 0 + 2
+      let fb1 = vector(nc + 1) * 0 + 2
+      let fb2 = vector(nc + 1) * 0 + 2
+      let j = 0
+      while j lt nc
+        if ph gt 0
+          let ta = 4.8e-9 + 4e-9 * j
+          unlet b0 b1 b2
+          meas tran b0 find v(bb_late) at=$&ta
+          meas tran b1 find v(win_early) at=$&ta
+          meas tran b2 find v(win_late) at=$&ta
+          let fa0[j] = b0 gt vh
+          let fa1[j] = b1 gt vh
+          let fa2[j] = b2 gt vh
+        end
+        if j lt nc - 1
+          let tb = 8.05e-9 + 4e-9 * j
+          unlet b1 b2
+          meas tran b1 find v(win_early) at=$&tb
+          meas tran b2 find v(win_late) at=$&tb
+          let fb1[j] = b1 gt vh
+          let fb2[j] = b2 gt vh
+        end
+        let j = j + 1
+      end
+      * ---- guess: clock, its last stage's delay and the sampler inputs
+      let g0 = 0
+      let g1 = 0
+      let g2 = 0
+      let g3 = 0
+      if ph eq 0
+        meas tran tn when v(xdut.nf)=$&vh fall=1
+        meas tran tc when v(xdut.clk)=$&vh rise=1
+        meas tran tm when v(xdut.dm)=$&vh rise=1
+        meas tran te when v(xdut.de)=$&vh rise=1
+        meas tran tl when v(xdut.dl)=$&vh rise=1
+        let g0 = 20e-12 + tc - tm
+        let g1 = tc - tn
+        let g2 = te - tm
+        let g3 = tm - tl
+      end
+      let n = length(time)
+      set sa0 = ( $&fa0 )
+      set sa1 = ( $&fa1 )
+      set sa2 = ( $&fa2 )
+      set sb1 = ( $&fb1 )
+      set sb2 = ( $&fb2 )
+      set sg0 = $&g0
+      set sg1 = $&g1
+      set sg2 = $&g2
+      set sg3 = $&g3
+      set sn = $&n
+      destroy all
+      setplot const
+      compose fa0 values $sa0
+      compose fa1 values $sa1
+      compose fa2 values $sa2
+      compose fb1 values $sb1
+      compose fb2 values $sb2
+      let steps = steps + $sn
     end
-    let n = length(time)
-    set sa0 = ( $&fa0 )
-    set sa1 = ( $&fa1 )
-    set sa2 = ( $&fa2 )
-    set sb1 = ( $&fb1 )
-    set sb2 = ( $&fb2 )
-    set sg0 = $&g0
-    set sg1 = $&g1
-    set sg2 = $&g2
-    set sg3 = $&g3
-    set sn = $&n
-    destroy all
-    setplot const
-    compose fa0 values $sa0
-    compose fa1 values $sa1
-    compose fa2 values $sa2
-    compose fb1 values $sb1
-    compose fb2 values $sb2
-    let steps = steps + $sn
-    * ---- brackets from the guess
-    if ph eq 0
+    * ---- guess: the main bracket
+    if rp eq 0
       let guess = $sg0
       let tstage = $sg1
       let step_e = $sg2
       let step_l = $sg3
       let lo = guess + 0.65 * tstage
       let hi = guess + 1.6 * tstage
+      let k = 0
       let ph = 1
-    else
-      * ---- main: ends, then halvings (bb_late high: the late side)
-      if ph lt 3
-        let j = 0
-        if ph eq 1
-          let j = 2
-          if fa0[0] eq 1
+    end
+    * ---- main halving (bb_late high: the late side); then the window brackets
+    if rp eq 1
+      if fa0[0] eq 1
+        let hi = ev[0]
+        let moved[1] = 1
+      else
+        let lo = ev[0]
+        let moved[0] = 1
+      end
+      let k = k + 1
+      if k eq nmain
+        let tz = (lo + hi) / 2
+        let elo = tz - step_e - 2.5e-12
+        let ehi = tz - step_e + 7.5e-12
+        let llo = tz + step_l - 7.5e-12
+        let lhi = tz + step_l + 2.5e-12
+        let k = 0
+        let ph = 2
+      end
+    end
+    * ---- half-slip cycles
+    if rp eq 2
+      compose hj values 1 2 3 4
+      compose we values 1 0 0 0
+      compose wl values 0 0 1 0
+      let i = 0
+      while i lt 4
+        let j = hj[i]
+        let x = (ev[j] - tz) * 1e12
+        let a1 = fa1[j]
+        let b1 = fb1[j]
+        let a2 = fa2[j]
+        let b2 = fb2[j]
+        let w1 = we[i]
+        let w2 = wl[i]
+        let errors = errors + (a1 ne w1) + (b1 ne w1) + (a2 ne w2) + (b2 ne w2)
+        echo "mode_hi $&mv, edge $&x ps from the main flip: win_early $&a1 $&b1 (want $&w1), win_late $&a2 $&b2 (want $&w2)"
+        let i = i + 1
+      end
+      let je = 5
+      let jl = 0
+    end
+    if rp eq 3
+      let je = 0
+      let jl = 1
+    end
+    * ---- window halvings (win_early low and win_late high: the late sides)
+    if rp gt 1
+      if rp lt 4
+        if fa1[je] eq 0
+          let ehi = ev[je]
+          let moved[3] = 1
+        else
+          let elo = ev[je]
+          let moved[2] = 1
+        end
+        if fa2[jl] eq 1
+          let lhi = ev[jl]
+          let moved[5] = 1
+        else
+          let llo = ev[jl]
+          let moved[4] = 1
+        end
+        let k = k + 1
+        let ph = 3
+        if k eq nwin
+          let ph = 4
+        end
+      end
+    end
+    * ---- bracket ends never moved: each must read its own side
+    if rp eq 4
+      let i = 0
+      while i lt nc
+        let e = ends[i]
+        if e eq 0
+          if fa0[i] eq 1
             let errors = errors + 1
             echo "main bracket, mode_hi $&mv: low end reads late"
           end
-          if fa0[1] eq 0
+        end
+        if e eq 1
+          if fa0[i] eq 0
             let errors = errors + 1
             echo "main bracket, mode_hi $&mv: high end reads early"
           end
         end
-        if fa0[j] eq 1
-          let hi = ev[j]
-        else
-          let lo = ev[j]
-        end
-        let k = k + 1
-        let ph = 2
-        if k eq nmain
-          let tz = (lo + hi) / 2
-          let elo = tz - step_e - 2.5e-12
-          let ehi = tz - step_e + 7.5e-12
-          let llo = tz + step_l - 7.5e-12
-          let lhi = tz + step_l + 2.5e-12
-          let k = 0
-          let ph = 3
-        end
-      else
-        * ---- window: ends and half-slip cycles (ph 3), halvings; win_early low and win_late
-        * high are the late sides
-        let je = 0
-        let jl = 1
-        if ph eq 3
-          let je = 8
-          let jl = 9
-          if fa1[0] eq 0
+        if e eq 2
+          if fa1[i] eq 0
             let errors = errors + 1
             echo "early bracket, mode_hi $&mv: low end reads late"
           end
-          if fa1[4] eq 1
+        end
+        if e eq 3
+          if fa1[i] eq 1
             let errors = errors + 1
             echo "early bracket, mode_hi $&mv: high end reads early"
           end
-          if fa2[6] eq 1
+        end
+        if e eq 4
+          if fa2[i] eq 1
             let errors = errors + 1
             echo "late bracket, mode_hi $&mv: low end reads late"
           end
-          if fa2[7] eq 0
+        end
+        if e eq 5
+          if fa2[i] eq 0
             let errors = errors + 1
             echo "late bracket, mode_hi $&mv: high end reads early"
           end
-          compose hj values 1 2 3 5
-          compose we values 0 0 0 1
-          compose wl values 0 1 0 0
-          let i = 0
-          while i lt 4
-            let j = hj[i]
-            let x = (ev[j] - tz) * 1e12
-            let a1 = fa1[j]
-            let b1 = fb1[j]
-            let a2 = fa2[j]
-            let b2 = fb2[j]
-            let w1 = we[i]
-            let w2 = wl[i]
-            let errors = errors + (a1 ne w1) + (b1 ne w1) + (a2 ne w2) + (b2 ne w2)
-            echo "mode_hi $&mv, edge $&x ps from the main flip: win_early $&a1 $&b1 (want $&w1), win_late $&a2 $&b2 (want $&w2)"
-            let i = i + 1
-          end
         end
-        if fa1[je] eq 0
-          let ehi = ev[je]
-        else
-          let elo = ev[je]
-        end
-        if fa2[jl] eq 1
-          let lhi = ev[jl]
-        else
-          let llo = ev[jl]
-        end
-        let k = k + 1
-        let ph = 4
-        if k eq nwin
-          let ph = 5
-        end
+        let i = i + 1
       end
+      let ph = 5
     end
   end
   let merr = errors - merr

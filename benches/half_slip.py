@@ -4,11 +4,11 @@ two side by side, and prints its figures: the window W at the samplers for each 
 the wrong flag readings for div_clk edges at +-40 / +-83 ps (6.0 GHz: lock moves <= Tvco/4 = 42 ps,
 half a cycle is 83 ps) and +-60 / +-125 ps (4.0 GHz), with the bisections' bracket misses. Every
 threshold of the deck is the run's own vdd / 2, so the bench runs at any corner. Each mode takes 12
-transients from an operating point with the clocks high (26 reference cycles): a guess cycle that
-places the brackets, 7 halvings of the main flip, 4 of the window flips run two by two, and the
-half-slip cycles in the window's first transient; each W is within 0.61 ps. It also prints the
-time points of both runs and the CPU milliseconds a time point. Exits non-zero when a simulation
-fails or a figure is missing.
+transients from an operating point with the clocks high (20 reference cycles): a guess cycle that
+places the brackets, 7 halvings of the main flip, 4 of the window flips run two by two with the
+half-slip cycles in the first of them, and the bracket ends that no halving moved; each W is within
+0.61 ps. It also prints the time points of both runs and the CPU milliseconds a time point. Exits
+non-zero when a simulation fails or a figure is missing.
 
     python3 benches/half_slip.py [--corner ss] [--temp T]
 

@@ -26,35 +26,38 @@ bench (benches/half_slip.py) measures W at every corner.
 ## Window bench
 
 benches/half_slip.py runs benches/bbpd_window.sp once a mode, the two modes side by side. Each
-mode takes 11 transients, 25 reference cycles in all. Every transient starts from an operating point
-with ref_clk and div_clk high, so the samplers' first precharge lasts one reference low phase as in
-the running detector, and its test cycles follow at 250 MHz with the real sources (50 ohm and 20
-fF on the reference, 100 ohm and 20 fF on the divided clock) and 30 fF on each output. Every flag
+mode takes 12 transients, 20 reference cycles in all. Every transient starts from an operating
+point with ref_clk and div_clk high, so the samplers' first precharge lasts one reference low phase
+as in the running detector, and its test cycles follow at 250 MHz with the real sources (50 ohm and
+20 fF on the reference, 100 ohm and 20 fF on the divided clock) and 30 fF on each output. Every flag
 is read at the retimed outputs, every threshold is the run's own vdd/2.
 
 - A guess cycle, its edge well before the sampler clock, measures the clock, the delay of its last
-  stage and the three sampler inputs. The main flip lies 1.0 to 1.11 of that stage delay after
-  the clock at tt, ss and ff, and each window flip 0.2 to 2.3 ps inside the branch step.
-- Main flip: the two ends of a bracket 0.75 to 1.35 stage delays after the guess, then 6 halvings.
-- Window: the ends of the early and late brackets (8 ps each), the four half-slip cycles (edges at
-  -Tvco/4, +Tvco/2, +Tvco/4 and -Tvco/2 from the main flip, read just after their retime edge and
-  just before the next) and the first halvings share one transient; then 3 more halvings, the early
-  and late flips two by two in one transient. Each W is within 0.65 ps.
+  stage and the three sampler inputs. The main flip lies 0.82 to 1.34 of that stage delay after
+  the clock, and each window flip within 4.2 ps of the branch step (tt, ss, ff, ss -40 C, ff 125 C).
+- Main flip: a bracket 0.65 to 1.6 stage delays after the guess, 7 halvings.
+- Window: 10 ps brackets about the branch steps, 4 halvings, the early and late flips two by two
+  in one transient. The first of these transients also holds the four half-slip cycles (edges at
+  -Tvco/2, -Tvco/4, +Tvco/2 and +Tvco/4 from the main flip, each read just after its retime edge
+  and just before the next).
+- A bracket end that no halving moved is run last and must read its own side.
 
-A bracket end on the wrong side and a wrong flag each count as an error. Each half-slip cycle
-follows one that leaves the opposite answer on the flag under test. Runs of 2026-12-23 on this deck
-(fb36ab7, standalone), W early / late in ps, errors 0 at each corner:
+Each W is within 0.61 ps. A bracket end on the wrong side and a wrong flag each count as an error.
+Each half-slip cycle follows one that leaves the opposite answer on the flag under test. Runs of
+2026-12-23 on this deck (5334523, standalone, with other work on the machine), W early / late in ps,
+errors 0 at each corner:
 
 | corner | 6.0 GHz | 4.0 GHz | CPU-minutes | wall minutes | ms a time point |
 |---|---|---|---|---|---|
-| tt | 56.55 / 56.99 | 83.53 / 87.83 | 2.5 | 1.47 | 3.33 |
-| ss | 68.75 / 66.42 | 101.1 / 104.3 | 2.7 | 1.68 | 3.56 |
-| ff | 45.06 / 47.77 | 67.33 / 74.35 | 2.8 | 1.59 | 3.64 |
+| tt | 56.37 / 56.93 | 83.84 / 88.02 | 1.9 | 0.99 | 3.06 |
+| ss | 68.56 / 66.36 | 101.8 / 104.0 | 2.1 | 1.25 | 3.42 |
+| ff | 45.49 / 47.73 | 67.10 / 74.17 | 2.2 | 1.19 | 3.43 |
 
-The deck it replaces ran 33 transients a mode, 67 reference cycles, each transient with its own
-preset cycle: 6.5 CPU-minutes at tt on the same machine the same day (a9ad178), and W within 0.55
-ps of the figures above (that run, CI c8e9727 and the runs of
-doc/failures/bbpd-ss-cold-operating-point.md).
+The deck it replaces ran 33 transients a mode, each with its own preset cycle: 267 ns of simulated
+time a mode against 89 ns now, 111.9 k time points at tt against 37.6 k, and 6.2 CPU-minutes and
+3.25 wall minutes at tt on the same machine under the same load (a9ad178, 2026-12-23 01:32 UTC).
+Its W figures (that run, CI c8e9727 and the runs of doc/failures/bbpd-ss-cold-operating-point.md)
+lie within 0.7 ps of these.
 
 ## Samplers and retiming
 

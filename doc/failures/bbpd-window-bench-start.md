@@ -8,11 +8,12 @@ benches/half_slip.py at tt):
 - A guess cycle with its edge at 380 ps, as the old deck's, gave a branch step te - tm of 66.4
   ps at 6.0 GHz where the window is 57.0 ps, so an 8 ps bracket about it would have missed.
 
-**Cause.** The StrongARM's tail node charges through the input pair during precharge, the last
-part below threshold, so its voltage at the clock edge depends on how long the precharge lasted:
-an operating point with the clock low is an endless precharge, a running detector's lasts one
-reference low phase (2 ns). At 380 ps the early branch's input crosses vdd/2 about 36 ps after
-the sampler clock, inside the clock edge's kickback, so its crossing time moves.
+**Cause** (reasoned, not probed). The StrongARM's tail node charges through the input pair
+during precharge, the last part below threshold, so its voltage at the clock edge depends on how
+long the precharge lasted: an operating point with the clock low is an endless precharge, a running
+detector's lasts one reference low phase (2 ns). At 380 ps the early branch's input crosses vdd/2
+about 36 ps after the sampler clock, inside the clock edge's kickback, so its crossing time moves;
+with the edge at 100 or 20 ps the steps agree within 0.01 ps.
 
 **Fix.** Every transient starts from an operating point with ref_clk and div_clk high (the
 samplers evaluating, tail at vss), ref_clk falls at 0.2 ns and the first test edge follows 2 ns

@@ -4,30 +4,31 @@
 The deck is the VCO level (benches/levels/vco.sp: vco_core + coil_pair) with bias_beta for vbn/vbp
 and a capacitor on each tank node for the blocks it drives: 22 fF for the div2_cml / outbuf_cml
 input with its dummy and 60 um of wire, 30 fF for the injector, until those inputs are measured.
+The tail bits come as ditmo_ctrl's flop outputs do, through 100 ohm and 20 fF of wire (edges of
+~0.1 ns); the coarse and fine bits through 20 kohm and 10 fF (twelve fine inverters switched at
+once in 20 ps stopped trap).
 
 Each mode runs one transient at 50 steps a cycle (trap; kit notes), coarse 16, fine 32:
-  start       tail code 15 and a current kick into the tanks in the mode's pattern
+  start       tail code 15 and a current kick into the tanks in the mode's pattern, 8 ns
   calibration a 4-step successive approximation of the largest tail code with sat_ok high, run
-              inside the deck on sat_ok as the sequencer runs it (8 ns at code 15, then 30 ns a
-              step, sat_ok taken at its end), then two codes down
-  segments    at the calibrated code: the settled point; a differential charge kick centred on a
-              crest of v1 = a1 - b1, so that it lifts the swing as the injector's pulse does at
-              lock (the common mode's and the swing's recovery); tail code -1 and +1 (static
-              AM-to-FM K); fine 0 and 63 (fine range, large signal)
+              inside the deck on sat_ok as the sequencer runs it (sat_ok taken at the end of each
+              step: 30 ns for the first, the fall from code 15, and 20 ns for the others), then
+              two codes down
+  segments    at the calibrated code: the settled point (SETTLE_NS "cal"); a differential charge
+              kick centred on a crest of v1 = a1 - b1, so that it lifts the swing as the injector's
+              pulse does at lock (the common mode's and the swing's recovery)
 Coarse 0 and coarse 31 (coverage, margins) have a transient each per mode, started there: 8 ns at
-code 15, then 56 ns (72 ns in the low mode) at the calibrated code (switched in a run, the coarse
-bits dip the swing, hot nearly stop it, and it rings for longer than a segment). From code 15's
-~1.2 V the swing takes ~50 ns at the calibrated code to settle (tt, 125 C; the low mode rings for
-longer at ss, -40 C). Settled check: the swing over the last window before the read against the
-one over the window before it; more than SETTLE_TOL (0.1 %) apart prints a LATE line (the figures
-are still printed). A row read on a swing below 30 % of the
-settled one's (settled point, coarse 0, coarse 31) stops the bench: no steady oscillation to read
-it on.
-Another transient per mode runs at the other end of the temperature range (125 C when this run is
-below 42.5 C, else -40 C) with the code calibrated here: 8 ns at code 15, then coarse 16 and coarse
-0 (the cross-temperature case: calibrated cold and read hot, or the reverse). A third starts from a
-kick in the other mode's pattern (mode purity), and an AC deck per mode gives the tuning curves
-(all coarse codes at fine 0/32/63) and the start-up gain.
+code 15, then SETTLE_NS "started" at the calibrated code (switched in a run, the coarse bits dip
+the swing and hot nearly stop it). The holds are the settling measured with these bits: from code
+15 the swing falls towards the calibrated code's with a time constant of 6 to 9 ns, longest at
+125 C, so the lengths are per mode and per temperature end (cold at or below COLD_C). Settled
+check: the swing over the last window before each read against the one over the window before
+it; more than SETTLE_TOL (0.1 %) apart prints a LATE line (the figures are still printed), and so
+does an edge of sat_ok in the last quarter of a calibration step. A row read on a swing below 30 %
+of the settled one's (settled point, coarse 0, coarse 31) stops the bench: no steady oscillation to
+read it on. A third transient starts from a kick in the other mode's pattern (mode purity), and an
+AC deck per mode gives the tuning curve (every coarse code at fine 32, coarse 16 at fine 0 and 63)
+and the start-up gain.
 
 Figures (rows of signoff/ditmo.limits.toml first):
   cover_hi_pct    6.0 GHz mode, fine 32: min(f(coarse 0)/6.0 - 1, 1 - f(coarse 31)/6.0), %
@@ -43,23 +44,19 @@ Figures (rows of signoff/ditmo.limits.toml first):
   mode_purity_db  wanted over unwanted mode amplitude (largest DFT line in 0.3-1.7 f0 of
                   (v1 -+ v2)/2 over the last 5 ns, v_k = a_k - b_k) after a start kicked into the
                   unwanted mode's pattern: 12 ns at tail code 15, then 10 ns at the calibrated code
-Also: the calibrated tail code per mode, the running current, K (k_amfm_MODE_mhz: static AM-to-FM
-at the running code, MHz per unit fractional swing: frequency over swing between tail codes -1 and
-+1 of the calibrated one, 0 and 2 at code 0), after the kick the common mode's settling time
-(cycle-averaged, to within 10 % of its peak excursion or 1 mV) and excursion, the swing step half a
-nanosecond after it, and the swing's recovery time (swing_recover_MODE_ns: its cycle envelope back
-within 10 % of its largest excursion from the level before the kick; swing_left_MODE is the part of
-that excursion left in the segment's last cycle, so a recovery time with |swing_left| above 0.1 is
-the segment's end, not a settled figure); in the coarse 0 and coarse 31 runs the least margin,
-sat_ok, the swing and its change from the window before (sat_margin_MODE_cK_mv, sat_ok_MODE_cK_v,
-swing_MODE_cK_v, swing_change_MODE_cK_pct); in the cross-temperature run the least margin over its
-two segments (xtemp_margin_MODE_mv), the frequency at coarse 16, the least sat_ok level and the
-least swing, at xtemp_read_c; the latest edge of sat_ok in any calibration step after its code
-change (sar_last_edge_MODE_ns, against the 30 ns step); swing and common mode, frequencies, the
-fine range in the transient, the largest coarse steps, the ms a step of the transients. Logic bits
-enter through 20 kohm and 10 fF; into the tail switches' ~0.6 pF of gates that is ~12 ns
-(Bench(stiff_tail=True), vco_mm's --stiff-tail, drives the tail bits as the logic does). Tuning
-curves (AC) go to tuning.csv in the run folder.
+Also: the calibrated tail code per mode, the running current, the swing and its change from the
+window before at the settled point (swing_change_MODE_pct); after the kick the common mode's
+settling time (cycle-averaged, to within 10 % of its peak excursion or 1 mV) and excursion, the
+swing step half a nanosecond after it, and the swing's recovery time (swing_recover_MODE_ns: its
+cycle envelope back within 10 % of its largest excursion from the level before the kick;
+swing_left_MODE is the part of that excursion left in the segment's last cycle, so a recovery time
+with |swing_left| above 0.1 is the segment's end, not a settled figure); in the coarse 0 and
+coarse 31 runs the least margin, sat_ok, the swing and its change from the window before
+(sat_margin_MODE_cK_mv, sat_ok_MODE_cK_v, swing_MODE_cK_v, swing_change_MODE_cK_pct); the latest
+edge of sat_ok after the code change in the first calibration step and in the others
+(sar_first_edge_MODE_ns, sar_next_edge_MODE_ns, against 30 and 20 ns); common mode, frequencies,
+the largest coarse steps, the ms a step of the transients. The tuning curve (AC) goes to
+tuning.csv in the run folder.
 
 Run: python3 benches/vco.py [--corner tt|ss|ff] [--temp T]. Under signoff the header, netlist,
 run folder and temperature come from $SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR and
@@ -95,28 +92,20 @@ PURITY_WINDOW = 5e-9
 
 # transient schedule (ns): start at code 15, four calibration steps, then the segments
 T_START = 8.0
-T_SAR = 30.0            # a calibration step: sat_ok came back 19 ns after the first (lo, tt, -40 C)
-SEGMENTS = [            # name, ns, tail offset from the calibrated code, coarse, fine
-    ("cal", 25.0, 0, 16, 32),          # after the last trial (code 15 at most) the swing comes down
-    ("kick", None, 0, 16, 32),         # KICK_NS
-    ("k_dn", 12.0, -1, 16, 32),        # the swing rings ~6 ns a period after a code step
-    ("k_up", 12.0, +1, 16, 32),
-    ("f0", 7.0, 0, 16, 0),
-    ("f63", 7.0, 0, 16, 63),
-]
-STARTED = {             # coarse 0 and 31 in runs of their own, started there: switched in a run,
-    "c0": ("c0", 56.0, 0, 0, 32),      # the coarse bits dip the swing and it rings for longer than a
-    "c31": ("c31", 56.0, 0, 31, 32),   # segment; from code 15 the swing settles ~50 ns later (tt, 125 C)
-}
-SETTLE_TOL = 0.1        # %: largest swing change between the last two windows before a started run's read
+T_SAR = (30.0, 20.0, 20.0, 20.0)   # calibration steps: sat_ok came back 20.2 ns after the first, the
+                                   # fall from code 15 (lo, tt, -40 C); 11.6 ns at most after the others
+SETTLE_NS = {           # at the calibrated code before a read, hot (above COLD_C) and cold
+    "cal": {"hi": (40.0, 30.0), "lo": (48.0, 48.0)},      # after the last calibration step
+    "started": {"hi": (48.0, 30.0), "lo": (48.0, 48.0)},  # after 8 ns at code 15 (coarse 0 and 31)
+}   # the swing within 0.1 % a window after 34 to 36 ns (cal) and 36 to 44 ns (started) at 125 C,
+    # 19 to 27 and 22 to 25 ns at -40 C; the low mode rings at ss, -40 C (cal 50 ns, coarse 31 42)
+COLD_C = 0.0            # C: a run at or below it takes the cold lengths
+SETTLE_TOL = 0.1        # %: largest swing change between the last two windows before a read
 KICK_DELAY = 0.5        # ns into the kick segment
 KICK_NS = {"hi": 12.0, "lo": 16.0}  # kick segment: the swing came back in 8.4 / 12.8 ns (tt)
-LO_NS = {"c0": 72.0, "c31": 72.0}   # low mode: the swing rings ~8 ns a period for tens of ns (ss, -40 C)
 KICK_Q = 60e-15         # C: differential charge of the kick, about the injector's at lock
-XSEGMENTS = [           # the cross-temperature run at the calibrated code: name, ns, 0, coarse, fine
-    ("x16", 20.0, 0, 16, 32),
-    ("x0", 12.0, 0, 0, 32),
-]
+STARTED = {"c0": 0, "c31": 31}      # coarse 0 and 31 in runs of their own, started there
+SAR_LATE = 0.75         # an edge of sat_ok after this part of its step prints a LATE line
 T_PURITY_START = 12.0
 T_PURITY_CAL = 10.0
 
@@ -163,9 +152,8 @@ def cycle_envelope(t, y, period: float):
 
 class Bench:
     def __init__(self, corner: str | None, temp: float | None, header: str | None = None,
-                 folder: str = "vco", stiff_tail: bool = False):
+                 folder: str = "vco"):
         self.corner = corner
-        self.stiff_tail = stiff_tail    # tail bits as the logic drives them (else 20 kohm)
         self.header = ngspice.header_text(corner, temp) if header is None else header
         m = re.search(r"(?m)^\.param\s+vdd\s*=\s*([0-9.eE+-]+)", self.header)
         if not m:
@@ -179,17 +167,13 @@ class Bench:
         self.ms_step: list[float] = []
 
     # ---- one ngspice run; a deck may stop and resume its transient (calibration) ----
-    def run(self, deck: str, name: str, temp: float | None = None) -> tuple[dict, str]:
-        """Run DECK; at TEMP (C) in place of the header's temperature when given."""
+    def run(self, deck: str, name: str) -> tuple[dict, str]:
+        """Run DECK in the run folder."""
         w = self.folder
-        header = self.header
-        if temp is not None:
-            header = re.sub(r"(?m)^\.temp .*$", f".temp {temp:g}", header)
-        hname = "header.spice" if temp is None else f"header_{temp:g}.spice"
-        (w / hname).write_text(header)
+        (w / "header.spice").write_text(self.header)
         (w / "cells.spice").write_text(ngspice.cells_netlist())
         (w / ".spiceinit").write_text(ngspice.spiceinit())
-        (w / f"{name}.sp").write_text(deck.replace(".include header.spice", f".include {hname}", 1))
+        (w / f"{name}.sp").write_text(deck)
         env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
         try:
             proc = subprocess.run(["ngspice", f"{name}.sp"], cwd=w, env=env, stdin=subprocess.DEVNULL,
@@ -225,7 +209,7 @@ class Bench:
         codes += [(f"f{5 - i}", b) for i, b in enumerate(bits(fine, 6))]
         codes += [(f"t{3 - i}", b) for i, b in enumerate(bits(tail, 4))]
         for n, b in codes:
-            if n[0] == "t" and self.stiff_tail:   # a logic output: ~100 ohm and wire, ~0.1 ns edges
+            if n[0] == "t":     # ditmo_ctrl's flop output and its wire: ~0.1 ns edges
                 lines += [f"V{n} {n}s 0 {v * b}", f"R{n} {n}s {n} 100", f"C{n} {n} 0 20f"]
             else:               # 20 kohm: twelve fine inverters switched in 20 ps stopped trap
                 lines += [f"V{n} {n}s 0 {v * b}", f"R{n} {n}s {n} 20k", f"C{n} {n} 0 10f"]
@@ -306,30 +290,34 @@ class Bench:
         return [f"alter v{prefix}{n - 1 - i} dc = {self.vdd * b}" for i, b in enumerate(bits(value, n))]
 
     # ---- the calibration transient ----
-    def cal_run(self, mode: str, segments=SEGMENTS, name: str | None = None, code: int | None = None,
-                temp: float | None = None, extra: list[str] | tuple = (), coarse0: int = 16,
+    def settle_ns(self, kind: str, mode: str) -> float:
+        """Hold at the calibrated code before a read (SETTLE_NS): "cal" after the calibration,
+        "started" after 8 ns at code 15."""
+        hot, cold = SETTLE_NS[kind][mode]
+        return cold if self.temp <= COLD_C else hot
+
+    def cal_run(self, mode: str, segments, name: str | None = None, code: int | None = None,
+                extra: list[str] | tuple = (), coarse0: int = 16,
                 expect: int | None = None, check_ns: tuple = ()) -> dict:
-        """Start at tail code 15, then the calibration (or CODE, when given), then SEGMENTS; at
-        TEMP in place of the header's temperature when given; EXTRA control lines at the end. The
-        waveforms come back in "wave", ngspice's output in "log".
+        """Start at tail code 15, then the calibration (or CODE, when given), then SEGMENTS
+        (name, ns, coarse, fine; a segment named "kick" gets the swing-lifting kick); EXTRA control
+        lines at the end. The waveforms come back in "wave", ngspice's output in "log".
 
         EXPECT (a tail code) replaces the 4-step search by its check: trials EXPECT and EXPECT + 1,
-        CHECK_NS long (T_SAR each when not given); with sat_ok rising with the code, as the search
-        assumes, the search ends at EXPECT exactly when the first passes and the second fails
-        ("confirmed" in the result; the code held is EXPECT less the back-off either way, and the
-        caller runs the search when the check is not confirmed)."""
+        CHECK_NS long (the search's steps when not given); with sat_ok rising with the code, as the
+        search assumes, the search ends at EXPECT exactly when the first passes and the second
+        fails ("confirmed" in the result; the code held is EXPECT less the back-off either way, and
+        the caller runs the search when the check is not confirmed)."""
         f0 = RATE[mode]
         step = 1.0 / (STEPS_PER_CYCLE * f0)
         name = name or f"cal_{mode}"
-        segments = [(n, KICK_NS[mode] if n == "kick" else LO_NS.get(n, ns) if mode == "lo" else ns,
-                     dt, c, f) for n, ns, dt, c, f in segments]
         trials = None if expect is None else [expect] + ([expect + 1] if expect < 15 else [])
         if code is not None:
             step_ns = []
         elif trials is None:
-            step_ns = [T_SAR] * 4
+            step_ns = list(T_SAR)
         else:
-            step_ns = [float(x) for x in check_ns] if check_ns else [T_SAR] * len(trials)
+            step_ns = [float(x) for x in check_ns] if check_ns else list(T_SAR[:len(trials)])
             if len(step_ns) != len(trials):
                 raise ngspice.SimError(f"{name}: {len(trials)} check trials, {len(step_ns)} lengths")
         n_trials = len(step_ns)
@@ -367,11 +355,8 @@ class Bench:
         else:
             ctl += [f"let cal = {code}"]
         ctl += ["echo \"calcode = $&cal\""]
-        ctl += ["let kdn = cal - 1", "let kup = cal + 1", "if cal < 1", "  let kdn = 0", "  let kup = 2", "end",
-                "if cal > 13", "  let kdn = 12", "  let kup = 14", "end",
-                "echo \"kdn = $&kdn\"", "echo \"kup = $&kup\""]
-        for j, (sname, _, dt, coarse, fine) in enumerate(segments):
-            ctl += self.set_tail({0: "cal", -1: "kdn", 1: "kup"}[dt])
+        for j, (_, _, coarse, fine) in enumerate(segments):
+            ctl += self.set_tail("cal")
             ctl += self.set_code("c", 5, coarse) + self.set_code("f", 6, fine)
             if j == i_kick:
                 ctl += self.crest_kick(t_seg[j] + KICK_DELAY, mode)
@@ -383,7 +368,7 @@ class Bench:
                               "echo \"done = 1\"", "quit", ".endc"]
         t0 = time.time()
         figs, log = self.run(self.deck(f"calibration and segments, {mode} mode", mode, coarse0, 32, 15,
-                                       "\n".join(body + ctl)), name, temp)
+                                       "\n".join(body + ctl)), name)
         self.ms_step.append((time.time() - t0) * 1e3 / (tstop / step))
         t, cols = ngspice.read_wrdata(self.folder / f"{name}.dat")
         if len(cols) != len(self.NAMES):
@@ -396,18 +381,17 @@ class Bench:
         confirmed = None
         if trials is not None and code is None:
             confirmed = sar[0][1] > self.vdd / 2 and (len(sar) < 2 or sar[1][1] < self.vdd / 2)
-        sar_edge = 0.0
-        if code is None:      # the latest edge of sat_ok in a calibration step, after its code change
+        edges = []            # the latest edge of sat_ok in each calibration step, after its code change
+        if code is None:
             up = (w["sat"] > self.vdd / 2).astype(int)
             te = t[1:][np.diff(up) != 0]
             for k in range(n_trials):
                 t_k = t_step[k] * 1e-9
                 late = te[(te > t_k) & (te <= t_step[k + 1] * 1e-9)]
-                if len(late):
-                    sar_edge = max(sar_edge, float(late[-1] - t_k))
-        res = {"code": cal, "sar": sar, "t_seg": t_seg, "kdn": int(round(figs["kdn"])),
-               "kup": int(round(figs["kup"])), "wave": (t, w), "log": log,
-               "sar_edge": sar_edge, "confirmed": confirmed}
+                edges.append(float(late[-1] - t_k) if len(late) else 0.0)
+        res = {"code": cal, "sar": sar, "t_seg": t_seg, "wave": (t, w), "log": log,
+               "sar_edges": edges, "step_ns": step_ns, "sar_edge": max(edges, default=0.0),
+               "confirmed": confirmed}
         for j, s in enumerate(segments):
             res[s[0]] = self.measure(name, mode, t, w, t_seg[j] * 1e-9, t_seg[j + 1] * 1e-9)
         if i_kick is not None:
@@ -529,16 +513,15 @@ class Bench:
                 out.append(f"alter {prefix}{i} dc = {v}*(floor(cv/{2 ** i}) - 2*floor(cv/{2 ** (i + 1)}))")
             return out
 
-        ctl += setcode(str(cal), 4, "vt")
-        ctl += ["foreach ff 0 32 63"] + ["  " + s for s in setcode("$ff", 6, "vf")]
-        ctl += ["  let cc = 0", "  while cc < 32"] + ["    " + s for s in setcode("cc", 5, "vc")]
-        ctl += [f"    ac lin 61 {lo:.4e} {hi:.4e}",
-                "    let yi = imag(1/((v(a1)-v(b1))/1m))",
-                "    meas ac fr when yi=0 rise=1",
-                "    echo \"TUNE $ff $&cc $&fr\"",
-                "    let cc = cc + 1",
-                "  end",
-                "end"]
+        tune = [f"  ac lin 61 {lo:.4e} {hi:.4e}",
+                "  let yi = imag(1/((v(a1)-v(b1))/1m))",
+                "  meas ac fr when yi=0 rise=1"]
+        ctl += setcode(str(cal), 4, "vt") + setcode("32", 6, "vf")
+        ctl += ["let cc = 0", "while cc < 32"] + ["  " + s for s in setcode("cc", 5, "vc")]
+        ctl += tune + ["  echo \"TUNE 32 $&cc $&fr\"", "  let cc = cc + 1", "end"]
+        ctl += setcode("16", 5, "vc")
+        ctl += ["foreach ff 0 63"] + ["  " + s for s in setcode("$ff", 6, "vf")]
+        ctl += tune + ["  echo \"TUNE $ff 16 $&fr\"", "end"]
         ctl += setcode("15", 4, "vt")
         ctl += ["foreach cx 0 31"] + ["  " + s for s in setcode("$cx", 5, "vc")]
         ctl += ["  foreach fx 0 63"] + ["    " + s for s in setcode("$fx", 6, "vf")]
@@ -581,14 +564,9 @@ class Bench:
             gmp, gmn = gms[(int(cx), int(fx))]
             ga = (gmp * float(avp) + gmn * float(avn)) / 4
             gains.append((int(cx), int(fx), float(fr), ga / (ga + float(gon))))
-        if len(tune) != 96 or len(gains) != 4:
-            raise ngspice.SimError(f"{name}: {len(tune)} of 96 tuning points, {len(gains)} of 4 gains")
+        if len(tune) != 34 or len(gains) != 4:
+            raise ngspice.SimError(f"{name}: {len(tune)} of 34 tuning points, {len(gains)} of 4 gains")
         return tune, gains
-
-
-def other_temp(temp: float) -> float:
-    """The read temperature of the cross-temperature case: calibrated cold, read hot, and the reverse."""
-    return 125.0 if temp < 42.5 else -40.0
 
 
 def main() -> int:
@@ -607,64 +585,67 @@ def main() -> int:
     modes = args.modes.split(",")
     t0 = time.time()
     b = Bench(corner, temp)
-    xtemp = other_temp(b.temp)
     res: dict = {}
     rows = []
     late: list[str] = []
+
+    def settled(mode: str, key: str, name: str, r: dict) -> None:
+        """The settled check of the read at the end of the run R (segment KEY)."""
+        t_read = r["t_seg"][r["names"].index(key) + 1] * 1e-9
+        change = b.swing_change(name, mode, *r["wave"], t_read)
+        r[key]["change"] = change
+        if abs(change) * 100 > SETTLE_TOL:
+            late.append(f"LATE {mode} {key}: the swing changed {change * 100:+.3f} % between the last "
+                        f"two {WINDOW * 1e9:g} ns windows before the read at {t_read * 1e9:g} ns "
+                        f"(tolerance {SETTLE_TOL:g} %): its figures are read on a swing not settled")
+
     try:
         for mode in modes:
-            c = b.cal_run(mode)
+            segments = [("cal", b.settle_ns("cal", mode), 16, 32), ("kick", KICK_NS[mode], 16, 32)]
+            c = b.cal_run(mode, segments)
+            c["names"] = [s[0] for s in segments]
+            settled(mode, "cal", f"cal_{mode}", c)
+            for k, (edge, length) in enumerate(zip(c["sar_edges"], c["step_ns"])):
+                if edge > SAR_LATE * length * 1e-9:
+                    late.append(f"LATE {mode} calibration step {k + 1}: sat_ok moved {edge * 1e9:.1f} ns "
+                                f"into the {length:g} ns step")
             cal = c["code"]
-            for key, seg in STARTED.items():
-                r = b.cal_run(mode, [seg], name=f"{key}_{mode}", code=cal, coarse0=seg[3])
-                t_read = r["t_seg"][-1] * 1e-9
+            for key, coarse in STARTED.items():
+                r = b.cal_run(mode, [(key, b.settle_ns("started", mode), coarse, 32)],
+                              name=f"{key}_{mode}", code=cal, coarse0=coarse)
+                r["names"] = [key]
+                settled(mode, key, f"{key}_{mode}", r)
                 c[key] = r[key]
-                c[key]["change"] = b.swing_change(f"{key}_{mode}", mode, *r["wave"], t_read)
-                if abs(c[key]["change"]) * 100 > SETTLE_TOL:
-                    late.append(f"LATE {mode} {key}: the swing changed {c[key]['change'] * 100:+.3f} % "
-                                f"between the last two {WINDOW * 1e9:g} ns windows before the read at "
-                                f"{t_read * 1e9:g} ns (tolerance {SETTLE_TOL:g} %): its figures are "
-                                "read on a swing not settled")
             floor = 0.3 * c["cal"]["amp"]
             low = [s for s in ("cal", "c0", "c31") if c[s]["amp"] < floor]
             if low:
                 raise ngspice.SimError(f"{mode}: swing below 30 % of the settled one's in {low}: "
                                        "no steady oscillation to read the rows on")
-            x = b.cal_run(mode, XSEGMENTS, name=f"xtemp_{mode}", code=cal, temp=xtemp)
             tune, gains = b.ac(mode, cal)
             pur = b.purity_run(mode, cal)
             rate = RATE[mode]
             f32 = [tune[(k, 32)] for k in range(32)]
             steps = [(f32[k] - f32[k + 1]) / f32[k + 1] * 100 for k in range(31)]
             fine_ac = (tune[(16, 0)] - tune[(16, 63)]) / tune[(16, 63)] * 100
-            fine_tr = (c["f0"]["f"] - c["f63"]["f"]) / c["f63"]["f"] * 100
-            amp_up, amp_dn = c["k_up"]["amp"], c["k_dn"]["amp"]
             res[mode] = dict(
                 cover=min(c["c0"]["f"] / rate - 1, 1 - c["c31"]["f"] / rate) * 100,
                 gain=min(g[3] for g in gains),
                 margin=min(c["cal"]["margin"], c["c0"]["margin"], c["c31"]["margin"]),
                 fos=fine_ac / max(steps),
-                fos_tr=fine_tr / max(steps),
-                fine_ac=fine_ac, fine_tr=fine_tr,
+                fine_ac=fine_ac,
                 purity=pur["purity_db"],
                 cal=cal, sar=c["sar"],
                 current=c["cal"]["current"],
                 amp=c["cal"]["amp"], vcm=c["cal"]["vcm"], sat=c["cal"]["sat"],
+                change=c["cal"]["change"],
                 f=(c["c0"]["f"], c["cal"]["f"], c["c31"]["f"]),
                 step=max(steps), step_at=int(np.argmax(steps)),
-                k_mhz=(c["k_up"]["f"] - c["k_dn"]["f"]) / ((amp_up - amp_dn) / c["cal"]["amp"]) / 1e6,
-                k_codes=(c["kdn"], c["kup"]),
                 cm_settle=c["cm_settle"], cm_kick=c["cm_kick"], swing_step=c["swing_step"],
-                margin_up=c["k_up"]["margin"],
-                recover=c["swing_recover"], left=c["swing_left"], sar_edge=c["sar_edge"],
-                x_margin=min(x[s[0]]["margin"] for s in XSEGMENTS),
-                x_f=x["x16"]["f"], x_sat=min(x[s[0]]["sat"] for s in XSEGMENTS),
-                x_swing=min(x[s[0]]["amp"] for s in XSEGMENTS),
+                recover=c["swing_recover"], left=c["swing_left"],
+                sar_first=c["sar_edges"][0], sar_next=max(c["sar_edges"][1:]),
                 started={k: c[k] for k in STARTED},
             )
-            for ff in (0, 32, 63):
-                for k in range(32):
-                    rows.append((mode, k, ff, tune[(k, ff)]))
+            rows += [(mode, k, ff, f) for (k, ff), f in sorted(tune.items())]
     except ngspice.SimError as exc:
         print(f"vco bench: simulation failed: {exc}", file=sys.stderr)
         return 1
@@ -694,12 +675,11 @@ def main() -> int:
             f"tail_code_{mode}": r["cal"],
             f"startup_gain_{mode}": r["gain"],
             f"sat_margin_{mode}_mv": r["margin"] * 1e3,
-            f"sat_margin_up_{mode}_mv": r["margin_up"] * 1e3,
             f"mode_purity_{mode}_db": r["purity"],
             f"running_current_{mode}_ma": r["current"] * 1e3,
             f"swing_{mode}_v": r["amp"],
+            f"swing_change_{mode}_pct": r["change"] * 100,
             f"vcm_{mode}_v": r["vcm"],
-            f"k_amfm_{mode}_mhz": r["k_mhz"],
             f"cm_settle_{mode}_ns": r["cm_settle"] * 1e9,
             f"cm_kick_{mode}_mv": r["cm_kick"] * 1e3,
             f"swing_step_{mode}": r["swing_step"],
@@ -707,18 +687,13 @@ def main() -> int:
             f"f_{mode}_c16_ghz": r["f"][1] / 1e9,
             f"f_{mode}_c31_ghz": r["f"][2] / 1e9,
             f"fine_range_{mode}_pct": r["fine_ac"],
-            f"fine_range_tran_{mode}_pct": r["fine_tr"],
-            f"fine_over_step_tran_{mode}": r["fos_tr"],
             f"max_step_{mode}_pct": r["step"],
             f"max_step_at_{mode}": r["step_at"],
             f"sat_ok_{mode}_v": r["sat"],
-            f"sar_last_edge_{mode}_ns": r["sar_edge"] * 1e9,
+            f"sar_first_edge_{mode}_ns": r["sar_first"] * 1e9,
+            f"sar_next_edge_{mode}_ns": r["sar_next"] * 1e9,
             f"swing_recover_{mode}_ns": r["recover"] * 1e9,
             f"swing_left_{mode}": r["left"],
-            f"xtemp_margin_{mode}_mv": r["x_margin"] * 1e3,
-            f"xtemp_f_{mode}_c16_ghz": r["x_f"] / 1e9,
-            f"xtemp_sat_ok_{mode}_v": r["x_sat"],
-            f"xtemp_swing_{mode}_v": r["x_swing"],
         })
         for k, s in r["started"].items():
             figures.update({
@@ -727,7 +702,6 @@ def main() -> int:
                 f"swing_{mode}_{k}_v": s["amp"],
                 f"swing_change_{mode}_{k}_pct": s["change"] * 100,
             })
-    figures["xtemp_read_c"] = xtemp
     figures["ms_per_step"] = float(np.mean(b.ms_step))
     figures["bench_minutes"] = (time.time() - t0) / 60
     bad = [k for k, val in figures.items() if val is None or not math.isfinite(val)]

@@ -2,25 +2,26 @@
 """vco_mm bench: the two cores mutually locked under seeded mismatch, both modes, one sample a run.
 
 The deck is the vco bench's (benches/vco.py: vco_core and coil_pair from benches/levels/vco.sp,
-bias_beta, the stand-in tank loads, logic bits through 20 kohm and 10 fF) with the kit's mismatch
-models. Each mode runs one transient at 50 steps a cycle (trap), coarse 16, fine 32:
+bias_beta, the stand-in tank loads, the tail bits as ditmo_ctrl's flop outputs drive them, the
+coarse and fine bits through 20 kohm) with the kit's mismatch models. Each mode runs one transient
+at 50 steps a cycle (trap), coarse 16, fine 32:
   start       tail code 15 and a differential current kick into both tanks in the mode's pattern
   calibration 8 ns at code 15, then the check of the vco bench's 4-step successive approximation
               (the largest tail code with sat_ok high) on this sample: a trial at EXPECT (code 14)
               and one at 15, then two codes down. With sat_ok rising with the code, as the search
-              assumes, the search ends at 14 exactly when 14 passes and 15 fails; its last trial
-              is the search's (code 15 after 14, 30 ns), and the hold follows it (in six
-              samples the high mode's drift read -0.02 to +0.13 deg from the search's, the low
-              mode's within 0.002 deg). EXPECT is the search's code at ss, both modes, -40 and 125 C,
-              without mismatch (codes 8, 12 and 14 pass; 15, the start-up code, fails). The
-              trial at 14 comes from above, and sat_ok comes back only as the swing nears code
-              14's (CHECK_NS: 34 ns in the high mode, 50 in the low). When the check does not
-              hold on a sample, the mode runs again with the search (30 ns a step;
-              searched_MODE = 1)
+              assumes, the search ends at 14 exactly when 14 passes and 15 fails; the trial at 15
+              is the search's last step (code 15 after 14, 20 ns). EXPECT is the search's code at
+              ss, both modes, -40 and 125 C, without mismatch (codes 8, 12 and 14 pass; 15, the
+              start-up code, fails). The trial at 14 comes from above, and sat_ok comes back only
+              as the swing nears code 14's (CHECK_NS: 22 ns in the high mode, 40 in the low). When
+              the check does not hold on a sample, the mode runs again with the search
+              (searched_MODE = 1)
   hold        SETTLE_NS and then 100 cycles at the calibrated code
-The tail bits' 20 kohm into ~0.6 pF of tail-switch gates is ~12 ns: the code still moves as the
-hold begins. --stiff-tail drives them as the logic does (100 ohm and 20 fF; CHECK_NS_STIFF), the
-open question of the vco bench's tail bits; its figures are not the row's.
+SETTLE_NS is what the swing needs after the fall from code 15: within 0.1 % a 2 ns window 17.5 ns
+(high mode) and 7.5 ns (low mode) into the hold of seed 1; the drift read from there falls from
+0.26 deg 10 ns into the hold to 0.02 at 25 ns and 0.01 at 30 ns (high mode). Settled check: the
+swing over the last window before the read against the one over the window before it; more than
+0.1 % apart prints a LATE line (the figures are still printed).
 The phase of core 2 against core 1 is taken at each rising zero crossing of v1 = a1 - b1 against
 the nearest rising crossing of s v2 (v2 = a2 - b2; s = -1 in the high mode, where a1 runs with b2,
 +1 in the low mode), unwrapped over the hold.
@@ -31,15 +32,15 @@ Figures:
   core_drift_MODE_deg the same per mode; core_phase_MODE_deg its mean (a static offset, the
                       mismatch's and the cores' own), core_slope_MODE_deg its straight-line
                       change over the 100 cycles, f_MODE_ghz, tail_code_MODE, swing_MODE_v,
-                      sat_margin_MODE_mv, searched_MODE (1: the check failed and the 4-step
-                      search ran), sar_last_edge_MODE_ns (the latest edge of sat_ok in a trial
-                      after its code change, against the trial's length)
+                      swing_change_MODE_pct (the settled check), sat_margin_MODE_mv,
+                      searched_MODE (1: the check failed and the 4-step search ran),
+                      sar_last_edge_MODE_ns (the latest edge of sat_ok in a trial after its code
+                      change, against the trial's length)
   mm_check            the mismatch draw of one core device, the same in both modes' decks (the
                       bench exits non-zero when the two decks did not run the same sample)
 
-One sample takes two transients of ~30 k and ~25 k steps at ss (80 k with the 4-step search):
-4.4 to 6.6 CPU-minutes on a shared 8-core machine, 5.0 against the search's 7.1 under the same
-load (one ngspice process at a time).
+One sample takes two transients of ~28 k and ~22 k steps at ss (the 4-step search adds ~36 k and
+~24 k). Cost: doc/vco_mm_calibration.md.
 
 Mismatch: under signoff the header ($SIGNOFF_HEADER) carries the kit's mismatch libraries and the
 sample's seed, and the run folder is $SIGNOFF_DIR. Standalone: python3 benches/vco_mm.py [--corner
@@ -67,15 +68,11 @@ from model import measure, ngspice  # noqa: E402
 
 CYCLES = 100
 SPAN = 1.1 * CYCLES + 4       # nominal cycles read: the code-16 rate may sit a few % below nominal
-SETTLE_NS = 10.0
+SETTLE_NS = {"hi": 25.0, "lo": 12.0}   # hold before the read: the swing within 0.1 % at 17.5 / 7.5 ns
 EXPECT = {"hi": 14, "lo": 14}  # the 4-step search's code at ss, -40 and 125 C, no mismatch
-CHECK_NS = {                   # the check's trials, ns: EXPECT, then EXPECT + 1 for the search's step
-    "hi": (34.0, vco.T_SAR),   # sat_ok back 25.3 ns after 15 -> 14 (ss, 125 C): tail bit 0 through 20 kohm
-    "lo": (50.0, vco.T_SAR),   # back 36.9 ns: the swing nears code 14's from above as bit 0 falls
-}
-CHECK_NS_STIFF = {             # the same with the tail bits driven as the logic drives them (--stiff-tail)
-    "hi": (22.0, vco.T_SAR),   # back 13.7 ns (14.4 and 14.8 in two mismatch samples)
-    "lo": (40.0, vco.T_SAR),   # back 24.6 ns (27.0 and 28.9)
+CHECK_NS = {                   # the check's trials, ns: EXPECT, then EXPECT + 1 as the search's last step
+    "hi": (22.0, vco.T_SAR[-1]),   # sat_ok back 13.7 ns after 15 -> 14 (ss, 125 C; 14.4 and 14.8 in two samples)
+    "lo": (40.0, vco.T_SAR[-1]),   # back 24.6 ns (27.0 and 28.9): the swing nears code 14's from above
 }
 CHECK = "@n.xv.xcore.xmp1.nsg13_lv_pmos[delvto]"   # one device's mismatch draw
 
@@ -108,8 +105,6 @@ def main() -> int:
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("--corner", default=None, help="standalone corner (tt, ss, ff); default ss")
     ap.add_argument("--seed", type=int, default=1, help="standalone mismatch seed")
-    ap.add_argument("--stiff-tail", action="store_true",
-                    help="tail bits as the logic drives them (100 ohm), not the vco bench's 20 kohm")
     ap.add_argument("--modes", default="hi,lo", help=argparse.SUPPRESS)
     args = ap.parse_args()
     t_begin = time.time()
@@ -121,28 +116,34 @@ def main() -> int:
                 raise ngspice.SimError("$SIGNOFF_HEADER holds no mismatch libraries")
         else:
             header = mismatch_header(args.corner or "ss", args.seed)
-        b = vco.Bench(None, None, header=header, folder="vco_mm", stiff_tail=args.stiff_tail)
-        check_ns = CHECK_NS_STIFF if args.stiff_tail else CHECK_NS
+        b = vco.Bench(None, None, header=header, folder="vco_mm")
     except (ngspice.SimError, OSError) as exc:
         print(f"vco_mm bench: {exc}", file=sys.stderr)
         return 1
     figures: dict = {}
     checks = []
+    late: list[str] = []
     modes = args.modes.split(",")
     try:
         for mode in modes:
-            hold = SETTLE_NS + SPAN / vco.RATE[mode] * 1e9
-            c = b.cal_run(mode, [("hold", hold, 0, 16, 32)], name=f"mm_{mode}",
-                          extra=[f"print {CHECK}"], expect=EXPECT[mode], check_ns=check_ns[mode])
+            hold = SETTLE_NS[mode] + SPAN / vco.RATE[mode] * 1e9
+            c = b.cal_run(mode, [("hold", hold, 16, 32)], name=f"mm_{mode}",
+                          extra=[f"print {CHECK}"], expect=EXPECT[mode], check_ns=CHECK_NS[mode])
             searched = not c["confirmed"]
             print(f"# {mode}: check trials (code, sat_ok) {c['sar']}", flush=True)
             if searched:    # the check did not hold on this sample: the 4-step search
-                c = b.cal_run(mode, [("hold", hold, 0, 16, 32)], name=f"mm_{mode}_search",
+                c = b.cal_run(mode, [("hold", hold, 16, 32)], name=f"mm_{mode}_search",
                               extra=[f"print {CHECK}"])
                 print(f"# {mode}: search steps (code, sat_ok) {c['sar']}", flush=True)
             t, w = c["wave"]
             t_end = c["t_seg"][-1] * 1e-9
-            ph = core_phase(t, w, mode, t_end - SPAN / vco.RATE[mode], t_end)
+            t_read = t_end - SPAN / vco.RATE[mode]
+            change = b.swing_change(f"mm_{mode}", mode, t, w, t_read)
+            if abs(change) * 100 > vco.SETTLE_TOL:
+                late.append(f"LATE {mode}: the swing changed {change * 100:+.3f} % between the last two "
+                            f"{vco.WINDOW * 1e9:g} ns windows before the read from {t_read * 1e9:.1f} ns "
+                            f"(tolerance {vco.SETTLE_TOL:g} %): the drift is read on a swing not settled")
+            ph = core_phase(t, w, mode, t_read, t_end)
             ph = ph[-CYCLES:]
             if len(ph) < CYCLES:
                 raise measure.WaveformError(f"{mode}: {len(ph)} of {CYCLES} cycles in the window")
@@ -158,6 +159,7 @@ def main() -> int:
                 f"tail_code_{mode}": c["code"],
                 f"searched_{mode}": float(searched),
                 f"sar_last_edge_{mode}_ns": c["sar_edge"] * 1e9,
+                f"swing_change_{mode}_pct": change * 100,
                 f"swing_{mode}_v": c["hold"]["amp"],
                 f"sat_margin_{mode}_mv": c["hold"]["margin"] * 1e3,
             })
@@ -178,6 +180,8 @@ def main() -> int:
     if bad:
         print(f"vco_mm bench: missing figures {bad}", file=sys.stderr)
         return 1
+    for line in late:
+        print(line)
     for k, v in figures.items():
         print(f"{k} = {v:.6g}")
     return 0

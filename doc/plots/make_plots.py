@@ -1,7 +1,8 @@
 """Generator of the committed plots in doc/plots (small PNGs):
 
-  tuning_tt.png  coarse-bank tuning curves, both modes, fine 0 / 32 / 63, from the tuning.csv that
-                 the vco bench writes into its run folder (python3 benches/vco.py --corner tt)
+  tuning_tt.png  coarse-bank tuning curve, both modes, at fine 32 (fine 0 and 63 at coarse 16), from
+                 the tuning.csv that the vco bench writes into its run folder
+                 (python3 benches/vco.py --corner tt)
   lock_tt.png    the transistor loop's lock transient at tt: the time from each reference edge to
                  the next output edge (flat when locked), and the tracking code, from the locked run's folder of
                  the loop bench (python3 benches/loop.py --corner tt)

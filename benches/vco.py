@@ -96,9 +96,9 @@ T_SAR = (30.0, 20.0, 20.0, 20.0)   # calibration steps: sat_ok came back 20.2 ns
                                    # fall from code 15 (lo, tt, -40 C); 11.6 ns at most after the others
 SETTLE_NS = {           # at the calibrated code before a read, hot (above COLD_C) and cold
     "cal": {"hi": (40.0, 30.0), "lo": (48.0, 48.0)},      # after the last calibration step
-    "started": {"hi": (48.0, 30.0), "lo": (48.0, 48.0)},  # after 8 ns at code 15 (coarse 0 and 31)
-}   # the swing within 0.1 % a window after 34 to 36 ns (cal) and 36 to 44 ns (started) at 125 C,
-    # 19 to 27 and 22 to 25 ns at -40 C; the low mode rings at ss, -40 C (cal 50 ns, coarse 31 42)
+    "started": {"hi": (48.0, 48.0), "lo": (48.0, 48.0)},  # after 8 ns at code 15 (coarse 0 and 31)
+}   # the swing within 0.1 % a window from 34 to 36 ns (cal) and 36 to 45 ns (started) on, the high
+    # mode's cal 19 to 27 ns at -40 C; the low mode rings at ss, -40 C (cal 50 ns, coarse 31 42)
 COLD_C = 0.0            # C: a run at or below it takes the cold lengths
 SETTLE_TOL = 0.1        # %: largest swing change between the last two windows before a read
 KICK_DELAY = 0.5        # ns into the kick segment

@@ -1,66 +1,57 @@
-# vco_mm: the calibration check, and the tail bits
+# vco_mm: the calibration check, the hold, and the tail bits
 
-This note covers how the mismatch bench (vco_mm) reaches its tail code and what that costs. The
-bench judges one row, cores_locked: the peak-to-peak phase drift between the two cores over 100
-cycles, at ss, for 20 seeded mismatch samples (the locked limits fix the count). Each sample runs
-one transient a mode at 50 steps a cycle: a start at tail code 15, the calibration, and then a
-hold of 10 ns plus ~114 cycles at the calibrated code. The last 100 cycles of the hold are read.
-The vco bench's calibration was about 80 % of that time: a 4-step successive approximation with
-30 ns steps.
+This note covers how the mismatch bench (vco_mm) reaches its tail code, how long it holds it, and
+what that costs. The bench judges one row, cores_locked: the peak-to-peak phase drift between the
+two cores over 100 cycles, at ss, for 20 seeded mismatch samples (the locked limits fix the count).
+Each sample runs one transient a mode at 50 steps a cycle: a start at tail code 15 (8 ns), the
+check of the calibration (a trial at 14 for 22 ns in the high mode and 40 ns in the low, then a
+trial at 15 for the search's 20 ns), and then a hold at the calibrated code of 25 ns (high mode) or
+12 ns (low mode) plus ~114 cycles. The last 100 cycles of the hold are read. The tail bits are
+driven as ditmo_ctrl's flop outputs drive them (100 ohm and 20 fF of wire), with no other choice.
+
+## The hold
+
+The hold used to start its read 10 ns after the trial at 15. With the tail bits settled in 0.1 to
+0.4 ns, the rest is the swing's fall from code 15's level to code 12's, and the phase between the
+cores follows the swing. Seed 1 at ss, read from each point of a long hold (build/exp/mmhold.py,
+2026-12-23 00:50 to 00:57, a trial at 15 of 30 ns in the high mode and 20 ns in the low):
+
+| read from, ns into the hold | 0 | 5 | 10 | 15 | 20 | 25 | 30 | 40 |
+|---|---|---|---|---|---|---|---|---|
+| high mode: drift (deg) | 2.47 | 0.55 | 0.26 | 0.107 | 0.044 | 0.021 | 0.013 | 0.010 |
+| high mode: swing change a 2 ns window (%) | -3.45 | -1.63 | -0.60 | -0.17 | -0.01 | +0.04 | +0.04 | +0.03 |
+| low mode: drift (deg) | 0.071 | 0.027 | 0.014 | 0.008 | 0.006 | 0.004 | 0.003 | 0.004 |
+
+The swing is within the settled check's 0.1 % a window 17.5 ns (high mode) and 7.5 ns (low mode)
+into the hold; the holds are 25 and 12 ns (SETTLE_NS), and the bench prints the swing's change
+before its read (swing_change_MODE_pct, a LATE line above 0.1 %). The row's figure was mostly the
+hold's own settling: 0.26 deg where it was read, against about 0.01 deg for a settled pair.
 
 ## The check
 
 At ss the search ends at code 14 in both modes, at -40 and 125 C: codes 8, 12 and 14 pass, and
-15, the start-up code with the tail fully on, fails. That was measured with the stiff tail bits
-(table below). With the bench's 20 kohm bits, the search held 12 at ss in the vco bench's runs of
-the failure note "vco: calibrated at coarse 16, one code into triode at coarse 0, tt -40 C", and
-in the six mismatch samples run before this change (ss, 125 C). It holds 12, two codes down. The
-bench now runs the check of that result on each sample, in place of the search: a trial at 14,
-then a trial at 15. The search assumes that sat_ok rises with the code, and so it ends at 14
-exactly when 14 passes and 15 fails. The check's last trial is the search's last trial: code 15
-after 14, for the search's 30 ns. The hold therefore starts as it does after the search. When
-the check does not hold on a sample (14 fails, or 15 passes), the mode is run again with the full
-search (figure searched_MODE = 1). Such a sample costs 1.6 (low mode) to 1.85 (high mode) times
-a checked one, a little more than a sample cost before, and its result is the search's.
+15, the start-up code with the tail fully on, fails (table below; the vco bench at ss -40 and
+125 C again on 2026-12-23). It holds 12, two codes down. The bench runs the check of that result
+on each sample, in place of the search: a trial at 14, then a trial at 15. The search assumes
+that sat_ok rises with the code, and so it ends at 14 exactly when 14 passes and 15 fails. The
+check's last trial is the search's last step: code 15 after 14, 20 ns. When the check does not
+hold on a sample (14 fails, or 15 passes), the mode is run again with the full search (figure
+searched_MODE = 1), and its result is the search's.
 
 The trial at 14 comes from code 15, above it. sat_ok comes back only when the swing has fallen
-near code 14's level, which sits close to the detector's trip. The tail bit that changes (bit 0)
-also falls through the bench's 20 kohm into ~0.6 pF of tail-switch gates. That trial is therefore
-longer than a search step: 34 ns in the high mode and 50 ns in the low mode. The trial at 15
-fails within 6.1 ns.
+near code 14's level, which sits close to the detector's trip, so that trial is longer than a
+search step: 22 ns in the high mode and 40 ns in the low mode. The trial at 15 fails within
+1.2 ns.
 
 | sat_ok after the change (ss, 125 C) | high mode | low mode |
 |---|---|---|
-| 15 to 14, no mismatch | back at 25.3 ns | back at 36.9 ns |
-| 15 to 14, seeds 1 and 2 | 26.4, 26.1 ns | 41.3, 39.4 ns |
-| 14 to 15, no mismatch | down at 6.1 ns | down at 5.6 ns |
-| check trial at 14 (CHECK_NS) | 34 ns | 50 ns |
+| 15 to 14, no mismatch | back at 13.7 ns | back at 24.6 ns |
+| 15 to 14, seeds 1 and 2 | 14.8, 14.4 ns | 28.9, 27.0 ns |
+| 14 to 15, no mismatch | down at 1.2 ns | down at 1.0 ns |
+| check trial at 14 (CHECK_NS) | 22 ns | 40 ns |
 
-## Cost
-
-At 50 steps a cycle, one sample was 47.1 k steps at 6.0 GHz (157 ns) and 33.3 k at 4.0 GHz
-(166.5 ns), 80.4 k in all. With the check it is 30.3 k (101 ns) and 25.3 k (126.5 ns), 55.6 k in
-all, or 69 % of before. CI a205d8a's 70.2 CPU-minutes for 20 samples scale to about 48.5. The
-target of about 30 is not reached. The start and the hold are 25 % of the old sample and the
-check's two trials 44 %, and none of these is shortened. The CPU minutes measured on this shared machine vary with its
-load (5.5 to 7.1 ms a step between runs of the same deck), so the step counts are the better
-measure.
-
-## Tail bits driven as the logic drives them (--stiff-tail, not the row's)
-
-The 20 kohm bits were measured in the failure note "vco: the edge excursion after a swing kick is
-the class-C bias, not the swing detectors". They keep the tail code moving for ~12 ns after each
-step, into the hold. `Bench(stiff_tail=True)`, used by vco_mm's `--stiff-tail`, drives the tail
-bits with 100 ohm and 20 fF of wire, as a logic output does. The coarse and fine bits keep 20
-kohm: all twelve fine inverters switched at once in 20 ps stopped trap (failure note "vco bench:
-timestep too small as all fine bits switch at once"). With the stiff bits, seeds 1 and 2 drift
-far less, because the code no longer moves in the hold (see the runs below): 0.26 and 0.27 deg
-against 1.57 and 1.54 deg, with both modes held at 12. Whether the row should be read this
-way is part of the pending question of the vco bench's tail bits. The check's trials for this
-deck are 22 ns (high mode) and 40 ns (low mode) at 14 (CHECK_NS_STIFF).
-
-sat_ok after each code step with the stiff bits, trials of 48 ns, no mismatch (the time of each
-edge after the trial's code change; the tail bits settled in 0.12 to 0.42 ns):
+sat_ok after each code step, trials of 48 ns, no mismatch (the time of each edge after the
+trial's code change; the tail bits settled in 0.12 to 0.42 ns; 2026-12-22):
 
 | corner, C, mode | trial 1 | trial 2 | trial 3 | trial 4 | held |
 |---|---|---|---|---|---|
@@ -72,14 +63,37 @@ edge after the trial's code change; the tail bits settled in 0.12 to 0.42 ns):
 | ss 125, high, check | 14: up 13.7 | 15: down 1.2 | | | 12 |
 | ss 125, low, check | 14: up 24.6 | 15: down 1.0 | | | 12 |
 
+## Cost
+
+At 50 steps a cycle one sample is 94 ns at 6.0 GHz (28.2 k steps: start 8, trials 22 and 20,
+hold 25 and ~114 cycles) and 108.5 ns at 4.0 GHz (21.7 k: 8, 40, 20, 12 and ~114 cycles), 49.9 k
+in all, against 55.6 k with the 20 kohm bits (34 / 50 ns trials, 30 ns at 15, a 10 ns hold) and
+80.4 k with the search. The start, the settle and the 100 cycles read are 58 % of it and the
+check's two trials 42 %. COST_LINE The target of 20 CPU-minutes for 20 samples (about 1 a sample)
+is not reached: the hold and the read alone are ~27 k steps, and the check, which confirms each
+sample's code, another ~22 k.
+
+## Tail bits: the 20 kohm drive (before 2026-12-23)
+
+The bench used to drive the tail bits through 20 kohm and 10 fF, into ~0.6 pF of tail-switch
+gates: the code kept moving for ~12 ns after each step, into the hold (failure note "vco: the edge
+excursion after a swing kick is the class-C bias, not the swing detectors"). With the bits driven
+as the logic does, seeds 1 and 2 read 0.26 and 0.27 deg against 1.57 and 1.54 deg, both modes
+held at 12 (runs fin_s1 and fin_s2 below); the rest of the 0.26 deg was the swing's settling (The
+hold). The coarse and fine bits keep 20 kohm: all twelve fine inverters switched at once in 20 ps
+stopped trap (failure note "vco bench: timestep too small as all fine bits switch at once"), and
+the benches read only after they settle.
+
 ## The vco bench
 
-The vco bench is unchanged. Every one of its decks is the same as before, line for line. This was
-checked by writing the decks of both versions (calibration, coarse 0 and 31, cross-temperature,
-purity and AC) without running them. Its calibration step stays 30 ns. With the stiff bits and
-20 ns steps, the low mode at tt, -40 C read code 8 as a fail, and sat_ok rose 0.2 ns after the
-trial's end (failure note "vco benches: a 20 ns calibration step with the tail bits driven as the
-logic does (not adopted)"). Its cost is therefore unchanged.
+The vco bench drives the same tail bits. Its holds are measured per mode and temperature end
+(failure note "vco benches: the reads caught the tail bits and the swing still settling"), its
+calibration steps are 30 ns for the first (the fall from code 15; sat_ok came back 20.2 ns after
+it at tt -40 C, low mode, and 21.9 ns at ff 125 C, high mode) and 20 ns for the others (13.2 ns
+at most in the six runs below), and it no longer runs the segments and the run that judged no
+row (K, the fine range in the transient, the cross-temperature case). A 20 ns first step, tried
+on 2026-12-22, read code 8 as a fail at tt -40 C, low mode (failure note "vco benches: a 20 ns
+calibration step with the tail bits driven as the logic does (not adopted)").
 
 ## Runs
 

@@ -1,0 +1,30 @@
+# vco benches: the reads caught the tail bits and the swing still settling
+
+- Seen: vco_mm's drift was 1.57 deg (seed 1, high mode, ss) with the tail bits driven through
+  20 kohm into ~0.6 pF of tail-switch gates (~12 ns), against 0.26 deg with the bits driven as the
+  logic does; K's sign flipped between two near-identical cores. With the stiff bits and a longer
+  hold, seed 1's drift read from 2.5 ns to 50 ns into the hold fell from 2.47 to 0.01 deg (high
+  mode), and from 0.07 to 0.004 deg (low mode): 0.26 deg 10 ns into the hold, where the bench read
+  it. In the vco bench, the settled point was read 25 ns after the last calibration step: after a
+  failed trial at code 15 the swing was still 2.8 % (ss, 125 C) above its settled value there.
+- Cause: the bits were not a logic output (ditmo_ctrl's tail code comes straight from flops), and
+  the holds were not measured. From code 15, the swing falls towards the calibrated code's with a
+  time constant of 6 to 9 ns, longest at 125 C. It is within 0.1 % a 2 ns window 34 to 36 ns after
+  the last calibration step at 125 C (19 to 27 ns at -40 C). In the coarse 0 and 31 runs, it is
+  within 0.1 % 36 to 44 ns after 8 ns at code 15 at 125 C (22 to 25 ns at -40 C). The phase between
+  the cores follows the swing (AM-to-PM), so vco_mm's drift was mostly the hold's own settling.
+- Fix: both benches drive the tail bits through 100 ohm and 20 fF (the wire), with no switch left
+  for the 20 kohm bits. The holds are the measured settling, per mode and temperature end (vco.py
+  SETTLE_NS; vco_mm.py SETTLE_NS 25 / 12 ns), and every read has the settled check (LATE line).
+  The calibration steps are 30 ns for the first, the fall from code 15 (sat_ok came back 20.2 and
+  21.9 ns after it at tt -40 C low mode and ff 125 C high mode), and 20 ns for the others (11.6 ns
+  at most). K, the fine range in the transient and the cross-temperature run judged no row and are
+  gone; the AC deck runs the tuning curve at fine 32 only (fine 0 and 63 at coarse 16).
+- Not fixed: at ss, -40 C the low mode's swing rings with an ~8 ns period and does not settle. At
+  coarse 0 the ring grows (2.8 % peak at 50 ns). The bench prints LATE lines there (a pending row).
+- Runs (2026-12-23, stiff bits, no mismatch unless named; build/exp/settle.py and mmhold.py,
+  transients with 50 to 70 ns holds, read every 2 ns):
+  ff -40 C high, tt -40 C low (00:32 to 00:40); ss 125 C high, tt 125 C high (00:41 to 00:47);
+  ss 125 C high, coarse 0 and 31 started at code 12 without the 8 ns at code 15 (00:45 to 00:49,
+  settled at 38 and 46 ns: no faster); ss 125 C low, vco_mm seed 1 high (00:50 to 00:53); ss
+  -40 C low, vco_mm seed 1 low, ff 125 C high (00:53 to 01:01).

@@ -300,8 +300,8 @@ class Bench:
                 extra: list[str] | tuple = (), coarse0: int = 16,
                 expect: int | None = None, check_ns: tuple = ()) -> dict:
         """Start at tail code 15, then the calibration (or CODE, when given), then SEGMENTS
-        (name, ns, coarse, fine; a segment named "kick" gets the swing-lifting kick); EXTRA control
-        lines at the end. The waveforms come back in "wave", ngspice's output in "log".
+        (name, ns, coarse, fine and, where given, a tail code in place of the calibrated one; a
+        segment named "kick" gets the swing-lifting kick); EXTRA control lines at the end. The waveforms come back in "wave", ngspice's output in "log".
 
         EXPECT (a tail code) replaces the 4-step search by its check: trials EXPECT and EXPECT + 1,
         CHECK_NS long (the search's steps when not given); with sat_ok rising with the code, as the
@@ -355,8 +355,8 @@ class Bench:
         else:
             ctl += [f"let cal = {code}"]
         ctl += ["echo \"calcode = $&cal\""]
-        for j, (_, _, coarse, fine) in enumerate(segments):
-            ctl += self.set_tail("cal")
+        for j, (_, _, coarse, fine, *tail) in enumerate(segments):
+            ctl += self.set_tail(str(tail[0]) if tail else "cal")
             ctl += self.set_code("c", 5, coarse) + self.set_code("f", 6, fine)
             if j == i_kick:
                 ctl += self.crest_kick(t_seg[j] + KICK_DELAY, mode)

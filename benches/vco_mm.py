@@ -5,23 +5,21 @@ The deck is the vco bench's (benches/vco.py: vco_core and coil_pair from benches
 bias_beta, the stand-in tank loads, the tail bits as ditmo_ctrl's flop outputs drive them, the
 coarse and fine bits through 20 kohm) with the kit's mismatch models. Each mode runs one transient
 at 50 steps a cycle (trap), coarse 16, fine 32:
-  start       tail code 15 and a differential current kick into both tanks in the mode's pattern
-  calibration 8 ns at code 15, then the check of the vco bench's 4-step successive approximation
-              (the largest tail code with sat_ok high) on this sample: a trial at EXPECT (code 14)
-              and one at 15, then two codes down. With sat_ok rising with the code, as the search
-              assumes, the search ends at 14 exactly when 14 passes and 15 fails; the trial at 15
-              is the search's last step (code 15 after 14, 20 ns). EXPECT is the search's code at
-              ss, both modes, -40 and 125 C, without mismatch (codes 8, 12 and 14 pass; 15, the
-              start-up code, fails). The trial at 14 comes from above, and sat_ok comes back only
-              as the swing nears code 14's (CHECK_NS: 22 ns in the high mode, 40 in the low). When
-              the check does not hold on a sample, the mode runs again with the search
-              (searched_MODE = 1)
-  hold        SETTLE_NS and then 100 cycles at the calibrated code
-SETTLE_NS is what the swing needs after the fall from code 15: within 0.1 % a 2 ns window 17.5 ns
-(high mode) and 7.5 ns (low mode) into the hold of seed 1; the drift read from there falls from
-0.26 deg 10 ns into the hold to 0.02 at 25 ns and 0.01 at 30 ns (high mode). Settled check: the
-swing over the last window before the read against the one over the window before it; more than
-0.1 % apart prints a LATE line (the figures are still printed).
+  start       tail code 15 and a differential current kick into both tanks in the mode's pattern,
+              8 ns
+  hold        SETTLE_NS and then 100 cycles at code 12, the vco bench's 4-step successive
+              approximation's result at ss (EXPECT, 14, less the back-off of two): codes 8, 12 and
+              14 pass and 15, the start-up code, fails at -40 and 125 C without mismatch. From
+              code 15 the swing is within 0.1 % a 2 ns window 36 to 37 ns into the hold (ss,
+              125 C, both modes), and the drift read from the hold's start falls from 2.47 deg to
+              0.01 deg (high mode, seed 1) as it settles
+  check       the search's last two steps on this sample: code 14 after 12, then 15 after 14,
+              20 ns each, sat_ok taken at the end of each. With sat_ok rising with the code, as
+              the search assumes, the search ends at 14 exactly when 14 passes and 15 fails; when
+              the check does not hold, the mode runs again with the search and the hold after it
+              (searched_MODE = 1), and the figures are that run's
+Settled check: the swing over the last window before the read against the one over the window
+before it; more than 0.1 % apart prints a LATE line (the figures are still printed).
 The phase of core 2 against core 1 is taken at each rising zero crossing of v1 = a1 - b1 against
 the nearest rising crossing of s v2 (v2 = a2 - b2; s = -1 in the high mode, where a1 runs with b2,
 +1 in the low mode), unwrapped over the hold.
@@ -34,13 +32,13 @@ Figures:
                       change over the 100 cycles, f_MODE_ghz, tail_code_MODE, swing_MODE_v,
                       swing_change_MODE_pct (the settled check), sat_margin_MODE_mv,
                       searched_MODE (1: the check failed and the 4-step search ran),
-                      sar_last_edge_MODE_ns (the latest edge of sat_ok in a trial after its code
-                      change, against the trial's length)
+                      sar_last_edge_MODE_ns (the latest edge of sat_ok in a check trial, or a
+                      search step, after its code change, against its 20 ns)
   mm_check            the mismatch draw of one core device, the same in both modes' decks (the
                       bench exits non-zero when the two decks did not run the same sample)
 
-One sample takes two transients of ~28 k and ~22 k steps at ss (the 4-step search adds ~36 k and
-~24 k). Cost: doc/vco_mm_calibration.md.
+One sample takes two transients of ~32 k and ~23 k steps at ss (the search adds ~27 k and ~20 k).
+Cost and the history of the check: doc/vco_mm_calibration.md.
 
 Mismatch: under signoff the header ($SIGNOFF_HEADER) carries the kit's mismatch libraries and the
 sample's seed, and the run folder is $SIGNOFF_DIR. Standalone: python3 benches/vco_mm.py [--corner
@@ -68,12 +66,8 @@ from model import measure, ngspice  # noqa: E402
 
 CYCLES = 100
 SPAN = 1.1 * CYCLES + 4       # nominal cycles read: the code-16 rate may sit a few % below nominal
-SETTLE_NS = {"hi": 25.0, "lo": 12.0}   # hold before the read: the swing within 0.1 % at 17.5 / 7.5 ns
+SETTLE_NS = {"hi": 40.0, "lo": 40.0}   # hold before the read, after 8 ns at code 15
 EXPECT = {"hi": 14, "lo": 14}  # the 4-step search's code at ss, -40 and 125 C, no mismatch
-CHECK_NS = {                   # the check's trials, ns: EXPECT, then EXPECT + 1 as the search's last step
-    "hi": (22.0, vco.T_SAR[-1]),   # sat_ok back 13.7 ns after 15 -> 14 (ss, 125 C; 14.4 and 14.8 in two samples)
-    "lo": (40.0, vco.T_SAR[-1]),   # back 24.6 ns (27.0 and 28.9): the swing nears code 14's from above
-}
 CHECK = "@n.xv.xcore.xmp1.nsg13_lv_pmos[delvto]"   # one device's mismatch draw
 
 
@@ -86,6 +80,22 @@ def mismatch_header(corner: str, seed: int) -> str:
     if text.count("_mismatch") != 5:
         raise ngspice.SimError("mismatch header: the kit's corner libraries were not found")
     return text
+
+
+def check_trials(b: vco.Bench, c: dict, trials: list) -> tuple[list, float]:
+    """sat_ok at the end of each trial segment of the run C, (code, V), and its latest edge in a
+    trial after the code change (s)."""
+    t, w = c["wave"]
+    up = (w["sat"] > b.vdd / 2).astype(int)
+    te = t[1:][np.diff(up) != 0]
+    sar, edge = [], 0.0
+    for k, seg in enumerate(trials):
+        t0, t1 = c["t_seg"][k + 1] * 1e-9, c["t_seg"][k + 2] * 1e-9
+        sar.append((seg[4], float(np.interp(t1, t, w["sat"]))))
+        late = te[(te > t0) & (te <= t1)]
+        if len(late):
+            edge = max(edge, float(late[-1] - t0))
+    return sar, edge
 
 
 def core_phase(t, w, mode: str, t0: float, t1: float) -> np.ndarray:
@@ -127,16 +137,22 @@ def main() -> int:
     try:
         for mode in modes:
             hold = SETTLE_NS[mode] + SPAN / vco.RATE[mode] * 1e9
-            c = b.cal_run(mode, [("hold", hold, 16, 32)], name=f"mm_{mode}",
-                          extra=[f"print {CHECK}"], expect=EXPECT[mode], check_ns=CHECK_NS[mode])
-            searched = not c["confirmed"]
-            print(f"# {mode}: check trials (code, sat_ok) {c['sar']}", flush=True)
+            trials = [("t14", vco.T_SAR[2], 16, 32, EXPECT[mode]),        # the search's third step
+                      ("t15", vco.T_SAR[3], 16, 32, EXPECT[mode] + 1)]    # and its last
+            c = b.cal_run(mode, [("hold", hold, 16, 32)] + trials, name=f"mm_{mode}",
+                          code=EXPECT[mode] - vco.BACK_OFF, extra=[f"print {CHECK}"])
+            t, w = c["wave"]
+            t_end = c["t_seg"][1] * 1e-9
+            sar, sar_edge = check_trials(b, c, trials)
+            print(f"# {mode}: check trials (code, sat_ok) {sar}", flush=True)
+            searched = not (sar[0][1] > b.vdd / 2 and sar[1][1] < b.vdd / 2)
             if searched:    # the check did not hold on this sample: the 4-step search
                 c = b.cal_run(mode, [("hold", hold, 16, 32)], name=f"mm_{mode}_search",
                               extra=[f"print {CHECK}"])
                 print(f"# {mode}: search steps (code, sat_ok) {c['sar']}", flush=True)
-            t, w = c["wave"]
-            t_end = c["t_seg"][-1] * 1e-9
+                t, w = c["wave"]
+                t_end = c["t_seg"][-1] * 1e-9
+                sar_edge = c["sar_edge"]
             t_read = t_end - SPAN / vco.RATE[mode]
             change = b.swing_change(f"mm_{mode}", mode, t, w, t_read)
             if abs(change) * 100 > vco.SETTLE_TOL:
@@ -158,7 +174,7 @@ def main() -> int:
                 f"f_{mode}_ghz": c["hold"]["f"] / 1e9,
                 f"tail_code_{mode}": c["code"],
                 f"searched_{mode}": float(searched),
-                f"sar_last_edge_{mode}_ns": c["sar_edge"] * 1e9,
+                f"sar_last_edge_{mode}_ns": sar_edge * 1e9,
                 f"swing_change_{mode}_pct": change * 100,
                 f"swing_{mode}_v": c["hold"]["amp"],
                 f"sat_margin_{mode}_mv": c["hold"]["margin"] * 1e3,

@@ -1,54 +1,52 @@
-# vco_mm: the calibration check, the hold, and the tail bits
+# vco_mm: the hold, the calibration check, and the tail bits
 
 This note covers how the mismatch bench (vco_mm) reaches its tail code, how long it holds it, and
 what that costs. The bench judges one row, cores_locked: the peak-to-peak phase drift between the
 two cores over 100 cycles, at ss, for 20 seeded mismatch samples (the locked limits fix the count).
-Each sample runs one transient a mode at 50 steps a cycle: a start at tail code 15 (8 ns), the
-check of the calibration (a trial at 14 for 22 ns in the high mode and 40 ns in the low, then a
-trial at 15 for the search's 20 ns), and then a hold at the calibrated code of 25 ns (high mode) or
-12 ns (low mode) plus ~114 cycles. The last 100 cycles of the hold are read. The tail bits are
-driven as ditmo_ctrl's flop outputs drive them (100 ohm and 20 fF of wire), with no other choice.
+Each sample runs one transient a mode at 50 steps a cycle: a start at tail code 15 (8 ns), a hold
+at code 12 of 40 ns plus ~114 cycles, whose last 100 cycles are read, and then the check of the
+calibration on that sample: code 14 after 12, then 15 after 14, 20 ns each, as the search's last
+two steps. The tail bits are driven as ditmo_ctrl's flop outputs drive them (100 ohm and 20 fF of
+wire), with no other choice.
 
 ## The hold
 
-The hold used to start its read 10 ns after the trial at 15. With the tail bits settled in 0.1 to
-0.4 ns, the rest is the swing's fall from code 15's level to code 12's, and the phase between the
-cores follows the swing. Seed 1 at ss, read from each point of a long hold (build/exp/mmhold.py,
-2026-12-23 00:50 to 00:57, a trial at 15 of 30 ns in the high mode and 20 ns in the low):
+The hold used to start its read 10 ns after the check's trial at 15. With the tail bits settled in
+0.1 to 0.4 ns, what is left is the swing's fall from code 15's level to code 12's, and the phase
+between the cores follows the swing. Seed 1 at ss, a hold after the trial at 15 read from each
+point (build/exp/mmhold.py, 2026-12-23 00:50 to 00:57, a trial at 15 of 30 ns in the high mode and
+20 ns in the low):
 
 | read from, ns into the hold | 0 | 5 | 10 | 15 | 20 | 25 | 30 | 40 |
 |---|---|---|---|---|---|---|---|---|
 | high mode: drift (deg) | 2.47 | 0.55 | 0.26 | 0.107 | 0.044 | 0.021 | 0.013 | 0.010 |
-| high mode: swing change a 2 ns window (%) | -3.45 | -1.63 | -0.60 | -0.17 | -0.01 | +0.04 | +0.04 | +0.03 |
 | low mode: drift (deg) | 0.071 | 0.027 | 0.014 | 0.008 | 0.006 | 0.004 | 0.003 | 0.004 |
 
-The swing is within the settled check's 0.1 % a window 17.5 ns (high mode) and 7.5 ns (low mode)
-into the hold; the holds are 25 and 12 ns (SETTLE_NS), and the bench prints the swing's change
-before its read (swing_change_MODE_pct, a LATE line above 0.1 %). The row's figure was mostly the
-hold's own settling: 0.26 deg where it was read, against about 0.01 deg for a settled pair.
+The row's figure was mostly the hold's own settling: 0.26 deg where it was read, against about
+0.01 deg for a settled pair. The swing is within the settled check's 0.1 % a 2 ns window 36 to
+37 ns into the hold in both modes (the same transient without mismatch, 8 ns at code 15 then code
+12, ss, 125 C, 2026-12-23 01:38 to 01:41), so the hold before the read is 40 ns (SETTLE_NS), and the
+bench prints the swing's change before its read (swing_change_MODE_pct, a LATE line above 0.1 %).
+Four samples with a 25 / 12 ns hold (signoff sim, 01:29 to 01:35) read 0.020 to 0.023 deg with the
+swing still changing 1.2 to 1.3 % (high mode) and 4.1 % (low mode) a window at the read.
 
 ## The check
 
 At ss the search ends at code 14 in both modes, at -40 and 125 C: codes 8, 12 and 14 pass, and
 15, the start-up code with the tail fully on, fails (table below; the vco bench at ss -40 and
-125 C again on 2026-12-23). It holds 12, two codes down. The bench runs the check of that result
-on each sample, in place of the search: a trial at 14, then a trial at 15. The search assumes
-that sat_ok rises with the code, and so it ends at 14 exactly when 14 passes and 15 fails. The
-check's last trial is the search's last step: code 15 after 14, 20 ns. When the check does not
-hold on a sample (14 fails, or 15 passes), the mode is run again with the full search (figure
-searched_MODE = 1), and its result is the search's.
+125 C again on 2026-12-23). It holds 12, two codes down. The bench holds 12 from the start and
+then runs the check of that result on each sample, in place of the search: 14 after 12, then 15
+after 14, the search's own last two steps and its 20 ns a step. The search assumes that sat_ok
+rises with the code, and so it ends at 14 exactly when 14 passes and 15 fails. When the check does
+not hold on a sample (14 fails, or 15 passes), the mode is run again with the full search and a
+hold after it (figure searched_MODE = 1), and its figures are that run's.
 
-The trial at 14 comes from code 15, above it. sat_ok comes back only when the swing has fallen
-near code 14's level, which sits close to the detector's trip, so that trial is longer than a
-search step: 22 ns in the high mode and 40 ns in the low mode. The trial at 15 fails within
-1.2 ns.
-
-| sat_ok after the change (ss, 125 C) | high mode | low mode |
-|---|---|---|
-| 15 to 14, no mismatch | back at 13.7 ns | back at 24.6 ns |
-| 15 to 14, seeds 1 and 2 | 14.8, 14.4 ns | 28.9, 27.0 ns |
-| 14 to 15, no mismatch | down at 1.2 ns | down at 1.0 ns |
-| check trial at 14 (CHECK_NS) | 22 ns | 40 ns |
+Until 2026-12-23 the check came before the hold, with the trial at 14 from code 15, above it:
+sat_ok came back only when the swing had fallen near code 14's level, close to the detector's trip
+(13.7 to 14.8 ns in the high mode, 24.6 to 28.9 ns in the low; 25.3 to 41.3 ns with the 20 kohm
+bits), so that trial was 22 / 40 ns (34 / 50 ns with the 20 kohm bits), and the hold came after
+the trial at 15. From code 12 upwards, sat_ok does not move at 14 at ss, 125 C and comes back
+11.2 ns after a dip at ss, -40 C, low mode (table below), inside the 20 ns step.
 
 sat_ok after each code step, trials of 48 ns, no mismatch (the time of each edge after the
 trial's code change; the tail bits settled in 0.12 to 0.42 ns; 2026-12-22):

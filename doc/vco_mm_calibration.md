@@ -63,13 +63,14 @@ trial's code change; the tail bits settled in 0.12 to 0.42 ns; 2026-12-22):
 
 ## Cost
 
-At 50 steps a cycle one sample is 94 ns at 6.0 GHz (28.2 k steps: start 8, trials 22 and 20,
-hold 25 and ~114 cycles) and 108.5 ns at 4.0 GHz (21.7 k: 8, 40, 20, 12 and ~114 cycles), 49.9 k
-in all, against 55.6 k with the 20 kohm bits (34 / 50 ns trials, 30 ns at 15, a 10 ns hold) and
-80.4 k with the search. The start, the settle and the 100 cycles read are 58 % of it and the
-check's two trials 42 %. COST_LINE The target of 20 CPU-minutes for 20 samples (about 1 a sample)
-is not reached: the hold and the read alone are ~27 k steps, and the check, which confirms each
-sample's code, another ~22 k.
+At 50 steps a cycle one sample is 107 ns at 6.0 GHz (32.1 k steps: start 8, hold 40 and ~114
+cycles, checks 20 and 20) and 116.5 ns at 4.0 GHz (23.3 k), 55.4 k in all, against 55.6 k before
+(20 kohm bits, 34 / 50 ns trials at 14 and 30 ns at 15 before a 10 ns hold, read on a swing still
+settling) and 80.4 k with the search. The start, the 40 ns settle and the 100 cycles read are
+72 % of it, the check's two steps 28 %. Three samples under signoff (`signoff sim -j 1 --samples 3
+--corner ss signoff/ditmo.toml vco_mm` on 7941b04, 2026-12-23 01:46 to 01:53) printed 2.3 to 2.4
+CPU-minutes each, about 47 for 20 samples. The target of 20 (about 1 a sample) is not reached:
+the settled hold and the read alone are ~40 k steps.
 
 ## Tail bits: the 20 kohm drive (before 2026-12-23)
 
@@ -88,7 +89,7 @@ The vco bench drives the same tail bits. Its holds are measured per mode and tem
 (failure note "vco benches: the reads caught the tail bits and the swing still settling"), its
 calibration steps are 30 ns for the first (the fall from code 15; sat_ok came back 20.2 ns after
 it at tt -40 C, low mode, and 21.9 ns at ff 125 C, high mode) and 20 ns for the others (13.2 ns
-at most in the six runs below), and it no longer runs the segments and the run that judged no
+at most in the six runs of the failure note), and it no longer runs the segments and the run that judged no
 row (K, the fine range in the transient, the cross-temperature case). A 20 ns first step, tried
 on 2026-12-22, read code 8 as a fail at tt -40 C, low mode (failure note "vco benches: a 20 ns
 calibration step with the tail bits driven as the logic does (not adopted)").
@@ -130,3 +131,14 @@ check and 1.41 to 1.62 with the search, against the row's 5 deg; CI a205d8a read
 over its 20 samples. The CPU minutes follow the machine's load. Seed 4 was run with the search and
 with the check side by side, under the same load: 7.1 against 5.0 CPU-minutes (70 %; the step
 count gives 69 %).
+
+Runs of 2026-12-23 (at most two ngspice at once, on a machine shared with other benches):
+
+| run | command | time | drift high / low (deg) | codes | swing change at the read, high / low (%) | CPU min |
+|---|---|---|---|---|---|---|
+| mmhold | `build/exp/mmhold.py --seed 1`, check first, then a 50 / 40 ns hold read from each point (4460143) | 00:50-00:57 | table in The hold | 12 / 12 | | 2.1 / 1.5 |
+| mm4 | `signoff sim -j 2 --samples 4 --corner ss signoff/ditmo.toml vco_mm` (e442739: check first, 25 / 12 ns hold) | 01:29-01:35 | 0.020-0.023 / 0.001-0.011 | 12 / 12 | -1.21 to -1.34 / -4.08 to -4.17 (LATE) | 2.2-2.4 |
+| m_s1 | `python3 benches/vco_mm.py --corner ss --seed 1` (the hold first, 40 ns, then the check) | 01:41-01:44 | 0.0112 / 0.0029 | 12 / 12 | -0.010 / -0.019 | 2.9 |
+| mm3 | `signoff sim -j 1 --samples 3 --corner ss signoff/ditmo.toml vco_mm` (7941b04) | 01:46-01:53 | 0.0099-0.0112 / 0.0009-0.0029 | 12 / 12 | -0.002 to -0.010 / -0.010 to -0.019 | 2.3-2.4 |
+
+In mm4, m_s1 and mm3 every check passed 14 and failed 15 (searched_MODE = 0).

@@ -1,66 +1,55 @@
-# vco_mm: the calibration check, and the tail bits
+# vco_mm: the hold, the calibration check, and the tail bits
 
-This note covers how the mismatch bench (vco_mm) reaches its tail code and what that costs. The
-bench judges one row, cores_locked: the peak-to-peak phase drift between the two cores over 100
-cycles, at ss, for 20 seeded mismatch samples (the locked limits fix the count). Each sample runs
-one transient a mode at 50 steps a cycle: a start at tail code 15, the calibration, and then a
-hold of 10 ns plus ~114 cycles at the calibrated code. The last 100 cycles of the hold are read.
-The vco bench's calibration was about 80 % of that time: a 4-step successive approximation with
-30 ns steps.
+This note covers how the mismatch bench (vco_mm) reaches its tail code, how long it holds it, and
+what that costs. The bench judges one row, cores_locked: the peak-to-peak phase drift between the
+two cores over 100 cycles, at ss, for 20 seeded mismatch samples (the locked limits fix the count).
+Each sample runs one transient a mode at 50 steps a cycle: a start at tail code 15 (8 ns), a hold
+at code 12 of 40 ns plus ~114 cycles, whose last 100 cycles are read, and then the check of the
+calibration on that sample: code 14 after 12, then 15 after 14, 20 ns each, as the search's last
+two steps. The tail bits are driven as ditmo_ctrl's flop outputs drive them (100 ohm and 20 fF of
+wire), with no other choice.
+
+## The hold
+
+The hold used to start its read 10 ns after the check's trial at 15. With the tail bits settled in
+0.1 to 0.4 ns, what is left is the swing's fall from code 15's level to code 12's, and the phase
+between the cores follows the swing. Seed 1 at ss, a hold after the trial at 15 read from each
+point (build/exp/mmhold.py, 2026-12-23 00:50 to 00:57, a trial at 15 of 30 ns in the high mode and
+20 ns in the low):
+
+| read from, ns into the hold | 0 | 5 | 10 | 15 | 20 | 25 | 30 | 40 |
+|---|---|---|---|---|---|---|---|---|
+| high mode: drift (deg) | 2.47 | 0.55 | 0.26 | 0.107 | 0.044 | 0.021 | 0.013 | 0.010 |
+| low mode: drift (deg) | 0.071 | 0.027 | 0.014 | 0.008 | 0.006 | 0.004 | 0.003 | 0.004 |
+
+The row's figure was mostly the hold's own settling: 0.26 deg where it was read, against about
+0.01 deg for a settled pair. The swing is within the settled check's 0.1 % a 2 ns window 36 to
+37 ns into the hold in both modes (the same transient without mismatch, 8 ns at code 15 then code
+12, ss, 125 C, 2026-12-23 01:38 to 01:41), so the hold before the read is 40 ns (SETTLE_NS), and the
+bench prints the swing's change before its read (swing_change_MODE_pct, a LATE line above 0.1 %).
+Four samples with a 25 / 12 ns hold (signoff sim, 01:29 to 01:35) read 0.020 to 0.023 deg with the
+swing still changing 1.2 to 1.3 % (high mode) and 4.1 % (low mode) a window at the read.
 
 ## The check
 
 At ss the search ends at code 14 in both modes, at -40 and 125 C: codes 8, 12 and 14 pass, and
-15, the start-up code with the tail fully on, fails. That was measured with the stiff tail bits
-(table below). With the bench's 20 kohm bits, the search held 12 at ss in the vco bench's runs of
-the failure note "vco: calibrated at coarse 16, one code into triode at coarse 0, tt -40 C", and
-in the six mismatch samples run before this change (ss, 125 C). It holds 12, two codes down. The
-bench now runs the check of that result on each sample, in place of the search: a trial at 14,
-then a trial at 15. The search assumes that sat_ok rises with the code, and so it ends at 14
-exactly when 14 passes and 15 fails. The check's last trial is the search's last trial: code 15
-after 14, for the search's 30 ns. The hold therefore starts as it does after the search. When
-the check does not hold on a sample (14 fails, or 15 passes), the mode is run again with the full
-search (figure searched_MODE = 1). Such a sample costs 1.6 (low mode) to 1.85 (high mode) times
-a checked one, a little more than a sample cost before, and its result is the search's.
+15, the start-up code with the tail fully on, fails (table below; the vco bench at ss -40 and
+125 C again on 2026-12-23). It holds 12, two codes down. The bench holds 12 from the start and
+then runs the check of that result on each sample, in place of the search: 14 after 12, then 15
+after 14, the search's own last two steps and its 20 ns a step. The search assumes that sat_ok
+rises with the code, and so it ends at 14 exactly when 14 passes and 15 fails. When the check does
+not hold on a sample (14 fails, or 15 passes), the mode is run again with the full search and a
+hold after it (figure searched_MODE = 1), and its figures are that run's.
 
-The trial at 14 comes from code 15, above it. sat_ok comes back only when the swing has fallen
-near code 14's level, which sits close to the detector's trip. The tail bit that changes (bit 0)
-also falls through the bench's 20 kohm into ~0.6 pF of tail-switch gates. That trial is therefore
-longer than a search step: 34 ns in the high mode and 50 ns in the low mode. The trial at 15
-fails within 6.1 ns.
+Until 2026-12-23 the check came before the hold, with the trial at 14 from code 15, above it:
+sat_ok came back only when the swing had fallen near code 14's level, close to the detector's trip
+(13.7 to 14.8 ns in the high mode, 24.6 to 28.9 ns in the low; 25.3 to 41.3 ns with the 20 kohm
+bits), so that trial was 22 / 40 ns (34 / 50 ns with the 20 kohm bits), and the hold came after
+the trial at 15. From code 12 upwards, sat_ok does not move at 14 at ss, 125 C and comes back
+11.2 ns after a dip at ss, -40 C, low mode (table below), inside the 20 ns step.
 
-| sat_ok after the change (ss, 125 C) | high mode | low mode |
-|---|---|---|
-| 15 to 14, no mismatch | back at 25.3 ns | back at 36.9 ns |
-| 15 to 14, seeds 1 and 2 | 26.4, 26.1 ns | 41.3, 39.4 ns |
-| 14 to 15, no mismatch | down at 6.1 ns | down at 5.6 ns |
-| check trial at 14 (CHECK_NS) | 34 ns | 50 ns |
-
-## Cost
-
-At 50 steps a cycle, one sample was 47.1 k steps at 6.0 GHz (157 ns) and 33.3 k at 4.0 GHz
-(166.5 ns), 80.4 k in all. With the check it is 30.3 k (101 ns) and 25.3 k (126.5 ns), 55.6 k in
-all, or 69 % of before. CI a205d8a's 70.2 CPU-minutes for 20 samples scale to about 48.5. The
-target of about 30 is not reached. The start and the hold are 25 % of the old sample and the
-check's two trials 44 %, and none of these is shortened. The CPU minutes measured on this shared machine vary with its
-load (5.5 to 7.1 ms a step between runs of the same deck), so the step counts are the better
-measure.
-
-## Tail bits driven as the logic drives them (--stiff-tail, not the row's)
-
-The 20 kohm bits were measured in the failure note "vco: the edge excursion after a swing kick is
-the class-C bias, not the swing detectors". They keep the tail code moving for ~12 ns after each
-step, into the hold. `Bench(stiff_tail=True)`, used by vco_mm's `--stiff-tail`, drives the tail
-bits with 100 ohm and 20 fF of wire, as a logic output does. The coarse and fine bits keep 20
-kohm: all twelve fine inverters switched at once in 20 ps stopped trap (failure note "vco bench:
-timestep too small as all fine bits switch at once"). With the stiff bits, seeds 1 and 2 drift
-far less, because the code no longer moves in the hold (see the runs below): 0.26 and 0.27 deg
-against 1.57 and 1.54 deg, with both modes held at 12. Whether the row should be read this
-way is part of the pending question of the vco bench's tail bits. The check's trials for this
-deck are 22 ns (high mode) and 40 ns (low mode) at 14 (CHECK_NS_STIFF).
-
-sat_ok after each code step with the stiff bits, trials of 48 ns, no mismatch (the time of each
-edge after the trial's code change; the tail bits settled in 0.12 to 0.42 ns):
+sat_ok after each code step, trials of 48 ns, no mismatch (the time of each edge after the
+trial's code change; the tail bits settled in 0.12 to 0.42 ns; 2026-12-22):
 
 | corner, C, mode | trial 1 | trial 2 | trial 3 | trial 4 | held |
 |---|---|---|---|---|---|
@@ -72,14 +61,38 @@ edge after the trial's code change; the tail bits settled in 0.12 to 0.42 ns):
 | ss 125, high, check | 14: up 13.7 | 15: down 1.2 | | | 12 |
 | ss 125, low, check | 14: up 24.6 | 15: down 1.0 | | | 12 |
 
+## Cost
+
+At 50 steps a cycle one sample is 107 ns at 6.0 GHz (32.1 k steps: start 8, hold 40 and ~114
+cycles, checks 20 and 20) and 116.5 ns at 4.0 GHz (23.3 k), 55.4 k in all, against 55.6 k before
+(20 kohm bits, 34 / 50 ns trials at 14 and 30 ns at 15 before a 10 ns hold, read on a swing still
+settling) and 80.4 k with the search. The start, the 40 ns settle and the 100 cycles read are
+72 % of it, the check's two steps 28 %. Three samples under signoff (`signoff sim -j 1 --samples 3
+--corner ss signoff/ditmo.toml vco_mm` on 7941b04, 2026-12-23 01:46 to 01:53) printed 2.3 to 2.4
+CPU-minutes each, about 47 for 20 samples. The target of 20 (about 1 a sample) is not reached:
+the settled hold and the read alone are ~40 k steps.
+
+## Tail bits: the 20 kohm drive (before 2026-12-23)
+
+The bench used to drive the tail bits through 20 kohm and 10 fF, into ~0.6 pF of tail-switch
+gates: the code kept moving for ~12 ns after each step, into the hold (failure note "vco: the edge
+excursion after a swing kick is the class-C bias, not the swing detectors"). With the bits driven
+as the logic does, seeds 1 and 2 read 0.26 and 0.27 deg against 1.57 and 1.54 deg, both modes
+held at 12 (runs fin_s1 and fin_s2 below); the rest of the 0.26 deg was the swing's settling (The
+hold). The coarse and fine bits keep 20 kohm: all twelve fine inverters switched at once in 20 ps
+stopped trap (failure note "vco bench: timestep too small as all fine bits switch at once"), and
+the benches read only after they settle.
+
 ## The vco bench
 
-The vco bench is unchanged. Every one of its decks is the same as before, line for line. This was
-checked by writing the decks of both versions (calibration, coarse 0 and 31, cross-temperature,
-purity and AC) without running them. Its calibration step stays 30 ns. With the stiff bits and
-20 ns steps, the low mode at tt, -40 C read code 8 as a fail, and sat_ok rose 0.2 ns after the
-trial's end (failure note "vco benches: a 20 ns calibration step with the tail bits driven as the
-logic does (not adopted)"). Its cost is therefore unchanged.
+The vco bench drives the same tail bits. Its holds are measured per mode and temperature end
+(failure note "vco benches: the reads caught the tail bits and the swing still settling"), its
+calibration steps are 30 ns for the first (the fall from code 15; sat_ok came back 20.2 ns after
+it at tt -40 C, low mode, and 21.9 ns at ff 125 C, high mode) and 20 ns for the others (13.2 ns
+at most in the six runs of the failure note), and it no longer runs the segments and the run that judged no
+row (K, the fine range in the transient, the cross-temperature case). A 20 ns first step, tried
+on 2026-12-22, read code 8 as a fail at tt -40 C, low mode (failure note "vco benches: a 20 ns
+calibration step with the tail bits driven as the logic does (not adopted)").
 
 ## Runs
 
@@ -118,3 +131,14 @@ check and 1.41 to 1.62 with the search, against the row's 5 deg; CI a205d8a read
 over its 20 samples. The CPU minutes follow the machine's load. Seed 4 was run with the search and
 with the check side by side, under the same load: 7.1 against 5.0 CPU-minutes (70 %; the step
 count gives 69 %).
+
+Runs of 2026-12-23 (at most two ngspice at once, on a machine shared with other benches):
+
+| run | command | time | drift high / low (deg) | codes | swing change at the read, high / low (%) | CPU min |
+|---|---|---|---|---|---|---|
+| mmhold | `build/exp/mmhold.py --seed 1`, check first, then a 50 / 40 ns hold read from each point (4460143) | 00:50-00:57 | table in The hold | 12 / 12 | | 2.1 / 1.5 |
+| mm4 | `signoff sim -j 2 --samples 4 --corner ss signoff/ditmo.toml vco_mm` (e442739: check first, 25 / 12 ns hold) | 01:29-01:35 | 0.020-0.023 / 0.001-0.011 | 12 / 12 | -1.21 to -1.34 / -4.08 to -4.17 (LATE) | 2.2-2.4 |
+| m_s1 | `python3 benches/vco_mm.py --corner ss --seed 1` (the hold first, 40 ns, then the check) | 01:41-01:44 | 0.0112 / 0.0029 | 12 / 12 | -0.010 / -0.019 | 2.9 |
+| mm3 | `signoff sim -j 1 --samples 3 --corner ss signoff/ditmo.toml vco_mm` (7941b04) | 01:46-01:53 | 0.0099-0.0112 / 0.0009-0.0029 | 12 / 12 | -0.002 to -0.010 / -0.010 to -0.019 | 2.3-2.4 |
+
+In mm4, m_s1 and mm3 every check passed 14 and failed 15 (searched_MODE = 0).

@@ -126,11 +126,11 @@ SPUR_CYCLES = 96                 # cycles of the spur record (a multiple of the 
 STEADY_CYCLES = 16384            # cycles over which steady-state code changes are counted
 SKIP_N = 8                       # clk_lg cycles a skip, one reference pulse dropped
 EVERY = 4                        # reference cycles a clk_lg cycle
-TEMPLATE_PERIODS = 80            # reference periods of the template run (at tt the VCO still settles after 40)
+TEMPLATE_PERIODS = 40            # reference periods of the template run
 TEMPLATE_LOCK_CYCLES = 20        # its last periods, over which its lock error is read
 TEMPLATE_LOCK_PPM = 20.0         # a template run further off is still pulling in
 DRIFT_DK = 5.0                   # kelvin from the corner's temperature, toward the range's inside
-DRIFT_NS = 36.0                  # free-running run of the drift, two windows of DRIFT_WIN_NS read
+DRIFT_NS = 24.0                  # free-running run of the drift, its last two windows of DRIFT_WIN_NS read
 DRIFT_WIN_NS = 8.0
 DRIFT_SETTLE = 0.25              # the windows' difference against the drift: more is not settled
 TEMP_RANGE = (-40.0, 125.0)
@@ -152,14 +152,16 @@ PRIO_CHAIN, PRIO_SIDE = 0, 1
 
 
 class Runs:
-    """This bench's ngspice runs: one gate of WORKERS slots, a log of minutes a run."""
+    """This bench's ngspice runs: one gate of WORKERS slots, and each run's minutes and steps
+    by part (a run has one thread, so its minutes are CPU-minutes)."""
 
     def __init__(self, prefix: str):
         self.prefix = prefix                       # run folder names, under SIGNOFF_DIR or build/runs
         self.gate = loop_bench.Gate(WORKERS)
         self.lock = threading.Lock()
         self.log: list[str] = []
-        self.cpu_s = 0.0
+        self.parts: dict = {}                      # part -> minutes
+        self.decks: dict = {}                      # deck -> [steps, seconds]
 
     def say(self, text: str) -> None:
         with self.lock:
@@ -168,21 +170,83 @@ class Runs:
     def folder(self, tag: str) -> Path:
         return ngspice.run_folder(f"{self.prefix}{tag}")
 
-    def deck(self, text: str, tag: str, name: str, prio: int = PRIO_SIDE,
-             cells: list | None = None) -> tuple[dict, Path]:
+    def deck(self, text: str, tag: str, name: str, part: str, prio: int = PRIO_SIDE,
+             cells: list | None = None, steps: float | None = None) -> tuple[dict, Path]:
         folder = self.folder(tag)
         with self.gate.slot(prio):
             t0 = time.monotonic()
             figs = ngspice.run(text, folder, cells=cells, name=name)
             sec = time.monotonic() - t0
-        self.note(tag, sec)
+        self.note(tag, name, part, sec, steps)
         return figs, folder
 
-    def note(self, tag: str, sec: float) -> None:
+    def note(self, tag: str, deck: str, part: str, sec: float, steps: float | None) -> None:
         with self.lock:
-            self.cpu_s += sec
-            self.log.append(f"{tag}: {sec / 60:.2f} min")
-            print(f"# run {tag}: {sec / 60:.2f} min", flush=True)
+            self.parts[part] = self.parts.get(part, 0.0) + sec / 60
+            line = f"run {tag}: {deck} deck, {sec / 60:.2f} min"
+            if steps:
+                cost = self.decks.setdefault(deck, [0.0, 0.0])
+                cost[0] += steps
+                cost[1] += sec
+                line += f", {steps:.0f} steps, {sec / steps * 1e3:.2f} ms a step"
+            self.log.append(line)
+            print(f"# {line}", flush=True)
+
+    def add_tank(self, tank) -> None:
+        """The tank deck's runs (loop_bench.Bench's log) by part: tail calibration, tuning table,
+        drift."""
+        for line in tank.log:
+            m = re.match(r"run (\S+): tank deck, (\d+) steps .*?, ([0-9.]+) min", line)
+            if not m:
+                raise ngspice.SimError(f"the tank deck's log line is not read: {line}")
+            tag, minutes = m.group(1), float(m.group(3))
+            part = ("drift" if "_drift_" in tag else "tuning table" if
+                    re.search(r"_(coarse|split)\d", tag) else "tail calibration")
+            self.parts[part] = self.parts.get(part, 0.0) + minutes
+            self.log.append(f"{line} ({part})")
+        steps, sec = tank.cost["tank"]
+        if steps:
+            self.decks["loop_tank"] = [steps, sec]
+
+    def report(self, python: dict) -> None:
+        """Minutes by part: the ngspice runs', then python's (one process each, the edge model
+        and the logic's tests with Icarus)."""
+        total = sum(self.parts.values())
+        print(f"# ngspice runs of this bench: {total:.1f} CPU-minutes (one thread a run)")
+        for part, minutes in list(self.parts.items()) + list(python.items()):
+            print(f"#   {part}: {minutes:.1f} CPU-minutes")
+        for deck, (steps, sec) in self.decks.items():
+            print(f"#   {deck} deck: {sec / steps * 1e3:.2f} ms a step ({steps:.0f} steps)")
+        for line in self.log:
+            print(f"#   {line}")
+
+
+def tran_steps(deck: str) -> float:
+    """Steps of a deck's transient runs, their stop time over their step; a run inside a
+    `while k lt N` loop counts N times."""
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+    def value(text: str) -> float:
+        m = re.fullmatch(r"([-+0-9.eE]+)([fpnum]?)\w*", text)
+        if not m:
+            raise ValueError(f"tran_steps: cannot read {text!r}")
+        return float(m.group(1)) * scale.get(m.group(2), 1.0)
+
+    steps, repeat, depth = 0.0, [1], []
+    for raw in deck.splitlines():
+        words = raw.split()
+        if not words:
+            continue
+        if words[0] in ("while", "if", "repeat", "dowhile"):
+            n = int(words[3]) if words[0] == "while" and len(words) > 3 and words[2] == "lt" else 1
+            depth.append(n)
+            repeat.append(repeat[-1] * n)
+        elif words[0] == "end" and depth:
+            depth.pop()
+            repeat.pop()
+        elif words[0].lower() in ("tran", ".tran") and len(words) >= 3:
+            steps += repeat[-1] * value(words[2]) / value(words[1])
+    return steps
 
 
 def start_shift(c0: float, period: float, delay: float, t_inj: float, theta: float) -> float:
@@ -206,7 +270,7 @@ def make_inj_bench(runs: Runs, corner: str):
     """The injector bench's runs through this bench's gate and run folder, on signoff's header
     (inj.Bench passes its corner, which would write the header from the kit); the template run
     starts at a given phase and lasts TEMPLATE_PERIODS."""
-    inj_bench.TEMPLATE_PERIODS = max(inj_bench.TEMPLATE_PERIODS, TEMPLATE_PERIODS)
+    inj_bench.TEMPLATE_PERIODS = TEMPLATE_PERIODS
 
     class InjBench(inj_bench.Bench):
         def __init__(self):
@@ -221,7 +285,9 @@ def make_inj_bench(runs: Runs, corner: str):
                 t0 = time.monotonic()
                 figs = ngspice.run(deck, folder, cells=cells, name=name)
                 sec = time.monotonic() - t0
-            runs.note(f"inj/{tag}", sec)
+            par = dict(re.findall(r"\b(tstep|tstop)=([-+0-9.eE]+)\b", deck))
+            steps = float(par["tstop"]) / float(par["tstep"]) if len(par) == 2 else None
+            runs.note(f"inj/{tag}", name, "injector", sec, steps)
             return figs, folder
 
         def run_vco(self, tag: str, mode: str, **params) -> dict:
@@ -292,6 +358,20 @@ class ModeChain:
     def __init__(self, runs: Runs, tank, injb, mode: str):
         self.runs, self.tank, self.injb, self.mode = runs, tank, injb, mode
         self.out: dict = {}
+        self.placed = threading.Event()           # codes and the injector deck's f0 are known
+
+    def __call__(self) -> None:
+        try:
+            self.chain()
+        finally:
+            self.placed.set()
+
+    def wait_placed(self) -> None:
+        """Until the codes and the injector deck's f0 are known (SimError if the chain failed
+        before them)."""
+        self.placed.wait()
+        if "f0_inj_hz" not in self.out:
+            raise ngspice.SimError(f"{self.mode}: no codes and f0 for the runs that need them")
 
     def free(self, tag: str, coarse: int, split: int, tail: int) -> float:
         """Free-running frequency over the run's last FREE_WINDOW_NS (as loop.free_frequency),
@@ -308,7 +388,7 @@ class ModeChain:
             self.runs.say(f"{self.mode}: {tag}: a weak oscillation, {pp * 1e3:.0f} mV pp")
         return measure.freq_count(measure.edges(t[sel], v[sel], 0.0))
 
-    def __call__(self) -> None:
+    def chain(self) -> None:
         m = self.mode
         ratio = MODES[m]["ratio"]
         target = ratio * FREF
@@ -317,8 +397,11 @@ class ModeChain:
         with ThreadPoolExecutor(2) as pool:
             f_c = list(pool.map(lambda c: self.free(f"{m}_coarse{c}", c, SPLIT_MID, tail), COARSE))
         c_ref = nearest_code(target, COARSE, f_c, 0, 31)
+        # the split code SPLIT_MID at a coarse code of the table is a run already made
+        done = {SPLIT_MID: f_c[COARSE.index(c_ref)]} if c_ref in COARSE else {}
         with ThreadPoolExecutor(2) as pool:
-            f_s = list(pool.map(lambda s: self.free(f"{m}_split{s}_c{c_ref}", c_ref, s, tail), SPLITS))
+            f_s = list(pool.map(lambda s: done[s] if s in done else
+                                self.free(f"{m}_split{s}_c{c_ref}", c_ref, s, tail), SPLITS))
         # the split code nearest N fref at c_ref: the injector's runs sit there
         split = nearest_code(target, SPLITS, f_s, 0, 126)
         self.runs.say(f"{m}: tail code {tail}; coarse " + ", ".join(
@@ -334,6 +417,8 @@ class ModeChain:
         inj_bench.CODES[m] = dict(coarse=c_ref, fine_a=(split + 1) // 2, fine_b=split // 2, tail=tail)
         free = self.injb.free(m)
         f0 = free["f0"]
+        self.out["f0_inj_hz"] = f0
+        self.placed.set()
         with ThreadPoolExecutor(2) as pool:
             parts = [pool.submit(self.injb.prc_run, m, f0, p) for p in (0, 1)]
             pts = sorted(parts[0].result() + parts[1].result())
@@ -441,8 +526,9 @@ def side_runs(runs: Runs, out: dict) -> None:
     """inj_pulse (reference path delays), div_chain_tran (divider delays), the DTC sweep and
     model_det (the detector at DTC 0)."""
     def pulse():
-        figs, _ = runs.deck((ROOT / "benches/inj_pulse.sp").read_text(), "inj_pulse", "inj_pulse",
-                            cells=["ref_buf_inj"])
+        text = (ROOT / "benches/inj_pulse.sp").read_text()
+        figs, _ = runs.deck(text, "inj_pulse", "inj_pulse", "side decks", cells=["ref_buf_inj"],
+                            steps=tran_steps(text))
         need = ["inj.ref_to_centre_hi_ps", "inj.ref_to_centre_lo_ps", "inj.ref_to_refclk_ps"]
         miss = [k for k in need if k not in figs]
         if miss:
@@ -450,8 +536,8 @@ def side_runs(runs: Runs, out: dict) -> None:
         out.update({k: figs[k] for k in need})
 
     def div():
-        figs, _ = runs.deck((ROOT / "benches/div_chain_tran.sp").read_text(), "div_chain",
-                            "div_chain")
+        text = (ROOT / "benches/div_chain_tran.sp").read_text()
+        figs, _ = runs.deck(text, "div_chain", "div_chain", "side decks", steps=tran_steps(text))
         for m, r in (("hi", 24), ("lo", 16)):
             need = [f"{m}_ratio", f"{m}_tank_to_ck_mod_ps", f"{m}_ck_to_dclk_ps"]
             if any(k not in figs for k in need):
@@ -471,7 +557,9 @@ def side_runs(runs: Runs, out: dict) -> None:
             seq += [(c, f, 1, "s"), (c, f, 1, "c")]
         seq += [(16, 32, 1, "m")] * 3 + [(16, 32, 0, "m")] * 3
         dtc_bench.sequence = lambda: seq
-        figs, folder = runs.deck(dtc_bench.deck_text(), "dtc", "model_dtc", cells=["bbpd"])
+        text = dtc_bench.deck_text()
+        figs, folder = runs.deck(text, "dtc", "model_dtc", "side decks", cells=["bbpd"],
+                                 steps=tran_steps(text))
         if int(figs.get("cycles", -1)) != len(seq):
             raise ngspice.SimError("model_dtc: the deck did not finish its cycles")
         t, waves = ngspice.read_wrdata(folder / "dtc_wave.txt")
@@ -504,8 +592,9 @@ def side_runs(runs: Runs, out: dict) -> None:
         out["window_late_s"] = {"hi": float(np.mean(w_l[1])), "lo": float(np.mean(w_l[0]))}
 
     def det():
-        figs, _ = runs.deck((ROOT / "benches/model_det.sp").read_text(), "det", "model_det",
-                            cells=["bbpd"])
+        text = (ROOT / "benches/model_det.sp").read_text()
+        figs, _ = runs.deck(text, "det", "model_det", "side decks", cells=["bbpd"],
+                            steps=tran_steps(text))
         need = ["flip_ps", "pol", "noise_ps", "errors"]
         miss = [k for k in need if k not in figs]
         if miss:
@@ -558,8 +647,9 @@ def isf_run(runs: Runs, chain: ModeChain, ic: dict) -> dict:
     deck = deck.replace("KICKS", "Ikick1 b1 a1 pwl(" + " ".join(pts) + ")\n"
                         "Ikick2 a2 b2 pwl(" + " ".join(pts) + ")")
     deck = deck.replace("*IC", ".ic " + " ".join(f"v(xvco.xcore.{n})={v:.5f}" for n, v in ic.items()))
-    figs, folder = runs.deck(deck, "isf", "model_isf", prio=PRIO_CHAIN,
-                             cells=["coil_pair", "vco_core", "ref_buf_inj", "bias_beta"])
+    figs, folder = runs.deck(deck, "isf", "model_isf", "rj decks", prio=PRIO_SIDE,
+                             cells=["coil_pair", "vco_core", "ref_buf_inj", "bias_beta"],
+                             steps=tstop / (per / ISF_STEPS))
     if figs.get("done") != 1:
         raise ngspice.SimError("model_isf: the transient did not finish")
     t, cols = ngspice.read_wrdata(folder / "isf.txt")
@@ -670,7 +760,7 @@ def noise_run(runs: Runs, chain: ModeChain, isf: dict) -> list:
                 "noise v(ipat,ianti) vin dec 4 10k 100meg 1", "setplot noise1",
                 f"write noise_f{k}.raw", "destroy all"]
     deck = deck.replace("POINTS", "\n".join(ctl))
-    _, folder = runs.deck(deck, "noise", "model_noise", prio=PRIO_CHAIN,
+    _, folder = runs.deck(deck, "noise", "model_noise", "rj decks", prio=PRIO_SIDE,
                           cells=["coil_pair", "vco_core", "ref_buf_inj", "bias_beta"])
     per_point = []
     for k in range(NPT):
@@ -744,16 +834,18 @@ def measure_fit(corner: str, runs: Runs) -> tuple[dict, dict]:
     rjd: dict = {}
     t0 = time.monotonic()
 
-    def hi_then_rj():
-        chains["hi"]()
+    def rj_decks():
+        # beside the high mode's injector runs: they need its codes and f0 only
+        chains["hi"].wait_placed()
         t1 = time.monotonic()
         isf = isf_run(runs, chains["hi"], tank.ic["hi"])
         pts = noise_run(runs, chains["hi"], isf)
         rjd["hi"] = rj_inputs(isf, pts)
         rjd["minutes"] = (time.monotonic() - t1) / 60
 
-    with ThreadPoolExecutor(3) as pool:
-        jobs = [pool.submit(hi_then_rj), pool.submit(chains["lo"]), pool.submit(side_runs, runs, side)]
+    with ThreadPoolExecutor(4) as pool:
+        jobs = [pool.submit(chains["hi"]), pool.submit(chains["lo"]), pool.submit(rj_decks),
+                pool.submit(side_runs, runs, side)]
         errors = []
         for j in jobs:
             try:
@@ -763,8 +855,7 @@ def measure_fit(corner: str, runs: Runs) -> tuple[dict, dict]:
         if errors:
             raise errors[0]
     minutes = {"fit_wall": (time.monotonic() - t0) / 60}
-    runs.cpu_s += tank.cost["tank"][1]
-    runs.log += [f"tank deck ({line})" for line in tank.log]
+    runs.add_tank(tank)
     fit = {"corner": corner, "fref_hz": FREF, "modes": {}, "det": {}, "sat": {}}
     for m, c in chains.items():
         o = c.out
@@ -1004,24 +1095,7 @@ LOGIC_TARGET = ["sim", "TB=ctrl"]   # tb/'s closed-loop tests of ditmo_ctrl (tb/
 
 
 # ---------------------------------------------------------------------------------------------
-# --loop: the transistor loop and the phase step's comparison
-
-
-def compare_step(fit: dict, csv: Path, step_ps: float, at: int, df_hz: float = 0.0):
-    """step_err_pct: the largest |model - transistor| of the divided edge's error over the
-    cycles from the step on, in % of the step; the transistor's from the loop bench's CSV
-    (cycle, div_err_ps), the model's from edge.phase_step_response at the same cycles."""
-    from model import edge
-    rows = np.genfromtxt(csv, delimiter=",", names=True)
-    k = rows["cycle"].astype(int)
-    trans = rows["div_err_ps"]
-    if k.size < at + 2 or not np.all(np.isfinite(trans)):
-        raise measure.WaveformError(f"{csv}: {k.size} cycles, step at {at}")
-    model = edge.phase_step_response(fit, "hi", step_ps * 1e-12, n_before=at,
-                                     n_after=int(k.max()) - at + 1, df_hz=df_hz) * 1e12
-    sel = k >= at
-    diff = np.abs(model[k[sel]] - trans[sel])
-    return float(diff.max() / abs(step_ps) * 100), trans[sel], model[k[sel]]
+# --compare-spur: the model against the transistor DJ run
 
 
 def printed_figures(path: Path) -> dict:
@@ -1055,27 +1129,6 @@ def compare_spur(model_out: Path, loop_out: Path, model_key: str = "spur_dj_hi_d
             "within": abs(diff) <= SPUR_MATCH_DB}
 
 
-def loop_part(corner: str, runs: Runs, fit: dict) -> dict:
-    loop_bench.WORKERS = WORKERS
-    figures = loop_bench.run_corner(corner, f"{runs.prefix}loop")
-    src = figures.pop("_runs", {})
-    log = figures.pop("_log", [])
-    for line in log:
-        print(f"# loop run {line}")
-    out = {k: v for k, v in figures.items() if not isinstance(v, str)}
-    csv = figures.get("hi_step_csv")
-    if csv:
-        # the model at the transistor run's own free-running error (its placed code)
-        df = float(figures.get("hi_df_after_mhz", 0.0)) * 1e6
-        err, trans, model = compare_step(fit, Path(csv), float(figures["hi_step_ps"]),
-                                         int(figures["hi_step_cycle"]), df)
-        out["step_err_pct"] = err
-        print("# step: transistor " + " ".join(f"{x:.2f}" for x in trans) + " ps; model " +
-              " ".join(f"{x:.2f}" for x in model) + " ps")
-    out["_src"] = src
-    return out
-
-
 # ---------------------------------------------------------------------------------------------
 
 
@@ -1086,7 +1139,6 @@ def main() -> int:
                     help="standalone corner (under signoff it comes from SIGNOFF_CORNER)")
     ap.add_argument("--write-fit", action="store_true", help="also write model/fit_tt.json")
     ap.add_argument("--plots", action="store_true", help="phase-noise curves to doc/plots/")
-    ap.add_argument("--loop", action="store_true", help="then the loop bench's transistor runs")
     ap.add_argument("--fit", default=None, help="a fit.json to run the model on (no part 1)")
     ap.add_argument("--dj-df-mhz", type=float, default=None,
                     help="df of the DJ run's case (default: the tracker's dead-zone edge)")
@@ -1175,28 +1227,16 @@ def main() -> int:
         failed.append("logic")
     minutes["logic"] = (time.monotonic() - t2) / 60
 
-    loop_src: dict = {}
-    if args.loop:
-        t3 = time.monotonic()
-        lf = loop_part(corner, runs, fit)
-        loop_src = lf.pop("_src")
-        figures.update(lf)
-        minutes["loop"] = (time.monotonic() - t3) / 60
-        if "step_err_pct" not in figures and corner in loop_bench.STEP_CORNERS:
-            failed.append("step_err_pct (the loop bench's phase step gave no response)")
-
     minutes["total"] = (time.monotonic() - t_start) / 60
-    print(f"# runs of this bench: {runs.cpu_s / 60:.1f} ngspice CPU-minutes")
-    for line in runs.log:
-        print(f"#   {line}")
+    runs.report({"edge model (one process)": minutes["model"],
+                 "logic's tests (one process)": minutes["logic"]})
+    print("# minutes_*: wall minutes of each part (the fit's parts overlap)")
     for k, v in minutes.items():
         print(f"minutes_{k} = {v:.2f}")
     print("# rj_ps is an ESTIMATE (ISF and .noise, model/rj.py), not a simulated jitter")
     for k, v in figures.items():
         print(f"{k} = {v:.6g}")
     want = ["spur_hi_dbc", "spur_lo_dbc", "rj_ps", "toggles_hi", "toggles_lo"] + list(LOGIC_FIGURES)
-    if args.loop and corner in loop_bench.STEP_CORNERS:
-        want.append("step_err_pct")
     missing = [k for k in want if k not in figures or not math.isfinite(figures[k])]
     if missing:
         print(f"model bench: no figure {', '.join(missing)}", file=sys.stderr)

@@ -67,29 +67,6 @@ def test_source_groups():
     assert mb.group_of("rin") == "other"
 
 
-def test_step_comparison(tmp_path):
-    import json
-    from model import edge
-    fit = json.loads((ROOT / "model" / "fit_tt.json").read_text())
-    at, n, step = 8, 20, 20.0
-    resp = edge.phase_step_response(fit, "hi", step * 1e-12, n_before=at, n_after=n - at) * 1e12
-    cycles = np.arange(1, n)
-    csv = tmp_path / "step_hi.csv"
-    lines = ["cycle,t_ref_s,t_div_s,div_err_ps,tank_phase_ps"]
-    lines += [f"{k},0,0,{resp[k]:.6f},0" for k in cycles]
-    csv.write_text("\n".join(lines) + "\n")
-    err, _, _ = mb.compare_step(fit, csv, step, at)
-    assert err < 0.01
-    # the transistor response one cycle late: the error is the largest cycle-to-cycle move
-    lines = ["cycle,t_ref_s,t_div_s,div_err_ps,tank_phase_ps"]
-    lines += [f"{k},0,0,{resp[k - 1]:.6f},0" for k in cycles]
-    csv.write_text("\n".join(lines) + "\n")
-    err, _, _ = mb.compare_step(fit, csv, step, at)
-    want = np.max(np.abs(resp[at:n] - resp[at - 1:n - 1])) / step * 100
-    assert err == pytest.approx(want, rel=1e-3)
-    assert err > 20
-
-
 # ---- the template run's start and its lock error ------------------------------------------------
 
 def test_start_shift_places_the_first_pulse_at_the_phase():

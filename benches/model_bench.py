@@ -1,69 +1,46 @@
 """The `model` bench: the edge-by-edge model fitted to the blocks at one corner, then run.
 
-Part 1, the fit (model/edge.py's interface, every figure from this run's own decks, through
-$SIGNOFF_HEADER and $SIGNOFF_NETLIST under signoff):
-  tuning, sat   per mode, the tank deck of the loop bench (benches/loop_tank.sp, every device on
-                the tanks): the amplitude calibration (its held code is the tail code; that code
-                plus the back-off is sat code_max), free-running runs at COARSE codes (split 63)
-                and at SPLITS codes (at c_ref, the coarse code nearest N fref), 50 steps a cycle.
-  g, template   per mode, the injector bench's runs (benches/inj.py on benches/inj_vco.sp) at
-                c_ref, the split code nearest N fref and the calibrated tail code: free-running
-                f0, two interleaved runs of isolated pulses (16 points of g(theta)), then the
-                locked template over TEMPLATE_PERIODS reference periods, its first pulse placed at
-                g's stable zero (the tank's phase there from the first pulse run before its first
-                pulse): tank 1, rolled to start at the first edge after the pulse centre. Beside
-                it the run's own lock error over its last TEMPLATE_LOCK_CYCLES periods
-                (measure.lock_ppm on the tank's edges and the pulses); beyond TEMPLATE_LOCK_PPM
-                the template is read during a pull-in and the bench fails.
-  drift         6.0 GHz, the tank deck free-running at c_ref and the injector's split code at the
-                corner's temperature and DRIFT_DK kelvin inside the range (DRIFT_NS each, the
-                slow nodes from the calibration): the VCO's drift per kelvin, for the RJ
-                estimate's tracking steps.
-  delays        benches/inj_pulse.sp (reference pin to the sink's pulse centre, by mode; to
-                ref_clk); benches/div_chain_tran.sp (tank edge to div_clk, by mode).
-  detector      benches/dtc.py's DTC deck on a shorter sequence (code 0, each bit alone, coarse 31,
-                fine 63: the DTC curve as the bits' sums; the window at the samplers, by mode);
-                benches/model_det.sp at DTC 0 (zero against the divided edge, polarity, decision
-                noise from .noise at the main branch's crossing over its slope).
-  rj inputs     6.0 GHz: benches/model_isf.sp (NKICK small charge kicks in the high mode's pattern
-                in one transient at the calibrated codes: Gq(theta), rad/C) and
-                benches/model_noise.sp (.noise of the current into the tank nodes in that pattern
-                at NPT bias points of the cycle, at f0 and from 10 kHz to 100 MHz, by source).
+Part 1, the fit, from this run's own decks (through $SIGNOFF_HEADER and $SIGNOFF_NETLIST under
+signoff), per mode unless named:
+  tail, tuning  the tank deck of the loop bench (benches/loop_tank.sp): loop.calibrate_tail (its
+                held code is the tail code, plus the back-off sat code_max), then free-running
+                runs at COARSE codes (split 63) and at SPLITS codes at c_ref, the coarse code
+                nearest N fref (split 63 at a coarse code of the table is not run again).
+  g, template   the injector bench's deck (benches/inj.py on benches/inj_vco.sp) at c_ref, the
+                split code nearest N fref and the tail code: f0, two interleaved runs of isolated
+                pulses (PRC_POINTS points of g(theta), one run), and the locked template over TEMPLATE_PERIODS
+                reference periods, its first pulse placed at g's stable zero. The template run's
+                lock error over its last TEMPLATE_LOCK_CYCLES periods (measure.lock_ppm) must be
+                within TEMPLATE_LOCK_PPM, else it was read during a pull-in and the bench fails.
+  drift         6.0 GHz: the tank deck free-running at the corner's temperature and DRIFT_DK
+                inside the range, DRIFT_NS each; the drift per kelvin for the RJ estimate.
+  delays        benches/inj_pulse.sp (reference pin to the pulse centre, to ref_clk) and
+                benches/div_chain_tran.sp (tank edge to div_clk).
+  detector      benches/dtc.py's deck on a short sequence (code 0, each bit alone, coarse 31,
+                fine 63; the window at the samplers) and benches/model_det.sp (zero against the
+                divided edge, polarity, decision noise).
+  rj inputs     6.0 GHz, beside the injector runs: benches/model_isf.sp (NKICK charge kicks,
+                Gq(theta)) and benches/model_noise.sp (.noise at NPT bias points of the cycle).
 The fit goes to fit.json in the run folder; --write-fit also writes model/fit_tt.json.
 
-Part 2, the model (model/edge.py, model/rj.py) at this fit:
-  spur_hi_dbc, spur_lo_dbc   started in lock at df = 0 with the DTC centred, after the skip
-                             tracker (the logic's rule on the model, model/track.py) has run
-                             TRACK_CYCLES cycles: measure.spur_dbc of every VCO edge of
-                             SPUR_CYCLES cycles (FFT of the edge-time error at 250 MHz offset);
-                             also the skip's spur at fref / 32, DJ and the df left
-  toggles_hi, toggles_lo     split-code changes over STEADY_CYCLES more cycles of that tracker
-                             (steady state: there should be none); printed, not a row
-  spur_dj_hi_dbc             the transistor DJ run's case: 6.0 GHz, one pulse in 32 skipped, at
-                             df_dj_hi_mhz (--dj-df-mhz, else the tracker's dead-zone edge, the
-                             least df > 0 at which the split code moves within DEAD_CYCLES
-                             cycles): the spur of DJ_WINDOW cycles after DJ_SETTLE, the skipped
-                             pulse the window's DJ_SKIP_AT-th cycle, and spur_dj_steady_hi_dbc of
-                             SPUR_CYCLES; compare_spur() holds it against the loop bench's
-  rj_ps                      AN ESTIMATE (model/rj.py): the VCO's sources through the ISF,
-                             high-passed by the injection, the reference's 100 fs, and the
-                             tracking's phase steps at the stated temperature slew (1 K per ms)
-                             and the measured drift per kelvin, 10 kHz to 100 MHz at 6.0 GHz; the
-                             buffer is not in it. Printed beside it: the step, the step rate and
-                             the steps' share of RJ (% of its square)
+Part 2, the model (model/edge.py, model/rj.py, model/track.py) at this fit:
+  spur_hi_dbc, spur_lo_dbc   after TRACK_CYCLES of the skip tracker from lock at df = 0, the spur
+                             of SPUR_CYCLES cycles; toggles_MODE, the split-code changes over
+                             STEADY_CYCLES more (printed, not a row)
+  spur_dj_hi_dbc             the transistor DJ run's case at the tracker's dead-zone edge (or
+                             --dj-df-mhz); --compare-spur holds it against a loop bench run's
+  rj_ps                      AN ESTIMATE: the VCO's sources through the ISF, the reference's
+                             100 fs and the tracking's steps at 1 K per ms, 10 kHz to 100 MHz
   lock_hi_us, lock_lo_us, monitor_err_pct, lol_hi_cycles, lol_lo_cycles
-                             the logic's cocotb tests (tb/) with DITMO_FIT at this fit, reading
-                             their DITMO_RESULTS file (cold start, whole sequence)
-Every part's minutes are printed. --plots writes the per-source phase-noise curves to
-doc/plots/rj_<corner>.csv and .png. --loop goes on to the loop bench's transistor runs at the
-corner (benches/loop.py) and compares its reference phase step with the model's: step_err_pct is
-the largest |model - transistor| over the cycles after the step, in % of the step.
-
+                             the logic's cocotb tests that write them (tb/test_ctrl.py,
+                             LOGIC_TESTS) with DITMO_FIT at this fit;
+                             with no lock from a cold start the lock time is the start's bound and
+                             the figures taken in lock are not measured (their rows fail)
+It prints the CPU-minutes of each part, the milliseconds a step of each deck and each run.
 At most WORKERS ngspice processes run at once (--workers standalone). Exits non-zero when a
-simulation fails or a figure is missing. --compare-spur MODEL_LOG LOOP_LOG compares the spur of
-a standalone model bench run with that of a standalone loop bench run (their printed output).
+simulation fails or a figure is missing. --plots writes doc/plots/rj_<corner>.csv and .png.
 
-    python3 benches/model_bench.py [--corner tt] [--write-fit] [--plots] [--loop] [--fit FILE]
+    python3 benches/model_bench.py [--corner ss] [--write-fit] [--plots] [--fit FILE]
         [--dj-df-mhz DF] [--workers N]
     python3 benches/model_bench.py --compare-spur MODEL_LOG LOOP_LOG
 """
@@ -76,6 +53,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 import argparse  # noqa: E402
+import contextlib  # noqa: E402
 import datetime  # noqa: E402
 import json  # noqa: E402
 import math  # noqa: E402
@@ -112,6 +90,7 @@ COARSE = (0, 10, 21, 31)         # coarse codes of the tuning table, split 63
 SPLITS = (0, 63, 126)            # split codes of the tuning table, at c_ref
 SPLIT_MID = 63
 MIN_SWING_TABLE = 0.05           # V pp of tank 1 in a tuning-table run: less is no oscillation
+PRC_POINTS = 16                  # pulses of the run of g(theta), one a phase step
 NKICK = 20                       # charge kicks of the ISF run
 KICK_Q = 5e-15                   # C, ~2 % of the tank's charge swing
 KICK_W = 10e-12                  # triangle base
@@ -151,13 +130,35 @@ PRIO_CHAIN, PRIO_SIDE = 0, 1
 # runs
 
 
+class ChainsFirst:
+    """The gate of loop_bench (a free slot to the lowest priority number waiting, then the
+    earliest) that also tells when both modes' chains have asked for a slot: the side decks wait
+    for that, so that the chains' first runs, the longest serial path, start first."""
+
+    def __init__(self, n: int):
+        self.inner = loop_bench.Gate(n)
+        self.asked = 0
+        self.chains = threading.Event()
+        self.lock = threading.Lock()
+
+    @contextlib.contextmanager
+    def slot(self, prio: int):
+        if prio == PRIO_CHAIN:
+            with self.lock:
+                self.asked += 1
+                if self.asked >= len(MODES):
+                    self.chains.set()
+        with self.inner.slot(prio):
+            yield
+
+
 class Runs:
     """This bench's ngspice runs: one gate of WORKERS slots, and each run's minutes and steps
     by part (a run has one thread, so its minutes are CPU-minutes)."""
 
     def __init__(self, prefix: str):
         self.prefix = prefix                       # run folder names, under SIGNOFF_DIR or build/runs
-        self.gate = loop_bench.Gate(WORKERS)
+        self.gate = ChainsFirst(WORKERS)
         self.lock = threading.Lock()
         self.log: list[str] = []
         self.parts: dict = {}                      # part -> minutes
@@ -419,10 +420,11 @@ class ModeChain:
         f0 = free["f0"]
         self.out["f0_inj_hz"] = f0
         self.placed.set()
-        with ThreadPoolExecutor(2) as pool:
-            parts = [pool.submit(self.injb.prc_run, m, f0, p) for p in (0, 1)]
-            pts = sorted(parts[0].result() + parts[1].result())
-        if len(pts) < inj_bench.PRC_POINTS - 1:
+        # the injector bench's two interleaved pulse runs as one run of PRC_POINTS pulses, each
+        # 1 / PRC_POINTS of a cycle later in phase: the start-up runs once
+        inj_bench.PRC_POINTS = 2 * PRC_POINTS
+        pts = sorted(self.injb.prc_run(m, f0, 0))
+        if len(pts) < PRC_POINTS - 1:
             raise ngspice.SimError(f"{m}: {len(pts)} points of g(theta)")
         th = np.array([p[0] for p in pts])
         g = np.array([p[1] for p in pts])
@@ -604,6 +606,8 @@ def side_runs(runs: Runs, out: dict) -> None:
         out.update(det_flip_s=figs["flip_ps"] * 1e-12, polarity=int(round(figs["pol"])),
                    noise_s=figs["noise_ps"] * 1e-12)
 
+    # a minute at most: the chains may have failed before their first run
+    runs.gate.chains.wait(timeout=60)
     with ThreadPoolExecutor(4) as pool:
         for job in [pool.submit(f) for f in (det, dtc, pulse, div)]:
             job.result()
@@ -1068,7 +1072,9 @@ def logic_figures(fit_path: Path, work: Path) -> tuple[dict, bool]:
     results = work / "logic_results.json"
     if results.exists():
         results.unlink()
-    env = dict(os.environ, DITMO_FIT=str(fit_path), DITMO_RESULTS=str(results))
+    env = dict(os.environ, DITMO_FIT=str(fit_path), DITMO_RESULTS=str(results),
+               # quoted: cocotb's makefile puts it on a shell line; \Z, as make expands $
+               COCOTB_TEST_FILTER="'\\.(" + "|".join(LOGIC_TESTS) + ")\\Z'")
     cmd = ["make", "-C", str(ROOT / "tb"), f"BUILD={work / 'tb'}"] + LOGIC_TARGET
     proc = subprocess.run(cmd, env=env, capture_output=True, text=True)
     (work / "logic.log").write_text(proc.stdout + proc.stderr)
@@ -1092,6 +1098,9 @@ def logic_figures(fit_path: Path, work: Path) -> tuple[dict, bool]:
 
 SIGNOFF_CORNERS = ("ss",)   # under signoff: the corner its binding rows are at
 LOGIC_TARGET = ["sim", "TB=ctrl"]   # tb/'s closed-loop tests of ditmo_ctrl (tb/test_ctrl.py)
+# the tests that write the figures; the logic bench runs the others
+LOGIC_TESTS = ("test_cold_start_hi", "test_cold_start_lo", "test_selftest_from_lock",
+               "test_lol_hi", "test_lol_lo")
 
 
 # ---------------------------------------------------------------------------------------------

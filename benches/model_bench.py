@@ -196,16 +196,21 @@ class Runs:
     def add_tank(self, tank) -> None:
         """The tank deck's runs (loop_bench.Bench's log) by part: tail calibration, tuning table,
         drift."""
+        steps, sec = tank.cost["tank"]
+        read = 0.0
         for line in tank.log:
             m = re.match(r"run (\S+): tank deck, (\d+) steps .*?, ([0-9.]+) min", line)
             if not m:
-                raise ngspice.SimError(f"the tank deck's log line is not read: {line}")
+                print(f"# the tank deck's log line is not read: {line}", flush=True)
+                continue
             tag, minutes = m.group(1), float(m.group(3))
             part = ("drift" if "_drift_" in tag else "tuning table" if
                     re.search(r"_(coarse|split)\d", tag) else "tail calibration")
             self.parts[part] = self.parts.get(part, 0.0) + minutes
+            read += minutes
             self.log.append(f"{line} ({part})")
-        steps, sec = tank.cost["tank"]
+        if sec / 60 - read > 0.05:
+            self.parts["tank deck, lines not read"] = sec / 60 - read
         if steps:
             self.decks["loop_tank"] = [steps, sec]
 

@@ -8,7 +8,7 @@ signoff), per mode unless named:
                 nearest N fref (split 63 at a coarse code of the table is not run again).
   g, template   the injector bench's deck (benches/inj.py on benches/inj_vco.sp) at c_ref, the
                 split code nearest N fref and the tail code: f0, two interleaved runs of isolated
-                pulses (PRC_POINTS points of g(theta), one run), and the locked template over TEMPLATE_PERIODS
+                pulses (16 points of g(theta)), and the locked template over TEMPLATE_PERIODS
                 reference periods, its first pulse placed at g's stable zero. The template run's
                 lock error over its last TEMPLATE_LOCK_CYCLES periods (measure.lock_ppm) must be
                 within TEMPLATE_LOCK_PPM, else it was read during a pull-in and the bench fails.
@@ -90,7 +90,6 @@ COARSE = (0, 10, 21, 31)         # coarse codes of the tuning table, split 63
 SPLITS = (0, 63, 126)            # split codes of the tuning table, at c_ref
 SPLIT_MID = 63
 MIN_SWING_TABLE = 0.05           # V pp of tank 1 in a tuning-table run: less is no oscillation
-PRC_POINTS = 16                  # pulses of the run of g(theta), one a phase step
 NKICK = 20                       # charge kicks of the ISF run
 KICK_Q = 5e-15                   # C, ~2 % of the tank's charge swing
 KICK_W = 10e-12                  # triangle base
@@ -425,11 +424,12 @@ class ModeChain:
         f0 = free["f0"]
         self.out["f0_inj_hz"] = f0
         self.placed.set()
-        # the injector bench's two interleaved pulse runs as one run of PRC_POINTS pulses, each
-        # 1 / PRC_POINTS of a cycle later in phase: the start-up runs once
-        inj_bench.PRC_POINTS = 2 * PRC_POINTS
-        pts = sorted(self.injb.prc_run(m, f0, 0))
-        if len(pts) < PRC_POINTS - 1:
+        # two interleaved runs: one run of 16 pulses (the start-up once) started the 4.0 GHz
+        # template at ss 0.085 rad from its lock phase, against 0.063, and left +16.6 ppm of 20
+        with ThreadPoolExecutor(2) as pool:
+            parts = [pool.submit(self.injb.prc_run, m, f0, p) for p in (0, 1)]
+            pts = sorted(parts[0].result() + parts[1].result())
+        if len(pts) < inj_bench.PRC_POINTS - 1:
             raise ngspice.SimError(f"{m}: {len(pts)} points of g(theta)")
         th = np.array([p[0] for p in pts])
         g = np.array([p[1] for p in pts])

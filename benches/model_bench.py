@@ -153,7 +153,7 @@ class ChainsFirst:
 
 class Runs:
     """This bench's ngspice runs: one gate of WORKERS slots, and each run's minutes and steps
-    by part (a run has one thread, so its minutes are CPU-minutes)."""
+    by part (a run has one thread: its minutes are CPU-minutes while it has a core)."""
 
     def __init__(self, prefix: str):
         self.prefix = prefix                       # run folder names, under SIGNOFF_DIR or build/runs
@@ -217,7 +217,8 @@ class Runs:
         """Minutes by part: the ngspice runs', then python's (one process each, the edge model
         and the logic's tests with Icarus)."""
         total = sum(self.parts.values())
-        print(f"# ngspice runs of this bench: {total:.1f} CPU-minutes (one thread a run)")
+        print(f"# ngspice runs of this bench: {total:.1f} minutes of one-thread runs (CPU-minutes "
+              f"while each has a core; the cpu_minutes line is the measured total)")
         for part, minutes in list(self.parts.items()) + list(python.items()):
             print(f"#   {part}: {minutes:.1f} CPU-minutes")
         for deck, (steps, sec) in self.decks.items():
@@ -237,17 +238,15 @@ def tran_steps(deck: str) -> float:
             raise ValueError(f"tran_steps: cannot read {text!r}")
         return float(m.group(1)) * scale.get(m.group(2), 1.0)
 
-    steps, repeat, depth = 0.0, [1], []
+    steps, repeat = 0.0, [1]
     for raw in deck.splitlines():
         words = raw.split()
         if not words:
             continue
         if words[0] in ("while", "if", "repeat", "dowhile"):
             n = int(words[3]) if words[0] == "while" and len(words) > 3 and words[2] == "lt" else 1
-            depth.append(n)
             repeat.append(repeat[-1] * n)
-        elif words[0] == "end" and depth:
-            depth.pop()
+        elif words[0] == "end" and len(repeat) > 1:
             repeat.pop()
         elif words[0].lower() in ("tran", ".tran") and len(words) >= 3:
             steps += repeat[-1] * value(words[2]) / value(words[1])
@@ -424,8 +423,8 @@ class ModeChain:
         f0 = free["f0"]
         self.out["f0_inj_hz"] = f0
         self.placed.set()
-        # two interleaved runs: one run of 16 pulses (the start-up once) started the 4.0 GHz
-        # template at ss 0.085 rad from its lock phase, against 0.063, and left +16.6 ppm of 20
+        # two interleaved runs: as one run of 16 pulses (one start-up fewer) g put the 4.0 GHz
+        # template's start at ss 0.085 rad from its lock phase, not 0.063: +16.6 ppm of the 20
         with ThreadPoolExecutor(2) as pool:
             parts = [pool.submit(self.injb.prc_run, m, f0, p) for p in (0, 1)]
             pts = sorted(parts[0].result() + parts[1].result())

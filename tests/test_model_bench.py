@@ -192,3 +192,11 @@ def test_compare_spur_refuses_another_case_or_a_missing_figure(tmp_path):
         mb.compare_spur(model, bare)
     with pytest.raises(mb.measure.WaveformError):
         mb.compare_spur(model, tmp_path / "none.log")
+
+
+def test_tran_steps_counts_loops():
+    deck = ("* deck\n.tran 5p 10n 0 5p\n.control\nlet k = 0\nwhile k lt 3\n  if k eq 1\n"
+            "    echo one\n  end\n  tran 1p 1n\n  let k = k + 1\nend\ntran 2p 4n\n.endc\n")
+    assert mb.tran_steps(deck) == pytest.approx(2000 + 3 * 1000 + 2000)
+    with pytest.raises(ValueError):
+        mb.tran_steps(".tran {tstep} {tstop}\n")

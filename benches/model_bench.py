@@ -1,69 +1,46 @@
 """The `model` bench: the edge-by-edge model fitted to the blocks at one corner, then run.
 
-Part 1, the fit (model/edge.py's interface, every figure from this run's own decks, through
-$SIGNOFF_HEADER and $SIGNOFF_NETLIST under signoff):
-  tuning, sat   per mode, the tank deck of the loop bench (benches/loop_tank.sp, every device on
-                the tanks): the amplitude calibration (its held code is the tail code; that code
-                plus the back-off is sat code_max), free-running runs at COARSE codes (split 63)
-                and at SPLITS codes (at c_ref, the coarse code nearest N fref), 50 steps a cycle.
-  g, template   per mode, the injector bench's runs (benches/inj.py on benches/inj_vco.sp) at
-                c_ref, the split code nearest N fref and the calibrated tail code: free-running
-                f0, two interleaved runs of isolated pulses (16 points of g(theta)), then the
-                locked template over TEMPLATE_PERIODS reference periods, its first pulse placed at
-                g's stable zero (the tank's phase there from the first pulse run before its first
-                pulse): tank 1, rolled to start at the first edge after the pulse centre. Beside
-                it the run's own lock error over its last TEMPLATE_LOCK_CYCLES periods
-                (measure.lock_ppm on the tank's edges and the pulses); beyond TEMPLATE_LOCK_PPM
-                the template is read during a pull-in and the bench fails.
-  drift         6.0 GHz, the tank deck free-running at c_ref and the injector's split code at the
-                corner's temperature and DRIFT_DK kelvin inside the range (DRIFT_NS each, the
-                slow nodes from the calibration): the VCO's drift per kelvin, for the RJ
-                estimate's tracking steps.
-  delays        benches/inj_pulse.sp (reference pin to the sink's pulse centre, by mode; to
-                ref_clk); benches/div_chain_tran.sp (tank edge to div_clk, by mode).
-  detector      benches/dtc.py's DTC deck on a shorter sequence (code 0, each bit alone, coarse 31,
-                fine 63: the DTC curve as the bits' sums; the window at the samplers, by mode);
-                benches/model_det.sp at DTC 0 (zero against the divided edge, polarity, decision
-                noise from .noise at the main branch's crossing over its slope).
-  rj inputs     6.0 GHz: benches/model_isf.sp (NKICK small charge kicks in the high mode's pattern
-                in one transient at the calibrated codes: Gq(theta), rad/C) and
-                benches/model_noise.sp (.noise of the current into the tank nodes in that pattern
-                at NPT bias points of the cycle, at f0 and from 10 kHz to 100 MHz, by source).
+Part 1, the fit, from this run's own decks (through $SIGNOFF_HEADER and $SIGNOFF_NETLIST under
+signoff), per mode unless named:
+  tail, tuning  the tank deck of the loop bench (benches/loop_tank.sp): loop.calibrate_tail (its
+                held code is the tail code, plus the back-off sat code_max), then free-running
+                runs at COARSE codes (split 63) and at SPLITS codes at c_ref, the coarse code
+                nearest N fref (split 63 at a coarse code of the table is not run again).
+  g, template   the injector bench's deck (benches/inj.py on benches/inj_vco.sp) at c_ref, the
+                split code nearest N fref and the tail code: f0, two interleaved runs of isolated
+                pulses (16 points of g(theta)), and the locked template over TEMPLATE_PERIODS
+                reference periods, its first pulse placed at g's stable zero. The template run's
+                lock error over its last TEMPLATE_LOCK_CYCLES periods (measure.lock_ppm) must be
+                within TEMPLATE_LOCK_PPM, else it was read during a pull-in and the bench fails.
+  drift         6.0 GHz: the tank deck free-running at the corner's temperature and DRIFT_DK
+                inside the range, DRIFT_NS each; the drift per kelvin for the RJ estimate.
+  delays        benches/inj_pulse.sp (reference pin to the pulse centre, to ref_clk) and
+                benches/div_chain_tran.sp (tank edge to div_clk).
+  detector      benches/dtc.py's deck on a short sequence (code 0, each bit alone, coarse 31,
+                fine 63; the window at the samplers) and benches/model_det.sp (zero against the
+                divided edge, polarity, decision noise).
+  rj inputs     6.0 GHz, beside the injector runs: benches/model_isf.sp (NKICK charge kicks,
+                Gq(theta)) and benches/model_noise.sp (.noise at NPT bias points of the cycle).
 The fit goes to fit.json in the run folder; --write-fit also writes model/fit_tt.json.
 
-Part 2, the model (model/edge.py, model/rj.py) at this fit:
-  spur_hi_dbc, spur_lo_dbc   started in lock at df = 0 with the DTC centred, after the skip
-                             tracker (the logic's rule on the model, model/track.py) has run
-                             TRACK_CYCLES cycles: measure.spur_dbc of every VCO edge of
-                             SPUR_CYCLES cycles (FFT of the edge-time error at 250 MHz offset);
-                             also the skip's spur at fref / 32, DJ and the df left
-  toggles_hi, toggles_lo     split-code changes over STEADY_CYCLES more cycles of that tracker
-                             (steady state: there should be none); printed, not a row
-  spur_dj_hi_dbc             the transistor DJ run's case: 6.0 GHz, one pulse in 32 skipped, at
-                             df_dj_hi_mhz (--dj-df-mhz, else the tracker's dead-zone edge, the
-                             least df > 0 at which the split code moves within DEAD_CYCLES
-                             cycles): the spur of DJ_WINDOW cycles after DJ_SETTLE, the skipped
-                             pulse the window's DJ_SKIP_AT-th cycle, and spur_dj_steady_hi_dbc of
-                             SPUR_CYCLES; compare_spur() holds it against the loop bench's
-  rj_ps                      AN ESTIMATE (model/rj.py): the VCO's sources through the ISF,
-                             high-passed by the injection, the reference's 100 fs, and the
-                             tracking's phase steps at the stated temperature slew (1 K per ms)
-                             and the measured drift per kelvin, 10 kHz to 100 MHz at 6.0 GHz; the
-                             buffer is not in it. Printed beside it: the step, the step rate and
-                             the steps' share of RJ (% of its square)
+Part 2, the model (model/edge.py, model/rj.py, model/track.py) at this fit:
+  spur_hi_dbc, spur_lo_dbc   after TRACK_CYCLES of the skip tracker from lock at df = 0, the spur
+                             of SPUR_CYCLES cycles; toggles_MODE, the split-code changes over
+                             STEADY_CYCLES more (printed, not a row)
+  spur_dj_hi_dbc             the transistor DJ run's case at the tracker's dead-zone edge (or
+                             --dj-df-mhz); --compare-spur holds it against a loop bench run's
+  rj_ps                      AN ESTIMATE: the VCO's sources through the ISF, the reference's
+                             100 fs and the tracking's steps at 1 K per ms, 10 kHz to 100 MHz
   lock_hi_us, lock_lo_us, monitor_err_pct, lol_hi_cycles, lol_lo_cycles
-                             the logic's cocotb tests (tb/) with DITMO_FIT at this fit, reading
-                             their DITMO_RESULTS file (cold start, whole sequence)
-Every part's minutes are printed. --plots writes the per-source phase-noise curves to
-doc/plots/rj_<corner>.csv and .png. --loop goes on to the loop bench's transistor runs at the
-corner (benches/loop.py) and compares its reference phase step with the model's: step_err_pct is
-the largest |model - transistor| over the cycles after the step, in % of the step.
-
+                             the logic's cocotb tests that write them (tb/test_ctrl.py,
+                             LOGIC_TESTS) with DITMO_FIT at this fit;
+                             with no lock from a cold start the lock time is the start's bound and
+                             the figures taken in lock are not measured (their rows fail)
+It prints the CPU-minutes of each part, the milliseconds a step of each deck and each run.
 At most WORKERS ngspice processes run at once (--workers standalone). Exits non-zero when a
-simulation fails or a figure is missing. --compare-spur MODEL_LOG LOOP_LOG compares the spur of
-a standalone model bench run with that of a standalone loop bench run (their printed output).
+simulation fails or a figure is missing. --plots writes doc/plots/rj_<corner>.csv and .png.
 
-    python3 benches/model_bench.py [--corner tt] [--write-fit] [--plots] [--loop] [--fit FILE]
+    python3 benches/model_bench.py [--corner ss] [--write-fit] [--plots] [--fit FILE]
         [--dj-df-mhz DF] [--workers N]
     python3 benches/model_bench.py --compare-spur MODEL_LOG LOOP_LOG
 """
@@ -76,6 +53,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 import argparse  # noqa: E402
+import contextlib  # noqa: E402
 import datetime  # noqa: E402
 import json  # noqa: E402
 import math  # noqa: E402
@@ -126,11 +104,11 @@ SPUR_CYCLES = 96                 # cycles of the spur record (a multiple of the 
 STEADY_CYCLES = 16384            # cycles over which steady-state code changes are counted
 SKIP_N = 8                       # clk_lg cycles a skip, one reference pulse dropped
 EVERY = 4                        # reference cycles a clk_lg cycle
-TEMPLATE_PERIODS = 80            # reference periods of the template run (at tt the VCO still settles after 40)
+TEMPLATE_PERIODS = 40            # reference periods of the template run
 TEMPLATE_LOCK_CYCLES = 20        # its last periods, over which its lock error is read
 TEMPLATE_LOCK_PPM = 20.0         # a template run further off is still pulling in
 DRIFT_DK = 5.0                   # kelvin from the corner's temperature, toward the range's inside
-DRIFT_NS = 36.0                  # free-running run of the drift, two windows of DRIFT_WIN_NS read
+DRIFT_NS = 24.0                  # free-running run of the drift, its last two windows of DRIFT_WIN_NS read
 DRIFT_WIN_NS = 8.0
 DRIFT_SETTLE = 0.25              # the windows' difference against the drift: more is not settled
 TEMP_RANGE = (-40.0, 125.0)
@@ -151,15 +129,39 @@ PRIO_CHAIN, PRIO_SIDE = 0, 1
 # runs
 
 
+class ChainsFirst:
+    """The gate of loop_bench (a free slot to the lowest priority number waiting, then the
+    earliest) that also tells when both modes' chains have asked for a slot: the side decks wait
+    for that, so that the chains' first runs, the longest serial path, start first."""
+
+    def __init__(self, n: int):
+        self.inner = loop_bench.Gate(n)
+        self.asked = 0
+        self.chains = threading.Event()
+        self.lock = threading.Lock()
+
+    @contextlib.contextmanager
+    def slot(self, prio: int):
+        if prio == PRIO_CHAIN:
+            with self.lock:
+                self.asked += 1
+                if self.asked >= len(MODES):
+                    self.chains.set()
+        with self.inner.slot(prio):
+            yield
+
+
 class Runs:
-    """This bench's ngspice runs: one gate of WORKERS slots, a log of minutes a run."""
+    """This bench's ngspice runs: one gate of WORKERS slots, and each run's minutes and steps
+    by part (a run has one thread: its minutes are CPU-minutes while it has a core)."""
 
     def __init__(self, prefix: str):
         self.prefix = prefix                       # run folder names, under SIGNOFF_DIR or build/runs
-        self.gate = loop_bench.Gate(WORKERS)
+        self.gate = ChainsFirst(WORKERS)
         self.lock = threading.Lock()
         self.log: list[str] = []
-        self.cpu_s = 0.0
+        self.parts: dict = {}                      # part -> minutes
+        self.decks: dict = {}                      # deck -> [steps, seconds]
 
     def say(self, text: str) -> None:
         with self.lock:
@@ -168,21 +170,87 @@ class Runs:
     def folder(self, tag: str) -> Path:
         return ngspice.run_folder(f"{self.prefix}{tag}")
 
-    def deck(self, text: str, tag: str, name: str, prio: int = PRIO_SIDE,
-             cells: list | None = None) -> tuple[dict, Path]:
+    def deck(self, text: str, tag: str, name: str, part: str, prio: int = PRIO_SIDE,
+             cells: list | None = None, steps: float | None = None) -> tuple[dict, Path]:
         folder = self.folder(tag)
         with self.gate.slot(prio):
             t0 = time.monotonic()
             figs = ngspice.run(text, folder, cells=cells, name=name)
             sec = time.monotonic() - t0
-        self.note(tag, sec)
+        self.note(tag, name, part, sec, steps)
         return figs, folder
 
-    def note(self, tag: str, sec: float) -> None:
+    def note(self, tag: str, deck: str, part: str, sec: float, steps: float | None) -> None:
         with self.lock:
-            self.cpu_s += sec
-            self.log.append(f"{tag}: {sec / 60:.2f} min")
-            print(f"# run {tag}: {sec / 60:.2f} min", flush=True)
+            self.parts[part] = self.parts.get(part, 0.0) + sec / 60
+            line = f"run {tag}: {deck} deck, {sec / 60:.2f} min"
+            if steps:
+                cost = self.decks.setdefault(deck, [0.0, 0.0])
+                cost[0] += steps
+                cost[1] += sec
+                line += f", {steps:.0f} steps, {sec / steps * 1e3:.2f} ms a step"
+            self.log.append(line)
+            print(f"# {line}", flush=True)
+
+    def add_tank(self, tank) -> None:
+        """The tank deck's runs (loop_bench.Bench's log) by part: tail calibration, tuning table,
+        drift."""
+        steps, sec = tank.cost["tank"]
+        read = 0.0
+        for line in tank.log:
+            m = re.match(r"run (\S+): tank deck, (\d+) steps .*?, ([0-9.]+) min", line)
+            if not m:
+                print(f"# the tank deck's log line is not read: {line}", flush=True)
+                continue
+            tag, minutes = m.group(1), float(m.group(3))
+            part = ("drift" if "_drift_" in tag else "tuning table" if
+                    re.search(r"_(coarse|split)\d", tag) else "tail calibration")
+            self.parts[part] = self.parts.get(part, 0.0) + minutes
+            read += minutes
+            self.log.append(f"{line} ({part})")
+        if sec / 60 - read > 0.05:
+            self.parts["tank deck, lines not read"] = sec / 60 - read
+        if steps:
+            self.decks["loop_tank"] = [steps, sec]
+
+    def report(self, python: dict) -> None:
+        """Minutes by part: the ngspice runs', then python's (one process each, the edge model
+        and the logic's tests with Icarus)."""
+        total = sum(self.parts.values())
+        print(f"# ngspice runs of this bench: {total:.1f} minutes of one-thread runs (CPU-minutes "
+              f"while each has a core; the cpu_minutes line is the measured total)")
+        for part, minutes in list(self.parts.items()) + list(python.items()):
+            print(f"#   {part}: {minutes:.1f} CPU-minutes")
+        for deck, (steps, sec) in self.decks.items():
+            print(f"#   {deck} deck: {sec / steps * 1e3:.2f} ms a step ({steps:.0f} steps)")
+        for line in self.log:
+            print(f"#   {line}")
+
+
+def tran_steps(deck: str) -> float:
+    """Steps of a deck's transient runs, their stop time over their step; a run inside a
+    `while k lt N` loop counts N times."""
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+    def value(text: str) -> float:
+        m = re.fullmatch(r"([-+0-9.eE]+)([fpnum]?)\w*", text)
+        if not m:
+            raise ValueError(f"tran_steps: cannot read {text!r}")
+        return float(m.group(1)) * scale.get(m.group(2), 1.0)
+
+    steps, repeat = 0.0, [1]
+    for raw in deck.splitlines():
+        words = raw.split()
+        if not words:
+            continue
+        if words[0] in ("while", "if", "repeat", "dowhile"):
+            n = int(words[3]) if words[0] == "while" and len(words) > 3 and words[2] == "lt" else 1
+            repeat.append(repeat[-1] * n)
+        elif words[0] == "end" and len(repeat) > 1:
+            repeat.pop()
+        elif words[0].lower() in ("tran", ".tran") and len(words) >= 3:
+            steps += repeat[-1] * value(words[2]) / value(words[1])
+    return steps
 
 
 def start_shift(c0: float, period: float, delay: float, t_inj: float, theta: float) -> float:
@@ -206,7 +274,7 @@ def make_inj_bench(runs: Runs, corner: str):
     """The injector bench's runs through this bench's gate and run folder, on signoff's header
     (inj.Bench passes its corner, which would write the header from the kit); the template run
     starts at a given phase and lasts TEMPLATE_PERIODS."""
-    inj_bench.TEMPLATE_PERIODS = max(inj_bench.TEMPLATE_PERIODS, TEMPLATE_PERIODS)
+    inj_bench.TEMPLATE_PERIODS = TEMPLATE_PERIODS
 
     class InjBench(inj_bench.Bench):
         def __init__(self):
@@ -221,7 +289,9 @@ def make_inj_bench(runs: Runs, corner: str):
                 t0 = time.monotonic()
                 figs = ngspice.run(deck, folder, cells=cells, name=name)
                 sec = time.monotonic() - t0
-            runs.note(f"inj/{tag}", sec)
+            par = dict(re.findall(r"\b(tstep|tstop)=([-+0-9.eE]+)\b", deck))
+            steps = float(par["tstop"]) / float(par["tstep"]) if len(par) == 2 else None
+            runs.note(f"inj/{tag}", name, "injector", sec, steps)
             return figs, folder
 
         def run_vco(self, tag: str, mode: str, **params) -> dict:
@@ -292,6 +362,20 @@ class ModeChain:
     def __init__(self, runs: Runs, tank, injb, mode: str):
         self.runs, self.tank, self.injb, self.mode = runs, tank, injb, mode
         self.out: dict = {}
+        self.placed = threading.Event()           # codes and the injector deck's f0 are known
+
+    def __call__(self) -> None:
+        try:
+            self.chain()
+        finally:
+            self.placed.set()
+
+    def wait_placed(self) -> None:
+        """Until the codes and the injector deck's f0 are known (SimError if the chain failed
+        before them)."""
+        self.placed.wait()
+        if "f0_inj_hz" not in self.out:
+            raise ngspice.SimError(f"{self.mode}: no codes and f0 for the runs that need them")
 
     def free(self, tag: str, coarse: int, split: int, tail: int) -> float:
         """Free-running frequency over the run's last FREE_WINDOW_NS (as loop.free_frequency),
@@ -308,7 +392,7 @@ class ModeChain:
             self.runs.say(f"{self.mode}: {tag}: a weak oscillation, {pp * 1e3:.0f} mV pp")
         return measure.freq_count(measure.edges(t[sel], v[sel], 0.0))
 
-    def __call__(self) -> None:
+    def chain(self) -> None:
         m = self.mode
         ratio = MODES[m]["ratio"]
         target = ratio * FREF
@@ -317,8 +401,11 @@ class ModeChain:
         with ThreadPoolExecutor(2) as pool:
             f_c = list(pool.map(lambda c: self.free(f"{m}_coarse{c}", c, SPLIT_MID, tail), COARSE))
         c_ref = nearest_code(target, COARSE, f_c, 0, 31)
+        # the split code SPLIT_MID at a coarse code of the table is a run already made
+        done = {SPLIT_MID: f_c[COARSE.index(c_ref)]} if c_ref in COARSE else {}
         with ThreadPoolExecutor(2) as pool:
-            f_s = list(pool.map(lambda s: self.free(f"{m}_split{s}_c{c_ref}", c_ref, s, tail), SPLITS))
+            f_s = list(pool.map(lambda s: done[s] if s in done else
+                                self.free(f"{m}_split{s}_c{c_ref}", c_ref, s, tail), SPLITS))
         # the split code nearest N fref at c_ref: the injector's runs sit there
         split = nearest_code(target, SPLITS, f_s, 0, 126)
         self.runs.say(f"{m}: tail code {tail}; coarse " + ", ".join(
@@ -334,6 +421,10 @@ class ModeChain:
         inj_bench.CODES[m] = dict(coarse=c_ref, fine_a=(split + 1) // 2, fine_b=split // 2, tail=tail)
         free = self.injb.free(m)
         f0 = free["f0"]
+        self.out["f0_inj_hz"] = f0
+        self.placed.set()
+        # two interleaved runs: as one run of 16 pulses (one start-up fewer) g put the 4.0 GHz
+        # template's start at ss 0.085 rad from its lock phase, not 0.063: +16.6 ppm of the 20
         with ThreadPoolExecutor(2) as pool:
             parts = [pool.submit(self.injb.prc_run, m, f0, p) for p in (0, 1)]
             pts = sorted(parts[0].result() + parts[1].result())
@@ -441,8 +532,9 @@ def side_runs(runs: Runs, out: dict) -> None:
     """inj_pulse (reference path delays), div_chain_tran (divider delays), the DTC sweep and
     model_det (the detector at DTC 0)."""
     def pulse():
-        figs, _ = runs.deck((ROOT / "benches/inj_pulse.sp").read_text(), "inj_pulse", "inj_pulse",
-                            cells=["ref_buf_inj"])
+        text = (ROOT / "benches/inj_pulse.sp").read_text()
+        figs, _ = runs.deck(text, "inj_pulse", "inj_pulse", "side decks", cells=["ref_buf_inj"],
+                            steps=tran_steps(text))
         need = ["inj.ref_to_centre_hi_ps", "inj.ref_to_centre_lo_ps", "inj.ref_to_refclk_ps"]
         miss = [k for k in need if k not in figs]
         if miss:
@@ -450,8 +542,8 @@ def side_runs(runs: Runs, out: dict) -> None:
         out.update({k: figs[k] for k in need})
 
     def div():
-        figs, _ = runs.deck((ROOT / "benches/div_chain_tran.sp").read_text(), "div_chain",
-                            "div_chain")
+        text = (ROOT / "benches/div_chain_tran.sp").read_text()
+        figs, _ = runs.deck(text, "div_chain", "div_chain", "side decks", steps=tran_steps(text))
         for m, r in (("hi", 24), ("lo", 16)):
             need = [f"{m}_ratio", f"{m}_tank_to_ck_mod_ps", f"{m}_ck_to_dclk_ps"]
             if any(k not in figs for k in need):
@@ -471,7 +563,9 @@ def side_runs(runs: Runs, out: dict) -> None:
             seq += [(c, f, 1, "s"), (c, f, 1, "c")]
         seq += [(16, 32, 1, "m")] * 3 + [(16, 32, 0, "m")] * 3
         dtc_bench.sequence = lambda: seq
-        figs, folder = runs.deck(dtc_bench.deck_text(), "dtc", "model_dtc", cells=["bbpd"])
+        text = dtc_bench.deck_text()
+        figs, folder = runs.deck(text, "dtc", "model_dtc", "side decks", cells=["bbpd"],
+                                 steps=tran_steps(text))
         if int(figs.get("cycles", -1)) != len(seq):
             raise ngspice.SimError("model_dtc: the deck did not finish its cycles")
         t, waves = ngspice.read_wrdata(folder / "dtc_wave.txt")
@@ -504,8 +598,9 @@ def side_runs(runs: Runs, out: dict) -> None:
         out["window_late_s"] = {"hi": float(np.mean(w_l[1])), "lo": float(np.mean(w_l[0]))}
 
     def det():
-        figs, _ = runs.deck((ROOT / "benches/model_det.sp").read_text(), "det", "model_det",
-                            cells=["bbpd"])
+        text = (ROOT / "benches/model_det.sp").read_text()
+        figs, _ = runs.deck(text, "det", "model_det", "side decks", cells=["bbpd"],
+                            steps=tran_steps(text))
         need = ["flip_ps", "pol", "noise_ps", "errors"]
         miss = [k for k in need if k not in figs]
         if miss:
@@ -515,6 +610,8 @@ def side_runs(runs: Runs, out: dict) -> None:
         out.update(det_flip_s=figs["flip_ps"] * 1e-12, polarity=int(round(figs["pol"])),
                    noise_s=figs["noise_ps"] * 1e-12)
 
+    # a minute at most: the chains may have failed before their first run
+    runs.gate.chains.wait(timeout=60)
     with ThreadPoolExecutor(4) as pool:
         for job in [pool.submit(f) for f in (det, dtc, pulse, div)]:
             job.result()
@@ -558,8 +655,9 @@ def isf_run(runs: Runs, chain: ModeChain, ic: dict) -> dict:
     deck = deck.replace("KICKS", "Ikick1 b1 a1 pwl(" + " ".join(pts) + ")\n"
                         "Ikick2 a2 b2 pwl(" + " ".join(pts) + ")")
     deck = deck.replace("*IC", ".ic " + " ".join(f"v(xvco.xcore.{n})={v:.5f}" for n, v in ic.items()))
-    figs, folder = runs.deck(deck, "isf", "model_isf", prio=PRIO_CHAIN,
-                             cells=["coil_pair", "vco_core", "ref_buf_inj", "bias_beta"])
+    figs, folder = runs.deck(deck, "isf", "model_isf", "rj decks", prio=PRIO_SIDE,
+                             cells=["coil_pair", "vco_core", "ref_buf_inj", "bias_beta"],
+                             steps=tstop / (per / ISF_STEPS))
     if figs.get("done") != 1:
         raise ngspice.SimError("model_isf: the transient did not finish")
     t, cols = ngspice.read_wrdata(folder / "isf.txt")
@@ -670,7 +768,7 @@ def noise_run(runs: Runs, chain: ModeChain, isf: dict) -> list:
                 "noise v(ipat,ianti) vin dec 4 10k 100meg 1", "setplot noise1",
                 f"write noise_f{k}.raw", "destroy all"]
     deck = deck.replace("POINTS", "\n".join(ctl))
-    _, folder = runs.deck(deck, "noise", "model_noise", prio=PRIO_CHAIN,
+    _, folder = runs.deck(deck, "noise", "model_noise", "rj decks", prio=PRIO_SIDE,
                           cells=["coil_pair", "vco_core", "ref_buf_inj", "bias_beta"])
     per_point = []
     for k in range(NPT):
@@ -744,16 +842,18 @@ def measure_fit(corner: str, runs: Runs) -> tuple[dict, dict]:
     rjd: dict = {}
     t0 = time.monotonic()
 
-    def hi_then_rj():
-        chains["hi"]()
+    def rj_decks():
+        # beside the high mode's injector runs: they need its codes and f0 only
+        chains["hi"].wait_placed()
         t1 = time.monotonic()
         isf = isf_run(runs, chains["hi"], tank.ic["hi"])
         pts = noise_run(runs, chains["hi"], isf)
         rjd["hi"] = rj_inputs(isf, pts)
         rjd["minutes"] = (time.monotonic() - t1) / 60
 
-    with ThreadPoolExecutor(3) as pool:
-        jobs = [pool.submit(hi_then_rj), pool.submit(chains["lo"]), pool.submit(side_runs, runs, side)]
+    with ThreadPoolExecutor(4) as pool:
+        jobs = [pool.submit(chains["hi"]), pool.submit(chains["lo"]), pool.submit(rj_decks),
+                pool.submit(side_runs, runs, side)]
         errors = []
         for j in jobs:
             try:
@@ -763,8 +863,7 @@ def measure_fit(corner: str, runs: Runs) -> tuple[dict, dict]:
         if errors:
             raise errors[0]
     minutes = {"fit_wall": (time.monotonic() - t0) / 60}
-    runs.cpu_s += tank.cost["tank"][1]
-    runs.log += [f"tank deck ({line})" for line in tank.log]
+    runs.add_tank(tank)
     fit = {"corner": corner, "fref_hz": FREF, "modes": {}, "det": {}, "sat": {}}
     for m, c in chains.items():
         o = c.out
@@ -977,7 +1076,9 @@ def logic_figures(fit_path: Path, work: Path) -> tuple[dict, bool]:
     results = work / "logic_results.json"
     if results.exists():
         results.unlink()
-    env = dict(os.environ, DITMO_FIT=str(fit_path), DITMO_RESULTS=str(results))
+    env = dict(os.environ, DITMO_FIT=str(fit_path), DITMO_RESULTS=str(results),
+               # quoted: cocotb's makefile puts it on a shell line; \Z, as make expands $
+               COCOTB_TEST_FILTER="'\\.(" + "|".join(LOGIC_TESTS) + ")\\Z'")
     cmd = ["make", "-C", str(ROOT / "tb"), f"BUILD={work / 'tb'}"] + LOGIC_TARGET
     proc = subprocess.run(cmd, env=env, capture_output=True, text=True)
     (work / "logic.log").write_text(proc.stdout + proc.stderr)
@@ -1001,27 +1102,13 @@ def logic_figures(fit_path: Path, work: Path) -> tuple[dict, bool]:
 
 SIGNOFF_CORNERS = ("ss",)   # under signoff: the corner its binding rows are at
 LOGIC_TARGET = ["sim", "TB=ctrl"]   # tb/'s closed-loop tests of ditmo_ctrl (tb/test_ctrl.py)
+# the tests that write the figures; the logic bench runs the others
+LOGIC_TESTS = ("test_cold_start_hi", "test_cold_start_lo", "test_selftest_from_lock",
+               "test_lol_hi", "test_lol_lo")
 
 
 # ---------------------------------------------------------------------------------------------
-# --loop: the transistor loop and the phase step's comparison
-
-
-def compare_step(fit: dict, csv: Path, step_ps: float, at: int, df_hz: float = 0.0):
-    """step_err_pct: the largest |model - transistor| of the divided edge's error over the
-    cycles from the step on, in % of the step; the transistor's from the loop bench's CSV
-    (cycle, div_err_ps), the model's from edge.phase_step_response at the same cycles."""
-    from model import edge
-    rows = np.genfromtxt(csv, delimiter=",", names=True)
-    k = rows["cycle"].astype(int)
-    trans = rows["div_err_ps"]
-    if k.size < at + 2 or not np.all(np.isfinite(trans)):
-        raise measure.WaveformError(f"{csv}: {k.size} cycles, step at {at}")
-    model = edge.phase_step_response(fit, "hi", step_ps * 1e-12, n_before=at,
-                                     n_after=int(k.max()) - at + 1, df_hz=df_hz) * 1e12
-    sel = k >= at
-    diff = np.abs(model[k[sel]] - trans[sel])
-    return float(diff.max() / abs(step_ps) * 100), trans[sel], model[k[sel]]
+# --compare-spur: the model against the transistor DJ run
 
 
 def printed_figures(path: Path) -> dict:
@@ -1055,27 +1142,6 @@ def compare_spur(model_out: Path, loop_out: Path, model_key: str = "spur_dj_hi_d
             "within": abs(diff) <= SPUR_MATCH_DB}
 
 
-def loop_part(corner: str, runs: Runs, fit: dict) -> dict:
-    loop_bench.WORKERS = WORKERS
-    figures = loop_bench.run_corner(corner, f"{runs.prefix}loop")
-    src = figures.pop("_runs", {})
-    log = figures.pop("_log", [])
-    for line in log:
-        print(f"# loop run {line}")
-    out = {k: v for k, v in figures.items() if not isinstance(v, str)}
-    csv = figures.get("hi_step_csv")
-    if csv:
-        # the model at the transistor run's own free-running error (its placed code)
-        df = float(figures.get("hi_df_after_mhz", 0.0)) * 1e6
-        err, trans, model = compare_step(fit, Path(csv), float(figures["hi_step_ps"]),
-                                         int(figures["hi_step_cycle"]), df)
-        out["step_err_pct"] = err
-        print("# step: transistor " + " ".join(f"{x:.2f}" for x in trans) + " ps; model " +
-              " ".join(f"{x:.2f}" for x in model) + " ps")
-    out["_src"] = src
-    return out
-
-
 # ---------------------------------------------------------------------------------------------
 
 
@@ -1086,7 +1152,6 @@ def main() -> int:
                     help="standalone corner (under signoff it comes from SIGNOFF_CORNER)")
     ap.add_argument("--write-fit", action="store_true", help="also write model/fit_tt.json")
     ap.add_argument("--plots", action="store_true", help="phase-noise curves to doc/plots/")
-    ap.add_argument("--loop", action="store_true", help="then the loop bench's transistor runs")
     ap.add_argument("--fit", default=None, help="a fit.json to run the model on (no part 1)")
     ap.add_argument("--dj-df-mhz", type=float, default=None,
                     help="df of the DJ run's case (default: the tracker's dead-zone edge)")
@@ -1175,28 +1240,16 @@ def main() -> int:
         failed.append("logic")
     minutes["logic"] = (time.monotonic() - t2) / 60
 
-    loop_src: dict = {}
-    if args.loop:
-        t3 = time.monotonic()
-        lf = loop_part(corner, runs, fit)
-        loop_src = lf.pop("_src")
-        figures.update(lf)
-        minutes["loop"] = (time.monotonic() - t3) / 60
-        if "step_err_pct" not in figures and corner in loop_bench.STEP_CORNERS:
-            failed.append("step_err_pct (the loop bench's phase step gave no response)")
-
     minutes["total"] = (time.monotonic() - t_start) / 60
-    print(f"# runs of this bench: {runs.cpu_s / 60:.1f} ngspice CPU-minutes")
-    for line in runs.log:
-        print(f"#   {line}")
+    runs.report({"edge model (one process)": minutes["model"],
+                 "logic's tests (one process)": minutes["logic"]})
+    print("# minutes_*: wall minutes of each part (the fit's parts overlap)")
     for k, v in minutes.items():
         print(f"minutes_{k} = {v:.2f}")
     print("# rj_ps is an ESTIMATE (ISF and .noise, model/rj.py), not a simulated jitter")
     for k, v in figures.items():
         print(f"{k} = {v:.6g}")
     want = ["spur_hi_dbc", "spur_lo_dbc", "rj_ps", "toggles_hi", "toggles_lo"] + list(LOGIC_FIGURES)
-    if args.loop and corner in loop_bench.STEP_CORNERS:
-        want.append("step_err_pct")
     missing = [k for k in want if k not in figures or not math.isfinite(figures[k])]
     if missing:
         print(f"model bench: no figure {', '.join(missing)}", file=sys.stderr)

@@ -67,29 +67,6 @@ def test_source_groups():
     assert mb.group_of("rin") == "other"
 
 
-def test_step_comparison(tmp_path):
-    import json
-    from model import edge
-    fit = json.loads((ROOT / "model" / "fit_tt.json").read_text())
-    at, n, step = 8, 20, 20.0
-    resp = edge.phase_step_response(fit, "hi", step * 1e-12, n_before=at, n_after=n - at) * 1e12
-    cycles = np.arange(1, n)
-    csv = tmp_path / "step_hi.csv"
-    lines = ["cycle,t_ref_s,t_div_s,div_err_ps,tank_phase_ps"]
-    lines += [f"{k},0,0,{resp[k]:.6f},0" for k in cycles]
-    csv.write_text("\n".join(lines) + "\n")
-    err, _, _ = mb.compare_step(fit, csv, step, at)
-    assert err < 0.01
-    # the transistor response one cycle late: the error is the largest cycle-to-cycle move
-    lines = ["cycle,t_ref_s,t_div_s,div_err_ps,tank_phase_ps"]
-    lines += [f"{k},0,0,{resp[k - 1]:.6f},0" for k in cycles]
-    csv.write_text("\n".join(lines) + "\n")
-    err, _, _ = mb.compare_step(fit, csv, step, at)
-    want = np.max(np.abs(resp[at:n] - resp[at - 1:n - 1])) / step * 100
-    assert err == pytest.approx(want, rel=1e-3)
-    assert err > 20
-
-
 # ---- the template run's start and its lock error ------------------------------------------------
 
 def test_start_shift_places_the_first_pulse_at_the_phase():
@@ -215,3 +192,11 @@ def test_compare_spur_refuses_another_case_or_a_missing_figure(tmp_path):
         mb.compare_spur(model, bare)
     with pytest.raises(mb.measure.WaveformError):
         mb.compare_spur(model, tmp_path / "none.log")
+
+
+def test_tran_steps_counts_loops():
+    deck = ("* deck\n.tran 5p 10n 0 5p\n.control\nlet k = 0\nwhile k lt 3\n  if k eq 1\n"
+            "    echo one\n  end\n  tran 1p 1n\n  let k = k + 1\nend\ntran 2p 4n\n.endc\n")
+    assert mb.tran_steps(deck) == pytest.approx(2000 + 3 * 1000 + 2000)
+    with pytest.raises(ValueError):
+        mb.tran_steps(".tran {tstep} {tstop}\n")

@@ -2,7 +2,6 @@
 path's deterministic-jitter run, at one corner (tt, ss or ff). How and why: doc/loop_bench.md.
 
     python3 benches/loop.py [--corner tt|ss|ff] [--table] [--only hi|lo] [--no-jitter] [--reuse]
-                            [--resume]
 """
 from __future__ import annotations
 
@@ -12,6 +11,7 @@ import heapq
 import json
 import math
 import os
+import re
 import subprocess
 import sys
 import threading
@@ -25,7 +25,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from model import measure, ngspice  # noqa: E402
+from model import edge, measure, ngspice, track  # noqa: E402
 import loop_bhv  # noqa: E402
 
 FREF = 250e6
@@ -44,41 +44,40 @@ PULSE_SLIP = 14          # ... its drift, a VCO period in this many reference cy
 CHECK_CYCLES = 40        # tank-deck run started at the predicted lock phase: where it settles
 REACH = 0.7              # a deck's drift within this share of the injection's reach about its
                          # middle, else its split code moves toward it (as the logic's step 5 does)
-APPROACH_CYCLES = 40     # whole-deck approach run from the predicted lock phase: its trajectory's
-                         # two-exponential fit gives the lock phase and the swing's kick
-LOCK_RUN_SETTLE = 20     # lock run started where the approach fit puts the slow part at zero:
-LOCK_RUN_CYCLES = 20     # cycles to settle, then the cycles the rows read
-LOCK_LIMIT = 0.8e-12     # the rows' 10 ppm at 6.0 GHz: a phase move of 0.8 ps over 20 cycles
-SETTLED_SHARE = 0.6      # a lock run whose phase line moves more than this share of it over the
-                         # measured cycles has not settled: a third run from the joint fit
-FIT_RMS = 0.1e-12        # a fit worse than this (s rms) is not used
+SIGN_CYCLES = 10         # the two whole-deck runs a mode, started at +e and -e about the lock phase
+SIGN_E = 4e-12           # e: 3 to 5 ps (Ditmo architecture, Sign-off in CI)
+SIGN_MIN_RESTORING = 0.005   # the difference must shrink by this share a cycle at least: without
+                             # pulses it holds (ratio 1 within noise); the weakest measured is 0.01
+SETTLE_CYCLES, SETTLE_READ = 20, 20   # tt, 6.0 GHz: the whole-deck settle, cycles to settle, read
+EDGE_PULL = 512          # edge model: the pull-in's wait (sequencer step 3), reference cycles
+EDGE_TRACK = 16384       # ... tracking on skipped pulses after the DTC search (step 5):
+                         # up to 32 decision windows of the split code
 DJ_SETTLE, DJ_MEASURED = 30, 10   # jitter run started at the lock phase
 SKIP_EVERY = 32          # reference cycles a skip request (once in 8 clk_lg cycles)
 SKIP_DELAY = 0.25e-9     # the request rises this long after a reference rising edge (clk_lg flops)
 SKIP_IN_WINDOW = 5       # the dropped pulse: this many cycles into the measured window
 STEP_CYCLES, STEP_AT, STEP_PS = 20, 8, 20.0   # phase step run: cycles, stepped edge, size (ps)
-LOCK_CYCLES = 70         # lock run from the free-running phase (--pullin), the last 20 measured
 SPLIT_MID = 63           # split fine code S: fine_a = ceil(S/2), fine_b = floor(S/2)
 SPLIT_MAX = 126
+DTC_MID = (16, 32)       # the whole deck's DTC codes before the trim
+DECISION_AFTER = 2.5e-9  # a cycle's decisions read this long after the sampler's clock edge
 MIN_SWING = 0.2          # V peak-to-peak of tank 1: less is no oscillation
 WORKERS = 3              # ngspice processes at once
 RUN_CORNERS = ("tt", "ss", "ff")
 DJ_CORNERS = ("ss",)                 # the output path's jitter run (row dj at ss)
 STEP_CORNERS = ("ss",)               # the phase step run (row step_model at ss)
-LOCK_FROM_ERROR_CORNERS = ()         # lock runs from the free-running phase: by --pullin only
+SETTLE_CORNERS = ("tt",)             # the 6.0 GHz whole-deck settle (row lock_typ)
 
-# Amplitude calibration in the tank deck: d_cosim clocked at FCAL with short waits compiled in
-# (benches/cosim/README.md), so that a start-up of 20 ns and four steps of 40 ns fit one run.
-FCAL = 250e6
-# A step samples sat_ok STEP_WAIT cycles (32 ns) after its code change: the swing settles through
-# the tail capacitor and the gate networks, and sat_ok comes back up to ~20 ns after a drop from
-# code 15 (doc/failures/vco-calibration-step-short.md); the run prints the latest sat_ok edge of
-# any step after its code change.
-CAL_PARAMS = dict(OFF_WAIT=1, START_WAIT=5, STEP_WAIT=8, SAT_LOW_CYCLES=4)
+# Amplitude search in the tank deck, as rtl/ditmo_ampcal.sv runs it: tail code 15 from the start
+# kick for SEARCH_START_NS, then four trials, most significant bit first, each SEARCH_TRIAL_NS with
+# sat_ok read at its end, then the held code (the largest passing one less CAL_BACKOFF, floored at
+# 0) for one trial's time, which is also the trial of code 0 when no other code passed. sat_ok
+# comes back 11 to 25 ns after a code change (doc/failures/vco-calibration-step-short.md,
+# doc/failures/vco-calibration-step-20ns.md); the run prints the latest edge of any trial.
+SEARCH_START_NS = 8.0
+SEARCH_TRIAL_NS = 30.0
 CAL_BACKOFF = 2
-CAL_NS = 280.0           # done 228 ns after the clock edge that sees start, 268 ns if code 0 is tried
-CAL_RESET_NS = 5.0       # reset held over the first clock edges (d_cosim acts on an edge)
-CAL_START_NS = 9.0       # start_i rises here; vco_en follows two clock cycles after it is seen
+SEARCH_NS = SEARCH_START_NS + 5 * SEARCH_TRIAL_NS
 # The tank's swing builds from the start kick and its free-running frequency settles within
 # 0.3 MHz only ~10 ns after it, so injection starts after that: the reference edge at REF0_NS is
 # not injected, the next (REF0_NS + 4 ns, shifted to the lock phase) is the first pulse.
@@ -86,10 +85,14 @@ TINJ_NS = 12.0           # injection enabled here, the reference low (edges at 9
 REF0_NS = 9.0
 
 # Slow nodes of the VCO (gate RC networks, tail capacitors): their levels at the end of the
-# calibration start every later run of that mode, so that a run spends its steps on its figure.
+# amplitude search start every later run of that mode, so that a run spends its steps on its figure.
 CORE_NODES = ["gp1", "gn1", "sn1", "gp2", "gn2", "sn2"]
 # priorities of the runs for a free ngspice slot (lower first): the jitter chain is the longest
 PRIO_DJ, PRIO_HI, PRIO_LO = 0, 1, 2
+# The edge model's detector figures that this bench does not measure: noise, window samplers,
+# polarity and the DTC's curve (scaled to the DTC's delay measured in the whole deck) from the
+# model's fit at tt (model/fit_tt.json, benches/model_bench.py).
+MODEL_FIT_TT = ROOT / "model" / "fit_tt.json"
 
 
 def bits(value: int, n: int) -> list[int]:
@@ -186,14 +189,15 @@ class Bench:
         self.ic: dict[str, dict[str, float]] = {}
         self.log: list[str] = []
         self.reuse = False
-        self.resume = False
         self.cal_edge: dict[str, float] = {}
+        self.alias: dict[str, str] = {}          # a run's tag -> the tag of the same deck's run
 
     def folder(self, tag: str) -> Path:
-        """The run folder of a run of this bench (ngspice.run_folder)."""
+        """The run folder of a run of this bench (ngspice.run_folder), or of the run of the same
+        deck it stands for (alias)."""
         base = Path(os.environ["SIGNOFF_DIR"]) if os.environ.get("SIGNOFF_DIR") \
             else ROOT / "build" / "runs"
-        return base / self.base / tag
+        return base / self.base / self.alias.get(tag, tag)
 
     def say(self, text: str) -> None:
         with self.lock:
@@ -213,30 +217,8 @@ class Bench:
             raise ngspice.SimError(f"iverilog {top} failed: {proc.stderr.strip()}")
 
     # ---- runs ----
-    def _done(self, kind: str, deck: str, tag: str) -> Path | None:
-        """With --resume: the run folder of an earlier run of this very deck (the same deck, cells
-        and header text, and a log that ended clean), else None."""
-        folder = self.folder(tag)
-        log = folder / f"{kind}.log"
-        try:
-            same = ((folder / f"{kind}.sp").read_text() == deck
-                    and (folder / "cells.spice").read_text() == ngspice.cells_netlist()
-                    and (folder / "header.spice").read_text() == ngspice.header_text())
-        except OSError:
-            return None
-        if not same or not log.exists() or ngspice._ERROR.search(log.read_text()):
-            return None
-        return folder
-
     def _run(self, kind: str, deck: str, tag: str, tstep: float, tstop: float,
-             logic: tuple[str, dict] | None, prio: int) -> Path:
-        done = self._done(kind, deck, tag) if self.resume else None
-        if done is not None:
-            line = f"run {tag}: {kind} deck, the earlier run of the same deck reused (--resume)"
-            with self.lock:
-                self.log.append(line)
-                print(line, flush=True)
-            return done
+             logic: tuple[str, dict] | None, prio: int, stops: int = 0) -> Path:
         folder = ngspice.run_folder(f"{self.base}/{tag}")
         if logic:
             self.compile(logic[0], folder, logic[1])
@@ -245,7 +227,8 @@ class Bench:
             t0 = time.monotonic()
             # a run stuck on tiny time steps fails in minutes, not at CI's end: 0.2 s a step is
             # five times the slowest step seen under CI's load
-            ngspice.run(deck, folder, name=kind, timeout_s=max(900, round(0.2 * steps)))
+            ngspice.run(deck, folder, name=kind, timeout_s=max(900, round(0.2 * steps)),
+                        stops=stops)
             sec = time.monotonic() - t0
         with self.lock:
             self.cost[kind][0] += steps
@@ -268,43 +251,33 @@ class Bench:
 
     def tank(self, tag: str, *, mode: str, coarse: int, split: int, tail: int | None,
              inj: bool, steps: int, ns: float, prio: int, shift: float = 0.0) -> Path:
-        """One tank-deck run; tail=None runs the amplitude calibration in d_cosim; the reference's
-        edges shift later (none before TINJ_NS is injected)."""
+        """One tank-deck run; tail=None runs the amplitude search (search_control); the
+        reference's edges shift later (none before TINJ_NS is injected)."""
         f0 = MODES[mode]["ratio"] * FREF
         tstep, tstop = 1.0 / (f0 * steps), ns * 1e-9
         p = dict(mode_hi=MODES[mode]["mode_hi"], inj=int(inj), tstep=f"{tstep:.5e}",
                  tstop=f"{tstop:.5e}", tref0=f"{REF0_NS * 1e-9 + shift:.6e}", tinj=f"{TINJ_NS}n",
-                 tkick="50p", fcal=f"{FCAL:.5g}", trst=f"{CAL_RESET_NS}n", tstart=f"{CAL_START_NS}n",
-                 bo1=(CAL_BACKOFF >> 1) & 1, bo0=CAL_BACKOFF & 1,
-                 **code_params(coarse, split, 0 if tail is None else tail))
+                 tkick="50p", **code_params(coarse, split, 15 if tail is None else tail))
         deck = self._params(self.tank_text, p)
         slow = " ".join(f"v(xtank.xvco.xcore.{n})" for n in CORE_NODES)
         deck = deck.replace("SLOW_NODES", slow)
         if tail is None:
-            a, b = deck.index("*TAIL_BEGIN"), deck.index("*TAIL_END")
-            deck = deck[:a] + deck[b + len("*TAIL_END"):]
-            deck = deck.replace("CAL_NODES", "v(done) v(fail)")
-            # the kick 1 ns after vco_en rises: start is seen at the next rising clock edge
-            # (the first at half a clock period), vco_en rises 1 + OFF_WAIT cycles later
-            t_seen = 0.5 / FCAL + math.ceil((CAL_START_NS * 1e-9 - 0.5 / FCAL) * FCAL) / FCAL
-            kick = t_seen + (1 + CAL_PARAMS["OFF_WAIT"]) / FCAL + 1e-9
-            deck = deck.replace("{tkick}", f"{kick:.5e}")
-            logic = ("ditmo_ampcal", CAL_PARAMS)
+            if "\nrun\n" not in deck:
+                raise ngspice.SimError("benches/loop_tank.sp: the control block's run line is "
+                                       "not found")
+            deck = deck.replace("\nrun\n", "\n" + "\n".join(search_control()) + "\n")
         else:
-            a, b = deck.index("*CAL_BEGIN"), deck.index("*CAL_END")
-            deck = deck[:a] + deck[b + len("*CAL_END"):]
-            deck = deck.replace("CAL_NODES", "")
             deck = self._ic(deck, mode, "xtank.xvco.xcore.")
-            logic = None
-        return self._run("tank", deck, tag, tstep, tstop, logic, prio)
+        return self._run("tank", deck, tag, tstep, tstop, None, prio,
+                         stops=5 if tail is None else 0)
 
     def whole(self, tag: str, *, mode: str, coarse: int, split: int, tail: int, steps: int,
               cycles: float, shift: float = 0.0, inj: bool = True, step_at: int | None = None,
-              ic: dict | None = None, prio: int = PRIO_HI) -> Path:
+              ic: dict | None = None, prio: int = PRIO_HI, dtc: tuple = DTC_MID) -> Path:
         """One run of the whole deck, the tracking filter loaded with split, the reference's
         edges from ref_edges_at(shift), up to 0.6 ns after reference edge `cycles` (a fraction
         of a cycle: a run that ends before an edge); ic: the slow nodes' levels (default the
-        calibration's)."""
+        amplitude search's); dtc: the DTC's coarse and fine codes."""
         f0 = MODES[mode]["ratio"] * FREF
         tstep = 1.0 / (f0 * steps)
         n = math.ceil(cycles) + 2
@@ -315,8 +288,8 @@ class Bench:
         p = dict(mode_hi=MODES[mode]["mode_hi"], inj=int(inj), track=1, tstep=f"{tstep:.5e}",
                  tstop=f"{tstop:.5e}", tinj=f"{TINJ_NS}n", trst="30n", tload="40n",
                  **code_params(coarse, split, tail))
-        p.update({f"dc{4 - i}": b for i, b in enumerate(bits(16, 5))})
-        p.update({f"df{5 - i}": b for i, b in enumerate(bits(32, 6))})
+        p.update({f"dc{4 - i}": b for i, b in enumerate(bits(dtc[0], 5))})
+        p.update({f"df{5 - i}": b for i, b in enumerate(bits(dtc[1], 6))})
         deck = self._params(self.loop_text, p)
         line = "Vref ref_src 0 REF_SOURCE"
         if line not in deck:
@@ -395,32 +368,65 @@ def parallel(jobs, workers: int = 2):
 
 
 # ---- placement ----
+def search_control() -> list[str]:
+    """Control lines of the amplitude search in place of the tank deck's `run`: tail code 15 until
+    SEARCH_START_NS, then four trials of SEARCH_TRIAL_NS, most significant bit first, each kept
+    when sat_ok is high at its end, then the held code. Each trial echoes "SAR code sat_ok"."""
+    vdd = ngspice.current_vdd()
+
+    def tail(expr: str) -> list[str]:
+        out = [f"let tc = {expr}"]
+        for i in range(4):
+            out.append(f"alter vt{i} dc = {vdd:.4f}*(floor(tc/{2 ** i}) - 2*floor(tc/{2 ** (i + 1)}))")
+        return out
+
+    t = SEARCH_START_NS
+    lines = [f"stop when time > {t:g}n", "run", "let code = 0", "let bw = 8"]
+    for _ in range(4):
+        t += SEARCH_TRIAL_NS
+        lines += tail("code + bw")
+        lines += ["delete all", f"stop when time > {t:g}n", "resume",
+                  "let sv = v(sat_ok)[length(v(sat_ok)) - 1]",
+                  f"if sv > {vdd / 2:.4f}", "  let code = code + bw", "end",
+                  'echo "SAR $&tc $&sv"', "let bw = bw / 2"]
+    lines += [f"let cal = code - {CAL_BACKOFF}", "if cal < 0", "  let cal = 0", "end"]
+    lines += tail("cal")
+    lines += ["delete all", "resume", 'echo "sarcode = $&code"', 'echo "calcode = $&cal"']
+    return lines
+
+
 def calibrate_tail(bench: Bench, mode: str, prio: int) -> int:
-    """The amplitude calibration in the tank deck: the code it holds, and the slow nodes' levels
-    at the end of the run as the initial conditions of the later runs of this mode."""
+    """The amplitude search in the tank deck (search_control), injection off, at coarse 16 and
+    mid fine: the code it holds. Side effect: bench.ic[mode], the slow core nodes' levels over
+    the last 4 ns at the held code, which start every later run of this mode. No code passing,
+    code 0 included, is a failure."""
     folder = bench.tank(f"{mode}_tail", mode=mode, coarse=16, split=SPLIT_MID, tail=None,
-                        inj=False, steps=FREQ_STEPS, ns=CAL_NS, prio=prio)
-    t, cols = ngspice.read_wrdata(folder / "tail.txt")
+                        inj=False, steps=FREQ_STEPS, ns=SEARCH_NS, prio=prio)
+    log = (folder / "tank.log").read_text()
+
+    sar = [(int(float(c)), float(v)) for c, v in re.findall(r"(?m)^SAR (\S+) (\S+)\s*$", log)]
+    got = {k: float(v) for k, v in re.findall(r"(?m)^(sarcode|calcode) = (\S+)\s*$", log)}
+    if len(sar) != 4 or len(got) != 2:
+        raise measure.WaveformError(f"{mode}_tail: {len(sar)} of 4 search trials and "
+                                    f"{len(got)} of 2 codes in {folder / 'tank.log'}")
+    found, code = int(round(got["sarcode"])), int(round(got["calcode"]))
     half = ngspice.current_vdd() / 2
-    code = sum(int(cols[i][-1] > half) << (3 - i) for i in range(4))
-    done, fail = cols[6][-1] > half, cols[7][-1] > half
-    if not done:
-        raise measure.WaveformError(f"{mode}: the amplitude calibration did not finish in "
-                                    f"{CAL_NS:g} ns")
-    if fail:
-        raise measure.WaveformError(f"{mode}: the amplitude calibration found no code with sat_ok")
-    sat_high = float(np.mean(cols[5][t >= t[-1] - 20e-9] > half))
-    # the latest sat_ok edge of any step after its code change, against the sample
-    tail_code = sum((cols[i] > half).astype(int) << (3 - i) for i in range(4))
-    changes = t[1:][np.diff(tail_code) != 0]
+    t, cols = ngspice.read_wrdata(folder / "tail.txt")
+    held = [int(cols[i][-1] > half) for i in range(4)]
+    if sum(b << (3 - i) for i, b in enumerate(held)) != code:
+        raise measure.WaveformError(f"{mode}_tail: the tail bits at the end read {held}, not code "
+                                    f"{code}")
+    sat_end = float(cols[5][-1])
+    if found == 0 and sat_end <= half:
+        raise measure.WaveformError(f"{mode}: the amplitude search found no code with sat_ok, "
+                                    f"code 0 included (trials {sar}, code 0: {sat_end:.3f} V)")
+    # the latest sat_ok edge of any trial after its code change, against the trial's length
+    starts = SEARCH_START_NS * 1e-9 + SEARCH_TRIAL_NS * 1e-9 * np.arange(5)
     sat_edges = t[1:][np.diff((cols[5] > half).astype(int)) != 0]
-    late = [float(e - c) for c, c2 in zip(changes, list(changes[1:]) + [t[-1]])
-            for e in sat_edges if c < e < c2]
+    late = [float(e - c) for c in starts for e in sat_edges if c < e <= c + SEARCH_TRIAL_NS * 1e-9]
     last_edge = max(late) if late else 0.0
-    sample = CAL_PARAMS["STEP_WAIT"] / FCAL
     tt, v1 = measure.read_waveform(folder / "tank1.txt")
-    last = tt >= tt[-1] - 4e-9
-    amp = float(np.ptp(v1[last])) / 2
+    amp = float(np.ptp(v1[tt >= tt[-1] - 4e-9])) / 2
     if amp < MIN_SWING / 2:
         raise measure.WaveformError(f"{mode}: the VCO does not oscillate at tail code {code}")
     _, (cm,) = ngspice.read_wrdata(folder / "tank_cm.txt")
@@ -428,22 +434,24 @@ def calibrate_tail(bench: Bench, mode: str, prio: int) -> int:
     sel = st >= st[-1] - 4e-9
     bench.ic[mode] = {n: float(np.mean(c[sel])) for n, c in zip(CORE_NODES, cols)}
     bench.cal_edge[mode] = last_edge * 1e9
-    bench.say(f"{mode}: amplitude calibration: latest sat_ok edge {last_edge * 1e9:.1f} ns after "
-              f"a code change (sampled {sample * 1e9:.0f} ns after it)"
-              + ("; LATE: the step is shorter than the swing's settling" if last_edge > sample
-                 else ""))
-    bench.say(f"{mode}: amplitude calibration: tail code {code} (back-off {CAL_BACKOFF}); tank 1 "
-          f"amplitude {amp:.3f} V peak, common mode {float(np.mean(cm[-400:])):.3f} V, sat_ok high "
-          f"{sat_high * 100:.0f} % of the last 20 ns")
+    bench.say(f"{mode}: amplitude search: trials (code, sat_ok V) "
+              + ", ".join(f"({c}, {v:.3f})" for c, v in sar)
+              + f"; largest passing {found}, held {code} (back-off {CAL_BACKOFF}); latest sat_ok "
+              f"edge {last_edge * 1e9:.1f} ns after a code change, trials {SEARCH_TRIAL_NS:g} ns"
+              + ("; LATE: a trial is shorter than the swing's settling"
+                 if last_edge > 0.8 * SEARCH_TRIAL_NS * 1e-9 else ""))
+    bench.say(f"{mode}: amplitude search: tank 1 amplitude {amp:.3f} V peak, common mode "
+              f"{float(np.mean(cm[-400:])):.3f} V, sat_ok {sat_end:.3f} V at the end")
     return code
 
 
-def place_coarse(bench: Bench, mode: str, tail: int, prio: int) -> tuple[int, float]:
+def place_coarse(bench: Bench, mode: str, tail: int, prio: int,
+                 seen: dict | None = None) -> tuple[int, float]:
     """Coarse code nearest N fref (more code, more capacitance, lower frequency): runs at codes 8
     and 24, interpolation, then the two codes around the estimate. Returns the code and the mean
-    coarse step (Hz)."""
+    coarse step (Hz); seen: filled with each run's code and frequency."""
     target = MODES[mode]["ratio"] * FREF
-    seen: dict[int, float] = {}
+    seen = {} if seen is None else seen
 
     def runs(codes):
         codes = [c for c in dict.fromkeys(codes) if c not in seen and 0 <= c <= 31]
@@ -462,17 +470,26 @@ def place_coarse(bench: Bench, mode: str, tail: int, prio: int) -> tuple[int, fl
 
 
 def place_fine(bench: Bench, mode: str, coarse: int, tail: int, steps: int,
-               prio: int) -> tuple[int, float, float, float]:
+               prio: int, seen: list | None = None) -> tuple[int, float, float, float]:
     """Split fine code at this step from the tank deck's free-running frequency: runs at
     mid-code and 32 half-LSBs away, interpolation, a run at the placed code, one secant step
     more when that is off by a step. Returns (S, df before, df after, Hz a half LSB),
-    df = f - N fref."""
+    df = f - N fref; seen: filled with the split codes run."""
     rate = MODES[mode]["ratio"] * FREF
+    seen = [] if seen is None else seen
 
     def run(split: int):
+        seen.append(split)
+        tag = f"{mode}_fine{split}_{steps}"
+        if tag in bench.alias:
+            return lambda: free_frequency(bench.folder(tag))
         return lambda: free_frequency(bench.tank(
-            f"{mode}_fine{split}_{steps}", mode=mode, coarse=coarse, split=split, tail=tail,
+            tag, mode=mode, coarse=coarse, split=split, tail=tail,
             inj=False, steps=steps, ns=FREE_NS, prio=prio))
+
+    # mid-code at this coarse code: the coarse placement's run of the same deck
+    if steps == FREQ_STEPS and bench.folder(f"{mode}_coarse{coarse}").is_dir():
+        bench.alias[f"{mode}_fine{SPLIT_MID}_{steps}"] = f"{mode}_coarse{coarse}"
 
     f_mid, f_hi = parallel([run(SPLIT_MID), run(SPLIT_MID + 32)])
     slope = (f_hi - f_mid) / 32                      # Hz a half LSB (negative)
@@ -528,22 +545,6 @@ def tank_phases(folder: Path, mode: str, src: np.ndarray) -> np.ndarray:
     """Tank 1's phase before each source edge (loop_bhv.phases), unwrapped, s."""
     tvco = 1.0 / (MODES[mode]["ratio"] * FREF)
     return loop_bhv.unwrap(loop_bhv.phases(tank_edges(folder), src, tvco), tvco)
-
-
-def detector_offset(folder: Path, figures: dict) -> None:
-    """The detector's zero against the divided edge in the locked deck: at the main sampler, the
-    crossing of its inputs minus its clock edge (the DTC-delayed reference), median over the last
-    ten reference cycles, and the share of late decisions there."""
-    t, (clk, dm, dmb) = ngspice.read_wrdata(folder / "sampler.txt")
-    half = ngspice.current_vdd() / 2
-    ck = measure.edges(t, clk, half)
-    cross = measure.edges(t, dm - dmb, 0.0)
-    ref_e = ref_edges(folder, "clocks.txt")
-    deltas = [float(cross[np.argmin(np.abs(cross - c))] - c) for c in ck[ck > ref_e[-11]]]
-    td, bb = measure.read_waveform(folder / "decisions.txt", column=1)
-    late = [float(np.interp(e + 3e-9, td, bb) > half) for e in ref_e[-11:-1]]
-    figures.update(dtc_offset_ps=float(np.median(deltas)) * 1e12,
-                   bb_late_share=float(np.mean(late)))
 
 
 def step_response(folder: Path, mode: str, shift: float) -> tuple[Path, dict]:
@@ -652,71 +653,6 @@ def lock_phase(resp: dict, f_deck: float, tvco: float) -> tuple[float, float]:
     return float(p % tvco), float(-np.min(slopes))
 
 
-def fit_approach(rel: np.ndarray) -> dict:
-    """A run's phase before each injected edge against its start's lock phase (s), fitted as
-    L + A r1^k + B r2^k: L the lock phase, A r1^k the slow approach the injection restores,
-    B r2^k the fast part (the pulses building their kick into the swing). r1 and r2 on a grid,
-    L, A and B by least squares. Returns L, A, r1, B, r2 and the rms residual (s)."""
-    k = np.arange(rel.size)
-    best = None
-    for r1 in np.linspace(0.90, 0.9995, 200):
-        for r2 in np.linspace(0.30, 0.95, 66):
-            if r2 > r1 - 0.005:
-                continue
-            a = np.column_stack([np.ones(k.size), r1 ** k, r2 ** k])
-            c, *_ = np.linalg.lstsq(a, rel, rcond=None)
-            err = float(np.sum((a @ c - rel) ** 2))
-            if best is None or err < best[0]:
-                best = (err, c, r1, r2)
-    err, c, r1, r2 = best
-    return dict(L=float(c[0]), A=float(c[1]), r1=float(r1), B=float(c[2]), r2=float(r2),
-                rms=math.sqrt(err / rel.size))
-
-
-def fit_joint(rel0: np.ndarray, rel1: np.ndarray, move: float | None) -> dict:
-    """Two runs of the same deck fitted together: the approach run rel0 = L + A1 r1^k + B r2^k
-    and the lock run rel1 = L + A2 r1^k + B r2^k (phases against the same predicted lock phase,
-    s), sharing the lock phase L, the ratios r1 and r2 and the kick B. move: the lock run's
-    start moved against the approach run's (s), so that A2 = A1 + move (a start moved by d
-    changes the slow part alone); None fits A2 free. r1 and r2 on fit_approach's grid, the rest
-    by least squares. Returns L, A1, A2, B, r1, r2, the rms residual over both runs and each
-    run's (s)."""
-    k0, k1 = np.arange(rel0.size), np.arange(rel1.size)
-    one = np.ones(k0.size + k1.size)
-    best = None
-    for r1 in np.linspace(0.90, 0.9995, 200):
-        s0, s1 = r1 ** k0, r1 ** k1
-        if move is None:          # A1 and A2 each their own column
-            y = np.concatenate([rel0, rel1])
-            slow = [np.concatenate([s0, 0 * s1]), np.concatenate([0 * s0, s1])]
-        else:                     # one slow column; the lock run's known part moved to the left
-            y = np.concatenate([rel0, rel1 - move * s1])
-            slow = [np.concatenate([s0, s1])]
-        for r2 in np.linspace(0.30, 0.95, 66):
-            if r2 > r1 - 0.005:
-                continue
-            a = np.column_stack([one, *slow, np.concatenate([r2 ** k0, r2 ** k1])])
-            c, *_ = np.linalg.lstsq(a, y, rcond=None)
-            res = a @ c - y
-            err = float(np.sum(res ** 2))
-            if best is None or err < best[0]:
-                best = (err, c, r1, r2, res)
-    err, c, r1, r2, res = best
-    a1 = float(c[1])
-    a2 = a1 + move if move is not None else float(c[2])
-    return dict(L=float(c[0]), A1=a1, A2=a2, B=float(c[-1]), r1=float(r1), r2=float(r2),
-                rms=math.sqrt(err / res.size), rms0=float(np.sqrt(np.mean(res[:k0.size] ** 2))),
-                rms1=float(np.sqrt(np.mean(res[k0.size:] ** 2))), linear_start=move is not None)
-
-
-def settled_move(rel: np.ndarray, cycles: int) -> float:
-    """A run's own move over its last `cycles` cycles: the straight line fitted to its phases
-    there (cycles + 1 of them), its slope times cycles (s). Unlike the end points it does not
-    read one cycle's noise."""
-    k = np.arange(cycles + 1)
-    return float(np.polyfit(k, rel[-1 - cycles:], 1)[0] * cycles)
-
-
 def start_move(fit: dict, settle: int, cycles: int) -> float:
     """The move d of a run's start (s) that leaves the fitted trajectory L + (A + d) r1^k +
     B r2^k flattest over cycles settle .. settle + cycles (least squares of its steps)."""
@@ -724,6 +660,174 @@ def start_move(fit: dict, settle: int, cycles: int) -> float:
     a = np.diff(fit["r1"] ** k)
     b = np.diff(fit["r2"] ** k)
     return float(-fit["A"] - fit["B"] * np.dot(a, b) / np.dot(a, a))
+
+
+def phase_before(theta: float, theta_pulse: float, tvco: float) -> float:
+    """The tank's phase before the source edge (s, 0..tvco, as loop_bhv.phases) whose pulse,
+    theta_pulse after it, meets the tank at theta (rad, edge.Ilcm's phase)."""
+    return float((tvco + theta_pulse - theta / (2 * math.pi) * tvco) % tvco)
+
+
+def decay_ratio(d: np.ndarray) -> float:
+    """The ratio r of d_k = d_0 r^k fitted by least squares on successive pairs: r < 1 shrinks."""
+    return float(np.dot(d[1:], d[:-1]) / np.dot(d[:-1], d[:-1]))
+
+
+def fit_mean(mean: np.ndarray, r1: float) -> dict:
+    """The two runs' mean phase against the prediction (s) fitted as L + A r1^k + B r2^k with r1
+    from their difference: L the lock phase, A the slow part the injection restores, B the
+    pulses' kick into the swing; r2 on a grid, L, A and B by least squares. Returns L, A, B, r1,
+    r2 and the rms residual (s)."""
+    k = np.arange(mean.size)
+    best = None
+    for r2 in np.linspace(0.30, 0.95, 66):
+        if r2 > r1 - 0.005:
+            continue
+        a = np.column_stack([np.ones(k.size), r1 ** k, r2 ** k])
+        c, *_ = np.linalg.lstsq(a, mean, rcond=None)
+        err = float(np.sum((a @ c - mean) ** 2))
+        if best is None or err < best[0]:
+            best = (err, c, r2)
+    if best is None:
+        raise measure.WaveformError(f"mean fit: no kick ratio below the slow ratio {r1:.4f}")
+    err, c, r2 = best
+    return dict(L=float(c[0]), A=float(c[1]), B=float(c[2]), r1=float(r1), r2=float(r2),
+                rms=math.sqrt(err / mean.size))
+
+
+def level_crossings(t: np.ndarray, v: np.ndarray, level: float,
+                    rising: bool = True) -> np.ndarray:
+    """Times where v crosses level (linear between samples), rising or falling; any number."""
+    a, b = v[:-1] - level, v[1:] - level
+    i = np.nonzero((a < 0) & (b >= 0))[0] if rising else np.nonzero((a >= 0) & (b < 0))[0]
+    return t[i] + (t[i + 1] - t[i]) * (-a[i]) / (b[i] - a[i])
+
+
+def crossings(folder: Path, name: str, column: int, rising: bool = True) -> np.ndarray:
+    """Mid-supply crossings of one column of a logic-level waveform."""
+    t, v = measure.read_waveform(folder / name, column=column)
+    return level_crossings(t, v, ngspice.current_vdd() / 2, rising)
+
+
+def cycle_checks(folder: Path, mode: str, src: np.ndarray) -> tuple[list[str], np.ndarray,
+                                                                  list[int]]:
+    """The lock_count checks of a whole-deck run, one reference cycle per source edge of src but
+    the last (which closes the run's last cycle). A cycle's detector zero is the sampler's first
+    clock edge within 3 ns after its source edge; the cycle holds exactly one div_clk rising edge
+    within half a reference period of it, the ratio's tank 1 rising edges from that edge to the next
+    cycle's, and no window flag at its decision. Returns, per cycle, '' or what failed, the zeros
+    (nan where there is none) and the main decisions (bb_late, 1 late)."""
+    ratio = MODES[mode]["ratio"]
+    half = ngspice.current_vdd() / 2
+    ck = crossings(folder, "sampler.txt", 1)
+    div = crossings(folder, "clocks.txt", 2)
+    tank = tank_edges(folder)
+    td, cols = ngspice.read_wrdata(folder / "decisions.txt")
+    zeros = np.array([float(ck[(ck > x) & (ck < x + 3e-9)][0])
+                      if np.any((ck > x) & (ck < x + 3e-9)) else np.nan for x in src])
+    found = np.isfinite(zeros)
+    off = float(np.median(zeros[found] - src[found])) if found.any() else 1e-9
+    centre = np.where(found, zeros, src + off)
+    mine, why = [], []
+    for z in centre:
+        d = div[(div >= z - TREF / 2) & (div < z + TREF / 2)]
+        mine.append(float(d[0]) if d.size == 1 else None)
+        why.append([] if d.size == 1 else [f"{d.size} div_clk edges"])
+    late = []
+    for k in range(src.size - 1):
+        if not found[k]:
+            why[k].append("no sampler clock edge")
+        if mine[k] is not None and mine[k + 1] is not None:
+            n = int(np.count_nonzero((tank > mine[k]) & (tank <= mine[k + 1])))
+            if n != ratio:
+                why[k].append(f"{n} tank edges to the next div_clk edge")
+        elif not why[k]:
+            why[k].append("no single div_clk edge in the next cycle")
+        # the cycle's decisions, retimed (bbpd_dffn) about 2 ns after the reference edge
+        at = centre[k] + DECISION_AFTER
+        for col, flag in ((1, "win_early"), (2, "win_late")):
+            if np.interp(at, td, cols[col]) > half:
+                why[k].append(flag)
+        late.append(int(np.interp(at, td, cols[0]) > half))
+    return [", ".join(w) for w in why[:-1]], zeros, late
+
+
+def deck_timing(folder: Path, mode: str, src: np.ndarray) -> dict:
+    """Delays in a whole-deck run, each the median over its injected cycles (source edges src[1:],
+    mid-swing): ref_clk after the source (ref_delay); the injector's pulse centre after it, the
+    pulse on from x rising to er rising (theta_pulse); the sampler's clock after ref_clk (the DTC's
+    delay, dtc); the divided edge at the sampler, dm - dmb crossing zero, after the last tank 1
+    rising edge before it (div_delay); and, per cycle, the divided edge against the sampler's
+    clock (err, > 0 late) and the clock edges themselves (zeros)."""
+    tvco = 1.0 / (MODES[mode]["ratio"] * FREF)
+    ref = crossings(folder, "clocks.txt", 1)
+    xs, ers = crossings(folder, "inj.txt", 1), crossings(folder, "inj.txt", 2)
+    t, (clk, dm, dmb) = ngspice.read_wrdata(folder / "sampler.txt")
+    ck = level_crossings(t, clk, ngspice.current_vdd() / 2)
+    cross = level_crossings(t, dm - dmb, 0.0)
+    tank = tank_edges(folder)
+
+    def after(edges: np.ndarray, s: float, limit: float) -> float:
+        e = edges[(edges > s) & (edges < s + limit)]
+        if not e.size:
+            raise measure.WaveformError(f"{folder.name}: no edge within {limit * 1e9:.1f} ns "
+                                        f"after {s * 1e9:.3f} ns")
+        return float(e[0])
+
+    rd, tp, dt, dd, err, zeros = [], [], [], [], [], []
+    for s in src[1:]:
+        r = after(ref, s, 1e-9)
+        x = after(xs, s, 2e-9)
+        rd.append(r - s)
+        tp.append(0.5 * (x + after(ers, x, 1e-9)) - s)
+        c = after(ck, r, 3e-9)
+        dt.append(c - r)
+        zeros.append(c)
+        near = cross[np.argmin(np.abs(cross - c))]
+        err.append(float(near - c))
+        last = tank[tank < near]
+        dd.append(float(near - last[-1]) if last.size else np.nan)
+    return dict(ref_delay=float(np.median(rd)), theta_pulse=float(np.median(tp)),
+                dtc=float(np.median(dt)), div_delay=float(np.nanmedian(dd)) % tvco,
+                err=np.array(err), zeros=np.array(zeros))
+
+
+def probe_detector(folder: Path, mode: str) -> dict:
+    """At the probe's reference edge before the first injected one (REF0_NS, the tank running
+    free): the DTC's delay (the sampler's clock after ref_clk), the divided edge against that
+    clock (err, s, > 0 late) and the tank's phase before the edge (p, s)."""
+    tvco = 1.0 / (MODES[mode]["ratio"] * FREF)
+    src = source(0.0, 1)
+    ref = crossings(folder, "clocks.txt", 1)
+    r = ref[(ref > src[0]) & (ref < src[0] + 1e-9)]
+    t, (clk, dm, dmb) = ngspice.read_wrdata(folder / "sampler.txt")
+    ck = level_crossings(t, clk, ngspice.current_vdd() / 2)
+    cross = level_crossings(t, dm - dmb, 0.0)
+    if not r.size:
+        raise measure.WaveformError(f"{folder.name}: no ref_clk edge after {REF0_NS} ns")
+    c = ck[(ck > r[0]) & (ck < r[0] + 3e-9)]
+    if not c.size or not cross.size:
+        raise measure.WaveformError(f"{folder.name}: no sampler clock or divided edge after "
+                                    f"{REF0_NS} ns")
+    p = loop_bhv.phases(tank_edges(folder), src, tvco)[0]
+    return dict(dtc=float(c[0] - r[0]), err=float(cross[np.argmin(np.abs(cross - c[0]))] - c[0]),
+                p=float(p))
+
+
+def dtc_curve(scale: float) -> tuple[float, np.ndarray, np.ndarray]:
+    """The DTC's curve (base, coarse steps, fine steps, s) of the model's fit at tt, scaled."""
+    d = json.loads(MODEL_FIT_TT.read_text())["det"]
+    return (scale * d["dtc_base_s"], scale * np.asarray(d["dtc_c_step_s"]),
+            scale * np.asarray(d["dtc_f_step_s"]))
+
+
+def dtc_codes(want: float, curve: tuple) -> tuple[int, int]:
+    """The DTC codes whose delay on curve is nearest want: coarse with fine at mid-code, then
+    fine (edge.centre_dtc's rule)."""
+    base, cs, fs = curve
+    c = int(np.argmin(np.abs(base + cs + fs[32] - want)))
+    f = int(np.argmin(np.abs(base + cs[c] + fs - want)))
+    return c, f
 
 
 def dj_parts(win: np.ndarray, f0: float, ratio: int) -> dict:
@@ -749,16 +853,6 @@ def reach_steps(resp: dict, f_deck: float, slope: float, tvco: float) -> int:
         return 0
     target = mid + np.sign(c - mid) * 0.5 * half
     return int(round((target - c) / (-slope * TREF * tvco)))
-
-
-class Done:
-    """A result already at hand, read like a future."""
-
-    def __init__(self, value):
-        self.value = value
-
-    def result(self):
-        return self.value
 
 
 class Chain:
@@ -794,22 +888,31 @@ class Chain:
             self.tail, self.coarse, self.split = d["tail"], d["coarse"], d["split"]
             self.dfb, self.dfa, self.f_early = d["dfb"], d["dfa"], d["f_early"]
             self.coarse_step, self.slope = d["coarse_step"], d["slope"]
+            self.tuning = {k: {int(c): f for c, f in v.items()} for k, v in d["tuning"].items()}
             b.ic[m] = d["ic"]
             b.say(f"{m}: placement reused from {path}: tail {self.tail}, coarse {self.coarse}, "
                   f"split {self.split}, df after {self.dfa / 1e6:+.3f} MHz")
             self.placed.set_result(True)
             return
         self.tail = calibrate_tail(b, m, prio)
-        self.coarse, self.coarse_step = place_coarse(b, m, self.tail, prio)
+        coarse_runs: dict = {}
+        self.coarse, self.coarse_step = place_coarse(b, m, self.tail, prio, coarse_runs)
         self.placed.set_result(True)
+        fine_runs: list = []
         self.split, self.dfb, self.dfa, self.slope = place_fine(
-            b, m, self.coarse, self.tail, FREQ_STEPS, prio)
+            b, m, self.coarse, self.tail, FREQ_STEPS, prio, fine_runs)
         self.f_early = free_frequency(b.folder(f"{m}_fine{self.split}_{FREQ_STEPS}"),
                                       EARLY_WINDOW_NS)
+        # the tuning for the edge model, over the window that sets a deck's lock phase
+        self.tuning = {
+            "coarse": {c: free_frequency(b.folder(f"{m}_coarse{c}"), EARLY_WINDOW_NS)
+                       for c in coarse_runs},
+            "split": {x: free_frequency(b.folder(f"{m}_fine{x}_{FREQ_STEPS}"), EARLY_WINDOW_NS)
+                      for x in dict.fromkeys(fine_runs)}}
         path.write_text(json.dumps(dict(
             tail=self.tail, coarse=self.coarse, split=self.split, dfb=self.dfb, dfa=self.dfa,
-            f_early=self.f_early, coarse_step=self.coarse_step, slope=self.slope, ic=b.ic[m]),
-            indent=1))
+            f_early=self.f_early, coarse_step=self.coarse_step, slope=self.slope, ic=b.ic[m],
+            tuning=self.tuning), indent=1))
 
     # ---- the injector's phase response at the corner (tank deck) ----
     def response_run(self) -> dict:
@@ -908,36 +1011,6 @@ class Chain:
         self.put("check_ratio", ratio, what)
         return float(end)
 
-    def behavioural(self, resp: dict) -> None:
-        """The settling run on the behavioural loop fitted at the corner: f0 to the placement, the
-        injector to the tank deck's lock phase and strength from the phase response."""
-        b, m, ratio = self.b, self.mode, MODES[self.mode]["ratio"]
-        bhv = loop_bhv.Bhv(b.base, m, self.split_t, ngspice.current_vdd())
-        bhv.gate = lambda: b.gate.slot(self.prio)
-        f_bhv = bhv.fit_f0(ratio * FREF + self.dfa_t)
-        b.say(f"{m} behavioural: free-running {f_bhv / 1e9:.6f} GHz (transistor tank deck "
-              f"{(ratio * FREF + self.dfa_t) / 1e9:.6f}) at cfix {bhv.cfix * 1e15:.2f} fF")
-        p_tank = (resp["p_tank"] + resp.get("offset", 0.0)) % self.tvco
-        target = dict(p_lock=p_tank, strength=resp["strength"],
-                      start_off=0.1 * self.tvco)
-        try:
-            bhv.fit_injection(target, log=b.say)
-            st = bhv.settle(log=b.say, target=p_tank)
-        except measure.WaveformError as exc:
-            # no row reads the behavioural figures: the failure is printed as a figure of its own
-            b.say(f"{m} behavioural: the fit failed after {bhv.runs} runs: {exc}")
-            self.put("bhv_fit_failed", 1, f"behavioural runs bhv_{m}_*, corner {self.corner}")
-            return
-        what = (f"behavioural runs bhv_{m}_* (f0 fitted to the placement, the injector to "
-                f"{m}_pulse's lock phase and strength; settling run from the free-running "
-                f"phase, {loop_bhv.SETTLE_CYCLES} cycles), corner {self.corner}")
-        self.put("bhv_lock_phase_ps", st["p_lock"] * 1e12, what)
-        self.put("bhv_settle_cycles", st["settle_cycles"], what)
-        self.put("bhv_lock_ppm", st["lock_ppm"], what)
-        self.put("bhv_tdel_ps", bhv.tdel * 1e12, what)
-        self.put("bhv_iinj_ma", bhv.iinj * 1e3, what)
-        self.put("bhv_runs", bhv.runs, what)
-
     # ---- whole-deck runs ----
     def probe(self, split: int | None = None) -> tuple[float, float]:
         """The whole deck up to its first injected edge (the same deck, codes and slow-node levels
@@ -952,15 +1025,15 @@ class Chain:
             raise measure.WaveformError(f"{run.name}: no tank edge before the first pulse")
         return float(p), free_frequency(run, EARLY_WINDOW_NS)
 
-    def _lock_whole(self, tag: str, start: float, cycles: int, p_lock: float,
-                    note: str) -> tuple[Path, np.ndarray]:
-        """One whole-deck run of `cycles` injected reference cycles with the reference shifted
-        by start; its tank phase before each injected edge against the predicted lock phase p_lock
-        (s, unwrapped from the first), printed."""
+    def _start_run(self, tag: str, start: float, cycles: float, p_lock: float, note: str,
+                   dtc: tuple = DTC_MID) -> tuple[Path, np.ndarray]:
+        """One whole-deck run with the reference shifted by start, up to `cycles` (whole.cycles);
+        its tank phase before each injected edge that the run holds whole, against the predicted
+        lock phase p_lock (s, unwrapped from the first), printed."""
         m = self.mode
         run = self.b.whole(tag, mode=m, coarse=self.coarse, split=self.split_w, tail=self.tail,
-                           steps=FREQ_STEPS, cycles=cycles + 1, shift=start, prio=self.prio)
-        ph = tank_phases(run, m, source(start, cycles + 2)[1:])
+                           steps=FREQ_STEPS, cycles=cycles, shift=start, prio=self.prio, dtc=dtc)
+        ph = tank_phases(run, m, source(start, int(cycles) + 1)[1:])
         if not np.all(np.isfinite(ph)):
             raise measure.WaveformError(f"{tag}: a reference edge without a tank edge before it")
         rel = loop_bhv.wrap(ph[0] - p_lock, self.tvco) + (ph - ph[0])
@@ -969,184 +1042,251 @@ class Chain:
                    + " ".join(f"{x * 1e12:+.2f}" for x in rel))
         return run, rel
 
-    def _say_fit(self, name: str, fit: dict) -> None:
-        if "A1" in fit:
-            start = "A2 = A1 + the start move" if fit["linear_start"] else "A2 free"
-            self.b.say(f"{name}: L {fit['L'] * 1e12:+.2f} ps, A1 {fit['A1'] * 1e12:+.2f} ps, A2 "
-                       f"{fit['A2'] * 1e12:+.2f} ps ({start}), r1 {fit['r1']:.4f}, B "
-                       f"{fit['B'] * 1e12:+.2f} ps, r2 {fit['r2']:.3f}, rms "
-                       f"{fit['rms'] * 1e12:.3f} ps (approach {fit['rms0'] * 1e12:.3f}, lock "
-                       f"{fit['rms1'] * 1e12:.3f})")
-        else:
-            self.b.say(f"{name}: L {fit['L'] * 1e12:+.2f} ps, A {fit['A'] * 1e12:+.2f} ps, r1 "
-                       f"{fit['r1']:.4f}, B {fit['B'] * 1e12:+.2f} ps, r2 {fit['r2']:.3f}, rms "
-                       f"{fit['rms'] * 1e12:.3f} ps")
+    def align(self, shift: float, p_lock: float) -> tuple[tuple[int, int], float]:
+        """The DTC codes and the reference's shift for the runs started at the lock phase. The
+        divider starts in any of its states, so the divided edge can sit anywhere in the reference
+        period; the logic's acquire brings it to the detector (Ditmo architecture, calibration
+        step 2), and the bench does it by shifting the injected edges later by whole VCO periods,
+        which leaves the tank's phase at the pulses as it was (less the free-running drift over
+        the added delay, taken out), until the divided edge at the lock phase sits within half a
+        VCO period of the detector's zero; the DTC then takes the rest. The divided edge against
+        the sampler's clock is read at the probe's edge before the first injected one and moved
+        by the phase from there to the lock phase; the DTC's curve is model/fit_tt.json's scaled
+        to the delay measured there (dtc_curve). Returns the codes and the shift; where the probe
+        has no sampler clock or divided edge, DTC_MID and the shift given, said on stderr."""
+        m, tvco = self.mode, self.tvco
+        base, cs, fs = dtc_curve(1.0)
+        try:
+            pr = probe_detector(self.b.folder(f"{m}_probe{self.split_w}"), m)
+        except measure.WaveformError as exc:
+            # the runs still run, at the DTC's mid codes, so that the count sees the fault
+            print(f"loop bench: {m}: no alignment or DTC trim: {exc}; the runs take codes "
+                  f"{DTC_MID}", file=sys.stderr, flush=True)
+            self.curve = dtc_curve(1.0)
+            return DTC_MID, shift
+        scale = pr["dtc"] / (base + cs[DTC_MID[0]] + fs[DTC_MID[1]])
+        self.curve = dtc_curve(scale)
+        err = pr["err"] + loop_bhv.wrap(p_lock - pr["p"], tvco)
+        err_p = (err + tvco / 2) % TREF - tvco / 2          # -tvco/2 .. TREF - tvco/2
+        periods = int(round(err_p / tvco)) % MODES[m]["ratio"]
+        delay = periods * tvco
+        drift = -delay * (self.f_whole - MODES[m]["ratio"] * FREF) / self.f_whole
+        aligned = delay + loop_bhv.wrap(self.p_probe + drift - p_lock, tvco)
+        rest = err_p - delay
+        codes = dtc_codes(pr["dtc"] + rest, self.curve)
+        self.probe_det = dict(pr, err_lock=err, scale=scale)
+        self.b.say(f"{m}: alignment: at the probe's edge {REF0_NS:g} ns the DTC delays "
+                   f"{pr['dtc'] * 1e12:.1f} ps at codes {DTC_MID} (the tt curve times "
+                   f"{scale:.3f}) and the divided edge is {pr['err'] * 1e12:+.1f} ps from the "
+                   f"zero, {err * 1e12:+.1f} ps at the lock phase; the injected edges "
+                   f"{periods} VCO periods later (drift {drift * 1e12:+.2f} ps), the rest "
+                   f"{rest * 1e12:+.1f} ps to the DTC, codes {codes}; reference shifted "
+                   f"{aligned * 1e12:+.2f} ps")
+        what = (f"probe run {m}_probe{self.split_w} and the DTC's curve of model/fit_tt.json "
+                f"scaled to its delay there, corner {self.corner}")
+        self.put("dtc_scale", scale, what)
+        self.put("align_periods", periods, what)
+        self.put("dtc_trim_ps", rest * 1e12, what)
+        self.put("dtc_c", codes[0], what)
+        self.put("dtc_f", codes[1], what)
+        return codes, aligned
 
-    def lock_run(self, tag: str, shift: float, p_lock: float) -> None:
-        """The lock rows' runs, each whole deck.
-
-        1. The approach run, APPROACH_CYCLES injected reference cycles started at the predicted
-           lock phase (shift): its trajectory's fit (fit_approach) gives the deck's lock phase L,
-           the slow approach A r1^k the injection restores (1 to 6 % a cycle at a quarter
-           strength) and the part B r2^k the pulses' kick into the swing adds.
-        2. The lock run `tag`, LOCK_RUN_SETTLE + LOCK_RUN_CYCLES cycles, started moved by the d
-           (start_move) that leaves the fitted phase flattest over the cycles the rows read (a
-           start moved by d changes A alone, to A + d; d = -A where the kick has died out). A fit
-           worse than FIT_RMS or a move of more than a quarter VCO period is not used: the lock
-           run then starts at the prediction.
-        3. The two runs fitted together (fit_joint: shared L, r1, r2 and B, A2 = A1 + d; A2 free
-           where that fit is worse than FIT_RMS). The lock run has settled when its own phase,
-           a straight line fitted over the measured cycles (settled_move), moves by at most
-           SETTLED_SHARE of LOCK_LIMIT there (6 ppm of the rows' 10 ppm); then the rows read
-           it. Else a third run `tag`3 of the same length starts where the joint fit puts the
-           lock run's slow part at zero (start_move on A2, B, r1, r2), and the rows read that run.
-           Where neither joint fit holds, the lock run's own fit (fit_approach) places it; where
-           that fails too, or the total move passes a quarter VCO period, no third run is made and
-           the rows read the lock run, said so.
-        Every run's lock error over its last LOCK_RUN_CYCLES (lock2_ppm, lock3_ppm) and its
-        trajectory are printed; inlock_ppm and the outputs' figures name the run the rows read."""
-        m = self.mode
-        n = LOCK_RUN_SETTLE + LOCK_RUN_CYCLES
-        first, rel0 = self._lock_whole(f"{m}_approach", shift, APPROACH_CYCLES, p_lock,
-                                       "started at it")
-        fit = fit_approach(rel0)
-        what0 = (f"run {m}_approach (whole deck, {APPROACH_CYCLES} reference cycles from the "
-                 f"predicted lock phase, {FREQ_STEPS} steps), corner {self.corner}")
-        self._say_fit(f"{m}_approach: fit L + A r1^k + B r2^k", fit)
-        for k, v in dict(approach_lock_ps=fit["L"], approach_slow_ps=fit["A"],
-                         approach_kick_ps=fit["B"], approach_rms_ps=fit["rms"]).items():
-            self.put(k, v * 1e12, what0)
-        self.put("approach_slow_ratio", fit["r1"], what0)
-        self.put("approach_kick_ratio", fit["r2"], what0)
-        move = start_move(fit, LOCK_RUN_SETTLE, LOCK_RUN_CYCLES)
-        if fit["rms"] > FIT_RMS or abs(move) > self.tvco / 4:
-            self.b.say(f"{m}_approach: the fit does not hold (rms {fit['rms'] * 1e12:.3f} ps, "
-                       f"start move {move * 1e12:+.2f} ps); the lock run starts at the prediction")
-            move = 0.0
-        self.put("lock_start_move_ps", move * 1e12, what0)
-
-        start = shift - move
-        run2, rel2 = self._lock_whole(tag, start, n, p_lock,
-                                      f"started {move * 1e12:+.2f} ps from it")
-        what2 = (f"run {tag} (whole deck, started where run {m}_approach's fit puts the slow "
-                 f"part at zero, {LOCK_RUN_SETTLE} + {LOCK_RUN_CYCLES} reference cycles, the last "
-                 f"{LOCK_RUN_CYCLES} measured, {FREQ_STEPS} steps a cycle), corner {self.corner}")
-        fig2 = locked_figures(run2, m, LOCK_RUN_CYCLES)
-        moved2 = settled_move(rel2, LOCK_RUN_CYCLES)
-        self.put("lock2_ppm", fig2["lock_ppm"], what2)
-        self.put("lock2_line_move_ps", moved2 * 1e12, what2)
-        self.put("lock2_end_ps", rel2[-1] * 1e12, what2)
-        self._read_rows(run2, rel2, fig2, tag, what2)
-
-        joint = fit_joint(rel0, rel2, move)
-        self._say_fit(f"{m}: joint fit of runs {m}_approach and {tag}", joint)
-        if joint["rms"] > FIT_RMS:
-            free = fit_joint(rel0, rel2, None)
-            self._say_fit(f"{m}: joint fit of runs {m}_approach and {tag}, A2 free", free)
-            joint = free
-        whatj = (f"runs {m}_approach and {tag} fitted together (shared L, r1, r2, B), corner "
-                 f"{self.corner}")
-        for k, v in dict(joint_lock_ps=joint["L"], joint_slow1_ps=joint["A1"],
-                         joint_slow2_ps=joint["A2"], joint_kick_ps=joint["B"],
-                         joint_rms_ps=joint["rms"]).items():
-            self.put(k, v * 1e12, whatj)
-        self.put("joint_slow_ratio", joint["r1"], whatj)
-        self.put("joint_kick_ratio", joint["r2"], whatj)
-        self.put("joint_linear_start", int(joint["linear_start"]), whatj)
-
-        limit = SETTLED_SHARE * LOCK_LIMIT
-        if abs(moved2) <= limit:
-            self.b.say(f"{tag}: settled (its phase line moves {moved2 * 1e12:+.3f} ps over the "
-                       f"measured {LOCK_RUN_CYCLES} cycles, within {limit * 1e12:.2f} ps); the "
-                       f"rows read it, no third run")
-            self.put("lock_rows_run", 2, what2)
-            return
-        used, basis = joint, f"the joint fit of runs {m}_approach and {tag}"
-        if joint["rms"] > FIT_RMS:
-            own = fit_approach(rel2)
-            self._say_fit(f"{tag}: the joint fits do not hold; its own fit", own)
-            used = dict(own, A2=own["A"])
-            basis = f"run {tag}'s own fit (the joint fits do not hold)"
-        d3 = start_move(dict(used, A=used["A2"]), LOCK_RUN_SETTLE, LOCK_RUN_CYCLES)
-        if used["rms"] > FIT_RMS or abs(move + d3) > self.tvco / 4:
-            self.b.say(f"{tag}: not settled (its phase line moves {moved2 * 1e12:+.3f} ps over "
-                       f"the measured cycles), but no fit holds (rms {used['rms'] * 1e12:.3f} ps, "
-                       f"total start move {(move + d3) * 1e12:+.2f} ps): no third run, the rows "
-                       f"read run {tag}")
-            self.put("lock_rows_run", 2, what2)
-            return
-        tag3 = f"{tag}3"
-        self.b.say(f"{tag}: not settled (its phase line moves {moved2 * 1e12:+.3f} ps over the "
-                   f"measured {LOCK_RUN_CYCLES} cycles, beyond {limit * 1e12:.2f} ps): run {tag3} "
-                   f"starts {d3 * 1e12:+.2f} ps in phase from run {tag}'s start, by {basis}")
-        start3 = start - d3
-        run3, rel3 = self._lock_whole(tag3, start3, n, p_lock,
-                                      f"started {(move + d3) * 1e12:+.2f} ps from it")
-        what3 = (f"run {tag3} (whole deck, started where {basis} puts the slow part at zero, "
-                 f"{LOCK_RUN_SETTLE} + {LOCK_RUN_CYCLES} reference cycles, the last "
-                 f"{LOCK_RUN_CYCLES} measured, {FREQ_STEPS} steps a cycle), corner {self.corner}")
-        fig3 = locked_figures(run3, m, LOCK_RUN_CYCLES)
-        moved3 = settled_move(rel3, LOCK_RUN_CYCLES)
-        self.put("lock3_start_move_ps", (move + d3) * 1e12, what3)
-        self.put("lock3_ppm", fig3["lock_ppm"], what3)
-        self.put("lock3_line_move_ps", moved3 * 1e12, what3)
-        self.put("lock3_end_ps", rel3[-1] * 1e12, what3)
-        self.b.say(f"{tag3}: lock error {fig3['lock_ppm']:+.2f} ppm (run {tag}: "
-                   f"{fig2['lock_ppm']:+.2f}); its phase line moves {moved3 * 1e12:+.3f} ps over "
-                   f"the measured cycles; the rows read run {tag3}")
-        self._read_rows(run3, rel3, fig3, tag3, what3)
-        self.put("lock_rows_run", 3, what3)
-
-    def _read_rows(self, run: Path, rel: np.ndarray, fig: dict, tag: str, what: str) -> None:
-        """The figures of the run the lock rows read (a later call replaces an earlier one's)."""
-        self.put("inlock_ppm", fig["lock_ppm"], what)
-        self.put("tank_inlock_ppm", fig["tank_lock_ppm"], what)
-        self.locked_outputs(run, fig, tag, what)
-        self.put("dj_pp_ps_50steps", fig["dj_pp_ps"], what)
-        self.put("inlock_start_off_ps", rel[1] * 1e12, what)
-        self.put("inlock_phase_move_ps", (rel[-1] - rel[-1 - LOCK_RUN_CYCLES]) * 1e12, what)
-        # the injection's correction over the run: each pulse's phase move against the phase's
-        # offset from the run's end, regressed; > 0 restores (the right sign)
-        x = rel[:-1] - rel[-1]
-        if np.ptp(x) > 0.2e-12:
-            self.put("inlock_restoring", -float(np.polyfit(x, np.diff(rel), 1)[0]), what)
-        else:                     # an earlier run's regression does not stand for this one
-            with self.b.lock:
-                self.out.pop("inlock_restoring", None)
-                self.src.pop("inlock_restoring", None)
-
-    def locked_outputs(self, run: Path, fig: dict, tag: str, what: str) -> None:
-        """The figures of a run in lock besides its lock error: output swing and duty error,
-        sat_ok's share, and at 6.0 GHz power and the detector's offset against the divided edge."""
-        self.put("out_swing_mv", fig["out_swing_mv"], what)
-        self.put("out_duty_err_pct", fig["out_duty_err_pct"], what)
-        self.put("sat_ok_share", fig["sat_ok_share"], what)
+    def lock_rows(self, shift: float, p_lock: float) -> None:
+        """The specification's second run: two whole-deck runs of SIGN_CYCLES reference cycles
+        from the same probe, started at +e and -e about the predicted lock phase, the DTC trimmed
+        onto it. lock_count: each cycle of each run holds one divided edge, the ratio's tank edges
+        between divided edges and both window samplers in. lock_sign: their difference, about
+        2 e r1^k (the pulses' kick and the prediction's miss cancel in it), must shrink, and the
+        detector's first decision must point against e (late at +e, early at -e). The output's
+        swing, duty and power come from these runs, the edge model's fit from their delays; at
+        SETTLE_CORNERS the 6.0 GHz whole-deck settle follows (settle_run), then the edge model's
+        settling run (edge_settle)."""
+        b, m, e = self.b, self.mode, SIGN_E
+        dtc, shift = self.align(shift, p_lock)
+        self.dtc, self.aligned = dtc, shift
+        n = SIGN_CYCLES + 1.5          # ends 2 ns after injected edge SIGN_CYCLES + 1
+        runs = parallel([lambda sgn=sgn, name=name: self._start_run(
+            f"{m}_{name}", shift - sgn * e, n, p_lock, f"started {sgn * e * 1e12:+.1f} ps from it",
+            dtc) for sgn, name in ((1, "plus"), (-1, "minus"))])
+        what = (f"runs {m}_plus and {m}_minus (whole deck, {SIGN_CYCLES} reference cycles from "
+                f"the probe run's prediction +-{e * 1e12:g} ps, DTC {dtc}, {FREQ_STEPS} steps a "
+                f"cycle), corner {self.corner}")
+        fails, late = 0, []
+        for (run, rel), sgn, name in zip(runs, (1, -1), ("plus", "minus")):
+            checks, _, dec = cycle_checks(run, m, source(shift - sgn * e, int(n) + 1)[1:])
+            bad = [f"cycle {k + 1}: {w}" for k, w in enumerate(checks) if w]
+            fails += len(bad)
+            late.append(dec)
+            b.say(f"{m}_{name}: lock_count " + ("; ".join(bad) if bad else
+                                                f"all {len(checks)} cycles hold")
+                  + "; bb_late " + "".join(map(str, dec)))
+        self.put("count_err_cycles", fails, what)
+        # the correction's sign
+        (_, rp), (_, rm) = runs
+        d = rp - rm
+        r1 = decay_ratio(d)
+        first_ok = late[0][0] == 1 and late[1][0] == 0
+        wrong = int(not (r1 < 1.0 - SIGN_MIN_RESTORING and d[0] > 0 and first_ok))
+        b.say(f"{m}: sign: the runs' difference, ps: " + " ".join(f"{x * 1e12:+.2f}" for x in d)
+              + f"; ratio {r1:.4f} a cycle ("
+              + ("shrinks" if r1 < 1.0 - SIGN_MIN_RESTORING else "does NOT shrink")
+              + f" by {SIGN_MIN_RESTORING:g} a cycle); first decisions "
+              f"late {late[0][0]} at +e, {late[1][0]} at -e "
+              f"({'against e' if first_ok else 'NOT against e'}): "
+              + ("right sign" if not wrong else "WRONG SIGN"))
+        self.put("sign_wrong", wrong, what)
+        self.put("sign_ratio", r1, what)
+        self.put("sign_diff_start_ps", d[0] * 1e12, what)
+        self.put("sign_diff_end_ps", d[-1] * 1e12, what)
+        self.put("sign_first_late_plus", late[0][0], what)
+        self.put("sign_first_late_minus", late[1][0], what)
+        # the outputs: the worse run; the deck's delays for the edge model
+        timing, figs = [], []
+        for (run, rel), sgn, name in zip(runs, (1, -1), ("plus", "minus")):
+            tim = deck_timing(run, m, source(shift - sgn * e, int(n) + 1))
+            timing.append(tim)
+            b.say(f"{m}_{name}: divided edge against the detector's zero, ps: "
+                  + " ".join(f"{x * 1e12:+.1f}" for x in tim["err"][:-1]))
+            figs.append(locked_figures(run, m, SIGN_CYCLES))
+        self.put("out_swing_mv", min(f["out_swing_mv"] for f in figs), what)
+        self.put("out_duty_err_pct", max(f["out_duty_err_pct"] for f in figs), what)
+        self.put("sat_ok_share", min(f["sat_ok_share"] for f in figs), what)
+        self.put("dj_pp_ps_50steps", max(f["dj_pp_ps"] for f in figs), what)
         if self.hi:
-            self.put("power_mw", fig["power_mw"], what)
-            det: dict = {}
-            try:
-                detector_offset(run, det)
-            except measure.WaveformError as exc:
-                self.b.say(f"{tag}: no detector offset: {exc} (no divided clock at the sampler)")
-            for k, v in det.items():
-                self.put(k, v, what)
+            self.put("power_mw", float(np.mean([f["power_mw"] for f in figs])), what)
+        self.timing = {k: float(np.mean([t[k] for t in timing]))
+                       for k in ("ref_delay", "theta_pulse", "dtc", "div_delay")}
+        for k, v in self.timing.items():
+            self.put(f"{k}_ps", v * 1e12, what)
+        # the mean of the two runs: the prediction's miss and the kick
+        fit = fit_mean(0.5 * (rp + rm), r1)
+        self.mean_fit = fit
+        b.say(f"{m}: the runs' mean fitted as L + A r1^k + B r2^k: L {fit['L'] * 1e12:+.2f} ps, "
+              f"A {fit['A'] * 1e12:+.2f} ps, r1 {fit['r1']:.4f} (from the difference), B "
+              f"{fit['B'] * 1e12:+.2f} ps, r2 {fit['r2']:.3f}, rms {fit['rms'] * 1e12:.3f} ps")
+        whatm = f"the mean of runs {m}_plus and {m}_minus fitted, corner {self.corner}"
+        self.put("runs_lock_phase_ps", ((p_lock + fit["L"]) % self.tvco) * 1e12, whatm)
+        self.put("runs_miss_ps", fit["L"] * 1e12, whatm)
+        self.put("runs_restoring", 1.0 - r1, whatm)
+        self.put("runs_fit_rms_ps", fit["rms"] * 1e12, whatm)
 
-    def lock_from_error(self) -> None:
+    def settle_run(self, shift: float, p_lock: float, fit: dict) -> None:
+        """At SETTLE_CORNERS, 6.0 GHz (row lock_typ): one whole-deck run started where the fit of
+        the two runs' mean puts the slow part at zero (start_move: the phase flattest over the
+        cycles read), SETTLE_CYCLES to settle, the last SETTLE_READ read. A fit worse than 0.1 ps
+        rms or a move of more than a quarter VCO period starts it at the prediction."""
         m = self.mode
-        run = self.b.whole(f"{m}_pullin", mode=m, coarse=self.coarse, split=self.split,
-                           tail=self.tail, steps=FREQ_STEPS, cycles=LOCK_CYCLES - 0.75,
-                           prio=PRIO_LO)
-        fig = locked_figures(run, m, LOCK_RUN_CYCLES)
-        ph = tank_phases(run, m, source(0.0, LOCK_CYCLES)[1:])
-        what = (f"run {m}_pullin (whole deck, {LOCK_CYCLES} reference cycles from the "
-                f"free-running phase, last {LOCK_RUN_CYCLES} measured, {FREQ_STEPS} steps), "
-                f"corner {self.corner}")
-        self.b.say(f"{m}_pullin: tank phase before each reference edge, ps: "
-                   + " ".join(f"{x * 1e12:.2f}" for x in loop_bhv.unwrap(ph, self.tvco)))
-        self.put("pullin_ppm", fig["lock_ppm"], what)
-        self.locked_outputs(run, fig, f"{m}_pullin", what)
-        self.put("pullin_move_ps", (ph[-1] - ph[0]) * 1e12, what)
-        self.put("pullin_end_phase_ps", float(ph[-1] % self.tvco) * 1e12, what)
+        move = start_move(fit, SETTLE_CYCLES, SETTLE_READ)
+        if fit["rms"] > 0.1e-12 or abs(move) > self.tvco / 4:
+            self.b.say(f"{m}_settle: the mean's fit does not hold (rms {fit['rms'] * 1e12:.3f} ps, "
+                       f"move {move * 1e12:+.2f} ps); started at the prediction")
+            move = 0.0
+        n = SETTLE_CYCLES + SETTLE_READ
+        run, rel = self._start_run(f"{m}_settle", shift - move, n + 1, p_lock,
+                                   f"started {move * 1e12:+.2f} ps from it", self.dtc)
+        fig = locked_figures(run, m, SETTLE_READ)
+        what = (f"run {m}_settle (whole deck, started where the mean of runs {m}_plus and "
+                f"{m}_minus puts the slow part at zero, {SETTLE_CYCLES} + {SETTLE_READ} reference "
+                f"cycles, the last {SETTLE_READ} read, {FREQ_STEPS} steps a cycle), corner "
+                f"{self.corner}")
+        self.put("settle_ppm", fig["lock_ppm"], what)
+        self.put("settle_tank_ppm", fig["tank_lock_ppm"], what)
+        self.put("settle_start_move_ps", move * 1e12, what)
+        self.put("settle_read_move_ps", (rel[-1] - rel[-1 - SETTLE_READ]) * 1e12, what)
+
+    # ---- the edge model's settling run ----
+    def edge_fit(self) -> dict:
+        """The model/edge.py fit of this chain's mode from this bench's runs at the corner: g from
+        the phase response (the pulse's move with the drift taken out, the tank's phase at the
+        pulse from the phase before the source edge and the injector's delay), the tuning from the
+        placement runs (their frequency over EARLY_WINDOW_NS), the delays and the detector's zero
+        from runs MODE_plus and MODE_minus; the DTC's curve scaled as in align; noise, window
+        samplers and polarity from model/fit_tt.json; no edge template (zeros)."""
+        m, tvco, ratio = self.mode, self.tvco, MODES[self.mode]["ratio"]
+        resp, tim = self.resp_dict, self.timing
+        p = np.linspace(0.0, tvco, 48, endpoint=False)
+        move = (resp["c"] + (resp["f_beat"] - ratio * FREF) * TREF * tvco
+                + harmonics(resp["coef"], p, tvco))
+        theta = 2 * math.pi * (((tvco - p + tim["theta_pulse"]) / tvco) % 1.0)
+        g = -2 * math.pi * move / tvco
+        base, cs, fs = self.curve
+        tt = json.loads(MODEL_FIT_TT.read_text())["det"]
+        pick = lambda v: v[m] if isinstance(v, dict) else v        # noqa: E731
+        dtc_now = base + cs[self.dtc[0]] + fs[self.dtc[1]]
+        return {
+            "corner": self.corner, "fref_hz": FREF,
+            "modes": {m: {
+                "ratio": ratio, "c_ref": self.coarse,
+                "coarse": sorted(self.tuning["coarse"]),
+                "f_coarse_hz": [self.tuning["coarse"][c] for c in sorted(self.tuning["coarse"])],
+                "split": sorted(self.tuning["split"]),
+                "f_split_hz": [self.tuning["split"][x] for x in sorted(self.tuning["split"])],
+                "g_theta_rad": theta.tolist(), "g_rad": g.tolist(),
+                "template_s": [0.0] * ratio,
+                "theta_pulse_s": tim["theta_pulse"], "div_delay_s": tim["div_delay"],
+                "ref_delay_s": tim["ref_delay"], "det_offset_s": tim["dtc"] - dtc_now}},
+            "det": {"dtc_base_s": float(base), "dtc_c_step_s": cs.tolist(),
+                    "dtc_f_step_s": fs.tolist(), "noise_s": pick(tt["noise_s"]),
+                    "window_early_s": pick(tt["window_early_s"]),
+                    "window_late_s": pick(tt["window_late_s"]), "polarity": tt["polarity"]},
+            "sat": {m: {"code_max": self.tail + CAL_BACKOFF}}}
+
+    def edge_settle(self) -> None:
+        """The specification's first run: the edge model at edge_fit, started from the whole
+        deck's free-running phase (the probe's) with its divided edge nearest the detector's zero
+        (as align leaves the deck's), EDGE_PULL reference cycles of pull-in at the placed codes, the logic's DTC search
+        (model/track.py dtc_search), then EDGE_TRACK cycles of the logic's tracking on skipped
+        pulses (SkipTracker, as the model bench runs it); the lock error over the last
+        SETTLE_READ cycles. It prints its lock phase and restoring share beside the phase
+        response's and the two runs'."""
+        m, tvco, ratio = self.mode, self.tvco, MODES[self.mode]["ratio"]
+        fit = self.edge_fit()
+        codes = edge.Codes(coarse=self.coarse, tail=self.tail, mode_hi=MODES[m]["mode_hi"],
+                           inj_en=1, vco_en=1, dtc_c=self.dtc[0],
+                           dtc_f=self.dtc[1]).with_split(self.split_w)
+        phase0 = ((tvco - self.p_probe) / tvco) % 1.0
+
+        def model_at(div_start: int) -> edge.Ilcm:
+            model = edge.Ilcm(fit, m, seed=1)
+            model.temp_shift = self.f_whole - edge.free_running_hz(fit, m, self.coarse,
+                                                                    self.split_w)
+            model.start_vco(0.0, phase=phase0, div_start=div_start)
+            return model
+
+        # the divider's state that puts the divided edge nearest the detector's zero, as the
+        # logic's acquire leaves it (align)
+        first = [model_at(k).run(1, codes).phase_err_s[0] for k in range(ratio)]
+        k0 = int(np.argmin([abs(x) if np.isfinite(x) else np.inf for x in first]))
+        model = model_at(k0)
+        model.run(EDGE_PULL, codes)
+        codes = track.dtc_search(model, codes)
+        tracker = track.SkipTracker(model, codes)
+        tracker.run(EDGE_TRACK)
+        st = model.run(SETTLE_READ + 2, tracker.codes, keep_edges=True)
+        ppm = measure.lock_ppm(st.vco_edges_s, st.ref_edges_s[:-1], ratio, SETTLE_READ)
+        th = model.theta_last
+        p_model = phase_before(th, self.timing["theta_pulse"], tvco)
+        dth = 1e-3
+        restoring = -(model.g(th + dth) - model.g(th - dth)) / (2 * dth)
+        cycles = model.k
+        what = (f"edge model (model/edge.py) on this bench's fit at the corner (edge_fit: runs "
+                f"{m}_pulse, the placement runs, {m}_plus and {m}_minus), from the probe's "
+                f"free-running phase: {EDGE_PULL} cycles of pull-in, the logic's DTC search, "
+                f"{EDGE_TRACK} cycles of tracking on skipped pulses, the last {SETTLE_READ} "
+                f"read ({cycles} cycles), corner {self.corner}")
+        self.put("edge_lock_ppm", ppm, what)
+        self.put("edge_lock_phase_ps", p_model * 1e12, what)
+        self.put("edge_restoring", restoring, what)
+        self.put("edge_split_changes", tracker.split_changes, what)
+        self.put("edge_split_end", tracker.codes.split, what)
+        self.b.say(f"{m} edge model: lock error {ppm:+.3f} ppm over its last {SETTLE_READ} "
+                   f"cycles of {cycles}; lock phase {p_model * 1e12:.2f} ps (phase response "
+                   f"{self.p_lock * 1e12:.2f}, the two runs' "
+                   f"{((self.p_lock + self.mean_fit['L']) % tvco) * 1e12:.2f}); restoring "
+                   f"{restoring:.3f} a cycle (phase response {self.gain:.3f}, the two runs' "
+                   f"{1 - self.mean_fit['r1']:.3f}); divider start {k0}, DTC "
+                   f"{(tracker.codes.dtc_c, tracker.codes.dtc_f)}, split {self.split_w} -> "
+                   f"{tracker.codes.split} ({tracker.split_changes} moves)")
 
     def step_run(self, shift: float) -> None:
         m = self.mode
@@ -1276,6 +1416,18 @@ class Chain:
         self.put("dj_coarse", d["coarse"], placed)
         self.put("dj_split", d["split"], placed)
 
+    def lock_job(self, shift: float, p_lock: float) -> None:
+        """The lock rows' runs in order: the two runs, the edge model's settle (a failure leaves
+        its figure out and is said on stderr), and at SETTLE_CORNERS the 6.0 GHz settle."""
+        self.lock_rows(shift, p_lock)
+        try:
+            self.edge_settle()
+        except Exception as exc:                 # noqa: BLE001 - the row fails for want of it
+            print(f"loop bench: {self.mode}: the edge model's settling run failed: "
+                  f"{type(exc).__name__}: {exc}", file=sys.stderr, flush=True)
+        if self.hi and "settle" in self.runs:
+            self.settle_run(self.aligned, p_lock, self.mean_fit)
+
     def __call__(self) -> None:
         b, m = self.b, self.mode
         pool = ThreadPoolExecutor(5)
@@ -1296,21 +1448,6 @@ class Chain:
             for k, v in dict(tail=self.tail, coarse=self.coarse, split=self.split,
                              df_before_mhz=self.dfb / 1e6, df_after_mhz=self.dfa / 1e6).items():
                 self.put(k, v, place)
-            if "pullin" in self.runs:
-                # the loop pulls in from the free-running phase: its last 20 cycles give every
-                # figure of the mode
-                if "dj" in self.runs:
-                    try:
-                        resp = self.response_run()
-                        resp["offset"] = self.lock_check(resp)
-                        self.resp.set_result(resp)
-                    except BaseException as exc:
-                        self.resp.set_exception(exc)
-                        raise
-                self.lock_from_error()
-                for job in jobs:
-                    job.result()
-                return
             probe = pool.submit(self.probe)
             try:
                 resp = self.response_run()
@@ -1319,11 +1456,11 @@ class Chain:
                 raise
             if "dj" in self.runs:
                 # the jitter run starts at the lock phase the tank-deck check corrects; the lock
-                # runs fit their own approach and do not wait for it
+                # rows' runs do not wait for it
                 jobs.append(pool.submit(self.checked, dict(resp)))
             else:
                 self.resp.set_result(resp)
-            jobs.append(pool.submit(self.behavioural, resp))
+            self.resp_dict = resp
             p_probe, f_whole = probe.result()
             self.split_w = self.split
             n = reach_steps(resp, f_whole, self.slope, self.tvco)
@@ -1342,8 +1479,10 @@ class Chain:
                   f"{(f_whole - self.f_early) / 1e6:+.3f} MHz from the tank deck's), restoring "
                   f"{gain:.3f} a cycle; reference shifted {shift * 1e12:+.2f} ps")
             self.put("whole_lock_phase_ps", p_lock * 1e12, what)
+            self.put("whole_restoring", gain, what)
             self.put("lock_shift_ps", shift * 1e12, what)
-            jobs.append(pool.submit(self.lock_run, f"{m}_lock", shift, p_lock))
+            self.p_probe, self.f_whole, self.p_lock, self.gain = p_probe, f_whole, p_lock, gain
+            jobs.append(pool.submit(self.lock_job, shift, p_lock))
             if "step" in self.runs:
                 jobs.append(pool.submit(self.step_run, shift))
             for job in jobs:
@@ -1354,23 +1493,21 @@ class Chain:
 
 def run_corner(corner: str, work: str | None = None, modes=("hi", "lo"),
                runs: set[str] | None = None, reuse: bool = False,
-               workers: int | None = None, keep_going: bool = False,
-               resume: bool = False) -> dict:
+               workers: int | None = None, keep_going: bool = False) -> dict:
     """Every run of this bench at one corner; returns the figures ({mode}_{name} and the rows'
     names), '_runs': the run behind each figure, and '_errors': each chain that failed (with
     keep_going; else the first failure raises once every chain has ended). runs picks among
-    'dj', 'step', 'pullin' (default: as the corner's lists above). The step run's figures:
+    'dj', 'step', 'settle' (default: as the corner's lists above). The step run's figures:
     hi_step_csv (the CSV's path), hi_step_ps (size), hi_step_cycle (the first stepped reference
     edge)."""
     os.environ["SIGNOFF_CORNER"] = corner
     if runs is None:
         runs = {r for r, where in (("dj", DJ_CORNERS), ("step", STEP_CORNERS),
-                                   ("pullin", LOCK_FROM_ERROR_CORNERS)) if corner in where}
+                                   ("settle", SETTLE_CORNERS)) if corner in where}
     bench = Bench(work or f"loop_{corner}")
-    bench.reuse, bench.resume = reuse, resume
+    bench.reuse = reuse
     bench.gate = Gate(workers or WORKERS)
-    chains = {m: Chain(bench, m, corner, runs if m == "hi" else runs & {"pullin"})
-              for m in modes}
+    chains = {m: Chain(bench, m, corner, runs if m == "hi" else set()) for m in modes}
     t0 = time.monotonic()
     errors = []
     with ThreadPoolExecutor(len(chains)) as pool:
@@ -1387,20 +1524,27 @@ def run_corner(corner: str, work: str | None = None, modes=("hi", "lo"),
     for m, c in chains.items():
         figures.update({f"{m}_{k}": v for k, v in c.out.items()})
         src.update({f"{m}_{k}": v for k, v in c.src.items()})
-    # the rows' figures (signoff/ditmo.limits.toml); swing and duty are each mode's: the worse
-    rows = {"lock_hi_ppm": "hi_pullin_ppm" if "hi_pullin_ppm" in figures else "hi_inlock_ppm",
-            "lock_lo_ppm": "lo_pullin_ppm" if "lo_pullin_ppm" in figures else "lo_inlock_ppm",
+    # the rows' figures (signoff/ditmo.limits.toml): the lock errors from the edge model's
+    # settling runs, at SETTLE_CORNERS the 6.0 GHz one from the whole-deck settle
+    rows = {"lock_hi_ppm": "hi_settle_ppm" if "settle" in runs else "hi_edge_lock_ppm",
+            "lock_lo_ppm": "lo_edge_lock_ppm",
             "dj_pp_ps": "hi_dj_pp_ps", "dj_lock_ppm": "hi_dj_lock_ppm",
             "dj_df_mhz": "hi_dj_df_mhz", "dj_spur_dbc": "hi_dj_spur_dbc",
             "dj_creep_ps": "hi_dj_creep_ps", "power_mw": "hi_power_mw"}
     for row, key in rows.items():
         if key in figures:
             figures[row], src[row] = figures[key], src[key]
+    # swing and duty: the worse mode; count and sign over every mode run, or no figure
     for row, key in (("out_swing_mv", min), ("out_duty_err_pct", max)):
         have = [m for m in modes if f"{m}_{row}" in figures]
         if have:
             worst = key(have, key=lambda m: figures[f"{m}_{row}"])
             figures[row], src[row] = figures[f"{worst}_{row}"], src[f"{worst}_{row}"]
+    for row, key, join in (("count_err_cycles", "count_err_cycles", max),
+                           ("sign_err", "sign_wrong", sum)):
+        if all(f"{m}_{key}" in figures for m in modes):
+            figures[row] = join(figures[f"{m}_{key}"] for m in modes)
+            src[row] = "; ".join(src[f"{m}_{key}"] for m in modes)
     figures["ms_per_step_tank"] = bench.ms_per_step("tank")
     figures["ms_per_step"] = bench.ms_per_step("whole")
     figures["ms_per_step_out"] = bench.ms_per_step("out")
@@ -1411,8 +1555,8 @@ def run_corner(corner: str, work: str | None = None, modes=("hi", "lo"),
     return figures
 
 
-ROW_NAMES = ("lock_hi_ppm", "lock_lo_ppm", "out_swing_mv", "out_duty_err_pct", "power_mw",
-             "dj_pp_ps", "dj_lock_ppm", "dj_df_mhz", "dj_spur_dbc", "dj_creep_ps")
+ROW_NAMES = ("lock_hi_ppm", "lock_lo_ppm", "count_err_cycles", "sign_err", "out_swing_mv",
+             "out_duty_err_pct", "power_mw", "dj_pp_ps", "dj_lock_ppm", "dj_df_mhz", "dj_spur_dbc", "dj_creep_ps")
 
 
 def main() -> int:
@@ -1427,17 +1571,11 @@ def main() -> int:
                     "a corner that has none by default")
     ap.add_argument("--step", action="store_true", help="add the phase step run (row step_model, "
                     "compared by benches/model_bench.py)")
-    ap.add_argument("--pullin", action="store_true", help="pull in from the free-running phase "
-                    "over LOCK_CYCLES instead of the runs started at the lock phase")
     ap.add_argument("--base", default=None, help="run folder name (default loop_CORNER)")
     ap.add_argument("--workers", type=int, default=None,
                     help=f"ngspice processes at once (default {WORKERS})")
     ap.add_argument("--reuse", action="store_true",
                     help="reuse the placement of the last run in the same folder (while designing)")
-    ap.add_argument("--resume", action="store_true",
-                    help="with --reuse, also take every run whose folder holds the same deck, "
-                    "cells and header and a clean log from that folder instead of running it "
-                    "again (while designing: an interrupted or changed chain goes on from there)")
     args = ap.parse_args()
     corner = args.corner or ngspice.current_corner()
     if corner not in RUN_CORNERS:
@@ -1446,14 +1584,11 @@ def main() -> int:
     ngspice.report_cpu_minutes("loop", corner)
     modes = tuple(m for m in ("hi", "lo") if args.only in (None, m))
     # the phase step run judges no row in CI (benches/model_bench.py --loop compares it): --step
-    runs = {r for r, where in (("dj", DJ_CORNERS), ("pullin", LOCK_FROM_ERROR_CORNERS))
-            if corner in where}
+    runs = {r for r, where in (("dj", DJ_CORNERS), ("settle", SETTLE_CORNERS)) if corner in where}
     if args.jitter:
         runs.add("dj")
     if args.no_jitter:
         runs.discard("dj")
-    if args.pullin:
-        runs.add("pullin")
     if args.step:
         runs.add("step")
     if not os.environ.get("SIGNOFF_NETLIST"):
@@ -1462,8 +1597,8 @@ def main() -> int:
         snap.parent.mkdir(parents=True, exist_ok=True)
         snap.write_text(ngspice.cells_netlist())
         os.environ["SIGNOFF_NETLIST"] = str(snap)
-    figures = run_corner(corner, args.base, modes, runs, args.reuse or args.resume, args.workers,
-                         keep_going=True, resume=args.resume)
+    figures = run_corner(corner, args.base, modes, runs, args.reuse, args.workers,
+                         keep_going=True)
     src = figures.pop("_runs")
     log = figures.pop("_log")
     errors = figures.pop("_errors")
@@ -1491,6 +1626,8 @@ def main() -> int:
 
 ROWS = [("lock_hi_ppm", "6.0 GHz lock error, last 20 cycles", "ppm", "<= 10"),
         ("lock_lo_ppm", "4.0 GHz lock error, last 20 cycles", "ppm", "<= 10"),
+        ("count_err_cycles", "cycles failing the count, ten-cycle runs, worse mode", "", "0"),
+        ("sign_err", "modes whose correction has the wrong sign", "", "0"),
         ("dj_pp_ps", "6.0 GHz deterministic jitter, 10 cycles, a skipped pulse among them", "ps",
          "<= 1.2 (row at ss)"),
         ("dj_lock_ppm", "lock error over the jitter run's window", "ppm", ""),
@@ -1500,10 +1637,9 @@ ROWS = [("lock_hi_ppm", "6.0 GHz lock error, last 20 cycles", "ppm", "<= 10"),
         ("out_swing_mv", "output swing at the serializer, worse mode", "mVppd", ">= 500"),
         ("out_duty_err_pct", "output duty-cycle error, worse mode", "%", "<= 2"),
         ("power_mw", "power of the transistor blocks, 6.0 GHz", "mW", "<= 24"),
-        ("hi_lock2_ppm", "6.0 GHz lock error of the lock run, last 20 cycles", "ppm", ""),
-        ("hi_lock3_ppm", "6.0 GHz lock error of the third run, last 20 cycles", "ppm", ""),
-        ("lo_lock2_ppm", "4.0 GHz lock error of the lock run, last 20 cycles", "ppm", ""),
-        ("lo_lock3_ppm", "4.0 GHz lock error of the third run, last 20 cycles", "ppm", ""),
+        ("hi_edge_lock_ppm", "6.0 GHz lock error of the edge model's settle", "ppm", ""),
+        ("hi_settle_ppm", "6.0 GHz lock error of the whole-deck settle (tt)", "ppm", ""),
+        ("lo_edge_lock_ppm", "4.0 GHz lock error of the edge model's settle", "ppm", ""),
         ("hi_fl_mhz", "6.0 GHz one-sided lock range from the phase-response run", "MHz", ""),
         ("hi_step_settle_cycles", "6.0 GHz cycles to settle within 10 % after a reference step",
          "", ""),

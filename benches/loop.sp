@@ -100,6 +100,7 @@ Aout [d_fa5 d_fa4 d_fa3 d_fa2 d_fa1 d_fa0 d_fb5 d_fb4 d_fb3 d_fb2 d_fb1 d_fb0
 save v(xloop.a1) v(xloop.b1) v(xloop.a2) v(xloop.b2) v(outp) v(outn) v(ref_clk) v(div_clk)
 + v(bb_late) v(win_early) v(win_late) v(clk_lg) i(vdd) v(sat_ok) v(s6) v(s5) v(s4) v(s3) v(s2) v(s1) v(s0)
 + SLOW_NODES v(xloop.xpd.clk) v(xloop.xpd.dm) v(xloop.xpd.dmb)
++ v(xloop.xtank.xinj.x) v(xloop.xtank.xinj.er)
 
 run
 let vtank1 = v(xloop.a1) - v(xloop.b1)
@@ -116,6 +117,8 @@ wrdata code.txt v(s6) v(s5) v(s4) v(s3) v(s2) v(s1) v(s0)
 wrdata slow.txt SLOW_NODES
 wrdata sat.txt v(sat_ok)
 wrdata sampler.txt v(xloop.xpd.clk) v(xloop.xpd.dm) v(xloop.xpd.dmb)
+* the injector's pulse: on from x rising to er rising (analog/ref_buf_inj.sp)
+wrdata inj.txt v(xloop.xtank.xinj.x) v(xloop.xtank.xinj.er)
 quit
 .endc
 .end

@@ -1,8 +1,8 @@
 * bench: the tank deck of the loop, every device that touches the tanks, to place the codes
 * benches/levels/tank.sp with the tank-side input stages of div2_cml (tank 1) and outbuf_cml
-* (tank 2); the amplitude calibration (rtl/ditmo_ampcal.sv) in d_cosim on an ideal clock, or the
-* tail code from DC sources. Run by benches/loop.py, which writes the .param line and reads the
-* waveforms it writes.
+* (tank 2); the tail code from DC sources, which the amplitude search (benches/loop.py) steps from
+* the control block as rtl/ditmo_ampcal.sv steps it. Run by benches/loop.py, which writes the
+* .param line and reads the waveforms it writes.
 .include header.spice
 .include cells.spice
 .include benches/levels/vco.sp
@@ -48,40 +48,18 @@ Xin1 a1 b1 icml in1p in1n vdd 0 div2_cml_in
 Xin2 a2 b2 icml in2p in2n vdd 0 outbuf_cml_in
 Cref ref_clk 0 30f
 
-*TAIL_BEGIN
-* tail code and enable from DC sources (no calibration in this run)
+* tail code and enable from DC sources
 Vt3 tail3 0 {vdd * t3}
 Vt2 tail2 0 {vdd * t2}
 Vt1 tail1 0 {vdd * t1}
 Vt0 tail0 0 {vdd * t0}
 Ven vco_en 0 {vdd}
-*TAIL_END
-*CAL_BEGIN
-* the amplitude calibration in d_cosim, clocked at fcal, short waits compiled in (benches/loop.py)
-Vclk clk 0 pulse(0 {vdd} {0.5 / fcal} 50p 50p {0.5 / fcal - 50p} {1 / fcal})
-Vrst rst_n 0 pwl(0 0 {trst} 0 {trst + 50p} {vdd})
-Vstart start 0 pwl(0 0 {tstart} 0 {tstart + 50p} {vdd})
-Vbo1 bo1 0 {vdd * bo1}
-Vbo0 bo0 0 {vdd * bo0}
-Vrr rerun 0 0
-Vclr clr 0 0
-.model adc_cal adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
-Ain [clk rst_n start sat_ok bo1 bo0 rerun clr]
-+ [d_clk d_rst_n d_start d_sat d_bo1 d_bo0 d_rerun d_clr] adc_cal
-.model ampcal_cosim d_cosim simulation="ivlng" sim_args=["ditmo_ampcal.vvp"] delay=10p
-Acal [d_clk d_rst_n d_start d_sat d_bo1 d_bo0 d_rerun d_clr]
-+ [d_t3 d_t2 d_t1 d_t0 d_en d_done d_fail d_flag] ampcal_cosim
-.model dac_cal dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f
-+ t_rise=50p t_fall=50p)
-Aout [d_t3 d_t2 d_t1 d_t0 d_en d_done d_fail d_flag]
-+ [tail3 tail2 tail1 tail0 vco_en done fail flag] dac_cal
-*CAL_END
 
 .tran {tstep} {tstop} 0 {tstep}
 .options method=trap xtrtol=7
 .control
 save v(a1) v(b1) v(a2) v(b2) v(sat_ok) v(tail3) v(tail2) v(tail1) v(tail0) v(vco_en) i(vdd)
-+ SLOW_NODES CAL_NODES
++ SLOW_NODES
 run
 let vtank1 = v(a1) - v(b1)
 let vtank2 = v(a2) - v(b2)
@@ -91,7 +69,7 @@ wrdata tank1.txt vtank1
 wrdata tank2.txt vtank2
 wrdata tank_cm.txt vcm1
 wrdata supply.txt idd
-wrdata tail.txt v(tail3) v(tail2) v(tail1) v(tail0) v(vco_en) v(sat_ok) CAL_NODES
+wrdata tail.txt v(tail3) v(tail2) v(tail1) v(tail0) v(vco_en) v(sat_ok)
 wrdata slow.txt SLOW_NODES
 quit
 .endc

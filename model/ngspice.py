@@ -150,11 +150,21 @@ _ERROR = re.compile(r"^(?:Error|ERROR)\b|fatal|Simulation interrupted|timestep t
 _FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$", re.M)
 
 
+# a deck's own breakpoint: ngspice notes the stop, the paused analysis and the interruption (the
+# first, from `run`, as "Too many iterations without convergence")
+_STOPPED = re.compile(r"^\s*\d+: condition met: stop .*\n"
+                      r"(?:doAnalyses: (?:pause requested|Too many iterations without convergence)"
+                      r"\s*\n)?(?:\s*\n)?(?:run )?simulation interrupted\s*$", re.I | re.M)
+
+
 def run(deck: str, workdir: Path, *, corner: str | None = None, temp: float | None = None,
-        cells: list[str] | None = None, timeout_s: int = 3600, name: str = "deck") -> dict:
+        cells: list[str] | None = None, timeout_s: int = 3600, name: str = "deck",
+        stops: int = 0) -> dict:
     """Write header.spice, cells.spice, .spiceinit and DECK into WORKDIR, run ngspice in batch.
 
-    Returns the figures printed as 'name = number'. Raises SimError on any failure.
+    Returns the figures printed as 'name = number'. Raises SimError on any failure. stops: the
+    deck's own `stop when` breakpoints; exactly that many "simulation interrupted" notes, each
+    right after its "condition met: stop" line, are not failures.
     """
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
@@ -174,7 +184,13 @@ def run(deck: str, workdir: Path, *, corner: str | None = None, temp: float | No
     (workdir / f"{name}.log").write_text(log)
     if proc.returncode != 0:
         raise SimError(f"{name}: ngspice exited {proc.returncode}; see {workdir / (name + '.log')}")
-    bad = _ERROR.search(log)
+    checked = log
+    if stops:
+        checked, n = _STOPPED.subn("", log)
+        if n != stops:
+            raise SimError(f"{name}: {n} of the deck's {stops} stops seen; see "
+                           f"{workdir / (name + '.log')}")
+    bad = _ERROR.search(checked)
     if bad:
         raise SimError(f"{name}: ngspice reported '{bad.group(0)}'; see {workdir / (name + '.log')}")
     return {k: float(v) for k, v in _FIGURE.findall(proc.stdout)}

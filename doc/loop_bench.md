@@ -10,8 +10,8 @@ figures.
 
 | deck | file | holds | serves |
 |---|---|---|---|
-| tank | `benches/loop_tank.sp` | every device on the two tanks (`benches/levels/tank.sp`: bias, VCO with its coils, injector, dummies) and the input stages of div2_cml and outbuf_cml | the amplitude calibration, the coarse and fine placement at 50 steps a cycle, the injector's phase response |
-| whole | `benches/loop.sp` | the whole analog loop (`benches/levels/ditmo_loop.sp`), the tracking filter in d_cosim, the serializer load | the runs the lock rows read, the phase step |
+| tank | `benches/loop_tank.sp` | every device on the two tanks (`benches/levels/tank.sp`: bias, VCO with its coils, injector, dummies) and the input stages of div2_cml and outbuf_cml | the amplitude search, the coarse and fine placement at 50 steps a cycle, the injector's phase response |
+| whole | `benches/loop.sp` | the whole analog loop (`benches/levels/ditmo_loop.sp`), the tracking filter in d_cosim (its code held), the serializer load | the probe, the two ten-cycle runs a mode, the settle at tt, the phase step |
 | output path | `benches/loop_out.sp` | the tank level with div2_cml, div_tspc_812 and outbuf_cml whole (`benches/levels/output_path.sp`), the serializer load (40 fF a side and 100 um of wire), the skip request as the logic drives it | the jitter run and its placement at 200 steps a cycle |
 
 Every deck takes its reference through 50 ohm with 50 ps edges and its biases from bias_beta. No
@@ -26,20 +26,33 @@ pulse at once in a block that gates the reference statically.
 ## Placement
 
 Every code is found in the bench's own decks at the step of the run it serves; none comes from
-another bench. In the tank deck, per mode: the tail code by the amplitude calibration
-(rtl/ditmo_ampcal.sv in d_cosim with short waits, injection off), whose slow-node levels at the end
-start every later run of the mode; the coarse code from free-running runs at codes 8 and 24 and the
-two codes around the interpolated one; the split fine code from free-running runs at mid-code and
-32 half LSBs away, the interpolated code, and a secant step more when that is off by a step. The
-target is N fref; the bench prints the residual df before and after.
+another bench. In the tank deck, per mode: the tail code by a short amplitude search, the coarse
+code from free-running runs at codes 8 and 24 and the two codes around the interpolated one, the
+split fine code from free-running runs at mid-code and 32 half LSBs away, the interpolated code,
+and a secant step more when that is off by a step. The target is N fref; the bench prints the
+residual df before and after.
+
+The amplitude search is rtl/ditmo_ampcal.sv's rule run from the tank deck's control block, the
+tail bits stepped as DC sources with injection off: tail code 15 from the start kick for 8 ns, then
+four trials of 30 ns, most significant bit first, each kept when sat_ok is high at its end, then
+the largest passing code less the back-off of 2 codes, floored at 0, held for 30 ns; when no trial
+passed, that last segment is the trial of code 0, and a low sat_ok there fails the bench. sat_ok
+comes back 11 to 25 ns after a code change (doc/failures/vco-calibration-step-short.md,
+doc/failures/vco-calibration-step-20ns.md), so a trial is 30 ns, as in the vco bench; the run
+prints the latest sat_ok edge of any trial and flags one later than 0.8 of the trial. The run is
+158 ns against the 280 ns of the calibration in d_cosim it replaces. The slow core nodes' levels
+over its last 4 ns start every later run of the mode (`calibrate_tail`, which
+`benches/model_bench.py` calls too).
+
+SEARCH_CHECK
 
 ## The lock phase
 
-At the injection's quarter strength a phase error falls by only a few per cent a reference cycle
-(the bench prints this restoring share for each deck), so a pull-in from the free-running phase
-takes hundreds of cycles, far more than a CI run can afford. The specification allows two runs in its place, each figure naming its run: a settling
-run on the behavioural loop fitted at the corner, and a transistor run started in lock. The bench
-therefore starts every transistor run at the deck's own lock phase.
+At the injection's quarter strength a phase error falls by only a few per cent a reference cycle,
+so a pull-in from the free-running phase takes hundreds of cycles, far more than a CI run can
+afford. The specification allows two runs in its place, each figure naming its run: a settling
+run on a behavioural loop fitted at the corner, and a transistor run started in lock (Ditmo
+architecture, Sign-off in CI).
 
 The lock phase comes from the injector's phase response at the corner. A tank-deck run with
 injection on at a split code that drifts about a VCO period in 14 reference cycles slips through
@@ -48,41 +61,67 @@ the pulse) is fitted with a constant and two harmonics. In lock the map is zero,
 free-running frequency is f instead of the slipping run's f_beat has its drift moved by
 (f_beat - f) Tref Tvco a cycle, so its lock phase is the stable zero of the fitted map shifted by
 that amount. Each deck's f is read over the same window (9 to 12.9 ns, before the first pulse), so
-the swing's settling after the start kick is the same in each. A probe run, the deck itself up to
+the swing's settling after the start kick is the same in each. A probe run, the whole deck up to
 its first injected edge, gives the whole deck's f and the tank's phase there; the reference's
 injected edges are then shifted so that the first meets the lock phase.
 
 In lock every pulse meets the tank at the same phase and lifts its swing, which the slipping run
-averages out, so the prediction misses (doc/failures/loop-lock-phase-offset.md), and the phase
-does not approach lock in one motion. A run started at the prediction follows L + A r1^k + B r2^k
-to 0.01 to 0.04 ps rms (every lock trajectory of CI on 50cf86b): the pulses build their kick into
-the swing over a few cycles (B r2^k, r2 0.72 to 0.92), and the injection restores the rest slowly
-(A r1^k, 1 to 6 % a cycle at a quarter strength) to the deck's lock phase L, 4 to 21 ps from the
-prediction (doc/failures/loop-lock-approach-two-exponentials.md). The lock rows therefore come
-from two or three whole-deck runs:
+averages out, so the prediction misses by 4 to 21 ps (doc/failures/loop-lock-phase-offset.md), and
+a run started there follows L + A r1^k + B r2^k: the pulses build their kick into the swing over a
+few cycles (B r2^k, r2 0.72 to 0.92) and the injection restores the rest slowly (A r1^k, 1 to 6 %
+a cycle) to the deck's lock phase L (doc/failures/loop-lock-approach-two-exponentials.md).
 
-1. the approach run, 40 cycles from the prediction, whose trajectory is fitted so (r1 and r2 on a
-   grid, L, A and B by least squares);
-2. the lock run, started with the slow part moved by the d that leaves the fitted phase flattest
-   over the cycles the rows read (d = -A where the kick has died out by then); it settles for 20
-   cycles and the rows read the next 20. A fit worse than 0.1 ps rms, or a move of more than a
-   quarter VCO period, is not used (the lock run then starts at the prediction);
-3. the two runs fitted together: one L, r1, r2 and kick B, the lock run's slow part A2 the
-   approach run's A1 plus the known start move (or A2 free where that fit is worse than 0.1 ps
-   rms: the phase map is not linear over 15 to 30 ps). The lock run has settled when its own
-   phase, a straight line fitted over its 20 measured cycles, moves by at most 0.6 of the 0.8 ps
-   that 10 ppm allows at 6.0 GHz over 20 cycles (6 ppm); then the rows read it. Else a third run
-   of 20 + 20 cycles starts where the joint fit puts the lock run's slow part at zero (the same
-   flattest-start rule on A2), which is close to where the lock run was heading and so a small
-   move on the map, and the rows read that run. Where neither joint fit holds, the lock run's own
-   fit places the third run; where that fails too, no third run is made and the rows read the lock
-   run, and the bench says so.
+## The lock rows: two runs
 
-The third run costs a run only where the lock run has not settled; a run that settles is not
-lengthened. Every run prints its trajectory against the prediction and its minutes, and the fits;
-the figures `lock2_ppm` (the lock run) and `lock3_ppm` (the third run) each name their run, and
-the rows' figures (`inlock_ppm`, swing, duty, power) name the run they were read from
-(`lock_rows_run` is 2 or 3).
+**The transistor runs.** Per mode, two whole-deck runs of ten reference cycles from the same probe,
+started at +e and -e (e = 4 ps) about the predicted lock phase, with the divided edge brought to
+the detector's zero. The divider starts in any of its states, so its edge can sit anywhere in the
+reference period (1.45 and 1.65 ns from the zero in the first probes at tt); in the product the
+acquire brings it to the detector (Ditmo architecture, calibration step 2). The bench reads the
+probe's divided edge against the sampler's clock at the reference edge before the first injected
+one, moves it by the phase from there to the lock phase, and shifts the injected edges later by
+the whole VCO periods that bring it within half a period of the zero: the tank's phase at the
+pulses stays the lock phase, less the free-running drift over the added delay, which the shift
+takes out. The DTC takes the rest, on the DTC's curve of the model's fit at tt (model/fit_tt.json)
+scaled to the delay the probe measures at codes 16 and 32. They give:
+
+- `count_err_cycles` (row lock_count): in each of the ten cycles of each run, exactly one div_clk
+  rising edge within half a reference period of the detector's zero (the sampler's clock edge),
+  24 (16) tank 1 rising edges from it to the next cycle's, and neither window flag at the cycle's
+  decision (read 2.5 ns after the sampler's clock). The figure is the number of failing cycles of
+  the worse mode, over both its runs; a mode whose runs failed leaves it out. The output's edge
+  count alone cannot see a dead divider or injector (R52 of the design review).
+- `sign_err` (row lock_sign): the two runs' difference, about 2 e r1^k, in which the pulses' kick
+  and the prediction's miss cancel, must shrink (its fitted ratio a cycle below 1), and the
+  detector's first decision must point against e (bb_late high at +e, low at -e). The figure is
+  the number of modes that fail either.
+- the output's swing and duty error (the worse run, worse mode) and the power at 6.0 GHz (their
+  mean), over each run's ten cycles;
+- the delays the edge model takes: ref_clk after the source edge, the injector's pulse centre
+  after it (the pulse on from x rising to er rising in ref_buf_inj), the DTC's delay, and the
+  divided edge at the sampler after the tank edge before it;
+- the fit of their mean, L + A r1^k + B r2^k with r1 from the difference: the runs' lock phase and
+  restoring share, printed beside the phase response's.
+
+**The settling run.** The edge model (model/edge.py, class Ilcm) at a fit built from this bench's
+own runs at the corner (`Chain.edge_fit()`): g(theta) from the phase response (the pulse's move in
+s a reference cycle with the drift taken out, in rad, the tank's phase at the pulse from its phase
+before the source edge and the injector's delay), the tuning from the placement runs over the
+same early window, the delays and the detector's zero from the two runs, the DTC's curve scaled as
+for the trim; the detector's noise, window samplers and polarity are the tt fit's, and the edge
+template is left out (zeros): neither moves the lock error. It starts from the probe's free-running
+phase with its divider where the probe's divided edge sits, waits 512 reference cycles for the
+pull-in (sequencer step 3), runs the logic's DTC search (model/track.py, step 4) and then 2048
+cycles of the logic's tracking on skipped pulses (SkipTracker, as the model bench runs it); its lock
+error over the last 20 cycles is `lock_hi_ppm` / `lock_lo_ppm` at ss and ff, and `lock_lo_ppm` at
+tt. It prints its lock phase and restoring share beside the phase response's and the two runs'.
+A fit or settle that fails leaves its figure out, so its row fails, and the bench says why on
+stderr.
+
+**6.0 GHz at tt (row lock_typ)** stays a whole-transistor settle: one whole-deck run started where
+the fit of the two runs' mean puts the slow part at zero (the start that leaves the fitted phase
+flattest over the cycles read), 20 cycles to settle and the last 20 read. A fit worse than 0.1 ps
+rms, or a move of more than a quarter VCO period, starts it at the prediction, said so.
 
 The jitter run at ss starts from the prediction moved by a tank-deck check run (40 cycles from the
 prediction, fitted over its second half at the phase response's restoring share), as in the CI run
@@ -95,11 +134,6 @@ to half the reach, as the logic moves fine after a window flag, and runs that de
 probe again at the moved code; the figure `split_reach`, `split_whole` or `dj_split` names the code
 each deck ran.
 
-The behavioural loop (`benches/loop_bhv.py`) is fitted at the corner: its free-running frequency
-to the placement, its injector's delay and charge to the tank deck's lock phase and strength. Its
-settling run from the free-running phase gives the behavioural lock figures. A pull-in from the
-free-running phase on transistors is still available as `--pullin`.
-
 ## The deterministic-jitter run
 
 Deterministic jitter is a property of the output path, and a state settled at 50 steps a cycle is
@@ -108,7 +142,7 @@ about 7 MHz off at 200 steps (Kit and tool notes, ngspice), beyond a lock range 
 deck and its own codes. At 6.0 GHz, from the start of the bench and beside the other runs, the
 output-path deck places coarse and the split fine code at 200 steps a cycle from free-running
 runs (the coarse code is the tank deck's, or its neighbour when that is off by more than half a
-coarse step; the tail code is the tank deck's amplitude calibration's). The free-running run at
+coarse step; the tail code is the tank deck's amplitude search's). The free-running run at
 the placed code also serves as the probe. The run then starts at its lock phase, settles for 30
 reference cycles and measures 10.
 
@@ -131,19 +165,15 @@ At most three ngspice processes run at once (`--workers`), the jitter chain firs
 frees. The bench prints every run's minutes and milliseconds a step, and at exit its CPU minutes
 (its own and its children's) on the comment line `# cpu_minutes loop CORNER: N`. Under signoff
 every bench at every corner starts at once on eight cores, so the sum of CPU minutes sets CI's
-wall time. A mode's lock runs are sequential (approach, lock, and the third run where the lock run
-has not settled), so a third run adds one 40-cycle whole-deck run to that chain's wall time and
-CPU minutes; a mode whose lock run settles costs what it did with two runs.
+wall time. Per mode the whole deck runs the probe and the two ten-cycle runs side by side, and at
+tt the 6.0 GHz settle of 40 cycles after them.
+
+CPU_TABLE
 
 ## Options while designing
 
 `--only hi|lo` runs one mode, `--no-jitter` leaves out the jitter run, `--jitter` adds it at tt or
 ff, `--step` adds the phase step run (whole deck, 20 cycles from the lock phase, the reference
-20 ps later from its eighth edge), which `benches/model_bench.py --loop` compares with the model and
-which judges no row in CI, `--pullin` pulls in from the free-running phase over 70 cycles instead
-of the runs started at the lock phase, `--reuse` takes the placement of the last run in the same
-folder (`--base`), `--resume` (with the placement as `--reuse`) takes every run whose folder
-holds the same deck, cells and header text and a clean log instead of running it again, so a
-chain that was stopped or whose later steps changed goes on from its last run (the bench
-prints each run it took so), and `--table` prints the figures as a table, each with the run
-that made it.
+20 ps later from its eighth edge), which `benches/model_bench.py --loop` compares with the model,
+`--reuse` takes the placement of the last run in the same folder (`--base`), and `--table` prints
+the figures as a table, each with the run that made it.

@@ -1,12 +1,14 @@
 """The `loop` bench: codes placed in the tank deck, then the whole transistor loop and the output
 path's deterministic-jitter run, at one corner (tt, ss or ff). How and why: doc/loop_bench.md.
 
-    python3 benches/loop.py [--corner tt|ss|ff] [--table] [--only hi|lo] [--no-jitter] [--reuse]
+    python3 benches/loop.py [--corner tt|ss|ff] [--table] [--only hi|lo] [--no-jitter]
+                            [--no-settle] [--reuse]
 """
 from __future__ import annotations
 
 import argparse
 import contextlib
+import copy
 import heapq
 import json
 import math
@@ -93,6 +95,11 @@ PRIO_DJ, PRIO_HI, PRIO_LO = 0, 1, 2
 # polarity and the DTC's curve (scaled to the DTC's delay measured in the whole deck) from the
 # model's fit at tt (model/fit_tt.json, benches/model_bench.py).
 MODEL_FIT_TT = ROOT / "model" / "fit_tt.json"
+# The main sampler decides after its clock edge: at tt its flip is the div_clk pin 334 ps before
+# the clock (model/fit_tt.json, det_offset_s) and its inputs cross 417 ps after the pin (the main
+# branch, whole deck at tt, 6.0 GHz), so the decision falls 83 ps after the inputs' crossing;
+# scaled at a corner with the DTC's delay (a gate delay, as the sense amplifier's).
+SAMPLER_APERTURE_TT = 83e-12
 
 
 def bits(value: int, n: int) -> list[int]:
@@ -752,13 +759,14 @@ def cycle_checks(folder: Path, mode: str, src: np.ndarray) -> tuple[list[str], n
     return [", ".join(w) for w in why[:-1]], zeros, late
 
 
-def deck_timing(folder: Path, mode: str, src: np.ndarray) -> dict:
+def deck_timing(folder: Path, mode: str, src: np.ndarray, aperture: float) -> dict:
     """Delays in a whole-deck run, each the median over its injected cycles (source edges src[1:],
     mid-swing): ref_clk after the source (ref_delay); the injector's pulse centre after it, the
     pulse on from x rising to er rising (theta_pulse); the sampler's clock after ref_clk (the DTC's
     delay, dtc); the divided edge at the sampler, dm - dmb crossing zero, after the last tank 1
     rising edge before it (div_delay); and, per cycle, the divided edge against the sampler's
-    clock (err, > 0 late) and the clock edges themselves (zeros)."""
+    decision (err, > 0 late: the inputs' crossing less the sampler's aperture after its clock) and
+    the clock edges themselves (zeros)."""
     tvco = 1.0 / (MODES[mode]["ratio"] * FREF)
     ref = crossings(folder, "clocks.txt", 1)
     xs, ers = crossings(folder, "inj.txt", 1), crossings(folder, "inj.txt", 2)
@@ -784,7 +792,7 @@ def deck_timing(folder: Path, mode: str, src: np.ndarray) -> dict:
         dt.append(c - r)
         zeros.append(c)
         near = cross[np.argmin(np.abs(cross - c))]
-        err.append(float(near - c))
+        err.append(float(near - c - aperture))
         last = tank[tank < near]
         dd.append(float(near - last[-1]) if last.size else np.nan)
     return dict(ref_delay=float(np.median(rd)), theta_pulse=float(np.median(tp)),
@@ -1063,10 +1071,12 @@ class Chain:
             print(f"loop bench: {m}: no alignment or DTC trim: {exc}; the runs take codes "
                   f"{DTC_MID}", file=sys.stderr, flush=True)
             self.curve = dtc_curve(1.0)
+            self.aperture = SAMPLER_APERTURE_TT
             return DTC_MID, shift
         scale = pr["dtc"] / (base + cs[DTC_MID[0]] + fs[DTC_MID[1]])
         self.curve = dtc_curve(scale)
-        err = pr["err"] + loop_bhv.wrap(p_lock - pr["p"], tvco)
+        self.aperture = SAMPLER_APERTURE_TT * scale
+        err = pr["err"] - self.aperture + loop_bhv.wrap(p_lock - pr["p"], tvco)
         err_p = (err + tvco / 2) % TREF - tvco / 2          # -tvco/2 .. TREF - tvco/2
         periods = int(round(err_p / tvco)) % MODES[m]["ratio"]
         delay = periods * tvco
@@ -1077,8 +1087,9 @@ class Chain:
         self.probe_det = dict(pr, err_lock=err, scale=scale)
         self.b.say(f"{m}: alignment: at the probe's edge {REF0_NS:g} ns the DTC delays "
                    f"{pr['dtc'] * 1e12:.1f} ps at codes {DTC_MID} (the tt curve times "
-                   f"{scale:.3f}) and the divided edge is {pr['err'] * 1e12:+.1f} ps from the "
-                   f"zero, {err * 1e12:+.1f} ps at the lock phase; the injected edges "
+                   f"{scale:.3f}) and the divided edge is {(pr['err'] - self.aperture) * 1e12:+.1f} "
+                   f"ps from the zero (the sampler's decision {self.aperture * 1e12:.1f} ps after "
+                   f"its inputs cross), {err * 1e12:+.1f} ps at the lock phase; the injected edges "
                    f"{periods} VCO periods later (drift {drift * 1e12:+.2f} ps), the rest "
                    f"{rest * 1e12:+.1f} ps to the DTC, codes {codes}; reference shifted "
                    f"{aligned * 1e12:+.2f} ps")
@@ -1143,7 +1154,7 @@ class Chain:
         # the outputs: the worse run; the deck's delays for the edge model
         timing, figs = [], []
         for (run, rel), sgn, name in zip(runs, (1, -1), ("plus", "minus")):
-            tim = deck_timing(run, m, source(shift - sgn * e, int(n) + 1))
+            tim = deck_timing(run, m, source(shift - sgn * e, int(n) + 1), self.aperture)
             timing.append(tim)
             b.say(f"{m}_{name}: divided edge against the detector's zero, ps: "
                   + " ".join(f"{x * 1e12:+.1f}" for x in tim["err"][:-1]))
@@ -1224,7 +1235,8 @@ class Chain:
                 "g_theta_rad": theta.tolist(), "g_rad": g.tolist(),
                 "template_s": [0.0] * ratio,
                 "theta_pulse_s": tim["theta_pulse"], "div_delay_s": tim["div_delay"],
-                "ref_delay_s": tim["ref_delay"], "det_offset_s": tim["dtc"] - dtc_now}},
+                "ref_delay_s": tim["ref_delay"],
+                "det_offset_s": tim["dtc"] - dtc_now + self.aperture}},
             "det": {"dtc_base_s": float(base), "dtc_c_step_s": cs.tolist(),
                     "dtc_f_step_s": fs.tolist(), "noise_s": pick(tt["noise_s"]),
                     "window_early_s": pick(tt["window_early_s"]),
@@ -1260,6 +1272,10 @@ class Chain:
         model = model_at(k0)
         model.run(EDGE_PULL, codes)
         codes = track.dtc_search(model, codes)
+        # beside it, the same state with the codes held and no skips (as the transistor runs)
+        held = copy.deepcopy(model)
+        hs = held.run(SETTLE_READ + 2, codes, keep_edges=True)
+        ppm_held = measure.lock_ppm(hs.vco_edges_s, hs.ref_edges_s[:-1], ratio, SETTLE_READ)
         tracker = track.SkipTracker(model, codes)
         tracker.run(EDGE_TRACK)
         st = model.run(SETTLE_READ + 2, tracker.codes, keep_edges=True)
@@ -1275,12 +1291,18 @@ class Chain:
                 f"{EDGE_TRACK} cycles of tracking on skipped pulses, the last {SETTLE_READ} "
                 f"read ({cycles} cycles), corner {self.corner}")
         self.put("edge_lock_ppm", ppm, what)
+        self.put("edge_held_lock_ppm", ppm_held, what.replace(
+            f"{EDGE_TRACK} cycles of tracking on skipped pulses", "the codes then held, no skips"))
+        self.put("edge_held_lock_phase_ps", phase_before(held.theta_last,
+                                                         self.timing["theta_pulse"], tvco) * 1e12,
+                 what)
         self.put("edge_lock_phase_ps", p_model * 1e12, what)
         self.put("edge_restoring", restoring, what)
         self.put("edge_split_changes", tracker.split_changes, what)
         self.put("edge_split_end", tracker.codes.split, what)
         self.b.say(f"{m} edge model: lock error {ppm:+.3f} ppm over its last {SETTLE_READ} "
-                   f"cycles of {cycles}; lock phase {p_model * 1e12:.2f} ps (phase response "
+                   f"cycles of {cycles} ({ppm_held:+.3f} ppm with the codes held after the DTC "
+                   f"search, no skips); lock phase {p_model * 1e12:.2f} ps (phase response "
                    f"{self.p_lock * 1e12:.2f}, the two runs' "
                    f"{((self.p_lock + self.mean_fit['L']) % tvco) * 1e12:.2f}); restoring "
                    f"{restoring:.3f} a cycle (phase response {self.gain:.3f}, the two runs' "
@@ -1569,6 +1591,8 @@ def main() -> int:
                     "run (while designing)")
     ap.add_argument("--jitter", action="store_true", help="add the output path's jitter run at "
                     "a corner that has none by default")
+    ap.add_argument("--no-settle", action="store_true", help="leave out the 6.0 GHz whole-deck "
+                    "settle at tt (while designing)")
     ap.add_argument("--step", action="store_true", help="add the phase step run (row step_model, "
                     "compared by benches/model_bench.py)")
     ap.add_argument("--base", default=None, help="run folder name (default loop_CORNER)")
@@ -1589,6 +1613,8 @@ def main() -> int:
         runs.add("dj")
     if args.no_jitter:
         runs.discard("dj")
+    if args.no_settle:
+        runs.discard("settle")
     if args.step:
         runs.add("step")
     if not os.environ.get("SIGNOFF_NETLIST"):

@@ -83,7 +83,10 @@ one, moves it by the phase from there to the lock phase, and shifts the injected
 the whole VCO periods that bring it within half a period of the zero: the tank's phase at the
 pulses stays the lock phase, less the free-running drift over the added delay, which the shift
 takes out. The DTC takes the rest, on the DTC's curve of the model's fit at tt (model/fit_tt.json)
-scaled to the delay the probe measures at codes 16 and 32. They give:
+scaled to the delay the probe measures at codes 16 and 32. The main sampler decides after its
+clock: at tt its flip is the div_clk pin 334 ps before the clock (model/fit_tt.json) and its inputs
+cross 417 ps after the pin, so the bench puts the zero 83 ps after the inputs' crossing, scaled at
+a corner with the DTC's delay. They give:
 
 - `count_err_cycles` (row lock_count): in each of the ten cycles of each run, exactly one div_clk
   rising edge within half a reference period of the detector's zero (the sampler's clock edge),
@@ -173,7 +176,7 @@ CPU_TABLE
 ## Options while designing
 
 `--only hi|lo` runs one mode, `--no-jitter` leaves out the jitter run, `--jitter` adds it at tt or
-ff, `--step` adds the phase step run (whole deck, 20 cycles from the lock phase, the reference
+ff, `--no-settle` leaves out the 6.0 GHz whole-deck settle at tt, `--step` adds the phase step run (whole deck, 20 cycles from the lock phase, the reference
 20 ps later from its eighth edge), which `benches/model_bench.py --loop` compares with the model,
 `--reuse` takes the placement of the last run in the same folder (`--base`), and `--table` prints
 the figures as a table, each with the run that made it.

@@ -95,11 +95,9 @@ PRIO_DJ, PRIO_HI, PRIO_LO = 0, 1, 2
 # polarity and the DTC's curve (scaled to the DTC's delay measured in the whole deck) from the
 # model's fit at tt (model/fit_tt.json, benches/model_bench.py).
 MODEL_FIT_TT = ROOT / "model" / "fit_tt.json"
-# The main sampler decides after its clock edge: at tt its flip is the div_clk pin 334 ps before
-# the clock (model/fit_tt.json, det_offset_s) and its inputs cross 417 ps after the pin (the main
-# branch, whole deck at tt, 6.0 GHz), so the decision falls 83 ps after the inputs' crossing;
-# scaled at a corner with the DTC's delay (a gate delay, as the sense amplifier's).
-SAMPLER_APERTURE_TT = 83e-12
+# The main sampler decides after its clock edge (doc/detector.md): its inputs' crossing at the
+# flip against its clock edge, sa_offset_ps of benches/bbpd_decide.sp, run once a corner.
+APERTURE_DECK = ROOT / "benches" / "bbpd_decide.sp"
 
 
 def bits(value: int, n: int) -> list[int]:
@@ -198,6 +196,7 @@ class Bench:
         self.reuse = False
         self.cal_edge: dict[str, float] = {}
         self.alias: dict[str, str] = {}          # a run's tag -> the tag of the same deck's run
+        self.aperture_job: Future | None = None
 
     def folder(self, tag: str) -> Path:
         """The run folder of a run of this bench (ngspice.run_folder), or of the run of the same
@@ -336,6 +335,37 @@ class Bench:
                                                    for n in CORE_NODES))
         deck = self._ic(deck, mode, "xout.xtank.xvco.xcore.")
         return self._run("out", deck, tag, tstep, tstop, None, prio)
+
+    def aperture(self) -> float:
+        """The main sampler's decision against its inputs' crossing, after its clock edge (s):
+        sa_offset_ps of benches/bbpd_decide.sp at this corner (bbpd alone, mode_hi high, codes
+        16 and 32), run once for both modes."""
+        with self.lock:
+            job = self.aperture_job
+            if job is None:
+                job = self.aperture_job = Future()
+                mine = True
+            else:
+                mine = False
+        if mine:
+            try:
+                folder = ngspice.run_folder(f"{self.base}/bbpd_decide")
+                with self.gate.slot(PRIO_DJ):
+                    t0 = time.monotonic()
+                    figs = ngspice.run(APERTURE_DECK.read_text(), folder, cells=["bbpd"],
+                                       name="bbpd_decide", timeout_s=1800)
+                    sec = time.monotonic() - t0
+                if figs.get("errors", 1) != 0 or "sa_offset_ps" not in figs:
+                    raise ngspice.SimError(f"bbpd_decide: no clean sa_offset_ps ({figs})")
+                with self.lock:
+                    line = f"run bbpd_decide: bbpd deck, the sampler's aperture, {sec / 60:.2f} min"
+                    self.log.append(line)
+                    print(line, flush=True)
+                job.set_result(figs["sa_offset_ps"] * 1e-12)
+            except BaseException as exc:
+                job.set_exception(exc)
+                raise
+        return job.result()
 
     def ms_per_step(self, kind: str) -> float:
         steps, seconds = self.cost[kind]
@@ -1060,7 +1090,8 @@ class Chain:
         VCO period of the detector's zero; the DTC then takes the rest. The divided edge against
         the sampler's clock is read at the probe's edge before the first injected one and moved
         by the phase from there to the lock phase; the DTC's curve is model/fit_tt.json's scaled
-        to the delay measured there (dtc_curve). Returns the codes and the shift; where the probe
+        to the delay measured there (dtc_curve), and the zero lies the sampler's aperture after its
+        clock edge (Bench.aperture). Returns the codes and the shift; where the probe
         has no sampler clock or divided edge, DTC_MID and the shift given, said on stderr."""
         m, tvco = self.mode, self.tvco
         base, cs, fs = dtc_curve(1.0)
@@ -1071,11 +1102,11 @@ class Chain:
             print(f"loop bench: {m}: no alignment or DTC trim: {exc}; the runs take codes "
                   f"{DTC_MID}", file=sys.stderr, flush=True)
             self.curve = dtc_curve(1.0)
-            self.aperture = SAMPLER_APERTURE_TT
+            self.aperture = self.b.aperture()
             return DTC_MID, shift
         scale = pr["dtc"] / (base + cs[DTC_MID[0]] + fs[DTC_MID[1]])
         self.curve = dtc_curve(scale)
-        self.aperture = SAMPLER_APERTURE_TT * scale
+        self.aperture = self.b.aperture()
         err = pr["err"] - self.aperture + loop_bhv.wrap(p_lock - pr["p"], tvco)
         err_p = (err + tvco / 2) % TREF - tvco / 2          # -tvco/2 .. TREF - tvco/2
         periods = int(round(err_p / tvco)) % MODES[m]["ratio"]
@@ -1457,6 +1488,7 @@ class Chain:
         try:
             if "dj" in self.runs:
                 jobs.append(pool.submit(self.jitter_run))
+            aperture = pool.submit(b.aperture)
             try:
                 self.place()
             except BaseException as exc:
@@ -1507,7 +1539,7 @@ class Chain:
             jobs.append(pool.submit(self.lock_job, shift, p_lock))
             if "step" in self.runs:
                 jobs.append(pool.submit(self.step_run, shift))
-            for job in jobs:
+            for job in jobs + [aperture]:
                 job.result()
         finally:
             pool.shutdown(wait=True, cancel_futures=True)

@@ -44,7 +44,12 @@ prints the latest sat_ok edge of any trial and flags one later than 0.8 of the t
 over its last 4 ns start every later run of the mode (`calibrate_tail`, which
 `benches/model_bench.py` calls too).
 
-SEARCH_CHECK
+Checked once at tt against the calibration in d_cosim it replaces (calibrate_tail of a9ad178,
+280 ns, build/runs/loop_tt_dcosim, 2026-12-23 00:32 to 00:42 UTC): both held tail code 12 at
+6.0 GHz and 7 at 4.0 GHz, the same codes (the search: build/runs/loop_tt, 00:45 to 00:51 UTC, on
+the working tree of 07a6d9d). The search's slow-node levels are within 3 mV of the calibration's
+(sn1 0.412 against 0.409 V at 6.0 GHz), its latest sat_ok edges 19.7 and 20.9 ns after a code
+change; it took 5.9 and 3.5 minutes (47400 and 31600 steps) against 9.5 and 6.5.
 
 ## The lock phase
 

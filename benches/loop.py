@@ -812,6 +812,8 @@ def deck_timing(folder: Path, mode: str, src: np.ndarray, aperture: float) -> di
                                         f"after {s * 1e9:.3f} ns")
         return float(e[0])
 
+    if not cross.size or not ck.size:
+        raise measure.WaveformError(f"{folder.name}: no divided edge or no clock at the sampler")
     rd, tp, dt, dd, err, zeros = [], [], [], [], [], []
     for s in src[1:]:
         r = after(ref, s, 1e-9)

@@ -89,9 +89,9 @@ the whole VCO periods that bring it within half a period of the zero: the tank's
 pulses stays the lock phase, less the free-running drift over the added delay, which the shift
 takes out. The DTC takes the rest, on the DTC's curve of the model's fit at tt (model/fit_tt.json)
 scaled to the delay the probe measures at codes 16 and 32. The main sampler decides after its
-clock: at tt its flip is the div_clk pin 334 ps before the clock (model/fit_tt.json) and its inputs
-cross 417 ps after the pin, so the bench puts the zero 83 ps after the inputs' crossing, scaled at
-a corner with the DTC's delay. They give:
+clock (doc/detector.md), so the zero is its inputs' crossing at the flip against its clock edge,
+`sa_offset_ps` of benches/bbpd_decide.sp, run once a corner on bbpd alone beside the placement
+(doc/failures/loop-detector-zero-misplaced.md). They give:
 
 - `count_err_cycles` (row lock_count): in each of the ten cycles of each run, exactly one div_clk
   rising edge within half a reference period of the detector's zero (the sampler's clock edge),
@@ -124,7 +124,10 @@ cycles of the logic's tracking on skipped pulses (SkipTracker, as the model benc
 error over the last 20 cycles is `lock_hi_ppm` / `lock_lo_ppm` at ss and ff, and `lock_lo_ppm` at
 tt. It prints its lock phase and restoring share beside the phase response's and the two runs'.
 A fit or settle that fails leaves its figure out, so its row fails, and the bench says why on
-stderr.
+stderr. Beside it the bench prints the same state with the codes held after the DTC search and no
+skips (`edge_held_lock_ppm`, its lock phase beside): with the injector's phase map as measured
+(its mean move larger than its swing) the logic's tracking steps fine toward df = 0 and to the
+edge of the injection's reach, or out of it (doc/failures/loop-edge-tracking-reach-edge.md, OPEN).
 
 **6.0 GHz at tt (row lock_typ)** stays a whole-transistor settle: one whole-deck run started where
 the fit of the two runs' mean puts the slow part at zero (the start that leaves the fitted phase

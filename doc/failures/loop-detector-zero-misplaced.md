@@ -13,6 +13,8 @@
   in the deck), so a crossing at the clock edge is 83 ps early for the decision.
 - Fix: the bench shifts the injected edges by the whole VCO periods that bring the divided edge
   within half a period of the zero (the tank's phase at the pulses is unchanged, less the
-  free-running drift over the added delay), trims the DTC for the rest, and places the zero 83 ps
-  after the inputs' crossing, scaled with the DTC's delay at the corner (benches/loop.py, align and
-  SAMPLER_APERTURE_TT). The aperture at ss and ff is scaled, not measured.
+  free-running drift over the added delay) and trims the DTC for the rest (benches/loop.py, align).
+  The aperture first came from the tt fit scaled with the DTC's delay (83 ps at tt, 61.6 ps at ff);
+  at ff both runs of each mode still read late in every cycle (build/runs/loop_ff, 01:24 to 01:46
+  UTC, divided edge +7.7 and -1.7 ps from that zero at 6.0 GHz), so the bench now measures it at
+  the corner: sa_offset_ps of benches/bbpd_decide.sp, bbpd alone (Bench.aperture).

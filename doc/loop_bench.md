@@ -179,7 +179,18 @@ every bench at every corner starts at once on eight cores, so the sum of CPU min
 wall time. Per mode the whole deck runs the probe and the two ten-cycle runs side by side, and at
 tt the 6.0 GHz settle of 40 cycles after them.
 
-CPU_TABLE
+Measured standalone on this machine (8 cores shared with other work, whole deck 14 to 35 ms a
+step by load), `python3 benches/loop.py --corner C --no-jitter`:
+
+| corner | run | CPU-min | wall min | target (Ditmo architecture, Sign-off in CI) |
+|---|---|---|---|---|
+| ss | build/runs/loop_ss, 2026-12-23 01:47 to 02:06 UTC, 59732a0 + the aperture run, `--workers 2` | 36.6 (tails 7.2, bbpd_decide 2.5, placement 4.5, phase responses 4.9, probes 3.4, ten-cycle runs 14.4) | 18.5 | 65 with DJ and the step twins |
+| ff | build/runs/loop_ff, 01:24 to 01:46 UTC, 07a6d9d's successor with the scaled aperture, `--workers 2` | 37.3 (tails 10.3, placement 6.2, phase responses 5.8, probes 4.2, ten-cycle runs 16.3) | 22.3 | 25 |
+| tt | placement 00:45 to 00:57 UTC (tails 9.4, coarse and fine 7.4), then `--reuse` 01:11 to 01:41 UTC: 34.8 (settle 16.7, ten-cycle runs 14.5) | about 55 with bbpd_decide | | 45 |
+
+So ff and tt are over their targets: the ten-cycle runs cost 14 to 16 CPU-minutes a corner (two
+of about 56 ns a mode: 13 ns before the first pulse, up to a reference period of alignment, ten
+cycles), the tails 7 to 10, and the 6.0 GHz settle at tt 17.
 
 ## Options while designing
 

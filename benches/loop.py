@@ -2,7 +2,7 @@
 path's deterministic-jitter run, at one corner (tt, ss or ff). How and why: doc/loop_bench.md.
 
     python3 benches/loop.py [--corner tt|ss|ff] [--table] [--only hi|lo] [--no-jitter] [--reuse]
-                            [--resume]
+                            [--resume] [--no-lock]
 """
 from __future__ import annotations
 
@@ -27,6 +27,8 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 from model import measure, ngspice  # noqa: E402
 import loop_bhv  # noqa: E402
+import loop_dj  # noqa: E402
+import loop_step  # noqa: E402
 
 FREF = 250e6
 TREF = 1.0 / FREF
@@ -41,7 +43,6 @@ FREE_WINDOW_NS = 4.0     # ... its last 4 ns measured
 EARLY_WINDOW_NS = (9.0, 12.9)
 PULSE_CYCLES = 24        # phase-response run: injected reference cycles, slipping
 PULSE_SLIP = 14          # ... its drift, a VCO period in this many reference cycles
-CHECK_CYCLES = 40        # tank-deck run started at the predicted lock phase: where it settles
 REACH = 0.7              # a deck's drift within this share of the injection's reach about its
                          # middle, else its split code moves toward it (as the logic's step 5 does)
 APPROACH_CYCLES = 40     # whole-deck approach run from the predicted lock phase: its trajectory's
@@ -52,11 +53,13 @@ LOCK_LIMIT = 0.8e-12     # the rows' 10 ppm at 6.0 GHz: a phase move of 0.8 ps o
 SETTLED_SHARE = 0.6      # a lock run whose phase line moves more than this share of it over the
                          # measured cycles has not settled: a third run from the joint fit
 FIT_RMS = 0.1e-12        # a fit worse than this (s rms) is not used
-DJ_SETTLE, DJ_MEASURED = 30, 10   # jitter run started at the lock phase
+# Jitter run started at the lock phase: the settle's drift is fitted on its cycles before the
+# window, two motions (the kick into the swing, r2 up to 0.92, and the slow approach) over 20
+DJ_SETTLE, DJ_MEASURED = 20, 10
 SKIP_EVERY = 32          # reference cycles a skip request (once in 8 clk_lg cycles)
 SKIP_DELAY = 0.25e-9     # the request rises this long after a reference rising edge (clk_lg flops)
 SKIP_IN_WINDOW = 5       # the dropped pulse: this many cycles into the measured window
-STEP_CYCLES, STEP_AT, STEP_PS = 20, 8, 20.0   # phase step run: cycles, stepped edge, size (ps)
+STEP_AT, STEP_PS = 8, 20.0   # phase step twins: the stepped reference edge, the step (ps)
 LOCK_CYCLES = 70         # lock run from the free-running phase (--pullin), the last 20 measured
 SPLIT_MID = 63           # split fine code S: fine_a = ceil(S/2), fine_b = floor(S/2)
 SPLIT_MAX = 126
@@ -267,9 +270,10 @@ class Bench:
             f"v({prefix}{n})={v:.5f}" for n, v in self.ic[mode].items()))
 
     def tank(self, tag: str, *, mode: str, coarse: int, split: int, tail: int | None,
-             inj: bool, steps: int, ns: float, prio: int, shift: float = 0.0) -> Path:
+             inj: bool, steps: int, ns: float, prio: int, shift: float = 0.0,
+             ref: np.ndarray | None = None) -> Path:
         """One tank-deck run; tail=None runs the amplitude calibration in d_cosim; the reference's
-        edges shift later (none before TINJ_NS is injected)."""
+        edges shift later (none before TINJ_NS is injected), or are ref's rising edges (a PWL)."""
         f0 = MODES[mode]["ratio"] * FREF
         tstep, tstop = 1.0 / (f0 * steps), ns * 1e-9
         p = dict(mode_hi=MODES[mode]["mode_hi"], inj=int(inj), tstep=f"{tstep:.5e}",
@@ -278,6 +282,11 @@ class Bench:
                  bo1=(CAL_BACKOFF >> 1) & 1, bo0=CAL_BACKOFF & 1,
                  **code_params(coarse, split, 0 if tail is None else tail))
         deck = self._params(self.tank_text, p)
+        if ref is not None:
+            line = "Vref ref_src 0 pulse(0 {vdd} {tref0} 50p 50p {2n - 50p} 4n)"
+            if line not in deck:
+                raise ngspice.SimError("benches/loop_tank.sp: the reference source is not found")
+            deck = deck.replace(line, "Vref ref_src 0 " + ref_pwl(ref, ngspice.current_vdd()))
         slow = " ".join(f"v(xtank.xvco.xcore.{n})" for n in CORE_NODES)
         deck = deck.replace("SLOW_NODES", slow)
         if tail is None:
@@ -544,54 +553,6 @@ def detector_offset(folder: Path, figures: dict) -> None:
     late = [float(np.interp(e + 3e-9, td, bb) > half) for e in ref_e[-11:-1]]
     figures.update(dtc_offset_ps=float(np.median(deltas)) * 1e12,
                    bb_late_share=float(np.mean(late)))
-
-
-def step_response(folder: Path, mode: str, shift: float) -> tuple[Path, dict]:
-    """The phase step run's response: per reference cycle, the divided edge's time against the
-    (stepped) reference source edge (div_err_ps) and tank 1's phase against it (tank_err_ps),
-    each less its mean over the three cycles before the step, so that a reference STEP_PS later
-    reads -STEP_PS at the step and returns to 0 as the loop follows; written to step_hi.csv
-    (step_lo.csv) in the run folder. Where the divided clock does not run, its columns are nan
-    and step_div_dead = 1."""
-    src = source(shift, STEP_CYCLES + 2, STEP_AT)
-    ph = tank_phases(folder, mode, src)
-    try:
-        div = ref_edges(folder, "clocks.txt", column=2)
-    except measure.WaveformError:
-        div = np.array([])
-    late = div[(div > src[1]) & (div < src[STEP_AT - 1])]
-    dead = late.size < STEP_AT - 3
-    off = 0.0 if dead else float(np.angle(np.mean(np.exp(2j * np.pi * (late - src[1]) / TREF)))
-                                  / (2 * np.pi) % 1.0 * TREF)
-    rows = []
-    for k in range(1, STEP_CYCLES + 1):
-        d = np.nan
-        if not dead:
-            d = div[np.argmin(np.abs(div - (src[k] + off)))]
-            if abs(d - src[k] - off) > TREF / 4:
-                if k >= STEP_AT - 3:
-                    raise measure.WaveformError(f"{folder.name}: no divided edge near reference "
-                                                f"edge {k}")
-                continue                              # the divider's first cycles
-        rows.append((k, src[k], d, d - src[k], ph[k]))
-    rows = np.array(rows)
-    pre = (rows[:, 0] >= STEP_AT - 3) & (rows[:, 0] < STEP_AT)
-    err = (rows[:, 3] - rows[pre, 3].mean()) * 1e12
-    # tank phase against the stepped reference: the phase (measured against the stepped edge)
-    tank = (rows[:, 4] - rows[pre, 4].mean()) * 1e12
-    path = folder / f"step_{mode}.csv"
-    with path.open("w") as fh:
-        fh.write("cycle,t_ref_s,t_div_s,div_err_ps,tank_err_ps\n")
-        for r, e, p in zip(rows, err, tank):
-            fh.write(f"{int(r[0])},{r[1]:.6e},{r[2]:.6e},{e:.4f},{p:.4f}\n")
-    resp = tank if dead else err
-    after = resp[rows[:, 0] >= STEP_AT]
-    # cycles after the step until the response is within 10 % of the step for good
-    outside = np.nonzero(np.abs(after) > 0.1 * STEP_PS)[0]
-    fig = dict(step_csv=str(path), step_ps=STEP_PS, step_cycle=STEP_AT, step_div_dead=int(dead),
-               step_first_err_ps=float(after[0]), step_last_err_ps=float(after[-1]),
-               step_settle_cycles=int(outside[-1] + 1) if outside.size else 0)
-    return path, fig
 
 
 # ---- the injector's phase response and a deck's lock phase ----
@@ -866,47 +827,9 @@ class Chain:
         return resp
 
     def checked(self, resp: dict) -> None:
-        """The phase response with the check run's offset, for the jitter run."""
-        try:
-            resp["offset"] = self.lock_check(resp)
-        except BaseException as exc:
-            self.resp.set_exception(exc)
-            raise
+        """The phase response for the jitter run. No check run moves its lock phase: the jitter
+        run's own settle gives its drift, which is removed."""
         self.resp.set_result(resp)
-
-    def lock_check(self, resp: dict) -> float:
-        """Tank deck at the placed code, started at the lock phase the phase response predicts,
-        CHECK_CYCLES cycles: the end of its geometric approach over the second half, less the
-        prediction. In lock the
-        pulses lift the swing, which the slipping run averages out, so the prediction misses by
-        a few ps in every deck alike; the runs started in lock take this offset."""
-        b, m = self.b, self.mode
-        folder = b.folder(f"{m}_fine{self.split_t}_{FREQ_STEPS}")
-        p0 = loop_bhv.phases(tank_edges(folder), source(0.0, 2)[1:], self.tvco)[0]
-        p_pred = resp["p_tank"]
-        shift = loop_bhv.wrap(p0 - p_pred, self.tvco)
-        ns = REF0_NS + (CHECK_CYCLES + 1) * TREF * 1e9 + 0.05
-        run = b.tank(f"{m}_check", mode=m, coarse=self.coarse, split=self.split_t,
-                     tail=self.tail, inj=True, steps=FREQ_STEPS, ns=ns, prio=self.prio,
-                     shift=shift)
-        ph = tank_phases(run, m, source(shift, CHECK_CYCLES + 2)[1:])
-        rel = np.array([loop_bhv.wrap(x - p_pred, self.tvco) for x in ph])
-        # the first pulses build their kick into the swing and move the phase faster than the
-        # restoring share: the approach is fitted over the run's second half, at the ratio the
-        # phase response gives there
-        ratio = 1.0 - resp["gain_tank"]
-        k = np.arange(rel.size)[rel.size // 2:]
-        a = np.column_stack([np.ones(k.size), ratio ** k])
-        (end, _), *_ = np.linalg.lstsq(a, rel[k], rcond=None)
-        b.say(f"{m}_check: tank phase before each injected edge against the predicted lock phase "
-              f"{p_pred * 1e12:.2f} ps, ps: " + " ".join(f"{x * 1e12:+.2f}" for x in rel))
-        b.say(f"{m}_check: settles {end * 1e12:+.2f} ps from the prediction (approach ratio "
-              f"{ratio:.3f} a cycle, from the phase response)")
-        what = (f"run {m}_check (tank deck, started at the predicted lock phase, {CHECK_CYCLES} "
-                f"cycles, {FREQ_STEPS} steps), corner {self.corner}")
-        self.put("lock_offset_ps", end * 1e12, what)
-        self.put("check_ratio", ratio, what)
-        return float(end)
 
     def behavioural(self, resp: dict) -> None:
         """The settling run on the behavioural loop fitted at the corner: f0 to the placement, the
@@ -1148,17 +1071,62 @@ class Chain:
         self.put("pullin_move_ps", (ph[-1] - ph[0]) * 1e12, what)
         self.put("pullin_end_phase_ps", float(ph[-1] % self.tvco) * 1e12, what)
 
-    def step_run(self, shift: float) -> None:
-        m = self.mode
-        run = self.b.whole(f"{m}_step", mode=m, coarse=self.coarse, split=self.split_w,
-                           tail=self.tail, steps=FREQ_STEPS, cycles=STEP_CYCLES + 1, shift=shift,
-                           step_at=STEP_AT, prio=self.prio)
-        _, fig = step_response(run, m, shift)
-        what = (f"run {m}_step (whole deck, {STEP_CYCLES} reference cycles started at the lock "
-                f"phase, {FREQ_STEPS} steps, the reference {STEP_PS:g} ps later from edge "
-                f"{STEP_AT}), corner {self.corner}")
-        for k, v in fig.items():
-            self.put(k, v, what)
+    # ---- the phase step (row step_model) ----
+    def step_run(self, resp: dict) -> None:
+        """Row step_model: a stepped and an unstepped twin of the tank deck at the placed code,
+        side by side from the same state (the tank deck's lock phase from the phase response),
+        where the injection lock acts alone; the reference STEP_PS later from edge STEP_AT in the
+        stepped one. Their difference (tank phase before each reference edge, stepped minus
+        unstepped) is the transistor's response, run until it has recovered half the step
+        (loop_step.cycles_after); the model's response to the same step at a fit from this
+        bench's phase response (loop_step.minimal_fit) is compared cycle by cycle. A response
+        that has not recovered half the step gives no figure and says so on stderr."""
+        b, m = self.b, self.mode
+        ratio = MODES[m]["ratio"]
+        after = loop_step.cycles_after(resp["gain_tank"])
+        n = STEP_AT + after                     # the last reference edge read
+        free = b.folder(f"{m}_fine{self.split_t}_{FREQ_STEPS}")
+        p0 = loop_bhv.phases(tank_edges(free), source(0.0, 2)[1:], self.tvco)[0]
+        if np.isnan(p0):
+            raise measure.WaveformError(f"{free.name}: no tank edge before the first pulse")
+        shift = loop_bhv.wrap(p0 - resp["p_tank"], self.tvco)
+        ns = (REF0_NS * 1e-9 + n * TREF + shift) * 1e9 + 0.1
+
+        def twin(tag: str, step_at: int | None):
+            return lambda: b.tank(tag, mode=m, coarse=self.coarse, split=self.split_t,
+                                  tail=self.tail, inj=True, steps=FREQ_STEPS, ns=ns,
+                                  prio=self.prio, ref=ref_edges_at(shift, n + 2, step_at))
+
+        plain, stepped = parallel([twin(f"{m}_step_plain", None), twin(f"{m}_step", STEP_AT)])
+        ph_u = loop_bhv.phases(tank_edges(plain), source(shift, n + 1)[1:], self.tvco)
+        ph_s = loop_bhv.phases(tank_edges(stepped), source(shift, n + 1, STEP_AT)[1:], self.tvco)
+        step = STEP_PS * 1e-12
+        tr = loop_step.twin_response(ph_s, ph_u, STEP_AT - 1, self.tvco)
+        fit = loop_step.minimal_fit(resp, m, self.f_t, ratio, FREF)
+        model = loop_step.model_response(fit, m, step, after, self.f_t - ratio * FREF)
+        share = loop_step.recovered_share(tr, step)
+        b.say(f"{m}_step: tank phase of the unstepped twin before each injected edge, ps: "
+              + " ".join(f"{x * 1e12:.2f}" for x in loop_bhv.unwrap(ph_u, self.tvco)))
+        b.say(f"{m}_step: response to a {STEP_PS:g} ps step from edge {STEP_AT} (stepped minus "
+              f"unstepped twin; model at the phase response's fit), cycle: transistor / model, "
+              f"ps: " + " ".join(f"{j}: {t * 1e12:+.2f} / {x * 1e12:+.2f}"
+                                 for j, (t, x) in enumerate(zip(tr, model))))
+        what = (f"runs {m}_step and {m}_step_plain (tank deck twins at split {self.split_t}, "
+                f"started at the tank deck's lock phase, the reference {STEP_PS:g} ps later from "
+                f"edge {STEP_AT} in one, {after} cycles after it, {FREQ_STEPS} steps), against the "
+                f"edge model at run {m}_pulse's phase response, corner {self.corner}")
+        self.put("step_cycles_after", after, what)
+        self.put("step_recovered_pct", share * 100, what)
+        self.put("step_model_recovered_pct", loop_step.recovered_share(model, step) * 100, what)
+        self.put("step_last_ps", tr[-1] * 1e12, what)
+        err = loop_step.step_error_pct(model, tr, step)
+        b.say(f"{m}_step: recovered {share * 100:.1f} % of the step in {after} cycles; largest "
+              f"model-to-transistor difference {err:.1f} % of the step")
+        if share < 0.5:
+            print(f"loop bench: {m}_step recovered {share * 100:.1f} % of the step in {after} "
+                  f"cycles, less than half: no step_err_pct", file=sys.stderr, flush=True)
+            return
+        self.put("step_err_pct", err, what)
 
     # ---- the output path's jitter run (6.0 GHz) ----
     def dj_place(self) -> dict:
@@ -1254,18 +1222,36 @@ class Chain:
         in_win = [t for t in req if ref[-2 - DJ_MEASURED] < t < ref[-1]]
         if not in_win:
             raise measure.WaveformError(f"{run.name}: no skip request before a pulse of the window")
-        what = (f"run {m}_jitter (output-path deck, {JITTER_STEPS} steps a cycle, codes placed "
-                f"there, started at its lock phase, {DJ_SETTLE} cycles to settle, then "
-                f"{DJ_MEASURED} measured; skip requests for the pulses of injected edges "
-                f"{', '.join(map(str, drops))}), corner {self.corner}")
-        self.put("dj_pp_ps", measure.dj_pp(win, f0) * 1e12, what)
-        self.put("dj_lock_ppm", measure.lock_ppm(out, ref, ratio, DJ_MEASURED), what)
-        self.put("dj_spur_dbc", measure.spur_dbc(win, f0, FREF), what)
-        self.put("dj_creep_ps", float(ph[-1] - ph[-1 - DJ_MEASURED]) * 1e12, what)
-        for k, v in dj_parts(win, f0, ratio).items():
-            self.put(f"dj_{k}_pp_ps", v * 1e12, what)
-        self.put("dj_start_off_ps", loop_bhv.wrap(ph[1] - p_lock, self.tvco) * 1e12, what)
-        self.put("dj_settle_move_ps", float(ph[-1 - DJ_MEASURED] - ph[1]) * 1e12, what)
+        # the settle's drift: fitted on the skip-free cycles before the window, removed there
+        first = n - DJ_MEASURED                 # the phase before the window's first edge
+        if min(drops) - 1 < first:
+            raise ValueError(f"{m}_jitter: a skipped pulse before the window ({drops})")
+        settle = ph[:first + 1]
+        fit = loop_dj.drift_fit(settle)
+        holdout = loop_dj.holdout_error(settle)
+        ppm = loop_dj.drift_ppm(fit, first, DJ_MEASURED, TREF)
+        b.say(f"{m}_jitter: the settle's drift fit over its {first + 1} phases: L "
+              f"{loop_bhv.wrap(fit['L'] - p_lock, self.tvco) * 1e12:+.2f} ps from the lock phase,"
+              f" A {fit['A'] * 1e12:+.2f} ps, r1 {fit['r1']:.4f}, B {fit['B'] * 1e12:+.2f} ps, r2 "
+              f"{fit['r2']:.3f}, rms {fit['rms'] * 1e12:.3f} ps; its last {loop_dj.HOLDOUT} "
+              f"phases from the ones before within {holdout * 1e12:.3f} ps; over the window "
+              f"{ppm:+.2f} ppm")
+        raw = measure.dj_pp(win, f0)
+        run_text = (f"run {m}_jitter (output-path deck, {JITTER_STEPS} steps a cycle, codes placed "
+                    f"there, started at its lock phase, {DJ_SETTLE} cycles to settle, then "
+                    f"{DJ_MEASURED} measured; skip request for the pulse of injected edge "
+                    f"{', '.join(map(str, drops))}")
+        what_raw = f"{run_text}), corner {self.corner}"
+        self.put("dj_raw_pp_ps", raw * 1e12, what_raw)
+        self.put("dj_drift_ppm", ppm, what_raw + ", the settle's drift fitted over its "
+                 f"{first + 1} skip-free phases before the window")
+        self.put("dj_fit_rms_ps", fit["rms"] * 1e12, what_raw)
+        self.put("dj_fit_holdout_ps", holdout * 1e12, what_raw)
+        self.put("dj_lock_ppm", measure.lock_ppm(out, ref, ratio, DJ_MEASURED), what_raw)
+        self.put("dj_spur_dbc", measure.spur_dbc(win, f0, FREF), what_raw)
+        self.put("dj_creep_ps", float(ph[-1] - ph[-1 - DJ_MEASURED]) * 1e12, what_raw)
+        self.put("dj_start_off_ps", loop_bhv.wrap(ph[0] - p_lock, self.tvco) * 1e12, what_raw)
+        self.put("dj_settle_move_ps", float(ph[first] - ph[0]) * 1e12, what_raw)
         self.put("dj_lock_phase_ps", p_lock * 1e12,
                  f"phase response of run {m}_pulse and the output path's free-running run at the "
                  f"placed code, corner {self.corner}")
@@ -1275,6 +1261,20 @@ class Chain:
         self.put("dj_df_mhz", d["df"] / 1e6, placed)
         self.put("dj_coarse", d["coarse"], placed)
         self.put("dj_split", d["split"], placed)
+        if fit["rms"] > loop_dj.FIT_RMS:
+            raise measure.WaveformError(
+                f"{run.name}: the settle's drift fit does not hold (rms {fit['rms'] * 1e12:.3f} "
+                f"ps): no DJ against the settled clock")
+        settled = loop_dj.remove_drift(win, fit, ref[-1 - DJ_MEASURED], first, TREF)
+        what = (f"{run_text}; DJ read against the settled clock: the settle's drift ({ppm:+.2f} "
+                f"ppm over the window), fitted over its {first + 1} skip-free phases before the "
+                f"window, removed, the skipped pulse's step kept), corner {self.corner}")
+        corrected = measure.dj_pp(settled, f0)
+        b.say(f"{m}_jitter: DJ {raw * 1e12:.3f} ps raw, {corrected * 1e12:.3f} ps against the "
+              f"settled clock (drift {ppm:+.2f} ppm removed)")
+        self.put("dj_pp_ps", corrected * 1e12, what)
+        for k, v in dj_parts(settled, f0, ratio).items():
+            self.put(f"dj_{k}_pp_ps", v * 1e12, what)
 
     def __call__(self) -> None:
         b, m = self.b, self.mode
@@ -1301,9 +1301,7 @@ class Chain:
                 # figure of the mode
                 if "dj" in self.runs:
                     try:
-                        resp = self.response_run()
-                        resp["offset"] = self.lock_check(resp)
-                        self.resp.set_result(resp)
+                        self.resp.set_result(self.response_run())
                     except BaseException as exc:
                         self.resp.set_exception(exc)
                         raise
@@ -1311,18 +1309,22 @@ class Chain:
                 for job in jobs:
                     job.result()
                 return
-            probe = pool.submit(self.probe)
+            probe = pool.submit(self.probe) if "nolock" not in self.runs else None
             try:
                 resp = self.response_run()
             except BaseException as exc:
                 self.resp.set_exception(exc)
                 raise
             if "dj" in self.runs:
-                # the jitter run starts at the lock phase the tank-deck check corrects; the lock
-                # runs fit their own approach and do not wait for it
                 jobs.append(pool.submit(self.checked, dict(resp)))
             else:
                 self.resp.set_result(resp)
+            if "step" in self.runs:
+                jobs.append(pool.submit(self.step_run, resp))
+            if "nolock" in self.runs:           # --no-lock: the jitter and step runs alone
+                for job in jobs:
+                    job.result()
+                return
             jobs.append(pool.submit(self.behavioural, resp))
             p_probe, f_whole = probe.result()
             self.split_w = self.split
@@ -1344,8 +1346,6 @@ class Chain:
             self.put("whole_lock_phase_ps", p_lock * 1e12, what)
             self.put("lock_shift_ps", shift * 1e12, what)
             jobs.append(pool.submit(self.lock_run, f"{m}_lock", shift, p_lock))
-            if "step" in self.runs:
-                jobs.append(pool.submit(self.step_run, shift))
             for job in jobs:
                 job.result()
         finally:
@@ -1359,9 +1359,7 @@ def run_corner(corner: str, work: str | None = None, modes=("hi", "lo"),
     """Every run of this bench at one corner; returns the figures ({mode}_{name} and the rows'
     names), '_runs': the run behind each figure, and '_errors': each chain that failed (with
     keep_going; else the first failure raises once every chain has ended). runs picks among
-    'dj', 'step', 'pullin' (default: as the corner's lists above). The step run's figures:
-    hi_step_csv (the CSV's path), hi_step_ps (size), hi_step_cycle (the first stepped reference
-    edge)."""
+    'dj', 'step', 'pullin', 'nolock' (default: as the corner's lists above)."""
     os.environ["SIGNOFF_CORNER"] = corner
     if runs is None:
         runs = {r for r, where in (("dj", DJ_CORNERS), ("step", STEP_CORNERS),
@@ -1369,7 +1367,7 @@ def run_corner(corner: str, work: str | None = None, modes=("hi", "lo"),
     bench = Bench(work or f"loop_{corner}")
     bench.reuse, bench.resume = reuse, resume
     bench.gate = Gate(workers or WORKERS)
-    chains = {m: Chain(bench, m, corner, runs if m == "hi" else runs & {"pullin"})
+    chains = {m: Chain(bench, m, corner, runs if m == "hi" else runs & {"pullin", "nolock"})
               for m in modes}
     t0 = time.monotonic()
     errors = []
@@ -1392,7 +1390,8 @@ def run_corner(corner: str, work: str | None = None, modes=("hi", "lo"),
             "lock_lo_ppm": "lo_pullin_ppm" if "lo_pullin_ppm" in figures else "lo_inlock_ppm",
             "dj_pp_ps": "hi_dj_pp_ps", "dj_lock_ppm": "hi_dj_lock_ppm",
             "dj_df_mhz": "hi_dj_df_mhz", "dj_spur_dbc": "hi_dj_spur_dbc",
-            "dj_creep_ps": "hi_dj_creep_ps", "power_mw": "hi_power_mw"}
+            "dj_creep_ps": "hi_dj_creep_ps", "power_mw": "hi_power_mw",
+            "step_err_pct": "hi_step_err_pct"}
     for row, key in rows.items():
         if key in figures:
             figures[row], src[row] = figures[key], src[key]
@@ -1412,7 +1411,7 @@ def run_corner(corner: str, work: str | None = None, modes=("hi", "lo"),
 
 
 ROW_NAMES = ("lock_hi_ppm", "lock_lo_ppm", "out_swing_mv", "out_duty_err_pct", "power_mw",
-             "dj_pp_ps", "dj_lock_ppm", "dj_df_mhz", "dj_spur_dbc", "dj_creep_ps")
+             "dj_pp_ps", "dj_lock_ppm", "dj_df_mhz", "dj_spur_dbc", "dj_creep_ps", "step_err_pct")
 
 
 def main() -> int:
@@ -1425,8 +1424,11 @@ def main() -> int:
                     "run (while designing)")
     ap.add_argument("--jitter", action="store_true", help="add the output path's jitter run at "
                     "a corner that has none by default")
-    ap.add_argument("--step", action="store_true", help="add the phase step run (row step_model, "
-                    "compared by benches/model_bench.py)")
+    ap.add_argument("--step", action="store_true", help="add the phase step twins (row "
+                    "step_model) at a corner that has none by default")
+    ap.add_argument("--no-lock", action="store_true", help="leave out the whole-deck runs and the "
+                    "behavioural settle: placement, phase response, jitter and step runs alone "
+                    "(while designing)")
     ap.add_argument("--pullin", action="store_true", help="pull in from the free-running phase "
                     "over LOCK_CYCLES instead of the runs started at the lock phase")
     ap.add_argument("--base", default=None, help="run folder name (default loop_CORNER)")
@@ -1445,9 +1447,8 @@ def main() -> int:
         return 3
     ngspice.report_cpu_minutes("loop", corner)
     modes = tuple(m for m in ("hi", "lo") if args.only in (None, m))
-    # the phase step run judges no row in CI (benches/model_bench.py --loop compares it): --step
-    runs = {r for r, where in (("dj", DJ_CORNERS), ("pullin", LOCK_FROM_ERROR_CORNERS))
-            if corner in where}
+    runs = {r for r, where in (("dj", DJ_CORNERS), ("step", STEP_CORNERS),
+                               ("pullin", LOCK_FROM_ERROR_CORNERS)) if corner in where}
     if args.jitter:
         runs.add("dj")
     if args.no_jitter:
@@ -1456,6 +1457,8 @@ def main() -> int:
         runs.add("pullin")
     if args.step:
         runs.add("step")
+    if args.no_lock:
+        runs.add("nolock")
     if not os.environ.get("SIGNOFF_NETLIST"):
         # one netlist for every run of this invocation: a block edited meanwhile does not mix in
         snap = ROOT / "build" / "runs" / (args.base or f"loop_{corner}") / "cells_snapshot.spice"
@@ -1505,8 +1508,8 @@ ROWS = [("lock_hi_ppm", "6.0 GHz lock error, last 20 cycles", "ppm", "<= 10"),
         ("lo_lock2_ppm", "4.0 GHz lock error of the lock run, last 20 cycles", "ppm", ""),
         ("lo_lock3_ppm", "4.0 GHz lock error of the third run, last 20 cycles", "ppm", ""),
         ("hi_fl_mhz", "6.0 GHz one-sided lock range from the phase-response run", "MHz", ""),
-        ("hi_step_settle_cycles", "6.0 GHz cycles to settle within 10 % after a reference step",
-         "", ""),
+        ("step_err_pct", "model against transistors, 20 ps reference step, largest difference",
+         "%", "<= 20 (row at ss)"),
         ("ms_per_step_tank", "milliseconds a step of the tank deck", "ms", ""),
         ("ms_per_step", "milliseconds a step of the whole deck", "ms", ""),
         ("ms_per_step_out", "milliseconds a step of the output-path deck", "ms", "")]

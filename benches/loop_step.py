@@ -11,22 +11,21 @@ import numpy as np
 from model import edge, measure
 
 TWO_PI = 2 * math.pi
-# The lock approach restores about a third of the share a cycle that the slipping run's phase map
-# gives (doc/failures/loop-lock-approach-two-exponentials.md); the twins run that long, with margin.
-SLOWER = 3.0
-MARGIN = 1.2
-MIN_AFTER, MAX_AFTER = 20, 60
+# The twins run this many half-lives at the restoring share of the phase response after the step:
+# the tank deck's twins restored 0.8 of that share (ss, 6.0 GHz), and a response at half of it
+# still recovers 58 % of the step in that time.
+HALF_LIVES = 2.5
+MIN_AFTER, MAX_AFTER = 16, 60
 PRE_STEP_TOL = 0.05e-12  # the twins differ by less than this before the step (s)
 
 
-def cycles_after(gain: float, slower: float = SLOWER, margin: float = MARGIN) -> int:
-    """Reference cycles after the step that let the transistor recover half of it: the half-life
-    at the phase response's restoring share `gain`, slowed `slower` times, with margin."""
+def cycles_after(gain: float, half_lives: float = HALF_LIVES) -> int:
+    """Reference cycles after the step that let the transistor recover half of it, with margin:
+    half_lives half-lives at the phase response's restoring share `gain` a cycle."""
     if not 0.0 < gain < 1.0:
         raise ValueError(f"restoring share {gain:.4g} a cycle: no approach to lock")
-    rate = gain / slower
-    half = math.log(0.5) / math.log(1.0 - rate)
-    return int(min(MAX_AFTER, max(MIN_AFTER, math.ceil(half * margin))))
+    half = math.log(0.5) / math.log(1.0 - gain)
+    return int(min(MAX_AFTER, max(MIN_AFTER, math.ceil(half * half_lives))))
 
 
 def twin_response(stepped: np.ndarray, plain: np.ndarray, first: int, tvco: float) -> np.ndarray:

@@ -76,7 +76,7 @@ def test_error_and_recovery():
 
 
 def test_cycles_after_from_the_share():
-    assert 35 <= loop_step.cycles_after(0.061) <= 45
+    assert loop_step.cycles_after(0.061) == 28
     assert loop_step.cycles_after(0.5) == loop_step.MIN_AFTER
     with pytest.raises(ValueError):
         loop_step.cycles_after(-0.01)

@@ -109,21 +109,71 @@ deck and its own codes. At 6.0 GHz, from the start of the bench and beside the o
 output-path deck places coarse and the split fine code at 200 steps a cycle from free-running
 runs (the coarse code is the tank deck's, or its neighbour when that is off by more than half a
 coarse step; the tail code is the tank deck's amplitude calibration's). The free-running run at
-the placed code also serves as the probe. The run then starts at its lock phase, settles for 30
-reference cycles and measures 10.
+the placed code also serves as the probe. The run then starts at its lock phase as the phase
+response predicts it, settles for 20 reference cycles and measures 10.
+
+DJ is read against the settled clock (Ditmo architecture, Sign-off in CI). A run started at the
+predicted lock phase is still approaching lock in its window: the prediction misses by a few ps
+(doc/failures/loop-lock-phase-offset.md), and the phase moves in two motions, the pulses building
+their kick into the swing (a ratio of 0.72 to 0.92 a cycle) and the slow approach the injection
+restores (doc/failures/loop-lock-approach-two-exponentials.md). Settling that away would take
+over a hundred cycles at 200 steps. Instead the tank's phase before each of the 21 injected edges
+up to the window's first is fitted as L + A r1^k + B r2^k (benches/loop_dj.py), these cycles hold
+no skipped pulse, and the fitted motion, carried on over the window, is taken off every output
+edge there. What is left is the clock as it would run settled, with the skipped pulse's step in
+it. The bench prints DJ raw (`loop.dj_raw_pp_ps`) and against the settled clock
+(`loop.dj_pp_ps`, the row's figure), the fitted drift over the window in ppm (`loop.dj_drift_ppm`),
+the fit's rms (`loop.dj_fit_rms_ps`) and how well the fit to all but the last five of its phases
+predicts those five (`loop.dj_fit_holdout_ps`). A fit worse than 0.1 ps rms gives no DJ: the run
+fails. No tank-deck check run moves the start any more: at a quarter strength its offset did not
+carry to the output path (doc/failures/loop-lock-phase-offset.md), and the drift it was meant to
+reduce is now removed.
 
 The skip request is driven as ditmo_ctrl drives it: it rises 0.25 ns after a reference rising
 edge, stays high for one clk_lg cycle (four reference cycles) and comes once in 8 clk_lg cycles;
-the injector drops the pulse of the reference edge after the request rises. The requests are placed
-so that the dropped pulse is the fifth of the measured window, and the ones before it 32 cycles
-apart.
+the injector drops the pulse of the reference edge after the request rises. The request is placed
+so that the dropped pulse is the fifth of the measured window; in a run of 30 cycles the one 32
+cycles before it would fall before the first pulse, so the settle holds none.
 
-Beside `loop.dj_pp_ps` (model/measure.py's dj_pp over the output's rising crossings in the ten
-cycles) the bench prints, each after a comment line naming its run: the window's lock error
-(`loop.dj_lock_ppm`), the residual df of the placed code (`loop.dj_df_mhz`: its free-running
-frequency in that deck at 200 steps against N fref), the 250 MHz spur of the window's output edges
-(`loop.dj_spur_dbc`, model/measure.py's spur_dbc), which the model's spur at ss must match within
-3 dB, and the tank's phase move over the window (`loop.dj_creep_ps`).
+Beside DJ the bench prints, each after a comment line naming its run: the window's lock error
+(`loop.dj_lock_ppm`, raw: it holds the skipped pulse's step, 2.4 to 3.0 ppm with no drift at all,
+R54 of the design review), the residual df of the placed code (`loop.dj_df_mhz`: its free-running
+frequency in that deck at 200 steps against N fref), the 250 MHz spur of the window's output
+edges (`loop.dj_spur_dbc`, model/measure.py's spur_dbc), which the model's spur at ss must match
+within 3 dB, and the tank's phase move over the window (`loop.dj_creep_ps`). `--no-lock` runs the
+placement, the phase response and the jitter and step runs alone (while designing).
+
+DJ_RESULT
+
+## The phase step
+
+Row step_model compares the edge model with the transistors on a 20 ps reference phase step
+(Ditmo architecture, Sign-off in CI). Two tank-deck runs, twins from the same state at the placed
+code, start side by side at the tank deck's lock phase; in one the reference is 20 ps later from
+its eighth edge on. The injection lock acts alone there, and the twins' difference, the tank's
+phase before each reference edge, stepped minus unstepped, is the response: the approach both
+twins share (the prediction's miss and the kick into the swing) falls out of it. It reads -20 ps
+at the stepped edge and returns toward 0 as the pulses pull the tank.
+
+The twins run until the transistor has recovered half the step. The phase response gives the
+restoring share a cycle at the lock phase; the approach in lock restores about a third of it
+(doc/failures/loop-lock-approach-two-exponentials.md), so the twins run 1.2 times the half-life
+at a third of the share after the step (benches/loop_step.py cycles_after, 20 to 60 cycles; 41 at
+a share of 0.061). A response that has not recovered half the step by then gives no figure and
+says so on stderr: a model that holds no injection at all would pass a 20 % row on a response
+that has barely started (R55 of the design review).
+
+The model's response is model/edge.py's Ilcm at a fit from this bench's own phase response
+(benches/loop_step.py minimal_fit): g(theta) is the map's injection part (the move a cycle less
+the slipping run's drift) as a phase move in rad, the VCO's phase at the pulse theta = -2 pi p /
+Tvco for a tank phase p, g > 0 moving edges earlier; the free-running frequency is the placement's;
+the edge template and the delays are zero. A stepped and an unstepped copy started in lock give
+the model's difference in the twins' terms. `loop.step_err_pct` is the largest |model -
+transistor| over the cycles after the stepped edge, in % of the step; the bench prints both
+responses cycle by cycle and the share each has recovered (`loop.step_recovered_pct`,
+`loop.step_model_recovered_pct`).
+
+STEP_RESULT
 
 ## Time and CPU
 

@@ -1218,7 +1218,7 @@ class Chain:
                                         f"{ratio * DJ_MEASURED} expected")
         # the skip request as the deck drove it, against the window
         ts, vs = measure.read_waveform(run / "clocks.txt", column=3)
-        req = measure.edges(ts, vs, ngspice.current_vdd() / 2) if np.ptp(vs) > 0.5 else []
+        req = loop_dj.rising_crossings(ts, vs, ngspice.current_vdd() / 2)
         in_win = [t for t in req if ref[-2 - DJ_MEASURED] < t < ref[-1]]
         if not in_win:
             raise measure.WaveformError(f"{run.name}: no skip request before a pulse of the window")

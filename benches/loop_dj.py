@@ -65,3 +65,14 @@ def remove_drift(edges: np.ndarray, fit: dict, t0: float, k0: float, tref: float
     e = np.asarray(edges, dtype=float)
     k = k0 + (e - t0) / tref
     return e - (trajectory(fit, k) - trajectory(fit, k0))
+
+
+def rising_crossings(t: np.ndarray, v: np.ndarray, level: float) -> np.ndarray:
+    """Times where v rises through level, linearly interpolated; any number, none included (the
+    skip request of a run may rise once)."""
+    t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
+    if t.size != v.size or t.size < 2 or np.any(np.diff(t) <= 0) or not np.all(np.isfinite(v)):
+        raise measure.WaveformError("rising crossings: a waveform without increasing times and "
+                                    "finite values")
+    i = np.nonzero((v[:-1] < level) & (v[1:] >= level))[0]
+    return t[i] + (level - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i])

@@ -61,3 +61,12 @@ def test_garbled_phases_fail():
         loop_dj.drift_fit(np.array([1e-12, np.nan] + [2e-12] * 10))
     with pytest.raises(measure.WaveformError):
         loop_dj.drift_fit(np.zeros(5))
+
+
+def test_one_rising_crossing_is_read():
+    t = np.linspace(0, 10e-9, 1001)
+    v = np.where((t > 4e-9) & (t < 8e-9), 1.2, 0.0)
+    assert loop_dj.rising_crossings(t, v, 0.6) == pytest.approx([4.005e-9], abs=1e-12)
+    assert loop_dj.rising_crossings(t, np.zeros_like(t), 0.6).size == 0
+    with pytest.raises(measure.WaveformError):
+        loop_dj.rising_crossings(t[::-1], v, 0.6)

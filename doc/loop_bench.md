@@ -136,14 +136,22 @@ so that the dropped pulse is the fifth of the measured window; in a run of 30 cy
 cycles before it would fall before the first pulse, so the settle holds none.
 
 Beside DJ the bench prints, each after a comment line naming its run: the window's lock error
-(`loop.dj_lock_ppm`, raw: it holds the skipped pulse's step, 2.4 to 3.0 ppm with no drift at all,
-R54 of the design review), the residual df of the placed code (`loop.dj_df_mhz`: its free-running
+(`loop.dj_lock_ppm`, raw: it holds the skipped pulse's step, 2.4 to 3.0 ppm with no drift at all;
+Design review of the architecture, Round 4), the residual df of the placed code (`loop.dj_df_mhz`: its free-running
 frequency in that deck at 200 steps against N fref), the 250 MHz spur of the window's output
 edges (`loop.dj_spur_dbc`, model/measure.py's spur_dbc), which the model's spur at ss must match
 within 3 dB, and the tank's phase move over the window (`loop.dj_creep_ps`). `--no-lock` runs the
 placement, the phase response and the jitter and step runs alone (while designing).
 
-DJ_RESULT
+Measured at ss, 6.0 GHz (benches/loop.py --corner ss --only hi --no-lock --reuse --resume,
+build/runs/loop_ss, 2026-12-23: run hi_jitter simulated 00:54 to 01:21 UTC on ba7d415, read on
+e316b18 with the same deck): from the prediction the phase rose 3.05 ps over the 20 settling
+cycles, the last of them by 0.03 ps a cycle. The fit (rms 0.008 ps; its last five phases predicted
+within 0.052 ps) puts the lock phase 3.13 ps above the prediction and the drift over the window at
+-4.13 ppm. DJ 0.771 ps raw, 0.758 ps against the settled clock; the window's lock error -5.05 ppm
+raw, spur -47.8 dBc, creep 0.16 ps. Fitted on the first 9 to 15 phases of the same run instead,
+the fit missed the next ten cycles' motion by 0.10 to 0.15 ps (on the printed phases), so the
+settle stays at 20 cycles.
 
 ## The phase step
 
@@ -155,13 +163,13 @@ phase before each reference edge, stepped minus unstepped, is the response: the 
 twins share (the prediction's miss and the kick into the swing) falls out of it. It reads -20 ps
 at the stepped edge and returns toward 0 as the pulses pull the tank.
 
-The twins run until the transistor has recovered half the step. The phase response gives the
-restoring share a cycle at the lock phase; the approach in lock restores about a third of it
-(doc/failures/loop-lock-approach-two-exponentials.md), so the twins run 1.2 times the half-life
-at a third of the share after the step (benches/loop_step.py cycles_after, 20 to 60 cycles; 41 at
-a share of 0.061). A response that has not recovered half the step by then gives no figure and
-says so on stderr: a model that holds no injection at all would pass a 20 % row on a response
-that has barely started (R55 of the design review).
+The twins run until the transistor has recovered half the step, with margin: 2.5 half-lives at
+the restoring share a cycle that the phase response gives at the lock phase (benches/loop_step.py
+cycles_after, 16 to 60 cycles; 28 at a share of 0.061). The twins measured below recover at 0.8 of
+that share; one that recovered at half of it would still pass half the step in that time. A
+response that has not recovered half the step gives no figure and says so on stderr: a model
+with no injection at all would pass a 20 % row on a response that has barely started (Design
+review of the architecture, Round 4).
 
 The model's response is model/edge.py's Ilcm at a fit from this bench's own phase response
 (benches/loop_step.py minimal_fit): g(theta) is the map's injection part (the move a cycle less
@@ -173,7 +181,14 @@ transistor| over the cycles after the stepped edge, in % of the step; the bench 
 responses cycle by cycle and the share each has recovered (`loop.step_recovered_pct`,
 `loop.step_model_recovered_pct`).
 
-STEP_RESULT
+Measured at ss, 6.0 GHz (benches/loop.py --corner ss --only hi --no-lock --no-jitter --reuse
+--resume on ad646d1, build/runs/loop_ss, 2026-12-23 01:10 to 01:17 UTC): restoring share 0.061 a
+cycle, so 28 cycles after the step; the transistor recovered 75.2 % of the step and the model
+81.8 %; step_err_pct 7.4 %, largest about 20 cycles after the step, the model ahead. A first pair
+of 41 cycles (ba7d415, 00:54 UTC) recovered 87.2 % with the same 7.4 %: the twins recover 0.8 of
+the phase response's share, not the third the lock approach showed, hence 2.5 half-lives. The
+unstepped twin moved from 37.89 to 43.92 ps, toward the tank deck's own lock phase about 6 ps
+above the prediction, which the difference takes out.
 
 ## Time and CPU
 

@@ -53,8 +53,8 @@ LOCK_LIMIT = 0.8e-12     # the rows' 10 ppm at 6.0 GHz: a phase move of 0.8 ps o
 SETTLED_SHARE = 0.6      # a lock run whose phase line moves more than this share of it over the
                          # measured cycles has not settled: a third run from the joint fit
 FIT_RMS = 0.1e-12        # a fit worse than this (s rms) is not used
-# Jitter run started at the lock phase: the settle's drift is fitted on its cycles before the
-# window, two motions (the kick into the swing, r2 up to 0.92, and the slow approach) over 20
+# Jitter run started at the lock phase, then measured. The settle's drift is fitted on its phases
+# before the window: fitted on 9 to 15 of them at ss, it missed the window's motion by 0.1 ps.
 DJ_SETTLE, DJ_MEASURED = 20, 10
 SKIP_EVERY = 32          # reference cycles a skip request (once in 8 clk_lg cycles)
 SKIP_DELAY = 0.25e-9     # the request rises this long after a reference rising edge (clk_lg flops)

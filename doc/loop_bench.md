@@ -143,15 +143,17 @@ edges (`loop.dj_spur_dbc`, model/measure.py's spur_dbc), which the model's spur 
 within 3 dB, and the tank's phase move over the window (`loop.dj_creep_ps`). `--no-lock` runs the
 placement, the phase response and the jitter and step runs alone (while designing).
 
-Measured at ss, 6.0 GHz (benches/loop.py --corner ss --only hi --no-lock --reuse --resume,
-build/runs/loop_ss, 2026-12-23: run hi_jitter simulated 00:54 to 01:21 UTC on ba7d415, read on
-e316b18 with the same deck): from the prediction the phase rose 3.05 ps over the 20 settling
-cycles, the last of them by 0.03 ps a cycle. The fit (rms 0.008 ps; its last five phases predicted
-within 0.052 ps) puts the lock phase 3.13 ps above the prediction and the drift over the window at
--4.13 ppm. DJ 0.771 ps raw, 0.758 ps against the settled clock; the window's lock error -5.05 ppm
-raw, spur -47.8 dBc, creep 0.16 ps. Fitted on the first 9 to 15 phases of the same run instead,
-the fit missed the next ten cycles' motion by 0.10 to 0.15 ps (on the printed phases), so the
-settle stays at 20 cycles.
+Measured at ss, 6.0 GHz (benches/loop.py --corner ss --only hi --no-lock --base loop_ss_clean on
+e316b18, from scratch, 2026-12-23 01:23 to 02:00 UTC, `# cpu_minutes loop ss: 49.9` for the
+placement, the phase response, the jitter run and the step twins): from the prediction the phase
+rose 3.05 ps over the 20 settling cycles, the last of them by 0.03 ps a cycle. The fit (rms
+0.008 ps; its last five phases predicted within 0.052 ps) puts the lock phase 3.13 ps above the
+prediction and the drift over the window at -4.13 ppm. DJ 0.771 ps raw, 0.758 ps against the
+settled clock; the window's lock error -5.05 ppm raw, spur -47.8 dBc, creep 0.16 ps, df of the
+placed code +0.132 MHz. Run hi_jitter took 21.2 minutes at 7.95 ms a step, the output path's
+placement three runs of 2.0 to 2.5 minutes. Fitted on the first 9 to 15 phases of the same run
+instead, the fit missed the next ten cycles' motion by 0.10 to 0.15 ps (on the printed phases),
+so the settle stays at 20 cycles.
 
 ## The phase step
 
@@ -181,14 +183,14 @@ transistor| over the cycles after the stepped edge, in % of the step; the bench 
 responses cycle by cycle and the share each has recovered (`loop.step_recovered_pct`,
 `loop.step_model_recovered_pct`).
 
-Measured at ss, 6.0 GHz (benches/loop.py --corner ss --only hi --no-lock --no-jitter --reuse
---resume on ad646d1, build/runs/loop_ss, 2026-12-23 01:10 to 01:17 UTC): restoring share 0.061 a
-cycle, so 28 cycles after the step; the transistor recovered 75.2 % of the step and the model
-81.8 %; step_err_pct 7.4 %, largest about 20 cycles after the step, the model ahead. A first pair
-of 41 cycles (ba7d415, 00:54 UTC) recovered 87.2 % with the same 7.4 %: the twins recover 0.8 of
-the phase response's share, not the third the lock approach showed, hence 2.5 half-lives. The
-unstepped twin moved from 37.89 to 43.92 ps, toward the tank deck's own lock phase about 6 ps
-above the prediction, which the difference takes out.
+Measured at ss, 6.0 GHz (the same run as above): restoring share 0.061 a cycle, so 28 cycles
+after the step; each twin 45927 steps, 4.5 and 4.6 minutes at 5.9 to 6.0 ms a step. The
+transistor recovered 75.2 % of the step and the model 81.8 %; step_err_pct 7.4 %, largest about 20
+cycles after the step, the model ahead. A first pair of 41 cycles (ba7d415, build/runs/loop_ss,
+2026-12-23 00:54 UTC) recovered 87.2 % with the same 7.4 %: the twins recover at 0.8 of the phase
+response's share, not the third the lock approach showed, hence 2.5 half-lives. The unstepped
+twin moved from 37.89 to 43.92 ps, toward the tank deck's own lock phase about 6 ps above the
+prediction, which the difference takes out.
 
 ## Time and CPU
 

@@ -154,21 +154,88 @@ deck and its own codes. At 6.0 GHz, from the start of the bench and beside the o
 output-path deck places coarse and the split fine code at 200 steps a cycle from free-running
 runs (the coarse code is the tank deck's, or its neighbour when that is off by more than half a
 coarse step; the tail code is the tank deck's amplitude search's). The free-running run at
-the placed code also serves as the probe. The run then starts at its lock phase, settles for 30
-reference cycles and measures 10.
+the placed code also serves as the probe. The run then starts at its lock phase as the phase
+response predicts it, settles for 20 reference cycles and measures 10.
+
+DJ is read against the settled clock (Ditmo architecture, Sign-off in CI). A run started at the
+predicted lock phase is still approaching lock in its window: the prediction misses by a few ps
+(doc/failures/loop-lock-phase-offset.md), and the phase moves in two motions, the pulses building
+their kick into the swing (a ratio of 0.72 to 0.92 a cycle) and the slow approach the injection
+restores (doc/failures/loop-lock-approach-two-exponentials.md). Settling that away would take
+over a hundred cycles at 200 steps. Instead the tank's phase before each of the 21 injected edges
+up to the window's first is fitted as L + A r1^k + B r2^k (benches/loop_dj.py), these cycles hold
+no skipped pulse, and the fitted motion, carried on over the window, is taken off every output
+edge there. What is left is the clock as it would run settled, with the skipped pulse's step in
+it. The bench prints DJ raw (`loop.dj_raw_pp_ps`) and against the settled clock
+(`loop.dj_pp_ps`, the row's figure), the fitted drift over the window in ppm (`loop.dj_drift_ppm`),
+the fit's rms (`loop.dj_fit_rms_ps`) and how well the fit to all but the last five of its phases
+predicts those five (`loop.dj_fit_holdout_ps`). A fit worse than 0.1 ps rms gives no DJ: the run
+fails. No tank-deck check run moves the start any more: at a quarter strength its offset did not
+carry to the output path (doc/failures/loop-lock-phase-offset.md), and the drift it was meant to
+reduce is now removed.
 
 The skip request is driven as ditmo_ctrl drives it: it rises 0.25 ns after a reference rising
 edge, stays high for one clk_lg cycle (four reference cycles) and comes once in 8 clk_lg cycles;
-the injector drops the pulse of the reference edge after the request rises. The requests are placed
-so that the dropped pulse is the fifth of the measured window, and the ones before it 32 cycles
-apart.
+the injector drops the pulse of the reference edge after the request rises. The request is placed
+so that the dropped pulse is the fifth of the measured window; in a run of 30 cycles the one 32
+cycles before it would fall before the first pulse, so the settle holds none.
 
-Beside `loop.dj_pp_ps` (model/measure.py's dj_pp over the output's rising crossings in the ten
-cycles) the bench prints, each after a comment line naming its run: the window's lock error
-(`loop.dj_lock_ppm`), the residual df of the placed code (`loop.dj_df_mhz`: its free-running
-frequency in that deck at 200 steps against N fref), the 250 MHz spur of the window's output edges
-(`loop.dj_spur_dbc`, model/measure.py's spur_dbc), which the model's spur at ss must match within
-3 dB, and the tank's phase move over the window (`loop.dj_creep_ps`).
+Beside DJ the bench prints, each after a comment line naming its run: the window's lock error
+(`loop.dj_lock_ppm`, raw: it holds the skipped pulse's step, 2.4 to 3.0 ppm with no drift at all;
+Design review of the architecture, Round 4), the residual df of the placed code (`loop.dj_df_mhz`: its free-running
+frequency in that deck at 200 steps against N fref), the 250 MHz spur of the window's output
+edges (`loop.dj_spur_dbc`, model/measure.py's spur_dbc), which the model's spur at ss must match
+within 3 dB, and the tank's phase move over the window (`loop.dj_creep_ps`). `--no-lock` runs the
+placement, the phase response and the jitter and step runs alone (while designing).
+
+Measured at ss, 6.0 GHz (benches/loop.py --corner ss --only hi --no-lock --base loop_ss_clean on
+e316b18, from scratch, 2026-12-23 01:23 to 02:00 UTC, `# cpu_minutes loop ss: 49.9` for the
+placement, the phase response, the jitter run and the step twins): from the prediction the phase
+rose 3.05 ps over the 20 settling cycles, the last of them by 0.03 ps a cycle. The fit (rms
+0.008 ps; its last five phases predicted within 0.052 ps) puts the lock phase 3.13 ps above the
+prediction and the drift over the window at -4.13 ppm. DJ 0.771 ps raw, 0.758 ps against the
+settled clock; the window's lock error -5.05 ppm raw, spur -47.8 dBc, creep 0.16 ps, df of the
+placed code +0.132 MHz. Run hi_jitter took 21.2 minutes at 7.95 ms a step, the output path's
+placement three runs of 2.0 to 2.5 minutes. Fitted on the first 9 to 15 phases of the same run
+instead, the fit missed the next ten cycles' motion by 0.10 to 0.15 ps (on the printed phases),
+so the settle stays at 20 cycles.
+
+## The phase step
+
+Row step_model compares the edge model with the transistors on a 20 ps reference phase step
+(Ditmo architecture, Sign-off in CI). Two tank-deck runs, twins from the same state at the placed
+code, start side by side at the tank deck's lock phase; in one the reference is 20 ps later from
+its eighth edge on. The injection lock acts alone there, and the twins' difference, the tank's
+phase before each reference edge, stepped minus unstepped, is the response: the approach both
+twins share (the prediction's miss and the kick into the swing) falls out of it. It reads -20 ps
+at the stepped edge and returns toward 0 as the pulses pull the tank.
+
+The twins run until the transistor has recovered half the step, with margin: 2.5 half-lives at
+the restoring share a cycle that the phase response gives at the lock phase (benches/loop_step.py
+cycles_after, 16 to 60 cycles; 28 at a share of 0.061). The twins measured below recover at 0.8 of
+that share; one that recovered at half of it would still pass half the step in that time. A
+response that has not recovered half the step gives no figure and says so on stderr: a model
+with no injection at all would pass a 20 % row on a response that has barely started (Design
+review of the architecture, Round 4).
+
+The model's response is model/edge.py's Ilcm at a fit from this bench's own phase response
+(benches/loop_step.py minimal_fit): g(theta) is the map's injection part (the move a cycle less
+the slipping run's drift) as a phase move in rad, the VCO's phase at the pulse theta = -2 pi p /
+Tvco for a tank phase p, g > 0 moving edges earlier; the free-running frequency is the placement's;
+the edge template and the delays are zero. A stepped and an unstepped copy started in lock give
+the model's difference in the twins' terms. `loop.step_err_pct` is the largest |model -
+transistor| over the cycles after the stepped edge, in % of the step; the bench prints both
+responses cycle by cycle and the share each has recovered (`loop.step_recovered_pct`,
+`loop.step_model_recovered_pct`).
+
+Measured at ss, 6.0 GHz (the same run as above): restoring share 0.061 a cycle, so 28 cycles
+after the step; each twin 45927 steps, 4.5 and 4.6 minutes at 5.9 to 6.0 ms a step. The
+transistor recovered 75.2 % of the step and the model 81.8 %; step_err_pct 7.4 %, largest about 20
+cycles after the step, the model ahead. A first pair of 41 cycles (ba7d415, build/runs/loop_ss,
+2026-12-23 00:54 UTC) recovered 87.2 % with the same 7.4 %: the twins recover at 0.8 of the phase
+response's share, not the third the lock approach showed, hence 2.5 half-lives. The unstepped
+twin moved from 37.89 to 43.92 ps, toward the tank deck's own lock phase about 6 ps above the
+prediction, which the difference takes out.
 
 ## Time and CPU
 

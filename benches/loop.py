@@ -92,6 +92,16 @@ REF0_NS = 9.0
 # Slow nodes of the VCO (gate RC networks, tail capacitors): their levels at the end of the
 # amplitude search start every later run of that mode, so that a run spends its steps on its figure.
 CORE_NODES = ["gp1", "gn1", "sn1", "gp2", "gn2", "sn2"]
+TANK_NODES = ("a1", "b1", "a2", "b2")   # the tanks' common mode, also carried: it settles with a
+                                       # time constant of about 20 ns (ss 125 C) after a start from
+                                       # its operating point, and moves the tank ~2 MHz meanwhile
+
+
+def ic_line(levels: dict, top: str = "", core: str = "xtank.xvco.xcore.") -> str:
+    """The .ic line of a deck from a mode's levels: the slow core nodes under TOP + CORE, the
+    tank nodes (their common mode) under TOP."""
+    return ".ic " + " ".join(f"v({top}{n if n in TANK_NODES else core + n})={v:.5f}"
+                             for n, v in levels.items())
 # priorities of the runs for a free ngspice slot (lower first): the jitter chain is the longest
 PRIO_DJ, PRIO_HI, PRIO_LO = 0, 1, 2
 # The edge model's detector figures that this bench does not measure: noise, window samplers,
@@ -255,8 +265,7 @@ class Bench:
     def _ic(self, deck: str, mode: str, prefix: str) -> str:
         if mode not in self.ic:
             return deck
-        return deck.replace("*IC", ".ic " + " ".join(
-            f"v({prefix}{n})={v:.5f}" for n, v in self.ic[mode].items()))
+        return deck.replace("*IC", ic_line(self.ic[mode], prefix))
 
     def tank(self, tag: str, *, mode: str, coarse: int, split: int, tail: int | None,
              inj: bool, steps: int, ns: float, prio: int, shift: float = 0.0,
@@ -283,7 +292,7 @@ class Bench:
                                        "not found")
             deck = deck.replace("\nrun\n", "\n" + "\n".join(search_control()) + "\n")
         else:
-            deck = self._ic(deck, mode, "xtank.xvco.xcore.")
+            deck = self._ic(deck, mode, "")
         return self._run("tank", deck, tag, tstep, tstop, None, prio,
                          stops=5 if tail is None else 0)
 
@@ -315,8 +324,7 @@ class Bench:
         deck = deck.replace("SLOW_NODES", slow)
         levels = ic if ic is not None else self.ic.get(mode)
         if levels:
-            deck = deck.replace("*IC", ".ic " + " ".join(
-                f"v(xloop.xtank.xvco.xcore.{k})={v:.5f}" for k, v in levels.items()))
+            deck = deck.replace("*IC", ic_line(levels, "xloop."))
         # the placed code is the filter's reset value, so it holds from the first clk_lg edge
         return self._run("whole", deck, tag, tstep, tstop, ("ditmo_track", {"CODE_RST": split}),
                          prio)
@@ -343,7 +351,7 @@ class Bench:
             deck = deck.replace(line, line.rsplit(" ", 1)[0] + " " + text)
         deck = deck.replace("SLOW_NODES", " ".join(f"v(xout.xtank.xvco.xcore.{n})"
                                                    for n in CORE_NODES))
-        deck = self._ic(deck, mode, "xout.xtank.xvco.xcore.")
+        deck = self._ic(deck, mode, "xout.")
         return self._run("out", deck, tag, tstep, tstop, None, prio)
 
     def aperture(self) -> float:
@@ -476,10 +484,14 @@ def calibrate_tail(bench: Bench, mode: str, prio: int) -> int:
     amp = float(np.ptp(v1[tt >= tt[-1] - 4e-9])) / 2
     if amp < MIN_SWING / 2:
         raise measure.WaveformError(f"{mode}: the VCO does not oscillate at tail code {code}")
-    _, (cm,) = ngspice.read_wrdata(folder / "tank_cm.txt")
+    ct, (cm, cm2) = ngspice.read_wrdata(folder / "tank_cm.txt")
     st, cols = ngspice.read_wrdata(folder / "slow.txt")
     sel = st >= st[-1] - 4e-9
     bench.ic[mode] = {n: float(np.mean(c[sel])) for n, c in zip(CORE_NODES, cols)}
+    # the tanks' common mode over the same whole cycles (doc/failures/loop-tank-cm-start.md)
+    csel = ct >= ct[-1] - 4e-9
+    bench.ic[mode].update(a1=float(np.mean(cm[csel])), b1=float(np.mean(cm[csel])),
+                          a2=float(np.mean(cm2[csel])), b2=float(np.mean(cm2[csel])))
     bench.cal_edge[mode] = last_edge * 1e9
     bench.say(f"{mode}: amplitude search: trials (code, sat_ok V) "
               + ", ".join(f"({c}, {v:.3f})" for c, v in sar)
@@ -1065,60 +1077,99 @@ class Chain:
     def lock_rows(self, shift: float, p_lock: float) -> None:
         """The specification's second run: two whole-deck runs of SIGN_CYCLES reference cycles
         from the same probe, started at +e and -e about the predicted lock phase, the DTC trimmed
-        onto it. lock_count: each cycle of each run holds one divided edge, the ratio's tank edges
-        between divided edges and both window samplers in. lock_sign: their difference, about
-        2 e r1^k (the pulses' kick and the prediction's miss cancel in it), must shrink, and the
-        detector's first decision must point against e (late at +e, early at -e). The output's
-        swing, duty and power come from these runs, the edge model's fit from their delays; at
+        onto it; where the pair does not straddle the detector's zero, the DTC trimmed by the
+        pair's measured miss and the pair again. lock_count: each cycle of each run holds one
+        divided edge, the ratio's tank edges between divided edges and both window samplers in.
+        lock_sign: the last pair's difference, about 2 e r1^k (the pulses' kick and the
+        prediction's miss cancel in it), must shrink, and the detector's decisions must point
+        against e (most of them late at +e, early at -e). The output's swing, duty and power come
+        from the last pair, the edge model's fit from its delays; at
         SETTLE_CORNERS the 6.0 GHz whole-deck settle follows (settle_run), then the edge model's
         settling run (edge_settle)."""
         b, m, e = self.b, self.mode, SIGN_E
         dtc, shift = self.align(shift, p_lock)
-        self.dtc, self.aligned = dtc, shift
         n = SIGN_CYCLES + 1.5          # ends 2 ns after injected edge SIGN_CYCLES + 1
-        runs = parallel([lambda sgn=sgn, name=name: self._start_run(
-            f"{m}_{name}", shift - sgn * e, n, p_lock, f"started {sgn * e * 1e12:+.1f} ps from it",
-            dtc) for sgn, name in ((1, "plus"), (-1, "minus"))])
-        what = (f"runs {m}_plus and {m}_minus (whole deck, {SIGN_CYCLES} reference cycles from "
-                f"the probe run's prediction +-{e * 1e12:g} ps, DTC {dtc}, {FREQ_STEPS} steps a "
-                f"cycle), corner {self.corner}")
-        fails, late = 0, []
-        for (run, rel), sgn, name in zip(runs, (1, -1), ("plus", "minus")):
-            checks, _, dec = cycle_checks(run, m, source(shift - sgn * e, int(n) + 1)[1:])
-            bad = [f"cycle {k + 1}: {w}" for k, w in enumerate(checks) if w]
-            fails += len(bad)
-            late.append(dec)
-            b.say(f"{m}_{name}: lock_count " + ("; ".join(bad) if bad else
-                                                f"all {len(checks)} cycles hold")
-                  + "; bb_late " + "".join(map(str, dec)))
+
+        def pair(dtc: tuple, suffix: str) -> tuple:
+            """The +e and -e runs at DTC codes dtc: the runs, each run's cycle checks and
+            decisions, and its timing (the divided edge against the zero, cycle by cycle)."""
+            runs = parallel([lambda sgn=sgn, name=name: self._start_run(
+                f"{m}_{name}{suffix}", shift - sgn * e, n, p_lock,
+                f"started {sgn * e * 1e12:+.1f} ps from it", dtc)
+                for sgn, name in ((1, "plus"), (-1, "minus"))])
+            checks, late, timing = [], [], []
+            for (run, rel), sgn, name in zip(runs, (1, -1), ("plus", "minus")):
+                chk, _, dec = cycle_checks(run, m, source(shift - sgn * e, int(n) + 1)[1:])
+                tim = deck_timing(run, m, source(shift - sgn * e, int(n) + 1), self.aperture)
+                bad = [f"cycle {k + 1}: {w}" for k, w in enumerate(chk) if w]
+                b.say(f"{m}_{name}{suffix}: lock_count " + ("; ".join(bad) if bad else
+                                                            f"all {len(chk)} cycles hold")
+                      + "; bb_late " + "".join(map(str, dec)))
+                b.say(f"{m}_{name}{suffix}: divided edge against the detector's zero, ps: "
+                      + " ".join(f"{x * 1e12:+.1f}" for x in tim["err"][:-1]))
+                checks.append(bad)
+                late.append(dec)
+                timing.append(tim)
+            return runs, checks, late, timing
+
+        runs, checks, late, timing = pair(dtc, "")
+        fails = sum(len(c) for c in checks)
+        names = f"{m}_plus and {m}_minus"
+        # The divided edge carries a four-cycle pattern (the /4 stages, several ps), and the probe
+        # reads one free-running edge, so its trim can miss the zero under injection by more than
+        # e. Where the pair does not straddle the zero (each run's mean over two whole patterns),
+        # the DTC is trimmed again by the pair's measured miss, as the logic's DTC search trims
+        # it under injection, and the pair runs again; the rows read both pairs' counts and the
+        # second pair's sign.
+        means = [float(np.mean(t["err"][:2 * 4])) for t in timing]
+        self.put("align_miss_ps", 0.5 * sum(means) * 1e12,
+                 f"runs {names}: the mean of each run's divided edge against the detector's zero "
+                 f"over its first 8 cycles, averaged, corner {self.corner}")
+        if not means[0] > 0 > means[1]:
+            miss = 0.5 * sum(means)
+            dtc_now = float(np.mean([t["dtc"] for t in timing]))
+            dtc2 = dtc_codes(dtc_now + miss, self.curve)
+            b.say(f"{m}: the pair does not straddle the detector's zero (mean divided edge "
+                  f"{means[0] * 1e12:+.2f} ps at +e, {means[1] * 1e12:+.2f} ps at -e): the DTC's "
+                  f"{dtc_now * 1e12:.1f} ps moved {miss * 1e12:+.2f} ps, codes {dtc} -> {dtc2}; "
+                  f"the pair again")
+            if dtc2 != dtc:
+                dtc = dtc2
+                runs, checks, late, timing = pair(dtc, "2")
+                fails += sum(len(c) for c in checks)
+                names = f"{m}_plus, {m}_minus, {m}_plus2 and {m}_minus2"
+        self.dtc, self.aligned = dtc, shift
+        self.put("dtc_c_runs", dtc[0], f"runs {names}, corner {self.corner}")
+        self.put("dtc_f_runs", dtc[1], f"runs {names}, corner {self.corner}")
+        what = (f"runs {names} (whole deck, {SIGN_CYCLES} reference cycles from "
+                f"the probe run's prediction +-{e * 1e12:g} ps, DTC {dtc} in the last pair, "
+                f"{FREQ_STEPS} steps a cycle), corner {self.corner}")
         self.put("count_err_cycles", fails, what)
-        # the correction's sign
+        # the correction's sign: the injection's (the difference shrinks) and the detector's (its
+        # decisions point against e, most of the ten: one decision alone sits on the divided
+        # edge's four-cycle pattern)
         (_, rp), (_, rm) = runs
         d = rp - rm
         r1 = decay_ratio(d)
-        first_ok = late[0][0] == 1 and late[1][0] == 0
-        wrong = int(not (r1 < 1.0 - SIGN_MIN_RESTORING and d[0] > 0 and first_ok))
+        n_late = [int(sum(x)) for x in late]
+        half = len(late[0]) / 2
+        dec_ok = n_late[0] > half and n_late[1] < half
+        wrong = int(not (r1 < 1.0 - SIGN_MIN_RESTORING and d[0] > 0 and dec_ok))
         b.say(f"{m}: sign: the runs' difference, ps: " + " ".join(f"{x * 1e12:+.2f}" for x in d)
               + f"; ratio {r1:.4f} a cycle ("
               + ("shrinks" if r1 < 1.0 - SIGN_MIN_RESTORING else "does NOT shrink")
-              + f" by {SIGN_MIN_RESTORING:g} a cycle); first decisions "
-              f"late {late[0][0]} at +e, {late[1][0]} at -e "
-              f"({'against e' if first_ok else 'NOT against e'}): "
+              + f" by {SIGN_MIN_RESTORING:g} a cycle); decisions late {n_late[0]} of "
+              f"{len(late[0])} at +e, {n_late[1]} of {len(late[1])} at -e "
+              f"({'against e' if dec_ok else 'NOT against e'}): "
               + ("right sign" if not wrong else "WRONG SIGN"))
         self.put("sign_wrong", wrong, what)
         self.put("sign_ratio", r1, what)
         self.put("sign_diff_start_ps", d[0] * 1e12, what)
         self.put("sign_diff_end_ps", d[-1] * 1e12, what)
-        self.put("sign_first_late_plus", late[0][0], what)
-        self.put("sign_first_late_minus", late[1][0], what)
-        # the outputs: the worse run; the deck's delays for the edge model
-        timing, figs = [], []
-        for (run, rel), sgn, name in zip(runs, (1, -1), ("plus", "minus")):
-            tim = deck_timing(run, m, source(shift - sgn * e, int(n) + 1), self.aperture)
-            timing.append(tim)
-            b.say(f"{m}_{name}: divided edge against the detector's zero, ps: "
-                  + " ".join(f"{x * 1e12:+.1f}" for x in tim["err"][:-1]))
-            figs.append(locked_figures(run, m, SIGN_CYCLES))
+        self.put("sign_late_plus", n_late[0], what)
+        self.put("sign_late_minus", n_late[1], what)
+        # the outputs: the worse run of the last pair; the deck's delays for the edge model
+        figs = [locked_figures(run, m, SIGN_CYCLES) for run, _ in runs]
         self.put("out_swing_mv", min(f["out_swing_mv"] for f in figs), what)
         self.put("out_duty_err_pct", max(f["out_duty_err_pct"] for f in figs), what)
         self.put("sat_ok_share", min(f["sat_ok_share"] for f in figs), what)

@@ -64,10 +64,11 @@ run
 let vtank1 = v(a1) - v(b1)
 let vtank2 = v(a2) - v(b2)
 let vcm1 = (v(a1) + v(b1)) / 2
+let vcm2 = (v(a2) + v(b2)) / 2
 let idd = -i(vdd)
 wrdata tank1.txt vtank1
 wrdata tank2.txt vtank2
-wrdata tank_cm.txt vcm1
+wrdata tank_cm.txt vcm1 vcm2
 wrdata supply.txt idd
 wrdata tail.txt v(tail3) v(tail2) v(tail1) v(tail0) v(vco_en) v(sat_ok)
 wrdata slow.txt SLOW_NODES

@@ -654,7 +654,7 @@ def isf_run(runs: Runs, chain: ModeChain, ic: dict) -> dict:
     # the high mode's pattern: charge into a1 and b2, out of b1 and a2
     deck = deck.replace("KICKS", "Ikick1 b1 a1 pwl(" + " ".join(pts) + ")\n"
                         "Ikick2 a2 b2 pwl(" + " ".join(pts) + ")")
-    deck = deck.replace("*IC", ".ic " + " ".join(f"v(xvco.xcore.{n})={v:.5f}" for n, v in ic.items()))
+    deck = deck.replace("*IC", loop_bench.ic_line(ic, core="xvco.xcore."))
     figs, folder = runs.deck(deck, "isf", "model_isf", "rj decks", prio=PRIO_SIDE,
                              cells=["coil_pair", "vco_core", "ref_buf_inj", "bias_beta"],
                              steps=tstop / (per / ISF_STEPS))

@@ -49,9 +49,13 @@ REACH = 0.7              # a deck's drift within this share of the injection's r
                          # middle, else its split code moves toward it (as the logic's step 5 does)
 SIGN_CYCLES = 10         # the two whole-deck runs a mode, started at +e and -e about the lock phase
 SIGN_E = 4e-12           # e: 3 to 5 ps (Ditmo architecture, Sign-off in CI)
+TRIM_CYCLES = 4          # the run that trims the DTC before them: one four-cycle pattern
 SIGN_MIN_RESTORING = 0.005   # the difference must shrink by this share a cycle at least: without
                              # pulses it holds (ratio 1 within noise); the weakest measured is 0.01
-SETTLE_CYCLES, SETTLE_READ = 20, 20   # tt, 6.0 GHz: the whole-deck settle, cycles to settle, read
+SETTLE_CYCLES, SETTLE_READ = 8, 20    # tt, 6.0 GHz: the whole-deck settle, cycles to settle, read;
+                                       # from the fitted start the phase moved 0.46 ps over the
+                                       # first 8 cycles and 0.15 ps over the next 20 (tt,
+                                       # build/runs/loop_tt_cm, tanks' common mode carried)
 EDGE_PULL = 512          # edge model: the pull-in's wait (sequencer step 3), reference cycles
 EDGE_TRACK = 16384       # ... tracking on skipped pulses after the DTC search (step 5):
                          # up to 32 decision windows of the split code
@@ -1077,9 +1081,8 @@ class Chain:
     def lock_rows(self, shift: float, p_lock: float) -> None:
         """The specification's second run: two whole-deck runs of SIGN_CYCLES reference cycles
         from the same probe, started at +e and -e about the predicted lock phase, the DTC trimmed
-        onto it; where the pair does not straddle the detector's zero, the DTC trimmed by the
-        pair's measured miss and the pair again. lock_count: each cycle of each run holds one
-        divided edge, the ratio's tank edges between divided edges and both window samplers in.
+        onto it after a run of TRIM_CYCLES from the prediction (MODE_trim). lock_count: each
+        cycle of each run holds one divided edge, the ratio's tank edges between divided edges and both window samplers in.
         lock_sign: the last pair's difference, about 2 e r1^k (the pulses' kick and the
         prediction's miss cancel in it), must shrink, and the detector's decisions must point
         against e (most of them late at +e, early at -e). The output's swing, duty and power come
@@ -1112,37 +1115,42 @@ class Chain:
                 timing.append(tim)
             return runs, checks, late, timing
 
+        # The divided edge carries a four-cycle pattern (the /4 stages, several ps) and moves
+        # under injection, and the probe reads one free-running edge, so its trim misses the zero
+        # under injection by up to the size of e. A run started at the prediction, TRIM_CYCLES
+        # long (one whole pattern), gives the miss; the DTC is trimmed by it, as the logic's DTC
+        # search trims it under injection, before the pair.
+        nt = TRIM_CYCLES + 1.5
+        trim, _ = self._start_run(f"{m}_trim", shift, nt, p_lock, "started at it", dtc)
+        chk, _, dec = cycle_checks(trim, m, source(shift, int(nt) + 1)[1:])
+        tim = deck_timing(trim, m, source(shift, int(nt) + 1), self.aperture)
+        bad = [f"cycle {k + 1}: {w}" for k, w in enumerate(chk) if w]
+        fails = len(bad)
+        miss = float(np.mean(tim["err"][:TRIM_CYCLES]))
+        base, cs, fs = self.curve
+        dtc2 = dtc_codes(base + cs[dtc[0]] + fs[dtc[1]] + miss, self.curve)
+        b.say(f"{m}_trim: lock_count " + ("; ".join(bad) if bad else f"all {len(chk)} cycles "
+                                          "hold") + "; bb_late " + "".join(map(str, dec)))
+        b.say(f"{m}_trim: divided edge against the detector's zero, ps: "
+              + " ".join(f"{x * 1e12:+.1f}" for x in tim["err"][:TRIM_CYCLES])
+              + f"; mean {miss * 1e12:+.2f} ps: the DTC ({tim['dtc'] * 1e12:.1f} ps) moved by it on "
+              f"its curve, codes {dtc} -> {dtc2}")
+        self.put("align_miss_ps", miss * 1e12,
+                 f"run {m}_trim (whole deck, {TRIM_CYCLES} reference cycles from the probe run's "
+                 f"prediction, DTC {dtc}): the divided edge against the detector's zero, mean, "
+                 f"corner {self.corner}")
+        dtc = dtc2
         runs, checks, late, timing = pair(dtc, "")
-        fails = sum(len(c) for c in checks)
-        names = f"{m}_plus and {m}_minus"
-        # The divided edge carries a four-cycle pattern (the /4 stages, several ps), and the probe
-        # reads one free-running edge, so its trim can miss the zero under injection by more than
-        # e. Where the pair does not straddle the zero (each run's mean over two whole patterns),
-        # the DTC is trimmed again by the pair's measured miss, as the logic's DTC search trims
-        # it under injection, and the pair runs again; the rows read both pairs' counts and the
-        # second pair's sign.
+        fails += sum(len(c) for c in checks)
+        names = f"{m}_trim, {m}_plus and {m}_minus"
         means = [float(np.mean(t["err"][:2 * 4])) for t in timing]
-        self.put("align_miss_ps", 0.5 * sum(means) * 1e12,
-                 f"runs {names}: the mean of each run's divided edge against the detector's zero "
-                 f"over its first 8 cycles, averaged, corner {self.corner}")
-        if not means[0] > 0 > means[1]:
-            miss = 0.5 * sum(means)
-            dtc_now = float(np.mean([t["dtc"] for t in timing]))
-            dtc2 = dtc_codes(dtc_now + miss, self.curve)
-            b.say(f"{m}: the pair does not straddle the detector's zero (mean divided edge "
-                  f"{means[0] * 1e12:+.2f} ps at +e, {means[1] * 1e12:+.2f} ps at -e): the DTC's "
-                  f"{dtc_now * 1e12:.1f} ps moved {miss * 1e12:+.2f} ps, codes {dtc} -> {dtc2}; "
-                  f"the pair again")
-            if dtc2 != dtc:
-                dtc = dtc2
-                runs, checks, late, timing = pair(dtc, "2")
-                fails += sum(len(c) for c in checks)
-                names = f"{m}_plus, {m}_minus, {m}_plus2 and {m}_minus2"
+        b.say(f"{m}: the pair's mean divided edge against the detector's zero: "
+              f"{means[0] * 1e12:+.2f} ps at +e, {means[1] * 1e12:+.2f} ps at -e")
         self.dtc, self.aligned = dtc, shift
         self.put("dtc_c_runs", dtc[0], f"runs {names}, corner {self.corner}")
         self.put("dtc_f_runs", dtc[1], f"runs {names}, corner {self.corner}")
         what = (f"runs {names} (whole deck, {SIGN_CYCLES} reference cycles from "
-                f"the probe run's prediction +-{e * 1e12:g} ps, DTC {dtc} in the last pair, "
+                f"the probe run's prediction +-{e * 1e12:g} ps, DTC {dtc} after the trim run, "
                 f"{FREQ_STEPS} steps a cycle), corner {self.corner}")
         self.put("count_err_cycles", fails, what)
         # the correction's sign: the injection's (the difference shrinks) and the detector's (its

@@ -70,11 +70,16 @@ the swing's settling after the start kick is the same in each. A probe run, the 
 its first injected edge, gives the whole deck's f and the tank's phase there; the reference's
 injected edges are then shifted so that the first meets the lock phase.
 
-In lock every pulse meets the tank at the same phase and lifts its swing, which the slipping run
-averages out, so the prediction misses by 4 to 21 ps (doc/failures/loop-lock-phase-offset.md), and
-a run started there follows L + A r1^k + B r2^k: the pulses build their kick into the swing over a
-few cycles (B r2^k, r2 0.72 to 0.92) and the injection restores the rest slowly (A r1^k, 1 to 6 %
-a cycle) to the deck's lock phase L (doc/failures/loop-lock-approach-two-exponentials.md).
+Every run starts from the amplitude search's end: the slow core nodes and both tanks' common mode
+at their levels over its last 4 ns. Until 2026-12-23 the common mode was left at the operating
+point, and it settled with a time constant of about 20 ns after the start, moving the tank by about
+2 MHz over the first 60 ns (doc/failures/loop-tank-cm-start.md): the placement read a frequency the
+tank then left, the phase response took the move for a mean push of the pulses, and a run started
+at the predicted lock phase followed two exponentials (L + A r1^k + B r2^k, A and B of 10 to 150
+ps) that were mostly this settling (doc/failures/loop-lock-phase-offset.md,
+doc/failures/loop-lock-approach-two-exponentials.md). With the common mode carried, the first run
+at tt (build/runs/loop_tt_cm, d82a79c with ab9a7e5's common-mode start, 2026-12-23) put the mean of the +e and -e runs
+within 0.6 ps of the prediction, A -0.12 ps and B -0.48 ps at 6.0 GHz.
 
 ## The lock rows: two runs
 
@@ -97,19 +102,31 @@ clock (doc/detector.md), so the zero is its inputs' crossing at the flip against
   rising edge within half a reference period of the detector's zero (the sampler's clock edge),
   24 (16) tank 1 rising edges from it to the next cycle's, and neither window flag at the cycle's
   decision (read 2.5 ns after the sampler's clock). The figure is the number of failing cycles of
-  the worse mode, over both its runs; a mode whose runs failed leaves it out. The output's edge
+  the worse mode, over all its runs; a mode whose runs failed leaves it out. The output's edge
   count alone cannot see a dead divider or injector (R52 of the design review).
 - `sign_err` (row lock_sign): the two runs' difference, about 2 e r1^k, in which the pulses' kick
   and the prediction's miss cancel, must shrink (its fitted ratio a cycle below 1), and the
-  detector's first decision must point against e (bb_late high at +e, low at -e). The figure is
-  the number of modes that fail either.
+  detector's decisions must point against e: most of the ten late at +e, most early at -e. The
+  figure is the number of modes that fail either. One decision alone does not serve: the divided
+  edge carries a four-cycle pattern of 7 to 9 ps peak to peak (the /4 stages on ref_clk and
+  div_clk; tt, build/runs/loop_tt_cm), larger than e.
 - the output's swing and duty error (the worse run, worse mode) and the power at 6.0 GHz (their
-  mean), over each run's ten cycles;
+  mean), over each run's ten cycles of the last pair;
 - the delays the edge model takes: ref_clk after the source edge, the injector's pulse centre
   after it (the pulse on from x rising to er rising in ref_buf_inj), the DTC's delay, and the
   divided edge at the sampler after the tank edge before it;
 - the fit of their mean, L + A r1^k + B r2^k with r1 from the difference: the runs' lock phase and
   restoring share, printed beside the phase response's.
+
+The probe reads one free-running divided edge, so its trim misses the zero under injection by
+the pattern's value there and by the divided edge's move under injection (review C4): at tt the
+first pair's mean sat 4.0 ps (6.0 GHz) and 6.7 ps (4.0 GHz) early of the zero, so that at 4.0 GHz
+both runs read early in every cycle. Where a pair does not straddle the zero (the mean of each run's
+divided edge over its first eight cycles, two whole patterns, late at +e and early at -e), the
+bench trims the DTC by the pair's measured miss, as the logic's DTC search trims it under
+injection, and runs the pair again (MODE_plus2, MODE_minus2). `count_err_cycles` counts the cycles
+of every run; the sign, the outputs and the edge model's delays come from the last pair;
+`align_miss_ps` prints the first pair's miss.
 
 **The settling run.** The edge model (model/edge.py, class Ilcm) at a fit built from this bench's
 own runs at the corner (`Chain.edge_fit()`): g(theta) from the phase response (the pulse's move in
@@ -119,7 +136,7 @@ same early window, the delays and the detector's zero from the two runs, the DTC
 for the trim; the detector's noise, window samplers and polarity are the tt fit's, and the edge
 template is left out (zeros): neither moves the lock error. It starts from the probe's free-running
 phase with its divider where the probe's divided edge sits, waits 512 reference cycles for the
-pull-in (sequencer step 3), runs the logic's DTC search (model/track.py, step 4) and then 2048
+pull-in (sequencer step 3), runs the logic's DTC search (model/track.py, step 4) and then 16384
 cycles of the logic's tracking on skipped pulses (SkipTracker, as the model bench runs it); its lock
 error over the last 20 cycles is `lock_hi_ppm` / `lock_lo_ppm` at ss and ff, and `lock_lo_ppm` at
 tt. It prints its lock phase and restoring share beside the phase response's and the two runs'.
@@ -131,12 +148,10 @@ edge of the injection's reach, or out of it (doc/failures/loop-edge-tracking-rea
 
 **6.0 GHz at tt (row lock_typ)** stays a whole-transistor settle: one whole-deck run started where
 the fit of the two runs' mean puts the slow part at zero (the start that leaves the fitted phase
-flattest over the cycles read), 20 cycles to settle and the last 20 read. A fit worse than 0.1 ps
+flattest over the cycles read), 8 cycles to settle and the last 20 read. A fit worse than 0.1 ps
 rms, or a move of more than a quarter VCO period, starts it at the prediction, said so.
 
-The jitter run at ss starts from the prediction moved by a tank-deck check run (40 cycles from the
-prediction, fitted over its second half at the phase response's restoring share), as in the CI run
-that met row dj.
+The jitter run at ss starts at the prediction; its own settle's drift is fitted and removed (below).
 
 The injection's reach is not always centred on the free-running rate: the phase map's mean move
 can be as large as its swing (doc/failures/loop-lo-reach.md). Where a deck's placed code puts its
@@ -244,7 +259,7 @@ frees. The bench prints every run's minutes and milliseconds a step, and at exit
 (its own and its children's) on the comment line `# cpu_minutes loop CORNER: N`. Under signoff
 every bench at every corner starts at once on eight cores, so the sum of CPU minutes sets CI's
 wall time. Per mode the whole deck runs the probe and the two ten-cycle runs side by side, and at
-tt the 6.0 GHz settle of 40 cycles after them.
+tt the 6.0 GHz settle of 28 cycles after them.
 
 Measured standalone on this machine (8 cores shared with other work, whole deck 14 to 35 ms a
 step by load), `python3 benches/loop.py --corner C --no-jitter`:
@@ -262,7 +277,7 @@ cycles), the tails 7 to 10, and the 6.0 GHz settle at tt 17.
 ## Options while designing
 
 `--only hi|lo` runs one mode, `--no-jitter` leaves out the jitter run, `--jitter` adds it at tt or
-ff, `--no-settle` leaves out the 6.0 GHz whole-deck settle at tt, `--step` adds the phase step run (whole deck, 20 cycles from the lock phase, the reference
-20 ps later from its eighth edge), which `benches/model_bench.py --loop` compares with the model,
-`--reuse` takes the placement of the last run in the same folder (`--base`), and `--table` prints
-the figures as a table, each with the run that made it.
+ff, `--no-settle` leaves out the 6.0 GHz whole-deck settle at tt, `--step` adds the phase step
+twins at tt or ff, `--no-lock` runs the placement, the phase response and the jitter and step runs
+alone, `--reuse` takes the placement of the last run in the same folder (`--base`), and `--table`
+prints the figures as a table, each with the run that made it.

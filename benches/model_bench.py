@@ -85,7 +85,10 @@ def load_benches() -> None:
 
 FREF = 250e6
 MODES = {"hi": dict(mode_hi=1, ratio=24), "lo": dict(mode_hi=0, ratio=16)}
-WORKERS = 2                      # ngspice processes at once
+WORKERS = 4                      # ngspice processes at once: the fault bbpd_polarity reruns this
+                                 # bench after sign-off's main run, when most cores are free, and
+                                 # its wall time there adds to CI's (53.8 minutes with 2 at ss,
+                                 # beside three loop benches, 2026-12-23)
 COARSE = (0, 10, 21, 31)         # coarse codes of the tuning table, split 63
 SPLITS = (0, 63, 126)            # split codes of the tuning table, at c_ref
 SPLIT_MID = 63
@@ -1156,7 +1159,7 @@ def main() -> int:
     ap.add_argument("--dj-df-mhz", type=float, default=None,
                     help="df of the DJ run's case (default: the tracker's dead-zone edge)")
     ap.add_argument("--workers", type=int, default=None,
-                    help=f"ngspice processes at once, standalone (default {WORKERS}, at most 3)")
+                    help=f"ngspice processes at once, standalone (default {WORKERS}, at most 4)")
     ap.add_argument("--compare-spur", nargs=2, metavar=("MODEL_OUT", "LOOP_OUT"),
                     help="compare the spur of a model bench run's output with a loop bench run's")
     args = ap.parse_args()
@@ -1172,8 +1175,8 @@ def main() -> int:
     if args.corner:
         os.environ["SIGNOFF_CORNER"] = args.corner
     if args.workers is not None:
-        if os.environ.get("SIGNOFF_DIR") or not 1 <= args.workers <= 3:
-            print("model bench: --workers is 1 to 3, standalone only", file=sys.stderr)
+        if os.environ.get("SIGNOFF_DIR") or not 1 <= args.workers <= 4:
+            print("model bench: --workers is 1 to 4, standalone only", file=sys.stderr)
             return 2
         WORKERS = args.workers
     load_benches()

@@ -2,7 +2,7 @@
 Ditmo review table
 ==================
 
-This table links each finding of the Ditmo design review (R1 to R42) and each case of the second
+This table links each finding of the Ditmo design review (R1 to R56) and each case of the second
 review of the plan (C1 to C4) to the test or run of the project that answers it, with its status
 and the run that shows it. It replaces the project's earlier review table in Markdown. The rows for
 R1 to R10 and C1 to C4 started from that table's statuses and runs as of the CI of 2026-12-20,
@@ -108,6 +108,20 @@ calibration's result on each sample in place of the search. On that day's machin
 about 2.3 times slower than in CI a205d8a, so CI now runs CI's set (the loop and model benches exit
 3 under ``make test`` and run in ``make full``; doc/failures/ci-time-slow-machine.md); the rows of
 those benches below name their last recorded runs.
+
+Then (2026-12-23, the fourth round's findings R43 to R56): the whole sign-off is back in CI.
+``make test`` runs ``signoff run signoff/ditmo.toml`` whole; the loop bench proves its lock rows by
+the specification's two runs at tt, ss and ff (the edge model's settle on the bench's own fit, and
+per mode a four-cycle trim run and two ten-cycle whole-deck runs at +-4 ps, rows lock_count and
+lock_sign), reads DJ against the settled clock and step_model from stepped and unstepped twins;
+every deck of the loop bench starts with the tanks' common mode at its running level
+(doc/failures/loop-tank-cm-start.md), which took most of the "mean push" and the two-exponential
+approach of the earlier runs out; the vco benches drive the tail bits as the logic does; the fault
+bbpd_polarity runs in every sign-off. "CI 667a6ff" below is ``.ci/run`` on a clean clone of
+667a6ff with an empty HOME (2026-12-23, from 04:48 UTC); the standalone runs of that day are
+``benches/loop.py --corner C --workers 2`` on b8f2068 (build/runs/loop_C_f2) and
+``benches/model_bench.py --corner ss`` on ab9a7e5 (build/runs/model_ss). R49 and R50 are answered
+in later issues, as their rows say.
 
 Findings
 ========
@@ -491,8 +505,88 @@ Findings
        the slower machine of the same day's evening a CI with them would pass 120 minutes, so the
        loop and model benches run in ``make full`` and CI's set leaves them out, each of their rows
        on signoff/pending with its last recorded result (doc/failures/ci-time-slow-machine.md).
-       Open: a loop and a model bench that fit CI.
+       Superseded on 2026-12-23: CI runs every bench again (R43), and CI's time is R51's row.
      - build/runs/loop_ss, 2026-12-22; CI a205d8a; the CI named in the README
+   * - R43. CI left the loop and the model out.
+     - ``make test`` runs ``signoff run signoff/ditmo.toml`` whole: the exit-3 switch
+       (``left_out_of_ci``) and ``make full`` are gone, and no bench declines a binding row's
+       corner. The model bench declines tt and ff alike in and out of CI (only stretch rows read
+       it there; ``make model-corners``).
+     - answered: CI 667a6ff ran the loop at tt, ss and ff, the model at ss (declining tt and ff, where only stretch rows read it) and every other bench, and printed a value for every binding row at each of its corners; see the README's table
+     - CI 667a6ff (2026-12-23)
+   * - R44. Sign-off started the longest chains last.
+     - The locked limits list the loop and model rows first (copied again from the lock), so the
+       loop at tt, ss and ff and the model at ss start in sign-off's first wave.
+     - answered for the order: the loop and model jobs started in sign-off's first wave in CI 667a6ff; the wall time is R51's
+     - CI 667a6ff (2026-12-23)
+   * - R45. Two runs at a corner need their transistor evidence as rows.
+     - Rows lock_count and lock_sign at tt, ss and ff from the whole deck: per mode a four-cycle
+       run from the prediction that trims the DTC under injection, then two ten-cycle runs at +e
+       and -e (e = 4 ps) (``benches/loop.py``, doc/loop_bench.md "The lock rows: two runs").
+     - answered: lock_count 0 and lock_sign 0 at tt, ss and ff, both modes, in CI 667a6ff
+     - CI 667a6ff (2026-12-23)
+   * - R46. DJ was read while the phase still moved.
+     - Restated by R54; the DJ run prints the window's lock error beside DJ.
+     - answered by R54's run, which prints both.
+     - CI 667a6ff (2026-12-23)
+   * - R47. The model-row fault ran only at release.
+     - bbpd_polarity has no release key: sign-off plants it in every run, after the main run, and
+       the model bench reruns at ss; the model bench runs four ngspice processes at once for its
+       wall time there.
+     - answered: in CI 667a6ff sign-off planted it after the main run and counted it caught (model bench at ss: lock_hi_us = lock_lo_us = 64, the cold start's bound, against 40); the rerun took most of the faults check's 32.8 minutes and 96.4 CPU-minutes
+     - CI 667a6ff (2026-12-23)
+   * - R48. The vco benches read their own tail settling.
+     - ``benches/vco.py`` and ``benches/vco_mm.py`` drive the tail bits through 100 ohm and 20 fF,
+       as ditmo_ctrl's flop outputs drive them, hold 40 to 48 ns as measured per mode and
+       temperature end, and check every read for a swing still settling (LATE lines).
+     - answered: vco_mm 0.0099 to 0.0112 deg over three samples at ss (2.3 to 2.4 CPU-minutes a
+       sample) against 1.30 to 1.78 deg with the 20 kohm bits; in CI 667a6ff 0.0086 to 0.0114 deg over the 20 samples, 4.7 to 5.5 CPU-minutes a sample with every bench running
+     - ``signoff sim -j 1 --samples 3 --corner ss signoff/ditmo.toml vco_mm`` on 7941b04,
+       2026-12-23 (doc/vco_mm_calibration.md); CI 667a6ff (2026-12-23)
+   * - R49. R41's +-15 % fought the saturation bound's own move.
+     - The cross-temperature case as a row of the project's own (R41 to its purpose).
+     - not built yet: answered in the issue on the closed loop and temperature; the vco bench's
+       cross-temperature case was cut from CI's set as a case that judged no row
+       (review_R17_cross_temp).
+     - \-
+   * - R50. The tracker's dead zone sits on the DTC's grid.
+     - The listed misses run again with a finer DTC step or a rule set by the split step.
+     - not built yet: answered in the issue on what the jitter issue left (review_R26_skip).
+     - \-
+   * - R51. The budget booked the benches below what they print.
+     - Each bench prints its CPU-minutes (``# cpu_minutes``) and milliseconds a step of each deck;
+       ``.ci/run`` prints their sum, every process's CPU-minutes and the wall time.
+     - open: CI 667a6ff took 126.7 minutes (main run 89, faults 32.8) and its benches printed 720.7 CPU-minutes (605.4 in the main run); the decks ran about twice the milliseconds a step of the standalone runs with 15 to 17 ngspice processes on eight cores; scaled by the vco job at ff (13.9 against 10.5) about 96 minutes and 545 CPU-minutes against 45 and 300 (signoff/pending ci_budget)
+     - CI 667a6ff (2026-12-23)
+   * - R52. lock_count could not fail on what it was added for.
+     - In each cycle of each whole-deck run: one div_clk edge a reference edge, 24 or 16 tank 1
+       edges between divided edges, both window samplers in; the figure is the failing cycles.
+     - answered: no cycle failed in any run of CI 667a6ff (three runs a mode, tt, ss and ff); no planted fault of the divider or the injector tests it yet
+     - CI 667a6ff (2026-12-23)
+   * - R53. One ten-cycle run cannot show the correction's sign.
+     - Two runs a mode at +e and -e from the same probe: their difference must shrink, and most of
+       the detector's ten decisions must be late at +e and early at -e (one decision sits on the
+       divided edge's four-cycle pattern, 7 to 12 ps peak to peak).
+     - answered: in CI 667a6ff every mode's difference shrank (ratio 0.958 to 0.976 a cycle) and its decisions pointed against e (8 to 10 of 10 late at +e, 0 to 4 of 10 at -e), after trim runs that moved the DTC by -7.2 to +0.5 ps
+     - CI 667a6ff (2026-12-23)
+   * - R54. DJ's 2 ppm window could not be met with a skip inside it (R46 restated).
+     - The DJ run's settle is fitted on its 21 skip-free phases before the window as L + A r1^k + B
+       r2^k and removed; DJ printed raw and corrected, with the drift beside it
+       (``benches/loop_dj.py``).
+     - answered at ss: DJ 0.670 ps against the settled clock and 1.097 ps raw, the settle's drift over the window -11.41 ppm (fitted on 21 skip-free phases and removed), the skipped pulse's step kept; the run's 250 MHz spur -49.2 dBc (the model bench's DJ case, at its own df of 0.17 MHz, -48.4 dBc)
+     - CI 667a6ff (2026-12-23)
+   * - R55. step_model compared a response that had barely started.
+     - Stepped and unstepped tank-deck twins from the same state, run 2.5 half-lives of the phase
+       response's restoring share; a response under half the step gives no figure
+       (``benches/loop_step.py``).
+     - answered: at ss the transistor recovered 76.8 % of the 20 ps step in 29 cycles, the model (at the phase response's fit) differed from it by 7.1 % of the step at most
+     - CI 667a6ff (2026-12-23)
+   * - R56. The behavioural settle failed where the two runs would rest on it.
+     - The settling run is the edge model on the bench's own fit (``Chain.edge_fit``: phase
+       response, placement, the whole deck's delays and detector zero), with the logic's DTC search
+       and tracking on skipped pulses; a failed fit or settle leaves its row without a figure.
+     - answered: the edge model's settle gave lock_hi at ss +2.15 and ff +5.93 ppm and lock_lo at tt, ss and ff +0.78, +1.05 and +0.09 ppm in CI 667a6ff; its DTC search ended at the rail at tt 4.0 GHz and ff 6.0 GHz (pending loop_edge_dtc_rail)
+     - CI 667a6ff (2026-12-23)
    * - C1. The DTC is trimmed only at start-up; drift makes tracking pull the VCO off frequency.
      - A retrim while locked by skipping single pulses, and a temperature ramp after lock in the
        model. The revised plan answers the same drift by tracking on skipped pulses (R26).

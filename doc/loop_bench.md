@@ -261,18 +261,21 @@ every bench at every corner starts at once on eight cores, so the sum of CPU min
 wall time. Per mode the whole deck runs the probe and the two ten-cycle runs side by side, and at
 tt the 6.0 GHz settle of 28 cycles after them.
 
-Measured standalone on this machine (8 cores shared with other work, whole deck 14 to 35 ms a
-step by load), `python3 benches/loop.py --corner C --no-jitter`:
+Measured (8 cores; the milliseconds a step follow the load, about twice as many with eight
+processes running as with one):
 
-| corner | run | CPU-min | wall min | target (Ditmo architecture, Sign-off in CI) |
+| corner | run | CPU-min | wall minutes of its runs, by part | target (Ditmo architecture, Sign-off in CI) |
 |---|---|---|---|---|
-| ss | build/runs/loop_ss, 2026-12-23 01:47 to 02:06 UTC, 59732a0 + the aperture run, `--workers 2` | 36.6 (tails 7.2, bbpd_decide 2.5, placement 4.5, phase responses 4.9, probes 3.4, ten-cycle runs 14.4) | 18.5 | 65 with DJ and the step twins |
-| ff | build/runs/loop_ff, 01:24 to 01:46 UTC, 07a6d9d's successor with the scaled aperture, `--workers 2` | 37.3 (tails 10.3, placement 6.2, phase responses 5.8, probes 4.2, ten-cycle runs 16.3) | 22.3 | 25 |
-| tt | placement 00:45 to 00:57 UTC (tails 9.4, coarse and fine 7.4), then `--reuse` 01:11 to 01:41 UTC: 34.8 (settle 16.7, ten-cycle runs 14.5) | about 55 with bbpd_decide | | 45 |
+| tt | CI 667a6ff (every bench at once; the whole deck 44 ms a step, the tank deck 23) | 93.1 | tails 28.0, placement 18.5, phase responses 22.7, probes 7.2, trim runs and pairs 58.4, settle 20.8 | 45 |
+| ss | CI 667a6ff | 143.4 | tails 27.5, placement 17.8, phase responses 20.5, probes 6.2, trim runs and pairs 47.8, DJ placement 27.7, DJ run 46.29, step twins 25.6 | 65 |
+| ff | CI 667a6ff | 75.6 | tails 27.1, placement 18.1, phase responses 21.3, probes 6.8, trim runs and pairs 61.0 | 25 |
 
-So ff and tt are over their targets: the ten-cycle runs cost 14 to 16 CPU-minutes a corner (two
-of about 56 ns a mode: 13 ns before the first pulse, up to a reference period of alignment, ten
-cycles), the tails 7 to 10, and the 6.0 GHz settle at tt 17.
+The runs' wall minutes add to about 1.7 times the bench's CPU minutes there: with every bench
+started at once, 15 to 17 ngspice processes shared the eight cores. Standalone at ff with two
+workers beside the tt and ss benches (build/runs/loop_ff_f2 on b8f2068) the bench printed 83.4
+CPU-minutes. Every corner is over its target. The trim runs and the pairs cost the most (three
+whole-deck runs a mode), then the two amplitude searches (158 ns of tank deck each), and at ss the
+DJ run at 200 steps a cycle in one process.
 
 ## Options while designing
 

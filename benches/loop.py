@@ -106,6 +106,8 @@ def ic_line(levels: dict, top: str = "", core: str = "xtank.xvco.xcore.") -> str
     tank nodes (their common mode) under TOP."""
     return ".ic " + " ".join(f"v({top}{n if n in TANK_NODES else core + n})={v:.5f}"
                              for n, v in levels.items())
+
+
 # priorities of the runs for a free ngspice slot (lower first): the jitter chain is the longest
 PRIO_DJ, PRIO_HI, PRIO_LO = 0, 1, 2
 # The edge model's detector figures that this bench does not measure: noise, window samplers,
@@ -494,8 +496,8 @@ def calibrate_tail(bench: Bench, mode: str, prio: int) -> int:
     bench.ic[mode] = {n: float(np.mean(c[sel])) for n, c in zip(CORE_NODES, cols)}
     # the tanks' common mode over the same whole cycles (doc/failures/loop-tank-cm-start.md)
     csel = ct >= ct[-1] - 4e-9
-    bench.ic[mode].update(a1=float(np.mean(cm[csel])), b1=float(np.mean(cm[csel])),
-                          a2=float(np.mean(cm2[csel])), b2=float(np.mean(cm2[csel])))
+    cm1_v, cm2_v = float(np.mean(cm[csel])), float(np.mean(cm2[csel]))
+    bench.ic[mode].update(a1=cm1_v, b1=cm1_v, a2=cm2_v, b2=cm2_v)
     bench.cal_edge[mode] = last_edge * 1e9
     bench.say(f"{mode}: amplitude search: trials (code, sat_ok V) "
               + ", ".join(f"({c}, {v:.3f})" for c, v in sar)
@@ -1082,38 +1084,29 @@ class Chain:
         """The specification's second run: two whole-deck runs of SIGN_CYCLES reference cycles
         from the same probe, started at +e and -e about the predicted lock phase, the DTC trimmed
         onto it after a run of TRIM_CYCLES from the prediction (MODE_trim). lock_count: each
-        cycle of each run holds one divided edge, the ratio's tank edges between divided edges and both window samplers in.
-        lock_sign: the last pair's difference, about 2 e r1^k (the pulses' kick and the
-        prediction's miss cancel in it), must shrink, and the detector's decisions must point
-        against e (most of them late at +e, early at -e). The output's swing, duty and power come
-        from the last pair, the edge model's fit from its delays; at
+        cycle of each run holds one divided edge, the ratio's tank edges between divided edges
+        and both window samplers in. lock_sign: the pair's difference, about 2 e r1^k (the
+        pulses' kick and the prediction's miss cancel in it), must shrink, and the detector's
+        decisions must point against e (most of them late at +e, early at -e). The output's
+        swing, duty and power come from the pair, the edge model's fit from its delays; at
         SETTLE_CORNERS the 6.0 GHz whole-deck settle follows (settle_run), then the edge model's
         settling run (edge_settle)."""
         b, m, e = self.b, self.mode, SIGN_E
         dtc, shift = self.align(shift, p_lock)
         n = SIGN_CYCLES + 1.5          # ends 2 ns after injected edge SIGN_CYCLES + 1
 
-        def pair(dtc: tuple, suffix: str) -> tuple:
-            """The +e and -e runs at DTC codes dtc: the runs, each run's cycle checks and
-            decisions, and its timing (the divided edge against the zero, cycle by cycle)."""
-            runs = parallel([lambda sgn=sgn, name=name: self._start_run(
-                f"{m}_{name}{suffix}", shift - sgn * e, n, p_lock,
-                f"started {sgn * e * 1e12:+.1f} ps from it", dtc)
-                for sgn, name in ((1, "plus"), (-1, "minus"))])
-            checks, late, timing = [], [], []
-            for (run, rel), sgn, name in zip(runs, (1, -1), ("plus", "minus")):
-                chk, _, dec = cycle_checks(run, m, source(shift - sgn * e, int(n) + 1)[1:])
-                tim = deck_timing(run, m, source(shift - sgn * e, int(n) + 1), self.aperture)
-                bad = [f"cycle {k + 1}: {w}" for k, w in enumerate(chk) if w]
-                b.say(f"{m}_{name}{suffix}: lock_count " + ("; ".join(bad) if bad else
-                                                            f"all {len(chk)} cycles hold")
-                      + "; bb_late " + "".join(map(str, dec)))
-                b.say(f"{m}_{name}{suffix}: divided edge against the detector's zero, ps: "
-                      + " ".join(f"{x * 1e12:+.1f}" for x in tim["err"][:-1]))
-                checks.append(bad)
-                late.append(dec)
-                timing.append(tim)
-            return runs, checks, late, timing
+        def checked(tag: str, run: Path, start: float, cycles: float) -> tuple:
+            """A whole-deck run's cycle checks (lock_count), decisions and timing, printed."""
+            src = source(start, int(cycles) + 1)
+            chk, _, dec = cycle_checks(run, m, src[1:])
+            tim = deck_timing(run, m, src, self.aperture)
+            bad = [f"cycle {k + 1}: {w}" for k, w in enumerate(chk) if w]
+            b.say(f"{tag}: lock_count " + ("; ".join(bad) if bad else
+                                           f"all {len(chk)} cycles hold")
+                  + "; bb_late " + "".join(map(str, dec)))
+            b.say(f"{tag}: divided edge against the detector's zero, ps: "
+                  + " ".join(f"{x * 1e12:+.1f}" for x in tim["err"][:-1]))
+            return bad, dec, tim
 
         # The divided edge carries a four-cycle pattern (the /4 stages, several ps) and moves
         # under injection, and the probe reads one free-running edge, so its trim misses the zero
@@ -1122,28 +1115,31 @@ class Chain:
         # search trims it under injection, before the pair.
         nt = TRIM_CYCLES + 1.5
         trim, _ = self._start_run(f"{m}_trim", shift, nt, p_lock, "started at it", dtc)
-        chk, _, dec = cycle_checks(trim, m, source(shift, int(nt) + 1)[1:])
-        tim = deck_timing(trim, m, source(shift, int(nt) + 1), self.aperture)
-        bad = [f"cycle {k + 1}: {w}" for k, w in enumerate(chk) if w]
+        bad, _, tim = checked(f"{m}_trim", trim, shift, nt)
         fails = len(bad)
         miss = float(np.mean(tim["err"][:TRIM_CYCLES]))
         base, cs, fs = self.curve
         dtc2 = dtc_codes(base + cs[dtc[0]] + fs[dtc[1]] + miss, self.curve)
-        b.say(f"{m}_trim: lock_count " + ("; ".join(bad) if bad else f"all {len(chk)} cycles "
-                                          "hold") + "; bb_late " + "".join(map(str, dec)))
-        b.say(f"{m}_trim: divided edge against the detector's zero, ps: "
-              + " ".join(f"{x * 1e12:+.1f}" for x in tim["err"][:TRIM_CYCLES])
-              + f"; mean {miss * 1e12:+.2f} ps: the DTC ({tim['dtc'] * 1e12:.1f} ps) moved by it on "
-              f"its curve, codes {dtc} -> {dtc2}")
+        b.say(f"{m}_trim: mean {miss * 1e12:+.2f} ps: the DTC ({tim['dtc'] * 1e12:.1f} ps) moved "
+              f"by it on its curve, codes {dtc} -> {dtc2}")
         self.put("align_miss_ps", miss * 1e12,
                  f"run {m}_trim (whole deck, {TRIM_CYCLES} reference cycles from the probe run's "
                  f"prediction, DTC {dtc}): the divided edge against the detector's zero, mean, "
                  f"corner {self.corner}")
         dtc = dtc2
-        runs, checks, late, timing = pair(dtc, "")
-        fails += sum(len(c) for c in checks)
+        # the pair, side by side at the trimmed codes
+        runs = parallel([lambda sgn=sgn, name=name: self._start_run(
+            f"{m}_{name}", shift - sgn * e, n, p_lock, f"started {sgn * e * 1e12:+.1f} ps from it",
+            dtc) for sgn, name in ((1, "plus"), (-1, "minus"))])
+        late, timing = [], []
+        for (run, _), sgn, name in zip(runs, (1, -1), ("plus", "minus")):
+            bad, dec, tim = checked(f"{m}_{name}", run, shift - sgn * e, n)
+            fails += len(bad)
+            late.append(dec)
+            timing.append(tim)
         names = f"{m}_trim, {m}_plus and {m}_minus"
-        means = [float(np.mean(t["err"][:2 * 4])) for t in timing]
+        # each run's mean over its first two whole four-cycle patterns
+        means = [float(np.mean(t["err"][:2 * TRIM_CYCLES])) for t in timing]
         b.say(f"{m}: the pair's mean divided edge against the detector's zero: "
               f"{means[0] * 1e12:+.2f} ps at +e, {means[1] * 1e12:+.2f} ps at -e")
         self.dtc, self.aligned = dtc, shift
@@ -1176,7 +1172,7 @@ class Chain:
         self.put("sign_diff_end_ps", d[-1] * 1e12, what)
         self.put("sign_late_plus", n_late[0], what)
         self.put("sign_late_minus", n_late[1], what)
-        # the outputs: the worse run of the last pair; the deck's delays for the edge model
+        # the outputs: the worse run of the pair; the deck's delays for the edge model
         figs = [locked_figures(run, m, SIGN_CYCLES) for run, _ in runs]
         self.put("out_swing_mv", min(f["out_swing_mv"] for f in figs), what)
         self.put("out_duty_err_pct", max(f["out_duty_err_pct"] for f in figs), what)

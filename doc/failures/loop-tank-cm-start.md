@@ -24,3 +24,8 @@
   ic_line; the model bench's kick deck alike). Checked on the run above: with the tank nodes at
   0.7585 V the phase moved -2.05, -2.48, -2.46, -2.46, -2.49 ... -2.52 ps a cycle from the second
   cycle on (a 60 ns run, 2.1 CPU-minutes), and the common mode read 0.764 V at 9 ns, 0.760 at 13 ns.
+- Not done: the injector bench's decks (benches/inj.py on benches/inj_vco.sp), which the model
+  bench's g(theta) and template runs use, still start from their operating point with no .ic;
+  whether their tank common mode settles alike has not been read there (at ss the model bench's
+  inj_vco deck read 4.024 GHz free-running where the tank deck read 4.000 GHz at the same codes,
+  build/runs/model_ss, 2026-12-23).

@@ -12,12 +12,12 @@
 *   coarse bank, five bits off (on - off: 187)            55
 *   fine bank, 63 units off (on - off: 14)                10
 *   mode switches: Sy on (in phase) 12, Sx off 9          21
-*   divider or buffer input 11, injector 15 (52 fF a node) 26
+*   input stages 15, wire 6, injector 1.5 (45 fF a node)  23
 *   coil shunt, 25 fF an end                              13
 *   saturation detector (estimate)                         3
-*   total at coarse 0, fine 0 (AC resonance, 6.30 GHz)   818
-*   C / (1 + range)^2 for 6.0 GHz and +4.5 %: 902 / 1.092 = 826 >= 818 (AC); the transient runs
-*   ~0.6 % above the AC resonance: +5.6 % at coarse 0, -5.2 % at coarse 31 (vco bench, tt).
+*   total at coarse 0, fine 0 (AC resonance, 6.31 GHz)   815
+*   C / (1 + range)^2 for 6.0 GHz and +4.5 %: 902 / 1.092 = 826 >= 815 (AC); the transient runs
+*   ~0.8 % above the AC resonance: +6.1 % at coarse 0, -4.7 % at coarse 31 (vco bench, tt).
 .subckt vco_core a1 b1 a2 b2 vbn vbp mode_hi coarse4 coarse3 coarse2 coarse1 coarse0
 + fine_a5 fine_a4 fine_a3 fine_a2 fine_a1 fine_a0 fine_b5 fine_b4 fine_b3 fine_b2 fine_b1 fine_b0
 + tail3 tail2 tail1 tail0 en sat_ok vdd vss
@@ -73,8 +73,8 @@ Cwqp  qp  vss 1f
 Cwx   x   vss 1f
 
 * coupling capacitors and mode switches
-XCc1  a1  b2  cap_cmim w=7.87u l=7.87u                ; with L + M: low mode on 4.0 GHz
-XCc2  a2  b1  cap_cmim w=7.87u l=7.87u
+XCc1  a1  b2  cap_cmim w=8.4u l=8.4u                  ; with L + M: low mode on 4.0 GHz, centred between bcs and wcs passives
+XCc2  a2  b1  cap_cmim w=8.4u l=8.4u
 XSy1  a1  b2  mode_hi mhb vss vco_cbit wm=36.5u wsw=12u ng=2 lr=190u   ; 2 pF, ~50 ohm: most loss in the unwanted mode
 XSy2  a2  b1  mode_hi mhb vss vco_cbit wm=36.5u wsw=12u ng=2 lr=190u
 XSxa  a1  a2  mhb mode_hi vss vco_cbit wm=36.5u wsw=12u ng=2 lr=190u

@@ -2,8 +2,10 @@
 """vco bench: tail calibration, coverage, start-up gain, saturation margin, fine overlap, mode purity.
 
 The deck is the VCO level (benches/levels/vco.sp: vco_core + coil_pair) with bias_beta for vbn/vbp
-and a capacitor on each tank node for the blocks it drives: 22 fF for the div2_cml / outbuf_cml
-input with its dummy and 60 um of wire, 30 fF for the injector, until those inputs are measured.
+and 45 fF on each tank node for what the loop puts there (benches/levels/tank.sp): 30 fF of
+div2_cml and outbuf_cml input stages, 12 fF of wire and 3 fF of the injector, off. At the ss
+crossing with bcs passives (2026-12-23) the tank level itself, reference running and injection
+off, read every coverage side within 0.022 % of this deck.
 The tail bits come as ditmo_ctrl's flop outputs do, through 100 ohm and 20 fF of wire (edges of
 ~0.1 ns); the coarse and fine bits through 20 kohm and 10 fF (twelve fine inverters switched at
 once in 20 ps stopped trap).
@@ -58,8 +60,18 @@ edge of sat_ok after the code change in the first calibration step and in the ot
 the largest coarse steps, the ms a step of the transients. The tuning curve (AC) goes to
 tuning.csv in the run folder.
 
-Run: python3 benches/vco.py [--corner tt|ss|ff] [--temp T]. Under signoff the header, netlist,
-run folder and temperature come from $SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR and
+With --crossings (bench vco_cross) it reads coverage alone at the crossings of
+doc/crossing_runs.md that derive from the corner: at ss, ss transistors with bcs resistors and
+capacitors; at ff, ff transistors hot at low supply (125 C, 1.14 V) and ff transistors with wcs
+resistors and capacitors. The slow and cold crossing is the ss corner at -40 C, which the rows
+above read. Per mode: the calibration at coarse 16 with a 2 ns hold, then coarse 0 and 31 started
+as above at the kept code and read after SETTLE_NS "started" (LATE lines as above).
+cover_MODE_pct is the least of the corner's crossings; each crossing prints its sides
+(top_MODE_X_pct, bottom_MODE_X_pct), the kept code, the swing and its change, and the saturation
+margin.
+
+Run: python3 benches/vco.py [--corner tt|ss|ff] [--temp T] [--crossings]. Under signoff the header,
+netlist, run folder and temperature come from $SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR and
 $SIGNOFF_TEMP. Exits non-zero when any simulation fails or any figure is missing.
 """
 from __future__ import annotations
@@ -82,7 +94,7 @@ from model import measure, ngspice  # noqa: E402
 
 LEVEL = ROOT / "benches" / "levels" / "vco.sp"
 RATE = {"hi": 6.0e9, "lo": 4.0e9}          # output frequency a mode
-LOAD_F = 52e-15                            # 22 fF divider or buffer input + 30 fF injector, each node
+LOAD_F = 45e-15                            # a node: 30 fF of input stages, 12 fF of wire, 3 fF of injector
 STEPS_PER_CYCLE = 50                       # kit notes: 50 steps a cycle for frequency
 BACK_OFF = 2                               # codes below the largest passing one (sequencer default)
 DEV = ["MP1", "MN1", "MP2", "MN2"]         # the class-C devices
@@ -108,6 +120,13 @@ STARTED = {"c0": 0, "c31": 31}      # coarse 0 and 31 in runs of their own, star
 SAR_LATE = 0.75         # an edge of sat_ok after this part of its step prints a LATE line
 T_PURITY_START = 12.0
 T_PURITY_CAL = 10.0
+
+# the crossings of doc/crossing_runs.md: the corner's transistors at another temperature, supply
+# or resistor and capacitor corner (ss at -40 C is a corner-temperature of its own)
+CROSSINGS = {
+    "ss": {"bcs": dict(passives="bcs")},
+    "ff": {"hot_low": dict(temp=125, vdd=1.14), "wcs": dict(passives="wcs")},
+}
 
 _ERROR = re.compile(r"^(?:Error|ERROR)\b|fatal|timestep too small|singular matrix"
                     r"|could not find a valid modelname|unknown subckt|Transient op failed"
@@ -216,7 +235,7 @@ class Bench:
         lines += [
             "XV a1 b1 a2 b2 vbn vbp mode_hi c4 c3 c2 c1 c0 f5 f4 f3 f2 f1 f0 f5 f4 f3 f2 f1 f0"
             " t3 t2 t1 t0 en sat_ok vddv 0 vco",
-            f"Cla1 a1 0 {LOAD_F}              ; divider or buffer input + injector",
+            f"Cla1 a1 0 {LOAD_F}              ; input stages, wire, injector",
             f"Clb1 b1 0 {LOAD_F}",
             f"Cla2 a2 0 {LOAD_F}",
             f"Clb2 b2 0 {LOAD_F}",
@@ -569,13 +588,97 @@ class Bench:
         return tune, gains
 
 
+def settled_check(b: Bench, mode: str, key: str, name: str, r: dict, late: list[str],
+                  where: str = "") -> None:
+    """The settled check of the read at the end of the run R (segment KEY): a LATE line in LATE
+    when the swing moved more than SETTLE_TOL between the last two windows."""
+    t_read = r["t_seg"][r["names"].index(key) + 1] * 1e-9
+    change = b.swing_change(name, mode, *r["wave"], t_read)
+    r[key]["change"] = change
+    if abs(change) * 100 > SETTLE_TOL:
+        late.append(f"LATE {where}{mode} {key}: the swing changed {change * 100:+.3f} % between the last "
+                    f"two {WINDOW * 1e9:g} ns windows before the read at {t_read * 1e9:g} ns "
+                    f"(tolerance {SETTLE_TOL:g} %): its figures are read on a swing not settled")
+
+
+def crossing_coverage(corner: str) -> int:
+    """Coverage at the corner's crossings: per mode the calibration at coarse 16, then coarse 0
+    and 31 in runs of their own at the kept code, read on the settled swing."""
+    base = (Path(os.environ["SIGNOFF_HEADER"]).read_text() if os.environ.get("SIGNOFF_HEADER")
+            else ngspice.corner_header(corner))
+    figures: dict = {}
+    late: list[str] = []
+    ms_step: list[float] = []
+    t0 = time.time()
+    for cross, change in CROSSINGS[corner].items():
+        b = Bench(None, None, header=ngspice.cross(base, **change), folder=f"vco_cross_{cross}")
+        for mode in ("hi", "lo"):
+            c = b.cal_run(mode, [("kept", 2.0, 16, 32)], name=f"cal_{mode}")
+            cal = c["code"]
+            reads = {}
+            for key, coarse in STARTED.items():
+                r = b.cal_run(mode, [(key, b.settle_ns("started", mode), coarse, 32)],
+                              name=f"{key}_{mode}", code=cal, coarse0=coarse)
+                r["names"] = [key]
+                settled_check(b, mode, key, f"{key}_{mode}", r, late, where=f"{cross} ")
+                reads[key] = r[key]
+            floor = 0.3 * max(reads["c0"]["amp"], reads["c31"]["amp"])
+            low = [k for k in reads if reads[k]["amp"] < floor]
+            if low:
+                raise ngspice.SimError(f"{cross} {mode}: swing below 30 % of the other side's in "
+                                       f"{low}: no steady oscillation to read the row on")
+            rate = RATE[mode]
+            top = (reads["c0"]["f"] / rate - 1) * 100
+            bottom = (1 - reads["c31"]["f"] / rate) * 100
+            figures.update({
+                f"cover_{mode}_{cross}_pct": min(top, bottom),
+                f"top_{mode}_{cross}_pct": top,
+                f"bottom_{mode}_{cross}_pct": bottom,
+                f"tail_code_{mode}_{cross}": cal,
+            })
+            for key in reads:
+                figures[f"swing_{mode}_{cross}_{key}_v"] = reads[key]["amp"]
+                figures[f"swing_change_{mode}_{cross}_{key}_pct"] = reads[key]["change"] * 100
+                figures[f"sat_margin_{mode}_{cross}_{key}_mv"] = reads[key]["margin"] * 1e3
+        ms_step += b.ms_step
+    for mode in ("hi", "lo"):
+        figures[f"cover_{mode}_pct"] = min(figures[f"cover_{mode}_{x}_pct"] for x in CROSSINGS[corner])
+    figures["ms_per_step"] = float(np.mean(ms_step))
+    figures["bench_minutes"] = (time.time() - t0) / 60
+    for line in late:
+        print(line)
+    bad = [k for k, val in figures.items() if not math.isfinite(val)]
+    if bad:
+        print(f"vco bench, crossings: missing figures {bad}", file=sys.stderr)
+        return 1
+    for k, val in figures.items():
+        print(f"{k} = {val:.6g}")
+    return 0
+
+
 def main() -> int:
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("--corner", default=None, help="standalone corner (tt, ss, ff); default tt")
     ap.add_argument("--temp", type=float, default=None, help="temperature override, C")
     ap.add_argument("--modes", default="hi,lo", help=argparse.SUPPRESS)
+    ap.add_argument("--crossings", action="store_true",
+                    help="coverage alone, at the corner's crossings (ss and ff)")
     args = ap.parse_args()
     corner = args.corner
+    if args.crossings:
+        corner = corner or ngspice.current_corner()
+        ngspice.report_cpu_minutes("vco_cross", corner)
+        if corner not in CROSSINGS:
+            print(f"vco bench: no crossings derive from corner {corner}", file=sys.stderr)
+            return 1
+        try:
+            return crossing_coverage(corner)
+        except ngspice.SimError as exc:
+            print(f"vco bench, crossings: simulation failed: {exc}", file=sys.stderr)
+            return 1
+        except (ValueError, OSError, KeyError) as exc:
+            print(f"vco bench, crossings: bad waveform or file: {exc}", file=sys.stderr)
+            return 1
     ngspice.report_cpu_minutes("vco", args.corner)
     if corner is None and not os.environ.get("SIGNOFF_HEADER"):
         corner = "tt"
@@ -584,27 +687,18 @@ def main() -> int:
         temp = float(os.environ["SIGNOFF_TEMP"])
     modes = args.modes.split(",")
     t0 = time.time()
-    b = Bench(corner, temp)
+    folder = "vco" if corner is None else f"vco_{corner}" + ("" if temp is None else f"_{temp:g}")
+    b = Bench(corner, temp, folder=folder)
     res: dict = {}
     rows = []
     late: list[str] = []
-
-    def settled(mode: str, key: str, name: str, r: dict) -> None:
-        """The settled check of the read at the end of the run R (segment KEY)."""
-        t_read = r["t_seg"][r["names"].index(key) + 1] * 1e-9
-        change = b.swing_change(name, mode, *r["wave"], t_read)
-        r[key]["change"] = change
-        if abs(change) * 100 > SETTLE_TOL:
-            late.append(f"LATE {mode} {key}: the swing changed {change * 100:+.3f} % between the last "
-                        f"two {WINDOW * 1e9:g} ns windows before the read at {t_read * 1e9:g} ns "
-                        f"(tolerance {SETTLE_TOL:g} %): its figures are read on a swing not settled")
 
     try:
         for mode in modes:
             segments = [("cal", b.settle_ns("cal", mode), 16, 32), ("kick", KICK_NS[mode], 16, 32)]
             c = b.cal_run(mode, segments)
             c["names"] = [s[0] for s in segments]
-            settled(mode, "cal", f"cal_{mode}", c)
+            settled_check(b, mode, "cal", f"cal_{mode}", c, late)
             for k, (edge, length) in enumerate(zip(c["sar_edges"], c["step_ns"])):
                 if edge > SAR_LATE * length * 1e-9:
                     late.append(f"LATE {mode} calibration step {k + 1}: sat_ok moved {edge * 1e9:.1f} ns "
@@ -614,7 +708,7 @@ def main() -> int:
                 r = b.cal_run(mode, [(key, b.settle_ns("started", mode), coarse, 32)],
                               name=f"{key}_{mode}", code=cal, coarse0=coarse)
                 r["names"] = [key]
-                settled(mode, key, f"{key}_{mode}", r)
+                settled_check(b, mode, key, f"{key}_{mode}", r, late)
                 c[key] = r[key]
             floor = 0.3 * c["cal"]["amp"]
             low = [s for s in ("cal", "c0", "c31") if c[s]["amp"] < floor]

@@ -57,10 +57,10 @@ Vt2 t2 0 {vdd}
 Vt1 t1 0 0
 Vt0 t0 0 {vdd}
 XV a1 b1 a2 b2 vbn vbp hi c4 c3 c2 c1 c0 f5 f4 f3 f2 f1 f0 f5 f4 f3 f2 f1 f0 t3 t2 t1 t0 en sat_ok vdd 0 vco
-Cla1 a1 0 52f
-Clb1 b1 0 52f
-Cla2 a2 0 52f
-Clb2 b2 0 52f
+Cla1 a1 0 45f
+Clb1 b1 0 45f
+Cla2 a2 0 45f
+Clb2 b2 0 45f
 Ia1 b1 a1 dc 0 ac 1m
 Ia2 a2 b2 dc 0 ac 1m
 

@@ -72,10 +72,25 @@ def corner_header(corner: str, temp: float | None = None, vdd: float | None = No
 
 def crossed_header(corner: str, temp: float | None, vdd: float | None, passives: str | None) -> str:
     """The corner's header with another supply and another resistor and capacitor corner."""
-    text = corner_header(corner, temp=temp, vdd=vdd)
-    if passives:
-        text = re.sub(r"cornerRES\.lib res_\w+", f"cornerRES.lib res_{passives}", text)
-        text = re.sub(r"cornerCAP\.lib cap_\w+", f"cornerCAP.lib cap_{passives}", text)
+    return cross(corner_header(corner, temp=temp, vdd=vdd), passives=passives)
+
+
+def cross(text: str, temp: float | None = None, vdd: float | None = None,
+          passives: str | None = None) -> str:
+    """A header (signoff's or corner_header's) at another temperature, supply or resistor and
+    capacitor corner, the transistors kept."""
+    edits = []
+    if temp is not None:
+        edits.append((r"(?m)^\.temp .*$", f".temp {temp:g}"))
+    if vdd is not None:
+        edits.append((r"(?m)^\.param vdd\s*=\s*\S+$", f".param vdd={vdd:g}"))
+    if passives is not None:
+        edits += [(r"cornerRES\.lib res_[a-z]+", f"cornerRES.lib res_{passives}"),
+                  (r"cornerCAP\.lib cap_[a-z]+", f"cornerCAP.lib cap_{passives}")]
+    for pattern, line in edits:
+        text, n = re.subn(pattern, line, text)
+        if n != 1:
+            raise SimError(f"header: {n} lines match {pattern!r}, expected one")
     return text
 
 

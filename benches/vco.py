@@ -3,9 +3,9 @@
 
 The deck is the VCO level (benches/levels/vco.sp: vco_core + coil_pair) with bias_beta for vbn/vbp
 and 45 fF on each tank node for what the loop puts there (benches/levels/tank.sp): 30 fF of
-div2_cml and outbuf_cml input stages, 12 fF of wire and 3 fF of the injector, off. At the ss
-crossing with bcs passives (2026-12-23) the tank level itself, reference running and injection
-off, read every coverage side within 0.022 % of this deck.
+div2_cml and outbuf_cml input stages, 12 fF of wire and 3 fF of the injector, off. The input
+stages load more when cold: in AC the loop's tank level resonates 0.00 to 0.05 % below this deck
+at 125 C and 0.08 to 0.15 % below it at -40 C (2026-12-23).
 The tail bits come as ditmo_ctrl's flop outputs do, through 100 ohm and 20 fF of wire (edges of
 ~0.1 ns); the coarse and fine bits through 20 kohm and 10 fF (twelve fine inverters switched at
 once in 20 ps stopped trap).
@@ -63,12 +63,16 @@ tuning.csv in the run folder.
 With --crossings (bench vco_cross) it reads coverage alone at the crossings of
 doc/crossing_runs.md that derive from the corner: at ss, ss transistors with bcs resistors and
 capacitors; at ff, ff transistors hot at low supply (125 C, 1.14 V) and ff transistors with wcs
-resistors and capacitors. The slow and cold crossing is the ss corner at -40 C, which the rows
-above read. Per mode: the calibration at coarse 16 with a 2 ns hold, then coarse 0 and 31 started
-as above at the kept code and read after SETTLE_NS "started" (LATE lines as above).
-cover_MODE_pct is the least of the corner's crossings; each crossing prints its sides
-(top_MODE_X_pct, bottom_MODE_X_pct), the kept code, the swing and its change, and the saturation
-margin.
+resistors and capacitors, side by side. The slow and cold crossing is the ss corner at -40 C,
+which the rows above read. In place of the 45 fF, each tank node there carries what the loop puts
+on it: the real input stages of div2_cml and outbuf_cml (each tank a block's and the other's
+dummy, as in benches/levels/tank.sp), 12 fF of wire and the injector's 3 fF. In AC this deck
+resonates within 0.007 % of the loop's tank level (injector, reference and all) at the three
+corners, -40 and 125 C, and the three crossings (2026-12-23). Per mode: the calibration at coarse
+16 with a 2 ns hold, then coarse 0 and 31 started as above at the kept code and read after
+SETTLE_NS "started" (LATE lines as above). cover_MODE_pct is the least of the corner's crossings;
+each crossing prints its sides (top_MODE_X_pct, bottom_MODE_X_pct), the kept code, the swing and
+its change, and the saturation margin.
 
 Run: python3 benches/vco.py [--corner tt|ss|ff] [--temp T] [--crossings]. Under signoff the header,
 netlist, run folder and temperature come from $SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR and
@@ -83,6 +87,7 @@ import re
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -95,6 +100,8 @@ from model import measure, ngspice  # noqa: E402
 LEVEL = ROOT / "benches" / "levels" / "vco.sp"
 RATE = {"hi": 6.0e9, "lo": 4.0e9}          # output frequency a mode
 LOAD_F = 45e-15                            # a node: 30 fF of input stages, 12 fF of wire, 3 fF of injector
+WIRE_F = 12e-15                            # a node, to the input stages (benches/levels/tank.sp)
+INJ_F = 3e-15                              # a node, the injector off (benches/inj.py)
 STEPS_PER_CYCLE = 50                       # kit notes: 50 steps a cycle for frequency
 BACK_OFF = 2                               # codes below the largest passing one (sequencer default)
 DEV = ["MP1", "MN1", "MP2", "MN2"]         # the class-C devices
@@ -171,8 +178,9 @@ def cycle_envelope(t, y, period: float):
 
 class Bench:
     def __init__(self, corner: str | None, temp: float | None, header: str | None = None,
-                 folder: str = "vco"):
+                 folder: str = "vco", stages: bool = False):
         self.corner = corner
+        self.stages = stages
         self.header = ngspice.header_text(corner, temp) if header is None else header
         m = re.search(r"(?m)^\.param\s+vdd\s*=\s*([0-9.eE+-]+)", self.header)
         if not m:
@@ -232,13 +240,32 @@ class Bench:
                 lines += [f"V{n} {n}s 0 {v * b}", f"R{n} {n}s {n} 100", f"C{n} {n} 0 20f"]
             else:               # 20 kohm: twelve fine inverters switched in 20 ps stopped trap
                 lines += [f"V{n} {n}s 0 {v * b}", f"R{n} {n}s {n} 20k", f"C{n} {n} 0 10f"]
+        lines.append("XV a1 b1 a2 b2 vbn vbp mode_hi c4 c3 c2 c1 c0 f5 f4 f3 f2 f1 f0 f5 f4 f3 f2 f1 f0"
+                     " t3 t2 t1 t0 en sat_ok vddv 0 vco")
+        if self.stages:   # the loop's input stages, as benches/levels/tank.sp and loop_tank.sp place them
+            c = WIRE_F + INJ_F
+            lines += [
+                f"Cla1 a1 0 {c}              ; wire and injector",
+                f"Clb1 b1 0 {c}",
+                f"Cla2 a2 0 {c}",
+                f"Clb2 b2 0 {c}",
+                "Cwi icml 0 40f",
+                "Xd1 a1 b1 icml d1p d1n vddv 0 outbuf_cml_in",
+                "Xd2 a2 b2 icml d2p d2n vddv 0 div2_cml_in",
+                "Xi1 a1 b1 icml i1p i1n vddv 0 div2_cml_in",
+                "Xi2 a2 b2 icml i2p i2n vddv 0 outbuf_cml_in",
+                # without a start on the stages' bias nodes the first Newton step is singular at
+                # some corners and gmin stepping takes over
+                ".nodeset v(xd1.vb)={0.9*vdd} v(xi2.vb)={0.9*vdd} v(xd2.vb)={0.8*vdd} v(xi1.vb)={0.8*vdd}",
+            ]
+        else:
+            lines += [
+                f"Cla1 a1 0 {LOAD_F}              ; input stages, wire, injector",
+                f"Clb1 b1 0 {LOAD_F}",
+                f"Cla2 a2 0 {LOAD_F}",
+                f"Clb2 b2 0 {LOAD_F}",
+            ]
         lines += [
-            "XV a1 b1 a2 b2 vbn vbp mode_hi c4 c3 c2 c1 c0 f5 f4 f3 f2 f1 f0 f5 f4 f3 f2 f1 f0"
-            " t3 t2 t1 t0 en sat_ok vddv 0 vco",
-            f"Cla1 a1 0 {LOAD_F}              ; input stages, wire, injector",
-            f"Clb1 b1 0 {LOAD_F}",
-            f"Cla2 a2 0 {LOAD_F}",
-            f"Clb2 b2 0 {LOAD_F}",
             ".options method=trap",
             body,
             ".end",
@@ -601,48 +628,60 @@ def settled_check(b: Bench, mode: str, key: str, name: str, r: dict, late: list[
                     f"(tolerance {SETTLE_TOL:g} %): its figures are read on a swing not settled")
 
 
+def crossing(header: str, cross: str) -> tuple[dict, list[str], list[float]]:
+    """Coverage at one crossing with the loop's input stages: per mode the calibration at coarse 16,
+    then coarse 0 and 31 in runs of their own at the kept code, read on the settled swing."""
+    b = Bench(None, None, header=header, folder=f"vco_cross_{cross}", stages=True)
+    figures: dict = {}
+    late: list[str] = []
+    for mode in ("hi", "lo"):
+        cal = b.cal_run(mode, [("kept", 2.0, 16, 32)], name=f"cal_{mode}")["code"]
+        reads = {}
+        for key, coarse in STARTED.items():
+            r = b.cal_run(mode, [(key, b.settle_ns("started", mode), coarse, 32)],
+                          name=f"{key}_{mode}", code=cal, coarse0=coarse)
+            r["names"] = [key]
+            settled_check(b, mode, key, f"{key}_{mode}", r, late, where=f"{cross} ")
+            reads[key] = r[key]
+        floor = 0.3 * max(reads["c0"]["amp"], reads["c31"]["amp"])
+        low = [k for k in reads if reads[k]["amp"] < floor]
+        if low:
+            raise ngspice.SimError(f"{cross} {mode}: swing below 30 % of the other side's in "
+                                   f"{low}: no steady oscillation to read the row on")
+        top = (reads["c0"]["f"] / RATE[mode] - 1) * 100
+        bottom = (1 - reads["c31"]["f"] / RATE[mode]) * 100
+        figures.update({
+            f"cover_{mode}_{cross}_pct": min(top, bottom),
+            f"top_{mode}_{cross}_pct": top,
+            f"bottom_{mode}_{cross}_pct": bottom,
+            f"tail_code_{mode}_{cross}": cal,
+        })
+        for key in reads:
+            figures[f"swing_{mode}_{cross}_{key}_v"] = reads[key]["amp"]
+            figures[f"swing_change_{mode}_{cross}_{key}_pct"] = reads[key]["change"] * 100
+            figures[f"sat_margin_{mode}_{cross}_{key}_mv"] = reads[key]["margin"] * 1e3
+    return figures, late, b.ms_step
+
+
 def crossing_coverage(corner: str) -> int:
-    """Coverage at the corner's crossings: per mode the calibration at coarse 16, then coarse 0
-    and 31 in runs of their own at the kept code, read on the settled swing."""
+    """The corner's crossings side by side, one ngspice run at a time each."""
     base = (Path(os.environ["SIGNOFF_HEADER"]).read_text() if os.environ.get("SIGNOFF_HEADER")
             else ngspice.corner_header(corner))
+    t0 = time.time()
+    crossings = CROSSINGS[corner]
+    with ThreadPoolExecutor(max_workers=len(crossings)) as pool:
+        jobs = [pool.submit(crossing, ngspice.cross(base, **change), cross)
+                for cross, change in crossings.items()]
+        results = [job.result() for job in jobs]
     figures: dict = {}
     late: list[str] = []
     ms_step: list[float] = []
-    t0 = time.time()
-    for cross, change in CROSSINGS[corner].items():
-        b = Bench(None, None, header=ngspice.cross(base, **change), folder=f"vco_cross_{cross}")
-        for mode in ("hi", "lo"):
-            c = b.cal_run(mode, [("kept", 2.0, 16, 32)], name=f"cal_{mode}")
-            cal = c["code"]
-            reads = {}
-            for key, coarse in STARTED.items():
-                r = b.cal_run(mode, [(key, b.settle_ns("started", mode), coarse, 32)],
-                              name=f"{key}_{mode}", code=cal, coarse0=coarse)
-                r["names"] = [key]
-                settled_check(b, mode, key, f"{key}_{mode}", r, late, where=f"{cross} ")
-                reads[key] = r[key]
-            floor = 0.3 * max(reads["c0"]["amp"], reads["c31"]["amp"])
-            low = [k for k in reads if reads[k]["amp"] < floor]
-            if low:
-                raise ngspice.SimError(f"{cross} {mode}: swing below 30 % of the other side's in "
-                                       f"{low}: no steady oscillation to read the row on")
-            rate = RATE[mode]
-            top = (reads["c0"]["f"] / rate - 1) * 100
-            bottom = (1 - reads["c31"]["f"] / rate) * 100
-            figures.update({
-                f"cover_{mode}_{cross}_pct": min(top, bottom),
-                f"top_{mode}_{cross}_pct": top,
-                f"bottom_{mode}_{cross}_pct": bottom,
-                f"tail_code_{mode}_{cross}": cal,
-            })
-            for key in reads:
-                figures[f"swing_{mode}_{cross}_{key}_v"] = reads[key]["amp"]
-                figures[f"swing_change_{mode}_{cross}_{key}_pct"] = reads[key]["change"] * 100
-                figures[f"sat_margin_{mode}_{cross}_{key}_mv"] = reads[key]["margin"] * 1e3
-        ms_step += b.ms_step
+    for f, lines, ms in results:
+        figures.update(f)
+        late += lines
+        ms_step += ms
     for mode in ("hi", "lo"):
-        figures[f"cover_{mode}_pct"] = min(figures[f"cover_{mode}_{x}_pct"] for x in CROSSINGS[corner])
+        figures[f"cover_{mode}_pct"] = min(figures[f"cover_{mode}_{x}_pct"] for x in crossings)
     figures["ms_per_step"] = float(np.mean(ms_step))
     figures["bench_minutes"] = (time.time() - t0) / 60
     for line in late:

@@ -3,10 +3,10 @@ Ditmo review table
 ==================
 
 This table links each finding of the Ditmo design review (R1 to R56) and each case of the second
-review of the plan (C1 to C4) to the test or run of the project that answers it, with its status
-and the run that shows it. It replaces the project's earlier review table in Markdown. The rows for
-R1 to R10 and C1 to C4 started from that table's statuses and runs as of the CI of 2026-12-20,
-``make test`` on a clean clone; "CI" below without a date means that run. The block benches of
+review of the plan (C1 to C4), and one fault that a crossing run of the specification found (S1),
+to the test or run of the project that answers it, with its status and the run that shows it.
+It replaces the project's earlier review table in Markdown. The rows for R1 to R10 and C1 to C4
+started from that table's statuses and runs as of the CI of 2026-12-20, ``make test`` on a clean clone; "CI" below without a date means that run. The block benches of
 2026-12-21 are named by their run folders under ``build/runs/`` or by their command. A run shown as "-" has not been
 made.
 
@@ -587,6 +587,10 @@ Findings
        and tracking on skipped pulses; a failed fit or settle leaves its row without a figure.
      - answered: the edge model's settle gave lock_hi at ss +2.15 and ff +5.93 ppm and lock_lo at tt, ss and ff +0.78, +1.05 and +0.09 ppm in CI 667a6ff; its DTC search ended at the rail at tt 4.0 GHz and ff 6.0 GHz (pending loop_edge_dtc_rail)
      - CI 667a6ff (2026-12-23)
+   * - S1 (specification, crossing runs). The 4.0 GHz bank covered 1.40 % below the rate at the passives crossing.
+     - Bench vco_cross: rows cover_hi_cross and cover_lo_cross.
+     - answered: Cc 8.4 um; least side 1.89 % (doc/failures/vco-lo-coverage-passives-crossing.md)
+     - CI 7698bd6 (2026-12-23)
    * - C1. The DTC is trimmed only at start-up; drift makes tracking pull the VCO off frequency.
      - A retrim while locked by skipping single pulses, and a temperature ramp after lock in the
        model. The revised plan answers the same drift by tracking on skipped pulses (R26).

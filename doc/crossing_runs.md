@@ -78,5 +78,25 @@ passives, against 28 to 55 fC over the six corner-temperatures of doc/injector_c
 source 27.7 and 74.7 fC against 42 to 53); the spread on the VCO was not run at the crossed
 corners, and it grows about linearly with the charge.
 
-Not run: the crossed corners of the VCO-loaded benches (inj_vco.sp), of the DTC sweep and of
-bbpd_window; a mend of any block.
+## VCO coverage at the crossings
+
+The VCO's coverage at the crossings is a row of the sign-off. Bench vco_cross (`benches/vco.py
+--crossings`, rows cover_hi_cross and cover_lo_cross, at least 1.5 % on both sides) runs the
+calibration at coarse 16 and then coarse 0 and 31 at the kept tail code, read on the settled swing.
+The tanks carry the loop's own loads: the input stages of div2_cml and outbuf_cml, 12 fF of wire and
+the injector's 3 fF. At ss it runs the crossing with bcs passives. At ff it runs the crossing hot at
+low supply and the one with wcs passives. The slow and cold crossing is the ss corner at -40 C,
+which rows cover_hi and cover_lo read in the vco bench. Figures from bench vco_cross in CI 7698bd6
+(2026-12-23):
+
+| crossing | 6.0 GHz top / bottom, % | 4.0 GHz top / bottom, % | kept tail code (6.0 / 4.0 GHz) |
+|---|---|---|---|
+| ss, bcs passives, 125 C, 1.14 V | 8.17 / 2.04 | 7.08 / 1.98 | 12 / 9 |
+| ff, 125 C, 1.14 V | 6.28 / 3.37 | 5.52 / 3.16 | 11 / 7 |
+| ff, wcs passives, -40 C, 1.26 V | 3.65 / 7.67 | 1.89 / 8.05 | 8 / 4 |
+
+The least side is the 4.0 GHz top with wcs passives, 1.89 %, and the 4.0 GHz bottom with bcs
+passives, 1.98 %, is next. Every swing was settled within 0.022 % between the last two 2 ns windows.
+
+Not run: the crossed corners of the VCO-loaded injector benches (inj_vco.sp), of the DTC sweep and
+of bbpd_window; a mend of the blocks above.

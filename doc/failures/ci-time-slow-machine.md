@@ -38,6 +38,12 @@
   is about 67 minutes and 458 CPU-minutes. The longest chain was the loop at ss: its jitter run
   started 42 minutes in (after the tail search and the output path's three placement runs) and
   took 46.3 minutes in one process. The faults check then took 32.8 minutes (1966 s), most of it the model bench's rerun at ss for bbpd_polarity (96.4 CPU-minutes; caught). CI's wall time was 126.7 minutes (7602 s), over CI's hard limit of 120 on this machine, and the benches printed 720.7 CPU-minutes in all; scaled, about 96 minutes and 545 CPU-minutes.
+- Measured again: CI 7698bd6 (clean clone, empty HOME, 2026-12-23 from 22:25 UTC), with bench
+  vco_cross added (34.5 CPU-minutes). Its machine printed 16.5 and 17.0 for the vco job at ff (a
+  factor 1.6). The main run took 105 minutes and 758.6 CPU-minutes, the faults check 29 minutes,
+  and CI 139.5 minutes and 863.8 CPU-minutes of benches. Scaled, that is about 87 minutes and 542
+  CPU-minutes, close to CI 667a6ff's 96 and 545. vco_cross ran from 82 to 98 minutes into the
+  main run, beside the loop's chains, which ended at 105.
 - Not met: the budget (45 minutes and 300 CPU-minutes on the budget's machine): about 1.5 times over
   in both. Cuts not yet tried: the jitter run's 200 steps a cycle and 30 cycles in one process
   (the longest chain), its placement's three 14 ns runs at 200 steps, the two 158 ns amplitude

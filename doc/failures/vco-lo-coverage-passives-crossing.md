@@ -32,8 +32,8 @@
 - Runs, 2026-12-23:
   - The "before" column is the loop's tank level (benches/levels/tank.sp with the input stages,
     reference running, injection off) on f4240f0.
-  - The two "after" columns are `signoff sim signoff/ditmo.toml vco_cross` at ss and ff. The same
-    crossings on the tank level read every side within 0.005 % of them.
+  - The two "after" columns are bench vco_cross at ss and ff (`signoff sim`, and the same figures
+    in CI 7698bd6). The same crossings on the tank level read every side within 0.005 % of them.
   - `benches/vco.py --corner C --temp T` at tt, ss and ff, -40 and 125 C, three ways: 52 fF with
     Cc 7.87 um, 45 fF with Cc 8.4 um, and (tt -40 C only) 45 fF with Cc 7.87 um. Also
     `--modes hi` at tt -40 C with Cc 8.2, 8.3 and 8.5 um.
